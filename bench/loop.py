@@ -1,0 +1,292 @@
+#!/usr/bin/env python3
+"""Closed-loop transistor run of durabletileclock at N = 30.
+
+Run by the sign-off tool as the command bench `loop` (and `model`), or by hand:
+    python3 bench/loop.py loop [--plot doc/lock_transient.png]
+By hand it builds the typical corner's header and the cell netlist from analog/ itself.
+"""
+import os
+import pathlib
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import edges, hbt, phase, plot, power, raw, spur  # noqa: E402
+
+LEAF_CELLS = ["bias", "refbuf", "vi", "bandbank", "ring", "div2", "div23", "lvlshift",
+              "pfd", "pump", "filter", "tcc", "outbuf", "retime"]
+UPPER_FILES = ["analog/divchain.sp", "analog/pll.sp"]
+COSIM_LIBRARY = ROOT / "build" / "logic" / "pll_logic_cosim.so"
+
+REF_PERIOD = 10e-9
+N_DIVIDE = 30
+BAND = 12
+PRESET_END = 160e-9          # the pre-run covers reset, register writes and the preset
+SETTLE_TIME = 1.6e-6         # loop run after the preset is released
+PHASE_STEP = 1e-9            # reference leads the divided clock at the release edge
+HOLD_CYCLES = 20
+MAX_STEP = 4e-12
+
+TYPICAL_HEADER = """\
+.lib {models}/cornerMOSlv.lib mos_tt
+.lib {models}/cornerMOShv.lib mos_tt
+.lib {models}/cornerRES.lib res_typ
+.lib {models}/cornerCAP.lib cap_typ
+.lib {models}/cornerHBT.lib hbt_typ
+.lib {models}/cornerDIO.lib dio_tt
+.temp 27
+.param vdd=1.2
+.param vcc=2.5
+"""
+
+
+def fail(message):
+    print(message, file=sys.stderr)
+    sys.exit(1)
+
+
+def kit_root():
+    return pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+
+
+def setup_folder():
+    """Run folder, header and cell netlist: the sign-off tool's, or our own for the typical corner."""
+    if os.environ.get("SIGNOFF_DIR"):
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    else:
+        folder = ROOT / "build" / "loop" / "tt"
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        header = TYPICAL_HEADER.format(models=kit_root() / "libs.tech" / "ngspice" / "models")
+        cells = "\n".join((ROOT / "analog" / f"{cell}.sp").read_text() for cell in LEAF_CELLS)
+    shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    return folder, header, cells
+
+
+def kit_cells_missing(text):
+    """Kit standard cells used by the upper levels but not defined in the netlist, copied from the kit."""
+    defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", text, re.I | re.M))
+    wanted = set()
+    for name in UPPER_FILES:
+        wanted |= set(re.findall(r"\b(sg13g2_\w+)\s*$", (ROOT / name).read_text(), re.I | re.M))
+    lacking = {name.lower() for name in wanted} - {name.lower() for name in defined}
+    if not lacking:
+        return ""
+    library = (kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice").read_text()
+    blocks = re.findall(r"^\.subckt\s+(\S+).*?^\.ends.*?$", library, re.I | re.M | re.S)
+    found = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends.*?$", library, re.I | re.M | re.S):
+        found[match.group(1).lower()] = match.group(0)
+    missing = lacking - set(found)
+    if missing or not blocks:
+        fail(f"kit cells not found in the kit library: {sorted(missing)}")
+    return "\n".join(found[name] for name in sorted(lacking))
+
+
+def logic_lines(ref_delay):
+    """The logic through d_cosim: register writes for N = 30 and a start with the band forced."""
+    if not COSIM_LIBRARY.exists():
+        fail(f"the logic is not built: {COSIM_LIBRARY} is missing (run make logic)")
+    cycle = lambda k: ref_delay + k * REF_PERIOD + REF_PERIOD / 2  # noqa: E731
+    start_word = (BAND << 4) | 0b11
+    writes = [(4, 0, N_DIVIDE), (5, 1, start_word)]
+    # register inputs change at the reference's falling edge, half a cycle clear of the sampling edge
+    wr, addr, data = [(0.0, 0)], [(0.0, 0)], [[(0.0, 0)] for _ in range(8)]
+    for k, address, word in writes:
+        t0, t1 = cycle(k), cycle(k + 1)
+        wr += [(t0, 1), (t1, 0)]
+        addr += [(t0, address), (t1, 0)]
+        for bit in range(8):
+            data[bit] += [(t0, (word >> bit) & 1), (t1, 0)]
+
+    def pwl(name, points):
+        level_now = points[0][1]
+        steps = [f"0 {{{level_now}*vdd}}"]
+        for t, level in points[1:]:
+            steps.append(f"{t:.6e} {{{level_now}*vdd}} {t + 30e-12:.6e} {{{level}*vdd}}")
+            level_now = level
+        return f"v{name} {name} 0 pwl({' '.join(steps)})"
+
+    lines = [pwl("rst_n", [(0.0, 0), (ref_delay + 2.5 * REF_PERIOD, 1)]),
+             pwl("wr_en", wr), pwl("addr", addr)]
+    lines += [pwl(f"wdata{bit}", data[bit]) for bit in range(8)]
+    inputs = ["ref_logic", "div_logic", "phase_ok_logic", "rst_n", "wr_en", "addr"] + [f"wdata{b}" for b in range(8)]
+    outputs = ["band0", "band1", "band2", "band3", "p0", "p1", "p2", "preset", "pump_en", "out_en", "clear",
+               "lock", "loss_of_lock", "cal_failed"]
+    lines += [
+        "aadc [" + " ".join(inputs) + "] [" + " ".join(f"d_{name}" for name in inputs) + "] adc_logic",
+        ".model adc_logic adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1p fall_delay=1p)",
+        "alogic [" + " ".join(f"d_{name}" for name in inputs) + "] [" + " ".join(f"d_{name}" for name in outputs)
+        + "] logic_model",
+        f'.model logic_model d_cosim(simulation="{COSIM_LIBRARY}")',
+        "adac [" + " ".join(f"d_{name}" for name in outputs) + "] [" + " ".join(outputs) + "] dac_logic",
+        ".model dac_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=30p t_fall=30p)",
+    ]
+    return "\n".join(lines)
+
+
+def deck(folder, header, cells, stop, ref_delay, saves, kick=True):
+    extra = kit_cells_missing(cells)
+    upper = "\n".join((ROOT / name).read_text() for name in UPPER_FILES)
+    (folder / "cells.spice").write_text(cells + "\n" + extra + "\n" + upper + "\n")
+    (folder / "header.spice").write_text(header)
+    return f"""* durabletileclock closed loop at N = {N_DIVIDE}
+.include header.spice
+.include cells.spice
+
+* supplies of the IP, and a separate one for the tile's clock buffer
+vvdd vdd 0 {{vdd}}
+vvcc vcc 0 {{vcc}}
+vload vccl 0 {{vcc}}
+
+* reference through 50 Ohm with 50 ps edges
+vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6e} 50p 50p {REF_PERIOD / 2 - 50e-12:.6e} {REF_PERIOD:.6e})
+rref ref_src ref_in 50
+
+xpll ref_in clk_out_p clk_out_n band0 band1 band2 band3 p0 p1 p2 preset pump_en out_en clear
++ ref_logic div_logic phase_ok_logic vdd vcc 0 pll
+
+* tile clock buffer: an npn13G2 pair with a 1 mA tail and 50 fF of wire per side
+cwire_p clk_out_p 0 50f
+cwire_n clk_out_n 0 50f
+xload_p load_n clk_out_p load_e 0 npn13G2 Nx=2
+xload_n load_p clk_out_n load_e 0 npn13G2 Nx=2
+rload_p vccl load_p 300
+rload_n vccl load_n 300
+iload load_e 0 1m
+
+{logic_lines(ref_delay)}
+
+.control
+set num_threads=1
+option method=trap
+save {' '.join(saves)}
+tran 1p {stop:.6e} 0 {MAX_STEP:.6e}
+write run.raw
+.endc
+.end
+"""
+
+
+def simulate(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.time()
+    with open(folder / f"{name}.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                env={**os.environ, "PDK": "ihp-sg13g2"}).returncode
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    log_text = (folder / f"{name}.log").read_text(errors="replace")
+    if status != 0 or re.search(r"^\s*error|simulation interrupted|timestep too small", log_text, re.I | re.M):
+        fail(f"ngspice failed in {name} (exit {status}); see {folder / (name + '.log')}")
+    (folder / "run.raw").rename(folder / f"{name}.raw")
+    return raw.read_raw(folder / f"{name}.raw"), cpu, time.time() - start
+
+
+LOOP_SAVES = ["v(xpll.ref)", "v(xpll.div)", "v(xpll.vctrl)", "v(xpll.cz)", "v(xpll.osc_p)", "v(xpll.osc_n)",
+              "v(clk_out_p)", "v(clk_out_n)", "v(pump_en)", "v(preset)", "v(lock)", "v(out_en)",
+              "i(vvdd)", "i(vvcc)"]
+
+
+def run_loop(plot_path):
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    if corner != "tt":
+        fail(f"not built yet at {corner}: the transistor loop runs at the typical corner only so far")
+    folder, header, cells = setup_folder()
+    volts = {"vdd": float(os.environ.get("SIGNOFF_VDD", 1.2)), "vcc": float(os.environ.get("SIGNOFF_VCC", 2.5))}
+
+    # pre-run: reset, writes and preset with the pump off; it also carries every HBT node for the rating
+    probe = deck(folder, header, cells, PRESET_END, 0.0, [])
+    texts = [("cells.spice", (folder / "cells.spice").read_text()), ("loop.sp", probe)]
+    plain = hbt.hbt_pairs(texts, "npn13G2")
+    rated = hbt.hbt_pairs(texts, "npn13G2v")
+    if not plain:
+        fail("no npn13G2 found in the loop deck")
+    saves = sorted(set(LOOP_SAVES) | {f"v({node})" for _, c, e in plain + rated for node in (c, e) if node != "0"})
+    pre, cpu, wall = simulate(folder, "prerun", deck(folder, header, cells, PRESET_END, 0.0, saves))
+    print(f"sim_cpu_s_per_us = {cpu / (PRESET_END * 1e6):.1f}")
+    vce, device = hbt.vce_max(pre, plain)
+    print(f"hbt_vce_max_v = {vce:.3f}")
+    print(f"note: largest npn13G2 Vce at {device}, over the first {PRESET_END * 1e9:.0f} ns")
+    if rated:
+        vce_rated, _ = hbt.vce_max(pre, rated)
+        print(f"hbtv_vce_max_v = {vce_rated:.3f}")
+
+    # release edge and the divided-clock edges with the pump off
+    t = pre["time"]
+    release = edges.crossings(t, pre["v(pump_en)"], volts["vdd"] / 2, "rise")
+    if release.size == 0:
+        fail("the logic never released the preset in the pre-run")
+    ref_edges = edges.crossings(t, pre["v(xpll.ref)"], volts["vdd"] / 2, "rise")
+    div_edges = edges.crossings(t, pre["v(xpll.div)"], volts["vdd"] / 2, "rise")
+    release_edge = ref_edges[ref_edges < release[0]][-1]
+    later = div_edges[div_edges > release_edge + PHASE_STEP]
+    if later.size == 0:
+        fail("no divided-clock edge after the release in the pre-run")
+    ref_delay = (later[0] - PHASE_STEP - release_edge) % REF_PERIOD
+
+    stop = release[0] + ref_delay + SETTLE_TIME
+    data, cpu_main, wall_main = simulate(folder, "loop", deck(folder, header, cells, stop, ref_delay, LOOP_SAVES))
+    print(f"loop_cpu_s = {cpu_main:.0f}")
+    t = data["time"]
+    start = release[0] + ref_delay
+    ref_edges = edges.crossings(t, data["v(xpll.ref)"], volts["vdd"] / 2, "rise")
+    div_edges = edges.crossings(t, data["v(xpll.div)"], volts["vdd"] / 2, "rise")
+    verdict = phase.lock_verdict(ref_edges[ref_edges > start], div_edges[div_edges > start - REF_PERIOD / 2],
+                                 period=REF_PERIOD, hold_cycles=HOLD_CYCLES, tolerance=50e-12)
+    print(f"locked = {int(verdict['locked'])}")
+    print(f"static_phase_error_ps = {abs(verdict['static_phase_error']) * 1e12:.1f}")
+    if np.isfinite(verdict["settle_time"]):
+        print(f"settle_ns = {(verdict['settle_time'] - start) * 1e9:.0f}")
+    else:
+        print("note: the phase error did not settle")
+    print(f"slips = {verdict['slips']}")
+
+    # spur and power over the last hold window, where the loop is judged
+    window = t[-1] - HOLD_CYCLES * REF_PERIOD
+    out = data["v(clk_out_p)"] - data["v(clk_out_n)"]
+    out_edges = edges.crossings(t, out, 0.0, "rise")
+    if np.count_nonzero(out_edges > window) > 100:
+        clock_edges = out_edges[out_edges > window]
+    else:
+        print("note: the output gate is still closed at the end, so the spur is taken at the ring output")
+        osc = data["v(xpll.osc_p)"] - data["v(xpll.osc_n)"]
+        osc_edges = edges.crossings(t, osc, 0.0, "rise")
+        clock_edges = osc_edges[osc_edges > window]
+    print(f"ref_spur_dbc = {spur.ref_spur_dbc(clock_edges, f_ref=1 / REF_PERIOD):.1f}")
+    watts = power.average_power(t, {volts["vdd"]: data["i(vvdd)"], volts["vcc"]: data["i(vvcc)"]}, window, t[-1])
+    print(f"power_mw = {watts * 1e3:.2f}")
+    if plot_path:
+        plot.lock_plot(data, plot_path, vctrl="v(xpll.vctrl)", cz="v(xpll.cz)", ref="v(xpll.ref)",
+                       div="v(xpll.div)", level=volts["vdd"] / 2)
+
+
+def main():
+    if len(sys.argv) < 2:
+        fail("usage: loop.py loop|model [--plot PNG]")
+    what = sys.argv[1]
+    plot_path = None
+    if "--plot" in sys.argv:
+        plot_path = sys.argv[sys.argv.index("--plot") + 1]
+    if what == "model":
+        fail("not built yet: the real-number model and its block fits come with the band search")
+    if what != "loop":
+        fail(f"unknown bench {what}")
+    run_loop(plot_path)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,34 @@
+Blocks
+======
+
+Every analog block is one subcircuit in its own file under ``analog/``.
+The supplies are ``vdd`` (1.2 V CMOS), ``vcc`` (2.5 V HBT) and ``vss``.
+Bias pins named ``i_*`` receive a 20 uA copy of I_ref that the bias block
+sources from vcc, so every receiving block sinks it through its own
+diode-connected device (pin voltage between 0.2 V and vcc - 0.6 V).
+CMOS control pins swing 0 to vdd and are driven by kit buffer cells.
+CML pins swing 300 mV below vcc unless a block states otherwise.
+
+Ports
+-----
+
+========== ==================================================================== =========================
+block      ports, in order                                                       notes
+========== ==================================================================== =========================
+bias       vmid i_vi i_ring i_div2 i_div23a i_div23b i_div23c i_lvl i_pump       vmid is 0.6 V, I_ref R flat
+           i_tcc i_outbuf i_retime i_spare vdd vcc vss                           over temperature
+refbuf     ref_in ref_out vdd vss                                                kit buffer cells
+vi         vctrl vmid i_b iu vcc vss                                             iu sources I_u into the bank
+bandbank   iu b0 b1 b2 b3 tail1 tail2 tail3 tailr vdd vcc vss                    n0 = 10 units plus 1, 2, 4, 8
+ring       tail1 tail2 tail3 tailr i_b osc_p osc_n vcc vss                       three cascoded ECL stages
+div2       in_p in_n out_p out_n i_b vcc vss                                     CML divide by 2
+div23      clk_p clk_n modin_p modin_n p out_p out_n modout_p modout_n i_b       one 2/3 cell, p is CMOS
+           vdd vcc vss
+lvlshift   in_p in_n out i_b vdd vcc vss                                         CML to CMOS, 100 MHz
+pfd        ref div up upb dn dnb phase_ok vdd vss                                kit flip-flops
+pump       up upb dn dnb pump_en vctrl i_b vdd vcc vss                           250 uA each way
+filter     vctrl cz vmid preset vdd vss                                          Rz, Cz, Cp, preset switches
+tcc        vctrl cz vmid preset i_b vdd vcc vss                                  compensator current into cz
+outbuf     osc_p osc_n gate_p gate_n clk_out_p clk_out_n i_b vcc vss             loaded by the tile buffer
+retime     osc_p osc_n out_en clear gate_p gate_n i_b vdd vcc vss                falling-edge CML flop
+========== ==================================================================== =========================

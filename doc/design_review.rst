@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed before any design work by working concrete cases through it: headroom, range,
+stability and start-up at the worst corner, the logic's sequences, and the CPU time of the longest run.
+Each finding below was shown by a failing case. The table gives its severity, the fix and the run that
+covers it. Findings R2, R5, R6 and R10 concern the band search, the watchdog and the lock detector's
+sequences, which are built with the band search, so their coverage is listed as not yet run.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 20 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R1
+     - A change of N, or a comparator offset above 1.1 mV, rails the compensator's coupling node, and the
+       filter falls back to Cz = Cp with 13 degrees of phase margin.
+     - serious
+     - The coupling capacitor and output resistor are removed. The compensator current goes straight into
+       Cz and is clipped at 35 uA. The comparator pair is sized for an offset sigma of 0.67 mV.
+     - pump bench with 10 mismatch samples (static_phase_error_pump); loop run at tt
+     - see README results
+   * - R2
+     - A change of N whose band search ends 1 to 8% off target still misses 50 ps at 5 us.
+     - serious
+     - The slow pole is removed with the coupling network and tau_s is 0.5 us.
+     - settling row of the model
+     - not run (model not built)
+   * - R3
+     - ECL pairs driven from followers see 2 Vbe plus half the swing, up to 2.02 V at -40 C, against the
+       1.6 V rating of npn13G2.
+     - serious
+     - The ring's pairs are cascoded and the dividers stay CML without followers in the data path.
+     - hbt_vce_vco and hbt_vce_loop at every corner
+     - tt run; slow and fast pending
+   * - R4
+     - At Vctrl = 0.6 V a 1.2 V NMOS or PMOS input pair has no headroom, so the replica buffer and the
+       comparator lose their gain where every lock starts.
+     - serious
+     - Every amplifier that takes Vctrl or a TCC node uses an sg13_hv PMOS pair on vcc.
+     - pump bench prints the replica and comparator input transconductance across 0.35 to 0.85 V
+     - tt run
+   * - R5
+     - A watchdog sampling the reference fires at every lock, and a stopped reference left the gate open.
+     - serious
+     - The watchdog watches a toggle made every reference cycle, its flag is sticky, and it clears out_en
+       and pump_en until the reference domain restarts acquisition.
+     - logic bench stopped-reference case
+     - not built (watchdog comes with the band search)
+   * - R6
+     - An N that no band reaches passed calibration and a count-only detector declared a false lock.
+     - serious
+     - Lock also needs phase_ok for 64 cycles, and cal_failed rises when lock is not declared within 6 us.
+     - logic bench unreachable-N case
+     - phase_ok condition built; the case is not run (logic bench not built)
+   * - R7
+     - At power-up the CML retime flop settles by mismatch, so a growing oscillation can pass the gate.
+     - serious
+     - Reset holds the retime flop and the gate cleared until the logic releases it.
+     - powerup bench (edges_before_release, row powerup_gated)
+     - tt run
+   * - R8
+     - A slow-branch resistor with -2300 ppm/K moves tau_s to 0.43 us at 125 C and peaking to 1.63 dB.
+     - serious
+     - The slow branch uses rppd, like Rz.
+     - TCC crossing runs and the peaking row
+     - rppd used; crossing runs not yet made
+   * - R9
+     - The all-transistor lock run was budgeted on an assumed step time.
+     - minor
+     - Lock is judged by the settled phase error over 20 cycles, a 100 ns run is timed first, and the
+       bench has 90 minutes.
+     - loop bench prints sim_cpu_s_per_us and loop_cpu_s
+     - tt run
+   * - R10
+     - A count within one of 32 passes a loop stuck 2% off or ringing.
+     - minor
+     - The phase_ok condition of R6.
+     - logic bench lock cases
+     - built in the lock detector; the cases are not run (logic bench not built)
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 35 20
+
+   * - case
+     - failing case
+     - rule kept
+     - status
+   * - C1
+     - Lock cold with Vctrl high in its band, then heat to 125 C. I_ref R drifting by 5% moves V_mid and I_b,
+       and holding the frequency needs Vctrl beyond 0.85 V, while each row calibrates at its own temperature.
+     - The control window must hold the search error plus the full temperature and supply drift, and the
+       model gets a case that locks cold and heats to 125 C.
+     - not built (model); listed in signoff/pending
+   * - C2
+     - The 3.1 to 1 tail range leaves room for the ring's gain spread only, but I_b follows 1/R of rppd, so
+       the slow and fast corners miss 1.6 or 3.0 GHz.
+     - The range budget takes resistor and ring spreads together; a coarse mirror trim of I_u set once at
+       start-up is the planned remedy.
+     - see the range rows at the slow and fast corners in signoff/pending
+   * - C3
+     - With the reference stopped, lock and loss_of_lock sit in the stopped reference domain and read locked.
+     - The watchdog flag forces lock low and loss_of_lock high without the reference clock, and the
+       stopped-reference case checks both flags while the reference is still stopped.
+     - not built (watchdog); listed in signoff/pending
+   * - C4
+     - A write of N during the band search leaves bit 3 kept for the old N, so an N = 16 after N = 30 ends in
+       cal_failed.
+     - Every accepted write of N after start, in any state, clears the flags and restarts from gate closing
+       and preset, with cases that write N during the search and during acquisition.
+     - not built (frequency-change sequence); listed in signoff/pending
