@@ -7,7 +7,7 @@ PYTHON ?= python3
 all: logic
 
 logic:
-	$(MAKE) -f rtl/Makefile logic
+	$(MAKE) -C rtl logic
 
 # the closed loop at the typical corner, every analog block as transistors
 loop: logic

@@ -29,10 +29,12 @@ COSIM_LIBRARY = ROOT / "build" / "logic" / "pll_logic_cosim.so"
 REF_PERIOD = 10e-9
 N_DIVIDE = 30
 BAND = 12
-PRESET_END = 160e-9          # the pre-run covers reset, register writes and the preset
+PRESET_END = 170e-9          # the pre-run covers reset, register writes and the preset
 SETTLE_TIME = 1.6e-6         # loop run after the preset is released
 PHASE_STEP = 1e-9            # reference leads the divided clock at the release edge
 HOLD_CYCLES = 20
+PRESET_NODES = ["xpll.vctrl", "xpll.cz"]
+RING_START = ""
 MAX_STEP = 4e-12
 
 TYPICAL_HEADER = """\
@@ -121,18 +123,21 @@ def logic_lines(ref_delay):
     lines = [pwl("rst_n", [(0.0, 0), (ref_delay + 2.5 * REF_PERIOD, 1)]),
              pwl("wr_en", wr), pwl("addr", addr)]
     lines += [pwl(f"wdata{bit}", data[bit]) for bit in range(8)]
-    inputs = ["ref_logic", "div_logic", "phase_ok_logic", "rst_n", "wr_en", "addr"] + [f"wdata{b}" for b in range(8)]
-    outputs = ["band0", "band1", "band2", "band3", "p0", "p1", "p2", "preset", "pump_en", "out_en", "clear",
-               "lock", "loss_of_lock", "cal_failed"]
+    # vectors run most significant bit first, as the wrapper declares them
+    inputs = [f"wdata{bit}" for bit in range(7, -1, -1)] + ["addr", "wr_en", "rst_n", "phase_ok_logic", "div_logic",
+                                                            "ref_logic"]
+    outputs = ["cal_failed", "loss_of_lock", "lock", "clear", "out_en", "pump_en", "preset", "p2", "p1", "p0",
+               "band3", "band2", "band1", "band0"]
     lines += [
-        "aadc [" + " ".join(inputs) + "] [" + " ".join(f"d_{name}" for name in inputs) + "] adc_logic",
-        ".model adc_logic adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1p fall_delay=1p)",
-        "alogic [" + " ".join(f"d_{name}" for name in inputs) + "] [" + " ".join(f"d_{name}" for name in outputs)
+        "ainputs [" + " ".join(inputs) + "] [" + " ".join(f"d_{name}" for name in inputs) + "] to_digital",
+        ".model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)",
+        "acore [" + " ".join(f"d_{name}" for name in inputs) + "] [" + " ".join(f"d_{name}" for name in outputs)
         + "] logic_model",
-        f'.model logic_model d_cosim(simulation="{COSIM_LIBRARY}")',
-        "adac [" + " ".join(f"d_{name}" for name in outputs) + "] [" + " ".join(outputs) + "] dac_logic",
-        ".model dac_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=30p t_fall=30p)",
+        f'.model logic_model d_cosim(simulation="{COSIM_LIBRARY}" delay=150p)',
+        "aoutputs [" + " ".join(f"d_{name}" for name in outputs) + "] [" + " ".join(outputs) + "] to_analog",
+        ".model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p)",
     ]
+    lines += [f"c_{name} {name} 0 2f" for name in ["cal_failed", "loss_of_lock", "lock"]]
     return "\n".join(lines)
 
 
@@ -168,6 +173,10 @@ iload load_e 0 1m
 
 {logic_lines(ref_delay)}
 
+* start from the preset voltages; the logic asserts preset only at its first reference edge
+.ic {" ".join(f"v({node})={{0.6}}" for node in PRESET_NODES)}
+{RING_START}
+
 .control
 set num_threads=1
 option method=trap
@@ -179,7 +188,7 @@ write run.raw
 """
 
 
-def simulate(folder, name, text):
+def simulate(folder, name, text, stop):
     path = folder / f"{name}.sp"
     path.write_text(text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -193,7 +202,10 @@ def simulate(folder, name, text):
     if status != 0 or re.search(r"^\s*error|simulation interrupted|timestep too small", log_text, re.I | re.M):
         fail(f"ngspice failed in {name} (exit {status}); see {folder / (name + '.log')}")
     (folder / "run.raw").rename(folder / f"{name}.raw")
-    return raw.read_raw(folder / f"{name}.raw"), cpu, time.time() - start
+    data = raw.read_raw(folder / f"{name}.raw")
+    if data["time"][-1] < stop * 0.999:
+        fail(f"ngspice stopped at {data['time'][-1]:.4g} s in {name}, short of {stop:.4g} s")
+    return data, cpu, time.time() - start
 
 
 LOOP_SAVES = ["v(xpll.ref)", "v(xpll.div)", "v(xpll.vctrl)", "v(xpll.cz)", "v(xpll.osc_p)", "v(xpll.osc_n)",
@@ -216,7 +228,7 @@ def run_loop(plot_path):
     if not plain:
         fail("no npn13G2 found in the loop deck")
     saves = sorted(set(LOOP_SAVES) | {f"v({node})" for _, c, e in plain + rated for node in (c, e) if node != "0"})
-    pre, cpu, wall = simulate(folder, "prerun", deck(folder, header, cells, PRESET_END, 0.0, saves))
+    pre, cpu, wall = simulate(folder, "prerun", deck(folder, header, cells, PRESET_END, 0.0, saves), PRESET_END)
     print(f"sim_cpu_s_per_us = {cpu / (PRESET_END * 1e6):.1f}")
     vce, device = hbt.vce_max(pre, plain)
     print(f"hbt_vce_max_v = {vce:.3f}")
@@ -239,7 +251,7 @@ def run_loop(plot_path):
     ref_delay = (later[0] - PHASE_STEP - release_edge) % REF_PERIOD
 
     stop = release[0] + ref_delay + SETTLE_TIME
-    data, cpu_main, wall_main = simulate(folder, "loop", deck(folder, header, cells, stop, ref_delay, LOOP_SAVES))
+    data, cpu_main, wall_main = simulate(folder, "loop", deck(folder, header, cells, stop, ref_delay, LOOP_SAVES), stop)
     print(f"loop_cpu_s = {cpu_main:.0f}")
     t = data["time"]
     start = release[0] + ref_delay
