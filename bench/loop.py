@@ -33,7 +33,7 @@ PRESET_END = 170e-9          # the pre-run covers reset, register writes and the
 SETTLE_TIME = 1.6e-6         # loop run after the preset is released
 PHASE_STEP = 1e-9            # reference leads the divided clock at the release edge
 HOLD_CYCLES = 20
-PRESET_NODES = ["xpll.vctrl", "xpll.cz"]
+PRESET_NODES = ["xpll.vctrl", "xpll.cz", "xpll.xtcc.fast", "xpll.xtcc.slow"]
 RING_START = ""
 MAX_STEP = 4e-12
 

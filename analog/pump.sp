@@ -1,0 +1,45 @@
+.subckt pump up upb dn dnb pump_en vctrl i_b vdd vcc vss
+
+* bias sink and pump_en gate
+xmb0 i_b i_b vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ unit 2u/2u at 10 uA, long for matching
+xmb1 nb1 i_b vss vss sg13_lv_nmos w=4.1u l=2u ng=2 as=1.39p ad=0.779p ps=9.56u pd=4.86u $ 2.5% wide, trims the low drain voltage under xms1
+xmb2 pbb i_b vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 20 uA for the buffer bias
+xms1 pb pump_en nb1 vss sg13_hv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ hv, takes vcc when pump_en is low
+
+* pump_en low stops the 20 uA into pb, so pb rises to vcc, nd falls to vss and both sources go dark
+xmp0 pb pb vcc vcc sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u $ unit 10u/2u at 10 uA
+xmp1 nd pb vcc vcc sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u $ 20 uA into the dn diode
+xmn3 nd3 nd vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u $ 2 units of 4u/2u, 20 uA
+xmn3c nd ncb nd3 vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u $ keeps xmn3 at the drain voltage of xmnd
+
+* dn cascode bias, a quarter-width diode so the source keeps about 0.15 v across it
+xmp3 ncb pb vcc vcc sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u $ 10 uA
+xmn5 ncb ncb vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ w/l a quarter of the unit
+
+* up and dn sources, 12.5 units each
+xmpu nup pb vcc vcc sg13_hv_pmos w=250u l=2u ng=25 as=49p ad=49p ps=270u pd=270u $ 25 units, 250 uA
+xmnd nds nd vss vss sg13_lv_nmos w=100u l=2u ng=25 as=19.6p ad=19.6p ps=114u pd=114u $ 25 units, 250 uA
+xmnc ndn ncb nds vss sg13_lv_nmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124u pd=104u $ wide, so vctrl = 0.35 v still leaves it saturated
+cnup nup vss 20f $ wire load
+cndn ndn vss 20f $ wire load
+
+* up steering, hv so that a high vctrl cannot overstress the gates
+xmsuo vctrl upb nup nup sg13_hv_pmos w=14u l=0.5u ng=2 as=4.76p ad=2.66p ps=29.4u pd=14.8u $ small, its crossing charge sets the up-dn skew
+xmsud dummy up nup nup sg13_hv_pmos w=14u l=0.5u ng=2 as=4.76p ad=2.66p ps=29.4u pd=14.8u $ same as xmsuo
+
+* dn steering
+xmsdo vctrl dn ndn vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u $ minimum length for fast edges
+xmsdd dummy dnb ndn vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u $ same as xmsdo
+
+* replica buffer bias
+xmp2 pbb pbb vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u $ 20 uA
+
+* replica buffer, unity gain, holds dummy at vctrl
+xmbt tail pbb vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u $ 40 uA tail
+xmba bx vctrl tail tail sg13_hv_pmos w=100u l=1u ng=10 as=22p ad=19p ps=124u pd=104u $ wide for gm and low vsg at vctrl = 0.85 v
+xmbb dummy dummy tail tail sg13_hv_pmos w=100u l=1u ng=10 as=22p ad=19p ps=124u pd=104u $ same as xmba
+xmbl1 bx bx vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ long for matching
+xmbl2 dummy bx vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ same as xmbl1
+xcd dummy vss cap_cmim w=36u l=36u $ 2 pF, absorbs the charge of a lone up or dn pulse
+cdummy dummy vss 30f $ wire load
+.ends
