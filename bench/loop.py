@@ -34,7 +34,8 @@ SETTLE_TIME = 1.6e-6         # loop run after the preset is released
 PHASE_STEP = 1e-9            # reference leads the divided clock at the release edge
 HOLD_CYCLES = 20
 PRESET_NODES = ["xpll.vctrl", "xpll.cz", "xpll.xtcc.fast", "xpll.xtcc.slow"]
-RING_START = ""
+# the ring starts from its balanced operating point, so one short current pulse kicks it off
+RING_START = "ikick xpll.osc_p 0 pulse(0 300u 20p 20p 20p 100p)"
 MAX_STEP = 4e-12
 
 TYPICAL_HEADER = """\
@@ -72,6 +73,7 @@ def setup_folder():
         folder.mkdir(parents=True)
         header = TYPICAL_HEADER.format(models=kit_root() / "libs.tech" / "ngspice" / "models")
         cells = "\n".join((ROOT / "analog" / f"{cell}.sp").read_text() for cell in LEAF_CELLS)
+        cells += "\n" + (kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice").read_text()
     shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     return folder, header, cells
 
@@ -102,7 +104,7 @@ def logic_lines(ref_delay):
         fail(f"the logic is not built: {COSIM_LIBRARY} is missing (run make logic)")
     cycle = lambda k: ref_delay + k * REF_PERIOD + REF_PERIOD / 2  # noqa: E731
     start_word = (BAND << 4) | 0b11
-    writes = [(4, 0, N_DIVIDE), (5, 1, start_word)]
+    writes = [(4, 0, N_DIVIDE), (6, 1, start_word)]
     # register inputs change at the reference's falling edge, half a cycle clear of the sampling edge
     wr, addr, data = [(0.0, 0)], [(0.0, 0)], [[(0.0, 0)] for _ in range(8)]
     for k, address, word in writes:
@@ -180,6 +182,8 @@ iload load_e 0 1m
 .control
 set num_threads=1
 option method=trap
+* the HBT self-heating model breaks gmin stepping of the whole core; 10 GOhm to ground on every node cures it
+option rshunt=1e10
 save {' '.join(saves)}
 tran 1p {stop:.6e} 0 {MAX_STEP:.6e}
 write run.raw
