@@ -31,11 +31,11 @@ xm1b db fast sb sb sg13_hv_pmos w=200u l=2u ng=10 as=44p ad=38p ps=244u pd=204u 
 xmka da i_b vss vss sg13_lv_nmos w=16u l=8u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u $ 4 units, 10 uA
 xfa ga da vss ga sg13_lv_pmos w=40u l=0.25u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u $ wide, keeps da near 0.45 v
 xmfa ga ptb vcc vcc sg13_hv_pmos w=80u l=4u ng=16 as=16.7p ad=15.2p ps=96.7u pd=86.1u $ 40 uA, sets the follower pole above the loop
-cda da vss 300f $ loop compensation
+xcda da vss cap_cmim w=14.1u l=14.1u $ 300 ff, loop compensation
 xmkb db i_b vss vss sg13_lv_nmos w=16u l=8u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u $ same as xmka
 xfb gb db vss gb sg13_lv_pmos w=40u l=0.25u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u $ same as xfa
 xmfb gb ptb vcc vcc sg13_hv_pmos w=80u l=4u ng=16 as=16.7p ad=15.2p ps=96.7u pd=86.1u $ same as xmfa
-cdb db vss 300f $ same as cda
+xcdb db vss cap_cmim w=14.1u l=14.1u $ same as xcda
 xm2a sa ga vss vss sg13_hv_nmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u $ long for matching with xm3a
 xm2b sb gb vss vss sg13_hv_nmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u $ same as xm2a
 xrg sa sb vss rppd w=2u l=19.6u $ g = 2/r = 0.7 mS

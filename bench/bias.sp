@@ -6,7 +6,6 @@ bias block: reference current, vmid, start-up, compliance and power
 .lib cornerHBT.lib hbt_typ
 .include ../analog/bias.sp
 .param vdd=1.2 vcc=2.5
-.temp 27
 
 * supplies ramp from zero in 100 ns
 vdd vdd 0 dc {vdd} pwl(0 0 100n {vdd})

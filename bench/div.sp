@@ -10,7 +10,6 @@ divider chain at up to 3 GHz: ratio, div2 speed, power, hbt stress, cmos edges
 .include ../../main/analog/lvlshift.sp
 .include ../../main/analog/divchain.sp
 .param vdd=1.2 vcc=2.5
-.temp 27
 
 .param fin=3e9 b0=1 b1=1 b2=1
 .param tedge={0.15/fin}

@@ -7,7 +7,6 @@ logic_cosim: control logic in d_cosim, outputs through kit buffers
 .lib cornerHBT.lib hbt_typ
 .include sg13g2_stdcell.spice
 .param vdd=1.2 vcc=2.5
-.temp 27
 .options method=trap
 
 * dlopen() takes this path unchanged, so a relative path is taken from the

@@ -28,15 +28,17 @@ COSIM_LIBRARY = ROOT / "build" / "logic" / "pll_logic_cosim.so"
 
 REF_PERIOD = 10e-9
 N_DIVIDE = 30
-BAND = 12
+BAND = 15
 PRESET_END = 170e-9          # the pre-run covers reset, register writes and the preset
-SETTLE_TIME = 1.6e-6         # loop run after the preset is released
+SETTLE_TIME = 1.5e-6         # loop run after the preset is released
 PHASE_STEP = 1e-9            # reference leads the divided clock at the release edge
 HOLD_CYCLES = 20
+LOCAL_FOLDER = "tt"
 PRESET_NODES = ["xpll.vctrl", "xpll.cz", "xpll.xtcc.fast", "xpll.xtcc.slow"]
 # the ring starts from its balanced operating point, so one short current pulse kicks it off
 RING_START = "ikick xpll.osc_p 0 pulse(0 300u 20p 20p 20p 100p)"
-MAX_STEP = 4e-12
+# 33 points per 3 GHz cycle: a 5 ps bound doubled the run time for no change in lock
+MAX_STEP = 10e-12
 
 TYPICAL_HEADER = """\
 .lib {models}/cornerMOSlv.lib mos_tt
@@ -67,7 +69,7 @@ def setup_folder():
         header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
         cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     else:
-        folder = ROOT / "build" / "loop" / "tt"
+        folder = ROOT / "build" / "loop" / LOCAL_FOLDER
         if folder.exists():
             shutil.rmtree(folder)
         folder.mkdir(parents=True)
@@ -297,6 +299,12 @@ def main():
     plot_path = None
     if "--plot" in sys.argv:
         plot_path = sys.argv[sys.argv.index("--plot") + 1]
+    if "--band" in sys.argv:
+        global BAND
+        BAND = int(sys.argv[sys.argv.index("--band") + 1])
+    if "--folder" in sys.argv:
+        global LOCAL_FOLDER
+        LOCAL_FOLDER = sys.argv[sys.argv.index("--folder") + 1]
     if what == "model":
         fail("not built yet: the real-number model and its block fits come with the band search")
     if what != "loop":

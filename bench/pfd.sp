@@ -8,7 +8,6 @@ pfd bench: pulse widths, dead zone and phase check at tt
 .include ../../main/analog/refbuf.sp
 .include ../../main/analog/pfd.sp
 .param vdd=1.2 vcc=2.5
-.temp 27
 
 vdd vdd 0 {vdd}
 

@@ -11,7 +11,6 @@ powerup bench: outbuf and retime from supply ramp through clear release and gate
 .param fosc=3g
 .param t_grow=15n tau_grow=1n
 .param t_release=30n t_open=32.1n t_close=38.05n
-.temp 27
 
 * supplies ramp in 10 ns, with separate sources for the power of the blocks
 vccb vcc_blk 0 pwl(0 0 10n {vcc})

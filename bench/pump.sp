@@ -9,7 +9,6 @@ pump, filter and tcc at lock, static phase error
 .include /work/main/analog/filter.sp
 .include /work/main/analog/tcc.sp
 .param vdd=1.2 vcc=2.5
-.temp 27
 .options method=trap
 
 .param vmid=0.6 tref=10n tpulse=300p

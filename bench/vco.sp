@@ -8,7 +8,6 @@ vco oscillator bench, tuning curves of vi, bandbank and ring
 .include ../../main/analog/bandbank.sp
 .include ../../main/analog/ring.sp
 .param vdd=1.2 vcc=2.5
-.temp 27
 
 * supplies, the bias stand-ins and the loads have their own sources
 vcc vcc 0 {vcc}

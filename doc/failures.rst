@@ -1,0 +1,333 @@
+Design failures
+===============
+
+Each entry is a try that did not work, with its cause and the fix that stands in the design now.
+
+Closed loop
+-----------
+
+Operating point of the whole core failed
+   With every block in one deck the operating point ended in NaN from the self-heating node of an npn13G2
+   during gmin stepping, and source stepping failed too. A shunt of 10 GOhm from every node to ground
+   (``option rshunt=1e10``) lets gmin stepping finish. It leaks 60 pA from a 0.6 V node, which moves the
+   control voltage by about 1.5 mV/us with the pump off and is far below the pump's correction.
+
+Transient stopped at the first reference fall after reset
+   With a 4 ps maximum step the loop deck stopped at exactly 15 ns ("timestep too small", 5e-24 s) on
+   whichever HBT was nearest to its limit, at the reference's falling edge after the logic had come out of
+   reset. A 10 GOhm shunt, a smaller breakpoint limit and a start-up sense transistor of another kind all
+   failed the same way. A 5 or 10 ps maximum step or a tighter reltol ran through. The cause inside
+   ngspice's event handling was not found, so the loop bench checks that every run reaches its end time.
+
+Outputs of the logic read 0 at the operating point
+   d_cosim starts every output at 0, so the preset and the clear are low while the operating point is
+   found and the control voltage floats. The deck starts the filter and TCC nodes at 0.6 V with ``.ic``,
+   and the logic asserts preset at its first reference edge.
+
+Replacement start-up sense device in the bias block
+   An lv NMOS in place of the start-up sense npn released the kick before the core had settled at -40 C,
+   and the operating point landed at 13 uA instead of 20 uA. The npn stays.
+
+Run time of the transistor loop
+   At a 4 or 5 ps maximum step the loop ran at about 3.5 s of CPU per simulated ns, so the 1.5 us of
+   settling would have taken about 90 minutes. The step is bounded at 10 ps (33 points a cycle at
+   3 GHz), which halves the time.
+
+
+Bias block
+----------
+
+Junction areas written in the wrong unit
+   The first netlist gave ``as=4u`` for a 10 um wide hv PMOS, which the
+   model reads as 4 square millimetres. The operating point was still right,
+   but the transient start-up ended in a state with 2 mA in every output and
+   V_mid at 2.4 V, because the huge drain junctions charged for microseconds.
+   Junction areas are now given in square metres (``as=3.4p``), computed with
+   the kit's own finger formula.
+
+Start-up sensed on the delta-Vbe side never let go safely
+   The start-up sense transistor first took its base from the 8x emitter
+   node, where it carries only 1/8 of the core current (about 0.75 uA). Its
+   vdd pull-up of 0.3 to 0.5 uA left less than a factor of two of margin at
+   the fast corner, and the kick node floated to -0.27 V while vdd ramped.
+   The sense transistor now copies the 1x transistor (about 6 uA), and the
+   pull-up is 0.6 to 1.4 uA, so release needs the bipolars to conduct and
+   keeps a factor of five.
+
+Slow approach after the start-up releases
+   With a 1 um by 1 um start-up NMOS the core reached 2% only after 440 ns
+   at the slow corner, because the start-up current of about 20 uA slews the
+   gate line of the thirteen mirror outputs (about 2 pF). A 2 um wide device
+   cuts that to 300 ns at the slow corner. A 4 um device gave no further gain
+   because the overshoot then decays with the loop time constant (about 60 ns).
+
+Operating-point message from the HBT model
+   The first operating point of a temperature run prints "The temperature
+   limiting function received NaN" during gmin stepping. It comes from a
+   trial iteration of the self-heating node of npn13G2, and the converged
+   point agrees with the end of the start-up transient to 0.02%. A nodeset
+   on the core nodes suppresses it at 27 C but not at -40 C, so the bench
+   carries none.
+
+
+Oscillator (vi, bandbank, ring)
+-------------------------------
+
+Ring latched instead of oscillating
+  Three differential stages wired straight through are non-inverting, so the first try settled to a
+  static state. Stage 1 now takes its inputs crossed.
+
+Operating point of the ring bench failed with NaN
+  An ``.ic`` on a follower output, and ideal tail current sources, made the operating point fail
+  ("temperature limiting function received NaN" from the HBT self-heating model, then gmin and
+  source stepping failed). The bench now starts from the plain operating point and kicks the ring
+  with one 100 ps current pulse into ``osc_p``.
+
+Parasitic oscillation with differential load capacitors
+  With the stage capacitance placed between ``op`` and ``on`` only, the common mode was unloaded and
+  a 30 GHz parasitic oscillation rode on the waveform at low tail current. The capacitors now go
+  from each output to vcc.
+
+Frequency grew slower than the tail current
+  With PMOS-only loads the frequency rose 2.2 times for 3.2 times the current. Near threshold the
+  triode load clamps the top of the swing, so the low bands ran fast. A fixed rppd in parallel with
+  the replica-controlled PMOS carries most of the low-current load and fixed the low end. The rest
+  of the compression comes from fixed delays (followers and the HBTs themselves), about 8 ps a
+  stage, which more follower current or a larger emitter did not remove.
+  The remaining exponent (d ln f / d ln I about 0.8) is made up in the V-to-I. ``I_b R_v`` is 1.75 V
+  instead of 2.27 V, so Kvco/f comes out near 0.44 /V at ``V_mid`` and the adjacent bands overlap
+  by more than the plan's 13%.
+
+rppd too short for its nominal value
+  A short rppd (under 2 um) carries 2 x 35 Ohm um / w of contact resistance, so resistor loads
+  sized from the sheet value alone came out 20 to 30% high.
+
+Bench operating point slow at the cold corner
+  At the fast corner (-40 C) every transient's operating point fell back to source stepping and the
+  bench took 4.7 CPU minutes. ``.nodeset`` values fixed the cold corner but broke the operating
+  point at tt and at the slow corner. ``.option rshunt=1e12`` in the bench halves the cold-corner
+  operating point and leaves tt unchanged. The Vctrl mid point is now run on bands 0, 5, 10 and 15
+  only.
+
+Range at the slow and fast corners (spot check, ideal 20 uA bias)
+  tt gives 1.32 to 3.36 GHz, slow 1.04 to 2.56 GHz and fast 1.75 to 4.51 GHz, so the ring's
+  current-to-frequency gain moves by -22% and +32%, more than the 25% that the tail range
+  absorbs. Slow misses 3.0 GHz and fast misses 1.6 GHz. This is still open.
+
+
+Divider chain (div)
+-------------------
+
+Operating point of the whole chain
+   The DC operating point of divchain did not converge (gmin and source stepping both failed), because every
+   latch has a metastable balanced solution. The bench now ramps vcc, vdd, the bias copies and the divide code
+   from zero in 1 ns, and the ring sources are referred to vcc, so the solution at t = 0 is all zeros.
+
+Maximum time step
+   With a maximum step of 10 ps the transient stopped with "timestep too small" at the div2 input followers.
+   A 5 ps maximum step runs cleanly and costs about 1.7 s of CPU per ns of the whole chain.
+
+Scalars lost between transient runs
+   Vectors made with let belong to the current plot, and each tran opens a new one, so the running HBT maximum
+   only covered the last run and the frequency sweep stopped after its first point. Scalars that span runs
+   are now kept in control variables (set) and read back after each tran.
+
+Start-up edge counted as a period (slow corner)
+   At the slow corner the first output edge after 2 ns was still a start-up edge, so N = 16 read as 8 and then 16.
+   The ratio is now taken from the second, third and fourth rising edges after 2 ns, and the two periods must agree.
+
+Level shift pair in saturation, then above 1.6 V
+   The hv PMOS diodes on vcc sit 1.25 V below vcc at 100 uA, so the steering pair, driven straight from the input
+   followers, had 0.46 V of forward base-collector bias and a slow turn-off. A 0.4 V drop in a resistor after each
+   follower (bypassed by a 24 fF cap) cured that, but the idle collector then rose to about 0.55 V below vcc over an
+   emitter 0.4 V lower, and the npn13G2 pair reached Vce 1.63 V at tt and 1.71 V at the fast corner. The pair is
+   now npn13G2v, and the bench prints its Vce apart (hbtv_vce_max_v).
+
+Mirror ratio of the tails
+   sg13_lv_nmos at L = 0.5 um (and at 1 um) gives 13% more current at the tail's 0.8 V than the 0.46 V of its
+   diode, so the unit ratios alone set the swing 13% high. Load resistors are sized on the measured current, and
+   the gate reference of the 2/3 cell (whose leg sits at the diode's own drain voltage through an hv cascode) is
+   sized for mid-swing of the measured latch swing.
+
+
+Pump, filter and TCC
+--------------------
+
+Comparator clip and G cannot both come from a pair's tail
+  A degenerated hv PMOS pair reaches its clip only when fully steered, and its
+  extrapolated linear range is at least 2 n U_T (67 mV) times (1 + gm R / 2).
+  G = 0.7 mS with a 35 uA clip asks for 50 mV, so a plain degenerated pair
+  gives either G or the clip. The comparator was changed to two flipped
+  voltage followers (input device at a fixed 10 uA, shunt NMOS carrying the
+  signal) with rppd between the sources, so G = 2/R and the knee sits at
+  2 x 17.5 uA. Above the knee the output grows by at most the 10 uA of the
+  input device, so the output at 100 mV is 46 uA.
+
+hv PMOS threshold misread
+  The first sizing read v(source) as V_SG with the gate at 0.6 V, so hv PMOS
+  V_SG looked 0.6 V larger than it is (0.7 to 0.9 V near 20 uA, not 1.3 to
+  1.5 V). The first flipped follower had a PMOS shunt whose gate then sat above
+  the input source and cut the input device off. The shunt is an NMOS now.
+
+Flipped follower too slow, then ringing
+  With the shunt and output copies (hv NMOS, 20u/4u) on the input device's
+  drain, the local loop crossed over near 7 MHz (loop gain is
+  gm2 x R/2, only about 0.25). An lv PMOS follower between the drain and the
+  shunt gates removed that load, which made the loop ring at about 30 MHz with
+  100 fF on the drain node. 300 fF gives a clean step. The comparator still
+  lags by about 17 ns at 4 MHz (open problem).
+
+dn current fell with vctrl
+  The lv NMOS dn source (2u unit, L = 2u) lost 6% between vctrl = 0.85 V and
+  0.35 V because of DIBL. A cascode biased from a quarter-width diode, and a
+  matching cascode in the diode leg, hold the dn current within 0.7% over the
+  window.
+
+Wide up switches added a fixed charge each cycle
+  hv PMOS steering switches of 40u and 80u delivered -8 and -37 fC a cycle
+  against the dn side, because both switches sit near cut-off while up and upb
+  cross. 14u switches leave about -3 fC (-12 ps).
+
+Output imbalance of the comparator
+  The output copy on the slow side drives cz (0.35 to 0.85 V) while its
+  reference device sits at 1.0 to 1.5 V, so the output at zero input was
+  +0.4 to +0.9 uA. The PMOS output mirror is 39u against 40u, which centres the
+  imbalance (+0.24 uA at 0.35 V, -0.2 uA at 0.85 V).
+
+Bench details
+  tran 2p forced a 2 ps step and took 30 s a point; tran 50p takes about 2 s.
+  Vectors made in the op plot are gone after tran, so the bench carries its
+  results in shell variables. The clip test missed its 100 mV crossing at the
+  slow corner (tau_s longer) in an 80 ns run; the V_mid run is now 150 ns.
+
+
+Reference path, PFD, output buffer and retime
+---------------------------------------------
+
+PFD reset delay cell doubled the pulse
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A ``sg13g2_dlygate4sd1_1`` after the reset gate gave up and dn pulses of 480 to
+520 ps at zero phase offset. The kit flip-flop's own reset-to-output time is
+about 280 ps, because the reset reaches ``Q`` through the master latch while the
+clock is high. The delay cell was removed and the reset gate became a
+``sg13g2_nand2_2`` on ``Q``, which gives 344 ps at tt.
+
+Pump pair skew of 100 ps
+~~~~~~~~~~~~~~~~~~~~~~~~
+``upb`` was first taken from ``Q`` through an inverter and a buffer while ``up``
+came from ``Q_N`` through one inverter, so ``upb`` fell 100 ps after ``up`` rose.
+Each output now has one inverter, on ``Q_N`` for ``up`` and on ``Q`` for ``upb``,
+and the weaker inverter on the earlier net brings the skew to 18 ps (rising)
+and 26 ps (falling).
+
+Altered source delay had no effect
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first PFD bench ran one transient per offset and changed the divider delay
+with ``alter``. Every offset printed the same widths, because the change did not
+reach the source and the measures kept their values. The bench now runs a single
+transient with a PWL divider whose offset changes from cycle to cycle.
+
+Comparison in a control block wrote a file
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+``let x = a > 0.6`` in an ngspice control block is an output redirection and
+wrote a file named ``0.6``. Comparisons use ``gt`` and ``lt``.
+
+Bias node took 30 ns to charge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With 1 um long hv NMOS mirror fingers the outbuf tail (70 fingers) put about
+0.7 pF on ``i_b``, which the 20 uA input charged in about 30 ns, so the power
+figure was taken before the tail had settled. The fingers are now 1 um by
+0.5 um, with a quarter of the gate area, and the bias settles within 5 ns of
+the current.
+
+Bump on the closed output when the gate opens
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the gate closed, the clock pair's common emitter floated 110 mV above its
+working level. Its discharge when the gate opened took current from the output
+and put a 90 mV bump on ``clk_out``. A 20 uA keep-alive sink on that node
+lowers the bump to 44 mV, and 37 mV once the clock pair went from Nx=2 to Nx=1, at the cost of a 4 mV ripple on the closed output.
+
+Ideal current into an HBT emitter at the operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A device check that forced a DC current out of an ``npn13G2`` emitter failed
+every operating point method. Emitter currents are now set by a resistor, and
+in benches by a current source that ramps from zero with the supplies.
+
+Operating point with ideal sources on the gate pins
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A small-signal deck that held ``gate_p`` and ``gate_n`` of outbuf on ideal
+voltage sources, and ``osc_p`` and ``osc_n`` of both blocks at 2.35 V, failed
+every operating point method on the first clock-pair HBT. The same blocks
+converge at full supplies when the gate pins are driven through resistors,
+or by retime as in the power-up bench.
+
+
+Logic
+-----
+
+vlnggen named the library ".so"
+   The first try passed only ``.sv`` files to ``vlnggen``. The script takes the
+   library name from the first argument that ends in ``.v``, so with no such
+   argument it would fall back to an empty base name. The fix is to keep the
+   co-simulation wrapper as ``rtl/cosim/pll_logic_cosim.v``, which also keeps
+   it out of ``read_slang rtl/*.sv``.
+
+read_slang took the wrapper as its top
+   With the wrapper in ``rtl/*.sv``, slang elaborated only its auto-detected
+   top (``pll_logic_cosim``) and ``synth -top pll_logic`` failed with "module
+   not found". Moving the wrapper to ``rtl/cosim/`` fixed it.
+
+Gray decode rejected by Verilator
+   ``^gray[7:i]`` in a loop is a part select with a variable bound, which
+   Verilator refuses, and a loop that reads its own result trips ALWCOMBORDER.
+   The decode is now an XOR of the Gray value shifted by 1 to 7.
+
+Transient stopped at 140 ns
+   ``tran 20p 5u`` (maximum step 20 ps by default) stopped at 140.3 ns with
+   "timestep too small ... vss#branch" and 2.5e-23 s. Maximum steps of 2, 5,
+   10, 30, 50, 100, 200 and 500 ps and 1 ns ran through, so it is a clash of
+   step size and event times near the d_cosim output truncation, not a logic
+   fault. The bench bounds the step at 1 ns and checks that the run reached
+   its end, because ngspice still ran the measures on the 140 ns of data.
+   The cause inside d_cosim was not found.
+
+Outputs at 0 until the first reference edge
+   ``d_cosim`` starts every output at 0, and Verilator starts every flop at 0
+   and sees no reset edge when ``rst_n`` is low from time 0. A reset pulse that
+   falls at 2 ns did not help, because the reset synchroniser's output is
+   already 0. The outputs take their reset values on the first reference edge
+   (5 ns in the bench). Left as is and documented; the loop deck should put
+   its first reference edge early.
+
+A missing library is not fatal
+   With a wrong ``simulation`` path ngspice prints "d_cosim failed to load
+   simulation binary" and runs on with every output at 0. The bench counts
+   measures that did not run, so the figures cannot pass silently.
+
+
+Measurement code
+----------------
+
+ngspice sffm parameter order
+   A phase-modulated test clock written as ``sffm(vo va fc mdi fs)`` ran at
+   100 MHz, because ngspice orders the source as ``sffm(vo va fm mdi fc)``
+   with the carrier fifth. The deck ``tests/cases/pm_clock.sp`` now gives the
+   modulating frequency third and says so.
+
+Stand-in HBT without parameters
+   A resistor stand-in for npn13G2 in a test deck stopped ngspice with
+   "Mismatch: 0 formal but 1 actual params" on ``Nx=1``. The stand-in
+   subcircuit now declares ``params: nx=1``.
+
+Spur read high after a plain detrend
+   Removing the mean period with a straight-line fit and then taking the
+   Fourier amplitude at 100 MHz read a 0.05 rad tone 0.33 dB high over four
+   reference periods (0.05 dB over ten), because a tone over whole periods
+   still correlates with the fitted slope. The ramp and the tone are now
+   fitted together, which is exact for a pure tone.
+
+False slip at the end of a run
+   The last reference edge of a record, whose divided edge falls after the
+   end of the run, read as a missing edge and a -0.7 period error, so a
+   locked loop lagging by 0.3 period read unlocked. Only reference windows
+   that lie wholly inside the record are now counted.
