@@ -1,75 +1,102 @@
-powerup bench: outbuf and retime from supply ramp through clear release and gate open and close, tt
+powerup bench: bias, oscillator, retime and outbuf from a supply ramp through clear release and gate open and close, tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .lib cornerHBT.lib hbt_typ
 .include sg13g2_stdcell.spice
+.include ../../main/analog/bias.sp
+.include ../../main/analog/vi.sp
+.include ../../main/analog/bandbank.sp
+.include ../../main/analog/ring.sp
+.include ../../main/analog/div2.sp
 .include ../../main/analog/outbuf.sp
 .include ../../main/analog/retime.sp
 .param vdd=1.2 vcc=2.5
-.param fosc=3g
-.param t_grow=15n tau_grow=1n
-.param t_release=30n t_open=32.1n t_close=38.05n
+.param t_ramp=100n
+.param t_release=280n t_open=282.1n t_close=288.05n
 
-* supplies ramp in 10 ns, with separate sources for the power of the blocks
-vccb vcc_blk 0 pwl(0 0 10n {vcc})
-vcca vcc 0 pwl(0 0 10n {vcc})
-vddb vdd_blk 0 pwl(0 0 10n {vdd})
-vdda vdd 0 pwl(0 0 10n {vdd})
+* supplies ramp from zero
+* outbuf and retime have their own sources for the power figure
+vcca vcc 0 pwl(0 0 {t_ramp} {vcc})
+vdda vdd 0 pwl(0 0 {t_ramp} {vdd})
+vccb vcc_blk 0 pwl(0 0 {t_ramp} {vcc})
+vddb vdd_blk 0 pwl(0 0 {t_ramp} {vdd})
 
-* i_ref copies from the bias block, starting behind the supplies
-iob vcc ib_out pwl(0 0 5n 0 15n 20u)
-irt vcc ib_rt pwl(0 0 5n 0 15n 20u)
+* bias, with 40 kOhm (0.8 V at 20 uA) on the pins of blocks left out
+xbias vmid i_vi i_ring i_div2 i_div23a i_div23b i_div23c i_lvl i_pump i_tcc i_outbuf i_retime i_spare
++ vdd vcc 0 bias
+rdiv23a i_div23a 0 40k
+rdiv23b i_div23b 0 40k
+rdiv23c i_div23c 0 40k
+rlvl i_lvl 0 40k
+rpump i_pump 0 40k
+rtcc i_tcc 0 40k
+rspare i_spare 0 40k
 
-* ring stand-in: a 3 GHz oscillation that grows from 1e-3 of full swing,
-* with CML levels (high vcc, low vcc - 0.3 V) through the ring's 300 ohm
-bamp amp 0 v=min(1, 1e-3*exp(max(0, time-t_grow)/tau_grow)) * (time > t_grow)
-bosp osc_p_src 0 v=v(vcc) - 0.15 + 0.15*v(amp)*tanh(2.5*sin(6.283185307*fosc*time))/tanh(2.5)
-bosn osc_n_src 0 v=v(vcc) - 0.15 - 0.15*v(amp)*tanh(2.5*sin(6.283185307*fosc*time))/tanh(2.5)
-rosp osc_p_src osc_p 300
-rosn osc_n_src osc_n 300
-cosp osc_p 0 10f
-cosn osc_n 0 10f
+* vctrl held by the filter preset
+vpre vctrl_src 0 0.6
+rpre vctrl_src vctrl 3k
+
+* band 15, every bit high from power-up
+vband band 0 pwl(0 0 {t_ramp} {vdd})
+
+* oscillator with the divider input as a load
+* no start kick: the closed gate loads osc_p and osc_n unequally, which is
+* enough to start the ring
+xvi vctrl vmid i_vi iu vcc 0 vi
+xbank iu band band band band tail1 tail2 tail3 tailr vdd vcc 0 bandbank
+xring tail1 tail2 tail3 tailr i_ring osc_p osc_n vcc 0 ring
+xdiv osc_p osc_n div_p div_n i_div2 vcc 0 div2
+cdiv_p div_p 0 5f
+cdiv_n div_n 0 5f
 
 * control pins from kit buffers on vdd, with clear high from power-up
-vclr clear_src 0 pwl(0 0 10n {vdd} {t_release} {vdd} {t_release+50p} 0)
+vclr clear_src 0 pwl(0 0 {t_ramp} {vdd} {t_release} {vdd} {t_release+50p} 0)
 ven en_src 0 pwl(0 0 {t_open} 0 {t_open+50p} {vdd} {t_close} {vdd} {t_close+50p} 0)
-xbclr clear clear_src vdd 0 sg13g2_buf_2
-xben out_en en_src vdd 0 sg13g2_buf_2
+xbuf_clr clear clear_src vdd 0 sg13g2_buf_1
+xbuf_oen out_en en_src vdd 0 sg13g2_buf_1
 
-xrt osc_p osc_n out_en clear gate_p gate_n ib_rt vdd_blk vcc_blk 0 retime
-xob osc_p osc_n gate_p gate_n clk_out_p clk_out_n ib_out vcc_blk 0 outbuf
-* gate wire between the blocks
-cgp gate_p 0 10f
-cgn gate_n 0 10f
+xrt osc_p osc_n out_en clear gate_p gate_n i_retime vdd_blk vcc_blk 0 retime
+xob osc_p osc_n gate_p gate_n clk_out_p clk_out_n i_outbuf vcc_blk 0 outbuf
+
+* wire between the blocks
+cw_osc_p osc_p 0 15f
+cw_osc_n osc_n 0 15f
+cw_gate_p gate_p 0 10f
+cw_gate_n gate_n 0 10f
+cw_vctrl vctrl 0 20f
+cw_vmid vmid 0 20f
+cw_iu iu 0 10f
 
 * tile clock buffer: npn13G2 pair, 1 mA tail, 50 fF of wire a side
+vtile vcc_tile 0 pwl(0 0 {t_ramp} {vcc})
 cwp clk_out_p 0 50f
 cwn clk_out_n 0 50f
 xqtp tile_n clk_out_p tile_e 0 npn13G2 Nx=1
 xqtn tile_p clk_out_n tile_e 0 npn13G2 Nx=1
-rtp vcc tile_p 300
-rtn vcc tile_n 300
-itile tile_e 0 pwl(0 0 10n 1m)
+rtp vcc_tile tile_p 300
+rtn vcc_tile tile_n 300
+itile tile_e 0 pwl(0 0 {t_ramp} 1m)
 
 .option noinit
 .control
 set num_threads=1
 option method=trap
-tran 1p 41n 0 2p
+* a 10 ps or longer step limit stops some runs with "timestep too small"
+tran 1p 291n 0 8p
 
 let diff = v(clk_out_p) - v(clk_out_n)
-let period = 1/3g
+let osc_diff = v(osc_p) - v(osc_n)
 
 * release and gate times at the block pins
+let failed = 0
 let release = -1
 let t_en_rise = -1
 let t_en_fall = -1
 meas tran release when v(clear)=0.6 fall=1
 meas tran t_en_rise when v(out_en)=0.6 rise=1
 meas tran t_en_fall when v(out_en)=0.6 fall=1
-let failed = 0
 if release < 0
   let failed = failed + 1
 end
@@ -78,6 +105,28 @@ if t_en_rise < 0
 end
 if t_en_fall < 0
   let failed = failed + 1
+end
+
+* ring start and growth, and its swing and frequency over the 10 ns before release
+let ring_start = -1
+let ring_full = -1
+let t_c0 = -1
+let t_c1 = -1
+let t_s0 = release - 10n
+meas tran ring_start when osc_diff=0.1 rise=1
+meas tran osc_top max osc_diff from=$&t_s0 to=$&release
+meas tran osc_bottom min osc_diff from=$&t_s0 to=$&release
+let full_level = 0.9*osc_top
+meas tran ring_full when osc_diff=$&full_level rise=1
+meas tran t_c0 when osc_diff=0 rise=1 td=$&t_s0
+meas tran t_c1 when osc_diff=0 rise=11 td=$&t_s0
+meas tran vmid_v find v(vmid) at=$&release
+let period = (t_c1 - t_c0)/10
+let osc_ghz = 1e-9/period
+let osc_swing_mv = (osc_top - osc_bottom)*1e3/2
+if (ring_start lt 0) or (ring_full lt 0) or (t_c0 lt 0) or (t_c1 lt 0)
+  let failed = failed + 1
+  let period = 1/3g
 end
 
 * first edge above 100 mV and the count before release
@@ -142,7 +191,6 @@ let open_bump_mv = (bump - rest)*1e3
 
 * the gate must cross while the oscillator is low: time from the falling
 * oscillator edge to the gate's zero crossing, against half a period
-let osc_diff = v(osc_p) - v(osc_n)
 meas tran gate_open when v(gate_p)=v(gate_n) rise=1 td=$&t_en_rise
 meas tran gate_shut when v(gate_p)=v(gate_n) fall=1 td=$&t_en_fall
 let t_back = gate_open - period
@@ -159,41 +207,45 @@ meas tran late_edge when diff=0.1 rise=1 td=$&after
 let edges_after_close = late_edge gt 0
 
 * power over ten periods with the gate open and full swing
-let t_p0 = 34n
-let t_p1 = 34n + 10*period
+let t_p0 = t_en_rise + 1.9n
+let t_p1 = t_p0 + 10*period
 let supply_power = -(v(vcc_blk)*i(vccb) + v(vdd_blk)*i(vddb))
 meas tran power avg supply_power from=$&t_p0 to=$&t_p1
 let power_mw = power*1e3
 
-* largest vce of every hbt in the two blocks
-let vce_q1 = vecmax(v(clk_out_n) - v(xob.top))
-let vce_q2 = vecmax(v(clk_out_p) - v(xob.top))
-let vce_q3 = vecmax(v(xob.top) - v(xob.tail))
-let vce_qb1 = vecmax(v(xrt.clock_n) - v(xrt.clock_tail))
-let vce_qb2 = vecmax(v(xrt.clock_p) - v(xrt.clock_tail))
-let vce_qfp = vecmax(v(vcc_blk) - v(xrt.ck_p))
-let vce_qfn = vecmax(v(vcc_blk) - v(xrt.ck_n))
-let vce_qm1 = vecmax(v(xrt.m_n) - v(xrt.m_track))
-let vce_qm2 = vecmax(v(xrt.m_p) - v(xrt.m_track))
-let vce_qm3 = vecmax(v(xrt.m_n) - v(xrt.m_hold))
-let vce_qm4 = vecmax(v(xrt.m_p) - v(xrt.m_hold))
-let vce_qm5 = vecmax(v(xrt.m_track) - v(xrt.master_tail))
-let vce_qm6 = vecmax(v(xrt.m_hold) - v(xrt.master_tail))
-let vce_qs1 = vecmax(v(xrt.s_n) - v(xrt.s_track))
-let vce_qs2 = vecmax(v(xrt.s_p) - v(xrt.s_track))
-let vce_qs3 = vecmax(v(xrt.s_n) - v(xrt.s_hold))
-let vce_qs4 = vecmax(v(xrt.s_p) - v(xrt.s_hold))
-let vce_qs5 = vecmax(v(xrt.s_track) - v(xrt.slave_tail))
-let vce_qs6 = vecmax(v(xrt.s_hold) - v(xrt.slave_tail))
-let vce_qgp = vecmax(v(vcc_blk) - v(gate_p))
-let vce_qgn = vecmax(v(vcc_blk) - v(gate_n))
-let hbt_vce_max_v = 0
-foreach name vce_q1 vce_q2 vce_q3 vce_qb1 vce_qb2 vce_qfp vce_qfn vce_qm1 vce_qm2 vce_qm3 vce_qm4 vce_qm5 vce_qm6 vce_qs1 vce_qs2 vce_qs3 vce_qs4 vce_qs5 vce_qs6 vce_qgp vce_qgn
-  if $name gt hbt_vce_max_v
-    let hbt_vce_max_v = $name
-    set worst = $name
+* largest vce of every npn13G2, the grounded emitters of the bias first,
+* then the others as collector and emitter pairs
+let hbt_vce_max_v = max(vecmax(v(xbias.node_a)), max(vecmax(v(xbias.node_c)), vecmax(v(xbias.kick))))
+set worst = xbias
+let hbt_count = 3
+set hbt = ( xring.c1a tail1 xring.c1b tail1 xring.on1 xring.c1a xring.op1 xring.c1b vcc xring.fp1 vcc xring.fn1 )
+set hbt = ( $hbt xring.c2a tail2 xring.c2b tail2 xring.on2 xring.c2a xring.op2 xring.c2b vcc xring.fp2 vcc xring.fn2 )
+set hbt = ( $hbt xring.c3a tail3 xring.c3b tail3 osc_n xring.c3a osc_p xring.c3b vcc xring.fp3 vcc xring.fn3 )
+set hbt = ( $hbt xring.vrep xring.rcm xring.rcm tailr )
+set hbt = ( $hbt vcc xdiv.ck_p vcc xdiv.ck_n )
+set hbt = ( $hbt xdiv.m_n xdiv.mt xdiv.m_p xdiv.mt xdiv.m_n xdiv.mh xdiv.m_p xdiv.mh xdiv.mt xdiv.mtail xdiv.mh xdiv.mtail )
+set hbt = ( $hbt div_n xdiv.st div_p xdiv.st div_n xdiv.sh div_p xdiv.sh xdiv.st xdiv.stail xdiv.sh xdiv.stail )
+set hbt = ( $hbt clk_out_n xob.top clk_out_p xob.top xob.top xob.tail )
+set hbt = ( $hbt xrt.clock_n xrt.clock_tail xrt.clock_p xrt.clock_tail vcc_blk xrt.ck_p vcc_blk xrt.ck_n )
+set hbt = ( $hbt xrt.m_n xrt.m_track xrt.m_p xrt.m_track xrt.m_n xrt.m_hold xrt.m_p xrt.m_hold )
+set hbt = ( $hbt xrt.m_track xrt.master_tail xrt.m_hold xrt.master_tail )
+set hbt = ( $hbt xrt.s_n xrt.s_track xrt.s_p xrt.s_track xrt.s_n xrt.s_hold xrt.s_p xrt.s_hold )
+set hbt = ( $hbt xrt.s_track xrt.slave_tail xrt.s_hold xrt.slave_tail vcc_blk gate_p vcc_blk gate_n )
+set hbt = ( $hbt tile_n tile_e tile_p tile_e )
+let k = 1
+while k lt $#hbt
+  let j = k + 1
+  set collector = $hbt[$&k]
+  set emitter = $hbt[$&j]
+  let vce = vecmax(v($collector) - v($emitter))
+  if vce gt hbt_vce_max_v
+    let hbt_vce_max_v = vce
+    set worst = "$collector/$emitter"
   end
+  let hbt_count = hbt_count + 1
+  let k = k + 2
 end
+
 * npn13G2v, rated 2.5 V, printed apart
 let vce_q4 = vecmax(v(clk_out_p) - v(xob.tail))
 let vce_q4dummy = vecmax(v(clk_out_n) - v(xob.tail))
@@ -203,7 +255,14 @@ let hbtv_vce_max_v = max(max(vce_q4, vce_q4dummy), max(vce_qmc, vce_qsc))
 
 let first_edge_ns = first_edge*1e9
 let release_ns = release*1e9
+let ring_start_ns = ring_start*1e9
+let ring_full_ns = ring_full*1e9
 let shortest_ps = shortest*1e12
+echo "ring_start_ns = $&ring_start_ns"
+echo "ring_full_ns = $&ring_full_ns"
+echo "osc_ghz = $&osc_ghz"
+echo "osc_swing_mv = $&osc_swing_mv"
+echo "vmid_v = $&vmid_v"
 echo "first_edge_ns = $&first_edge_ns"
 echo "release_ns = $&release_ns"
 echo "edges_before_release = $&edges_before"
@@ -215,6 +274,7 @@ echo "open_bump_mv = $&open_bump_mv"
 echo "gate_open_after_fall_ps = $&gate_open_ps"
 echo "gate_shut_after_fall_ps = $&gate_shut_ps"
 echo "power_mw = $&power_mw"
+echo "hbt_count = $&hbt_count"
 echo "hbt_vce_max_v = $&hbt_vce_max_v"
 echo "hbt_vce_worst = $worst"
 echo "hbtv_vce_max_v = $&hbtv_vce_max_v"
