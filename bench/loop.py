@@ -30,8 +30,8 @@ REF_PERIOD = 10e-9
 N_DIVIDE = 30
 BAND = 15
 PRESET_END = 170e-9          # the pre-run covers reset, register writes and the preset
-SETTLE_TIME = 1.5e-6         # loop run after the preset is released
-PHASE_STEP = 1e-9            # reference leads the divided clock at the release edge
+SETTLE_TIME = 1.35e-6        # loop run after the preset is released
+PHASE_STEP = 1e-9            # the divided clock leads the reference by this much at the release edge
 HOLD_CYCLES = 20
 LOCAL_FOLDER = "tt"
 PRESET_NODES = ["xpll.vctrl", "xpll.cz", "xpll.xtcc.fast", "xpll.xtcc.slow"]
@@ -80,6 +80,26 @@ def setup_folder():
     return folder, header, cells
 
 
+def without_repeats(text):
+    """The sign-off netlist carries a kit cell once for every block that uses it; keep one of equal copies."""
+    seen = {}
+    kept = []
+    last = 0
+    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends.*?$", text, re.I | re.M | re.S):
+        name = match.group(1).lower()
+        body = match.group(0)
+        kept.append(text[last:match.start()])
+        last = match.end()
+        if name in seen:
+            if seen[name] != body:
+                fail(f"two different subcircuits named {match.group(1)} in the netlist")
+            continue
+        seen[name] = body
+        kept.append(body)
+    kept.append(text[last:])
+    return "".join(kept)
+
+
 def kit_cells_missing(text):
     """Kit standard cells used by the upper levels but not defined in the netlist, copied from the kit."""
     defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", text, re.I | re.M))
@@ -100,11 +120,11 @@ def kit_cells_missing(text):
     return "\n".join(found[name] for name in sorted(lacking))
 
 
-def logic_lines(ref_delay):
+def logic_lines():
     """The logic through d_cosim: register writes for N = 30 and a start with the band forced."""
     if not COSIM_LIBRARY.exists():
         fail(f"the logic is not built: {COSIM_LIBRARY} is missing (run make logic)")
-    cycle = lambda k: ref_delay + k * REF_PERIOD + REF_PERIOD / 2  # noqa: E731
+    cycle = lambda k: k * REF_PERIOD + REF_PERIOD / 2  # noqa: E731
     start_word = (BAND << 4) | 0b11
     writes = [(4, 0, N_DIVIDE), (6, 1, start_word)]
     # register inputs change at the reference's falling edge, half a cycle clear of the sampling edge
@@ -124,7 +144,7 @@ def logic_lines(ref_delay):
             level_now = level
         return f"v{name} {name} 0 pwl({' '.join(steps)})"
 
-    lines = [pwl("rst_n", [(0.0, 0), (ref_delay + 2.5 * REF_PERIOD, 1)]),
+    lines = [pwl("rst_n", [(0.0, 0), (2.5 * REF_PERIOD, 1)]),
              pwl("wr_en", wr), pwl("addr", addr)]
     lines += [pwl(f"wdata{bit}", data[bit]) for bit in range(8)]
     # vectors run most significant bit first, as the wrapper declares them
@@ -145,14 +165,35 @@ def logic_lines(ref_delay):
     return "\n".join(lines)
 
 
-def deck(folder, header, cells, stop, ref_delay, saves, kick=True):
+def reference(stop, moved_edge=None, moved_to=None):
+    """Rising edges every period from t = 0; from edge moved_edge on they follow moved_to."""
+    times = []
+    edge = 0
+    while True:
+        if moved_edge is not None and edge >= moved_edge:
+            rise = moved_to + (edge - moved_edge) * REF_PERIOD
+        else:
+            rise = edge * REF_PERIOD
+        if rise > stop:
+            break
+        times.append(rise)
+        edge += 1
+    points = []
+    for rise in times:
+        fall = rise + REF_PERIOD / 2
+        points.append(f"{rise:.6e} 0 {rise + 50e-12:.6e} {{vdd}} {fall:.6e} {{vdd}} {fall + 50e-12:.6e} 0")
+    return "vref ref_src 0 pwl(" + "\n+ ".join(points) + ")"
+
+
+def deck(folder, header, cells, stop, saves, moved_edge=None, moved_to=None):
+    cells = without_repeats(cells)
     extra = kit_cells_missing(cells)
     upper = "\n".join((ROOT / name).read_text() for name in UPPER_FILES)
-    (folder / "cells.spice").write_text(cells + "\n" + extra + "\n" + upper + "\n")
+    (folder / "loop_cells.spice").write_text(cells + "\n" + extra + "\n" + upper + "\n")
     (folder / "header.spice").write_text(header)
     return f"""* durabletileclock closed loop at N = {N_DIVIDE}
 .include header.spice
-.include cells.spice
+.include loop_cells.spice
 
 * supplies of the IP, and a separate one for the tile's clock buffer
 vvdd vdd 0 {{vdd}}
@@ -160,7 +201,7 @@ vvcc vcc 0 {{vcc}}
 vload vccl 0 {{vcc}}
 
 * reference through 50 Ohm with 50 ps edges
-vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6e} 50p 50p {REF_PERIOD / 2 - 50e-12:.6e} {REF_PERIOD:.6e})
+{reference(stop, moved_edge, moved_to)}
 rref ref_src ref_in 50
 
 xpll ref_in clk_out_p clk_out_n band0 band1 band2 band3 p0 p1 p2 preset pump_en out_en clear
@@ -175,7 +216,7 @@ rload_p vccl load_p 300
 rload_n vccl load_n 300
 iload load_e 0 1m
 
-{logic_lines(ref_delay)}
+{logic_lines()}
 
 * start from the preset voltages; the logic asserts preset only at its first reference edge
 .ic {" ".join(f"v({node})={{0.6}}" for node in PRESET_NODES)}
@@ -227,14 +268,14 @@ def run_loop(plot_path):
     volts = {"vdd": float(os.environ.get("SIGNOFF_VDD", 1.2)), "vcc": float(os.environ.get("SIGNOFF_VCC", 2.5))}
 
     # pre-run: reset, writes and preset with the pump off; it also carries every HBT node for the rating
-    probe = deck(folder, header, cells, PRESET_END, 0.0, [])
-    texts = [("cells.spice", (folder / "cells.spice").read_text()), ("loop.sp", probe)]
+    probe = deck(folder, header, cells, PRESET_END, [])
+    texts = [("loop_cells.spice", (folder / "loop_cells.spice").read_text()), ("loop.sp", probe)]
     plain = hbt.hbt_pairs(texts, "npn13G2")
     rated = hbt.hbt_pairs(texts, "npn13G2v")
     if not plain:
         fail("no npn13G2 found in the loop deck")
     saves = sorted(set(LOOP_SAVES) | {f"v({node})" for _, c, e in plain + rated for node in (c, e) if node != "0"})
-    pre, cpu, wall = simulate(folder, "prerun", deck(folder, header, cells, PRESET_END, 0.0, saves), PRESET_END)
+    pre, cpu, wall = simulate(folder, "prerun", deck(folder, header, cells, PRESET_END, saves), PRESET_END)
     print(f"sim_cpu_s_per_us = {cpu / (PRESET_END * 1e6):.1f}")
     vce, device = hbt.vce_max(pre, plain)
     print(f"hbt_vce_max_v = {vce:.3f}")
@@ -251,16 +292,24 @@ def run_loop(plot_path):
     ref_edges = edges.crossings(t, pre["v(xpll.ref)"], volts["vdd"] / 2, "rise")
     div_edges = edges.crossings(t, pre["v(xpll.div)"], volts["vdd"] / 2, "rise")
     release_edge = ref_edges[ref_edges < release[0]][-1]
-    later = div_edges[div_edges > release_edge + PHASE_STEP]
-    if later.size == 0:
-        fail("no divided-clock edge after the release in the pre-run")
-    ref_delay = (later[0] - PHASE_STEP - release_edge) % REF_PERIOD
+    index = int(round(release_edge / REF_PERIOD))
+    buffer_delay = release_edge - index * REF_PERIOD
+    target = div_edges[np.argmin(np.abs(div_edges - release_edge))]
+    if abs(target - release_edge) > REF_PERIOD / 2:
+        fail("no divided-clock edge near the release edge in the pre-run")
 
-    stop = release[0] + ref_delay + SETTLE_TIME
-    data, cpu_main, wall_main = simulate(folder, "loop", deck(folder, header, cells, stop, ref_delay, LOOP_SAVES), stop)
+    # the release edge moves to 1 ns after the divided edge, which the ring and divider never see
+    moved_to = target + PHASE_STEP - buffer_delay
+    stop = moved_to + SETTLE_TIME
+    data, cpu_main, wall_main = simulate(folder, "loop", deck(folder, header, cells, stop, LOOP_SAVES, index, moved_to),
+                                         stop)
     print(f"loop_cpu_s = {cpu_main:.0f}")
+    judge(data, moved_to + buffer_delay - REF_PERIOD / 4, volts, plot_path or folder / "lock_transient.png")
+
+
+def judge(data, start, volts, plot_path):
+    """Lock, static phase error, spur and power of a loop run whose loop closed at start."""
     t = data["time"]
-    start = release[0] + ref_delay
     ref_edges = edges.crossings(t, data["v(xpll.ref)"], volts["vdd"] / 2, "rise")
     div_edges = edges.crossings(t, data["v(xpll.div)"], volts["vdd"] / 2, "rise")
     verdict = phase.lock_verdict(ref_edges[ref_edges > start], div_edges[div_edges > start - REF_PERIOD / 2],
@@ -287,9 +336,8 @@ def run_loop(plot_path):
     print(f"ref_spur_dbc = {spur.ref_spur_dbc(clock_edges, f_ref=1 / REF_PERIOD):.1f}")
     watts = power.average_power(t, {volts["vdd"]: data["i(vvdd)"], volts["vcc"]: data["i(vvcc)"]}, window, t[-1])
     print(f"power_mw = {watts * 1e3:.2f}")
-    if plot_path:
-        plot.lock_plot(data, plot_path, vctrl="v(xpll.vctrl)", cz="v(xpll.cz)", ref="v(xpll.ref)",
-                       div="v(xpll.div)", level=volts["vdd"] / 2)
+    plot.lock_plot(data, plot_path, vctrl="v(xpll.vctrl)", cz="v(xpll.cz)", ref="v(xpll.ref)",
+                   div="v(xpll.div)", level=volts["vdd"] / 2)
 
 
 def main():

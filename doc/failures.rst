@@ -331,3 +331,29 @@ False slip at the end of a run
    end of the run, read as a missing edge and a -0.7 period error, so a
    locked loop lagging by 0.3 period read unlocked. Only reference windows
    that lie wholly inside the record are now counted.
+
+Power-up bench (bias, oscillator, retime, outbuf)
+-------------------------------------------------
+
+Step limits of 10 ps and more stop the run
+  With the whole oscillator in the power-up deck, a maximum step of 12, 15 or 20 ps, or no limit at
+  all, stopped the transient with "timestep too small" between 125 and 135 ns, in an HBT of the
+  bias, the ring or the divider, while the bias start-up lifts V_mid. ``rshunt=1e10``, gear
+  integration and ``xmu=0.45`` did not help (the last two failed earlier). A 10 ps limit passed that
+  point but stopped 2.9 ns after a release at 302 ns, and passed with the release at 280 ns, so it
+  was not used. 8 ps passed at both release times, and 5 ps passed at 300 ns. The deck uses 8 ps.
+  The release at 300 ns leaves undamped trapezoidal ringing of about 1 mV on the enable inputs of
+  retime, which may be where the 10 ps runs lose convergence. That was not proved.
+
+A 700 ns release costs more than 7 CPU minutes
+  The deck holds about 160 PSP devices, and their evaluation takes 80% of each Newton iteration
+  (about 2 ms an iteration, 6.4 ms a 10 ps step). A release at 700 ns would need 71,000 steps. The
+  release was moved to 280 ns, about 110 ns after the ring reaches full swing (171 ns) and once
+  V_mid has settled. The band bits come from a source instead of four kit buffers, and the bias
+  pins of the blocks left out end in resistors instead of diodes, which removes 19 MOS devices.
+  KLU and looser vntol and abstol saved under 5% each and were left out.
+
+The ring starts without a kick
+  The closed gate loads osc_p and osc_n unequally during the ramp. That seed grows to full swing
+  within about 4 ns once the tails carry current (near 168 ns), so the power-up deck carries no
+  start kick.
