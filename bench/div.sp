@@ -5,10 +5,10 @@ divider chain at up to 3 GHz: ratio, div2 speed, power, hbt stress, cmos edges
 .lib cornerCAP.lib cap_typ
 .lib cornerHBT.lib hbt_typ
 .include sg13g2_stdcell.spice
-.include ../../main/analog/div2.sp
-.include ../../main/analog/div23.sp
-.include ../../main/analog/lvlshift.sp
-.include ../../main/analog/divchain.sp
+.include ../analog/div2.sp
+.include ../analog/div23.sp
+.include ../analog/lvlshift.sp
+.include ../analog/divchain.sp
 .param vdd=1.2 vcc=2.5
 
 .param fin=3e9 b0=1 b1=1 b2=1

@@ -9,9 +9,9 @@ logic_cosim: control logic in d_cosim, outputs through kit buffers
 .param vdd=1.2 vcc=2.5
 .options method=trap
 
-* dlopen() takes this path unchanged, so a relative path is taken from the
-* directory ngspice runs in (the run folder), not from this deck
-.model logic_model d_cosim simulation="../../main/build/logic/pll_logic_cosim.so"
+* dlopen() takes this name unchanged and searches LD_LIBRARY_PATH for it, so run
+* the deck with LD_LIBRARY_PATH pointing at build/logic of the project
+.model logic_model d_cosim simulation="pll_logic_cosim.so"
 + delay=150p
 
 vdd vdd 0 {vdd}

@@ -30,7 +30,9 @@ REF_PERIOD = 10e-9
 N_DIVIDE = 30
 BAND = 15
 PRESET_END = 170e-9          # the pre-run covers reset, register writes and the preset
-SETTLE_TIME = 1.35e-6        # loop run after the preset is released
+# loop run after the release; it ends before the logic declares lock (about 1.3 us after the release),
+# because a 10 ps step stops ngspice a few ns after the gate opens, and the gate is checked by bench powerup
+SETTLE_TIME = 1.25e-6
 PHASE_STEP = 1e-9            # the divided clock leads the reference by this much at the release edge
 HOLD_CYCLES = 20
 LOCAL_FOLDER = "tt"

@@ -5,8 +5,8 @@ pfd bench: pulse widths, dead zone and phase check at tt
 .lib cornerCAP.lib cap_typ
 .lib cornerHBT.lib hbt_typ
 .include sg13g2_stdcell.spice
-.include ../../main/analog/refbuf.sp
-.include ../../main/analog/pfd.sp
+.include ../analog/refbuf.sp
+.include ../analog/pfd.sp
 .param vdd=1.2 vcc=2.5
 
 vdd vdd 0 {vdd}

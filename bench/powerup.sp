@@ -5,13 +5,13 @@ powerup bench: bias, oscillator, retime and outbuf from a supply ramp through cl
 .lib cornerCAP.lib cap_typ
 .lib cornerHBT.lib hbt_typ
 .include sg13g2_stdcell.spice
-.include ../../main/analog/bias.sp
-.include ../../main/analog/vi.sp
-.include ../../main/analog/bandbank.sp
-.include ../../main/analog/ring.sp
-.include ../../main/analog/div2.sp
-.include ../../main/analog/outbuf.sp
-.include ../../main/analog/retime.sp
+.include ../analog/bias.sp
+.include ../analog/vi.sp
+.include ../analog/bandbank.sp
+.include ../analog/ring.sp
+.include ../analog/div2.sp
+.include ../analog/outbuf.sp
+.include ../analog/retime.sp
 .param vdd=1.2 vcc=2.5
 .param t_ramp=100n
 .param t_release=280n t_open=282.1n t_close=288.05n

@@ -5,9 +5,9 @@ pump, filter and tcc at lock, static phase error
 .lib cornerCAP.lib cap_typ
 .lib cornerHBT.lib hbt_typ
 .include sg13g2_stdcell.spice
-.include /work/main/analog/pump.sp
-.include /work/main/analog/filter.sp
-.include /work/main/analog/tcc.sp
+.include ../analog/pump.sp
+.include ../analog/filter.sp
+.include ../analog/tcc.sp
 .param vdd=1.2 vcc=2.5
 .options method=trap
 

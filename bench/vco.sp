@@ -4,9 +4,9 @@ vco oscillator bench, tuning curves of vi, bandbank and ring
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .lib cornerHBT.lib hbt_typ
-.include ../../main/analog/vi.sp
-.include ../../main/analog/bandbank.sp
-.include ../../main/analog/ring.sp
+.include ../analog/vi.sp
+.include ../analog/bandbank.sp
+.include ../analog/ring.sp
 .param vdd=1.2 vcc=2.5
 
 * supplies, the bias stand-ins and the loads have their own sources

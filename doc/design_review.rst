@@ -65,8 +65,9 @@ Findings on the plan
      - At power-up the CML retime flop settles by mismatch, so a growing oscillation can pass the gate.
      - serious
      - Reset holds the retime flop and the gate cleared until the logic releases it.
-     - powerup bench (edges_before_release, row powerup_gated)
-     - tt run
+     - powerup bench, with the real bias and ring starting from zero supplies (edges_before_release,
+       row powerup_gated)
+     - met at tt
    * - R8
      - A slow-branch resistor with -2300 ppm/K moves tau_s to 0.43 us at 125 C and peaking to 1.63 dB.
      - serious

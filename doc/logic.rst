@@ -13,6 +13,24 @@ locked, the lock time-out and the reference watchdog are not built yet. Until
 the band search exists, a start loads the band register into ``band`` whether
 override is set or not.
 
+Rules for the parts not built yet
+---------------------------------
+
+The following rules bind the band search, the frequency-change sequence and
+the watchdog when they are built.
+
+- Every accepted write of N after a start, in any state including
+  ``cal_failed``, clears the flags and restarts the sequence from gate
+  closing and preset. The logic bench writes N during the band search and
+  during acquisition (for example N = 30, then N = 16 at 0.6 us).
+- The watchdog flag, from the divided-clock domain, forces ``lock`` low and
+  ``loss_of_lock`` high without the reference clock. The stopped-reference
+  case checks both flags while the reference is still stopped, not only
+  after it returns.
+- The preset must hold long enough for the filter and TCC nodes to reach
+  V_mid through its 3 kOhm source (about 150 ns for 51 pF), or V_mid gets a
+  stiffer source, because the plan's 70 ns is too short for it.
+
 Registers
 ---------
 

@@ -31,7 +31,7 @@ bench/, run by `signoff sim signoff/pll.toml BENCH --corner CORNER`.
 | 1. range, band 0 at 0.35 V | at most 1.6 GHz | 1.323 / 1.038 / 1.747 GHz | tt / slow / fast | schematic | vco | met at tt and slow, missed at fast (pending) |
 | 1. range, band 15 at 0.85 V | at least 3.0 GHz | 3.356 / 2.565 / 4.514 GHz | tt / slow / fast | schematic | vco | met at tt and fast, missed at slow (pending) |
 | 1. band overlap | at least 10% | 16.1 / 11.9 / 19.4% | tt / slow / fast | schematic | vco | met |
-| 2. static phase error, pump bench | at most 100 ps | 55.2 ps, worst of 10 mismatch samples | tt | schematic | pump | met |
+| 2. static phase error, pump bench | at most 100 ps | 48.8 ps, worst of 10 mismatch samples | tt | schematic | pump | met |
 | 2. static phase error, closed loop | at most 100 ps | LOOP_SPE | tt | schematic | loop | LOOP_SPE_STATUS |
 | 3. reference spur | at most -32 dBc | LOOP_SPUR | tt | schematic | loop | LOOP_SPUR_STATUS |
 | 4. bandwidth, every N | 2.5 to 6 MHz | not built | every | model | model | pending |
