@@ -28,6 +28,24 @@ Replacement start-up sense device in the bias block
    An lv NMOS in place of the start-up sense npn released the kick before the core had settled at -40 C,
    and the operating point landed at 13 uA instead of 20 uA. The npn stays.
 
+Transient stopped a few ns after the gate opened
+   Two loop runs at a 10 ps step stopped with "timestep too small" at 1.458 and 1.466 us, on an HBT of the
+   retime flop or the ring, 6 ns after the logic declared lock and released the clear. The loop itself had
+   locked by then (phase error within 50 ps of its final value from 0.86 us after the release). The
+   power-up bench opens the same gate cleanly at an 8 ps step, so the loop run now ends 1.25 us after the
+   release, before the logic's lock declaration, and the gate opening stays with the power-up bench.
+
+Initial phase error read 3 ns instead of 1 ns
+   The first loop run shifted the whole reference to set the phase at the release edge. The band and N
+   writes then moved with the reference, so the ring and divider history changed and the measured error
+   at the release was 3.2 ns. The reference now runs unchanged up to the release edge, which alone moves
+   to 1 ns after the divided edge found in the pre-run.
+
+Benches named a run folder in their includes
+   The block benches included ``../../main/analog/...``, a path that exists only beside the helpers' run
+   folders. The sign-off run on a clean clone refused the vco and power-up decks. Every bench now
+   includes ``../analog/...``, relative to bench/.
+
 Run time of the transistor loop
    At a 4 or 5 ps maximum step the loop ran at about 3.5 s of CPU per simulated ns, so the 1.5 us of
    settling would have taken about 90 minutes. The step is bounded at 10 ps (33 points a cycle at
