@@ -1,0 +1,24 @@
+MODEL_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+ROOT_DIR  := $(patsubst %/,%,$(dir $(MODEL_DIR)))
+BUILD_DIR ?= $(ROOT_DIR)/build/model
+
+MODEL_SOURCES := $(addprefix $(MODEL_DIR)/,pll_params.sv vco.sv divider.sv pfd.sv pump.sv \
+                 loop_filter.sv output_gate.sv pll_analog.sv model_top.sv)
+LOGIC_SOURCES := $(wildcard $(ROOT_DIR)/rtl/*.sv)
+
+# the logic's trim port decides whether the testbench drives trim itself
+LOGIC_DEFINES := $(if $(shell grep -l 'output logic \[3:0\] trim' $(ROOT_DIR)/rtl/pll_logic.sv),-DLOGIC_TRIM)
+
+.PHONY: model clean-model
+
+model: $(BUILD_DIR)/model_top
+
+$(BUILD_DIR)/model_top: $(MODEL_SOURCES) $(LOGIC_SOURCES) $(MODEL_DIR)/Makefile
+	mkdir -p $(BUILD_DIR)
+	verilator --binary --timing --timescale 1ps/1fs -O3 -Wno-fatal -Wno-lint -Wno-style $(LOGIC_DEFINES) \
+		--top-module model_top --Mdir $(BUILD_DIR)/obj -o ../model_top \
+		$(MODEL_SOURCES) $(LOGIC_SOURCES) > $(BUILD_DIR)/verilator.log 2>&1 \
+		|| (cat $(BUILD_DIR)/verilator.log; exit 1)
+
+clean-model:
+	rm -rf $(BUILD_DIR)

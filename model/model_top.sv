@@ -1,0 +1,434 @@
+`timescale 1ps / 1fs
+
+module model_top;
+
+    // logic side
+    logic       clk_ref;
+    logic       clk_div;
+    logic       rst_n;
+    logic       phase_ok;
+    logic       wr_en;
+    logic       addr;
+    logic [7:0] wdata;
+    logic [3:0] band;
+    logic [3:0] trim;
+    logic [2:0] p;
+    logic       preset;
+    logic       pump_en;
+    logic       out_en;
+    logic       clear;
+    logic       lock;
+    logic       loss_of_lock;
+    logic       cal_failed;
+
+    // analog side
+    logic clk_out;
+    logic osc;
+    logic gate;
+    real  vctrl;
+    real  phase_error_s;
+    real  error_ref_time_s;
+    logic error_strobe;
+    real  temp_c;
+
+    pll_logic logic_top (
+        .clk_ref      (clk_ref),
+        .clk_div      (clk_div),
+        .rst_n        (rst_n),
+        .phase_ok     (phase_ok),
+        .wr_en        (wr_en),
+        .addr         (addr),
+        .wdata        (wdata),
+        .band         (band),
+`ifdef LOGIC_TRIM
+        .trim         (trim),
+`endif
+        .p            (p),
+        .preset       (preset),
+        .pump_en      (pump_en),
+        .out_en       (out_en),
+        .clear        (clear),
+        .lock         (lock),
+        .loss_of_lock (loss_of_lock),
+        .cal_failed   (cal_failed)
+    );
+
+`ifndef LOGIC_TRIM
+    // a logic without the trim search gets its trim from the script
+    logic [3:0] trim_forced;
+    assign trim = trim_forced;
+`endif
+
+    pll_analog analog (
+        .clk_ref          (clk_ref),
+        .band             (band),
+        .trim             (trim),
+        .p                (p),
+        .preset           (preset),
+        .pump_en          (pump_en),
+        .out_en           (out_en),
+        .clear            (clear),
+        .temp_c           (temp_c),
+        .clk_div          (clk_div),
+        .phase_ok         (phase_ok),
+        .clk_out          (clk_out),
+        .osc              (osc),
+        .gate             (gate),
+        .vctrl            (vctrl),
+        .phase_error_s    (phase_error_s),
+        .error_ref_time_s (error_ref_time_s),
+        .error_strobe     (error_strobe)
+    );
+
+    int    log_fd;
+    bit    logging;
+    string case_name;
+    int    case_count;
+    int    failures;
+    int    case_failures;
+    bit    band_forced;
+
+    task automatic fail(string what);
+        failures++;
+        case_failures++;
+        $display("assertion %s %s at %0.3f ns", case_name, what, $realtime * 1.0e-3);
+        if (log_fd != 0)
+            $fdisplay(log_fd, "a %0.3f %s %s", $realtime, case_name, what);
+    endtask
+
+    // reference with phase modulation, steps and stops
+    localparam int MAX_TONES = 32;
+    real tone_hz [MAX_TONES];
+    real tone_amp_s [MAX_TONES];
+    real tone_phase [MAX_TONES];
+    int  tones;
+    real ref_step_s;
+    bit  ref_running;
+    real ref_period_s;
+    longint ref_cycle;
+
+    function automatic real reference_offset_s(real ideal_s);
+        real offset;
+        offset = ref_step_s;
+        for (int k = 0; k < tones; k++)
+            offset += tone_amp_s[k] * $sin(2.0 * 3.14159265358979 * tone_hz[k] * ideal_s + tone_phase[k]);
+        return offset;
+    endfunction
+
+    initial begin
+        real edge_s;
+        real wait_s;
+        clk_ref = 1'b0;
+        wait (pll_params::loaded);
+        ref_period_s = 1.0 / pll_params::f_ref_hz;
+        ref_cycle = 1;
+        forever begin
+            if (!ref_running) begin
+                wait (ref_running);
+                ref_cycle = longint'(pll_params::seconds($realtime) / ref_period_s) + 1;
+            end
+            edge_s = ref_cycle * ref_period_s;
+            edge_s += reference_offset_s(edge_s);
+            wait_s = edge_s - pll_params::seconds($realtime);
+            if (wait_s > 0.0)
+                #(wait_s * 1.0e12);
+            if (ref_running) begin
+                clk_ref = 1'b1;
+                #(0.5 * ref_period_s * 1.0e12);
+                clk_ref = 1'b0;
+            end
+            ref_cycle++;
+        end
+    end
+
+    // error log, one line a reference cycle
+    always @(error_strobe)
+        if (logging)
+            $fdisplay(log_fd, "e %0.4f %0.4f", error_ref_time_s * 1.0e12, phase_error_s * 1.0e12);
+
+    always @(lock or cal_failed or loss_of_lock or pump_en or out_en)
+        if (log_fd != 0)
+            $fdisplay(log_fd, "f %0.3f lock %0d cal_failed %0d loss_of_lock %0d pump_en %0d out_en %0d band %0d trim %0d",
+                      $realtime, lock, cal_failed, loss_of_lock, pump_en, out_en, band, trim);
+
+    // optional trace of the control voltage and the oscillator
+    bit tracing;
+    initial tracing = $test$plusargs("trace");
+    always @(posedge clk_ref)
+        if (tracing && logging)
+            $fdisplay(log_fd, "v %0.4f %0.6f %0.6e", $realtime, vctrl, analog.freq_hz);
+
+    // gating: every output edge needs lock, bar the one edge the retime flop lets through
+    real osc_rise_s;
+    real osc_period_s;
+    real lock_fall_s;
+    real out_rise_s;
+    real out_fall_s;
+
+    initial begin
+        osc_period_s = 1.0e-9;
+        lock_fall_s = -1.0;
+        out_fall_s = -1.0;
+    end
+
+    always @(posedge osc) begin
+        if (osc_rise_s > 0.0)
+            osc_period_s = pll_params::seconds($realtime) - osc_rise_s;
+        osc_rise_s = pll_params::seconds($realtime);
+    end
+
+    always @(negedge lock)
+        lock_fall_s = pll_params::seconds($realtime);
+
+    always @(posedge clk_out) begin
+        out_rise_s = pll_params::seconds($realtime);
+        if (!lock && out_rise_s - lock_fall_s > 1.5 * osc_period_s)
+            fail("output edge while gated");
+        if (out_fall_s > 0.0 && out_rise_s - out_fall_s < 0.4 * osc_period_s)
+            fail("runt low pulse at the output");
+    end
+
+    always @(negedge clk_out) begin
+        out_fall_s = pll_params::seconds($realtime);
+        if (out_fall_s - out_rise_s < 0.4 * osc_period_s)
+            fail("runt high pulse at the output");
+    end
+
+    always @(posedge clear)
+        out_fall_s = -1.0;
+
+    // lock must mean a small error, allowing the detector its own latency
+    localparam int LOCK_GRACE = 8;
+    bit  lock_history [LOCK_GRACE];
+    bit  error_history [LOCK_GRACE];
+    int  history_index;
+
+    always @(error_strobe) begin
+        if (lock_history[history_index] && error_history[history_index] && lock)
+            fail("lock held with the phase error beyond 1 ns");
+        lock_history[history_index] = lock;
+        error_history[history_index] = phase_error_s > 1.0e-9 || phase_error_s < -1.0e-9;
+        history_index = (history_index + 1) % LOCK_GRACE;
+    end
+
+    // band choice when the loop closes after a search
+    function automatic real band_error(int code, int n);
+        real f;
+        f = pll_params::oscillator_hz(pll_params::vmid_v, int'(trim), code, temp_c);
+        return f / (n * pll_params::f_ref_hz) - 1.0;
+    endfunction
+
+    always @(posedge pump_en) begin
+        int  n;
+        real best;
+        real chosen;
+        if (!band_forced) begin
+            n = 2 * (int'(p) + 8);
+            best = 1.0e9;
+            for (int code = 0; code < 16; code++)
+                if ((band_error(code, n) < 0 ? -band_error(code, n) : band_error(code, n)) < best)
+                    best = band_error(code, n) < 0 ? -band_error(code, n) : band_error(code, n);
+            chosen = band_error(int'(band), n);
+            chosen = chosen < 0 ? -chosen : chosen;
+            if (log_fd != 0)
+                $fdisplay(log_fd, "b %0.3f n %0d band %0d trim %0d error %0.5f best %0.5f",
+                          $realtime, n, band, trim, chosen, best);
+            if (chosen > best + 2.0 / 32.0 + 0.005)
+                fail($sformatf("band %0d chosen for N = %0d, %0.1f%% off against %0.1f%%",
+                               band, n, 100.0 * chosen, 100.0 * best));
+        end
+    end
+
+    // register port, driven away from the reference edge
+    task automatic write_register(logic address, logic [7:0] data);
+        @(negedge clk_ref);
+        wr_en = 1'b1;
+        addr = address;
+        wdata = data;
+        @(negedge clk_ref);
+        wr_en = 1'b0;
+        if (log_fd != 0)
+            $fdisplay(log_fd, "w %0.3f %0d %0d", $realtime, address, data);
+    endtask
+
+    task automatic wait_us(real us);
+        #(us * 1.0e6);
+    endtask
+
+    task automatic expect_signal(string name, int value);
+        int actual;
+        case (name)
+            "lock":         actual = lock;
+            "cal_failed":   actual = cal_failed;
+            "loss_of_lock": actual = loss_of_lock;
+            "out_en":       actual = out_en;
+            "gate":         actual = gate;
+            "pump_en":      actual = pump_en;
+            default:        $fatal(1, "unknown signal %s in the script", name);
+        endcase
+        if (actual != value)
+            fail($sformatf("%s is %0d, expected %0d", name, actual, value));
+    endtask
+
+    // runs the script written by model/runner.py
+    task automatic run_script(string path);
+        int    fd;
+        int    fields;
+        string command;
+        string name;
+        int    value;
+        int    second;
+        real   number;
+        real   other;
+        real   third;
+
+        fd = $fopen(path, "r");
+        if (fd == 0)
+            $fatal(1, "cannot open script %s", path);
+        while (!$feof(fd)) begin
+            fields = $fscanf(fd, "%s", command);
+            if (fields != 1)
+                break;
+            case (command)
+                "case": begin
+                    void'($fscanf(fd, "%s", name));
+                    if (case_count > 0)
+                        $display("case %s failures %0d", case_name, case_failures);
+                    case_name = name;
+                    case_failures = 0;
+                    case_count++;
+                    if (log_fd != 0)
+                        $fdisplay(log_fd, "c %0.3f %s", $realtime, name);
+                end
+                "reset": begin
+                    rst_n = 1'b0;
+                    wait_us(0.05);
+                    rst_n = 1'b1;
+                    wait_us(0.05);
+                end
+                "write_n": begin
+                    void'($fscanf(fd, "%d", value));
+                    write_register(1'b0, 8'(value));
+                end
+                "start": begin
+                    void'($fscanf(fd, "%d %d", value, second));
+                    band_forced = value != 0;
+                    write_register(1'b1, {4'(second), 2'b00, 1'(value), 1'b1});
+                end
+                "trim": begin
+                    void'($fscanf(fd, "%d", value));
+`ifndef LOGIC_TRIM
+                    trim_forced = 4'(value);
+`endif
+                end
+                "wait_us": begin
+                    void'($fscanf(fd, "%f", number));
+                    wait_us(number);
+                end
+                "wait_lock": begin
+                    void'($fscanf(fd, "%f", number));
+                    fork
+                        wait (lock);
+                        wait_us(number);
+                    join_any
+                    disable fork;
+                end
+                "temp": begin
+                    void'($fscanf(fd, "%f", number));
+                    temp_c = number;
+                end
+                "ramp": begin
+                    void'($fscanf(fd, "%f %f", number, other));
+                    third = temp_c;
+                    for (int k = 1; k <= 1000; k++) begin
+                        wait_us(other / 1000.0);
+                        temp_c = third + (number - third) * k / 1000.0;
+                    end
+                end
+                "ref_stop":
+                    ref_running = 1'b0;
+                "ref_run":
+                    ref_running = 1'b1;
+                "ref_step": begin
+                    void'($fscanf(fd, "%f", number));
+                    ref_step_s += number;
+                end
+                "tone": begin
+                    void'($fscanf(fd, "%f %f %f", number, other, third));
+                    if (tones == MAX_TONES)
+                        $fatal(1, "too many tones");
+                    tone_hz[tones] = number;
+                    tone_amp_s[tones] = other;
+                    tone_phase[tones] = third;
+                    tones++;
+                end
+                "log": begin
+                    void'($fscanf(fd, "%d", value));
+                    logging = value != 0;
+                end
+                "mark": begin
+                    void'($fscanf(fd, "%s", name));
+                    if (log_fd != 0)
+                        $fdisplay(log_fd, "m %0.3f %s", $realtime, name);
+                end
+                "expect": begin
+                    void'($fscanf(fd, "%s %d", name, value));
+                    expect_signal(name, value);
+                end
+                default:
+                    $fatal(1, "unknown script command %s", command);
+            endcase
+        end
+        $fclose(fd);
+        if (case_count > 0)
+            $display("case %s failures %0d", case_name, case_failures);
+    endtask
+
+    initial begin
+        string params_path;
+        string script_path;
+        string log_path;
+        int    seed;
+
+        rst_n = 1'b0;
+        wr_en = 1'b0;
+        addr = 1'b0;
+        wdata = '0;
+        temp_c = 27.0;
+        ref_running = 1'b1;
+        case_name = "none";
+`ifndef LOGIC_TRIM
+        trim_forced = 4'd8;
+`endif
+
+        if (!$value$plusargs("params=%s", params_path))
+            $fatal(1, "no +params= file");
+        if (!$value$plusargs("script=%s", script_path))
+            $fatal(1, "no +script= file");
+        if ($value$plusargs("log=%s", log_path)) begin
+            log_fd = $fopen(log_path, "w");
+            if (log_fd == 0)
+                $fatal(1, "cannot write %s", log_path);
+        end
+        if (!$value$plusargs("seed=%d", seed))
+            seed = 1;
+
+        // the seed sets where the oscillator starts within its cycle
+        pll_params::vco_start_phase = (seed * 0.6180339887) - $floor(seed * 0.6180339887);
+        pll_params::load(params_path);
+        temp_c = pll_params::temp_fit_c;
+
+        wait_us(0.05);
+        rst_n = 1'b1;
+        wait_us(0.05);
+        run_script(script_path);
+
+        $display("cases_run %0d", case_count);
+        $display("assertion_failures %0d", failures);
+        $display("sim_time_us %0.3f", $realtime * 1.0e-6);
+        if (log_fd != 0)
+            $fclose(log_fd);
+        $finish;
+    end
+
+endmodule
