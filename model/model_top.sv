@@ -159,43 +159,21 @@ module model_top;
             $fdisplay(log_fd, "v %0.4f %0.6f %0.6e", $realtime, vctrl, analog.freq_hz);
 
     // gating: every output edge needs lock, bar the one edge the retime flop lets through
-    real osc_rise_s;
-    real osc_period_s;
     real lock_fall_s;
-    real out_rise_s;
-    real out_fall_s;
 
-    initial begin
-        osc_period_s = 1.0e-9;
-        lock_fall_s = -1.0;
-        out_fall_s = -1.0;
-    end
-
-    always @(posedge osc) begin
-        if (osc_rise_s > 0.0)
-            osc_period_s = pll_params::seconds($realtime) - osc_rise_s;
-        osc_rise_s = pll_params::seconds($realtime);
-    end
+    initial lock_fall_s = -1.0;
 
     always @(negedge lock)
         lock_fall_s = pll_params::seconds($realtime);
 
-    always @(posedge clk_out) begin
-        out_rise_s = pll_params::seconds($realtime);
-        if (!lock && out_rise_s - lock_fall_s > 1.5 * osc_period_s)
+    always @(posedge clk_out)
+        if (!lock && pll_params::seconds($realtime) - lock_fall_s > 1.5 / analog.freq_hz)
             fail("output edge while gated");
-        if (out_fall_s > 0.0 && out_rise_s - out_fall_s < 0.4 * osc_period_s)
-            fail("runt low pulse at the output");
-    end
 
-    always @(negedge clk_out) begin
-        out_fall_s = pll_params::seconds($realtime);
-        if (out_fall_s - out_rise_s < 0.4 * osc_period_s)
-            fail("runt high pulse at the output");
-    end
-
-    always @(posedge clear)
-        out_fall_s = -1.0;
+    // a gate that moves while the clock is high cuts a pulse
+    always @(gate)
+        if (osc)
+            fail("runt pulse, gate moved while the clock was high");
 
     // lock must mean a small error, allowing the detector its own latency
     localparam int LOCK_GRACE = 8;
@@ -255,17 +233,24 @@ module model_top;
         #(us * 1.0e6);
     endtask
 
+    function automatic int flag_value(string name);
+        case (name)
+            "lock":         return int'(lock);
+            "cal_failed":   return int'(cal_failed);
+            "loss_of_lock": return int'(loss_of_lock);
+            "out_en":       return int'(out_en);
+            "gate":         return int'(gate);
+            "pump_en":      return int'(pump_en);
+            "preset":       return int'(preset);
+            default:        return -1;
+        endcase
+    endfunction
+
     task automatic expect_signal(string name, int value);
         int actual;
-        case (name)
-            "lock":         actual = lock;
-            "cal_failed":   actual = cal_failed;
-            "loss_of_lock": actual = loss_of_lock;
-            "out_en":       actual = out_en;
-            "gate":         actual = gate;
-            "pump_en":      actual = pump_en;
-            default:        $fatal(1, "unknown signal %s in the script", name);
-        endcase
+        actual = flag_value(name);
+        if (actual < 0)
+            $fatal(1, "unknown signal %s in the script", name);
         if (actual != value)
             fail($sformatf("%s is %0d, expected %0d", name, actual, value));
     endtask
@@ -332,6 +317,14 @@ module model_top;
                         wait_us(number);
                     join_any
                     disable fork;
+                end
+                "wait_flag": begin
+                    void'($fscanf(fd, "%s %d %f", name, value, number));
+                    third = 0.0;
+                    while (flag_value(name) != value && third < number) begin
+                        wait_us(0.001);
+                        third += 0.001;
+                    end
                 end
                 "temp": begin
                     void'($fscanf(fd, "%f", number));

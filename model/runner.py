@@ -203,3 +203,539 @@ def build():
 def logic_has_trim():
     text = (ROOT_DIR / "rtl" / "pll_logic.sv").read_text()
     return "output logic [3:0] trim" in text
+
+
+def run_script(lines, run_dir, name, params_text, seed=1, trace=False):
+    """Writes a script, starts the model on it and returns the Popen with its paths."""
+    run_dir = Path(run_dir)
+    script = run_dir / f"{name}.script"
+    log = run_dir / f"{name}.log"
+    script.write_text("\n".join(lines) + "\n")
+    command = [str(BINARY), f"+params={params_text}", f"+script={script}", f"+log={log}", f"+seed={seed}"]
+    if trace:
+        command.append("+trace")
+    process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, cwd=run_dir)
+    return {"name": name, "process": process, "log": log}
+
+
+def finish(job):
+    stdout, stderr = job["process"].communicate()
+    if job["process"].returncode != 0 or "assertion_failures" not in stdout:
+        raise ModelError(f"model run {job['name']} failed:\n{stdout[-2000:]}{stderr[-2000:]}")
+    job["stdout"] = stdout
+    job["result"] = parse_log(job["log"])
+    job["result"]["stdout"] = stdout
+    return job["result"]
+
+
+def run_jobs(specs, run_dir, params_text, jobs=None):
+    """Runs (name, lines, seed) specs with a few processes at a time, returns results by name."""
+    jobs = jobs or int(os.environ.get("MODEL_JOBS", "2"))
+    pending = list(specs)
+    running = []
+    results = {}
+    while pending or running:
+        while pending and len(running) < jobs:
+            name, lines, seed = pending.pop(0)
+            running.append(run_script(lines, run_dir, name, params_text, seed))
+        job = running.pop(0)
+        results[job["name"]] = finish(job)
+    return results
+
+
+# log reading
+
+def parse_log(path):
+    """Reads one model log. Times come back in seconds; a line that does not parse is an error."""
+    path = Path(path)
+    if not path.exists():
+        raise ModelError(f"model log {path} missing")
+    result = {"ref_s": [], "error_s": [], "writes": [], "flags": [], "cases": [], "assertions": [],
+              "marks": [], "bands": [], "trace": []}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            kind = fields[0]
+            if kind == "e":
+                result["ref_s"].append(float(fields[1]) * 1e-12)
+                result["error_s"].append(float(fields[2]) * 1e-12)
+            elif kind == "w":
+                result["writes"].append((float(fields[1]) * 1e-12, int(fields[2]), int(fields[3])))
+            elif kind == "f":
+                values = dict(zip(fields[2::2], (int(value) for value in fields[3::2])))
+                result["flags"].append((float(fields[1]) * 1e-12, values))
+            elif kind == "c":
+                result["cases"].append((float(fields[1]) * 1e-12, fields[2]))
+            elif kind == "a":
+                result["assertions"].append((float(fields[1]) * 1e-12, fields[2], " ".join(fields[3:])))
+            elif kind == "m":
+                result["marks"].append((float(fields[1]) * 1e-12, fields[2]))
+            elif kind == "b":
+                result["bands"].append((float(fields[1]) * 1e-12, int(fields[3]), int(fields[5]), int(fields[7])))
+            elif kind == "v":
+                result["trace"].append((float(fields[1]) * 1e-12, float(fields[2]), float(fields[3])))
+            else:
+                raise ValueError(kind)
+        except (ValueError, IndexError) as fault:
+            raise ModelError(f"{path}:{number}: unreadable line {line!r}") from fault
+    result["ref_s"] = np.array(result["ref_s"])
+    result["error_s"] = np.array(result["error_s"])
+    return result
+
+
+# measurements
+
+def settle_time(times_s, errors_s, start_s, end_s, band_s=SETTLE_BAND_S, final_cycles=20):
+    """Time from start_s until the error stays within band_s of its final value (the mean of the last
+    final_cycles samples before end_s). Returns None when the error never settles inside the window."""
+    times_s = np.asarray(times_s, dtype=float)
+    errors_s = np.asarray(errors_s, dtype=float)
+    if times_s.shape != errors_s.shape or times_s.ndim != 1:
+        raise ModelError("settle_time: times and errors differ in shape")
+    if not np.all(np.isfinite(times_s)) or not np.all(np.isfinite(errors_s)):
+        raise ModelError("settle_time: samples are not finite")
+    if np.any(np.diff(times_s) <= 0):
+        raise ModelError("settle_time: sample times do not rise")
+    if end_s <= start_s:
+        raise ModelError("settle_time: empty window")
+    inside = (times_s >= start_s) & (times_s < end_s)
+    window_t = times_s[inside]
+    window_e = errors_s[inside]
+    if len(window_e) < final_cycles + 1:
+        raise ModelError(f"settle_time: only {len(window_e)} samples in the window")
+    final = window_e[-final_cycles:].mean()
+    outside = np.nonzero(np.abs(window_e - final) > band_s)[0]
+    if len(outside) == 0:
+        return window_t[0] - start_s
+    last = outside[-1]
+    if last >= len(window_e) - final_cycles:
+        return None
+    return window_t[last + 1] - start_s
+
+
+def tone_response(times_s, errors_s, period_s, tones_hz, start_s, cycles):
+    """Closed-loop response from the reference phase to the divided phase at each tone, over a record of
+    whole cycles that holds a whole number of periods of every tone."""
+    times_s = np.asarray(times_s, dtype=float)
+    errors_s = np.asarray(errors_s, dtype=float)
+    index = np.nonzero(times_s >= start_s)[0]
+    if len(index) < cycles:
+        raise ModelError("tone_response: record shorter than asked")
+    index = index[:cycles]
+    ref = times_s[index]
+    ideal = np.round(ref / period_s) * period_s
+    if np.any(np.diff(np.round(ref / period_s)) != 1):
+        raise ModelError("tone_response: a reference cycle is missing from the record")
+    theta_ref = ref - ideal
+    theta_div = theta_ref + errors_s[index]
+    gains = []
+    for tone in tones_hz:
+        carrier = np.exp(-2j * np.pi * tone * ideal)
+        gains.append(np.sum(theta_div * carrier) / np.sum(theta_ref * carrier))
+    return np.array(gains)
+
+
+def bandwidth_and_peaking(freqs_hz, gains):
+    """-3 dB bandwidth (against the unity gain a PLL has at low frequency, interpolated on log
+    frequency) and peaking in dB of a closed-loop response given at rising frequencies."""
+    freqs_hz = np.asarray(freqs_hz, dtype=float)
+    magnitude = np.abs(np.asarray(gains))
+    if freqs_hz.ndim != 1 or freqs_hz.shape != magnitude.shape or len(freqs_hz) < 3:
+        raise ModelError("bandwidth: frequencies and gains differ in shape or are too few")
+    if not np.all(np.isfinite(freqs_hz)) or not np.all(np.isfinite(magnitude)) or np.any(magnitude <= 0):
+        raise ModelError("bandwidth: gains are not finite and positive")
+    if np.any(np.diff(freqs_hz) <= 0) or freqs_hz[0] <= 0:
+        raise ModelError("bandwidth: frequencies must be positive and rising")
+    db = 20 * np.log10(magnitude)
+    if db[0] < -3.0:
+        raise ModelError("bandwidth: the response is already below -3 dB at the first frequency")
+    below = np.nonzero(db < -3.0)[0]
+    if len(below) == 0:
+        raise ModelError("bandwidth: the response never falls to -3 dB")
+    k = below[0]
+    x0, x1 = np.log(freqs_hz[k - 1]), np.log(freqs_hz[k])
+    fraction = (db[k - 1] + 3.0) / (db[k - 1] - db[k])
+    bandwidth = float(np.exp(x0 + fraction * (x1 - x0)))
+    peaking = float(max(0.0, db.max()))
+    return bandwidth, peaking
+
+
+# linear loop of the same parameters
+
+def loop_transfer(params, n, kvco_hz_per_v):
+    """Open loop L(s) and closed loop L/(1+L) from the reference phase to the divided phase."""
+    import control
+
+    s = control.tf("s")
+    filt, tcc = params["filter"], params["tcc"]
+    icp = 0.5 * (params["pump"]["icp_up_a"] + params["pump"]["icp_dn_a"])
+    compensator = (1 / (1 + s * tcc["tau_f_s"]) - 1 / (1 + s * tcc["tau_s_s"])) / (1 + s * tcc["lag_s"])
+    admittance = s * filt["cp_f"] + (s * filt["cz_f"] + tcc["g_s"] * compensator) / (1 + s * filt["rz_ohm"] * filt["cz_f"])
+    open_loop = control.minreal(icp * kvco_hz_per_v / (n * s * admittance), verbose=False)
+    return open_loop, control.feedback(open_loop, 1)
+
+
+def linear_bandwidth(params, n, kvco_hz_per_v):
+    import control
+
+    open_loop, closed_loop = loop_transfer(params, n, kvco_hz_per_v)
+    freqs = np.logspace(5, 8.5, 1500)
+    response = closed_loop(2j * np.pi * freqs)
+    bandwidth, peaking = bandwidth_and_peaking(freqs, response)
+    margin = control.stability_margins(open_loop)[1]
+    return bandwidth, peaking, margin
+
+
+# scripts
+
+TONE_BINS = [4, 8, 12, 16, 20, 24, 28, 32, 36, 40, 44, 48, 52, 56, 60, 66, 72, 80, 90, 102, 128, 160, 205]
+RECORD_CYCLES = 1024
+TONE_AMPLITUDE_S = 2e-12
+
+
+class Script:
+    """Builds model scripts for the logic on the branch: with its own trim and band search, or without
+    them, when the script picks trim and band the way the search would."""
+
+    def __init__(self, params, searching=None):
+        self.params = params
+        self.searching = logic_has_trim() if searching is None else searching
+        self.temp_c = corner_temperature(params)
+        self.trim = None
+
+    def start(self, n):
+        if self.searching:
+            return [f"write_n {n}", "start 0 0"]
+        self.trim = search_trim(self.params, self.temp_c)
+        return [f"trim {self.trim}", f"write_n {n}", f"start 1 {nearest_band(self.params, n, self.trim, self.temp_c)}"]
+
+    def change(self, n):
+        if self.searching:
+            return [f"write_n {n}"]
+        return [f"write_n {n}", f"start 1 {nearest_band(self.params, n, self.trim, self.temp_c)}"]
+
+    def temperature(self, temp_c):
+        self.temp_c = temp_c
+        return [f"temp {temp_c}"]
+
+    def ramp(self, temp_c, duration_us):
+        self.temp_c = temp_c
+        return [f"ramp {temp_c} {duration_us}"]
+
+
+def closure_time(result, after_s):
+    """Time the loop last closed (pump_en rising) after after_s."""
+    times = [t for t, flags in result["flags"] if flags.get("pump_en") == 1 and t >= after_s]
+    rises = []
+    previous = 0
+    for t, flags in result["flags"]:
+        if flags.get("pump_en") == 1 and previous == 0 and t >= after_s:
+            rises.append(t)
+        previous = flags.get("pump_en", previous)
+    if not rises:
+        raise ModelError("the loop never closed")
+    return rises[-1] if times else None
+
+
+def state_at(result, time_s):
+    state = {}
+    for t, flags in result["flags"]:
+        if t > time_s:
+            break
+        state = flags
+    return state
+
+
+# experiments
+
+def bandwidth_specs(params, seed=11):
+    rng = np.random.default_rng(seed)
+    period = 1 / params["f_ref_hz"]
+    tones = [(k / (RECORD_CYCLES * period), rng.uniform(0, 2 * np.pi)) for k in TONE_BINS]
+    specs = []
+    for n in N_VALUES:
+        script = Script(params)
+        lines = [f"case bandwidth_{n}"]
+        lines += [f"tone {freq:.6e} {TONE_AMPLITUDE_S:.3e} {phase:.6f}" for freq, phase in tones]
+        lines += script.start(n) + ["log 1", f"wait_us {3.0 + 5.0 + RECORD_CYCLES * period * 1e6 + 0.5:.3f}"]
+        specs.append((f"bandwidth_{n}", lines, seed + n))
+    return specs, [freq for freq, _ in tones]
+
+
+def bandwidth_figures(params, results, tones):
+    period = 1 / params["f_ref_hz"]
+    rows = []
+    for n in N_VALUES:
+        result = results[f"bandwidth_{n}"]
+        closed = closure_time(result, 0.0)
+        gains = tone_response(result["ref_s"], result["error_s"], period, tones, closed + 5e-6, RECORD_CYCLES)
+        bandwidth, peaking = bandwidth_and_peaking(tones, gains)
+        state = state_at(result, closed)
+        band, trim = state["band"], state["trim"]
+        vctrl = lock_vctrl(params, n, trim, band)
+        if vctrl is None:
+            raise ModelError(f"N = {n}: band {band} at trim {trim} has no lock point")
+        kvco = kvco_hz_per_v(params, vctrl, trim, band)
+        linear = linear_bandwidth(params, n, kvco)
+        rows.append({"n": n, "band": band, "trim": trim, "vctrl": vctrl, "kvco": kvco,
+                     "bandwidth": bandwidth, "peaking": peaking, "linear": linear})
+    return rows
+
+
+def eulerian_changes(values):
+    """Every ordered pair of distinct values once, as one walk (Hierholzer on the complete digraph)."""
+    remaining = {v: [w for w in values if w != v] for v in values}
+    stack, walk = [values[0]], []
+    while stack:
+        v = stack[-1]
+        if remaining[v]:
+            stack.append(remaining[v].pop(0))
+        else:
+            walk.append(stack.pop())
+    return walk[::-1]
+
+
+SETTLE_HOLD_US = 7.0
+
+
+def settle_specs(params, chunks=4, seed=21):
+    walk = eulerian_changes(N_VALUES)
+    size = (len(walk) - 1 + chunks - 1) // chunks
+    specs = []
+    for k in range(chunks):
+        part = walk[k * size: k * size + size + 1]
+        if len(part) < 2:
+            continue
+        rng = np.random.default_rng(seed + k)
+        script = Script(params)
+        lines = [f"case settle_{k}"] + script.start(part[0]) + ["log 1", "wait_lock 10", "wait_us 1"]
+        for n in part[1:]:
+            lines += [f"wait_us {rng.integers(0, 10) * 0.01:.2f}", f"mark change_{n}"]
+            lines += script.change(n) + [f"wait_us {SETTLE_HOLD_US}"]
+        specs.append((f"settle_{k}", lines, seed + k))
+
+    # a write of N while the trim search runs
+    script = Script(params)
+    lines = ["case settle_write_in_trim"] + script.start(16) + ["log 1", "wait_us 0.5", "mark change_30"]
+    lines += script.change(30) + [f"wait_us {SETTLE_HOLD_US + 1.0}"]
+    specs.append(("settle_write_in_trim", lines, seed + chunks))
+    return specs
+
+
+def change_settles(result):
+    """Settle time of every change of N in one run, from its write of N (address 0)."""
+    writes = [t for t, address, _ in result["writes"] if address == 0]
+    marks = [t for t, label in result["marks"] if label.startswith("change_")]
+    changes = []
+    for mark in marks:
+        following = [t for t in writes if t >= mark]
+        if not following:
+            raise ModelError("a change of N has no write")
+        start = following[0]
+        later = [t for t in marks if t > mark]
+        end = later[0] if later else result["ref_s"][-1] + 1e-12
+        changes.append((start, settle_time(result["ref_s"], result["error_s"], start, end)))
+    return changes
+
+
+def case_specs(params):
+    specs = []
+    period_us = 1e6 / params["f_ref_hz"]
+
+    script = Script(params)
+    lines = ["case stopped_reference"] + script.start(24) + ["log 1", "wait_lock 10", "wait_us 0.5",
+             "ref_stop", "wait_us 0.5", "expect lock 0", "expect loss_of_lock 1", "expect gate 0",
+             "expect pump_en 0", "ref_run", "wait_lock 10", "wait_us 0.5", "expect lock 1"]
+    specs.append(("stopped_reference", lines, 31))
+
+    script = Script(params)
+    lines = ["case refused_n"] + script.start(20) + ["log 1", "wait_lock 10", "write_n 17", f"wait_us {4 * period_us}",
+             "expect cal_failed 1"]
+    specs.append(("refused_n", lines, 32))
+
+    script = Script(params)
+    lines = ["case write_in_search"] + script.start(16) + ["log 1", "wait_lock 10", "wait_us 0.5"]
+    lines += script.change(30) + ["wait_us 0.6"] + script.change(16)
+    lines += ["wait_lock 8", "expect lock 1", "expect cal_failed 0"]
+    specs.append(("write_in_search", lines, 33))
+
+    script = Script(params)
+    lines = ["case write_in_acquisition"] + script.start(30) + ["log 1", "wait_lock 10", "wait_us 0.5"]
+    lines += script.change(18) + ["wait_us 2.2"] + script.change(26)
+    lines += ["wait_lock 8", "expect lock 1", "expect cal_failed 0"]
+    specs.append(("write_in_acquisition", lines, 34))
+
+    for name, n_first, n_next, cold, hot in (("drift_heated", 30, 16, -40.0, 125.0),
+                                             ("drift_cooled", 16, 30, 125.0, -40.0)):
+        script = Script(params)
+        lines = [f"case {name}"] + script.temperature(cold) + script.start(n_first)
+        lines += ["log 1", "wait_lock 10", "wait_us 0.5", "expect lock 1"]
+        lines += script.ramp(hot, 10.0) + ["expect lock 1", "expect loss_of_lock 0", "mark change_{}".format(n_next)]
+        lines += script.change(n_next) + ["wait_lock 8", "expect lock 1", "expect cal_failed 0",
+                                          f"wait_us {SETTLE_HOLD_US - 4.0}"]
+        specs.append((name, lines, 35 if cold < hot else 36))
+
+    # N = 30 that no band reaches: the oscillator is scaled so that trim 15, band 15 tops out 2% short
+    specs.append(("unreachable_n", None, 37))
+    return specs
+
+
+def unreachable_parameters(params):
+    scaled = json.loads(json.dumps(params))
+    top = oscillator_hz(params, params["pump"].get("v_max_v", 1.1), 15, 15)
+    scaled["vco"]["scale_hz"] *= 0.98 * 30 * params["f_ref_hz"] / top
+    return scaled
+
+
+def unreachable_lines(params):
+    script = Script(params)
+    return ["case unreachable_n"] + script.start(30) + ["log 1", "wait_us 10", "expect cal_failed 1",
+                                                       "expect lock 0", "expect gate 0"]
+
+
+def phase_step_response(params, run_dir, n=30, step_s=1e-9, start="locked", band=None, trim=None,
+                        settle_us=2.0, release_cycles=5, duration_us=3.0, seed=41, solver_step_s=STEP_S):
+    """Response of the phase error at the PFD to a step of the reference phase.
+
+    params: parameter dictionary (see load_parameters); run_dir: folder for the run's files.
+    n: divide ratio. step_s: reference step in seconds, positive delays the reference.
+    start: "locked" locks through the logic (band and trim of its own search unless band and trim are
+    given) and steps settle_us after lock; "release" presets to V_mid with the given band and trim
+    (default: those the search would pick) and steps release_cycles reference cycles after pump_en rises,
+    as the transistor loop bench does. duration_us: length kept after the step. seed: oscillator start
+    phase. solver_step_s: filter and oscillator time step.
+    Returns {"t_s", "error_s"} as arrays (time of each reference edge from the step, divided minus
+    reference edge time), with "band", "trim" and "n"."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    build()
+    params_text = run_dir / "step_params.txt"
+    write_parameter_text(params, params_text, step_s=solver_step_s)
+    period_us = 1e6 / params["f_ref_hz"]
+    script = Script(params)
+    if trim is None:
+        trim = search_trim(params)
+    if band is None and start == "release":
+        band = nearest_band(params, n, trim)
+    if start == "locked":
+        if band is None:
+            lines = script.start(n)
+        else:
+            lines = [f"trim {trim}", f"write_n {n}", f"start 1 {band}"]
+        lines += ["log 1", "wait_lock 10", f"wait_us {settle_us}"]
+    elif start == "release":
+        lines = [f"trim {trim}", f"write_n {n}", f"start 1 {band}", "log 1", "wait_flag pump_en 1 5",
+                 f"wait_us {release_cycles * period_us}"]
+    else:
+        raise ModelError(f"unknown start {start!r}")
+    lines = ["case phase_step"] + lines + ["mark step", f"ref_step {step_s:.6e}", f"wait_us {duration_us}"]
+    result = finish(run_script(lines, run_dir, "phase_step", params_text, seed))
+    marks = [t for t, label in result["marks"] if label == "step"]
+    if not marks:
+        raise ModelError("the phase step run ended before the step")
+    after = result["ref_s"] > marks[0]
+    if after.sum() < 10:
+        raise ModelError("the phase step run kept too few cycles after the step")
+    first = result["ref_s"][after][0]
+    state = state_at(result, marks[0])
+    return {"t_s": result["ref_s"][after] - first, "error_s": result["error_s"][after], "n": n,
+            "band": state.get("band"), "trim": state.get("trim"), "assertions": result["assertions"]}
+
+
+# whole run
+
+def run_model(params, run_dir, jobs=None, out=sys.stdout):
+    """Runs every experiment at one corner, prints the figures as "name = value" and returns them."""
+    import resource
+
+    check_parameters(params)
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    build()
+    cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    wall_before = time.time()
+    params_text = run_dir / "model_params.txt"
+    write_parameter_text(params, params_text)
+    unreachable_text = run_dir / "unreachable_params.txt"
+    write_parameter_text(unreachable_parameters(params), unreachable_text)
+
+    band_specs, tones = bandwidth_specs(params)
+    settle = settle_specs(params)
+    cases = case_specs(params)
+    results = run_jobs(band_specs + settle + [spec for spec in cases if spec[1] is not None],
+                       run_dir, params_text, jobs)
+    results.update(run_jobs([("unreachable_n", unreachable_lines(unreachable_parameters(params)), 37)],
+                            run_dir, unreachable_text, jobs))
+
+    rows = bandwidth_figures(params, results, tones)
+    settles = []
+    for name in [spec[0] for spec in settle] + ["drift_heated", "drift_cooled"]:
+        for start, value in change_settles(results[name]):
+            settles.append((name, start, value))
+    unsettled = [item for item in settles if item[2] is None]
+    settle_us = SETTLE_HOLD_US if unsettled else max(value for _, _, value in settles) * 1e6
+
+    case_names = [spec[0] for spec in cases]
+    failures = {name: results[name]["assertions"] for name in results if results[name]["assertions"]}
+    cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_s = (cpu_after.ru_utime + cpu_after.ru_stime) - (cpu_before.ru_utime + cpu_before.ru_stime)
+
+    figures = {
+        "bandwidth_min_mhz": min(row["bandwidth"] for row in rows) / 1e6,
+        "bandwidth_max_mhz": max(row["bandwidth"] for row in rows) / 1e6,
+        "peaking_db": max(row["peaking"] for row in rows),
+        "settle_us": settle_us,
+        "model_cases": len(case_names),
+        "model_assertion_failures": sum(len(items) for items in failures.values()),
+    }
+    searching = logic_has_trim()
+    print(f"note: model of corner {params.get('corner', '?')}, logic {'with' if searching else 'without'} "
+          "its own trim and band search", file=out)
+    for row in rows:
+        linear_bw, linear_pk, margin = row["linear"]
+        print(f"note: N = {row['n']}, band {row['band']}, trim {row['trim']}, lock at {row['vctrl']:.3f} V, "
+              f"Kvco/N {row['kvco'] / row['n'] / 1e6:.1f} MHz/V: model {row['bandwidth'] / 1e6:.2f} MHz "
+              f"{row['peaking']:.2f} dB, linear {linear_bw / 1e6:.2f} MHz {linear_pk:.2f} dB "
+              f"phase margin {margin:.0f} deg", file=out)
+    worst = max((item for item in settles if item[2] is not None), key=lambda item: item[2], default=None)
+    if worst:
+        print(f"note: slowest settling {worst[2] * 1e6:.2f} us in {worst[0]} at {worst[1] * 1e6:.2f} us, "
+              f"{len(settles)} changes of N", file=out)
+    for name, start, _ in unsettled:
+        print(f"note: not settled within {SETTLE_HOLD_US} us: {name} at {start * 1e6:.2f} us", file=out)
+    for name in case_names:
+        items = results[name]["assertions"]
+        print(f"note: case {name}: {'pass' if not items else 'miss, ' + '; '.join(text for _, _, text in items)}",
+              file=out)
+    for name, items in failures.items():
+        if name not in case_names:
+            print(f"note: assertion in {name}: " + "; ".join(text for _, _, text in items), file=out)
+    print(f"note: model runs took {cpu_s:.1f} CPU s ({time.time() - wall_before:.1f} s wall)", file=out)
+    for key, value in figures.items():
+        print(f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}", file=out)
+    figures["cpu_s"] = cpu_s
+    figures["rows"] = rows
+    return figures
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(description="Runs the real-number model at one corner.")
+    parser.add_argument("params", help="JSON parameter file, or 'nominal' for the plan's loop values")
+    parser.add_argument("--run-dir", default=str(ROOT_DIR / "build" / "model" / "run"))
+    parser.add_argument("--jobs", type=int, default=None)
+    args = parser.parse_args(argv)
+    params = nominal_parameters() if args.params == "nominal" else load_parameters(args.params)
+    try:
+        run_model(params, args.run_dir, args.jobs)
+    except ModelError as fault:
+        print(f"model run failed: {fault}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -17,6 +17,7 @@ module vco (
     real freq_last;
     real now_s;
     real delay_s;
+    real interval_s;
 
     // an edge is forked off, so the integration loop never waits for it
     task automatic schedule_edge(real delay_ps, logic level);
@@ -42,15 +43,16 @@ module vco (
         threshold = phase < 0.5 ? 0.5 : 1.0;
 
         // run half a step after the filter so that the control voltage is never read mid-update
-        #(0.5 * step_s * 1.0e12);
         freq_last = frequency_at(pll_params::seconds($realtime));
+        interval_s = 0.5 * step_s;
 
         forever begin
-            #(step_s * 1.0e12);
+            #(interval_s * 1.0e12);
             now_s = pll_params::seconds($realtime);
             freq_hz = frequency_at(now_s);
-            phase += 0.5 * (freq_last + freq_hz) * step_s;
+            phase += 0.5 * (freq_last + freq_hz) * interval_s;
             freq_last = freq_hz;
+            interval_s = step_s;
 
             // edges that fall inside the coming step, placed by the present frequency
             while (threshold <= phase + freq_hz * step_s) begin
