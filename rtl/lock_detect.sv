@@ -1,12 +1,11 @@
 module lock_detect (
-    input  logic clk_ref,
-    input  logic rst_ref_n,
-    input  logic clk_div,
-    input  logic rst_div_n,
-    input  logic enable,
-    input  logic phase_ok,
-    output logic locked,
-    output logic lost
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       enable,
+    input  logic [7:0] edge_count,
+    input  logic       phase_ok,
+    output logic       locked,
+    output logic       lost
 );
 
     localparam int WINDOW_CYCLES = 32;
@@ -14,46 +13,8 @@ module lock_detect (
     localparam int PHASE_HOLD_CYCLES = 64;
     localparam int PHASE_MISS_CYCLES = 4;
 
-    // divided-clock counter, Gray coded at its register
-    logic [7:0] count_div;
-    logic [7:0] gray_div;
-    logic [7:0] count_div_next;
-
-    assign count_div_next = count_div + 8'd1;
-
-    always_ff @(posedge clk_div or negedge rst_div_n) begin
-        if (!rst_div_n) begin
-            count_div <= '0;
-            gray_div  <= '0;
-        end else begin
-            count_div <= count_div_next;
-            gray_div  <= count_div_next ^ (count_div_next >> 1);
-        end
-    end
-
-    // snapshot into the reference domain
-    logic [7:0] gray_meta;
-    logic [7:0] gray_ref;
-    logic [7:0] count_ref;
-
-    always_ff @(posedge clk_ref or negedge rst_ref_n) begin
-        if (!rst_ref_n) begin
-            gray_meta <= '0;
-            gray_ref  <= '0;
-        end else begin
-            gray_meta <= gray_div;
-            gray_ref  <= gray_meta;
-        end
-    end
-
-    always_comb begin
-        count_ref = gray_ref;
-        for (int shift = 1; shift < 8; shift++)
-            count_ref = count_ref ^ (gray_ref >> shift);
-    end
-
     // edge count over each window
-    logic [$clog2(WINDOW_CYCLES)-1:0] window_cycle;
+    logic [4:0] window_cycle;
     logic [7:0] snapshot;
     logic       primed;
     logic [7:0] window_count;
@@ -61,12 +22,12 @@ module lock_detect (
     logic [2:0] good_windows;
     logic       bad_window;
 
-    assign window_count = count_ref - snapshot;
+    assign window_count = edge_count - snapshot;
     assign window_good  = window_count >= 8'(WINDOW_CYCLES - 1)
                        && window_count <= 8'(WINDOW_CYCLES + 1);
 
-    always_ff @(posedge clk_ref or negedge rst_ref_n) begin
-        if (!rst_ref_n) begin
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
             window_cycle <= '0;
             snapshot     <= '0;
             primed       <= 1'b0;
@@ -78,10 +39,10 @@ module lock_detect (
             good_windows <= '0;
             bad_window   <= 1'b0;
         end else begin
-            window_cycle <= window_cycle + 1'b1;
+            window_cycle <= window_cycle + 5'd1;
             bad_window   <= 1'b0;
             if (window_cycle == '0) begin
-                snapshot <= count_ref;
+                snapshot <= edge_count;
                 primed   <= 1'b1;
                 if (primed && window_good) begin
                     if (good_windows != 3'(WINDOWS_TO_LOCK))
@@ -100,8 +61,8 @@ module lock_detect (
     logic [6:0] phase_held;
     logic [2:0] phase_missed;
 
-    always_ff @(posedge clk_ref or negedge rst_ref_n) begin
-        if (!rst_ref_n) begin
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
             phase_sample <= 1'b0;
             phase_held   <= '0;
             phase_missed <= '0;

@@ -1,6 +1,6 @@
 module pll_logic_cosim (
     input  wire [13:0] in,
-    output wire [13:0] out
+    output wire [17:0] out
 );
 
     pll_logic logic_core (
@@ -19,7 +19,8 @@ module pll_logic_cosim (
         .clear        (out[10]),
         .lock         (out[11]),
         .loss_of_lock (out[12]),
-        .cal_failed   (out[13])
+        .cal_failed   (out[13]),
+        .trim         (out[17:14])
     );
 
 endmodule
