@@ -17,6 +17,7 @@ BINARY = ROOT_DIR / "build" / "model" / "model_top"
 
 N_VALUES = list(range(16, 31, 2))
 SETTLE_BAND_S = 50e-12
+SETTLE_HOLD_US = 7.0
 STEP_S = 20e-12
 CORNER_TEMPERATURE_C = {"tt": 27.0, "slow": 125.0, "fast": -40.0}
 
@@ -315,6 +316,21 @@ def settle_time(times_s, errors_s, start_s, end_s, band_s=SETTLE_BAND_S, final_c
     return window_t[last + 1] - start_s
 
 
+def worst_settle(values, hold_s=SETTLE_HOLD_US * 1e-6):
+    """Slowest settling of a list from settle_time; a change that never settled counts as the whole hold."""
+    if not values:
+        raise ModelError("no change of N was measured")
+    return max(hold_s if value is None else value for value in values)
+
+
+def loop_span(rows):
+    """Lowest and highest bandwidth and the largest peaking over the rows of every N."""
+    if not rows:
+        raise ModelError("no bandwidth was measured")
+    bandwidths = [row["bandwidth"] for row in rows]
+    return min(bandwidths), max(bandwidths), max(row["peaking"] for row in rows)
+
+
 def tone_response(times_s, errors_s, period_s, tones_hz, start_s, cycles):
     """Closed-loop response from the reference phase to the divided phase at each tone, over a record of
     whole cycles that holds a whole number of periods of every tone."""
@@ -497,8 +513,6 @@ def eulerian_changes(values):
     return walk[::-1]
 
 
-SETTLE_HOLD_US = 7.0
-
 
 def settle_specs(params, chunks=4, seed=21):
     walk = eulerian_changes(N_VALUES)
@@ -675,17 +689,18 @@ def run_model(params, run_dir, jobs=None, out=sys.stdout):
         for start, value in change_settles(results[name]):
             settles.append((name, start, value))
     unsettled = [item for item in settles if item[2] is None]
-    settle_us = SETTLE_HOLD_US if unsettled else max(value for _, _, value in settles) * 1e6
+    settle_us = worst_settle([value for _, _, value in settles]) * 1e6
 
     case_names = [spec[0] for spec in cases]
     failures = {name: results[name]["assertions"] for name in results if results[name]["assertions"]}
     cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_s = (cpu_after.ru_utime + cpu_after.ru_stime) - (cpu_before.ru_utime + cpu_before.ru_stime)
 
+    bandwidth_min, bandwidth_max, peaking = loop_span(rows)
     figures = {
-        "bandwidth_min_mhz": min(row["bandwidth"] for row in rows) / 1e6,
-        "bandwidth_max_mhz": max(row["bandwidth"] for row in rows) / 1e6,
-        "peaking_db": max(row["peaking"] for row in rows),
+        "bandwidth_min_mhz": bandwidth_min / 1e6,
+        "bandwidth_max_mhz": bandwidth_max / 1e6,
+        "peaking_db": peaking,
         "settle_us": settle_us,
         "model_cases": len(case_names),
         "model_assertion_failures": sum(len(items) for items in failures.values()),
