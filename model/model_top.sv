@@ -141,6 +141,29 @@ module model_top;
         end
     end
 
+    // divided edges for the reference alignment
+    real div_last_s;
+    real div_period_s;
+
+    always @(posedge clk_div) begin
+        real now_s;
+        now_s = pll_params::seconds($realtime);
+        div_period_s = now_s - div_last_s;
+        div_last_s = now_s;
+    end
+
+    // moves the reference so that its edge two divided cycles ahead trails the divided edge by the
+    // given error, for a start that matches a transistor run
+    task automatic align_reference(real error_s);
+        real target_s;
+        real cycles;
+        @(posedge clk_div);
+        #1;
+        target_s = div_last_s + 2.0 * div_period_s - error_s;
+        cycles = $floor(target_s / ref_period_s + 0.5);
+        ref_step_s = target_s - cycles * ref_period_s;
+    endtask
+
     // error log, one line a reference cycle
     always @(error_strobe)
         if (logging)
@@ -345,6 +368,10 @@ module model_top;
                 "ref_step": begin
                     void'($fscanf(fd, "%f", number));
                     ref_step_s += number;
+                end
+                "ref_align": begin
+                    void'($fscanf(fd, "%f", number));
+                    align_reference(number);
                 end
                 "tone": begin
                     void'($fscanf(fd, "%f %f %f", number, other, third));

@@ -196,7 +196,13 @@ def nearest_band(params, n, trim, temp_c=None):
 # build and run
 
 def build():
-    done = subprocess.run(["make", "-s", "-C", str(MODEL_DIR), "model"], capture_output=True, text=True)
+    import fcntl
+
+    # corners run side by side share one build folder, so one build at a time
+    BINARY.parent.mkdir(parents=True, exist_ok=True)
+    with open(BINARY.parent / "build.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        done = subprocess.run(["make", "-s", "-C", str(MODEL_DIR), "model"], capture_output=True, text=True)
     if done.returncode != 0 or not BINARY.exists():
         raise ModelError("model build failed:\n" + done.stdout[-3000:] + done.stderr[-3000:])
 
@@ -208,7 +214,8 @@ def logic_has_trim():
 
 def run_script(lines, run_dir, name, params_text, seed=1, trace=False):
     """Writes a script, starts the model on it and returns the Popen with its paths."""
-    run_dir = Path(run_dir)
+    run_dir = Path(run_dir).resolve()
+    params_text = Path(params_text).resolve()
     script = run_dir / f"{name}.script"
     log = run_dir / f"{name}.log"
     script.write_text("\n".join(lines) + "\n")
@@ -609,19 +616,22 @@ def unreachable_lines(params):
                                                        "expect lock 0", "expect gate 0"]
 
 
-def phase_step_response(params, run_dir, n=30, step_s=1e-9, start="locked", band=None, trim=None,
+def phase_step_response(params, run_dir, n=30, step_s=1e-9, start="locked", band=None, release_error_s=0.0,
                         settle_us=2.0, release_cycles=5, duration_us=3.0, seed=41, solver_step_s=STEP_S):
     """Response of the phase error at the PFD to a step of the reference phase.
 
-    params: parameter dictionary (see load_parameters); run_dir: folder for the run's files.
-    n: divide ratio. step_s: reference step in seconds, positive delays the reference.
-    start: "locked" locks through the logic (band and trim of its own search unless band and trim are
-    given) and steps settle_us after lock; "release" presets to V_mid with the given band and trim
-    (default: those the search would pick) and steps release_cycles reference cycles after pump_en rises,
-    as the transistor loop bench does. duration_us: length kept after the step. seed: oscillator start
-    phase. solver_step_s: filter and oscillator time step.
-    Returns {"t_s", "error_s"} as arrays (time of each reference edge from the step, divided minus
-    reference edge time), with "band", "trim" and "n"."""
+    params: parameter dictionary (see load_parameters). run_dir: folder for the run's files. n: divide ratio.
+    step_s: reference step, positive delays the reference, so the error (divided minus reference edge
+    time) first jumps by -step_s. band: forced band (override), or None for the logic's own search.
+    start="locked": the loop locks and the step comes settle_us later.
+    start="release": the loop locks, N is written again so that the filter is preset to V_mid with the
+    pump off, the reference is moved during the preset so that the error at release is release_error_s,
+    and the step comes release_cycles reference cycles after pump_en rises, as in the transistor loop
+    bench. A release start always forces a band (by default the one nearest N at V_mid) so that the loop
+    closes straight after the preset. duration_us: time kept after the step. seed: start phase of the oscillator.
+    solver_step_s: time step of the filter and oscillator.
+    Returns a dictionary: "t_s" (reference edge times from the first edge after the step, starting
+    10 cycles before it), "error_s", "n", "band", "trim" and "assertions" (failed assertions)."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     build()
@@ -629,32 +639,29 @@ def phase_step_response(params, run_dir, n=30, step_s=1e-9, start="locked", band
     write_parameter_text(params, params_text, step_s=solver_step_s)
     period_us = 1e6 / params["f_ref_hz"]
     script = Script(params)
-    if trim is None:
-        trim = search_trim(params)
-    if band is None and start == "release":
-        band = nearest_band(params, n, trim)
-    if start == "locked":
-        if band is None:
-            lines = script.start(n)
-        else:
-            lines = [f"trim {trim}", f"write_n {n}", f"start 1 {band}"]
-        lines += ["log 1", "wait_lock 10", f"wait_us {settle_us}"]
-    elif start == "release":
-        lines = [f"trim {trim}", f"write_n {n}", f"start 1 {band}", "log 1", "wait_flag pump_en 1 5",
-                 f"wait_us {release_cycles * period_us}"]
-    else:
+    if start == "release" and band is None:
+        band = nearest_band(params, n, search_trim(params))
+    lines = script.start(n)
+    if band is not None:
+        lines[-1] = f"start 1 {band}"
+    lines += ["log 1", "wait_lock 10", f"wait_us {settle_us}"]
+    if start == "release":
+        lines += [f"write_n {n}", "wait_flag pump_en 0 1", f"ref_align {release_error_s:.6e}",
+                  "wait_flag pump_en 1 2", f"wait_us {release_cycles * period_us}"]
+    elif start != "locked":
         raise ModelError(f"unknown start {start!r}")
     lines = ["case phase_step"] + lines + ["mark step", f"ref_step {step_s:.6e}", f"wait_us {duration_us}"]
     result = finish(run_script(lines, run_dir, "phase_step", params_text, seed))
     marks = [t for t, label in result["marks"] if label == "step"]
     if not marks:
         raise ModelError("the phase step run ended before the step")
-    after = result["ref_s"] > marks[0]
-    if after.sum() < 10:
+    after = np.nonzero(result["ref_s"] > marks[0])[0]
+    if len(after) < 10:
         raise ModelError("the phase step run kept too few cycles after the step")
-    first = result["ref_s"][after][0]
+    first = after[0]
+    keep = slice(max(0, first - 10), None)
     state = state_at(result, marks[0])
-    return {"t_s": result["ref_s"][after] - first, "error_s": result["error_s"][after], "n": n,
+    return {"t_s": result["ref_s"][keep] - result["ref_s"][first], "error_s": result["error_s"][keep], "n": n,
             "band": state.get("band"), "trim": state.get("trim"), "assertions": result["assertions"]}
 
 
