@@ -90,7 +90,19 @@ def check_parameters(params):
 def corner_temperature(params):
     if "temp_c" in params:
         return float(params["temp_c"])
-    return CORNER_TEMPERATURE_C.get(params.get("corner", "tt"), 27.0)
+    if params.get("corner") in CORNER_TEMPERATURE_C:
+        return CORNER_TEMPERATURE_C[params["corner"]]
+    if "SIGNOFF_TEMP" in os.environ:
+        return float(os.environ["SIGNOFF_TEMP"])
+    raise ModelError("model parameters: no temp_c and no known corner")
+
+
+def check_points(params):
+    """Largest relative error of the oscillator law at the measured points of f_check_hz, or None."""
+    points = params["vco"].get("f_check_hz") or []
+    errors = [abs(oscillator_hz(params, vctrl, int(trim), int(band)) / f_hz - 1)
+              for trim, band, vctrl, f_hz in points]
+    return max(errors) if errors else None
 
 
 def write_parameter_text(params, path, step_s=STEP_S):
@@ -715,6 +727,10 @@ def run_model(params, run_dir, jobs=None, out=sys.stdout):
     searching = logic_has_trim()
     print(f"note: model of corner {params.get('corner', '?')}, logic {'with' if searching else 'without'} "
           "its own trim and band search", file=out)
+    fit = check_points(params)
+    if fit is not None:
+        print(f"note: oscillator law within {100 * fit:.2f}% of the {len(params['vco']['f_check_hz'])} "
+              "measured points of f_check_hz", file=out)
     for row in rows:
         linear_bw, linear_pk, margin = row["linear"]
         print(f"note: N = {row['n']}, band {row['band']}, trim {row['trim']}, lock at {row['vctrl']:.3f} V, "

@@ -1,0 +1,124 @@
+# Real-number model
+
+The model is real-number SystemVerilog with one block a file, wrapped in `pll_analog` and run around
+the real logic of `rtl/` in Verilator (`--binary --timing`). Its parameters come from the JSON parameter
+file that the characterisation writes at each corner, and `model/runner.py` turns that file into the
+text form the simulation reads, runs the experiments and prints the figures.
+
+## Blocks
+
+| file | module | behaviour |
+|---|---|---|
+| `vco.sv` | `vco` | f = scale_hz (trim_gain[trim] band_units[band] iu(vctrl)/1 uA)^gamma (1 + drift_per_k (T - T_fit)), iu interpolated linearly in the `iu_a` table (extrapolated past its ends); phase integrated in time, edges placed inside the step |
+| `divider.sv` | `divider` | divides by N = 2 (p + 8), takes a new p at the end of each divided cycle, delay `divider.delay_s` on both edges |
+| `pfd.sv` | `pfd` | tri-state, both flops cleared `pfd.reset_pulse_s` after both are set, edges ignored during the reset; `phase_ok` is written 1 ns after each reference edge and is low when up is still high then or dn was still high 1 ns after the last divided edge |
+| `pump.sv` | `pump` | up and down sources of `icp_up_a` and `icp_dn_a`, no current while `pump_en` is low; keeps the running charge of each source so the filter sees every switching instant exactly |
+| `loop_filter.sv` | `loop_filter` | Cp on vctrl, Rz in series with Cz, fast and slow branches, the comparator lag as a pole, compensator -G (v_lag + offset) into Cz clipped at +-clip_a, preset pulling every node to V_mid with time constant `preset.settle_s` |
+| `output_gate.sv` | `output_gate` | gate flop on the falling oscillator edge with an asynchronous clear, output = oscillator AND gate |
+| `pll_analog.sv` | `pll_analog` | the blocks above, and the phase error at the PFD |
+| `pll_params.sv` | `pll_params` | parameters read at run time and the oscillator law |
+| `model_top.sv` | `model_top` | testbench: reference, register port, script, log and assertions |
+
+The pump sources lose their compliance over the last 100 mV before `pump.v_max_v` (default 1.1 V) and
+`pump.v_min_v` (default 0.1 V), so an N that no band reaches drives vctrl to a limit rather than past the
+supply.
+
+## Time step
+
+The filter is integrated by fourth-order Runge-Kutta on a fixed grid of 20 ps, with the pump charge of
+each step taken from the running charge, so no pulse edge is lost between grid points. The oscillator
+integrates its phase by the trapezoidal rule on the same grid, offset by half a step, and reads vctrl
+extrapolated with the slope that the filter exports. Each oscillator edge is placed inside its step at
+the time its phase crosses the half cycle, on a 1 fs time resolution. With the nominal parameters the
+phase error of a 1 ns step response at N = 30 differs by at most 0.005 ps between the 20 ps step and a
+2 ps step (model, `phase_step_response` with `solver_step_s`), and a locked start differs by at most
+0.005 ps from a 1 ps step.
+
+Verilator 5.046 drops the fraction of `$realtime` when it is scaled inside one expression, so every block
+passes it through `pll_params::seconds()`. It also runs an intra-assignment delay on a non-blocking
+assignment as a blocking delay, so delayed edges are forked off in small tasks.
+
+## Ports of pll_analog
+
+| port | dir | type | function |
+|---|---|---|---|
+| clk_ref | in | logic | reference clock |
+| band, trim | in | logic [3:0] | band and range trim codes |
+| p | in | logic [2:0] | divider program, N = 2 (p + 8) |
+| preset, pump_en, out_en, clear | in | logic | from the logic |
+| temp_c | in | real | die temperature for the oscillator drift |
+| clk_div, phase_ok | out | logic | to the logic |
+| clk_out, osc, gate | out | logic | gated output, oscillator and retimed gate |
+| vctrl | out | real | control voltage |
+| phase_error_s | out | real | divided edge time minus the nearest reference edge time, positive when the divided clock lags |
+| error_ref_time_s | out | real | reference edge time of that error |
+| error_strobe | out | logic | toggles with each new error |
+
+## Parameters
+
+The runner reads the JSON parameter file of the project, with these extra keys, and writes one
+`name index value` line a parameter for `pll_params::load()`.
+
+| key | meaning | default |
+|---|---|---|
+| temp_c | temperature the oscillator fit was made at | 27, 125 or -40 C for tt, slow and fast |
+| pump.v_max_v, pump.v_min_v | pump compliance limits | 1.1 V, 0.1 V |
+
+`nominal_parameters()` gives the plan's loop values: Icp 250 uA, Rz 1.5 kOhm, Cz = Cp = 20 pF, G 0.7 mS,
+clip 35 uA, tau_f 3 ns, tau_s 0.5 us, lag 3 ns, alpha 0.58 /V at V_mid 0.6 V, gamma 0.78, band units
+10 + code, trim gain 1.08 per code, and band 15 at V_mid at 3.2 GHz at trim 8.
+
+## Experiments
+
+| experiment | run | figure |
+|---|---|---|
+| bandwidth and peaking | every even N from 16 to 30, each at the band and trim of the logic's own search; 23 tones from 0.39 to 20 MHz of 2 ps each, with seeded phases, modulate the reference together from the start; the response is taken over 1024 cycles from 5 us after the loop closes | bandwidth_min_mhz, bandwidth_max_mhz, peaking_db |
+| linear loop | python-control, L(s) = Icp Kvco/(N s Y(s)) with the lag pole and Kvco at each N's lock point | note lines beside the figures |
+| settling | the 56 ordered changes of N as one walk in four runs with seeded start phases and write times, a write of N = 30 during the trim search, and the change of N after each drift case; settled when the error stays within 50 ps of the mean of the last 20 cycles before the next change, 7 us after the write | settle_us |
+| cases | stopped reference, refused N, N that no band reaches, writes during the band search and during acquisition, two drift cases | model_cases, model_assertion_failures |
+
+The bandwidth is the -3 dB point against the unity gain of the closed loop, interpolated on log
+frequency, and the peaking is the largest gain in dB. The response does not move by more than 0.1% when
+the tone amplitude goes from 0.5 to 8 ps.
+
+A change of N that never settles counts as the whole 7 us. A case that fails stays in and is printed
+with its failed assertions.
+
+| case | script | expected |
+|---|---|---|
+| stopped_reference | lock at N = 24, stop the reference for 0.5 us, restart it | lock low, loss_of_lock high, gate closed and pump off while stopped, relock |
+| refused_n | lock at N = 20, write N = 17 | cal_failed |
+| unreachable_n | oscillator scaled so that trim 15, band 15 tops out 2% below 3.0 GHz, start at N = 30 | cal_failed, no lock, gate closed |
+| write_in_search | N = 30 written, then N = 16 0.6 us later | lock, no cal_failed |
+| write_in_acquisition | N = 18 written, then N = 26 2.2 us later | lock, no cal_failed |
+| drift_heated | lock N = 30 at -40 C, heat to 125 C over 10 us, write N = 16 | lock held, relock, no cal_failed |
+| drift_cooled | lock N = 16 at 125 C, cool to -40 C over 10 us, write N = 30 | lock held, relock, no cal_failed |
+
+Four assertions run in every run:
+
+| assertion | rule |
+|---|---|
+| gating | no rising output edge while lock is low, except within 1.5 oscillator periods of lock falling |
+| runt | the retimed gate never moves while the oscillator is high |
+| lock | lock never stays high 8 cycles after a cycle with a phase error beyond 1 ns |
+| band choice | when the loop closes after a search, the band is no more than two counts (2/32 + 0.5%) further from N f_ref at V_mid than the best band |
+
+## Phase step
+
+`phase_step_response(params, run_dir, n=30, step_s=1e-9, start="locked", ...)` returns the phase error
+at the PFD after a step of the reference, for comparison with a transistor run. Its docstring lists the
+arguments. A locked start steps the reference 2 us after lock. A release start rewrites N so that the
+filter is preset to V_mid with the pump off, moves the reference during the preset so that the error at
+release is `release_error_s`, and steps the reference 5 cycles after pump_en rises.
+
+## Running
+
+| command | what it does |
+|---|---|
+| `python3 model/runner.py PARAMS.json` | builds the model and prints the figures at the corner of the file |
+| `python3 model/runner.py nominal` | the same with the plan's loop values |
+| `make -C model` | builds `build/model/model_top` |
+
+From Python, `run_model(params, run_dir)` runs every experiment and returns the figures. `MODEL_JOBS`
+(default 2) sets how many simulations run at once. A failed build, a crashed run or a log line that does
+not parse makes the runner exit non-zero without figures.
