@@ -40,9 +40,7 @@ module model_top;
         .addr         (addr),
         .wdata        (wdata),
         .band         (band),
-`ifdef LOGIC_TRIM
         .trim         (trim),
-`endif
         .p            (p),
         .preset       (preset),
         .pump_en      (pump_en),
@@ -52,12 +50,6 @@ module model_top;
         .loss_of_lock (loss_of_lock),
         .cal_failed   (cal_failed)
     );
-
-`ifndef LOGIC_TRIM
-    // a logic without the trim search gets its trim from the script
-    logic [3:0] trim_forced;
-    assign trim = trim_forced;
-`endif
 
     pll_analog analog (
         .clk_ref          (clk_ref),
@@ -323,12 +315,6 @@ module model_top;
                     band_forced = value != 0;
                     write_register(1'b1, {4'(second), 2'b00, 1'(value), 1'b1});
                 end
-                "trim": begin
-                    void'($fscanf(fd, "%d", value));
-`ifndef LOGIC_TRIM
-                    trim_forced = 4'(value);
-`endif
-                end
                 "wait_us": begin
                     void'($fscanf(fd, "%f", number));
                     wait_us(number);
@@ -417,9 +403,6 @@ module model_top;
         temp_c = 27.0;
         ref_running = 1'b1;
         case_name = "none";
-`ifndef LOGIC_TRIM
-        trim_forced = 4'd8;
-`endif
 
         if (!$value$plusargs("params=%s", params_path))
             $fatal(1, "no +params= file");

@@ -2,7 +2,6 @@
 gives one step response; nominal_parameters() and load_parameters(path) give the parameter dictionary."""
 
 import json
-import math
 import os
 import subprocess
 import sys
@@ -219,11 +218,6 @@ def build():
         raise ModelError("model build failed:\n" + done.stdout[-3000:] + done.stderr[-3000:])
 
 
-def logic_has_trim():
-    text = (ROOT_DIR / "rtl" / "pll_logic.sv").read_text()
-    return "output logic [3:0] trim" in text
-
-
 def run_script(lines, run_dir, name, params_text, seed=1, trace=False):
     """Writes a script, starts the model on it and returns the Popen with its paths."""
     run_dir = Path(run_dir).resolve()
@@ -249,15 +243,16 @@ def finish(job):
 
 
 def run_jobs(specs, run_dir, params_text, jobs=None):
-    """Runs (name, lines, seed) specs with a few processes at a time, returns results by name."""
+    """Runs (name, lines, seed) specs, or (name, lines, seed, own parameter text), with a few processes at a
+    time, and returns the results by name."""
     jobs = jobs or int(os.environ.get("MODEL_JOBS", "2"))
     pending = list(specs)
     running = []
     results = {}
     while pending or running:
         while pending and len(running) < jobs:
-            name, lines, seed = pending.pop(0)
-            running.append(run_script(lines, run_dir, name, params_text, seed))
+            name, lines, seed, *own = pending.pop(0)
+            running.append(run_script(lines, run_dir, name, own[0] if own else params_text, seed))
         job = running.pop(0)
         results[job["name"]] = finish(job)
     return results
@@ -430,34 +425,13 @@ RECORD_CYCLES = 1024
 TONE_AMPLITUDE_S = 2e-12
 
 
-class Script:
-    """Builds model scripts for the logic on the branch: with its own trim and band search, or without
-    them, when the script picks trim and band the way the search would."""
+def start_lines(n):
+    """A start runs the logic's trim search and then its band search at N."""
+    return [f"write_n {n}", "start 0 0"]
 
-    def __init__(self, params, searching=None):
-        self.params = params
-        self.searching = logic_has_trim() if searching is None else searching
-        self.temp_c = corner_temperature(params)
-        self.trim = None
 
-    def start(self, n):
-        if self.searching:
-            return [f"write_n {n}", "start 0 0"]
-        self.trim = search_trim(self.params, self.temp_c)
-        return [f"trim {self.trim}", f"write_n {n}", f"start 1 {nearest_band(self.params, n, self.trim, self.temp_c)}"]
-
-    def change(self, n):
-        if self.searching:
-            return [f"write_n {n}"]
-        return [f"write_n {n}", f"start 1 {nearest_band(self.params, n, self.trim, self.temp_c)}"]
-
-    def temperature(self, temp_c):
-        self.temp_c = temp_c
-        return [f"temp {temp_c}"]
-
-    def ramp(self, temp_c, duration_us):
-        self.temp_c = temp_c
-        return [f"ramp {temp_c} {duration_us}"]
+def change_lines(n):
+    return [f"write_n {n}"]
 
 
 def closure_time(result, after_s):
@@ -491,10 +465,9 @@ def bandwidth_specs(params, seed=11):
     tones = [(k / (RECORD_CYCLES * period), rng.uniform(0, 2 * np.pi)) for k in TONE_BINS]
     specs = []
     for n in N_VALUES:
-        script = Script(params)
         lines = [f"case bandwidth_{n}"]
         lines += [f"tone {freq:.6e} {TONE_AMPLITUDE_S:.3e} {phase:.6f}" for freq, phase in tones]
-        lines += script.start(n) + ["log 1", f"wait_us {3.0 + 5.0 + RECORD_CYCLES * period * 1e6 + 0.5:.3f}"]
+        lines += start_lines(n) + ["log 1", f"wait_us {3.0 + 5.0 + RECORD_CYCLES * period * 1e6 + 0.5:.3f}"]
         specs.append((f"bandwidth_{n}", lines, seed + n))
     return specs, [freq for freq, _ in tones]
 
@@ -542,34 +515,34 @@ def settle_specs(params, chunks=4, seed=21):
         if len(part) < 2:
             continue
         rng = np.random.default_rng(seed + k)
-        script = Script(params)
-        lines = [f"case settle_{k}"] + script.start(part[0]) + ["log 1", "wait_lock 10", "wait_us 1"]
+        lines = [f"case settle_{k}"] + start_lines(part[0]) + ["log 1", "wait_lock 10", "wait_us 1"]
         for n in part[1:]:
             lines += [f"wait_us {rng.integers(0, 10) * 0.01:.2f}", f"mark change_{n}"]
-            lines += script.change(n) + [f"wait_us {SETTLE_HOLD_US}"]
+            lines += change_lines(n) + [f"wait_us {SETTLE_HOLD_US}"]
         specs.append((f"settle_{k}", lines, seed + k))
 
     # a write of N while the trim search runs
-    script = Script(params)
-    lines = ["case settle_write_in_trim"] + script.start(16) + ["log 1", "wait_us 0.5", "mark change_30"]
-    lines += script.change(30) + [f"wait_us {SETTLE_HOLD_US + 1.0}"]
+    lines = ["case settle_write_in_trim"] + start_lines(16) + ["log 1", "wait_us 0.5", "mark change_30"]
+    lines += change_lines(30) + [f"wait_us {SETTLE_HOLD_US + 1.0}"]
     specs.append(("settle_write_in_trim", lines, seed + chunks))
     return specs
 
 
 def change_settles(result):
-    """Settle time of every change of N in one run, from its write of N (address 0)."""
-    writes = [t for t, address, _ in result["writes"] if address == 0]
+    """(write time, settle time or None, N before, N after) of every change of N in one run, timed from
+    its write of N (address 0)."""
+    writes = [(t, data) for t, address, data in result["writes"] if address == 0]
     marks = [t for t, label in result["marks"] if label.startswith("change_")]
     changes = []
     for mark in marks:
-        following = [t for t in writes if t >= mark]
-        if not following:
-            raise ModelError("a change of N has no write")
-        start = following[0]
+        following = [(t, data) for t, data in writes if t >= mark]
+        earlier = [data for t, data in writes if t < mark]
+        if not following or not earlier:
+            raise ModelError("a change of N has no write before or after it")
+        start, after = following[0]
         later = [t for t in marks if t > mark]
         end = later[0] if later else result["ref_s"][-1] + 1e-12
-        changes.append((start, settle_time(result["ref_s"], result["error_s"], start, end)))
+        changes.append((start, settle_time(result["ref_s"], result["error_s"], start, end), earlier[-1], after))
     return changes
 
 
@@ -577,42 +550,66 @@ def case_specs(params):
     specs = []
     period_us = 1e6 / params["f_ref_hz"]
 
-    script = Script(params)
-    lines = ["case stopped_reference"] + script.start(24) + ["log 1", "wait_lock 10", "wait_us 0.5",
+    lines = ["case stopped_reference"] + start_lines(24) + ["log 1", "wait_lock 10", "wait_us 0.5",
              "ref_stop", "wait_us 0.5", "expect lock 0", "expect loss_of_lock 1", "expect gate 0",
              "expect pump_en 0", "ref_run", "wait_lock 10", "wait_us 0.5", "expect lock 1"]
     specs.append(("stopped_reference", lines, 31))
 
-    script = Script(params)
-    lines = ["case refused_n"] + script.start(20) + ["log 1", "wait_lock 10", "write_n 17", f"wait_us {4 * period_us}",
+    lines = ["case refused_n"] + start_lines(20) + ["log 1", "wait_lock 10", "write_n 17", f"wait_us {4 * period_us}",
              "expect cal_failed 1"]
     specs.append(("refused_n", lines, 32))
 
-    script = Script(params)
-    lines = ["case write_in_search"] + script.start(16) + ["log 1", "wait_lock 10", "wait_us 0.5"]
-    lines += script.change(30) + ["wait_us 0.6"] + script.change(16)
+    lines = ["case write_in_search"] + start_lines(16) + ["log 1", "wait_lock 10", "wait_us 0.5"]
+    lines += change_lines(30) + ["wait_us 0.6"] + change_lines(16)
     lines += ["wait_lock 8", "expect lock 1", "expect cal_failed 0"]
     specs.append(("write_in_search", lines, 33))
 
-    script = Script(params)
-    lines = ["case write_in_acquisition"] + script.start(30) + ["log 1", "wait_lock 10", "wait_us 0.5"]
-    lines += script.change(18) + ["wait_us 2.2"] + script.change(26)
+    lines = ["case write_in_acquisition"] + start_lines(30) + ["log 1", "wait_lock 10", "wait_us 0.5"]
+    lines += change_lines(18) + ["wait_us 2.2"] + change_lines(26)
     lines += ["wait_lock 8", "expect lock 1", "expect cal_failed 0"]
     specs.append(("write_in_acquisition", lines, 34))
 
     for name, n_first, n_next, cold, hot in (("drift_heated", 30, 16, -40.0, 125.0),
                                              ("drift_cooled", 16, 30, 125.0, -40.0)):
-        script = Script(params)
-        lines = [f"case {name}"] + script.temperature(cold) + script.start(n_first)
+        lines = [f"case {name}"] + [f"temp {cold}"] + start_lines(n_first)
         lines += ["log 1", "wait_lock 10", "wait_us 0.5", "expect lock 1"]
-        lines += script.ramp(hot, 10.0) + ["expect lock 1", "expect loss_of_lock 0", "mark change_{}".format(n_next)]
-        lines += script.change(n_next) + ["wait_lock 8", "expect lock 1", "expect cal_failed 0",
+        lines += [f"ramp {hot} 10.0"] + ["expect lock 1", "expect loss_of_lock 0", "mark change_{}".format(n_next)]
+        lines += change_lines(n_next) + ["wait_lock 8", "expect lock 1", "expect cal_failed 0",
                                           f"wait_us {SETTLE_HOLD_US - 4.0}"]
         specs.append((name, lines, 35 if cold < hot else 36))
 
     # N = 30 that no band reaches: the oscillator is scaled so that trim 15, band 15 tops out 2% short
     specs.append(("unreachable_n", None, 37))
     return specs
+
+
+OFFSET_START = 0.081
+OFFSET_SEEDS = 4
+
+
+def offset_start_specs(params, run_dir, n=24):
+    """Closures at N with the band forced and its unit weight moved so that it starts OFFSET_START above
+    or below N f_ref at V_mid, at a few start phases, as in the acquisition budget."""
+    trim = search_trim(params)
+    band = nearest_band(params, n, trim)
+    specs = []
+    for sign, label in ((1, "high"), (-1, "low")):
+        moved = json.loads(json.dumps(params))
+        ratio = (1 + sign * OFFSET_START) * n * params["f_ref_hz"] / oscillator_hz(params, params["vmid_v"], trim, band)
+        moved["vco"]["band_units"][band] *= ratio ** (1 / params["vco"]["gamma"])
+        text = Path(run_dir) / f"offset_{label}_params.txt"
+        write_parameter_text(moved, text)
+        for seed in range(OFFSET_SEEDS):
+            name = f"offset_{label}_{seed}"
+            lines = [f"case {name}", f"write_n {n}", f"start 1 {band}", "log 1", "wait_us 6"]
+            specs.append((name, lines, 51 + seed, text))
+    return specs
+
+
+def acquisition_time(result):
+    """Settle time from the loop closing, for a run with one closure."""
+    closed = closure_time(result, 0.0)
+    return settle_time(result["ref_s"], result["error_s"], closed, result["ref_s"][-1] + 1e-12)
 
 
 def unreachable_parameters(params):
@@ -623,8 +620,7 @@ def unreachable_parameters(params):
 
 
 def unreachable_lines(params):
-    script = Script(params)
-    return ["case unreachable_n"] + script.start(30) + ["log 1", "wait_us 10", "expect cal_failed 1",
+    return ["case unreachable_n"] + start_lines(30) + ["log 1", "wait_us 10", "expect cal_failed 1",
                                                        "expect lock 0", "expect gate 0"]
 
 
@@ -650,10 +646,9 @@ def phase_step_response(params, run_dir, n=30, step_s=1e-9, start="locked", band
     params_text = run_dir / "step_params.txt"
     write_parameter_text(params, params_text, step_s=solver_step_s)
     period_us = 1e6 / params["f_ref_hz"]
-    script = Script(params)
     if start == "release" and band is None:
         band = nearest_band(params, n, search_trim(params))
-    lines = script.start(n)
+    lines = start_lines(n)
     if band is not None:
         lines[-1] = f"start 1 {band}"
     lines += ["log 1", "wait_lock 10", f"wait_us {settle_us}"]
@@ -699,16 +694,21 @@ def run_model(params, run_dir, jobs=None, out=sys.stdout):
     cases = case_specs(params)
     results = run_jobs(band_specs + settle + [spec for spec in cases if spec[1] is not None],
                        run_dir, params_text, jobs)
-    results.update(run_jobs([("unreachable_n", unreachable_lines(unreachable_parameters(params)), 37)],
-                            run_dir, unreachable_text, jobs))
+    offsets = offset_start_specs(params, run_dir)
+    results.update(run_jobs([("unreachable_n", unreachable_lines(unreachable_parameters(params)), 37,
+                              unreachable_text)] + offsets, run_dir, params_text, jobs))
 
     rows = bandwidth_figures(params, results, tones)
     settles = []
     for name in [spec[0] for spec in settle] + ["drift_heated", "drift_cooled"]:
-        for start, value in change_settles(results[name]):
-            settles.append((name, start, value))
+        for start, value, before, after in change_settles(results[name]):
+            settles.append((name, start, value, before, after))
+    with open(run_dir / "settle.csv", "w") as table:
+        table.write("run,write_us,n_before,n_after,settle_us\n")
+        for name, start, value, before, after in settles:
+            table.write(f"{name},{start * 1e6:.3f},{before},{after},{'' if value is None else f'{value * 1e6:.3f}'}\n")
     unsettled = [item for item in settles if item[2] is None]
-    settle_us = worst_settle([value for _, _, value in settles]) * 1e6
+    settle_us = worst_settle([item[2] for item in settles]) * 1e6
 
     case_names = [spec[0] for spec in cases]
     failures = {name: results[name]["assertions"] for name in results if results[name]["assertions"]}
@@ -724,9 +724,7 @@ def run_model(params, run_dir, jobs=None, out=sys.stdout):
         "model_cases": len(case_names),
         "model_assertion_failures": sum(len(items) for items in failures.values()),
     }
-    searching = logic_has_trim()
-    print(f"note: model of corner {params.get('corner', '?')}, logic {'with' if searching else 'without'} "
-          "its own trim and band search", file=out)
+    print(f"note: model of corner {params.get('corner', '?')} at {corner_temperature(params):g} C", file=out)
     fit = check_points(params)
     if fit is not None:
         print(f"note: oscillator law within {100 * fit:.2f}% of the {len(params['vco']['f_check_hz'])} "
@@ -739,9 +737,14 @@ def run_model(params, run_dir, jobs=None, out=sys.stdout):
               f"phase margin {margin:.0f} deg", file=out)
     worst = max((item for item in settles if item[2] is not None), key=lambda item: item[2], default=None)
     if worst:
-        print(f"note: slowest settling {worst[2] * 1e6:.2f} us in {worst[0]} at {worst[1] * 1e6:.2f} us, "
-              f"{len(settles)} changes of N", file=out)
-    for name, start, _ in unsettled:
+        print(f"note: slowest settling {worst[2] * 1e6:.2f} us, N = {worst[3]} to {worst[4]} in {worst[0]} at "
+              f"{worst[1] * 1e6:.2f} us, of {len(settles)} changes of N", file=out)
+    acquisitions = [acquisition_time(results[spec[0]]) for spec in offsets]
+    slowest = worst_settle(acquisitions, hold_s=6e-6)
+    print(f"note: acquisition from a band {100 * OFFSET_START:.1f}% off at N = 24, {len(acquisitions)} start "
+          f"phases: slowest {slowest * 1e6:.2f} us from the loop closing"
+          + ("" if all(value is not None for value in acquisitions) else ", one or more never settled"), file=out)
+    for name, start, _, _, _ in unsettled:
         print(f"note: not settled within {SETTLE_HOLD_US} us: {name} at {start * 1e6:.2f} us", file=out)
     for name in case_names:
         items = results[name]["assertions"]

@@ -75,13 +75,15 @@ clip 35 uA, tau_f 3 ns, tau_s 0.5 us, lag 3 ns, alpha 0.58 /V at V_mid 0.6 V, ga
 | bandwidth and peaking | every even N from 16 to 30, each at the band and trim of the logic's own search; 23 tones from 0.39 to 20 MHz of 2 ps each, with seeded phases, modulate the reference together from the start; the response is taken over 1024 cycles from 5 us after the loop closes | bandwidth_min_mhz, bandwidth_max_mhz, peaking_db |
 | linear loop | python-control, L(s) = Icp Kvco/(N s Y(s)) with the lag pole and Kvco at each N's lock point | note lines beside the figures |
 | settling | the 56 ordered changes of N as one walk in four runs with seeded start phases and write times, a write of N = 30 during the trim search, and the change of N after each drift case; settled when the error stays within 50 ps of the mean of the last 20 cycles before the next change, 7 us after the write | settle_us |
+| acquisition | N = 24 with the band forced and its unit weight moved so that it starts 8.1% above or below N f_ref at V_mid, four start phases each; settle time from the loop closing | note line |
 | cases | stopped reference, refused N, N that no band reaches, writes during the band search and during acquisition, two drift cases | model_cases, model_assertion_failures |
 
 The bandwidth is the -3 dB point against the unity gain of the closed loop, interpolated on log
 frequency, and the peaking is the largest gain in dB. The response does not move by more than 0.1% when
 the tone amplitude goes from 0.5 to 8 ps.
 
-A change of N that never settles counts as the whole 7 us. A case that fails stays in and is printed
+A change of N that never settles counts as the whole 7 us. Each run's changes, with N before and after, are
+written to `settle.csv` in the run folder. A case that fails stays in and is printed
 with its failed assertions.
 
 | case | script | expected |
