@@ -113,6 +113,26 @@ arguments. A locked start steps the reference 2 us after lock. A release start r
 filter is preset to V_mid with the pump off, moves the reference during the preset so that the error at
 release is `release_error_s`, and steps the reference 5 cycles after pump_en rises.
 
+## Results with the plan's values
+
+These figures come from the model with `nominal_parameters()` (`python3 model/runner.py nominal`,
+Verilator 5.046), not from a corner fit. They stand until the characterisation supplies measured
+parameters.
+
+| figure | value |
+|---|---|
+| bandwidth_min_mhz | 3.658 (N = 20, band 3, lock at 0.691 V) |
+| bandwidth_max_mhz | 3.925 (N = 18) |
+| peaking_db | 0.939 |
+| settle_us | 3.475 (N = 22 to 24) |
+| acquisition from a band 8.1% off | 2.28 us from the loop closing |
+| model_cases | 7, every case passed |
+| model_assertion_failures | 0 |
+
+The python-control loop of the same parameters gives 1 to 2% less bandwidth than the model at every
+N, with peaking within 0.02 dB and 65 to 66 degrees of phase margin. The model runs took 50 to 56 CPU s,
+and the build of the model takes about 38 CPU s.
+
 ## Running
 
 | command | what it does |
