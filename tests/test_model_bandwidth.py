@@ -82,3 +82,20 @@ def test_garbled_response_fails(freqs, gains):
 def test_empty_span_fails():
     with pytest.raises(ModelError):
         loop_span([])
+
+
+def test_linear_loop_of_the_planned_values():
+    from model.runner import linear_bandwidth, nominal_parameters
+
+    # the planned loop without comparator lag: 4.1 MHz, 0.9 dB and 66 degrees at Kvco/N = 44 MHz/V
+    params = nominal_parameters()
+    params["tcc"]["lag_s"] = 0.0
+    params["tcc"]["tau_f_s"] = 10e-9
+    bandwidth, peaking, margin = linear_bandwidth(params, 30, 30 * 44e6)
+    assert bandwidth == pytest.approx(4.1e6, rel=0.02)
+    assert peaking == pytest.approx(0.9, abs=0.05)
+    assert margin == pytest.approx(66, abs=1)
+
+    # a 17 ns lag moves it to about 5.5 MHz
+    params["tcc"]["lag_s"] = 17e-9
+    assert linear_bandwidth(params, 30, 30 * 44e6)[0] == pytest.approx(5.5e6, rel=0.02)
