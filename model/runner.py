@@ -77,7 +77,7 @@ def check_parameters(params):
             raise ModelError(f"model parameters: section {group} missing")
         for key in keys:
             if key not in section:
-                raise ModelError(f"model parameters: {group}.{key} missing")
+                raise ModelError(f"model parameters: {group + '.' if group else ''}{key} missing")
     vco = params["vco"]
     if len(vco["trim_gain"]) != 16 or len(vco["band_units"]) != 16:
         raise ModelError("model parameters: trim_gain and band_units need 16 values each")
@@ -766,13 +766,14 @@ def main(argv=None):
 
     parser = argparse.ArgumentParser(description="Runs the real-number model at one corner.")
     parser.add_argument("params", help="JSON parameter file, or 'nominal' for the plan's loop values")
-    parser.add_argument("--run-dir", default=str(ROOT_DIR / "build" / "model" / "run"))
+    parser.add_argument("--run-dir", help="run folder, by default build/model/run_CORNER")
     parser.add_argument("--jobs", type=int, default=None)
     args = parser.parse_args(argv)
-    params = nominal_parameters() if args.params == "nominal" else load_parameters(args.params)
     try:
-        run_model(params, args.run_dir, args.jobs)
-    except ModelError as fault:
+        params = nominal_parameters() if args.params == "nominal" else load_parameters(args.params)
+        run_dir = args.run_dir or ROOT_DIR / "build" / "model" / f"run_{params.get('corner', 'tt')}"
+        run_model(params, run_dir, args.jobs)
+    except (ModelError, OSError, ValueError) as fault:
         print(f"model run failed: {fault}", file=sys.stderr)
         return 1
     return 0

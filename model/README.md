@@ -133,6 +133,13 @@ The python-control loop of the same parameters gives 1 to 2% less bandwidth than
 N, with peaking within 0.02 dB and 65 to 66 degrees of phase margin. The model runs took 50 to 56 CPU s,
 and the build of the model takes about 38 CPU s.
 
+## Using pll_analog in another testbench
+
+Compile the model files with `--timescale 1ps/1fs` (the logic files carry no timescale of their own),
+write the parameters with `write_parameter_text(params, path)`, and call `pll_params::load(path)` at
+time 0. Every block waits for `pll_params::loaded`. `pll_params::vco_start_phase` (0 to 1) sets where the
+oscillator starts in its cycle and must be set before the load.
+
 ## Running
 
 | command | what it does |
