@@ -477,6 +477,10 @@ def bandwidth_figures(params, results, tones):
     rows = []
     for n in N_VALUES:
         result = results[f"bandwidth_{n}"]
+        final = result["flags"][-1][1] if result["flags"] else {}
+        if final.get("lock") != 1 or final.get("cal_failed") != 0:
+            rows.append({"n": n, "miss": f"no lock at the end of the run (cal_failed {final.get('cal_failed')})"})
+            continue
         closed = closure_time(result, 0.0)
         gains = tone_response(result["ref_s"], result["error_s"], period, tones, closed + 5e-6, RECORD_CYCLES)
         bandwidth, peaking = bandwidth_and_peaking(tones, gains)
@@ -715,15 +719,19 @@ def run_model(params, run_dir, jobs=None, out=sys.stdout):
     cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_s = (cpu_after.ru_utime + cpu_after.ru_stime) - (cpu_before.ru_utime + cpu_before.ru_stime)
 
-    bandwidth_min, bandwidth_max, peaking = loop_span(rows)
-    figures = {
-        "bandwidth_min_mhz": bandwidth_min / 1e6,
-        "bandwidth_max_mhz": bandwidth_max / 1e6,
-        "peaking_db": peaking,
+    # an N that never locked leaves the bandwidth rows without figures, so they fail
+    missed = [row for row in rows if "miss" in row]
+    rows = [row for row in rows if "miss" not in row]
+    figures = {}
+    if not missed:
+        bandwidth_min, bandwidth_max, peaking = loop_span(rows)
+        figures.update({"bandwidth_min_mhz": bandwidth_min / 1e6, "bandwidth_max_mhz": bandwidth_max / 1e6,
+                        "peaking_db": peaking})
+    figures.update({
         "settle_us": settle_us,
         "model_cases": len(case_names),
         "model_assertion_failures": sum(len(items) for items in failures.values()),
-    }
+    })
     print(f"note: model of corner {params.get('corner', '?')} at {corner_temperature(params):g} C", file=out)
     fit = check_points(params)
     if fit is not None:
@@ -735,6 +743,8 @@ def run_model(params, run_dir, jobs=None, out=sys.stdout):
               f"Kvco/N {row['kvco'] / row['n'] / 1e6:.1f} MHz/V: model {row['bandwidth'] / 1e6:.2f} MHz "
               f"{row['peaking']:.2f} dB, linear {linear_bw / 1e6:.2f} MHz {linear_pk:.2f} dB "
               f"phase margin {margin:.0f} deg", file=out)
+    for row in missed:
+        print(f"note: N = {row['n']}: {row['miss']}, so no bandwidth or peaking is given", file=out)
     worst = max((item for item in settles if item[2] is not None), key=lambda item: item[2], default=None)
     if worst:
         print(f"note: slowest settling {worst[2] * 1e6:.2f} us, N = {worst[3]} to {worst[4]} in {worst[0]} at "

@@ -82,7 +82,8 @@ The bandwidth is the -3 dB point against the unity gain of the closed loop, inte
 frequency, and the peaking is the largest gain in dB. The response does not move by more than 0.1% when
 the tone amplitude goes from 0.5 to 8 ps.
 
-A change of N that never settles counts as the whole 7 us. Each run's changes, with N before and after, are
+An N whose run does not end in lock leaves out the three bandwidth figures, so their rows fail, and a
+note names it. A change of N that never settles counts as the whole 7 us. Each run's changes, with N before and after, are
 written to `settle.csv` in the run folder. A case that fails stays in and is printed
 with its failed assertions.
 
