@@ -61,3 +61,12 @@ def test_garbled_input_fails(times, errors):
 def test_no_changes_fails():
     with pytest.raises(ModelError):
         worst_settle([])
+
+
+def test_every_change_of_n_once():
+    from model.runner import N_VALUES, eulerian_changes
+
+    walk = eulerian_changes(N_VALUES)
+    pairs = list(zip(walk, walk[1:]))
+    assert len(pairs) == 56
+    assert set(pairs) == {(a, b) for a in N_VALUES for b in N_VALUES if a != b}
