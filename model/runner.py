@@ -1,5 +1,5 @@
-"""Entry points: run_model(params, run_dir) runs every experiment and returns the figures; phase_step_response()
-gives one step response; nominal_parameters() and load_parameters(path) give the parameter dictionary."""
+"""Entry points: run_model(params, run_dir) runs every experiment, prints and returns the figures, and
+phase_step_response(params, run_dir, ...) gives one step response; load_parameters(path) reads the JSON file."""
 
 import json
 import os
@@ -778,10 +778,17 @@ def main(argv=None):
     parser.add_argument("params", help="JSON parameter file, or 'nominal' for the plan's loop values")
     parser.add_argument("--run-dir", help="run folder, by default build/model/run_CORNER")
     parser.add_argument("--jobs", type=int, default=None)
+    parser.add_argument("--phase-step", metavar="CSV", help="write the locked 1 ns step response at N = 30 "
+                        "to CSV (t_s, error_s) instead of running the experiments")
     args = parser.parse_args(argv)
     try:
         params = nominal_parameters() if args.params == "nominal" else load_parameters(args.params)
         run_dir = args.run_dir or ROOT_DIR / "build" / "model" / f"run_{params.get('corner', 'tt')}"
+        if args.phase_step:
+            response = phase_step_response(params, run_dir)
+            np.savetxt(args.phase_step, np.column_stack([response["t_s"], response["error_s"]]), delimiter=",",
+                       header="t_s,error_s", comments="", fmt="%.6e")
+            return 1 if response["assertions"] else 0
         run_model(params, run_dir, args.jobs)
     except (ModelError, OSError, ValueError) as fault:
         print(f"model run failed: {fault}", file=sys.stderr)

@@ -147,6 +147,7 @@ oscillator starts in its cycle and must be set before the load.
 |---|---|
 | `python3 model/runner.py PARAMS.json` | builds the model and prints the figures at the corner of the file |
 | `python3 model/runner.py nominal` | the same with the plan's loop values |
+| `python3 model/runner.py PARAMS.json --phase-step STEP.csv` | writes the locked 1 ns step response at N = 30 |
 | `make -C model` | builds `build/model/model_top` |
 
 From Python, `run_model(params, run_dir)` runs every experiment and returns the figures. `MODEL_JOBS`
