@@ -436,7 +436,6 @@ def change_lines(n):
 
 def closure_time(result, after_s):
     """Time the loop last closed (pump_en rising) after after_s."""
-    times = [t for t, flags in result["flags"] if flags.get("pump_en") == 1 and t >= after_s]
     rises = []
     previous = 0
     for t, flags in result["flags"]:
@@ -445,7 +444,7 @@ def closure_time(result, after_s):
         previous = flags.get("pump_en", previous)
     if not rises:
         raise ModelError("the loop never closed")
-    return rises[-1] if times else None
+    return rises[-1]
 
 
 def state_at(result, time_s):
@@ -581,9 +580,6 @@ def case_specs(params):
         lines += change_lines(n_next) + ["wait_lock 8", "expect lock 1", "expect cal_failed 0",
                                           f"wait_us {SETTLE_HOLD_US - 4.0}"]
         specs.append((name, lines, 35 if cold < hot else 36))
-
-    # N = 30 that no band reaches: the oscillator is scaled so that trim 15, band 15 tops out 2% short
-    specs.append(("unreachable_n", None, 37))
     return specs
 
 
@@ -616,16 +612,16 @@ def acquisition_time(result):
     return settle_time(result["ref_s"], result["error_s"], closed, result["ref_s"][-1] + 1e-12)
 
 
-def unreachable_parameters(params):
+def unreachable_specs(params, run_dir):
+    """N = 30 with the oscillator scaled so that trim 15, band 15 tops out 2% short of it."""
     scaled = json.loads(json.dumps(params))
     top = oscillator_hz(params, params["pump"].get("v_max_v", 1.1), 15, 15)
     scaled["vco"]["scale_hz"] *= 0.98 * 30 * params["f_ref_hz"] / top
-    return scaled
-
-
-def unreachable_lines(params):
-    return ["case unreachable_n"] + start_lines(30) + ["log 1", "wait_us 10", "expect cal_failed 1",
+    text = Path(run_dir) / "unreachable_params.txt"
+    write_parameter_text(scaled, text)
+    lines = ["case unreachable_n"] + start_lines(30) + ["log 1", "wait_us 10", "expect cal_failed 1",
                                                        "expect lock 0", "expect gate 0"]
+    return [("unreachable_n", lines, 37, text)]
 
 
 def phase_step_response(params, run_dir, n=30, step_s=1e-9, start="locked", band=None, release_error_s=0.0,
@@ -690,17 +686,12 @@ def run_model(params, run_dir, jobs=None, out=sys.stdout):
     wall_before = time.time()
     params_text = run_dir / "model_params.txt"
     write_parameter_text(params, params_text)
-    unreachable_text = run_dir / "unreachable_params.txt"
-    write_parameter_text(unreachable_parameters(params), unreachable_text)
 
     band_specs, tones = bandwidth_specs(params)
     settle = settle_specs(params)
-    cases = case_specs(params)
-    results = run_jobs(band_specs + settle + [spec for spec in cases if spec[1] is not None],
-                       run_dir, params_text, jobs)
+    cases = case_specs(params) + unreachable_specs(params, run_dir)
     offsets = offset_start_specs(params, run_dir)
-    results.update(run_jobs([("unreachable_n", unreachable_lines(unreachable_parameters(params)), 37,
-                              unreachable_text)] + offsets, run_dir, params_text, jobs))
+    results = run_jobs(band_specs + settle + cases + offsets, run_dir, params_text, jobs)
 
     rows = bandwidth_figures(params, results, tones)
     settles = []
