@@ -2,6 +2,7 @@
 phase_step_response(params, run_dir, ...) gives one step response; load_parameters(path) reads the JSON file."""
 
 import json
+import math
 import os
 import subprocess
 import sys
@@ -87,7 +88,7 @@ def check_parameters(params):
 
 
 def corner_temperature(params):
-    if "temp_c" in params:
+    if math.isfinite(float(params.get("temp_c", math.nan))):
         return float(params["temp_c"])
     if params.get("corner") in CORNER_TEMPERATURE_C:
         return CORNER_TEMPERATURE_C[params["corner"]]

@@ -62,3 +62,14 @@ def test_check_points_known_answer():
     params["vco"]["f_check_hz"] = [[8, 15, 0.6, exact], [8, 15, 0.6, exact * 1.02]]
     assert check_points(params) == pytest.approx(1 - 1 / 1.02, rel=1e-6)
     assert exact == pytest.approx(3.2e9, rel=1e-9)
+
+
+def test_temperature_from_the_corner():
+    from model.runner import corner_temperature
+
+    params = nominal_parameters()
+    params["temp_c"] = float("nan")
+    params["corner"] = "fast"
+    assert corner_temperature(params) == -40.0
+    params["temp_c"] = 100.0
+    assert corner_temperature(params) == 100.0
