@@ -588,11 +588,11 @@ OFFSET_START = 0.081
 OFFSET_SEEDS = 4
 
 
-def offset_start_specs(params, run_dir, n=24):
+def offset_start_specs(params, run_dir, n=16, band=0):
     """Closures at N with the band forced and its unit weight moved so that it starts OFFSET_START above
-    or below N f_ref at V_mid, at a few start phases, as in the acquisition budget."""
+    or below N f_ref at V_mid, at a few start phases. Band 0 at N = 16 is the worst start that the band
+    search allows (half a band step plus one count)."""
     trim = search_trim(params)
-    band = nearest_band(params, n, trim)
     specs = []
     for sign, label in ((1, "high"), (-1, "low")):
         moved = json.loads(json.dumps(params))
@@ -743,7 +743,7 @@ def run_model(params, run_dir, jobs=None, out=sys.stdout):
               f"{worst[1] * 1e6:.2f} us, of {len(settles)} changes of N", file=out)
     acquisitions = [acquisition_time(results[spec[0]]) for spec in offsets]
     slowest = worst_settle(acquisitions, hold_s=6e-6)
-    print(f"note: acquisition from a band {100 * OFFSET_START:.1f}% off at N = 24, {len(acquisitions)} start "
+    print(f"note: acquisition from band 0 {100 * OFFSET_START:.1f}% off at N = 16, {len(acquisitions)} start "
           f"phases: slowest {slowest * 1e6:.2f} us from the loop closing"
           + ("" if all(value is not None for value in acquisitions) else ", one or more never settled"), file=out)
     for name, start, _, _, _ in unsettled:

@@ -75,7 +75,7 @@ clip 35 uA, tau_f 3 ns, tau_s 0.5 us, lag 3 ns, alpha 0.58 /V at V_mid 0.6 V, ga
 | bandwidth and peaking | every even N from 16 to 30, each at the band and trim of the logic's own search; 23 tones from 0.39 to 20 MHz of 2 ps each, with seeded phases, modulate the reference together from the start; the response is taken over 1024 cycles from 5 us after the loop closes | bandwidth_min_mhz, bandwidth_max_mhz, peaking_db |
 | linear loop | python-control, L(s) = Icp Kvco/(N s Y(s)) with the lag pole and Kvco at each N's lock point | note lines beside the figures |
 | settling | the 56 ordered changes of N as one walk in four runs with seeded start phases and write times, a write of N = 30 during the trim search, and the change of N after each drift case; settled when the error stays within 50 ps of the mean of the last 20 cycles before the next change, 7 us after the write | settle_us |
-| acquisition | N = 24 with the band forced and its unit weight moved so that it starts 8.1% above or below N f_ref at V_mid, four start phases each; settle time from the loop closing | note line |
+| acquisition | N = 16 with band 0 forced and its unit weight moved so that it starts 8.1% above or below N f_ref at V_mid (half a band step plus one count), four start phases each; settle time from the loop closing | note line |
 | cases | stopped reference, refused N, N that no band reaches, writes during the band search and during acquisition, two drift cases | model_cases, model_assertion_failures |
 
 The bandwidth is the -3 dB point against the unity gain of the closed loop, interpolated on log
@@ -126,12 +126,12 @@ parameters.
 | bandwidth_max_mhz | 3.925 (N = 18) |
 | peaking_db | 0.939 |
 | settle_us | 3.475 (N = 22 to 24) |
-| acquisition from a band 8.1% off | 2.28 us from the loop closing |
+| acquisition from band 0 8.1% off at N = 16 | 2.31 us from the loop closing (slowest of 8 start phases) |
 | model_cases | 7, every case passed |
 | model_assertion_failures | 0 |
 
 The python-control loop of the same parameters gives 1 to 2% less bandwidth than the model at every
-N, with peaking within 0.02 dB and 65 to 66 degrees of phase margin. The model runs took 50 to 56 CPU s,
+N, with peaking within 0.02 dB and 65 to 66 degrees of phase margin. The model runs took 45 to 56 CPU s on a shared machine,
 and the build of the model takes about 38 CPU s.
 
 ## Using pll_analog in another testbench
