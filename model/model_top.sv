@@ -206,9 +206,10 @@ module model_top;
 
     // band choice when the loop closes after a search
     function automatic real band_error(int code, int n);
-        real f;
-        f = pll_params::oscillator_hz(pll_params::vmid_v, int'(trim), code, temp_c);
-        return f / (n * pll_params::f_ref_hz) - 1.0;
+        real error;
+        error = pll_params::oscillator_hz(pll_params::vmid_v, int'(trim), code, temp_c)
+              / (n * pll_params::f_ref_hz) - 1.0;
+        return error < 0.0 ? -error : error;
     endfunction
 
     always @(posedge pump_en) begin
@@ -219,10 +220,9 @@ module model_top;
             n = 2 * (int'(p) + 8);
             best = 1.0e9;
             for (int code = 0; code < 16; code++)
-                if ((band_error(code, n) < 0 ? -band_error(code, n) : band_error(code, n)) < best)
-                    best = band_error(code, n) < 0 ? -band_error(code, n) : band_error(code, n);
+                if (band_error(code, n) < best)
+                    best = band_error(code, n);
             chosen = band_error(int'(band), n);
-            chosen = chosen < 0 ? -chosen : chosen;
             if (log_fd != 0)
                 $fdisplay(log_fd, "b %0.3f n %0d band %0d trim %0d error %0.5f best %0.5f",
                           $realtime, n, band, trim, chosen, best);
@@ -232,16 +232,16 @@ module model_top;
         end
     end
 
-    // register port, driven away from the reference edge
+    // register port, driven away from the reference edge; the log takes the time wr_en rises
     task automatic write_register(logic address, logic [7:0] data);
         @(negedge clk_ref);
         wr_en = 1'b1;
         addr = address;
         wdata = data;
-        @(negedge clk_ref);
-        wr_en = 1'b0;
         if (log_fd != 0)
             $fdisplay(log_fd, "w %0.3f %0d %0d", $realtime, address, data);
+        @(negedge clk_ref);
+        wr_en = 1'b0;
     endtask
 
     task automatic wait_us(real us);

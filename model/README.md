@@ -125,7 +125,7 @@ parameters.
 | bandwidth_min_mhz | 3.658 (N = 20, band 3, lock at 0.691 V) |
 | bandwidth_max_mhz | 3.925 (N = 18) |
 | peaking_db | 0.939 |
-| settle_us | 3.475 (N = 22 to 24) |
+| settle_us | 3.485 (N = 22 to 24) |
 | acquisition from band 0 8.1% off at N = 16 | 2.31 us from the loop closing (slowest of 8 start phases) |
 | model_cases | 7, every case passed |
 | model_assertion_failures | 0 |
