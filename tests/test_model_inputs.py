@@ -54,14 +54,15 @@ def test_parameter_text(tmp_path):
     assert lines["tcc_lag_s:0"] == pytest.approx(3e-9)
 
 
-def test_check_points_known_answer():
+@pytest.mark.parametrize("order", [1, -1])
+def test_check_points_known_answer(order):
     from model.runner import check_points, oscillator_hz
 
     params = nominal_parameters()
     exact = oscillator_hz(params, 0.6, 8, 15)
-    params["vco"]["f_check_hz"] = [[8, 15, 0.6, exact], [8, 15, 0.6, exact * 1.02]]
-    assert check_points(params) == pytest.approx(1 - 1 / 1.02, rel=1e-6)
     assert exact == pytest.approx(3.2e9, rel=1e-9)
+    params["vco"]["f_check_hz"] = [[8, 15, 0.6, exact * 1.005], [8, 15, 0.6, exact * 1.02]][::order]
+    assert check_points(params) == pytest.approx(1 - 1 / 1.02, rel=1e-6)
 
 
 def test_temperature_from_the_corner():
