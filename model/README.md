@@ -31,8 +31,8 @@ integrates its phase by the trapezoidal rule on the same grid, offset by half a 
 extrapolated with the slope that the filter exports. Each oscillator edge is placed inside its step at
 the time its phase crosses the half cycle, on a 1 fs time resolution. With the nominal parameters the
 phase error of a 1 ns step response at N = 30 differs by at most 0.005 ps between the 20 ps step and a
-2 ps step (model, `phase_step_response` with `solver_step_s`), and a locked start differs by at most
-0.005 ps from a 1 ps step.
+2 ps step (model, `phase_step_response` with `solver_step_s`), and the error over a whole acquisition
+at N = 30 differs by at most 0.005 ps from a run with a 1 ps step.
 
 Verilator 5.046 drops the fraction of `$realtime` when it is scaled inside one expression, so every block
 passes it through `pll_params::seconds()`. It also runs an intra-assignment delay on a non-blocking
