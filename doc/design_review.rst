@@ -122,3 +122,100 @@ Cases from the second reading
      - Every accepted write of N after start, in any state, clears the flags and restarts from gate closing
        and preset, with cases that write N during the search and during acquisition.
      - not built (frequency-change sequence); listed in signoff/pending
+
+Findings on the first closed loop
+---------------------------------
+
+The first transistor loop, its benches and its lock transient were reviewed as the plan was, with hand
+calculations on the built values, a linear loop check with the measured comparator lag and short block runs.
+Findings L1 to L8 changed the plan, and a second review of the changed plan added L9 to L11.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 20 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - L1
+     - The loop run stopped with "timestep too small" 6 ns after the clear was released, so the gate never
+       opened in a closed loop and the spur was taken at the ring.
+     - serious
+     - The cause of the step failure is mended, and the ten-cycle transistor run and the all-transistor
+       target run with the gate open, with spur and runt pulses taken at clk_out.
+     - loop bench ten-cycle run at every corner; powerup bench; all-transistor make target
+     - @L1@
+   * - L2
+     - pump_en low cut the pump's bias, so after a release the up current returned after tens of ns and
+       the down current later, and a 1 ns phase step grew to 2 ns.
+     - serious
+     - pump_en low steers both sources into the dummy node with every mirror biased. The loop's phase
+       step comes at least 5 reference cycles after pump_en rises.
+     - pump bench release and lone-pulse cases at every corner
+     - @L2@
+   * - L3
+     - A comparator lag of 17 ns moved the nominal bandwidth to 5.0 MHz and to 6.2 MHz with 1.7 dB of
+       peaking at the tolerance corners.
+     - serious
+     - The lag is limited (L11), and the model carries the measured value.
+     - pump bench lag at every corner; model bandwidth and peaking rows
+     - @L3@
+   * - L4
+     - 51 pF on the 3 kOhm V_mid source needs 152 ns, so a loop closed after 70 ns started 9% off, and
+       the loop bench hid it with ``.ic``.
+     - serious
+     - A V_mid buffer settles every preset node within 5 mV in 100 ns from 0 V and from 1.2 V, and no
+       loop run sets the filter nodes with ``.ic``.
+     - preset bench at every corner; model settling row
+     - @L4@
+   * - L5
+     - A divided clock leading by 3 ns kept phase_ok high, so lock could be declared with a large error of
+       that sign.
+     - serious
+     - A second sampler looks at dn 1 ns after the divided edge.
+     - pfd bench with both signs at every corner; logic bench lock cases
+     - @L5@
+   * - L6
+     - The all-transistor loop costs 50 to 70 CPU minutes a corner, too long for CI at three corners.
+     - serious
+     - A settling run with behavioural oscillator and dividers and ten transistor cycles started in lock
+       serve in CI; the all-transistor run is a make target with recorded results.
+     - loop bench at every corner; all-transistor make target
+     - @L6@
+   * - L7
+     - Band 15 at 0.85 V read 2.565 GHz at slow and band 0 at 0.35 V read 1.747 GHz at fast.
+     - serious
+     - A range trim scales every tail unit and is picked at each start.
+     - range rows at every corner at the picked trim
+     - @L7@
+   * - L8
+     - The vco and pump benches fed their blocks from ideal bias sources, leaving out the bias block's
+       spread.
+     - serious
+     - Every bench whose figure is a row or feeds the model runs the real bias block.
+     - vco, pump, preset and model benches
+     - @L8@
+   * - L9
+     - A trim anchored at the top left band 0 short at slow, and cooling forced a second trim search that
+       took 7.1 us.
+     - serious
+     - A 4-bit trim of about 6% frequency steps picked for equal margin at both ends, with a range that
+       holds the search error plus the drift from -40 to 125 C.
+     - range rows at the picked trim; vco bench drift figures; model drift cases; settling row
+     - @L9@
+   * - L10
+     - A write of N during the trim search took 5.28 us, or left a half-searched trim.
+     - serious
+     - The write waits for the end of the trim search.
+     - logic bench write-during-trim case; model settling cases
+     - @L10@
+   * - L11
+     - An 8 ns comparator lag still reached 6.04 MHz, and the loop gain follows the lock point.
+     - serious
+     - A lag time constant of 3 ns or less, and bandwidth and peaking judged at each N's own band and
+       lock point.
+     - pump bench lag; model bandwidth and peaking rows over every N at every corner
+     - @L11@
