@@ -48,17 +48,22 @@ ainputs [a_wdata7 a_wdata6 a_wdata5 a_wdata4 a_wdata3 a_wdata2 a_wdata1 a_wdata0
 * the first node of each vector is its most significant bit
 acore [wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0
 + addr wr_en rst_n phase_ok clk_div clk_ref]
-+ [d_cal_failed d_loss_of_lock d_lock d_clear d_out_en d_pump_en d_preset
++ [d_trim3 d_trim2 d_trim1 d_trim0 d_cal_failed d_loss_of_lock d_lock d_clear d_out_en d_pump_en d_preset
 + d_p2 d_p1 d_p0 d_band3 d_band2 d_band1 d_band0] logic_model
 
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + input_load=1f t_rise=50p t_fall=50p
-aoutputs [d_cal_failed d_loss_of_lock d_lock d_clear d_out_en d_pump_en d_preset
+aoutputs [d_trim3 d_trim2 d_trim1 d_trim0
++ d_cal_failed d_loss_of_lock d_lock d_clear d_out_en d_pump_en d_preset
 + d_p2 d_p1 d_p0 d_band3 d_band2 d_band1 d_band0]
-+ [u_cal_failed u_loss_of_lock u_lock u_clear u_out_en u_pump_en u_preset
++ [u_trim3 u_trim2 u_trim1 u_trim0 u_cal_failed u_loss_of_lock u_lock u_clear u_out_en u_pump_en u_preset
 + u_p2 u_p1 u_p0 u_band3 u_band2 u_band1 u_band0] to_analog
 
 * one kit buffer an output, loaded by the block pin and its wire (estimated)
+xbuf_trim3 trim3 u_trim3 vdd vss sg13g2_buf_1
+xbuf_trim2 trim2 u_trim2 vdd vss sg13g2_buf_1
+xbuf_trim1 trim1 u_trim1 vdd vss sg13g2_buf_1
+xbuf_trim0 trim0 u_trim0 vdd vss sg13g2_buf_1
 xbuf_cal_failed cal_failed u_cal_failed vdd vss sg13g2_buf_1
 xbuf_loss_of_lock loss_of_lock u_loss_of_lock vdd vss sg13g2_buf_1
 xbuf_lock lock u_lock vdd vss sg13g2_buf_1
@@ -73,6 +78,10 @@ xbuf_band3 band3 u_band3 vdd vss sg13g2_buf_1
 xbuf_band2 band2 u_band2 vdd vss sg13g2_buf_1
 xbuf_band1 band1 u_band1 vdd vss sg13g2_buf_1
 xbuf_band0 band0 u_band0 vdd vss sg13g2_buf_1
+cl_trim3 trim3 vss 5f
+cl_trim2 trim2 vss 5f
+cl_trim1 trim1 vss 5f
+cl_trim0 trim0 vss 5f
 cl_cal_failed cal_failed vss 5f
 cl_loss_of_lock loss_of_lock vss 5f
 cl_lock lock vss 5f
@@ -115,7 +124,7 @@ meas tran v_reset_clear find v(clear) at=40n
 meas tran v_reset_out_en find v(out_en) at=40n
 meas tran v_reset_pump_en find v(pump_en) at=40n
 
-let end_levels = vector(9)
+let end_levels = vector(13)
 let end_levels[0] = v(p2)[length(time) - 1]
 let end_levels[1] = v(p1)[length(time) - 1]
 let end_levels[2] = v(p0)[length(time) - 1]
@@ -125,6 +134,10 @@ let end_levels[5] = v(band1)[length(time) - 1]
 let end_levels[6] = v(band0)[length(time) - 1]
 let end_levels[7] = v(loss_of_lock)[length(time) - 1]
 let end_levels[8] = v(cal_failed)[length(time) - 1]
+let end_levels[9] = v(trim3)[length(time) - 1]
+let end_levels[10] = v(trim2)[length(time) - 1]
+let end_levels[11] = v(trim1)[length(time) - 1]
+let end_levels[12] = v(trim0)[length(time) - 1]
 let end_bits = end_levels gt half
 
 let preset_release_ns = t_preset * 1e9
@@ -137,6 +150,7 @@ let p_bits = 4 * end_bits[0] + 2 * end_bits[1] + end_bits[2]
 let band_code = 8 * end_bits[3] + 4 * end_bits[4] + 2 * end_bits[5] + end_bits[6]
 let loss_of_lock_end = end_bits[7]
 let cal_failed_end = end_bits[8]
+let trim_code = 8 * end_bits[9] + 4 * end_bits[10] + 2 * end_bits[11] + end_bits[12]
 
 let measure_failures = (t_preset le 0) + (t_pump_en le 0) + (t_lock le 0)
 let measure_failures = measure_failures + (t_out_en le 0) + (t_clear le 0)
@@ -148,7 +162,7 @@ let reset_faults = (v_reset_preset lt half) + (v_reset_clear lt half)
 let reset_faults = reset_faults + (v_reset_out_en gt half) + (v_reset_pump_en gt half)
 
 print preset_release_ns pump_en_ns lock_ns out_en_ns clear_release_ns
-print preset_after_start_ns p_bits band_code loss_of_lock_end cal_failed_end
+print preset_after_start_ns p_bits band_code trim_code loss_of_lock_end cal_failed_end
 print sim_end_ns reset_faults measure_failures
 .endc
 
