@@ -2,53 +2,29 @@ Logic
 =====
 
 The control logic is synthesisable SystemVerilog under ``rtl/``, with
-``pll_logic`` as its top. It runs from the 100 MHz reference, except for a
-counter of divided-clock edges that runs from the divided clock (up to
-250 MHz). Every output comes straight from a flip-flop, and each drives its
-analog block through a kit buffer cell (``sg13g2_buf_1`` on vdd).
+``pll_logic`` as its top. It runs from the 100 MHz reference, except for an
+8-bit Gray counter of divided-clock edges and the reference watchdog, which
+run from the divided clock (up to 250 MHz). The register port is synchronous
+to the reference. Each output drives its analog block through a kit buffer
+cell (``sg13g2_buf_1`` on vdd).
 
-This first cut contains the register block, the acquisition sequencer and the
-lock detector. The band search, the sequence that follows a write of N while
-locked, the lock time-out and the reference watchdog are not built yet. Until
-the band search exists, a start loads the band register into ``band`` whether
-override is set or not.
+Every output comes straight from a flip-flop, except four that combine a
+reference-domain flip-flop with the watchdog flag, which is itself a
+flip-flop in the divided-clock domain:
 
-Rules for the parts not built yet
----------------------------------
+==================== ===================================
+output               function
+==================== ===================================
+``pump_en``          pump enable flop and not the flag
+``out_en``           output enable flop and not the flag
+``lock``             lock flop and not the flag
+``loss_of_lock``     loss-of-lock flop or the flag
+==================== ===================================
 
-The following rules bind the band search, the frequency-change sequence and
-the watchdog when they are built.
-
-- Every accepted write of N after a start, in any state including
-  ``cal_failed``, clears the flags and restarts the sequence from gate
-  closing and preset. The logic bench writes N during the band search and
-  during acquisition (for example N = 30, then N = 16 at 0.6 us).
-- The watchdog flag, from the divided-clock domain, forces ``lock`` low and
-  ``loss_of_lock`` high without the reference clock. The stopped-reference
-  case checks both flags while the reference is still stopped, not only
-  after it returns.
-- The preset must hold long enough for the filter and TCC nodes to reach
-  V_mid through its 3 kOhm source (about 150 ns for 51 pF), or V_mid gets a
-  stiffer source, because the plan's 70 ns is too short for it.
-
-Registers
----------
-
-The register port is synchronous to the reference and write-only. A write
-takes effect on the reference edge that samples ``wr_en`` high.
-
-======= ========== ===== ==========================================================
-address field      bits  meaning
-======= ========== ===== ==========================================================
-0       n          7:0   divide ratio N, even 16 to 30; any other value is refused,
-                         N keeps its value and ``cal_failed`` is raised
-1       start      0     starts acquisition, clears itself after one cycle
-1       override   1     force the band and skip the search
-1       band       7:4   band code for override
-======= ========== ===== ==========================================================
-
-After reset N is 16 and the band register is 8. The divider program is
-``p = N/2 - 8``, so N = 30 gives ``p = 3'b111``.
+The logic is split into ``pll_regs`` (registers), ``pll_sequencer``
+(sequence, trim and band search, flags), ``edge_counter`` (divided-clock
+counter and its snapshot), ``lock_detect`` and ``ref_watchdog``, with a
+two-flop reset synchroniser (``reset_sync``) for each clock domain.
 
 Ports of pll_logic
 ------------------
@@ -57,65 +33,224 @@ Ports of pll_logic
 port          width dir    function
 ============= ===== ====== ===========================================================
 clk_ref       1     in     reference clock, 100 MHz
-clk_div       1     in     divided clock, clocks the edge counter only
+clk_div       1     in     divided clock, clocks the edge counter and the watchdog
 rst_n         1     in     reset, asserted low
-phase_ok      1     in     no PFD pulse 1 ns after the reference edge, sampled on
-                           every reference edge
+phase_ok      1     in     no PFD pulse still on 1 ns after either input edge
 wr_en         1     in     register write strobe
 addr          1     in     register address
 wdata         8     in     register write data
 band          4     out    band code to the band bank, also the band readback
-p             3     out    divider program
+trim          4     out    range trim to the V-to-I, also the trim readback
+p             3     out    divider program, P - 8
 preset        1     out    holds the filter and TCC nodes at V_mid
 pump_en       1     out    enables the charge pump (loop closed)
 out_en        1     out    opens the output gate through the retime flop
 clear         1     out    holds the retime flop and the gate cleared
 lock          1     out    lock flag
-loss_of_lock  1     out    lock was lost, held until the next start
-cal_failed    1     out    a write of N was refused, held until the next start
+loss_of_lock  1     out    lock was lost or the reference stopped
+cal_failed    1     out    calibration failed or a write of N was refused
 ============= ===== ====== ===========================================================
 
-Acquisition
+Registers
+---------
+
+The register port is write-only. A write takes effect on the reference edge
+that samples ``wr_en`` high, and the band and trim in use are read back on
+their output pins.
+
+======= ========== ===== ==============================================================
+address field      bits  meaning
+======= ========== ===== ==============================================================
+0       n          7:0   divide ratio N, even, 16 to 30. Any other value is refused,
+                         N keeps its value and ``cal_failed`` is raised.
+1       start      0     starts acquisition with a trim search, clears itself
+1       override   1     skip the band search and use the band field
+1       band       7:4   band code used while override is set
+======= ========== ===== ==============================================================
+
+After reset N is 16 and the band field is 8. The divider program is
+``p = N/2 - 8``, so N = 30 gives ``p = 3'b111``. Before the first start a
+write of N only sets the register, and ``p`` follows it.
+
+Sequence
+--------
+
+A start closes the gate and runs the whole sequence:
+
+1. The gate closes. ``out_en``, ``lock`` and ``pump_en`` fall, and ``clear``
+   rises one cycle later, so the retime flop takes ``out_en`` = 0 on a falling
+   oscillator edge before it is held.
+2. The filter and TCC nodes are preset to V_mid for 10 cycles (100 ns) with
+   the pump off. The codes change on the first preset edge, while the gate is
+   already closed.
+3. The trim search sets the range trim (after a start only).
+4. The band search picks the band at the written N.
+5. The preset is released and the pump is enabled on the same edge, which
+   closes the loop. The lock detector starts.
+6. At lock, ``lock`` and ``out_en`` rise and ``clear`` falls on the same edge.
+
+The preset stays on from step 2 until the loop closes, so both searches count
+at V_mid. The times below count reference edges from the edge that samples
+the write (edge W).
+
+================================================ ===============================
+event                                            edge
+================================================ ===============================
+``out_en``, ``lock``, ``pump_en`` fall, flags     W + 1
+cleared
+``clear`` and ``preset`` rise, codes change       W + 2
+trim search, four steps of 20 cycles              W + 12 to W + 92
+band search, 3 x 20 + 2 x 36 cycles               W + 92 to W + 224
+loop closes (preset off, pump on)                 W + 224
+lock, earliest                                    W + 354
+cal_failed on a lock time-out                     W + 824
+================================================ ===============================
+
+A write of N after a start skips the trim search, so the band search runs
+from W + 12 to W + 144 and the loop closes at W + 144. When the fourth band
+step ends on band 15 the fifth count is skipped and the search is 36 cycles
+shorter. With override set, the loop closes on the written band at W + 92
+after a start and at W + 12 after a write of N. ``bench/logic_cosim.sp``
+shows the start path in d_cosim: the start is sampled at 115 ns, the preset
+is released at 1035.3 ns (W + 92 with override) and lock follows 130 cycles
+later at 2335.3 ns.
+
+Trim search
 -----------
 
-After reset the gate is closed (``clear`` = 1, ``out_en`` = 0), the filter and
-TCC nodes are preset to V_mid and the pump is off. A start closes the gate,
-loads the band and presets for 7 reference cycles (70 ns). The preset is then
-released and ``pump_en`` rises on the same edge, which closes the loop.
+The trim search runs with P forced to 8 (N = 16), band 15 and the filter at
+V_mid. It is a binary search of four steps on ``trim[3:0]``, most significant
+bit first, starting from 8. Each step holds its code for 4 cycles of settling,
+then counts divided edges over 16 cycles, so the target is 32 (3.2 GHz). A
+step keeps its bit when the count is below 32, because a higher trim gives
+more current and a higher frequency. The search then keeps, among the four
+codes it counted, the one whose count is nearest 32, with a tie going to the
+lower code. The trim then holds until the next start.
 
-When the lock detector declares lock, ``lock`` and ``out_en`` rise and
-``clear`` falls on the same edge. When lock is lost, ``lock`` and ``out_en``
-fall and ``clear`` rises one cycle later, so the retime flop takes
-``out_en`` = 0 on a falling oscillator edge before it is held. The loop stays
-closed and lock can be declared again, while ``loss_of_lock`` stays set.
+Band search
+-----------
+
+The band search runs at the written N with the chosen trim. It is the same
+binary search on ``band[3:0]`` starting from 8. The first three steps count
+over 16 cycles against 16, and the fourth over 32 cycles against 32. The
+result is the highest band below the target, and one band of the pair around
+the target (the result and the band above it) now has a count over 32 cycles.
+A fifth step counts the other band of the pair over 32 cycles:
+
+- If the fourth step kept its bit, the fifth step counts the band above the
+  result. There is none above band 15, and the fifth step is then skipped.
+- If the fourth step dropped its bit, the band above the result is the band
+  it counted, and the fifth step counts the result itself.
+
+The band of the pair whose count is nearer 32 is kept, with a tie going to
+the lower band. If that count is more than 3 from 32, ``cal_failed`` is
+raised, the loop is not closed and the gate stays closed.
+
+The first three steps resolve one count in 16 (6%), which is finer than a
+band at the bottom of the range but coarser than the 3.5% between bands at
+the top. A wrong decision on the second bit then leaves the pair two bands
+from the target, so the chosen band is not always the nearest. The settling
+budget allows a start 8.1% off (2.6 counts), which the logic bench checks at
+every band search that has a band within one count of the target.
 
 Lock detector
 -------------
 
-An 8-bit counter runs on the divided clock and is Gray coded at its register.
-Two flip-flops carry it into the reference domain, so a snapshot is off by at
-most one count. The detector runs while the loop is closed. It takes a
-snapshot every 32 reference cycles and compares the count of divided edges
-in each window with 32.
+The detector runs while the loop is closed. It takes a snapshot of the
+divided-edge count every 32 reference cycles, starting from the cycle in
+which the loop closes, and samples ``phase_ok`` on every reference edge.
+``phase_ok`` comes from a kit flip-flop clocked 1 ns after the edge, so one
+register samples it.
 
-============================================== ==========================
-condition                                      result
-============================================== ==========================
-count within 1 of 32 for four windows in a row lock, together with the
-and ``phase_ok`` high for 64 cycles in a row   next row
-count off by 2 or more in one window           loss of lock
-``phase_ok`` low for 4 cycles in a row         loss of lock
-============================================== ==========================
+================================================ ============================
+condition                                        result
+================================================ ============================
+count within 1 of 32 for four windows in a row   lock
+and ``phase_ok`` high for 64 cycles in a row
+count off by 2 or more in one window             loss of lock
+``phase_ok`` low for 4 cycles in a row           loss of lock
+no lock within 600 cycles (6 us) of closing      ``cal_failed``, gate closed,
+the loop                                         pump off
+================================================ ============================
 
-``phase_ok`` comes from a kit flip-flop clocked 1 ns after the reference
-edge, so a single register samples it.
+On a loss of lock, ``lock`` and ``out_en`` fall, ``clear`` rises one cycle
+later and ``loss_of_lock`` is set. The loop stays closed, lock can be
+declared again, and the 6 us time-out starts again.
+
+Changes of N
+------------
+
+Every accepted write of N after a start clears the flags and runs the
+sequence again from gate closing and preset, in any state (preset, band
+search, acquisition, lock or ``cal_failed``), so no band chosen for an old N
+survives. The trim is kept.
+
+A write of N that arrives during a trim search, or during the preset that
+precedes it, clears the flags and leaves the trim search running. The band
+search that follows it uses the new N, so the write is acted on once the trim
+search ends. The longest path from a write of N to a settled loop is then the
+trim search, the preset, the band search and the acquisition
+(0.8 + 0.1 + 1.32 + 2.3 = 4.52 us).
+
+A refused write (an odd N, or N outside 16 to 30) only raises
+``cal_failed``. N, the sequence and the lock flag are left as they were.
+
+Flags
+-----
+
+============= ======================================== ===============================
+flag          raised by                                cleared by
+============= ======================================== ===============================
+lock          lock declared                            gate closing, loss of lock,
+                                                       watchdog
+loss_of_lock  loss of lock while locked, watchdog      start, accepted write of N
+cal_failed    refused write, band search more than 3   start, accepted write of N
+              counts off, lock time-out
+============= ======================================== ===============================
+
+``loss_of_lock`` and ``cal_failed`` are sticky. After a loss of lock or a
+stopped reference the loop can lock again while ``loss_of_lock`` stays set.
+
+Reference watchdog
+------------------
+
+A stopped reference stops the logic's own clock, so the watchdog runs in the
+divided-clock domain. The reference domain flips a toggle on every falling
+reference edge, clear of the rising edges that line up with the divided
+edges at lock. The divided-clock domain takes the toggle through two
+flip-flops and sets its flag on the fourth divided edge without a change,
+which is 6 to 7 divided cycles after the last falling reference edge. The
+watchdog arms itself at the first change after reset, so a reference that
+is held in reset does not fire it.
+
+Until the flag rises the PFD keeps ``dn`` on, so the control voltage and the
+frequency only fall. The flag then clears ``out_en`` ahead of the retime
+flop, drops ``pump_en`` (the control voltage holds) and forces ``lock`` low
+and ``loss_of_lock`` high, all without the reference clock. ``clear`` stays
+where it was, and the retime flop closes the gate on the next falling
+oscillator edge.
+
+The flag stays set until the reference returns. The reference domain takes
+the flag through two flip-flops and returns it to the divided-clock domain as
+the acknowledge, which clears it. While the flag is seen the sequencer holds
+the gate closed and the pump off, and once it has cleared the sequence runs
+again from gate closing and preset (with the trim search if none has finished
+since the last start). ``loss_of_lock`` stays set. The flag can fire again
+while the acknowledge is still high, so a reference that stops again during
+the handshake is still seen.
 
 Resets
 ------
 
 ``rst_n`` is asserted asynchronously and released synchronously, through a
-two-flop synchroniser in each clock domain. After reset ``band`` = 8,
-``p`` = 0, ``preset`` = 1, ``clear`` = 1 and every other output is 0.
+two-flop synchroniser in each clock domain. Reset holds ``clear`` high, so the
+retime flop and the gate are cleared from power-up. After reset ``band`` = 8,
+``trim`` = 8, ``p`` = 0, ``preset`` = 1, ``clear`` = 1 and every other output
+is 0.
+
+Note that an asynchronous reset while the gate is open raises ``clear``
+without waiting for a falling oscillator edge, so it can cut one output
+pulse.
 
 Co-simulation
 -------------
@@ -128,8 +263,12 @@ vector. In the instance line of a deck the first node of each vector is its
 most significant bit.
 
 === ============== === ==============
-bit ``in[13:0]``   bit ``out[13:0]``
+bit ``in[13:0]``   bit ``out[17:0]``
 === ============== === ==============
+                   17  trim[3]
+                   16  trim[2]
+                   15  trim[1]
+                   14  trim[0]
 13  wdata[7]       13  cal_failed
 12  wdata[6]       12  loss_of_lock
 11  wdata[5]       11  lock
@@ -164,40 +303,68 @@ Every bridge and gate delay is set in the deck, because the XSPICE default
 is 1 ns. ``bench/logic_cosim.sp`` uses 10 ps for ``adc_bridge``, 150 ps for
 ``d_cosim`` and 50 ps edges for ``dac_bridge``.
 
+Verification
+------------
+
+The logic bench (``sh tests/logic/run_bench.sh``, bench ``logic`` of
+``signoff/pll.toml``) first runs the reset test in Icarus Verilog
+(``tests/logic/run_reset.sh``). The test asserts ``rst_n`` with both clocks
+stopped, runs the clocks, releases the reset, and checks every output for
+unknown values and for its reset value at each step. It prints
+``reset_unknowns``, and any unknown output fails it.
+
+The bench then builds ``tests/logic/bench.sv`` with the logic and the
+real-number model of the analog blocks (``model/``, through its wrapper
+``pll_analog``) in Verilator, and closes the loop. The model runs with the
+bench's own nominal parameters, which are the plan's values: alpha 0.58 /V,
+an exponent of 0.78, trim steps of 8.15% in current, band units of 10 + code,
+Icp 250 uA, Rz 1.5 kOhm, Cz = Cp = 20 pF, a TCC of 0.7 mS clipped at 35 uA
+with tau_f 3 ns, tau_s 0.5 us and a 3 ns lag, a preset time constant of
+20 ns, and a 10 ps step. With these values band 15 at trim 8 and V_mid runs
+at 3.2 GHz.
+
+The bench counts the divided edges through its own copy of the Gray counter
+and snapshot, so it knows each count that the logic acts on. From the
+recorded outputs it checks every step of each search against the rules above
+(codes, timing, the bit kept, the code or band kept and the final tolerance),
+compares each count with the model's frequency within 1.5 counts, and checks
+the lock rule, the 6 us time-out, the closing order of ``out_en`` and
+``clear``, and that the band, trim and ``p`` never move while the gate is
+open. A case that fails stays in the list.
+
+============================== ===================================================================
+case                           checks
+============================== ===================================================================
+reset                          reset values through reset and release, no flag from the watchdog
+refused_n14, refused_n32       N outside 16 to 30 raises ``cal_failed`` and leaves N at 16
+start_lock_n16, start_lock_n30 start, trim search, band search, lock, 1000 cycles locked with the
+                               output at N times the reference and no loss of lock
+refused_n17_locked             odd N while locked: ``cal_failed``, lock, N and band unchanged
+change_locked_n18 to n30, n16  a write of N while locked at every N, relock
+change_during_trim             N = 30 written in the trim search: the trim search runs on, the band
+                               search uses N = 30
+change_during_band_search      a second write restarts the band search, the preset never drops
+change_during_acquisition      a write while acquiring: pump off, preset, band search, lock
+stopped_reference              2 us without reference: the control voltage only falls, the flags
+                               are right and the gate closed while stopped, restart and relock
+loss_of_lock                   a 10% step of the oscillator while locked: loss of lock, clear after
+                               out_en, relock with ``loss_of_lock`` held
+override_band                  override after a start and after a write of N, band readback
+unreachable_band               band 15 tops out 2% below N = 30: ``cal_failed``, no lock, gate
+                               closed for 7 us, then a write of N = 16 locks again
+unreachable_timeout            band 15 counts 29.5 and the pump cannot raise the control voltage
+                               above 0.62 V: ``cal_failed`` 600 cycles after the loop closes
+============================== ===================================================================
+
+The fault ``fifth_count`` (``tests/faults/fifth_count.patch``) swaps the
+comparison of the fifth count, so the search keeps the band of the pair that
+is farther from 32. The bench reports failures on it.
+
+``yosys -p "read_slang rtl/*.sv --top pll_logic; synth -top pll_logic"``
+(Yosys 0.69) maps the logic to 846 generic cells, 166 of them flip-flops, and
+infers no latch.
+
 Results
 -------
 
-``bench/logic_cosim.sp`` runs the logic in ``d_cosim`` with an ideal 100 MHz
-reference, a divided clock at the same rate 300 ps behind it, ``phase_ok``
-held high, a reset until 52 ns, a write of N = 30 at 105 ns and a start with
-override and band 12 at 115 ns. Every output drives one ``sg13g2_buf_1``
-loaded with 5 fF. The figures below come from that run at tt (ngspice-45,
-Verilator 5.046, 5 us of simulated time, 27 s of CPU time). Times are taken
-at vdd/2 on the buffer outputs.
-
-===================== ======= ==================================================
-figure                value   note
-===================== ======= ==================================================
-preset_release_ns     195.3   preset held 70 ns after the start reached the
-                              sequencer (80.3 ns after the write)
-pump_en_ns            195.3   same edge as the preset release
-lock_ns               1495.3  130 cycles after the loop closed
-out_en_ns             1495.3  same edge as lock
-clear_release_ns      1495.3  same edge as lock
-p_bits                7       N = 30
-band_code             12      override band
-reset_faults          0       preset, clear, out_en and pump_en at 40 ns
-measure_failures      0       every measure ran and the run reached 5 us
-===================== ======= ==================================================
-
-The same deck run at the slow corner (1.14 V, 125 C) and the fast corner
-(1.26 V, -40 C) moved every time by less than 0.03 ns and gave the same codes.
-
-``tests/logic/run_reset.sh`` runs the reset test in Icarus Verilog. It
-asserts ``rst_n`` with both clocks stopped, runs the clocks, releases the
-reset, and checks every output for unknown values and for its reset value at
-each step. It prints ``reset_unknowns = 0``.
-
-``yosys -p "read_slang rtl/*.sv; synth -top pll_logic"`` (Yosys 0.69)
-reports 293 generic cells, 89 of them flip-flops, before mapping to the kit
-library.
+RESULTS_PLACEHOLDER

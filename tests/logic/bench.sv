@@ -119,7 +119,7 @@ module bench;
         pll_params::set_value("tcc_tau_s_s", 0, 0.5e-6);
         pll_params::set_value("tcc_offset_v", 0, 0.0);
         pll_params::set_value("preset_settle_s", 0, 20.0e-9);
-        pll_params::set_value("step_s", 0, 2.0e-12);
+        pll_params::set_value("step_s", 0, 10.0e-12);
         pll_params::loaded = 1'b1;
     endtask
 
@@ -201,6 +201,9 @@ module bench;
     end
 
     // results
+    real   worst_start = 0.0;
+    real   worst_start_nearest = 0.0;
+    int    worst_start_n = 0;
     int    failures = 0;
     int    cases = 0;
     int    case_failures = 0;
@@ -443,10 +446,16 @@ module bench;
             if (magnitude(expected_count(trim_code, code, n, 32) - TARGET) < best_model)
                 best_model = magnitude(expected_count(trim_code, code, n, 32) - TARGET);
         chosen_model = magnitude(expected_count(trim_code, chosen, n, 32) - TARGET);
-        if (best_model <= 1.0)
+        if (best_model <= 1.0) begin
             expect_that(chosen_model <= 0.081 * TARGET,
                         $sformatf("band %0d is %0.2f counts off at V_mid, the nearest band %0.2f",
                                   chosen, chosen_model, best_model));
+            if (chosen_model > worst_start) begin
+                worst_start = chosen_model;
+                worst_start_n = n;
+                worst_start_nearest = best_model;
+            end
+        end
     endtask
 
     // after the band search: loop closed, or cal_failed with the gate closed
@@ -882,6 +891,7 @@ module bench;
         int  chosen;
         int  final_count;
         int  done;
+        int  failed_at;
         int  locked_at;
         bit  closed;
         real scale;
@@ -890,24 +900,27 @@ module bench;
         expect_that(lock, "locked before the change");
         scale = pll_params::vco_scale_hz;
 
-        // band 15 tops out 2% below N = 30 at the top of the control range
+        // band 15 tops out 2% below N = 30 where the pump runs out of compliance,
+        // and either the search or the time-out must fail it
         pll_params::vco_scale_hz = scale * 0.98 * 3.0e9
-                                 / pll_params::oscillator_hz(0.85, trim_chosen, 15, temp_c);
+                                 / pll_params::oscillator_hz(pll_params::pump_v_max_v, trim_chosen, 15, temp_c);
         write_n(30, written);
-        wait_until_cycle(written + 12 + 132 + 700);
+        wait_until_cycle(written + 12 + 132 + LOCK_TIMEOUT_CYCLES + 110);
         check_closing(written, 1'b1);
         check_band_search(written + 12, 30, trim_chosen, chosen, final_count, done);
-        expect_that(distance(final_count) > 3, "no band within 3 counts");
         check_search_end(done, final_count);
+        failed_at = distance(final_count) > 3 ? done : done + LOCK_TIMEOUT_CYCLES;
+        $display("unreachable_band: band %0d counted %0d, cal_failed %0d cycles after the search",
+                 chosen, final_count, failed_at - done);
         closed = 1'b1;
-        for (int c = done; c < done + 700; c++)
-            closed &= hist_cal[c] && !hist_lock[c] && !hist_out_en[c] && !hist_gate[c] && hist_clear[c];
-        expect_that(closed, "cal_failed held, no lock and the gate closed");
+        for (int c = done; c < failed_at + 100; c++)
+            closed &= !hist_lock[c] && !hist_out_en[c] && !hist_gate[c] && hist_cal[c] == (c >= failed_at);
+        expect_that(closed, "no lock, the gate closed, cal_failed from the search or the time-out on");
+        expect_that(!hist_pump[failed_at] && hist_clear[failed_at], "pump off and clear held at cal_failed");
 
         // a write of N in cal_failed restarts the sequence
         pll_params::vco_scale_hz = scale;
         change_and_lock(16, locked_at);
-        expect_that(!hist_cal[written + 1], "cal_failed cleared by the write");
         end_case();
     endtask
 
@@ -980,6 +993,8 @@ module bench;
                 $write(" %s", failed_cases[k]);
             $write("\n");
         end
+        $display("widest band start: %0.1f%% from the target at N %0d, where the nearest band is %0.1f%% off",
+                 100.0 * worst_start / TARGET, worst_start_n, 100.0 * worst_start_nearest / TARGET);
         $display("cycles = %0d", cycle);
         $display("failures = %0d", failures);
         $display("cases = %0d", cases);

@@ -31,6 +31,6 @@ verilator --binary --timing --timescale 1ps/1fs --top-module bench -Wno-fatal \
     > "$work/build.log" 2>&1 || fail "the bench did not build (see $work/build.log)"
 
 "$work/obj/Vbench" > "$work/bench.log" 2>&1 || fail "the bench stopped (see $work/bench.log)"
-grep -E '^(case |FAIL |failed cases:)' "$work/bench.log"
+grep -E '^(case |FAIL |failed cases:|widest band start:|unreachable_band:)' "$work/bench.log"
 grep -x 'failures = [0-9][0-9]*' "$work/bench.log" || fail "no failures figure in $work/bench.log"
 grep -x 'cases = [0-9][0-9]*' "$work/bench.log" || fail "no cases figure in $work/bench.log"
