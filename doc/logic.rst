@@ -93,18 +93,17 @@ The preset stays on from step 2 until the loop closes, so both searches count
 at V_mid. The times below count reference edges from the edge that samples
 the write (edge W).
 
-================================================ ===============================
-event                                            edge
-================================================ ===============================
-``out_en``, ``lock``, ``pump_en`` fall, flags     W + 1
-cleared
-``clear`` and ``preset`` rise, codes change       W + 2
-trim search, four steps of 20 cycles              W + 12 to W + 92
-band search, 3 x 20 + 2 x 36 cycles               W + 92 to W + 224
-loop closes (preset off, pump on)                 W + 224
-lock, earliest                                    W + 354
-cal_failed on a lock time-out                     W + 824
-================================================ ===============================
+========================================================== ===========
+event                                                      edge
+========================================================== ===========
+``out_en``, ``lock`` and ``pump_en`` fall, flags cleared   W + 1
+``clear`` and ``preset`` rise, codes change                W + 2
+trim search, four steps of 20 cycles                       W + 12
+band search, 3 x 20 + 2 x 36 cycles                        W + 92
+loop closes (preset off, pump on)                          W + 224
+lock, earliest                                             W + 354
+``cal_failed`` on a lock time-out                          W + 824
+========================================================== ===========
 
 A write of N after a start skips the trim search, so the band search runs
 from W + 12 to W + 144 and the loop closes at W + 144. When the fourth band
@@ -162,18 +161,18 @@ which the loop closes, and samples ``phase_ok`` on every reference edge.
 ``phase_ok`` comes from a kit flip-flop clocked 1 ns after the edge, so one
 register samples it.
 
-================================================ ============================
-condition                                        result
-================================================ ============================
-count within 1 of 32 for four windows in a row   lock
-and ``phase_ok`` high for 64 cycles in a row
-count off by 2 or more in one window             loss of lock
-``phase_ok`` low for 4 cycles in a row           loss of lock
-no lock within 600 cycles (6 us) of closing      ``cal_failed``, gate closed,
-the loop                                         pump off
-================================================ ============================
+================================================================== ==========================
+condition                                                          result
+================================================================== ==========================
+count within 1 of 32 for four windows in a row                     lock, with the next row
+``phase_ok`` high for 64 cycles in a row                           lock, with the row above
+count off by 2 or more in one window                               loss of lock
+``phase_ok`` low for 4 cycles in a row                             loss of lock
+no lock within 600 cycles (6 us) of closing the loop               ``cal_failed``
+================================================================== ==========================
 
-On a loss of lock, ``lock`` and ``out_en`` fall, ``clear`` rises one cycle
+On a time-out the pump is switched off and the gate stays closed. On a loss
+of lock, ``lock`` and ``out_en`` fall, ``clear`` rises one cycle
 later and ``loss_of_lock`` is set. The loop stays closed, lock can be
 declared again, and the 6 us time-out starts again.
 
@@ -367,4 +366,46 @@ infers no latch.
 Results
 -------
 
-RESULTS_PLACEHOLDER
+The logic bench was run by ``signoff sim signoff/pll.toml logic`` (Verilator
+5.046, Icarus Verilog 13.0) with the model of branch commit 928ac1f. The
+logic is RTL and the analog blocks are the real-number model with the bench's
+nominal parameters, so these are model figures.
+
+============================== ========= ==================================================
+figure                         value     note
+============================== ========= ==================================================
+reset_unknowns                 0         Icarus reset test
+failures                       0         every check of every case
+cases                          22        all passed
+widest band start              5.9%      at N = 24, where the nearest band is 1.3% off
+unreachable N                  27 counts band 15 at V_mid, ``cal_failed`` at the end of the
+                                         search
+CPU time                       101 s     build and run, of which 24 s simulate 176 us
+============================== ========= ==================================================
+
+With ``tests/faults/fifth_count.patch`` applied to a copy, the same command
+printed ``failures = 15``.
+
+``bench/logic_cosim.sp`` runs the logic in ``d_cosim`` with an ideal 100 MHz
+reference, a divided clock at the same rate 300 ps behind it, ``phase_ok``
+held high, a reset until 52 ns, a write of N = 30 at 105 ns and a start with
+override and band 12 sampled at 115 ns. Every output drives one
+``sg13g2_buf_1`` loaded with 5 fF. It was run by hand at tt (ngspice 45,
+5 us of simulated time, 38.8 s of CPU time). Times are taken at vdd/2 on the
+buffer outputs.
+
+===================== ======= ==================================================
+figure                value   note
+===================== ======= ==================================================
+preset_release_ns     1035.3  after the trim search, 920 ns after the start
+pump_en_ns            1035.3  same edge as the preset release
+lock_ns               2335.3  130 cycles after the loop closed
+out_en_ns             2335.3  same edge as lock
+clear_release_ns      2335.3  same edge as lock
+p_bits                7       N = 30
+band_code             12      override band
+trim_code             8       every count 16, so the four codes tie and the
+                              lowest is kept
+reset_faults          0       preset, clear, out_en and pump_en at 40 ns
+measure_failures      0       every measure ran and the run reached 5 us
+===================== ======= ==================================================
