@@ -346,13 +346,17 @@ change_during_band_search      a second write restarts the band search, the pres
 change_during_acquisition      a write while acquiring: pump off, preset, band search, lock
 stopped_reference              2 us without reference: the control voltage only falls, the flags
                                are right and the gate closed while stopped, restart and relock
+start_while_locked             a start while locked closes the gate and runs the trim search again
 loss_of_lock                   a 10% step of the oscillator while locked: loss of lock, clear after
                                out_en, relock with ``loss_of_lock`` held
 override_band                  override after a start and after a write of N, band readback
-unreachable_band               band 15 tops out 2% below N = 30: ``cal_failed``, no lock, gate
-                               closed for 7 us, then a write of N = 16 locks again
+unreachable_band               band 15 tops out 2% below N = 30 where the pump runs out of
+                               compliance: ``cal_failed`` from the search or the time-out, no lock,
+                               gate closed, then a write of N = 16 locks again
 unreachable_timeout            band 15 counts 29.5 and the pump cannot raise the control voltage
                                above 0.62 V: ``cal_failed`` 600 cycles after the loop closes
+stopped_reference_in_trim      the reference stops for 0.5 us in the trim search, which runs again
+                               from its preset when the reference returns
 ============================== ===================================================================
 
 The fault ``fifth_count`` (``tests/faults/fifth_count.patch``) swaps the
@@ -376,11 +380,11 @@ figure                         value     note
 ============================== ========= ==================================================
 reset_unknowns                 0         Icarus reset test
 failures                       0         every check of every case
-cases                          22        all passed
+cases                          24        all passed
 widest band start              5.9%      at N = 24, where the nearest band is 1.3% off
 unreachable N                  27 counts band 15 at V_mid, ``cal_failed`` at the end of the
                                          search
-CPU time                       101 s     build and run, of which 24 s simulate 176 us
+CPU time                       105 s     build and run, of which 22 s simulate 194 us
 ============================== ========= ==================================================
 
 With ``tests/faults/fifth_count.patch`` applied to a copy, the same command

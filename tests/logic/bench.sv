@@ -964,6 +964,75 @@ module bench;
         end_case();
     endtask
 
+    task automatic case_start_while_locked();
+        int started;
+        int chosen;
+        int final_count;
+        int done;
+        int locked_at;
+
+        begin_case("start_while_locked");
+        expect_that(lock, "locked before the start");
+        write_start(1'b0, 0, started);
+        wait_until_cycle(started + 12 + 80 + 140);
+        check_closing(started, 1'b1);
+        check_trim_search(started + 12, trim_chosen);
+        check_band_search(started + 12 + 80, n_now, trim_chosen, chosen, final_count, done);
+        check_search_end(done, final_count);
+        check_lock(done, n_now, locked_at);
+        end_case();
+    endtask
+
+    task automatic case_stopped_reference_in_trim();
+        int  written;
+        int  started;
+        int  resumed;
+        int  first_preset;
+        int  chosen;
+        int  final_count;
+        int  done;
+        int  locked_at;
+        bit  flags_right;
+
+        begin_case("stopped_reference_in_trim");
+        apply_reset();
+        write_n(24, written);
+        write_start(1'b0, 0, started);
+        wait_until_cycle(started + 12 + 25);
+        ref_running = 1'b0;
+        #200000;
+        flags_right = 1'b1;
+        repeat (30) begin
+            #10000;
+            flags_right &= !lock && loss_of_lock && !out_en && !pump_en && !gate;
+        end
+        expect_that(flags_right, "lock low, loss_of_lock high, gate closed and pump off while stopped");
+
+        // the trim search starts again from its preset, which sets trim 8
+        resumed = cycle + 1;
+        ref_running = 1'b1;
+        wait_cycles(40);
+        first_preset = 0;
+        for (int c = resumed; c < resumed + 30 && first_preset == 0; c++)
+            if (hist_trim[c] == 4'd8)
+                first_preset = c;
+        expect_that(first_preset != 0 && first_preset <= resumed + 20,
+                    "trim search restarts within 20 cycles of the reference returning");
+        if (first_preset == 0) begin
+            end_case();
+            return;
+        end
+        wait_until_cycle(first_preset + 10 + 80 + 140);
+        check_preset(first_preset);
+        check_trim_search(first_preset + 10, trim_chosen);
+        check_band_search(first_preset + 10 + 80, 24, trim_chosen, chosen, final_count, done);
+        check_search_end(done, final_count);
+        check_lock(done, 24, locked_at);
+        if (locked_at != 0)
+            expect_that(hist_loss[locked_at + 10], "loss_of_lock still set after lock");
+        end_case();
+    endtask
+
     initial begin
         int locked_at;
 
@@ -982,10 +1051,12 @@ module bench;
         case_change_during_band_search();
         case_change_during_acquisition();
         case_stopped_reference();
+        case_start_while_locked();
         case_loss_of_lock();
         case_override();
         case_unreachable_band();
         case_unreachable_timeout();
+        case_stopped_reference_in_trim();
 
         if (failed_cases.size() != 0) begin
             $write("failed cases:");
