@@ -315,7 +315,7 @@ unknown values and for its reset value at each step. It prints
 The bench then builds ``tests/logic/bench.sv`` with the logic and the
 real-number model of the analog blocks (``model/``, through its wrapper
 ``pll_analog``) in Verilator, and closes the loop. The model runs with the
-bench's own nominal parameters, which are the plan's values: alpha 0.58 /V,
+bench's own nominal parameters: alpha 0.58 /V,
 an exponent of 0.78, trim steps of 8.15% in current, band units of 10 + code,
 Icp 250 uA, Rz 1.5 kOhm, Cz = Cp = 20 pF, a TCC of 0.7 mS clipped at 35 uA
 with tau_f 3 ns, tau_s 0.5 us and a 3 ns lag, a preset time constant of
@@ -364,7 +364,7 @@ comparison of the fifth count, so the search keeps the band of the pair that
 is farther from 32. The bench reports failures on it.
 
 ``yosys -p "read_slang rtl/*.sv --top pll_logic; synth -top pll_logic"``
-(Yosys 0.69) maps the logic to 846 generic cells, 166 of them flip-flops, and
+(Yosys 0.69) maps the logic to 887 generic cells, 166 of them flip-flops, and
 infers no latch.
 
 Results
@@ -384,7 +384,7 @@ cases                          24        all passed
 widest band start              5.9%      at N = 24, where the nearest band is 1.3% off
 unreachable N                  27 counts band 15 at V_mid, ``cal_failed`` at the end of the
                                          search
-CPU time                       105 s     build and run, of which 22 s simulate 194 us
+CPU time                       96 s      build and run, of which 19 s simulate 194 us
 ============================== ========= ==================================================
 
 With ``tests/faults/fifth_count.patch`` applied to a copy, the same command

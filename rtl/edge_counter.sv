@@ -24,8 +24,8 @@ module edge_counter (
     end
 
     // snapshot into the reference domain
-    // Only one bit of gray_div moves per divided edge, so a sample taken
-    // during a change reads either the old or the new count.
+    // only one bit of gray_div moves per divided edge, so a sample taken
+    // during a change reads either the old or the new count
     logic [7:0] gray_meta;
     logic [7:0] gray_ref;
 

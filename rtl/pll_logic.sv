@@ -125,8 +125,8 @@ module pll_logic (
         .cal_failed        (cal_failed)
     );
 
-    // The watchdog flag overrides these four without the reference clock,
-    // which is stopped when it fires. Each is one gate on two flop outputs.
+    // the watchdog flag overrides these four without the reference clock,
+    // which is stopped when it fires, through one gate on two flop outputs
     assign pump_en      = pump_en_ref && !stopped;
     assign out_en       = out_en_ref && !stopped;
     assign lock         = lock_ref && !stopped;

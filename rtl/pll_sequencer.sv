@@ -97,8 +97,8 @@ module pll_sequencer (
     assign trim_last      = state == TRIM_SEARCH && window_end && step == 3'd3;
 
     // band search
-    // After the fourth step one band of the pair around the target has a
-    // long count, and the fifth step counts the other one.
+    // after the fourth step one band of the pair around the target has a
+    // long count, and the fifth step counts the other one
     logic [7:0] band_target;
     logic [3:0] band_kept;
     logic [3:0] known_band;
@@ -218,7 +218,6 @@ module pll_sequencer (
             else if (trim_last && !interrupted)
                 trim_pending <= 1'b0;
 
-            // step counters restart on every change of state
             if (state_next != state) begin
                 step_cycle <= '0;
                 step       <= '0;

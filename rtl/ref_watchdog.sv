@@ -10,8 +10,8 @@ module ref_watchdog (
     localparam int QUIET_CYCLES = 4;
 
     // reference toggle
-    // It moves on the falling edge, so at lock it changes half a cycle away
-    // from the divided edges that sample it.
+    // it moves on the falling edge, so at lock it changes half a cycle away
+    // from the divided edges that sample it
     logic toggle;
 
     always_ff @(negedge clk_ref or negedge rst_ref_n) begin
@@ -33,8 +33,8 @@ module ref_watchdog (
     assign quiet_next = change ? 3'd0
                       : quiet == 3'(QUIET_CYCLES) ? quiet : quiet + 3'd1;
 
-    // The flag is held until the reference domain has seen it and
-    // acknowledged it, but it fires again whenever the toggle stops.
+    // the flag is held until the reference domain acknowledges it, and it
+    // fires again whenever the toggle stops, even during the acknowledge
     always_ff @(posedge clk_div or negedge rst_div_n) begin
         if (!rst_div_n) begin
             toggle_sync <= '0;

@@ -35,12 +35,8 @@ module bench;
     logic clk_div;
     logic phase_ok;
     logic clk_out;
-    logic osc;
     logic gate;
-    logic error_strobe;
     real  vctrl;
-    real  phase_error_s;
-    real  error_ref_time_s;
 
     pll_logic dut (
         .clk_ref      (clk_ref),
@@ -75,15 +71,11 @@ module bench;
         .clk_div          (clk_div),
         .phase_ok         (phase_ok),
         .clk_out          (clk_out),
-        .osc              (osc),
         .gate             (gate),
-        .vctrl            (vctrl),
-        .phase_error_s    (phase_error_s),
-        .error_ref_time_s (error_ref_time_s),
-        .error_strobe     (error_strobe)
+        .vctrl            (vctrl)
     );
 
-    // nominal parameters of the plan
+    // nominal model parameters
     task automatic load_nominal_parameters();
         real volts [5] = '{0.0, 0.3, 0.6, 0.9, 1.2};
 
@@ -160,8 +152,8 @@ module bench;
         output_edges++;
 
     // history, one entry for each reference cycle, taken mid-cycle
-    // Cycle c runs from rising edge c to rising edge c + 1. The logic acts at
-    // edge c + 1 on what it saw during cycle c.
+    // cycle c runs from rising edge c to rising edge c + 1, and the logic
+    // acts at edge c + 1 on what it saw during cycle c
     int         cycle = 0;
     logic [3:0] hist_band [HISTORY];
     logic [3:0] hist_trim [HISTORY];
@@ -232,8 +224,8 @@ module bench;
     endtask
 
     // gating rules that hold at every instant
-    // An asynchronous reset closes the gate without waiting for an oscillator
-    // edge, so the rules are not applied within two cycles of a reset.
+    // an asynchronous reset closes the gate without waiting for an oscillator
+    // edge, so the rules are not applied within two cycles of a reset
     int reset_cycle = 0;
 
     always @(negedge clk_ref)
@@ -758,7 +750,6 @@ module bench;
     endtask
 
     task automatic case_stopped_reference();
-        real stop_time;
         real vctrl_stop;
         bit  flags_right;
         bit  only_fell;
@@ -774,7 +765,6 @@ module bench;
         expect_that(lock, "locked before the reference stops");
         @(negedge clk_ref);
         ref_running = 1'b0;
-        stop_time = $realtime;
         vctrl_stop = vctrl;
 
         // 200 ns for the watchdog, then 1.8 us with the flags checked every 10 ns

@@ -1,6 +1,4 @@
 #!/bin/sh
-# logic bench: the reset test in Icarus, then the self-checking bench closed
-# around the analog model in Verilator; prints reset_unknowns, failures and cases
 set -u
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
