@@ -40,9 +40,7 @@ module model_top;
         .addr         (addr),
         .wdata        (wdata),
         .band         (band),
-`ifdef LOGIC_TRIM
         .trim         (trim),
-`endif
         .p            (p),
         .preset       (preset),
         .pump_en      (pump_en),
@@ -52,12 +50,6 @@ module model_top;
         .loss_of_lock (loss_of_lock),
         .cal_failed   (cal_failed)
     );
-
-`ifndef LOGIC_TRIM
-    // a logic without the trim search gets its trim from the script
-    logic [3:0] trim_forced;
-    assign trim = trim_forced;
-`endif
 
     pll_analog analog (
         .clk_ref          (clk_ref),
@@ -214,9 +206,10 @@ module model_top;
 
     // band choice when the loop closes after a search
     function automatic real band_error(int code, int n);
-        real f;
-        f = pll_params::oscillator_hz(pll_params::vmid_v, int'(trim), code, temp_c);
-        return f / (n * pll_params::f_ref_hz) - 1.0;
+        real error;
+        error = pll_params::oscillator_hz(pll_params::vmid_v, int'(trim), code, temp_c)
+              / (n * pll_params::f_ref_hz) - 1.0;
+        return error < 0.0 ? -error : error;
     endfunction
 
     always @(posedge pump_en) begin
@@ -227,10 +220,9 @@ module model_top;
             n = 2 * (int'(p) + 8);
             best = 1.0e9;
             for (int code = 0; code < 16; code++)
-                if ((band_error(code, n) < 0 ? -band_error(code, n) : band_error(code, n)) < best)
-                    best = band_error(code, n) < 0 ? -band_error(code, n) : band_error(code, n);
+                if (band_error(code, n) < best)
+                    best = band_error(code, n);
             chosen = band_error(int'(band), n);
-            chosen = chosen < 0 ? -chosen : chosen;
             if (log_fd != 0)
                 $fdisplay(log_fd, "b %0.3f n %0d band %0d trim %0d error %0.5f best %0.5f",
                           $realtime, n, band, trim, chosen, best);
@@ -240,16 +232,16 @@ module model_top;
         end
     end
 
-    // register port, driven away from the reference edge
+    // register port, driven away from the reference edge; the log takes the time wr_en rises
     task automatic write_register(logic address, logic [7:0] data);
         @(negedge clk_ref);
         wr_en = 1'b1;
         addr = address;
         wdata = data;
-        @(negedge clk_ref);
-        wr_en = 1'b0;
         if (log_fd != 0)
             $fdisplay(log_fd, "w %0.3f %0d %0d", $realtime, address, data);
+        @(negedge clk_ref);
+        wr_en = 1'b0;
     endtask
 
     task automatic wait_us(real us);
@@ -322,12 +314,6 @@ module model_top;
                     void'($fscanf(fd, "%d %d", value, second));
                     band_forced = value != 0;
                     write_register(1'b1, {4'(second), 2'b00, 1'(value), 1'b1});
-                end
-                "trim": begin
-                    void'($fscanf(fd, "%d", value));
-`ifndef LOGIC_TRIM
-                    trim_forced = 4'(value);
-`endif
                 end
                 "wait_us": begin
                     void'($fscanf(fd, "%f", number));
@@ -417,9 +403,6 @@ module model_top;
         temp_c = 27.0;
         ref_running = 1'b1;
         case_name = "none";
-`ifndef LOGIC_TRIM
-        trim_forced = 4'd8;
-`endif
 
         if (!$value$plusargs("params=%s", params_path))
             $fatal(1, "no +params= file");

@@ -31,8 +31,8 @@ integrates its phase by the trapezoidal rule on the same grid, offset by half a 
 extrapolated with the slope that the filter exports. Each oscillator edge is placed inside its step at
 the time its phase crosses the half cycle, on a 1 fs time resolution. With the nominal parameters the
 phase error of a 1 ns step response at N = 30 differs by at most 0.005 ps between the 20 ps step and a
-2 ps step (model, `phase_step_response` with `solver_step_s`), and a locked start differs by at most
-0.005 ps from a 1 ps step.
+2 ps step (model, `phase_step_response` with `solver_step_s`), and the error over a whole acquisition
+at N = 30 differs by at most 0.005 ps from a run with a 1 ps step.
 
 Verilator 5.046 drops the fraction of `$realtime` when it is scaled inside one expression, so every block
 passes it through `pll_params::seconds()`. It also runs an intra-assignment delay on a non-blocking
@@ -75,13 +75,16 @@ clip 35 uA, tau_f 3 ns, tau_s 0.5 us, lag 3 ns, alpha 0.58 /V at V_mid 0.6 V, ga
 | bandwidth and peaking | every even N from 16 to 30, each at the band and trim of the logic's own search; 23 tones from 0.39 to 20 MHz of 2 ps each, with seeded phases, modulate the reference together from the start; the response is taken over 1024 cycles from 5 us after the loop closes | bandwidth_min_mhz, bandwidth_max_mhz, peaking_db |
 | linear loop | python-control, L(s) = Icp Kvco/(N s Y(s)) with the lag pole and Kvco at each N's lock point | note lines beside the figures |
 | settling | the 56 ordered changes of N as one walk in four runs with seeded start phases and write times, a write of N = 30 during the trim search, and the change of N after each drift case; settled when the error stays within 50 ps of the mean of the last 20 cycles before the next change, 7 us after the write | settle_us |
+| acquisition | N = 16 with band 0 forced and its unit weight moved so that it starts 8.1% above or below N f_ref at V_mid (half a band step plus one count), four start phases each; settle time from the loop closing | note line |
 | cases | stopped reference, refused N, N that no band reaches, writes during the band search and during acquisition, two drift cases | model_cases, model_assertion_failures |
 
 The bandwidth is the -3 dB point against the unity gain of the closed loop, interpolated on log
 frequency, and the peaking is the largest gain in dB. The response does not move by more than 0.1% when
 the tone amplitude goes from 0.5 to 8 ps.
 
-A change of N that never settles counts as the whole 7 us. A case that fails stays in and is printed
+An N whose run does not end in lock leaves out the three bandwidth figures, so their rows fail, and a
+note names it. A change of N that never settles counts as the whole 7 us. Each run's changes, with N before and after, are
+written to `settle.csv` in the run folder. A case that fails stays in and is printed
 with its failed assertions.
 
 | case | script | expected |
@@ -111,12 +114,40 @@ arguments. A locked start steps the reference 2 us after lock. A release start r
 filter is preset to V_mid with the pump off, moves the reference during the preset so that the error at
 release is `release_error_s`, and steps the reference 5 cycles after pump_en rises.
 
+## Results with the plan's values
+
+These figures come from the model with `nominal_parameters()` (`python3 model/runner.py nominal`,
+Verilator 5.046), not from a corner fit. They stand until the characterisation supplies measured
+parameters.
+
+| figure | value |
+|---|---|
+| bandwidth_min_mhz | 3.658 (N = 20, band 3, lock at 0.691 V) |
+| bandwidth_max_mhz | 3.925 (N = 18) |
+| peaking_db | 0.939 |
+| settle_us | 3.485 (N = 22 to 24) |
+| acquisition from band 0 8.1% off at N = 16 | 2.31 us from the loop closing (slowest of 8 start phases) |
+| model_cases | 7, every case passed |
+| model_assertion_failures | 0 |
+
+The python-control loop of the same parameters gives 1 to 2% less bandwidth than the model at every
+N, with peaking within 0.02 dB and 65 to 66 degrees of phase margin. The model runs took 45 to 56 CPU s on a shared machine,
+and the build of the model takes about 38 CPU s.
+
+## Using pll_analog in another testbench
+
+Compile the model files with `--timescale 1ps/1fs` (the logic files carry no timescale of their own),
+write the parameters with `write_parameter_text(params, path)`, and call `pll_params::load(path)` at
+time 0. Every block waits for `pll_params::loaded`. `pll_params::vco_start_phase` (0 to 1) sets where the
+oscillator starts in its cycle and must be set before the load.
+
 ## Running
 
 | command | what it does |
 |---|---|
 | `python3 model/runner.py PARAMS.json` | builds the model and prints the figures at the corner of the file |
 | `python3 model/runner.py nominal` | the same with the plan's loop values |
+| `python3 model/runner.py PARAMS.json --phase-step STEP.csv` | writes the locked 1 ns step response at N = 30 |
 | `make -C model` | builds `build/model/model_top` |
 
 From Python, `run_model(params, run_dir)` runs every experiment and returns the figures. `MODEL_JOBS`
