@@ -371,8 +371,8 @@ Results
 -------
 
 The logic bench was run by ``signoff sim signoff/pll.toml logic`` (Verilator
-5.046, Icarus Verilog 13.0) with the model of branch commit 928ac1f. The
-logic is RTL and the analog blocks are the real-number model with the bench's
+5.046, Icarus Verilog 13.0) with the model under ``model/``. The logic is
+RTL and the analog blocks are the real-number model with the bench's
 nominal parameters, so these are model figures.
 
 ============================== ========= ==================================================
