@@ -1,12 +1,12 @@
 .subckt pump up upb dn dnb pump_en vctrl i_b vdd vcc vss
 
-* bias sink and pump_en gate
+* bias sink
 xmb0 i_b i_b vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ unit 2u/2u at 10 uA, long for matching
 xmb1 nb1 i_b vss vss sg13_lv_nmos w=4.1u l=2u ng=2 as=1.39p ad=0.779p ps=9.56u pd=4.86u $ 2.5% wide, trims the low drain voltage under xms1
 xmb2 pbb i_b vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 20 uA for the buffer bias
-xms1 pb pump_en nb1 vss sg13_hv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ hv, takes vcc when pump_en is low
+xms1 pb vdd nb1 vss sg13_hv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ hv cascode, keeps pb off the lv drain
 
-* pump_en low stops the 20 uA into pb, so pb rises to vcc, nd falls to vss and both sources go dark
+* mirrors stay biased while pump_en is low
 xmp0 pb pb vcc vcc sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u $ unit 10u/2u at 10 uA
 xmp1 nd pb vcc vcc sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u $ 20 uA into the dn diode
 xmn3 nd3 nd vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u $ 2 units of 4u/2u, 20 uA
@@ -23,13 +23,39 @@ xmnc ndn ncb nds vss sg13_lv_nmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124u pd=1
 cnup nup vss 20f $ wire load
 cndn ndn vss 20f $ wire load
 
+* steering drive
+* pump_en low sends both sources to the dummy node and leaves every mirror running,
+* so vctrl holds and full current returns on the first pulse after release
+xenn enb pump_en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
+xenp enb pump_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ minimum
+xuon1 uon up nu1 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.4u pd=4.8u $ nand of up and pump_en, series pair sized for equal edges
+xuon2 nu1 pump_en vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.4u pd=4.8u
+xuop1 uon up vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.4u pd=4.8u
+xuop2 uon pump_en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.4u pd=4.8u
+xudp1 nu2 upb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.8u $ nor of upb and enb, series pair sized for equal edges
+xudp2 udm enb nu2 vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.8u
+xudn1 udm upb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xudn2 udm enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdop1 nd2 dnb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.8u $ nor of dnb and enb, same as the up nor
+xdop2 don enb nd2 vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.8u
+xdon1 don dnb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdon2 don enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xddn1 ddm dn nd3n vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.4u pd=4.8u $ nand of dn and pump_en, same as the up nand
+xddn2 nd3n pump_en vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.4u pd=4.8u
+xddp1 ddm dn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.4u pd=4.8u
+xddp2 ddm pump_en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.4u pd=4.8u
+cuon uon vss 5f $ wire load
+cudm udm vss 5f $ wire load
+cdon don vss 5f $ wire load
+cddm ddm vss 5f $ wire load
+
 * up steering, hv so that a high vctrl cannot overstress the gates
-xmsuo vctrl upb nup nup sg13_hv_pmos w=14u l=0.5u ng=2 as=4.76p ad=2.66p ps=29.4u pd=14.8u $ small, its crossing charge sets the up-dn skew
-xmsud dummy up nup nup sg13_hv_pmos w=14u l=0.5u ng=2 as=4.76p ad=2.66p ps=29.4u pd=14.8u $ same as xmsuo
+xmsuo vctrl uon nup nup sg13_hv_pmos w=14u l=0.5u ng=2 as=4.76p ad=2.66p ps=29.4u pd=14.8u $ small, its crossing charge sets the up-dn skew
+xmsud dummy udm nup nup sg13_hv_pmos w=14u l=0.5u ng=2 as=4.76p ad=2.66p ps=29.4u pd=14.8u $ same as xmsuo
 
 * dn steering
-xmsdo vctrl dn ndn vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u $ minimum length for fast edges
-xmsdd dummy dnb ndn vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u $ same as xmsdo
+xmsdo vctrl don ndn vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u $ minimum length for fast edges
+xmsdd dummy ddm ndn vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u $ same as xmsdo
 
 * replica buffer bias
 xmp2 pbb pbb vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u $ 20 uA

@@ -7,46 +7,57 @@ xrs vctrl slow vss rppd w=1u l=194.3u $ 50 kohm, same sheet as rz
 xcs1 slow vss cap_cmim w=57.5u l=57.5u $ 2 x 5 pF, tau_s = 0.5 us
 xcs2 slow vss cap_cmim w=57.5u l=57.5u
 cslow slow vss 15f $ wire load
+cfast fast vss 10f $ wire load
 
 * preset to vmid
 xinvn presetb preset vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
 xinvp presetb preset vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ minimum
-xtfn fast preset vmid vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ about 300 ohm with xtfp
-xtfp fast presetb vmid vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-xtsn slow preset vmid vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ same as xtfn
-xtsp slow presetb vmid vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xtfn fast preset vmid vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.4u pd=4.8u $ about 300 ohm with xtfp
+xtfp fast presetb vmid vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.8u
+xtsn slow preset vmid vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.4u pd=4.8u $ same as xtfn
+xtsp slow presetb vmid vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.8u
 
 * bias
-xmb0 i_b i_b vss vss sg13_lv_nmos w=32u l=8u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u $ 8 units of 4u/8u, 2.5 uA each
-xmb1 ptb i_b vss vss sg13_lv_nmos w=32u l=8u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u $ 20 uA into xmpb
-xmpb ptb ptb vcc vcc sg13_hv_pmos w=40u l=4u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u $ 8 units of 5u/4u
+* the cascode diode stack holds every lv sink near the drain voltage of xmb0, so the
+* tail and follower currents no longer run 10 to 15% high from drain conductance
+xmc0 i_b i_b n0 vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode diode, drops n0 below i_b by one vgs
+xmb0 n0 n0 vss vss sg13_lv_nmos w=32u l=8u ng=8 as=6.8p ad=6.08p ps=43.5u pd=35.2u $ 8 units of 4u/8u, 2.5 uA each
+xmb1c ptb i_b nb1 vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same as xmc0
+xmb1 nb1 n0 vss vss sg13_lv_nmos w=32u l=8u ng=8 as=6.8p ad=6.08p ps=43.5u pd=35.2u $ 20 uA into xmpb
+xmpb ptb ptb vcc vcc sg13_hv_pmos w=40u l=4u ng=8 as=8.5p ad=7.6p ps=53.5u pd=43.2u $ 8 units of 5u/4u
 
 * comparator, slow side a, fast side b
-* each input device keeps 10 uA, so its source follows its gate and the
-* whole difference lands on xrg; the shunt devices carry 17.5 uA -/+ the signal
-xmta sa ptb vcc vcc sg13_hv_pmos w=55u l=4u ng=11 as=11.2p ad=11.2p ps=64.5u pd=64.5u $ 11 units, 27.5 uA
-xmtb sb ptb vcc vcc sg13_hv_pmos w=55u l=4u ng=11 as=11.2p ad=11.2p ps=64.5u pd=64.5u $ same as xmta
-xm1a da slow sa sa sg13_hv_pmos w=200u l=2u ng=10 as=44p ad=38p ps=244u pd=204u $ 400 um2 for a 0.32 mV pair sigma
-xm1b db fast sb sb sg13_hv_pmos w=200u l=2u ng=10 as=44p ad=38p ps=244u pd=204u $ same as xm1a
-xmka da i_b vss vss sg13_lv_nmos w=16u l=8u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u $ 4 units, 10 uA
-xfa ga da vss ga sg13_lv_pmos w=40u l=0.25u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u $ wide, keeps da near 0.45 v
-xmfa ga ptb vcc vcc sg13_hv_pmos w=80u l=4u ng=16 as=16.7p ad=15.2p ps=96.7u pd=86.1u $ 40 uA, sets the follower pole above the loop
-xcda da vss cap_cmim w=14.1u l=14.1u $ 300 ff, loop compensation
-xmkb db i_b vss vss sg13_lv_nmos w=16u l=8u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u $ same as xmka
-xfb gb db vss gb sg13_lv_pmos w=40u l=0.25u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u $ same as xfa
-xmfb gb ptb vcc vcc sg13_hv_pmos w=80u l=4u ng=16 as=16.7p ad=15.2p ps=96.7u pd=86.1u $ same as xmfa
-xcdb db vss cap_cmim w=14.1u l=14.1u $ same as xcda
-xm2a sa ga vss vss sg13_hv_nmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u $ long for matching with xm3a
-xm2b sb gb vss vss sg13_hv_nmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u $ same as xm2a
-xrg sa sb vss rppd w=2u l=19.6u $ g = 2/r = 0.7 mS
+* two flipped voltage followers with xrg between their sources, so g = 2/r tracks rz.
+* each input device keeps 30 uA and the shunt devices carry 17.5 uA -/+ the signal,
+* which clips the output at 35 uA. the shunt gates hang on the input drains with no
+* follower between, because a third pole in the loop set most of the old 17 ns lag.
+xmta sa ptb vcc vcc sg13_hv_pmos w=95u l=4u ng=19 as=17p ad=19p ps=107u pd=108u $ 19 units, 47.5 uA
+xmtb sb ptb vcc vcc sg13_hv_pmos w=95u l=4u ng=19 as=17p ad=19p ps=107u pd=108u $ same as xmta
+xm1a da slow sa sa sg13_hv_pmos w=200u l=1u ng=10 as=40.8p ad=38p ps=244.2u pd=204u $ 200 um2 for matching, short so it sits in weak inversion
+xm1b db fast sb sb sg13_hv_pmos w=200u l=1u ng=10 as=40.8p ad=38p ps=244.2u pd=204u $ same as xm1a
+xmka da n0 vss vss sg13_lv_nmos w=48u l=8u ng=12 as=9.52p ad=9.12p ps=60.9u pd=52.8u $ 12 units, 30 uA
+xmkb db n0 vss vss sg13_lv_nmos w=48u l=8u ng=12 as=9.52p ad=9.12p ps=60.9u pd=52.8u $ same as xmka
+xm2a sc da vss vss sg13_hv_nmos w=20u l=0.5u ng=4 as=5.1p ad=3.8p ps=32.1u pd=21.6u $ short, its gate is the loop's dominant capacitance
+xm2b sd db vss vss sg13_hv_nmos w=20u l=0.5u ng=4 as=5.1p ad=3.8p ps=32.1u pd=21.6u $ same as xm2a
+xm2ac sa sa sc vss sg13_hv_nmos w=20u l=0.5u ng=4 as=5.1p ad=3.8p ps=32.1u pd=21.6u $ drops sa by one vgs, so xm2a sits near vctrl like xm3a
+xm2bc sb sb sd vss sg13_hv_nmos w=20u l=0.5u ng=4 as=5.1p ad=3.8p ps=32.1u pd=21.6u $ same as xm2ac
+xrg sa sb vss rppd w=2u l=21.1u $ about 3.05 kohm, g = 0.7 mS with the finite loop gain
 csa sa vss 20f $ wire load
 csb sb vss 20f $ wire load
+cda da vss 10f $ wire load
+cdb db vss 10f $ wire load
 
 * output, slow side sinks from cz, fast side sources through the pmos mirror
-xm3a cz ga vss vss sg13_hv_nmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u $ copy of xm2a
-xm3b po gb vss vss sg13_hv_nmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u $ copy of xm2b
-xmpo1 po po vcc vcc sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u $ long for matching
-xmpo2 cz po vcc vcc sg13_hv_pmos w=39u l=2u ng=4 as=10.3p ad=7.41p ps=60.6u pd=40.5u $ 1 um narrower, cancels the drain-voltage error of xm3a and xmpo2
+xm3a cz da vss vss sg13_hv_nmos w=20u l=0.5u ng=4 as=5.1p ad=3.8p ps=32.1u pd=21.6u $ copy of xm2a
+xm3b pd db vss vss sg13_hv_nmos w=20u l=0.5u ng=4 as=5.1p ad=3.8p ps=32.1u pd=21.6u $ copy of xm2b
+xm3bc pc sb pd vss sg13_hv_nmos w=20u l=0.5u ng=4 as=5.1p ad=3.8p ps=32.1u pd=21.6u $ copy of xm2bc, holds xm3b at the drain voltage of xm2b
+xmpo1 pq1 pc vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 as=5.1p ad=3.8p ps=32.1u pd=21.6u $ short, its pole sits in the fast side only
+xmpc1 pc ptb pq1 pq1 sg13_hv_pmos w=20u l=0.5u ng=4 as=5.1p ad=3.8p ps=32.1u pd=21.6u $ wide-swing cascode on ptb, in its own well
+xmpo2 pq2 pc vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 as=5.1p ad=3.8p ps=32.1u pd=21.6u $ same as xmpo1
+xmpc2 cz ptb pq2 pq2 sg13_hv_pmos w=20u l=0.5u ng=4 as=5.1p ad=3.8p ps=32.1u pd=21.6u $ same as xmpc1
+cpc pc vss 10f $ wire load
+cpq1 pq1 vss 5f $ wire load
+cpq2 pq2 vss 5f $ wire load
+cpd pd vss 5f $ wire load
 ccz cz vss 20f $ wire load to the filter
 .ends
-

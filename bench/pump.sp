@@ -1,25 +1,50 @@
-pump, filter and tcc at lock, static phase error
+pump, filter and tcc at lock, pump release and lone pulses, comparator g, clip and lag
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .lib cornerHBT.lib hbt_typ
 .include sg13g2_stdcell.spice
+.include ../analog/bias.sp
 .include ../analog/pump.sp
 .include ../analog/filter.sp
 .include ../analog/tcc.sp
 .param vdd=1.2 vcc=2.5
 .options method=trap
 
-.param vmid=0.6 tref=10n tpulse=300p
+.param vnom=0.6 tref=10n tpulse=300p
 vdd vdd 0 {vdd}
 vcc vcc 0 {vcc}
 
-* bias neighbour: 20 uA copies from vcc, vmid with its 3 kohm source
-ipump vcc ibp 20u
-itcc vcc ibt 20u
-vmid vmidsrc 0 {vmid}
-rmid vmidsrc vmid 3k
+* bias blocks at the corner, one for the locked blocks and one for the release pump and the g tcc
+xbias vmid i_vi i_ring i_div2 i_div23a i_div23b i_div23c i_lvl ibp ibt i_outbuf i_retime i_spare
++ vdd vcc 0 bias
+xbias2 vmid2 j_vi j_ring j_div2 j_div23a j_div23b j_div23c j_lvl ibp2 ibg j_outbuf j_retime j_spare
++ vdd vcc 0 bias
+cw_vmid vmid 0 20f
+cw_vmid2 vmid2 0 20f
+
+* receiver diodes on the unused bias outputs
+xl1 i_vi i_vi 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xl2 i_ring i_ring 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xl3 i_div2 i_div2 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xl4 i_div23a i_div23a 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xl5 i_div23b i_div23b 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xl6 i_div23c i_div23c 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xl7 i_lvl i_lvl 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xl8 i_outbuf i_outbuf 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xl9 i_retime i_retime 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xl10 i_spare i_spare 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm1 j_vi j_vi 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm2 j_ring j_ring 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm3 j_div2 j_div2 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm4 j_div23a j_div23a 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm5 j_div23b j_div23b 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm6 j_div23c j_div23c 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm7 j_lvl j_lvl 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm8 j_outbuf j_outbuf 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm9 j_retime j_retime 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm10 j_spare j_spare 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * locked pfd: up and dn pulse together each cycle, complementary pairs through kit buffers
 vupin upin 0 pulse(0 {vdd} 1n 40p 40p {tpulse} {tref})
@@ -38,16 +63,34 @@ xben pump_en enin vdd 0 sg13g2_buf_2
 xbpre preset prein vdd 0 sg13g2_buf_2
 
 * vctrl held by a source, so its current is the net charge of the three blocks
-vhold vctrl 0 0.6
+vhold vctrl 0 {vnom}
 xpump up upb dn dnb pump_en vctrl ibp vdd vcc 0 pump
 xfilter vctrl cz vmid preset vdd 0 filter
 xtcc vctrl cz vmid preset ibt vdd vcc 0 tcc
 
-* separate tcc for g and clip, its cz held at vmid
-itccg vcc ibg 20u
-vctrlg vctrlg 0 dc {vmid} ac 1 pwl(0 {vmid} 5n {vmid} 6n {vmid+0.115})
-vczg czg 0 {vmid}
-xtccg vctrlg czg vmid preset ibg vdd vcc 0 tcc
+* release pump: held by pump_en low to 20 ns, one pulse each way in the hold, one each
+* way in the first two reference cycles after the release, then a lone up and a lone dn
+vrenin renin 0 pwl(0 0 20n 0 20.04n {vdd})
+vruin ruin 0 pwl(0 0 6n 0 6.04n {vdd} 7n {vdd} 7.04n 0 21n 0 21.04n {vdd} 22n {vdd} 22.04n 0
++ 61n 0 61.04n {vdd} 62n {vdd} 62.04n 0)
+vrubin rubin 0 pwl(0 {vdd} 6n {vdd} 6.04n 0 7n 0 7.04n {vdd} 21n {vdd} 21.04n 0 22n 0 22.04n {vdd}
++ 61n {vdd} 61.04n 0 62n 0 62.04n {vdd})
+vrdin rdin 0 pwl(0 0 13n 0 13.04n {vdd} 14n {vdd} 14.04n 0 31n 0 31.04n {vdd} 32n {vdd} 32.04n 0
++ 101n 0 101.04n {vdd} 102n {vdd} 102.04n 0)
+vrdbin rdbin 0 pwl(0 {vdd} 13n {vdd} 13.04n 0 14n 0 14.04n {vdd} 31n {vdd} 31.04n 0 32n 0 32.04n {vdd}
++ 101n {vdd} 101.04n 0 102n 0 102.04n {vdd})
+xbren ren renin vdd 0 sg13g2_buf_2
+xbru ru ruin vdd 0 sg13g2_buf_2
+xbrub rub rubin vdd 0 sg13g2_buf_2
+xbrd rd rdin vdd 0 sg13g2_buf_2
+xbrdb rdb rdbin vdd 0 sg13g2_buf_2
+vholdr vctrlr 0 {vnom}
+xpumpr ru rub rd rdb ren vctrlr ibp2 vdd vcc 0 pump
+
+* g, clip and lag tcc, its cz held at vnom: a 20 mV step at 5 ns, then 95 mV more at 50 ns
+vctrlg vctrlg 0 dc {vnom} ac 1 pwl(0 {vnom} 5n {vnom} 5.05n {vnom+0.02} 50n {vnom+0.02} 50.1n {vnom+0.115})
+vczg czg 0 {vnom}
+xtccg vctrlg czg vmid2 preset ibg vdd vcc 0 tcc
 
 .control
 set num_threads=1
@@ -59,10 +102,26 @@ set gmrepmax = 0
 set gmcompmin = 1
 set gmcompmax = 0
 
-* compensator g at vmid from the small-signal ratio at 1 mhz, inside the band of h(s)
-ac lin 1 1meg 1meg
-let gcomp = abs(i(vczg)/(v(xtccg.fast) - v(xtccg.slow)))
+* small-signal g at 1 mhz, tau_s at 100 khz, tau_f at 10 mhz
+ac dec 1 100k 10meg
+let hg = i(vczg)/(v(xtccg.fast) - v(xtccg.slow))
+let gsig = real(hg[1])
+let gcomp = abs(hg[1])
+let hs = v(xtccg.slow)
+let hf = v(xtccg.fast)
+let taus = -imag(hs[0])/real(hs[0])/(2*pi*frequency[0])
+let tauf = -imag(hf[2])/real(hf[2])/(2*pi*frequency[2])
+set gsig = "$&gsig"
 set gcomp = "$&gcomp"
+set taus = "$&taus"
+set tauf = "$&tauf"
+destroy all
+
+* comparator offset at the operating point, referred to its input
+op
+let off = -i(vczg)/$gsig - (v(xtccg.fast) - v(xtccg.slow))
+set offset = "$&off"
+set vmidv = "$&v(vmid)"
 destroy all
 
 foreach vc 0.35 0.475 0.6 0.725 0.85
@@ -96,11 +155,11 @@ foreach vc 0.35 0.475 0.6 0.725 0.85
   end
 
 * three reference cycles from the settled operating point, net charge over the last
-* the vmid run goes on until the clip test of xtccg has fallen through 100 mV
+* the vnom run goes on for the release pump and the g tcc
   if $vc = 0.6
-    tran 50p 150n
+    tran 50p 140n
   else
-    tran 50p 30n
+    tran 100p 30n
   end
   let qcycle = 1
   meas tran qcycle integ i(vhold) from=20n to=30n
@@ -114,9 +173,28 @@ foreach vc 0.35 0.475 0.6 0.725 0.85
     set spemax = "$&spe"
   end
   if $vc = 0.6
-    let tclip = -1
+
+* lag: a first-order lag tau gives g vd - i = tau di/dt, so its integral over the step is tau times the change of i
     let vdg = v(xtccg.fast) - v(xtccg.slow)
-    meas tran tclip when vdg=0.1 fall=1
+    let vd0 = 1
+    let ig0 = 1
+    let ig1 = 1
+    meas tran vd0 find vdg at=4.9n
+    meas tran ig0 find i(vczg) at=4.9n
+    meas tran ig1 find i(vczg) at=45n
+    let lagerr = $gsig*(vdg - vd0) - (i(vczg) - ig0)
+    let lagint = 0
+    meas tran lagint integ lagerr from=5n to=45n
+    let lag = lagint/(ig1 - ig0)
+    if lagint = 0
+      echo "error: lag measure failed"
+      set failed = 1
+    end
+    set lag = "$&lag"
+
+* clip at 100 mV of comparator input
+    let tclip = -1
+    meas tran tclip when vdg=0.1 fall=1 from=50n
     if tclip < 0
       echo "error: clip measure failed"
       set failed = 1
@@ -124,6 +202,65 @@ foreach vc 0.35 0.475 0.6 0.725 0.85
     let iclip = 0
     meas tran iclip find i(vczg) at=tclip
     set iclip = "$&iclip"
+
+* release: charge of the first pulses after pump_en rises against the lone pulses later
+    let qhold = 1
+    let qup1 = 0
+    let qdn1 = 0
+    let qup = 0
+    let qdn = 0
+    meas tran qhold integ i(vholdr) from=2n to=19.5n
+    meas tran qup1 integ i(vholdr) from=20.5n to=30.5n
+    meas tran qdn1 integ i(vholdr) from=30.5n to=40.5n
+    meas tran qup integ i(vholdr) from=60.5n to=70.5n
+    meas tran qdn integ i(vholdr) from=100.5n to=110.5n
+    if qup = 0
+      echo "error: release measure failed"
+      set failed = 1
+    end
+    if qdn = 0
+      echo "error: release measure failed"
+      set failed = 1
+    end
+    let relup = 100*qup1/qup
+    let reldn = 100*qdn1/qdn
+    let qholdr = abs(qhold)/abs(qup)
+    set relup = "$&relup"
+    set reldn = "$&reldn"
+    set qholdr = "$&qholdr"
+
+* dummy node after the lone pulses, against its level before each
+    let dd = v(xpumpr.dummy)
+    let du0 = 0
+    let dn0 = 0
+    meas tran du0 find dd at=60.5n
+    meas tran dn0 find dd at=100.5n
+    let eu = abs(dd - du0)
+    let ed = abs(dd - dn0)
+    let exu = 0
+    let exd = 0
+    meas tran exu max eu from=61n to=100n
+    meas tran exd max ed from=101n to=140n
+    let tru = -1
+    let trd = -1
+    meas tran tru when eu=0.005 fall=last from=61n to=100n
+    meas tran trd when ed=0.005 fall=last from=101n to=140n
+    if tru < 0
+      echo "error: dummy recovery after the up pulse not found"
+      set failed = 1
+    end
+    if trd < 0
+      echo "error: dummy recovery after the dn pulse not found"
+      set failed = 1
+    end
+    let exu = 1e3*exu
+    let exd = 1e3*exd
+    let tru = 1e9*(tru - 62n)
+    let trd = 1e9*(trd - 102n)
+    set exu = "$&exu"
+    set exd = "$&exd"
+    set tru = "$&tru"
+    set trd = "$&trd"
   end
   destroy all
 end
@@ -131,6 +268,19 @@ end
 if $failed = 0
   let x = $spemax*1e12
   echo "static_phase_error_ps = $&x"
+  let x = $icpup*1e6
+  echo "icp_up_ua = $&x"
+  let x = $icpdn*1e6
+  echo "icp_dn_ua = $&x"
+  echo "pump_mismatch_pct = $mismmax"
+  echo "release_up_pct = $relup"
+  echo "release_dn_pct = $reldn"
+  let x = 100*$qholdr
+  echo "hold_charge_pct = $&x"
+  echo "dummy_up_mv = $exu"
+  echo "dummy_up_recovery_ns = $tru"
+  echo "dummy_dn_mv = $exd"
+  echo "dummy_dn_recovery_ns = $trd"
   let x = $gmrepmin*1e6
   echo "gm_replica_min_us = $&x"
   let x = $gmrepmax*1e6
@@ -143,11 +293,15 @@ if $failed = 0
   echo "comp_g_ms = $&x"
   let x = abs($iclip)*1e6
   echo "comp_clip_ua = $&x"
-  let x = $icpup*1e6
-  echo "icp_up_ua = $&x"
-  let x = $icpdn*1e6
-  echo "icp_dn_ua = $&x"
-  echo "pump_mismatch_pct = $mismmax"
+  let x = $lag*1e9
+  echo "lag_ns = $&x"
+  let x = $offset*1e3
+  echo "comp_offset_mv = $&x"
+  let x = $tauf*1e9
+  echo "tau_f_ns = $&x"
+  let x = $taus*1e9
+  echo "tau_s_ns = $&x"
+  echo "vmid_v = $vmidv"
 end
 .endc
 .end
