@@ -18,7 +18,7 @@ xnlb nb nb vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8
 xnmb pm nb vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.8u $ copy of xnlb
 xpm pm pm vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.08p ad=3.04p ps=26.1u pd=17.6u
 xpo vmid_buf pm vdd vdd sg13_lv_pmos w=192u l=0.5u ng=48 as=34p ad=36.5p ps=217.5u pd=211.2u $ 12 x xpm
-xno vmid_buf na vss vss sg13_lv_nmos w=93u l=0.5u ng=24 as=17.3p ad=17.9p ps=110.9u pd=103.6u $ 12 x xnla, 3% narrow for the higher drain voltage
+xno vmid_buf na vss vss sg13_lv_nmos w=93u l=0.5u ng=24 as=17.1p ad=17.7p ps=109.9u pd=102.6u $ 12 x xnla, 3% narrow for the higher drain voltage
 
 * output capacitor, keeps the loop stable with the preset switches open
 xco1 vmid_buf vss cap_cmim w=57.5u l=57.5u $ 4 x 5 pF
