@@ -61,11 +61,11 @@ xmsdd dummy ddm ndn vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.1u
 xmp2 pbb pbb vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u $ 20 uA
 
 * replica buffer, unity gain, holds dummy at vctrl
-xmbt tail pbb vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u $ 40 uA tail
+xmbt tail pbb vcc vcc sg13_hv_pmos w=80u l=1u ng=8 as=17p ad=15.2p ps=103.5u pd=83.2u $ 80 uA tail, returns the dummy node within about two reference cycles of a lone pulse
 xmba bx vctrl tail tail sg13_hv_pmos w=100u l=1u ng=10 as=22p ad=19p ps=124u pd=104u $ wide for gm and low vsg at vctrl = 0.85 v
 xmbb dummy dummy tail tail sg13_hv_pmos w=100u l=1u ng=10 as=22p ad=19p ps=124u pd=104u $ same as xmba
-xmbl1 bx bx vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ long for matching
-xmbl2 dummy bx vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ same as xmbl1
+xmbl1 bx bx vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.8u $ long for matching, wide so the dummy node can sit at 0.35 v
+xmbl2 dummy bx vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.8u $ same as xmbl1
 xcd dummy vss cap_cmim w=36u l=36u $ 2 pF, absorbs the charge of a lone up or dn pulse
 cdummy dummy vss 30f $ wire load
 .ends

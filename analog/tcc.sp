@@ -18,8 +18,8 @@ xtsn slow preset vmid vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.
 xtsp slow presetb vmid vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.8u
 
 * bias
-* the cascode diode stack holds every lv sink near the drain voltage of xmb0, so the
-* tail and follower currents no longer run 10 to 15% high from drain conductance
+* the cascode diode stack holds xmb1 near the drain voltage of xmb0, so the tails
+* no longer run 10 to 15% high from the drain conductance of the long lv sinks
 xmc0 i_b i_b n0 vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode diode, drops n0 below i_b by one vgs
 xmb0 n0 n0 vss vss sg13_lv_nmos w=32u l=8u ng=8 as=6.8p ad=6.08p ps=43.5u pd=35.2u $ 8 units of 4u/8u, 2.5 uA each
 xmb1c ptb i_b nb1 vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same as xmc0
@@ -29,8 +29,9 @@ xmpb ptb ptb vcc vcc sg13_hv_pmos w=40u l=4u ng=8 as=8.5p ad=7.6p ps=53.5u pd=43
 * comparator, slow side a, fast side b
 * two flipped voltage followers with xrg between their sources, so g = 2/r tracks rz.
 * each input device keeps 30 uA and the shunt devices carry 17.5 uA -/+ the signal,
-* which clips the output at 35 uA. the shunt gates hang on the input drains with no
-* follower between, because a third pole in the loop set most of the old 17 ns lag.
+* so the output bends at 35 uA and past the knee rises only by what an input device
+* gives up. the shunt gates hang on the input drains with no follower between,
+* because a third pole in the loop set most of the old 17 ns lag.
 xmta sa ptb vcc vcc sg13_hv_pmos w=95u l=4u ng=19 as=17p ad=19p ps=107u pd=108u $ 19 units, 47.5 uA
 xmtb sb ptb vcc vcc sg13_hv_pmos w=95u l=4u ng=19 as=17p ad=19p ps=107u pd=108u $ same as xmta
 xm1a da slow sa sa sg13_hv_pmos w=200u l=1u ng=10 as=40.8p ad=38p ps=244.2u pd=204u $ 200 um2 for matching, short so it sits in weak inversion

@@ -12,7 +12,7 @@ pump, filter and tcc at lock, pump release and lone pulses, comparator g, clip a
 .param vdd=1.2 vcc=2.5
 .options method=trap
 
-.param vnom=0.6 tref=10n tpulse=300p
+.param vnom=0.6
 vdd vdd 0 {vdd}
 vcc vcc 0 {vcc}
 
@@ -46,11 +46,15 @@ xm8 j_outbuf j_outbuf 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4
 xm9 j_retime j_retime 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm10 j_spare j_spare 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* locked pfd: up and dn pulse together each cycle, complementary pairs through kit buffers
-vupin upin 0 pulse(0 {vdd} 1n 40p 40p {tpulse} {tref})
-vupbin upbin 0 pulse({vdd} 0 1n 40p 40p {tpulse} {tref})
-vdnin dnin 0 pulse(0 {vdd} 1n 40p 40p {tpulse} {tref})
-vdnbin dnbin 0 pulse({vdd} 0 1n 40p 40p {tpulse} {tref})
+* locked pfd: up and dn pulse together in the first three cycles, complementary pairs through kit buffers
+vupin upin 0 pwl(0 0 1n 0 1.04n {vdd} 1.3n {vdd} 1.34n 0 11n 0 11.04n {vdd} 11.3n {vdd} 11.34n 0
++ 21n 0 21.04n {vdd} 21.3n {vdd} 21.34n 0)
+vupbin upbin 0 pwl(0 {vdd} 1n {vdd} 1.04n 0 1.3n 0 1.34n {vdd} 11n {vdd} 11.04n 0 11.3n 0 11.34n {vdd}
++ 21n {vdd} 21.04n 0 21.3n 0 21.34n {vdd})
+vdnin dnin 0 pwl(0 0 1n 0 1.04n {vdd} 1.3n {vdd} 1.34n 0 11n 0 11.04n {vdd} 11.3n {vdd} 11.34n 0
++ 21n 0 21.04n {vdd} 21.3n {vdd} 21.34n 0)
+vdnbin dnbin 0 pwl(0 {vdd} 1n {vdd} 1.04n 0 1.3n 0 1.34n {vdd} 11n {vdd} 11.04n 0 11.3n 0 11.34n {vdd}
++ 21n {vdd} 21.04n 0 21.3n 0 21.34n {vdd})
 xbup up upin vdd 0 sg13g2_buf_2
 xbupb upb upbin vdd 0 sg13g2_buf_2
 xbdn dn dnin vdd 0 sg13g2_buf_2
@@ -68,17 +72,18 @@ xpump up upb dn dnb pump_en vctrl ibp vdd vcc 0 pump
 xfilter vctrl cz vmid preset vdd 0 filter
 xtcc vctrl cz vmid preset ibt vdd vcc 0 tcc
 
-* release pump: held by pump_en low to 20 ns, one pulse each way in the hold, one each
-* way in the first two reference cycles after the release, then a lone up and a lone dn
-vrenin renin 0 pwl(0 0 20n 0 20.04n {vdd})
-vruin ruin 0 pwl(0 0 6n 0 6.04n {vdd} 7n {vdd} 7.04n 0 21n 0 21.04n {vdd} 22n {vdd} 22.04n 0
-+ 61n 0 61.04n {vdd} 62n {vdd} 62.04n 0)
-vrubin rubin 0 pwl(0 {vdd} 6n {vdd} 6.04n 0 7n 0 7.04n {vdd} 21n {vdd} 21.04n 0 22n 0 22.04n {vdd}
-+ 61n {vdd} 61.04n 0 62n 0 62.04n {vdd})
-vrdin rdin 0 pwl(0 0 13n 0 13.04n {vdd} 14n {vdd} 14.04n 0 31n 0 31.04n {vdd} 32n {vdd} 32.04n 0
-+ 101n 0 101.04n {vdd} 102n {vdd} 102.04n 0)
-vrdbin rdbin 0 pwl(0 {vdd} 13n {vdd} 13.04n 0 14n 0 14.04n {vdd} 31n {vdd} 31.04n 0 32n 0 32.04n {vdd}
-+ 101n {vdd} 101.04n 0 102n 0 102.04n {vdd})
+* release pump, idle for the first 30 ns: held by pump_en low to 50 ns with one pulse each way
+* in the hold, one each way in the first two reference cycles after the release, then a lone
+* up and a lone dn
+vrenin renin 0 pwl(0 0 50n 0 50.04n {vdd})
+vruin ruin 0 pwl(0 0 36n 0 36.04n {vdd} 37n {vdd} 37.04n 0 51n 0 51.04n {vdd} 52n {vdd} 52.04n 0
++ 91n 0 91.04n {vdd} 92n {vdd} 92.04n 0)
+vrubin rubin 0 pwl(0 {vdd} 36n {vdd} 36.04n 0 37n 0 37.04n {vdd} 51n {vdd} 51.04n 0 52n 0 52.04n {vdd}
++ 91n {vdd} 91.04n 0 92n 0 92.04n {vdd})
+vrdin rdin 0 pwl(0 0 43n 0 43.04n {vdd} 44n {vdd} 44.04n 0 61n 0 61.04n {vdd} 62n {vdd} 62.04n 0
++ 131n 0 131.04n {vdd} 132n {vdd} 132.04n 0)
+vrdbin rdbin 0 pwl(0 {vdd} 43n {vdd} 43.04n 0 44n 0 44.04n {vdd} 61n {vdd} 61.04n 0 62n 0 62.04n {vdd}
++ 131n {vdd} 131.04n 0 132n 0 132.04n {vdd})
 xbren ren renin vdd 0 sg13g2_buf_2
 xbru ru ruin vdd 0 sg13g2_buf_2
 xbrub rub rubin vdd 0 sg13g2_buf_2
@@ -87,8 +92,8 @@ xbrdb rdb rdbin vdd 0 sg13g2_buf_2
 vholdr vctrlr 0 {vnom}
 xpumpr ru rub rd rdb ren vctrlr ibp2 vdd vcc 0 pump
 
-* g, clip and lag tcc, its cz held at vnom: a 20 mV step at 5 ns, then 95 mV more at 50 ns
-vctrlg vctrlg 0 dc {vnom} ac 1 pwl(0 {vnom} 5n {vnom} 5.05n {vnom+0.02} 50n {vnom+0.02} 50.1n {vnom+0.115})
+* g, clip and lag tcc, its cz held at vnom: a 20 mV step at 35 ns, then 95 mV more at 80 ns
+vctrlg vctrlg 0 dc {vnom} ac 1 pwl(0 {vnom} 35n {vnom} 35.05n {vnom+0.02} 80n {vnom+0.02} 80.1n {vnom+0.115})
 vczg czg 0 {vnom}
 xtccg vctrlg czg vmid2 preset ibg vdd vcc 0 tcc
 
@@ -157,7 +162,7 @@ foreach vc 0.35 0.475 0.6 0.725 0.85
 * three reference cycles from the settled operating point, net charge over the last
 * the vnom run goes on for the release pump and the g tcc
   if $vc = 0.6
-    tran 50p 140n
+    tran 50p 170n
   else
     tran 100p 30n
   end
@@ -179,12 +184,12 @@ foreach vc 0.35 0.475 0.6 0.725 0.85
     let vd0 = 1
     let ig0 = 1
     let ig1 = 1
-    meas tran vd0 find vdg at=4.9n
-    meas tran ig0 find i(vczg) at=4.9n
-    meas tran ig1 find i(vczg) at=45n
+    meas tran vd0 find vdg at=34.9n
+    meas tran ig0 find i(vczg) at=34.9n
+    meas tran ig1 find i(vczg) at=75n
     let lagerr = $gsig*(vdg - vd0) - (i(vczg) - ig0)
     let lagint = 0
-    meas tran lagint integ lagerr from=5n to=45n
+    meas tran lagint integ lagerr from=35n to=75n
     let lag = lagint/(ig1 - ig0)
     if lagint = 0
       echo "error: lag measure failed"
@@ -194,7 +199,7 @@ foreach vc 0.35 0.475 0.6 0.725 0.85
 
 * clip at 100 mV of comparator input
     let tclip = -1
-    meas tran tclip when vdg=0.1 fall=1 from=50n
+    meas tran tclip when vdg=0.1 fall=1 from=80n
     if tclip < 0
       echo "error: clip measure failed"
       set failed = 1
@@ -209,11 +214,11 @@ foreach vc 0.35 0.475 0.6 0.725 0.85
     let qdn1 = 0
     let qup = 0
     let qdn = 0
-    meas tran qhold integ i(vholdr) from=2n to=19.5n
-    meas tran qup1 integ i(vholdr) from=20.5n to=30.5n
-    meas tran qdn1 integ i(vholdr) from=30.5n to=40.5n
-    meas tran qup integ i(vholdr) from=60.5n to=70.5n
-    meas tran qdn integ i(vholdr) from=100.5n to=110.5n
+    meas tran qhold integ i(vholdr) from=32n to=49.5n
+    meas tran qup1 integ i(vholdr) from=50.5n to=60.5n
+    meas tran qdn1 integ i(vholdr) from=60.5n to=70.5n
+    meas tran qup integ i(vholdr) from=90.5n to=100.5n
+    meas tran qdn integ i(vholdr) from=130.5n to=140.5n
     if qup = 0
       echo "error: release measure failed"
       set failed = 1
@@ -229,22 +234,22 @@ foreach vc 0.35 0.475 0.6 0.725 0.85
     set reldn = "$&reldn"
     set qholdr = "$&qholdr"
 
-* dummy node after the lone pulses, against its level before each
+* dummy node after the lone pulses, against its level at the end of each window
     let dd = v(xpumpr.dummy)
     let du0 = 0
     let dn0 = 0
-    meas tran du0 find dd at=60.5n
-    meas tran dn0 find dd at=100.5n
+    meas tran du0 find dd at=130n
+    meas tran dn0 find dd at=170n
     let eu = abs(dd - du0)
     let ed = abs(dd - dn0)
     let exu = 0
     let exd = 0
-    meas tran exu max eu from=61n to=100n
-    meas tran exd max ed from=101n to=140n
+    meas tran exu max eu from=91n to=130n
+    meas tran exd max ed from=131n to=170n
     let tru = -1
     let trd = -1
-    meas tran tru when eu=0.005 fall=last from=61n to=100n
-    meas tran trd when ed=0.005 fall=last from=101n to=140n
+    meas tran tru when eu=0.005 fall=last from=91n to=130n
+    meas tran trd when ed=0.005 fall=last from=131n to=170n
     if tru < 0
       echo "error: dummy recovery after the up pulse not found"
       set failed = 1
@@ -255,8 +260,8 @@ foreach vc 0.35 0.475 0.6 0.725 0.85
     end
     let exu = 1e3*exu
     let exd = 1e3*exd
-    let tru = 1e9*(tru - 62n)
-    let trd = 1e9*(trd - 102n)
+    let tru = 1e9*(tru - 92n)
+    let trd = 1e9*(trd - 132n)
     set exu = "$&exu"
     set exd = "$&exd"
     set tru = "$&tru"
