@@ -14,8 +14,8 @@ xinvn presetb preset vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps
 xinvp presetb preset vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ minimum
 xtfn fast preset vmid vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.4u pd=4.8u $ about 300 ohm with xtfp
 xtfp fast presetb vmid vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.8u
-xtsn slow preset vmid vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.4u pd=4.8u $ same as xtfn
-xtsp slow presetb vmid vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.8u
+xtsn slow preset vmid vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=3.04p ps=26.1u pd=17.6u $ four times xtfn, 10 pF must follow the buffer within a few ns at slow
+xtsp slow presetb vmid vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=6.8p ad=6.08p ps=43.5u pd=35.2u
 
 * bias
 * the cascode diode stack holds xmb1 near the drain voltage of xmb0, so the tails
