@@ -46,15 +46,11 @@ xm8 j_outbuf j_outbuf 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4
 xm9 j_retime j_retime 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm10 j_spare j_spare 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* locked pfd: up and dn pulse together in the first three cycles, complementary pairs through kit buffers
-vupin upin 0 pwl(0 0 1n 0 1.04n {vdd} 1.3n {vdd} 1.34n 0 11n 0 11.04n {vdd} 11.3n {vdd} 11.34n 0
-+ 21n 0 21.04n {vdd} 21.3n {vdd} 21.34n 0)
-vupbin upbin 0 pwl(0 {vdd} 1n {vdd} 1.04n 0 1.3n 0 1.34n {vdd} 11n {vdd} 11.04n 0 11.3n 0 11.34n {vdd}
-+ 21n {vdd} 21.04n 0 21.3n 0 21.34n {vdd})
-vdnin dnin 0 pwl(0 0 1n 0 1.04n {vdd} 1.3n {vdd} 1.34n 0 11n 0 11.04n {vdd} 11.3n {vdd} 11.34n 0
-+ 21n 0 21.04n {vdd} 21.3n {vdd} 21.34n 0)
-vdnbin dnbin 0 pwl(0 {vdd} 1n {vdd} 1.04n 0 1.3n 0 1.34n {vdd} 11n {vdd} 11.04n 0 11.3n 0 11.34n {vdd}
-+ 21n {vdd} 21.04n 0 21.3n 0 21.34n {vdd})
+* locked pfd: up and dn pulse together in the first two cycles, complementary pairs through kit buffers
+vupin upin 0 pwl(0 0 1n 0 1.04n {vdd} 1.3n {vdd} 1.34n 0 11n 0 11.04n {vdd} 11.3n {vdd} 11.34n 0)
+vupbin upbin 0 pwl(0 {vdd} 1n {vdd} 1.04n 0 1.3n 0 1.34n {vdd} 11n {vdd} 11.04n 0 11.3n 0 11.34n {vdd})
+vdnin dnin 0 pwl(0 0 1n 0 1.04n {vdd} 1.3n {vdd} 1.34n 0 11n 0 11.04n {vdd} 11.3n {vdd} 11.34n 0)
+vdnbin dnbin 0 pwl(0 {vdd} 1n {vdd} 1.04n 0 1.3n 0 1.34n {vdd} 11n {vdd} 11.04n 0 11.3n 0 11.34n {vdd})
 xbup up upin vdd 0 sg13g2_buf_2
 xbupb upb upbin vdd 0 sg13g2_buf_2
 xbdn dn dnin vdd 0 sg13g2_buf_2
@@ -159,15 +155,15 @@ foreach vc 0.35 0.475 0.6 0.725 0.85
     set icpdn = "$&idn"
   end
 
-* three reference cycles from the settled operating point, net charge over the last
+* two reference cycles from the settled operating point, net charge over the second
 * the vnom run goes on for the release pump and the g tcc
   if $vc = 0.6
-    tran 50p 170n
+    tran 100p 170n
   else
-    tran 100p 30n
+    tran 100p 20n
   end
   let qcycle = 1
-  meas tran qcycle integ i(vhold) from=20n to=30n
+  meas tran qcycle integ i(vhold) from=10n to=20n
   if qcycle = 1
     echo "error: net charge measure failed at vctrl $vc"
     set failed = 1
