@@ -28,28 +28,28 @@ xmpb ptb ptb vcc vcc sg13_hv_pmos w=40u l=4u ng=8 as=8.5p ad=7.6p ps=53.5u pd=43
 
 * comparator, slow side a, fast side b
 * two flipped voltage followers with xrg between their sources, so g = 2/r tracks rz.
-* each input device keeps 30 uA and the shunt devices carry 17.5 uA -/+ the signal,
+* each input device keeps 40 uA and the shunt devices carry 17.5 uA -/+ the signal,
 * so the output bends at 35 uA and past the knee rises only by what an input device
 * gives up. the shunt gates hang on the input drains with no follower between,
 * because a third pole in the loop set most of the old 17 ns lag.
-xmta sa ptb vcc vcc sg13_hv_pmos w=95u l=4u ng=19 as=17p ad=19p ps=107u pd=108u $ 19 units, 47.5 uA
-xmtb sb ptb vcc vcc sg13_hv_pmos w=95u l=4u ng=19 as=17p ad=19p ps=107u pd=108u $ same as xmta
-xm1a da slow sa sa sg13_hv_pmos w=200u l=1u ng=10 as=40.8p ad=38p ps=244.2u pd=204u $ 200 um2 for matching, short so it sits in weak inversion
-xm1b db fast sb sb sg13_hv_pmos w=200u l=1u ng=10 as=40.8p ad=38p ps=244.2u pd=204u $ same as xm1a
-xmka da n0 vss vss sg13_lv_nmos w=48u l=8u ng=12 as=9.52p ad=9.12p ps=60.9u pd=52.8u $ 12 units, 30 uA
-xmkb db n0 vss vss sg13_lv_nmos w=48u l=8u ng=12 as=9.52p ad=9.12p ps=60.9u pd=52.8u $ same as xmka
+xmta sa ptb vcc vcc sg13_hv_pmos w=115u l=4u ng=23 as=20.4p ad=22.8p ps=128.4u pd=129.6u $ 23 units, 57.5 uA
+xmtb sb ptb vcc vcc sg13_hv_pmos w=115u l=4u ng=23 as=20.4p ad=22.8p ps=128.4u pd=129.6u $ same as xmta
+xm1a da slow sa sa sg13_hv_pmos w=200u l=0.5u ng=10 as=40.8p ad=38p ps=244.2u pd=204u $ wide and short, weak inversion with little gate load on sa
+xm1b db fast sb sb sg13_hv_pmos w=200u l=0.5u ng=10 as=40.8p ad=38p ps=244.2u pd=204u $ same as xm1a
+xmka da n0 vss vss sg13_lv_nmos w=64u l=8u ng=16 as=12.2p ad=12.2p ps=78.3u pd=70.4u $ 16 units, 40 uA
+xmkb db n0 vss vss sg13_lv_nmos w=64u l=8u ng=16 as=12.2p ad=12.2p ps=78.3u pd=70.4u $ same as xmka
 xm2a sc da vss vss sg13_hv_nmos w=20u l=0.5u ng=4 as=5.1p ad=3.8p ps=32.1u pd=21.6u $ short, its gate is the loop's dominant capacitance
 xm2b sd db vss vss sg13_hv_nmos w=20u l=0.5u ng=4 as=5.1p ad=3.8p ps=32.1u pd=21.6u $ same as xm2a
 xm2ac sa sa sc vss sg13_hv_nmos w=20u l=0.5u ng=4 as=5.1p ad=3.8p ps=32.1u pd=21.6u $ drops sa by one vgs, so xm2a sits near vctrl like xm3a
 xm2bc sb sb sd vss sg13_hv_nmos w=20u l=0.5u ng=4 as=5.1p ad=3.8p ps=32.1u pd=21.6u $ same as xm2ac
-xrg sa sb vss rppd w=2u l=21.1u $ about 3.05 kohm, g = 0.7 mS with the finite loop gain
+xrg sa sb vss rppd w=2u l=20.5u $ about 2.95 kohm, g = 0.7 mS with the finite loop gain
 csa sa vss 20f $ wire load
 csb sb vss 20f $ wire load
 cda da vss 10f $ wire load
 cdb db vss 10f $ wire load
 
 * output, slow side sinks from cz, fast side sources through the pmos mirror
-xm3a cz da vss vss sg13_hv_nmos w=20u l=0.5u ng=4 as=5.1p ad=3.8p ps=32.1u pd=21.6u $ copy of xm2a
+xm3a cz da vss vss sg13_hv_nmos w=18.8u l=0.5u ng=4 as=4.79p ad=3.57p ps=30.3u pd=20.4u $ copy of xm2a less 6%, cancels the offset from the low drain voltage of xm2a
 xm3b pd db vss vss sg13_hv_nmos w=20u l=0.5u ng=4 as=5.1p ad=3.8p ps=32.1u pd=21.6u $ copy of xm2b
 xm3bc pc sb pd vss sg13_hv_nmos w=20u l=0.5u ng=4 as=5.1p ad=3.8p ps=32.1u pd=21.6u $ copy of xm2bc, holds xm3b at the drain voltage of xm2b
 xmpo1 pq1 pc vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 as=5.1p ad=3.8p ps=32.1u pd=21.6u $ short, its pole sits in the fast side only
