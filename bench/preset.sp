@@ -102,8 +102,11 @@ foreach vs 0 1.2
   let efin = 0
   meas tran efin find e at=110n
   let efin = 1e3*efin
+  if efin > 5
+    echo "error: preset from $vs V is more than 5 mV off at 100 ns"
+    set failed = 1
+  end
   let s0 = 1e3*e0
-  print v(vmid_buf)[length(e)-1] v(vctrl)[length(e)-1] v(cz)[length(e)-1] v(xtcc.fast)[length(e)-1] v(xtcc.slow)[length(e)-1] v(vmid)[length(e)-1]
   echo "start $vs V: error $&s0 mV before preset, settled in $&tns ns, $&efin mV at 100 ns"
   if $vs = 0
     set tlow = "$&tns"
