@@ -1,4 +1,4 @@
-.subckt vi vctrl vmid i_b iu vcc vss
+.subckt vi vctrl vmid i_b trim0 trim1 trim2 trim3 iu vdd vcc vss
 
 * bias mirrors
 xmb i_b i_b vss vss sg13_hv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u                $ 20 uA diode
@@ -16,17 +16,37 @@ xrv sa sb vss rppd w=1u l=103.5u                                           $ rv 
 
 * shunt devices close the follower loops
 xmxa sa da vss vss sg13_hv_nmos w=12u l=2u ng=2 as=4.08p ad=2.28p ps=25.4u pd=12.8u               $ 60 uA plus or minus the rv current
-xmxb sb db vss vss sg13_hv_nmos w=12u l=2u ng=2 as=4.08p ad=2.28p ps=25.4u pd=12.8u
+xmxb sb db xb vss sg13_hv_nmos w=8u l=2u ng=8 as=1.82p ad=1.52p ps=13.6u pd=11u                  $ mirror input, 8 of 15.5 units
+xmxc sb db xc vss sg13_hv_nmos w=7.5u l=2u ng=5 as=1.65p ad=1.65p ps=11.2u pd=11.2u               $ 7.5 units, dropped by trim3
 xcda da vss cap_cmim w=5u l=5u                                          $ 38 fF, loop compensation
 xcdb db vss cap_cmim w=5u l=5u
 
-* output copy of the vmid-side shunt current
-xmo po db vss vss sg13_hv_nmos w=12u l=2u ng=2 as=4.08p ad=2.28p ps=25.4u pd=12.8u                $ matches xmxb, drains both near 1.5 V
-xmpo po po vcc vcc sg13_hv_pmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
-xmpi iu po vcc vcc sg13_hv_pmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
+* trimmed output mirror, ratio (9 + trim[2:0])/15.5 and twice that with trim3
+* every leg has a source switch twice its width, so the switch drop degenerates all legs alike
+xmo po db xo vss sg13_hv_nmos w=9u l=2u ng=9 as=1.86p ad=1.86p ps=13.7u pd=13.7u                  $ 9 units of 1u/2u
+xmo0 po db xo0 vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmo1 po db xo1 vss sg13_hv_nmos w=2u l=2u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+xmo2 po db xo2 vss sg13_hv_nmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+
+* source switches
+* the trim bits are 1.2 V levels, so only lv nmos at the grounded end are switched, and
+* an open leg leaves its source near db less a threshold
+xsb xb vdd vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
+xsc xc trim3n vss vss sg13_lv_nmos w=15u l=0.13u ng=5 as=3.3p ad=3.3p ps=20.2u pd=20.2u
+xso xo vdd vss vss sg13_lv_nmos w=18u l=0.13u ng=6 as=4.32p ad=3.42p ps=26.9u pd=20.3u
+xso0 xo0 trim0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xso1 xo1 trim1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xso2 xo2 trim2 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
+xit3p trim3n trim3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xit3n trim3n trim3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* pmos mirror to the band bank, up to 140 uA
+xmpo po po vcc vcc sg13_hv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
+xmpi iu po vcc vcc sg13_hv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
 
 * wire loads
 cw1 iu vss 10f
 cw2 sa vss 5f
 cw3 sb vss 5f
+cw4 trim3n vss 5f
 .ends vi

@@ -1,34 +1,48 @@
-vco oscillator bench, tuning curves of vi, bandbank and ring
+vco oscillator bench, trim search and tuning curves of bias, vi, bandbank and ring
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .lib cornerHBT.lib hbt_typ
+.include ../analog/bias.sp
 .include ../analog/vi.sp
 .include ../analog/bandbank.sp
 .include ../analog/ring.sp
 .param vdd=1.2 vcc=2.5
 
-* supplies, the bias stand-ins and the loads have their own sources
+* supplies, the loads have their own source
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
-vbias vbias 0 {vcc}
 vload vload 0 {vcc}
 
-* bias block stand-in, 20 uA pins and vmid behind 3 kohm
-ivi vbias i_vi 20u
-iring vbias i_ring 20u
-vmid0 vmid0 0 0.6
-rmid vmid0 vmid 3k
+* bias block, every pin left out loaded by the reference device of its block
+xbias vmid i_vi i_ring i_div2 i_div23a i_div23b i_div23c i_lvl i_pump i_tcc i_outbuf i_retime i_spare
++ vdd vcc 0 bias
+xld_div2 i_div2 i_div2 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xld_div23a i_div23a i_div23a 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xld_div23b i_div23b i_div23b 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xld_div23c i_div23c i_div23c 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xld_lvl i_lvl i_lvl 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xld_pump i_pump i_pump 0 0 sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xld_tcc i_tcc i_tcc 0 0 sg13_lv_nmos w=32u l=8u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u
+xld_outbuf i_outbuf i_outbuf 0 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xld_retime i_retime i_retime 0 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xld_spare i_spare i_spare 0 0 sg13_hv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+cw_vmid vmid 0 20f
+cw_iu iu 0 10f
 
-* control voltage and band bits, set from the loop below
+* control voltage, band and trim bits, set from the loop below
 vctrl vctrl 0 0.6
 vb0 b0 0 0
 vb1 b1 0 0
 vb2 b2 0 0
 vb3 b3 0 0
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
 
-xvi vctrl vmid i_vi iu vcc 0 vi
+xvi vctrl vmid i_vi t0 t1 t2 t3 iu vdd vcc 0 vi
 xbank iu b0 b1 b2 b3 tail1 tail2 tail3 tailr vdd vcc 0 bandbank
 xring tail1 tail2 tail3 tailr i_ring osc_p osc_n vcc 0 ring
 
@@ -42,129 +56,217 @@ il load_e 0 1m
 * start kick, one short current pulse into an output
 ikick osc_p 0 pulse(0 300u 20p 20p 20p 100p)
 
-* a tiny shunt on every node, without it the cold corner falls back to source stepping
-.option rshunt=1e12
+* a shunt of 100 pS on every node, without it the operating point with the bias block
+* fails at -40 C (at 1 TOhm too)
+.option rshunt=1e10
 
 .control
 set num_threads=1
 option method=trap
 set resplot = $curplot
 
+* corner supply and the bias block's own vmid
 op
 let vdd_on = v(vdd)
+let vmid_on = v(vmid)
+let temp_on = 0
 set vdd_on = "$&vdd_on"
+set vmid_on = "$&vmid_on"
 setplot $resplot
 destroy all
+let vdd_on = $vdd_on
+let vmid_on = $vmid_on
 
-* vctrl points of the curves, 0.35 and 0.85 give the figures
-let vlist = vector(3)
-let vlist[0] = 0.35
-let vlist[1] = 0.6
-let vlist[2] = 0.85
-let nv = 3
+* run plan
+* runs 0 to 3 are the trim search at band 15 and vmid, run 4 the neighbouring trim,
+* runs 5 to 52 the curves at the picked trim, runs 53 to 56 the ends at -40 and 125 C
+let nsearch = 4
+let ncurve = 48
+let first_curve = 5
+let first_drift = first_curve + ncurve
+let nrun = first_drift + 4
+let count = vector(16)
+let counted = vector(16)
 let freq = vector(48)
 let power = vector(48)
+let fdrift = vector(4)
 let vce_max = 0
+let vce_drift = 0
 let runs_ok = 0
+let trim = 0
+let trial = 0
+let picked = 0
+let neighbour = 0
 echo "band vctrl_v f_ghz p_mw" > vco_table.txt
 
-let code = 0
-while code < 16
-  let bit0 = code - 2*floor(code/2)
-  let bit1 = floor(code/2) - 2*floor(code/4)
-  let bit2 = floor(code/4) - 2*floor(code/8)
-  let bit3 = floor(code/8)
-  let v0 = bit0*$vdd_on
-  let v1 = bit1*$vdd_on
-  let v2 = bit2*$vdd_on
-  let v3 = bit3*$vdd_on
+let run = 0
+while run < nrun
+  let tcode = 0
+  let band = 15
+  let vc = vmid_on
+  let tsim = 0
+  if run < nsearch
+    let trial = trim + 2^(3 - run)
+    let tcode = trial
+  end
+  if run = nsearch
+    let tcode = neighbour
+  end
+  if run >= first_curve
+    let tcode = picked
+    let idx = run - first_curve
+    let band = floor(idx/3)
+    let k = idx - 3*band
+    let vc = 0.35 + 0.25*k
+    if k = 1
+      let vc = vmid_on
+    end
+  end
+  if run >= first_drift
+    let j = run - first_drift
+    let band = 15*(j - 2*floor(j/2))
+    let vc = 0.35 + 0.5*(j - 2*floor(j/2))
+    let tsim = -40 + 165*floor(j/2)
+    option temp=$&tsim
+  end
+
+  * band and trim bits
+  let v0 = (band - 2*floor(band/2))*vdd_on
+  let v1 = (floor(band/2) - 2*floor(band/4))*vdd_on
+  let v2 = (floor(band/4) - 2*floor(band/8))*vdd_on
+  let v3 = floor(band/8)*vdd_on
   alter vb0 dc = $&v0
   alter vb1 dc = $&v1
   alter vb2 dc = $&v2
   alter vb3 dc = $&v3
-  let k = 0
-  while k < nv
-    * the mid point only on every fifth band keeps the bench short
-    let run_it = 1
-    if k = 1
-      if code - 5*floor(code/5) > 0
-        let run_it = 0
-      end
-    end
-    if run_it = 1
-      let vc = vlist[k]
-      alter vctrl dc = $&vc
-      * the ring is up within 1 ns, and the window holds four periods at 1 GHz per 10 units
-      let tmeas = 1e-9
-      let tstop = tmeas + 4.4e-9*10/(10 + code)
-      tran 4p $&tstop 0 4p
+  let v0 = (tcode - 2*floor(tcode/2))*vdd_on
+  let v1 = (floor(tcode/2) - 2*floor(tcode/4))*vdd_on
+  let v2 = (floor(tcode/4) - 2*floor(tcode/8))*vdd_on
+  let v3 = floor(tcode/8)*vdd_on
+  alter vt0 dc = $&v0
+  alter vt1 dc = $&v1
+  alter vt2 dc = $&v2
+  alter vt3 dc = $&v3
+  alter vctrl dc = $&vc
 
-      * period over three cycles after start-up
-      let t_first = -1
-      let t_last = -1
-      meas tran t_first when v(osc_p)=v(osc_n) rise=1 td=$&tmeas
-      meas tran t_last when v(osc_p)=v(osc_n) rise=4 td=$&tmeas
-      let f_run = 0
-      if t_first > 0
-        if t_last > t_first
-          let f_run = 3/(t_last - t_first)
-          let runs_ok = runs_ok + 1
+  * the ring is up within 1 ns, and the window holds three periods down to 1 GHz
+  * (or 2 GHz at band 15 once the trim is picked)
+  let tmeas = 1e-9
+  let tstop = tmeas + 3.6e-9
+  if run > nsearch
+    let tstop = tmeas + 3.6e-9*12/(12 + band)
+  end
+  tran 4p $&tstop 0 4p
+
+  let t_first = -1
+  let t_last = -1
+  meas tran t_first when v(osc_p)=v(osc_n) rise=1 td=$&tmeas
+  meas tran t_last when v(osc_p)=v(osc_n) rise=4 td=$&tmeas
+  let f_run = 0
+  if t_first > 0
+    if t_last > t_first
+      let f_run = 3/(t_last - t_first)
+    end
+  end
+  let p_run = -mean(i(vcc))*v(vcc)[0]
+
+  * collector-emitter voltage of every ring hbt
+  let vq = vecmax(v(xring.c1a)-v(tail1))
+  let vq = max(vq, vecmax(v(xring.c1b)-v(tail1)))
+  let vq = max(vq, vecmax(v(xring.c2a)-v(tail2)))
+  let vq = max(vq, vecmax(v(xring.c2b)-v(tail2)))
+  let vq = max(vq, vecmax(v(xring.c3a)-v(tail3)))
+  let vq = max(vq, vecmax(v(xring.c3b)-v(tail3)))
+  let vq = max(vq, vecmax(v(xring.on1)-v(xring.c1a)))
+  let vq = max(vq, vecmax(v(xring.op1)-v(xring.c1b)))
+  let vq = max(vq, vecmax(v(xring.on2)-v(xring.c2a)))
+  let vq = max(vq, vecmax(v(xring.op2)-v(xring.c2b)))
+  let vq = max(vq, vecmax(v(osc_n)-v(xring.c3a)))
+  let vq = max(vq, vecmax(v(osc_p)-v(xring.c3b)))
+  let vq = max(vq, vecmax(v(vcc)-v(xring.fp1)))
+  let vq = max(vq, vecmax(v(vcc)-v(xring.fn1)))
+  let vq = max(vq, vecmax(v(vcc)-v(xring.fp2)))
+  let vq = max(vq, vecmax(v(vcc)-v(xring.fn2)))
+  let vq = max(vq, vecmax(v(vcc)-v(xring.fp3)))
+  let vq = max(vq, vecmax(v(vcc)-v(xring.fn3)))
+  let vq = max(vq, vecmax(v(xring.vrep)-v(xring.rcm)))
+  let vq = max(vq, vecmax(v(xring.rcm)-v(tailr)))
+  set f_run = "$&f_run"
+  set p_run = "$&p_run"
+  set vq = "$&vq"
+  setplot $resplot
+  destroy all
+  let f_run = $f_run
+  if f_run > 0
+    let runs_ok = runs_ok + 1
+  end
+
+  * count of the divided clock over 16 reference cycles at n = 16
+  if run < nsearch
+    let count[tcode] = floor(f_run*160e-9/16)
+    let counted[tcode] = 1
+    if count[tcode] < 32
+      let trim = trial
+    end
+    let c_run = count[tcode]
+    echo "search step, trim $&tcode count $&c_run"
+  end
+  if run = nsearch
+    let count[tcode] = floor(f_run*160e-9/16)
+    let f_neighbour = f_run
+  end
+
+  * the counted code nearest 32, ties to the lower code
+  if run = nsearch - 1
+    let best = 99
+    let code = 0
+    while code < 16
+      if counted[code] = 1
+        if abs(count[code] - 32) < best
+          let best = abs(count[code] - 32)
+          let picked = code
         end
       end
-      let p_run = -mean(i(vcc))*v(vcc)[0]
+      let code = code + 1
+    end
+    let neighbour = picked + 1
+    if picked = 15
+      let neighbour = 14
+    end
+  end
 
-      * collector-emitter voltage of every ring hbt
-      let vq = vecmax(v(xring.c1a)-v(tail1))
-      let vq = max(vq, vecmax(v(xring.c1b)-v(tail1)))
-      let vq = max(vq, vecmax(v(xring.c2a)-v(tail2)))
-      let vq = max(vq, vecmax(v(xring.c2b)-v(tail2)))
-      let vq = max(vq, vecmax(v(xring.c3a)-v(tail3)))
-      let vq = max(vq, vecmax(v(xring.c3b)-v(tail3)))
-      let vq = max(vq, vecmax(v(xring.on1)-v(xring.c1a)))
-      let vq = max(vq, vecmax(v(xring.op1)-v(xring.c1b)))
-      let vq = max(vq, vecmax(v(xring.on2)-v(xring.c2a)))
-      let vq = max(vq, vecmax(v(xring.op2)-v(xring.c2b)))
-      let vq = max(vq, vecmax(v(osc_n)-v(xring.c3a)))
-      let vq = max(vq, vecmax(v(osc_p)-v(xring.c3b)))
-      let vq = max(vq, vecmax(v(vcc)-v(xring.fp1)))
-      let vq = max(vq, vecmax(v(vcc)-v(xring.fn1)))
-      let vq = max(vq, vecmax(v(vcc)-v(xring.fp2)))
-      let vq = max(vq, vecmax(v(vcc)-v(xring.fn2)))
-      let vq = max(vq, vecmax(v(vcc)-v(xring.fp3)))
-      let vq = max(vq, vecmax(v(vcc)-v(xring.fn3)))
-      let vq = max(vq, vecmax(v(xring.vrep)-v(xring.rcm)))
-      let vq = max(vq, vecmax(v(xring.rcm)-v(tailr)))
-      set f_run = "$&f_run"
-      set p_run = "$&p_run"
-      set vq = "$&vq"
-      setplot $resplot
-      destroy all
-      let idx = code*nv + k
-      let freq[idx] = $f_run
+  if run >= first_curve
+    if run < first_drift
+      let idx = run - first_curve
+      let freq[idx] = f_run
       let power[idx] = $p_run
       let vce_max = max(vce_max, $vq)
-      let f_ghz = freq[idx]/1e9
+      let f_ghz = f_run/1e9
       let p_mw = power[idx]*1e3
-      echo "$&code $&vc $&f_ghz $&p_mw" >> vco_table.txt
+      echo "$&band $&vc $&f_ghz $&p_mw" >> vco_table.txt
     end
-    let k = k + 1
   end
-  let code = code + 1
+  if run >= first_drift
+    let fdrift[run - first_drift] = f_run
+    let vce_drift = max(vce_drift, $vq)
+  end
+  let run = run + 1
 end
 
-* figures
+* figures at the picked trim
 let f_low_ghz = freq[0]/1e9
-* a ring that did not run at band 0 must not pass the range_low limit
+let f_mid_ghz = freq[15*3 + 1]/1e9
+let f_high_ghz = freq[15*3 + 2]/1e9
+* a ring that did not run at either end must fail its row
 if freq[0] = 0
   let f_low_ghz = 99
 end
-let f_high_ghz = freq[15*nv + nv - 1]/1e9
 let overlap_pct = 1e9
-let code = 0
-while code < 15
-  let f_top = freq[code*nv + nv - 1]
-  let f_next_top = freq[(code + 1)*nv + nv - 1]
-  let f_next_bottom = freq[(code + 1)*nv]
+let band = 0
+while band < 15
+  let f_top = freq[band*3 + 2]
+  let f_next_top = freq[(band + 1)*3 + 2]
+  let f_next_bottom = freq[(band + 1)*3]
   let ov = -100
   if f_next_top > f_top
     if f_next_bottom > 0
@@ -172,13 +274,54 @@ while code < 15
     end
   end
   let overlap_pct = min(overlap_pct, ov)
-  let code = code + 1
+  let band = band + 1
 end
 let hbt_vce_max_v = vce_max
+let trim_count = count[picked]
+
+* drift at fixed codes, the span over -40 C, the corner and 125 C
+let flo_min = min(freq[0], min(fdrift[0], fdrift[2]))
+let flo_max = max(freq[0], max(fdrift[0], fdrift[2]))
+let fhi_min = min(freq[47], min(fdrift[1], fdrift[3]))
+let fhi_max = max(freq[47], max(fdrift[1], fdrift[3]))
+let drift_low_pct = 99
+let drift_high_pct = 99
+if flo_min > 0
+  let drift_low_pct = (flo_max/flo_min - 1)*100
+end
+if fhi_min > 0
+  let drift_high_pct = (fhi_max/fhi_min - 1)*100
+end
+
+* search error: a pick may land half a trim step plus one count from 32
+let f_pick = freq[46]
+let step = abs(f_neighbour/f_pick - 1)
+let spread = ceil(32*step/2)
+let f_search_min = (32 - spread)/10e-9
+let f_search_max = (33 + spread)/10e-9
+let margin_low_pct = -99
+let margin_high_pct = -99
+if f_pick > 0
+  let margin_low_pct = (1.6e9/(freq[0]/f_pick*f_search_max*(1 + drift_low_pct/100)) - 1)*100
+  let margin_high_pct = (freq[47]/f_pick*f_search_min/(1 + drift_high_pct/100)/3.0e9 - 1)*100
+end
+let step_pct = step*100
+let trim_step_ratio = f_neighbour/f_pick
+
 echo "runs_ok = $&runs_ok"
+echo "vmid_v = $&vmid_on"
+echo "trim = $&picked"
+echo "trim_count = $&trim_count"
+echo "trim_step_pct = $&step_pct"
 echo "f_low_ghz = $&f_low_ghz"
+echo "f_mid_ghz = $&f_mid_ghz"
 echo "f_high_ghz = $&f_high_ghz"
 echo "overlap_pct = $&overlap_pct"
 echo "hbt_vce_max_v = $&hbt_vce_max_v"
+echo "hbt_vce_drift_max_v = $&vce_drift"
+echo "drift_low_pct = $&drift_low_pct"
+echo "drift_high_pct = $&drift_high_pct"
+echo "margin_low_pct = $&margin_low_pct"
+echo "margin_high_pct = $&margin_high_pct"
 .endc
 .end
