@@ -10,8 +10,8 @@ xq1a c1a fn3 tail1 vss npn13G2 Nx=1                                 $ one emitte
 xq1b c1b fp3 tail1 vss npn13G2 Nx=1
 xq1c on1 vcc c1a vss npn13G2 Nx=1                                   $ cascode, keeps the pair near 1 V vce
 xq1d op1 vcc c1b vss npn13G2 Nx=1
-xr1a vcc on1 vss rppd w=2u l=5.2u                                   $ 707 ohm, most of the load at the lowest tail
-xr1b vcc op1 vss rppd w=2u l=5.2u
+xr1a vcc on1 vss rppd w=2u l=8.3u                                   $ 1.1 kohm, so the replica holds the swing down to 0.3 mA of tail
+xr1b vcc op1 vss rppd w=2u l=8.3u
 xm1a on1 vg vcc vcc sg13_lv_pmos w=30u l=0.13u ng=4 as=7.95p ad=5.7p ps=47.1u pd=31.5u       $ replica-set share of the load above the lowest tail
 xm1b op1 vg vcc vcc sg13_lv_pmos w=30u l=0.13u ng=4 as=7.95p ad=5.7p ps=47.1u pd=31.5u
 xc1a on1 vcc cap_cmim w=15.3u l=15.3u                               $ 354 fF, about 0.14 GHz per tail unit
@@ -26,8 +26,8 @@ xq2a c2a fp1 tail2 vss npn13G2 Nx=1
 xq2b c2b fn1 tail2 vss npn13G2 Nx=1
 xq2c on2 vcc c2a vss npn13G2 Nx=1
 xq2d op2 vcc c2b vss npn13G2 Nx=1
-xr2a vcc on2 vss rppd w=2u l=5.2u
-xr2b vcc op2 vss rppd w=2u l=5.2u
+xr2a vcc on2 vss rppd w=2u l=8.3u
+xr2b vcc op2 vss rppd w=2u l=8.3u
 xm2a on2 vg vcc vcc sg13_lv_pmos w=30u l=0.13u ng=4 as=7.95p ad=5.7p ps=47.1u pd=31.5u
 xm2b op2 vg vcc vcc sg13_lv_pmos w=30u l=0.13u ng=4 as=7.95p ad=5.7p ps=47.1u pd=31.5u
 xc2a on2 vcc cap_cmim w=15.3u l=15.3u
@@ -42,8 +42,8 @@ xq3a c3a fp2 tail3 vss npn13G2 Nx=1
 xq3b c3b fn2 tail3 vss npn13G2 Nx=1
 xq3c osc_n vcc c3a vss npn13G2 Nx=1
 xq3d osc_p vcc c3b vss npn13G2 Nx=1
-xr3a vcc osc_n vss rppd w=2u l=5.2u
-xr3b vcc osc_p vss rppd w=2u l=5.2u
+xr3a vcc osc_n vss rppd w=2u l=8.3u
+xr3b vcc osc_p vss rppd w=2u l=8.3u
 xm3a osc_n vg vcc vcc sg13_lv_pmos w=30u l=0.13u ng=4 as=7.95p ad=5.7p ps=47.1u pd=31.5u
 xm3b osc_p vg vcc vcc sg13_lv_pmos w=30u l=0.13u ng=4 as=7.95p ad=5.7p ps=47.1u pd=31.5u
 xc3a osc_n vcc cap_cmim w=15.3u l=15.3u
@@ -56,7 +56,7 @@ xr3f fn3 vss vss rppd w=1u l=36u
 * replica of one conducting half stage at a quarter of the tail
 xqrc vrep vcc rcm vss npn13G2 Nx=1
 xqrp rcm rcm tailr vss npn13G2 Nx=1                                 $ diode puts tailr near the stage tails
-xrr vcc vrep vss rppd w=0.5u l=5.2u                                 $ quarter width, four times the load
+xrr vcc vrep vss rppd w=0.5u l=8.3u                                 $ quarter width, four times the load
 xmr vrep vg vcc vcc sg13_lv_pmos w=7.5u l=0.13u ng=1 as=2.55p ad=2.55p ps=15.7u pd=15.7u     $ quarter of a load pmos
 
 * swing amplifier, holds vrep at vref

@@ -16,12 +16,12 @@ xrv sa sb vss rppd w=1u l=103.5u                                           $ rv 
 
 * shunt devices close the follower loops
 xmxa sa da vss vss sg13_hv_nmos w=12u l=2u ng=2 as=4.08p ad=2.28p ps=25.4u pd=12.8u               $ 60 uA plus or minus the rv current
-xmxb sb db xb vss sg13_hv_nmos w=8u l=2u ng=8 as=1.82p ad=1.52p ps=13.6u pd=11u                  $ mirror input, 8 of 15.5 units
-xmxc sb db xc vss sg13_hv_nmos w=7.5u l=2u ng=5 as=1.65p ad=1.65p ps=11.2u pd=11.2u               $ 7.5 units, dropped by trim3
+xmxb sb db xb vss sg13_hv_nmos w=7.8u l=2u ng=8 as=1.77p ad=1.48p ps=13.4u pd=10.8u              $ mirror input, 7.8 of 15.5 units
+xmxc sb db xc vss sg13_hv_nmos w=7.7u l=2u ng=5 as=1.69p ad=1.69p ps=11.4u pd=11.4u              $ dropped by trim3, the step from 7 to 8 is then 9%
 xcda da vss cap_cmim w=5u l=5u                                          $ 38 fF, loop compensation
 xcdb db vss cap_cmim w=5u l=5u
 
-* trimmed output mirror, ratio (9 + trim[2:0])/15.5 and twice that with trim3
+* trimmed output mirror, ratio (9 + trim[2:0])/15.5, or (9 + trim[2:0])/7.8 with trim3
 * every leg has a source switch twice its width, so the switch drop degenerates all legs alike
 xmo po db xo vss sg13_hv_nmos w=9u l=2u ng=9 as=1.86p ad=1.86p ps=13.7u pd=13.7u                  $ 9 units of 1u/2u
 xmo0 po db xo0 vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -31,8 +31,8 @@ xmo2 po db xo2 vss sg13_hv_nmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.5
 * source switches
 * the trim bits are 1.2 V levels, so only lv nmos at the grounded end are switched, and
 * an open leg leaves its source near db less a threshold
-xsb xb vdd vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
-xsc xc trim3n vss vss sg13_lv_nmos w=15u l=0.13u ng=5 as=3.3p ad=3.3p ps=20.2u pd=20.2u
+xsb xb vdd vss vss sg13_lv_nmos w=15.6u l=0.13u ng=4 as=4.13p ad=2.96p ps=25.5u pd=17.1u
+xsc xc trim3n vss vss sg13_lv_nmos w=15.4u l=0.13u ng=5 as=3.39p ad=3.39p ps=20.7u pd=20.7u
 xso xo vdd vss vss sg13_lv_nmos w=18u l=0.13u ng=6 as=4.32p ad=3.42p ps=26.9u pd=20.3u
 xso0 xo0 trim0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xso1 xo1 trim1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u

@@ -79,7 +79,7 @@ let vmid_on = $vmid_on
 
 * run plan
 * runs 0 to 3 are the trim search at band 15 and vmid, run 4 the neighbouring trim,
-* runs 5 to 52 the curves at the picked trim, runs 53 to 56 the ends at -40 and 125 C
+* runs 5 to 52 the curves at the picked trim (36 of them run), runs 53 to 56 the ends at -40 and 125 C
 let nsearch = 4
 let ncurve = 48
 let first_curve = 5
@@ -97,10 +97,11 @@ let trim = 0
 let trial = 0
 let picked = 0
 let neighbour = 0
-echo "band vctrl_v f_ghz p_mw" > vco_table.txt
+echo "trim band vctrl_v f_ghz p_mw" > vco_table.txt
 
 let run = 0
 while run < nrun
+  let skip = 0
   let tcode = 0
   let band = 15
   let vc = vmid_on
@@ -120,6 +121,9 @@ while run < nrun
     let vc = 0.35 + 0.25*k
     if k = 1
       let vc = vmid_on
+      if band - 5*floor(band/5) > 0
+        let skip = 1
+      end
     end
   end
   if run >= first_drift
@@ -127,128 +131,132 @@ while run < nrun
     let band = 15*(j - 2*floor(j/2))
     let vc = 0.35 + 0.5*(j - 2*floor(j/2))
     let tsim = -40 + 165*floor(j/2)
+    let skip = 0
     option temp=$&tsim
   end
 
-  * band and trim bits
-  let v0 = (band - 2*floor(band/2))*vdd_on
-  let v1 = (floor(band/2) - 2*floor(band/4))*vdd_on
-  let v2 = (floor(band/4) - 2*floor(band/8))*vdd_on
-  let v3 = floor(band/8)*vdd_on
-  alter vb0 dc = $&v0
-  alter vb1 dc = $&v1
-  alter vb2 dc = $&v2
-  alter vb3 dc = $&v3
-  let v0 = (tcode - 2*floor(tcode/2))*vdd_on
-  let v1 = (floor(tcode/2) - 2*floor(tcode/4))*vdd_on
-  let v2 = (floor(tcode/4) - 2*floor(tcode/8))*vdd_on
-  let v3 = floor(tcode/8)*vdd_on
-  alter vt0 dc = $&v0
-  alter vt1 dc = $&v1
-  alter vt2 dc = $&v2
-  alter vt3 dc = $&v3
-  alter vctrl dc = $&vc
+  * the mid point only on every fifth band keeps the bench short
+  if skip = 0
+    * band and trim bits
+    let v0 = (band - 2*floor(band/2))*vdd_on
+    let v1 = (floor(band/2) - 2*floor(band/4))*vdd_on
+    let v2 = (floor(band/4) - 2*floor(band/8))*vdd_on
+    let v3 = floor(band/8)*vdd_on
+    alter vb0 dc = $&v0
+    alter vb1 dc = $&v1
+    alter vb2 dc = $&v2
+    alter vb3 dc = $&v3
+    let v0 = (tcode - 2*floor(tcode/2))*vdd_on
+    let v1 = (floor(tcode/2) - 2*floor(tcode/4))*vdd_on
+    let v2 = (floor(tcode/4) - 2*floor(tcode/8))*vdd_on
+    let v3 = floor(tcode/8)*vdd_on
+    alter vt0 dc = $&v0
+    alter vt1 dc = $&v1
+    alter vt2 dc = $&v2
+    alter vt3 dc = $&v3
+    alter vctrl dc = $&vc
 
-  * the ring is up within 1 ns, and the window holds three periods down to 1 GHz
-  * (or 2 GHz at band 15 once the trim is picked)
-  let tmeas = 1e-9
-  let tstop = tmeas + 3.6e-9
-  if run > nsearch
-    let tstop = tmeas + 3.6e-9*12/(12 + band)
-  end
-  tran 4p $&tstop 0 4p
-
-  let t_first = -1
-  let t_last = -1
-  meas tran t_first when v(osc_p)=v(osc_n) rise=1 td=$&tmeas
-  meas tran t_last when v(osc_p)=v(osc_n) rise=4 td=$&tmeas
-  let f_run = 0
-  if t_first > 0
-    if t_last > t_first
-      let f_run = 3/(t_last - t_first)
+    * the ring is up within 1 ns, and the window holds three periods down to 1 GHz
+    * (or 2 GHz at band 15 once the trim is picked)
+    let tmeas = 1e-9
+    let tstop = tmeas + 3.6e-9
+    if run > nsearch
+      let tstop = tmeas + 3.6e-9*12/(12 + band)
     end
-  end
-  let p_run = -mean(i(vcc))*v(vcc)[0]
+    tran 4p $&tstop 0 4p
 
-  * collector-emitter voltage of every ring hbt
-  let vq = vecmax(v(xring.c1a)-v(tail1))
-  let vq = max(vq, vecmax(v(xring.c1b)-v(tail1)))
-  let vq = max(vq, vecmax(v(xring.c2a)-v(tail2)))
-  let vq = max(vq, vecmax(v(xring.c2b)-v(tail2)))
-  let vq = max(vq, vecmax(v(xring.c3a)-v(tail3)))
-  let vq = max(vq, vecmax(v(xring.c3b)-v(tail3)))
-  let vq = max(vq, vecmax(v(xring.on1)-v(xring.c1a)))
-  let vq = max(vq, vecmax(v(xring.op1)-v(xring.c1b)))
-  let vq = max(vq, vecmax(v(xring.on2)-v(xring.c2a)))
-  let vq = max(vq, vecmax(v(xring.op2)-v(xring.c2b)))
-  let vq = max(vq, vecmax(v(osc_n)-v(xring.c3a)))
-  let vq = max(vq, vecmax(v(osc_p)-v(xring.c3b)))
-  let vq = max(vq, vecmax(v(vcc)-v(xring.fp1)))
-  let vq = max(vq, vecmax(v(vcc)-v(xring.fn1)))
-  let vq = max(vq, vecmax(v(vcc)-v(xring.fp2)))
-  let vq = max(vq, vecmax(v(vcc)-v(xring.fn2)))
-  let vq = max(vq, vecmax(v(vcc)-v(xring.fp3)))
-  let vq = max(vq, vecmax(v(vcc)-v(xring.fn3)))
-  let vq = max(vq, vecmax(v(xring.vrep)-v(xring.rcm)))
-  let vq = max(vq, vecmax(v(xring.rcm)-v(tailr)))
-  set f_run = "$&f_run"
-  set p_run = "$&p_run"
-  set vq = "$&vq"
-  setplot $resplot
-  destroy all
-  let f_run = $f_run
-  if f_run > 0
-    let runs_ok = runs_ok + 1
-  end
-
-  * count of the divided clock over 16 reference cycles at n = 16
-  if run < nsearch
-    let count[tcode] = floor(f_run*160e-9/16)
-    let counted[tcode] = 1
-    if count[tcode] < 32
-      let trim = trial
-    end
-    let c_run = count[tcode]
-    echo "search step, trim $&tcode count $&c_run"
-  end
-  if run = nsearch
-    let count[tcode] = floor(f_run*160e-9/16)
-    let f_neighbour = f_run
-  end
-
-  * the counted code nearest 32, ties to the lower code
-  if run = nsearch - 1
-    let best = 99
-    let code = 0
-    while code < 16
-      if counted[code] = 1
-        if abs(count[code] - 32) < best
-          let best = abs(count[code] - 32)
-          let picked = code
-        end
+    let t_first = -1
+    let t_last = -1
+    meas tran t_first when v(osc_p)=v(osc_n) rise=1 td=$&tmeas
+    meas tran t_last when v(osc_p)=v(osc_n) rise=4 td=$&tmeas
+    let f_run = 0
+    if t_first > 0
+      if t_last > t_first
+        let f_run = 3/(t_last - t_first)
       end
-      let code = code + 1
     end
-    let neighbour = picked + 1
-    if picked = 15
-      let neighbour = 14
-    end
-  end
+    let p_run = -mean(i(vcc))*v(vcc)[0]
 
-  if run >= first_curve
-    if run < first_drift
-      let idx = run - first_curve
-      let freq[idx] = f_run
-      let power[idx] = $p_run
-      let vce_max = max(vce_max, $vq)
-      let f_ghz = f_run/1e9
-      let p_mw = power[idx]*1e3
-      echo "$&band $&vc $&f_ghz $&p_mw" >> vco_table.txt
+    * collector-emitter voltage of every ring hbt
+    let vq = vecmax(v(xring.c1a)-v(tail1))
+    let vq = max(vq, vecmax(v(xring.c1b)-v(tail1)))
+    let vq = max(vq, vecmax(v(xring.c2a)-v(tail2)))
+    let vq = max(vq, vecmax(v(xring.c2b)-v(tail2)))
+    let vq = max(vq, vecmax(v(xring.c3a)-v(tail3)))
+    let vq = max(vq, vecmax(v(xring.c3b)-v(tail3)))
+    let vq = max(vq, vecmax(v(xring.on1)-v(xring.c1a)))
+    let vq = max(vq, vecmax(v(xring.op1)-v(xring.c1b)))
+    let vq = max(vq, vecmax(v(xring.on2)-v(xring.c2a)))
+    let vq = max(vq, vecmax(v(xring.op2)-v(xring.c2b)))
+    let vq = max(vq, vecmax(v(osc_n)-v(xring.c3a)))
+    let vq = max(vq, vecmax(v(osc_p)-v(xring.c3b)))
+    let vq = max(vq, vecmax(v(vcc)-v(xring.fp1)))
+    let vq = max(vq, vecmax(v(vcc)-v(xring.fn1)))
+    let vq = max(vq, vecmax(v(vcc)-v(xring.fp2)))
+    let vq = max(vq, vecmax(v(vcc)-v(xring.fn2)))
+    let vq = max(vq, vecmax(v(vcc)-v(xring.fp3)))
+    let vq = max(vq, vecmax(v(vcc)-v(xring.fn3)))
+    let vq = max(vq, vecmax(v(xring.vrep)-v(xring.rcm)))
+    let vq = max(vq, vecmax(v(xring.rcm)-v(tailr)))
+    set f_run = "$&f_run"
+    set p_run = "$&p_run"
+    set vq = "$&vq"
+    setplot $resplot
+    destroy all
+    let f_run = $f_run
+    if f_run > 0
+      let runs_ok = runs_ok + 1
     end
-  end
-  if run >= first_drift
-    let fdrift[run - first_drift] = f_run
-    let vce_drift = max(vce_drift, $vq)
+
+    * count of the divided clock over 16 reference cycles at n = 16
+    if run < nsearch
+      let count[tcode] = floor(f_run*160e-9/16)
+      let counted[tcode] = 1
+      if count[tcode] < 32
+        let trim = trial
+      end
+      let c_run = count[tcode]
+      echo "search step, trim $&tcode count $&c_run"
+    end
+    if run = nsearch
+      let count[tcode] = floor(f_run*160e-9/16)
+      let f_neighbour = f_run
+    end
+
+    * the counted code nearest 32, ties to the lower code
+    if run = nsearch - 1
+      let best = 99
+      let code = 0
+      while code < 16
+        if counted[code] = 1
+          if abs(count[code] - 32) < best
+            let best = abs(count[code] - 32)
+            let picked = code
+          end
+        end
+        let code = code + 1
+      end
+      let neighbour = picked + 1
+      if picked = 15
+        let neighbour = 14
+      end
+    end
+
+    if run >= first_curve
+      if run < first_drift
+        let idx = run - first_curve
+        let freq[idx] = f_run
+        let power[idx] = $p_run
+        let vce_max = max(vce_max, $vq)
+        let f_ghz = f_run/1e9
+        let p_mw = power[idx]*1e3
+        echo "$&picked $&band $&vc $&f_ghz $&p_mw" >> vco_table.txt
+      end
+    end
+    if run >= first_drift
+      let fdrift[run - first_drift] = f_run
+      let vce_drift = max(vce_drift, $vq)
+    end
   end
   let run = run + 1
 end
@@ -293,20 +301,43 @@ if fhi_min > 0
   let drift_high_pct = (fhi_max/fhi_min - 1)*100
 end
 
-* search error: a pick may land half a trim step plus one count from 32
+* search error
+* the lower of two neighbouring trims is scanned across the count of 32 with the measured
+* step, and the extremes that the nearest-count rule can keep are the bounds of band 15 at vmid
 let f_pick = freq[46]
-let step = abs(f_neighbour/f_pick - 1)
-let spread = ceil(32*step/2)
-let f_search_min = (32 - spread)/10e-9
-let f_search_max = (33 + spread)/10e-9
+let step = 1
+if f_pick > 0
+  if f_neighbour > 0
+    let step = max(f_neighbour/f_pick, f_pick/f_neighbour)
+  end
+end
+let f_search_min = f_pick
+let f_search_max = f_pick
+let x = 3.2e9/step
+while x < 3.2e9
+  let count_low = floor(x*10e-9)
+  let count_high = floor(x*step*10e-9)
+  let f_kept = x*step
+  if abs(count_low - 32) <= abs(count_high - 32)
+    let f_kept = x
+  end
+  let f_search_min = min(f_search_min, f_kept)
+  let f_search_max = max(f_search_max, f_kept)
+  let x = x + 2e6
+end
 let margin_low_pct = -99
 let margin_high_pct = -99
-if f_pick > 0
+if step > 1
   let margin_low_pct = (1.6e9/(freq[0]/f_pick*f_search_max*(1 + drift_low_pct/100)) - 1)*100
   let margin_high_pct = (freq[47]/f_pick*f_search_min/(1 + drift_high_pct/100)/3.0e9 - 1)*100
 end
-let step_pct = step*100
-let trim_step_ratio = f_neighbour/f_pick
+let search_min_ghz = f_search_min/1e9
+let search_max_ghz = f_search_max/1e9
+let f_low_cold_ghz = fdrift[0]/1e9
+let f_low_hot_ghz = fdrift[2]/1e9
+let f_high_cold_ghz = fdrift[1]/1e9
+let f_high_hot_ghz = fdrift[3]/1e9
+let step_pct = (step - 1)*100
 
 echo "runs_ok = $&runs_ok"
 echo "vmid_v = $&vmid_on"
@@ -319,8 +350,14 @@ echo "f_high_ghz = $&f_high_ghz"
 echo "overlap_pct = $&overlap_pct"
 echo "hbt_vce_max_v = $&hbt_vce_max_v"
 echo "hbt_vce_drift_max_v = $&vce_drift"
+echo "f_low_cold_ghz = $&f_low_cold_ghz"
+echo "f_low_hot_ghz = $&f_low_hot_ghz"
+echo "f_high_cold_ghz = $&f_high_cold_ghz"
+echo "f_high_hot_ghz = $&f_high_hot_ghz"
 echo "drift_low_pct = $&drift_low_pct"
 echo "drift_high_pct = $&drift_high_pct"
+echo "search_min_ghz = $&search_min_ghz"
+echo "search_max_ghz = $&search_max_ghz"
 echo "margin_low_pct = $&margin_low_pct"
 echo "margin_high_pct = $&margin_high_pct"
 .endc

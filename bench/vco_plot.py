@@ -1,6 +1,11 @@
 #!/usr/bin/env python3
-"""Plot the tuning curves that bench/vco.sp writes (band, vctrl, frequency, power)."""
+"""Make doc/vco_tuning.png from the tables that bench/vco.sp writes (vco_table.txt).
+
+Each table is given as CORNER=PATH, and the panel of that corner shows the 16 bands
+at the trim that its own search picked.
+"""
 import argparse
+import sys
 from collections import defaultdict
 
 import matplotlib
@@ -11,40 +16,58 @@ import matplotlib.pyplot as plt
 
 def read_table(path):
     curves = defaultdict(list)
+    trims = set()
     with open(path) as table:
-        next(table)
-        for line in table:
+        header = table.readline().split()
+        if header != ["trim", "band", "vctrl_v", "f_ghz", "p_mw"]:
+            raise ValueError(f"{path}: unexpected header {header}")
+        for number, line in enumerate(table, start=2):
             fields = line.split()
-            if len(fields) < 3:
+            if not fields:
                 continue
-            band, vctrl, freq = int(float(fields[0])), float(fields[1]), float(fields[2])
+            if len(fields) != 5:
+                raise ValueError(f"{path}:{number}: expected 5 fields, got {len(fields)}")
+            trim, band = int(float(fields[0])), int(float(fields[1]))
+            vctrl, freq = float(fields[2]), float(fields[3])
+            trims.add(trim)
             curves[band].append((vctrl, freq))
-    return curves
+    if len(trims) != 1 or sorted(curves) != list(range(16)):
+        raise ValueError(f"{path}: needs all 16 bands at one trim")
+    return trims.pop(), curves
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("table", nargs="?", default="vco_table.txt")
+    parser = argparse.ArgumentParser(description=__doc__,
+                                     formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("tables", nargs="+", metavar="CORNER=PATH")
     parser.add_argument("-o", "--output", default="doc/vco_tuning.png")
     args = parser.parse_args()
 
-    curves = read_table(args.table)
-    figure, axes = plt.subplots(figsize=(5.0, 3.6), dpi=90)
-    colors = plt.cm.viridis([band / 15 for band in range(16)])
-    for band in sorted(curves):
-        points = sorted(curves[band])
-        axes.plot([p[0] for p in points], [p[1] for p in points], color=colors[band],
-                  marker=".", linewidth=1.0, label=str(band))
+    panels = []
+    for item in args.tables:
+        corner, separator, path = item.partition("=")
+        if not separator:
+            sys.exit(f"expected CORNER=PATH, got {item}")
+        panels.append((corner, *read_table(path)))
 
-    # range limits of the specification
-    axes.axhline(1.6, color="grey", linestyle="--", linewidth=0.8)
-    axes.axhline(3.0, color="grey", linestyle="--", linewidth=0.8)
-    axes.set_xlabel("Vctrl (V)")
-    axes.set_ylabel("frequency (GHz)")
-    axes.set_title("ring tuning curves, bands 0 to 15")
-    axes.grid(True, linewidth=0.3)
-    axes.legend(ncol=2, fontsize=6, title="band", title_fontsize=6, loc="center left",
-                bbox_to_anchor=(1.0, 0.5))
+    figure, axes_row = plt.subplots(1, len(panels), figsize=(2.6 * len(panels), 3.0), dpi=80,
+                                    sharey=True, squeeze=False)
+    colors = plt.cm.viridis([band / 15 for band in range(16)])
+    for axes, (corner, trim, curves) in zip(axes_row[0], panels):
+        for band in range(16):
+            points = sorted(curves[band])
+            axes.plot([p[0] for p in points], [p[1] for p in points], color=colors[band],
+                      marker=".", markersize=3, linewidth=0.8)
+
+        # range limits
+        axes.axhline(1.6, color="grey", linestyle="--", linewidth=0.7)
+        axes.axhline(3.0, color="grey", linestyle="--", linewidth=0.7)
+        axes.set_title(f"{corner}, trim {trim}", fontsize=8)
+        axes.set_xlabel("Vctrl (V)", fontsize=7)
+        axes.tick_params(labelsize=6)
+        axes.grid(True, linewidth=0.3)
+    axes_row[0][0].set_ylabel("frequency (GHz)", fontsize=7)
+    figure.suptitle("ring tuning curves, bands 0 (bottom) to 15, schematic", fontsize=8)
     figure.tight_layout()
     figure.savefig(args.output)
 
