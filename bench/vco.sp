@@ -79,17 +79,18 @@ let vmid_on = $vmid_on
 
 * run plan
 * runs 0 to 3 are the trim search at band 15 and vmid, run 4 the neighbouring trim,
-* runs 5 to 52 the curves at the picked trim (36 of them run), runs 53 to 56 the ends at -40 and 125 C
+* runs 5 to 52 the curves at the picked trim (36 of them run), runs 53 to 58 band 0 at 0.35 V
+* and band 15 at vmid and 0.85 V at -40 and 125 C
 let nsearch = 4
 let ncurve = 48
 let first_curve = 5
 let first_drift = first_curve + ncurve
-let nrun = first_drift + 4
+let nrun = first_drift + 6
 let count = vector(16)
 let counted = vector(16)
 let freq = vector(48)
 let power = vector(48)
-let fdrift = vector(4)
+let fdrift = vector(6)
 let vce_max = 0
 let vce_drift = 0
 let runs_ok = 0
@@ -128,9 +129,13 @@ while run < nrun
   end
   if run >= first_drift
     let j = run - first_drift
-    let band = 15*(j - 2*floor(j/2))
-    let vc = 0.35 + 0.5*(j - 2*floor(j/2))
-    let tsim = -40 + 165*floor(j/2)
+    let m = j - 3*floor(j/3)
+    let band = 15*min(m, 1)
+    let vc = 0.35 + 0.25*m
+    if m = 1
+      let vc = vmid_on
+    end
+    let tsim = -40 + 165*floor(j/3)
     let skip = 0
     option temp=$&tsim
   end
@@ -288,10 +293,12 @@ let hbt_vce_max_v = vce_max
 let trim_count = count[picked]
 
 * drift at fixed codes, the span over -40 C, the corner and 125 C
-let flo_min = min(freq[0], min(fdrift[0], fdrift[2]))
-let flo_max = max(freq[0], max(fdrift[0], fdrift[2]))
-let fhi_min = min(freq[47], min(fdrift[1], fdrift[3]))
-let fhi_max = max(freq[47], max(fdrift[1], fdrift[3]))
+let flo_min = min(freq[0], min(fdrift[0], fdrift[3]))
+let flo_max = max(freq[0], max(fdrift[0], fdrift[3]))
+let fmid_min = min(freq[46], min(fdrift[1], fdrift[4]))
+let fmid_max = max(freq[46], max(fdrift[1], fdrift[4]))
+let fhi_min = min(freq[47], min(fdrift[2], fdrift[5]))
+let fhi_max = max(freq[47], max(fdrift[2], fdrift[5]))
 let drift_low_pct = 99
 let drift_high_pct = 99
 if flo_min > 0
@@ -325,18 +332,25 @@ while x < 3.2e9
   let f_search_max = max(f_search_max, f_kept)
   let x = x + 2e6
 end
+* margins after the search and the drift
+* the trim may be picked at one temperature and the ends used at another, so each end is
+* scaled by the search bound over band 15 at vmid at the temperature least in its favour
 let margin_low_pct = -99
 let margin_high_pct = -99
 if step > 1
-  let margin_low_pct = (1.6e9/(freq[0]/f_pick*f_search_max*(1 + drift_low_pct/100)) - 1)*100
-  let margin_high_pct = (freq[47]/f_pick*f_search_min/(1 + drift_high_pct/100)/3.0e9 - 1)*100
+  if fmid_min > 0
+    let margin_low_pct = (1.6e9/(f_search_max*flo_max/fmid_min) - 1)*100
+    let margin_high_pct = (f_search_min*fhi_min/fmid_max/3.0e9 - 1)*100
+  end
 end
 let search_min_ghz = f_search_min/1e9
 let search_max_ghz = f_search_max/1e9
 let f_low_cold_ghz = fdrift[0]/1e9
-let f_low_hot_ghz = fdrift[2]/1e9
-let f_high_cold_ghz = fdrift[1]/1e9
-let f_high_hot_ghz = fdrift[3]/1e9
+let f_low_hot_ghz = fdrift[3]/1e9
+let f_mid_cold_ghz = fdrift[1]/1e9
+let f_mid_hot_ghz = fdrift[4]/1e9
+let f_high_cold_ghz = fdrift[2]/1e9
+let f_high_hot_ghz = fdrift[5]/1e9
 let step_pct = (step - 1)*100
 
 echo "runs_ok = $&runs_ok"
@@ -352,6 +366,8 @@ echo "hbt_vce_max_v = $&hbt_vce_max_v"
 echo "hbt_vce_drift_max_v = $&vce_drift"
 echo "f_low_cold_ghz = $&f_low_cold_ghz"
 echo "f_low_hot_ghz = $&f_low_hot_ghz"
+echo "f_mid_cold_ghz = $&f_mid_cold_ghz"
+echo "f_mid_hot_ghz = $&f_mid_hot_ghz"
 echo "f_high_cold_ghz = $&f_high_cold_ghz"
 echo "f_high_hot_ghz = $&f_high_hot_ghz"
 echo "drift_low_pct = $&drift_low_pct"
