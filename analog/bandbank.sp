@@ -1,7 +1,7 @@
 .subckt bandbank iu b0 b1 b2 b3 tail1 tail2 tail3 tailr vdd vcc vss
 
 * input diode
-xmd iu iu vss vss sg13_lv_nmos w=22u l=1u ng=2 as=7.48p ad=4.18p ps=45.4u pd=22.8u               $ 1.1 units, so a unit carries 0.9 iu
+xmd iu iu vss vss sg13_lv_nmos w=44u l=1u ng=4 as=11.7p ad=8.36p ps=68.1u pd=45.5u              $ 2.2 units, so a unit carries 0.45 iu
 
 * bit switches on the unit gates
 * an open bit pulls its gates to vss, so the unit drains never carry a switch

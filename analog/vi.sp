@@ -40,9 +40,11 @@ xso2 xo2 trim2 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u
 xit3p trim3n trim3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xit3n trim3n trim3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* pmos mirror to the band bank, up to 140 uA
-xmpo po po vcc vcc sg13_hv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
-xmpi iu po vcc vcc sg13_hv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
+* pmos mirror to the band bank, 1 to 2
+* iu is doubled into a bank diode of 2.2 units, because the diode's gm against the gates of
+* every tail sets the pole of the tuning path (9 MHz at band 15 with 1.1 units)
+xmpo po po vcc vcc sg13_hv_pmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
+xmpi iu po vcc vcc sg13_hv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u             $ up to 270 uA
 
 * wire loads
 cw1 iu vss 10f

@@ -69,7 +69,6 @@ set resplot = $curplot
 op
 let vdd_on = v(vdd)
 let vmid_on = v(vmid)
-let temp_on = 0
 set vdd_on = "$&vdd_on"
 set vmid_on = "$&vmid_on"
 setplot $resplot

@@ -67,7 +67,7 @@ def main():
         axes.tick_params(labelsize=6)
         axes.grid(True, linewidth=0.3)
     axes_row[0][0].set_ylabel("frequency (GHz)", fontsize=7)
-    figure.suptitle("ring tuning curves, bands 0 (bottom) to 15, schematic", fontsize=8)
+    figure.suptitle("bands 0 (bottom) to 15 at the picked trim, schematic, bench vco by signoff sim", fontsize=8)
     figure.tight_layout()
     figure.savefig(args.output)
 
