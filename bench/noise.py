@@ -1,0 +1,738 @@
+#!/usr/bin/env python3
+"""Phase noise and integrated jitter of the locked loop at N = 30, an estimate from .noise and the ring's ISF.
+
+The model bench calls budget() at the slow corner. By hand, with a header built from the kit:
+    python3 bench/noise.py [--corner slow] [--params FILE] [--plot doc/phase_noise_slow.png]
+"""
+import argparse
+import json
+import math
+import os
+import pathlib
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+
+import numpy as np
+from scipy.integrate import trapezoid
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DECKS = ROOT / "bench" / "noise"
+sys.path.insert(0, str(ROOT))
+
+from measure import edges, raw  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+N_DIVIDE = 30
+BAND = 15
+F_LOW = 1e4
+F_HIGH = 5e7
+LEAF_CELLS = ["bias", "vi", "bandbank", "ring", "pump", "filter", "tcc", "refbuf"]
+
+# kicks: 24 into a stage output and 12 into a stage tail, six cycles apart
+KICKS_OUT = 24
+KICKS_TAIL = 12
+KICK_CHARGE_OUT = 2e-15
+KICK_CHARGE_TAIL = 5e-15
+KICK_WIDTH = 4e-12
+CYCLES_PER_KICK = 6
+SETTLE_CYCLES = 2.5
+FIRST_KICK = 4e-9
+REFERENCE_START = 2e-9
+ISF_STOP = 80e-9           # the stop time of bench/noise/isf.sp
+CYCLE_POINTS = 8
+HOLD_NODES = {"on1": "v(xring.on1)", "op1": "v(xring.op1)", "on2": "v(xring.on2)", "op2": "v(xring.op2)",
+              "osc_n": "v(osc_n)", "osc_p": "v(osc_p)", "tail3": "v(tail3)"}
+NOISE_FREQUENCIES = (1e4, 1e7)
+
+# the plan's nominal loop, for runs by hand before the characterisation writes its file
+NOMINAL = {
+    "corner": "nominal", "f_ref_hz": 1e8, "vmid_v": 0.6,
+    "pfd": {"reset_pulse_s": 500e-12},
+    "pump": {"icp_up_a": 250e-6, "icp_dn_a": 250e-6},
+    "filter": {"rz_ohm": 1500.0, "cz_f": 20e-12, "cp_f": 20e-12},
+    "tcc": {"g_s": 0.7e-3, "clip_a": 35e-6, "lag_s": 3e-9, "tau_f_s": 3e-9, "tau_s_s": 0.5e-6},
+    "kvco_over_n_hz_per_v": 44e6,
+}
+
+CORNERS = {
+    "tt": {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "hbt": "hbt_typ", "dio": "dio_tt",
+           "temp": 27, "vdd": 1.2, "vcc": 2.5},
+    "slow": {"mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs", "hbt": "hbt_wcs", "dio": "dio_ss",
+             "temp": 125, "vdd": 1.14, "vcc": 2.375},
+    "fast": {"mos": "mos_ff", "res": "res_bcs", "cap": "cap_bcs", "hbt": "hbt_bcs", "dio": "dio_ff",
+             "temp": -40, "vdd": 1.26, "vcc": 2.625},
+}
+
+
+class NoiseError(RuntimeError):
+    pass
+
+
+# isf from kicks
+
+def kick_phases(count, offset=0.0):
+    """Spread phases in [0, 1) by the golden ratio, so any leading subset covers the cycle."""
+    golden = (math.sqrt(5) - 1) / 2
+    return np.mod(offset + golden * np.arange(count), 1.0)
+
+
+def kick_schedule(period, start=FIRST_KICK):
+    """Kick centres and charges, first into the stage output and then into the tail."""
+    out = kick_phases(KICKS_OUT)
+    tail = kick_phases(KICKS_TAIL, 0.5)
+    phases = np.concatenate([out, tail])
+    slots = start + CYCLES_PER_KICK * period * np.arange(phases.size)
+    times = slots + phases * period
+    charges = np.concatenate([np.full(KICKS_OUT, KICK_CHARGE_OUT), np.full(KICKS_TAIL, KICK_CHARGE_TAIL)])
+    return times, charges
+
+
+def kick_source(name, node, times, charge, width=KICK_WIDTH):
+    """A current source that puts triangular pulses of the given charge into node."""
+    peak = 2 * charge / width
+    points = ["0 0"]
+    for t in times:
+        points.append(f"{t - width / 2:.6e} 0 {t:.6e} {peak:.6e} {t + width / 2:.6e} 0")
+    return f"{name} 0 {node} pwl(" + "\n+ ".join(points) + ")"
+
+
+def isf_from_crossings(rises, falls, kick_times, kick_charges, settle):
+    """Impulse sensitivity (rad/C) and phase in the cycle of each kick, from the zero crossings of a run.
+
+    Every crossing time is fitted as a + m T/2 plus the time shift of each kick already settled, with
+    one offset for falling edges; crossings within settle after a kick are left out of the fit.
+    """
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    kick_times = np.asarray(kick_times, dtype=float)
+    kick_charges = np.asarray(kick_charges, dtype=float)
+    if kick_times.size == 0 or kick_times.size != kick_charges.size:
+        raise NoiseError("kick times and charges must be non-empty and of one length")
+    if np.any(kick_charges == 0) or not np.all(np.isfinite(kick_charges)):
+        raise NoiseError("every kick needs a finite, non-zero charge")
+    if np.any(np.diff(kick_times) <= 0):
+        raise NoiseError("kick times must increase")
+
+    times = np.concatenate([rises, falls])
+    falling = np.concatenate([np.zeros(rises.size), np.ones(falls.size)])
+    order = np.argsort(times)
+    times, falling = times[order], falling[order]
+    if times.size < 8 or not np.all(np.isfinite(times)):
+        raise NoiseError(f"too few crossings for an ISF ({times.size})")
+    if np.any(falling[1:] == falling[:-1]):
+        raise NoiseError("rising and falling crossings do not alternate")
+    half = np.median(np.diff(times))
+    if np.any(np.abs(np.diff(times) / half - 1) > 0.4):
+        raise NoiseError("the crossings are not those of a steady oscillation")
+    if kick_times[0] < times[0] + 4 * half or kick_times[-1] > times[-1] - 4 * half - settle:
+        raise NoiseError("every kick needs crossings before it and after it has settled")
+
+    index = np.arange(times.size)
+    keep = np.ones(times.size, dtype=bool)
+    for t in kick_times:
+        keep &= ~((times > t - half / 2) & (times < t + settle))
+    columns = [np.ones(times.size), index / 2.0, falling]
+    columns += [(times > t).astype(float) for t in kick_times]
+    design = np.column_stack(columns)[keep]
+    solution, _, rank, _ = np.linalg.lstsq(design, times[keep], rcond=None)
+    if rank < design.shape[1]:
+        raise NoiseError("the crossings do not fix every kick's shift")
+    start, period, _, shifts = solution[0], solution[1], solution[2], solution[3:]
+
+    phase_shift = -2 * np.pi * shifts / period
+    if falling[0]:
+        start += period / 2
+    before = start + np.concatenate([[0.0], np.cumsum(shifts)[:-1]])
+    phase = np.mod((kick_times - before) / period, 1.0)
+    return {"phase": phase, "isf": phase_shift / kick_charges, "period": period}
+
+
+def periodic(phase, values, grid):
+    """Values at grid phases by linear interpolation around the cycle."""
+    phase = np.asarray(phase, dtype=float)
+    values = np.asarray(values, dtype=float)
+    order = np.argsort(phase)
+    phase, values = phase[order], values[order]
+    return np.interp(grid, phase, values, period=1.0)
+
+
+def isf_terms(isf_phase, isf, noise_phase, white, flicker, stages=1, shift=0.0, grid_points=720):
+    """White (rad^2 Hz) and flicker (rad^2 Hz^2) terms of one noise source seen through an ISF.
+
+    white and flicker are the source's current density (A^2/Hz) and its 1/f coefficient (A^2) at the
+    noise phases. With stages > 1 the same source drives that many copies of the ISF, each shifted by
+    shift of a cycle, as the V-to-I drives the three tails.
+    """
+    grid = np.arange(grid_points) / grid_points
+    white = np.asarray(white, dtype=float)
+    flicker = np.asarray(flicker, dtype=float)
+    if np.any(white < 0) or np.any(flicker < 0):
+        raise NoiseError("noise densities must not be negative")
+    total_white = np.zeros(grid_points)
+    total_flicker = np.zeros(grid_points)
+    for k in range(stages):
+        moved = np.mod(grid - k * shift, 1.0)
+        gamma = periodic(isf_phase, isf, moved)
+        total_white += gamma * np.sqrt(periodic(noise_phase, white, moved))
+        total_flicker += gamma * np.sqrt(periodic(noise_phase, flicker, moved))
+    return np.mean(total_white ** 2), np.mean(total_flicker) ** 2
+
+
+def free_running(frequency, white, flicker):
+    """One-sided phase noise (rad^2/Hz) of the free-running ring from its white and flicker terms."""
+    frequency = np.asarray(frequency, dtype=float)
+    return (white + flicker / frequency) / (2 * np.pi * frequency) ** 2
+
+
+# loop
+
+def loop_values(params):
+    """Icp, Kvco, N and the filter of the parameter file, checked for presence and sign."""
+    try:
+        values = {
+            "icp": 0.5 * (params["pump"]["icp_up_a"] + params["pump"]["icp_dn_a"]),
+            "rz": params["filter"]["rz_ohm"], "cz": params["filter"]["cz_f"], "cp": params["filter"]["cp_f"],
+            "g": params["tcc"]["g_s"], "tau_f": params["tcc"]["tau_f_s"], "tau_s": params["tcc"]["tau_s_s"],
+            "lag": params["tcc"]["lag_s"], "kvco": params["kvco_hz_per_v"], "n": params.get("n", N_DIVIDE),
+            "f_ref": params["f_ref_hz"], "pulse": params["pfd"]["reset_pulse_s"],
+        }
+    except (KeyError, TypeError) as missing:
+        raise NoiseError(f"the parameter file lacks {missing}") from None
+    for name, value in values.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            if not (name == "lag" and value == 0):
+                raise NoiseError(f"loop value {name} must be a positive number, not {value!r}")
+    return values
+
+
+def loop_transfers(values):
+    """Open loop and the transfers to output phase, as python-control systems."""
+    import control
+
+    s = control.tf("s")
+    comparator = 1 / (1 + s * values["tau_f"]) - 1 / (1 + s * values["tau_s"])
+    if values["lag"] > 0:
+        comparator = comparator / (1 + s * values["lag"])
+    rz_cz = values["rz"] * values["cz"]
+    admittance = s * values["cp"] + (s * values["cz"] + values["g"] * comparator) / (1 + s * rz_cz)
+    vco = 2 * np.pi * values["kvco"] / s
+    open_loop = values["icp"] * values["kvco"] / (values["n"] * s * admittance)
+    error = 1 / (1 + open_loop)
+    return {
+        "open_loop": open_loop,
+        "vco": error,                                   # ring phase to output
+        "reference": values["n"] * open_loop * error,   # phase at the PFD to output
+        "current": vco / admittance * error,            # current into vctrl to output phase
+        "cz_current": vco / admittance * error / (1 + s * rz_cz),
+        "rz_voltage": vco / admittance * error * s * values["cz"] / (1 + s * rz_cz),
+    }
+
+
+def magnitude_squared(system, frequency):
+    response = system(2j * np.pi * np.asarray(frequency, dtype=float))
+    return np.abs(np.asarray(response)) ** 2
+
+
+def closed_loop_figures(transfers, values):
+    """-3 dB bandwidth and peaking of the phase transfer, for the notes."""
+    frequency = np.logspace(4, 9, 2000)
+    gain = magnitude_squared(transfers["reference"], frequency) / values["n"] ** 2
+    peaking = 10 * np.log10(gain.max())
+    below = np.flatnonzero(gain < 0.5)
+    bandwidth = frequency[below[0]] if below.size else math.inf
+    return bandwidth, peaking
+
+
+def integrated_jitter(frequency, phase_noise, f_carrier, f_low=F_LOW, f_high=F_HIGH):
+    """rms jitter (s) of a one-sided phase noise (rad^2/Hz) integrated from f_low to f_high."""
+    frequency = np.asarray(frequency, dtype=float)
+    phase_noise = np.asarray(phase_noise, dtype=float)
+    if frequency.shape != phase_noise.shape or frequency.ndim != 1 or frequency.size < 2:
+        raise NoiseError("frequency and phase noise must be 1-D arrays of one length")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(phase_noise))):
+        raise NoiseError("phase noise holds NaN or infinity")
+    if np.any(np.diff(frequency) <= 0) or np.any(phase_noise < 0):
+        raise NoiseError("frequency must increase and phase noise must not be negative")
+    if frequency[0] > f_low * 1.0001 or frequency[-1] < f_high * 0.9999:
+        raise NoiseError(f"the spectrum covers {frequency[0]:.3g} to {frequency[-1]:.3g} Hz, "
+                         f"not {f_low:.3g} to {f_high:.3g} Hz")
+    inside = (frequency >= f_low * 0.9999) & (frequency <= f_high * 1.0001)
+    variance = trapezoid(phase_noise[inside], frequency[inside])
+    return math.sqrt(variance) / (2 * np.pi * f_carrier)
+
+
+# parameter file and lock point
+
+def iu_at(table, vctrl):
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[1] != 2 or table.shape[0] < 2 or np.any(np.diff(table[:, 0]) <= 0):
+        raise NoiseError("vco.iu_a must be rising [vctrl_v, iu_a] pairs")
+    return np.interp(vctrl, table[:, 0], table[:, 1])
+
+
+def vco_frequency(vco, trim, band, vctrl):
+    current = vco["trim_gain"][trim] * vco["band_units"][band] * iu_at(vco["iu_a"], vctrl) / 1e-6
+    return vco["scale_hz"] * current ** vco["gamma"]
+
+
+def lock_point_from_fit(params):
+    """Trim the search would keep, and vctrl and Kvco at band 15 for N = 30, from the fitted oscillator."""
+    try:
+        vco = params["vco"]
+        vmid = params["vmid_v"]
+        f_target = N_DIVIDE * params["f_ref_hz"]
+        if len(vco["trim_gain"]) != 16 or len(vco["band_units"]) != 16:
+            raise NoiseError("vco.trim_gain and vco.band_units need 16 values each")
+        # the search counts at N = 16 over 16 reference cycles against 32, so it aims at 32 f_ref
+        aim = 32 * params["f_ref_hz"]
+        errors = [abs(vco_frequency(vco, t, BAND, vmid) - aim) for t in range(16)]
+        trim = int(np.argmin(errors))
+        window = np.linspace(0.35, 0.85, 501)
+        curve = vco_frequency(vco, trim, BAND, window)
+    except (KeyError, TypeError, IndexError) as missing:
+        raise NoiseError(f"the parameter file lacks {missing}") from None
+    if not (curve[0] <= f_target <= curve[-1]) or np.any(np.diff(curve) <= 0):
+        raise NoiseError(f"band {BAND} at trim {trim} does not reach {f_target / 1e9:.2f} GHz inside the window")
+    vctrl = float(np.interp(f_target, curve, window))
+    kvco = float(np.interp(vctrl, window[1:] - 0.0005, np.diff(curve) / np.diff(window)))
+    return {"trim": trim, "vctrl": vctrl, "kvco": kvco, "f": f_target}
+
+
+# netlists and runs
+
+def kit_root():
+    return pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+
+
+def corner_header(corner):
+    """A header for a corner, built from the kit's corner libraries as the sign-off tool builds it."""
+    if corner not in CORNERS:
+        raise NoiseError(f"unknown corner {corner}; known: {', '.join(CORNERS)}")
+    c = CORNERS[corner]
+    models = kit_root() / "libs.tech" / "ngspice" / "models"
+    if not models.is_dir():
+        raise NoiseError(f"the kit's models are not at {models}")
+    return (f"* {corner}\n"
+            f".lib {models}/cornerMOSlv.lib {c['mos']}\n.lib {models}/cornerMOShv.lib {c['mos']}\n"
+            f".lib {models}/cornerRES.lib {c['res']}\n.lib {models}/cornerCAP.lib {c['cap']}\n"
+            f".lib {models}/cornerHBT.lib {c['hbt']}\n.lib {models}/cornerDIO.lib {c['dio']}\n"
+            f".option seed=1\n.temp {c['temp']}\n.param vdd={c['vdd']}\n.param vcc={c['vcc']}\n")
+
+
+def header_value(header, pattern, name):
+    match = re.search(pattern, header, re.I | re.M)
+    if not match:
+        raise NoiseError(f"the header sets no {name}")
+    return float(match.group(1))
+
+
+def subckt_ports(cells, name):
+    match = re.search(rf"^[ \t]*\.subckt[ \t]+{name}[ \t]+([^\n]*(?:\n\+[^\n]*)*)", cells, re.I | re.M)
+    if not match:
+        raise NoiseError(f"the cell netlist has no subcircuit {name}")
+    return match.group(1).replace("\n+", " ").split()
+
+
+def ring_probe(cells):
+    """The ring with its first two stages' outputs brought out as ports, so a deck can hold them."""
+    match = re.search(r"^[ \t]*\.subckt[ \t]+ring[ \t].*?^[ \t]*\.ends.*?$", cells, re.I | re.M | re.S)
+    if not match:
+        raise NoiseError("the cell netlist has no subcircuit ring")
+    body = match.group(0)
+    ports = subckt_ports(cells, "ring")
+    if ports != ["tail1", "tail2", "tail3", "tailr", "i_b", "osc_p", "osc_n", "vcc", "vss"]:
+        raise NoiseError(f"the ring's ports changed: {' '.join(ports)}")
+    for node in ["on1", "op1", "on2", "op2"]:
+        if not re.search(rf"\s{node}\s", body):
+            raise NoiseError(f"the ring has no node {node} to hold")
+    rest = body.split("\n", 1)[1]
+    return ".subckt ring_probe tail1 tail2 tail3 tailr i_b osc_p osc_n on1 op1 on2 op2 vcc vss\n" + rest + "\n"
+
+
+def check_cells(cells):
+    ports = subckt_ports(cells, "vi")
+    wanted = ["vctrl", "vmid", "i_b", "trim0", "trim1", "trim2", "trim3", "iu", "vdd", "vcc", "vss"]
+    if [p.lower() for p in ports] != wanted:
+        raise NoiseError(f"the V-to-I has ports {' '.join(ports)}, not the shared {' '.join(wanted)}")
+
+
+class Runner:
+    """Plain decks from bench/noise run one at a time in the run folder, with their CPU time summed."""
+
+    def __init__(self, folder, header, cells):
+        self.folder = pathlib.Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / "header.spice").write_text(header)
+        (self.folder / "cells.spice").write_text(cells)
+        (self.folder / "ring_probe.spice").write_text(ring_probe(cells))
+        spiceinit = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
+        if not (self.folder / ".spiceinit").exists():
+            shutil.copy(spiceinit, self.folder / ".spiceinit")
+        self.cpu = 0.0
+
+    def run(self, deck, point, tag=None):
+        tag = tag or deck
+        (self.folder / "point.spice").write_text(point)
+        text = (DECKS / f"{deck}.sp").read_text()
+        (self.folder / f"{tag}.sp").write_text(text)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(self.folder / f"{tag}.log", "w") as log:
+            status = subprocess.run(["ngspice", "-b", f"{tag}.sp"], cwd=self.folder, stdout=log,
+                                    stderr=subprocess.STDOUT, env={**os.environ, "PDK": "ihp-sg13g2"}).returncode
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        text = (self.folder / f"{tag}.log").read_text(errors="replace")
+        if status != 0 or re.search(r"^\s*error|simulation interrupted|timestep too small|singular matrix",
+                                    text, re.I | re.M):
+            raise NoiseError(f"ngspice failed in {tag} (exit {status}); see {self.folder / (tag + '.log')}")
+        return text
+
+
+def point_params(settings):
+    return "".join(f".param {name}={value:.9g}\n" for name, value in settings.items())
+
+
+def code_settings(vctrl, trim):
+    settings = {"vctrl_v": vctrl}
+    for bit in range(4):
+        settings[f"band{bit}"] = (BAND >> bit) & 1
+        settings[f"trim{bit}"] = (trim >> bit) & 1
+    return settings
+
+
+# noise vectors of an ASCII raw file
+
+def read_noise(path):
+    """Frequency and every output-noise vector of an ASCII noise plot, by name (V/sqrt(Hz))."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise NoiseError(f"{path} is missing")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        points = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + k].split("\t")[2] for k in range(count)]
+        data_start = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise NoiseError(f"{path}: not an ASCII noise plot") from None
+    numbers = " ".join(lines[data_start:]).split()
+    if len(numbers) != points * (count + 1):
+        raise NoiseError(f"{path}: {len(numbers)} numbers for {points} points of {count} vectors")
+    try:
+        table = np.array(numbers, dtype=float).reshape(points, count + 1)[:, 1:]
+    except ValueError:
+        raise NoiseError(f"{path}: a value is not a number") from None
+    if not np.all(np.isfinite(table)):
+        raise NoiseError(f"{path}: a value is NaN or infinite")
+    vectors = {name.strip().lower(): table[:, k] for k, name in enumerate(names)}
+    if "frequency" not in vectors or "onoise_spectrum" not in vectors:
+        raise NoiseError(f"{path}: no frequency or onoise_spectrum")
+    return vectors
+
+
+def device_noise(vectors):
+    """Each device's output noise power density (V^2/Hz) by instance path, its parts left out."""
+    names = [n for n in vectors if n.startswith("onoise_") and n != "onoise_spectrum"]
+    totals = {}
+    for name in names:
+        if any(name != other and (name.startswith(other + "_") or name.startswith(other + " ")) for other in names):
+            continue
+        path = name.split(".", 1)[1].rsplit(".", 1)[0] if name.count(".") >= 2 else name
+        totals[path] = totals.get(path, 0) + vectors[name] ** 2
+    summed = sum(totals.values())
+    expected = vectors["onoise_spectrum"] ** 2
+    if not totals or np.any(np.abs(summed - expected) > 0.05 * expected + 1e-40):
+        raise NoiseError("the device noise does not add up to the output noise")
+    return vectors["frequency"], totals
+
+
+def white_and_flicker(frequency, density):
+    """Split a density into a white floor (A^2/Hz) and a 1/f coefficient (A^2) from its lowest and highest points."""
+    low, high = 0, len(frequency) - 1
+    flicker = (density[low] - density[high]) / (1 / frequency[low] - 1 / frequency[high])
+    flicker = max(flicker, 0.0)
+    white = max(density[high] - flicker / frequency[high], 0.0)
+    return white, flicker
+
+
+SWING_DEVICES = {"xmr", "xma1", "xma2", "xma3", "xma4", "xms", "xmb", "xmt", "xrref", "xrr", "xqrc", "xqrp", "xcg"}
+
+
+def group_of(path, held):
+    """Budget group of a device in the analysis of one held node, or None where another analysis counts it.
+
+    At the stage output: the ring's own devices and its load, and the swing loop, which reaches every
+    stage output at once through the load gates. At the tail: the tail units, and the V-to-I, bank
+    mirror and bias, which reach every tail at once.
+    """
+    parts = path.split(".")
+    top, device = parts[0], parts[1] if len(parts) > 1 else ""
+    if held == "out":
+        if top == "xring":
+            return "swing" if device in SWING_DEVICES else "ring"
+        if top in ("xql_p", "xql_n"):
+            return "ring"
+        if (top == "xbank" and device.startswith("xmtailr")) or (top == "xbias" and device == "xmo2"):
+            return "swing"
+        return None
+    if top == "xbank" and device.startswith("xmtail3"):
+        return "tail"
+    if top in ("xvi", "xbank") or (top == "xbias" and device != "xmo2"):
+        return "vi_bias"
+    return None
+
+
+# the runs
+
+def run_isf(runner, vctrl, trim, period_guess):
+    times, charges = kick_schedule(period_guess)
+    if times[-1] > ISF_STOP - 12 * period_guess:
+        raise NoiseError("the kicks do not fit in the kick run")
+    lines = [kick_source("ikc", "osc_p", times[:KICKS_OUT], KICK_CHARGE_OUT),
+             kick_source("ikt", "tail3", times[KICKS_OUT:], KICK_CHARGE_TAIL)]
+    runner.run("isf", point_params(code_settings(vctrl, trim)) + "\n".join(lines) + "\n")
+    data = raw.read_raw(runner.folder / "isf.raw")
+    t = data["time"]
+    if t[-1] < ISF_STOP * 0.999:
+        raise NoiseError(f"the kick run stopped at {t[-1]:.4g} s")
+    differential = data["v(osc_p)"] - data["v(osc_n)"]
+    after = t > REFERENCE_START
+    rises = edges.crossings(t[after], differential[after], 0.0, "rise")
+    falls = edges.crossings(t[after], differential[after], 0.0, "fall")
+    # each set of kicks is fitted on its own stretch of the run
+    out_to = times[KICKS_OUT] - period_guess / 2
+    out = isf_from_crossings(rises[rises < out_to], falls[falls < out_to], times[:KICKS_OUT], charges[:KICKS_OUT],
+                             SETTLE_CYCLES * period_guess)
+    tail_from = times[KICKS_OUT] - 3 * period_guess
+    tail = isf_from_crossings(rises[rises > tail_from], falls[falls > tail_from], times[KICKS_OUT:],
+                              charges[KICKS_OUT:], SETTLE_CYCLES * period_guess)
+
+    # node voltages over one clean cycle before the first kick
+    cycle_rises = rises[(rises > times[0] - 2.2 * out["period"]) & (rises < times[0] - 0.5 * out["period"])]
+    if cycle_rises.size == 0:
+        raise NoiseError("no clean cycle before the first kick")
+    origin = cycle_rises[0]
+    phase = (np.arange(CYCLE_POINTS) + 0.5) / CYCLE_POINTS
+    holds = []
+    for x in phase:
+        at = origin + x * out["period"]
+        holds.append({f"hold_{node}": float(np.interp(at, t, data[vector])) for node, vector in HOLD_NODES.items()})
+    swing = np.ptp(differential[(t > origin) & (t < origin + out["period"])])
+    return out, tail, phase, holds, swing
+
+
+def run_cycle(runner, vctrl, trim, phase, holds):
+    """Noise densities of each group at the held node and the held tail, at every point of the cycle."""
+    groups = {"ring": [], "swing": [], "tail": [], "vi_bias": []}
+    for k, hold in enumerate(holds):
+        runner.run("cycle", point_params({**code_settings(vctrl, trim), **hold}), tag=f"cycle{k}")
+        for held, wanted in (("out", ("ring", "swing")), ("tail", ("tail", "vi_bias"))):
+            frequency, totals = device_noise(read_noise(runner.folder / f"cycle_{held}.raw"))
+            for group in wanted:
+                parts = {path: white_and_flicker(frequency, density) for path, density in totals.items()
+                         if group_of(path, held) == group}
+                if not parts:
+                    raise NoiseError(f"no device of group {group} in the noise of cycle point {k}")
+                groups[group].append(parts)
+    return groups
+
+
+def source_terms(isf, phase, points, stages=1, shift=0.0, copies=1):
+    """White and flicker terms of a group: its devices are independent, each seen through the ISF."""
+    devices = points[0].keys()
+    white_total = flicker_total = 0.0
+    for device in devices:
+        white = [p[device][0] for p in points]
+        flicker = [p[device][1] for p in points]
+        w, f = isf_terms(isf["phase"], isf["isf"], phase, white, flicker, stages, shift)
+        white_total += copies * w
+        flicker_total += copies * f
+    return white_total, flicker_total
+
+
+def run_loop_blocks(runner, vctrl, temperature, values):
+    """Current noise of the pump (both sources on) into vctrl and of the TCC into cz, at the lock point."""
+    runner.run("loop_blocks", point_params({"vctrl_v": vctrl}))
+    result = {}
+    for name, prefix in (("pump", "xpump"), ("tcc", "xtcc")):
+        frequency, totals = device_noise(read_noise(runner.folder / f"loop_{name}.raw"))
+        density = sum(d for path, d in totals.items() if path.split(".")[0] in (prefix, "xbias"))
+        result[name] = white_and_flicker(frequency, density)
+    duty = values["pulse"] * values["f_ref"]
+    white, flicker = result["pump"]
+    # the pump is on for the reset pulse alone: white noise scales with the duty, 1/f noise with its square
+    result["pump"] = (white * duty, flicker * duty ** 2)
+    result["rz"] = (4 * BOLTZMANN * (temperature + 273.15) * values["rz"], 0.0)
+    return result
+
+
+def budget(folder, header, cells, params, plot_path=None, command=None):
+    """Jitter (ps) and the per-source breakdown at the header's corner; plot_path makes the figure."""
+    if params is None:
+        raise NoiseError("the bench path needs the parameter file")
+    check_cells(cells)
+    started = time.process_time()
+    lock = lock_point_from_fit(params)
+    params = {**params, "kvco_hz_per_v": lock["kvco"]}
+    return estimate(folder, header, cells, params, lock, plot_path, command, started)
+
+
+def estimate(folder, header, cells, params, lock, plot_path, command, started):
+    values = loop_values(params)
+    temperature = header_value(header, r"^\s*\.temp\s+([-+0-9.eE]+)", ".temp")
+    runner = Runner(folder, header, cells)
+    f_carrier = lock["f"]
+
+    isf_out, isf_tail, phase, holds, swing = run_isf(runner, lock["vctrl"], lock["trim"], 1 / f_carrier)
+    groups = run_cycle(runner, lock["vctrl"], lock["trim"], phase, holds)
+    blocks = run_loop_blocks(runner, lock["vctrl"], temperature, values)
+
+    # free-running ring: six equal stage outputs, three equal tails, and the swing loop, V-to-I and bias,
+    # each of which drives all of them at once
+    terms = {
+        "ring": source_terms(isf_out, phase, groups["ring"], copies=6),
+        "swing": source_terms(isf_out, phase, groups["swing"], stages=6, shift=1 / 6),
+        "tail": source_terms(isf_tail, phase, groups["tail"], copies=3),
+        "vi_bias": source_terms(isf_tail, phase, groups["vi_bias"], stages=3, shift=1 / 3),
+    }
+
+    transfers = loop_transfers(values)
+    frequency = np.logspace(math.log10(F_LOW), math.log10(F_HIGH), 400)
+    spectra = {}
+    for name, (white, flicker) in terms.items():
+        spectra[name] = free_running(frequency, white, flicker) * magnitude_squared(transfers["vco"], frequency)
+    for name, system in (("pump", "current"), ("tcc", "cz_current"), ("rz", "rz_voltage")):
+        white, flicker = blocks[name]
+        spectra[name] = (white + flicker / frequency) * magnitude_squared(transfers[system], frequency)
+
+    breakdown = {name: integrated_jitter(frequency, spectrum, f_carrier) * 1e12 for name, spectrum in spectra.items()}
+    total = integrated_jitter(frequency, sum(spectra.values()), f_carrier) * 1e12
+    bandwidth, peaking = closed_loop_figures(transfers, values)
+    info = {
+        "f_carrier": f_carrier, "f_ring": 1 / isf_out["period"], "vctrl": lock["vctrl"], "trim": lock["trim"],
+        "swing": swing, "bandwidth": bandwidth, "peaking": peaking, "cpu_s": runner.cpu,
+        "isf_out": isf_out, "isf_tail": isf_tail, "terms": terms,
+    }
+    if plot_path:
+        plot(plot_path, frequency, spectra, total, params.get("corner", "?"), command)
+    return total, {"sources_ps": breakdown, "info": info, "frequency": frequency, "spectra": spectra}
+
+
+LABELS = {
+    "ring": "ring devices and load, white and 1/f through the output ISF",
+    "swing": "replica swing loop, through all six outputs",
+    "tail": "band-bank tail units, through the tail ISF",
+    "vi_bias": "V-to-I, bank mirror and bias, through the three tails",
+    "pump": "pump, both sources on for the reset pulse",
+    "tcc": "TCC and compensator current into cz",
+    "rz": "Rz thermal noise",
+}
+
+
+def report(total, result):
+    info = result["info"]
+    print(f"jitter_ps = {total:.3f}")
+    print("note: jitter is an estimate from .noise at frozen points of the cycle and the ring's ISF from charge "
+          "kicks, because ngspice has no periodic noise analysis and its devices are silent in transient")
+    for name, value in result["sources_ps"].items():
+        print(f"note: {name} {value:.3f} ps rms ({LABELS[name]})")
+    for label, isf in (("output", info["isf_out"]), ("tail", info["isf_tail"])):
+        print(f"note: {label} ISF rms {np.sqrt(np.mean(isf['isf'] ** 2)) * 1e-15:.4g} rad/fC, "
+              f"dc {np.mean(isf['isf']) * 1e-15:.4g} rad/fC over {isf['isf'].size} kicks")
+    print(f"note: ring at {info['f_ring'] / 1e9:.4f} GHz against {info['f_carrier'] / 1e9:.4f} GHz, "
+          f"trim {info['trim']}, vctrl {info['vctrl']:.4f} V, differential swing {info['swing']:.3f} V")
+    print(f"note: loop bandwidth {info['bandwidth'] / 1e6:.2f} MHz, peaking {info['peaking']:.2f} dB "
+          "(from the parameter file, for this budget only)")
+    print(f"note: reference and divider noise are not in this total: not simulated yet")
+    print(f"noise_cpu_s = {info['cpu_s']:.0f}")
+
+
+def plot(path, frequency, spectra, total, corner, command):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(7, 4.2))
+    for name, spectrum in spectra.items():
+        axes.semilogx(frequency, 10 * np.log10(np.maximum(spectrum / 2, 1e-30)), label=name)
+    axes.semilogx(frequency, 10 * np.log10(sum(spectra.values()) / 2), "k", linewidth=2,
+                  label=f"total, {total:.2f} ps rms")
+    axes.set_xlabel("offset from the carrier (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_ylim(bottom=-180)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8, loc="lower left")
+    axes.set_title(f"phase noise by source at {corner}, estimate from .noise and ISF (schematic)", fontsize=9)
+    figure.text(0.01, 0.005, f"made by: {command}", fontsize=7)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="phase noise and jitter budget of the locked loop")
+    parser.add_argument("--corner", default="slow")
+    parser.add_argument("--params", help="the model parameter file; without it the plan's nominal loop is used")
+    parser.add_argument("--plot", help="write the phase noise by source to this PNG")
+    parser.add_argument("--folder", help="run folder (default build/noise/CORNER)")
+    args = parser.parse_args()
+    command = "python3 bench/noise.py " + " ".join(sys.argv[1:])
+    try:
+        header = corner_header(args.corner)
+        cells = "\n".join((ROOT / "analog" / f"{cell}.sp").read_text() for cell in LEAF_CELLS)
+        check_cells(cells)
+        folder = pathlib.Path(args.folder) if args.folder else ROOT / "build" / "noise" / args.corner
+        started = time.process_time()
+        if args.params:
+            params = json.loads(pathlib.Path(args.params).read_text())
+            total, result = budget(folder, header, cells, params, args.plot, command)
+        else:
+            print("note: no parameter file, so the loop uses the plan's nominal values and a measured lock point")
+            runner = Runner(folder, header, cells)
+            lock = tune_lock_point(runner)
+            params = {**NOMINAL, "corner": args.corner,
+                      "kvco_hz_per_v": NOMINAL["kvco_over_n_hz_per_v"] * N_DIVIDE}
+            total, result = estimate(folder, header, cells, params, lock, args.plot, command, started)
+            result["info"]["cpu_s"] += runner.cpu
+    except NoiseError as problem:
+        print(f"noise budget failed: {problem}", file=sys.stderr)
+        sys.exit(1)
+    report(total, result)
+
+
+def tune_lock_point(runner):
+    """Trim and vctrl for band 15 at N = 30 from short runs of the ring, for runs by hand without a fit."""
+    aim = 32e8
+    target = N_DIVIDE * 1e8
+
+    def measure(trim, vctrl):
+        text = runner.run("tune", point_params(code_settings(vctrl, trim)), tag="tune")
+        match = re.search(r"^f_ring\s*=\s*([-+0-9.eE]+)", text, re.M)
+        if not match or float(match.group(1)) <= 0:
+            raise NoiseError("the tuning run measured no frequency")
+        return float(match.group(1))
+
+    # binary search on the trim at V_mid, as the logic does, keeping the nearest
+    trim, tried = 0, {}
+    for bit in (8, 4, 2, 1):
+        candidate = trim | bit
+        tried[candidate] = measure(candidate, 0.6)
+        if tried[candidate] < aim:
+            trim = candidate
+    tried.setdefault(trim, measure(trim, 0.6) if trim not in tried else tried[trim])
+    trim = min(sorted(tried), key=lambda t: abs(tried[t] - aim))
+    low, high = measure(trim, 0.35), measure(trim, 0.85)
+    if not (low < target < high):
+        raise NoiseError(f"band {BAND} at trim {trim} spans {low / 1e9:.3f} to {high / 1e9:.3f} GHz, "
+                         f"not {target / 1e9:.2f} GHz")
+    vctrl = 0.35 + 0.5 * math.log(target / low) / math.log(high / low)
+    return {"trim": trim, "vctrl": vctrl, "kvco": 0.0, "f": target}
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,61 @@
+noise isf: ring with its V-to-I, band bank and bias at the lock point, small charge kicks across the cycle
+.include header.spice
+.include cells.spice
+.include point.spice
+
+* supplies, and a separate one for the output loads
+vvcc vcc 0 {vcc}
+vvdd vdd 0 {vdd}
+vload vload 0 {vcc}
+
+* lock point and codes
+vctrl vctrl 0 {vctrl_v}
+vb0 b0 0 {band0*vdd}
+vb1 b1 0 {band1*vdd}
+vb2 b2 0 {band2*vdd}
+vb3 b3 0 {band3*vdd}
+vt0 t0 0 {trim0*vdd}
+vt1 t1 0 {trim1*vdd}
+vt2 t2 0 {trim2*vdd}
+vt3 t3 0 {trim3*vdd}
+
+xbias vmid i_vi i_ring i_div2 i_div23a i_div23b i_div23c i_lvl i_pump i_tcc i_outbuf i_retime i_spare vdd vcc 0 bias
+xvi vctrl vmid i_vi t0 t1 t2 t3 iu vdd vcc 0 vi
+xbank iu b0 b1 b2 b3 tail1 tail2 tail3 tailr vdd vcc 0 bandbank
+xring tail1 tail2 tail3 tailr i_ring osc_p osc_n vcc 0 ring
+
+* receiver diodes on the bias pins of the other blocks
+xndiv2 i_div2 i_div2 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xndiva i_div23a i_div23a 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xndivb i_div23b i_div23b 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xndivc i_div23c i_div23c 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnlvl i_lvl i_lvl 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnpump i_pump i_pump 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xntcc i_tcc i_tcc 0 0 sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xnout i_outbuf i_outbuf 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnret i_retime i_retime 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnspare i_spare i_spare 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+cvmid vmid 0 2p
+
+* each output sees 30 fF and one base of a cml pair with a 1 mA tail
+cl_p osc_p 0 30f
+cl_n osc_n 0 30f
+xql_p vload osc_p load_e 0 npn13G2 Nx=1
+xql_n vload osc_n load_e 0 npn13G2 Nx=1
+il load_e 0 1m
+
+* start pulse; the kicks into osc_p and tail3 come with the point
+ikick osc_p 0 pulse(0 300u 20p 20p 20p 100p)
+
+* a tiny shunt on every node, as in the oscillator bench
+.option rshunt=1e12
+
+.control
+set num_threads=1
+option method=trap
+option sparse
+save v(osc_p) v(osc_n) v(xring.on1) v(xring.op1) v(xring.on2) v(xring.op2) v(tail3)
+tran 1p 80n 0 1p
+write isf.raw
+.endc
+.end
