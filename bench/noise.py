@@ -30,23 +30,25 @@ N_DIVIDE = 30
 BAND = 15
 F_LOW = 1e4
 F_HIGH = 5e7
-LEAF_CELLS = ["bias", "vi", "bandbank", "ring", "pump", "filter", "tcc", "refbuf"]
+LEAF_CELLS = ["bias", "vi", "bandbank", "ring", "pump", "filter", "tcc", "refbuf", "lvlshift"]
 
-# kicks: 24 into a stage output and 12 into a stage tail, six cycles apart
+# kicks: 24 into a stage output and 10 into a stage tail, five cycles apart
 KICKS_OUT = 24
-KICKS_TAIL = 12
+KICKS_TAIL = 10
 KICK_CHARGE_OUT = 2e-15
 KICK_CHARGE_TAIL = 5e-15
 KICK_WIDTH = 4e-12
-CYCLES_PER_KICK = 6
+CYCLES_PER_KICK = 5
 SETTLE_CYCLES = 2.5
 FIRST_KICK = 4e-9
 REFERENCE_START = 2e-9
-ISF_STOP = 80e-9           # the stop time of bench/noise/isf.sp
+ISF_STOP = 64e-9           # the stop time of bench/noise/isf.sp
 CYCLE_POINTS = 8
 HOLD_NODES = {"on1": "v(xring.on1)", "op1": "v(xring.op1)", "on2": "v(xring.on2)", "op2": "v(xring.op2)",
-              "osc_n": "v(osc_n)", "osc_p": "v(osc_p)", "tail3": "v(tail3)"}
-NOISE_FREQUENCIES = (1e4, 1e7)
+              "osc_n": "v(osc_n)", "osc_p": "v(osc_p)"}
+# input edges of the reference buffer (the loop bench's source) and of the level shift (taken equal)
+EDGE_TIME = 50e-12
+DIVIDER_SWING = 0.64
 
 # the plan's nominal loop, for runs by hand before the characterisation writes its file
 NOMINAL = {
@@ -103,8 +105,9 @@ def kick_source(name, node, times, charge, width=KICK_WIDTH):
 def isf_from_crossings(rises, falls, kick_times, kick_charges, settle):
     """Impulse sensitivity (rad/C) and phase in the cycle of each kick, from the zero crossings of a run.
 
-    Every crossing time is fitted as a + m T/2 plus the time shift of each kick already settled, with
-    one offset for falling edges; crossings within settle after a kick are left out of the fit.
+    Each kick is fitted alone, on the crossings between the settling of the kick before it and the next
+    kick: a + m T/2, one offset for falling edges, the shift the kick leaves and a square term. The
+    local period and its drift keep the slow settling of self-heating out of the shifts.
     """
     rises = np.asarray(rises, dtype=float)
     falls = np.asarray(falls, dtype=float)
@@ -128,27 +131,32 @@ def isf_from_crossings(rises, falls, kick_times, kick_charges, settle):
     half = np.median(np.diff(times))
     if np.any(np.abs(np.diff(times) / half - 1) > 0.4):
         raise NoiseError("the crossings are not those of a steady oscillation")
-    if kick_times[0] < times[0] + 4 * half or kick_times[-1] > times[-1] - 4 * half - settle:
-        raise NoiseError("every kick needs crossings before it and after it has settled")
 
     index = np.arange(times.size)
-    keep = np.ones(times.size, dtype=bool)
-    for t in kick_times:
-        keep &= ~((times > t - half / 2) & (times < t + settle))
-    columns = [np.ones(times.size), index / 2.0, falling]
-    columns += [(times > t).astype(float) for t in kick_times]
-    design = np.column_stack(columns)[keep]
-    solution, _, rank, _ = np.linalg.lstsq(design, times[keep], rcond=None)
-    if rank < design.shape[1]:
-        raise NoiseError("the crossings do not fix every kick's shift")
-    start, period, _, shifts = solution[0], solution[1], solution[2], solution[3:]
-
-    phase_shift = -2 * np.pi * shifts / period
-    if falling[0]:
-        start += period / 2
-    before = start + np.concatenate([[0.0], np.cumsum(shifts)[:-1]])
-    phase = np.mod((kick_times - before) / period, 1.0)
-    return {"phase": phase, "isf": phase_shift / kick_charges, "period": period}
+    phase = np.empty(kick_times.size)
+    shift = np.empty(kick_times.size)
+    periods = np.empty(kick_times.size)
+    bounds = np.concatenate([[times[0] - settle], kick_times, [times[-1] + half]])
+    for k, t_kick in enumerate(kick_times):
+        inside = (times > bounds[k] + settle) & (times < bounds[k + 2])
+        before = inside & (times < t_kick - half / 2)
+        after = inside & (times > t_kick + settle)
+        if np.count_nonzero(before) < 3 or np.count_nonzero(after) < 3:
+            raise NoiseError(f"kick {k} needs three crossings before it and three after it has settled")
+        use = before | after
+        centre = index[use] - index[use].mean()
+        design = np.column_stack([np.ones(use.sum()), index[use] / 2.0, falling[use], after[use].astype(float),
+                                  (centre / 2.0) ** 2])
+        solution, _, rank, _ = np.linalg.lstsq(design, times[use], rcond=None)
+        if rank < 5:
+            raise NoiseError(f"the crossings do not fix the shift of kick {k}")
+        start, period, _, shift[k], _ = solution
+        # the line through the rising edges before the kick gives its phase
+        rising_start = start + (period / 2 if falling[0] else 0.0)
+        periods[k] = period
+        phase[k] = np.mod((t_kick - rising_start) / period, 1.0)
+    phase_shift = -2 * np.pi * shift / periods
+    return {"phase": phase, "isf": phase_shift / kick_charges, "period": float(np.median(periods))}
 
 
 def periodic(phase, values, grid):
@@ -360,6 +368,19 @@ def check_cells(cells):
         raise NoiseError(f"the V-to-I has ports {' '.join(ports)}, not the shared {' '.join(wanted)}")
 
 
+def with_kit_cells(cells):
+    """The netlist with one copy of each subcircuit, and the kit's standard cells if the buffers lack them."""
+    from loop import without_repeats
+
+    cells = without_repeats(cells)
+    if not re.search(r"^[ \t]*\.subckt[ \t]+sg13g2_buf_1\b", cells, re.I | re.M):
+        library = kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+        if not library.exists():
+            raise NoiseError(f"the kit's standard cells are not at {library}")
+        cells += "\n" + library.read_text()
+    return cells
+
+
 class Runner:
     """Plain decks from bench/noise run one at a time in the run folder, with their CPU time summed."""
 
@@ -367,7 +388,7 @@ class Runner:
         self.folder = pathlib.Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / "header.spice").write_text(header)
-        (self.folder / "cells.spice").write_text(cells)
+        (self.folder / "cells.spice").write_text(with_kit_cells(cells))
         (self.folder / "ring_probe.spice").write_text(ring_probe(cells))
         spiceinit = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
         if not (self.folder / ".spiceinit").exists():
@@ -532,7 +553,14 @@ def run_cycle(runner, vctrl, trim, phase, holds):
     for k, hold in enumerate(holds):
         runner.run("cycle", point_params({**code_settings(vctrl, trim), **hold}), tag=f"cycle{k}")
         for held, wanted in (("out", ("ring", "swing")), ("tail", ("tail", "vi_bias"))):
-            frequency, totals = device_noise(read_noise(runner.folder / f"cycle_{held}.raw"))
+            vectors = read_noise(runner.folder / f"cycle_{held}.raw")
+            frequency, totals = device_noise(vectors)
+            if held == "tail":
+                # the V-to-I and bias act on every tail and on the swing replica alike, as vctrl does, so
+                # they are referred to vctrl through the held tail current's own transfer from vctrl
+                gain = (vectors["onoise_spectrum"] / vectors["inoise_spectrum"]) ** 2
+                totals = {path: density / gain if group_of(path, held) == "vi_bias" else density
+                          for path, density in totals.items()}
             for group in wanted:
                 parts = {path: white_and_flicker(frequency, density) for path, density in totals.items()
                          if group_of(path, held) == group}
@@ -571,6 +599,31 @@ def run_loop_blocks(runner, vctrl, temperature, values):
     return result
 
 
+def edge_jitter(frequency, input_noise, slope, edge_time=EDGE_TIME):
+    """rms timing noise (s) of an edge: input-referred noise up to the edge's bandwidth over the input slope."""
+    frequency = np.asarray(frequency, dtype=float)
+    band = frequency <= 0.35 / edge_time
+    if np.count_nonzero(band) < 2 or slope <= 0:
+        raise NoiseError("the edge noise needs a spectrum below the edge's bandwidth and a positive slope")
+    return math.sqrt(trapezoid(np.asarray(input_noise)[band] ** 2, frequency[band])) / slope
+
+
+def sampled_phase_noise(jitter, f_ref):
+    """One-sided phase noise (rad^2/Hz) at the PFD of independent edge errors, one a reference cycle."""
+    return 2 * (2 * np.pi * f_ref * jitter) ** 2 / f_ref
+
+
+def run_edges(runner, vdd, f_ref):
+    """Reference buffer and level shift held at their switching points; their edge noise as phase at the PFD."""
+    runner.run("edges", "")
+    result = {}
+    for name, slope in (("reference", vdd / EDGE_TIME), ("divider", DIVIDER_SWING / EDGE_TIME)):
+        vectors = read_noise(runner.folder / f"edges_{name[:3]}.raw")
+        jitter = edge_jitter(vectors["frequency"], vectors["inoise_spectrum"], slope)
+        result[name] = (sampled_phase_noise(jitter, f_ref), jitter)
+    return result
+
+
 def budget(folder, header, cells, params, plot_path=None, command=None):
     """Jitter (ps) and the per-source breakdown at the header's corner; plot_path makes the figure."""
     if params is None:
@@ -591,24 +644,33 @@ def estimate(folder, header, cells, params, lock, plot_path, command, started):
     isf_out, isf_tail, phase, holds, swing = run_isf(runner, lock["vctrl"], lock["trim"], 1 / f_carrier)
     groups = run_cycle(runner, lock["vctrl"], lock["trim"], phase, holds)
     blocks = run_loop_blocks(runner, lock["vctrl"], temperature, values)
+    edge_noise = run_edges(runner, header_value(header, r"^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)", "vdd"),
+                           values["f_ref"])
 
-    # free-running ring: six equal stage outputs, three equal tails, and the swing loop, V-to-I and bias,
-    # each of which drives all of them at once
+    # free-running ring: six equal stage outputs and three equal tails, and the swing loop, which drives
+    # all six outputs at once
     terms = {
         "ring": source_terms(isf_out, phase, groups["ring"], copies=6),
         "swing": source_terms(isf_out, phase, groups["swing"], stages=6, shift=1 / 6),
         "tail": source_terms(isf_tail, phase, groups["tail"], copies=3),
-        "vi_bias": source_terms(isf_tail, phase, groups["vi_bias"], stages=3, shift=1 / 3),
     }
+    # independent devices, so their densities at each point add, and the points are averaged
+    vi_bias = np.mean([[sum(part[0] for part in point.values()), sum(part[1] for part in point.values())]
+                       for point in groups["vi_bias"]], axis=0)
 
     transfers = loop_transfers(values)
     frequency = np.logspace(math.log10(F_LOW), math.log10(F_HIGH), 400)
     spectra = {}
     for name, (white, flicker) in terms.items():
         spectra[name] = free_running(frequency, white, flicker) * magnitude_squared(transfers["vco"], frequency)
+    spectra["vi_bias"] = (values["kvco"] / frequency) ** 2 * (vi_bias[0] + vi_bias[1] / frequency) \
+        * magnitude_squared(transfers["vco"], frequency)
     for name, system in (("pump", "current"), ("tcc", "cz_current"), ("rz", "rz_voltage")):
         white, flicker = blocks[name]
         spectra[name] = (white + flicker / frequency) * magnitude_squared(transfers[system], frequency)
+
+    for name, (phase_noise, _) in edge_noise.items():
+        spectra[name] = phase_noise * magnitude_squared(transfers["reference"], frequency)
 
     breakdown = {name: integrated_jitter(frequency, spectrum, f_carrier) * 1e12 for name, spectrum in spectra.items()}
     total = integrated_jitter(frequency, sum(spectra.values()), f_carrier) * 1e12
@@ -616,7 +678,8 @@ def estimate(folder, header, cells, params, lock, plot_path, command, started):
     info = {
         "f_carrier": f_carrier, "f_ring": 1 / isf_out["period"], "vctrl": lock["vctrl"], "trim": lock["trim"],
         "swing": swing, "bandwidth": bandwidth, "peaking": peaking, "cpu_s": runner.cpu,
-        "isf_out": isf_out, "isf_tail": isf_tail, "terms": terms,
+        "isf_out": isf_out, "isf_tail": isf_tail, "terms": terms, "vi_bias": vi_bias, "kvco": values["kvco"],
+        "edge_jitter": {name: jitter for name, (_, jitter) in edge_noise.items()},
     }
     if plot_path:
         plot(plot_path, frequency, spectra, total, params.get("corner", "?"), command)
@@ -627,10 +690,12 @@ LABELS = {
     "ring": "ring devices and load, white and 1/f through the output ISF",
     "swing": "replica swing loop, through all six outputs",
     "tail": "band-bank tail units, through the tail ISF",
-    "vi_bias": "V-to-I, bank mirror and bias, through the three tails",
+    "vi_bias": "V-to-I, bank mirror and bias, referred to vctrl and through Kvco",
     "pump": "pump, both sources on for the reset pulse",
     "tcc": "TCC and compensator current into cz",
     "rz": "Rz thermal noise",
+    "reference": "reference buffer edge, at its switching point",
+    "divider": "level shift edge, at its switching point",
 }
 
 
@@ -648,7 +713,9 @@ def report(total, result):
           f"trim {info['trim']}, vctrl {info['vctrl']:.4f} V, differential swing {info['swing']:.3f} V")
     print(f"note: loop bandwidth {info['bandwidth'] / 1e6:.2f} MHz, peaking {info['peaking']:.2f} dB "
           "(from the parameter file, for this budget only)")
-    print(f"note: reference and divider noise are not in this total: not simulated yet")
+    edges_fs = ", ".join(f"{name} {jitter * 1e15:.0f} fs" for name, jitter in info["edge_jitter"].items())
+    print(f"note: edge noise {edges_fs} rms a reference cycle, from input-referred noise up to 0.35 over a "
+          f"{EDGE_TIME * 1e12:.0f} ps input edge; the CML divider cells and the PFD flops are not in this total")
     print(f"noise_cpu_s = {info['cpu_s']:.0f}")
 
 

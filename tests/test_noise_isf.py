@@ -37,6 +37,21 @@ def test_isf_of_known_kicks():
     assert np.allclose(result["isf"], isf, rtol=1e-6, atol=1e6)
 
 
+def test_slow_drift_stays_out_of_the_shifts():
+    period = 1 / 3e9
+    charge = 2e-15
+    phases = noise.kick_phases(10)
+    kick_times = 4e-9 + 5 * period * np.arange(10) + phases * period
+    isf = np.full(10, 5e12)
+    shifts = -isf * charge * period / (2 * np.pi)
+    rises, falls = ideal_run(period, kick_times, shifts, 25e-9)
+    # self-heating stretches the period by 0.5% over the run
+    stretch = lambda t: t + 0.005 * t ** 2 / (2 * 25e-9)  # noqa: E731
+    result = noise.isf_from_crossings(stretch(rises), stretch(falls), stretch(kick_times), np.full(10, charge),
+                                      2.5 * period)
+    assert np.allclose(result["isf"], isf, rtol=0.02)
+
+
 def test_a_late_edge_is_a_negative_isf():
     period = 1 / 3e9
     kick_times = np.array([4e-9 + 0.25 * period])

@@ -103,3 +103,18 @@ def test_garbled_noise_files_fail(tmp_path):
         noise.device_noise(noise.read_noise(unequal))
     with pytest.raises(noise.NoiseError):
         noise.read_noise(tmp_path / "absent.raw")
+
+
+def test_edge_jitter_of_flat_input_noise():
+    frequency = np.logspace(5, 10.5, 300)
+    flat = np.full(frequency.size, 1e-8)
+    # 1e-8 V/sqrt(Hz) up to 7 GHz is 0.837 mV rms, on a slope of 1.2 V in 50 ps
+    expected = 1e-8 * math.sqrt(7e9 - 1e5) / (1.2 / 50e-12)
+    assert noise.edge_jitter(frequency, flat, 1.2 / 50e-12) == pytest.approx(expected, rel=0.01)
+    with pytest.raises(noise.NoiseError):
+        noise.edge_jitter(frequency, flat, 0.0)
+
+
+def test_sampled_edge_noise_at_the_pfd():
+    # 1 ps rms an edge at 100 MHz: 2 (2 pi 1e8 1e-12)^2 / 1e8 rad^2/Hz
+    assert noise.sampled_phase_noise(1e-12, 1e8) == pytest.approx(7.896e-15, rel=1e-3)

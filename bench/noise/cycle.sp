@@ -60,9 +60,10 @@ rop2 op2 op2_hold 1e12
 rosc_n osc_n osc_n_hold 1e12
 rosc_p osc_p osc_p_hold 1e12
 
-* tail3 is held only for the second analysis; the series resistor opens and closes the hold
-vh_tail tail3_hold 0 {hold_tail3}
-rtail tail3 tail3_hold 1e12
+* tail3 is shorted to ground for noise in the second analysis only; the capacitor leaves its bias alone
+rtail tail3 tail3_short 1e12
+vh_tail tail3_short tail3_cap 0
+ctail tail3_cap 0 1
 
 * the held currents as voltages, 1 V per A
 hout out_osc 0 vh_osc_p 1

@@ -55,7 +55,7 @@ set num_threads=1
 option method=trap
 option sparse
 save v(osc_p) v(osc_n) v(xring.on1) v(xring.op1) v(xring.on2) v(xring.op2) v(tail3)
-tran 1p 80n 0 1p
+tran 2p 64n 0 2p
 write isf.raw
 .endc
 .end
