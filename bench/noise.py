@@ -557,8 +557,9 @@ def run_cycle(runner, vctrl, trim, phase, holds):
             frequency, totals = device_noise(vectors)
             if held == "tail":
                 # the V-to-I and bias act on every tail and on the swing replica alike, as vctrl does, so
-                # they are referred to vctrl through the held tail current's own transfer from vctrl
-                gain = (vectors["onoise_spectrum"] / vectors["inoise_spectrum"]) ** 2
+                # they are referred to vctrl through the held tail current's transfer from vctrl at the
+                # lowest frequency, because the bank's gate pole filters them and vctrl alike
+                gain = (vectors["onoise_spectrum"][0] / vectors["inoise_spectrum"][0]) ** 2
                 totals = {path: density / gain if group_of(path, held) == "vi_bias" else density
                           for path, density in totals.items()}
             for group in wanted:
