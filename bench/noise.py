@@ -22,6 +22,7 @@ from scipy.integrate import trapezoid
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "bench" / "noise"
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "bench"))
 
 from measure import edges, raw  # noqa: E402
 
@@ -361,6 +362,22 @@ def ring_probe(cells):
     return ".subckt ring_probe tail1 tail2 tail3 tailr i_b osc_p osc_n on1 op1 on2 op2 vcc vss\n" + rest + "\n"
 
 
+def without_self_heating(cells):
+    """Every npn13G2 instance with its self-heating network off.
+
+    The held states of the cycle do not reach an operating point at the slow corner with the kit's
+    thermal network on, so the frozen points run at the corner's temperature.
+    """
+    lines = []
+    for line in cells.splitlines():
+        code = re.split(r"[;$]", line)[0]
+        words = code.split()
+        if words and words[0][0] in "xX" and re.search(r"\bnpn13G2[lv]?\b", code, re.I):
+            line = code.rstrip() + " selft=0"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def check_cells(cells):
     ports = subckt_ports(cells, "vi")
     wanted = ["vctrl", "vmid", "i_b", "trim0", "trim1", "trim2", "trim3", "iu", "vdd", "vcc", "vss"]
@@ -388,8 +405,10 @@ class Runner:
         self.folder = pathlib.Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / "header.spice").write_text(header)
-        (self.folder / "cells.spice").write_text(with_kit_cells(cells))
-        (self.folder / "ring_probe.spice").write_text(ring_probe(cells))
+        cells = with_kit_cells(cells)
+        (self.folder / "cells.spice").write_text(cells)
+        (self.folder / "cells_frozen.spice").write_text(without_self_heating(cells))
+        (self.folder / "ring_probe.spice").write_text(without_self_heating(ring_probe(cells)))
         spiceinit = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
         if not (self.folder / ".spiceinit").exists():
             shutil.copy(spiceinit, self.folder / ".spiceinit")
@@ -683,7 +702,8 @@ def estimate(folder, header, cells, params, lock, plot_path, command, started):
         "edge_jitter": {name: jitter for name, (_, jitter) in edge_noise.items()},
     }
     if plot_path:
-        plot(plot_path, frequency, spectra, total, params.get("corner", "?"), command)
+        plot(plot_path, frequency, spectra, total, params.get("corner", "?"), params.get("loop_from", "the parameter file"),
+             command)
     return total, {"sources_ps": breakdown, "info": info, "frequency": frequency, "spectra": spectra}
 
 
@@ -710,6 +730,7 @@ def report(total, result):
     for label, isf in (("output", info["isf_out"]), ("tail", info["isf_tail"])):
         print(f"note: {label} ISF rms {np.sqrt(np.mean(isf['isf'] ** 2)) * 1e-15:.4g} rad/fC, "
               f"dc {np.mean(isf['isf']) * 1e-15:.4g} rad/fC over {isf['isf'].size} kicks")
+    print("note: the frozen points of the cycle run with the HBT self-heating off, at the corner's temperature")
     print(f"note: ring at {info['f_ring'] / 1e9:.4f} GHz against {info['f_carrier'] / 1e9:.4f} GHz, "
           f"trim {info['trim']}, vctrl {info['vctrl']:.4f} V, differential swing {info['swing']:.3f} V")
     print(f"note: loop bandwidth {info['bandwidth'] / 1e6:.2f} MHz, peaking {info['peaking']:.2f} dB "
@@ -720,7 +741,7 @@ def report(total, result):
     print(f"noise_cpu_s = {info['cpu_s']:.0f}")
 
 
-def plot(path, frequency, spectra, total, corner, command):
+def plot(path, frequency, spectra, total, corner, loop_from, command):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -735,8 +756,9 @@ def plot(path, frequency, spectra, total, corner, command):
     axes.set_ylim(bottom=-180)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8, loc="lower left")
-    axes.set_title(f"phase noise by source at {corner}, estimate from .noise and ISF (schematic)", fontsize=9)
-    figure.text(0.01, 0.005, f"made by: {command}", fontsize=7)
+    axes.set_title(f"phase noise by source at {corner}, N = {N_DIVIDE}: an estimate from .noise and the ring's ISF\n"
+                   f"blocks as schematic, loop values from {loop_from}", fontsize=9)
+    figure.text(0.01, 0.005, f"made by {command}", fontsize=7)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(path, dpi=80)
     plt.close(figure)
@@ -763,7 +785,7 @@ def main():
             print("note: no parameter file, so the loop uses the plan's nominal values and a measured lock point")
             runner = Runner(folder, header, cells)
             lock = tune_lock_point(runner)
-            params = {**NOMINAL, "corner": args.corner,
+            params = {**NOMINAL, "corner": args.corner, "loop_from": "the plan's nominal values",
                       "kvco_hz_per_v": NOMINAL["kvco_over_n_hz_per_v"] * N_DIVIDE}
             total, result = estimate(folder, header, cells, params, lock, args.plot, command, started)
             result["info"]["cpu_s"] += runner.cpu

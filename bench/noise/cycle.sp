@@ -1,6 +1,6 @@
 noise cycle: ring with its V-to-I, band bank and bias frozen at one point of the cycle
 .include header.spice
-.include cells.spice
+.include cells_frozen.spice
 .include ring_probe.spice
 .include point.spice
 
@@ -45,25 +45,26 @@ xql_p vload osc_p load_e 0 npn13G2 Nx=1
 xql_n vload osc_n load_e 0 npn13G2 Nx=1
 il load_e 0 1m
 
-* stage outputs held at their values at this point of the cycle, through resistors that close after
-* a first operating point of the free ring, because the held state does not converge from scratch
+* stage outputs held at their values at this point of the cycle
 vh_on1 on1_hold 0 {hold_on1}
 vh_op1 op1_hold 0 {hold_op1}
 vh_on2 on2_hold 0 {hold_on2}
 vh_op2 op2_hold 0 {hold_op2}
 vh_osc_n osc_n_hold 0 {hold_osc_n}
 vh_osc_p osc_p_hold 0 {hold_osc_p}
-ron1 on1 on1_hold 1e12
-rop1 op1 op1_hold 1e12
-ron2 on2 on2_hold 1e12
-rop2 op2 op2_hold 1e12
-rosc_n osc_n osc_n_hold 1e12
-rosc_p osc_p osc_p_hold 1e12
+ron1 on1 on1_hold 1e-3
+rop1 op1 op1_hold 1e-3
+ron2 on2 on2_hold 1e-3
+rop2 op2 op2_hold 1e-3
+rosc_n osc_n osc_n_hold 1e-3
+rosc_p osc_p osc_p_hold 1e-3
 
-* tail3 is shorted to ground for noise in the second analysis only; the capacitor leaves its bias alone
+* tail3 is shorted to ground for noise in the second analysis only; the capacitor leaves its bias alone,
+* and the 1 GOhm gives its node a dc path
 rtail tail3 tail3_short 1e12
 vh_tail tail3_short tail3_cap 0
 ctail tail3_cap 0 1
+rtail_dc tail3_cap 0 1e9
 
 * the held currents as voltages, 1 V per A
 hout out_osc 0 vh_osc_p 1
@@ -79,13 +80,6 @@ option sparse
 option itl1=1000
 set filetype=ascii
 
-op
-alter ron1 = 1e-3
-alter rop1 = 1e-3
-alter ron2 = 1e-3
-alter rop2 = 1e-3
-alter rosc_n = 1e-3
-alter rosc_p = 1e-3
 noise v(out_osc) vctrl dec 1 1e4 1e7 1
 setplot previous
 write cycle_out.raw
