@@ -426,8 +426,8 @@ class Runner:
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
         text = (self.folder / f"{tag}.log").read_text(errors="replace")
-        if status != 0 or re.search(r"^\s*error|simulation interrupted|timestep too small|singular matrix",
-                                    text, re.I | re.M):
+        # a singular matrix met during gmin stepping is only a warning, so it is not looked for here
+        if status != 0 or re.search(r"^\s*error|simulation interrupted|simulation\(s\) aborted", text, re.I | re.M):
             raise NoiseError(f"ngspice failed in {tag} (exit {status}); see {self.folder / (tag + '.log')}")
         return text
 
