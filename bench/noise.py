@@ -698,6 +698,7 @@ def estimate(folder, header, cells, params, lock, plot_path, command, started):
     info = {
         "f_carrier": f_carrier, "f_ring": 1 / isf_out["period"], "vctrl": lock["vctrl"], "trim": lock["trim"],
         "swing": swing, "bandwidth": bandwidth, "peaking": peaking, "cpu_s": runner.cpu,
+        "loop_from": params.get("loop_from", "the parameter file"),
         "isf_out": isf_out, "isf_tail": isf_tail, "terms": terms, "vi_bias": vi_bias, "kvco": values["kvco"],
         "edge_jitter": {name: jitter for name, (_, jitter) in edge_noise.items()},
     }
@@ -733,8 +734,8 @@ def report(total, result):
     print("note: the frozen points of the cycle run with the HBT self-heating off, at the corner's temperature")
     print(f"note: ring at {info['f_ring'] / 1e9:.4f} GHz against {info['f_carrier'] / 1e9:.4f} GHz, "
           f"trim {info['trim']}, vctrl {info['vctrl']:.4f} V, differential swing {info['swing']:.3f} V")
-    print(f"note: loop bandwidth {info['bandwidth'] / 1e6:.2f} MHz, peaking {info['peaking']:.2f} dB "
-          "(from the parameter file, for this budget only)")
+    print(f"note: loop bandwidth {info['bandwidth'] / 1e6:.2f} MHz, peaking {info['peaking']:.2f} dB, "
+          f"with loop values from {info['loop_from']} (for this budget only)")
     edges_fs = ", ".join(f"{name} {jitter * 1e15:.0f} fs" for name, jitter in info["edge_jitter"].items())
     print(f"note: edge noise {edges_fs} rms a reference cycle, from input-referred noise up to 0.35 over a "
           f"{EDGE_TIME * 1e12:.0f} ps input edge; the CML divider cells and the PFD flops are not in this total")
@@ -788,7 +789,7 @@ def main():
             params = {**NOMINAL, "corner": args.corner, "loop_from": "the plan's nominal values",
                       "kvco_hz_per_v": NOMINAL["kvco_over_n_hz_per_v"] * N_DIVIDE}
             total, result = estimate(folder, header, cells, params, lock, args.plot, command, started)
-            result["info"]["cpu_s"] += runner.cpu
+            print(f"note: the lock point search took {runner.cpu:.0f} CPU s of ngspice, not counted below")
     except NoiseError as problem:
         print(f"noise budget failed: {problem}", file=sys.stderr)
         sys.exit(1)
