@@ -14,7 +14,6 @@ import resource
 import shutil
 import subprocess
 import sys
-import time
 
 import numpy as np
 from scipy.integrate import trapezoid
@@ -31,7 +30,7 @@ N_DIVIDE = 30
 BAND = 15
 F_LOW = 1e4
 F_HIGH = 5e7
-LEAF_CELLS = ["bias", "vi", "bandbank", "ring", "pump", "filter", "tcc", "refbuf", "lvlshift"]
+LEAF_CELLS = ["bias", "vi", "bandbank", "ring", "pump", "tcc", "refbuf", "lvlshift"]
 
 # kicks: 24 into a stage output and 10 into a stage tail, five cycles apart
 KICKS_OUT = 24
@@ -607,6 +606,7 @@ def run_loop_blocks(runner, vctrl, temperature, values):
     """Current noise of the pump (both sources on) into vctrl and of the TCC into cz, at the lock point."""
     runner.run("loop_blocks", point_params({"vctrl_v": vctrl}))
     result = {}
+    # the bias block is counted with each block, although its share mostly cancels between the halves
     for name, prefix in (("pump", "xpump"), ("tcc", "xtcc")):
         frequency, totals = device_noise(read_noise(runner.folder / f"loop_{name}.raw"))
         density = sum(d for path, d in totals.items() if path.split(".")[0] in (prefix, "xbias"))
@@ -649,13 +649,12 @@ def budget(folder, header, cells, params, plot_path=None, command=None):
     if params is None:
         raise NoiseError("the bench path needs the parameter file")
     check_cells(cells)
-    started = time.process_time()
     lock = lock_point_from_fit(params)
     params = {**params, "kvco_hz_per_v": lock["kvco"]}
-    return estimate(folder, header, cells, params, lock, plot_path, command, started)
+    return estimate(folder, header, cells, params, lock, plot_path, command)
 
 
-def estimate(folder, header, cells, params, lock, plot_path, command, started):
+def estimate(folder, header, cells, params, lock, plot_path, command):
     values = loop_values(params)
     temperature = header_value(header, r"^\s*\.temp\s+([-+0-9.eE]+)", ".temp")
     runner = Runner(folder, header, cells)
@@ -765,37 +764,6 @@ def plot(path, frequency, spectra, total, corner, loop_from, command):
     plt.close(figure)
 
 
-def main():
-    parser = argparse.ArgumentParser(description="phase noise and jitter budget of the locked loop")
-    parser.add_argument("--corner", default="slow")
-    parser.add_argument("--params", help="the model parameter file; without it the plan's nominal loop is used")
-    parser.add_argument("--plot", help="write the phase noise by source to this PNG")
-    parser.add_argument("--folder", help="run folder (default build/noise/CORNER)")
-    args = parser.parse_args()
-    command = "python3 bench/noise.py " + " ".join(sys.argv[1:])
-    try:
-        header = corner_header(args.corner)
-        cells = "\n".join((ROOT / "analog" / f"{cell}.sp").read_text() for cell in LEAF_CELLS)
-        check_cells(cells)
-        folder = pathlib.Path(args.folder) if args.folder else ROOT / "build" / "noise" / args.corner
-        started = time.process_time()
-        if args.params:
-            params = json.loads(pathlib.Path(args.params).read_text())
-            total, result = budget(folder, header, cells, params, args.plot, command)
-        else:
-            print("note: no parameter file, so the loop uses the plan's nominal values and a measured lock point")
-            runner = Runner(folder, header, cells)
-            lock = tune_lock_point(runner)
-            params = {**NOMINAL, "corner": args.corner, "loop_from": "the plan's nominal values",
-                      "kvco_hz_per_v": NOMINAL["kvco_over_n_hz_per_v"] * N_DIVIDE}
-            total, result = estimate(folder, header, cells, params, lock, args.plot, command, started)
-            print(f"note: the lock point search took {runner.cpu:.0f} CPU s of ngspice, not counted below")
-    except NoiseError as problem:
-        print(f"noise budget failed: {problem}", file=sys.stderr)
-        sys.exit(1)
-    report(total, result)
-
-
 def tune_lock_point(runner):
     """Trim and vctrl for band 15 at N = 30 from short runs of the ring, for runs by hand without a fit."""
     aim = 32e8
@@ -815,7 +783,8 @@ def tune_lock_point(runner):
         tried[candidate] = measure(candidate, 0.6)
         if tried[candidate] < aim:
             trim = candidate
-    tried.setdefault(trim, measure(trim, 0.6) if trim not in tried else tried[trim])
+    if trim not in tried:
+        tried[trim] = measure(trim, 0.6)
     trim = min(sorted(tried), key=lambda t: abs(tried[t] - aim))
     low, high = measure(trim, 0.35), measure(trim, 0.85)
     if not (low < target < high):
@@ -823,6 +792,36 @@ def tune_lock_point(runner):
                          f"not {target / 1e9:.2f} GHz")
     vctrl = 0.35 + 0.5 * math.log(target / low) / math.log(high / low)
     return {"trim": trim, "vctrl": vctrl, "kvco": 0.0, "f": target}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="phase noise and jitter budget of the locked loop")
+    parser.add_argument("--corner", default="slow")
+    parser.add_argument("--params", help="the model parameter file; without it the plan's nominal loop is used")
+    parser.add_argument("--plot", help="write the phase noise by source to this PNG")
+    parser.add_argument("--folder", help="run folder (default build/noise/CORNER)")
+    args = parser.parse_args()
+    command = "python3 bench/noise.py " + " ".join(sys.argv[1:])
+    try:
+        header = corner_header(args.corner)
+        cells = "\n".join((ROOT / "analog" / f"{cell}.sp").read_text() for cell in LEAF_CELLS)
+        check_cells(cells)
+        folder = pathlib.Path(args.folder) if args.folder else ROOT / "build" / "noise" / args.corner
+        if args.params:
+            params = json.loads(pathlib.Path(args.params).read_text())
+            total, result = budget(folder, header, cells, params, args.plot, command)
+        else:
+            print("note: no parameter file, so the loop uses the plan's nominal values and a measured lock point")
+            runner = Runner(folder, header, cells)
+            lock = tune_lock_point(runner)
+            params = {**NOMINAL, "corner": args.corner, "loop_from": "the plan's nominal values",
+                      "kvco_hz_per_v": NOMINAL["kvco_over_n_hz_per_v"] * N_DIVIDE}
+            total, result = estimate(folder, header, cells, params, lock, args.plot, command)
+            print(f"note: the lock point search took {runner.cpu:.0f} CPU s of ngspice, not counted below")
+    except NoiseError as problem:
+        print(f"noise budget failed: {problem}", file=sys.stderr)
+        sys.exit(1)
+    report(total, result)
 
 
 if __name__ == "__main__":
