@@ -54,3 +54,31 @@ def test_missing_or_bad_loop_values_fail():
         noise.loop_values({**params, "kvco_hz_per_v": -1.0})
     with pytest.raises(noise.NoiseError):
         noise.loop_values({**params, "pump": {"icp_up_a": "250u", "icp_dn_a": 250e-6}})
+
+
+def synthetic_fit():
+    # f = 1e8 (25 iu / 1 uA) at trim 0, with iu rising linearly from 1 to 1.5 uA over the window
+    return {"f_ref_hz": 1e8, "vmid_v": 0.6,
+            "vco": {"gamma": 1.0, "scale_hz": 1e8, "iu_a": [[0.35, 1.0e-6], [0.85, 1.5e-6]],
+                    "trim_gain": [1.0 + 0.1 * t for t in range(16)], "band_units": [10.0 + b for b in range(16)]}}
+
+
+def test_lock_point_from_the_fit():
+    lock = noise.lock_point_from_fit(synthetic_fit())
+    # band 15 at vmid: 25 iu(0.6) = 31.25 uA at trim 0, so trim 0 is nearest 3.2 GHz (3.125 GHz)
+    assert lock["trim"] == 0
+    # 3.0 GHz needs iu = 1.2 uA, at 0.55 V, and Kvco = 25 * 1 uA/V * 1e8 / 1 uA = 2.5 GHz/V
+    assert lock["vctrl"] == pytest.approx(0.55, abs=1e-3)
+    assert lock["kvco"] == pytest.approx(2.5e9, rel=0.01)
+
+
+def test_a_fit_that_misses_the_lock_point_fails():
+    fit = synthetic_fit()
+    fit["vco"]["scale_hz"] = 1e7
+    with pytest.raises(noise.NoiseError):
+        noise.lock_point_from_fit(fit)
+    del fit["vco"]["gamma"]
+    with pytest.raises(noise.NoiseError):
+        noise.lock_point_from_fit(fit)
+    with pytest.raises(noise.NoiseError):
+        noise.budget("unused", "", "", None)
