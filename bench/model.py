@@ -1,0 +1,633 @@
+#!/usr/bin/env python3
+"""Characterisation of the blocks at one corner, the fitted model parameters and the model's figures.
+
+Run by the sign-off tool as the command bench `model`, or by hand at the typical corner:
+    python3 bench/model.py
+bench/loop.py imports characterise() for the behavioural oscillator and dividers of its settling run.
+"""
+import json
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from measure import edges, raw  # noqa: E402
+
+DECK_FOLDER = ROOT / "bench" / "char"
+UPPER_FILES = ["analog/divchain.sp"]
+LEAF_CELLS = ["bias", "refbuf", "vi", "bandbank", "ring", "div2", "div23", "lvlshift", "pfd", "pump", "filter",
+              "tcc", "vmidbuf", "outbuf", "retime"]
+PORTS = {
+    "vi": ["vctrl", "vmid", "i_b", "trim0", "trim1", "trim2", "trim3", "iu", "vdd", "vcc", "vss"],
+    "vmidbuf": ["vmid", "i_b", "vmid_buf", "vdd", "vcc", "vss"],
+}
+F_REF = 1e8
+PHASE_OK_WINDOW = 1e-9
+COLD, HOT = -40.0, 125.0
+PRESET_BAND = 5e-3
+PARALLEL = 2
+# The kit's HBT self-heating network makes the operating point hang on the shunt conductance of every node,
+# so a deck whose operating point fails is run again with the next value.
+SHUNTS = ["1e9", "1e10", "1e11", "1e8"]
+OP_FAILED = re.compile(r"operating point could not be simulated|Transient op failed|DC solution failed", re.I)
+
+# long runs first, so the two ngspice processes finish together
+JOBS = [
+    ("vco", "vco.sp", None),
+    ("cold", "drift.sp", COLD),
+    ("hot", "drift.sp", HOT),
+    ("filter", "filter.sp", None),
+    ("divider", "divider.sp", None),
+    ("tcc", "tcc.sp", None),
+    ("pfd", "pfd.sp", None),
+    ("pump", "pump.sp", None),
+]
+
+TYPICAL_HEADER = """\
+* tt
+.lib {models}/cornerMOSlv.lib mos_tt
+.lib {models}/cornerMOShv.lib mos_tt
+.lib {models}/cornerRES.lib res_typ
+.lib {models}/cornerCAP.lib cap_typ
+.lib {models}/cornerHBT.lib hbt_typ
+.lib {models}/cornerDIO.lib dio_tt
+.option seed=1
+.temp 27
+.param vdd=1.2
+.param vcc=2.5
+"""
+
+
+class CharacterisationError(RuntimeError):
+    pass
+
+
+def fail(message):
+    print(message, file=sys.stderr)
+    sys.exit(1)
+
+
+def kit_root():
+    return pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+
+
+def stdcell_library():
+    return (kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice").read_text()
+
+
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)(.*?)$(.*?)^\.ends.*?$", re.I | re.M | re.S)
+
+
+def subcircuits(text):
+    """Name (lower case) to (ports, whole text) of every subcircuit, continuation lines joined."""
+    found = {}
+    for match in SUBCKT.finditer(text):
+        head = match.group(2)
+        body = match.group(3)
+        continued = re.match(r"((?:\n\+[^\n]*)*)", body)
+        head += " " + continued.group(1).replace("\n+", " ")
+        ports = [word.lower() for word in head.split() if "=" not in word]
+        found[match.group(1).lower()] = (ports, match.group(0))
+    return found
+
+
+def without_repeats(text):
+    """The sign-off netlist carries a kit cell once for every block that uses it; keep one of equal copies."""
+    seen = {}
+    kept = []
+    last = 0
+    for match in SUBCKT.finditer(text):
+        name = match.group(1).lower()
+        body = match.group(0)
+        kept.append(text[last:match.start()])
+        last = match.end()
+        if name in seen:
+            if seen[name] != body:
+                raise CharacterisationError(f"two different subcircuits named {match.group(1)} in the netlist")
+            continue
+        seen[name] = body
+        kept.append(body)
+    kept.append(text[last:])
+    return "".join(kept)
+
+
+def check_cells(text):
+    """Every leaf block the decks place, with the shared ports."""
+    found = subcircuits(text)
+    missing = [name for name in LEAF_CELLS if name not in found]
+    if missing:
+        raise CharacterisationError(f"not built yet: the netlist has no {', '.join(missing)}")
+    for name, ports in PORTS.items():
+        if found[name][0] != ports:
+            raise CharacterisationError(f"not built yet: {name} has ports {' '.join(found[name][0])}, "
+                                        f"the decks need {' '.join(ports)}")
+
+
+def deck_cells(text):
+    """The sign-off cells with repeats removed, the kit cells the decks and upper levels use, and the divider chain."""
+    text = without_repeats(text)
+    upper = "\n".join((ROOT / name).read_text() for name in UPPER_FILES)
+    sources = [text] + [path.read_text() for path in DECK_FOLDER.iterdir() if path.suffix in (".sp", ".inc")]
+    sources += [(ROOT / name).read_text() for name in UPPER_FILES]
+    wanted = set()
+    for source in sources:
+        for line in source.splitlines():
+            words = [word for word in re.split(r"[;$]", line)[0].split() if "=" not in word]
+            if len(words) > 1 and words[0][0] in "xX" and words[-1].lower().startswith("sg13g2_"):
+                wanted.add(words[-1].lower())
+    lacking = wanted - set(subcircuits(text))
+    extra = []
+    if lacking:
+        library = subcircuits(stdcell_library())
+        absent = sorted(lacking - set(library))
+        if absent:
+            raise CharacterisationError(f"kit cells not found in the kit library: {absent}")
+        extra = [library[name][1] for name in sorted(lacking)]
+    return "\n".join([text] + extra + [upper]) + "\n"
+
+
+def at_temperature(header, temp):
+    if temp is None:
+        return header
+    lines = [line for line in header.splitlines() if not re.match(r"\s*\.temp\b", line, re.I)]
+    return "\n".join(lines + [f".temp {temp:g}"]) + "\n"
+
+
+# run decks
+
+def run_decks(folder, header, cells, jobs=JOBS, parallel=PARALLEL):
+    """Each deck in its own folder under folder/char; returns the log text, CPU seconds and shunt of each job."""
+    base = pathlib.Path(folder) / "char"
+    if base.exists():
+        shutil.rmtree(base)
+    queue = []
+    for name, deck, temp in jobs:
+        where = base / name
+        where.mkdir(parents=True)
+        for source in DECK_FOLDER.iterdir():
+            if source.suffix in (".sp", ".inc"):
+                shutil.copy(source, where / source.name)
+        shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", where / ".spiceinit")
+        (where / "header.spice").write_text(at_temperature(header, temp))
+        (where / "cells.spice").write_text(cells)
+        queue.append((name, deck, where, 0))
+
+    environment = {**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
+    running = {}
+    results = {}
+    spent = {}
+    while queue or running:
+        while queue and len(running) < parallel:
+            name, deck, where, attempt = queue.pop(0)
+            set_shunt(where, SHUNTS[attempt])
+            log = open(where / "run.log", "w")
+            process = subprocess.Popen(["ngspice", "-b", deck], cwd=where, stdout=log, stderr=subprocess.STDOUT,
+                                       env=environment)
+            running[process.pid] = (name, deck, where, attempt, process, log)
+        pid, status, usage = os.wait4(-1, 0)
+        if pid not in running:
+            continue
+        name, deck, where, attempt, process, log = running.pop(pid)
+        log.close()
+        process.returncode = os.waitstatus_to_exitcode(status)
+        spent[name] = spent.get(name, 0.0) + usage.ru_utime + usage.ru_stime
+        text = (where / "run.log").read_text(errors="replace")
+        if OP_FAILED.search(text) and attempt + 1 < len(SHUNTS):
+            queue.insert(0, (name, deck, where, attempt + 1))
+            continue
+        results[name] = {"folder": where, "log": text, "cpu_s": spent[name], "shunt": SHUNTS[attempt]}
+        bad = re.search(r"^.*(\berror\b|simulation interrupted|timestep too small|fatal).*$", text, re.I | re.M)
+        if process.returncode != 0 or bad:
+            for other in running.values():
+                other[4].kill()
+            reason = bad.group(0).strip() if bad else f"exit {process.returncode}"
+            raise CharacterisationError(f"ngspice failed in {name}: {reason}; see {where / 'run.log'}")
+    return results
+
+
+def set_shunt(where, value):
+    for path in where.iterdir():
+        if path.suffix in (".sp", ".inc"):
+            path.write_text(re.sub(r"^\.option rshunt=\S+", f".option rshunt={value}", path.read_text(), flags=re.M))
+
+
+def char_lines(text, tag):
+    """Fields of every 'char TAG ...' line a deck printed."""
+    prefix = f"char {tag} "
+    return [line[len(prefix):].split() for line in text.splitlines() if line.startswith(prefix)]
+
+
+def numbers(rows, width, what):
+    try:
+        table = np.array([[float(value) for value in row] for row in rows], dtype=float)
+    except ValueError:
+        raise CharacterisationError(f"{what}: a value is not a number") from None
+    if table.size == 0 or table.ndim != 2 or table.shape[1] != width:
+        raise CharacterisationError(f"{what}: expected rows of {width} numbers, found {len(rows)} rows")
+    if not np.all(np.isfinite(table)):
+        raise CharacterisationError(f"{what}: a value is not finite")
+    return table
+
+
+def read_table(path, columns):
+    """Columns of a wrdata table with vector names in its first line."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise CharacterisationError(f"{path} is missing")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise CharacterisationError(f"{path}: no column {', '.join(missing)}")
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    table = numbers(rows, len(names), str(path))
+    return {name: table[:, names.index(name)] for name in columns}
+
+
+# oscillator
+
+def interpolate(table, x):
+    table = np.asarray(table, dtype=float)
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise CharacterisationError("table abscissa is not increasing")
+    if np.min(x) < table[0, 0] or np.max(x) > table[-1, 0]:
+        raise CharacterisationError(f"{x} lies outside the table ({table[0, 0]} to {table[-1, 0]})")
+    return np.interp(x, table[:, 0], table[:, 1])
+
+
+def code_weights(currents, first=1.0):
+    """Weights of 16 codes from their currents, scaled so that code 0 weighs first."""
+    currents = np.asarray(currents, dtype=float)
+    if currents.shape != (16,) or not np.all(np.isfinite(currents)) or np.any(currents <= 0):
+        raise CharacterisationError(f"expected 16 positive currents, got {currents}")
+    return first * currents / currents[0]
+
+
+def fit_vco(iu_table, trim_gain, band_units, points):
+    """gamma and scale_hz of f = scale_hz * (trim_gain * band_units * iu / 1 uA) ** gamma, and the worst error."""
+    points = np.asarray(points, dtype=float)
+    if points.ndim != 2 or points.shape[1] != 4 or points.shape[0] < 3:
+        raise CharacterisationError("need at least three frequency points of trim, band, vctrl, f")
+    trims = points[:, 0].astype(int)
+    bands = points[:, 1].astype(int)
+    if np.any(points[:, 3] <= 0):
+        raise CharacterisationError("a frequency point is not positive")
+    current = np.asarray(trim_gain)[trims] * np.asarray(band_units)[bands] * interpolate(iu_table, points[:, 2])
+    x = np.log(current / 1e-6)
+    y = np.log(points[:, 3])
+    if np.ptp(x) < 0.1:
+        raise CharacterisationError("the frequency points span too little current to fit the exponent")
+    gamma, offset = np.polyfit(x, y, 1)
+    scale = float(np.exp(offset))
+    model = scale * np.exp(gamma * x)
+    error = float(np.max(np.abs(model / points[:, 3] - 1)))
+    return float(gamma), scale, error
+
+
+def drift_per_kelvin(reference, cold, hot, t_cold=COLD, t_hot=HOT):
+    """Relative frequency change per kelvin at fixed codes; the point of largest magnitude is the worst."""
+    reference, cold, hot = (np.asarray(values, dtype=float) for values in (reference, cold, hot))
+    if not (reference.shape == cold.shape == hot.shape) or reference.size == 0:
+        raise CharacterisationError("drift needs the same points at both temperatures and at the corner")
+    if np.any(reference <= 0) or np.any(cold <= 0) or np.any(hot <= 0):
+        raise CharacterisationError("a drift frequency is not positive")
+    drifts = (hot - cold) / reference / (t_hot - t_cold)
+    return float(drifts[np.argmax(np.abs(drifts))]), drifts
+
+
+def frequency_points(text, what):
+    rows = char_lines(text, "f")
+    errors = char_lines(text, "error")
+    if errors:
+        raise CharacterisationError(f"{what}: {' '.join(errors[0])}")
+    return numbers(rows, 4, f"{what} frequency points")
+
+
+def oscillator(results):
+    text = results["vco"]["log"]
+    vmid = numbers(char_lines(text, "vmid"), 1, "vmid")[0, 0]
+    iu_table = numbers(char_lines(text, "iu"), 2, "v-to-i current")
+    if iu_table.shape[0] < 5:
+        raise CharacterisationError("fewer than five v-to-i points")
+    if np.any(np.diff(iu_table[:, 1]) <= 0):
+        raise CharacterisationError("the v-to-i current does not rise with vctrl")
+    trims = numbers(char_lines(text, "trim"), 2, "trim currents")
+    tails = numbers(char_lines(text, "tail"), 2, "band currents")
+    for table, what in ((trims, "trim"), (tails, "band")):
+        if sorted(table[:, 0].astype(int).tolist()) != list(range(16)):
+            raise CharacterisationError(f"{what} currents do not cover codes 0 to 15")
+    trim_gain = code_weights(trims[np.argsort(trims[:, 0]), 1])
+    band_units = code_weights(tails[np.argsort(tails[:, 0]), 1], first=10.0)
+    points = frequency_points(text, "vco")
+    gamma, scale, error = fit_vco(iu_table, trim_gain, band_units, points)
+
+    # drift at the codes both temperature runs share with the corner run
+    cold = frequency_points(results["cold"]["log"], "cold")
+    hot = frequency_points(results["hot"]["log"], "hot")
+    if cold.shape != hot.shape or not np.array_equal(cold[:, :3], hot[:, :3]):
+        raise CharacterisationError("the cold and hot runs hold different points")
+    reference = []
+    for trim, band, vctrl, _ in cold:
+        match = np.flatnonzero((points[:, 0] == trim) & (points[:, 1] == band) & np.isclose(points[:, 2], vctrl))
+        if match.size != 1:
+            raise CharacterisationError(f"no corner point at trim {trim:g}, band {band:g}, vctrl {vctrl:g}")
+        reference.append(points[match[0], 3])
+    drift, drifts = drift_per_kelvin(reference, cold[:, 3], hot[:, 3])
+
+    vco = {"gamma": gamma, "scale_hz": scale, "iu_a": iu_table.tolist(), "trim_gain": trim_gain.tolist(),
+           "band_units": band_units.tolist(), "drift_per_k": drift, "f_check_hz": points.tolist(),
+           "fit_error": error, "drift_points": [[*row[:3], value] for row, value in zip(cold.tolist(), drifts)]}
+    return vmid, vco
+
+
+# divider and pfd
+
+def trace_back(t_end, stages, limit=2e-9):
+    """Walk back from an edge at t_end through the latest earlier edge of each stage; the total delay."""
+    t = t_end
+    for name, times in stages:
+        earlier = np.asarray(times)[np.asarray(times) < t]
+        if earlier.size == 0 or t - earlier[-1] > limit:
+            raise CharacterisationError(f"no {name} edge within {limit * 1e9:g} ns before {t:.4g} s")
+        t = earlier[-1]
+    return t_end - t
+
+
+def divider_delay(data, vdd, ratio=30):
+    t = data["time"]
+    osc = data["v(osc_p)"] - data["v(osc_n)"]
+    osc_edges = edges.crossings(t, osc, 0.0, "rise")
+    div_edges = edges.crossings(t, data["v(div)"], vdd / 2, "rise")
+    div_edges = div_edges[div_edges > t[-1] / 2]
+    if osc_edges.size < 10 or div_edges.size < 1:
+        raise CharacterisationError("the divider run has too few edges")
+    period = float(np.median(np.diff(osc_edges)))
+    previous = edges.crossings(t, data["v(div)"], vdd / 2, "rise")
+    previous = previous[previous < div_edges[0] - period]
+    if previous.size == 0 or abs((div_edges[0] - previous[-1]) / period - ratio) > 0.1:
+        raise CharacterisationError(f"the divider does not divide by {ratio}")
+    stages = [("m1 rise", edges.crossings(t, data["v(xdiv.m1_p)"] - data["v(xdiv.m1_n)"], 0.0, "rise")),
+              ("c1 fall", edges.crossings(t, data["v(xdiv.c1_p)"] - data["v(xdiv.c1_n)"], 0.0, "fall")),
+              ("oscillator rise", osc_edges)]
+    return trace_back(div_edges[0], stages)
+
+
+def pulse_widths(t, v, level, after):
+    rises = edges.crossings(t, v, level, "rise")
+    falls = edges.crossings(t, v, level, "fall")
+    widths = []
+    for rise in rises[rises > after]:
+        later = falls[falls > rise]
+        if later.size:
+            widths.append(later[0] - rise)
+    return np.array(widths)
+
+
+def reset_pulse(data, vdd, after=10e-9):
+    t = data["time"]
+    up = pulse_widths(t, data["v(up)"], vdd / 2, after)
+    dn = pulse_widths(t, data["v(dn)"], vdd / 2, after)
+    if up.size < 2 or dn.size < 2:
+        raise CharacterisationError("the pfd run has fewer than two up and down pulses")
+    if np.any(up > 2e-9) or np.any(dn > 2e-9):
+        raise CharacterisationError("a pfd pulse with aligned edges is longer than 2 ns")
+    return float((np.mean(up) + np.mean(dn)) / 2), float(np.mean(up)), float(np.mean(dn))
+
+
+def pulse_charge(data, vdd, period=10e-9):
+    """Up and down current from the charge of a lone pulse in each of the first two cycles, less the third."""
+    t = data["time"]
+    current = data["i(vhold)"]
+    if t[-1] < 3 * period * 0.999:
+        raise CharacterisationError("the pump run is shorter than three cycles")
+    charges = []
+    for cycle in range(3):
+        inside = (t >= cycle * period) & (t <= (cycle + 1) * period)
+        charges.append(np.trapezoid(current[inside], t[inside]))
+    up = pulse_widths(t, data["v(up)"], vdd / 2, 0.0)
+    down = pulse_widths(t, data["v(dn)"], vdd / 2, 0.0)
+    if up.size != 1 or down.size != 1:
+        raise CharacterisationError("the pump run needs exactly one up and one down pulse")
+    icp_up = (charges[0] - charges[2]) / up[0]
+    icp_dn = (charges[2] - charges[1]) / down[0]
+    if icp_up <= 0 or icp_dn <= 0:
+        raise CharacterisationError("a pump current has the wrong sign")
+    return float(icp_up), float(icp_dn)
+
+
+def pump_currents(folder, vdd, vmid=0.6):
+    window = []
+    for vctrl, name in ((0.35, "pump_035.raw"), (0.6, "pump_060.raw"), (0.85, "pump_085.raw")):
+        window.append([vctrl, *pulse_charge(raw.read_raw(folder / name), vdd)])
+    window = np.array(window)
+    return (float(np.interp(vmid, window[:, 0], window[:, 1])), float(np.interp(vmid, window[:, 0], window[:, 2])),
+            window.tolist())
+
+
+# tcc and filter
+
+def single_pole(frequency, ratio):
+    """Gain and time constant of ratio = gain / (1 + j 2 pi f tau), fitted over every point."""
+    frequency = np.asarray(frequency, dtype=float)
+    ratio = np.asarray(ratio, dtype=complex)
+    omega = 2 * np.pi * frequency
+    # ratio (1 + j omega tau) = gain is linear in gain and tau
+    matrix = np.column_stack([np.ones_like(omega), -1j * omega * ratio])
+    matrix = np.vstack([matrix.real, matrix.imag])
+    target = np.concatenate([ratio.real, ratio.imag])
+    (gain, tau), *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    return float(gain), float(tau)
+
+
+def tcc_values(ac, tran, offsets, vmid=0.6):
+    frequency = ac["frequency"]
+    vin = ac["in_re"] + 1j * ac["in_im"]
+    fast = ac["fast_re"] + 1j * ac["fast_im"]
+    slow = ac["slow_re"] + 1j * ac["slow_im"]
+    out = ac["out_re"] + 1j * ac["out_im"]
+
+    # comparator up to where its lag reaches 45 degrees; higher poles and the branch coupling spoil the fit above
+    ratio = -out / (fast - slow)
+    lag_angle = -np.unwrap(np.angle(ratio))
+    beyond = np.flatnonzero(lag_angle > np.pi / 4)
+    last = beyond[0] if beyond.size else frequency.size
+    band = np.arange(frequency.size) < last
+    if np.count_nonzero(band) < 4:
+        raise CharacterisationError("the tcc comparator lags 45 degrees within four points of the sweep start")
+    g, lag = single_pole(frequency[band], ratio[band])
+
+    # branch time constants over the loop's band, below the comparator's coupling into the slow node
+    low = frequency <= 1e7
+    _, tau_f = single_pole(frequency[low], fast[low] / vin[low])
+    low = frequency <= 2e6
+    _, tau_s = single_pole(frequency[low], slow[low] / vin[low])
+
+    # clip on the plateaus of both steps
+    difference = tran["v(xtcc.fast)"] - tran["v(xtcc.slow)"]
+    current = tran["i(vcz)"]
+    high = difference > 0.15
+    low = difference < -0.15
+    if np.count_nonzero(high) < 10 or np.count_nonzero(low) < 10:
+        raise CharacterisationError("the tcc steps never reach 150 mV of branch difference")
+    clip_sink = -float(np.median(current[high]))
+    clip_source = float(np.median(current[low]))
+
+    offsets = numbers(offsets, 2, "tcc offset")
+    at_mid = offsets[np.argmin(np.abs(offsets[:, 0] - vmid))]
+    return {"g_s": g, "lag_s": lag, "tau_f_s": tau_f, "tau_s_s": tau_s,
+            "clip_a": min(clip_sink, clip_source), "clip_sink_a": clip_sink, "clip_source_a": clip_source,
+            "offset_v": float(at_mid[1] / g), "offset_a": offsets.tolist()}
+
+
+def filter_values(ac):
+    """Rz, Cz and Cp of Y = s Cp + s Cz / (1 + s Rz Cz), fitted over the whole sweep."""
+    from scipy.optimize import least_squares
+
+    omega = 2 * np.pi * ac["frequency"]
+    voltage = ac["in_re"] + 1j * ac["in_im"]
+    admittance = -(ac["i_re"] + 1j * ac["i_im"]) / voltage
+    total = admittance[0].imag / omega[0]
+    top = admittance[-1]
+    if total <= 0 or top.real <= 0:
+        raise CharacterisationError("the filter admittance is not that of Rz, Cz and Cp")
+    first = [np.log(1 / top.real), np.log(total * 0.5), np.log(total * 0.5)]
+
+    def residual(logs):
+        rz, cz, cp = np.exp(logs)
+        s = 1j * omega
+        model = s * cp + s * cz / (1 + s * rz * cz)
+        error = (model - admittance) / np.abs(admittance)
+        return np.concatenate([error.real, error.imag])
+
+    fit = least_squares(residual, first)
+    rz, cz, cp = np.exp(fit.x)
+    worst = float(np.max(np.abs(residual(fit.x))))
+    return {"rz_ohm": float(rz), "cz_f": float(cz), "cp_f": float(cp), "fit_error": worst}
+
+
+def settle_time(data, start, band=PRESET_BAND, nodes=("v(vctrl)", "v(cz)", "v(xtcc.fast)", "v(xtcc.slow)")):
+    """Time from start until every node stays within band of its final value."""
+    t = data["time"]
+    last = start
+    for node in nodes:
+        v = data[node]
+        outside = np.flatnonzero(np.abs(v - v[-1]) > band)
+        if outside.size:
+            last = max(last, t[min(outside[-1] + 1, t.size - 1)])
+    if last > start + 0.8 * (t[-1] - start):
+        raise CharacterisationError(f"the preset nodes do not settle within {band * 1e3:g} mV by the end of the run")
+    return float(last - start)
+
+
+def preset_settling(folder, vdd):
+    times = []
+    for name in ("preset_low.raw", "preset_high.raw"):
+        data = raw.read_raw(folder / name)
+        start = edges.crossings(data["time"], data["v(preset)"], vdd / 2, "rise")
+        if start.size != 1:
+            raise CharacterisationError(f"{name}: preset does not rise exactly once")
+        times.append(settle_time(data, start[0]))
+    return max(times), times
+
+
+# whole characterisation
+
+def characterise(folder, header, cells, corner, vdd=None):
+    """Run every characterisation deck at the corner of header and return the model parameters."""
+    folder = pathlib.Path(folder)
+    check_cells(cells)
+    if vdd is None:
+        match = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", header, re.M)
+        if not match:
+            raise CharacterisationError("the header sets no vdd")
+        vdd = float(match.group(1))
+    results = run_decks(folder, header, deck_cells(cells))
+
+    vmid, vco = oscillator(results)
+    divider = divider_delay(raw.read_raw(results["divider"]["folder"] / "divider.raw"), vdd)
+    reset, up_width, down_width = reset_pulse(raw.read_raw(results["pfd"]["folder"] / "pfd.raw"), vdd)
+    icp_up, icp_dn, icp_window = pump_currents(results["pump"]["folder"], vdd, vmid)
+    tcc_folder = results["tcc"]["folder"]
+    tcc = tcc_values(read_table(tcc_folder / "tcc_ac.txt", ["frequency", "in_re", "in_im", "fast_re", "fast_im",
+                                                             "slow_re", "slow_im", "out_re", "out_im"]),
+                     raw.read_raw(tcc_folder / "tcc_tran.raw"), char_lines(results["tcc"]["log"], "offset"), vmid)
+    filter_folder = results["filter"]["folder"]
+    loop_filter = filter_values(read_table(filter_folder / "filter_ac.txt", ["frequency", "in_re", "in_im", "i_re",
+                                                                             "i_im"]))
+    settle, settle_cases = preset_settling(filter_folder, vdd)
+
+    return {
+        "corner": corner, "f_ref_hz": F_REF, "vmid_v": vmid, "vco": vco,
+        "divider": {"delay_s": divider},
+        "pfd": {"reset_pulse_s": reset, "up_pulse_s": up_width, "dn_pulse_s": down_width,
+                "phase_ok_window_s": PHASE_OK_WINDOW},
+        "pump": {"icp_up_a": icp_up, "icp_dn_a": icp_dn, "icp_window_a": icp_window},
+        "filter": loop_filter, "tcc": tcc,
+        "preset": {"settle_s": settle, "settle_from_rails_s": settle_cases},
+        "cpu_s": {name: result["cpu_s"] for name, result in results.items()},
+    }
+
+
+# model bench
+
+def setup_folder():
+    """Run folder, header and cells: the sign-off tool's, or the typical corner's built here."""
+    if os.environ.get("SIGNOFF_DIR"):
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        return folder, header, cells, os.environ.get("SIGNOFF_CORNER", "")
+    folder = ROOT / "build" / "model" / "tt"
+    folder.mkdir(parents=True, exist_ok=True)
+    header = TYPICAL_HEADER.format(models=kit_root() / "libs.tech" / "ngspice" / "models")
+    cells = "\n".join((ROOT / "analog" / f"{cell}.sp").read_text() for cell in LEAF_CELLS
+                      if (ROOT / "analog" / f"{cell}.sp").exists())
+    return folder, header, cells, "tt"
+
+
+def summary(params):
+    vco = params["vco"]
+    tcc = params["tcc"]
+    loop_filter = params["filter"]
+    print(f"note: vco gamma {vco['gamma']:.3f}, scale {vco['scale_hz'] / 1e9:.4f} GHz, worst fit error "
+          f"{vco['fit_error'] * 100:.2f}% over {len(vco['f_check_hz'])} points")
+    print(f"note: trim gain 15/0 {vco['trim_gain'][15]:.3f}, band units 15 {vco['band_units'][15]:.2f}, "
+          f"drift {vco['drift_per_k'] * 1e6:.0f} ppm/K")
+    print(f"note: icp up {params['pump']['icp_up_a'] * 1e6:.1f} uA, down {params['pump']['icp_dn_a'] * 1e6:.1f} uA, "
+          f"pfd reset pulse {params['pfd']['reset_pulse_s'] * 1e12:.0f} ps, divider delay "
+          f"{params['divider']['delay_s'] * 1e12:.0f} ps")
+    print(f"note: rz {loop_filter['rz_ohm']:.0f} Ohm, cz {loop_filter['cz_f'] * 1e12:.2f} pF, "
+          f"cp {loop_filter['cp_f'] * 1e12:.2f} pF")
+    print(f"note: tcc g {tcc['g_s'] * 1e3:.3f} mS, lag {tcc['lag_s'] * 1e9:.2f} ns, clip {tcc['clip_a'] * 1e6:.1f} uA, "
+          f"tau_f {tcc['tau_f_s'] * 1e9:.2f} ns, tau_s {tcc['tau_s_s'] * 1e6:.3f} us, offset "
+          f"{tcc['offset_v'] * 1e3:.2f} mV")
+    print(f"note: preset settles in {params['preset']['settle_s'] * 1e9:.0f} ns, vmid {params['vmid_v']:.4f} V")
+
+
+def main():
+    folder, header, cells, corner = setup_folder()
+    start = time.time()
+    try:
+        params = characterise(folder, header, cells, corner)
+    except CharacterisationError as error:
+        fail(str(error))
+    (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
+    cpu = sum(params["cpu_s"].values())
+    print(f"char_cpu_s = {cpu:.1f}")
+    print(f"note: characterisation took {time.time() - start:.0f} s of wall time, ngspice "
+          + ", ".join(f"{name} {seconds:.0f}" for name, seconds in params["cpu_s"].items()) + " CPU s")
+    summary(params)
+    fail("not built yet: the model runner is not merged, so no loop figure is made")
+
+
+if __name__ == "__main__":
+    main()
