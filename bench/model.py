@@ -5,6 +5,7 @@ Run by the sign-off tool as the command bench `model`, or by hand at the typical
     python3 bench/model.py
 bench/loop.py imports characterise() for the behavioural oscillator and dividers of its settling run.
 """
+import importlib.util
 import json
 import os
 import pathlib
@@ -34,6 +35,7 @@ F_REF = 1e8
 PHASE_OK_WINDOW = 1e-9
 COLD, HOT = -40.0, 125.0
 PRESET_BAND = 5e-3
+PRESET_NODES = ("v(vctrl)", "v(cz)", "v(xtcc.fast)", "v(xtcc.slow)")
 PARALLEL = 2
 # The kit's HBT self-heating network makes the operating point hang on the shunt conductance of every node,
 # so a deck whose operating point fails is run again with the next value.
@@ -514,7 +516,7 @@ def filter_values(ac):
     return {"rz_ohm": float(rz), "cz_f": float(cz), "cp_f": float(cp), "fit_error": worst}
 
 
-def settle_time(data, start, band=PRESET_BAND, nodes=("v(vctrl)", "v(cz)", "v(xtcc.fast)", "v(xtcc.slow)")):
+def settle_time(data, start, band=PRESET_BAND, nodes=PRESET_NODES):
     """Time from start until every node stays within band of its final value."""
     t = data["time"]
     last = start
@@ -528,15 +530,23 @@ def settle_time(data, start, band=PRESET_BAND, nodes=("v(vctrl)", "v(cz)", "v(xt
     return float(last - start)
 
 
-def preset_settling(folder, vdd):
+def preset_settling(folder, vdd, band=PRESET_BAND):
+    """Worst time to within band of the final value, and the time constant that gives it from the worst start."""
     times = []
+    constants = []
     for name in ("preset_low.raw", "preset_high.raw"):
         data = raw.read_raw(folder / name)
         start = edges.crossings(data["time"], data["v(preset)"], vdd / 2, "rise")
         if start.size != 1:
             raise CharacterisationError(f"{name}: preset does not rise exactly once")
-        times.append(settle_time(data, start[0]))
-    return max(times), times
+        settle = settle_time(data, start[0], band)
+        first = np.searchsorted(data["time"], start[0])
+        error = max(abs(data[node][first] - data[node][-1]) for node in PRESET_NODES)
+        if error <= band:
+            raise CharacterisationError(f"{name}: the preset nodes start within {band * 1e3:g} mV of V_mid")
+        times.append(settle)
+        constants.append(settle / np.log(error / band))
+    return max(times), max(constants), times
 
 
 # whole characterisation
@@ -563,16 +573,18 @@ def characterise(folder, header, cells, corner, vdd=None):
     filter_folder = results["filter"]["folder"]
     loop_filter = filter_values(read_table(filter_folder / "filter_ac.txt", ["frequency", "in_re", "in_im", "i_re",
                                                                              "i_im"]))
-    settle, settle_cases = preset_settling(filter_folder, vdd)
+    settle, constant, settle_cases = preset_settling(filter_folder, vdd)
+    temperature = re.search(r"^\s*\.temp\s+([-+0-9.eE]+)", header, re.M)
 
     return {
         "corner": corner, "f_ref_hz": F_REF, "vmid_v": vmid, "vco": vco,
+        "temp_c": float(temperature.group(1)) if temperature else float(os.environ.get("SIGNOFF_TEMP", "nan")),
         "divider": {"delay_s": divider},
         "pfd": {"reset_pulse_s": reset, "up_pulse_s": up_width, "dn_pulse_s": down_width,
                 "phase_ok_window_s": PHASE_OK_WINDOW},
         "pump": {"icp_up_a": icp_up, "icp_dn_a": icp_dn, "icp_window_a": icp_window},
         "filter": loop_filter, "tcc": tcc,
-        "preset": {"settle_s": settle, "settle_from_rails_s": settle_cases},
+        "preset": {"settle_s": constant, "settle_5mv_s": settle, "settle_5mv_from_rails_s": settle_cases},
         "cpu_s": {name: result["cpu_s"] for name, result in results.items()},
     }
 
@@ -610,7 +622,39 @@ def summary(params):
     print(f"note: tcc g {tcc['g_s'] * 1e3:.3f} mS, lag {tcc['lag_s'] * 1e9:.2f} ns, clip {tcc['clip_a'] * 1e6:.1f} uA, "
           f"tau_f {tcc['tau_f_s'] * 1e9:.2f} ns, tau_s {tcc['tau_s_s'] * 1e6:.3f} us, offset "
           f"{tcc['offset_v'] * 1e3:.2f} mV")
-    print(f"note: preset settles in {params['preset']['settle_s'] * 1e9:.0f} ns, vmid {params['vmid_v']:.4f} V")
+    print(f"note: preset settles within 5 mV in {params['preset']['settle_5mv_s'] * 1e9:.0f} ns (time constant "
+          f"{params['preset']['settle_s'] * 1e9:.1f} ns), vmid {params['vmid_v']:.4f} V")
+
+
+def load_script(name, path):
+    """A project script by its path, because bench/ and model/ would otherwise share the module name model."""
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def run_model(folder):
+    """The model runner on params.json; its figures and notes go to the output as it prints them."""
+    runner = ROOT / "model" / "runner.py"
+    if not runner.exists():
+        raise CharacterisationError(f"not built yet: {runner.relative_to(ROOT)} is missing")
+    process = subprocess.Popen([sys.executable, str(runner), str(folder / "params.json"), "--run-dir",
+                                str(folder / "model")], cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                               text=True)
+    output, _ = process.communicate()
+    print(output, end="")
+    if process.returncode != 0:
+        raise CharacterisationError(f"the model runner failed (exit {process.returncode})")
+
+
+def noise_budget(folder, header, cells, params):
+    noise = load_script("bench_noise", ROOT / "bench" / "noise.py")
+    try:
+        total, result = noise.budget(folder / "noise", header, cells, params)
+    except noise.NoiseError as problem:
+        raise CharacterisationError(f"noise budget failed: {problem}") from None
+    noise.report(total, result)
 
 
 def main():
@@ -618,15 +662,16 @@ def main():
     start = time.time()
     try:
         params = characterise(folder, header, cells, corner)
+        (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
+        print(f"char_cpu_s = {sum(params['cpu_s'].values()):.1f}")
+        print(f"note: characterisation took {time.time() - start:.0f} s of wall time, ngspice "
+              + ", ".join(f"{name} {seconds:.0f}" for name, seconds in params["cpu_s"].items()) + " CPU s")
+        summary(params)
+        run_model(folder)
+        if corner == "slow":
+            noise_budget(folder, header, deck_cells(cells), params)
     except CharacterisationError as error:
         fail(str(error))
-    (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
-    cpu = sum(params["cpu_s"].values())
-    print(f"char_cpu_s = {cpu:.1f}")
-    print(f"note: characterisation took {time.time() - start:.0f} s of wall time, ngspice "
-          + ", ".join(f"{name} {seconds:.0f}" for name, seconds in params["cpu_s"].items()) + " CPU s")
-    summary(params)
-    fail("not built yet: the model runner is not merged, so no loop figure is made")
 
 
 if __name__ == "__main__":
