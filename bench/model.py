@@ -42,17 +42,22 @@ PARALLEL = 2
 SHUNTS = ["1e9", "1e10", "1e11", "1e8"]
 OP_FAILED = re.compile(r"operating point could not be simulated|Transient op failed|DC solution failed", re.I)
 
-# long runs first, so the two ngspice processes finish together
-JOBS = [
+# long runs first, so the two ngspice processes finish together; the second phase runs at the trim the first picks
+BLOCK_JOBS = [
     ("vco", "vco.sp", None),
-    ("cold", "drift.sp", COLD),
-    ("hot", "drift.sp", HOT),
-    ("filter", "filter.sp", None),
     ("divider", "divider.sp", None),
-    ("tcc", "tcc.sp", None),
+    ("filter", "filter.sp", None),
     ("pfd", "pfd.sp", None),
     ("pump", "pump.sp", None),
+    ("tcc", "tcc.sp", None),
 ]
+TRIM_JOBS = [
+    ("grid", "grid.sp", None),
+    ("cold", "drift.sp", COLD),
+    ("hot", "drift.sp", HOT),
+]
+# the trim search keeps the trim whose band 15 at V_mid counts nearest 32 in 16 reference cycles at N = 16
+TRIM_TARGET_HZ = 32 * F_REF
 
 TYPICAL_HEADER = """\
 * tt
@@ -166,11 +171,8 @@ def at_temperature(header, temp):
 
 # run decks
 
-def run_decks(folder, header, cells, jobs=JOBS, parallel=PARALLEL):
-    """Each deck in its own folder under folder/char; returns the log text, CPU seconds and shunt of each job."""
-    base = pathlib.Path(folder) / "char"
-    if base.exists():
-        shutil.rmtree(base)
+def run_decks(base, header, cells, jobs, extra=None, parallel=PARALLEL):
+    """Each deck in its own folder under base; returns the log text, CPU seconds and shunt of each job."""
     queue = []
     for name, deck, temp in jobs:
         where = base / name
@@ -181,6 +183,8 @@ def run_decks(folder, header, cells, jobs=JOBS, parallel=PARALLEL):
         shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", where / ".spiceinit")
         (where / "header.spice").write_text(at_temperature(header, temp))
         (where / "cells.spice").write_text(cells)
+        for file_name, text in (extra or {}).items():
+            (where / file_name).write_text(text)
         queue.append((name, deck, where, 0))
 
     environment = {**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
@@ -274,25 +278,61 @@ def code_weights(currents, first=1.0):
     return first * currents / currents[0]
 
 
-def fit_vco(iu_table, trim_gain, band_units, points):
-    """gamma and scale_hz of f = scale_hz * (trim_gain * band_units * iu / 1 uA) ** gamma, and the worst error."""
-    points = np.asarray(points, dtype=float)
-    if points.ndim != 2 or points.shape[1] != 4 or points.shape[0] < 3:
-        raise CharacterisationError("need at least three frequency points of trim, band, vctrl, f")
-    trims = points[:, 0].astype(int)
-    bands = points[:, 1].astype(int)
-    if np.any(points[:, 3] <= 0):
-        raise CharacterisationError("a frequency point is not positive")
-    current = np.asarray(trim_gain)[trims] * np.asarray(band_units)[bands] * interpolate(iu_table, points[:, 2])
-    x = np.log(current / 1e-6)
-    y = np.log(points[:, 3])
+def power_law(currents, frequencies):
+    """gamma and the factor c of f = c * (I / 1 uA) ** gamma, by least squares on the logarithms."""
+    currents = np.asarray(currents, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if currents.size < 3 or currents.shape != frequencies.shape:
+        raise CharacterisationError("need at least three frequency points to fit the law")
+    if np.any(currents <= 0) or np.any(frequencies <= 0):
+        raise CharacterisationError("a current or frequency point is not positive")
+    x = np.log(currents / 1e-6)
     if np.ptp(x) < 0.1:
         raise CharacterisationError("the frequency points span too little current to fit the exponent")
-    gamma, offset = np.polyfit(x, y, 1)
-    scale = float(np.exp(offset))
-    model = scale * np.exp(gamma * x)
-    error = float(np.max(np.abs(model / points[:, 3] - 1)))
-    return float(gamma), scale, error
+    gamma, offset = np.polyfit(x, np.log(frequencies), 1)
+    return float(gamma), float(np.exp(offset))
+
+
+def law(vco, trim, band, vctrl):
+    current = (np.asarray(vco["trim_gain"])[np.asarray(trim, dtype=int)]
+               * np.asarray(vco["band_units"])[np.asarray(band, dtype=int)] * interpolate(vco["iu_a"], vctrl))
+    return vco["scale_hz"] * (current / 1e-6) ** vco["gamma"]
+
+
+def fit_vco(iu_table, band_units, grid, sweep, trim):
+    """The oscillator law fitted at one trim over band and vctrl (grid rows band, vctrl, f), with trim gains
+    that put band 15 at 0.6 V on the measured frequency of every trim (sweep: 16 frequencies)."""
+    grid = np.asarray(grid, dtype=float)
+    sweep = np.asarray(sweep, dtype=float)
+    if grid.ndim != 2 or grid.shape[1] != 3:
+        raise CharacterisationError("grid rows must hold band, vctrl and frequency")
+    if sweep.shape != (16,) or np.any(sweep <= 0):
+        raise CharacterisationError("the trim sweep needs 16 positive frequencies")
+    units = np.asarray(band_units, dtype=float)[grid[:, 0].astype(int)]
+    gamma, factor = power_law(units * interpolate(iu_table, grid[:, 1]), grid[:, 2])
+    if gamma <= 0:
+        raise CharacterisationError(f"the ring frequency falls with its current (gamma {gamma:.3f})")
+    ratio = (sweep / sweep[trim]) ** (1 / gamma)
+    vco = {"gamma": gamma, "scale_hz": factor * ratio[0] ** gamma, "iu_a": np.asarray(iu_table).tolist(),
+           "trim_gain": (ratio / ratio[0]).tolist(), "band_units": np.asarray(band_units, dtype=float).tolist()}
+    checks = [[trim, band, vctrl, f] for band, vctrl, f in grid] + [[code, 15, 0.6, f] for code, f in
+                                                                     enumerate(sweep)]
+    checks = np.array(checks)
+    error = np.abs(law(vco, checks[:, 0], checks[:, 1], checks[:, 2]) / checks[:, 3] - 1)
+    vco.update({"f_check_hz": checks.tolist(), "fit_error": float(np.max(error)), "fit_trim": int(trim)})
+    return vco
+
+
+def search_trim(sweep, target=TRIM_TARGET_HZ):
+    """The trim whose band 15 at 0.6 V is nearest the search's target, the lower on a tie."""
+    sweep = np.asarray(sweep, dtype=float)
+    if sweep.shape != (16,) or not np.all(np.isfinite(sweep)):
+        raise CharacterisationError("the trim sweep needs 16 frequencies")
+    return int(np.argmin(np.abs(sweep - target)))
+
+
+def trim_file(trim):
+    return "".join(f".param trim{bit}_v={{{(trim >> bit) & 1}*vdd}}\n" for bit in range(4))
 
 
 def drift_per_kelvin(reference, cold, hot, t_cold=COLD, t_hot=HOT):
@@ -306,16 +346,15 @@ def drift_per_kelvin(reference, cold, hot, t_cold=COLD, t_hot=HOT):
     return float(drifts[np.argmax(np.abs(drifts))]), drifts
 
 
-def frequency_points(text, what):
-    rows = char_lines(text, "f")
+def frequency_points(text, what, width):
     errors = char_lines(text, "error")
     if errors:
         raise CharacterisationError(f"{what}: {' '.join(errors[0])}")
-    return numbers(rows, 4, f"{what} frequency points")
+    return numbers(char_lines(text, "f"), width, f"{what} frequency points")
 
 
-def oscillator(results):
-    text = results["vco"]["log"]
+def currents(text):
+    """V-to-I table, vmid, band units and the band 15 trim sweep of the first oscillator deck."""
     vmid = numbers(char_lines(text, "vmid"), 1, "vmid")[0, 0]
     iu_table = numbers(char_lines(text, "iu"), 2, "v-to-i current")
     if iu_table.shape[0] < 5:
@@ -324,30 +363,35 @@ def oscillator(results):
         raise CharacterisationError("the v-to-i current does not rise with vctrl")
     trims = numbers(char_lines(text, "trim"), 2, "trim currents")
     tails = numbers(char_lines(text, "tail"), 2, "band currents")
-    for table, what in ((trims, "trim"), (tails, "band")):
+    sweep = frequency_points(text, "vco", 4)
+    for table, what in ((trims, "trim currents"), (tails, "band currents"), (sweep, "trim sweep")):
         if sorted(table[:, 0].astype(int).tolist()) != list(range(16)):
-            raise CharacterisationError(f"{what} currents do not cover codes 0 to 15")
-    trim_gain = code_weights(trims[np.argsort(trims[:, 0]), 1])
+            raise CharacterisationError(f"the {what} do not cover codes 0 to 15")
+    current_gain = code_weights(trims[np.argsort(trims[:, 0]), 1])
     band_units = code_weights(tails[np.argsort(tails[:, 0]), 1], first=10.0)
-    points = frequency_points(text, "vco")
-    gamma, scale, error = fit_vco(iu_table, trim_gain, band_units, points)
+    return vmid, iu_table, current_gain, band_units, sweep[np.argsort(sweep[:, 0]), 3]
 
-    # drift at the codes both temperature runs share with the corner run
-    cold = frequency_points(results["cold"]["log"], "cold")
-    hot = frequency_points(results["hot"]["log"], "hot")
-    if cold.shape != hot.shape or not np.array_equal(cold[:, :3], hot[:, :3]):
+
+def oscillator(first, results, trim):
+    vmid, iu_table, current_gain, band_units, sweep = currents(first)
+    grid = frequency_points(results["grid"]["log"], "grid", 3)
+    vco = fit_vco(iu_table, band_units, grid, sweep, trim)
+    vco["trim_current_gain"] = current_gain.tolist()
+
+    # drift at the points both temperature runs share with the grid
+    cold = frequency_points(results["cold"]["log"], "cold", 3)
+    hot = frequency_points(results["hot"]["log"], "hot", 3)
+    if cold.shape != hot.shape or not np.array_equal(cold[:, :2], hot[:, :2]):
         raise CharacterisationError("the cold and hot runs hold different points")
     reference = []
-    for trim, band, vctrl, _ in cold:
-        match = np.flatnonzero((points[:, 0] == trim) & (points[:, 1] == band) & np.isclose(points[:, 2], vctrl))
+    for band, vctrl, _ in cold:
+        match = np.flatnonzero((grid[:, 0] == band) & np.isclose(grid[:, 1], vctrl))
         if match.size != 1:
-            raise CharacterisationError(f"no corner point at trim {trim:g}, band {band:g}, vctrl {vctrl:g}")
-        reference.append(points[match[0], 3])
-    drift, drifts = drift_per_kelvin(reference, cold[:, 3], hot[:, 3])
-
-    vco = {"gamma": gamma, "scale_hz": scale, "iu_a": iu_table.tolist(), "trim_gain": trim_gain.tolist(),
-           "band_units": band_units.tolist(), "drift_per_k": drift, "f_check_hz": points.tolist(),
-           "fit_error": error, "drift_points": [[*row[:3], value] for row, value in zip(cold.tolist(), drifts)]}
+            raise CharacterisationError(f"no grid point at band {band:g}, vctrl {vctrl:g}")
+        reference.append(grid[match[0], 2])
+    drift, drifts = drift_per_kelvin(reference, cold[:, 2], hot[:, 2])
+    vco["drift_per_k"] = drift
+    vco["drift_points"] = [[trim, *row[:2], value] for row, value in zip(cold.tolist(), drifts)]
     return vmid, vco
 
 
@@ -560,9 +604,15 @@ def characterise(folder, header, cells, corner, vdd=None):
         if not match:
             raise CharacterisationError("the header sets no vdd")
         vdd = float(match.group(1))
-    results = run_decks(folder, header, deck_cells(cells))
+    netlist = deck_cells(cells)
+    base = folder / "char"
+    if base.exists():
+        shutil.rmtree(base)
+    results = run_decks(base, header, netlist, BLOCK_JOBS)
+    trim = search_trim(currents(results["vco"]["log"])[4])
+    results.update(run_decks(base, header, netlist, TRIM_JOBS, {"trim.spice": trim_file(trim)}))
 
-    vmid, vco = oscillator(results)
+    vmid, vco = oscillator(results["vco"]["log"], results, trim)
     divider = divider_delay(raw.read_raw(results["divider"]["folder"] / "divider.raw"), vdd)
     reset, up_width, down_width = reset_pulse(raw.read_raw(results["pfd"]["folder"] / "pfd.raw"), vdd)
     icp_up, icp_dn, icp_window = pump_currents(results["pump"]["folder"], vdd, vmid)
@@ -612,7 +662,8 @@ def summary(params):
     loop_filter = params["filter"]
     print(f"note: vco gamma {vco['gamma']:.3f}, scale {vco['scale_hz'] / 1e9:.4f} GHz, worst fit error "
           f"{vco['fit_error'] * 100:.2f}% over {len(vco['f_check_hz'])} points")
-    print(f"note: trim gain 15/0 {vco['trim_gain'][15]:.3f}, band units 15 {vco['band_units'][15]:.2f}, "
+    print(f"note: fitted at trim {vco['fit_trim']}, trim gain 15/0 {vco['trim_gain'][15]:.3f} "
+          f"(current {vco['trim_current_gain'][15]:.3f}), band units 15 {vco['band_units'][15]:.2f}, "
           f"drift {vco['drift_per_k'] * 1e6:.0f} ppm/K")
     print(f"note: icp up {params['pump']['icp_up_a'] * 1e6:.1f} uA, down {params['pump']['icp_dn_a'] * 1e6:.1f} uA, "
           f"pfd reset pulse {params['pfd']['reset_pulse_s'] * 1e12:.0f} ps, divider delay "

@@ -18,41 +18,77 @@ def ring(trim, band, vctrl, scale=9.9e6, gamma=0.78):
     return scale * (TRIM[trim] * BAND[band] * np.interp(vctrl, IU[:, 0], IU[:, 1]) / 1e-6) ** gamma
 
 
-def points(**kwargs):
-    rows = [(t, b, v) for t, b, v in [(0, 0, 0.35), (0, 0, 0.85), (0, 15, 0.6), (8, 5, 0.35), (15, 15, 0.85)]]
-    return np.array([[t, b, v, ring(t, b, v, **kwargs)] for t, b, v in rows])
+def grid(trim, **kwargs):
+    return np.array([[b, v, ring(trim, b, v, **kwargs)] for b in (0, 5, 10, 15) for v in (0.35, 0.6, 0.85)])
+
+
+def sweep(**kwargs):
+    return np.array([ring(code, 15, 0.6, **kwargs) for code in range(16)])
 
 
 # oscillator
 
-def test_vco_fit_recovers_exponent_and_scale():
-    gamma, scale, error = model.fit_vco(IU, TRIM, BAND, points())
-    assert gamma == pytest.approx(0.78, rel=1e-6)
-    assert scale == pytest.approx(9.9e6, rel=1e-6)
-    assert error < 1e-9
+def test_vco_fit_recovers_the_law_at_any_fit_trim():
+    for trim in (0, 8, 15):
+        vco = model.fit_vco(IU, BAND, grid(trim), sweep(), trim)
+        assert vco["gamma"] == pytest.approx(0.78, rel=1e-6)
+        assert vco["scale_hz"] == pytest.approx(9.9e6, rel=1e-6)
+        np.testing.assert_allclose(vco["trim_gain"], TRIM / TRIM[0], rtol=1e-6)
+        assert vco["fit_error"] < 1e-9
+        assert len(vco["f_check_hz"]) == 28 and vco["fit_trim"] == trim
+
+
+def test_vco_fit_puts_the_trim_sweep_on_its_measured_frequencies():
+    measured = sweep()
+    measured[12] *= 1.05
+    vco = model.fit_vco(IU, BAND, grid(8), measured, 8)
+    assert model.law(vco, 12, 15, 0.6) == pytest.approx(measured[12], rel=1e-9)
+    assert vco["trim_gain"][12] == pytest.approx(TRIM[12] * 1.05 ** (1 / 0.78), rel=1e-6)
 
 
 def test_vco_fit_reports_a_wrong_band_weight():
     wrong = BAND.copy()
     wrong[15] *= 2
-    *_, error = model.fit_vco(IU, TRIM, wrong, points())
-    assert error > 0.1
+    vco = model.fit_vco(IU, wrong, grid(8), sweep(), 8)
+    assert vco["fit_error"] > 0.1
 
 
 def test_vco_fit_needs_spread_and_valid_points():
-    flat = np.array([[0, 0, 0.6, 1e9]] * 4)
+    flat = np.array([[0, 0.6, 1e9]] * 4)
     with pytest.raises(Error):
-        model.fit_vco(IU, TRIM, BAND, flat)
+        model.fit_vco(IU, BAND, flat, sweep(), 8)
     with pytest.raises(Error):
-        model.fit_vco(IU, TRIM, BAND, points()[:2])
-    bad = points()
-    bad[0, 3] = -1
+        model.fit_vco(IU, BAND, grid(8)[:2], sweep(), 8)
     with pytest.raises(Error):
-        model.fit_vco(IU, TRIM, BAND, bad)
-    outside = points()
-    outside[0, 2] = 0.2
+        model.fit_vco(IU, BAND, grid(8), sweep()[:15], 8)
+    bad = grid(8)
+    bad[0, 2] = -1
     with pytest.raises(Error):
-        model.fit_vco(IU, TRIM, BAND, outside)
+        model.fit_vco(IU, BAND, bad, sweep(), 8)
+    outside = grid(8)
+    outside[0, 1] = 0.2
+    with pytest.raises(Error):
+        model.fit_vco(IU, BAND, outside, sweep(), 8)
+    falling = grid(8)
+    falling[:, 2] = 1e10 / falling[:, 2]
+    with pytest.raises(Error):
+        model.fit_vco(IU, BAND, falling, sweep(), 8)
+
+
+def test_search_trim_nearest_the_target_lower_on_a_tie():
+    frequencies = 2.0e9 * 1.06 ** np.arange(16)
+    assert model.search_trim(frequencies) == int(np.argmin(np.abs(frequencies - 3.2e9)))
+    tie = np.concatenate([np.linspace(2.5e9, 3.0e9, 5), [3.1e9, 3.3e9], np.linspace(3.5e9, 4.5e9, 9)])
+    assert model.search_trim(tie) == 5
+    assert model.search_trim(tie[::-1]) == 9
+    with pytest.raises(Error):
+        model.search_trim(frequencies[:15])
+
+
+def test_trim_file_sets_each_bit():
+    text = model.trim_file(0b1010)
+    assert ".param trim0_v={0*vdd}" in text and ".param trim1_v={1*vdd}" in text
+    assert ".param trim2_v={0*vdd}" in text and ".param trim3_v={1*vdd}" in text
 
 
 def test_code_weights_scale_to_code_zero():
@@ -250,7 +286,9 @@ def test_char_lines_and_numbers():
 
 def test_frequency_points_fail_on_a_deck_error():
     with pytest.raises(Error):
-        model.frequency_points("char f 0 0 0.35 1e9\nchar error no oscillation at trim 0\n", "vco")
+        model.frequency_points("char f 0 0.35 1e9\nchar error no oscillation at band 0\n", "grid", 3)
+    with pytest.raises(Error):
+        model.frequency_points("char f 0 0.35 1e9\n", "grid", 4)
 
 
 def test_read_table(tmp_path):

@@ -2,6 +2,7 @@ oscillator drift at fixed codes, run once at each end of the temperature range
 .include header.spice
 .include cells.spice
 .include oscillator.inc
+.include trim.spice
 
 .control
 set num_threads=1
@@ -11,7 +12,7 @@ op
 let vdd_on = v(vdd)
 set vdd_level = "$&vdd_on"
 
-* band 0 at the bottom and band 15 at the top of the window, trim 0
+* band 0 at the bottom and band 15 at the top of the window
 set bands = ( 0 15 )
 set vctrls = ( 0.35 0.85 )
 foreach run 1 2
@@ -38,7 +39,7 @@ foreach run 1 2
   meas tran t_last when v(osc_p)=v(osc_n) rise=4 td=1n
   if t_first > 0 & t_last > t_first
     let f_run = 3/(t_last - t_first)
-    echo "char f 0 $bands[$run] $vctrls[$run] $&f_run"
+    echo "char f $bands[$run] $vctrls[$run] $&f_run"
   else
     echo "char error no oscillation at band $bands[$run] vctrl $vctrls[$run]"
   end

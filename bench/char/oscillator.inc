@@ -8,10 +8,10 @@ xbias vmid i_vi i_ring i_div2 i_div23a i_div23b i_div23c i_lvl i_pump i_tcc i_ou
 
 * control voltage, trim and band bits
 vctrl vctrl 0 0.6
-vt0 trim0 0 0
-vt1 trim1 0 0
-vt2 trim2 0 0
-vt3 trim3 0 0
+vt0 trim0 0 {trim0_v}
+vt1 trim1 0 {trim1_v}
+vt2 trim2 0 {trim2_v}
+vt3 trim3 0 {trim3_v}
 vb0 band0 0 0
 vb1 band1 0 0
 vb2 band2 0 0

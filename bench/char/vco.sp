@@ -1,7 +1,8 @@
-oscillator characterisation: v-to-i current, trim and band weights, ring frequency
+oscillator characterisation: v-to-i current, trim and band weights, band 15 over the trim
 .include header.spice
 .include cells.spice
 .include oscillator.inc
+.param trim0_v=0 trim1_v=0 trim2_v=0 trim3_v=0
 
 .control
 set num_threads=1
@@ -65,17 +66,16 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   echo "char tail $code $&itail"
 end
 
-* frequency points: trim, band and control voltage of each run
-set trims = ( 0 0 0 0 0 0 0 0 0 0 0 0 4 8 12 15 15 15 )
-set bands = ( 0 0 0 5 5 5 10 10 10 15 15 15 15 15 15 15 0 15 )
-set vctrls = ( 0.35 0.6 0.85 0.35 0.6 0.85 0.35 0.6 0.85 0.35 0.6 0.85 0.6 0.6 0.6 0.6 0.35 0.85 )
-foreach run 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
-  let trim = $trims[$run]
-  let band = $bands[$run]
-  let bit0 = trim - 2*floor(trim/2)
-  let bit1 = floor(trim/2) - 2*floor(trim/4)
-  let bit2 = floor(trim/4) - 2*floor(trim/8)
-  let bit3 = floor(trim/8)
+* band 15 at 0.6 V over every trim, as the trim search sees it
+alter vb0 dc = $vdd_level
+alter vb1 dc = $vdd_level
+alter vb2 dc = $vdd_level
+alter vb3 dc = $vdd_level
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let bit0 = $code - 2*floor($code/2)
+  let bit1 = floor($code/2) - 2*floor($code/4)
+  let bit2 = floor($code/4) - 2*floor($code/8)
+  let bit3 = floor($code/8)
   let level = bit0*$vdd_level
   alter vt0 dc = $&level
   let level = bit1*$vdd_level
@@ -84,32 +84,18 @@ foreach run 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
   alter vt2 dc = $&level
   let level = bit3*$vdd_level
   alter vt3 dc = $&level
-  let bit0 = band - 2*floor(band/2)
-  let bit1 = floor(band/2) - 2*floor(band/4)
-  let bit2 = floor(band/4) - 2*floor(band/8)
-  let bit3 = floor(band/8)
-  let level = bit0*$vdd_level
-  alter vb0 dc = $&level
-  let level = bit1*$vdd_level
-  alter vb1 dc = $&level
-  let level = bit2*$vdd_level
-  alter vb2 dc = $&level
-  let level = bit3*$vdd_level
-  alter vb3 dc = $&level
-  alter vctrl dc = $vctrls[$run]
 
-  * up within 1 ns, then four periods down to 0.6 GHz at band 0
-  let tstop = 1e-9 + 7e-9*10/(10 + band)
-  tran 4p $&tstop 0 4p
+  * up within 1 ns, then four periods down to 1 GHz
+  tran 4p 5n 0 4p
   let t_first = -1
   let t_last = -1
   meas tran t_first when v(osc_p)=v(osc_n) rise=1 td=1n
   meas tran t_last when v(osc_p)=v(osc_n) rise=4 td=1n
   if t_first > 0 & t_last > t_first
     let f_run = 3/(t_last - t_first)
-    echo "char f $trims[$run] $bands[$run] $vctrls[$run] $&f_run"
+    echo "char f $code 15 0.6 $&f_run"
   else
-    echo "char error no oscillation at trim $trims[$run] band $bands[$run] vctrl $vctrls[$run]"
+    echo "char error no oscillation at trim $code band 15 vctrl 0.6"
   end
   destroy all
 end
