@@ -354,29 +354,26 @@ def frequency_points(text, what, width):
 
 
 def currents(text):
-    """V-to-I table, vmid, band units and the band 15 trim sweep of the first oscillator deck."""
+    """vmid, the V-to-I table, band units and the band 15 trim sweep of the first oscillator deck."""
     vmid = numbers(char_lines(text, "vmid"), 1, "vmid")[0, 0]
     iu_table = numbers(char_lines(text, "iu"), 2, "v-to-i current")
     if iu_table.shape[0] < 5:
         raise CharacterisationError("fewer than five v-to-i points")
     if np.any(np.diff(iu_table[:, 1]) <= 0):
         raise CharacterisationError("the v-to-i current does not rise with vctrl")
-    trims = numbers(char_lines(text, "trim"), 2, "trim currents")
     tails = numbers(char_lines(text, "tail"), 2, "band currents")
     sweep = frequency_points(text, "vco", 4)
-    for table, what in ((trims, "trim currents"), (tails, "band currents"), (sweep, "trim sweep")):
+    for table, what in ((tails, "band currents"), (sweep, "trim sweep")):
         if sorted(table[:, 0].astype(int).tolist()) != list(range(16)):
             raise CharacterisationError(f"the {what} do not cover codes 0 to 15")
-    current_gain = code_weights(trims[np.argsort(trims[:, 0]), 1])
     band_units = code_weights(tails[np.argsort(tails[:, 0]), 1], first=10.0)
-    return vmid, iu_table, current_gain, band_units, sweep[np.argsort(sweep[:, 0]), 3]
+    return vmid, iu_table, band_units, sweep[np.argsort(sweep[:, 0]), 3]
 
 
 def oscillator(first, results, trim):
-    vmid, iu_table, current_gain, band_units, sweep = currents(first)
+    vmid, iu_table, band_units, sweep = currents(first)
     grid = frequency_points(results["grid"]["log"], "grid", 3)
     vco = fit_vco(iu_table, band_units, grid, sweep, trim)
-    vco["trim_current_gain"] = current_gain.tolist()
 
     # drift at the points both temperature runs share with the grid
     cold = frequency_points(results["cold"]["log"], "cold", 3)
@@ -609,7 +606,7 @@ def characterise(folder, header, cells, corner, vdd=None):
     if base.exists():
         shutil.rmtree(base)
     results = run_decks(base, header, netlist, BLOCK_JOBS)
-    trim = search_trim(currents(results["vco"]["log"])[4])
+    trim = search_trim(currents(results["vco"]["log"])[3])
     results.update(run_decks(base, header, netlist, TRIM_JOBS, {"trim.spice": trim_file(trim)}))
 
     vmid, vco = oscillator(results["vco"]["log"], results, trim)
@@ -636,6 +633,7 @@ def characterise(folder, header, cells, corner, vdd=None):
         "filter": loop_filter, "tcc": tcc,
         "preset": {"settle_s": constant, "settle_5mv_s": settle, "settle_5mv_from_rails_s": settle_cases},
         "cpu_s": {name: result["cpu_s"] for name, result in results.items()},
+        "shunt_ohm": {name: float(result["shunt"]) for name, result in results.items()},
     }
 
 
@@ -662,9 +660,8 @@ def summary(params):
     loop_filter = params["filter"]
     print(f"note: vco gamma {vco['gamma']:.3f}, scale {vco['scale_hz'] / 1e9:.4f} GHz, worst fit error "
           f"{vco['fit_error'] * 100:.2f}% over {len(vco['f_check_hz'])} points")
-    print(f"note: fitted at trim {vco['fit_trim']}, trim gain 15/0 {vco['trim_gain'][15]:.3f} "
-          f"(current {vco['trim_current_gain'][15]:.3f}), band units 15 {vco['band_units'][15]:.2f}, "
-          f"drift {vco['drift_per_k'] * 1e6:.0f} ppm/K")
+    print(f"note: fitted at trim {vco['fit_trim']}, trim gain 15/0 {vco['trim_gain'][15]:.3f}, band units 15 "
+          f"{vco['band_units'][15]:.2f}, drift {vco['drift_per_k'] * 1e6:.0f} ppm/K")
     print(f"note: icp up {params['pump']['icp_up_a'] * 1e6:.1f} uA, down {params['pump']['icp_dn_a'] * 1e6:.1f} uA, "
           f"pfd reset pulse {params['pfd']['reset_pulse_s'] * 1e12:.0f} ps, divider delay "
           f"{params['divider']['delay_s'] * 1e12:.0f} ps")
@@ -717,6 +714,10 @@ def main():
         print(f"char_cpu_s = {sum(params['cpu_s'].values()):.1f}")
         print(f"note: characterisation took {time.time() - start:.0f} s of wall time, ngspice "
               + ", ".join(f"{name} {seconds:.0f}" for name, seconds in params["cpu_s"].items()) + " CPU s")
+        retried = {name: value for name, value in params["shunt_ohm"].items() if value != float(SHUNTS[0])}
+        if retried:
+            print("note: operating point found only with another node shunt in "
+                  + ", ".join(f"{name} ({value:g} Ohm)" for name, value in retried.items()))
         summary(params)
         run_model(folder)
         if corner == "slow":

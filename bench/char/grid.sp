@@ -12,6 +12,8 @@ op
 let vdd_on = v(vdd)
 set vdd_level = "$&vdd_on"
 
+* the first point is the slowest, and four of its periods bound every later window
+set f_low = 0.6e9
 foreach band 0 5 10 15
   let bit0 = $band - 2*floor($band/2)
   let bit1 = floor($band/2) - 2*floor($band/4)
@@ -28,8 +30,7 @@ foreach band 0 5 10 15
   foreach vc 0.35 0.6 0.85
     alter vctrl dc = $vc
 
-    * up within 1 ns, then four periods down to 0.6 GHz at band 0
-    let tstop = 1e-9 + 7e-9*10/(10 + $band)
+    let tstop = 1e-9 + 4.5/$f_low
     tran 4p $&tstop 0 4p
     let t_first = -1
     let t_last = -1
@@ -38,6 +39,11 @@ foreach band 0 5 10 15
     if t_first > 0 & t_last > t_first
       let f_run = 3/(t_last - t_first)
       echo "char f $band $vc $&f_run"
+      if $band = 0
+        if $vc = 0.35
+          set f_low = "$&f_run"
+        end
+      end
     else
       echo "char error no oscillation at band $band vctrl $vc"
     end

@@ -1,4 +1,4 @@
-oscillator characterisation: v-to-i current, trim and band weights, band 15 over the trim
+oscillator characterisation: v-to-i current, band weights, band 15 over the trim
 .include header.spice
 .include cells.spice
 .include oscillator.inc
@@ -7,7 +7,6 @@ oscillator characterisation: v-to-i current, trim and band weights, band 15 over
 .control
 set num_threads=1
 option method=trap
-set failed = 0
 
 op
 let vmid_v = v(vmid)
@@ -16,36 +15,13 @@ set vdd_level = "$&vdd_on"
 echo "char vmid $&vmid_v"
 
 * v-to-i output over the control window at trim 0
-foreach vc 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90
+foreach vc 0.30 0.35 0.45 0.60 0.75 0.85 0.90
   alter vctrl dc = $vc
   op
   let iu = viu#branch
   echo "char iu $vc $&iu"
 end
-
-* trim weights at 0.6 V
 alter vctrl dc = 0.6
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let bit0 = $code - 2*floor($code/2)
-  let bit1 = floor($code/2) - 2*floor($code/4)
-  let bit2 = floor($code/4) - 2*floor($code/8)
-  let bit3 = floor($code/8)
-  let level = bit0*$vdd_level
-  alter vt0 dc = $&level
-  let level = bit1*$vdd_level
-  alter vt1 dc = $&level
-  let level = bit2*$vdd_level
-  alter vt2 dc = $&level
-  let level = bit3*$vdd_level
-  alter vt3 dc = $&level
-  op
-  let iu = viu#branch
-  echo "char trim $code $&iu"
-end
-alter vt0 dc = 0
-alter vt1 dc = 0
-alter vt2 dc = 0
-alter vt3 dc = 0
 
 * band weights as tail current at 0.6 V, trim 0
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -67,6 +43,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 
 * band 15 at 0.6 V over every trim, as the trim search sees it
+set f_last = 1e9
 alter vb0 dc = $vdd_level
 alter vb1 dc = $vdd_level
 alter vb2 dc = $vdd_level
@@ -85,8 +62,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let level = bit3*$vdd_level
   alter vt3 dc = $&level
 
-  * up within 1 ns, then four periods down to 1 GHz
-  tran 4p 5n 0 4p
+  * up within 1 ns, then four periods of the code below, which runs slower
+  let tstop = 1e-9 + 4.5/$f_last
+  tran 4p $&tstop 0 4p
   let t_first = -1
   let t_last = -1
   meas tran t_first when v(osc_p)=v(osc_n) rise=1 td=1n
@@ -94,6 +72,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   if t_first > 0 & t_last > t_first
     let f_run = 3/(t_last - t_first)
     echo "char f $code 15 0.6 $&f_run"
+    set f_last = "$&f_run"
   else
     echo "char error no oscillation at trim $code band 15 vctrl 0.6"
   end
