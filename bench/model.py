@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Characterisation of the blocks at one corner, the fitted model parameters and the model's figures.
-
-Run by the sign-off tool as the command bench `model`, or by hand at the typical corner:
-    python3 bench/model.py
-bench/loop.py imports characterise() for the behavioural oscillator and dividers of its settling run.
-"""
+"""Command of bench model; by hand, `python3 bench/model.py` runs it at the typical corner."""
 import importlib.util
 import json
 import os
@@ -26,7 +21,7 @@ from measure import edges, raw  # noqa: E402
 DECK_FOLDER = ROOT / "bench" / "char"
 UPPER_FILES = ["analog/divchain.sp"]
 LEAF_CELLS = ["bias", "refbuf", "vi", "bandbank", "ring", "div2", "div23", "lvlshift", "pfd", "pump", "filter",
-              "tcc", "vmidbuf", "outbuf", "retime"]
+              "tcc", "vmidbuf"]
 PORTS = {
     "vi": ["vctrl", "vmid", "i_b", "trim0", "trim1", "trim2", "trim3", "iu", "vdd", "vcc", "vss"],
     "vmidbuf": ["vmid", "i_b", "vmid_buf", "vdd", "vcc", "vss"],
@@ -37,8 +32,8 @@ COLD, HOT = -40.0, 125.0
 PRESET_BAND = 5e-3
 PRESET_NODES = ("v(vctrl)", "v(cz)", "v(xtcc.fast)", "v(xtcc.slow)")
 PARALLEL = 2
-# The kit's HBT self-heating network makes the operating point hang on the shunt conductance of every node,
-# so a deck whose operating point fails is run again with the next value.
+# the kit's hbt self-heating network makes the operating point hang on the shunt conductance of every node,
+# so a deck whose operating point fails is run again with the next value
 SHUNTS = ["1e9", "1e10", "1e11", "1e8"]
 OP_FAILED = re.compile(r"operating point could not be simulated|Transient op failed|DC solution failed", re.I)
 
@@ -646,7 +641,7 @@ def setup_folder():
         header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
         cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         return folder, header, cells, os.environ.get("SIGNOFF_CORNER", "")
-    folder = ROOT / "build" / "model" / "tt"
+    folder = ROOT / "build" / "char" / "tt"
     folder.mkdir(parents=True, exist_ok=True)
     header = TYPICAL_HEADER.format(models=kit_root() / "libs.tech" / "ngspice" / "models")
     cells = "\n".join((ROOT / "analog" / f"{cell}.sp").read_text() for cell in LEAF_CELLS
