@@ -15,11 +15,15 @@ set vdd_level = "$&vdd_on"
 echo "char vmid $&vmid_v"
 
 * v-to-i output over the control window at trim 0
-foreach vc 0.30 0.35 0.45 0.60 0.75 0.85 0.90
-  alter vctrl dc = $vc
-  op
-  let iu = viu#branch
-  echo "char iu $vc $&iu"
+dc vctrl 0.3 0.9 0.025
+let iu = viu#branch
+let vc = v(vctrl)
+let k = 0
+while k < length(iu)
+  let iu_k = iu[k]
+  let vc_k = vc[k]
+  echo "char iu $&vc_k $&iu_k"
+  let k = k + 1
 end
 alter vctrl dc = 0.6
 
