@@ -21,17 +21,30 @@ xnc1 clr_lo clear vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=
 xpc2 clr_hi clr_lo vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnc2 clr_hi clr_lo vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* make before break on the switch gates
+* the gate that rises does so at once and the one that falls waits about
+* 150 ps. driven straight from complementary cmos both switches were off
+* together for 150 ps, the tail fell to 25 mv and d_n rose 140 mv above vcc
+xen_on_late en_hi_late en_hi vdd vss sg13g2_dlygate4sd1_1
+xen_off_late en_lo_late en_lo vdd vss sg13g2_dlygate4sd1_1
+xen_on en_on en_hi en_hi_late vdd vss sg13g2_or2_1
+xen_off en_off en_lo en_lo_late vdd vss sg13g2_or2_1
+xcl_on_late clr_hi_late clr_hi vdd vss sg13g2_dlygate4sd1_1
+xcl_off_late clr_lo_late clr_lo vdd vss sg13g2_dlygate4sd1_1
+xcl_on clr_on clr_hi clr_hi_late vdd vss sg13g2_or2_1
+xcl_off clr_off clr_lo clr_lo_late vdd vss sg13g2_or2_1
+
 * enable to cml, 300 mV below vcc
-xmeon d_n en_hi enable_tail vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.7p ps=21.4u pd=10.7u ; wide, holds its source near 0.35 v from a 1.2 v gate
-xmeoff d_p en_lo enable_tail vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.7p ps=21.4u pd=10.7u ; matches xmeon
+xmeon d_n en_on enable_tail vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.7p ps=21.4u pd=10.7u ; wide, holds its source near 0.35 v from a 1.2 v gate
+xmeoff d_p en_off enable_tail vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.7p ps=21.4u pd=10.7u ; matches xmeon
 xrdp vcc d_p vss rppd w=0.5u l=11u ; 5.8 kohm, 300 mv at 50 ua
 xrdn vcc d_n vss rppd w=0.5u l=11u ; matches xrdp
 
 * clear to the force level
 * force sits at vcc while clear is high and 1.4 V lower once it is released.
 * with vdd absent neither switch conducts, so the flop stays cleared
-xmcon vcc clr_hi clear_tail vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.7p ps=21.4u pd=10.7u ; as xmeon
-xmcoff force clr_lo clear_tail vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.7p ps=21.4u pd=10.7u ; as xmeon
+xmcon vcc clr_on clear_tail vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.7p ps=21.4u pd=10.7u ; as xmeon
+xmcoff force clr_off clear_tail vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.7p ps=21.4u pd=10.7u ; as xmeon
 xrforce vcc force vss rppd w=0.5u l=52u ; 27 kohm, 1.4 v at 50 ua
 
 * clock buffer
