@@ -14,7 +14,7 @@ powerup bench: bias, oscillator, retime and outbuf from a supply ramp through cl
 .include ../analog/retime.sp
 .param vdd=1.2 vcc=2.5
 .param t_ramp=100n
-.param t_release=302n t_open=304.1n t_close=312.05n
+.param t_release=302n t_open=304.1n t_close=314.05n
 
 * supplies ramp from zero
 * outbuf and retime have their own sources for the power figure
@@ -84,71 +84,15 @@ itile tile_e 0 pwl(0 0 {t_ramp} 1m)
 set num_threads=1
 option method=trap
 
-* self-heating is switched off for the main run
-* with the kit's thermal network on, the transient stops with "timestep too
-* small" a few ns after the gate opens, on whichever HBT is nearest its limit
-* (retime, ring or bias). so a first run with self-heating on goes to 240 ns,
-* where the ring has run at full swing for 70 ns (14 thermal time constants),
-* and each HBT's temperature rise there, its rth times its average power, is
-* kept. the main run then sets rth = 0 and dtemp to that rise. outbuf and the
-* tile buffer carry the rise of the closed gate, a few kelvin below what the
-* open gate gives them
-set hbt_all = ( xbias.xq1 xbias.xq2 xbias.xqs )
-set hbt_all = ( $hbt_all xring.xq1a xring.xq1b xring.xq1c xring.xq1d xring.xq1e xring.xq1f xring.xq2a xring.xq2b xring.xq2c xring.xq2d xring.xq2e xring.xq2f )
-set hbt_all = ( $hbt_all xring.xq3a xring.xq3b xring.xq3c xring.xq3d xring.xq3e xring.xq3f xring.xqrc xring.xqrp )
-set hbt_all = ( $hbt_all xdiv.xqf1 xdiv.xqf2 xdiv.xqm1 xdiv.xqm2 xdiv.xqm3 xdiv.xqm4 xdiv.xqm5 xdiv.xqm6 xdiv.xqs1 xdiv.xqs2 xdiv.xqs3 xdiv.xqs4 xdiv.xqs5 xdiv.xqs6 )
-set hbt_all = ( $hbt_all xrt.xqb1 xrt.xqb2 xrt.xqfp xrt.xqfn xrt.xqm1 xrt.xqm2 xrt.xqm3 xrt.xqm4 xrt.xqm5 xrt.xqm6 xrt.xqs1 xrt.xqs2 xrt.xqs3 xrt.xqs4 xrt.xqs5 xrt.xqs6 xrt.xqgp xrt.xqgn )
-set hbt_all = ( $hbt_all xob.xq1 xob.xq2 xob.xq3 xqtp xqtn )
-set hbtv_all = ( xrt.xqmc xrt.xqsc xob.xq4 xob.xq4dummy )
-tran 1p 240n 0 8p
-
-let heats = vector(100)
-let heats_v = vector(100)
-let heat_max = 0
-let heat_failed = 0
-let k = 0
-foreach device $hbt_all
-  let heat = -1
-  meas tran heat avg v({$device}.t) from=230n to=240n
-  let heats[k] = heat
-  let heat_max = max(heat_max, heat)
-  let heat_failed = heat_failed + (heat lt 0)
-  let k = k + 1
-end
-let k = 0
-foreach device $hbtv_all
-  let heat = -1
-  meas tran heat avg v({$device}.t) from=230n to=240n
-  let heats_v[k] = heat
-  let heat_max = max(heat_max, heat)
-  let heat_failed = heat_failed + (heat lt 0)
-  let k = k + 1
-end
-set heat_max = "$&heat_max"
-set heat_failed = "$&heat_failed"
-
-let k = 0
-foreach device $hbt_all
-  let heat = heats[k]
-  altermod @{$device}:npn13g2_nx_vbic[rth]=0
-  alter @q.{$device}.qnpn13g2[dtemp]=$&heat
-  let k = k + 1
-end
-let k = 0
-foreach device $hbtv_all
-  let heat = heats_v[k]
-  altermod @{$device}:npn13g2v_nx_vbic[rth]=0
-  alter @q.{$device}.qnpn13g2v[dtemp]=$&heat
-  let k = k + 1
-end
-
-tran 1p 316n 0 8p
+* a 10 ps step limit stops this deck with "timestep too small" about 6 ns
+* after the gate opens, with the kit's self-heating on or switched off
+tran 1p 318n 0 8p
 
 let diff = v(clk_out_p) - v(clk_out_n)
 let osc_diff = v(osc_p) - v(osc_n)
 
 * release and gate times at the block pins
-let failed = $heat_failed
+let failed = 0
 let release = -1
 let t_en_rise = -1
 let t_en_fall = -1
@@ -328,7 +272,6 @@ echo "hbt_count = $&hbt_count"
 echo "hbt_vce_max_v = $&hbt_vce_max_v"
 echo "hbt_vce_worst = $worst"
 echo "hbtv_vce_max_v = $&hbtv_vce_max_v"
-echo "hbt_heat_max_k = $heat_max"
 echo "measures_failed = $&failed"
 .endc
 .end
