@@ -8,9 +8,9 @@ xdn qdn qdnb div high end_b vdd vss sg13g2_dfrbp_1
 * pulse end
 * the flop's reset-to-output time alone spreads 2 to 1 over the corners, so
 * the pulses are ended by a gate behind an rppd and cap_cmim delay, and the
-* flops are reset by the same signal afterwards. the rc part spreads far less
+* flops are reset by the same signal afterwards. the rc part spreads less
 xboth both_b qup qdn vdd vss sg13g2_nand2_1
-xbothi both both_b vdd vss sg13g2_inv_4 ; low output resistance against 10 kohm
+xbothi both both_b vdd vss sg13g2_inv_4 ; low output resistance against 3.4 kohm
 xrend both end_rc vss rppd w=0.5u l=6.5u ; 3.4 kohm
 xcend end_rc vss cap_cmim w=4.25u l=4.25u ; 28 ff
 xendi end_b end_rc vdd vss sg13g2_inv_4 ; six reset gates in each flop and the pulse gates
