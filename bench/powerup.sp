@@ -1,4 +1,4 @@
-powerup bench: bias, oscillator, retime and outbuf from a supply ramp through clear release and gate open and close, tt
+powerup bench: bias, oscillator, retime and outbuf from a supply ramp through clear release and gate open and close
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
