@@ -84,9 +84,10 @@ itile tile_e 0 pwl(0 0 {t_ramp} 1m)
 set num_threads=1
 option method=trap
 
-* a 10 ps step limit stops this deck with "timestep too small" about 6 ns
-* after the gate opens, with the kit's self-heating on or switched off
-tran 1p 318n 0 8p
+* the step limit is 6 ps. with 10 ps the deck stops with "timestep too small"
+* about 6 ns after the gate opens, with the kit's self-heating on or switched
+* off, and with 8 ps it stops at 111 ns at fast, during the bias start-up
+tran 1p 318n 0 6p
 
 let diff = v(clk_out_p) - v(clk_out_n)
 let osc_diff = v(osc_p) - v(osc_n)
