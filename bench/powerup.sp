@@ -1,4 +1,4 @@
-powerup bench: bias, oscillator, retime and outbuf from a supply ramp through clear release and gate open and close, tt
+powerup bench: bias, oscillator, retime and outbuf from a supply ramp through clear release and gate open and close
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -14,7 +14,7 @@ powerup bench: bias, oscillator, retime and outbuf from a supply ramp through cl
 .include ../analog/retime.sp
 .param vdd=1.2 vcc=2.5
 .param t_ramp=100n
-.param t_release=280n t_open=282.1n t_close=288.05n
+.param t_release=302n t_open=304.1n t_close=314.05n
 
 * supplies ramp from zero
 * outbuf and retime have their own sources for the power figure
@@ -83,8 +83,11 @@ itile tile_e 0 pwl(0 0 {t_ramp} 1m)
 .control
 set num_threads=1
 option method=trap
-* a 10 ps or longer step limit stops some runs with "timestep too small"
-tran 1p 291n 0 8p
+
+* the step limit is 6 ps. with 10 ps the deck stops with "timestep too small"
+* about 6 ns after the gate opens, with the kit's self-heating on or switched
+* off, and with 8 ps it stops at 111 ns at fast, during the bias start-up
+tran 1p 318n 0 6p
 
 let diff = v(clk_out_p) - v(clk_out_n)
 let osc_diff = v(osc_p) - v(osc_n)
@@ -148,38 +151,30 @@ if first_edge lt 0
   let failed = failed + 1
 end
 
-* pulse widths at 0 V across the opening and the closing of the gate
+* every pulse at 0 V from the gate opening to 2 ns after it closes
 let runts = 0
 let pulses = 0
 let shortest = 1
-let win_start = t_en_rise
-let win_stop = t_en_rise + 2n
-let pass = 1
-while pass le 2
-  let k = 1
-  let t_rise = -1
-  let td_now = win_start
-  meas tran t_rise when diff=0 rise=1 td=$&td_now
-  while (t_rise gt 0) and (t_rise lt win_stop)
-    let t_fall = -1
-    meas tran t_fall when diff=0 fall=1 td=$&t_rise
-    if t_fall gt 0
-      let width = t_fall - t_rise
-      let pulses = pulses + 1
-      if width lt shortest
-        let shortest = width
-      end
-      if width lt 0.4*period
-        let runts = runts + 1
-      end
+let win_stop = t_en_fall + 2n
+let t_rise = -1
+let td_now = t_en_rise
+meas tran t_rise when diff=0 rise=1 td=$&td_now
+while (t_rise gt 0) and (t_rise lt win_stop)
+  let t_fall = -1
+  meas tran t_fall when diff=0 fall=1 td=$&t_rise
+  if t_fall gt 0
+    let width = t_fall - t_rise
+    let pulses = pulses + 1
+    if width lt shortest
+      let shortest = width
     end
-    let td_now = t_rise + 10p
-    let t_rise = -1
-    meas tran t_rise when diff=0 rise=1 td=$&td_now
+    if width lt 0.4*period
+      let runts = runts + 1
+    end
   end
-  let win_start = t_en_fall - 1n
-  let win_stop = t_en_fall + 2n
-  let pass = pass + 1
+  let td_now = t_rise + 10p
+  let t_rise = -1
+  meas tran t_rise when diff=0 rise=1 td=$&td_now
 end
 
 * disturbance of the closed output while the gate opens, from rest
