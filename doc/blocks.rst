@@ -18,17 +18,20 @@ block      ports, in order                                                      
 bias       vmid i_vi i_ring i_div2 i_div23a i_div23b i_div23c i_lvl i_pump       vmid is 0.6 V, I_ref R flat
            i_tcc i_outbuf i_retime i_spare vdd vcc vss                           over temperature
 refbuf     ref_in ref_out vdd vss                                                kit buffer cells
-vi         vctrl vmid i_b iu vcc vss                                             iu sources I_u into the bank
+vi         vctrl vmid i_b trim0 trim1 trim2 trim3 iu vdd vcc vss                 iu sources I_u into the bank,
+                                                                                 trim scales it
 bandbank   iu b0 b1 b2 b3 tail1 tail2 tail3 tailr vdd vcc vss                    n0 = 10 units plus 1, 2, 4, 8
 ring       tail1 tail2 tail3 tailr i_b osc_p osc_n vcc vss                       three cascoded ECL stages
 div2       in_p in_n out_p out_n i_b vcc vss                                     CML divide by 2
 div23      clk_p clk_n modin_p modin_n p out_p out_n modout_p modout_n i_b       one 2/3 cell, p is CMOS
            vdd vcc vss
 lvlshift   in_p in_n out i_b vdd vcc vss                                         CML to CMOS, 100 MHz
-pfd        ref div up upb dn dnb phase_ok vdd vss                                kit flip-flops
+pfd        ref div up upb dn dnb phase_ok vdd vss                                kit cells, RC reset delay,
+                                                                                 checks after both edges
 pump       up upb dn dnb pump_en vctrl i_b vdd vcc vss                           250 uA each way
 filter     vctrl cz vmid preset vdd vss                                          Rz, Cz, Cp, preset switches
 tcc        vctrl cz vmid preset i_b vdd vcc vss                                  compensator current into cz
+vmidbuf    vmid i_b vmid_buf vdd vcc vss                                         drives every preset switch
 outbuf     osc_p osc_n gate_p gate_n clk_out_p clk_out_n i_b vcc vss             loaded by the tile buffer
 retime     osc_p osc_n out_en clear gate_p gate_n i_b vdd vcc vss                falling-edge CML flop
 ========== ==================================================================== =========================

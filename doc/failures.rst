@@ -375,3 +375,135 @@ The ring starts without a kick
   The closed gate loads osc_p and osc_n unequally during the ramp. That seed grows to full swing
   within about 4 ns once the tails carry current (near 168 ns), so the power-up deck carries no
   start kick.
+
+Step failure after the gate opens, traced to the retime switches
+  The power-up deck with its release at 302 ns stopped at 304.455 ns on the retime flop's clock buffer
+  at a 10 ps step. Both enable switches of the retime flop were driven straight from complementary CMOS
+  and were off together for about 150 ps, so the enable tail fell from 0.36 to 0.024 V and the master's
+  input base rose 143 mV above vcc. The switch pairs (enable and clear) are now make-before-break. A
+  second stop 6 ns into the open gate remained at 10 ps with self-heating on and with every HBT's
+  self-heating replaced by its own temperature rise, so the thermal network is not its cause. At 8 ps
+  the fast corner stopped at 111 ns during the bias start-up, and at 6 ps all three corners ran through.
+  The deck now runs at a 6 ps limit, through the gate opening and more than 20 output cycles, with
+  self-heating on. The mechanism inside ngspice was not found.
+
+Range trim and oscillator
+-------------------------
+
+No operating point at -40 C with the real bias block
+  With the bias block in the oscillator bench the operating point failed at the default shunt, with the
+  self-heating node of an npn13G2 at NaN. ``rshunt=1e10`` on every node cures it, and the fast corner
+  still falls back to source stepping. The characterisation decks of the model bench retry a deck
+  whose operating point fails with other shunt values and say so in a note.
+
+Fast corner frequency floor at low tail current
+  With 707 Ohm loads the swing fell below the replica's 300 mV at the lowest tails, so the ring turned
+  RC-limited. Band 0 read 1.646 GHz at 0.35 V and the overlap 7.6%. The loads and the replica
+  resistor are now about 1.1 kOhm.
+
+Trim step 7 to 8 of only 6% of current
+  The mirror ratio ran about 3% above nominal at codes 0 to 7. The input-side legs were resized to
+  7.8 um fixed and 7.7 um switched, which gives 8.6%.
+
+Pole of the tuning path at 9 MHz
+  The bank diode's transconductance against every tail gate gave 29 degrees of lag at 4 MHz at
+  band 15. The tuning current was doubled into a 2.2-unit diode, which leaves about 20 degrees at band
+  15 and 11 degrees at band 0 at 4 MHz at tt.
+
+Pump, comparator and V_mid buffer
+---------------------------------
+
+Comparator lag of 17 ns
+  The follower was a third pole inside the comparator's loop and the 4 um mirrors were heavy. The
+  follower is gone, the input devices carry 40 uA and the mirrors are short. The lag is now 1.5 to
+  2.7 ns. The offset sigma rose to about 2.4 mV (ten samples at tt), against the plan's 0.67 mV.
+
+Systematic offset of the short mirrors
+  The short mirrors gave 7 to 12 mV of offset from unequal drain voltages. Diode cascodes, a
+  wide-swing PMOS cascode mirror and a 6% trim of one output device bring it under 0.2 mV.
+
+G halved in the first cascoded PMOS mirror
+  Body effect with the bulk at vcc starved the fast side, so G halved and the offset reached -40 mV.
+  The bulk is now at the source and the wide-swing cascode is biased from the tail node.
+
+Steering gates added 40 ps of static phase error
+  The new pump_en steering made the dn pulse longer. A weaker NAND pull-up balances the edges between
+  the slow and fast corners.
+
+Dummy node slow to recover at slow
+  A 40 uA replica buffer did not recover the dummy node within 40 ns after a lone pulse. Its tail is
+  80 uA now.
+
+V_mid buffer offset over the corners
+  Unequal mirror drain voltages moved the buffer's offset from -4.6 to +4.1 mV across corners.
+  Stacked-diode cascoded mirrors and a 4% centring trim give -0.2 to +2.6 mV.
+
+Preset missed 100 ns at slow
+  The slow-branch node trailed the buffer by about 50 mV through its switch. Wider switches bring it
+  to 70 ns.
+
+Comparator tail currents 10 to 15% high
+  The drain conductance of long lv devices raised the tail currents. A cascode diode stack in the bias
+  corrects it.
+
+PFD
+---
+
+Reset pulse out of range at slow and fast
+  Ending the pulses through the flops' own reset gave 244 ps at fast and 491 ps at slow, because the
+  flop's reset-to-output time spreads about 2 to 1 over the corners. The pulses now end through a gate
+  behind an RC delay (rppd and cap_cmim), which gives 276 to 460 ps.
+
+phase_ok thresholds
+  The first check dropped phase_ok at lags under 0.3 ns, and a longer delay of gates alone gave
+  thresholds of 1025 ps at slow and 475 ps at fast. The check delays are now mostly RC and the checks
+  sample the outputs, which gives 550 to 950 ps of either sign.
+
+First PFD bench stopped at 112 ns
+  Ideal sources on the steering drains stopped the transient with "timestep too small". The drains
+  now sit behind 1 kOhm and 1 pF.
+
+Model, characterisation and noise budget
+----------------------------------------
+
+One power law over every trim
+  Fitted at trim 0, the oscillator law missed by up to 11.8% and gamma came out at 0.675. The model
+  bench now sweeps band 15 at V_mid over every trim, picks the trim as the search would, and fits the
+  grid at that trim, which leaves 1.7 to 3.0% of error.
+
+Static pump current read low
+  With dn held on, the up current filled the dummy node and the dn current read 140 uA. Icp is taken
+  from the charge of a lone 3 ns pulse.
+
+Comparator lag fitted too short
+  A single-pole fit over a wide band gave 5 ns for a true 17.7 ns lag. The fit now stops where the
+  lag reaches 45 degrees.
+
+False bandwidth miss at slow
+  A 7-point V-to-I table read 2.468 MHz at N = 16 because the V-to-I flattens below about 0.45 V at
+  slow. A 25-point DC sweep gives 3.13 MHz.
+
+Verilator traps in the model
+  A delayed non-blocking assignment blocks like an ordinary delay in Verilator 5.046, so the first
+  oscillator ran one time step a cycle slow. Each edge is now forked into a small task. ``$realtime``
+  scaled inside an expression lost its fraction and goes through a function.
+
+Jitter four times the row at slow
+  The noise budget estimates about 29 ps at slow against 7 ps. The replica swing loop of the ring
+  (flicker of the quarter-size replica PMOS and of the minimum-length load PMOS reaching all six
+  outputs through vg) gives 18 to 23 ps, and the V-to-I, bank mirror and bias 17 to 21 ps. The attempts
+  on this row are listed under row 5 below.
+
+Logic
+-----
+
+Band start wider than half a band step plus one count
+  The first three search steps count over 16 cycles, about 6% a count, which is coarser than the 3.5%
+  between the top bands, so a wrong second bit leaves the compared pair two bands away. The widest
+  start in the logic bench is 5.9% (N = 24), inside the 8.1% that the settling budget allows, and the
+  bench checks that bound. A third step over 32 cycles would narrow it at a cost of 0.16 us.
+
+Unreachable N still locked in the model
+  A band 15 scaled to top out 2% below the target at 0.85 V still locked, because the model's pump
+  works to 0.95 V. The case now scales the band at the pump's limit, and either the band search or
+  the 6 us time-out raises cal_failed.
