@@ -14,7 +14,7 @@ xr1a vcc on1 vss rppd w=2u l=8.3u                                   $ 1.1 kohm, 
 xr1b vcc op1 vss rppd w=2u l=8.3u
 xm1a on1 vg vcc vcc sg13_lv_pmos w=48u l=0.2u ng=8 as=10.92p ad=9.12p ps=63.6u pd=51u       $ replica-set share of the load above the lowest tail, l=0.2u doubles the effective length for flicker
 xm1b op1 vg vcc vcc sg13_lv_pmos w=48u l=0.2u ng=8 as=10.92p ad=9.12p ps=63.6u pd=51u
-xc1a on1 vcc cap_cmim w=14.4u l=14.4u                               $ 314 fF, the load channel adds up to 45 fF at the top band
+xc1a on1 vcc cap_cmim w=14.4u l=14.4u                               $ 314 fF, smaller to offset the channel capacitance of the longer loads
 xc1b op1 vcc cap_cmim w=14.4u l=14.4u
 xq1e vcc op1 fp1 vss npn13G2 Nx=1                                   $ follower, shifts the next pair below the cascode
 xq1f vcc on1 fn1 vss npn13G2 Nx=1
@@ -66,7 +66,7 @@ xma1 ad vrep atail vss sg13_hv_nmos w=12u l=3u ng=2 as=4.08p ad=2.28p ps=25.4u p
 xma2 vg vref atail vss sg13_hv_nmos w=12u l=3u ng=2 as=4.08p ad=2.28p ps=25.4u pd=12.8u
 xma3 ad ad vcc vcc sg13_hv_pmos w=12u l=3u ng=2 as=4.08p ad=2.28p ps=25.4u pd=12.8u
 xma4 vg ad vcc vcc sg13_hv_pmos w=12u l=3u ng=2 as=4.08p ad=2.28p ps=25.4u pd=12.8u
-xcg vg vcc cap_cmim w=40u l=40u                                     $ 2.4 pF, dominant pole near 3 MHz keeps the loop's white noise off the loads
+xcg vg vcc cap_cmim w=40u l=40u                                     $ 2.4 pF, slows the swing loop so its white noise stays off the loads
 
 * wire loads
 cw1 op1 vss 5f
