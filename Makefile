@@ -2,16 +2,22 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 PYTHON ?= python3
 
-.PHONY: all logic loop vco pump powerup measure-tests signoff test clean
+.PHONY: all logic loop loop-full vco pump powerup measure-tests signoff test clean
+
+CORNER ?= tt
 
 all: logic
 
 logic:
 	$(MAKE) -C rtl logic
 
-# the closed loop at the typical corner, every analog block as transistors
+# settling run and ten-cycle transistor run, as in CI
 loop: logic
-	signoff sim signoff/pll.toml loop --corner tt
+	signoff sim signoff/pll.toml loop --corner $(CORNER)
+
+# whole transistor loop through lock and the gate opening, outside CI (hours of CPU time a corner)
+loop-full: logic
+	$(PYTHON) bench/loop.py full --corner $(CORNER)
 
 vco pump powerup:
 	signoff sim signoff/pll.toml $@ --corner tt

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""Closed-loop transistor run of durabletileclock at N = 30.
+"""Closed loop of durabletileclock at N = 30: the settling run and the ten-cycle transistor run.
 
-Run by the sign-off tool as the command bench `loop` (and `model`), or by hand:
+Run by the sign-off tool as the command bench `loop`, or by hand as
     python3 bench/loop.py loop [--plot doc/lock_transient.png]
-By hand it builds the typical corner's header and the cell netlist from analog/ itself.
+which builds the typical corner's header and the cell netlist from analog/ in build/loop/tt.
 """
+import json
 import os
 import pathlib
 import re
@@ -12,7 +13,6 @@ import resource
 import shutil
 import subprocess
 import sys
-import time
 
 import numpy as np
 
@@ -22,37 +22,59 @@ sys.path.insert(0, str(ROOT))
 from measure import edges, hbt, phase, plot, power, raw, spur  # noqa: E402
 
 LEAF_CELLS = ["bias", "refbuf", "vi", "bandbank", "ring", "div2", "div23", "lvlshift",
-              "pfd", "pump", "filter", "tcc", "outbuf", "retime"]
+              "pfd", "pump", "filter", "tcc", "vmidbuf", "outbuf", "retime"]
 UPPER_FILES = ["analog/divchain.sp", "analog/pll.sp"]
-COSIM_LIBRARY = ROOT / "build" / "logic" / "pll_logic_cosim.so"
+LOGIC_FOLDER = ROOT / "build" / "logic"
 
 REF_PERIOD = 10e-9
 N_DIVIDE = 30
 BAND = 15
-PRESET_END = 170e-9          # the pre-run covers reset, register writes and the preset
-# loop run after the release; it ends before the logic declares lock (about 1.3 us after the release),
-# because a 10 ps step stops ngspice a few ns after the gate opens, and the gate is checked by bench powerup
-SETTLE_TIME = 1.25e-6
-PHASE_STEP = 1e-9            # the divided clock leads the reference by this much at the release edge
+TRIM = 0
 HOLD_CYCLES = 20
-LOCAL_FOLDER = "tt"
-PRESET_NODES = ["xpll.vctrl", "xpll.cz", "xpll.xtcc.fast", "xpll.xtcc.slow"]
-# the ring starts from its balanced operating point, so one short current pulse kicks it off
-RING_START = "ikick xpll.osc_p 0 pulse(0 300u 20p 20p 20p 100p)"
-# 33 points per 3 GHz cycle: a 5 ps bound doubled the run time for no change in lock
-MAX_STEP = 10e-12
+TOLERANCE = 50e-12
 
-TYPICAL_HEADER = """\
-.lib {models}/cornerMOSlv.lib mos_tt
-.lib {models}/cornerMOShv.lib mos_tt
-.lib {models}/cornerRES.lib res_typ
-.lib {models}/cornerCAP.lib cap_typ
-.lib {models}/cornerHBT.lib hbt_typ
-.lib {models}/cornerDIO.lib dio_tt
-.temp 27
-.param vdd=1.2
-.param vcc=2.5
+# settling run: the step lands on reference edge STEP_EDGE, at least 5 cycles after pump_en rises
+PHASE_STEP = 1e-9
+STEP_EDGE = 104
+SETTLE_AFTER_STEP = 1.4e-6
+SETTLE_MAX_STEP = 200e-12
+
+# ten-cycle run
+TEN_CYCLES = 10
+OFFSET = 300e-12             # divided clock leads the reference by this much at the first edge
+GATE_OPEN = 8e-9             # the ring has full swing by then
+THERMAL_RUN = 25e-9
+ALIGN_RUN = 30e-9
+ALIGN_EDGE = 2               # first reference edge goes on this divided edge, the first regular one
+TEN_MAX_STEP = 10e-12
+F_TARGET = N_DIVIDE / REF_PERIOD
+
+SWEEP = np.round(np.arange(0.25, 0.951, 0.05), 2)
+FIT_POINTS = [0.35, 0.5, 0.6, 0.7, 0.85]
+
+# corners of signoff/pll.limits.toml, for runs made outside the sign-off tool
+CORNERS = {
+    "tt": {"mos": "tt", "passive": "typ", "temp": 27, "vdd": 1.2, "vcc": 2.5},
+    "slow": {"mos": "ss", "passive": "wcs", "temp": 125, "vdd": 1.14, "vcc": 2.375},
+    "fast": {"mos": "ff", "passive": "bcs", "temp": -40, "vdd": 1.26, "vcc": 2.625},
+}
+HEADER = """\
+.lib {models}/cornerMOSlv.lib mos_{mos}
+.lib {models}/cornerMOShv.lib mos_{mos}
+.lib {models}/cornerRES.lib res_{passive}
+.lib {models}/cornerCAP.lib cap_{passive}
+.lib {models}/cornerHBT.lib hbt_{passive}
+.lib {models}/cornerDIO.lib dio_{mos}
+.temp {temp}
+.param vdd={vdd}
+.param vcc={vcc}
 """
+
+# whole transistor loop outside CI
+FULL_STOP = 3.0e-6
+FULL_SAVES = ["v(xpll.ref)", "v(xpll.div)", "v(xpll.vctrl)", "v(xpll.cz)", "v(xpll.osc_p)", "v(xpll.osc_n)",
+              "v(clk_out_p)", "v(clk_out_n)", "v(pump_en)", "v(preset)", "v(lock)", "v(out_en)", "v(cal_failed)",
+              "v(trim0)", "v(trim1)", "v(trim2)", "v(trim3)", "i(vvdd)", "i(vvcc)"]
 
 
 def fail(message):
@@ -64,22 +86,12 @@ def kit_root():
     return pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 
-def setup_folder():
-    """Run folder, header and cell netlist: the sign-off tool's, or our own for the typical corner."""
-    if os.environ.get("SIGNOFF_DIR"):
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    else:
-        folder = ROOT / "build" / "loop" / LOCAL_FOLDER
-        if folder.exists():
-            shutil.rmtree(folder)
-        folder.mkdir(parents=True)
-        header = TYPICAL_HEADER.format(models=kit_root() / "libs.tech" / "ngspice" / "models")
-        cells = "\n".join((ROOT / "analog" / f"{cell}.sp").read_text() for cell in LEAF_CELLS)
-        cells += "\n" + (kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice").read_text()
-    shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    return folder, header, cells
+def stdcell_library():
+    return (kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice").read_text()
+
+
+def subckt_blocks(text):
+    return list(re.finditer(r"^\.subckt\s+(\S+).*?^\.ends.*?$", text, re.I | re.M | re.S))
 
 
 def without_repeats(text):
@@ -87,7 +99,7 @@ def without_repeats(text):
     seen = {}
     kept = []
     last = 0
-    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends.*?$", text, re.I | re.M | re.S):
+    for match in subckt_blocks(text):
         name = match.group(1).lower()
         body = match.group(0)
         kept.append(text[last:match.start()])
@@ -102,264 +114,487 @@ def without_repeats(text):
     return "".join(kept)
 
 
-def kit_cells_missing(text):
-    """Kit standard cells used by the upper levels but not defined in the netlist, copied from the kit."""
-    defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", text, re.I | re.M))
+def kit_cells_missing(text, decks):
+    """Kit standard cells that the cells or the decks use but the netlist does not define."""
+    defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.I | re.M)}
     wanted = set()
-    for name in UPPER_FILES:
-        wanted |= set(re.findall(r"\b(sg13g2_\w+)\s*$", (ROOT / name).read_text(), re.I | re.M))
-    lacking = {name.lower() for name in wanted} - {name.lower() for name in defined}
+    for source in [text] + decks:
+        wanted |= {name.lower() for name in re.findall(r"\b(sg13g2_[a-z0-9_]+)\s*(?:[;$].*)?$", source, re.I | re.M)}
+    lacking = wanted - defined
     if not lacking:
         return ""
-    library = (kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice").read_text()
-    blocks = re.findall(r"^\.subckt\s+(\S+).*?^\.ends.*?$", library, re.I | re.M | re.S)
-    found = {}
-    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends.*?$", library, re.I | re.M | re.S):
-        found[match.group(1).lower()] = match.group(0)
+    found = {match.group(1).lower(): match.group(0) for match in subckt_blocks(stdcell_library())}
     missing = lacking - set(found)
-    if missing or not blocks:
+    if missing:
         fail(f"kit cells not found in the kit library: {sorted(missing)}")
     return "\n".join(found[name] for name in sorted(lacking))
 
 
-def logic_lines():
-    """The logic through d_cosim: register writes for N = 30 and a start with the band forced."""
-    if not COSIM_LIBRARY.exists():
-        fail(f"the logic is not built: {COSIM_LIBRARY} is missing (run make logic)")
-    cycle = lambda k: k * REF_PERIOD + REF_PERIOD / 2  # noqa: E731
-    start_word = (BAND << 4) | 0b11
-    writes = [(4, 0, N_DIVIDE), (6, 1, start_word)]
-    # register inputs change at the reference's falling edge, half a cycle clear of the sampling edge
-    wr, addr, data = [(0.0, 0)], [(0.0, 0)], [[(0.0, 0)] for _ in range(8)]
-    for k, address, word in writes:
-        t0, t1 = cycle(k), cycle(k + 1)
-        wr += [(t0, 1), (t1, 0)]
-        addr += [(t0, address), (t1, 0)]
-        for bit in range(8):
-            data[bit] += [(t0, (word >> bit) & 1), (t1, 0)]
-
-    def pwl(name, points):
-        level_now = points[0][1]
-        steps = [f"0 {{{level_now}*vdd}}"]
-        for t, level in points[1:]:
-            steps.append(f"{t:.6e} {{{level_now}*vdd}} {t + 30e-12:.6e} {{{level}*vdd}}")
-            level_now = level
-        return f"v{name} {name} 0 pwl({' '.join(steps)})"
-
-    lines = [pwl("rst_n", [(0.0, 0), (2.5 * REF_PERIOD, 1)]),
-             pwl("wr_en", wr), pwl("addr", addr)]
-    lines += [pwl(f"wdata{bit}", data[bit]) for bit in range(8)]
-    # vectors run most significant bit first, as the wrapper declares them
-    inputs = [f"wdata{bit}" for bit in range(7, -1, -1)] + ["addr", "wr_en", "rst_n", "phase_ok_logic", "div_logic",
-                                                            "ref_logic"]
-    outputs = ["cal_failed", "loss_of_lock", "lock", "clear", "out_en", "pump_en", "preset", "p2", "p1", "p0",
-               "band3", "band2", "band1", "band0"]
-    lines += [
-        "ainputs [" + " ".join(inputs) + "] [" + " ".join(f"d_{name}" for name in inputs) + "] to_digital",
-        ".model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)",
-        "acore [" + " ".join(f"d_{name}" for name in inputs) + "] [" + " ".join(f"d_{name}" for name in outputs)
-        + "] logic_model",
-        f'.model logic_model d_cosim(simulation="{COSIM_LIBRARY}" delay=150p)',
-        "aoutputs [" + " ".join(f"d_{name}" for name in outputs) + "] [" + " ".join(outputs) + "] to_analog",
-        ".model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p)",
-    ]
-    lines += [f"c_{name} {name} 0 2f" for name in ["cal_failed", "loss_of_lock", "lock"]]
-    return "\n".join(lines)
-
-
-def reference(stop, moved_edge=None, moved_to=None):
-    """Rising edges every period from t = 0; from edge moved_edge on they follow moved_to."""
-    times = []
-    edge = 0
-    while True:
-        if moved_edge is not None and edge >= moved_edge:
-            rise = moved_to + (edge - moved_edge) * REF_PERIOD
-        else:
-            rise = edge * REF_PERIOD
-        if rise > stop:
-            break
-        times.append(rise)
-        edge += 1
-    points = []
-    for rise in times:
-        fall = rise + REF_PERIOD / 2
-        points.append(f"{rise:.6e} 0 {rise + 50e-12:.6e} {{vdd}} {fall:.6e} {{vdd}} {fall + 50e-12:.6e} 0")
-    return "vref ref_src 0 pwl(" + "\n+ ".join(points) + ")"
-
-
-def deck(folder, header, cells, stop, saves, moved_edge=None, moved_to=None):
+def setup_folder(name="loop", corner="tt"):
+    """Run folder with header.spice and cells.spice: the sign-off tool's, or our own at the corner."""
+    if os.environ.get("SIGNOFF_DIR") and name == "loop":
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    else:
+        folder = ROOT / "build" / name / corner
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        header = HEADER.format(models=kit_root() / "libs.tech" / "ngspice" / "models", **CORNERS[corner])
+        cells = "\n".join((ROOT / "analog" / f"{cell}.sp").read_text() for cell in LEAF_CELLS)
     cells = without_repeats(cells)
-    extra = kit_cells_missing(cells)
     upper = "\n".join((ROOT / name).read_text() for name in UPPER_FILES)
-    (folder / "loop_cells.spice").write_text(cells + "\n" + extra + "\n" + upper + "\n")
+    decks = [(ROOT / "bench" / deck).read_text() for deck in ("loop.sp", "loop_ten.sp", "loop_fit.sp", "loop_full.sp")]
+    cells = cells + "\n" + kit_cells_missing(cells + "\n" + upper, decks) + "\n" + upper + "\n"
     (folder / "header.spice").write_text(header)
-    return f"""* durabletileclock closed loop at N = {N_DIVIDE}
-.include header.spice
-.include loop_cells.spice
-
-* supplies of the IP, and a separate one for the tile's clock buffer
-vvdd vdd 0 {{vdd}}
-vvcc vcc 0 {{vcc}}
-vload vccl 0 {{vcc}}
-
-* reference through 50 Ohm with 50 ps edges
-{reference(stop, moved_edge, moved_to)}
-rref ref_src ref_in 50
-
-xpll ref_in clk_out_p clk_out_n band0 band1 band2 band3 p0 p1 p2 preset pump_en out_en clear
-+ ref_logic div_logic phase_ok_logic vdd vcc 0 pll
-
-* tile clock buffer: an npn13G2 pair with a 1 mA tail and 50 fF of wire per side
-cwire_p clk_out_p 0 50f
-cwire_n clk_out_n 0 50f
-xload_p load_n clk_out_p load_e 0 npn13G2 Nx=2
-xload_n load_p clk_out_n load_e 0 npn13G2 Nx=2
-rload_p vccl load_p 300
-rload_n vccl load_n 300
-iload load_e 0 1m
-
-{logic_lines()}
-
-* start from the preset voltages; the logic asserts preset only at its first reference edge
-.ic {" ".join(f"v({node})={{0.6}}" for node in PRESET_NODES)}
-{RING_START}
-
-.control
-set num_threads=1
-option method=trap
-* the HBT self-heating model breaks gmin stepping of the whole core; 10 GOhm to ground on every node cures it
-option rshunt=1e10
-save {' '.join(saves)}
-tran 1p {stop:.6e} 0 {MAX_STEP:.6e}
-write run.raw
-.endc
-.end
-"""
+    (folder / "cells.spice").write_text(cells)
+    shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    return folder, cells
 
 
-def simulate(folder, name, text, stop):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
+def simulate(folder, deck, params, saves=(), raw_name=None, stop=None):
+    """Run one bench deck in the folder with its parameters; returns the log, the raw data and the CPU time."""
+    (folder / "loop_params.spice").write_text("".join(f".param {key}={value}\n" for key, value in params.items()))
+    (folder / "loop_saves.spice").write_text(
+        "".join(".save " + " ".join(saves[k:k + 8]) + "\n" for k in range(0, len(saves), 8)))
+    shutil.copy(ROOT / "bench" / deck, folder / deck)
+    log_path = folder / (pathlib.Path(deck).stem + ".log")
+    library_path = os.pathsep.join(filter(None, [str(LOGIC_FOLDER), os.environ.get("LD_LIBRARY_PATH")]))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    start = time.time()
-    with open(folder / f"{name}.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                env={**os.environ, "PDK": "ihp-sg13g2"}).returncode
+    with open(log_path, "w") as log:
+        status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                env={**os.environ, "PDK": "ihp-sg13g2", "LD_LIBRARY_PATH": library_path}).returncode
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    log_text = (folder / f"{name}.log").read_text(errors="replace")
-    if status != 0 or re.search(r"^\s*error|simulation interrupted|timestep too small", log_text, re.I | re.M):
-        fail(f"ngspice failed in {name} (exit {status}); see {folder / (name + '.log')}")
-    (folder / "run.raw").rename(folder / f"{name}.raw")
-    data = raw.read_raw(folder / f"{name}.raw")
-    if data["time"][-1] < stop * 0.999:
-        fail(f"ngspice stopped at {data['time'][-1]:.4g} s in {name}, short of {stop:.4g} s")
-    return data, cpu, time.time() - start
+    text = log_path.read_text(errors="replace")
+    if status != 0 or re.search(r"^\s*error|simulation interrupted|timestep too small", text, re.I | re.M):
+        fail(f"ngspice failed in {deck} (exit {status}); see {log_path}")
+    data = None
+    if raw_name:
+        data = raw.read_raw(folder / raw_name)
+        if data["time"][-1] < stop * 0.999:
+            fail(f"ngspice stopped at {data['time'][-1]:.4g} s in {deck}, short of {stop:.4g} s")
+    return text, data, cpu
 
 
-LOOP_SAVES = ["v(xpll.ref)", "v(xpll.div)", "v(xpll.vctrl)", "v(xpll.cz)", "v(xpll.osc_p)", "v(xpll.osc_n)",
-              "v(clk_out_p)", "v(clk_out_n)", "v(pump_en)", "v(preset)", "v(lock)", "v(out_en)",
-              "i(vvdd)", "i(vvcc)"]
+def rising(data, name, level):
+    return edges.crossings(data["time"], data[name], level, "rise")
 
 
-def run_loop(plot_path):
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    if corner != "tt":
-        fail(f"not built yet at {corner}: the transistor loop runs at the typical corner only so far")
-    folder, header, cells = setup_folder()
-    volts = {"vdd": float(os.environ.get("SIGNOFF_VDD", 1.2)), "vcc": float(os.environ.get("SIGNOFF_VCC", 2.5))}
+# oscillator and divider model
 
-    # pre-run: reset, writes and preset with the pump off; it also carries every HBT node for the rating
-    probe = deck(folder, header, cells, PRESET_END, [])
-    texts = [("loop_cells.spice", (folder / "loop_cells.spice").read_text()), ("loop.sp", probe)]
-    plain = hbt.hbt_pairs(texts, "npn13G2")
-    rated = hbt.hbt_pairs(texts, "npn13G2v")
-    if not plain:
-        fail("no npn13G2 found in the loop deck")
-    saves = sorted(set(LOOP_SAVES) | {f"v({node})" for _, c, e in plain + rated for node in (c, e) if node != "0"})
-    pre, cpu, wall = simulate(folder, "prerun", deck(folder, header, cells, PRESET_END, saves), PRESET_END)
-    print(f"sim_cpu_s_per_us = {cpu / (PRESET_END * 1e6):.1f}")
-    vce, device = hbt.vce_max(pre, plain)
-    print(f"hbt_vce_max_v = {vce:.3f}")
-    print(f"note: largest npn13G2 Vce at {device}, over the first {PRESET_END * 1e9:.0f} ns")
-    if rated:
-        vce_rated, _ = hbt.vce_max(pre, rated)
-        print(f"hbtv_vce_max_v = {vce_rated:.3f}")
+def own_fit(folder, volts):
+    """Fit of the oscillator form f = scale_hz * (trim_gain * band_units * iu / 1e-6) ** gamma from loop_fit.sp."""
+    text, _, cpu = simulate(folder, "loop_fit.sp", {"band": BAND})
+    vmid = re.findall(r"^fit_vmid\s+(\S+)", text, re.M)
+    points = [(float(v), float(f)) for _, v, f in re.findall(r"^fit_point\s+(\S+)\s+(\S+)\s+(\S+)", text, re.M)]
+    if len(vmid) != 1 or len(points) != len(FIT_POINTS) or not all(f > 0 for _, f in points):
+        fail(f"the oscillator fit did not run at every point; see {folder / 'loop_fit.log'}")
+    table = np.loadtxt(folder / "fit_iu.txt", ndmin=2)
+    if table.shape[0] < len(SWEEP) or table.shape[1] < 2:
+        fail("the V-to-I sweep of the oscillator fit is incomplete")
+    sweep_v, sweep_i = table[:, 0], np.abs(table[:, 1])
+    units = 10 + BAND
+    x = np.log(units * np.interp([v for v, _ in points], sweep_v, sweep_i) / 1e-6)
+    y = np.log([f for _, f in points])
+    gamma, offset = np.polyfit(x, y, 1)
+    model = {
+        "corner": os.environ.get("SIGNOFF_CORNER", "tt"),
+        "f_ref_hz": 1 / REF_PERIOD,
+        "vmid_v": float(vmid[0]),
+        "vco": {
+            "gamma": float(gamma),
+            "scale_hz": float(np.exp(offset)),
+            "iu_a": [[float(v), float(i)] for v, i in zip(sweep_v, sweep_i)],
+            "trim_gain": [1.0] * 16,
+            "band_units": [10.0 + code for code in range(16)],
+            "f_check_hz": [[TRIM, BAND, v, f] for v, f in points],
+        },
+        "divider": {"delay_s": 0.0},
+    }
+    (folder / "loop_model.json").write_text(json.dumps(model, indent=1))
+    return model, cpu
 
-    # release edge and the divided-clock edges with the pump off
-    t = pre["time"]
-    release = edges.crossings(t, pre["v(pump_en)"], volts["vdd"] / 2, "rise")
+
+def model_frequency(model, vctrl, trim=TRIM, band=BAND):
+    vco = model["vco"]
+    table = np.array(vco["iu_a"])
+    iu = np.interp(vctrl, table[:, 0], table[:, 1])
+    return vco["scale_hz"] * (vco["trim_gain"][trim] * vco["band_units"][band] * iu / 1e-6) ** vco["gamma"]
+
+
+def model_params(model):
+    vco = model["vco"]
+    table = np.array(vco["iu_a"])
+    params = {"scale_hz": f"{vco['scale_hz']:.6e}", "gamma": f"{vco['gamma']:.6f}"}
+    params.update({f"iu_a{k}": f"{np.interp(v, table[:, 0], table[:, 1]):.6e}" for k, v in enumerate(SWEEP)})
+    params.update({f"bu{k}": f"{value:.6f}" for k, value in enumerate(vco["band_units"])})
+    params.update({f"tg{k}": f"{value:.6f}" for k, value in enumerate(vco["trim_gain"])})
+    return params
+
+
+# settling run
+
+SETTLE_SAVES = ["v(ref)", "v(div)", "v(vctrl)", "v(cz)", "v(pump_en)", "v(preset)", "v(lock)", "v(phase)",
+                "v(xtcc.fast)", "v(xtcc.slow)", "v(vmid)", "v(vmid_buf)", "v(cal_failed)",
+                "v(trim0)", "v(trim1)", "v(trim2)", "v(trim3)"]
+
+
+def code_at(data, names, time, level):
+    return sum(int(np.interp(time, data["time"], data[name]) > level) << bit for bit, name in enumerate(names))
+
+
+def settling_run(folder, model, volts, plot_path):
+    t_switch = (STEP_EDGE - 0.2) * REF_PERIOD
+    stop = STEP_EDGE * REF_PERIOD + SETTLE_AFTER_STEP
+    params = {"phase_step": f"{PHASE_STEP:.4e}", "t_switch": f"{t_switch:.6e}", "stop": f"{stop:.6e}",
+              "max_step": f"{SETTLE_MAX_STEP:.3e}", **model_params(model)}
+    _, data, cpu = simulate(folder, "loop.sp", params, SETTLE_SAVES, "settle.raw", stop)
+    print(f"settle_cpu_s = {cpu:.0f}")
+
+    level = volts["vdd"] / 2
+    release = rising(data, "v(pump_en)", level)
     if release.size == 0:
-        fail("the logic never released the preset in the pre-run")
-    ref_edges = edges.crossings(t, pre["v(xpll.ref)"], volts["vdd"] / 2, "rise")
-    div_edges = edges.crossings(t, pre["v(xpll.div)"], volts["vdd"] / 2, "rise")
-    release_edge = ref_edges[ref_edges < release[0]][-1]
-    index = int(round(release_edge / REF_PERIOD))
-    buffer_delay = release_edge - index * REF_PERIOD
-    target = div_edges[np.argmin(np.abs(div_edges - release_edge))]
-    if abs(target - release_edge) > REF_PERIOD / 2:
-        fail("no divided-clock edge near the release edge in the pre-run")
+        fail("the logic never raised pump_en in the settling run")
+    ref = rising(data, "v(ref)", level)
+    step_edge = ref[np.argmin(np.abs(ref - (STEP_EDGE * REF_PERIOD + PHASE_STEP)))]
+    cycles_after = (step_edge - release[0]) / REF_PERIOD
+    if cycles_after < 5:
+        fail(f"the phase step came {cycles_after:.1f} reference cycles after pump_en rose, not 5 or more")
+    print(f"note: settling run, pump_en rose at {release[0] * 1e9:.1f} ns and the 1 ns step came "
+          f"{cycles_after:.1f} reference cycles later")
 
-    # the release edge moves to 1 ns after the divided edge, which the ring and divider never see
-    moved_to = target + PHASE_STEP - buffer_delay
-    stop = moved_to + SETTLE_TIME
-    data, cpu_main, wall_main = simulate(folder, "loop", deck(folder, header, cells, stop, LOOP_SAVES, index, moved_to),
-                                         stop)
-    print(f"loop_cpu_s = {cpu_main:.0f}")
-    judge(data, moved_to + buffer_delay - REF_PERIOD / 4, volts, plot_path or folder / "lock_transient.png")
-
-
-def judge(data, start, volts, plot_path):
-    """Lock, static phase error, spur and power of a loop run whose loop closed at start."""
-    t = data["time"]
-    ref_edges = edges.crossings(t, data["v(xpll.ref)"], volts["vdd"] / 2, "rise")
-    div_edges = edges.crossings(t, data["v(xpll.div)"], volts["vdd"] / 2, "rise")
-    verdict = phase.lock_verdict(ref_edges[ref_edges > start], div_edges[div_edges > start - REF_PERIOD / 2],
-                                 period=REF_PERIOD, hold_cycles=HOLD_CYCLES, tolerance=50e-12)
-    print(f"locked = {int(verdict['locked'])}")
+    div = rising(data, "v(div)", level)
+    start = step_edge - REF_PERIOD / 2
+    verdict = phase.lock_verdict(ref[ref > start], div[div > start - REF_PERIOD / 2], period=REF_PERIOD,
+                                 hold_cycles=HOLD_CYCLES, tolerance=TOLERANCE)
+    print(f"settle_locked = {verdict['locked']}")
     print(f"static_phase_error_ps = {abs(verdict['static_phase_error']) * 1e12:.1f}")
     if np.isfinite(verdict["settle_time"]):
-        print(f"settle_ns = {(verdict['settle_time'] - start) * 1e9:.0f}")
+        print(f"settle_ns = {(verdict['settle_time'] - step_edge) * 1e9:.0f}")
     else:
-        print("note: the phase error did not settle")
-    print(f"slips = {verdict['slips']}")
+        print("note: the phase error did not settle within the settling run")
+    print(f"settle_slips = {verdict['slips']}")
+    trim = code_at(data, [f"v(trim{bit})" for bit in range(4)], release[0], level)
+    print(f"note: the logic's trim search ended on trim {trim}")
+    plot.lock_plot(data, plot_path, vctrl="v(vctrl)", cz="v(cz)", ref="v(ref)", div="v(div)", level=level)
+    return verdict, trim
 
-    # spur and power over the last hold window, where the loop is judged
-    window = t[-1] - HOLD_CYCLES * REF_PERIOD
+
+# ten-cycle run
+
+def hbt_instances(texts):
+    """Every HBT as (path, parent subcircuit, instance card, family), named as ngspice flattens them."""
+    subcircuits, top, _ = hbt.parse(texts)
+    found = []
+
+    def walk(instances, prefix, parent, depth):
+        for card, _, model, _ in instances:
+            if model in hbt.HBT_MODELS:
+                found.append((prefix + card, parent, card, hbt.HBT_MODELS[model]))
+            elif model in subcircuits and depth < hbt.MAX_DEPTH:
+                walk(subcircuits[model][1], prefix + card + ".", model, depth + 1)
+
+    walk(top, "", None, 0)
+    return found
+
+
+def isothermal_cells(cells, heating):
+    """The cells with self-heating off on every HBT and each one's dtemp set to its own mean heating."""
+    lines = cells.splitlines()
+    parent = None
+    changed = set()
+    for k, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            parent = words[1].lower()
+        elif head == ".ends":
+            parent = None
+        elif parent and (parent, head) in heating:
+            parts = re.split(r"(?=\s[;$])", line, maxsplit=1)
+            code, comment = parts[0], "".join(parts[1:])
+            if not re.search(r"\bnpn13g2v?\b", code, re.I):
+                fail(f"cannot set dtemp on {line.strip()!r}")
+            lines[k] = f"{code} selft=0 dtemp={heating[(parent, head)]:.2f}{comment}"
+            changed.add((parent, head))
+    if changed != set(heating):
+        fail(f"no instance line found for {sorted(set(heating) - changed)}")
+    return "\n".join(lines) + "\n"
+
+
+def ten_params(vlock, first_ref, pump_on, stop, load_heating=None, trim=TRIM):
+    params = {"vlock": f"{vlock:.5f}", "first_ref": f"{first_ref:.6e}", "pump_on": f"{pump_on:.6e}",
+              "gate_open": f"{GATE_OPEN:.3e}", "stop": f"{stop:.6e}", "max_step": f"{TEN_MAX_STEP:.3e}"}
+    params.update({f"trim_b{bit}": (trim >> bit) & 1 for bit in range(4)})
+    if load_heating is None:
+        params.update({"load_selft": 1, "load_dtemp_p": 0, "load_dtemp_n": 0})
+    else:
+        params.update({"load_selft": 0, "load_dtemp_p": f"{load_heating[0]:.2f}",
+                       "load_dtemp_n": f"{load_heating[1]:.2f}"})
+    return params
+
+
+def ring_frequency(data, start):
+    t = data["time"]
+    osc = data["v(xpll.osc_p)"] - data["v(xpll.osc_n)"]
+    crossing = edges.crossings(t, osc, 0.0, "rise")
+    crossing = crossing[crossing > start]
+    if crossing.size < 10:
+        fail("the ring did not run in the ten-cycle deck")
+    return (crossing.size - 1) / (crossing[-1] - crossing[0])
+
+
+TEN_SAVES = ["v(xpll.ref)", "v(xpll.div)", "v(xpll.vctrl)", "v(xpll.cz)", "v(xpll.osc_p)", "v(xpll.osc_n)",
+             "v(clk_out_p)", "v(clk_out_n)", "v(xpll.up)", "v(xpll.dn)", "v(pump_en)", "i(vvdd)", "i(vvcc)"]
+
+
+def thermal_run(folder, vctrl):
+    """Self-heating on, gate closed, pump off: each HBT's mean heating, the ring's frequency, the CPU time.
+
+    From then on the folder's cells are isothermal, because the kit's thermal network stops ngspice a few ns
+    after the output gate opens.
+    """
+    deck_text = (folder / "cells.spice").read_text()
+    texts = [("cells.spice", deck_text), ("loop_ten.sp", (ROOT / "bench" / "loop_ten.sp").read_text())]
+    devices = hbt_instances(texts)
+    if not any(family == "npn13g2" for *_, family in devices):
+        fail("no npn13G2 found in the ten-cycle deck")
+    saves = TEN_SAVES + [f"v({path}.t)" for path, *_ in devices]
+    params = ten_params(vctrl, 2 * THERMAL_RUN, 2 * THERMAL_RUN, THERMAL_RUN)
+    params["gate_open"] = f"{2 * THERMAL_RUN:.3e}"
+    _, data, cpu = simulate(folder, "loop_ten.sp", params, saves, "ten.raw", THERMAL_RUN)
+    window = data["time"] > THERMAL_RUN - 10e-9
+    heating = {}
+    load_heating = []
+    for path, parent, card, _ in devices:
+        rise = float(np.mean(data[f"v({path}.t)"][window]))
+        if parent is None:
+            load_heating.append(rise)
+        else:
+            heating.setdefault((parent, card), []).append(rise)
+    heating = {key: float(np.mean(values)) for key, values in heating.items()}
+    if len(load_heating) != 2:
+        fail("the tile clock buffer pair was not found in the ten-cycle deck")
+    print(f"note: hottest HBT {max(heating.values()):.1f} K above ambient in the thermal run")
+    (folder / "cells_heating.json").write_text(json.dumps({f"{p}.{c}": v for (p, c), v in heating.items()}))
+    (folder / "cells.spice").write_text(isothermal_cells(deck_text, heating))
+    return load_heating, ring_frequency(data, THERMAL_RUN - 15e-9), cpu, texts
+
+
+def ten_cycle_run(folder, model, volts, trim):
+    level = volts["vdd"] / 2
+    vguess = volts["vmid"] + np.log(F_TARGET / model_frequency(model, volts["vmid"], trim)) / model_gain(model)
+    load_heating, f_thermal, cpu_total, texts = thermal_run(folder, vguess)
+
+    # alignment run: lock voltage from the thermal run's frequency, divided edges with the pump off
+    vlock = vguess + np.log(F_TARGET / f_thermal) / model_gain(model)
+    params = ten_params(vlock, 1e-9, 2 * ALIGN_RUN, ALIGN_RUN, load_heating, trim)
+    _, data, cpu = simulate(folder, "loop_ten.sp", params, TEN_SAVES, "ten.raw", ALIGN_RUN)
+    cpu_total += cpu
+    f_align = ring_frequency(data, GATE_OPEN)
+    div = rising(data, "v(xpll.div)", level)
+    if div.size <= ALIGN_EDGE:
+        fail("too few divided edges in the alignment run")
+    print(f"note: ten-cycle run starts at vctrl = {vlock:.4f} V, ring at {f_align / 1e9:.4f} GHz with the pump off")
+
+    # main run: reference edges from the aligned divided edge plus the offset, pump on half a cycle later
+    ref_delay = reference_delay(data, level, 1e-9)
+    first_ref = div[ALIGN_EDGE] + OFFSET - ref_delay
+    pump_on = first_ref + REF_PERIOD / 2
+    stop = first_ref + (TEN_CYCLES + 1.2) * REF_PERIOD
+    hbt_plain = [(path, c, e) for path, c, e in hbt.hbt_pairs(texts, "npn13G2")]
+    hbt_rated = hbt.hbt_pairs(texts, "npn13G2v")
+    saves = sorted(set(TEN_SAVES) | {f"v({n})" for _, c, e in hbt_plain + hbt_rated for n in (c, e) if n != "0"})
+    params = ten_params(vlock, first_ref, pump_on, stop, load_heating, trim)
+    _, data, cpu = simulate(folder, "loop_ten.sp", params, saves, "ten.raw", stop)
+    cpu_total += cpu
+    print(f"ten_cpu_s = {cpu_total:.0f}")
+    return judge_ten(data, first_ref, pump_on, volts, hbt_plain, hbt_rated)
+
+
+def model_gain(model):
+    """Relative frequency change per volt of the model at V_mid."""
+    v = model["vmid_v"]
+    return np.log(model_frequency(model, v + 0.01) / model_frequency(model, v - 0.01)) / 0.02
+
+
+def reference_delay(data, level, first_ref):
+    """Delay from the reference source's edge to the PFD's ref input."""
+    ref = rising(data, "v(xpll.ref)", level)
+    if ref.size == 0:
+        fail("no reference edge reached the PFD in the alignment run")
+    return ref[0] - (first_ref + 25e-12)
+
+
+def judge_ten(data, first_ref, pump_on, volts, hbt_plain, hbt_rated):
+    level = volts["vdd"] / 2
+    t = data["time"]
+    ref = rising(data, "v(xpll.ref)", level)
+    div = rising(data, "v(xpll.div)", level)
+    ref = ref[ref > pump_on]
+    if ref.size < TEN_CYCLES:
+        fail(f"{ref.size} reference edges after pump_en in the ten-cycle run, {TEN_CYCLES} needed")
+    ref = ref[:TEN_CYCLES]
+    times, errors = phase.pfd_errors(ref, div)
+    first_error = errors[0]
+    for k, (time, error) in enumerate(zip(times, errors)):
+        print(f"note: ten-cycle run, cycle {k + 1} at {time * 1e9:.2f} ns, divided edge {error * 1e12:+.1f} ps")
+
+    # count: 30 ring cycles between divided edges, divided edges every 10 ns
+    osc = data["v(xpll.osc_p)"] - data["v(xpll.osc_n)"]
+    ring = edges.crossings(t, osc, 0.0, "rise")
+    counted = div[(div > ref[0] - REF_PERIOD / 2) & (div < ref[-1] + REF_PERIOD / 2)]
+    counts = [int(np.count_nonzero((ring > a) & (ring <= b))) for a, b in zip(counted[:-1], counted[1:])]
+    spacing = np.diff(counted)
+    count_ok = (len(counts) >= TEN_CYCLES - 1 and all(c == N_DIVIDE for c in counts)
+                and np.all(np.abs(spacing / REF_PERIOD - 1) < 0.01))
+    print(f"ten_ring_cycles_min = {min(counts) if counts else 0}")
+    print(f"ten_ring_cycles_max = {max(counts) if counts else 0}")
+    print(f"ten_div_period_ns_min = {spacing.min() * 1e9:.3f}" if spacing.size else "note: no divided period")
+    print(f"ten_div_period_ns_max = {spacing.max() * 1e9:.3f}" if spacing.size else "note: no divided period")
+
+    # correction: the divided clock starts ahead, so the pump must pull vctrl down and the error toward zero
+    vctrl = data["v(xpll.vctrl)"]
+    moved = float(np.interp(ref[-1], t, vctrl) - np.interp(pump_on, t, vctrl))
+    last_error = float(np.mean(errors[-2:]))
+    correction_ok = first_error < 0 and moved < 0 and abs(last_error) < abs(first_error)
+    print(f"ten_first_error_ps = {first_error * 1e12:.1f}")
+    print(f"ten_last_error_ps = {last_error * 1e12:.1f}")
+    print(f"ten_vctrl_move_mv = {moved * 1e3:.2f}")
+
+    # output: spur, runt pulses, power over the counted cycles
+    start, end = ref[0], ref[-1]
     out = data["v(clk_out_p)"] - data["v(clk_out_n)"]
     out_edges = edges.crossings(t, out, 0.0, "rise")
-    if np.count_nonzero(out_edges > window) > 100:
-        clock_edges = out_edges[out_edges > window]
+    clock = out_edges[(out_edges > start) & (out_edges < end)]
+    measured = spur.ref_spur_dbc(clock, f_ref=1 / REF_PERIOD)
+    floor = max(spur.ref_spur_dbc(clock, f_ref=1 / REF_PERIOD, f_tone=f) for f in SPUR_CONTROLS)
+    if measured < floor + 6:
+        print(f"note: the spur at clk_out reads {measured:.1f} dBc, under the run's resolution of {floor:.1f} dBc "
+              f"(largest tone at {', '.join(f'{f / 1e6:.0f}' for f in SPUR_CONTROLS)} MHz), so the bound is given")
+        print(f"ref_spur_dbc = {floor + 6:.1f}")
     else:
-        print("note: the output gate is still closed at the end, so the spur is taken at the ring output")
-        osc = data["v(xpll.osc_p)"] - data["v(xpll.osc_n)"]
-        osc_edges = edges.crossings(t, osc, 0.0, "rise")
-        clock_edges = osc_edges[osc_edges > window]
-    print(f"ref_spur_dbc = {spur.ref_spur_dbc(clock_edges, f_ref=1 / REF_PERIOD):.1f}")
-    watts = power.average_power(t, {volts["vdd"]: data["i(vvdd)"], volts["vcc"]: data["i(vvcc)"]}, window, t[-1])
+        print(f"ref_spur_dbc = {measured:.1f}")
+    print(f"runt_pulses = {runts(t, out, GATE_OPEN + 2e-9, t[-1])}")
+    watts = power.average_power(t, {volts["vdd"]: data["i(vvdd)"], volts["vcc"]: data["i(vvcc)"]}, start, end)
     print(f"power_mw = {watts * 1e3:.2f}")
-    plot.lock_plot(data, plot_path, vctrl="v(xpll.vctrl)", cz="v(xpll.cz)", ref="v(xpll.ref)",
-                   div="v(xpll.div)", level=volts["vdd"] / 2)
+
+    vce, device = hbt.vce_max(data, hbt_plain)
+    print(f"hbt_vce_max_v = {vce:.3f}")
+    print(f"note: largest npn13G2 Vce at {device}, over the whole ten-cycle run")
+    if hbt_rated:
+        vce_rated, device = hbt.vce_max(data, hbt_rated)
+        print(f"hbtv_vce_max_v = {vce_rated:.3f}")
+        print(f"note: largest npn13G2v Vce at {device}, rated 2.5 V")
+    print(f"ten_count_ok = {int(count_ok)}")
+    print(f"ten_correction_ok = {int(correction_ok)}")
+    return count_ok and correction_ok
+
+
+SPUR_CONTROLS = [130e6, 170e6]
+
+
+def runts(t, v, start, stop):
+    """Half cycles of a differential clock whose peak is under half the median or whose width is under a third."""
+    crossing = np.concatenate((edges.crossings(t, v, 0.0, "rise"), edges.crossings(t, v, 0.0, "fall")))
+    crossing = np.sort(crossing[(crossing > start) & (crossing < stop)])
+    if crossing.size < 10:
+        fail("the output clock does not toggle in the ten-cycle run")
+    peaks = []
+    for a, b in zip(crossing[:-1], crossing[1:]):
+        inside = (t > a) & (t < b)
+        peaks.append(np.max(np.abs(v[inside])) if inside.any() else 0.0)
+    peaks = np.array(peaks)
+    widths = np.diff(crossing)
+    short = widths < np.median(widths) / 3
+    low = peaks < np.median(peaks) / 2
+    return int(np.count_nonzero(short | low))
+
+
+def run_loop(plot_path, corner):
+    corner = os.environ.get("SIGNOFF_CORNER", corner)
+    if corner not in CORNERS:
+        fail(f"not built for corner {corner}: the loop bench knows tt, slow and fast")
+    if not (LOGIC_FOLDER / "pll_logic_cosim.so").exists():
+        fail(f"the logic is not built: {LOGIC_FOLDER / 'pll_logic_cosim.so'} is missing (run make logic)")
+    folder, _ = setup_folder("loop", corner)
+    volts = {"vdd": float(os.environ.get("SIGNOFF_VDD", CORNERS[corner]["vdd"])),
+             "vcc": float(os.environ.get("SIGNOFF_VCC", CORNERS[corner]["vcc"]))}
+
+    model, cpu_fit = own_fit(folder, volts)
+    volts["vmid"] = model["vmid_v"]
+    print(f"fit_cpu_s = {cpu_fit:.0f}")
+    print(f"note: oscillator model at {corner}, gamma {model['vco']['gamma']:.3f}, "
+          f"{model_frequency(model, model['vmid_v']) / 1e9:.4f} GHz at band {BAND} and V_mid")
+
+    verdict, trim = settling_run(folder, model, volts, plot_path or folder / "lock_transient.png")
+    ten_ok = ten_cycle_run(folder, model, volts, trim)
+    print(f"locked = {int(bool(verdict['locked']) and ten_ok)}")
+    print("note: model_error_pct is not printed, because the model's phase-step response is not built")
+
+
+def run_full(corner):
+    """Whole transistor loop from reset, isothermal after a thermal run, through lock and the gate opening."""
+    if not (LOGIC_FOLDER / "pll_logic_cosim.so").exists():
+        fail(f"the logic is not built: {LOGIC_FOLDER / 'pll_logic_cosim.so'} is missing (run make logic)")
+    folder, _ = setup_folder("loop_full", corner)
+    volts = {"vdd": CORNERS[corner]["vdd"], "vcc": CORNERS[corner]["vcc"]}
+    load_heating, _, cpu_thermal, _ = thermal_run(folder, 0.6)
+    print(f"thermal_cpu_s = {cpu_thermal:.0f}")
+    params = {"phase_step": f"{PHASE_STEP:.4e}", "t_switch": f"{(STEP_EDGE - 0.2) * REF_PERIOD:.6e}",
+              "stop": f"{FULL_STOP:.6e}", "max_step": f"{TEN_MAX_STEP:.3e}", "load_selft": 0,
+              "load_dtemp_p": f"{load_heating[0]:.2f}", "load_dtemp_n": f"{load_heating[1]:.2f}"}
+    _, data, cpu = simulate(folder, "loop_full.sp", params, FULL_SAVES, "full.raw", FULL_STOP)
+    print(f"full_cpu_s = {cpu:.0f}")
+
+    level = volts["vdd"] / 2
+    t = data["time"]
+    marks = {name: rising(data, f"v({name})", level) for name in ("pump_en", "lock", "out_en", "cal_failed")}
+    for name, times in marks.items():
+        print(f"note: {name} " + (f"rose at {times[0] * 1e9:.1f} ns" if times.size else "never rose"))
+    if marks["pump_en"].size == 0:
+        fail("the logic never closed the loop")
+    ref = rising(data, "v(xpll.ref)", level)
+    div = rising(data, "v(xpll.div)", level)
+    start = STEP_EDGE * REF_PERIOD + PHASE_STEP - REF_PERIOD / 2
+    verdict = phase.lock_verdict(ref[ref > start], div[div > start - REF_PERIOD / 2], period=REF_PERIOD,
+                                 hold_cycles=HOLD_CYCLES, tolerance=TOLERANCE)
+    print(f"locked = {verdict['locked']}")
+    print(f"static_phase_error_ps = {abs(verdict['static_phase_error']) * 1e12:.1f}")
+    if marks["out_en"].size:
+        out = data["v(clk_out_p)"] - data["v(clk_out_n)"]
+        out_edges = edges.crossings(t, out, 0.0, "rise")
+        print(f"output_cycles = {np.count_nonzero(out_edges > marks['out_en'][0])}")
+        print(f"runt_pulses = {runts(t, out, marks['out_en'][0], t[-1])}")
+    watts = power.average_power(t, {volts["vdd"]: data["i(vvdd)"], volts["vcc"]: data["i(vvcc)"]},
+                                t[-1] - HOLD_CYCLES * REF_PERIOD, t[-1])
+    print(f"power_mw = {watts * 1e3:.2f}")
+    plot.lock_plot(data, folder / "lock_transient.png", vctrl="v(xpll.vctrl)", cz="v(xpll.cz)",
+                   ref="v(xpll.ref)", div="v(xpll.div)", level=level)
 
 
 def main():
     if len(sys.argv) < 2:
-        fail("usage: loop.py loop|model [--plot PNG]")
+        fail("usage: loop.py loop|model|full [--plot PNG] [--corner tt|slow|fast]")
     what = sys.argv[1]
     plot_path = None
     if "--plot" in sys.argv:
         plot_path = sys.argv[sys.argv.index("--plot") + 1]
-    if "--band" in sys.argv:
-        global BAND
-        BAND = int(sys.argv[sys.argv.index("--band") + 1])
-    if "--folder" in sys.argv:
-        global LOCAL_FOLDER
-        LOCAL_FOLDER = sys.argv[sys.argv.index("--folder") + 1]
+    corner = sys.argv[sys.argv.index("--corner") + 1] if "--corner" in sys.argv else "tt"
+    if corner not in CORNERS:
+        fail(f"unknown corner {corner}")
     if what == "model":
         fail("not built yet: the real-number model and its block fits come with the band search")
-    if what != "loop":
+    if what == "full":
+        run_full(corner)
+    elif what == "loop":
+        run_loop(plot_path, corner)
+    else:
         fail(f"unknown bench {what}")
-    run_loop(plot_path)
 
 
 if __name__ == "__main__":

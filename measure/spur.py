@@ -5,14 +5,18 @@ from .phase import checked_edges
 MIN_PERIODS = 4
 
 
-def ref_spur_dbc(edge_times, f_ref=100e6):
+def ref_spur_dbc(edge_times, f_ref=100e6, f_tone=None):
     """Reference sideband of a clock in dBc, from the phase modulation of its edge times.
 
-    The last whole number of reference periods is used, at least four.
+    The last whole number of reference periods is used, at least four. With f_tone the sideband
+    at that offset is read over the same window instead, which gives the floor of a run.
     """
     edges = checked_edges(edge_times, "clock")
     if not f_ref > 0:
         raise ValueError(f"f_ref must be positive, not {f_ref!r}")
+    f_tone = f_ref if f_tone is None else f_tone
+    if not f_tone > 0:
+        raise ValueError(f"f_tone must be positive, not {f_tone!r}")
     if edges.size < 3:
         raise ValueError(f"{edges.size} clock edges are too few for a spur")
 
@@ -31,7 +35,7 @@ def ref_spur_dbc(edge_times, f_ref=100e6):
 
     # fit ramp and tone together, because a tone over whole periods still leaks into a fitted slope
     k = np.arange(count)
-    angle = 2 * np.pi * f_ref * window
+    angle = 2 * np.pi * f_tone * window
     basis = np.column_stack((np.ones(count), k, np.cos(angle), np.sin(angle)))
     scale = np.abs(basis).max(axis=0)
     solution = np.linalg.lstsq(basis / scale, window, rcond=None)[0] / scale

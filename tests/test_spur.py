@@ -67,3 +67,14 @@ def test_reference_frequency_is_used():
 def test_bad_input_fails(edges, keywords, message):
     with pytest.raises(ValueError, match=message):
         ref_spur_dbc(edges, **keywords)
+
+
+def test_tone_at_another_offset():
+    edges = clock(0.05, f_mod=130e6)
+    assert ref_spur_dbc(edges, f_tone=130e6) == pytest.approx(-32.041, abs=0.05)
+    assert ref_spur_dbc(edges) < -50
+
+
+def test_tone_offset_must_be_positive():
+    with pytest.raises(ValueError, match="f_tone"):
+        ref_spur_dbc(clock(0.05), f_tone=-1e8)

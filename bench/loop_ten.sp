@@ -1,0 +1,67 @@
+durabletileclock, ten reference cycles on the whole transistor deck from lock
+.include header.spice
+.include cells.spice
+.include loop_params.spice
+
+* supplies of the ip, and a separate one for the tile's clock buffer
+vvdd vdd 0 {vdd}
+vvcc vcc 0 {vcc}
+vload vccl 0 {vcc}
+
+* reference through 50 ohm with 50 ps edges, low until first_ref
+vref ref_src 0 pulse(0 {vdd} {first_ref} 50p 50p 4.95n 10n)
+rref ref_src ref_in 50
+
+xpll ref_in clk_out_p clk_out_n band0 band1 band2 band3 trim0 trim1 trim2 trim3 p0 p1 p2 preset pump_en
++ out_en clear ref_logic div_logic phase_ok_logic vdd vcc 0 pll
+
+* logic held at its lock state: band 15, the trim of the settling run, P = 15, preset off, pump and gate on later
+vband0 band0 0 {vdd}
+vband1 band1 0 {vdd}
+vband2 band2 0 {vdd}
+vband3 band3 0 {vdd}
+vtrim0 trim0 0 {vdd*trim_b0}
+vtrim1 trim1 0 {vdd*trim_b1}
+vtrim2 trim2 0 {vdd*trim_b2}
+vtrim3 trim3 0 {vdd*trim_b3}
+vp0 p0 0 {vdd}
+vp1 p1 0 {vdd}
+vp2 p2 0 {vdd}
+vpreset preset 0 0
+* the gate opens once the ring has full swing, because the retime flop has no operating point with it open
+vout_en out_en 0 pwl(0 0 {gate_open} 0 {gate_open + 50p} {vdd})
+vclear clear 0 pwl(0 {vdd} {gate_open} {vdd} {gate_open + 50p} 0)
+vpump_en pump_en 0 pwl(0 0 {pump_on} 0 {pump_on + 50p} {vdd})
+
+* logic inputs, each an adc bridge
+c_ref_logic ref_logic 0 2f
+c_div_logic div_logic 0 2f
+c_phase_ok_logic phase_ok_logic 0 2f
+
+* tile clock buffer, an npn13G2 pair with a 1 mA tail and 50 fF of wire per side
+cwire_p clk_out_p 0 50f
+cwire_n clk_out_n 0 50f
+xload_p load_n clk_out_p load_e 0 npn13G2 Nx=2 selft={load_selft} dtemp={load_dtemp_p}
+xload_n load_p clk_out_n load_e 0 npn13G2 Nx=2 selft={load_selft} dtemp={load_dtemp_n}
+rload_p vccl load_p 300
+rload_n vccl load_n 300
+iload load_e 0 1m
+
+* filter and tcc start at the lock point, and the pump holds them until pump_on
+.ic v(xpll.vctrl)={vlock} v(xpll.cz)={vlock} v(xpll.xtcc.fast)={vlock} v(xpll.xtcc.slow)={vlock}
+
+* the ring starts from its balanced operating point, so one short current pulse kicks it off
+ikick xpll.osc_p 0 pulse(0 300u 20p 20p 20p 100p)
+
+.include loop_saves.spice
+.tran 1p {stop} 0 {max_step}
+
+.control
+set num_threads=1
+option method=trap
+* the hbt self-heating network breaks gmin stepping of the whole core, 10 gohm on every node cures it
+option rshunt=1e10
+run
+write ten.raw
+.endc
+.end
