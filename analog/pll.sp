@@ -28,7 +28,7 @@ xvmidbuf vmid i_spare vmid_buf vdd vcc vss vmidbuf
 xrefbuf ref_in ref vdd vss refbuf
 
 * oscillator
-xvi vctrl vmid i_vi iu vcc vss vi
+xvi vctrl vmid i_vi t0 t1 t2 t3 iu vdd vcc vss vi
 xbank iu b0 b1 b2 b3 tail1 tail2 tail3 tailr vdd vcc vss bandbank
 xring tail1 tail2 tail3 tailr i_ring osc_p osc_n vcc vss ring
 
@@ -65,9 +65,9 @@ cw_gate_p gate_p vss 10f
 cw_gate_n gate_n vss 10f
 cw_vmid vmid vss 20f
 cw_vmid_buf vmid_buf vss 20f
-cw_t0 t0 vss 5f
-cw_t1 t1 vss 5f
-cw_t2 t2 vss 5f
-cw_t3 t3 vss 5f
+cw_t0 t0 vss 10f
+cw_t1 t1 vss 10f
+cw_t2 t2 vss 10f
+cw_t3 t3 vss 10f
 cw_iu iu vss 10f
 .ends pll

@@ -5,6 +5,7 @@ Run by the sign-off tool as the command bench `loop`, or by hand as
     python3 bench/loop.py loop [--plot doc/lock_transient.png]
 which builds the typical corner's header and the cell netlist from analog/ in build/loop/tt.
 """
+import importlib.util
 import json
 import os
 import pathlib
@@ -49,8 +50,10 @@ ALIGN_EDGE = 2               # first reference edge goes on this divided edge, t
 TEN_MAX_STEP = 10e-12
 F_TARGET = N_DIVIDE / REF_PERIOD
 
+SHUNTS = ["1e10", "1e9", "1e11", "1e8"]
+OP_FAILED = re.compile(r"operating point could not be simulated|Transient op failed|DC solution failed", re.I)
+
 SWEEP = np.round(np.arange(0.25, 0.951, 0.05), 2)
-FIT_POINTS = [0.35, 0.5, 0.6, 0.7, 0.85]
 
 # corners of signoff/pll.limits.toml, for runs made outside the sign-off tool
 CORNERS = {
@@ -145,7 +148,7 @@ def setup_folder(name="loop", corner="tt"):
         cells = "\n".join((ROOT / "analog" / f"{cell}.sp").read_text() for cell in LEAF_CELLS)
     cells = without_repeats(cells)
     upper = "\n".join((ROOT / name).read_text() for name in UPPER_FILES)
-    decks = [(ROOT / "bench" / deck).read_text() for deck in ("loop.sp", "loop_ten.sp", "loop_fit.sp", "loop_full.sp")]
+    decks = [(ROOT / "bench" / deck).read_text() for deck in ("loop.sp", "loop_ten.sp", "loop_full.sp")]
     cells = cells + "\n" + kit_cells_missing(cells + "\n" + upper, decks) + "\n" + upper + "\n"
     (folder / "header.spice").write_text(header)
     (folder / "cells.spice").write_text(cells)
@@ -154,20 +157,30 @@ def setup_folder(name="loop", corner="tt"):
 
 
 def simulate(folder, deck, params, saves=(), raw_name=None, stop=None):
-    """Run one bench deck in the folder with its parameters; returns the log, the raw data and the CPU time."""
-    (folder / "loop_params.spice").write_text("".join(f".param {key}={value}\n" for key, value in params.items()))
+    """Run one bench deck in the folder with its parameters; returns the log, the raw data and the CPU time.
+
+    The kit's HBT self-heating network makes the operating point hang on the shunt conductance of every node,
+    so a run whose operating point fails is made again with the next shunt.
+    """
+    shutil.copy(ROOT / "bench" / deck, folder / deck)
     (folder / "loop_saves.spice").write_text(
         "".join(".save " + " ".join(saves[k:k + 8]) + "\n" for k in range(0, len(saves), 8)))
-    shutil.copy(ROOT / "bench" / deck, folder / deck)
     log_path = folder / (pathlib.Path(deck).stem + ".log")
     library_path = os.pathsep.join(filter(None, [str(LOGIC_FOLDER), os.environ.get("LD_LIBRARY_PATH")]))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log_path, "w") as log:
-        status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                env={**os.environ, "PDK": "ihp-sg13g2", "LD_LIBRARY_PATH": library_path}).returncode
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    text = log_path.read_text(errors="replace")
+    cpu = 0.0
+    for shunt in SHUNTS:
+        (folder / "loop_params.spice").write_text(
+            "".join(f".param {key}={value}\n" for key, value in {**params, "shunt": shunt}.items()))
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(log_path, "w") as log:
+            status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                    env={**os.environ, "PDK": "ihp-sg13g2", "LD_LIBRARY_PATH": library_path}).returncode
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        text = log_path.read_text(errors="replace")
+        if not OP_FAILED.search(text):
+            break
+        print(f"note: {deck} found no operating point with a {shunt} Ohm shunt")
     if status != 0 or re.search(r"^\s*error|simulation interrupted|timestep too small", text, re.I | re.M):
         fail(f"ngspice failed in {deck} (exit {status}); see {log_path}")
     data = None
@@ -184,37 +197,21 @@ def rising(data, name, level):
 
 # oscillator and divider model
 
-def own_fit(folder, volts):
-    """Fit of the oscillator form f = scale_hz * (trim_gain * band_units * iu / 1e-6) ** gamma from loop_fit.sp."""
-    text, _, cpu = simulate(folder, "loop_fit.sp", {"band": BAND})
-    vmid = re.findall(r"^fit_vmid\s+(\S+)", text, re.M)
-    points = [(float(v), float(f)) for _, v, f in re.findall(r"^fit_point\s+(\S+)\s+(\S+)\s+(\S+)", text, re.M)]
-    if len(vmid) != 1 or len(points) != len(FIT_POINTS) or not all(f > 0 for _, f in points):
-        fail(f"the oscillator fit did not run at every point; see {folder / 'loop_fit.log'}")
-    table = np.loadtxt(folder / "fit_iu.txt", ndmin=2)
-    if table.shape[0] < len(SWEEP) or table.shape[1] < 2:
-        fail("the V-to-I sweep of the oscillator fit is incomplete")
-    sweep_v, sweep_i = table[:, 0], np.abs(table[:, 1])
-    units = 10 + BAND
-    x = np.log(units * np.interp([v for v, _ in points], sweep_v, sweep_i) / 1e-6)
-    y = np.log([f for _, f in points])
-    gamma, offset = np.polyfit(x, y, 1)
-    model = {
-        "corner": os.environ.get("SIGNOFF_CORNER", "tt"),
-        "f_ref_hz": 1 / REF_PERIOD,
-        "vmid_v": float(vmid[0]),
-        "vco": {
-            "gamma": float(gamma),
-            "scale_hz": float(np.exp(offset)),
-            "iu_a": [[float(v), float(i)] for v, i in zip(sweep_v, sweep_i)],
-            "trim_gain": [1.0] * 16,
-            "band_units": [10.0 + code for code in range(16)],
-            "f_check_hz": [[TRIM, BAND, v, f] for v, f in points],
-        },
-        "divider": {"delay_s": 0.0},
-    }
-    (folder / "loop_model.json").write_text(json.dumps(model, indent=1))
-    return model, cpu
+def block_fits(folder, corner):
+    """The model parameters of the blocks at this corner, from the characterisation decks of bench/model.py."""
+    spec = importlib.util.spec_from_file_location("characterisation", ROOT / "bench" / "model.py")
+    characterisation = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(characterisation)
+    header = (folder / "header.spice").read_text()
+    cells = "\n".join((ROOT / "analog" / f"{cell}.sp").read_text() for cell in LEAF_CELLS)
+    if os.environ.get("SIGNOFF_NETLIST"):
+        cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    try:
+        params = characterisation.characterise(folder / "fits", header, cells, corner)
+    except characterisation.CharacterisationError as error:
+        fail(f"the block fits failed: {error}")
+    (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
+    return params
 
 
 def model_frequency(model, vctrl, trim=TRIM, band=BAND):
@@ -279,7 +276,44 @@ def settling_run(folder, model, volts, plot_path):
     trim = code_at(data, [f"v(trim{bit})" for bit in range(4)], release[0], level)
     print(f"note: the logic's trim search ended on trim {trim}")
     plot.lock_plot(data, plot_path, vctrl="v(vctrl)", cz="v(cz)", ref="v(ref)", div="v(div)", level=level)
-    return verdict, trim
+
+    # the start of the step response, for the model's run from the same start
+    times, errors = phase.pfd_errors(ref, div)
+    closing = np.flatnonzero(times > release[0])[0]
+    after = times >= step_edge - REF_PERIOD / 4
+    step = {"release_error_s": float(errors[closing]), "release_cycles": int(round(cycles_after)),
+            "t_s": times[after] - step_edge, "error_s": errors[after], "trim": trim}
+    return verdict, trim, step
+
+
+def model_error(folder, params, step):
+    """Largest difference of the phase-step response, model against transistors, in percent of the step."""
+    sys.path.insert(0, str(ROOT / "model"))
+    import runner
+
+    duration = float(step["t_s"][-1]) * 1e6 + 0.05
+    try:
+        response = runner.phase_step_response(params, folder / "model_step", n=N_DIVIDE, step_s=PHASE_STEP,
+                                              start="release", band=BAND,
+                                              release_error_s=step["release_error_s"],
+                                              release_cycles=step["release_cycles"], duration_us=duration)
+    except runner.ModelError as error:
+        print(f"note: model_error_pct is not printed, because the model's step run failed: {error}")
+        return
+    if response["trim"] is not None and response["trim"] != step["trim"]:
+        print(f"note: the model's trim search ended on trim {response['trim']}, the settling run's on {step['trim']}")
+    model_t = np.asarray(response["t_s"])
+    model_e = np.asarray(response["error_s"])
+    cycles = min(int(np.count_nonzero(model_t >= 0)), step["t_s"].size)
+    if cycles < HOLD_CYCLES:
+        print("note: model_error_pct is not printed, because the model's step run kept too few cycles")
+        return
+    transistor = step["error_s"][:cycles]
+    modelled = model_e[model_t >= 0][:cycles]
+    worst = np.argmax(np.abs(modelled - transistor))
+    print(f"model_error_pct = {abs(modelled[worst] - transistor[worst]) / PHASE_STEP * 100:.1f}")
+    print(f"note: largest model difference {cycles} cycles compared, at cycle {worst} after the step "
+          f"(model {modelled[worst] * 1e12:.0f} ps, transistors {transistor[worst] * 1e12:.0f} ps)")
 
 
 # ten-cycle run
@@ -525,16 +559,16 @@ def run_loop(plot_path, corner):
     volts = {"vdd": float(os.environ.get("SIGNOFF_VDD", CORNERS[corner]["vdd"])),
              "vcc": float(os.environ.get("SIGNOFF_VCC", CORNERS[corner]["vcc"]))}
 
-    model, cpu_fit = own_fit(folder, volts)
+    model = block_fits(folder, corner)
     volts["vmid"] = model["vmid_v"]
-    print(f"fit_cpu_s = {cpu_fit:.0f}")
+    print(f"fit_cpu_s = {sum(model['cpu_s'].values()):.0f}")
     print(f"note: oscillator model at {corner}, gamma {model['vco']['gamma']:.3f}, "
           f"{model_frequency(model, model['vmid_v']) / 1e9:.4f} GHz at band {BAND} and V_mid")
 
-    verdict, trim = settling_run(folder, model, volts, plot_path or folder / "lock_transient.png")
+    verdict, trim, step = settling_run(folder, model, volts, plot_path or folder / "lock_transient.png")
+    model_error(folder, model, step)
     ten_ok = ten_cycle_run(folder, model, volts, trim)
     print(f"locked = {int(bool(verdict['locked']) and ten_ok)}")
-    print("note: model_error_pct is not printed, because the model's phase-step response is not built")
 
 
 def run_full(corner):

@@ -125,12 +125,14 @@ c_loss_of_lock loss_of_lock 0 2f
 c_lock lock 0 2f
 
 .include loop_saves.spice
+.csparam shunt={shunt}
 .tran 1p {stop} 0 {max_step}
 
 .control
 set num_threads=1
 option method=trap
-option rshunt=1e10
+* the script retries with another shunt where the hbt self-heating network defeats the operating point
+option rshunt=$&shunt
 run
 write settle.raw
 .endc

@@ -60,12 +60,14 @@ iload load_e 0 1m
 ikick xpll.osc_p 0 pulse(0 300u 20p 20p 20p 100p)
 
 .include loop_saves.spice
+.csparam shunt={shunt}
 .tran 1p {stop} 0 {max_step}
 
 .control
 set num_threads=1
 option method=trap
-option rshunt=1e10
+* the script retries with another shunt where the hbt self-heating network defeats the operating point
+option rshunt=$&shunt
 run
 write full.raw
 .endc
