@@ -36,15 +36,15 @@ TOLERANCE = 50e-12
 
 # settling run: the step lands on reference edge STEP_EDGE, at least 5 cycles after pump_en rises
 PHASE_STEP = 1e-9
-STEP_EDGE = 104
-SETTLE_AFTER_STEP = 1.4e-6
+STEP_EDGE = 106
+SETTLE_AFTER_STEP = 1.0e-6
 SETTLE_MAX_STEP = 200e-12
 
 # ten-cycle run
 TEN_CYCLES = 10
 OFFSET = 300e-12             # divided clock leads the reference by this much at the first edge
 GATE_OPEN = 8e-9             # the ring has full swing by then
-THERMAL_RUN = 25e-9
+THERMAL_RUN = 15e-9
 ALIGN_RUN = 30e-9
 ALIGN_EDGE = 2               # first reference edge goes on this divided edge, the first regular one
 TEN_MAX_STEP = 10e-12
@@ -214,6 +214,17 @@ def block_fits(folder, corner):
     return params
 
 
+def forced_band(model):
+    """The band nearest N at V_mid at the trim that the search picks, written with the override."""
+    sys.path.insert(0, str(ROOT / "model"))
+    import runner
+
+    trim = runner.search_trim(model)
+    band = runner.nearest_band(model, N_DIVIDE, trim)
+    print(f"note: band {band} is forced, the one nearest N = {N_DIVIDE} at V_mid with the searched trim {trim}")
+    return band
+
+
 def model_frequency(model, vctrl, trim=TRIM, band=BAND):
     vco = model["vco"]
     table = np.array(vco["iu_a"])
@@ -242,11 +253,11 @@ def code_at(data, names, time, level):
     return sum(int(np.interp(time, data["time"], data[name]) > level) << bit for bit, name in enumerate(names))
 
 
-def settling_run(folder, model, volts, plot_path):
+def settling_run(folder, model, volts, plot_path, band):
     t_switch = (STEP_EDGE - 0.2) * REF_PERIOD
     stop = STEP_EDGE * REF_PERIOD + SETTLE_AFTER_STEP
     params = {"phase_step": f"{PHASE_STEP:.4e}", "t_switch": f"{t_switch:.6e}", "stop": f"{stop:.6e}",
-              "max_step": f"{SETTLE_MAX_STEP:.3e}", **model_params(model)}
+              "max_step": f"{SETTLE_MAX_STEP:.3e}", **code_bits("band", band), **model_params(model)}
     _, data, cpu = simulate(folder, "loop.sp", params, SETTLE_SAVES, "settle.raw", stop)
     print(f"settle_cpu_s = {cpu:.0f}")
 
@@ -286,15 +297,14 @@ def settling_run(folder, model, volts, plot_path):
     return verdict, trim, step
 
 
-def model_error(folder, params, step):
+def model_error(folder, params, step, band):
     """Largest difference of the phase-step response, model against transistors, in percent of the step."""
-    sys.path.insert(0, str(ROOT / "model"))
     import runner
 
     duration = float(step["t_s"][-1]) * 1e6 + 0.05
     try:
         response = runner.phase_step_response(params, folder / "model_step", n=N_DIVIDE, step_s=PHASE_STEP,
-                                              start="release", band=BAND,
+                                              start="release", band=band,
                                               release_error_s=step["release_error_s"],
                                               release_cycles=step["release_cycles"], duration_us=duration)
     except runner.ModelError as error:
@@ -360,10 +370,14 @@ def isothermal_cells(cells, heating):
     return "\n".join(lines) + "\n"
 
 
-def ten_params(vlock, first_ref, pump_on, stop, load_heating=None, trim=TRIM):
+def code_bits(name, code):
+    return {f"{name}_b{bit}": (code >> bit) & 1 for bit in range(4)}
+
+
+def ten_params(vlock, first_ref, pump_on, stop, load_heating=None, trim=TRIM, band=BAND):
     params = {"vlock": f"{vlock:.5f}", "first_ref": f"{first_ref:.6e}", "pump_on": f"{pump_on:.6e}",
               "gate_open": f"{GATE_OPEN:.3e}", "stop": f"{stop:.6e}", "max_step": f"{TEN_MAX_STEP:.3e}"}
-    params.update({f"trim_b{bit}": (trim >> bit) & 1 for bit in range(4)})
+    params.update({**code_bits("trim", trim), **code_bits("band", band)})
     if load_heating is None:
         params.update({"load_selft": 1, "load_dtemp_p": 0, "load_dtemp_n": 0})
     else:
@@ -386,7 +400,7 @@ TEN_SAVES = ["v(xpll.ref)", "v(xpll.div)", "v(xpll.vctrl)", "v(xpll.cz)", "v(xpl
              "v(clk_out_p)", "v(clk_out_n)", "v(xpll.up)", "v(xpll.dn)", "v(pump_en)", "i(vvdd)", "i(vvcc)"]
 
 
-def thermal_run(folder, vctrl):
+def thermal_run(folder, vctrl, trim=TRIM, band=BAND):
     """Self-heating on, gate closed, pump off: each HBT's mean heating, the ring's frequency, the CPU time.
 
     From then on the folder's cells are isothermal, because the kit's thermal network stops ngspice a few ns
@@ -398,10 +412,10 @@ def thermal_run(folder, vctrl):
     if not any(family == "npn13g2" for *_, family in devices):
         fail("no npn13G2 found in the ten-cycle deck")
     saves = TEN_SAVES + [f"v({path}.t)" for path, *_ in devices]
-    params = ten_params(vctrl, 2 * THERMAL_RUN, 2 * THERMAL_RUN, THERMAL_RUN)
+    params = ten_params(vctrl, 2 * THERMAL_RUN, 2 * THERMAL_RUN, THERMAL_RUN, trim=trim, band=band)
     params["gate_open"] = f"{2 * THERMAL_RUN:.3e}"
     _, data, cpu = simulate(folder, "loop_ten.sp", params, saves, "ten.raw", THERMAL_RUN)
-    window = data["time"] > THERMAL_RUN - 10e-9
+    window = data["time"] > THERMAL_RUN - 8e-9
     heating = {}
     load_heating = []
     for path, parent, card, _ in devices:
@@ -416,17 +430,17 @@ def thermal_run(folder, vctrl):
     print(f"note: hottest HBT {max(heating.values()):.1f} K above ambient in the thermal run")
     (folder / "cells_heating.json").write_text(json.dumps({f"{p}.{c}": v for (p, c), v in heating.items()}))
     (folder / "cells.spice").write_text(isothermal_cells(deck_text, heating))
-    return load_heating, ring_frequency(data, THERMAL_RUN - 15e-9), cpu, texts
+    return load_heating, ring_frequency(data, THERMAL_RUN - 10e-9), cpu, texts
 
 
-def ten_cycle_run(folder, model, volts, trim):
+def ten_cycle_run(folder, model, volts, trim, band):
     level = volts["vdd"] / 2
-    vguess = volts["vmid"] + np.log(F_TARGET / model_frequency(model, volts["vmid"], trim)) / model_gain(model)
-    load_heating, f_thermal, cpu_total, texts = thermal_run(folder, vguess)
+    vguess = volts["vmid"] + np.log(F_TARGET / model_frequency(model, volts["vmid"], trim, band)) / model_gain(model)
+    load_heating, f_thermal, cpu_total, texts = thermal_run(folder, vguess, trim, band)
 
     # alignment run: lock voltage from the thermal run's frequency, divided edges with the pump off
     vlock = vguess + np.log(F_TARGET / f_thermal) / model_gain(model)
-    params = ten_params(vlock, 1e-9, 2 * ALIGN_RUN, ALIGN_RUN, load_heating, trim)
+    params = ten_params(vlock, 1e-9, 2 * ALIGN_RUN, ALIGN_RUN, load_heating, trim, band)
     _, data, cpu = simulate(folder, "loop_ten.sp", params, TEN_SAVES, "ten.raw", ALIGN_RUN)
     cpu_total += cpu
     f_align = ring_frequency(data, GATE_OPEN)
@@ -443,7 +457,7 @@ def ten_cycle_run(folder, model, volts, trim):
     hbt_plain = [(path, c, e) for path, c, e in hbt.hbt_pairs(texts, "npn13G2")]
     hbt_rated = hbt.hbt_pairs(texts, "npn13G2v")
     saves = sorted(set(TEN_SAVES) | {f"v({n})" for _, c, e in hbt_plain + hbt_rated for n in (c, e) if n != "0"})
-    params = ten_params(vlock, first_ref, pump_on, stop, load_heating, trim)
+    params = ten_params(vlock, first_ref, pump_on, stop, load_heating, trim, band)
     _, data, cpu = simulate(folder, "loop_ten.sp", params, saves, "ten.raw", stop)
     cpu_total += cpu
     print(f"ten_cpu_s = {cpu_total:.0f}")
@@ -562,12 +576,11 @@ def run_loop(plot_path, corner):
     model = block_fits(folder, corner)
     volts["vmid"] = model["vmid_v"]
     print(f"fit_cpu_s = {sum(model['cpu_s'].values()):.0f}")
-    print(f"note: oscillator model at {corner}, gamma {model['vco']['gamma']:.3f}, "
-          f"{model_frequency(model, model['vmid_v']) / 1e9:.4f} GHz at band {BAND} and V_mid")
 
-    verdict, trim, step = settling_run(folder, model, volts, plot_path or folder / "lock_transient.png")
-    model_error(folder, model, step)
-    ten_ok = ten_cycle_run(folder, model, volts, trim)
+    band = forced_band(model)
+    verdict, trim, step = settling_run(folder, model, volts, plot_path or folder / "lock_transient.png", band)
+    model_error(folder, model, step, band)
+    ten_ok = ten_cycle_run(folder, model, volts, trim, band)
     print(f"locked = {int(bool(verdict['locked']) and ten_ok)}")
 
 
@@ -577,11 +590,18 @@ def run_full(corner):
         fail(f"the logic is not built: {LOGIC_FOLDER / 'pll_logic_cosim.so'} is missing (run make logic)")
     folder, _ = setup_folder("loop_full", corner)
     volts = {"vdd": CORNERS[corner]["vdd"], "vcc": CORNERS[corner]["vcc"]}
-    load_heating, _, cpu_thermal, _ = thermal_run(folder, 0.6)
+    model = block_fits(folder, corner)
+    band = forced_band(model)
+    sys.path.insert(0, str(ROOT / "model"))
+    import runner
+
+    trim = runner.search_trim(model)
+    load_heating, _, cpu_thermal, _ = thermal_run(folder, runner.lock_vctrl(model, N_DIVIDE, trim, band), trim, band)
     print(f"thermal_cpu_s = {cpu_thermal:.0f}")
     params = {"phase_step": f"{PHASE_STEP:.4e}", "t_switch": f"{(STEP_EDGE - 0.2) * REF_PERIOD:.6e}",
               "stop": f"{FULL_STOP:.6e}", "max_step": f"{TEN_MAX_STEP:.3e}", "load_selft": 0,
-              "load_dtemp_p": f"{load_heating[0]:.2f}", "load_dtemp_n": f"{load_heating[1]:.2f}"}
+              "load_dtemp_p": f"{load_heating[0]:.2f}", "load_dtemp_n": f"{load_heating[1]:.2f}",
+              **code_bits("band", band)}
     _, data, cpu = simulate(folder, "loop_full.sp", params, FULL_SAVES, "full.raw", FULL_STOP)
     print(f"full_cpu_s = {cpu:.0f}")
 

@@ -25,10 +25,10 @@ vwdata0 wdata0 0 pwl(0 0 65n 0 65.03n {vdd} 75n {vdd} 75.03n 0)
 vwdata1 wdata1 0 pwl(0 0 45n 0 45.03n {vdd} 75n {vdd} 75.03n 0)
 vwdata2 wdata2 0 pwl(0 0 45n 0 45.03n {vdd} 55n {vdd} 55.03n 0)
 vwdata3 wdata3 0 pwl(0 0 45n 0 45.03n {vdd} 55n {vdd} 55.03n 0)
-vwdata4 wdata4 0 pwl(0 0 45n 0 45.03n {vdd} 75n {vdd} 75.03n 0)
-vwdata5 wdata5 0 pwl(0 0 65n 0 65.03n {vdd} 75n {vdd} 75.03n 0)
-vwdata6 wdata6 0 pwl(0 0 65n 0 65.03n {vdd} 75n {vdd} 75.03n 0)
-vwdata7 wdata7 0 pwl(0 0 65n 0 65.03n {vdd} 75n {vdd} 75.03n 0)
+vwdata4 wdata4 0 pwl(0 0 45n 0 45.03n {vdd} 55n {vdd} 55.03n 0 65n 0 65.03n {vdd*band_b0} 75n {vdd*band_b0} 75.03n 0)
+vwdata5 wdata5 0 pwl(0 0 65n 0 65.03n {vdd*band_b1} 75n {vdd*band_b1} 75.03n 0)
+vwdata6 wdata6 0 pwl(0 0 65n 0 65.03n {vdd*band_b2} 75n {vdd*band_b2} 75.03n 0)
+vwdata7 wdata7 0 pwl(0 0 65n 0 65.03n {vdd*band_b3} 75n {vdd*band_b3} 75.03n 0)
 
 .model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 ainputs [wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0 addr wr_en rst_n phase_ok_logic div_logic ref_logic]

@@ -15,11 +15,11 @@ rref ref_src ref_in 50
 xpll ref_in clk_out_p clk_out_n band0 band1 band2 band3 trim0 trim1 trim2 trim3 p0 p1 p2 preset pump_en
 + out_en clear ref_logic div_logic phase_ok_logic vdd vcc 0 pll
 
-* logic held at its lock state: band 15, the trim of the settling run, P = 15, preset off, pump and gate on later
-vband0 band0 0 {vdd}
-vband1 band1 0 {vdd}
-vband2 band2 0 {vdd}
-vband3 band3 0 {vdd}
+* logic held at its lock state by the deck: band and trim of the settling run, P = 15, preset off, pump and gate on later
+vband0 band0 0 {vdd*band_b0}
+vband1 band1 0 {vdd*band_b1}
+vband2 band2 0 {vdd*band_b2}
+vband3 band3 0 {vdd*band_b3}
 vtrim0 trim0 0 {vdd*trim_b0}
 vtrim1 trim1 0 {vdd*trim_b1}
 vtrim2 trim2 0 {vdd*trim_b2}
