@@ -45,9 +45,13 @@ TEN_CYCLES = 10
 OFFSET = 300e-12             # divided clock leads the reference by this much at the first edge
 GATE_OPEN = 8e-9             # the ring has full swing by then
 THERMAL_RUN = 15e-9
-ALIGN_RUN = 30e-9
-ALIGN_EDGE = 2               # first reference edge goes on this divided edge, the first regular one
-TEN_MAX_STEP = 10e-12
+ALIGN_RUN = 20e-9
+ALIGN_EDGE = 1               # first reference edge goes on this divided edge, the first regular one
+# a 10 ps step stops ngspice about 11 ns after the gate opens even with self-heating off, and gear runs the ring
+# 1% slow, so the isothermal runs take 5 ps
+THERMAL_MAX_STEP = 10e-12
+TEN_MAX_STEP = 5e-12
+FREQUENCY_TOLERANCE = 1.5e-3
 F_TARGET = N_DIVIDE / REF_PERIOD
 
 SHUNTS = ["1e10", "1e9", "1e11", "1e8"]
@@ -414,6 +418,7 @@ def thermal_run(folder, vctrl, trim=TRIM, band=BAND):
     saves = TEN_SAVES + [f"v({path}.t)" for path, *_ in devices]
     params = ten_params(vctrl, 2 * THERMAL_RUN, 2 * THERMAL_RUN, THERMAL_RUN, trim=trim, band=band)
     params["gate_open"] = f"{2 * THERMAL_RUN:.3e}"
+    params["max_step"] = f"{THERMAL_MAX_STEP:.3e}"
     _, data, cpu = simulate(folder, "loop_ten.sp", params, saves, "ten.raw", THERMAL_RUN)
     window = data["time"] > THERMAL_RUN - 8e-9
     heating = {}
@@ -438,12 +443,17 @@ def ten_cycle_run(folder, model, volts, trim, band):
     vguess = volts["vmid"] + np.log(F_TARGET / model_frequency(model, volts["vmid"], trim, band)) / model_gain(model)
     load_heating, f_thermal, cpu_total, texts = thermal_run(folder, vguess, trim, band)
 
-    # alignment run: lock voltage from the thermal run's frequency, divided edges with the pump off
+    # alignment run: lock voltage from the last frequency, divided edges with the pump off; once more if still off
     vlock = vguess + np.log(F_TARGET / f_thermal) / model_gain(model)
-    params = ten_params(vlock, 1e-9, 2 * ALIGN_RUN, ALIGN_RUN, load_heating, trim, band)
-    _, data, cpu = simulate(folder, "loop_ten.sp", params, TEN_SAVES, "ten.raw", ALIGN_RUN)
-    cpu_total += cpu
-    f_align = ring_frequency(data, GATE_OPEN)
+    for _ in range(2):
+        params = ten_params(vlock, 1e-9, 2 * ALIGN_RUN, ALIGN_RUN, load_heating, trim, band)
+        _, data, cpu = simulate(folder, "loop_ten.sp", params, TEN_SAVES, "ten.raw", ALIGN_RUN)
+        cpu_total += cpu
+        f_align = ring_frequency(data, GATE_OPEN)
+        if abs(f_align / F_TARGET - 1) < FREQUENCY_TOLERANCE:
+            break
+        print(f"note: ring at {f_align / 1e9:.4f} GHz at vctrl = {vlock:.4f} V, aligned again")
+        vlock += np.log(F_TARGET / f_align) / model_gain(model)
     div = rising(data, "v(xpll.div)", level)
     if div.size <= ALIGN_EDGE:
         fail("too few divided edges in the alignment run")
