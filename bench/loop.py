@@ -537,7 +537,7 @@ def judge_ten(data, first_ref, pump_on, volts, hbt_plain, hbt_rated):
         print(f"ref_spur_dbc = {floor + 6:.1f}")
     else:
         print(f"ref_spur_dbc = {measured:.1f}")
-    print(f"runt_pulses = {runts(t, out, GATE_OPEN + 2e-9, t[-1])}")
+    print(f"runt_pulses = {edges.runt_pulses(t, out, GATE_OPEN + 2e-9, t[-1])}")
     watts = power.average_power(t, {volts["vdd"]: data["i(vvdd)"], volts["vcc"]: data["i(vvcc)"]}, start, end)
     print(f"power_mw = {watts * 1e3:.2f}")
 
@@ -554,23 +554,6 @@ def judge_ten(data, first_ref, pump_on, volts, hbt_plain, hbt_rated):
 
 
 SPUR_CONTROLS = [130e6, 170e6]
-
-
-def runts(t, v, start, stop):
-    """Half cycles of a differential clock whose peak is under half the median or whose width is under a third."""
-    crossing = np.concatenate((edges.crossings(t, v, 0.0, "rise"), edges.crossings(t, v, 0.0, "fall")))
-    crossing = np.sort(crossing[(crossing > start) & (crossing < stop)])
-    if crossing.size < 10:
-        fail("the output clock does not toggle in the ten-cycle run")
-    peaks = []
-    for a, b in zip(crossing[:-1], crossing[1:]):
-        inside = (t > a) & (t < b)
-        peaks.append(np.max(np.abs(v[inside])) if inside.any() else 0.0)
-    peaks = np.array(peaks)
-    widths = np.diff(crossing)
-    short = widths < np.median(widths) / 3
-    low = peaks < np.median(peaks) / 2
-    return int(np.count_nonzero(short | low))
 
 
 def run_loop(plot_path, corner):
@@ -633,7 +616,7 @@ def run_full(corner):
         out = data["v(clk_out_p)"] - data["v(clk_out_n)"]
         out_edges = edges.crossings(t, out, 0.0, "rise")
         print(f"output_cycles = {np.count_nonzero(out_edges > marks['out_en'][0])}")
-        print(f"runt_pulses = {runts(t, out, marks['out_en'][0], t[-1])}")
+        print(f"runt_pulses = {edges.runt_pulses(t, out, marks['out_en'][0], t[-1])}")
     watts = power.average_power(t, {volts["vdd"]: data["i(vvdd)"], volts["vcc"]: data["i(vvcc)"]},
                                 t[-1] - HOLD_CYCLES * REF_PERIOD, t[-1])
     print(f"power_mw = {watts * 1e3:.2f}")

@@ -42,3 +42,24 @@ def frequency(t, v, level):
     if span <= 0:
         raise ValueError("rising crossings share one time")
     return (edges.size - 1) / span
+
+
+def runt_pulses(t, v, start, stop, level=0.0):
+    """Half cycles of a clock between start and stop whose peak is under half the median peak or whose
+    width is under a third of the median width."""
+    t, v = waveform(t, v)
+    if not start < stop:
+        raise ValueError(f"bad window {start!r} to {stop!r}")
+    crossing = np.sort(np.concatenate((crossings(t, v, level, "rise"), crossings(t, v, level, "fall"))))
+    crossing = crossing[(crossing > start) & (crossing < stop)]
+    if crossing.size < 5:
+        raise ValueError(f"{crossing.size} crossings of {level} are too few to judge runt pulses")
+    peaks = []
+    for a, b in zip(crossing[:-1], crossing[1:]):
+        inside = (t > a) & (t < b)
+        peaks.append(np.max(np.abs(v[inside] - level)) if inside.any() else 0.0)
+    peaks = np.array(peaks)
+    widths = np.diff(crossing)
+    short = widths < np.median(widths) / 3
+    low = peaks < np.median(peaks) / 2
+    return int(np.count_nonzero(short | low))
