@@ -55,6 +55,7 @@ FREQUENCY_TOLERANCE = 1.5e-3
 F_TARGET = N_DIVIDE / REF_PERIOD
 
 SHUNTS = ["1e10", "1e9", "1e11", "1e8"]
+ISOTHERMAL_SHUNTS = ["1e9", "1e10", "1e11", "1e8"]
 OP_FAILED = re.compile(r"operating point could not be simulated|Transient op failed|DC solution failed", re.I)
 
 SWEEP = np.round(np.arange(0.25, 0.951, 0.05), 2)
@@ -160,7 +161,7 @@ def setup_folder(name="loop", corner="tt"):
     return folder, cells
 
 
-def simulate(folder, deck, params, saves=(), raw_name=None, stop=None):
+def simulate(folder, deck, params, saves=(), raw_name=None, stop=None, shunts=None):
     """Run one bench deck in the folder with its parameters; returns the log, the raw data and the CPU time.
 
     The kit's HBT self-heating network makes the operating point hang on the shunt conductance of every node,
@@ -172,7 +173,7 @@ def simulate(folder, deck, params, saves=(), raw_name=None, stop=None):
     log_path = folder / (pathlib.Path(deck).stem + ".log")
     library_path = os.pathsep.join(filter(None, [str(LOGIC_FOLDER), os.environ.get("LD_LIBRARY_PATH")]))
     cpu = 0.0
-    for shunt in SHUNTS:
+    for shunt in shunts or SHUNTS:
         (folder / "loop_params.spice").write_text(
             "".join(f".param {key}={value}\n" for key, value in {**params, "shunt": shunt}.items()))
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -447,7 +448,7 @@ def ten_cycle_run(folder, model, volts, trim, band):
     vlock = vguess + np.log(F_TARGET / f_thermal) / model_gain(model)
     for _ in range(2):
         params = ten_params(vlock, 1e-9, 2 * ALIGN_RUN, ALIGN_RUN, load_heating, trim, band)
-        _, data, cpu = simulate(folder, "loop_ten.sp", params, TEN_SAVES, "ten.raw", ALIGN_RUN)
+        _, data, cpu = simulate(folder, "loop_ten.sp", params, TEN_SAVES, "ten.raw", ALIGN_RUN, ISOTHERMAL_SHUNTS)
         cpu_total += cpu
         f_align = ring_frequency(data, GATE_OPEN)
         if abs(f_align / F_TARGET - 1) < FREQUENCY_TOLERANCE:
@@ -468,7 +469,7 @@ def ten_cycle_run(folder, model, volts, trim, band):
     hbt_rated = hbt.hbt_pairs(texts, "npn13G2v")
     saves = sorted(set(TEN_SAVES) | {f"v({n})" for _, c, e in hbt_plain + hbt_rated for n in (c, e) if n != "0"})
     params = ten_params(vlock, first_ref, pump_on, stop, load_heating, trim, band)
-    _, data, cpu = simulate(folder, "loop_ten.sp", params, saves, "ten.raw", stop)
+    _, data, cpu = simulate(folder, "loop_ten.sp", params, saves, "ten.raw", stop, ISOTHERMAL_SHUNTS)
     cpu_total += cpu
     print(f"ten_cpu_s = {cpu_total:.0f}")
     return judge_ten(data, first_ref, pump_on, volts, hbt_plain, hbt_rated)
@@ -595,7 +596,7 @@ def run_full(corner):
               "stop": f"{FULL_STOP:.6e}", "max_step": f"{TEN_MAX_STEP:.3e}", "load_selft": 0,
               "load_dtemp_p": f"{load_heating[0]:.2f}", "load_dtemp_n": f"{load_heating[1]:.2f}",
               **code_bits("band", band)}
-    _, data, cpu = simulate(folder, "loop_full.sp", params, FULL_SAVES, "full.raw", FULL_STOP)
+    _, data, cpu = simulate(folder, "loop_full.sp", params, FULL_SAVES, "full.raw", FULL_STOP, ISOTHERMAL_SHUNTS)
     print(f"full_cpu_s = {cpu:.0f}")
 
     level = volts["vdd"] / 2
