@@ -530,12 +530,15 @@ def judge_ten(data, first_ref, pump_on, volts, hbt_plain, hbt_rated):
     out = data["v(clk_out_p)"] - data["v(clk_out_n)"]
     out_edges = edges.crossings(t, out, 0.0, "rise")
     clock = out_edges[(out_edges > start) & (out_edges < end)]
-    measured = spur.ref_spur_dbc(clock, f_ref=1 / REF_PERIOD)
-    floor = max(spur.ref_spur_dbc(clock, f_ref=1 / REF_PERIOD, f_tone=f) for f in SPUR_CONTROLS)
+    # the loop is still pulling in a small phase error, so a cubic trend is fitted with each tone
+    measured = spur.ref_spur_dbc(clock, f_ref=1 / REF_PERIOD, trend_order=3)
+    floor = max(spur.ref_spur_dbc(clock, f_ref=1 / REF_PERIOD, f_tone=f, trend_order=3) for f in SPUR_CONTROLS)
     if measured < floor + 6:
-        print(f"note: the spur at clk_out reads {measured:.1f} dBc, under the run's resolution of {floor:.1f} dBc "
-              f"(largest tone at {', '.join(f'{f / 1e6:.0f}' for f in SPUR_CONTROLS)} MHz), so the bound is given")
-        print(f"ref_spur_dbc = {floor + 6:.1f}")
+        bound = 20 * np.log10(10 ** (measured / 20) + 10 ** (floor / 20))
+        print(f"note: the spur at clk_out reads {measured:.1f} dBc, within 6 dB of the run's floor of {floor:.1f} dBc "
+              f"(largest tone at {', '.join(f'{f / 1e6:.0f}' for f in SPUR_CONTROLS)} MHz), so their sum is given "
+              f"as a bound")
+        print(f"ref_spur_dbc = {bound:.1f}")
     else:
         print(f"ref_spur_dbc = {measured:.1f}")
     print(f"runt_pulses = {edges.runt_pulses(t, out, GATE_OPEN + 2e-9, t[-1])}")
@@ -554,7 +557,7 @@ def judge_ten(data, first_ref, pump_on, volts, hbt_plain, hbt_rated):
     return count_ok and correction_ok
 
 
-SPUR_CONTROLS = [130e6, 170e6]
+SPUR_CONTROLS = [130e6, 150e6, 170e6]
 
 
 def run_loop(plot_path, corner):

@@ -5,12 +5,16 @@ from .phase import checked_edges
 MIN_PERIODS = 4
 
 
-def ref_spur_dbc(edge_times, f_ref=100e6, f_tone=None):
+def ref_spur_dbc(edge_times, f_ref=100e6, f_tone=None, trend_order=1):
     """Reference sideband of a clock in dBc, from the phase modulation of its edge times.
 
     The last whole number of reference periods is used, at least four. With f_tone the sideband
-    at that offset is read over the same window instead, which gives the floor of a run.
+    at that offset is read over the same window instead, which gives the floor of a run. trend_order sets
+    the polynomial in the edge index that is fitted with the tone (1, a steady clock; 3 takes out a loop
+    still correcting a small phase error).
     """
+    if trend_order not in (1, 2, 3):
+        raise ValueError(f"trend_order must be 1, 2 or 3, not {trend_order!r}")
     edges = checked_edges(edge_times, "clock")
     if not f_ref > 0:
         raise ValueError(f"f_ref must be positive, not {f_ref!r}")
@@ -33,18 +37,19 @@ def ref_spur_dbc(edge_times, f_ref=100e6, f_tone=None):
     count = int(round(periods * f_clock / f_ref))
     window = edges[-count:] - edges[-count]
 
-    # fit ramp and tone together, because a tone over whole periods still leaks into a fitted slope
-    k = np.arange(count)
+    # fit trend and tone together, because a tone over whole periods still leaks into a fitted slope
+    k = np.arange(count) / count
     angle = 2 * np.pi * f_tone * window
-    basis = np.column_stack((np.ones(count), k, np.cos(angle), np.sin(angle)))
+    trend = [k ** power for power in range(trend_order + 1)]
+    basis = np.column_stack(trend + [np.cos(angle), np.sin(angle)])
     scale = np.abs(basis).max(axis=0)
     solution = np.linalg.lstsq(basis / scale, window, rcond=None)[0] / scale
-    ramp = basis[:, :2] @ solution[:2]
+    ramp = basis[:, :-2] @ solution[:-2]
     deviation = window - ramp
     if np.abs(deviation).max() > clock_period / 4:
         raise ValueError("clock edges stray by more than a quarter period from a steady clock")
 
-    amplitude = np.hypot(solution[2], solution[3])
+    amplitude = np.hypot(solution[-2], solution[-1])
     beta = 2 * np.pi * f_clock * amplitude
 
     # floor at 1e-12 rad so that a clean clock reads very low instead of minus infinity

@@ -78,3 +78,16 @@ def test_tone_at_another_offset():
 def test_tone_offset_must_be_positive():
     with pytest.raises(ValueError, match="f_tone"):
         ref_spur_dbc(clock(0.05), f_tone=-1e8)
+
+
+def test_cubic_trend_of_a_correcting_loop_is_removed():
+    k = np.arange(900) / 900
+    correction = 300e-12 * (1 - 3 * k ** 2 + 2 * k ** 3)
+    edges = clock(0.005, cycles=900) + correction
+    assert ref_spur_dbc(edges, trend_order=3) == pytest.approx(-52.041, abs=0.3)
+    assert ref_spur_dbc(edges) > -50
+
+
+def test_trend_order_is_checked():
+    with pytest.raises(ValueError, match="trend_order"):
+        ref_spur_dbc(clock(0.05), trend_order=5)
