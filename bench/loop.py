@@ -297,7 +297,8 @@ def settling_run(folder, model, volts, plot_path, band):
     times, errors = phase.pfd_errors(ref, div)
     closing = np.flatnonzero(times > release[0])[0]
     after = times >= step_edge - REF_PERIOD / 4
-    step = {"release_error_s": float(errors[closing]), "release_cycles": int(round(cycles_after)),
+    # the model's step lands on the first reference edge after its wait, so the wait ends half a cycle early
+    step = {"release_error_s": float(errors[closing]), "release_cycles": (step_edge - PHASE_STEP - release[0]) / REF_PERIOD - 0.5,
             "t_s": times[after] - step_edge, "error_s": errors[after], "trim": trim}
     return verdict, trim, step
 
@@ -327,6 +328,7 @@ def model_error(folder, params, step, band):
     modelled = model_e[model_t >= 0][:cycles]
     worst = np.argmax(np.abs(modelled - transistor))
     print(f"model_error_pct = {abs(modelled[worst] - transistor[worst]) / PHASE_STEP * 100:.1f}")
+    print(f"note: error at the stepped edge, model {modelled[0] * 1e12:.0f} ps, transistors {transistor[0] * 1e12:.0f} ps")
     print(f"note: largest model difference {cycles} cycles compared, at cycle {worst} after the step "
           f"(model {modelled[worst] * 1e12:.0f} ps, transistors {transistor[worst] * 1e12:.0f} ps)")
 
