@@ -297,8 +297,10 @@ def settling_run(folder, model, volts, plot_path, band):
     times, errors = phase.pfd_errors(ref, div)
     closing = np.flatnonzero(times > release[0])[0]
     after = times >= step_edge - REF_PERIOD / 4
-    # the model's step lands on the first reference edge after its wait, so the wait ends half a cycle early
-    step = {"release_error_s": float(errors[closing]), "release_cycles": (step_edge - PHASE_STEP - release[0]) / REF_PERIOD - 0.5,
+    # the model moves only reference edges not yet scheduled, so its wait ends a quarter cycle after the edge
+    # before the step
+    step = {"release_error_s": float(errors[closing]),
+            "release_cycles": (step_edge - PHASE_STEP - release[0]) / REF_PERIOD - 0.75,
             "t_s": times[after] - step_edge, "error_s": errors[after], "trim": trim}
     return verdict, trim, step
 
@@ -318,14 +320,18 @@ def model_error(folder, params, step, band):
         return
     if response["trim"] is not None and response["trim"] != step["trim"]:
         print(f"note: the model's trim search ended on trim {response['trim']}, the settling run's on {step['trim']}")
-    model_t = np.asarray(response["t_s"])
     model_e = np.asarray(response["error_s"])
-    cycles = min(int(np.count_nonzero(model_t >= 0)), step["t_s"].size)
+    jumps = np.flatnonzero(np.diff(model_e) < -PHASE_STEP / 2)
+    if jumps.size == 0:
+        print("note: model_error_pct is not printed, because no step is seen in the model's response")
+        return
+    modelled = model_e[jumps[0] + 1:]
+    cycles = min(modelled.size, step["t_s"].size)
     if cycles < HOLD_CYCLES:
         print("note: model_error_pct is not printed, because the model's step run kept too few cycles")
         return
     transistor = step["error_s"][:cycles]
-    modelled = model_e[model_t >= 0][:cycles]
+    modelled = modelled[:cycles]
     worst = np.argmax(np.abs(modelled - transistor))
     print(f"model_error_pct = {abs(modelled[worst] - transistor[worst]) / PHASE_STEP * 100:.1f}")
     print(f"note: error at the stepped edge, model {modelled[0] * 1e12:.0f} ps, transistors {transistor[0] * 1e12:.0f} ps")
