@@ -275,6 +275,8 @@ def settling_run(folder, model, volts, plot_path, band):
     cycles_after = (step_edge - release[0]) / REF_PERIOD
     if cycles_after < 5:
         fail(f"the phase step came {cycles_after:.1f} reference cycles after pump_en rose, not 5 or more")
+    print("note: settling run, the logic runs from reset through d_cosim (N = 30, a start with the band forced, "
+          "its own trim search on the oscillator model), every block but the oscillator and divider as transistors")
     print(f"note: settling run, pump_en rose at {release[0] * 1e9:.1f} ns and the 1 ns step came "
           f"{cycles_after:.1f} reference cycles later")
 
@@ -467,6 +469,9 @@ def ten_cycle_run(folder, model, volts, trim, band):
     if div.size <= ALIGN_EDGE:
         fail("too few divided edges in the alignment run")
     print(f"note: ten-cycle run starts at vctrl = {vlock:.4f} V, ring at {f_align / 1e9:.4f} GHz with the pump off")
+    print("note: ten-cycle run, the deck holds the logic's outputs at the lock state (band, trim, P = 15, preset "
+          "off, gate open from 8 ns, pump_en from half a cycle after the first reference edge), and self-heating "
+          "is off with each HBT's dtemp from the thermal run")
 
     # main run: reference edges from the aligned divided edge plus the offset, pump on half a cycle later
     ref_delay = reference_delay(data, level, 1e-9)
