@@ -1,6 +1,7 @@
 durabletileclock, whole transistor loop from reset through lock and the gate opening
 .include header.spice
 .include cells.spice
+* cells.spice comes with self-heating off and each hbt's dtemp from the thermal run of loop_ten.sp
 .include loop_params.spice
 
 * supplies of the ip, and a separate one for the tile's clock buffer

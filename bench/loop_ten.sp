@@ -1,6 +1,8 @@
 durabletileclock, ten reference cycles on the whole transistor deck from lock
 .include header.spice
 .include cells.spice
+* after the thermal run the script rewrites cells.spice with selft=0 and each hbt's own mean heating as dtemp,
+* because with self-heating on ngspice stops with "timestep too small" a few ns after the gate opens
 .include loop_params.spice
 
 * supplies of the ip, and a separate one for the tile's clock buffer
