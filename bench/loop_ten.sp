@@ -49,7 +49,7 @@ rload_p vccl load_p 300
 rload_n vccl load_n 300
 iload load_e 0 1m
 
-* filter and tcc start at the lock point, and the pump holds them until pump_on
+* filter and tcc start at the lock point and float in holdover until pump_on
 .ic v(xpll.vctrl)={vlock} v(xpll.cz)={vlock} v(xpll.xtcc.fast)={vlock} v(xpll.xtcc.slow)={vlock}
 
 * the ring starts from its balanced operating point, so one short current pulse kicks it off
