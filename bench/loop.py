@@ -219,11 +219,16 @@ def block_fits(folder, corner):
     return params
 
 
-def forced_band(model):
-    """The band nearest N at V_mid at the trim that the search picks, written with the override."""
+def runner_module():
     sys.path.insert(0, str(ROOT / "model"))
     import runner
 
+    return runner
+
+
+def forced_band(model):
+    """The band nearest N at V_mid at the trim that the search picks, written with the override."""
+    runner = runner_module()
     trim = runner.search_trim(model)
     band = runner.nearest_band(model, N_DIVIDE, trim)
     print(f"note: band {band} is forced, the one nearest N = {N_DIVIDE} at V_mid with the searched trim {trim}")
@@ -589,6 +594,14 @@ def run_loop(plot_path, corner):
 
     band = forced_band(model)
     verdict, trim, step = settling_run(folder, model, volts, plot_path or folder / "lock_transient.png", band)
+
+    # the logic's count can land one code away from the model's on a trim near the boundary; the deck is
+    # deterministic, so the run is made again with the band for the trim the logic picked
+    band_for_trim = runner_module().nearest_band(model, N_DIVIDE, trim)
+    if band_for_trim != band:
+        print(f"note: the settling run is made again with band {band_for_trim}, nearest N at the logic's trim {trim}")
+        band = band_for_trim
+        verdict, trim, step = settling_run(folder, model, volts, plot_path or folder / "lock_transient.png", band)
     model_error(folder, model, step, band)
     ten_ok = ten_cycle_run(folder, model, volts, trim, band)
     print(f"locked = {int(bool(verdict['locked']) and ten_ok)}")
