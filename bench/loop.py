@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-"""Closed loop of durabletileclock at N = 30: the settling run and the ten-cycle transistor run.
+"""Closed loop of durabletileclock at N = 30.
 
 Run by the sign-off tool as the command bench `loop`, or by hand as
-    python3 bench/loop.py loop [--plot doc/lock_transient.png]
-which builds the typical corner's header and the cell netlist from analog/ in build/loop/tt.
+    python3 bench/loop.py loop|full [--corner tt|slow|fast] [--plot PNG]
+which builds the corner's header and the cell netlist from analog/ under build/.
 """
 import importlib.util
 import json
