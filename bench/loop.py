@@ -328,7 +328,9 @@ def model_error(folder, params, step, band):
     if response["trim"] is not None and response["trim"] != step["trim"]:
         print(f"note: the model's trim search ended on trim {response['trim']}, the settling run's on {step['trim']}")
     model_e = np.asarray(response["error_s"])
-    jumps = np.flatnonzero(np.diff(model_e) < -PHASE_STEP / 2)
+    # a step, not a wrap of the error over a whole period
+    change = np.diff(model_e)
+    jumps = np.flatnonzero((change < -PHASE_STEP / 2) & (change > -1.5 * PHASE_STEP))
     if jumps.size == 0:
         print("note: model_error_pct is not printed, because no step is seen in the model's response")
         return
