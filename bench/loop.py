@@ -314,7 +314,7 @@ def settling_run(folder, model, volts, plot_path, band):
 
 def model_error(folder, params, step, band):
     """Largest difference of the phase-step response, model against transistors, in percent of the step."""
-    import runner
+    runner = runner_module()
 
     duration = float(step["t_s"][-1]) * 1e6 + 0.05
     try:
