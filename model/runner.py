@@ -1,5 +1,5 @@
-"""Entry points: run_model(params, run_dir) runs every experiment and returns the figures; phase_step_response()
-gives one step response; nominal_parameters() and load_parameters(path) give the parameter dictionary."""
+"""Entry points: run_model(params, run_dir) runs every experiment, prints and returns the figures, and
+phase_step_response(params, run_dir, ...) gives one step response; load_parameters(path) reads the JSON file."""
 
 import json
 import math
@@ -78,7 +78,7 @@ def check_parameters(params):
             raise ModelError(f"model parameters: section {group} missing")
         for key in keys:
             if key not in section:
-                raise ModelError(f"model parameters: {group}.{key} missing")
+                raise ModelError(f"model parameters: {group + '.' if group else ''}{key} missing")
     vco = params["vco"]
     if len(vco["trim_gain"]) != 16 or len(vco["band_units"]) != 16:
         raise ModelError("model parameters: trim_gain and band_units need 16 values each")
@@ -88,7 +88,7 @@ def check_parameters(params):
 
 
 def corner_temperature(params):
-    if "temp_c" in params:
+    if math.isfinite(float(params.get("temp_c", math.nan))):
         return float(params["temp_c"])
     if params.get("corner") in CORNER_TEMPERATURE_C:
         return CORNER_TEMPERATURE_C[params["corner"]]
@@ -219,11 +219,6 @@ def build():
         raise ModelError("model build failed:\n" + done.stdout[-3000:] + done.stderr[-3000:])
 
 
-def logic_has_trim():
-    text = (ROOT_DIR / "rtl" / "pll_logic.sv").read_text()
-    return "output logic [3:0] trim" in text
-
-
 def run_script(lines, run_dir, name, params_text, seed=1, trace=False):
     """Writes a script, starts the model on it and returns the Popen with its paths."""
     run_dir = Path(run_dir).resolve()
@@ -249,15 +244,16 @@ def finish(job):
 
 
 def run_jobs(specs, run_dir, params_text, jobs=None):
-    """Runs (name, lines, seed) specs with a few processes at a time, returns results by name."""
+    """Runs (name, lines, seed) specs, or (name, lines, seed, own parameter text), with a few processes at a
+    time, and returns the results by name."""
     jobs = jobs or int(os.environ.get("MODEL_JOBS", "2"))
     pending = list(specs)
     running = []
     results = {}
     while pending or running:
         while pending and len(running) < jobs:
-            name, lines, seed = pending.pop(0)
-            running.append(run_script(lines, run_dir, name, params_text, seed))
+            name, lines, seed, *own = pending.pop(0)
+            running.append(run_script(lines, run_dir, name, own[0] if own else params_text, seed))
         job = running.pop(0)
         results[job["name"]] = finish(job)
     return results
@@ -430,39 +426,17 @@ RECORD_CYCLES = 1024
 TONE_AMPLITUDE_S = 2e-12
 
 
-class Script:
-    """Builds model scripts for the logic on the branch: with its own trim and band search, or without
-    them, when the script picks trim and band the way the search would."""
+def start_lines(n):
+    """A start runs the logic's trim search and then its band search at N."""
+    return [f"write_n {n}", "start 0 0"]
 
-    def __init__(self, params, searching=None):
-        self.params = params
-        self.searching = logic_has_trim() if searching is None else searching
-        self.temp_c = corner_temperature(params)
-        self.trim = None
 
-    def start(self, n):
-        if self.searching:
-            return [f"write_n {n}", "start 0 0"]
-        self.trim = search_trim(self.params, self.temp_c)
-        return [f"trim {self.trim}", f"write_n {n}", f"start 1 {nearest_band(self.params, n, self.trim, self.temp_c)}"]
-
-    def change(self, n):
-        if self.searching:
-            return [f"write_n {n}"]
-        return [f"write_n {n}", f"start 1 {nearest_band(self.params, n, self.trim, self.temp_c)}"]
-
-    def temperature(self, temp_c):
-        self.temp_c = temp_c
-        return [f"temp {temp_c}"]
-
-    def ramp(self, temp_c, duration_us):
-        self.temp_c = temp_c
-        return [f"ramp {temp_c} {duration_us}"]
+def change_lines(n):
+    return [f"write_n {n}"]
 
 
 def closure_time(result, after_s):
     """Time the loop last closed (pump_en rising) after after_s."""
-    times = [t for t, flags in result["flags"] if flags.get("pump_en") == 1 and t >= after_s]
     rises = []
     previous = 0
     for t, flags in result["flags"]:
@@ -471,7 +445,7 @@ def closure_time(result, after_s):
         previous = flags.get("pump_en", previous)
     if not rises:
         raise ModelError("the loop never closed")
-    return rises[-1] if times else None
+    return rises[-1]
 
 
 def state_at(result, time_s):
@@ -491,10 +465,9 @@ def bandwidth_specs(params, seed=11):
     tones = [(k / (RECORD_CYCLES * period), rng.uniform(0, 2 * np.pi)) for k in TONE_BINS]
     specs = []
     for n in N_VALUES:
-        script = Script(params)
         lines = [f"case bandwidth_{n}"]
         lines += [f"tone {freq:.6e} {TONE_AMPLITUDE_S:.3e} {phase:.6f}" for freq, phase in tones]
-        lines += script.start(n) + ["log 1", f"wait_us {3.0 + 5.0 + RECORD_CYCLES * period * 1e6 + 0.5:.3f}"]
+        lines += start_lines(n) + ["log 1", f"wait_us {3.0 + 5.0 + RECORD_CYCLES * period * 1e6 + 0.5:.3f}"]
         specs.append((f"bandwidth_{n}", lines, seed + n))
     return specs, [freq for freq, _ in tones]
 
@@ -504,6 +477,10 @@ def bandwidth_figures(params, results, tones):
     rows = []
     for n in N_VALUES:
         result = results[f"bandwidth_{n}"]
+        final = result["flags"][-1][1] if result["flags"] else {}
+        if final.get("lock") != 1 or final.get("cal_failed") != 0:
+            rows.append({"n": n, "miss": f"no lock at the end of the run (cal_failed {final.get('cal_failed')})"})
+            continue
         closed = closure_time(result, 0.0)
         gains = tone_response(result["ref_s"], result["error_s"], period, tones, closed + 5e-6, RECORD_CYCLES)
         bandwidth, peaking = bandwidth_and_peaking(tones, gains)
@@ -542,34 +519,34 @@ def settle_specs(params, chunks=4, seed=21):
         if len(part) < 2:
             continue
         rng = np.random.default_rng(seed + k)
-        script = Script(params)
-        lines = [f"case settle_{k}"] + script.start(part[0]) + ["log 1", "wait_lock 10", "wait_us 1"]
+        lines = [f"case settle_{k}"] + start_lines(part[0]) + ["log 1", "wait_lock 10", "wait_us 1"]
         for n in part[1:]:
             lines += [f"wait_us {rng.integers(0, 10) * 0.01:.2f}", f"mark change_{n}"]
-            lines += script.change(n) + [f"wait_us {SETTLE_HOLD_US}"]
+            lines += change_lines(n) + [f"wait_us {SETTLE_HOLD_US}"]
         specs.append((f"settle_{k}", lines, seed + k))
 
     # a write of N while the trim search runs
-    script = Script(params)
-    lines = ["case settle_write_in_trim"] + script.start(16) + ["log 1", "wait_us 0.5", "mark change_30"]
-    lines += script.change(30) + [f"wait_us {SETTLE_HOLD_US + 1.0}"]
+    lines = ["case settle_write_in_trim"] + start_lines(16) + ["log 1", "wait_us 0.5", "mark change_30"]
+    lines += change_lines(30) + [f"wait_us {SETTLE_HOLD_US + 1.0}"]
     specs.append(("settle_write_in_trim", lines, seed + chunks))
     return specs
 
 
 def change_settles(result):
-    """Settle time of every change of N in one run, from its write of N (address 0)."""
-    writes = [t for t, address, _ in result["writes"] if address == 0]
+    """(write time, settle time or None, N before, N after) of every change of N in one run, timed from
+    its write of N (address 0)."""
+    writes = [(t, data) for t, address, data in result["writes"] if address == 0]
     marks = [t for t, label in result["marks"] if label.startswith("change_")]
     changes = []
     for mark in marks:
-        following = [t for t in writes if t >= mark]
-        if not following:
-            raise ModelError("a change of N has no write")
-        start = following[0]
+        following = [(t, data) for t, data in writes if t >= mark]
+        earlier = [data for t, data in writes if t < mark]
+        if not following or not earlier:
+            raise ModelError("a change of N has no write before or after it")
+        start, after = following[0]
         later = [t for t in marks if t > mark]
         end = later[0] if later else result["ref_s"][-1] + 1e-12
-        changes.append((start, settle_time(result["ref_s"], result["error_s"], start, end)))
+        changes.append((start, settle_time(result["ref_s"], result["error_s"], start, end), earlier[-1], after))
     return changes
 
 
@@ -577,55 +554,75 @@ def case_specs(params):
     specs = []
     period_us = 1e6 / params["f_ref_hz"]
 
-    script = Script(params)
-    lines = ["case stopped_reference"] + script.start(24) + ["log 1", "wait_lock 10", "wait_us 0.5",
+    lines = ["case stopped_reference"] + start_lines(24) + ["log 1", "wait_lock 10", "wait_us 0.5",
              "ref_stop", "wait_us 0.5", "expect lock 0", "expect loss_of_lock 1", "expect gate 0",
              "expect pump_en 0", "ref_run", "wait_lock 10", "wait_us 0.5", "expect lock 1"]
     specs.append(("stopped_reference", lines, 31))
 
-    script = Script(params)
-    lines = ["case refused_n"] + script.start(20) + ["log 1", "wait_lock 10", "write_n 17", f"wait_us {4 * period_us}",
+    lines = ["case refused_n"] + start_lines(20) + ["log 1", "wait_lock 10", "write_n 17", f"wait_us {4 * period_us}",
              "expect cal_failed 1"]
     specs.append(("refused_n", lines, 32))
 
-    script = Script(params)
-    lines = ["case write_in_search"] + script.start(16) + ["log 1", "wait_lock 10", "wait_us 0.5"]
-    lines += script.change(30) + ["wait_us 0.6"] + script.change(16)
+    lines = ["case write_in_search"] + start_lines(16) + ["log 1", "wait_lock 10", "wait_us 0.5"]
+    lines += change_lines(30) + ["wait_us 0.6"] + change_lines(16)
     lines += ["wait_lock 8", "expect lock 1", "expect cal_failed 0"]
     specs.append(("write_in_search", lines, 33))
 
-    script = Script(params)
-    lines = ["case write_in_acquisition"] + script.start(30) + ["log 1", "wait_lock 10", "wait_us 0.5"]
-    lines += script.change(18) + ["wait_us 2.2"] + script.change(26)
+    lines = ["case write_in_acquisition"] + start_lines(30) + ["log 1", "wait_lock 10", "wait_us 0.5"]
+    lines += change_lines(18) + ["wait_us 2.2"] + change_lines(26)
     lines += ["wait_lock 8", "expect lock 1", "expect cal_failed 0"]
     specs.append(("write_in_acquisition", lines, 34))
 
     for name, n_first, n_next, cold, hot in (("drift_heated", 30, 16, -40.0, 125.0),
                                              ("drift_cooled", 16, 30, 125.0, -40.0)):
-        script = Script(params)
-        lines = [f"case {name}"] + script.temperature(cold) + script.start(n_first)
+        lines = [f"case {name}"] + [f"temp {cold}"] + start_lines(n_first)
         lines += ["log 1", "wait_lock 10", "wait_us 0.5", "expect lock 1"]
-        lines += script.ramp(hot, 10.0) + ["expect lock 1", "expect loss_of_lock 0", "mark change_{}".format(n_next)]
-        lines += script.change(n_next) + ["wait_lock 8", "expect lock 1", "expect cal_failed 0",
+        lines += [f"ramp {hot} 10.0"] + ["expect lock 1", "expect loss_of_lock 0", "mark change_{}".format(n_next)]
+        lines += change_lines(n_next) + ["wait_lock 8", "expect lock 1", "expect cal_failed 0",
                                           f"wait_us {SETTLE_HOLD_US - 4.0}"]
         specs.append((name, lines, 35 if cold < hot else 36))
-
-    # N = 30 that no band reaches: the oscillator is scaled so that trim 15, band 15 tops out 2% short
-    specs.append(("unreachable_n", None, 37))
     return specs
 
 
-def unreachable_parameters(params):
+OFFSET_START = 0.081
+OFFSET_SEEDS = 4
+
+
+def offset_start_specs(params, run_dir, n=16, band=0):
+    """Closures at N with the band forced and its unit weight moved so that it starts OFFSET_START above
+    or below N f_ref at V_mid, at a few start phases. Band 0 at N = 16 is the worst start that the band
+    search allows (half a band step plus one count)."""
+    trim = search_trim(params)
+    specs = []
+    for sign, label in ((1, "high"), (-1, "low")):
+        moved = json.loads(json.dumps(params))
+        ratio = (1 + sign * OFFSET_START) * n * params["f_ref_hz"] / oscillator_hz(params, params["vmid_v"], trim, band)
+        moved["vco"]["band_units"][band] *= ratio ** (1 / params["vco"]["gamma"])
+        text = Path(run_dir) / f"offset_{label}_params.txt"
+        write_parameter_text(moved, text)
+        for seed in range(OFFSET_SEEDS):
+            name = f"offset_{label}_{seed}"
+            lines = [f"case {name}", f"write_n {n}", f"start 1 {band}", "log 1", "wait_us 6"]
+            specs.append((name, lines, 51 + seed, text))
+    return specs
+
+
+def acquisition_time(result):
+    """Settle time from the loop closing, for a run with one closure."""
+    closed = closure_time(result, 0.0)
+    return settle_time(result["ref_s"], result["error_s"], closed, result["ref_s"][-1] + 1e-12)
+
+
+def unreachable_specs(params, run_dir):
+    """N = 30 with the oscillator scaled so that trim 15, band 15 tops out 2% short of it."""
     scaled = json.loads(json.dumps(params))
     top = oscillator_hz(params, params["pump"].get("v_max_v", 1.1), 15, 15)
     scaled["vco"]["scale_hz"] *= 0.98 * 30 * params["f_ref_hz"] / top
-    return scaled
-
-
-def unreachable_lines(params):
-    script = Script(params)
-    return ["case unreachable_n"] + script.start(30) + ["log 1", "wait_us 10", "expect cal_failed 1",
+    text = Path(run_dir) / "unreachable_params.txt"
+    write_parameter_text(scaled, text)
+    lines = ["case unreachable_n"] + start_lines(30) + ["log 1", "wait_us 10", "expect cal_failed 1",
                                                        "expect lock 0", "expect gate 0"]
+    return [("unreachable_n", lines, 37, text)]
 
 
 def phase_step_response(params, run_dir, n=30, step_s=1e-9, start="locked", band=None, release_error_s=0.0,
@@ -650,10 +647,9 @@ def phase_step_response(params, run_dir, n=30, step_s=1e-9, start="locked", band
     params_text = run_dir / "step_params.txt"
     write_parameter_text(params, params_text, step_s=solver_step_s)
     period_us = 1e6 / params["f_ref_hz"]
-    script = Script(params)
     if start == "release" and band is None:
         band = nearest_band(params, n, search_trim(params))
-    lines = script.start(n)
+    lines = start_lines(n)
     if band is not None:
         lines[-1] = f"start 1 {band}"
     lines += ["log 1", "wait_lock 10", f"wait_us {settle_us}"]
@@ -691,42 +687,44 @@ def run_model(params, run_dir, jobs=None, out=sys.stdout):
     wall_before = time.time()
     params_text = run_dir / "model_params.txt"
     write_parameter_text(params, params_text)
-    unreachable_text = run_dir / "unreachable_params.txt"
-    write_parameter_text(unreachable_parameters(params), unreachable_text)
 
     band_specs, tones = bandwidth_specs(params)
     settle = settle_specs(params)
-    cases = case_specs(params)
-    results = run_jobs(band_specs + settle + [spec for spec in cases if spec[1] is not None],
-                       run_dir, params_text, jobs)
-    results.update(run_jobs([("unreachable_n", unreachable_lines(unreachable_parameters(params)), 37)],
-                            run_dir, unreachable_text, jobs))
+    cases = case_specs(params) + unreachable_specs(params, run_dir)
+    offsets = offset_start_specs(params, run_dir)
+    results = run_jobs(band_specs + settle + cases + offsets, run_dir, params_text, jobs)
 
     rows = bandwidth_figures(params, results, tones)
     settles = []
     for name in [spec[0] for spec in settle] + ["drift_heated", "drift_cooled"]:
-        for start, value in change_settles(results[name]):
-            settles.append((name, start, value))
+        for start, value, before, after in change_settles(results[name]):
+            settles.append((name, start, value, before, after))
+    with open(run_dir / "settle.csv", "w") as table:
+        table.write("run,write_us,n_before,n_after,settle_us\n")
+        for name, start, value, before, after in settles:
+            table.write(f"{name},{start * 1e6:.3f},{before},{after},{'' if value is None else f'{value * 1e6:.3f}'}\n")
     unsettled = [item for item in settles if item[2] is None]
-    settle_us = worst_settle([value for _, _, value in settles]) * 1e6
+    settle_us = worst_settle([item[2] for item in settles]) * 1e6
 
     case_names = [spec[0] for spec in cases]
     failures = {name: results[name]["assertions"] for name in results if results[name]["assertions"]}
     cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_s = (cpu_after.ru_utime + cpu_after.ru_stime) - (cpu_before.ru_utime + cpu_before.ru_stime)
 
-    bandwidth_min, bandwidth_max, peaking = loop_span(rows)
-    figures = {
-        "bandwidth_min_mhz": bandwidth_min / 1e6,
-        "bandwidth_max_mhz": bandwidth_max / 1e6,
-        "peaking_db": peaking,
+    # an N that never locked leaves the bandwidth rows without figures, so they fail
+    missed = [row for row in rows if "miss" in row]
+    rows = [row for row in rows if "miss" not in row]
+    figures = {}
+    if not missed:
+        bandwidth_min, bandwidth_max, peaking = loop_span(rows)
+        figures.update({"bandwidth_min_mhz": bandwidth_min / 1e6, "bandwidth_max_mhz": bandwidth_max / 1e6,
+                        "peaking_db": peaking})
+    figures.update({
         "settle_us": settle_us,
         "model_cases": len(case_names),
         "model_assertion_failures": sum(len(items) for items in failures.values()),
-    }
-    searching = logic_has_trim()
-    print(f"note: model of corner {params.get('corner', '?')}, logic {'with' if searching else 'without'} "
-          "its own trim and band search", file=out)
+    })
+    print(f"note: model of corner {params.get('corner', '?')} at {corner_temperature(params):g} C", file=out)
     fit = check_points(params)
     if fit is not None:
         print(f"note: oscillator law within {100 * fit:.2f}% of the {len(params['vco']['f_check_hz'])} "
@@ -737,11 +735,18 @@ def run_model(params, run_dir, jobs=None, out=sys.stdout):
               f"Kvco/N {row['kvco'] / row['n'] / 1e6:.1f} MHz/V: model {row['bandwidth'] / 1e6:.2f} MHz "
               f"{row['peaking']:.2f} dB, linear {linear_bw / 1e6:.2f} MHz {linear_pk:.2f} dB "
               f"phase margin {margin:.0f} deg", file=out)
+    for row in missed:
+        print(f"note: N = {row['n']}: {row['miss']}, so no bandwidth or peaking is given", file=out)
     worst = max((item for item in settles if item[2] is not None), key=lambda item: item[2], default=None)
     if worst:
-        print(f"note: slowest settling {worst[2] * 1e6:.2f} us in {worst[0]} at {worst[1] * 1e6:.2f} us, "
-              f"{len(settles)} changes of N", file=out)
-    for name, start, _ in unsettled:
+        print(f"note: slowest settling {worst[2] * 1e6:.2f} us, N = {worst[3]} to {worst[4]} in {worst[0]} at "
+              f"{worst[1] * 1e6:.2f} us, of {len(settles)} changes of N", file=out)
+    acquisitions = [acquisition_time(results[spec[0]]) for spec in offsets]
+    slowest = worst_settle(acquisitions, hold_s=6e-6)
+    print(f"note: acquisition from band 0 {100 * OFFSET_START:.1f}% off at N = 16, {len(acquisitions)} start "
+          f"phases: slowest {slowest * 1e6:.2f} us from the loop closing"
+          + ("" if all(value is not None for value in acquisitions) else ", one or more never settled"), file=out)
+    for name, start, _, _, _ in unsettled:
         print(f"note: not settled within {SETTLE_HOLD_US} us: {name} at {start * 1e6:.2f} us", file=out)
     for name in case_names:
         items = results[name]["assertions"]
@@ -763,13 +768,21 @@ def main(argv=None):
 
     parser = argparse.ArgumentParser(description="Runs the real-number model at one corner.")
     parser.add_argument("params", help="JSON parameter file, or 'nominal' for the plan's loop values")
-    parser.add_argument("--run-dir", default=str(ROOT_DIR / "build" / "model" / "run"))
+    parser.add_argument("--run-dir", help="run folder, by default build/model/run_CORNER")
     parser.add_argument("--jobs", type=int, default=None)
+    parser.add_argument("--phase-step", metavar="CSV", help="write the locked 1 ns step response at N = 30 "
+                        "to CSV (t_s, error_s) instead of running the experiments")
     args = parser.parse_args(argv)
-    params = nominal_parameters() if args.params == "nominal" else load_parameters(args.params)
     try:
-        run_model(params, args.run_dir, args.jobs)
-    except ModelError as fault:
+        params = nominal_parameters() if args.params == "nominal" else load_parameters(args.params)
+        run_dir = args.run_dir or ROOT_DIR / "build" / "model" / f"run_{params.get('corner', 'tt')}"
+        if args.phase_step:
+            response = phase_step_response(params, run_dir)
+            np.savetxt(args.phase_step, np.column_stack([response["t_s"], response["error_s"]]), delimiter=",",
+                       header="t_s,error_s", comments="", fmt="%.6e")
+            return 1 if response["assertions"] else 0
+        run_model(params, run_dir, args.jobs)
+    except (ModelError, OSError, ValueError) as fault:
         print(f"model run failed: {fault}", file=sys.stderr)
         return 1
     return 0
