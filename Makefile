@@ -2,7 +2,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 PYTHON ?= python3
 
-.PHONY: all logic loop loop-full vco pump powerup measure-tests signoff test clean
+.PHONY: all logic loop loop-full vco pump preset pfd powerup model logic-bench noise measure-tests signoff test clean
 
 CORNER ?= tt
 
@@ -19,8 +19,20 @@ loop: logic
 loop-full: logic
 	$(PYTHON) bench/loop.py full --corner $(CORNER)
 
-vco pump powerup:
-	signoff sim signoff/pll.toml $@ --corner tt
+vco pump preset pfd powerup: logic
+	signoff sim signoff/pll.toml $@ --corner $(CORNER)
+
+# characterisation, fit and the real-number model around the logic (jitter at slow only)
+model: logic
+	signoff sim signoff/pll.toml model --corner $(CORNER)
+
+# self-checking logic bench around the model, and the reset test in Icarus
+logic-bench: logic
+	signoff sim signoff/pll.toml logic
+
+# noise budget by hand, with the plan's nominal loop; rewrites the phase-noise plot
+noise:
+	$(PYTHON) bench/noise.py --corner slow --plot doc/phase_noise_slow.png
 
 measure-tests:
 	$(PYTHON) -m pytest -q tests
