@@ -341,6 +341,23 @@ def drift_per_kelvin(reference, cold, hot, t_cold=COLD, t_hot=HOT):
     return float(drifts[np.argmax(np.abs(drifts))]), drifts
 
 
+def drift_by_band(bands, drifts):
+    """Drift of every band code, linear between the measured bands and held beyond the outer ones.
+
+    Points that share a band are averaged, because the drift deck pairs each band with one vctrl and
+    so cannot tell a band slope from a vctrl slope."""
+    bands, drifts = (np.asarray(values, dtype=float) for values in (bands, drifts))
+    if bands.shape != drifts.shape or bands.ndim != 1 or bands.size == 0:
+        raise CharacterisationError("drift by band needs one drift for every measured band")
+    if not (np.all(np.isfinite(bands)) and np.all(np.isfinite(drifts))):
+        raise CharacterisationError("a drift point is not a number")
+    if np.any(bands < 0) or np.any(bands > 15) or np.any(bands != np.round(bands)):
+        raise CharacterisationError("a drift point is not at a band code 0 to 15")
+    measured = np.unique(bands)
+    mean = np.array([drifts[bands == band].mean() for band in measured])
+    return np.interp(np.arange(16), measured, mean).tolist()
+
+
 def frequency_points(text, what, width):
     errors = char_lines(text, "error")
     if errors:
@@ -383,6 +400,7 @@ def oscillator(first, results, trim):
         reference.append(grid[match[0], 2])
     drift, drifts = drift_per_kelvin(reference, cold[:, 2], hot[:, 2])
     vco["drift_per_k"] = drift
+    vco["drift_per_k_band"] = drift_by_band(cold[:, 0], drifts)
     vco["drift_points"] = [[trim, *row[:2], value] for row, value in zip(cold.tolist(), drifts)]
     return vmid, vco
 
@@ -656,7 +674,8 @@ def summary(params):
     print(f"note: vco gamma {vco['gamma']:.3f}, scale {vco['scale_hz'] / 1e9:.4f} GHz, worst fit error "
           f"{vco['fit_error'] * 100:.2f}% over {len(vco['f_check_hz'])} points")
     print(f"note: fitted at trim {vco['fit_trim']}, trim gain 15/0 {vco['trim_gain'][15]:.3f}, band units 15 "
-          f"{vco['band_units'][15]:.2f}, drift {vco['drift_per_k'] * 1e6:.0f} ppm/K")
+          f"{vco['band_units'][15]:.2f}, drift {vco['drift_per_k_band'][0] * 1e6:.0f} ppm/K at band 0 and "
+          f"{vco['drift_per_k_band'][15] * 1e6:.0f} ppm/K at band 15")
     print(f"note: icp up {params['pump']['icp_up_a'] * 1e6:.1f} uA, down {params['pump']['icp_dn_a'] * 1e6:.1f} uA, "
           f"pfd reset pulse {params['pfd']['reset_pulse_s'] * 1e12:.0f} ps, divider delay "
           f"{params['divider']['delay_s'] * 1e12:.0f} ps")

@@ -49,6 +49,11 @@ HOLD_NODES = {"on1": "v(xring.on1)", "op1": "v(xring.op1)", "on2": "v(xring.on2)
 # input edges of the reference buffer (the loop bench's source) and of the level shift (taken equal)
 EDGE_TIME = 50e-12
 DIVIDER_SWING = 0.64
+# the kit's hbt self-heating network can leave the operating point at NaN for one node shunt and not another,
+# so a deck whose operating point fails is run again with the shunts bench/model.py uses, in the same order
+SHUNTS = ["1e9", "1e10", "1e11", "1e8"]
+OP_FAILED = re.compile(r"operating point could not be simulated|operating point failed|Transient op failed"
+                       r"|DC solution failed", re.I)
 
 # the plan's nominal loop, for runs by hand before the characterisation writes its file
 NOMINAL = {
@@ -412,19 +417,42 @@ class Runner:
         if not (self.folder / ".spiceinit").exists():
             shutil.copy(spiceinit, self.folder / ".spiceinit")
         self.cpu = 0.0
+        self.shunts = {}
 
-    def run(self, deck, point, tag=None):
-        tag = tag or deck
-        (self.folder / "point.spice").write_text(point)
-        text = (DECKS / f"{deck}.sp").read_text()
-        (self.folder / f"{tag}.sp").write_text(text)
+    def spice(self, tag):
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         with open(self.folder / f"{tag}.log", "w") as log:
             status = subprocess.run(["ngspice", "-b", f"{tag}.sp"], cwd=self.folder, stdout=log,
                                     stderr=subprocess.STDOUT, env={**os.environ, "PDK": "ihp-sg13g2"}).returncode
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        text = (self.folder / f"{tag}.log").read_text(errors="replace")
+        return status, (self.folder / f"{tag}.log").read_text(errors="replace")
+
+    def outputs(self, deck_text):
+        """Files the deck writes, removed before each attempt so that a failed run leaves none behind."""
+        return [self.folder / name for name in re.findall(r"^\s*write\s+(\S+)", deck_text, re.M | re.I)]
+
+    def run(self, deck, point, tag=None):
+        tag = tag or deck
+        (self.folder / "point.spice").write_text(point)
+        deck_text = (DECKS / f"{deck}.sp").read_text()
+        own = re.search(r"^\.option rshunt=(\S+)", deck_text, re.M)
+        shunts = [own.group(1)] + [value for value in SHUNTS if value != own.group(1)] if own else [None]
+        for attempt, shunt in enumerate(shunts):
+            if shunt is not None:
+                deck_text = re.sub(r"^\.option rshunt=\S+", f".option rshunt={shunt}", deck_text, flags=re.M)
+            (self.folder / f"{tag}.sp").write_text(deck_text)
+            for stale in self.outputs(deck_text):
+                stale.unlink(missing_ok=True)
+            status, text = self.spice(tag)
+            if not OP_FAILED.search(text):
+                break
+            if attempt + 1 == len(shunts):
+                raise NoiseError(f"no operating point in {tag} with any node shunt ({', '.join(shunts)} Ohm); "
+                                 f"see {self.folder / (tag + '.log')}")
+        if attempt:
+            self.shunts[tag] = float(shunt)
+            print(f"note: {tag} operating point found only with a node shunt of {shunt} Ohm")
         # a singular matrix met during gmin stepping is only a warning, so it is not looked for here
         if status != 0 or re.search(r"^\s*error|simulation interrupted|simulation\(s\) aborted", text, re.I | re.M):
             raise NoiseError(f"ngspice failed in {tag} (exit {status}); see {self.folder / (tag + '.log')}")

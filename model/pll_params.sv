@@ -16,7 +16,7 @@ package pll_params;
     real vco_iu_a [TABLE_SIZE];
     real vco_trim_gain [16];
     real vco_band_units [16];
-    real vco_drift_per_k;
+    real vco_drift_per_k_band [16];
 
     // divider, pfd, pump
     real divider_delay_s;
@@ -57,7 +57,8 @@ package pll_params;
             "vco_iu_a":          vco_iu_a[index] = value;
             "vco_trim_gain":     vco_trim_gain[index] = value;
             "vco_band_units":    vco_band_units[index] = value;
-            "vco_drift_per_k":   vco_drift_per_k = value;
+            "vco_drift_per_k_band": vco_drift_per_k_band[index] = value;
+            "vco_drift_per_k":   foreach (vco_drift_per_k_band[k]) vco_drift_per_k_band[k] = value;
             "divider_delay_s":   divider_delay_s = value;
             "pfd_reset_pulse_s": pfd_reset_pulse_s = value;
             "pfd_window_s":      pfd_window_s = value;
@@ -135,7 +136,7 @@ package pll_params;
         // the table may be extrapolated below its first point, so keep the current positive
         if (units < 1.0e-3)
             units = 1.0e-3;
-        return vco_scale_hz * (units ** vco_gamma) * (1.0 + vco_drift_per_k * (temp_c - temp_fit_c));
+        return vco_scale_hz * (units ** vco_gamma) * (1.0 + vco_drift_per_k_band[band] * (temp_c - temp_fit_c));
     endfunction
 
 endpackage

@@ -85,6 +85,33 @@ def check_parameters(params):
     points = vco["iu_a"]
     if len(points) < 2 or any(b[0] <= a[0] for a, b in zip(points, points[1:])):
         raise ModelError("model parameters: iu_a needs at least two points in rising vctrl")
+    drift_by_band(params)
+    preset = params["preset"]
+    if not preset["settle_s"] > 0:
+        raise ModelError("model parameters: preset.settle_s is not positive")
+
+    # settle_s is the time constant of the preset pull; a 5 mV settling time written there instead
+    # would make the preset several times too slow, so the two are compared when both are given
+    if "settle_5mv_s" in preset and not preset["settle_s"] < preset["settle_5mv_s"]:
+        raise ModelError("model parameters: preset.settle_s must be the time constant, below settle_5mv_s")
+
+
+def drift_by_band(params):
+    """Relative frequency change per kelvin of every band; files without drift_per_k_band use drift_per_k for all."""
+    vco = params["vco"]
+    if "drift_per_k_band" not in vco:
+        values = [vco["drift_per_k"]] * 16
+    else:
+        values = vco["drift_per_k_band"]
+    if not isinstance(values, list) or len(values) != 16:
+        raise ModelError("model parameters: drift_per_k_band needs 16 values")
+    try:
+        values = [float(value) for value in values]
+    except (TypeError, ValueError):
+        raise ModelError("model parameters: drift_per_k_band holds a value that is not a number") from None
+    if not all(math.isfinite(value) for value in values):
+        raise ModelError("model parameters: drift_per_k_band holds a value that is not finite")
+    return values
 
 
 def corner_temperature(params):
@@ -115,7 +142,6 @@ def write_parameter_text(params, path, step_s=STEP_S):
         ("vco_gamma", 0, vco["gamma"]),
         ("vco_scale_hz", 0, vco["scale_hz"]),
         ("vco_iu_points", 0, len(vco["iu_a"])),
-        ("vco_drift_per_k", 0, vco["drift_per_k"]),
         ("divider_delay_s", 0, params["divider"]["delay_s"]),
         ("pfd_reset_pulse_s", 0, params["pfd"]["reset_pulse_s"]),
         ("pfd_window_s", 0, params["pfd"]["phase_ok_window_s"]),
@@ -138,9 +164,11 @@ def write_parameter_text(params, path, step_s=STEP_S):
     for index, (volts, amps) in enumerate(vco["iu_a"]):
         lines.append(("vco_iu_v", index, volts))
         lines.append(("vco_iu_a", index, amps))
+    drifts = drift_by_band(params)
     for index in range(16):
         lines.append(("vco_trim_gain", index, vco["trim_gain"][index]))
         lines.append(("vco_band_units", index, vco["band_units"][index]))
+        lines.append(("vco_drift_per_k_band", index, drifts[index]))
     Path(path).write_text("".join(f"{name} {index} {float(value):.12e}\n" for name, index, value in lines))
 
 
@@ -161,7 +189,7 @@ def oscillator_hz(params, vctrl, trim, band, temp_c=None):
     units = max(units, 1e-3)
     if temp_c is None:
         temp_c = corner_temperature(params)
-    drift = 1.0 + vco["drift_per_k"] * (temp_c - corner_temperature(params))
+    drift = 1.0 + drift_by_band(params)[band] * (temp_c - corner_temperature(params))
     return vco["scale_hz"] * units ** vco["gamma"] * drift
 
 

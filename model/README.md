@@ -9,7 +9,7 @@ text form the simulation reads, runs the experiments and prints the figures.
 
 | file | module | behaviour |
 |---|---|---|
-| `vco.sv` | `vco` | f = scale_hz (trim_gain[trim] band_units[band] iu(vctrl)/1 uA)^gamma (1 + drift_per_k (T - T_fit)), iu interpolated linearly in the `iu_a` table (extrapolated past its ends); phase integrated in time, edges placed inside the step |
+| `vco.sv` | `vco` | f = scale_hz (trim_gain[trim] band_units[band] iu(vctrl)/1 uA)^gamma (1 + drift_per_k_band[band] (T - T_fit)), iu interpolated linearly in the `iu_a` table (extrapolated past its ends); phase integrated in time, edges placed inside the step |
 | `divider.sv` | `divider` | divides by N = 2 (p + 8), takes a new p at the end of each divided cycle, delay `divider.delay_s` on both edges |
 | `pfd.sv` | `pfd` | tri-state, both flops cleared `pfd.reset_pulse_s` after both are set, edges ignored during the reset; `phase_ok` is written 1 ns after each reference edge and is low when up is still high then or dn was still high 1 ns after the last divided edge |
 | `pump.sv` | `pump` | up and down sources of `icp_up_a` and `icp_dn_a`, no current while `pump_en` is low; keeps the running charge of each source so the filter sees every switching instant exactly |
@@ -63,6 +63,14 @@ The runner reads the JSON parameter file of the project, with these extra keys, 
 |---|---|---|
 | temp_c | temperature the oscillator fit was made at | 27, 125 or -40 C for tt, slow and fast |
 | pump.v_max_v, pump.v_min_v | pump compliance limits | 1.1 V, 0.1 V |
+| vco.drift_per_k_band | relative frequency change per kelvin of each band code, 16 values | drift_per_k for every band |
+| preset.settle_s | time constant of the preset pull toward V_mid (not a settling time) | none, required |
+| preset.settle_5mv_s | worst preset settling time to 5 mV, only checked to be above settle_s | none |
+
+The characterisation measures the drift at two fixed points (band 0 at 0.35 V and band 15 at 0.85 V) and
+interpolates it linearly over the band code between them. Because each measured band is paired with one
+vctrl, the drift is not split into a band and a vctrl dependence, so the model carries it by band only.
+`drift_per_k` stays in the file as the worst measured point for readers that want one figure.
 
 `nominal_parameters()` gives the plan's loop values: Icp 250 uA, Rz 1.5 kOhm, Cz = Cp = 20 pF, G 0.7 mS,
 clip 35 uA, tau_f 3 ns, tau_s 0.5 us, lag 3 ns, alpha 0.58 /V at V_mid 0.6 V, gamma 0.78, band units
