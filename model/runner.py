@@ -606,8 +606,9 @@ def case_specs(params):
         lines = [f"case {name}"] + [f"temp {cold}"] + start_lines(n_first)
         lines += ["log 1", "wait_lock 10", "wait_us 0.5", "expect lock 1"]
         lines += [f"ramp {hot} 10.0"] + ["expect lock 1", "expect loss_of_lock 0", "mark change_{}".format(n_next)]
-        lines += change_lines(n_next) + ["wait_lock 8", "expect lock 1", "expect cal_failed 0",
-                                          f"wait_us {SETTLE_HOLD_US - 4.0}"]
+        # a fixed hold follows the write, because lock is still high for a few cycles after it and a
+        # wait for lock would return at once and cut the settling window short
+        lines += change_lines(n_next) + [f"wait_us {SETTLE_HOLD_US}", "expect lock 1", "expect cal_failed 0"]
         specs.append((name, lines, 35 if cold < hot else 36))
     return specs
 

@@ -54,3 +54,14 @@ def test_preset_time_constant_must_sit_below_the_5mv_time():
     params["preset"]["settle_s"] = 0.0
     with pytest.raises(ModelError):
         check_parameters(params)
+
+
+def test_drift_cases_hold_the_whole_settling_window_after_the_write():
+    from model.runner import SETTLE_HOLD_US, case_specs
+
+    specs = {name: lines for name, lines, *_ in case_specs(nominal_parameters())}
+    for name in ("drift_heated", "drift_cooled"):
+        lines = specs[name]
+        after = lines[lines.index(next(line for line in lines if line.startswith("mark change_"))):]
+        assert f"wait_us {SETTLE_HOLD_US}" in after
+        assert not [line for line in after if line.startswith("wait_lock")]
