@@ -38,13 +38,13 @@ rspare i_spare 0 40k
 vpre vctrl_src 0 0.6
 rpre vctrl_src vctrl 3k
 
-* band 15, every bit high from power-up
+* band 15 and the logic's reset trim of 8, from power-up
 vband band 0 pwl(0 0 {t_ramp} {vdd})
 
 * oscillator with the divider input as a load
 * no start kick: the closed gate loads osc_p and osc_n unequally, which is
 * enough to start the ring
-xvi vctrl vmid i_vi iu vcc 0 vi
+xvi vctrl vmid i_vi 0 0 0 band iu vdd vcc 0 vi
 xbank iu band band band band tail1 tail2 tail3 tailr vdd vcc 0 bandbank
 xring tail1 tail2 tail3 tailr i_ring osc_p osc_n vcc 0 ring
 xdiv osc_p osc_n div_p div_n i_div2 vcc 0 div2

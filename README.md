@@ -7,78 +7,111 @@ divide-by-2 followed by a modular chain of three CML 2/3 cells and a level shift
 holds equal 20 pF capacitors for Cz and Cp, and a time-constant comparator (TCC) drives a compensator
 current into Cz that gives the damping of a much larger Cz. The control logic is synthesisable
 SystemVerilog clocked by the reference, and runs inside the ngspice loop through Verilator and d_cosim.
+A 4-bit range trim scales every tail unit through the V-to-I's output mirror and is picked by a count
+search at every start, and a V_mid buffer presets the filter and TCC nodes before each band search.
 
 ```
  ref -> refbuf -+---------------------> PFD -> pump --+-- vctrl --> V-to-I -> band bank -> ECL ring --+--> outbuf --> clk_out_p/n
-                |                        ^            |                          ^ band[3:0]         |        ^
+                |                        ^            |             trim[3:0] ^  ^ band[3:0]         |        ^
                 |                        |          filter <-- compensator <-- TCC (fast, slow RC)   |   retime flop <-- out_en, clear
                 |                        |                                                           |
                 |                        +-- level shift <-- 2/3 x 3 <-- /2 <------------------------+
                 |                                              ^ p[2:0]
-                +-> logic (100 MHz): registers, preset and release, lock detector -> band, p, preset, pump_en, out_en, clear, flags
+                +-> logic (100 MHz): registers, sequencer, trim and band search, lock detector, watchdog
+                                      -> trim, band, p, preset, pump_en, out_en, clear, flags
 ```
 
 ## Results
 
-Every row of the specification, with its limit and the figure of the named run. All figures come from
-the schematic (transistors with junction areas and estimated wire loads); nothing is extracted yet and
-the model is not built. Run names: `loop` is the closed-loop transistor deck (`python3 bench/loop.py loop`,
-the bench `loop` of signoff/pll.toml); `vco`, `pump` and `powerup` are the decks of the same name under
-bench/, run by `signoff sim signoff/pll.toml BENCH --corner CORNER`.
+Every row of the specification at each corner, with its limit, the figure, its source and the run that
+made it. Nothing is drawn or extracted yet, so no figure is marked extracted. Schematic figures come
+from transistors with junction areas and estimated wire loads, model figures from the real-number model
+fitted at that corner, and the loop figures from the two runs described below. Run names are sign-off
+benches, run as `signoff sim signoff/pll.toml BENCH --corner CORNER` (`make BENCH CORNER=...`).
 
-| row | limit | figure | corner | from | run | status |
+| row | limit | tt | slow | fast | source | run |
 |---|---|---|---|---|---|---|
-| 1. range, band 0 at 0.35 V | at most 1.6 GHz | 1.323 / 1.038 / 1.747 GHz | tt / slow / fast | schematic | vco | met at tt and slow, missed at fast (pending) |
-| 1. range, band 15 at 0.85 V | at least 3.0 GHz | 3.356 / 2.565 / 4.514 GHz | tt / slow / fast | schematic | vco | met at tt and fast, missed at slow (pending) |
-| 1. band overlap | at least 10% | 16.1 / 11.9 / 19.4% | tt / slow / fast | schematic | vco | met |
-| 2. static phase error, pump bench | at most 100 ps | 48.8 ps, worst of 10 mismatch samples | tt | schematic | pump | met |
-| 2. static phase error, closed loop | at most 100 ps | 42.8 ps | tt | schematic | loop | met at tt; slow and fast not built (pending) |
-| 3. reference spur | at most -32 dBc | -61.3 dBc (ring output) | tt | schematic | loop | met at tt; slow and fast not built (pending) |
-| 4. bandwidth, every N | 2.5 to 6 MHz | not built | every | model | model | pending |
-| 4. peaking, every N | at most 1.5 dB | not built | every | model | model | pending |
-| 5. jitter, 10 kHz to 50 MHz | at most 7 ps rms | not built | slow | model | model | pending |
-| 6. settling after any change of N | at most 5 us | not built | every | model | model | pending |
-| 7. power at 3.0 GHz | at most 45 mW | 35.0 mW | tt | schematic | loop | met |
-| lock on transistors, typical | locked | 1 (settled 852 ns after the release) | tt | schematic | loop | met |
-| lock on transistors, every corner | locked | not built at slow and fast | slow, fast | schematic | loop | pending |
-| model against transistors | within 20% | not built | every | model | loop | pending |
-| HBT Vce, ring and band bank | at most 1.6 V | 1.08 / 1.00 / 1.12 V | tt / slow / fast | schematic | vco | met |
-| HBT Vce, loop | at most 1.6 V | 1.165 V (npn13G2v 1.734 V, rated 2.5 V) | tt | schematic | loop | met at tt; slow and fast not built (pending) |
-| logic reset test in Icarus | 0 unknown outputs | 0 | none | logic | logic | met |
-| logic bench and flow | 0 failures, 6 cases, 0 violations, slack at least 0 | not built | none | logic | logic, flow | pending |
-| own row: no output edge before the clear is released | 0 edges | 0 | tt | schematic | powerup | met |
-| stretch: spur | at most -36 dBc | -61.3 dBc (ring output) | tt | schematic | loop | printed only |
-| stretch: jitter | at most 5 ps rms | not built | slow | model | model | printed only |
+| 1. range, band 0 at 0.35 V (GHz) | at most 1.6 | 1.340 | 1.525 | 1.355 | schematic | vco, at the trim the search picks (6, 11, 1) |
+| 1. range, band 15 at 0.85 V (GHz) | at least 3.0 | 3.478 | 3.479 | 3.600 | schematic | vco |
+| 1. band overlap (%) | at least 10 | 19.0 | 14.7 | 16.8 | schematic | vco |
+| 2. static phase error, pump bench (ps) | at most 100 | 78.1, worst of 10 mismatch samples | 15.9, nominal | 21.1, nominal | schematic | pump |
+| 2. static phase error, closed loop (ps) | at most 100 | 81.5 | 8.4 | 52.6 | schematic and behavioural oscillator | loop, settling run |
+| 3. reference spur at clk_out (dBc) | at most -32 | below -59.7 (floor bound) | below -60.7 (floor bound) | not run | schematic | loop, ten-cycle run |
+| 4. bandwidth, least and largest over every N (MHz) | 2.5 to 6 | 3.679 to 3.976 | 3.105 to 3.474 | 3.94 to 4.245 | model | model |
+| 4. peaking, largest over every N (dB) | at most 1.5 | 0.955 | 0.885 | 1.05 | model | model |
+| 5. jitter, 10 kHz to 50 MHz (ps rms) | at most 7 | | 19.76, an estimate | | model | model (noise budget) |
+| 6. settling after any change of N (us) | at most 5 | 3.495 | 4.045 | 2.935 | model | model |
+| 7. power at 3.0 GHz (mW) | at most 45 | 36.33 | | | schematic | loop, ten-cycle run |
+| lock on transistors, typical | 1 | 1 | | | schematic | loop, both runs |
+| lock on transistors, every corner | 1 | 1 | 1 | 0, the ten-cycle deck finds no operating point | schematic | loop, both runs |
+| model against transistors (%) | at most 20 | 28.8 | 516 | 417 | model and schematic | loop, settling run |
+| HBT Vce, ring and band bank (V) | at most 1.6 | 1.062 | 0.941 | 1.155 | schematic | vco |
+| HBT Vce, loop (V) | at most 1.6 | 1.156 (npn13G2v 1.768) | 1.101 (npn13G2v 1.582) | not run | schematic | loop, ten-cycle run |
+| logic bench failures, cases, reset unknowns | 0, at least 6, 0 | 0, 24, 0 | | | logic | logic |
+| flow violations and slack | 0, at least 0 | not built | | | logic | flow |
+| own: preset to 5 mV of V_mid (ns) | at most 100 | 40.5 | 70.5 | 25.6 | schematic | preset |
+| own: comparator lag (ns) | at most 3 | 1.89 | 2.70 | 1.46 | schematic | pump |
+| own: PFD reset pulse, up / dn (ps) | 250 to 500 | 361 / 337 | 478 / 442 | 282 / 270 | schematic | pfd |
+| own: phase_ok drops for 2 ns of either sign, holds for 0.3 ns | yes | yes | yes | yes | schematic | pfd |
+| own: output edges before release, runt pulses with the gate open | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic | powerup |
 
+Stretch rows are printed and gate nothing: the spur is at most -36 dBc, and the jitter at most 5 ps.
 The open items, each with its reason, are listed in `signoff/pending`, which CI prints.
 
-## Closed-loop run
+## Closed-loop runs
 
-The loop bench runs the whole transistor deck at tt with N = 30: every analog block of `analog/`, the
-divider chain and `analog/pll.sp` around them, the logic through d_cosim with each of its outputs driving a
-kit buffer, the reference through 50 Ohm with 50 ps edges, and the tile's clock buffer as the output load.
-The logic is reset, N = 30 is written, and a start with override forces band 15, the band nearest
-3.0 GHz at V_mid. The filter and TCC nodes start at 0.6 V and the logic holds them at V_mid for 7
-reference cycles. A first run of 170 ns with the pump off times the deck and gives the divided-clock
-edges and the HBT voltages. The main run repeats it with one change: the reference edge that releases
-the loop is moved to 1 ns after the divided edge, so the loop closes on a 1 ns phase error (divided
-clock leading). The main run lasts 1.25 us after the release, with a 10 ps maximum step, and ends
-before the logic's own lock declaration; the logic's lock flag and the gate opening are judged in the
-power-up bench and, later, in the model. Locked means the PFD's phase error stays within 50 ps of its
-final value, with no cycle slip, over the last 20 reference cycles.
+The whole transistor loop through lock declaration, the gate opening and 20 output cycles costs hours of
+CPU time a corner (about 6 CPU s a simulated ns at the 5 ps step that the open gate needs), far more than
+the 30 CPU minutes that one CI run may take. So, as the specification allows, two runs serve in its place
+at tt, slow and fast, and each loop figure names its run.
 
-The loop figures in the table come from the loop bench of the whole `.ci/run` made on a clean clone
-at tt (ngspice 45, 8 cores), whose main run lasted 0.1 us longer than the bench's present 1.25 us and
-stopped at 1.458 us, 6 ns after the logic opened the gate (see doc/failures.rst). They were computed by
-`bench/loop.py`'s own judgement on that run's data up to 1.401 us, the stop time of the present bench,
-where the two decks are the same. In that run the pre-run cost 2.2 CPU s per simulated ns, and the main
-run about 2.5 CPU s per ns. The spur is taken at the ring output, because the output gate is still
-closed when the run ends.
+The settling run (`bench/loop.sp`) keeps the bias, reference buffer, PFD, pump, filter, TCC and V_mid
+buffer as transistors. The oscillator (V-to-I, band bank and ring) and the divider chain are a
+behavioural phase integrator whose frequency law is fitted at that corner by the same characterisation
+as the model bench. The deck holds the logic's outputs at the preset state with the trim and band that
+the logic's own search rule picks from the fit, presets the filter and TCC nodes through the V_mid
+buffer for 10 reference cycles (no `.ic` on those nodes), raises pump_en, and moves the reference by
+1 ns five cycles later. The loop counts as settled when the phase error at the PFD stays within 50 ps of
+its final value with no cycle slip for the last 20 reference cycles. It gives the static phase error and
+the response that the model is compared with (model_error_pct, the largest difference as a share of the
+step).
+
+The ten-cycle run (`bench/loop_ten.sp`) is the whole transistor deck at N = 30, started in lock with the
+gate open. The deck holds the logic's outputs at the lock state (band, trim and P from the settling run,
+pump on, gate open from 8 ns). A 15 ns run with self-heating on gives each HBT's mean temperature rise,
+and the ten-cycle run then runs with self-heating off and that rise as each device's dtemp, because the
+deck does not survive the open gate otherwise (see doc/failures.rst). A short alignment run with the pump
+off finds the lock point, and the reference then starts with the divided clock 300 ps ahead. The run
+must show 30 ring cycles per divided cycle and a correction of the right sign, and gives the spur at
+clk_out (a bound where the spur is below the run's floor), the power, runt pulses and the largest HBT
+Vce. locked is 1 only when both runs pass.
+
+`make loop-full CORNER=tt` runs the whole transistor deck (`bench/loop_full.sp`) with the logic from
+reset, outside CI. It has not yet been run to its end.
 
 ![lock transient](doc/lock_transient.png)
 
-`doc/lock_transient.png` is made by `measure/plot.py` (`python3 -m measure plot`) from the loop run's
-raw file. `doc/vco_tuning.png` is made by `bench/vco_plot.py` from the table that `bench/vco.sp` writes.
+`doc/lock_transient.png` is made by `measure/plot.py` from the tt settling run of the loop bench.
+`doc/vco_tuning.png` (all 16 bands at the trim each corner picks) is made by `bench/vco_plot.py` from the
+tables that the vco bench writes. `doc/phase_noise_slow.png` is made by `make noise`.
+
+## Model and logic
+
+The model (`model/`, see its README) is real-number SystemVerilog, one block a file, around the real
+logic of `rtl/` in Verilator. The model bench (`bench/model.py`) characterises every block through the
+corner's header and netlist with the real bias block (`bench/char/`), fits the parameters, and runs the
+model: bandwidth and peaking over every even N from 16 to 30 at each N's own band and lock point by
+phase-modulating the reference, with the python-control transfer function of the same parameters printed
+beside them; the settling time over all 56 changes of N plus a write of N during the trim search; and
+seven cases with assertions on lock, gating and band choice (a stopped reference, an N that no band
+reaches, writes of N during the search and during acquisition, and the two drift cases). At slow it also
+runs the noise budget (`bench/noise.py`), an estimate from the ring's impulse sensitivity (34 charge
+kicks in one transient) and `.noise` at eight held points of the cycle, with the pump, Rz, TCC, V-to-I,
+bias, reference and divider noise through the loop's transfer functions.
+
+The logic bench (`tests/logic/run_bench.sh`) runs the reset test in Icarus and then a self-checking
+bench in Verilator that closes its loops around the model's blocks with their nominal parameters, with
+24 cases (doc/logic.rst).
 
 ## Sign-off
 
@@ -92,22 +125,26 @@ rows, cells and faults not built yet.
 Set-up needs the IHP SG13G2 PDK at `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with its code models,
 Verilator, Icarus Verilog, Yosys, and Python 3 with the packages in `requirements.txt`.
 
-| command | what it does |
-|---|---|
-| `make loop` | builds the logic and runs the closed loop at tt, every analog block as transistors |
-| `make test` | builds the logic, runs the measurement tests, runs `signoff run signoff/pll.toml` whole and prints `signoff/pending`; `.ci/run` calls it |
-
-`make vco`, `make pump` and `make powerup` run one bench at tt. `python3 bench/loop.py loop --plot
-doc/lock_transient.png` runs the loop outside signoff, in `build/loop/tt`, with the typical corner's models.
+| command | what it does | CPU time |
+|---|---|---|
+| `make pfd` | builds the logic and runs the PFD bench at tt | about 2 minutes |
+| `make logic-bench` | the logic's reset test and its self-checking bench around the model | about 2 minutes |
+| `make vco`, `make pump`, `make preset`, `make powerup` | one block bench at tt (`CORNER=slow` or `fast` for the others) | 1 to 8 minutes |
+| `make model CORNER=slow` | characterisation, fit, the model's rows and the noise budget | about 8 minutes |
+| `make loop` | the loop bench at tt: fits, settling run and ten-cycle run | about 30 to 40 minutes |
+| `make loop-full CORNER=tt` | the whole transistor loop from reset through lock, outside CI | hours |
+| `make noise` | the noise budget by hand at slow, and its plot | about 3 minutes |
+| `make test` | builds the logic, runs the Python tests, runs `signoff run signoff/pll.toml` whole and prints `signoff/pending`; `.ci/run` calls it | see the closing table |
 
 ## Layout
 
 | folder | contents |
 |---|---|
 | analog/ | one subcircuit a file; `divchain.sp` and `pll.sp` are the levels above the leaf blocks |
-| bench/ | ngspice decks, the loop script and the tuning-curve plot script |
+| bench/ | ngspice decks of the block benches and the loop, the model bench with its characterisation decks (`char/`), the noise budget with its decks (`noise/`), the tuning-curve plot script |
 | rtl/ | the control logic and its d_cosim wrapper |
+| model/ | the real-number model and its runner |
 | measure/ | edge, phase, lock, spur, power and HBT measurements on ngspice raw files |
-| tests/ | tests of the measurements and the logic's reset test; tests/cases holds their inputs, tests/faults the planted faults |
+| tests/ | tests of the measurements, the fits, the model runner and the noise budget, the logic's reset test and bench; tests/cases holds their inputs, tests/faults the planted faults |
 | doc/ | blocks and ports, loop values, logic, design review, design failures, plots |
-| signoff/ | the configuration, the locked limits (an equal copy of the project's locked file) and the pending list |
+| signoff/ | the configuration, the locked limits (equal copies of the project's locked files) and the pending list |
