@@ -1,13 +1,13 @@
 .subckt vi vctrl vmid i_b trim0 trim1 trim2 trim3 iu vdd vcc vss
 
 * bias mirrors
-xmb i_b i_b vss vss sg13_hv_nmos w=16u l=8u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u              $ 20 uA diode, 8u long because its flicker reaches iu three times over
-xmk pref i_b vss vss sg13_hv_nmos w=16u l=8u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
+xmb i_b i_b vss vss sg13_hv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u                $ 20 uA diode
+xmk pref i_b vss vss sg13_hv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xmp pref pref vcc vcc sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u            $ 20 uA
 xmpa sa pref vcc vcc sg13_hv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u             $ 80 uA into each follower node
 xmpb sb pref vcc vcc sg13_hv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
-xmka da i_b vss vss sg13_hv_nmos w=16u l=8u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u                $ 20 uA follower current
-xmkb db i_b vss vss sg13_hv_nmos w=16u l=8u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
+xmka da i_b vss vss sg13_hv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u                $ 20 uA follower current
+xmkb db i_b vss vss sg13_hv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * input followers at constant current, so vctrl - vmid lands across rv
 xm1 da vctrl sa sa sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u               $ 80 um2 for flicker and offset
