@@ -510,21 +510,25 @@ Unreachable N still locked in the model
 
 Row 5, integrated jitter at slow: three designs
   Each design was estimated by ``python3 bench/noise.py --corner slow`` (schematic, nominal loop, an
-  estimate) and kept the range, overlap and HBT rows of the oscillator bench at tt, slow and fast.
+  estimate), and each kept the range, overlap and HBT rows of the oscillator bench at tt, slow and fast.
 
-  1. First-cut ring and V-to-I: 28.5 ps (swing loop 18.4, V-to-I and bias 21.1, ring devices 5.3 ps).
-     With the fitted loop of the model bench at slow the same blocks read 29.3 ps.
+  1. First-cut ring and V-to-I, the design that stands: 28.5 ps (swing loop 18.4, V-to-I and bias 21.1,
+     ring devices 5.3 ps). The model bench at slow, with its fitted loop, reads 29.8 ps on it.
   2. Ring loads from 30u/0.13u to 48u/0.2u, replica from 7.5u/0.13u to 12u/0.2u, the swing amplifier
      three to four times larger and 2 pF on vref: 26.4 ps (swing loop 11.2, V-to-I and bias 23.4 ps,
      the latter up only because the lock point moved from 0.406 to 0.390 V). The longer loads
      compressed the tuning range by about 2%, and the stage capacitors were reduced to hold it.
   3. On top of 2, 2.4 pF on vg, which keeps the swing loop's white noise off the loads, and the V-to-I's
      20 uA mirrors from 4u/2u to 16u/8u: 19.3 ps (swing loop 9.7, V-to-I and bias 16.0, ring devices
-     4.6 ps). This design is the one built.
+     4.6 ps). The model bench at slow read 19.76 ps on it. It was not kept: in the power-up deck the
+     swing loop behind the larger capacitors had not settled when the gate opened, so the ring still
+     ran from 2.0 to 2.65 GHz between 300 and 318 ns with 1.3 V of differential swing, and every output
+     pulse read as a runt against the period measured before the release. The search steps allow the
+     ring 40 ns after each band change, which such a loop does not meet.
 
   A V-to-I PMOS mirror of 4 or 6 um length left the frozen-cycle noise deck without an operating point
-  at slow and was dropped. What stands between 19 ps and 7 ps is the bias block's own output noise
-  (about 10 ps referred through the V-to-I), the V-to-I's PMOS mirror and bank diode, and the replica
-  PMOS. Lowering them further needs a quieter bias for the V-to-I (a filtered or separate reference)
-  and a longer replica with fewer fixed bank units to hold the range. The row stays unmet with its
-  best figure.
+  at slow and was dropped. What stands between these figures and 7 ps is the bias block's own output
+  noise (about 10 ps referred through the V-to-I), the V-to-I's PMOS mirror and bank diode, and the
+  replica PMOS. Lowering them needs a quieter bias for the V-to-I and a swing loop that is quiet and
+  still settles within a search step, with fewer fixed bank units to hold the range. The row stays
+  unmet.

@@ -31,21 +31,21 @@ benches, run as `signoff sim signoff/pll.toml BENCH --corner CORNER` (`make BENC
 
 | row | limit | tt | slow | fast | source | run |
 |---|---|---|---|---|---|---|
-| 1. range, band 0 at 0.35 V (GHz) | at most 1.6 | 1.340 | 1.525 | 1.355 | schematic | vco, at the trim the search picks (6, 11, 1) |
-| 1. range, band 15 at 0.85 V (GHz) | at least 3.0 | 3.478 | 3.479 | 3.600 | schematic | vco |
-| 1. band overlap (%) | at least 10 | 19.0 | 14.7 | 16.8 | schematic | vco |
+| 1. range, band 0 at 0.35 V (GHz) | at most 1.6 | 1.350 | 1.533 | 1.294 | schematic | vco, at the trim the search picks (7, 12, 1) |
+| 1. range, band 15 at 0.85 V (GHz) | at least 3.0 | 3.495 | 3.522 | 3.486 | schematic | vco |
+| 1. band overlap (%) | at least 10 | 18.9 | 14.5 | 16.6 | schematic | vco |
 | 2. static phase error, pump bench (ps) | at most 100 | 78.1, worst of 10 mismatch samples | 15.9, nominal | 21.1, nominal | schematic | pump |
 | 2. static phase error, closed loop (ps) | at most 100 | 81.5 | 8.4 | 52.6 | schematic and behavioural oscillator | loop, settling run |
 | 3. reference spur at clk_out (dBc) | at most -32 | below -59.7 (floor bound) | below -60.7 (floor bound) | not run | schematic | loop, ten-cycle run |
-| 4. bandwidth, least and largest over every N (MHz) | 2.5 to 6 | 3.679 to 3.976 | 3.105 to 3.474 | 3.94 to 4.245 | model | model |
-| 4. peaking, largest over every N (dB) | at most 1.5 | 0.955 | 0.885 | 1.05 | model | model |
-| 5. jitter, 10 kHz to 50 MHz (ps rms) | at most 7 | | 19.76, an estimate | | model | model (noise budget) |
-| 6. settling after any change of N (us) | at most 5 | 3.495 | 4.045 | 2.935 | model | model |
+| 4. bandwidth, least and largest over every N (MHz) | 2.5 to 6 | 3.679 to 3.976 | 3.131 to 3.484 | 3.94 to 4.245 | model | model |
+| 4. peaking, largest over every N (dB) | at most 1.5 | 0.955 | 0.904 | 1.05 | model | model |
+| 5. jitter, 10 kHz to 50 MHz (ps rms) | at most 7 | | 29.8, an estimate | | model | model (noise budget) |
+| 6. settling after any change of N (us) | at most 5 | 3.495 | 4.035 | 2.935 | model | model |
 | 7. power at 3.0 GHz (mW) | at most 45 | 36.33 | | | schematic | loop, ten-cycle run |
 | lock on transistors, typical | 1 | 1 | | | schematic | loop, both runs |
 | lock on transistors, every corner | 1 | 1 | 1 | 0, the ten-cycle deck finds no operating point | schematic | loop, both runs |
 | model against transistors (%) | at most 20 | 28.8 | 516 | 417 | model and schematic | loop, settling run |
-| HBT Vce, ring and band bank (V) | at most 1.6 | 1.062 | 0.941 | 1.155 | schematic | vco |
+| HBT Vce, ring and band bank (V) | at most 1.6 | 1.057 | 0.941 | 1.149 | schematic | vco |
 | HBT Vce, loop (V) | at most 1.6 | 1.156 (npn13G2v 1.768) | 1.101 (npn13G2v 1.582) | not run | schematic | loop, ten-cycle run |
 | logic bench failures, cases, reset unknowns | 0, at least 6, 0 | 0, 24, 0 | | | logic | logic |
 | flow violations and slack | 0, at least 0 | not built | | | logic | flow |
