@@ -34,9 +34,12 @@ TRIM = 0
 HOLD_CYCLES = 20
 TOLERANCE = 50e-12
 
-# settling run: the step lands on reference edge STEP_EDGE, at least 5 cycles after pump_en rises
+# settling run: preset for the logic's 10 cycles, pump_en on the edge that releases it, and the step on
+# reference edge STEP_EDGE, at least 5 cycles after pump_en rises
 PHASE_STEP = 1e-9
-STEP_EDGE = 106
+PRESET_CYCLES = 10
+LOGIC_DELAY = 0.2e-9
+STEP_EDGE = 16
 SETTLE_AFTER_STEP = 1.0e-6
 SETTLE_MAX_STEP = 200e-12
 
@@ -47,6 +50,7 @@ GATE_OPEN = 8e-9             # the ring has full swing by then
 THERMAL_RUN = 15e-9
 ALIGN_RUN = 20e-9
 ALIGN_EDGE = 1               # first reference edge goes on this divided edge, the first regular one
+TEN_TAIL = 0.7               # cycles kept after the tenth reference edge, past the half cycle the count looks at
 # a 10 ps step stops ngspice about 11 ns after the gate opens even with self-heating off, and gear runs the ring
 # 1% slow, so the isothermal runs take 5 ps
 THERMAL_MAX_STEP = 10e-12
@@ -226,13 +230,13 @@ def runner_module():
     return runner
 
 
-def forced_band(model):
-    """The band nearest N at V_mid at the trim that the search picks, written with the override."""
+def preset_codes(model):
+    """Trim by the logic's search rule on the characterised oscillator, and the band nearest N at that trim."""
     runner = runner_module()
     trim = runner.search_trim(model)
     band = runner.nearest_band(model, N_DIVIDE, trim)
-    print(f"note: band {band} is forced, the one nearest N = {N_DIVIDE} at V_mid with the searched trim {trim}")
-    return band
+    print(f"note: preset codes trim {trim} and band {band}, the band nearest N = {N_DIVIDE} at V_mid")
+    return trim, band
 
 
 def model_frequency(model, vctrl, trim=TRIM, band=BAND):
@@ -254,34 +258,33 @@ def model_params(model):
 
 # settling run
 
-SETTLE_SAVES = ["v(ref)", "v(div)", "v(vctrl)", "v(cz)", "v(pump_en)", "v(preset)", "v(lock)", "v(phase)",
-                "v(xtcc.fast)", "v(xtcc.slow)", "v(vmid)", "v(vmid_buf)", "v(cal_failed)",
-                "v(trim0)", "v(trim1)", "v(trim2)", "v(trim3)"]
+SETTLE_SAVES = ["v(ref)", "v(div)", "v(vctrl)", "v(cz)", "v(pump_en)", "v(preset)", "v(phase)",
+                "v(xtcc.fast)", "v(xtcc.slow)", "v(vmid)", "v(vmid_buf)"]
 
 
-def code_at(data, names, time, level):
-    return sum(int(np.interp(time, data["time"], data[name]) > level) << bit for bit, name in enumerate(names))
-
-
-def settling_run(folder, model, volts, plot_path, band):
+def settling_run(folder, model, volts, plot_path, trim, band):
     t_switch = (STEP_EDGE - 0.2) * REF_PERIOD
     stop = STEP_EDGE * REF_PERIOD + SETTLE_AFTER_STEP
+    release = PRESET_CYCLES * REF_PERIOD + LOGIC_DELAY
     params = {"phase_step": f"{PHASE_STEP:.4e}", "t_switch": f"{t_switch:.6e}", "stop": f"{stop:.6e}",
-              "max_step": f"{SETTLE_MAX_STEP:.3e}", **code_bits("band", band), **model_params(model)}
+              "release": f"{release:.6e}", "max_step": f"{SETTLE_MAX_STEP:.3e}",
+              **code_bits("trim", trim), **code_bits("band", band), **model_params(model)}
     _, data, cpu = simulate(folder, "loop.sp", params, SETTLE_SAVES, "settle.raw", stop)
     print(f"settle_cpu_s = {cpu:.0f}")
 
     level = volts["vdd"] / 2
     release = rising(data, "v(pump_en)", level)
     if release.size == 0:
-        fail("the logic never raised pump_en in the settling run")
+        fail("pump_en never rose in the settling run")
     ref = rising(data, "v(ref)", level)
     step_edge = ref[np.argmin(np.abs(ref - (STEP_EDGE * REF_PERIOD + PHASE_STEP)))]
     cycles_after = (step_edge - release[0]) / REF_PERIOD
     if cycles_after < 5:
         fail(f"the phase step came {cycles_after:.1f} reference cycles after pump_en rose, not 5 or more")
-    print("note: settling run, the logic runs from reset through d_cosim (N = 30, a start with the band forced, "
-          "its own trim search on the oscillator model), every block but the oscillator and divider as transistors")
+    print(f"note: settling run, the deck holds the logic's outputs at its preset state (trim {trim} from the "
+          f"logic's search rule on the characterised oscillator, band {band} nearest N = {N_DIVIDE} at that trim, "
+          f"P = 15, gate closed), preset for {PRESET_CYCLES} cycles, then pump_en; every block but the oscillator "
+          f"and divider as transistors")
     print(f"note: settling run, pump_en rose at {release[0] * 1e9:.1f} ns and the 1 ns step came "
           f"{cycles_after:.1f} reference cycles later")
 
@@ -296,8 +299,6 @@ def settling_run(folder, model, volts, plot_path, band):
     else:
         print("note: the phase error did not settle within the settling run")
     print(f"settle_slips = {verdict['slips']}")
-    trim = code_at(data, [f"v(trim{bit})" for bit in range(4)], release[0], level)
-    print(f"note: the logic's trim search ended on trim {trim}")
     plot.lock_plot(data, plot_path, vctrl="v(vctrl)", cz="v(cz)", ref="v(ref)", div="v(div)", level=level)
 
     # the start of the step response, for the model's run from the same start
@@ -309,7 +310,7 @@ def settling_run(folder, model, volts, plot_path, band):
     step = {"release_error_s": float(errors[closing]),
             "release_cycles": (step_edge - PHASE_STEP - release[0]) / REF_PERIOD - 0.75,
             "t_s": times[after] - step_edge, "error_s": errors[after], "trim": trim}
-    return verdict, trim, step
+    return verdict, step
 
 
 def model_error(folder, params, step, band):
@@ -408,11 +409,11 @@ def ten_params(vlock, first_ref, pump_on, stop, load_heating=None, trim=TRIM, ba
     return params
 
 
-def ring_frequency(data, start):
+def ring_frequency(data, start, end=np.inf):
     t = data["time"]
     osc = data["v(xpll.osc_p)"] - data["v(xpll.osc_n)"]
     crossing = edges.crossings(t, osc, 0.0, "rise")
-    crossing = crossing[crossing > start]
+    crossing = crossing[(crossing > start) & (crossing < end)]
     if crossing.size < 10:
         fail("the ring did not run in the ten-cycle deck")
     return (crossing.size - 1) / (crossing[-1] - crossing[0])
@@ -460,37 +461,48 @@ def ten_cycle_run(folder, model, volts, trim, band):
     level = volts["vdd"] / 2
     vguess = volts["vmid"] + np.log(F_TARGET / model_frequency(model, volts["vmid"], trim, band)) / model_gain(model)
     load_heating, f_thermal, cpu_total, texts = thermal_run(folder, vguess, trim, band)
+    print(f"note: ten-cycle thermal run took {cpu_total:.0f} CPU s")
 
-    # alignment run: lock voltage from the last frequency, divided edges with the pump off; once more if still off
+    # alignment run: lock voltage from the thermal run's frequency, divided edges and reference delay, pump off
     vlock = vguess + np.log(F_TARGET / f_thermal) / model_gain(model)
-    for _ in range(2):
-        params = ten_params(vlock, 1e-9, 2 * ALIGN_RUN, ALIGN_RUN, load_heating, trim, band)
-        _, data, cpu = simulate(folder, "loop_ten.sp", params, TEN_SAVES, "ten.raw", ALIGN_RUN, ISOTHERMAL_SHUNTS)
-        cpu_total += cpu
-        f_align = ring_frequency(data, GATE_OPEN)
-        if abs(f_align / F_TARGET - 1) < FREQUENCY_TOLERANCE:
-            break
-        print(f"note: ring at {f_align / 1e9:.4f} GHz at vctrl = {vlock:.4f} V, aligned again")
-        vlock += np.log(F_TARGET / f_align) / model_gain(model)
+    params = ten_params(vlock, 1e-9, 2 * ALIGN_RUN, ALIGN_RUN, load_heating, trim, band)
+    _, data, cpu = simulate(folder, "loop_ten.sp", params, TEN_SAVES, "ten.raw", ALIGN_RUN, ISOTHERMAL_SHUNTS)
+    cpu_total += cpu
+    print(f"note: ten-cycle alignment run took {cpu:.0f} CPU s")
+    f_align = ring_frequency(data, GATE_OPEN)
     div = rising(data, "v(xpll.div)", level)
     if div.size <= ALIGN_EDGE:
         fail("too few divided edges in the alignment run")
-    print(f"note: ten-cycle run starts at vctrl = {vlock:.4f} V, ring at {f_align / 1e9:.4f} GHz with the pump off")
+    ref_delay = reference_delay(data, level, 1e-9)
+    div_edge = div[ALIGN_EDGE]
+
+    # a ring still off target is moved onto it, and instead of a second alignment run the divided edge is
+    # scaled in time from the ring's start, because the ring runs freely at one frequency until then
+    if abs(f_align / F_TARGET - 1) >= FREQUENCY_TOLERANCE:
+        osc = data["v(xpll.osc_p)"] - data["v(xpll.osc_n)"]
+        ring_start = edges.crossings(data["time"], osc, 0.0, "rise")[0]
+        print(f"note: ring at {f_align / 1e9:.4f} GHz at vctrl = {vlock:.4f} V in the alignment run, so vctrl is "
+              f"moved and the divided edge at {div_edge * 1e9:.3f} ns is scaled from the ring's start at "
+              f"{ring_start * 1e9:.3f} ns")
+        vlock += np.log(F_TARGET / f_align) / model_gain(model)
+        div_edge = ring_start + (div_edge - ring_start) * f_align / F_TARGET
     print("note: ten-cycle run, the deck holds the logic's outputs at the lock state (band, trim, P = 15, preset "
           "off, gate open from 8 ns, pump_en from half a cycle after the first reference edge), and self-heating "
           "is off with each HBT's dtemp from the thermal run")
 
     # main run: reference edges from the aligned divided edge plus the offset, pump on half a cycle later
-    ref_delay = reference_delay(data, level, 1e-9)
-    first_ref = div[ALIGN_EDGE] + OFFSET - ref_delay
+    first_ref = div_edge + OFFSET - ref_delay
     pump_on = first_ref + REF_PERIOD / 2
-    stop = first_ref + (TEN_CYCLES + 1.2) * REF_PERIOD
+    stop = first_ref + (TEN_CYCLES + TEN_TAIL) * REF_PERIOD
     hbt_plain = [(path, c, e) for path, c, e in hbt.hbt_pairs(texts, "npn13G2")]
     hbt_rated = hbt.hbt_pairs(texts, "npn13G2v")
     saves = sorted(set(TEN_SAVES) | {f"v({n})" for _, c, e in hbt_plain + hbt_rated for n in (c, e) if n != "0"})
     params = ten_params(vlock, first_ref, pump_on, stop, load_heating, trim, band)
     _, data, cpu = simulate(folder, "loop_ten.sp", params, saves, "ten.raw", stop, ISOTHERMAL_SHUNTS)
     cpu_total += cpu
+    f_free = ring_frequency(data, GATE_OPEN, pump_on)
+    print(f"note: ten-cycle run starts at vctrl = {vlock:.4f} V, ring at {f_free / 1e9:.4f} GHz with the pump off")
+    print(f"note: ten-cycle main run took {cpu:.0f} CPU s")
     print(f"ten_cpu_s = {cpu_total:.0f}")
     return judge_ten(data, first_ref, pump_on, volts, hbt_plain, hbt_rated)
 
@@ -584,8 +596,6 @@ def run_loop(plot_path, corner):
     corner = os.environ.get("SIGNOFF_CORNER", corner)
     if corner not in CORNERS:
         fail(f"not built for corner {corner}: the loop bench knows tt, slow and fast")
-    if not (LOGIC_FOLDER / "pll_logic_cosim.so").exists():
-        fail(f"the logic is not built: {LOGIC_FOLDER / 'pll_logic_cosim.so'} is missing (run make logic)")
     folder, _ = setup_folder("loop", corner)
     volts = {"vdd": float(os.environ.get("SIGNOFF_VDD", CORNERS[corner]["vdd"])),
              "vcc": float(os.environ.get("SIGNOFF_VCC", CORNERS[corner]["vcc"]))}
@@ -594,16 +604,8 @@ def run_loop(plot_path, corner):
     volts["vmid"] = model["vmid_v"]
     print(f"fit_cpu_s = {sum(model['cpu_s'].values()):.0f}")
 
-    band = forced_band(model)
-    verdict, trim, step = settling_run(folder, model, volts, plot_path or folder / "lock_transient.png", band)
-
-    # the logic's count can land one code away from the model's on a trim near the boundary; the deck is
-    # deterministic, so the run is made again with the band for the trim the logic picked
-    band_for_trim = runner_module().nearest_band(model, N_DIVIDE, trim)
-    if band_for_trim != band:
-        print(f"note: the settling run is made again with band {band_for_trim}, nearest N at the logic's trim {trim}")
-        band = band_for_trim
-        verdict, trim, step = settling_run(folder, model, volts, plot_path or folder / "lock_transient.png", band)
+    trim, band = preset_codes(model)
+    verdict, step = settling_run(folder, model, volts, plot_path or folder / "lock_transient.png", trim, band)
     model_error(folder, model, step, band)
     ten_ok = ten_cycle_run(folder, model, volts, trim, band)
     print(f"locked = {int(bool(verdict['locked']) and ten_ok)}")
@@ -616,11 +618,8 @@ def run_full(corner):
     folder, _ = setup_folder("loop_full", corner)
     volts = {"vdd": CORNERS[corner]["vdd"], "vcc": CORNERS[corner]["vcc"]}
     model = block_fits(folder, corner)
-    band = forced_band(model)
-    sys.path.insert(0, str(ROOT / "model"))
-    import runner
-
-    trim = runner.search_trim(model)
+    trim, band = preset_codes(model)
+    runner = runner_module()
     load_heating, _, cpu_thermal, _ = thermal_run(folder, runner.lock_vctrl(model, N_DIVIDE, trim, band), trim, band)
     print(f"thermal_cpu_s = {cpu_thermal:.0f}")
     params = {"phase_step": f"{PHASE_STEP:.4e}", "t_switch": f"{(STEP_EDGE - 0.2) * REF_PERIOD:.6e}",

@@ -94,36 +94,29 @@ cphase phase 0 1n
 bdiv div_model 0 v = {vdd}*(0.5 + 0.5*tanh(70*sin(2*pi*v(phase))))
 rdiv div_model div 200
 
-* logic through d_cosim, found on LD_LIBRARY_PATH, runs from reset: n = 30 written at 45 ns, then a start
-* with override at 65 ns, so the trim search runs on the model before the loop closes at the written band
-vrst_n rst_n 0 pwl(0 0 25n 0 25.03n {vdd})
-vwr_en wr_en 0 pwl(0 0 45n 0 45.03n {vdd} 55n {vdd} 55.03n 0 65n 0 65.03n {vdd} 75n {vdd} 75.03n 0)
-vaddr addr 0 pwl(0 0 65n 0 65.03n {vdd} 75n {vdd} 75.03n 0)
-vwdata0 wdata0 0 pwl(0 0 65n 0 65.03n {vdd} 75n {vdd} 75.03n 0)
-vwdata1 wdata1 0 pwl(0 0 45n 0 45.03n {vdd} 75n {vdd} 75.03n 0)
-vwdata2 wdata2 0 pwl(0 0 45n 0 45.03n {vdd} 55n {vdd} 55.03n 0)
-vwdata3 wdata3 0 pwl(0 0 45n 0 45.03n {vdd} 55n {vdd} 55.03n 0)
-vwdata4 wdata4 0 pwl(0 0 45n 0 45.03n {vdd} 55n {vdd} 55.03n 0 65n 0 65.03n {vdd*band_b0} 75n {vdd*band_b0} 75.03n 0)
-vwdata5 wdata5 0 pwl(0 0 65n 0 65.03n {vdd*band_b1} 75n {vdd*band_b1} 75.03n 0)
-vwdata6 wdata6 0 pwl(0 0 65n 0 65.03n {vdd*band_b2} 75n {vdd*band_b2} 75.03n 0)
-vwdata7 wdata7 0 pwl(0 0 65n 0 65.03n {vdd*band_b3} 75n {vdd*band_b3} 75.03n 0)
+* logic held at its preset state by the deck, with the trim its search would pick on the characterised
+* oscillator and the band nearest n = 30 at that trim, p = 7 for n = 30, gate closed. preset stays on for the
+* logic's 10 cycles from the operating point, then preset falls and pump_en rises on the same reference edge.
+vband0 band0 0 {vdd*band_b0}
+vband1 band1 0 {vdd*band_b1}
+vband2 band2 0 {vdd*band_b2}
+vband3 band3 0 {vdd*band_b3}
+vtrim0 trim0 0 {vdd*trim_b0}
+vtrim1 trim1 0 {vdd*trim_b1}
+vtrim2 trim2 0 {vdd*trim_b2}
+vtrim3 trim3 0 {vdd*trim_b3}
+vp0 p0 0 {vdd}
+vp1 p1 0 {vdd}
+vp2 p2 0 {vdd}
+vpreset preset 0 pwl(0 {vdd} {release} {vdd} {release + 50p} 0)
+vpump_en pump_en 0 pwl(0 0 {release} 0 {release + 50p} {vdd})
+vout_en out_en 0 0
+vclear clear 0 {vdd}
 
-.model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-ainputs [wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0 addr wr_en rst_n phase_ok_logic div_logic ref_logic]
-+ [d_wdata7 d_wdata6 d_wdata5 d_wdata4 d_wdata3 d_wdata2 d_wdata1 d_wdata0 d_addr d_wr_en d_rst_n d_phase_ok d_div d_ref]
-+ to_digital
-acore [d_wdata7 d_wdata6 d_wdata5 d_wdata4 d_wdata3 d_wdata2 d_wdata1 d_wdata0 d_addr d_wr_en d_rst_n d_phase_ok d_div d_ref]
-+ [d_trim3 d_trim2 d_trim1 d_trim0 d_cal_failed d_loss_of_lock d_lock d_clear d_out_en d_pump_en d_preset d_p2 d_p1 d_p0
-+ d_band3 d_band2 d_band1 d_band0] logic_model
-.model logic_model d_cosim(simulation="pll_logic_cosim.so" delay=150p)
-aoutputs [d_trim3 d_trim2 d_trim1 d_trim0 d_cal_failed d_loss_of_lock d_lock d_clear d_out_en d_pump_en d_preset d_p2 d_p1
-+ d_p0 d_band3 d_band2 d_band1 d_band0]
-+ [trim3 trim2 trim1 trim0 cal_failed loss_of_lock lock clear out_en pump_en preset p2 p1 p0 band3 band2 band1 band0]
-+ to_analog
-.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p)
-c_cal_failed cal_failed 0 2f
-c_loss_of_lock loss_of_lock 0 2f
-c_lock lock 0 2f
+* logic inputs, each an adc bridge
+c_ref_logic ref_logic 0 2f
+c_div_logic div_logic 0 2f
+c_phase_ok_logic phase_ok_logic 0 2f
 
 .include loop_saves.spice
 .csparam shunt={shunt}
