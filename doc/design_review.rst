@@ -4,8 +4,7 @@ Design review
 The plan was reviewed before any design work by working concrete cases through it: headroom, range,
 stability and start-up at the worst corner, the logic's sequences, and the CPU time of the longest run.
 Each finding below was shown by a failing case. The table gives its severity, the fix and the run that
-covers it. Findings R2, R5, R6 and R10 concern the band search, the watchdog and the lock detector's
-sequences, which are built with the band search, so their coverage is listed as not yet run.
+covers it.
 
 Findings on the plan
 --------------------
@@ -33,34 +32,34 @@ Findings on the plan
      - serious
      - The slow pole is removed with the coupling network and tau_s is 0.5 us.
      - settling row of the model
-     - not run (model not built)
+     - met at tt, slow and fast (model bench)
    * - R3
      - ECL pairs driven from followers see 2 Vbe plus half the swing, up to 2.02 V at -40 C, against the
        1.6 V rating of npn13G2.
      - serious
      - The ring's pairs are cascoded and the dividers stay CML without followers in the data path.
      - hbt_vce_vco and hbt_vce_loop at every corner
-     - tt run; slow and fast pending
+     - hbt_vce_vco met at every corner; hbt_vce_loop from the ten-cycle run
    * - R4
      - At Vctrl = 0.6 V a 1.2 V NMOS or PMOS input pair has no headroom, so the replica buffer and the
        comparator lose their gain where every lock starts.
      - serious
      - Every amplifier that takes Vctrl or a TCC node uses an sg13_hv PMOS pair on vcc.
      - pump bench prints the replica and comparator input transconductance across 0.35 to 0.85 V
-     - tt run
+     - flat within 5% at tt, slow and fast
    * - R5
      - A watchdog sampling the reference fires at every lock, and a stopped reference left the gate open.
      - serious
      - The watchdog watches a toggle made every reference cycle, its flag is sticky, and it clears out_en
        and pump_en until the reference domain restarts acquisition.
      - logic bench stopped-reference case
-     - not built (watchdog comes with the band search)
+     - passes (logic bench)
    * - R6
      - An N that no band reaches passed calibration and a count-only detector declared a false lock.
      - serious
      - Lock also needs phase_ok for 64 cycles, and cal_failed rises when lock is not declared within 6 us.
-     - logic bench unreachable-N case
-     - phase_ok condition built; the case is not run (logic bench not built)
+     - logic bench unreachable-N case; model unreachable-N case
+     - both pass
    * - R7
      - At power-up the CML retime flop settles by mismatch, so a growing oscillation can pass the gate.
      - serious
@@ -79,14 +78,14 @@ Findings on the plan
      - minor
      - Lock is judged by the settled phase error over 20 cycles, a 100 ns run is timed first, and the
        bench has 90 minutes.
-     - loop bench prints sim_cpu_s_per_us and loop_cpu_s
-     - tt run
+     - loop bench prints the CPU time of its fits, settling run and ten-cycle run
+     - see the closing CPU table of the README
    * - R10
      - A count within one of 32 passes a loop stuck 2% off or ringing.
      - minor
      - The phase_ok condition of R6.
      - logic bench lock cases
-     - built in the lock detector; the cases are not run (logic bench not built)
+     - pass (logic bench)
 
 Cases from the second reading
 -----------------------------
@@ -104,24 +103,24 @@ Cases from the second reading
        and holding the frequency needs Vctrl beyond 0.85 V, while each row calibrates at its own temperature.
      - The control window must hold the search error plus the full temperature and supply drift, and the
        model gets a case that locks cold and heats to 125 C.
-     - not built (model); listed in signoff/pending
+     - the model's two drift cases pass at every corner
    * - C2
      - The 3.1 to 1 tail range leaves room for the ring's gain spread only, but I_b follows 1/R of rppd, so
        the slow and fast corners miss 1.6 or 3.0 GHz.
      - The range budget takes resistor and ring spreads together; a coarse mirror trim of I_u set once at
        start-up is the planned remedy.
-     - see the range rows at the slow and fast corners in signoff/pending
+     - range trim built; range rows met at every corner (vco bench)
    * - C3
      - With the reference stopped, lock and loss_of_lock sit in the stopped reference domain and read locked.
      - The watchdog flag forces lock low and loss_of_lock high without the reference clock, and the
        stopped-reference case checks both flags while the reference is still stopped.
-     - not built (watchdog); listed in signoff/pending
+     - the logic bench's stopped-reference case checks both flags while the reference is stopped; passes
    * - C4
      - A write of N during the band search leaves bit 3 kept for the old N, so an N = 16 after N = 30 ends in
        cal_failed.
      - Every accepted write of N after start, in any state, clears the flags and restarts from gate closing
        and preset, with cases that write N during the search and during acquisition.
-     - not built (frequency-change sequence); listed in signoff/pending
+     - logic bench cases during the trim search, the band search and acquisition pass
 
 Findings on the first closed loop
 ---------------------------------
@@ -147,7 +146,7 @@ Findings L1 to L8 changed the plan, and a second review of the changed plan adde
      - The cause of the step failure is mended, and the ten-cycle transistor run and the all-transistor
        target run with the gate open, with spur and runt pulses taken at clk_out.
      - loop bench ten-cycle run at every corner; powerup bench; all-transistor make target
-     - @L1@
+     - make-before-break retime switches; power-up deck through the gate opening at every corner; ten-cycle run with the gate open; fast ten-cycle deck has no operating point (pending)
    * - L2
      - pump_en low cut the pump's bias, so after a release the up current returned after tens of ns and
        the down current later, and a 1 ns phase step grew to 2 ns.
@@ -155,14 +154,14 @@ Findings L1 to L8 changed the plan, and a second review of the changed plan adde
      - pump_en low steers both sources into the dummy node with every mirror biased. The loop's phase
        step comes at least 5 reference cycles after pump_en rises.
      - pump bench release and lone-pulse cases at every corner
-     - @L2@
+     - met at tt, slow and fast (pump bench)
    * - L3
      - A comparator lag of 17 ns moved the nominal bandwidth to 5.0 MHz and to 6.2 MHz with 1.7 dB of
        peaking at the tolerance corners.
      - serious
      - The lag is limited (L11), and the model carries the measured value.
      - pump bench lag at every corner; model bandwidth and peaking rows
-     - @L3@
+     - lag 1.5 to 2.7 ns; the model carries the fitted lag
    * - L4
      - 51 pF on the 3 kOhm V_mid source needs 152 ns, so a loop closed after 70 ns started 9% off, and
        the loop bench hid it with ``.ic``.
@@ -170,34 +169,34 @@ Findings L1 to L8 changed the plan, and a second review of the changed plan adde
      - A V_mid buffer settles every preset node within 5 mV in 100 ns from 0 V and from 1.2 V, and no
        loop run sets the filter nodes with ``.ic``.
      - preset bench at every corner; model settling row
-     - @L4@
+     - met at tt, slow and fast (preset bench, 19 to 71 ns)
    * - L5
      - A divided clock leading by 3 ns kept phase_ok high, so lock could be declared with a large error of
        that sign.
      - serious
      - A second sampler looks at dn 1 ns after the divided edge.
      - pfd bench with both signs at every corner; logic bench lock cases
-     - @L5@
+     - met at tt, slow and fast (pfd bench); logic bench lock cases pass
    * - L6
      - The all-transistor loop costs 50 to 70 CPU minutes a corner, too long for CI at three corners.
      - serious
      - A settling run with behavioural oscillator and dividers and ten transistor cycles started in lock
        serve in CI; the all-transistor run is a make target with recorded results.
      - loop bench at every corner; all-transistor make target
-     - @L6@
+     - built; the CI run's loop bench gives each figure with its run
    * - L7
      - Band 15 at 0.85 V read 2.565 GHz at slow and band 0 at 0.35 V read 1.747 GHz at fast.
      - serious
      - A range trim scales every tail unit and is picked at each start.
      - range rows at every corner at the picked trim
-     - @L7@
+     - range rows met at tt, slow and fast at the picked trim (vco bench)
    * - L8
      - The vco and pump benches fed their blocks from ideal bias sources, leaving out the bias block's
        spread.
      - serious
      - Every bench whose figure is a row or feeds the model runs the real bias block.
      - vco, pump, preset and model benches
-     - @L8@
+     - built in the vco, pump, preset and model benches
    * - L9
      - A trim anchored at the top left band 0 short at slow, and cooling forced a second trim search that
        took 7.1 us.
@@ -205,17 +204,17 @@ Findings L1 to L8 changed the plan, and a second review of the changed plan adde
      - A 4-bit trim of about 6% frequency steps picked for equal margin at both ends, with a range that
        holds the search error plus the drift from -40 to 125 C.
      - range rows at the picked trim; vco bench drift figures; model drift cases; settling row
-     - @L9@
+     - range rows met; the slow corner keeps 0.34% at band 0 after the worst search landing and drift; model drift cases pass
    * - L10
      - A write of N during the trim search took 5.28 us, or left a half-searched trim.
      - serious
      - The write waits for the end of the trim search.
      - logic bench write-during-trim case; model settling cases
-     - @L10@
+     - logic bench write-during-trim case and the model's settling cases pass
    * - L11
      - An 8 ns comparator lag still reached 6.04 MHz, and the loop gain follows the lock point.
      - serious
      - A lag time constant of 3 ns or less, and bandwidth and peaking judged at each N's own band and
        lock point.
      - pump bench lag; model bandwidth and peaking rows over every N at every corner
-     - @L11@
+     - lag under 3 ns at every corner; the model judges each N at its own band and lock point
