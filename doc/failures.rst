@@ -532,3 +532,45 @@ Row 5, integrated jitter at slow: three designs
   replica PMOS. Lowering them needs a quieter bias for the V-to-I and a swing loop that is quiet and
   still settles within a search step, with fewer fixed bank units to hold the range. The row stays
   unmet.
+
+Loop bench
+----------
+
+Settling run too long for CI
+  With the logic running from reset, its 0.8 us trim search came before the loop closed, so the settling
+  run lasted 2.06 us and cost 1134 CPU s at tt, and the whole loop bench about 42 CPU minutes a corner.
+  The deck now holds the logic's outputs at the preset state with the trim and band that the logic's own
+  rule picks from the characterised oscillator, and stops 1 us after the step (310 to 336 CPU s). The
+  ten-cycle run makes one alignment run instead of two. The loop bench at slow now costs 1362 CPU s.
+
+Forced band against the logic's own trim
+  When the logic ran its own trim search, the model's prediction of the trim differed from the logic's
+  count by one code at slow and fast, and with the band forced for the predicted trim the loop did not
+  settle in 1 us (1130 ps at slow). The settling run now sets trim and band together.
+
+Operating point of the ten-cycle deck with the gate open at t = 0
+  The whole transistor deck ended in NaN at the operating point with the gate open. The deck opens the
+  gate at 8 ns.
+
+Step failure after the gate opens, in the whole deck
+  With self-heating on and a 10 ps step the ten-cycle deck stopped 7.6 ns into the run on the bias
+  block's start-up npn, and with self-heating off it still stopped at 19.2 ns. A 5 ps trapezoidal step
+  runs through (gear ran the ring 1.1% slow). The deck runs with self-heating off, each HBT's dtemp set
+  from a 15 ns run with it on, and a 5 ps step.
+
+Behavioural oscillator at the operating point
+  ``pwr()`` at zero failed in the operating point and the phase node floated at DC. The frequency law is
+  clamped and only the phase node gets an initial condition.
+
+No operating point for the ten-cycle deck at tt and fast
+  After the new PFD (RC-delayed reset and checks), the make-before-break retime flop, the new pump and
+  TCC and the V_mid buffer joined the deck, the ten-cycle run's 15 ns thermal run found no operating
+  point at tt or fast with node shunts of 1e8 to 1e11 Ohm, self-heating on or off, with NaN in the kit's
+  temperature limiting function. The same function ran through at tt and slow before those blocks were
+  merged, and it still runs at slow. The block that causes it was not isolated in this work, so the loop
+  rows at tt and fast are not measured and stand in the pending list.
+
+Settling run at slow not settled after 1 us
+  Started from preset codes, the slow settling run read 220.6 ps from its final value at the end of its
+  1 us. The same corner settled in 320 ns when the logic ran its own trim search before the loop
+  closed. The cause was not traced.

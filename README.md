@@ -24,7 +24,9 @@ search at every start, and a V_mid buffer presets the filter and TCC nodes befor
 ## Results
 
 Every row of the specification at each corner, with its limit, the figure, its source and the run that
-made it. Nothing is drawn or extracted yet, so no figure is marked extracted. Schematic figures come
+made it. Every figure comes from the whole `.ci/run` made on a clean clone of the tree that holds this
+table (`signoff run signoff/pll.toml`, ngspice 45, 8 cores). Nothing is drawn or extracted yet, so no
+figure is marked extracted. Schematic figures come
 from transistors with junction areas and estimated wire loads, model figures from the real-number model
 fitted at that corner, and the loop figures from the two runs described below. Run names are sign-off
 benches, run as `signoff sim signoff/pll.toml BENCH --corner CORNER` (`make BENCH CORNER=...`).
@@ -34,26 +36,26 @@ benches, run as `signoff sim signoff/pll.toml BENCH --corner CORNER` (`make BENC
 | 1. range, band 0 at 0.35 V (GHz) | at most 1.6 | 1.350 | 1.533 | 1.294 | schematic | vco, at the trim the search picks (7, 12, 1) |
 | 1. range, band 15 at 0.85 V (GHz) | at least 3.0 | 3.495 | 3.522 | 3.486 | schematic | vco |
 | 1. band overlap (%) | at least 10 | 18.9 | 14.5 | 16.6 | schematic | vco |
-| 2. static phase error, pump bench (ps) | at most 100 | 78.1, worst of 10 mismatch samples | 15.9, nominal | 21.1, nominal | schematic | pump |
-| 2. static phase error, closed loop (ps) | at most 100 | 81.5 | 8.4 | 52.6 | schematic and behavioural oscillator | loop, settling run |
-| 3. reference spur at clk_out (dBc) | at most -32 | below -59.7 (floor bound) | below -60.7 (floor bound) | not run | schematic | loop, ten-cycle run |
-| 4. bandwidth, least and largest over every N (MHz) | 2.5 to 6 | 3.679 to 3.976 | 3.131 to 3.484 | 3.94 to 4.245 | model | model |
-| 4. peaking, largest over every N (dB) | at most 1.5 | 0.955 | 0.904 | 1.05 | model | model |
+| 2. static phase error, pump bench (ps) | at most 100 | 78.1, worst of 10 mismatch samples (nominal 12.7) | 15.9, nominal | 21.1, nominal | schematic | pump |
+| 2. static phase error, closed loop (ps) | at most 100 | not taken (38.9 in the settling run, bench stopped later) | 220.6, not settled | not taken (39.1 in the settling run) | schematic and behavioural oscillator | loop, settling run |
+| 3. reference spur at clk_out (dBc) | at most -32 | not measured | -61.1 | not measured | schematic | loop, ten-cycle run |
+| 4. bandwidth, least and largest over every N (MHz) | 2.5 to 6 | 3.679 to 3.976 | 3.131 to 3.483 | 3.940 to 4.245 | model | model |
+| 4. peaking, largest over every N (dB) | at most 1.5 | 0.955 | 0.904 | 1.050 | model | model |
 | 5. jitter, 10 kHz to 50 MHz (ps rms) | at most 7 | | 29.8, an estimate | | model | model (noise budget) |
-| 6. settling after any change of N (us) | at most 5 | 3.495 | 4.035 | 2.935 | model | model |
-| 7. power at 3.0 GHz (mW) | at most 45 | 36.33 | | | schematic | loop, ten-cycle run |
-| lock on transistors, typical | 1 | 1 | | | schematic | loop, both runs |
-| lock on transistors, every corner | 1 | 1 | 1 | 0, the ten-cycle deck finds no operating point | schematic | loop, both runs |
-| model against transistors (%) | at most 20 | 28.8 | 516 | 417 | model and schematic | loop, settling run |
+| 6. settling after any change of N (us) | at most 5 | 3.495 | 4.035 | 2.995 | model | model |
+| 7. power at 3.0 GHz (mW) | at most 45 | not measured | (35.65) | | schematic | loop, ten-cycle run |
+| lock on transistors, typical | 1 | not measured | | | schematic | loop, both runs |
+| lock on transistors, every corner | 1 | not measured | 0 (settling run not settled, ten-cycle run passed) | not measured | schematic | loop, both runs |
+| model against transistors (%) | at most 20 | not taken (44.1 before the bench stopped) | 528.8 | not taken (56.1) | model and schematic | loop, settling run |
 | HBT Vce, ring and band bank (V) | at most 1.6 | 1.057 | 0.941 | 1.149 | schematic | vco |
-| HBT Vce, loop (V) | at most 1.6 | 1.156 (npn13G2v 1.768) | 1.101 (npn13G2v 1.582) | not run | schematic | loop, ten-cycle run |
+| HBT Vce, loop (V) | at most 1.6 | not measured | 1.101 (npn13G2v 1.582) | not measured | schematic | loop, ten-cycle run |
 | logic bench failures, cases, reset unknowns | 0, at least 6, 0 | 0, 24, 0 | | | logic | logic |
 | flow violations and slack | 0, at least 0 | not built | | | logic | flow |
 | own: preset to 5 mV of V_mid (ns) | at most 100 | 40.5 | 70.5 | 25.6 | schematic | preset |
 | own: comparator lag (ns) | at most 3 | 1.89 | 2.70 | 1.46 | schematic | pump |
 | own: PFD reset pulse, up / dn (ps) | 250 to 500 | 361 / 337 | 478 / 442 | 282 / 270 | schematic | pfd |
-| own: phase_ok drops for 2 ns of either sign, holds for 0.3 ns | yes | yes | yes | yes | schematic | pfd |
-| own: output edges before release, runt pulses with the gate open | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic | powerup |
+| own: phase_ok threshold, lead / lag (ps) | under 1000, over 500 | 775 / 725 | 925 / 875 | 625 / 575 | schematic | pfd |
+| own: output edges before release, runt pulses, pulses checked with the gate open | 0, 0, at least 20 | 0, 0, 33 | 0, 0, 26 | 0, 0, 45 | schematic | powerup |
 
 Stretch rows are printed and gate nothing: the spur is at most -36 dBc, and the jitter at most 5 ps.
 The open items, each with its reason, are listed in `signoff/pending`, which CI prints.
@@ -86,12 +88,20 @@ must show 30 ring cycles per divided cycle and a correction of the right sign, a
 clk_out (a bound where the spur is below the run's floor), the power, runt pulses and the largest HBT
 Vce. locked is 1 only when both runs pass.
 
+In that run the ten-cycle deck found no operating point at tt and fast, with node shunts of 1e8 to
+1e11 Ohm, so the loop bench stopped there and its figures at those corners are not taken. The same
+function ran through at tt and slow before the new PFD, pump, TCC and V_mid buffer joined the deck. At
+slow the ten-cycle run passed (30 ring cycles per divided cycle, the error moved from -320 to -133 ps),
+but the settling run from the preset codes had not settled after 1 us. These items stand in
+`signoff/pending`.
+
 `make loop-full CORNER=tt` runs the whole transistor deck (`bench/loop_full.sp`) with the logic from
 reset, outside CI. It has not yet been run to its end.
 
 ![lock transient](doc/lock_transient.png)
 
-`doc/lock_transient.png` is made by `measure/plot.py` from the tt settling run of the loop bench.
+`doc/lock_transient.png` is made by `measure/plot.py` from a tt settling run of the loop bench made
+before the settling run started from preset codes (the logic then ran its own trim search first).
 `doc/vco_tuning.png` (all 16 bands at the trim each corner picks) is made by `bench/vco_plot.py` from the
 tables that the vco bench writes. `doc/phase_noise_slow.png` is made by `make noise`.
 
@@ -134,7 +144,7 @@ Verilator, Icarus Verilog, Yosys, and Python 3 with the packages in `requirement
 | `make loop` | the loop bench at tt: fits, settling run and ten-cycle run | about 30 to 40 minutes |
 | `make loop-full CORNER=tt` | the whole transistor loop from reset through lock, outside CI | hours |
 | `make noise` | the noise budget by hand at slow, and its plot | about 3 minutes |
-| `make test` | builds the logic, runs the Python tests, runs `signoff run signoff/pll.toml` whole and prints `signoff/pending`; `.ci/run` calls it | see the closing table |
+| `make test` | builds the logic, runs the Python tests, runs `signoff run signoff/pll.toml` whole and prints `signoff/pending`; `.ci/run` calls it | about 35 minutes on 8 cores |
 
 ## Layout
 
