@@ -35,7 +35,7 @@ port          width dir    function
 clk_ref       1     in     reference clock, 100 MHz
 clk_div       1     in     divided clock, clocks the edge counter and the watchdog
 rst_n         1     in     reset, asserted low
-phase_ok      1     in     no PFD pulse still on 1 ns after either input edge
+phase_ok      1     in     no PFD pulse still on about 1.5 ns after either input edge
 wr_en         1     in     register write strobe
 addr          1     in     register address
 wdata         8     in     register write data
@@ -158,8 +158,11 @@ Lock detector
 The detector runs while the loop is closed. It takes a snapshot of the
 divided-edge count every 32 reference cycles, starting from the cycle in
 which the loop closes, and samples ``phase_ok`` on every reference edge.
-``phase_ok`` comes from a kit flip-flop clocked 1 ns after the edge, so one
-register samples it.
+``phase_ok`` comes from kit flip-flops clocked about 1.5 ns after each input
+edge, and the divided-edge result passes through the reference-side flop, so
+it changes only after a reference edge and one register samples it. An error
+of either sign beyond 1 ns drops it (the PFD bench reads thresholds of 575 to
+925 ps over the corners).
 
 ================================================================== ==========================
 condition                                                          result
