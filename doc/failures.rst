@@ -563,12 +563,20 @@ Behavioural oscillator at the operating point
   clamped and only the phase node gets an initial condition.
 
 No operating point for the ten-cycle deck at tt and fast
-  After the new PFD (RC-delayed reset and checks), the make-before-break retime flop, the new pump and
-  TCC and the V_mid buffer joined the deck, the ten-cycle run's 15 ns thermal run found no operating
-  point at tt or fast with node shunts of 1e8 to 1e11 Ohm, self-heating on or off, with NaN in the kit's
-  temperature limiting function. The same function ran through at tt and slow before those blocks were
-  merged, and it still runs at slow. The block that causes it was not isolated in this work, so the loop
-  rows at tt and fast are not measured and stand in the pending list.
+  The ten-cycle run's 15 ns thermal run finds no operating point at tt or fast with node shunts of 1e8
+  to 1e11 Ohm, self-heating on or off. The whole deck's operating point is marginal: even the runs that
+  pass fail the plain Newton step and get through only by dynamic gmin stepping. Swapping one block at a
+  time in copies of the tt deck (operating point only, about 47 runs) showed that the ring's longer
+  loads (1.1 kOhm, l from 5.2 to 8.3 um, taken to hold the swing at the lowest tails) tip it over: the
+  older ring makes the present deck converge at tt with a 1e10 Ohm shunt, and every other new block
+  (PFD, retime, pump, TCC, filter, V-to-I, band bank, V_mid buffer) converges when put alone into the
+  older deck. The ring with the present loads converges alone and in the deck once the divider and the
+  retime and output buffer are taken off, and fails again when either load is put back. Node sets on the
+  bias, the ring, the divider, the retime, the PFD or the whole of a converged solution, a held start
+  kick, more gmin or source steps, KLU and self-heating off all failed. The warnings of the PFD's rppd
+  about vmax and the NaN in the kit's temperature limit appear in passing runs too. Not mended: a start
+  without an operating point (a supply ramp with ``uic`` and a longer thermal run) is the next thing to
+  try, so the loop rows at tt and fast are not measured and stand in the pending list.
 
 Settling run at slow not settled after 1 us
   Started from preset codes, the slow settling run read 220.6 ps from its final value at the end of its

@@ -90,7 +90,8 @@ Vce. locked is 1 only when both runs pass.
 
 In that run the ten-cycle deck found no operating point at tt and fast, with node shunts of 1e8 to
 1e11 Ohm, so the loop bench stopped there and its figures at those corners are not taken. The same
-function ran through at tt and slow before the new PFD, pump, TCC and V_mid buffer joined the deck. At
+function ran through at tt and slow with the ring's earlier loads, and swapping blocks one at a time
+points at the ring's longer loads tipping a marginal operating point (doc/failures.rst). At
 slow the ten-cycle run passed (30 ring cycles per divided cycle, the error moved from -320 to -133 ps),
 but the settling run from the preset codes had not settled after 1 us. These items stand in
 `signoff/pending`.
