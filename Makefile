@@ -2,7 +2,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 PYTHON ?= python3
 
-.PHONY: all logic loop loop-full vco pump preset pfd powerup model logic-bench noise measure-tests signoff test clean
+.PHONY: all logic loop loop-full vco pump preset pfd powerup model logic-bench noise crossings measure-tests signoff test clean
 
 CORNER ?= tt
 
@@ -33,6 +33,10 @@ logic-bench: logic
 # noise budget by hand, with the plan's nominal loop; rewrites the phase-noise plot
 noise:
 	$(PYTHON) bench/noise.py --corner slow --plot doc/phase_noise_slow.png
+
+# each block bench once at the crossing corners, outside CI (about an hour on two cores)
+crossings: logic
+	$(PYTHON) bench/crossings.py
 
 measure-tests:
 	$(PYTHON) -m pytest -q tests
