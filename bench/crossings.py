@@ -38,7 +38,7 @@ def run_folder(out, bench, corner):
 
 
 def bench_log(folder, bench, corner):
-    return folder / "spec" / bench / corner / "run.log"
+    return folder / "sim" / "spec" / bench / corner / "run.log"
 
 
 def run_one(out, bench, corner):
@@ -46,8 +46,10 @@ def run_one(out, bench, corner):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
+
+    # signoff refuses an output folder holding files it did not write, so it gets a folder of its own
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
-               "--out", str(folder.relative_to(ROOT))]
+               "--out", str((folder / "sim").relative_to(ROOT))]
     print(f"start {bench} at {corner}", flush=True)
     started = time.monotonic()
     with open(folder / "signoff.log", "w") as log:
