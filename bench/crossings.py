@@ -25,6 +25,11 @@ LIMITS = ["signoff/pll.limits.toml", "signoff/pll.toml"]
 ORDER = ["vco", "powerup", "pump", "preset", "pfd"]
 
 
+def say(text):
+    sys.stdout.write(text + "\n")
+    sys.stdout.flush()
+
+
 def crossing_plan():
     with open(ROOT / CONFIG, "rb") as handle:
         config = tomllib.load(handle)
@@ -50,7 +55,7 @@ def run_one(out, bench, corner):
     # signoff refuses an output folder holding files it did not write, so it gets a folder of its own
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
                "--out", str((folder / "sim").relative_to(ROOT))]
-    print(f"start {bench} at {corner}", flush=True)
+    say(f"start {bench} at {corner}")
     started = time.monotonic()
     with open(folder / "signoff.log", "w") as log:
         process = subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT,
@@ -62,7 +67,7 @@ def run_one(out, bench, corner):
               "cpu_s": round(usage.ru_utime + usage.ru_stime, 1), "wall_s": round(time.monotonic() - started, 1),
               "command": " ".join(command)}
     (folder / "run.json").write_text(json.dumps(record, indent=1) + "\n")
-    print(f"done  {bench} at {corner}: exit {record['exit']}, {record['cpu_s']} CPU s", flush=True)
+    say(f"done  {bench} at {corner}: exit {record['exit']}, {record['cpu_s']} CPU s")
     return record
 
 
