@@ -162,6 +162,17 @@ def write_tables(out, runs, results, stamp):
     return text
 
 
+def schematic_stamp():
+    """The run's date and the last commit that changed a schematic or a deck."""
+    def git(*words):
+        return subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+
+    paths = ["analog", *(f"bench/{name}.sp" for name in ORDER)]
+    commit = git("log", "-1", "--format=%h", "--", *paths) or "unknown"
+    dirty = " with uncommitted changes" if git("status", "--porcelain", "--", *paths) else ""
+    return f"make crossings, {datetime.date.today().isoformat()}, schematic at commit {commit}{dirty}"
+
+
 def main():
     corners, benches = crossing_plan()
     parser = argparse.ArgumentParser(description="block benches at the crossing corners, outside CI")
@@ -178,15 +189,12 @@ def main():
     out = (ROOT / args.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
 
+    stamp_path = out / "stamp.txt"
     if not args.no_run:
+        stamp_path.write_text(schematic_stamp() + "\n")
         run_all(out, pairs, max(1, min(args.jobs, 2)))
+    stamp = stamp_path.read_text().strip() if stamp_path.is_file() else "unknown run"
 
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "analog", "bench"], cwd=ROOT, capture_output=True,
-                           text=True).stdout.strip()
-    stamp = (f"make crossings, {datetime.date.today().isoformat()}, schematic, commit {commit}"
-             + (" with uncommitted changes" if dirty else ""))
     runs, results = collect(out, pairs)
     print()
     print(write_tables(out, runs, results, stamp))
