@@ -124,12 +124,14 @@ def collect(out, pairs):
         record["cause"] = stop_cause(folder, bench, corner) if record["status"] != "ran" else ""
         runs.append(record)
         for result in judged:
-            results.append({"bench": bench, "corner": corner, **result})
+            results.append({"bench": bench, "corner": corner, "void": stopped, **result})
     return runs, results
 
 
 def status_text(result):
-    return result["status"] + (" (stretch)" if result["stretch"] else "")
+    # a figure that a stopped run still printed is shown, but the run voids it
+    return (result["status"] + (" (stretch)" if result["stretch"] else "")
+            + (", run stopped" if result["void"] else ""))
 
 
 def write_tables(out, runs, results, stamp):
@@ -203,7 +205,7 @@ def main():
     for result in misses:
         print(f"MISS {result['bench']} at {result['corner']}: {result['figure']} = "
               f"{format_value(result['value'])} {result['unit']}, limit {result['limit']}"
-              + (" (stretch)" if result["stretch"] else ""))
+              + (" (stretch)" if result["stretch"] else "") + (", from a stopped run" if result["void"] else ""))
     failed = [run for run in runs if run["status"] != "ran"]
     for run in failed:
         print(f"STOPPED {run['bench']} at {run['corner']}: {run['status']}, {run['cause']}")
