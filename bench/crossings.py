@@ -21,6 +21,9 @@ from measure.crossings import broken, format_value, judge, read_figures, read_lo
 CONFIG = "bench/crossings.toml"
 LIMITS = ["signoff/pll.limits.toml", "signoff/pll.toml"]
 
+BENCH_ERROR = re.compile(r"^error:")
+NGSPICE_ERROR = re.compile(r"\berror\b|timestep too small|interrupted", re.I)
+
 # longest first, so that the two slots end together
 ORDER = ["vco", "powerup", "pump", "preset", "pfd"]
 
@@ -91,12 +94,14 @@ def run_all(out, pairs, jobs):
 
 
 def stop_cause(folder, bench, corner):
-    """The first error line of the bench log, else the last line that signoff printed."""
+    """The bench's own first error message, else ngspice's, else the last line that signoff printed."""
     log = bench_log(folder, bench, corner)
     if log.is_file():
-        for line in log.read_text(errors="replace").splitlines():
-            if re.search(r"\berror\b|timestep too small|interrupted", line, re.I):
-                return line.strip()
+        lines = log.read_text(errors="replace").splitlines()
+        for pattern in (BENCH_ERROR, NGSPICE_ERROR):
+            for line in lines:
+                if pattern.search(line.strip()):
+                    return line.strip()
     signoff_log = folder / "signoff.log"
     if signoff_log.is_file():
         lines = [line.strip() for line in signoff_log.read_text(errors="replace").splitlines() if line.strip()]
