@@ -40,7 +40,7 @@ def read_rows(paths, bench):
                 raise ValueError(f"row {row['name']} in {path} has no limit")
             rows.append({"name": row["name"], "figure": figure, "min": row.get("min"), "max": row.get("max"),
                          "unit": row.get("unit", ""), "stretch": row.get("stretch", False),
-                         "corners": row.get("corners"), "samples": row.get("samples")})
+                         "corners": row.get("corners")})
     if not rows:
         raise ValueError(f"no row names a figure of bench {bench}")
     return rows

@@ -12,7 +12,7 @@ LIMITS = [ROOT / "signoff" / "pll.limits.toml", ROOT / "signoff" / "pll.toml"]
 
 def row(minimum=None, maximum=None, corners=None, figure="x"):
     return {"name": "r", "figure": figure, "min": minimum, "max": maximum, "unit": "", "stretch": False,
-            "corners": corners, "samples": None}
+            "corners": corners}
 
 
 def by_figure(results):
