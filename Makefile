@@ -34,7 +34,7 @@ logic-bench: logic
 noise:
 	$(PYTHON) bench/noise.py --corner slow --plot doc/phase_noise_slow.png
 
-# each block bench once at the crossing corners, outside CI (about 40 CPU minutes, two runs at a time)
+# each block bench once at the crossing corners, outside CI (about 45 CPU minutes, two runs at a time)
 crossings: logic
 	$(PYTHON) bench/crossings.py
 

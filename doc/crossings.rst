@@ -54,8 +54,8 @@ Running
 ``signoff sim bench/crossings.toml BENCH --corner CORNER --samples 0`` once for each block bench
 (vco, powerup, pump, preset and pfd) at each crossing corner, two runs at a time, and each deck runs
 ngspice on one thread. The pump bench runs without its ten mismatch samples, so its static phase
-error is the nominal part only. A whole run takes about 2,400 CPU seconds, or 22 minutes on two
-cores.
+error is the nominal part only. A whole run takes 2,400 to 2,800 CPU seconds, or about 23
+minutes on two cores.
 
 Each run has its own folder ``build/crossings/runs/BENCH/CORNER``. It holds ``run.json`` (exit
 status, CPU and wall time) and signoff's folder ``sim/``, with the deck and its log under
@@ -242,63 +242,67 @@ CPU time of each run, in seconds, as ``wait4`` reports it for the signoff proces
      - ff_wcs
      - ss_bcs
    * - vco
-     - 279.8
-     - 161.9, stopped
-     - 190.1
-     - 166.9, stopped
+     - 308.8
+     - 250.4, stopped
+     - 154.8
+     - 204.3, stopped
    * - powerup
-     - 266.9
-     - 255.6
-     - 290.5
-     - 261.8
+     - 328.1
+     - 306.3
+     - 344.8
+     - 318.3
    * - pump
-     - 26.5
-     - 21.5
-     - 25.2
-     - 32.2
+     - 31.0
+     - 29.7
+     - 39.9
+     - 37.3
    * - preset
-     - 9.3, stopped
-     - 6.1
-     - 7.0
-     - 8.4
+     - 10.1, stopped
+     - 7.8
+     - 10.7
+     - 10.5
    * - pfd
-     - 117.0
      - 100.8
-     - 103.4
-     - 97.2
+     - 93.6
+     - 92.1
+     - 85.1
 
-The 20 runs took 2,428 CPU seconds together.
+The 20 runs took 2,764 CPU seconds together, in 23 minutes on two cores. An earlier run of
+the same target on the same schematic printed every figure above identically and took 2,428 CPU
+seconds.
 
 Misses and stops
 ----------------
 
-The causes below were read from the run logs, and from a few diagnostic runs on copies of the
-decks in ``build/crossings/diag/``. No circuit was changed.
+The causes below were read from the run logs, and from a few diagnostic runs of copies of the
+generated decks with one line changed (a longer window, a smaller node shunt). No circuit was
+changed.
 
 PFD at slow_cold
    The up pulse is 503 ps against at most 500 (478 ps at the slow corner). This corner differs
-   from the slow corner only in temperature, so the pulse end (its gates and the rppd and cap_cmim
-   delay behind them) is longer at -40 C than at 125 C. The phase_ok window widens too. Every lead in the sweep (400 to 1100 ps) kept phase_ok, so the bench found
-   no lead threshold, counted it in measures_failed and printed 425 ps as a stand-in value. A lag
-   first dropped phase_ok at 1100 ps, so the lag threshold reads 1075 ps. At the slow corner the
-   thresholds were 925 and 875 ps.
+   from the slow corner only in temperature, so the pulse end (its gates and the rppd and
+   cap_cmim delay behind them) is longer at -40 C than at 125 C. The phase_ok window widens too.
+   Every lead in the sweep (400 to 1100 ps) kept phase_ok, so the bench found no lead threshold,
+   counted it in measures_failed and printed 425 ps as a stand-in value. A lag first dropped
+   phase_ok at 1100 ps, so the lag threshold reads 1075 ps. At the slow corner the thresholds
+   were 925 and 875 ps.
 
 Preset at slow_cold
    Neither start settled within 5 mV of V_mid inside the bench's 100 ns window (13.0 mV left from
-   0 V and 7.6 mV from 1.2 V at 100 ns). The bench then prints no figure, so this run is a stop. A
-   copy of the deck with a 400 ns window settled in 137 ns from 0 V and 113 ns from 1.2 V. Every
+   0 V and 7.6 mV from 1.2 V at 100 ns). The bench then prints no figure, so this run is a stop.
+   A copy of the deck with a 400 ns window settled in 137 ns from 0 V and 113 ns from 1.2 V. Every
    node is slow, vctrl most of all, and the nodes end 0.8 mV from V_mid. The row allows 100 ns and
    read 70.5 ns at the slow corner, which differs from this one only in temperature.
 
 VCO at fast_hot and ss_bcs
-   Some of the bench's transients found no operating point. gmin and source stepping failed, and the
-   node voltages of the bias block's HBT self-heating networks turned NaN. That happened for band 9
-   at both control voltages at fast_hot (2 of 47 transients), and for 20 of 47 at ss_bcs, 17 of
-   them among the 36 points of the tuning curves. A failed run
-   reads 0 GHz, so a band "does not rise above its neighbour" and the overlap reads -100. The run
-   is void either way. The trim search and every run that converged ran normally, and their
-   figures meet the rows. A copy of the deck with a 1 GOhm node shunt in place of 10 GOhm left one
-   run without an operating point at fast_hot and 22 at ss_bcs. There ngspice printed the failure
-   without the word "Error", and the bench still read those runs as 0 GHz.
+   Some of the bench's transients found no operating point. gmin and source stepping failed, and
+   the node voltages of the bias block's HBT self-heating networks turned NaN. That happened for
+   band 9 at both control voltages at fast_hot (2 of 47 transients), and for 20 of 47 at ss_bcs,
+   17 of them among the 36 points of the tuning curves. A failed run reads 0 GHz, so a band does
+   not rise above its neighbour and the overlap reads -100. The run is void either way. The trim
+   search and every run that converged ran normally, and their figures meet the rows. A copy of
+   the deck with a 1 GOhm node shunt in place of 10 GOhm left one run without an operating point
+   at fast_hot and 22 at ss_bcs. There ngspice reported the failure without the word "Error", and
+   the bench still read those runs as 0 GHz.
 
 The lag threshold at fast_hot (525 ps) is 25 ps inside its bound.
