@@ -32,6 +32,7 @@ N_DIVIDE = 30
 BAND = 15
 TRIM = 0
 HOLD_CYCLES = 20
+MODEL_SEED = 41               # start phase of the model's step run
 TOLERANCE = 50e-12
 
 # settling run: preset for the logic's 10 cycles, pump_en on the edge that releases it, and the step on
@@ -40,20 +41,27 @@ PHASE_STEP = 1e-9
 PRESET_CYCLES = 10
 LOGIC_DELAY = 0.2e-9
 STEP_EDGE = 16
-SETTLE_AFTER_STEP = 1.0e-6
+# the run after the step lasts a quarter longer than the model takes to settle the same step, within these
+SETTLE_AFTER_MIN = 1.0e-6
+SETTLE_AFTER_MAX = 3.0e-6
 SETTLE_MAX_STEP = 200e-12
 
 # ten-cycle run
 TEN_CYCLES = 10
 OFFSET = 300e-12             # divided clock leads the reference by this much at the first edge
 GATE_OPEN = 8e-9             # the ring has full swing by then
-THERMAL_RUN = 15e-9
+# the seed run ramps the supplies over 20 ns, the bias starts some 40 ns later at tt and the ring some 35 ns
+# after that; a kick every 10 ns, to start it sooner, stopped ngspice
+SEED_RUN = 120e-9
+SEED_RAMP = 20e-9
+SEED_MAX_STEP = 10e-12
+SEED_SHUNT = "1e9"
+SEED_BLOCKS = ("xpll.xring.", "xpll.xdiv.", "xpll.xretime.", "xpll.xoutbuf.")
 ALIGN_RUN = 20e-9
 ALIGN_EDGE = 1               # first reference edge goes on this divided edge, the first regular one
 TEN_TAIL = 0.7               # cycles kept after the tenth reference edge, past the half cycle the count looks at
-# a 10 ps step stops ngspice about 11 ns after the gate opens even with self-heating off, and gear runs the ring
-# 1% slow, so the isothermal runs take 5 ps
-THERMAL_MAX_STEP = 10e-12
+# a 10 ps step stops ngspice about 20 ns into the isothermal runs, on the bias block's start-up npn, and gear
+# runs the ring 1% slow, so they take 5 ps
 TEN_MAX_STEP = 5e-12
 FREQUENCY_TOLERANCE = 1.5e-3
 F_TARGET = N_DIVIDE / REF_PERIOD
@@ -161,11 +169,12 @@ def setup_folder(name="loop", corner="tt"):
     cells = cells + "\n" + kit_cells_missing(cells + "\n" + upper, decks) + "\n" + upper + "\n"
     (folder / "header.spice").write_text(header)
     (folder / "cells.spice").write_text(cells)
+    (folder / "loop_seed.spice").write_text("")
     shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     return folder, cells
 
 
-def simulate(folder, deck, params, saves=(), raw_name=None, stop=None, shunts=None):
+def simulate(folder, deck, params, saves=(), raw_name=None, stop=None, shunts=None, give_up=True):
     """Run one bench deck in the folder with its parameters; returns the log, the raw data and the CPU time.
 
     The kit's HBT self-heating network makes the operating point hang on the shunt conductance of every node,
@@ -191,6 +200,9 @@ def simulate(folder, deck, params, saves=(), raw_name=None, stop=None, shunts=No
             break
         print(f"note: {deck} found no operating point with a {shunt} Ohm shunt")
     if status != 0 or re.search(r"^\s*error|simulation interrupted|timestep too small", text, re.I | re.M):
+        if not give_up:
+            shutil.copy(log_path, log_path.with_suffix(".stopped.log"))
+            return text, None, cpu
         fail(f"ngspice failed in {deck} (exit {status}); see {log_path}")
     data = None
     if raw_name:
@@ -230,12 +242,28 @@ def runner_module():
     return runner
 
 
-def preset_codes(model):
-    """Trim by the logic's search rule on the characterised oscillator, and the band nearest N at that trim."""
+def preset_codes(model, folder):
+    """The trim that the logic's own search picks in the model, with the start phase of the model's step run,
+    and the band nearest N at V_mid at that trim."""
     runner = runner_module()
-    trim = runner.search_trim(model)
+    run_dir = folder / "model_codes"
+    run_dir.mkdir(exist_ok=True)
+    try:
+        runner.build()
+        runner.write_parameter_text(model, run_dir / "codes_params.txt")
+        lines = ["case codes", f"write_n {N_DIVIDE}", f"start 1 {BAND}", "log 1", "wait_lock 10", "mark searched"]
+        result = runner.finish(runner.run_script(lines, run_dir, "codes", run_dir / "codes_params.txt", MODEL_SEED))
+    except runner.ModelError as error:
+        fail(f"the model's trim search failed: {error}")
+    marks = [t for t, label in result["marks"] if label == "searched"]
+    trim = runner.state_at(result, marks[0]).get("trim") if marks else None
+    if trim is None:
+        fail("the model's trim search left no trim")
     band = runner.nearest_band(model, N_DIVIDE, trim)
-    print(f"note: preset codes trim {trim} and band {band}, the band nearest N = {N_DIVIDE} at V_mid")
+    rule = runner.search_trim(model)
+    print(f"note: preset codes trim {trim} from the logic's search in the model and band {band}, the band nearest "
+          f"N = {N_DIVIDE} at V_mid" + (f" (the search rule on the fitted oscillator gives trim {rule})"
+                                         if rule != trim else ""))
     return trim, band
 
 
@@ -262,9 +290,28 @@ SETTLE_SAVES = ["v(ref)", "v(div)", "v(vctrl)", "v(cz)", "v(pump_en)", "v(preset
                 "v(xtcc.fast)", "v(xtcc.slow)", "v(vmid)", "v(vmid_buf)"]
 
 
+def model_settling(model, folder, band):
+    """Time the model takes to settle the settling run's phase step from the same preset start."""
+    runner = runner_module()
+    try:
+        response = runner.phase_step_response(model, folder / "model_settle", n=N_DIVIDE, step_s=PHASE_STEP,
+                                              start="release", band=band,
+                                              release_cycles=STEP_EDGE - PRESET_CYCLES - 0.75,
+                                              duration_us=SETTLE_AFTER_MAX * 2e6, seed=MODEL_SEED)
+        times = np.asarray(response["t_s"])
+        settle = runner.settle_time(times, response["error_s"], 0.0, times[-1] + REF_PERIOD / 2)
+    except runner.ModelError as error:
+        fail(f"the model's run of the settling run's step failed: {error}")
+    return SETTLE_AFTER_MAX * 2 if settle is None else settle
+
+
 def settling_run(folder, model, volts, plot_path, trim, band):
     t_switch = (STEP_EDGE - 0.2) * REF_PERIOD
-    stop = STEP_EDGE * REF_PERIOD + SETTLE_AFTER_STEP
+    predicted = model_settling(model, folder, band)
+    after = min(max(SETTLE_AFTER_MIN, 1.25 * predicted), SETTLE_AFTER_MAX)
+    print(f"note: the model settles the step in {predicted * 1e6:.2f} us, so the settling run lasts "
+          f"{after * 1e6:.2f} us after it")
+    stop = STEP_EDGE * REF_PERIOD + after
     release = PRESET_CYCLES * REF_PERIOD + LOGIC_DELAY
     params = {"phase_step": f"{PHASE_STEP:.4e}", "t_switch": f"{t_switch:.6e}", "stop": f"{stop:.6e}",
               "release": f"{release:.6e}", "max_step": f"{SETTLE_MAX_STEP:.3e}",
@@ -322,7 +369,8 @@ def model_error(folder, params, step, band):
         response = runner.phase_step_response(params, folder / "model_step", n=N_DIVIDE, step_s=PHASE_STEP,
                                               start="release", band=band,
                                               release_error_s=step["release_error_s"],
-                                              release_cycles=step["release_cycles"], duration_us=duration)
+                                              release_cycles=step["release_cycles"], duration_us=duration,
+                                              seed=MODEL_SEED)
     except runner.ModelError as error:
         print(f"note: model_error_pct is not printed, because the model's step run failed: {error}")
         return
@@ -399,7 +447,8 @@ def code_bits(name, code):
 
 def ten_params(vlock, first_ref, pump_on, stop, load_heating=None, trim=TRIM, band=BAND):
     params = {"vlock": f"{vlock:.5f}", "first_ref": f"{first_ref:.6e}", "pump_on": f"{pump_on:.6e}",
-              "gate_open": f"{GATE_OPEN:.3e}", "stop": f"{stop:.6e}", "max_step": f"{TEN_MAX_STEP:.3e}"}
+              "gate_open": f"{GATE_OPEN:.3e}", "stop": f"{stop:.6e}", "max_step": f"{TEN_MAX_STEP:.3e}",
+              "supply_start": 1, "ramp": "1e-12", "kick": "300e-6", "keep_from": 0, "preset_on": 0}
     params.update({**code_bits("trim", trim), **code_bits("band", band)})
     if load_heating is None:
         params.update({"load_selft": 1, "load_dtemp_p": 0, "load_dtemp_n": 0})
@@ -423,48 +472,82 @@ TEN_SAVES = ["v(xpll.ref)", "v(xpll.div)", "v(xpll.vctrl)", "v(xpll.cz)", "v(xpl
              "v(clk_out_p)", "v(clk_out_n)", "v(xpll.up)", "v(xpll.dn)", "v(pump_en)", "i(vvdd)", "i(vvcc)"]
 
 
-def thermal_run(folder, vctrl, trim=TRIM, band=BAND):
-    """Self-heating on, gate closed, pump off: each HBT's mean heating, the ring's frequency, the CPU time.
+def seed_run(folder, vlock, trim=TRIM, band=BAND):
+    """Supplies ramped from zero with self-heating on, filter preset, gate closed and pump off, at the typical
+    corner, until the ring runs.
 
-    From then on the folder's cells are isothermal, because the kit's thermal network stops ngspice a few ns
-    after the output gate opens.
+    The whole deck finds no operating point of its own, so its last values of the ring, divider, retime and
+    outbuf nodes become the initial conditions that every later run at the bench's corner holds while it finds
+    its operating point and releases at its start, and each HBT's heating there sets its dtemp in the
+    isothermal cells of those runs. The typical corner serves every corner, because at fast the ramp stops
+    ngspice as the bias starts and at slow the ring starts some 60 ns later. Returns the load pair's heating,
+    the CPU time and the deck texts.
     """
     deck_text = (folder / "cells.spice").read_text()
     texts = [("cells.spice", deck_text), ("loop_ten.sp", (ROOT / "bench" / "loop_ten.sp").read_text())]
     devices = hbt_instances(texts)
     if not any(family == "npn13g2" for *_, family in devices):
         fail("no npn13G2 found in the ten-cycle deck")
-    saves = TEN_SAVES + [f"v({path}.t)" for path, *_ in devices]
-    params = ten_params(vctrl, 2 * THERMAL_RUN, 2 * THERMAL_RUN, THERMAL_RUN, trim=trim, band=band)
-    params["gate_open"] = f"{2 * THERMAL_RUN:.3e}"
-    params["max_step"] = f"{THERMAL_MAX_STEP:.3e}"
-    _, data, cpu = simulate(folder, "loop_ten.sp", params, saves, "ten.raw", THERMAL_RUN)
-    window = data["time"] > THERMAL_RUN - 8e-9
+    seed_folder = folder / "seed"
+    if seed_folder.exists():
+        shutil.rmtree(seed_folder)
+    seed_folder.mkdir()
+    (seed_folder / "header.spice").write_text(HEADER.format(models=kit_root() / "libs.tech" / "ngspice" / "models",
+                                                            **CORNERS["tt"]))
+    (seed_folder / "cells.spice").write_text(deck_text)
+    (seed_folder / "loop_seed.spice").write_text("")
+    shutil.copy(folder / ".spiceinit", seed_folder / ".spiceinit")
+    (folder / "loop_seed.spice").write_text("")
+
+    params = ten_params(vlock, 2 * SEED_RUN, 2 * SEED_RUN, SEED_RUN, (0.0, 0.0), trim, band)
+    params.update({"gate_open": f"{2 * SEED_RUN:.3e}", "max_step": f"{SEED_MAX_STEP:.3e}", "supply_start": 0,
+                   "ramp": f"{SEED_RAMP:.3e}", "preset_on": 1, "kick": 0,
+                   "keep_from": f"{SEED_RUN - 20e-12:.6e}"})
+    _, data, cpu = simulate(seed_folder, "loop_ten.sp", params, ["all"], "ten.raw", SEED_RUN, [SEED_SHUNT])
+    # a node saved with .save all may come without v()
+    data = {name if name == "time" or "(" in name else f"v({name})": values for name, values in data.items()}
+
+    def last(node):
+        if f"v({node})" not in data:
+            fail(f"the seed run saved no {node}")
+        return float(data[f"v({node})"][-1])
+
+    osc = [last("xpll.xring.on1") - last("xpll.xring.op1"), last("xpll.xring.on2") - last("xpll.xring.op2"),
+           last("xpll.osc_n") - last("xpll.osc_p")]
+    if max(abs(value) for value in osc) < 0.05:
+        fail("the ring was not running at the end of the seed run")
     heating = {}
-    load_heating = []
     for path, parent, card, _ in devices:
-        rise = float(np.mean(data[f"v({path}.t)"][window]))
-        if parent is None:
-            load_heating.append(rise)
-        else:
-            heating.setdefault((parent, card), []).append(rise)
+        if parent is not None:
+            heating.setdefault((parent, card), []).append(last(f"{path}.t"))
     heating = {key: float(np.mean(values)) for key, values in heating.items()}
-    if len(load_heating) != 2:
-        fail("the tile clock buffer pair was not found in the ten-cycle deck")
-    print(f"note: hottest HBT {max(heating.values()):.1f} K above ambient in the thermal run")
+    print(f"note: hottest HBT {max(heating.values()):.1f} K above ambient at the end of the seed run")
     (folder / "cells_heating.json").write_text(json.dumps({f"{p}.{c}": v for (p, c), v in heating.items()}))
     (folder / "cells.spice").write_text(isothermal_cells(deck_text, heating))
-    return load_heating, ring_frequency(data, THERMAL_RUN - 10e-9), cpu, texts
+
+    seeds = []
+    for name in sorted(data):
+        node = name[2:-1]
+        if not name.startswith("v(") or "#" in node or "(" in node or node.endswith(".t"):
+            continue
+        if node.startswith(SEED_BLOCKS):
+            seeds.append(f".ic v({node})={float(data[name][-1]):.6g}")
+    if len(seeds) < 100:
+        fail(f"only {len(seeds)} seed nodes found in the seed run")
+    (folder / "loop_seed.spice").write_text("\n".join(seeds) + "\n")
+    print(f"note: {len(seeds)} nodes of the ring, divider, retime and outbuf are held at the seed run's last "
+          f"values while each later run finds its operating point")
+    # the tile's clock buffer pair stopped ngspice in ramps at fast with self-heating on, so it stays at ambient
+    return (0.0, 0.0), cpu, texts
 
 
 def ten_cycle_run(folder, model, volts, trim, band):
     level = volts["vdd"] / 2
-    vguess = volts["vmid"] + np.log(F_TARGET / model_frequency(model, volts["vmid"], trim, band)) / model_gain(model)
-    load_heating, f_thermal, cpu_total, texts = thermal_run(folder, vguess, trim, band)
-    print(f"note: ten-cycle thermal run took {cpu_total:.0f} CPU s")
+    vlock = volts["vmid"] + np.log(F_TARGET / model_frequency(model, volts["vmid"], trim, band)) / model_gain(model)
+    load_heating, cpu_total, texts = seed_run(folder, vlock, trim, band)
+    print(f"note: ten-cycle seed run took {cpu_total:.0f} CPU s")
 
-    # alignment run: lock voltage from the thermal run's frequency, divided edges and reference delay, pump off
-    vlock = vguess + np.log(F_TARGET / f_thermal) / model_gain(model)
+    # alignment run: divided edges and reference delay, pump off
     params = ten_params(vlock, 1e-9, 2 * ALIGN_RUN, ALIGN_RUN, load_heating, trim, band)
     _, data, cpu = simulate(folder, "loop_ten.sp", params, TEN_SAVES, "ten.raw", ALIGN_RUN, ISOTHERMAL_SHUNTS)
     cpu_total += cpu
@@ -488,7 +571,7 @@ def ten_cycle_run(folder, model, volts, trim, band):
         div_edge = ring_start + (div_edge - ring_start) * f_align / F_TARGET
     print("note: ten-cycle run, the deck holds the logic's outputs at the lock state (band, trim, P = 15, preset "
           "off, gate open from 8 ns, pump_en from half a cycle after the first reference edge), and self-heating "
-          "is off with each HBT's dtemp from the thermal run")
+          "is off with each HBT's dtemp from the seed run")
 
     # main run: reference edges from the aligned divided edge plus the offset, pump on half a cycle later
     first_ref = div_edge + OFFSET - ref_delay
@@ -604,7 +687,7 @@ def run_loop(plot_path, corner):
     volts["vmid"] = model["vmid_v"]
     print(f"fit_cpu_s = {sum(model['cpu_s'].values()):.0f}")
 
-    trim, band = preset_codes(model)
+    trim, band = preset_codes(model, folder)
     verdict, step = settling_run(folder, model, volts, plot_path or folder / "lock_transient.png", trim, band)
     model_error(folder, model, step, band)
     ten_ok = ten_cycle_run(folder, model, volts, trim, band)
@@ -612,16 +695,17 @@ def run_loop(plot_path, corner):
 
 
 def run_full(corner):
-    """Whole transistor loop from reset, isothermal after a thermal run, through lock and the gate opening."""
+    """Whole transistor loop from reset, isothermal after a seed run, through lock and the gate opening."""
     if not (LOGIC_FOLDER / "pll_logic_cosim.so").exists():
         fail(f"the logic is not built: {LOGIC_FOLDER / 'pll_logic_cosim.so'} is missing (run make logic)")
     folder, _ = setup_folder("loop_full", corner)
     volts = {"vdd": CORNERS[corner]["vdd"], "vcc": CORNERS[corner]["vcc"]}
     model = block_fits(folder, corner)
-    trim, band = preset_codes(model)
+    trim, band = preset_codes(model, folder)
     runner = runner_module()
-    load_heating, _, cpu_thermal, _ = thermal_run(folder, runner.lock_vctrl(model, N_DIVIDE, trim, band), trim, band)
-    print(f"thermal_cpu_s = {cpu_thermal:.0f}")
+    vlock = runner.lock_vctrl(model, N_DIVIDE, trim, band)
+    load_heating, cpu_seed, _ = seed_run(folder, vlock, trim, band)
+    print(f"seed_cpu_s = {cpu_seed:.0f}")
     params = {"phase_step": f"{PHASE_STEP:.4e}", "t_switch": f"{(STEP_EDGE - 0.2) * REF_PERIOD:.6e}",
               "stop": f"{FULL_STOP:.6e}", "max_step": f"{TEN_MAX_STEP:.3e}", "load_selft": 0,
               "load_dtemp_p": f"{load_heating[0]:.2f}", "load_dtemp_n": f"{load_heating[1]:.2f}",

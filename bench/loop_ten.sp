@@ -5,10 +5,10 @@ durabletileclock, ten reference cycles on the whole transistor deck from lock
 * because with self-heating on ngspice stops with "timestep too small" a few ns after the gate opens
 .include loop_params.spice
 
-* supplies of the ip, and a separate one for the tile's clock buffer
-vvdd vdd 0 {vdd}
-vvcc vcc 0 {vcc}
-vload vccl 0 {vcc}
+* supplies of the ip, and a separate one for the tile's clock buffer; the seed run ramps them from zero
+vvdd vdd 0 pwl(0 {vdd*supply_start} {ramp} {vdd})
+vvcc vcc 0 pwl(0 {vcc*supply_start} {ramp} {vcc})
+vload vccl 0 pwl(0 {vcc*supply_start} {ramp} {vcc})
 
 * reference through 50 ohm with 50 ps edges, low until first_ref
 vref ref_src 0 pulse(0 {vdd} {first_ref} 50p 50p 4.95n 10n)
@@ -17,7 +17,8 @@ rref ref_src ref_in 50
 xpll ref_in clk_out_p clk_out_n band0 band1 band2 band3 trim0 trim1 trim2 trim3 p0 p1 p2 preset pump_en
 + out_en clear ref_logic div_logic phase_ok_logic vdd vcc 0 pll
 
-* logic held at its lock state by the deck: band and trim of the settling run, P = 15, preset off, pump and gate on later
+* logic held at its lock state by the deck: band and trim of the settling run, P = 15, preset off (on in
+* the thermal run), pump and gate on later
 vband0 band0 0 {vdd*band_b0}
 vband1 band1 0 {vdd*band_b1}
 vband2 band2 0 {vdd*band_b2}
@@ -29,7 +30,7 @@ vtrim3 trim3 0 {vdd*trim_b3}
 vp0 p0 0 {vdd}
 vp1 p1 0 {vdd}
 vp2 p2 0 {vdd}
-vpreset preset 0 0
+vpreset preset 0 {vdd*preset_on}
 * the gate opens once the ring has full swing, because the retime flop has no operating point with it open
 vout_en out_en 0 pwl(0 0 {gate_open} 0 {gate_open + 50p} {vdd})
 vclear clear 0 pwl(0 {vdd} {gate_open} {vdd} {gate_open + 50p} 0)
@@ -47,17 +48,22 @@ xload_p load_n clk_out_p load_e 0 npn13G2 Nx=2 selft={load_selft} dtemp={load_dt
 xload_n load_p clk_out_n load_e 0 npn13G2 Nx=2 selft={load_selft} dtemp={load_dtemp_n}
 rload_p vccl load_p 300
 rload_n vccl load_n 300
-iload load_e 0 1m
+iload load_e 0 pwl(0 {1m*supply_start} {ramp} 1m)
+
+* the whole deck has no operating point of its own (newton, gmin and source stepping and the transient
+* operating point all fail), so after the seed run the ring, divider, retime and outbuf nodes are held at
+* the seed run's last values while the operating point is found, and released at the start
+.include loop_seed.spice
 
 * filter and tcc start at the lock point and float in holdover until pump_on
 .ic v(xpll.vctrl)={vlock} v(xpll.cz)={vlock} v(xpll.xtcc.fast)={vlock} v(xpll.xtcc.slow)={vlock}
 
-* the ring starts from its balanced operating point, so one short current pulse kicks it off
-ikick xpll.osc_p 0 pulse(0 300u 20p 20p 20p 100p)
+* a short current pulse starts a ring held balanced
+ikick xpll.osc_p 0 pulse(0 {kick} 20p 20p 20p 100p)
 
 .include loop_saves.spice
 .csparam shunt={shunt}
-.tran 1p {stop} 0 {max_step}
+.tran 1p {stop} {keep_from} {max_step}
 
 .control
 set num_threads=1

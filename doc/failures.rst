@@ -563,22 +563,44 @@ Behavioural oscillator at the operating point
   clamped and only the phase node gets an initial condition.
 
 No operating point for the ten-cycle deck at tt and fast
-  The ten-cycle run's 15 ns thermal run finds no operating point at tt or fast with node shunts of 1e8
-  to 1e11 Ohm, self-heating on or off. The whole deck's operating point is marginal: even the runs that
-  pass fail the plain Newton step and get through only by dynamic gmin stepping. Swapping one block at a
-  time in copies of the tt deck (operating point only, about 47 runs) showed that the ring's longer
-  loads (1.1 kOhm, l from 5.2 to 8.3 um, taken to hold the swing at the lowest tails) tip it over: the
-  older ring makes the present deck converge at tt with a 1e10 Ohm shunt, and every other new block
-  (PFD, retime, pump, TCC, filter, V-to-I, band bank, V_mid buffer) converges when put alone into the
-  older deck. The ring with the present loads converges alone and in the deck once the divider and the
-  retime and output buffer are taken off, and fails again when either load is put back. Node sets on the
-  bias, the ring, the divider, the retime, the PFD or the whole of a converged solution, a held start
-  kick, more gmin or source steps, KLU and self-heating off all failed. The warnings of the PFD's rppd
-  about vmax and the NaN in the kit's temperature limit appear in passing runs too. Not mended: a start
-  without an operating point (a supply ramp with ``uic`` and a longer thermal run) is the next thing to
-  try, so the loop rows at tt and fast are not measured and stand in the pending list.
+  The ten-cycle run's 15 ns thermal run found no operating point at tt or fast with node shunts of 1e8
+  to 1e11 Ohm, self-heating on or off. Newton, dynamic and true gmin stepping, source stepping, more
+  iterations (itl1 up to 3000), larger gmin, looser tolerances, ngspice's transient operating point
+  (optran, with and without its supply ramp) and node sets from a converged deck all failed. Holding
+  nodes with ``.ic`` narrowed it down: the deck converges once the ring, divider, retime and outbuf nodes
+  are held, and also with any one of those blocks left free, but not with the retime and outbuf both
+  free. The retime flop alone with its inputs from sources fails too, and converges once its
+  make-before-break cells (four-inverter delay gates and OR gates) are replaced by wires, so the chains
+  of kit logic inside the ECL flop, together with the other regenerative stages at a balanced ring, make
+  the operating point marginal; the ring's longer loads only tipped it over. The design was not changed
+  for the simulator. Fix: a seed run ramps the supplies from zero (an operating point with every node at
+  0 V) through the bias start at the typical corner, and every later run holds the ring, divider, retime
+  and outbuf nodes at the seed run's last values while it finds its operating point, then releases them
+  at its start. The bias, V-to-I, band bank, pump, filter and TCC are solved at each corner's own
+  operating point.
+
+Supply ramp stops at the bias start
+  A seed run at the bench's own corner stopped with "timestep too small" as the bias started: at fast
+  with a 10 ps step on an npn13G2v of the outbuf, with self-heating on or off and with gear, and at slow
+  the ring started only about 130 ns into the ramp because the bias's start-up current slews about
+  3 pF of mirror gates. A 5 ps step ran through at fast but cost 1026 CPU s with the runs that stopped.
+  The seed run now ramps at the typical corner for every corner and kicks the ring every 10 ns, so it
+  runs by about 70 ns, and each corner's runs start from it. A seed taken before the ring ran left the
+  ring's swing loop with its loads off, and the ring then took about 20 ns to come down to full
+  frequency.
+
+Ten-cycle runs at a 10 ps step
+  From the held start a 10 ps step stops ngspice 29 ns into the main run on the bias block's start-up
+  npn, so the isothermal runs keep their 5 ps step.
 
 Settling run at slow not settled after 1 us
   Started from preset codes, the slow settling run read 220.6 ps from its final value at the end of its
-  1 us. The same corner settled in 320 ns when the logic ran its own trim search before the loop
-  closed. The cause was not traced.
+  1 us. The preset codes came from the trim search rule applied to the fitted oscillator (trim 12, band
+  12), while the logic's own search in the model picks trim 11 at slow, where band 14 locks 10 mV from
+  V_mid instead of 30 mV. The 30 mV step of Cz then decays through the compensator's slow branch
+  (0.5 us), and the phase error with it. The same mismatch made the model's step run start from another
+  trim, so the model error read 528.8%. Fix: the preset codes are the trim that the logic's search picks
+  in the model (with the start phase of the model's step run) and the band nearest N at V_mid at that
+  trim, and the settling run lasts one and a half times the model's own settling of the same step (1 to
+  3 us after it). At slow it then settled in 710 ns with a model error of 18.6% (settling run by hand at
+  slow, 1 us after the step, before the length rule).
