@@ -41,7 +41,7 @@ PHASE_STEP = 1e-9
 PRESET_CYCLES = 10
 LOGIC_DELAY = 0.2e-9
 STEP_EDGE = 16
-# the run after the step lasts a quarter longer than the model takes to settle the same step, within these
+# the run after the step lasts as long as the model takes to settle the same step, within these
 SETTLE_AFTER_MIN = 1.0e-6
 SETTLE_AFTER_MAX = 3.0e-6
 SETTLE_MAX_STEP = 200e-12
@@ -52,13 +52,15 @@ OFFSET = 300e-12             # divided clock leads the reference by this much at
 GATE_OPEN = 8e-9             # the ring has full swing by then
 # the seed run ramps the supplies over 20 ns, the bias starts some 40 ns later at tt and the ring some 35 ns
 # after that; a kick every 10 ns, to start it sooner, stopped ngspice
-SEED_RUN = 120e-9
+SEED_RUN = 110e-9
 SEED_RAMP = 20e-9
 SEED_MAX_STEP = 10e-12
 SEED_SHUNT = "1e9"
+# trim and band of the seed run at every corner, the typical corner's own codes; with the slow and fast
+# corners' codes the ramp stopped ngspice at 79 and 93 ns
+SEED_CODES = (7, 13)
 SEED_BLOCKS = ("xpll.xring.", "xpll.xdiv.", "xpll.xretime.", "xpll.xoutbuf.")
 ALIGN_RUN = 20e-9
-ALIGN_EDGE = 1               # first reference edge goes on this divided edge, the first regular one
 TEN_TAIL = 0.7               # cycles kept after the tenth reference edge, past the half cycle the count looks at
 # a 10 ps step stops ngspice about 20 ns into the isothermal runs, on the bias block's start-up npn, and gear
 # runs the ring 1% slow, so they take 5 ps
@@ -308,7 +310,7 @@ def model_settling(model, folder, band):
 def settling_run(folder, model, volts, plot_path, trim, band):
     t_switch = (STEP_EDGE - 0.2) * REF_PERIOD
     predicted = model_settling(model, folder, band)
-    after = min(max(SETTLE_AFTER_MIN, 1.25 * predicted), SETTLE_AFTER_MAX)
+    after = min(max(SETTLE_AFTER_MIN, predicted), SETTLE_AFTER_MAX)
     print(f"note: the model settles the step in {predicted * 1e6:.2f} us, so the settling run lasts "
           f"{after * 1e6:.2f} us after it")
     stop = STEP_EDGE * REF_PERIOD + after
@@ -329,7 +331,7 @@ def settling_run(folder, model, volts, plot_path, trim, band):
     if cycles_after < 5:
         fail(f"the phase step came {cycles_after:.1f} reference cycles after pump_en rose, not 5 or more")
     print(f"note: settling run, the deck holds the logic's outputs at its preset state (trim {trim} from the "
-          f"logic's search rule on the characterised oscillator, band {band} nearest N = {N_DIVIDE} at that trim, "
+          f"logic's search in the model, band {band} nearest N = {N_DIVIDE} at that trim, "
           f"P = 15, gate closed), preset for {PRESET_CYCLES} cycles, then pump_en; every block but the oscillator "
           f"and divider as transistors")
     print(f"note: settling run, pump_en rose at {release[0] * 1e9:.1f} ns and the 1 ns step came "
@@ -472,16 +474,16 @@ TEN_SAVES = ["v(xpll.ref)", "v(xpll.div)", "v(xpll.vctrl)", "v(xpll.cz)", "v(xpl
              "v(clk_out_p)", "v(clk_out_n)", "v(xpll.up)", "v(xpll.dn)", "v(pump_en)", "i(vvdd)", "i(vvcc)"]
 
 
-def seed_run(folder, vlock, trim=TRIM, band=BAND):
+def seed_run(folder, vlock):
     """Supplies ramped from zero with self-heating on, filter preset, gate closed and pump off, at the typical
     corner, until the ring runs.
 
     The whole deck finds no operating point of its own, so its last values of the ring, divider, retime and
     outbuf nodes become the initial conditions that every later run at the bench's corner holds while it finds
     its operating point and releases at its start, and each HBT's heating there sets its dtemp in the
-    isothermal cells of those runs. The typical corner serves every corner, because at fast the ramp stops
-    ngspice as the bias starts and at slow the ring starts some 60 ns later. Returns the load pair's heating,
-    the CPU time and the deck texts.
+    isothermal cells of those runs. The typical corner and its codes serve every corner, because at fast the
+    ramp stops ngspice as the bias starts and at slow the ring starts some 60 ns later. Returns the load pair's
+    heating, the CPU time and the deck texts.
     """
     deck_text = (folder / "cells.spice").read_text()
     texts = [("cells.spice", deck_text), ("loop_ten.sp", (ROOT / "bench" / "loop_ten.sp").read_text())]
@@ -499,7 +501,7 @@ def seed_run(folder, vlock, trim=TRIM, band=BAND):
     shutil.copy(folder / ".spiceinit", seed_folder / ".spiceinit")
     (folder / "loop_seed.spice").write_text("")
 
-    params = ten_params(vlock, 2 * SEED_RUN, 2 * SEED_RUN, SEED_RUN, (0.0, 0.0), trim, band)
+    params = ten_params(vlock, 2 * SEED_RUN, 2 * SEED_RUN, SEED_RUN, (0.0, 0.0), *SEED_CODES)
     params.update({"gate_open": f"{2 * SEED_RUN:.3e}", "max_step": f"{SEED_MAX_STEP:.3e}", "supply_start": 0,
                    "ramp": f"{SEED_RAMP:.3e}", "preset_on": 1, "kick": 0,
                    "keep_from": f"{SEED_RUN - 20e-12:.6e}"})
@@ -544,7 +546,7 @@ def seed_run(folder, vlock, trim=TRIM, band=BAND):
 def ten_cycle_run(folder, model, volts, trim, band):
     level = volts["vdd"] / 2
     vlock = volts["vmid"] + np.log(F_TARGET / model_frequency(model, volts["vmid"], trim, band)) / model_gain(model)
-    load_heating, cpu_total, texts = seed_run(folder, vlock, trim, band)
+    load_heating, cpu_total, texts = seed_run(folder, vlock)
     print(f"note: ten-cycle seed run took {cpu_total:.0f} CPU s")
 
     # alignment run: divided edges and reference delay, pump off
@@ -554,10 +556,11 @@ def ten_cycle_run(folder, model, volts, trim, band):
     print(f"note: ten-cycle alignment run took {cpu:.0f} CPU s")
     f_align = ring_frequency(data, GATE_OPEN)
     div = rising(data, "v(xpll.div)", level)
-    if div.size <= ALIGN_EDGE:
-        fail("too few divided edges in the alignment run")
+    div = div[div > GATE_OPEN]
+    if div.size == 0:
+        fail("no divided edge after the gate opened in the alignment run")
     ref_delay = reference_delay(data, level, 1e-9)
-    div_edge = div[ALIGN_EDGE]
+    div_edge = div[0]
 
     # a ring still off target is moved onto it, and instead of a second alignment run the divided edge is
     # scaled in time from the ring's start, because the ring runs freely at one frequency until then
@@ -704,7 +707,7 @@ def run_full(corner):
     trim, band = preset_codes(model, folder)
     runner = runner_module()
     vlock = runner.lock_vctrl(model, N_DIVIDE, trim, band)
-    load_heating, cpu_seed, _ = seed_run(folder, vlock, trim, band)
+    load_heating, cpu_seed, _ = seed_run(folder, vlock)
     print(f"seed_cpu_s = {cpu_seed:.0f}")
     params = {"phase_step": f"{PHASE_STEP:.4e}", "t_switch": f"{(STEP_EDGE - 0.2) * REF_PERIOD:.6e}",
               "stop": f"{FULL_STOP:.6e}", "max_step": f"{TEN_MAX_STEP:.3e}", "load_selft": 0,

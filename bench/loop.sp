@@ -94,8 +94,8 @@ cphase phase 0 1n
 bdiv div_model 0 v = {vdd}*(0.5 + 0.5*tanh(70*sin(2*pi*v(phase))))
 rdiv div_model div 200
 
-* logic held at its preset state by the deck, with the trim its search would pick on the characterised
-* oscillator and the band nearest n = 30 at that trim, p = 7 for n = 30, gate closed. preset stays on for the
+* logic held at its preset state by the deck, with the trim its search picks in the model and the band
+* nearest n = 30 at that trim, p = 7 for n = 30, gate closed. preset stays on for the
 * logic's 10 cycles from the operating point, then preset falls and pump_en rises on the same reference edge.
 vband0 band0 0 {vdd*band_b0}
 vband1 band1 0 {vdd*band_b1}

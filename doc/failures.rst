@@ -584,10 +584,12 @@ Supply ramp stops at the bias start
   with a 10 ps step on an npn13G2v of the outbuf, with self-heating on or off and with gear, and at slow
   the ring started only about 130 ns into the ramp because the bias's start-up current slews about
   3 pF of mirror gates. A 5 ps step ran through at fast but cost 1026 CPU s with the runs that stopped.
-  The seed run now ramps at the typical corner for every corner and kicks the ring every 10 ns, so it
-  runs by about 70 ns, and each corner's runs start from it. A seed taken before the ring ran left the
-  ring's swing loop with its loads off, and the ring then took about 20 ns to come down to full
-  frequency.
+  With the slow and fast corners' own codes a ramp at the typical corner stopped too (at 79 and 93 ns),
+  and so did one that kicked the ring every 10 ns to start it sooner. The seed run now ramps at the
+  typical corner with its codes (trim 7, band 13) for every corner, and the ring runs from about 95 ns.
+  A seed taken before the ring ran left the ring's swing loop with its loads off, and the ring then took
+  about 20 ns to come down to full frequency, which pushed the second divided edge of the slow alignment
+  run out of its 20 ns; the reference now follows the first divided edge after the gate opens.
 
 Ten-cycle runs at a 10 ps step
   From the held start a 10 ps step stops ngspice 29 ns into the main run on the bias block's start-up
@@ -601,6 +603,6 @@ Settling run at slow not settled after 1 us
   (0.5 us), and the phase error with it. The same mismatch made the model's step run start from another
   trim, so the model error read 528.8%. Fix: the preset codes are the trim that the logic's search picks
   in the model (with the start phase of the model's step run) and the band nearest N at V_mid at that
-  trim, and the settling run lasts one and a half times the model's own settling of the same step (1 to
-  3 us after it). At slow it then settled in 710 ns with a model error of 18.6% (settling run by hand at
+  trim, and the settling run lasts as long as the model's own settling of the same step (1 to 3 us after
+  it). At slow it then settled in 710 ns with a model error of 18.6% (settling run by hand at
   slow, 1 us after the step, before the length rule).

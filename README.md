@@ -70,34 +70,30 @@ at tt, slow and fast, and each loop figure names its run.
 The settling run (`bench/loop.sp`) keeps the bias, reference buffer, PFD, pump, filter, TCC and V_mid
 buffer as transistors. The oscillator (V-to-I, band bank and ring) and the divider chain are a
 behavioural phase integrator whose frequency law is fitted at that corner by the same characterisation
-as the model bench. The deck holds the logic's outputs at the preset state with the trim and band that
-the logic's own search rule picks from the fit, presets the filter and TCC nodes through the V_mid
-buffer for 10 reference cycles (no `.ic` on those nodes), raises pump_en, and moves the reference by
-1 ns five cycles later. The loop counts as settled when the phase error at the PFD stays within 50 ps of
-its final value with no cycle slip for the last 20 reference cycles. It gives the static phase error and
-the response that the model is compared with (model_error_pct, the largest difference as a share of the
-step).
+as the model bench. The deck holds the logic's outputs at the preset state: the trim that the logic's own
+search picks in the model at that corner and the band nearest N = 30 at V_mid at that trim. It presets
+the filter and TCC nodes through the V_mid buffer for 10 reference cycles (no `.ic` on those nodes),
+raises pump_en, and moves the reference by 1 ns six cycles later. The run lasts as long as the model
+takes to settle the same step from the same start (1 to 3 us after the step). The loop counts as
+settled when the phase error at the PFD stays within 50 ps of its final value with no cycle slip for the
+last 20 reference cycles. It gives the static phase error and the response that the model is compared
+with (model_error_pct, the largest difference as a share of the step).
 
 The ten-cycle run (`bench/loop_ten.sp`) is the whole transistor deck at N = 30, started in lock with the
-gate open. The deck holds the logic's outputs at the lock state (band, trim and P from the settling run,
-pump on, gate open from 8 ns). A 15 ns run with self-heating on gives each HBT's mean temperature rise,
-and the ten-cycle run then runs with self-heating off and that rise as each device's dtemp, because the
-deck does not survive the open gate otherwise (see doc/failures.rst). A short alignment run with the pump
-off finds the lock point, and the reference then starts with the divided clock 300 ps ahead. The run
-must show 30 ring cycles per divided cycle and a correction of the right sign, and gives the spur at
-clk_out (a bound where the spur is below the run's floor), the power, runt pulses and the largest HBT
-Vce. locked is 1 only when both runs pass.
-
-In that run the ten-cycle deck found no operating point at tt and fast, with node shunts of 1e8 to
-1e11 Ohm, so the loop bench stopped there and its figures at those corners are not taken. The same
-function ran through at tt and slow with the ring's earlier loads, and swapping blocks one at a time
-points at the ring's longer loads tipping a marginal operating point (doc/failures.rst). At
-slow the ten-cycle run passed (30 ring cycles per divided cycle, the error moved from -320 to -133 ps),
-but the settling run from the preset codes had not settled after 1 us. These items stand in
-`signoff/pending`.
+gate open. The whole deck has no operating point of its own in ngspice (doc/failures.rst), so a seed run
+first ramps the supplies from zero through the bias start at the typical corner and with the typical
+corner's codes, with self-heating on, until the ring runs. Every later run holds the ring, divider, retime and outbuf nodes at the seed run's
+last values while it finds its operating point at its own corner, and releases them at its start; it
+runs with self-heating off and each HBT's temperature rise from the seed run as its dtemp. The deck holds
+the logic's outputs at the lock state (band, trim and P from the settling run, pump on, gate open from
+8 ns). A short alignment run with the pump off finds the lock point and the first divided edge after the
+gate opens, and the reference then starts with the divided clock 300 ps ahead of it. The run must show 30 ring cycles per divided cycle and a correction of the
+right sign, and gives the spur at clk_out (a bound where the spur is below the run's floor), the power,
+runt pulses and the largest HBT Vce. locked is 1 only when both runs pass.
 
 `make loop-full CORNER=tt` runs the whole transistor deck (`bench/loop_full.sp`) with the logic from
-reset, outside CI. It has not yet been run to its end.
+reset, outside CI, from the same seed run. It has not been run: at about 5 CPU s a simulated ns its 3 us
+take some 4 CPU hours at one corner.
 
 ![lock transient](doc/lock_transient.png)
 
@@ -143,8 +139,9 @@ Verilator, Icarus Verilog, Yosys, and Python 3 with the packages in `requirement
 | `make vco`, `make pump`, `make preset`, `make powerup` | one block bench at tt (`CORNER=slow` or `fast` for the others) | 1 to 8 minutes |
 | `make model CORNER=slow` | characterisation, fit, the model's rows and the noise budget | about 8 minutes |
 | `make loop` | the loop bench at tt: fits, settling run and ten-cycle run | about 30 to 40 minutes |
-| `make loop-full CORNER=tt` | the whole transistor loop from reset through lock, outside CI | hours |
+| `make loop-full CORNER=tt` | the whole transistor loop from reset through lock, outside CI | about 4 hours |
 | `make noise` | the noise budget by hand at slow, and its plot | about 3 minutes |
+| `make crossings` | every block bench at the four crossing corners (doc/crossings.rst), outside CI | about 45 minutes |
 | `make test` | builds the logic, runs the Python tests, runs `signoff run signoff/pll.toml` whole and prints `signoff/pending`; `.ci/run` calls it | about 35 minutes on 8 cores |
 
 ## Layout
@@ -152,10 +149,10 @@ Verilator, Icarus Verilog, Yosys, and Python 3 with the packages in `requirement
 | folder | contents |
 |---|---|
 | analog/ | one subcircuit a file; `divchain.sp` and `pll.sp` are the levels above the leaf blocks |
-| bench/ | ngspice decks of the block benches and the loop, the model bench with its characterisation decks (`char/`), the noise budget with its decks (`noise/`), the tuning-curve plot script |
+| bench/ | ngspice decks of the block benches and the loop, the model bench with its characterisation decks (`char/`), the noise budget with its decks (`noise/`), the crossing runs (`crossings.py`, `crossings.toml`), the tuning-curve plot script |
 | rtl/ | the control logic and its d_cosim wrapper |
 | model/ | the real-number model and its runner |
 | measure/ | edge, phase, lock, spur, power and HBT measurements on ngspice raw files |
 | tests/ | tests of the measurements, the fits, the model runner and the noise budget, the logic's reset test and bench; tests/cases holds their inputs, tests/faults the planted faults |
-| doc/ | blocks and ports, loop values, logic, design review, design failures, plots |
+| doc/ | blocks and ports, loop values, logic, design review, design failures, crossing runs, plots |
 | signoff/ | the configuration, the locked limits (equal copies of the project's locked files) and the pending list |
