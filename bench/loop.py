@@ -52,7 +52,7 @@ OFFSET = 300e-12             # divided clock leads the reference by this much at
 GATE_OPEN = 8e-9             # the ring has full swing by then
 # the seed run ramps the supplies over 20 ns, the bias starts some 40 ns later at tt and the ring some 35 ns
 # after that; a kick every 10 ns, to start it sooner, stopped ngspice
-SEED_RUN = 110e-9
+SEED_RUN = 120e-9
 SEED_RAMP = 20e-9
 SEED_MAX_STEP = 10e-12
 SEED_SHUNT = "1e9"
@@ -61,6 +61,7 @@ SEED_SHUNT = "1e9"
 SEED_CODES = (7, 13)
 SEED_BLOCKS = ("xpll.xring.", "xpll.xdiv.", "xpll.xretime.", "xpll.xoutbuf.")
 ALIGN_RUN = 20e-9
+ALIGN_EDGE = 1               # first reference edge goes on this divided edge, the first regular one
 TEN_TAIL = 0.7               # cycles kept after the tenth reference edge, past the half cycle the count looks at
 # a 10 ps step stops ngspice about 20 ns into the isothermal runs, on the bias block's start-up npn, and gear
 # runs the ring 1% slow, so they take 5 ps
@@ -556,11 +557,10 @@ def ten_cycle_run(folder, model, volts, trim, band):
     print(f"note: ten-cycle alignment run took {cpu:.0f} CPU s")
     f_align = ring_frequency(data, GATE_OPEN)
     div = rising(data, "v(xpll.div)", level)
-    div = div[div > GATE_OPEN]
-    if div.size == 0:
-        fail("no divided edge after the gate opened in the alignment run")
+    if div.size <= ALIGN_EDGE:
+        fail("too few divided edges in the alignment run")
     ref_delay = reference_delay(data, level, 1e-9)
-    div_edge = div[0]
+    div_edge = div[ALIGN_EDGE]
 
     # a ring still off target is moved onto it, and instead of a second alignment run the divided edge is
     # scaled in time from the ring's start, because the ring runs freely at one frequency until then

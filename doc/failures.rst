@@ -588,8 +588,12 @@ Supply ramp stops at the bias start
   and so did one that kicked the ring every 10 ns to start it sooner. The seed run now ramps at the
   typical corner with its codes (trim 7, band 13) for every corner, and the ring runs from about 95 ns.
   A seed taken before the ring ran left the ring's swing loop with its loads off, and the ring then took
-  about 20 ns to come down to full frequency, which pushed the second divided edge of the slow alignment
-  run out of its 20 ns; the reference now follows the first divided edge after the gate opens.
+  about 20 ns to come down to full frequency. Not mended at slow and fast: from the typical seed the ring
+  there starts slowly (670 ps periods at slow, settling near 338 ps after about 8 ns), so the slow
+  alignment run's second divided edge falls beyond its 20 ns. Taking the first divided edge after the
+  gate opens instead, with a 110 ns seed, made the alignment runs measure the ring before it had settled
+  (2.851 GHz at slow, 3.0326 GHz at tt); the main runs then drifted by 1 to 4% and failed at tt and slow,
+  so that change was taken back. A longer alignment run does not fit the loop bench's 30 CPU minutes.
 
 Ten-cycle runs at a 10 ps step
   From the held start a 10 ps step stops ngspice 29 ns into the main run on the bias block's start-up

@@ -86,8 +86,8 @@ corner's codes, with self-heating on, until the ring runs. Every later run holds
 last values while it finds its operating point at its own corner, and releases them at its start; it
 runs with self-heating off and each HBT's temperature rise from the seed run as its dtemp. The deck holds
 the logic's outputs at the lock state (band, trim and P from the settling run, pump on, gate open from
-8 ns). A short alignment run with the pump off finds the lock point and the first divided edge after the
-gate opens, and the reference then starts with the divided clock 300 ps ahead of it. The run must show 30 ring cycles per divided cycle and a correction of the
+8 ns). A short alignment run with the pump off finds the lock point and the second divided edge, and the
+reference then starts with the divided clock 300 ps ahead of it. The run must show 30 ring cycles per divided cycle and a correction of the
 right sign, and gives the spur at clk_out (a bound where the spur is below the run's floor), the power,
 runt pulses and the largest HBT Vce. locked is 1 only when both runs pass.
 
