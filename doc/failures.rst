@@ -610,3 +610,19 @@ Settling run at slow not settled after 1 us
   trim, and the settling run lasts as long as the model's own settling of the same step (1 to 3 us after
   it). At slow it then settled in 710 ns with a model error of 18.6% (settling run by hand at
   slow, 1 us after the step, before the length rule).
+
+Ten-cycle run at fast drifts after the seeded start
+  In the CI run at commit 08eb79f the fast ten-cycle run counted 30 ring cycles in every divided cycle,
+  but its divided periods grew to 10.06 to 10.15 ns after the alignment run had put the ring at
+  2.9990 GHz, and the error grew from -275 to +773 ps while vctrl rose 17 mV. The ring and its swing
+  loop are held at values from the typical corner's seed run, and each HBT's dtemp is the typical
+  corner's heating, so the ring is still settling at fast when the alignment run measures it. Not
+  mended: a longer alignment run, or a seed at the fast corner (which stopped ngspice at a 10 ps step),
+  does not fit the loop bench's 30 CPU minutes, which the fast run already exceeds (2099 CPU s).
+
+Model against the settling run at tt and fast
+  The settling run's step comes six cycles after pump_en rises, while the transistor loop is still
+  pulling in a lock point 16 to 30 mV from V_mid, and the model's first cycles after the release differ
+  from the transistors' (tt: -2304 against -1863 ps at the stepped edge). The largest difference is at
+  the stepped edge itself: 44.1% at tt and 56.1% at fast, 18.6% at slow, where the lock point is 10 mV
+  from V_mid. Not mended.

@@ -24,8 +24,9 @@ search at every start, and a V_mid buffer presets the filter and TCC nodes befor
 ## Results
 
 Every row of the specification at each corner, with its limit, the figure, its source and the run that
-made it. Every figure comes from the whole `.ci/run` made on a clean clone of the tree that holds this
-table (`signoff run signoff/pll.toml`, ngspice 45, 8 cores). Nothing is drawn or extracted yet, so no
+made it. Every figure comes from the whole `.ci/run` made on a clean clone at commit 08eb79f
+(`signoff run signoff/pll.toml`, ngspice 45, 8 cores, 42.7 minutes); the commits after it changed only
+documents and the reasons in `signoff/pending`. Nothing is drawn or extracted yet, so no
 figure is marked extracted. Schematic figures come
 from transistors with junction areas and estimated wire loads, model figures from the real-number model
 fitted at that corner, and the loop figures from the two runs described below. Run names are sign-off
@@ -37,18 +38,18 @@ benches, run as `signoff sim signoff/pll.toml BENCH --corner CORNER` (`make BENC
 | 1. range, band 15 at 0.85 V (GHz) | at least 3.0 | 3.495 | 3.522 | 3.486 | schematic | vco |
 | 1. band overlap (%) | at least 10 | 18.9 | 14.5 | 16.6 | schematic | vco |
 | 2. static phase error, pump bench (ps) | at most 100 | 78.1, worst of 10 mismatch samples (nominal 12.7) | 15.9, nominal | 21.1, nominal | schematic | pump |
-| 2. static phase error, closed loop (ps) | at most 100 | not taken (38.9 in the settling run, bench stopped later) | 220.6, not settled | not taken (39.1 in the settling run) | schematic and behavioural oscillator | loop, settling run |
-| 3. reference spur at clk_out (dBc) | at most -32 | not measured | -61.1 | not measured | schematic | loop, ten-cycle run |
+| 2. static phase error, closed loop (ps) | at most 100 | 38.9 | not taken (69.5 in the settling run, bench stopped later) | 39.1 | schematic and behavioural oscillator | loop, settling run |
+| 3. reference spur at clk_out (dBc) | at most -32 | -67.5 | not measured | -45.5, a bound | schematic | loop, ten-cycle run |
 | 4. bandwidth, least and largest over every N (MHz) | 2.5 to 6 | 3.679 to 3.976 | 3.131 to 3.483 | 3.940 to 4.245 | model | model |
 | 4. peaking, largest over every N (dB) | at most 1.5 | 0.955 | 0.904 | 1.050 | model | model |
 | 5. jitter, 10 kHz to 50 MHz (ps rms) | at most 7 | | 29.8, an estimate | | model | model (noise budget) |
 | 6. settling after any change of N (us) | at most 5 | 3.495 | 4.035 | 2.995 | model | model |
-| 7. power at 3.0 GHz (mW) | at most 45 | not measured | (35.65) | | schematic | loop, ten-cycle run |
-| lock on transistors, typical | 1 | not measured | | | schematic | loop, both runs |
-| lock on transistors, every corner | 1 | not measured | 0 (settling run not settled, ten-cycle run passed) | not measured | schematic | loop, both runs |
-| model against transistors (%) | at most 20 | not taken (44.1 before the bench stopped) | 528.8 | not taken (56.1) | model and schematic | loop, settling run |
+| 7. power at 3.0 GHz (mW) | at most 45 | 36.88 | | (40.04) | schematic | loop, ten-cycle run |
+| lock on transistors, typical | 1 | 1 | | | schematic | loop, both runs |
+| lock on transistors, every corner | 1 | 1 | not measured (settling run settled, ten-cycle run stopped in its alignment run) | 0 (settling run settled, ten-cycle error grew from -275 to +773 ps) | schematic | loop, both runs |
+| model against transistors (%) | at most 20 | 44.1 | not taken (18.6 before the bench stopped) | 56.1 | model and schematic | loop, settling run |
 | HBT Vce, ring and band bank (V) | at most 1.6 | 1.057 | 0.941 | 1.149 | schematic | vco |
-| HBT Vce, loop (V) | at most 1.6 | not measured | 1.101 (npn13G2v 1.582) | not measured | schematic | loop, ten-cycle run |
+| HBT Vce, loop (V) | at most 1.6 | 1.170 (npn13G2v 1.768) | not measured | 1.334 (npn13G2v 1.893) | schematic | loop, ten-cycle run |
 | logic bench failures, cases, reset unknowns | 0, at least 6, 0 | 0, 24, 0 | | | logic | logic |
 | flow violations and slack | 0, at least 0 | not built | | | logic | flow |
 | own: preset to 5 mV of V_mid (ns) | at most 100 | 40.5 | 70.5 | 25.6 | schematic | preset |
@@ -87,9 +88,19 @@ last values while it finds its operating point at its own corner, and releases t
 runs with self-heating off and each HBT's temperature rise from the seed run as its dtemp. The deck holds
 the logic's outputs at the lock state (band, trim and P from the settling run, pump on, gate open from
 8 ns). A short alignment run with the pump off finds the lock point and the second divided edge, and the
-reference then starts with the divided clock 300 ps ahead of it. The run must show 30 ring cycles per divided cycle and a correction of the
-right sign, and gives the spur at clk_out (a bound where the spur is below the run's floor), the power,
-runt pulses and the largest HBT Vce. locked is 1 only when both runs pass.
+reference then starts with the divided clock 300 ps ahead of it. The run must show 30 ring cycles per
+divided cycle and a correction of the right sign, and gives the spur at clk_out (a bound where the spur
+is below the run's floor), the power, runt pulses and the largest HBT Vce. locked is 1 only when both
+runs pass.
+
+At tt both runs pass: 30 ring cycles in every divided cycle, and the error moves from -295 to -8 ps
+over the ten cycles. At slow and fast the ten-cycle run does not lock yet. From the typical seed the
+ring at slow starts slowly, the second divided edge falls beyond the alignment run's 20 ns, and the loop
+bench stops, so its figures there are not taken (the settling run read 69.5 ps after 790 ns). At fast
+the ring drifts about 1% slow after the alignment (divided periods of 10.06 to 10.15 ns) and the error
+grows from -275 to +773 ps over the ten cycles. These items stand in `signoff/pending`. The loop bench
+took 1639 CPU s at tt, about 1020 at slow up to its stop and 2099 at fast, over the 30 CPU minutes that
+one bench run may take in CI.
 
 `make loop-full CORNER=tt` runs the whole transistor deck (`bench/loop_full.sp`) with the logic from
 reset, outside CI, from the same seed run. It has not been run: at about 5 CPU s a simulated ns its 3 us
@@ -97,8 +108,7 @@ take some 4 CPU hours at one corner.
 
 ![lock transient](doc/lock_transient.png)
 
-`doc/lock_transient.png` is made by `measure/plot.py` from a tt settling run of the loop bench made
-before the settling run started from preset codes (the logic then ran its own trim search first).
+`doc/lock_transient.png` is made by `measure/plot.py` in the loop bench's tt settling run of that CI run.
 `doc/vco_tuning.png` (all 16 bands at the trim each corner picks) is made by `bench/vco_plot.py` from the
 tables that the vco bench writes. `doc/phase_noise_slow.png` is made by `make noise`.
 
