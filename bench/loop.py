@@ -177,7 +177,7 @@ def setup_folder(name="loop", corner="tt"):
     return folder, cells
 
 
-def simulate(folder, deck, params, saves=(), raw_name=None, stop=None, shunts=None, give_up=True):
+def simulate(folder, deck, params, saves=(), raw_name=None, stop=None, shunts=None):
     """Run one bench deck in the folder with its parameters; returns the log, the raw data and the CPU time.
 
     The kit's HBT self-heating network makes the operating point hang on the shunt conductance of every node,
@@ -203,9 +203,6 @@ def simulate(folder, deck, params, saves=(), raw_name=None, stop=None, shunts=No
             break
         print(f"note: {deck} found no operating point with a {shunt} Ohm shunt")
     if status != 0 or re.search(r"^\s*error|simulation interrupted|timestep too small", text, re.I | re.M):
-        if not give_up:
-            shutil.copy(log_path, log_path.with_suffix(".stopped.log"))
-            return text, None, cpu
         fail(f"ngspice failed in {deck} (exit {status}); see {log_path}")
     data = None
     if raw_name:
@@ -254,7 +251,9 @@ def preset_codes(model, folder):
     try:
         runner.build()
         runner.write_parameter_text(model, run_dir / "codes_params.txt")
-        lines = ["case codes", f"write_n {N_DIVIDE}", f"start 1 {BAND}", "log 1", "wait_lock 10", "mark searched"]
+        # the step runs force their band the same way, so the trim search sees the same start
+        lines = ["case codes"] + runner.start_lines(N_DIVIDE)[:-1] + [f"start 1 {BAND}", "log 1", "wait_lock 10",
+                                                                     "mark searched"]
         result = runner.finish(runner.run_script(lines, run_dir, "codes", run_dir / "codes_params.txt", MODEL_SEED))
     except runner.ModelError as error:
         fail(f"the model's trim search failed: {error}")
@@ -500,7 +499,6 @@ def seed_run(folder, vlock):
     (seed_folder / "cells.spice").write_text(deck_text)
     (seed_folder / "loop_seed.spice").write_text("")
     shutil.copy(folder / ".spiceinit", seed_folder / ".spiceinit")
-    (folder / "loop_seed.spice").write_text("")
 
     params = ten_params(vlock, 2 * SEED_RUN, 2 * SEED_RUN, SEED_RUN, (0.0, 0.0), *SEED_CODES)
     params.update({"gate_open": f"{2 * SEED_RUN:.3e}", "max_step": f"{SEED_MAX_STEP:.3e}", "supply_start": 0,

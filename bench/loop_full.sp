@@ -57,10 +57,10 @@ rload_p vccl load_p 300
 rload_n vccl load_n 300
 iload load_e 0 1m
 
-* the ring starts from its balanced operating point, so one short current pulse kicks it off
 * ring, divider, retime and outbuf held at the seed run's values while the operating point is found
 .include loop_seed.spice
 
+* a short current pulse starts a ring held balanced
 ikick xpll.osc_p 0 pulse(0 300u 20p 20p 20p 100p)
 
 .include loop_saves.spice

@@ -18,7 +18,7 @@ xpll ref_in clk_out_p clk_out_n band0 band1 band2 band3 trim0 trim1 trim2 trim3 
 + out_en clear ref_logic div_logic phase_ok_logic vdd vcc 0 pll
 
 * logic held at its lock state by the deck: band and trim of the settling run, P = 15, preset off (on in
-* the thermal run), pump and gate on later
+* the seed run), pump and gate on later
 vband0 band0 0 {vdd*band_b0}
 vband1 band1 0 {vdd*band_b1}
 vband2 band2 0 {vdd*band_b2}
