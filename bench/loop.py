@@ -51,21 +51,36 @@ TEN_CYCLES = 10
 OFFSET = 300e-12             # divided clock leads the reference by this much at the first edge
 GATE_OPEN = 8e-9             # the ring has full swing by then
 # the seed run ramps the supplies over 20 ns, the bias starts some 40 ns later at tt and the ring some 35 ns
-# after that; a kick every 10 ns, to start it sooner, stopped ngspice
+# after that; a kick every 10 ns, to start it sooner, stopped ngspice, and so did a 20 ps step (at 63 ns)
 SEED_RUN = 120e-9
 SEED_RAMP = 20e-9
-SEED_MAX_STEP = 10e-12
+SEED_STEPS = (10e-12, 8e-12)
 SEED_SHUNT = "1e9"
 # trim and band of the seed run at every corner, the typical corner's own codes; with the slow and fast
 # corners' codes the ramp stopped ngspice at 79 and 93 ns
 SEED_CODES = (7, 13)
 SEED_BLOCKS = ("xpll.xring.", "xpll.xdiv.", "xpll.xretime.", "xpll.xoutbuf.")
-ALIGN_RUN = 20e-9
-ALIGN_EDGE = 1               # first reference edge goes on this divided edge, the first regular one
+# the ring's swing loop is a dc loop that the corner's own operating point sets; held at the typical seed's
+# values it started the ring at 670 ps periods at slow
+SEED_RELEASED = ("xpll.xring.vg", "xpll.xring.xcg.1", "xpll.xring.ad", "xpll.xring.atail", "xpll.xring.vref",
+                 "xpll.xring.vrep", "xpll.xring.rcm")
+# the corner run starts from the seed at the bench's corner and codes, gate opening at GATE_OPEN, reference
+# from 1 ns and low again at its end; the steady run follows at the corrected vctrl with the gate open. The
+# bank's mirror gates and the swing loop settle over some 20 ns after the ring starts (the tuning path's
+# 9 MHz pole), so each later run starts from every node of the run before it
+CORNER_RUN = 28e-9
+STEADY_RUN = 40e-9
+MEASURE_WINDOW = 10e-9       # the ring's frequency is taken over the last 10 ns of a run
+RUNT_FROM = 1e-9             # the main run's output is judged from here, after the release of its held nodes
+MAIN_LEAD = 2e-9             # first divided edge of the main run that takes a reference edge, at least this late
+# nodes that each later run finds at its operating point: the filter, tcc and pump, which start at vlock
+HOLD_FREE = ("xpll.vctrl", "xpll.cz", "xpll.xfilter.", "xpll.xtcc.", "xpll.xpump.")
+LOAD_NODES = ("clk_out_p", "clk_out_n", "load_p", "load_n", "load_e")
 TEN_TAIL = 0.7               # cycles kept after the tenth reference edge, past the half cycle the count looks at
-# a 10 ps step stops ngspice about 20 ns into the isothermal runs, on the bias block's start-up npn, and gear
-# runs the ring 1% slow, so they take 5 ps
-TEN_MAX_STEP = 5e-12
+# the runs after the seed take one step, so the frequency each one measures holds for the next; the ring runs
+# 0.2% slower at 10 ps than at 5 ps. At tt a 10 ps step stops ngspice about 20 ns into the corner run, on the
+# saturated start-up npn of the bias block, and 8 ps goes through, so a stop makes them again at the next step
+TEN_STEPS = (10e-12, 8e-12)
 FREQUENCY_TOLERANCE = 1.5e-3
 F_TARGET = N_DIVIDE / REF_PERIOD
 
@@ -95,6 +110,7 @@ HEADER = """\
 
 # whole transistor loop outside CI
 FULL_STOP = 3.0e-6
+FULL_MAX_STEP = 5e-12
 FULL_SAVES = ["v(xpll.ref)", "v(xpll.div)", "v(xpll.vctrl)", "v(xpll.cz)", "v(xpll.osc_p)", "v(xpll.osc_n)",
               "v(clk_out_p)", "v(clk_out_n)", "v(pump_en)", "v(preset)", "v(lock)", "v(out_en)", "v(cal_failed)",
               "v(trim0)", "v(trim1)", "v(trim2)", "v(trim3)", "i(vvdd)", "i(vvcc)"]
@@ -177,11 +193,20 @@ def setup_folder(name="loop", corner="tt"):
     return folder, cells
 
 
-def simulate(folder, deck, params, saves=(), raw_name=None, stop=None, shunts=None):
+class StepStop(Exception):
+    """ngspice stopped with "timestep too small" in a run that may be made again at another step."""
+
+    def __init__(self, message, cpu):
+        super().__init__(message)
+        self.cpu = cpu
+
+
+def simulate(folder, deck, params, saves=(), raw_name=None, stop=None, shunts=None, step_stop_ok=False):
     """Run one bench deck in the folder with its parameters; returns the log, the raw data and the CPU time.
 
     The kit's HBT self-heating network makes the operating point hang on the shunt conductance of every node,
-    so a run whose operating point fails is made again with the next shunt.
+    so a run whose operating point fails is made again with the next shunt. With step_stop_ok, a run that
+    stops with "timestep too small" raises StepStop instead of failing the bench.
     """
     shutil.copy(ROOT / "bench" / deck, folder / deck)
     (folder / "loop_saves.spice").write_text(
@@ -202,7 +227,10 @@ def simulate(folder, deck, params, saves=(), raw_name=None, stop=None, shunts=No
         if not OP_FAILED.search(text):
             break
         print(f"note: {deck} found no operating point with a {shunt} Ohm shunt")
-    if status != 0 or re.search(r"^\s*error|simulation interrupted|timestep too small", text, re.I | re.M):
+    step_stop = re.search(r"timestep too small[^\n]*", text, re.I)
+    if step_stop and step_stop_ok:
+        raise StepStop(f"{step_stop.group(0).strip()} in {deck}", cpu)
+    if status != 0 or step_stop or re.search(r"^\s*error|simulation interrupted", text, re.I | re.M):
         fail(f"ngspice failed in {deck} (exit {status}); see {log_path}")
     data = None
     if raw_name:
@@ -449,8 +477,9 @@ def code_bits(name, code):
 
 def ten_params(vlock, first_ref, pump_on, stop, load_heating=None, trim=TRIM, band=BAND):
     params = {"vlock": f"{vlock:.5f}", "first_ref": f"{first_ref:.6e}", "pump_on": f"{pump_on:.6e}",
-              "gate_open": f"{GATE_OPEN:.3e}", "stop": f"{stop:.6e}", "max_step": f"{TEN_MAX_STEP:.3e}",
-              "supply_start": 1, "ramp": "1e-12", "kick": "300e-6", "keep_from": 0, "preset_on": 0}
+              "gate_open": f"{GATE_OPEN:.3e}", "stop": f"{stop:.6e}", "max_step": f"{TEN_STEPS[0]:.3e}",
+              "supply_start": 1, "ramp": "1e-12", "keep_from": 0, "preset_on": 0,
+              "gate_start": 0}
     params.update({**code_bits("trim", trim), **code_bits("band", band)})
     if load_heating is None:
         params.update({"load_selft": 1, "load_dtemp_p": 0, "load_dtemp_n": 0})
@@ -474,16 +503,37 @@ TEN_SAVES = ["v(xpll.ref)", "v(xpll.div)", "v(xpll.vctrl)", "v(xpll.cz)", "v(xpl
              "v(clk_out_p)", "v(clk_out_n)", "v(xpll.up)", "v(xpll.dn)", "v(pump_en)", "i(vvdd)", "i(vvcc)"]
 
 
-def seed_run(folder, vlock):
+def with_v(data):
+    """A node saved with .save all may come without v()."""
+    return {name if name == "time" or "(" in name else f"v({name})": values for name, values in data.items()}
+
+
+def hold_file(folder, data, blocks, released=()):
+    """Write loop_seed.spice: every node under the blocks held at its last value in the run's data, except
+    the released ones, device-internal nodes and thermal nodes. Returns the number of nodes held."""
+    lines = []
+    for name in sorted(data):
+        if not name.startswith("v("):
+            continue
+        node = name[2:-1]
+        if "#" in node or "(" in node or node.endswith(".t") or node in released:
+            continue
+        if node.startswith(blocks) and not node.startswith(HOLD_FREE):
+            lines.append(f".ic v({node})={float(data[name][-1]):.6g}")
+    (folder / "loop_seed.spice").write_text("\n".join(lines) + "\n")
+    return len(lines)
+
+
+def seed_run(folder):
     """Supplies ramped from zero with self-heating on, filter preset, gate closed and pump off, at the typical
     corner, until the ring runs.
 
     The whole deck finds no operating point of its own, so its last values of the ring, divider, retime and
-    outbuf nodes become the initial conditions that every later run at the bench's corner holds while it finds
+    outbuf nodes become the initial conditions that the corner run at the bench's corner holds while it finds
     its operating point and releases at its start, and each HBT's heating there sets its dtemp in the
-    isothermal cells of those runs. The typical corner and its codes serve every corner, because at fast the
-    ramp stops ngspice as the bias starts and at slow the ring starts some 60 ns later. Returns the load pair's
-    heating, the CPU time and the deck texts.
+    isothermal cells of the later runs. The typical corner and its codes serve every corner, because at fast
+    the ramp stops ngspice as the bias starts and at slow the ring starts some 60 ns later, so the seed run is
+    the same at every corner. Returns the load pair's heating, the CPU time and the deck texts.
     """
     deck_text = (folder / "cells.spice").read_text()
     texts = [("cells.spice", deck_text), ("loop_ten.sp", (ROOT / "bench" / "loop_ten.sp").read_text())]
@@ -500,13 +550,25 @@ def seed_run(folder, vlock):
     (seed_folder / "loop_seed.spice").write_text("")
     shutil.copy(folder / ".spiceinit", seed_folder / ".spiceinit")
 
-    params = ten_params(vlock, 2 * SEED_RUN, 2 * SEED_RUN, SEED_RUN, (0.0, 0.0), *SEED_CODES)
-    params.update({"gate_open": f"{2 * SEED_RUN:.3e}", "max_step": f"{SEED_MAX_STEP:.3e}", "supply_start": 0,
-                   "ramp": f"{SEED_RAMP:.3e}", "preset_on": 1, "kick": 0,
-                   "keep_from": f"{SEED_RUN - 20e-12:.6e}"})
-    _, data, cpu = simulate(seed_folder, "loop_ten.sp", params, ["all"], "ten.raw", SEED_RUN, [SEED_SHUNT])
-    # a node saved with .save all may come without v()
-    data = {name if name == "time" or "(" in name else f"v({name})": values for name, values in data.items()}
+    # every node starts at 0 V with the supplies, the filter nodes too
+    params = ten_params(0.0, 2 * SEED_RUN, 2 * SEED_RUN, SEED_RUN, (0.0, 0.0), *SEED_CODES)
+    params.update({"gate_open": f"{2 * SEED_RUN:.3e}", "supply_start": 0, "ramp": f"{SEED_RAMP:.3e}",
+                   "preset_on": 1, "keep_from": f"{SEED_RUN - 20e-12:.6e}"})
+    cpu = 0.0
+    for step in SEED_STEPS:
+        try:
+            _, data, spent = simulate(seed_folder, "loop_ten.sp", {**params, "max_step": f"{step:.3e}"}, ["all"],
+                                      "ten.raw", SEED_RUN, [SEED_SHUNT], step_stop_ok=True)
+        except StepStop as stopped:
+            cpu += stopped.cpu
+            print(f"note: {stopped} in the seed run at a {step * 1e12:.0f} ps step, so it is made again at the "
+                  f"next step")
+            continue
+        cpu += spent
+        break
+    else:
+        fail(f"the seed run stopped ngspice at every step of {SEED_STEPS}")
+    data = with_v(data)
 
     def last(node):
         if f"v({node})" not in data:
@@ -526,55 +588,94 @@ def seed_run(folder, vlock):
     (folder / "cells_heating.json").write_text(json.dumps({f"{p}.{c}": v for (p, c), v in heating.items()}))
     (folder / "cells.spice").write_text(isothermal_cells(deck_text, heating))
 
-    seeds = []
-    for name in sorted(data):
-        node = name[2:-1]
-        if not name.startswith("v(") or "#" in node or "(" in node or node.endswith(".t"):
-            continue
-        if node.startswith(SEED_BLOCKS):
-            seeds.append(f".ic v({node})={float(data[name][-1]):.6g}")
-    if len(seeds) < 100:
-        fail(f"only {len(seeds)} seed nodes found in the seed run")
-    (folder / "loop_seed.spice").write_text("\n".join(seeds) + "\n")
-    print(f"note: {len(seeds)} nodes of the ring, divider, retime and outbuf are held at the seed run's last "
-          f"values while each later run finds its operating point")
+    held = hold_file(folder, data, SEED_BLOCKS, SEED_RELEASED)
+    if held < 100:
+        fail(f"only {held} seed nodes found in the seed run")
+    print(f"note: {held} nodes of the ring, divider, retime and outbuf are held at the seed run's last values while "
+          f"the corner run finds its operating point (the ring's swing loop is left to it)")
     # the tile's clock buffer pair stopped ngspice in ramps at fast with self-heating on, so it stays at ambient
     return (0.0, 0.0), cpu, texts
 
 
+def ten_run(folder, params, saves, stop, what, step):
+    """One isothermal ten-cycle run at the given step; a run that keeps every node keeps only its last
+    MEASURE_WINDOW and a little more."""
+    params = {**params, "max_step": f"{step:.3e}"}
+    if saves == ["all"]:
+        params["keep_from"] = f"{stop - MEASURE_WINDOW - 1e-9:.6e}"
+    _, data, cpu = simulate(folder, "loop_ten.sp", params, saves, "ten.raw", stop, ISOTHERMAL_SHUNTS,
+                            step_stop_ok=True)
+    print(f"note: ten-cycle {what} run took {cpu:.0f} CPU s")
+    return with_v(data), cpu
+
+
 def ten_cycle_run(folder, model, volts, trim, band):
     level = volts["vdd"] / 2
-    vlock = volts["vmid"] + np.log(F_TARGET / model_frequency(model, volts["vmid"], trim, band)) / model_gain(model)
-    load_heating, cpu_total, texts = seed_run(folder, vlock)
-    print(f"note: ten-cycle seed run took {cpu_total:.0f} CPU s")
+    gain = model_gain(model)
+    vlock = volts["vmid"] + np.log(F_TARGET / model_frequency(model, volts["vmid"], trim, band)) / gain
+    load_heating, cpu_seed, texts = seed_run(folder)
+    print(f"note: ten-cycle seed run took {cpu_seed:.0f} CPU s")
+    steps = list(TEN_STEPS)
+    spent = cpu_seed
 
-    # alignment run: divided edges and reference delay, pump off
-    params = ten_params(vlock, 1e-9, 2 * ALIGN_RUN, ALIGN_RUN, load_heating, trim, band)
-    _, data, cpu = simulate(folder, "loop_ten.sp", params, TEN_SAVES, "ten.raw", ALIGN_RUN, ISOTHERMAL_SHUNTS)
-    cpu_total += cpu
-    print(f"note: ten-cycle alignment run took {cpu:.0f} CPU s")
-    f_align = ring_frequency(data, GATE_OPEN)
-    div = rising(data, "v(xpll.div)", level)
-    if div.size <= ALIGN_EDGE:
-        fail("too few divided edges in the alignment run")
+    def run(params, saves, stop, what):
+        nonlocal spent
+        while steps:
+            try:
+                data, cpu = ten_run(folder, params, saves, stop, what, steps[0])
+            except StepStop as stopped:
+                spent += stopped.cpu
+                print(f"note: {stopped} at a {steps[0] * 1e12:.0f} ps step, so this run and every later one take "
+                      f"the next step")
+                steps.pop(0)
+                continue
+            spent += cpu
+            return data
+        fail(f"the ten-cycle {what} run stopped ngspice at every step of {TEN_STEPS}")
+
+    # corner run: from the seed at the bench's corner and codes, pump off, gate opening, reference from 1 ns
+    params = ten_params(vlock, 1e-9, 2 * CORNER_RUN, CORNER_RUN, load_heating, trim, band)
+    data = run(params, ["all"], CORNER_RUN, "corner")
     ref_delay = reference_delay(data, level, 1e-9)
-    div_edge = div[ALIGN_EDGE]
+    f_run = ring_frequency(data, CORNER_RUN - MEASURE_WINDOW)
+    stop = CORNER_RUN
+    print(f"note: ring at {f_run / 1e9:.4f} GHz at vctrl = {vlock:.4f} V over the corner run's last "
+          f"{MEASURE_WINDOW * 1e9:.0f} ns ({steps[0] * 1e12:.0f} ps step)")
+    held = hold_file(folder, data, ("xpll.",) + LOAD_NODES)
 
-    # a ring still off target is moved onto it, and instead of a second alignment run the divided edge is
-    # scaled in time from the ring's start, because the ring runs freely at one frequency until then
-    if abs(f_align / F_TARGET - 1) >= FREQUENCY_TOLERANCE:
-        osc = data["v(xpll.osc_p)"] - data["v(xpll.osc_n)"]
-        ring_start = edges.crossings(data["time"], osc, 0.0, "rise")[0]
-        print(f"note: ring at {f_align / 1e9:.4f} GHz at vctrl = {vlock:.4f} V in the alignment run, so vctrl is "
-              f"moved and the divided edge at {div_edge * 1e9:.3f} ns is scaled from the ring's start at "
-              f"{ring_start * 1e9:.3f} ns")
-        vlock += np.log(F_TARGET / f_align) / model_gain(model)
-        div_edge = ring_start + (div_edge - ring_start) * f_align / F_TARGET
+    # steady run: a ring off target is moved onto it and left to settle with the gate open and no reference
+    if abs(f_run / F_TARGET - 1) >= FREQUENCY_TOLERANCE:
+        vlock += np.log(F_TARGET / f_run) / gain
+        params = ten_params(vlock, 2 * STEADY_RUN, 2 * STEADY_RUN, STEADY_RUN, load_heating, trim, band)
+        params["gate_start"] = 1
+        data = run(params, ["all"], STEADY_RUN, "steady")
+        f_run = ring_frequency(data, STEADY_RUN - MEASURE_WINDOW)
+        stop = STEADY_RUN
+        print(f"note: ring at {f_run / 1e9:.4f} GHz at vctrl = {vlock:.4f} V over the steady run's last "
+              f"{MEASURE_WINDOW * 1e9:.0f} ns")
+        held = hold_file(folder, data, ("xpll.",) + LOAD_NODES)
+    print(f"note: the main run starts from {held} nodes held at the last run's end (filter, tcc and pump at "
+          f"their operating point with vctrl)")
+
+    # divided edges of the main run, which goes on from the last run's end; a ring still off target is moved
+    # once more and its edges scaled from the start
+    div = rising(data, "v(xpll.div)", level)
+    if div.size == 0:
+        fail("no divided edge in the last ten-cycle run's kept window")
+    scale = 1.0
+    if abs(f_run / F_TARGET - 1) >= FREQUENCY_TOLERANCE:
+        vlock += np.log(F_TARGET / f_run) / gain
+        scale = f_run / F_TARGET
+        print(f"note: the main run moves vctrl once more, to {vlock:.4f} V, and scales its divided edges by "
+              f"{scale:.5f}")
+    period = N_DIVIDE / f_run
+    expected = (div[-1] - stop + np.arange(1, 10) * period) * scale
+    div_edge = expected[np.flatnonzero(expected >= MAIN_LEAD)[0]]
     print("note: ten-cycle run, the deck holds the logic's outputs at the lock state (band, trim, P = 15, preset "
-          "off, gate open from 8 ns, pump_en from half a cycle after the first reference edge), and self-heating "
-          "is off with each HBT's dtemp from the seed run")
+          "off, gate open, pump_en from half a cycle after the first reference edge), and self-heating is off "
+          "with each HBT's dtemp from the seed run")
 
-    # main run: reference edges from the aligned divided edge plus the offset, pump on half a cycle later
+    # main run: reference edges from the expected divided edge plus the offset, pump on half a cycle later
     first_ref = div_edge + OFFSET - ref_delay
     pump_on = first_ref + REF_PERIOD / 2
     stop = first_ref + (TEN_CYCLES + TEN_TAIL) * REF_PERIOD
@@ -582,12 +683,11 @@ def ten_cycle_run(folder, model, volts, trim, band):
     hbt_rated = hbt.hbt_pairs(texts, "npn13G2v")
     saves = sorted(set(TEN_SAVES) | {f"v({n})" for _, c, e in hbt_plain + hbt_rated for n in (c, e) if n != "0"})
     params = ten_params(vlock, first_ref, pump_on, stop, load_heating, trim, band)
-    _, data, cpu = simulate(folder, "loop_ten.sp", params, saves, "ten.raw", stop, ISOTHERMAL_SHUNTS)
-    cpu_total += cpu
-    f_free = ring_frequency(data, GATE_OPEN, pump_on)
+    params["gate_start"] = 1
+    data = run(params, saves, stop, "main")
+    f_free = ring_frequency(data, RUNT_FROM, pump_on)
     print(f"note: ten-cycle run starts at vctrl = {vlock:.4f} V, ring at {f_free / 1e9:.4f} GHz with the pump off")
-    print(f"note: ten-cycle main run took {cpu:.0f} CPU s")
-    print(f"ten_cpu_s = {cpu_total:.0f}")
+    print(f"ten_cpu_s = {spent:.0f}")
     return judge_ten(data, first_ref, pump_on, volts, hbt_plain, hbt_rated)
 
 
@@ -598,11 +698,12 @@ def model_gain(model):
 
 
 def reference_delay(data, level, first_ref):
-    """Delay from the reference source's edge to the PFD's ref input."""
+    """Delay from the reference source's edge (mid-rise, 25 ps after its start) to the PFD's ref input, from
+    the first edge that the data keeps; under one reference period."""
     ref = rising(data, "v(xpll.ref)", level)
     if ref.size == 0:
-        fail("no reference edge reached the PFD in the alignment run")
-    return ref[0] - (first_ref + 25e-12)
+        fail("no reference edge reached the PFD in the corner run")
+    return (ref[0] - (first_ref + 25e-12)) % REF_PERIOD
 
 
 def judge_ten(data, first_ref, pump_on, volts, hbt_plain, hbt_rated):
@@ -657,7 +758,7 @@ def judge_ten(data, first_ref, pump_on, volts, hbt_plain, hbt_rated):
         print(f"ref_spur_dbc = {bound:.1f}")
     else:
         print(f"ref_spur_dbc = {measured:.1f}")
-    print(f"runt_pulses = {edges.runt_pulses(t, out, GATE_OPEN + 2e-9, t[-1])}")
+    print(f"runt_pulses = {edges.runt_pulses(t, out, RUNT_FROM, t[-1])}")
     watts = power.average_power(t, {volts["vdd"]: data["i(vvdd)"], volts["vcc"]: data["i(vvcc)"]}, start, end)
     print(f"power_mw = {watts * 1e3:.2f}")
 
@@ -703,12 +804,10 @@ def run_full(corner):
     volts = {"vdd": CORNERS[corner]["vdd"], "vcc": CORNERS[corner]["vcc"]}
     model = block_fits(folder, corner)
     trim, band = preset_codes(model, folder)
-    runner = runner_module()
-    vlock = runner.lock_vctrl(model, N_DIVIDE, trim, band)
-    load_heating, cpu_seed, _ = seed_run(folder, vlock)
+    load_heating, cpu_seed, _ = seed_run(folder)
     print(f"seed_cpu_s = {cpu_seed:.0f}")
     params = {"phase_step": f"{PHASE_STEP:.4e}", "t_switch": f"{(STEP_EDGE - 0.2) * REF_PERIOD:.6e}",
-              "stop": f"{FULL_STOP:.6e}", "max_step": f"{TEN_MAX_STEP:.3e}", "load_selft": 0,
+              "stop": f"{FULL_STOP:.6e}", "max_step": f"{FULL_MAX_STEP:.3e}", "load_selft": 0,
               "load_dtemp_p": f"{load_heating[0]:.2f}", "load_dtemp_n": f"{load_heating[1]:.2f}",
               **code_bits("band", band)}
     _, data, cpu = simulate(folder, "loop_full.sp", params, FULL_SAVES, "full.raw", FULL_STOP, ISOTHERMAL_SHUNTS)

@@ -1,7 +1,7 @@
 durabletileclock, ten reference cycles on the whole transistor deck from lock
 .include header.spice
 .include cells.spice
-* after the thermal run the script rewrites cells.spice with selft=0 and each hbt's own mean heating as dtemp,
+* after the seed run the script rewrites cells.spice with selft=0 and each hbt's own mean heating as dtemp,
 * because with self-heating on ngspice stops with "timestep too small" a few ns after the gate opens
 .include loop_params.spice
 
@@ -31,9 +31,10 @@ vp0 p0 0 {vdd}
 vp1 p1 0 {vdd}
 vp2 p2 0 {vdd}
 vpreset preset 0 {vdd*preset_on}
-* the gate opens once the ring has full swing, because the retime flop has no operating point with it open
-vout_en out_en 0 pwl(0 0 {gate_open} 0 {gate_open + 50p} {vdd})
-vclear clear 0 pwl(0 {vdd} {gate_open} {vdd} {gate_open + 50p} 0)
+* the gate opens once the ring has full swing, because the retime flop has no operating point with it open;
+* a run that starts from a state with the gate already open keeps it open (gate_start = 1)
+vout_en out_en 0 pwl(0 {vdd*gate_start} {gate_open} {vdd*gate_start} {gate_open + 50p} {vdd})
+vclear clear 0 pwl(0 {vdd*(1 - gate_start)} {gate_open} {vdd*(1 - gate_start)} {gate_open + 50p} 0)
 vpump_en pump_en 0 pwl(0 0 {pump_on} 0 {pump_on + 50p} {vdd})
 
 * logic inputs, each an adc bridge
@@ -51,15 +52,12 @@ rload_n vccl load_n 300
 iload load_e 0 pwl(0 {1m*supply_start} {ramp} 1m)
 
 * the whole deck has no operating point of its own (newton, gmin and source stepping and the transient
-* operating point all fail), so after the seed run the ring, divider, retime and outbuf nodes are held at
-* the seed run's last values while the operating point is found, and released at the start
+* operating point all fail), so every run after the seed run holds nodes at an earlier run's last values
+* while the operating point is found, and releases them at its start
 .include loop_seed.spice
 
 * filter and tcc start at the lock point and float in holdover until pump_on
 .ic v(xpll.vctrl)={vlock} v(xpll.cz)={vlock} v(xpll.xtcc.fast)={vlock} v(xpll.xtcc.slow)={vlock}
-
-* a short current pulse starts a ring held balanced
-ikick xpll.osc_p 0 pulse(0 {kick} 20p 20p 20p 100p)
 
 .include loop_saves.spice
 .csparam shunt={shunt}

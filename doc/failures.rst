@@ -588,12 +588,13 @@ Supply ramp stops at the bias start
   and so did one that kicked the ring every 10 ns to start it sooner. The seed run now ramps at the
   typical corner with its codes (trim 7, band 13) for every corner, and the ring runs from about 95 ns.
   A seed taken before the ring ran left the ring's swing loop with its loads off, and the ring then took
-  about 20 ns to come down to full frequency. Not mended at slow and fast: from the typical seed the ring
+  about 20 ns to come down to full frequency. At slow and fast, from the typical seed the ring
   there starts slowly (670 ps periods at slow, settling near 338 ps after about 8 ns), so the slow
   alignment run's second divided edge falls beyond its 20 ns. Taking the first divided edge after the
   gate opens instead, with a 110 ns seed, made the alignment runs measure the ring before it had settled
   (2.851 GHz at slow, 3.0326 GHz at tt); the main runs then drifted by 1 to 4% and failed at tt and slow,
-  so that change was taken back. A longer alignment run does not fit the loop bench's 30 CPU minutes.
+  so that change was taken back. Mended by the corner and steady runs (see "Ten-cycle runs settled at
+  the corner").
 
 Ten-cycle runs at a 10 ps step
   From the held start a 10 ps step stops ngspice 29 ns into the main run on the bias block's start-up
@@ -616,9 +617,8 @@ Ten-cycle run at fast drifts after the seeded start
   but its divided periods grew to 10.06 to 10.15 ns after the alignment run had put the ring at
   2.9990 GHz, and the error grew from -275 to +773 ps while vctrl rose 17 mV. The ring and its swing
   loop are held at values from the typical corner's seed run, and each HBT's dtemp is the typical
-  corner's heating, so the ring is still settling at fast when the alignment run measures it. Not
-  mended: a longer alignment run, or a seed at the fast corner (which stopped ngspice at a 10 ps step),
-  does not fit the loop bench's 30 CPU minutes, which the fast run already exceeds (2099 CPU s).
+  corner's heating, so the ring is still settling at fast when the alignment run measures it. Mended by
+  the corner and steady runs (see "Ten-cycle runs settled at the corner").
 
 Model against the settling run at tt and fast
   The settling run's step comes six cycles after pump_en rises, while the transistor loop is still
@@ -626,3 +626,30 @@ Model against the settling run at tt and fast
   from the transistors' (tt: -2304 against -1863 ps at the stepped edge). The largest difference is at
   the stepped edge itself: 44.1% at tt and 56.1% at fast, 18.6% at slow, where the lock point is 10 mV
   from V_mid. Not mended.
+
+Ten-cycle runs settled at the corner
+  Started from the typical seed at fast, the ring ran at 3.06 GHz 4 ns in and fell to 2.968 GHz by
+  28 ns with vctrl fixed, and it was still falling (alignment runs by hand at 5 ps). The nodes held at
+  the seed's values include the ring's swing loop, which at slow then started the ring at half speed.
+  With the swing loop left to the corner's operating point the ring started at full speed at slow and
+  settled within about 16 ns, but at fast it still fell by 3% with a time constant near 9 ns while the
+  band bank's mirror gates moved by 2 mV: the operating point is found with the ring held still, and
+  once the ring runs, its tails pull the tuning path's gates (the 9 MHz pole of the V-to-I into the
+  bank diode) to another mean. A run started from every node of such a run's end kept its frequency
+  within 0.01% from its start. Fix: the corner run (28 ns from the seed at the corner's codes) is
+  followed by a steady run (40 ns from every node of the corner run's end, vctrl moved onto the
+  target), and the main run goes on from every node of the steady run's end with the gate open, so it
+  starts in lock. The filter, TCC and pump are left to each run's operating point. The alignment run and
+  the 300 uA start kick are gone.
+
+Step failures of the kit's HBT model in the isothermal runs
+  The runs after the seed stop with "timestep too small" at one time point after 13 step cuts, each
+  time on a different HBT (the bias block's saturated start-up npn most often, also its core npn and a
+  divider follower), and a small change anywhere moves the stop: the corner run at tt stopped at 20.8 ns
+  at a 10 ps step, at 12.4 ns once the start kick source was removed, and ran through at 8 ps. itl4 = 40,
+  abstol = 1e-11, gmin = 1e-11, reltol = 2e-4, the sparse solver, node shunts of 1e8 and 1e10 Ohm and
+  2 fF on the start-up nodes did not help. The seed run stopped at 63 ns with a 20 ps step, and at 79 ns
+  with a 10 ps step when the filter nodes started at the fast corner's lock point instead of 0 V. Fix:
+  the seed run starts every node at 0 V, so it is the same run at every corner, and each run that stops
+  ngspice is made again at 8 ps, the later runs with it.
+

@@ -82,25 +82,22 @@ with (model_error_pct, the largest difference as a share of the step).
 
 The ten-cycle run (`bench/loop_ten.sp`) is the whole transistor deck at N = 30, started in lock with the
 gate open. The whole deck has no operating point of its own in ngspice (doc/failures.rst), so a seed run
-first ramps the supplies from zero through the bias start at the typical corner and with the typical
-corner's codes, with self-heating on, until the ring runs. Every later run holds the ring, divider, retime and outbuf nodes at the seed run's
-last values while it finds its operating point at its own corner, and releases them at its start; it
-runs with self-heating off and each HBT's temperature rise from the seed run as its dtemp. The deck holds
-the logic's outputs at the lock state (band, trim and P from the settling run, pump on, gate open from
-8 ns). A short alignment run with the pump off finds the lock point and the second divided edge, and the
-reference then starts with the divided clock 300 ps ahead of it. The run must show 30 ring cycles per
-divided cycle and a correction of the right sign, and gives the spur at clk_out (a bound where the spur
-is below the run's floor), the power, runt pulses and the largest HBT Vce. locked is 1 only when both
-runs pass.
+first ramps every node from 0 V with the supplies, at the typical corner with its codes and self-heating
+on, until the ring runs; it is the same run at every corner. The corner run then holds the ring, divider,
+retime and outbuf nodes at the seed run's last values while it finds its operating point at the bench's
+corner and codes, releases them, and runs 28 ns with the pump off, the gate opening at 8 ns and the
+reference running. The ring's swing loop and the tuning path's mirror gates settle over some 20 ns after
+that start, so a steady run of 40 ns follows from every node of the corner run's end, with vctrl moved to
+put the ring on 3 GHz. The main run goes on from every node of the steady run's end with the gate open:
+the reference starts with the divided clock 300 ps ahead of it, pump_en rises half a cycle later, and ten
+reference cycles are judged. The filter, TCC and pump are solved at each run's operating point with vctrl
+at the lock point. Every run after the seed is isothermal, with each HBT's temperature rise from the seed
+run as its dtemp, and takes a 10 ps step (8 ps once a run has stopped ngspice at 10 ps). The run must show
+30 ring cycles per divided cycle and a correction of the right sign, and gives the spur at clk_out (a bound
+where the spur is below the run's floor), the power, runt pulses and the largest HBT Vce. locked is 1 only
+when both runs pass.
 
-At tt both runs pass: 30 ring cycles in every divided cycle, and the error moves from -295 to -8 ps
-over the ten cycles. At slow and fast the ten-cycle run does not lock yet. From the typical seed the
-ring at slow starts slowly, the second divided edge falls beyond the alignment run's 20 ns, and the loop
-bench stops, so its figures there are not taken (the settling run read 69.5 ps after 790 ns). At fast
-the ring drifts about 1% slow after the alignment (divided periods of 10.06 to 10.15 ns) and the error
-grows from -275 to +773 ps over the ten cycles. These items stand in `signoff/pending`. The loop bench
-took 1639 CPU s at tt, about 1020 at slow up to its stop and 2099 at fast, over the 30 CPU minutes that
-one bench run may take in CI.
+TEN_RESULTS
 
 `make loop-full CORNER=tt` runs the whole transistor deck (`bench/loop_full.sp`) with the logic from
 reset, outside CI, from the same seed run. It has not been run: at about 5 CPU s a simulated ns its 3 us
