@@ -144,16 +144,21 @@ module model_top;
         div_last_s = now_s;
     end
 
-    // moves the reference so that its edge two divided cycles ahead trails the divided edge by the
-    // given error, for a start that matches a transistor run
-    task automatic align_reference(real error_s);
-        real target_s;
-        real cycles;
-        @(posedge clk_div);
-        #1;
-        target_s = div_last_s + 2.0 * div_period_s - error_s;
-        cycles = $floor(target_s / ref_period_s + 0.5);
-        ref_step_s = target_s - cycles * ref_period_s;
+    // moves the reference so that its rising edge the given number of edges ahead trails the divided edge
+    // nearest it by the given error, for a start that matches a transistor run; the divided period is the
+    // last one, so the oscillator must run at a fixed frequency until that edge
+    task automatic align_reference(real error_s, int edges);
+        longint target;
+        real edge_s;
+        real div_s;
+
+        // while the reference is low its next edge is already scheduled
+        target = ref_cycle + edges - (clk_ref ? 0 : 1);
+        if (target <= ref_cycle)
+            $fatal(1, "ref_align needs an edge that is not scheduled yet");
+        edge_s = target * ref_period_s + ref_step_s;
+        div_s = div_last_s + $floor((edge_s + error_s - div_last_s) / div_period_s + 0.5) * div_period_s;
+        ref_step_s = div_s - error_s - target * ref_period_s;
     endtask
 
     // error log, one line a reference cycle
@@ -356,8 +361,8 @@ module model_top;
                     ref_step_s += number;
                 end
                 "ref_align": begin
-                    void'($fscanf(fd, "%f", number));
-                    align_reference(number);
+                    void'($fscanf(fd, "%f %d", number, value));
+                    align_reference(number, value);
                 end
                 "tone": begin
                     void'($fscanf(fd, "%f %f %f", number, other, third));

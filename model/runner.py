@@ -20,6 +20,9 @@ SETTLE_BAND_S = 50e-12
 SETTLE_HOLD_US = 7.0
 STEP_S = 20e-12
 CORNER_TEMPERATURE_C = {"tt": 27.0, "slow": 125.0, "fast": -40.0}
+PRESET_EDGES = 11             # reference edges from pump_en falling after a write of N to pump_en rising
+ALIGN_EDGES = 9               # reference edges from pump_en falling to the alignment of a release start
+RELEASE_TOLERANCE_S = 20e-12
 
 
 class ModelError(RuntimeError):
@@ -663,7 +666,8 @@ def phase_step_response(params, run_dir, n=30, step_s=1e-9, start="locked", band
     time) first jumps by -step_s. band: forced band (override), or None for the logic's own search.
     start="locked": the loop locks and the step comes settle_us later.
     start="release": the loop locks, N is written again so that the filter is preset to V_mid with the
-    pump off, the reference is moved during the preset so that the error at release is release_error_s,
+    pump off, the reference is moved during the preset so that the error at the first reference edge after
+    pump_en rises is release_error_s,
     and the step comes release_cycles reference cycles after pump_en rises, as in the transistor loop
     bench. A release start always forces a band (by default the one nearest N at V_mid) so that the loop
     closes straight after the preset. duration_us: time kept after the step. seed: start phase of the oscillator.
@@ -683,7 +687,10 @@ def phase_step_response(params, run_dir, n=30, step_s=1e-9, start="locked", band
         lines[-1] = f"start 1 {band}"
     lines += ["log 1", "wait_lock 10", f"wait_us {settle_us}"]
     if start == "release":
-        lines += [f"write_n {n}", "wait_flag pump_en 0 1", f"ref_align {release_error_s:.6e}",
+        # the reference is moved late in the preset, once the oscillator runs at V_mid, so that the error
+        # drifts no further before the first edge after the release
+        lines += [f"write_n {n}", "wait_flag pump_en 0 1", f"wait_us {ALIGN_EDGES * period_us}",
+                  f"ref_align {release_error_s:.6e} {PRESET_EDGES - ALIGN_EDGES + 1}",
                   "wait_flag pump_en 1 2", f"wait_us {release_cycles * period_us}"]
     elif start != "locked":
         raise ModelError(f"unknown start {start!r}")
@@ -692,6 +699,16 @@ def phase_step_response(params, run_dir, n=30, step_s=1e-9, start="locked", band
     marks = [t for t, label in result["marks"] if label == "step"]
     if not marks:
         raise ModelError("the phase step run ended before the step")
+    if start == "release":
+        levels = [(t, values.get("pump_en")) for t, values in result["flags"] if t < marks[0]]
+        release = [t for (t, level), (_, before) in zip(levels[1:], levels) if level == 1 and before == 0]
+        closing = np.nonzero(result["ref_s"] > release[-1] + 1e-12)[0] if release else []
+        if len(closing) == 0:
+            raise ModelError("the phase step run has no reference edge after the release")
+        missed = result["error_s"][closing[0]] - release_error_s
+        if abs(missed) > RELEASE_TOLERANCE_S:
+            raise ModelError(f"the error at the first edge after the release misses release_error_s by "
+                             f"{missed * 1e12:.1f} ps")
     after = np.nonzero(result["ref_s"] > marks[0])[0]
     if len(after) < 10:
         raise ModelError("the phase step run kept too few cycles after the step")
