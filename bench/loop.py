@@ -36,11 +36,13 @@ MODEL_SEED = 41               # start phase of the model's step run
 TOLERANCE = 50e-12
 
 # settling run: preset for the logic's 10 cycles, pump_en on the edge that releases it, and the step on
-# reference edge STEP_EDGE, at least 5 cycles after pump_en rises
+# reference edge SETTLE_STEP_EDGE, once the pull-in from the preset has settled. An earlier step lands while
+# the pull-in drives the tcc comparator past its linear range, which the model's compensator law does not follow
 PHASE_STEP = 1e-9
 PRESET_CYCLES = 10
 LOGIC_DELAY = 0.2e-9
 STEP_EDGE = 16
+SETTLE_STEP_EDGE = 46
 # the run after the step lasts as long as the model takes to settle the same step, within these
 SETTLE_AFTER_MIN = 1.0e-6
 SETTLE_AFTER_MAX = 3.0e-6
@@ -298,7 +300,7 @@ def model_settling(model, folder, band):
     try:
         response = runner.phase_step_response(model, folder / "model_settle", n=N_DIVIDE, step_s=PHASE_STEP,
                                               start="release", band=band,
-                                              release_cycles=STEP_EDGE - PRESET_CYCLES - 0.75,
+                                              release_cycles=SETTLE_STEP_EDGE - PRESET_CYCLES - 0.75,
                                               duration_us=SETTLE_AFTER_MAX * 2e6, seed=MODEL_SEED)
         times = np.asarray(response["t_s"])
         settle = runner.settle_time(times, response["error_s"], 0.0, times[-1] + REF_PERIOD / 2)
@@ -308,12 +310,12 @@ def model_settling(model, folder, band):
 
 
 def settling_run(folder, model, volts, plot_path, trim, band):
-    t_switch = (STEP_EDGE - 0.2) * REF_PERIOD
+    t_switch = (SETTLE_STEP_EDGE - 0.2) * REF_PERIOD
     predicted = model_settling(model, folder, band)
     after = min(max(SETTLE_AFTER_MIN, predicted), SETTLE_AFTER_MAX)
     print(f"note: the model settles the step in {predicted * 1e6:.2f} us, so the settling run lasts "
           f"{after * 1e6:.2f} us after it")
-    stop = STEP_EDGE * REF_PERIOD + after
+    stop = SETTLE_STEP_EDGE * REF_PERIOD + after
     release = PRESET_CYCLES * REF_PERIOD + LOGIC_DELAY
     params = {"phase_step": f"{PHASE_STEP:.4e}", "t_switch": f"{t_switch:.6e}", "stop": f"{stop:.6e}",
               "release": f"{release:.6e}", "max_step": f"{SETTLE_MAX_STEP:.3e}",
@@ -326,7 +328,7 @@ def settling_run(folder, model, volts, plot_path, trim, band):
     if release.size == 0:
         fail("pump_en never rose in the settling run")
     ref = rising(data, "v(ref)", level)
-    step_edge = ref[np.argmin(np.abs(ref - (STEP_EDGE * REF_PERIOD + PHASE_STEP)))]
+    step_edge = ref[np.argmin(np.abs(ref - (SETTLE_STEP_EDGE * REF_PERIOD + PHASE_STEP)))]
     cycles_after = (step_edge - release[0]) / REF_PERIOD
     if cycles_after < 5:
         fail(f"the phase step came {cycles_after:.1f} reference cycles after pump_en rose, not 5 or more")
@@ -394,6 +396,8 @@ def model_error(folder, params, step, band):
     modelled = modelled[:cycles]
     worst = np.argmax(np.abs(modelled - transistor))
     print(f"model_error_pct = {abs(modelled[worst] - transistor[worst]) / PHASE_STEP * 100:.1f}")
+    print(f"note: error at the first edge after the release, model {response['release_error_s'] * 1e12:.0f} ps, "
+          f"transistors {step['release_error_s'] * 1e12:.0f} ps")
     print(f"note: error at the stepped edge, model {modelled[0] * 1e12:.0f} ps, transistors {transistor[0] * 1e12:.0f} ps")
     print(f"note: largest model difference {cycles} cycles compared, at cycle {worst} after the step "
           f"(model {modelled[worst] * 1e12:.0f} ps, transistors {transistor[worst] * 1e12:.0f} ps)")

@@ -176,7 +176,8 @@ module model_top;
     initial tracing = $test$plusargs("trace");
     always @(posedge clk_ref)
         if (tracing && logging)
-            $fdisplay(log_fd, "v %0.4f %0.6f %0.6e", $realtime, vctrl, analog.freq_hz);
+            $fdisplay(log_fd, "v %0.4f %0.6f %0.6e %0.6f %0.4e", $realtime, vctrl, analog.freq_hz, analog.vcz,
+                      analog.comp_current_a);
 
     // gating: every output edge needs lock, bar the one edge the retime flop lets through
     real lock_fall_s;

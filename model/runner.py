@@ -22,7 +22,7 @@ STEP_S = 20e-12
 CORNER_TEMPERATURE_C = {"tt": 27.0, "slow": 125.0, "fast": -40.0}
 PRESET_EDGES = 11             # reference edges from pump_en falling after a write of N to pump_en rising
 ALIGN_EDGES = 9               # reference edges from pump_en falling to the alignment of a release start
-RELEASE_TOLERANCE_S = 20e-12
+RELEASE_TOLERANCE_S = 50e-12  # the pump acts on the release edge itself, which moves the next edge
 
 
 class ModelError(RuntimeError):
@@ -88,6 +88,10 @@ def check_parameters(params):
     points = vco["iu_a"]
     if len(points) < 2 or any(b[0] <= a[0] for a, b in zip(points, points[1:])):
         raise ModelError("model parameters: iu_a needs at least two points in rising vctrl")
+    transfer = params["tcc"].get("transfer_a", [])
+    if transfer and (len(transfer) < 2 or len(transfer) > 64
+                     or any(b[0] <= a[0] for a, b in zip(transfer, transfer[1:]))):
+        raise ModelError("model parameters: tcc.transfer_a needs 2 to 64 points in rising branch difference")
     drift_by_band(params)
     preset = params["preset"]
     if not preset["settle_s"] > 0:
@@ -167,6 +171,11 @@ def write_parameter_text(params, path, step_s=STEP_S):
     for index, (volts, amps) in enumerate(vco["iu_a"]):
         lines.append(("vco_iu_v", index, volts))
         lines.append(("vco_iu_a", index, amps))
+    transfer = params["tcc"].get("transfer_a", [])
+    lines.append(("tcc_transfer_points", 0, len(transfer)))
+    for index, (volts, amps) in enumerate(transfer):
+        lines.append(("tcc_transfer_v", index, volts))
+        lines.append(("tcc_transfer_a", index, amps))
     drifts = drift_by_band(params)
     for index in range(16):
         lines.append(("vco_trim_gain", index, vco["trim_gain"][index]))
@@ -322,7 +331,8 @@ def parse_log(path):
             elif kind == "b":
                 result["bands"].append((float(fields[1]) * 1e-12, int(fields[3]), int(fields[5]), int(fields[7])))
             elif kind == "v":
-                result["trace"].append((float(fields[1]) * 1e-12, float(fields[2]), float(fields[3])))
+                result["trace"].append((float(fields[1]) * 1e-12, float(fields[2]), float(fields[3]),
+                                        float(fields[4]), float(fields[5])))
             else:
                 raise ValueError(kind)
         except (ValueError, IndexError) as fault:
@@ -673,7 +683,8 @@ def phase_step_response(params, run_dir, n=30, step_s=1e-9, start="locked", band
     closes straight after the preset. duration_us: time kept after the step. seed: start phase of the oscillator.
     solver_step_s: time step of the filter and oscillator.
     Returns a dictionary: "t_s" (reference edge times from the first edge after the step, starting
-    10 cycles before it), "error_s", "n", "band", "trim" and "assertions" (failed assertions)."""
+    10 cycles before it), "error_s", "n", "band", "trim", "assertions" (failed assertions) and
+    "release_error_s" (the error at the first edge after the release, None for a locked start)."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     build()
@@ -705,7 +716,8 @@ def phase_step_response(params, run_dir, n=30, step_s=1e-9, start="locked", band
         closing = np.nonzero(result["ref_s"] > release[-1] + 1e-12)[0] if release else []
         if len(closing) == 0:
             raise ModelError("the phase step run has no reference edge after the release")
-        missed = result["error_s"][closing[0]] - release_error_s
+        released = float(result["error_s"][closing[0]])
+        missed = released - release_error_s
         if abs(missed) > RELEASE_TOLERANCE_S:
             raise ModelError(f"the error at the first edge after the release misses release_error_s by "
                              f"{missed * 1e12:.1f} ps")
@@ -716,7 +728,8 @@ def phase_step_response(params, run_dir, n=30, step_s=1e-9, start="locked", band
     keep = slice(max(0, first - 10), None)
     state = state_at(result, marks[0])
     return {"t_s": result["ref_s"][keep] - result["ref_s"][first], "error_s": result["error_s"][keep], "n": n,
-            "band": state.get("band"), "trim": state.get("trim"), "assertions": result["assertions"]}
+            "band": state.get("band"), "trim": state.get("trim"), "assertions": result["assertions"],
+            "release_error_s": released if start == "release" else None}
 
 
 # whole run
