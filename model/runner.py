@@ -20,6 +20,9 @@ SETTLE_BAND_S = 50e-12
 SETTLE_HOLD_US = 7.0
 STEP_S = 20e-12
 CORNER_TEMPERATURE_C = {"tt": 27.0, "slow": 125.0, "fast": -40.0}
+PRESET_EDGES = 11             # reference edges from pump_en falling after a write of N to pump_en rising
+ALIGN_EDGES = 9               # reference edges from pump_en falling to the alignment of a release start
+RELEASE_TOLERANCE_S = 50e-12  # the pump acts on the release edge itself, which moves the next edge
 
 
 class ModelError(RuntimeError):
@@ -85,6 +88,10 @@ def check_parameters(params):
     points = vco["iu_a"]
     if len(points) < 2 or any(b[0] <= a[0] for a, b in zip(points, points[1:])):
         raise ModelError("model parameters: iu_a needs at least two points in rising vctrl")
+    transfer = params["tcc"].get("transfer_a", [])
+    if transfer and (len(transfer) < 2 or len(transfer) > 64
+                     or any(b[0] <= a[0] for a, b in zip(transfer, transfer[1:]))):
+        raise ModelError("model parameters: tcc.transfer_a needs 2 to 64 points in rising branch difference")
     drift_by_band(params)
     preset = params["preset"]
     if not preset["settle_s"] > 0:
@@ -164,6 +171,11 @@ def write_parameter_text(params, path, step_s=STEP_S):
     for index, (volts, amps) in enumerate(vco["iu_a"]):
         lines.append(("vco_iu_v", index, volts))
         lines.append(("vco_iu_a", index, amps))
+    transfer = params["tcc"].get("transfer_a", [])
+    lines.append(("tcc_transfer_points", 0, len(transfer)))
+    for index, (volts, amps) in enumerate(transfer):
+        lines.append(("tcc_transfer_v", index, volts))
+        lines.append(("tcc_transfer_a", index, amps))
     drifts = drift_by_band(params)
     for index in range(16):
         lines.append(("vco_trim_gain", index, vco["trim_gain"][index]))
@@ -319,7 +331,8 @@ def parse_log(path):
             elif kind == "b":
                 result["bands"].append((float(fields[1]) * 1e-12, int(fields[3]), int(fields[5]), int(fields[7])))
             elif kind == "v":
-                result["trace"].append((float(fields[1]) * 1e-12, float(fields[2]), float(fields[3])))
+                result["trace"].append((float(fields[1]) * 1e-12, float(fields[2]), float(fields[3]),
+                                        float(fields[4]), float(fields[5])))
             else:
                 raise ValueError(kind)
         except (ValueError, IndexError) as fault:
@@ -663,13 +676,15 @@ def phase_step_response(params, run_dir, n=30, step_s=1e-9, start="locked", band
     time) first jumps by -step_s. band: forced band (override), or None for the logic's own search.
     start="locked": the loop locks and the step comes settle_us later.
     start="release": the loop locks, N is written again so that the filter is preset to V_mid with the
-    pump off, the reference is moved during the preset so that the error at release is release_error_s,
+    pump off, the reference is moved during the preset so that the error at the first reference edge after
+    pump_en rises is release_error_s,
     and the step comes release_cycles reference cycles after pump_en rises, as in the transistor loop
     bench. A release start always forces a band (by default the one nearest N at V_mid) so that the loop
     closes straight after the preset. duration_us: time kept after the step. seed: start phase of the oscillator.
     solver_step_s: time step of the filter and oscillator.
     Returns a dictionary: "t_s" (reference edge times from the first edge after the step, starting
-    10 cycles before it), "error_s", "n", "band", "trim" and "assertions" (failed assertions)."""
+    10 cycles before it), "error_s", "n", "band", "trim", "assertions" (failed assertions) and
+    "release_error_s" (the error at the first edge after the release, None for a locked start)."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     build()
@@ -683,7 +698,10 @@ def phase_step_response(params, run_dir, n=30, step_s=1e-9, start="locked", band
         lines[-1] = f"start 1 {band}"
     lines += ["log 1", "wait_lock 10", f"wait_us {settle_us}"]
     if start == "release":
-        lines += [f"write_n {n}", "wait_flag pump_en 0 1", f"ref_align {release_error_s:.6e}",
+        # the reference is moved late in the preset, once the oscillator runs at V_mid, so that the error
+        # drifts no further before the first edge after the release
+        lines += [f"write_n {n}", "wait_flag pump_en 0 1", f"wait_us {ALIGN_EDGES * period_us}",
+                  f"ref_align {release_error_s:.6e} {PRESET_EDGES - ALIGN_EDGES + 1}",
                   "wait_flag pump_en 1 2", f"wait_us {release_cycles * period_us}"]
     elif start != "locked":
         raise ModelError(f"unknown start {start!r}")
@@ -692,6 +710,17 @@ def phase_step_response(params, run_dir, n=30, step_s=1e-9, start="locked", band
     marks = [t for t, label in result["marks"] if label == "step"]
     if not marks:
         raise ModelError("the phase step run ended before the step")
+    if start == "release":
+        levels = [(t, values.get("pump_en")) for t, values in result["flags"] if t < marks[0]]
+        release = [t for (t, level), (_, before) in zip(levels[1:], levels) if level == 1 and before == 0]
+        closing = np.nonzero(result["ref_s"] > release[-1] + 1e-12)[0] if release else []
+        if len(closing) == 0:
+            raise ModelError("the phase step run has no reference edge after the release")
+        released = float(result["error_s"][closing[0]])
+        missed = released - release_error_s
+        if abs(missed) > RELEASE_TOLERANCE_S:
+            raise ModelError(f"the error at the first edge after the release misses release_error_s by "
+                             f"{missed * 1e12:.1f} ps")
     after = np.nonzero(result["ref_s"] > marks[0])[0]
     if len(after) < 10:
         raise ModelError("the phase step run kept too few cycles after the step")
@@ -699,7 +728,8 @@ def phase_step_response(params, run_dir, n=30, step_s=1e-9, start="locked", band
     keep = slice(max(0, first - 10), None)
     state = state_at(result, marks[0])
     return {"t_s": result["ref_s"][keep] - result["ref_s"][first], "error_s": result["error_s"][keep], "n": n,
-            "band": state.get("band"), "trim": state.get("trim"), "assertions": result["assertions"]}
+            "band": state.get("band"), "trim": state.get("trim"), "assertions": result["assertions"],
+            "release_error_s": released if start == "release" else None}
 
 
 # whole run
