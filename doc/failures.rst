@@ -625,7 +625,22 @@ Model against the settling run at tt and fast
   pulling in a lock point 16 to 30 mV from V_mid, and the model's first cycles after the release differ
   from the transistors' (tt: -2304 against -1863 ps at the stepped edge). The largest difference is at
   the stepped edge itself: 44.1% at tt and 56.1% at fast, 18.6% at slow, where the lock point is 10 mV
-  from V_mid. Not mended.
+  from V_mid. Two causes were found. The model moved its reference 11 cycles before the release, and its
+  oscillator then ran nine more cycles at V_mid off frequency, so its error drifted some 75 ps a cycle and
+  reached the first edge after the release at -1831 ps at tt against the transistors' -1065 ps. The
+  reference is now moved two cycles before the release, and the runner fails when the model misses the
+  transistors' release error by more than 50 ps (tt 8.4%, slow 9.0%, fast 41.9% with the early step).
+  At fast the pull-in then drives the compensator's input (fast minus slow) to -58 mV, and -77 mV with
+  the step, where the transistor compensator gives 43 uA and the model's linear law with its 73 uA clip
+  gives 62 uA; the transistor compensator is linear only to about 40 mV (DC runs at fast: 31, 39 and
+  42 uA at -40, -60 and -80 mV against 32, 48 and 64 uA). The characterisation takes clip_a at 250 mV,
+  so it does not see that compression. The step now comes on reference edge 46, 36 cycles after
+  pump_en rises, when that input is within 9 mV at every corner: 7.5% at tt, 8.1% at slow and 6.9% at
+  fast (settling runs by hand with the CI run's fitted parameters, 245 to 285 CPU s each). A tanh
+  compensator law from G and the clip reached 23.0% at fast with the early step, and a 100 ps step in
+  the settling run cleans the figures further (3.1% at tt) for about 90 CPU s more than the bench has.
+  Not mended: the compensator's large-signal law in the characterisation and the model, which the
+  model bench's frequency steps also reach.
 
 Ten-cycle runs settled at the corner
   Started from the typical seed at fast, the ring ran at 3.06 GHz 4 ns in and fell to 2.968 GHz by

@@ -49,20 +49,9 @@ module loop_filter (
         return source_up * up_share - source_dn * dn_share;
     endfunction
 
-    // a measured static transfer replaces the linear law with its clip where the parameters carry one
     function automatic real compensator(real lagged);
-        int k;
-        real v;
-        if (pll_params::tcc_transfer_points < 2)
-            return clip(-pll_params::tcc_g_s * (lagged + pll_params::tcc_offset_v),
-                        -pll_params::tcc_clip_a, pll_params::tcc_clip_a);
-        v = clip(lagged, pll_params::tcc_transfer_v[0],
-                 pll_params::tcc_transfer_v[pll_params::tcc_transfer_points - 1]);
-        k = 0;
-        while (k < pll_params::tcc_transfer_points - 2 && v > pll_params::tcc_transfer_v[k + 1])
-            k++;
-        return pll_params::tcc_transfer_a[k] + (pll_params::tcc_transfer_a[k + 1] - pll_params::tcc_transfer_a[k])
-               * (v - pll_params::tcc_transfer_v[k]) / (pll_params::tcc_transfer_v[k + 1] - pll_params::tcc_transfer_v[k]);
+        return clip(-pll_params::tcc_g_s * (lagged + pll_params::tcc_offset_v),
+                    -pll_params::tcc_clip_a, pll_params::tcc_clip_a);
     endfunction
 
     task automatic derivative(input real c, input real z, input real f, input real s, input real l,

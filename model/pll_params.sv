@@ -37,9 +37,6 @@ package pll_params;
     real tcc_tau_f_s;
     real tcc_tau_s_s;
     real tcc_offset_v;
-    int  tcc_transfer_points;
-    real tcc_transfer_v [TABLE_SIZE];
-    real tcc_transfer_a [TABLE_SIZE];
     real preset_settle_s;
 
     // solver and start state
@@ -78,9 +75,6 @@ package pll_params;
             "tcc_tau_f_s":       tcc_tau_f_s = value;
             "tcc_tau_s_s":       tcc_tau_s_s = value;
             "tcc_offset_v":      tcc_offset_v = value;
-            "tcc_transfer_points": tcc_transfer_points = int'(value);
-            "tcc_transfer_v":    tcc_transfer_v[index] = value;
-            "tcc_transfer_a":    tcc_transfer_a[index] = value;
             "preset_settle_s":   preset_settle_s = value;
             "step_s":            step_s = value;
             default:             $fatal(1, "unknown model parameter %s", name);
@@ -112,8 +106,6 @@ package pll_params;
 
         if (vco_iu_points < 2 || vco_iu_points > TABLE_SIZE)
             $fatal(1, "vco_iu_points %0d out of range", vco_iu_points);
-        if (tcc_transfer_points == 1 || tcc_transfer_points > TABLE_SIZE)
-            $fatal(1, "tcc_transfer_points %0d out of range", tcc_transfer_points);
         if (f_ref_hz <= 0 || vco_scale_hz <= 0 || filter_cp_f <= 0 || filter_cz_f <= 0
             || filter_rz_ohm <= 0 || tcc_tau_f_s <= 0 || tcc_tau_s_s <= 0 || preset_settle_s <= 0
             || step_s <= 0)

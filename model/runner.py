@@ -88,10 +88,6 @@ def check_parameters(params):
     points = vco["iu_a"]
     if len(points) < 2 or any(b[0] <= a[0] for a, b in zip(points, points[1:])):
         raise ModelError("model parameters: iu_a needs at least two points in rising vctrl")
-    transfer = params["tcc"].get("transfer_a", [])
-    if transfer and (len(transfer) < 2 or len(transfer) > 64
-                     or any(b[0] <= a[0] for a, b in zip(transfer, transfer[1:]))):
-        raise ModelError("model parameters: tcc.transfer_a needs 2 to 64 points in rising branch difference")
     drift_by_band(params)
     preset = params["preset"]
     if not preset["settle_s"] > 0:
@@ -171,11 +167,6 @@ def write_parameter_text(params, path, step_s=STEP_S):
     for index, (volts, amps) in enumerate(vco["iu_a"]):
         lines.append(("vco_iu_v", index, volts))
         lines.append(("vco_iu_a", index, amps))
-    transfer = params["tcc"].get("transfer_a", [])
-    lines.append(("tcc_transfer_points", 0, len(transfer)))
-    for index, (volts, amps) in enumerate(transfer):
-        lines.append(("tcc_transfer_v", index, volts))
-        lines.append(("tcc_transfer_a", index, amps))
     drifts = drift_by_band(params)
     for index in range(16):
         lines.append(("vco_trim_gain", index, vco["trim_gain"][index]))

@@ -75,28 +75,3 @@ def test_temperature_from_the_corner():
     params["temp_c"] = 100.0
     assert corner_temperature(params) == 100.0
 
-
-def test_compensator_table_reaches_the_model(tmp_path):
-    params = nominal_parameters()
-    params["tcc"]["transfer_a"] = [[-0.1, 40e-6], [0.0, 0.0], [0.1, -45e-6]]
-    path = tmp_path / "params.txt"
-    write_parameter_text(params, path)
-    lines = dict((line.split()[0] + ":" + line.split()[1], float(line.split()[2]))
-                 for line in path.read_text().splitlines())
-    assert lines["tcc_transfer_points:0"] == 3
-    assert lines["tcc_transfer_v:2"] == pytest.approx(0.1)
-    assert lines["tcc_transfer_a:0"] == pytest.approx(40e-6)
-
-
-def test_no_compensator_table_keeps_the_linear_law(tmp_path):
-    path = tmp_path / "params.txt"
-    write_parameter_text(nominal_parameters(), path)
-    assert "tcc_transfer_points 0 0.0" in path.read_text()
-
-
-@pytest.mark.parametrize("table", [[[0.0, 0.0]], [[0.1, -45e-6], [-0.1, 40e-6]], [[0.0, 0.0], [0.0, 1e-6]]])
-def test_garbled_compensator_table_fails(table):
-    params = nominal_parameters()
-    params["tcc"]["transfer_a"] = table
-    with pytest.raises(ModelError):
-        check_parameters(params)

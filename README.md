@@ -74,7 +74,8 @@ behavioural phase integrator whose frequency law is fitted at that corner by the
 as the model bench. The deck holds the logic's outputs at the preset state: the trim that the logic's own
 search picks in the model at that corner and the band nearest N = 30 at V_mid at that trim. It presets
 the filter and TCC nodes through the V_mid buffer for 10 reference cycles (no `.ic` on those nodes),
-raises pump_en, and moves the reference by 1 ns six cycles later. The run lasts as long as the model
+raises pump_en, and moves the reference by 1 ns 36 cycles later, once the pull-in from the preset has
+settled. The run lasts as long as the model
 takes to settle the same step from the same start (1 to 3 us after the step). The loop counts as
 settled when the phase error at the PFD stays within 50 ps of its final value with no cycle slip for the
 last 20 reference cycles. It gives the static phase error and the response that the model is compared

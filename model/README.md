@@ -13,7 +13,7 @@ text form the simulation reads, runs the experiments and prints the figures.
 | `divider.sv` | `divider` | divides by N = 2 (p + 8), takes a new p at the end of each divided cycle, delay `divider.delay_s` on both edges |
 | `pfd.sv` | `pfd` | tri-state, both flops cleared `pfd.reset_pulse_s` after both are set, edges ignored during the reset; `phase_ok` is written 1 ns after each reference edge and is low when up is still high then or dn was still high 1 ns after the last divided edge |
 | `pump.sv` | `pump` | up and down sources of `icp_up_a` and `icp_dn_a`, no current while `pump_en` is low; keeps the running charge of each source so the filter sees every switching instant exactly |
-| `loop_filter.sv` | `loop_filter` | Cp on vctrl, Rz in series with Cz, fast and slow branches, the comparator lag as a pole, compensator -G (v_lag + offset) into Cz clipped at +-clip_a, or the measured static transfer where the file gives one, preset pulling every node to V_mid with time constant `preset.settle_s` |
+| `loop_filter.sv` | `loop_filter` | Cp on vctrl, Rz in series with Cz, fast and slow branches, the comparator lag as a pole, compensator -G (v_lag + offset) into Cz clipped at +-clip_a, preset pulling every node to V_mid with time constant `preset.settle_s` |
 | `output_gate.sv` | `output_gate` | gate flop on the falling oscillator edge with an asynchronous clear, output = oscillator AND gate |
 | `pll_analog.sv` | `pll_analog` | the blocks above, and the phase error at the PFD |
 | `pll_params.sv` | `pll_params` | parameters read at run time and the oscillator law |
@@ -66,7 +66,6 @@ The runner reads the JSON parameter file of the project, with these extra keys, 
 | vco.drift_per_k_band | relative frequency change per kelvin of each band code, 16 values | drift_per_k for every band |
 | preset.settle_s | time constant of the preset pull toward V_mid (not a settling time) | none, required |
 | preset.settle_5mv_s | worst preset settling time to 5 mV, only checked to be above settle_s | none |
-| tcc.transfer_a | compensator output current into Cz over the branch difference (fast minus slow), [[v, i], ...] in rising v, 2 to 64 points, held at its end values; replaces the linear law and its clip | none, linear law |
 
 The characterisation measures the drift at two fixed points (band 0 at 0.35 V and band 15 at 0.85 V) and
 interpolates it linearly over the band code between them. Because each measured band is paired with one
@@ -120,8 +119,8 @@ Four assertions run in every run:
 `phase_step_response(params, run_dir, n=30, step_s=1e-9, start="locked", ...)` returns the phase error
 at the PFD after a step of the reference, for comparison with a transistor run. Its docstring lists the
 arguments. A locked start steps the reference 2 us after lock. A release start rewrites N so that the
-filter is preset to V_mid with the pump off, and steps the reference `release_cycles` reference cycles after pump_en rises.
-Two cycles before the release, when the oscillator has run at V_mid for nine cycles, the reference is moved so
+filter is preset to V_mid with the pump off, and steps the reference `release_cycles` reference cycles
+after pump_en rises. Two cycles before the release, when the oscillator has run at V_mid for nine cycles, the reference is moved so
 that the error at the first edge after the release is `release_error_s`. The runner fails when the model misses
 that error by more than 50 ps. The pump already acts on the release edge, so a positive error there comes back
 some 20 ps smaller.
