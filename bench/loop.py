@@ -112,7 +112,7 @@ HEADER = """\
 
 # whole transistor loop outside CI
 FULL_STOP = 3.0e-6
-FULL_MAX_STEP = 5e-12
+FULL_MAX_STEP = 10e-12      # the ten-cycle runs' step; 5 ps would take some 4 CPU hours
 FULL_SAVES = ["v(xpll.ref)", "v(xpll.div)", "v(xpll.vctrl)", "v(xpll.cz)", "v(xpll.osc_p)", "v(xpll.osc_n)",
               "v(clk_out_p)", "v(clk_out_n)", "v(pump_en)", "v(preset)", "v(lock)", "v(out_en)", "v(cal_failed)",
               "v(trim0)", "v(trim1)", "v(trim2)", "v(trim3)", "i(vvdd)", "i(vvcc)"]

@@ -1,7 +1,7 @@
 durabletileclock, whole transistor loop from reset through lock and the gate opening
 .include header.spice
 .include cells.spice
-* cells.spice comes with self-heating off and each hbt's dtemp from the thermal run of loop_ten.sp
+* cells.spice comes with self-heating off and each hbt's dtemp from the seed run of loop_ten.sp
 .include loop_params.spice
 
 * supplies of the ip, and a separate one for the tile's clock buffer
@@ -59,9 +59,6 @@ iload load_e 0 1m
 
 * ring, divider, retime and outbuf held at the seed run's values while the operating point is found
 .include loop_seed.spice
-
-* a short current pulse starts a ring held balanced
-ikick xpll.osc_p 0 pulse(0 300u 20p 20p 20p 100p)
 
 .include loop_saves.spice
 .csparam shunt={shunt}
