@@ -665,6 +665,7 @@ Step failures of the kit's HBT model in the isothermal runs
   abstol = 1e-11, gmin = 1e-11, reltol = 2e-4, the sparse solver, node shunts of 1e8 and 1e10 Ohm and
   2 fF on the start-up nodes did not help. The seed run stopped at 63 ns with a 20 ps step, and at 79 ns
   with a 10 ps step when the filter nodes started at the fast corner's lock point instead of 0 V. Fix:
-  the seed run starts every node at 0 V, so it is the same run at every corner, and each run that stops
-  ngspice is made again at 8 ps, the later runs with it.
+  the seed run starts every node at 0 V, so it is the same run at every corner (8 ps where it stops at
+  10 ps), and each later run that stops ngspice is made again at the next step (8 ps, then 6 ps), the
+  runs after it with it.
 

@@ -24,10 +24,11 @@ search at every start, and a V_mid buffer presets the filter and TCC nodes befor
 ## Results
 
 Every row of the specification at each corner, with its limit, the figure, its source and the run that
-made it. Every figure comes from the whole `.ci/run` made on a clean clone at commit 08eb79f
-(`signoff run signoff/pll.toml`, ngspice 45, 8 cores, 42.7 minutes); the commits after it changed only
-documents and the reasons in `signoff/pending`. Nothing is drawn or extracted yet, so no
-figure is marked extracted. Schematic figures come
+made it. The loop rows come from `signoff sim signoff/pll.toml loop --corner tt|slow|fast` at commit
+c8db081 (ngspice 45), the run whose ten-cycle part this commit keeps unchanged but for the wording of one
+note; every other figure comes from the whole `.ci/run` made on a clean clone at commit 08eb79f
+(`signoff run signoff/pll.toml`, 8 cores, 42.7 minutes), whose benches have not changed since. Nothing is
+drawn or extracted yet, so no figure is marked extracted. Schematic figures come
 from transistors with junction areas and estimated wire loads, model figures from the real-number model
 fitted at that corner, and the loop figures from the two runs described below. Run names are sign-off
 benches, run as `signoff sim signoff/pll.toml BENCH --corner CORNER` (`make BENCH CORNER=...`).
@@ -38,18 +39,18 @@ benches, run as `signoff sim signoff/pll.toml BENCH --corner CORNER` (`make BENC
 | 1. range, band 15 at 0.85 V (GHz) | at least 3.0 | 3.495 | 3.522 | 3.486 | schematic | vco |
 | 1. band overlap (%) | at least 10 | 18.9 | 14.5 | 16.6 | schematic | vco |
 | 2. static phase error, pump bench (ps) | at most 100 | 78.1, worst of 10 mismatch samples (nominal 12.7) | 15.9, nominal | 21.1, nominal | schematic | pump |
-| 2. static phase error, closed loop (ps) | at most 100 | 38.9 | not taken (69.5 in the settling run, bench stopped later) | 39.1 | schematic and behavioural oscillator | loop, settling run |
-| 3. reference spur at clk_out (dBc) | at most -32 | -67.5 | not measured | -45.5, a bound | schematic | loop, ten-cycle run |
+| 2. static phase error, closed loop (ps) | at most 100 | 1.1 | 60.3 | 9.0 | schematic and behavioural oscillator | loop, settling run |
+| 3. reference spur at clk_out (dBc) | at most -32 | -55.8, a bound | -53.8, a bound | -62.1, a bound | schematic | loop, ten-cycle run |
 | 4. bandwidth, least and largest over every N (MHz) | 2.5 to 6 | 3.679 to 3.976 | 3.131 to 3.483 | 3.940 to 4.245 | model | model |
 | 4. peaking, largest over every N (dB) | at most 1.5 | 0.955 | 0.904 | 1.050 | model | model |
 | 5. jitter, 10 kHz to 50 MHz (ps rms) | at most 7 | | 29.8, an estimate | | model | model (noise budget) |
 | 6. settling after any change of N (us) | at most 5 | 3.495 | 4.035 | 2.995 | model | model |
-| 7. power at 3.0 GHz (mW) | at most 45 | 36.88 | | (40.04) | schematic | loop, ten-cycle run |
+| 7. power at 3.0 GHz (mW) | at most 45 | 36.92 | (35.72) | (40.19) | schematic | loop, ten-cycle run |
 | lock on transistors, typical | 1 | 1 | | | schematic | loop, both runs |
-| lock on transistors, every corner | 1 | 1 | not measured (settling run settled, ten-cycle run stopped in its alignment run) | 0 (settling run settled, ten-cycle error grew from -275 to +773 ps) | schematic | loop, both runs |
-| model against transistors (%) | at most 20 | 44.1 | not taken (18.6 before the bench stopped) | 56.1 | model and schematic | loop, settling run |
+| lock on transistors, every corner | 1 | 1 | 1 | 1 | schematic | loop, both runs |
+| model against transistors (%) | at most 20 | 7.5 | 8.1 | 6.9 | model and schematic | loop, settling run |
 | HBT Vce, ring and band bank (V) | at most 1.6 | 1.057 | 0.941 | 1.149 | schematic | vco |
-| HBT Vce, loop (V) | at most 1.6 | 1.170 (npn13G2v 1.768) | not measured | 1.334 (npn13G2v 1.893) | schematic | loop, ten-cycle run |
+| HBT Vce, loop (V) | at most 1.6 | 1.139 (npn13G2v 1.768) | 1.052 (npn13G2v 1.581) | 1.218 (npn13G2v 1.893) | schematic | loop, ten-cycle run |
 | logic bench failures, cases, reset unknowns | 0, at least 6, 0 | 0, 24, 0 | | | logic | logic |
 | flow violations and slack | 0, at least 0 | not built | | | logic | flow |
 | own: preset to 5 mV of V_mid (ns) | at most 100 | 40.5 | 70.5 | 25.6 | schematic | preset |
@@ -93,20 +94,28 @@ put the ring on 3 GHz. The main run goes on from every node of the steady run's 
 the reference starts with the divided clock 300 ps ahead of it, pump_en rises half a cycle later, and ten
 reference cycles are judged. The filter, TCC and pump are solved at each run's operating point with vctrl
 at the lock point. Every run after the seed is isothermal, with each HBT's temperature rise from the seed
-run as its dtemp, and takes a 10 ps step (8 ps once a run has stopped ngspice at 10 ps). The run must show
+run as its dtemp, and takes a 10 ps step (8 ps and then 6 ps once a run has stopped ngspice at the step before). The run must show
 30 ring cycles per divided cycle and a correction of the right sign, and gives the spur at clk_out (a bound
 where the spur is below the run's floor), the power, runt pulses and the largest HBT Vce. locked is 1 only
 when both runs pass.
 
-TEN_RESULTS
+All three corners pass both runs. In the ten-cycle runs every divided cycle holds 30 ring cycles, the
+divided periods stay within 9.999 to 10.039 ns, and the error moves from -324 to -99 ps at tt, from -328
+to -216 ps at slow and from -263 to -6 ps at fast while vctrl falls by 6.2, 8.4 and 4.0 mV. At tt the
+steady run stopped ngspice at 10 ps and was made again at 8 ps, with the main run after it. The settling
+runs settled 160, 670 and 200 ns after the step with static phase errors of 1.1, 60.3 and 9.0 ps. The
+loop bench took about 1590 CPU s at tt (fits 172, settling run 254, ten-cycle runs 1148 of which the
+seed run 287), 1300 at slow and 1680 at fast (ten-cycle runs 1210, main run 494), under the 30 CPU
+minutes that one bench run may take.
 
 `make loop-full CORNER=tt` runs the whole transistor deck (`bench/loop_full.sp`) with the logic from
-reset, outside CI, from the same seed run. It has not been run: at about 5 CPU s a simulated ns its 3 us
-take some 4 CPU hours at one corner.
+reset, outside CI, from the same seed run and at the ten-cycle runs' 10 ps step. At about 2.5 CPU s a
+simulated ns its 3 us take some 2 CPU hours at one corner. A run at tt was started outside CI; its
+figures are not in yet.
 
 ![lock transient](doc/lock_transient.png)
 
-`doc/lock_transient.png` is made by `measure/plot.py` in the loop bench's tt settling run of that CI run.
+`doc/lock_transient.png` is made by `measure/plot.py` in the loop bench's tt settling run of the `signoff sim` run above.
 `doc/vco_tuning.png` (all 16 bands at the trim each corner picks) is made by `bench/vco_plot.py` from the
 tables that the vco bench writes. `doc/phase_noise_slow.png` is made by `make noise`.
 
@@ -147,7 +156,7 @@ Verilator, Icarus Verilog, Yosys, and Python 3 with the packages in `requirement
 | `make vco`, `make pump`, `make preset`, `make powerup` | one block bench at tt (`CORNER=slow` or `fast` for the others) | 1 to 8 minutes |
 | `make model CORNER=slow` | characterisation, fit, the model's rows and the noise budget | about 8 minutes |
 | `make loop` | the loop bench at tt: fits, settling run and ten-cycle run | about 30 to 40 minutes |
-| `make loop-full CORNER=tt` | the whole transistor loop from reset through lock, outside CI | about 4 hours |
+| `make loop-full CORNER=tt` | the whole transistor loop from reset through lock, outside CI | about 2 hours |
 | `make noise` | the noise budget by hand at slow, and its plot | about 3 minutes |
 | `make crossings` | every block bench at the four crossing corners (doc/crossings.rst), outside CI | about 45 minutes |
 | `make test` | builds the logic, runs the Python tests, runs `signoff run signoff/pll.toml` whole and prints `signoff/pending`; `.ci/run` calls it | about 35 minutes on 8 cores |
