@@ -24,11 +24,9 @@ search at every start, and a V_mid buffer presets the filter and TCC nodes befor
 ## Results
 
 Every row of the specification at each corner, with its limit, the figure, its source and the run that
-made it. The loop rows come from `signoff sim signoff/pll.toml loop --corner tt|slow|fast` at commit
-c8db081 (ngspice 45), the run whose ten-cycle part this commit keeps unchanged but for the wording of one
-note; every other figure comes from the whole `.ci/run` made on a clean clone at commit 08eb79f
-(`signoff run signoff/pll.toml`, 8 cores, 42.7 minutes), whose benches have not changed since. Nothing is
-drawn or extracted yet, so no figure is marked extracted. Schematic figures come
+made it. Every figure comes from the whole `.ci/run` made on a clean clone at commit 87a7e77
+(`signoff run signoff/pll.toml`, ngspice 45, 8 cores, 35.0 minutes). Nothing is drawn or extracted yet, so no
+figure is marked extracted. Schematic figures come
 from transistors with junction areas and estimated wire loads, model figures from the real-number model
 fitted at that corner, and the loop figures from the two runs described below. Run names are sign-off
 benches, run as `signoff sim signoff/pll.toml BENCH --corner CORNER` (`make BENCH CORNER=...`).
@@ -104,8 +102,8 @@ divided periods stay within 9.999 to 10.039 ns, and the error moves from -324 to
 to -216 ps at slow and from -263 to -6 ps at fast while vctrl falls by 6.2, 8.4 and 4.0 mV. At tt the
 steady run stopped ngspice at 10 ps and was made again at 8 ps, with the main run after it. The settling
 runs settled 160, 670 and 200 ns after the step with static phase errors of 1.1, 60.3 and 9.0 ps. The
-loop bench took about 1590 CPU s at tt (fits 172, settling run 254, ten-cycle runs 1148 of which the
-seed run 287), 1300 at slow and 1680 at fast (ten-cycle runs 1210, main run 494), under the 30 CPU
+loop bench took 1521 CPU s at tt (fits 277, settling run 321, ten-cycle runs 923 of which the seed run
+285 and the main run 228), 1395 at slow and 1587 at fast in that CI run, under the 30 CPU
 minutes that one bench run may take.
 
 `make loop-full CORNER=tt` runs the whole transistor deck (`bench/loop_full.sp`) with the logic from
@@ -115,7 +113,7 @@ figures are not in yet.
 
 ![lock transient](doc/lock_transient.png)
 
-`doc/lock_transient.png` is made by `measure/plot.py` in the loop bench's tt settling run of the `signoff sim` run above.
+`doc/lock_transient.png` is made by `measure/plot.py` in the loop bench's tt settling run of that CI run.
 `doc/vco_tuning.png` (all 16 bands at the trim each corner picks) is made by `bench/vco_plot.py` from the
 tables that the vco bench writes. `doc/phase_noise_slow.png` is made by `make noise`.
 
