@@ -598,7 +598,8 @@ Supply ramp stops at the bias start
 
 Ten-cycle runs at a 10 ps step
   From the held start a 10 ps step stops ngspice 29 ns into the main run on the bias block's start-up
-  npn, so the isothermal runs keep their 5 ps step.
+  npn, so the isothermal runs kept their 5 ps step. They now take 10 ps with a fallback (see "Step
+  failures of the kit's HBT model in the isothermal runs").
 
 Settling run at slow not settled after 1 us
   Started from preset codes, the slow settling run read 220.6 ps from its final value at the end of its

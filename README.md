@@ -63,7 +63,7 @@ The open items, each with its reason, are listed in `signoff/pending`, which CI 
 ## Closed-loop runs
 
 The whole transistor loop through lock declaration, the gate opening and 20 output cycles costs hours of
-CPU time a corner (about 6 CPU s a simulated ns at the 5 ps step that the open gate needs), far more than
+CPU time a corner (about 2.5 CPU s a simulated ns at the runs' 10 ps step, and twice that at 5 ps), far more than
 the 30 CPU minutes that one CI run may take. So, as the specification allows, two runs serve in its place
 at tt, slow and fast, and each loop figure names its run.
 
