@@ -146,7 +146,7 @@ Findings L1 to L8 changed the plan, and a second review of the changed plan adde
      - The cause of the step failure is mended, and the ten-cycle transistor run and the all-transistor
        target run with the gate open, with spur and runt pulses taken at clk_out.
      - loop bench ten-cycle run at every corner; powerup bench; all-transistor make target
-     - make-before-break retime switches; power-up deck through the gate opening at every corner; the ten-cycle run opens the gate at slow, and its deck has no operating point at tt and fast (pending)
+     - make-before-break retime switches; power-up deck through the gate opening at every corner; the ten-cycle runs open the gate at tt, slow and fast and judge spur and runt pulses at clk_out with it open (CI run at 87a7e77)
    * - L2
      - pump_en low cut the pump's bias, so after a release the up current returned after tens of ns and
        the down current later, and a 1 ns phase step grew to 2 ns.
@@ -183,7 +183,7 @@ Findings L1 to L8 changed the plan, and a second review of the changed plan adde
      - A settling run with behavioural oscillator and dividers and ten transistor cycles started in lock
        serve in CI; the all-transistor run is a make target with recorded results.
      - loop bench at every corner; all-transistor make target
-     - built; the loop bench costs 1362 CPU s at slow; its figures at tt and fast are pending
+     - built; the loop bench locks at tt, slow and fast and costs 1395 to 1587 CPU s a corner (CI run at 87a7e77)
    * - L7
      - Band 15 at 0.85 V read 2.565 GHz at slow and band 0 at 0.35 V read 1.747 GHz at fast.
      - serious
