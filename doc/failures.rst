@@ -670,3 +670,9 @@ Step failures of the kit's HBT model in the isothermal runs
   10 ps), and each later run that stops ngspice is made again at the next step (8 ps, then 6 ps), the
   runs after it with it.
 
+Whole transistor loop stops before lock
+  make loop-full at tt, at the ten-cycle runs' 10 ps step, stopped ngspice at 2.291 us of its 3 us on
+  the bias block's start-up npn (about 5450 CPU s). The logic had run its trim and band searches and
+  released the preset at 991 ns, and the phase error had come from -3.72 ns to 24 ps, but the lock flag
+  was still due (four good 32-cycle windows after pump_en and 64 cycles of phase_ok), so the gate never
+  opened. Not mended: the target has no fallback to a smaller step yet.

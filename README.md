@@ -107,9 +107,14 @@ loop bench took 1521 CPU s at tt (fits 277, settling run 321, ten-cycle runs 923
 minutes that one bench run may take.
 
 `make loop-full CORNER=tt` runs the whole transistor deck (`bench/loop_full.sp`) with the logic from
-reset, outside CI, from the same seed run and at the ten-cycle runs' 10 ps step. At about 2.5 CPU s a
-simulated ns its 3 us take some 2 CPU hours at one corner. A run at tt was started outside CI; its
-figures are not in yet.
+reset, outside CI, from the same seed run and at the ten-cycle runs' 10 ps step. Its one run at tt
+(commit c8db081) stopped ngspice at 2.291 us of its 3 us, on the bias block's start-up npn, after about
+5450 CPU s of simulation (plus 300 for the seed run), before the logic declared lock. Up to the stop the
+logic ran its trim search to trim 7 and its band search, released the preset and raised pump_en at
+991 ns, and the loop pulled in from -3.72 ns at the release to 79 ps at 1.8 us and 24 ps at 2.28 us;
+both supplies drew 37.06 mW over its last 200 ns. The lock flag needs a first 32-cycle window and four good
+ones after pump_en, with 64 cycles of phase_ok, so it was due at about 2.6 us, and the gate had not
+opened. The run did not fall back to a smaller step, which would have taken about 2 more CPU hours.
 
 ![lock transient](doc/lock_transient.png)
 
@@ -154,7 +159,7 @@ Verilator, Icarus Verilog, Yosys, and Python 3 with the packages in `requirement
 | `make vco`, `make pump`, `make preset`, `make powerup` | one block bench at tt (`CORNER=slow` or `fast` for the others) | 1 to 8 minutes |
 | `make model CORNER=slow` | characterisation, fit, the model's rows and the noise budget | about 8 minutes |
 | `make loop` | the loop bench at tt: fits, settling run and ten-cycle run | about 30 to 40 minutes |
-| `make loop-full CORNER=tt` | the whole transistor loop from reset through lock, outside CI | about 2 hours |
+| `make loop-full CORNER=tt` | the whole transistor loop from reset through lock, outside CI | about 2 to 3 hours |
 | `make noise` | the noise budget by hand at slow, and its plot | about 3 minutes |
 | `make crossings` | every block bench at the four crossing corners (doc/crossings.rst), outside CI | about 45 minutes |
 | `make test` | builds the logic, runs the Python tests, runs `signoff run signoff/pll.toml` whole and prints `signoff/pending`; `.ci/run` calls it | about 35 minutes on 8 cores |
