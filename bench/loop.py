@@ -204,6 +204,22 @@ class StepStop(Exception):
         self.cpu = cpu
 
 
+def at_steps(steps, attempt, what):
+    """attempt(step) at the first of the steps; a step that stops ngspice is dropped from the list, so a later
+    call with the same list starts at the step that went through. Returns what attempt returns and the CPU
+    time of the runs that stopped."""
+    lost = 0.0
+    while steps:
+        try:
+            return attempt(steps[0]), lost
+        except StepStop as stopped:
+            lost += stopped.cpu
+            print(f"note: in the {what} at a {steps[0] * 1e12:.0f} ps step {stopped}, so it and every later run "
+                  f"take the next step")
+            steps.pop(0)
+    fail(f"the {what} stopped ngspice at every step it may take")
+
+
 def simulate(folder, deck, params, saves=(), raw_name=None, stop=None, shunts=None, step_stop_ok=False):
     """Run one bench deck in the folder with its parameters; returns the log, the raw data and the CPU time.
 
@@ -564,20 +580,12 @@ def seed_run(folder):
     params = ten_params(0.0, 2 * SEED_RUN, 2 * SEED_RUN, SEED_RUN, (0.0, 0.0), *SEED_CODES)
     params.update({"gate_open": f"{2 * SEED_RUN:.3e}", "supply_start": 0, "ramp": f"{SEED_RAMP:.3e}",
                    "preset_on": 1, "keep_from": f"{SEED_RUN - 20e-12:.6e}"})
-    cpu = 0.0
-    for step in SEED_STEPS:
-        try:
-            _, data, spent = simulate(seed_folder, "loop_ten.sp", {**params, "max_step": f"{step:.3e}"}, ["all"],
-                                      "ten.raw", SEED_RUN, [SEED_SHUNT], step_stop_ok=True)
-        except StepStop as stopped:
-            cpu += stopped.cpu
-            print(f"note: in the seed run at a {step * 1e12:.0f} ps step {stopped}, so it is made again at the "
-                  f"next step")
-            continue
-        cpu += spent
-        break
-    else:
-        fail(f"the seed run stopped ngspice at every step of {SEED_STEPS}")
+    def attempt(step):
+        return simulate(seed_folder, "loop_ten.sp", {**params, "max_step": f"{step:.3e}"}, ["all"], "ten.raw",
+                        SEED_RUN, [SEED_SHUNT], step_stop_ok=True)
+
+    (_, data, cpu), lost = at_steps(list(SEED_STEPS), attempt, "seed run")
+    cpu += lost
     data = with_v(data)
 
     def last(node):
@@ -630,18 +638,10 @@ def ten_cycle_run(folder, model, volts, trim, band):
 
     def run(params, saves, stop, what):
         nonlocal spent
-        while steps:
-            try:
-                data, cpu = ten_run(folder, params, saves, stop, what, steps[0])
-            except StepStop as stopped:
-                spent += stopped.cpu
-                print(f"note: in the ten-cycle {what} run at a {steps[0] * 1e12:.0f} ps step {stopped}, so this run "
-                      f"and every later one take the next step")
-                steps.pop(0)
-                continue
-            spent += cpu
-            return data
-        fail(f"the ten-cycle {what} run stopped ngspice at every step of {TEN_STEPS}")
+        (data, cpu), lost = at_steps(steps, lambda step: ten_run(folder, params, saves, stop, what, step),
+                                     f"ten-cycle {what} run")
+        spent += cpu + lost
+        return data
 
     # corner run: from the seed at the bench's corner and codes, pump off, gate opening, reference from 1 ns
     params = ten_params(vlock, 1e-9, 2 * CORNER_RUN, CORNER_RUN, load_heating, trim, band)

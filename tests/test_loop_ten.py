@@ -54,3 +54,27 @@ def test_hold_file_keeps_last_values_and_frees_the_filter(tmp_path):
 def test_with_v_names_bare_nodes():
     named = loop.with_v({"time": [0], "xpll.osc_p": [1], "v(ref)": [2], "i(vvdd)": [3]})
     assert set(named) == {"time", "v(xpll.osc_p)", "v(ref)", "i(vvdd)"}
+
+
+def test_a_stopped_step_is_dropped_for_later_runs():
+    steps = [10e-12, 8e-12, 6e-12]
+    tried = []
+
+    def attempt(step):
+        tried.append(step)
+        if step > 9e-12:
+            raise loop.StepStop("ngspice cut its step to nothing", 40.0)
+        return step * 1e12
+
+    assert loop.at_steps(steps, attempt, "corner run") == (pytest.approx(8.0), 40.0)
+    assert loop.at_steps(steps, attempt, "main run") == (pytest.approx(8.0), 0.0)
+    assert tried == [10e-12, 8e-12, 8e-12]
+    assert steps == [8e-12, 6e-12]
+
+
+def test_every_step_stopped_fails():
+    def attempt(step):
+        raise loop.StepStop("ngspice cut its step to nothing", 1.0)
+
+    with pytest.raises(SystemExit):
+        loop.at_steps([10e-12, 8e-12], attempt, "seed run")
