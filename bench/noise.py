@@ -30,6 +30,10 @@ N_DIVIDE = 30
 BAND = 15
 F_LOW = 1e4
 F_HIGH = 5e7
+# the ring, tail and swing sources keep a white floor and a 1/f part fitted at these two points
+FIT_LOW = 1e4
+FIT_HIGH = 1e7
+POINTS_PER_DECADE = 5
 LEAF_CELLS = ["bias", "vi", "bandbank", "ring", "pump", "tcc", "refbuf", "lvlshift"]
 
 # kicks: 24 into a stage output and 10 into a stage tail, five cycles apart
@@ -430,7 +434,7 @@ class Runner:
 
     def outputs(self, deck_text):
         """Files the deck writes, removed before each attempt so that a failed run leaves none behind."""
-        return [self.folder / name for name in re.findall(r"^\s*write\s+(\S+)", deck_text, re.M | re.I)]
+        return [self.folder / name for name in re.findall(r"^\s*(?:write|wrdata)\s+(\S+)", deck_text, re.M | re.I)]
 
     def run(self, deck, point, tag=None):
         tag = tag or deck
@@ -509,7 +513,8 @@ def device_noise(vectors):
     for name in names:
         if any(name != other and (name.startswith(other + "_") or name.startswith(other + " ")) for other in names):
             continue
-        path = name.split(".", 1)[1].rsplit(".", 1)[0] if name.count(".") >= 2 else name
+        bare = name[len("onoise_"):]
+        path = bare.split(".", 1)[1].rsplit(".", 1)[0] if bare.count(".") >= 2 else bare
         totals[path] = totals.get(path, 0) + vectors[name] ** 2
     summed = sum(totals.values())
     expected = vectors["onoise_spectrum"] ** 2
@@ -518,40 +523,141 @@ def device_noise(vectors):
     return vectors["frequency"], totals
 
 
-def white_and_flicker(frequency, density):
-    """Split a density into a white floor (A^2/Hz) and a 1/f coefficient (A^2) from its lowest and highest points."""
-    low, high = 0, len(frequency) - 1
+def nearest(frequency, target):
+    frequency = np.asarray(frequency, dtype=float)
+    index = int(np.argmin(np.abs(np.log(frequency / target))))
+    if abs(math.log(frequency[index] / target)) > 0.01:
+        raise NoiseError(f"the spectrum has no point at {target:.3g} Hz")
+    return index
+
+
+def white_and_flicker(frequency, density, low=None, high=None):
+    """Split a density into a white floor (A^2/Hz) and a 1/f coefficient (A^2) from two of its points.
+
+    Without low and high the lowest and highest points are taken.
+    """
+    low = 0 if low is None else nearest(frequency, low)
+    high = len(frequency) - 1 if high is None else nearest(frequency, high)
     flicker = (density[low] - density[high]) / (1 / frequency[low] - 1 / frequency[high])
     flicker = max(flicker, 0.0)
     white = max(density[high] - flicker / frequency[high], 0.0)
     return white, flicker
 
 
-SWING_DEVICES = {"xmr", "xma1", "xma2", "xma3", "xma4", "xms", "xmb", "xmt", "xrref", "xrr", "xqrc", "xqrp", "xcg"}
+# device groups by instance path, first match wins; the present cells' names come before the new prefixes
+# (xf and xc in vi, xs in ring), because vi's compensation capacitors begin xc and its trim switches xs
+DEVICE_GROUPS = [
+    (r"xring\.(xq\d[a-f]|xr\d[a-f]|xm\d[ab]|xc\d[ab])", "ring"),
+    (r"xql_[pn]", "ring"),
+    (r"xring\.(xs\w*|xqr[cp]|xrr|xmr|xma\d|xm[bst]|xrref|xcg)", "swing"),
+    (r"xbank\.xmtailr\w*", "swing"),
+    (r"xbank\.xmtail\w*", "tails"),
+    (r"xbank\.(xmd|xm[is]\d[npd])", "coarse"),
+    (r"xvi\.(xm[12]|xrv|xmxa|xm[bkp]|xmk[ab]|xmp[ab]|xcd[ab]|xf\w*)", "fine"),
+    (r"xvi\.(xmx[bc]|xmo\d*|xmp[io]|xs[bco]\d*|xit3[np]|xc\w*)", "coarse"),
+    (r"xbias\.xmo2", "swing"),
+    (r"xbias\.\w+", "coarse"),
+    (r"xpump\.\w+", "pump"),
+    (r"xtcc\.\w+", "compensator"),
+    (r"xn\w+|r(on|op)\d|rosc_[np]|rtail\w*", "bench"),
+]
+
+# where each group is counted, and under which part of the budget; a group left out here is counted by
+# another analysis or, for the bench's own receivers and holds, not at all
+COUNTED = {
+    "out": {"ring": "ring", "swing": "swing"},
+    "tail": {"tails": "tails", "fine": "fine", "coarse": "coarse"},
+    "pump": {"pump": "pump", "coarse": "pump"},
+    "tcc": {"compensator": "compensator", "coarse": "compensator"},
+}
 
 
-def group_of(path, held):
-    """Budget group of a device in the analysis of one held node, or None where another analysis counts it.
+def device_group(path):
+    for pattern, group in DEVICE_GROUPS:
+        if re.fullmatch(pattern, path, re.I):
+            return group
+    raise NoiseError(f"no budget group for device {path}")
 
-    At the stage output: the ring's own devices and its load, and the swing loop, which reaches every
-    stage output at once through the load gates. At the tail: the tail units, and the V-to-I, bank
-    mirror and bias, which reach every tail at once.
+
+def part_of(path, analysis):
+    """Budget part of a device in one analysis, or None where another analysis counts it."""
+    if analysis not in COUNTED:
+        raise NoiseError(f"unknown noise analysis {analysis}")
+    return COUNTED[analysis].get(device_group(path))
+
+
+def sum_by_part(totals, analysis):
+    """Densities of independent devices, summed by budget part."""
+    parts = {}
+    for path, density in totals.items():
+        part = part_of(path, analysis)
+        if part is not None:
+            parts[part] = parts.get(part, 0) + np.asarray(density, dtype=float)
+    return parts
+
+
+# tuning path at each frequency
+
+def check_grid(frequency, f_low=F_LOW, f_high=F_HIGH, per_decade=POINTS_PER_DECADE):
+    frequency = np.asarray(frequency, dtype=float)
+    if frequency.ndim != 1 or frequency.size < 2 or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise NoiseError("a noise grid must rise from a positive frequency")
+    if frequency[0] > f_low * 1.0001 or frequency[-1] < f_high * 0.9999:
+        raise NoiseError(f"the noise grid covers {frequency[0]:.3g} to {frequency[-1]:.3g} Hz, "
+                         f"not {f_low:.3g} to {f_high:.3g} Hz")
+    inside = frequency[(frequency >= f_low * 0.9999) & (frequency <= f_high * 1.0001)]
+    steps = np.diff(np.log10(np.concatenate([[f_low], inside, [f_high]])))
+    if steps.max() > 1.0001 / per_decade:
+        raise NoiseError(f"the noise grid has fewer than {per_decade} points a decade")
+
+
+def log_interpolate(frequency, measured_frequency, values):
+    """Values at frequency from a positive spectrum sampled at measured_frequency, linear in log-log."""
+    measured_frequency = np.asarray(measured_frequency, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if values.shape != measured_frequency.shape or np.any(values <= 0) or not np.all(np.isfinite(values)):
+        raise NoiseError("a spectrum to interpolate must be positive and finite at every point")
+    frequency = np.asarray(frequency, dtype=float)
+    if frequency.min() < measured_frequency[0] * 0.9999 or frequency.max() > measured_frequency[-1] * 1.0001:
+        raise NoiseError("the spectrum does not cover the frequencies asked for")
+    return np.exp(np.interp(np.log(frequency), np.log(measured_frequency), np.log(values)))
+
+
+def refer_to_vctrl(density, gain):
+    """Output current density (A^2/Hz) over the path's gain from vctrl at the same points (V^2/Hz)."""
+    magnitude = np.abs(np.asarray(gain))
+    density = np.asarray(density, dtype=float)
+    if magnitude.shape != density.shape or not np.all(np.isfinite(magnitude)) or np.any(magnitude <= 0):
+        raise NoiseError("the tuning path's gain must be finite and non-zero at every noise point")
+    return density / magnitude ** 2
+
+
+def tuning_phase_noise(frequency, measured_frequency, vctrl_density, gain, kvco):
+    """Free-running phase noise (rad^2/Hz) of a vctrl-referred density.
+
+    The density reaches the ring through the path's own response, gain over its value at the lowest point,
+    and then Kvco (Hz/V) at DC.
     """
-    parts = path.split(".")
-    top, device = parts[0], parts[1] if len(parts) > 1 else ""
-    if held == "out":
-        if top == "xring":
-            return "swing" if device in SWING_DEVICES else "ring"
-        if top in ("xql_p", "xql_n"):
-            return "ring"
-        if (top == "xbank" and device.startswith("xmtailr")) or (top == "xbias" and device == "xmo2"):
-            return "swing"
-        return None
-    if top == "xbank" and device.startswith("xmtail3"):
-        return "tail"
-    if top in ("xvi", "xbank") or (top == "xbias" and device != "xmo2"):
-        return "vi_bias"
-    return None
+    check_grid(measured_frequency)
+    response = np.abs(np.asarray(gain)) ** 2 / np.abs(gain[0]) ** 2
+    density = log_interpolate(frequency, measured_frequency, vctrl_density)
+    return (kvco / np.asarray(frequency)) ** 2 * density * log_interpolate(frequency, measured_frequency, response)
+
+
+def read_gain(path, frequency):
+    """Complex gain from a wrdata file of one complex vector, checked against the noise grid."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise NoiseError(f"{path} is missing")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError:
+        raise NoiseError(f"{path}: a value is not a number") from None
+    if table.shape[1] != 3 or table.shape[0] != len(frequency) or not np.all(np.isfinite(table)):
+        raise NoiseError(f"{path}: not one complex vector at the {len(frequency)} noise points")
+    if np.any(np.abs(table[:, 0] / np.asarray(frequency) - 1) > 1e-6):
+        raise NoiseError(f"{path}: the AC points are not the noise points")
+    return table[:, 1] + 1j * table[:, 2]
 
 
 # the runs
@@ -594,27 +700,51 @@ def run_isf(runner, vctrl, trim, period_guess):
 
 
 def run_cycle(runner, vctrl, trim, phase, holds):
-    """Noise densities of each group at the held node and the held tail, at every point of the cycle."""
-    groups = {"ring": [], "swing": [], "tail": [], "vi_bias": []}
+    """Noise of each budget part at every point of the cycle.
+
+    The ring, swing and tail parts come back as each device's white floor and 1/f coefficient, for the ISF.
+    The fine and coarse paths come back referred to vctrl at every noise point, averaged over the cycle,
+    with the mean complex gain from vctrl to the held tail current.
+    """
+    isf_parts = {"ring": [], "swing": [], "tails": []}
+    referred = {"fine": [], "coarse": []}
+    gains = []
+    grid = None
     for k, hold in enumerate(holds):
         runner.run("cycle", point_params({**code_settings(vctrl, trim), **hold}), tag=f"cycle{k}")
-        for held, wanted in (("out", ("ring", "swing")), ("tail", ("tail", "vi_bias"))):
+        for held in ("out", "tail"):
             vectors = read_noise(runner.folder / f"cycle_{held}.raw")
             frequency, totals = device_noise(vectors)
-            if held == "tail":
-                # the V-to-I and bias act on every tail and on the swing replica alike, as vctrl does, so
-                # they are referred to vctrl through the held tail current's transfer from vctrl at the
-                # lowest frequency, because the bank's gate pole filters them and vctrl alike
-                gain = (vectors["onoise_spectrum"][0] / vectors["inoise_spectrum"][0]) ** 2
-                totals = {path: density / gain if group_of(path, held) == "vi_bias" else density
-                          for path, density in totals.items()}
-            for group in wanted:
-                parts = {path: white_and_flicker(frequency, density) for path, density in totals.items()
-                         if group_of(path, held) == group}
-                if not parts:
-                    raise NoiseError(f"no device of group {group} in the noise of cycle point {k}")
-                groups[group].append(parts)
-    return groups
+            if grid is None:
+                check_grid(frequency)
+                grid = frequency
+            elif frequency.shape != grid.shape or np.any(np.abs(frequency / grid - 1) > 1e-6):
+                raise NoiseError(f"cycle point {k} has another noise grid")
+            for part in isf_parts:
+                fits = {path: white_and_flicker(frequency, density, FIT_LOW, FIT_HIGH)
+                        for path, density in totals.items() if part_of(path, held) == part}
+                if fits:
+                    isf_parts[part].append(fits)
+            if held != "tail":
+                continue
+
+            gain = read_gain(runner.folder / "cycle_gain.txt", frequency)
+            # the noise analysis's own gain is a check that the AC run drove the same source and output
+            noise_gain = vectors["onoise_spectrum"] / vectors["inoise_spectrum"]
+            if np.any(np.abs(np.abs(gain) / noise_gain - 1) > 0.01):
+                raise NoiseError(f"the AC gain to the tail differs from the noise analysis's at cycle point {k}")
+            gains.append(gain)
+            sums = sum_by_part(totals, held)
+            for part in referred:
+                if part not in sums:
+                    raise NoiseError(f"no device of the {part} path in the tail noise of cycle point {k}")
+                referred[part].append(refer_to_vctrl(sums[part], gain))
+
+    for part, points in isf_parts.items():
+        if len(points) != len(holds):
+            raise NoiseError(f"no device of the {part} part in the noise of some cycle point")
+    tuning = {part: np.mean(points, axis=0) for part, points in referred.items()}
+    return isf_parts, tuning, grid, np.mean(gains, axis=0)
 
 
 def source_terms(isf, phase, points, stages=1, shift=0.0, copies=1):
@@ -635,10 +765,12 @@ def run_loop_blocks(runner, vctrl, temperature, values):
     runner.run("loop_blocks", point_params({"vctrl_v": vctrl}))
     result = {}
     # the bias block is counted with each block, although its share mostly cancels between the halves
-    for name, prefix in (("pump", "xpump"), ("tcc", "xtcc")):
-        frequency, totals = device_noise(read_noise(runner.folder / f"loop_{name}.raw"))
-        density = sum(d for path, d in totals.items() if path.split(".")[0] in (prefix, "xbias"))
-        result[name] = white_and_flicker(frequency, density)
+    for analysis, part in (("pump", "pump"), ("tcc", "compensator")):
+        frequency, totals = device_noise(read_noise(runner.folder / f"loop_{analysis}.raw"))
+        sums = sum_by_part(totals, analysis)
+        if part not in sums:
+            raise NoiseError(f"no device of the {part} in the loop block noise")
+        result[part] = white_and_flicker(frequency, sums[part])
     duty = values["pulse"] * values["f_ref"]
     white, flicker = result["pump"]
     # the pump is on for the reset pulse alone: white noise scales with the duty, 1/f noise with its square
@@ -678,7 +810,8 @@ def budget(folder, header, cells, params, plot_path=None, command=None):
         raise NoiseError("the bench path needs the parameter file")
     check_cells(cells)
     lock = lock_point_from_fit(params)
-    params = {**params, "kvco_hz_per_v": lock["kvco"]}
+    params = {**params, "kvco_hz_per_v": lock["kvco"],
+              "loop_from": f"the model's fitted values at {params.get('corner', 'its corner')}"}
     return estimate(folder, header, cells, params, lock, plot_path, command)
 
 
@@ -689,7 +822,7 @@ def estimate(folder, header, cells, params, lock, plot_path, command):
     f_carrier = lock["f"]
 
     isf_out, isf_tail, phase, holds, swing = run_isf(runner, lock["vctrl"], lock["trim"], 1 / f_carrier)
-    groups = run_cycle(runner, lock["vctrl"], lock["trim"], phase, holds)
+    isf_parts, tuning, grid, gain = run_cycle(runner, lock["vctrl"], lock["trim"], phase, holds)
     blocks = run_loop_blocks(runner, lock["vctrl"], temperature, values)
     edge_noise = run_edges(runner, header_value(header, r"^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)", "vdd"),
                            values["f_ref"])
@@ -697,51 +830,94 @@ def estimate(folder, header, cells, params, lock, plot_path, command):
     # free-running ring: six equal stage outputs and three equal tails, and the swing loop, which drives
     # all six outputs at once
     terms = {
-        "ring": source_terms(isf_out, phase, groups["ring"], copies=6),
-        "swing": source_terms(isf_out, phase, groups["swing"], stages=6, shift=1 / 6),
-        "tail": source_terms(isf_tail, phase, groups["tail"], copies=3),
+        "ring": source_terms(isf_out, phase, isf_parts["ring"], copies=6),
+        "swing": source_terms(isf_out, phase, isf_parts["swing"], stages=6, shift=1 / 6),
+        "tails": source_terms(isf_tail, phase, isf_parts["tails"], copies=3),
     }
-    # independent devices, so their densities at each point add, and the points are averaged
-    vi_bias = np.mean([[sum(part[0] for part in point.values()), sum(part[1] for part in point.values())]
-                       for point in groups["vi_bias"]], axis=0)
 
     transfers = loop_transfers(values)
     frequency = np.logspace(math.log10(F_LOW), math.log10(F_HIGH), 400)
+    vco = magnitude_squared(transfers["vco"], frequency)
     spectra = {}
     for name, (white, flicker) in terms.items():
-        spectra[name] = free_running(frequency, white, flicker) * magnitude_squared(transfers["vco"], frequency)
-    spectra["vi_bias"] = (values["kvco"] / frequency) ** 2 * (vi_bias[0] + vi_bias[1] / frequency) \
-        * magnitude_squared(transfers["vco"], frequency)
-    for name, system in (("pump", "current"), ("tcc", "cz_current"), ("rz", "rz_voltage")):
+        spectra[name] = free_running(frequency, white, flicker) * vco
+    for name, density in tuning.items():
+        spectra[name] = tuning_phase_noise(frequency, grid, density, gain, values["kvco"]) * vco
+    for name, system in (("pump", "current"), ("compensator", "cz_current"), ("rz", "rz_voltage")):
         white, flicker = blocks[name]
         spectra[name] = (white + flicker / frequency) * magnitude_squared(transfers[system], frequency)
-
     for name, (phase_noise, _) in edge_noise.items():
         spectra[name] = phase_noise * magnitude_squared(transfers["reference"], frequency)
 
-    breakdown = {name: integrated_jitter(frequency, spectrum, f_carrier) * 1e12 for name, spectrum in spectra.items()}
-    total = integrated_jitter(frequency, sum(spectra.values()), f_carrier) * 1e12
+    parts = {name: integrated_jitter(frequency, spectrum, f_carrier) * 1e12 for name, spectrum in spectra.items()}
+    rows, total = source_table(parts)
     bandwidth, peaking = closed_loop_figures(transfers, values)
+    at_1mhz = nearest(grid, 1e6)
     info = {
         "f_carrier": f_carrier, "f_ring": 1 / isf_out["period"], "vctrl": lock["vctrl"], "trim": lock["trim"],
         "swing": swing, "bandwidth": bandwidth, "peaking": peaking, "cpu_s": runner.cpu,
-        "loop_from": params.get("loop_from", "the parameter file"),
-        "isf_out": isf_out, "isf_tail": isf_tail, "terms": terms, "vi_bias": vi_bias, "kvco": values["kvco"],
+        "loop_from": params.get("loop_from", "the parameter file"), "corner": params.get("corner", "?"),
+        "isf_out": isf_out, "isf_tail": isf_tail, "terms": terms, "kvco": values["kvco"],
         "edge_jitter": {name: jitter for name, (_, jitter) in edge_noise.items()},
+        "path_gain": abs(gain[0]), "path_corner": corner_frequency(grid, gain), "path_lag": lag_frequency(grid, gain),
+        "vctrl_noise_1mhz": {name: math.sqrt(density[at_1mhz]) for name, density in tuning.items()},
+        "grid": (grid[0], grid[-1], grid.size),
     }
+    row_spectra = {label: sum(spectra[part] for part in members) for label, members, _ in ROWS}
     if plot_path:
-        plot(plot_path, frequency, spectra, total, params.get("corner", "?"), params.get("loop_from", "the parameter file"),
-             command)
-    return total, {"sources_ps": breakdown, "info": info, "frequency": frequency, "spectra": spectra}
+        plot(plot_path, frequency, row_spectra, total, info["corner"], info["loop_from"], command)
+    return total, {"sources_ps": parts, "rows": rows, "info": info, "frequency": frequency, "spectra": spectra}
+
+
+def corner_frequency(frequency, gain):
+    """Lowest noise point at which the gain has fallen 3 dB from its value at the lowest point."""
+    below = np.flatnonzero(np.abs(gain) < np.abs(gain[0]) / math.sqrt(2))
+    return float(frequency[below[0]]) if below.size else math.inf
+
+
+def lag_frequency(frequency, gain, degrees=45.0):
+    """Lowest noise point at which the gain lags its value at the lowest point by the given angle."""
+    lag = -np.degrees(np.unwrap(np.angle(np.asarray(gain) / gain[0])))
+    beyond = np.flatnonzero(lag >= degrees)
+    return float(frequency[beyond[0]]) if beyond.size else math.inf
+
+
+# the plan's allocation at slow, ps rms, and the budget parts under each row
+ROWS = [
+    ("ring core devices (pairs, cascodes, followers, loads, stage tails)", ("ring", "tails"), 4.5),
+    ("swing loop (replica, amplifier, vref)", ("swing",), 2.5),
+    ("fine path (V-to-I with its gain resistor, followers, V_mid)", ("fine",), 2.5),
+    ("coarse path (bias core, filter resistor, trimmed mirror, bank diode)", ("coarse",), 2.0),
+    ("pump, PFD, Rz and compensator", ("pump", "compensator", "rz"), 1.5),
+    ("reference and divider", ("reference", "divider"), 0.5),
+]
+JITTER_LIMIT_PS = 7.0
+
+
+def source_table(parts):
+    """Rows of (label, ps, allocation) from the jitter of each part, and their root sum of squares."""
+    known = {part for _, members, _ in ROWS for part in members}
+    unknown = set(parts) - known
+    missing = known - set(parts)
+    if unknown or missing:
+        raise NoiseError(f"budget parts {sorted(unknown)} have no row, and rows lack {sorted(missing)}")
+    rows = []
+    for label, members, allocation in ROWS:
+        values = [parts[part] for part in members]
+        if not all(isinstance(v, (int, float)) and math.isfinite(v) and v >= 0 for v in values):
+            raise NoiseError(f"the {label} row has a part that is not a jitter: {values}")
+        rows.append((label, math.sqrt(sum(v ** 2 for v in values)), allocation))
+    return rows, math.sqrt(sum(ps ** 2 for _, ps, _ in rows))
 
 
 LABELS = {
-    "ring": "ring devices and load, white and 1/f through the output ISF",
+    "ring": "ring devices and the divider and buffer inputs, white and 1/f through the output ISF",
+    "tails": "band-bank tail units, through the tail ISF",
     "swing": "replica swing loop, through all six outputs",
-    "tail": "band-bank tail units, through the tail ISF",
-    "vi_bias": "V-to-I, bank mirror and bias, referred to vctrl and through Kvco",
-    "pump": "pump, both sources on for the reset pulse",
-    "tcc": "TCC and compensator current into cz",
+    "fine": "V-to-I input, gain resistor, followers and their bias, referred to vctrl at each point",
+    "coarse": "bias block, trimmed mirror, bank diode and gate switches, referred to vctrl at each point",
+    "pump": "pump and its bias, both sources on for the reset pulse",
+    "compensator": "TCC and compensator current into cz, with its bias",
     "rz": "Rz thermal noise",
     "reference": "reference buffer edge, at its switching point",
     "divider": "level shift edge, at its switching point",
@@ -753,8 +929,22 @@ def report(total, result):
     print(f"jitter_ps = {total:.3f}")
     print("note: jitter is an estimate from .noise at frozen points of the cycle and the ring's ISF from charge "
           "kicks, because ngspice has no periodic noise analysis and its devices are silent in transient")
+    print(f"note: jitter by source at {info['corner']}, 10 kHz to 50 MHz, ps rms (estimate) against the plan's "
+          f"allocation, loop values from {info['loop_from']}")
+    width = max(len(label) for label, _, _ in result["rows"])
+    print(f"note:   {'source':<{width}}  estimate  allocation")
+    for label, ps, allocation in result["rows"]:
+        print(f"note:   {label:<{width}}  {ps:8.2f}  {allocation:10.1f}")
+    planned = math.sqrt(sum(allocation ** 2 for _, _, allocation in result["rows"]))
+    print(f"note:   {'root sum of squares, against ' + f'{JITTER_LIMIT_PS:g}':<{width}}  {total:8.2f}  {planned:10.1f}")
     for name, value in result["sources_ps"].items():
         print(f"note: {name} {value:.3f} ps rms ({LABELS[name]})")
+    low, high, count = info["grid"]
+    print(f"note: tuning path from vctrl to a tail {info['path_gain'] * 1e3:.3f} mA/V at {low / 1e3:.0f} kHz, "
+          f"3 dB down by {info['path_corner'] / 1e6:.2f} MHz, 45 degrees behind by {info['path_lag'] / 1e6:.2f} MHz; "
+          f"noise and gain at {count} points from {low:.3g} to {high:.3g} Hz")
+    print("note: vctrl-referred noise at 1 MHz " + ", ".join(
+        f"{name} {density * 1e9:.0f} nV/sqrt(Hz)" for name, density in info["vctrl_noise_1mhz"].items()))
     for label, isf in (("output", info["isf_out"]), ("tail", info["isf_tail"])):
         print(f"note: {label} ISF rms {np.sqrt(np.mean(isf['isf'] ** 2)) * 1e-15:.4g} rad/fC, "
               f"dc {np.mean(isf['isf']) * 1e-15:.4g} rad/fC over {isf['isf'].size} kicks")
@@ -762,7 +952,7 @@ def report(total, result):
     print(f"note: ring at {info['f_ring'] / 1e9:.4f} GHz against {info['f_carrier'] / 1e9:.4f} GHz, "
           f"trim {info['trim']}, vctrl {info['vctrl']:.4f} V, differential swing {info['swing']:.3f} V")
     print(f"note: loop bandwidth {info['bandwidth'] / 1e6:.2f} MHz, peaking {info['peaking']:.2f} dB, "
-          f"with loop values from {info['loop_from']} (for this budget only)")
+          f"with loop values from {info['loop_from']} (for this budget only, without the tuning path's pole)")
     edges_fs = ", ".join(f"{name} {jitter * 1e15:.0f} fs" for name, jitter in info["edge_jitter"].items())
     print(f"note: edge noise {edges_fs} rms a reference cycle, from input-referred noise up to 0.35 over a "
           f"{EDGE_TIME * 1e12:.0f} ps input edge; the CML divider cells and the PFD flops are not in this total")
@@ -774,19 +964,19 @@ def plot(path, frequency, spectra, total, corner, loop_from, command):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(7, 4.2))
-    for name, spectrum in spectra.items():
-        axes.semilogx(frequency, 10 * np.log10(np.maximum(spectrum / 2, 1e-30)), label=name)
+    figure, axes = plt.subplots(figsize=(6.4, 3.8))
+    for label, spectrum in spectra.items():
+        axes.semilogx(frequency, 10 * np.log10(np.maximum(spectrum / 2, 1e-30)), label=label.split(" (")[0])
     axes.semilogx(frequency, 10 * np.log10(sum(spectra.values()) / 2), "k", linewidth=2,
                   label=f"total, {total:.2f} ps rms")
     axes.set_xlabel("offset from the carrier (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_ylim(bottom=-180)
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=8, loc="lower left")
-    axes.set_title(f"phase noise by source at {corner}, N = {N_DIVIDE}: an estimate from .noise and the ring's ISF\n"
-                   f"blocks as schematic, loop values from {loop_from}", fontsize=9)
-    figure.text(0.01, 0.005, f"made by {command}", fontsize=7)
+    axes.legend(fontsize=7, loc="lower left")
+    axes.set_title(f"phase noise by source at {corner}, N = {N_DIVIDE}, an estimate from .noise and the ring's ISF\n"
+                   f"blocks as schematic, loop values from {loop_from}", fontsize=8)
+    figure.text(0.01, 0.005, f"made by {command}", fontsize=6)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(path, dpi=80)
     plt.close(figure)
@@ -839,7 +1029,8 @@ def main():
             params = json.loads(pathlib.Path(args.params).read_text())
             total, result = budget(folder, header, cells, params, args.plot, command)
         else:
-            print("note: no parameter file, so the loop uses the plan's nominal values and a measured lock point")
+            print("note: no parameter file, so the loop uses the plan's nominal values and a measured lock point; "
+                  "the model bench passes its fitted values instead")
             runner = Runner(folder, header, cells)
             lock = tune_lock_point(runner)
             params = {**NOMINAL, "corner": args.corner, "loop_from": "the plan's nominal values",
