@@ -708,6 +708,7 @@ def run_cycle(runner, vctrl, trim, phase, holds):
     """
     isf_parts = {"ring": [], "swing": [], "tails": []}
     referred = {"fine": [], "coarse": []}
+    spread = {part: (math.inf, 0.0) for part in isf_parts}
     gains = []
     grid = None
     for k, hold in enumerate(holds):
@@ -720,11 +721,16 @@ def run_cycle(runner, vctrl, trim, phase, holds):
                 grid = frequency
             elif frequency.shape != grid.shape or np.any(np.abs(frequency / grid - 1) > 1e-6):
                 raise NoiseError(f"cycle point {k} has another noise grid")
+            sums = sum_by_part(totals, held)
             for part in isf_parts:
                 fits = {path: white_and_flicker(frequency, density, FIT_LOW, FIT_HIGH)
                         for path, density in totals.items() if part_of(path, held) == part}
                 if fits:
                     isf_parts[part].append(fits)
+                    fitted = sum(white + flicker / frequency for white, flicker in fits.values())
+                    inside = (frequency >= FIT_LOW * 0.9999) & (frequency <= FIT_HIGH * 1.0001)
+                    ratio = sums[part][inside] / fitted[inside]
+                    spread[part] = (min(spread[part][0], ratio.min()), max(spread[part][1], ratio.max()))
             if held != "tail":
                 continue
 
@@ -734,7 +740,6 @@ def run_cycle(runner, vctrl, trim, phase, holds):
             if np.any(np.abs(np.abs(gain) / noise_gain - 1) > 0.01):
                 raise NoiseError(f"the AC gain to the tail differs from the noise analysis's at cycle point {k}")
             gains.append(gain)
-            sums = sum_by_part(totals, held)
             for part in referred:
                 if part not in sums:
                     raise NoiseError(f"no device of the {part} path in the tail noise of cycle point {k}")
@@ -744,7 +749,7 @@ def run_cycle(runner, vctrl, trim, phase, holds):
         if len(points) != len(holds):
             raise NoiseError(f"no device of the {part} part in the noise of some cycle point")
     tuning = {part: np.mean(points, axis=0) for part, points in referred.items()}
-    return isf_parts, tuning, grid, np.mean(gains, axis=0)
+    return isf_parts, tuning, grid, np.mean(gains, axis=0), spread
 
 
 def source_terms(isf, phase, points, stages=1, shift=0.0, copies=1):
@@ -822,7 +827,7 @@ def estimate(folder, header, cells, params, lock, plot_path, command):
     f_carrier = lock["f"]
 
     isf_out, isf_tail, phase, holds, swing = run_isf(runner, lock["vctrl"], lock["trim"], 1 / f_carrier)
-    isf_parts, tuning, grid, gain = run_cycle(runner, lock["vctrl"], lock["trim"], phase, holds)
+    isf_parts, tuning, grid, gain, spread = run_cycle(runner, lock["vctrl"], lock["trim"], phase, holds)
     blocks = run_loop_blocks(runner, lock["vctrl"], temperature, values)
     edge_noise = run_edges(runner, header_value(header, r"^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)", "vdd"),
                            values["f_ref"])
@@ -861,7 +866,7 @@ def estimate(folder, header, cells, params, lock, plot_path, command):
         "edge_jitter": {name: jitter for name, (_, jitter) in edge_noise.items()},
         "path_gain": abs(gain[0]), "path_corner": corner_frequency(grid, gain), "path_lag": lag_frequency(grid, gain),
         "vctrl_noise_1mhz": {name: math.sqrt(density[at_1mhz]) for name, density in tuning.items()},
-        "grid": (grid[0], grid[-1], grid.size),
+        "grid": (grid[0], grid[-1], grid.size), "fit_spread": spread,
     }
     row_spectra = {label: sum(spectra[part] for part in members) for label, members, _ in ROWS}
     if plot_path:
@@ -943,6 +948,9 @@ def report(total, result):
     print(f"note: tuning path from vctrl to a tail {info['path_gain'] * 1e3:.3f} mA/V at {low / 1e3:.0f} kHz, "
           f"3 dB down by {info['path_corner'] / 1e6:.2f} MHz, 45 degrees behind by {info['path_lag'] / 1e6:.2f} MHz; "
           f"noise and gain at {count} points from {low:.3g} to {high:.3g} Hz")
+    print(f"note: the two-point fits at {FIT_LOW / 1e3:.0f} kHz and {FIT_HIGH / 1e6:.0f} MHz hold between these "
+          "ratios of measured to fitted density at every point between them: " + ", ".join(
+              f"{part} {low:.2f} to {high:.2f}" for part, (low, high) in info["fit_spread"].items()))
     print("note: vctrl-referred noise at 1 MHz " + ", ".join(
         f"{name} {density * 1e9:.0f} nV/sqrt(Hz)" for name, density in info["vctrl_noise_1mhz"].items()))
     for label, isf in (("output", info["isf_out"]), ("tail", info["isf_tail"])):
