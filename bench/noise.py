@@ -544,8 +544,9 @@ def white_and_flicker(frequency, density, low=None, high=None):
     return white, flicker
 
 
-# device groups by instance path, first match wins; the present cells' names come before the new prefixes
-# (xf and xc in vi, xs in ring), because vi's compensation capacitors begin xc and its trim switches xs
+# device groups by instance path, first match wins. The present cells' names come before the new prefixes
+# (xf and xc in vi, xs in ring), because vi's compensation capacitors xcda and xcdb also begin xc. The bias
+# copy for the ring (xmo2) only feeds the swing amplifier and its vref, so it is counted with the swing loop.
 DEVICE_GROUPS = [
     (r"xring\.(xq\d[a-f]|xr\d[a-f]|xm\d[ab]|xc\d[ab])", "ring"),
     (r"xql_[pn]", "ring"),
@@ -703,11 +704,12 @@ def run_cycle(runner, vctrl, trim, phase, holds):
     """Noise of each budget part at every point of the cycle.
 
     The ring, swing and tail parts come back as each device's white floor and 1/f coefficient, for the ISF.
-    The fine and coarse paths come back referred to vctrl at every noise point, averaged over the cycle,
-    with the mean complex gain from vctrl to the held tail current.
+    The fine and coarse paths, and each of their devices, come back referred to vctrl at every noise point,
+    averaged over the cycle, with the mean complex gain from vctrl to the held tail current.
     """
     isf_parts = {"ring": [], "swing": [], "tails": []}
     referred = {"fine": [], "coarse": []}
+    by_device = {}
     spread = {part: (math.inf, 0.0) for part in isf_parts}
     gains = []
     grid = None
@@ -744,25 +746,30 @@ def run_cycle(runner, vctrl, trim, phase, holds):
                 if part not in sums:
                     raise NoiseError(f"no device of the {part} path in the tail noise of cycle point {k}")
                 referred[part].append(refer_to_vctrl(sums[part], gain))
+            for path, density in totals.items():
+                if part_of(path, held) in referred:
+                    by_device.setdefault(path, []).append(refer_to_vctrl(density, gain))
 
     for part, points in isf_parts.items():
         if len(points) != len(holds):
             raise NoiseError(f"no device of the {part} part in the noise of some cycle point")
     tuning = {part: np.mean(points, axis=0) for part, points in referred.items()}
-    return isf_parts, tuning, grid, np.mean(gains, axis=0), spread
+    devices = {path: np.mean(points, axis=0) for path, points in by_device.items()}
+    return {"isf_parts": isf_parts, "tuning": tuning, "devices": devices, "grid": grid,
+            "gain": np.mean(gains, axis=0), "spread": spread}
 
 
 def source_terms(isf, phase, points, stages=1, shift=0.0, copies=1):
-    """White and flicker terms of a group: its devices are independent, each seen through the ISF."""
-    devices = points[0].keys()
-    white_total = flicker_total = 0.0
-    for device in devices:
+    """White and flicker terms of a group, and of each device: they are independent, each seen through the ISF."""
+    devices = {}
+    for device in points[0]:
         white = [p[device][0] for p in points]
         flicker = [p[device][1] for p in points]
         w, f = isf_terms(isf["phase"], isf["isf"], phase, white, flicker, stages, shift)
-        white_total += copies * w
-        flicker_total += copies * f
-    return white_total, flicker_total
+        devices[device] = (copies * w, copies * f)
+    white_total = sum(w for w, _ in devices.values())
+    flicker_total = sum(f for _, f in devices.values())
+    return (white_total, flicker_total), devices
 
 
 def run_loop_blocks(runner, vctrl, temperature, values):
@@ -827,18 +834,20 @@ def estimate(folder, header, cells, params, lock, plot_path, command):
     f_carrier = lock["f"]
 
     isf_out, isf_tail, phase, holds, swing = run_isf(runner, lock["vctrl"], lock["trim"], 1 / f_carrier)
-    isf_parts, tuning, grid, gain, spread = run_cycle(runner, lock["vctrl"], lock["trim"], phase, holds)
+    cycle = run_cycle(runner, lock["vctrl"], lock["trim"], phase, holds)
+    grid, gain = cycle["grid"], cycle["gain"]
     blocks = run_loop_blocks(runner, lock["vctrl"], temperature, values)
     edge_noise = run_edges(runner, header_value(header, r"^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)", "vdd"),
                            values["f_ref"])
 
     # free-running ring: six equal stage outputs and three equal tails, and the swing loop, which drives
     # all six outputs at once
-    terms = {
-        "ring": source_terms(isf_out, phase, isf_parts["ring"], copies=6),
-        "swing": source_terms(isf_out, phase, isf_parts["swing"], stages=6, shift=1 / 6),
-        "tails": source_terms(isf_tail, phase, isf_parts["tails"], copies=3),
-    }
+    isf_parts = cycle["isf_parts"]
+    terms, device_terms = {}, {}
+    for name, isf, options in (("ring", isf_out, {"copies": 6}), ("swing", isf_out, {"stages": 6, "shift": 1 / 6}),
+                               ("tails", isf_tail, {"copies": 3})):
+        terms[name], devices = source_terms(isf, phase, isf_parts[name], **options)
+        device_terms.update({path: (name, term) for path, term in devices.items()})
 
     transfers = loop_transfers(values)
     frequency = np.logspace(math.log10(F_LOW), math.log10(F_HIGH), 400)
@@ -846,7 +855,7 @@ def estimate(folder, header, cells, params, lock, plot_path, command):
     spectra = {}
     for name, (white, flicker) in terms.items():
         spectra[name] = free_running(frequency, white, flicker) * vco
-    for name, density in tuning.items():
+    for name, density in cycle["tuning"].items():
         spectra[name] = tuning_phase_noise(frequency, grid, density, gain, values["kvco"]) * vco
     for name, system in (("pump", "current"), ("compensator", "cz_current"), ("rz", "rz_voltage")):
         white, flicker = blocks[name]
@@ -855,6 +864,14 @@ def estimate(folder, header, cells, params, lock, plot_path, command):
         spectra[name] = phase_noise * magnitude_squared(transfers["reference"], frequency)
 
     parts = {name: integrated_jitter(frequency, spectrum, f_carrier) * 1e12 for name, spectrum in spectra.items()}
+    device_ps = {}
+    for path, (part, (white, flicker)) in device_terms.items():
+        device_ps[path] = (part, integrated_jitter(frequency, free_running(frequency, white, flicker) * vco, f_carrier))
+    for path, density in cycle["devices"].items():
+        # a device with no noise at some point (a capacitor) has nothing to rank
+        if np.all(density > 0):
+            spectrum = tuning_phase_noise(frequency, grid, density, gain, values["kvco"]) * vco
+            device_ps[path] = (part_of(path, "tail"), integrated_jitter(frequency, spectrum, f_carrier))
     rows, total = source_table(parts)
     bandwidth, peaking = closed_loop_figures(transfers, values)
     at_1mhz = nearest(grid, 1e6)
@@ -865,13 +882,20 @@ def estimate(folder, header, cells, params, lock, plot_path, command):
         "isf_out": isf_out, "isf_tail": isf_tail, "terms": terms, "kvco": values["kvco"],
         "edge_jitter": {name: jitter for name, (_, jitter) in edge_noise.items()},
         "path_gain": abs(gain[0]), "path_corner": corner_frequency(grid, gain), "path_lag": lag_frequency(grid, gain),
-        "vctrl_noise_1mhz": {name: math.sqrt(density[at_1mhz]) for name, density in tuning.items()},
-        "grid": (grid[0], grid[-1], grid.size), "fit_spread": spread,
+        "vctrl_noise_1mhz": {name: math.sqrt(density[at_1mhz]) for name, density in cycle["tuning"].items()},
+        "grid": (grid[0], grid[-1], grid.size), "fit_spread": cycle["spread"],
+        "largest": {label: largest({path: ps * 1e12 for path, (part, ps) in device_ps.items() if part in members})
+                    for label, members, _ in ROWS},
     }
     row_spectra = {label: sum(spectra[part] for part in members) for label, members, _ in ROWS}
     if plot_path:
         plot(plot_path, frequency, row_spectra, total, info["corner"], info["loop_from"], command)
     return total, {"sources_ps": parts, "rows": rows, "info": info, "frequency": frequency, "spectra": spectra}
+
+
+def largest(device_ps, count=3):
+    """The count largest devices by jitter, largest first, as (path, ps)."""
+    return sorted(device_ps.items(), key=lambda item: (-item[1], item[0]))[:count]
 
 
 def corner_frequency(frequency, gain):
@@ -944,6 +968,10 @@ def report(total, result):
     print(f"note:   {'root sum of squares, against ' + f'{JITTER_LIMIT_PS:g}':<{width}}  {total:8.2f}  {planned:10.1f}")
     for name, value in result["sources_ps"].items():
         print(f"note: {name} {value:.3f} ps rms ({LABELS[name]})")
+    for label, devices in info["largest"].items():
+        if devices:
+            print(f"note: largest in {label.split(' (')[0]}: "
+                  + ", ".join(f"{path} {ps:.2f}" for path, ps in devices) + " ps")
     low, high, count = info["grid"]
     print(f"note: tuning path from vctrl to a tail {info['path_gain'] * 1e3:.3f} mA/V at {low / 1e3:.0f} kHz, "
           f"3 dB down by {info['path_corner'] / 1e6:.2f} MHz, 45 degrees behind by {info['path_lag'] / 1e6:.2f} MHz; "

@@ -96,3 +96,10 @@ def test_source_table_fails_on_missing_or_stray_parts():
         noise.source_table(parts_with(vi_bias=1.0))
     with pytest.raises(noise.NoiseError):
         noise.source_table(parts_with(fine=float("nan")))
+
+
+def test_largest_devices_in_both_orders():
+    forward = {"xvi.xmk": 13.2, "xvi.xmp": 12.0, "xvi.xrv": 0.4, "xvi.xmb": 9.7, "xvi.xm1": 9.7}
+    for devices in (forward, dict(reversed(list(forward.items())))):
+        assert noise.largest(devices) == [("xvi.xmk", 13.2), ("xvi.xmp", 12.0), ("xvi.xm1", 9.7)]
+    assert noise.largest({}) == []
