@@ -48,18 +48,19 @@ ainputs [a_wdata7 a_wdata6 a_wdata5 a_wdata4 a_wdata3 a_wdata2 a_wdata1 a_wdata0
 * the first node of each vector is its most significant bit
 acore [wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0
 + addr wr_en rst_n phase_ok clk_div clk_ref]
-+ [d_trim3 d_trim2 d_trim1 d_trim0 d_cal_failed d_loss_of_lock d_lock d_clear d_out_en d_pump_en d_preset
++ [d_coarse_bypass d_trim3 d_trim2 d_trim1 d_trim0 d_cal_failed d_loss_of_lock d_lock d_clear d_out_en d_pump_en d_preset
 + d_p2 d_p1 d_p0 d_band3 d_band2 d_band1 d_band0] logic_model
 
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + input_load=1f t_rise=50p t_fall=50p
-aoutputs [d_trim3 d_trim2 d_trim1 d_trim0
+aoutputs [d_coarse_bypass d_trim3 d_trim2 d_trim1 d_trim0
 + d_cal_failed d_loss_of_lock d_lock d_clear d_out_en d_pump_en d_preset
 + d_p2 d_p1 d_p0 d_band3 d_band2 d_band1 d_band0]
-+ [u_trim3 u_trim2 u_trim1 u_trim0 u_cal_failed u_loss_of_lock u_lock u_clear u_out_en u_pump_en u_preset
++ [u_coarse_bypass u_trim3 u_trim2 u_trim1 u_trim0 u_cal_failed u_loss_of_lock u_lock u_clear u_out_en u_pump_en u_preset
 + u_p2 u_p1 u_p0 u_band3 u_band2 u_band1 u_band0] to_analog
 
 * one kit buffer an output, loaded by the block pin and its wire (estimated)
+xbuf_coarse_bypass coarse_bypass u_coarse_bypass vdd vss sg13g2_buf_1
 xbuf_trim3 trim3 u_trim3 vdd vss sg13g2_buf_1
 xbuf_trim2 trim2 u_trim2 vdd vss sg13g2_buf_1
 xbuf_trim1 trim1 u_trim1 vdd vss sg13g2_buf_1
@@ -78,6 +79,7 @@ xbuf_band3 band3 u_band3 vdd vss sg13g2_buf_1
 xbuf_band2 band2 u_band2 vdd vss sg13g2_buf_1
 xbuf_band1 band1 u_band1 vdd vss sg13g2_buf_1
 xbuf_band0 band0 u_band0 vdd vss sg13g2_buf_1
+cl_coarse_bypass coarse_bypass vss 5f
 cl_trim3 trim3 vss 5f
 cl_trim2 trim2 vss 5f
 cl_trim1 trim1 vss 5f
@@ -110,6 +112,8 @@ let t_pump_en = -1
 let t_lock = -1
 let t_out_en = -1
 let t_clear = -1
+let t_bypass = -1
+let v_reset_bypass = -1
 let v_reset_preset = -1
 let v_reset_clear = -1
 let v_reset_out_en = -1
@@ -119,6 +123,8 @@ meas tran t_pump_en when v(pump_en)=half rise=1
 meas tran t_lock when v(lock)=half rise=1
 meas tran t_out_en when v(out_en)=half rise=1
 meas tran t_clear when v(clear)=half fall=1
+meas tran t_bypass when v(coarse_bypass)=half fall=1
+meas tran v_reset_bypass find v(coarse_bypass) at=40n
 meas tran v_reset_preset find v(preset) at=40n
 meas tran v_reset_clear find v(clear) at=40n
 meas tran v_reset_out_en find v(out_en) at=40n
@@ -145,6 +151,7 @@ let pump_en_ns = t_pump_en * 1e9
 let lock_ns = t_lock * 1e9
 let out_en_ns = t_out_en * 1e9
 let clear_release_ns = t_clear * 1e9
+let bypass_fall_ns = t_bypass * 1e9
 let preset_after_start_ns = preset_release_ns - 115
 let p_bits = 4 * end_bits[0] + 2 * end_bits[1] + end_bits[2]
 let band_code = 8 * end_bits[3] + 4 * end_bits[4] + 2 * end_bits[5] + end_bits[6]
@@ -156,12 +163,14 @@ let measure_failures = (t_preset le 0) + (t_pump_en le 0) + (t_lock le 0)
 let measure_failures = measure_failures + (t_out_en le 0) + (t_clear le 0)
 let measure_failures = measure_failures + (v_reset_preset lt 0) + (v_reset_clear lt 0)
 let measure_failures = measure_failures + (v_reset_out_en lt 0) + (v_reset_pump_en lt 0)
+let measure_failures = measure_failures + (t_bypass le 0) + (v_reset_bypass lt 0)
 let sim_end_ns = time[length(time) - 1] * 1e9
 let measure_failures = measure_failures + (sim_end_ns lt 4999)
 let reset_faults = (v_reset_preset lt half) + (v_reset_clear lt half)
 let reset_faults = reset_faults + (v_reset_out_en gt half) + (v_reset_pump_en gt half)
+let reset_faults = reset_faults + (v_reset_bypass lt half)
 
-print preset_release_ns pump_en_ns lock_ns out_en_ns clear_release_ns
+print preset_release_ns pump_en_ns lock_ns out_en_ns clear_release_ns bypass_fall_ns
 print preset_after_start_ns p_bits band_code trim_code loss_of_lock_end cal_failed_end
 print sim_end_ns reset_faults measure_failures
 .endc

@@ -23,8 +23,9 @@ output               function
 
 The logic is split into ``pll_regs`` (registers), ``pll_sequencer``
 (sequence, trim and band search, flags), ``edge_counter`` (divided-clock
-counter and its snapshot), ``lock_detect`` and ``ref_watchdog``, with a
-two-flop reset synchroniser (``reset_sync``) for each clock domain.
+counter and its snapshot), ``lock_detect``, ``ref_watchdog`` and
+``startup_timer`` (coarse filter bypass and trim hold), with a two-flop reset
+synchroniser (``reset_sync``) for each clock domain.
 
 Ports of pll_logic
 ------------------
@@ -49,7 +50,11 @@ clear         1     out    holds the retime flop and the gate cleared
 lock          1     out    lock flag
 loss_of_lock  1     out    lock was lost or the reference stopped
 cal_failed    1     out    calibration failed or a write of N was refused
+coarse_bypass 1     out    bypasses the resistor of the coarse current's filter
 ============= ===== ====== ===========================================================
+
+``pll_logic`` has two parameters, ``COARSE_BYPASS_CYCLES`` (48) and
+``TRIM_HOLD_CYCLES`` (64), which set the start-up timing below.
 
 Registers
 ---------
@@ -105,7 +110,8 @@ lock, earliest                                             W + 354
 ``cal_failed`` on a lock time-out                          W + 824
 ========================================================== ===========
 
-A write of N after a start skips the trim search, so the band search runs
+The first trim search after reset can start later than W + 12 (see
+Start-up below). A write of N after a start skips the trim search, so the band search runs
 from W + 12 to W + 144 and the loop closes at W + 144. When the fourth band
 step ends on band 15 the fifth count is skipped and the search is 36 cycles
 shorter. With override set, the loop closes on the written band at W + 92
@@ -113,6 +119,36 @@ after a start and at W + 12 after a write of N. ``bench/logic_cosim.sp``
 shows the start path in d_cosim: the start is sampled at 115 ns, the preset
 is released at 1035.3 ns (W + 92 with override) and lock follows 130 cycles
 later at 2335.3 ns.
+
+Start-up
+--------
+
+The coarse share of the oscillator's tail current passes an RC filter of
+1.6 us (2 us with slow passives). Its bias starts after power-up, so a trim
+search that counted before the filter had settled would pick a code that is
+too high. ``coarse_bypass`` bypasses the filter's resistor while ``rst_n`` is
+low and for 48 reference edges after it rises, so the filter follows the
+bias with a short time constant while it starts. The first trim search after
+reset then waits until 64 edges after the release. Edges are counted from
+the release of ``rst_n``, and the two edges of the reset synchroniser are
+included, so the register port takes its first write on edge 3.
+
+========================================================== ===========
+event, counted in reference edges after ``rst_n`` rises   edge
+========================================================== ===========
+first write taken by the register port                     3
+``coarse_bypass`` falls                                    48
+first trim search starts, at the earliest                  64
+========================================================== ===========
+
+A start written before edge 64 is kept. The gate closes and the preset
+begins as usual, and the preset is held with band 15 and trim 8 until edge
+64, when the trim search starts. A start written on edge 3 therefore starts
+its trim search at edge 64 instead of edge 15, and the rest of the sequence
+follows the table above from there. A start written on edge 52 or later is
+not delayed. The hold applies only to the first trim search after reset,
+and ``coarse_bypass`` stays low until the next reset. A write of N during the
+hold is treated as one during the trim search.
 
 Trim search
 -----------
@@ -247,8 +283,8 @@ Resets
 ``rst_n`` is asserted asynchronously and released synchronously, through a
 two-flop synchroniser in each clock domain. Reset holds ``clear`` high, so the
 retime flop and the gate are cleared from power-up. After reset ``band`` = 8,
-``trim`` = 8, ``p`` = 0, ``preset`` = 1, ``clear`` = 1 and every other output
-is 0.
+``trim`` = 8, ``p`` = 0, ``preset`` = 1, ``clear`` = 1, ``coarse_bypass`` = 1
+and every other output is 0.
 
 Note that an asynchronous reset while the gate is open raises ``clear``
 without waiting for a falling oscillator edge, so it can cut one output
@@ -265,8 +301,9 @@ vector. In the instance line of a deck the first node of each vector is its
 most significant bit.
 
 === ============== === ==============
-bit ``in[13:0]``   bit ``out[17:0]``
+bit ``in[13:0]``   bit ``out[18:0]``
 === ============== === ==============
+                   18  coarse_bypass
                    17  trim[3]
                    16  trim[2]
                    15  trim[1]
@@ -322,8 +359,10 @@ bench's own nominal parameters: alpha 0.58 /V,
 an exponent of 0.78, trim steps of 8.15% in current, band units of 10 + code,
 Icp 250 uA, Rz 1.5 kOhm, Cz = Cp = 20 pF, a TCC of 0.7 mS clipped at 35 uA
 with tau_f 3 ns, tau_s 0.5 us and a 3 ns lag, a preset time constant of
-20 ns, and a 10 ps step. With these values band 15 at trim 8 and V_mid runs
-at 3.2 GHz.
+20 ns, a tuning path pole of 28 MHz in every band, a coarse share of 0.8
+whose filter has 1.6 us (40 ns bypassed) and whose bias starts 300 ns after
+each reset, and a 10 ps step. With these values band 15 at trim 8 and V_mid
+runs at 3.2 GHz once the coarse filter has settled.
 
 The bench counts the divided edges through its own copy of the Gray counter
 and snapshot, so it knows each count that the logic acts on. From the
@@ -332,12 +371,15 @@ recorded outputs it checks every step of each search against the rules above
 compares each count with the model's frequency within 1.5 counts, and checks
 the lock rule, the 6 us time-out, the closing order of ``out_en`` and
 ``clear``, and that the band, trim and ``p`` never move while the gate is
-open. A case that fails stays in the list.
+open. A case that fails stays in the list. Every case that resets the logic,
+except ``start_first_cycle``, waits 64 cycles after the release before its
+first write, so its start is not held.
 
 ============================== ===================================================================
 case                           checks
 ============================== ===================================================================
-reset                          reset values through reset and release, no flag from the watchdog
+reset                          reset values through reset and release, ``coarse_bypass`` falling on
+                               edge 48, no flag from the watchdog
 refused_n14, refused_n32       N outside 16 to 30 raises ``cal_failed`` and leaves N at 16
 start_lock_n16, start_lock_n30 start, trim search, band search, lock, 1000 cycles locked with the
                                output at N times the reference and no loss of lock
@@ -360,6 +402,10 @@ unreachable_timeout            band 15 counts 29.5 and the pump cannot raise the
                                above 0.62 V: ``cal_failed`` 600 cycles after the loop closes
 stopped_reference_in_trim      the reference stops for 0.5 us in the trim search, which runs again
                                from its preset when the reference returns
+start_first_cycle              start sampled on edge 3 after the release: ``coarse_bypass`` high
+                               through reset and falling on edge 48, the preset holding band 15 and
+                               trim 8 until edge 64, the trim search starting there and not before,
+                               then band search, lock and 100 cycles locked at N = 16
 ============================== ===================================================================
 
 The fault ``fifth_count`` (``tests/faults/fifth_count.patch``) swaps the

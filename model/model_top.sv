@@ -20,6 +20,7 @@ module model_top;
     logic       lock;
     logic       loss_of_lock;
     logic       cal_failed;
+    logic       coarse_bypass;
 
     // analog side
     logic clk_out;
@@ -32,23 +33,24 @@ module model_top;
     real  temp_c;
 
     pll_logic logic_top (
-        .clk_ref      (clk_ref),
-        .clk_div      (clk_div),
-        .rst_n        (rst_n),
-        .phase_ok     (phase_ok),
-        .wr_en        (wr_en),
-        .addr         (addr),
-        .wdata        (wdata),
-        .band         (band),
-        .trim         (trim),
-        .p            (p),
-        .preset       (preset),
-        .pump_en      (pump_en),
-        .out_en       (out_en),
-        .clear        (clear),
-        .lock         (lock),
-        .loss_of_lock (loss_of_lock),
-        .cal_failed   (cal_failed)
+        .clk_ref       (clk_ref),
+        .clk_div       (clk_div),
+        .rst_n         (rst_n),
+        .phase_ok      (phase_ok),
+        .wr_en         (wr_en),
+        .addr          (addr),
+        .wdata         (wdata),
+        .band          (band),
+        .trim          (trim),
+        .p             (p),
+        .preset        (preset),
+        .pump_en       (pump_en),
+        .out_en        (out_en),
+        .clear         (clear),
+        .lock          (lock),
+        .loss_of_lock  (loss_of_lock),
+        .cal_failed    (cal_failed),
+        .coarse_bypass (coarse_bypass)
     );
 
     pll_analog analog (
@@ -61,6 +63,8 @@ module model_top;
         .out_en           (out_en),
         .clear            (clear),
         .temp_c           (temp_c),
+        .rst_n            (rst_n),
+        .coarse_bypass    (coarse_bypass),
         .clk_div          (clk_div),
         .phase_ok         (phase_ok),
         .clk_out          (clk_out),
@@ -176,8 +180,14 @@ module model_top;
     initial tracing = $test$plusargs("trace");
     always @(posedge clk_ref)
         if (tracing && logging)
-            $fdisplay(log_fd, "v %0.4f %0.6f %0.6e %0.6f %0.4e", $realtime, vctrl, analog.freq_hz, analog.vcz,
-                      analog.comp_current_a);
+            $fdisplay(log_fd, "v %0.4f %0.6f %0.6e %0.6f %0.4e %0.6e %0.6f", $realtime, vctrl, analog.freq_hz,
+                      analog.vcz, analog.comp_current_a, analog.unit_a, analog.coarse_settled);
+
+    // coarse current when a trim search starts
+    always @(posedge clk_ref)
+        if (log_fd != 0 && logic_top.sequencer.state == logic_top.sequencer.PRESETTING
+            && logic_top.sequencer.state_next == logic_top.sequencer.TRIM_SEARCH)
+            $fdisplay(log_fd, "s %0.3f %0.6f", $realtime, analog.coarse_settled);
 
     // gating: every output edge needs lock, bar the one edge the retime flop lets through
     real lock_fall_s;
@@ -312,6 +322,23 @@ module model_top;
                     rst_n = 1'b1;
                     wait_us(0.05);
                 end
+                "reset_start": begin
+                    // released on a falling edge, so the write is sampled on the third rising
+                    // edge, the first that the reset synchroniser lets through
+                    void'($fscanf(fd, "%d %d", value, second));
+                    band_forced = value != 0;
+                    rst_n = 1'b0;
+                    wait_us(0.05);
+                    @(negedge clk_ref);
+                    rst_n = 1'b1;
+                    if (log_fd != 0)
+                        $fdisplay(log_fd, "m %0.3f reset_release", $realtime);
+                    @(negedge clk_ref);
+                    write_register(1'b1, {4'(second), 2'b00, 1'(value), 1'b1});
+                end
+                "wait_coarse":
+                    while (analog.coarse_settled < 0.9999)
+                        wait_us(0.01);
                 "write_n": begin
                     void'($fscanf(fd, "%d", value));
                     write_register(1'b0, 8'(value));

@@ -10,6 +10,8 @@ module pll_analog (
     input  logic       out_en,
     input  logic       clear,
     input  real        temp_c,
+    input  logic       rst_n,
+    input  logic       coarse_bypass,
     output logic       clk_div,
     output logic       phase_ok,
     output logic       clk_out,
@@ -33,16 +35,22 @@ module pll_analog (
     real  vcz;
     real  comp_current_a;
     real  freq_hz;
+    real  unit_a;
+    real  coarse_settled;
 
     vco oscillator (
-        .vctrl        (vctrl),
-        .vctrl_slope  (vctrl_slope),
-        .vctrl_time_s (vctrl_time_s),
-        .trim         (trim),
-        .band         (band),
-        .temp_c       (temp_c),
-        .osc          (osc),
-        .freq_hz      (freq_hz)
+        .vctrl          (vctrl),
+        .vctrl_slope    (vctrl_slope),
+        .vctrl_time_s   (vctrl_time_s),
+        .trim           (trim),
+        .band           (band),
+        .temp_c         (temp_c),
+        .rst_n          (rst_n),
+        .coarse_bypass  (coarse_bypass),
+        .osc            (osc),
+        .freq_hz        (freq_hz),
+        .unit_a         (unit_a),
+        .coarse_settled (coarse_settled)
     );
 
     divider feedback (

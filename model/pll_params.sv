@@ -17,6 +17,13 @@ package pll_params;
     real vco_trim_gain [16];
     real vco_band_units [16];
     real vco_drift_per_k_band [16];
+    real vco_pole_hz [16];
+
+    // coarse share of the tail current and its filter
+    real coarse_share;
+    real coarse_tau_s;
+    real coarse_bypass_tau_s;
+    real coarse_start_s;
 
     // divider, pfd, pump
     real divider_delay_s;
@@ -59,6 +66,11 @@ package pll_params;
             "vco_band_units":    vco_band_units[index] = value;
             "vco_drift_per_k_band": vco_drift_per_k_band[index] = value;
             "vco_drift_per_k":   foreach (vco_drift_per_k_band[k]) vco_drift_per_k_band[k] = value;
+            "vco_pole_hz":       vco_pole_hz[index] = value;
+            "coarse_share":      coarse_share = value;
+            "coarse_tau_s":      coarse_tau_s = value;
+            "coarse_bypass_tau_s": coarse_bypass_tau_s = value;
+            "coarse_start_s":    coarse_start_s = value;
             "divider_delay_s":   divider_delay_s = value;
             "pfd_reset_pulse_s": pfd_reset_pulse_s = value;
             "pfd_window_s":      pfd_window_s = value;
@@ -110,6 +122,12 @@ package pll_params;
             || filter_rz_ohm <= 0 || tcc_tau_f_s <= 0 || tcc_tau_s_s <= 0 || preset_settle_s <= 0
             || step_s <= 0)
             $fatal(1, "model parameters missing or not positive in %s", path);
+        foreach (vco_pole_hz[k])
+            if (!(vco_pole_hz[k] > 0))
+                $fatal(1, "vco_pole_hz %0d missing or not positive in %s", k, path);
+        if (coarse_share < 0 || coarse_share >= 1 || !(coarse_tau_s > 0) || !(coarse_bypass_tau_s > 0)
+            || coarse_start_s < 0)
+            $fatal(1, "coarse filter parameters missing or out of range in %s", path);
         loaded = 1;
     endtask
 
@@ -129,9 +147,18 @@ package pll_params;
         return vco_iu_a[k] + slope * (vctrl - vco_iu_v[k]);
     endfunction
 
+    // unit current with the coarse share at the given fraction of its settled value
+    function automatic real unit_current_a(real vctrl, real coarse_settled);
+        return control_current_a(vctrl) - coarse_share * control_current_a(vmid_v) * (1.0 - coarse_settled);
+    endfunction
+
     function automatic real oscillator_hz(real vctrl, int trim, int band, real temp_c);
+        return current_hz(control_current_a(vctrl), trim, band, temp_c);
+    endfunction
+
+    function automatic real current_hz(real unit_a, int trim, int band, real temp_c);
         real units;
-        units = vco_trim_gain[trim] * vco_band_units[band] * control_current_a(vctrl) / 1.0e-6;
+        units = vco_trim_gain[trim] * vco_band_units[band] * unit_a / 1.0e-6;
 
         // the table may be extrapolated below its first point, so keep the current positive
         if (units < 1.0e-3)

@@ -23,6 +23,10 @@ CORNER_TEMPERATURE_C = {"tt": 27.0, "slow": 125.0, "fast": -40.0}
 PRESET_EDGES = 11             # reference edges from pump_en falling after a write of N to pump_en rising
 ALIGN_EDGES = 9               # reference edges from pump_en falling to the alignment of a release start
 RELEASE_TOLERANCE_S = 50e-12  # the pump acts on the release edge itself, which moves the next edge
+TRIM_HOLD_CYCLES = 64         # reference edges from reset release before the first trim search may start
+BAND0_LOW_V = 0.35
+COARSE_SETTLED_MIN = 0.995    # coarse current against its final value when the first trim search starts
+BAND0_LOW_MAX_HZ = 1.6e9
 
 
 class ModelError(RuntimeError):
@@ -46,7 +50,8 @@ def nominal_parameters():
         "vmid_v": vmid,
         "temp_c": 27.0,
         "vco": {"gamma": gamma, "scale_hz": 3.2e9 / units_top ** gamma, "iu_a": table,
-                "trim_gain": trim_gain, "band_units": band_units, "drift_per_k": -1.5e-4, "f_check_hz": []},
+                "trim_gain": trim_gain, "band_units": band_units, "drift_per_k": -1.5e-4, "f_check_hz": [],
+                "pole_hz": [28e6] * 16},
         "divider": {"delay_s": 300e-12},
         "pfd": {"reset_pulse_s": 344e-12, "phase_ok_window_s": 1e-9},
         "pump": {"icp_up_a": 250e-6, "icp_dn_a": 250e-6},
@@ -54,6 +59,7 @@ def nominal_parameters():
         "tcc": {"g_s": 0.7e-3, "clip_a": 35e-6, "lag_s": 3e-9, "tau_f_s": 3e-9, "tau_s_s": 0.5e-6,
                 "offset_v": 0.0},
         "preset": {"settle_s": 20e-9},
+        "coarse": {"share": 0.8, "tau_s": 1.6e-6, "bypass_tau_s": 40e-9, "start_s": 300e-9},
     }
 
 
@@ -89,6 +95,8 @@ def check_parameters(params):
     if len(points) < 2 or any(b[0] <= a[0] for a, b in zip(points, points[1:])):
         raise ModelError("model parameters: iu_a needs at least two points in rising vctrl")
     drift_by_band(params)
+    pole_frequencies(params)
+    coarse_filter(params)
     preset = params["preset"]
     if not preset["settle_s"] > 0:
         raise ModelError("model parameters: preset.settle_s is not positive")
@@ -115,6 +123,46 @@ def drift_by_band(params):
     if not all(math.isfinite(value) for value in values):
         raise ModelError("model parameters: drift_per_k_band holds a value that is not finite")
     return values
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def pole_frequencies(params):
+    """Tuning-path pole of every band in Hz, from vco.pole_hz."""
+    if "pole_hz" not in params["vco"]:
+        raise ModelError("model parameters: vco.pole_hz missing (the tuning path's pole in Hz, 16 values, one a band)")
+    values = params["vco"]["pole_hz"]
+    if not isinstance(values, list) or len(values) != 16:
+        raise ModelError("model parameters: vco.pole_hz needs 16 values, one a band")
+    for band, value in enumerate(values):
+        if not is_number(value) or not value > 0:
+            raise ModelError(f"model parameters: vco.pole_hz[{band}] is {value!r}, not a positive number")
+    return [float(value) for value in values]
+
+
+COARSE_KEYS = ("share", "tau_s", "bypass_tau_s", "start_s")
+
+
+def coarse_filter(params):
+    """The coarse share and its filter: share of I_u at V_mid, time constants with the bypass low and high,
+    and the bias start after reset release."""
+    coarse = params.get("coarse")
+    if not isinstance(coarse, dict):
+        raise ModelError("model parameters: section coarse missing")
+    for key in COARSE_KEYS:
+        if key not in coarse:
+            raise ModelError(f"model parameters: coarse.{key} missing")
+        if not is_number(coarse[key]):
+            raise ModelError(f"model parameters: coarse.{key} is {coarse[key]!r}, not a number")
+    if not 0 <= coarse["share"] < 1:
+        raise ModelError("model parameters: coarse.share must be from 0 to below 1")
+    if not coarse["tau_s"] > 0 or not coarse["bypass_tau_s"] > 0 or coarse["start_s"] < 0:
+        raise ModelError("model parameters: coarse.tau_s and bypass_tau_s must be positive, start_s not negative")
+    if not coarse["bypass_tau_s"] < coarse["tau_s"]:
+        raise ModelError("model parameters: coarse.bypass_tau_s must be below tau_s")
+    return {key: float(coarse[key]) for key in COARSE_KEYS}
 
 
 def corner_temperature(params):
@@ -164,6 +212,9 @@ def write_parameter_text(params, path, step_s=STEP_S):
         ("preset_settle_s", 0, params["preset"]["settle_s"]),
         ("step_s", 0, step_s),
     ]
+    coarse = coarse_filter(params)
+    lines += [(f"coarse_{key}", 0, coarse[key]) for key in COARSE_KEYS]
+    poles = pole_frequencies(params)
     for index, (volts, amps) in enumerate(vco["iu_a"]):
         lines.append(("vco_iu_v", index, volts))
         lines.append(("vco_iu_a", index, amps))
@@ -172,6 +223,7 @@ def write_parameter_text(params, path, step_s=STEP_S):
         lines.append(("vco_trim_gain", index, vco["trim_gain"][index]))
         lines.append(("vco_band_units", index, vco["band_units"][index]))
         lines.append(("vco_drift_per_k_band", index, drifts[index]))
+        lines.append(("vco_pole_hz", index, poles[index]))
     Path(path).write_text("".join(f"{name} {index} {float(value):.12e}\n" for name, index, value in lines))
 
 
@@ -298,7 +350,7 @@ def parse_log(path):
     if not path.exists():
         raise ModelError(f"model log {path} missing")
     result = {"ref_s": [], "error_s": [], "writes": [], "flags": [], "cases": [], "assertions": [],
-              "marks": [], "bands": [], "trace": []}
+              "marks": [], "bands": [], "trace": [], "searches": []}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         fields = line.split()
         if not fields:
@@ -321,6 +373,8 @@ def parse_log(path):
                 result["marks"].append((float(fields[1]) * 1e-12, fields[2]))
             elif kind == "b":
                 result["bands"].append((float(fields[1]) * 1e-12, int(fields[3]), int(fields[5]), int(fields[7])))
+            elif kind == "s":
+                result["searches"].append((float(fields[1]) * 1e-12, float(fields[2])))
             elif kind == "v":
                 result["trace"].append((float(fields[1]) * 1e-12, float(fields[2]), float(fields[3]),
                                         float(fields[4]), float(fields[5])))
@@ -427,8 +481,9 @@ def bandwidth_and_peaking(freqs_hz, gains):
 
 # linear loop of the same parameters
 
-def loop_transfer(params, n, kvco_hz_per_v):
-    """Open loop L(s) and closed loop L/(1+L) from the reference phase to the divided phase."""
+def loop_transfer(params, n, kvco_hz_per_v, pole_hz=None):
+    """Open loop L(s) and closed loop L/(1+L) from the reference phase to the divided phase, with the tuning
+    path's pole when pole_hz is given."""
     import control
 
     s = control.tf("s")
@@ -436,14 +491,15 @@ def loop_transfer(params, n, kvco_hz_per_v):
     icp = 0.5 * (params["pump"]["icp_up_a"] + params["pump"]["icp_dn_a"])
     compensator = (1 / (1 + s * tcc["tau_f_s"]) - 1 / (1 + s * tcc["tau_s_s"])) / (1 + s * tcc["lag_s"])
     admittance = s * filt["cp_f"] + (s * filt["cz_f"] + tcc["g_s"] * compensator) / (1 + s * filt["rz_ohm"] * filt["cz_f"])
-    open_loop = control.minreal(icp * kvco_hz_per_v / (n * s * admittance), verbose=False)
+    tuning = 1 if pole_hz is None else 1 / (1 + s / (2 * np.pi * pole_hz))
+    open_loop = control.minreal(icp * kvco_hz_per_v * tuning / (n * s * admittance), verbose=False)
     return open_loop, control.feedback(open_loop, 1)
 
 
-def linear_bandwidth(params, n, kvco_hz_per_v):
+def linear_bandwidth(params, n, kvco_hz_per_v, pole_hz=None):
     import control
 
-    open_loop, closed_loop = loop_transfer(params, n, kvco_hz_per_v)
+    open_loop, closed_loop = loop_transfer(params, n, kvco_hz_per_v, pole_hz)
     freqs = np.logspace(5, 8.5, 1500)
     response = closed_loop(2j * np.pi * freqs)
     bandwidth, peaking = bandwidth_and_peaking(freqs, response)
@@ -459,8 +515,9 @@ TONE_AMPLITUDE_S = 2e-12
 
 
 def start_lines(n):
-    """A start runs the logic's trim search and then its band search at N."""
-    return [f"write_n {n}", "start 0 0"]
+    """A start runs the logic's trim search and then its band search at N. It waits for the coarse filter
+    first, because only the coarse_start case looks at a start during the bias start-up."""
+    return ["wait_coarse", f"write_n {n}", "start 0 0"]
 
 
 def change_lines(n):
@@ -522,7 +579,7 @@ def bandwidth_figures(params, results, tones):
         if vctrl is None:
             raise ModelError(f"N = {n}: band {band} at trim {trim} has no lock point")
         kvco = kvco_hz_per_v(params, vctrl, trim, band)
-        linear = linear_bandwidth(params, n, kvco)
+        linear = linear_bandwidth(params, n, kvco, pole_frequencies(params)[band])
         rows.append({"n": n, "band": band, "trim": trim, "vctrl": vctrl, "kvco": kvco,
                      "bandwidth": bandwidth, "peaking": peaking, "linear": linear})
     return rows
@@ -557,8 +614,10 @@ def settle_specs(params, chunks=4, seed=21):
             lines += change_lines(n) + [f"wait_us {SETTLE_HOLD_US}"]
         specs.append((f"settle_{k}", lines, seed + k))
 
-    # a write of N while the trim search runs
-    lines = ["case settle_write_in_trim"] + start_lines(16) + ["log 1", "wait_us 0.5", "mark change_30"]
+    # a write of N while the trim search runs, which waits for TRIM_HOLD_CYCLES after reset
+    period_us = 1e6 / params["f_ref_hz"]
+    lines = ["case settle_write_in_trim"] + start_lines(16)
+    lines += ["log 1", f"wait_us {0.5 + (TRIM_HOLD_CYCLES - 12) * period_us:.2f}", "mark change_30"]
     lines += change_lines(30) + [f"wait_us {SETTLE_HOLD_US + 1.0}"]
     specs.append(("settle_write_in_trim", lines, seed + chunks))
     return specs
@@ -617,6 +676,52 @@ def case_specs(params):
     return specs
 
 
+def coarse_start_specs(params):
+    """A start sampled on the first edge out of reset, then a second start once the coarse filter has
+    settled, at N = 16."""
+    lines = ["case coarse_start", "reset_start 0 0", "log 1", "wait_lock 10", "expect lock 1", "wait_coarse",
+             "mark settled_start", "start 0 0", "wait_flag lock 0 1", "wait_lock 10", "expect lock 1"]
+    return [("coarse_start", lines, 38)]
+
+
+def coarse_start_checks(params, result):
+    """Failed checks of the coarse_start run, as text, and its note: the coarse current must be within 0.5%
+    of its final value when the first trim search starts, the trim of the first-cycle start must equal
+    that of the settled start, and band 0 at 0.35 V must stay at most 1.6 GHz at that trim."""
+    marks = dict((label, t) for t, label in result["marks"])
+    if "reset_release" not in marks or "settled_start" not in marks:
+        return ["the run ended before its second start"], None
+    release, settled_at = marks["reset_release"], marks["settled_start"]
+    failures = []
+    notes = []
+    searches = [x for t, x in result.get("searches", []) if release < t < settled_at]
+    if not searches:
+        failures.append("no trim search started after the first-cycle start")
+    else:
+        notes.append(f"coarse current {100 * (1 - searches[0]):.2f}% short at the first trim search")
+        if searches[0] < COARSE_SETTLED_MIN:
+            failures.append(f"coarse current {100 * (1 - searches[0]):.2f}% short when the first trim search started")
+    closures = []
+    previous = 0
+    for t, flags in result["flags"]:
+        if flags.get("pump_en") == 1 and previous == 0:
+            closures.append((t, flags.get("trim")))
+        previous = flags.get("pump_en", previous)
+    first = [trim for t, trim in closures if release < t < settled_at]
+    settled = [trim for t, trim in closures if t > settled_at]
+    if not first or not settled:
+        failures.append("the loop did not close after " + ("the first start" if not first else "the settled start"))
+        return failures, None
+    if first[0] != settled[0]:
+        failures.append(f"trim {first[0]} picked by the first-cycle start, {settled[0]} once the filter settled")
+    band0_hz = oscillator_hz(params, BAND0_LOW_V, first[0], 0)
+    if band0_hz > BAND0_LOW_MAX_HZ:
+        failures.append(f"band 0 at {BAND0_LOW_V} V runs at {band0_hz / 1e9:.4f} GHz at trim {first[0]}")
+    notes.append(f"trim {first[0]} from the first-cycle start, {settled[0]} once settled, band 0 at {BAND0_LOW_V} V "
+                 f"{band0_hz / 1e9:.4f} GHz")
+    return failures, ", ".join(notes)
+
+
 OFFSET_START = 0.081
 OFFSET_SEEDS = 4
 
@@ -635,7 +740,7 @@ def offset_start_specs(params, run_dir, n=16, band=0):
         write_parameter_text(moved, text)
         for seed in range(OFFSET_SEEDS):
             name = f"offset_{label}_{seed}"
-            lines = [f"case {name}", f"write_n {n}", f"start 1 {band}", "log 1", "wait_us 6"]
+            lines = [f"case {name}", "wait_coarse", f"write_n {n}", f"start 1 {band}", "log 1", "wait_us 6"]
             specs.append((name, lines, 51 + seed, text))
     return specs
 
@@ -740,9 +845,12 @@ def run_model(params, run_dir, jobs=None, out=sys.stdout):
 
     band_specs, tones = bandwidth_specs(params)
     settle = settle_specs(params)
-    cases = case_specs(params) + unreachable_specs(params, run_dir)
+    cases = case_specs(params) + unreachable_specs(params, run_dir) + coarse_start_specs(params)
     offsets = offset_start_specs(params, run_dir)
     results = run_jobs(band_specs + settle + cases + offsets, run_dir, params_text, jobs)
+
+    coarse_failures, coarse_note = coarse_start_checks(params, results["coarse_start"])
+    results["coarse_start"]["assertions"] += [(0.0, "coarse_start", text) for text in coarse_failures]
 
     rows = bandwidth_figures(params, results, tones)
     settles = []
@@ -775,6 +883,11 @@ def run_model(params, run_dir, jobs=None, out=sys.stdout):
         "model_assertion_failures": sum(len(items) for items in failures.values()),
     })
     print(f"note: model of corner {params.get('corner', '?')} at {corner_temperature(params):g} C", file=out)
+    poles = pole_frequencies(params)
+    coarse = coarse_filter(params)
+    print(f"note: tuning path pole {min(poles) / 1e6:.2f} to {max(poles) / 1e6:.2f} MHz over the bands; coarse share "
+          f"{coarse['share']:g}, filter {coarse['tau_s'] * 1e6:g} us, bypassed {coarse['bypass_tau_s'] * 1e9:g} ns, "
+          f"bias start {coarse['start_s'] * 1e9:g} ns after reset", file=out)
     fit = check_points(params)
     if fit is not None:
         print(f"note: oscillator law within {100 * fit:.2f}% of the {len(params['vco']['f_check_hz'])} "
@@ -798,6 +911,8 @@ def run_model(params, run_dir, jobs=None, out=sys.stdout):
           + ("" if all(value is not None for value in acquisitions) else ", one or more never settled"), file=out)
     for name, start, _, _, _ in unsettled:
         print(f"note: not settled within {SETTLE_HOLD_US} us: {name} at {start * 1e6:.2f} us", file=out)
+    if coarse_note:
+        print(f"note: coarse_start: {coarse_note}", file=out)
     for name in case_names:
         items = results[name]["assertions"]
         print(f"note: case {name}: {'pass' if not items else 'miss, ' + '; '.join(text for _, _, text in items)}",

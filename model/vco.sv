@@ -7,8 +7,12 @@ module vco (
     input  logic [3:0] trim,
     input  logic [3:0] band,
     input  real        temp_c,
+    input  logic       rst_n,
+    input  logic       coarse_bypass,
     output logic       osc,
-    output real        freq_hz
+    output real        freq_hz,
+    output real        unit_a,
+    output real        coarse_settled
 );
 
     real step_s;
@@ -18,6 +22,9 @@ module vco (
     real now_s;
     real delay_s;
     real interval_s;
+    real release_s;
+    real coarse_target;
+    real coarse_tau_s;
 
     // an edge is forked off, so the integration loop never waits for it
     task automatic schedule_edge(real delay_ps, logic level);
@@ -28,28 +35,51 @@ module vco (
         join_none
     endtask
 
-    function automatic real frequency_at(real time_s);
+    // nothing flows until the bias has started, then the fine share at once and the coarse share through its filter
+    function automatic real unit_target_a(real time_s);
         real v;
         v = vctrl + vctrl_slope * (time_s - vctrl_time_s);
-        return pll_params::oscillator_hz(v, int'(trim), int'(band), temp_c);
+        return coarse_target * pll_params::unit_current_a(v, coarse_settled);
     endfunction
+
+    // every reset is taken as a power-up, so the bias starts again after its release
+    always @(negedge rst_n)
+        coarse_settled = 0.0;
+
+    always @(posedge rst_n)
+        release_s = pll_params::seconds($realtime);
 
     initial begin
         osc = 1'b0;
         freq_hz = 0.0;
+        coarse_settled = 0.0;
+        release_s = 0.0;
+        coarse_target = 0.0;
         wait (pll_params::loaded);
         step_s = pll_params::step_s;
         phase = pll_params::vco_start_phase;
         threshold = phase < 0.5 ? 0.5 : 1.0;
 
         // run half a step after the filter so that the control voltage is never read mid-update
-        freq_last = frequency_at(pll_params::seconds($realtime));
+        now_s = pll_params::seconds($realtime);
+        unit_a = unit_target_a(now_s);
+        freq_last = pll_params::current_hz(unit_a, int'(trim), int'(band), temp_c);
         interval_s = 0.5 * step_s;
 
         forever begin
             #(interval_s * 1.0e12);
             now_s = pll_params::seconds($realtime);
-            freq_hz = frequency_at(now_s);
+
+            // coarse filter, resistor bypassed while coarse_bypass is high
+            coarse_target = rst_n === 1'b1 && now_s - release_s >= pll_params::coarse_start_s ? 1.0 : 0.0;
+            coarse_tau_s = coarse_bypass === 1'b0 ? pll_params::coarse_tau_s : pll_params::coarse_bypass_tau_s;
+            coarse_settled += (coarse_target - coarse_settled) * (1.0 - $exp(-interval_s / coarse_tau_s));
+
+            // tuning path pole of the present band
+            unit_a += (unit_target_a(now_s) - unit_a)
+                    * (1.0 - $exp(-2.0 * 3.14159265358979 * pll_params::vco_pole_hz[band] * interval_s));
+
+            freq_hz = pll_params::current_hz(unit_a, int'(trim), int'(band), temp_c);
             phase += 0.5 * (freq_last + freq_hz) * interval_s;
             freq_last = freq_hz;
             interval_s = step_s;

@@ -1,4 +1,7 @@
-module pll_logic (
+module pll_logic #(
+    parameter int COARSE_BYPASS_CYCLES = 48,
+    parameter int TRIM_HOLD_CYCLES = 64
+) (
     input  logic       clk_ref,
     input  logic       clk_div,
     input  logic       rst_n,
@@ -15,7 +18,8 @@ module pll_logic (
     output logic       clear,
     output logic       lock,
     output logic       loss_of_lock,
-    output logic       cal_failed
+    output logic       cal_failed,
+    output logic       coarse_bypass
 );
 
     // resets
@@ -93,6 +97,19 @@ module pll_logic (
         .lost       (lost)
     );
 
+    // coarse filter bypass and trim hold after reset
+    logic trim_hold;
+
+    startup_timer #(
+        .BYPASS_CYCLES    (COARSE_BYPASS_CYCLES),
+        .TRIM_HOLD_CYCLES (TRIM_HOLD_CYCLES)
+    ) startup (
+        .clk           (clk_ref),
+        .rst_n         (rst_ref_n),
+        .coarse_bypass (coarse_bypass),
+        .trim_hold     (trim_hold)
+    );
+
     // sequencer
     logic pump_en_ref;
     logic out_en_ref;
@@ -109,6 +126,7 @@ module pll_logic (
         .n_accepted        (n_accepted),
         .n_refused         (n_refused),
         .reference_stopped (stopped_ref),
+        .trim_hold         (trim_hold),
         .edge_count        (edge_count),
         .locked            (locked),
         .lost              (lost),

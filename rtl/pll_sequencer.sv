@@ -8,6 +8,7 @@ module pll_sequencer (
     input  logic       n_accepted,
     input  logic       n_refused,
     input  logic       reference_stopped,
+    input  logic       trim_hold,
     input  logic [7:0] edge_count,
     input  logic       locked,
     input  logic       lost,
@@ -69,6 +70,8 @@ module pll_sequencer (
     logic [5:0] window_end_cycle;
     logic       snapshot_now;
     logic       window_end;
+    logic       preset_done;
+    logic       preset_wait;
     logic [9:0] acquire_cycle;
     logic       timed_out;
 
@@ -79,6 +82,8 @@ module pll_sequencer (
     assign window_end       = step_cycle == window_end_cycle;
     assign window_count     = edge_count - snapshot;
     assign timed_out        = acquire_cycle == 10'(LOCK_TIMEOUT_CYCLES - 1);
+    assign preset_done      = step_cycle == 6'(PRESET_CYCLES - 1);
+    assign preset_wait      = state == PRESETTING && preset_done && trim_pending && trim_hold;
 
     // trim search
     logic [3:0] trim_best;
@@ -156,7 +161,7 @@ module pll_sequencer (
                 CLOSING:
                     state_next = PRESETTING;
                 PRESETTING:
-                    if (step_cycle == 6'(PRESET_CYCLES - 1)) begin
+                    if (preset_done && !preset_wait) begin
                         if (trim_pending)
                             state_next = TRIM_SEARCH;
                         else if (override)
@@ -222,6 +227,10 @@ module pll_sequencer (
                 step_cycle <= '0;
                 step       <= '0;
                 search_bit <= 4'b1000;
+            end else if (preset_wait) begin
+                // the first trim search after reset waits in the preset until
+                // the coarse filter has settled
+                step_cycle <= step_cycle;
             end else if (window_end && (state == TRIM_SEARCH || state == BAND_SEARCH)) begin
                 step_cycle <= '0;
                 step       <= step + 3'd1;

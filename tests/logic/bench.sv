@@ -8,6 +8,8 @@ module bench;
     localparam int  TRIM_STEP_CYCLES = 20;
     localparam int  PRESET_CYCLES = 10;
     localparam int  LOCK_TIMEOUT_CYCLES = 600;
+    localparam int  BYPASS_CYCLES = 48;
+    localparam int  TRIM_HOLD_CYCLES = 64;
     localparam int  MAX_REPORTS = 12;
 
     // stimulus
@@ -30,6 +32,7 @@ module bench;
     logic       lock;
     logic       loss_of_lock;
     logic       cal_failed;
+    logic       coarse_bypass;
 
     // analog model outputs
     logic clk_div;
@@ -39,23 +42,24 @@ module bench;
     real  vctrl;
 
     pll_logic dut (
-        .clk_ref      (clk_ref),
-        .clk_div      (clk_div),
-        .rst_n        (rst_n),
-        .phase_ok     (phase_ok),
-        .wr_en        (wr_en),
-        .addr         (addr),
-        .wdata        (wdata),
-        .band         (band),
-        .trim         (trim),
-        .p            (p),
-        .preset       (preset),
-        .pump_en      (pump_en),
-        .out_en       (out_en),
-        .clear        (clear),
-        .lock         (lock),
-        .loss_of_lock (loss_of_lock),
-        .cal_failed   (cal_failed)
+        .clk_ref       (clk_ref),
+        .clk_div       (clk_div),
+        .rst_n         (rst_n),
+        .phase_ok      (phase_ok),
+        .wr_en         (wr_en),
+        .addr          (addr),
+        .wdata         (wdata),
+        .band          (band),
+        .trim          (trim),
+        .p             (p),
+        .preset        (preset),
+        .pump_en       (pump_en),
+        .out_en        (out_en),
+        .clear         (clear),
+        .lock          (lock),
+        .loss_of_lock  (loss_of_lock),
+        .cal_failed    (cal_failed),
+        .coarse_bypass (coarse_bypass)
     );
 
     pll_analog analog (
@@ -68,6 +72,8 @@ module bench;
         .out_en           (out_en),
         .clear            (clear),
         .temp_c           (temp_c),
+        .rst_n            (rst_n),
+        .coarse_bypass    (coarse_bypass),
         .clk_div          (clk_div),
         .phase_ok         (phase_ok),
         .clk_out          (clk_out),
@@ -94,6 +100,12 @@ module bench;
             pll_params::set_value("vco_band_units", code, 10.0 + code);
         end
         pll_params::set_value("vco_drift_per_k", 0, -1.5e-4);
+        for (int code = 0; code < 16; code++)
+            pll_params::set_value("vco_pole_hz", code, 28.0e6);
+        pll_params::set_value("coarse_share", 0, 0.8);
+        pll_params::set_value("coarse_tau_s", 0, 1.6e-6);
+        pll_params::set_value("coarse_bypass_tau_s", 0, 40.0e-9);
+        pll_params::set_value("coarse_start_s", 0, 300.0e-9);
         pll_params::set_value("divider_delay_s", 0, 300.0e-12);
         pll_params::set_value("pfd_reset_pulse_s", 0, 350.0e-12);
         pll_params::set_value("pfd_window_s", 0, 1.0e-9);
@@ -165,6 +177,7 @@ module bench;
     logic       hist_lock [HISTORY];
     logic       hist_loss [HISTORY];
     logic       hist_cal [HISTORY];
+    logic       hist_bypass [HISTORY];
     logic       hist_gate [HISTORY];
     logic       hist_phase_ok [HISTORY];
     logic [7:0] hist_count [HISTORY];
@@ -185,6 +198,7 @@ module bench;
             hist_lock[cycle]         = lock;
             hist_loss[cycle]         = loss_of_lock;
             hist_cal[cycle]          = cal_failed;
+            hist_bypass[cycle]       = coarse_bypass;
             hist_gate[cycle]         = gate;
             hist_phase_ok[cycle]     = phase_ok;
             hist_count[cycle]        = gray_to_binary(monitor_sync);
@@ -297,6 +311,7 @@ module bench;
         write_register(1'b1, {4'(band_request), 2'b00, override, 1'b1}, sampled);
     endtask
 
+    // waits out the first trim search's hold, so a start after it runs at once
     task automatic apply_reset();
         ref_running = 1'b1;
         @(negedge clk_ref);
@@ -304,7 +319,7 @@ module bench;
         wait_cycles(4);
         rst_n = 1'b1;
         n_now = 16;
-        wait_cycles(4);
+        wait_cycles(TRIM_HOLD_CYCLES);
     endtask
 
     // sequence checks, read from the history once the cycles are past
@@ -592,13 +607,20 @@ module bench;
     // cases
     task automatic case_reset();
         bit at_reset;
+        bit bypass_right;
+        int released;
 
         begin_case("reset");
         ref_running = 1'b1;
         rst_n = 1'b0;
         wait_cycles(6);
         rst_n = 1'b1;
+        released = cycle;
         wait_cycles(100);
+        bypass_right = 1'b1;
+        for (int c = 2; c < cycle; c++)
+            bypass_right &= hist_bypass[c] == (c < released + BYPASS_CYCLES);
+        expect_that(bypass_right, "coarse_bypass high through reset and until 48 edges after the release");
         at_reset = 1'b1;
         for (int c = 2; c < cycle; c++)
             at_reset &= hist_band[c] == 4'd8 && hist_trim[c] == 4'd8 && hist_p[c] == 3'd0
@@ -1023,6 +1045,62 @@ module bench;
         end_case();
     endtask
 
+    // a start sampled on the first edge out of reset waits for the coarse filter
+    task automatic case_start_first_cycle();
+        int released;
+        int started;
+        int chosen;
+        int final_count;
+        int done;
+        int locked_at;
+        int fell;
+        bit bypass_held;
+
+        begin_case("start_first_cycle");
+        ref_running = 1'b1;
+        @(negedge clk_ref);
+        rst_n = 1'b0;
+        wait_cycles(4);
+        rst_n = 1'b1;
+        released = cycle;
+        n_now = 16;
+
+        // the reset synchroniser holds the register port through two edges
+        wait_cycles(1);
+        write_start(1'b0, 0, started);
+        expect_that(started == released + 3, "start sampled on the third edge after the release");
+        wait_until_cycle(released + TRIM_HOLD_CYCLES + 80 + 140);
+
+        bypass_held = 1'b1;
+        for (int c = released - 3; c <= released; c++)
+            bypass_held &= hist_bypass[c];
+        expect_that(bypass_held, "coarse_bypass high while reset is asserted");
+        fell = 0;
+        for (int c = released; c < released + 2 * TRIM_HOLD_CYCLES && fell == 0; c++)
+            if (!hist_bypass[c])
+                fell = c;
+        expect_that(fell == released + BYPASS_CYCLES,
+                    $sformatf("coarse_bypass falls on edge %0d after the release", fell - released));
+
+        check_closing(started, 1'b0);
+        check_steady(started + 2, released + TRIM_HOLD_CYCLES - 1, 15, 8, 0, "start-up hold");
+        expect_that(hist_trim[released + TRIM_HOLD_CYCLES + 19] == 4'd8
+                    && hist_trim[released + TRIM_HOLD_CYCLES + 20] != 4'd8,
+                    "first trim step ends 20 cycles after edge 64, so the search started there");
+        check_trim_search(released + TRIM_HOLD_CYCLES, trim_chosen);
+        check_band_search(released + TRIM_HOLD_CYCLES + 80, 16, trim_chosen, chosen, final_count, done);
+        check_search_end(done, final_count);
+        check_lock(done, 16, locked_at);
+        if (locked_at != 0) begin
+            check_hold(locked_at, 16, 100);
+            bypass_held = 1'b0;
+            for (int c = fell; c <= locked_at + 100; c++)
+                bypass_held |= hist_bypass[c];
+            expect_that(!bypass_held, "coarse_bypass stays low after it falls");
+        end
+        end_case();
+    endtask
+
     initial begin
         int locked_at;
 
@@ -1047,6 +1125,7 @@ module bench;
         case_unreachable_band();
         case_unreachable_timeout();
         case_stopped_reference_in_trim();
+        case_start_first_cycle();
 
         if (failed_cases.size() != 0) begin
             $write("failed cases:");

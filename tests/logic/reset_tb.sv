@@ -14,25 +14,25 @@ module reset_tb;
     logic [3:0] band;
     logic [3:0] trim;
     logic [2:0] p;
-    logic       preset, pump_en, out_en, clear, lock, loss_of_lock, cal_failed;
+    logic       preset, pump_en, out_en, clear, lock, loss_of_lock, cal_failed, coarse_bypass;
 
     pll_logic dut (.*);
 
     always #5.0 if (run_clocks) clk_ref = !clk_ref;
     always #2.3 if (run_clocks) clk_div = !clk_div;
 
-    logic [17:0] outputs;
-    assign outputs = {trim, cal_failed, loss_of_lock, lock, clear, out_en,
+    logic [18:0] outputs;
+    assign outputs = {coarse_bypass, trim, cal_failed, loss_of_lock, lock, clear, out_en,
                       pump_en, preset, p, band};
 
-    // reset values: band 8, trim 8, p 0, preset and clear high, the rest low
-    localparam logic [17:0] EXPECTED = 18'b1000_000_1_0_0_1_000_1000;
+    // reset values: band 8, trim 8, p 0, preset, clear and coarse_bypass high, the rest low
+    localparam logic [18:0] EXPECTED = 19'b1_1000_000_1_0_0_1_000_1000;
 
     int unknowns = 0;
     int mismatches = 0;
 
     task automatic check(input string when);
-        for (int i = 0; i < 18; i++)
+        for (int i = 0; i < 19; i++)
             if (outputs[i] === 1'bx || outputs[i] === 1'bz) begin
                 unknowns++;
                 $display("%s: output bit %0d unknown", when, i);

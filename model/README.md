@@ -9,7 +9,7 @@ text form the simulation reads, runs the experiments and prints the figures.
 
 | file | module | behaviour |
 |---|---|---|
-| `vco.sv` | `vco` | f = scale_hz (trim_gain[trim] band_units[band] iu(vctrl)/1 uA)^gamma (1 + drift_per_k_band[band] (T - T_fit)), iu interpolated linearly in the `iu_a` table (extrapolated past its ends); phase integrated in time, edges placed inside the step |
+| `vco.sv` | `vco` | f = scale_hz (trim_gain[trim] band_units[band] i_tail/1 uA)^gamma (1 + drift_per_k_band[band] (T - T_fit)), where i_tail follows the unit current through the tuning path's pole of the present band, and the unit current is iu(vctrl) less the unsettled part of the coarse share; iu interpolated linearly in the `iu_a` table (extrapolated past its ends); phase integrated in time, edges placed inside the step |
 | `divider.sv` | `divider` | divides by N = 2 (p + 8), takes a new p at the end of each divided cycle, delay `divider.delay_s` on both edges |
 | `pfd.sv` | `pfd` | tri-state, both flops cleared `pfd.reset_pulse_s` after both are set, edges ignored during the reset; `phase_ok` is written 1 ns after each reference edge and is low when up is still high then or dn was still high 1 ns after the last divided edge |
 | `pump.sv` | `pump` | up and down sources of `icp_up_a` and `icp_dn_a`, no current while `pump_en` is low; keeps the running charge of each source so the filter sees every switching instant exactly |
@@ -22,6 +22,18 @@ text form the simulation reads, runs the experiments and prints the figures.
 The pump sources lose their compliance over the last 100 mV before `pump.v_max_v` (default 1.1 V) and
 `pump.v_min_v` (default 0.1 V), so an N that no band reaches drives vctrl to a limit rather than past the
 supply.
+
+## Tuning path and coarse filter
+
+The unit current is iu(vctrl) - share iu(V_mid) (1 - x), where x is the settled fraction of the coarse
+current. x is zero while `rst_n` is low, because every reset is taken as a power-up. Its target steps to 1
+`coarse.start_s` after `rst_n` rises, and x follows it with `coarse.bypass_tau_s` while `coarse_bypass` is
+high and with `coarse.tau_s` once it is low. The tail current follows the unit current through a first-order
+lag at `vco.pole_hz[band]`, so a band or trim change acts at once and a change of vctrl through the pole.
+Both lags are taken as exact exponentials over each step, so a pole far above the loop (1e15 Hz, for
+example) gives the oscillator without a pole.
+
+The law that the runner and the band check use (`oscillator_hz`) is the settled one, with x = 1 and no lag.
 
 ## Time step
 
@@ -47,6 +59,8 @@ assignment as a blocking delay, so delayed edges are forked off in small tasks.
 | p | in | logic [2:0] | divider program, N = 2 (p + 8) |
 | preset, pump_en, out_en, clear | in | logic | from the logic |
 | temp_c | in | real | die temperature for the oscillator drift |
+| rst_n | in | logic | reset of the logic, restarts the coarse bias |
+| coarse_bypass | in | logic | from the logic, bypasses the coarse filter's resistor |
 | clk_div, phase_ok | out | logic | to the logic |
 | clk_out, osc, gate | out | logic | gated output, oscillator and retimed gate |
 | vctrl | out | real | control voltage |
@@ -66,6 +80,11 @@ The runner reads the JSON parameter file of the project, with these extra keys, 
 | vco.drift_per_k_band | relative frequency change per kelvin of each band code, 16 values | drift_per_k for every band |
 | preset.settle_s | time constant of the preset pull toward V_mid (not a settling time) | none, required |
 | preset.settle_5mv_s | worst preset settling time to 5 mV, only checked to be above settle_s | none |
+| vco.pole_hz | tuning path's pole in Hz for each band, at V_mid and the fit trim, 16 positive values | none, required |
+| coarse.share | I_c/I_u at V_mid, from 0 to below 1 | none, required |
+| coarse.tau_s | coarse filter time constant with the bypass low | none, required |
+| coarse.bypass_tau_s | coarse filter time constant with the bypass high, below tau_s | none, required |
+| coarse.start_s | time from reset release at which the bias has started | none, required |
 
 The characterisation measures the drift at two fixed points (band 0 at 0.35 V and band 15 at 0.85 V) and
 interpolates it linearly over the band code between them. Because each measured band is paired with one
@@ -74,15 +93,17 @@ vctrl, the drift is not split into a band and a vctrl dependence, so the model c
 
 `nominal_parameters()` gives the plan's loop values: Icp 250 uA, Rz 1.5 kOhm, Cz = Cp = 20 pF, G 0.7 mS,
 clip 35 uA, tau_f 3 ns, tau_s 0.5 us, lag 3 ns, alpha 0.58 /V at V_mid 0.6 V, gamma 0.78, band units
-10 + code, trim gain 1.08 per code, and band 15 at V_mid at 3.2 GHz at trim 8.
+10 + code, trim gain 1.08 per code, and band 15 at V_mid at 3.2 GHz at trim 8. Its tuning path's pole is
+28 MHz in every band (six times the planned 4.65 MHz) and its coarse filter has share 0.8, 1.6 us, 40 ns
+bypassed and a bias start 300 ns after reset. These are planning values, not measurements.
 
 ## Experiments
 
 | experiment | run | figure |
 |---|---|---|
 | bandwidth and peaking | every even N from 16 to 30, each at the band and trim of the logic's own search; 23 tones from 0.39 to 20 MHz of 2 ps each, with seeded phases, modulate the reference together from the start; the response is taken over 1024 cycles from 5 us after the loop closes | bandwidth_min_mhz, bandwidth_max_mhz, peaking_db |
-| linear loop | python-control, L(s) = Icp Kvco/(N s Y(s)) with the lag pole and Kvco at each N's lock point | note lines beside the figures |
-| settling | the 56 ordered changes of N as one walk in four runs with seeded start phases and write times, a write of N = 30 during the trim search, and the change of N after each drift case; settled when the error stays within 50 ps of the mean of the last 20 cycles before the next change, 7 us after the write | settle_us |
+| linear loop | python-control, L(s) = Icp Kvco/(N s Y(s) (1 + s/w_p)) with the comparator lag, the tuning path's pole w_p of the band and Kvco at each N's lock point | note lines beside the figures |
+| settling | the 56 ordered changes of N as one walk in four runs with seeded start phases and write times, a write of N = 30 some 0.45 us into the first trim search (which starts 64 reference edges after reset), and the change of N after each drift case; settled when the error stays within 50 ps of the mean of the last 20 cycles before the next change, 7 us after the write | settle_us |
 | acquisition | N = 16 with band 0 forced and its unit weight moved so that it starts 8.1% above or below N f_ref at V_mid (half a band step plus one count), four start phases each; settle time from the loop closing | note line |
 | cases | stopped reference, refused N, N that no band reaches, writes during the band search and during acquisition, two drift cases | model_cases, model_assertion_failures |
 
@@ -104,6 +125,7 @@ with its failed assertions.
 | write_in_acquisition | N = 18 written, then N = 26 2.2 us later | lock, no cal_failed |
 | drift_heated | lock N = 30 at -40 C, heat to 125 C over 10 us, write N = 16 | lock held, relock, no cal_failed |
 | drift_cooled | lock N = 16 at 125 C, cool to -40 C over 10 us, write N = 30 | lock held, relock, no cal_failed |
+| coarse_start | reset, start sampled on the first edge out of reset at N = 16, then a second start once the coarse filter has settled (start_s + 8 tau_s later) | both lock, the same trim from both trim searches, band 0 at 0.35 V at most 1.6 GHz at that trim |
 
 Four assertions run in every run:
 
