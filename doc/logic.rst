@@ -116,9 +116,10 @@ from W + 12 to W + 144 and the loop closes at W + 144. When the fourth band
 step ends on band 15 the fifth count is skipped and the search is 36 cycles
 shorter. With override set, the loop closes on the written band at W + 92
 after a start and at W + 12 after a write of N. ``bench/logic_cosim.sp``
-shows the start path in d_cosim: the start is sampled at 115 ns, the preset
-is released at 1035.3 ns (W + 92 with override) and lock follows 130 cycles
-later at 2335.3 ns.
+shows the start path in d_cosim: the start is sampled at 115 ns (edge 7 after
+the release of ``rst_n``), the trim search waits until edge 64 (685 ns), the
+preset is released at 1485.3 ns and lock follows 130 cycles later at
+2785.3 ns.
 
 Start-up
 --------
@@ -129,19 +130,19 @@ search that counted before the filter had settled would pick a code that is
 too high. ``coarse_bypass`` bypasses the filter's resistor while ``rst_n`` is
 low and for 48 reference edges after it rises, so the filter follows the
 bias with a short time constant while it starts. The first trim search after
-reset then waits until 64 edges after the release. Edges are counted from
-the release of ``rst_n``, and the two edges of the reset synchroniser are
-included, so the register port takes its first write on edge 3.
+reset then waits until edge 64. Edges are counted from the rise of ``rst_n``
+and include the two edges of the reset synchroniser, so the register port
+takes its first write on edge 3.
 
-========================================================== ===========
-event, counted in reference edges after ``rst_n`` rises   edge
-========================================================== ===========
-first write taken by the register port                     3
-``coarse_bypass`` falls                                    48
-first trim search starts, at the earliest                  64
-========================================================== ===========
+=========================================== ====
+event                                       edge
+=========================================== ====
+first write taken by the register port      3
+``coarse_bypass`` falls                     48
+first trim search starts, at the earliest   64
+=========================================== ====
 
-A start written before edge 64 is kept. The gate closes and the preset
+A start written earlier is kept. The gate closes and the preset
 begins as usual, and the preset is held with band 15 and trim 8 until edge
 64, when the trim search starts. A start written on edge 3 therefore starts
 its trim search at edge 64 instead of edge 15, and the rest of the sequence
@@ -413,7 +414,7 @@ comparison of the fifth count, so the search keeps the band of the pair that
 is farther from 32. The bench reports failures on it.
 
 ``yosys -p "read_slang rtl/*.sv --top pll_logic; synth -top pll_logic"``
-(Yosys 0.69) maps the logic to 887 generic cells, 166 of them flip-flops, and
+(Yosys 0.69) maps the logic to 879 generic cells, 174 of them flip-flops, and
 infers no latch.
 
 Results
@@ -429,11 +430,11 @@ figure                         value     note
 ============================== ========= ==================================================
 reset_unknowns                 0         Icarus reset test
 failures                       0         every check of every case
-cases                          24        all passed
+cases                          25        all passed
 widest band start              5.9%      at N = 24, where the nearest band is 1.3% off
 unreachable N                  27 counts band 15 at V_mid, ``cal_failed`` at the end of the
                                          search
-CPU time                       96 s      build and run, of which 19 s simulate 194 us
+CPU time                       102 s     build and run, of which 23 s simulate 207 us
 ============================== ========= ==================================================
 
 With ``tests/faults/fifth_count.patch`` applied to a copy, the same command
@@ -444,21 +445,23 @@ reference, a divided clock at the same rate 300 ps behind it, ``phase_ok``
 held high, a reset until 52 ns, a write of N = 30 at 105 ns and a start with
 override and band 12 sampled at 115 ns. Every output drives one
 ``sg13g2_buf_1`` loaded with 5 fF. It was run by hand at tt (ngspice 45,
-5 us of simulated time, 38.8 s of CPU time). Times are taken at vdd/2 on the
+5 us of simulated time, 39.7 s of CPU time). Times are taken at vdd/2 on the
 buffer outputs.
 
 ===================== ======= ==================================================
 figure                value   note
 ===================== ======= ==================================================
-preset_release_ns     1035.3  after the trim search, 920 ns after the start
-pump_en_ns            1035.3  same edge as the preset release
-lock_ns               2335.3  130 cycles after the loop closed
-out_en_ns             2335.3  same edge as lock
-clear_release_ns      2335.3  same edge as lock
+bypass_fall_ns        525.3   edge 48 after ``rst_n`` rises at 52 ns
+preset_release_ns     1485.3  after the trim search, which started on edge 64
+pump_en_ns            1485.3  same edge as the preset release
+lock_ns               2785.3  130 cycles after the loop closed
+out_en_ns             2785.3  same edge as lock
+clear_release_ns      2785.3  same edge as lock
 p_bits                7       N = 30
 band_code             12      override band
 trim_code             8       every count 16, so the four codes tie and the
                               lowest is kept
-reset_faults          0       preset, clear, out_en and pump_en at 40 ns
+reset_faults          0       preset, clear, coarse_bypass, out_en and pump_en
+                              at 40 ns
 measure_failures      0       every measure ran and the run reached 5 us
 ===================== ======= ==================================================

@@ -23,7 +23,6 @@ CORNER_TEMPERATURE_C = {"tt": 27.0, "slow": 125.0, "fast": -40.0}
 PRESET_EDGES = 11             # reference edges from pump_en falling after a write of N to pump_en rising
 ALIGN_EDGES = 9               # reference edges from pump_en falling to the alignment of a release start
 RELEASE_TOLERANCE_S = 50e-12  # the pump acts on the release edge itself, which moves the next edge
-TRIM_HOLD_CYCLES = 64         # reference edges from reset release before the first trim search may start
 BAND0_LOW_V = 0.35
 COARSE_SETTLED_MIN = 0.995    # coarse current against its final value when the first trim search starts
 BAND0_LOW_MAX_HZ = 1.6e9
@@ -614,10 +613,8 @@ def settle_specs(params, chunks=4, seed=21):
             lines += change_lines(n) + [f"wait_us {SETTLE_HOLD_US}"]
         specs.append((f"settle_{k}", lines, seed + k))
 
-    # a write of N while the trim search runs, which waits for TRIM_HOLD_CYCLES after reset
-    period_us = 1e6 / params["f_ref_hz"]
-    lines = ["case settle_write_in_trim"] + start_lines(16)
-    lines += ["log 1", f"wait_us {0.5 + (TRIM_HOLD_CYCLES - 12) * period_us:.2f}", "mark change_30"]
+    # a write of N while the trim search runs
+    lines = ["case settle_write_in_trim"] + start_lines(16) + ["log 1", "wait_us 0.5", "mark change_30"]
     lines += change_lines(30) + [f"wait_us {SETTLE_HOLD_US + 1.0}"]
     specs.append(("settle_write_in_trim", lines, seed + chunks))
     return specs

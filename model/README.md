@@ -25,15 +25,21 @@ supply.
 
 ## Tuning path and coarse filter
 
-The unit current is iu(vctrl) - share iu(V_mid) (1 - x), where x is the settled fraction of the coarse
-current. x is zero while `rst_n` is low, because every reset is taken as a power-up. Its target steps to 1
-`coarse.start_s` after `rst_n` rises, and x follows it with `coarse.bypass_tau_s` while `coarse_bypass` is
-high and with `coarse.tau_s` once it is low. The tail current follows the unit current through a first-order
-lag at `vco.pole_hz[band]`, so a band or trim change acts at once and a change of vctrl through the pole.
-Both lags are taken as exact exponentials over each step, so a pole far above the loop (1e15 Hz, for
-example) gives the oscillator without a pole.
+Every reset is taken as a power-up. While `rst_n` is low and until `coarse.start_s` after it rises, the
+bias has not started and no tail current flows, so the oscillator stands still. From then on the unit
+current is iu(vctrl) - share iu(V_mid) (1 - x), where x is the settled fraction of the coarse current. x
+starts from zero and follows its step with `coarse.bypass_tau_s` while `coarse_bypass` is high and with
+`coarse.tau_s` once it is low. The fine share starts at once. The tail current follows the unit current
+through a first-order lag at `vco.pole_hz[band]`, so a band or trim change acts at once and a change of
+vctrl through the pole. Both lags are taken as exact exponentials over each step, so a pole far above the
+loop (1e15 Hz, for example) gives the oscillator without a pole.
 
-The law that the runner and the band check use (`oscillator_hz`) is the settled one, with x = 1 and no lag.
+The law that the runner and the band check use (`oscillator_hz`) is the settled one, with x = 1 and no
+lag. Every experiment except `coarse_start` writes its first start only once x is within 1e-4 of 1
+(script command `wait_coarse`), so its figures are those of a settled bias. Note that a fine share
+running alone (about a fifth of I_u) puts the divided clock near 50 MHz, where the reference watchdog
+aliases and sets `loss_of_lock`. The model therefore keeps the whole tail current off until the bias
+starts, as the fine share comes from the same bias.
 
 ## Time step
 
@@ -103,7 +109,7 @@ bypassed and a bias start 300 ns after reset. These are planning values, not mea
 |---|---|---|
 | bandwidth and peaking | every even N from 16 to 30, each at the band and trim of the logic's own search; 23 tones from 0.39 to 20 MHz of 2 ps each, with seeded phases, modulate the reference together from the start; the response is taken over 1024 cycles from 5 us after the loop closes | bandwidth_min_mhz, bandwidth_max_mhz, peaking_db |
 | linear loop | python-control, L(s) = Icp Kvco/(N s Y(s) (1 + s/w_p)) with the comparator lag, the tuning path's pole w_p of the band and Kvco at each N's lock point | note lines beside the figures |
-| settling | the 56 ordered changes of N as one walk in four runs with seeded start phases and write times, a write of N = 30 some 0.45 us into the first trim search (which starts 64 reference edges after reset), and the change of N after each drift case; settled when the error stays within 50 ps of the mean of the last 20 cycles before the next change, 7 us after the write | settle_us |
+| settling | the 56 ordered changes of N as one walk in four runs with seeded start phases and write times, a write of N = 30 during the trim search, and the change of N after each drift case; settled when the error stays within 50 ps of the mean of the last 20 cycles before the next change, 7 us after the write | settle_us |
 | acquisition | N = 16 with band 0 forced and its unit weight moved so that it starts 8.1% above or below N f_ref at V_mid (half a band step plus one count), four start phases each; settle time from the loop closing | note line |
 | cases | stopped reference, refused N, N that no band reaches, writes during the band search and during acquisition, two drift cases | model_cases, model_assertion_failures |
 
@@ -125,7 +131,7 @@ with its failed assertions.
 | write_in_acquisition | N = 18 written, then N = 26 2.2 us later | lock, no cal_failed |
 | drift_heated | lock N = 30 at -40 C, heat to 125 C over 10 us, write N = 16 | lock held, relock, no cal_failed |
 | drift_cooled | lock N = 16 at 125 C, cool to -40 C over 10 us, write N = 30 | lock held, relock, no cal_failed |
-| coarse_start | reset, start sampled on the first edge out of reset at N = 16, then a second start once the coarse filter has settled (start_s + 8 tau_s later) | both lock, the same trim from both trim searches, band 0 at 0.35 V at most 1.6 GHz at that trim |
+| coarse_start | reset, start sampled on the first edge out of reset at N = 16, then a second start once the coarse filter has settled | coarse current within 0.5% of its final value when the first trim search starts, both lock, the same trim from both searches, band 0 at 0.35 V at most 1.6 GHz at that trim |
 
 Four assertions run in every run:
 
@@ -155,17 +161,22 @@ parameters.
 
 | figure | value |
 |---|---|
-| bandwidth_min_mhz | 3.658 (N = 20, band 3, lock at 0.691 V) |
-| bandwidth_max_mhz | 3.925 (N = 18) |
-| peaking_db | 0.939 |
-| settle_us | 3.485 (N = 22 to 24) |
-| acquisition from band 0 8.1% off at N = 16 | 2.31 us from the loop closing (slowest of 8 start phases) |
-| model_cases | 7, every case passed |
-| model_assertion_failures | 0 |
+| bandwidth_min_mhz | 3.961 (N = 26, band 8, lock at 0.711 V) |
+| bandwidth_max_mhz | 4.286 (N = 18) |
+| peaking_db | 1.025 |
+| settle_us | 3.495 (N = 22 to 24) |
+| acquisition from band 0 8.1% off at N = 16 | 2.29 us from the loop closing (slowest of 8 start phases) |
+| model_cases | 8, all but coarse_start passed |
+| model_assertion_failures | 1 |
 
-The python-control loop of the same parameters gives 1 to 2% less bandwidth than the model at every
-N, with peaking within 0.02 dB and 65 to 66 degrees of phase margin. The model runs took 45 to 56 CPU s on a shared machine,
-and the build of the model takes about 38 CPU s.
+The tuning path's pole at 28 MHz raises the bandwidth by 8 to 9% and the peaking by 0.09 dB
+against the same loop without it. The python-control loop of the same parameters, with the pole, gives
+within 1% of the model's bandwidth at every N, with peaking within 0.01 dB and 61 to 62 degrees of phase
+margin. `coarse_start` fails because the coarse current is still 1.14% short of its final value when the
+first trim search starts on edge 64. With the bias starting 300 ns after the release and a bypassed time
+constant of 40 ns, the bypass must last to about edge 52 to leave less than 0.5% (a copy of the logic with
+56 edges left 0.16% at the slow corner's fit). The model runs took 66 CPU s on a shared machine, and the
+build of the model takes about 38 CPU s.
 
 ## Using pll_analog in another testbench
 
