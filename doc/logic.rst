@@ -110,16 +110,16 @@ lock, earliest                                             W + 354
 ``cal_failed`` on a lock time-out                          W + 824
 ========================================================== ===========
 
-The first trim search after reset can start later than W + 12 (see
-Start-up below). A write of N after a start skips the trim search, so the band search runs
-from W + 12 to W + 144 and the loop closes at W + 144. When the fourth band
-step ends on band 15 the fifth count is skipped and the search is 36 cycles
-shorter. With override set, the loop closes on the written band at W + 92
-after a start and at W + 12 after a write of N. ``bench/logic_cosim.sp``
+The first trim search after reset can start later than W + 12 (see Start-up
+below). A write of N after a start skips the trim search, so the band search
+runs from W + 12 to W + 144 and the loop closes at W + 144. When the fourth
+band step ends on band 15 the fifth count is skipped and the search is 36
+cycles shorter. With override set, the loop closes on the written band at W +
+92 after a start and at W + 12 after a write of N. ``bench/logic_cosim.sp``
 shows the start path in d_cosim: the start is sampled at 115 ns (edge 7 after
 the release of ``rst_n``), the trim search waits until edge 64 (685 ns), the
-preset is released at 1485.3 ns and lock follows 130 cycles later at
-2785.3 ns.
+preset is released at 1485.3 ns and lock follows 130 cycles later at 2785.3
+ns.
 
 Start-up
 --------
@@ -142,13 +142,13 @@ first write taken by the register port      3
 first trim search starts, at the earliest   64
 =========================================== ====
 
-A start written earlier is kept. The gate closes and the preset
-begins as usual, and the preset is held with band 15 and trim 8 until edge
-64, when the trim search starts. A start written on edge 3 therefore starts
-its trim search at edge 64 instead of edge 15, and the rest of the sequence
-follows the table above from there. A start written on edge 52 or later is
-not delayed. The hold applies only to the first trim search after reset,
-and ``coarse_bypass`` stays low until the next reset. A write of N during the
+A start written earlier is kept. The gate closes and the preset begins as
+usual, and the preset is held with band 15 and trim 8 until edge 64, when the
+trim search starts. A start written on edge 3 therefore starts its trim
+search at edge 64 instead of edge 15, and the rest of the sequence follows
+the table above from there. A start written on edge 52 or later is not
+delayed. The hold applies only to the first trim search after reset, and
+``coarse_bypass`` stays low until the next reset. A write of N during the
 hold is treated as one during the trim search.
 
 Trim search
@@ -438,7 +438,7 @@ CPU time                       102 s     build and run, of which 23 s simulate 2
 ============================== ========= ==================================================
 
 With ``tests/faults/fifth_count.patch`` applied to a copy, the same command
-printed ``failures = 15``.
+printed ``failures = 16``.
 
 ``bench/logic_cosim.sp`` runs the logic in ``d_cosim`` with an ideal 100 MHz
 reference, a divided clock at the same rate 300 ps behind it, ``phase_ok``
