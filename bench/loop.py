@@ -338,6 +338,17 @@ def model_params(model):
     return params
 
 
+def tuning_lag(model, band):
+    """Time constant of the tuning path's measured pole at band."""
+    poles = model["vco"].get("pole_hz")
+    if not isinstance(poles, list) or len(poles) != 16:
+        fail("the block fits hold no tuning pole for each of the 16 bands (vco pole_hz)")
+    pole = float(poles[band])
+    if not np.isfinite(pole) or pole <= 0:
+        fail(f"the tuning pole of band {band} is not a positive number")
+    return 1 / (2 * np.pi * pole)
+
+
 # settling run
 
 SETTLE_SAVES = ["v(ref)", "v(div)", "v(vctrl)", "v(cz)", "v(pump_en)", "v(preset)", "v(phase)",
@@ -369,7 +380,8 @@ def settling_run(folder, model, volts, plot_path, trim, band):
     release = PRESET_CYCLES * REF_PERIOD + LOGIC_DELAY
     params = {"phase_step": f"{PHASE_STEP:.4e}", "t_switch": f"{t_switch:.6e}", "stop": f"{stop:.6e}",
               "release": f"{release:.6e}", "max_step": f"{SETTLE_MAX_STEP:.3e}",
-              **code_bits("trim", trim), **code_bits("band", band), **model_params(model)}
+              **code_bits("trim", trim), **code_bits("band", band), **model_params(model),
+              "tune_tau": f"{tuning_lag(model, band):.4e}"}
     _, data, cpu = simulate(folder, "loop.sp", params, SETTLE_SAVES, "settle.raw", stop)
     print(f"settle_cpu_s = {cpu:.0f}")
 
@@ -382,6 +394,8 @@ def settling_run(folder, model, volts, plot_path, trim, band):
     cycles_after = (step_edge - release[0]) / REF_PERIOD
     if cycles_after < 5:
         fail(f"the phase step came {cycles_after:.1f} reference cycles after pump_en rose, not 5 or more")
+    print(f"note: settling run, the oscillator carries the tuning pole of band {band}, "
+          f"{model['vco']['pole_hz'][band] / 1e6:.2f} MHz")
     print(f"note: settling run, the deck holds the logic's outputs at its preset state (trim {trim} from the "
           f"logic's search in the model, band {band} nearest N = {N_DIVIDE} at that trim, "
           f"P = 15, gate closed), preset for {PRESET_CYCLES} cycles, then pump_en; every block but the oscillator "

@@ -87,7 +87,10 @@ bunits units 0 v = pwl(v(band_code),
 bgain gain 0 v = pwl(v(trim_code),
 + 0, {tg0}, 1, {tg1}, 2, {tg2}, 3, {tg3}, 4, {tg4}, 5, {tg5}, 6, {tg6}, 7, {tg7},
 + 8, {tg8}, 9, {tg9}, 10, {tg10}, 11, {tg11}, 12, {tg12}, 13, {tg13}, 14, {tg14}, 15, {tg15})
-bfreq f_div 0 v = 1e-9*{scale_hz}*pwr(max(v(gain)*v(units)*v(iu_model)/1e-6, 1), {gamma})/(2*(8 + v(p_code)))
+* the tuning path's measured pole at the preset band, a first-order lag from vctrl to the frequency law
+rlag iu_model iu_lag 1k
+clag iu_lag 0 {tune_tau/1k}
+bfreq f_div 0 v = 1e-9*{scale_hz}*pwr(max(v(gain)*v(units)*v(iu_lag)/1e-6, 1), {gamma})/(2*(8 + v(p_code)))
 bphase 0 phase i = v(f_div)
 cphase phase 0 1n
 .ic v(phase)=0

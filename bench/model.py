@@ -22,9 +22,11 @@ DECK_FOLDER = ROOT / "bench" / "char"
 UPPER_FILES = ["analog/divchain.sp"]
 LEAF_CELLS = ["bias", "refbuf", "vi", "bandbank", "ring", "div2", "div23", "lvlshift", "pfd", "pump", "filter",
               "tcc", "vmidbuf"]
+# the decks take either port list of vi; only the one with bypass has the coarse filter
 PORTS = {
-    "vi": ["vctrl", "vmid", "i_b", "trim0", "trim1", "trim2", "trim3", "iu", "vdd", "vcc", "vss"],
-    "vmidbuf": ["vmid", "i_b", "vmid_buf", "vdd", "vcc", "vss"],
+    "vi": [["vctrl", "vmid", "i_b", "trim0", "trim1", "trim2", "trim3", "iu", "vdd", "vcc", "vss"],
+           ["vctrl", "i_b", "trim0", "trim1", "trim2", "trim3", "bypass", "iu", "vdd", "vcc", "vss"]],
+    "vmidbuf": [["vmid", "i_b", "vmid_buf", "vdd", "vcc", "vss"]],
 }
 F_REF = 1e8
 PHASE_OK_WINDOW = 1e-9
@@ -50,6 +52,12 @@ TRIM_JOBS = [
     ("grid", "grid.sp", None),
     ("cold", "drift.sp", COLD),
     ("hot", "drift.sp", HOT),
+    ("pole", "pole.sp", None),
+]
+COARSE_JOBS = [
+    ("coarse_share", "coarse_share.sp", None),
+    ("coarse_low", "coarse_ramp.sp", None),
+    ("coarse_high", "coarse_ramp.sp", None),
 ]
 # the trim search keeps the trim whose band 15 at V_mid counts nearest 32 in 16 reference cycles at N = 16
 TRIM_TARGET_HZ = 32 * F_REF
@@ -128,10 +136,15 @@ def check_cells(text):
     missing = [name for name in LEAF_CELLS if name not in found]
     if missing:
         raise CharacterisationError(f"not built yet: the netlist has no {', '.join(missing)}")
-    for name, ports in PORTS.items():
-        if found[name][0] != ports:
+    for name, choices in PORTS.items():
+        if found[name][0] not in choices:
             raise CharacterisationError(f"not built yet: {name} has ports {' '.join(found[name][0])}, "
-                                        f"the decks need {' '.join(ports)}")
+                                        f"the decks need {' or '.join(' '.join(ports) for ports in choices)}")
+
+
+def has_bypass(text):
+    found = subcircuits(text)
+    return "vi" in found and "bypass" in found["vi"][0]
 
 
 def deck_cells(text):
@@ -166,8 +179,9 @@ def at_temperature(header, temp):
 
 # run decks
 
-def run_decks(base, header, cells, jobs, extra=None, parallel=PARALLEL):
-    """Each deck in its own folder under base; returns the log text, CPU seconds and shunt of each job."""
+def run_decks(base, header, cells, jobs, extra=None, parallel=PARALLEL, job_extra=None):
+    """Each deck in its own folder under base; returns the log text, CPU seconds and shunt of each job.
+    extra holds files for every job and job_extra files for one job by its name."""
     queue = []
     for name, deck, temp in jobs:
         where = base / name
@@ -178,7 +192,7 @@ def run_decks(base, header, cells, jobs, extra=None, parallel=PARALLEL):
         shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", where / ".spiceinit")
         (where / "header.spice").write_text(at_temperature(header, temp))
         (where / "cells.spice").write_text(cells)
-        for file_name, text in (extra or {}).items():
+        for file_name, text in {**(extra or {}), **(job_extra or {}).get(name, {})}.items():
             (where / file_name).write_text(text)
         queue.append((name, deck, where, 0))
 
@@ -603,6 +617,250 @@ def preset_settling(folder, vdd, band=PRESET_BAND):
     return max(times), max(constants), times
 
 
+# tuning path and coarse filter
+
+POLE_BANDS = (0, 7, 15)
+COARSE_RAMP_S = 100e-9
+COARSE_SETTLED = 0.01
+COARSE_BYPASS_S = 400e-9
+
+
+def tuning_pole(frequency, response):
+    """Dominant pole in Hz of an ac response, one pole fitted up to the first point that lags 45 degrees."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != response.shape or frequency.size < 8:
+        raise CharacterisationError("the pole fit needs eight or more points of frequency and response")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):
+        raise CharacterisationError("a point of the ac response is not a number")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0) or response[0] == 0:
+        raise CharacterisationError("the ac response needs rising positive frequencies and a gain at the first")
+    # only the sign of the first point is taken out, because its small lag is part of the pole
+    if abs(response[0].imag) > 0.2 * abs(response[0].real):
+        raise CharacterisationError("the ac response already lags more than 10 degrees at the sweep start")
+    ratio = response * np.sign(response[0].real) / abs(response[0])
+    lag = -np.unwrap(np.angle(ratio))
+    beyond = np.flatnonzero(lag > np.pi / 4)
+    if beyond.size == 0:
+        raise CharacterisationError("the ac response never lags 45 degrees within the sweep")
+    if beyond[0] < 4:
+        raise CharacterisationError("the ac response lags 45 degrees within four points of the sweep start")
+    band = slice(0, beyond[0] + 1)
+    _, tau = single_pole(frequency[band], ratio[band])
+    if not np.isfinite(tau) or tau <= 0:
+        raise CharacterisationError("the ac response has no pole below its 45 degree point")
+    return float(1 / (2 * np.pi * tau))
+
+
+def pole_by_band(bands, poles):
+    """Pole of every band code, with the time constant linear in the code between measured bands."""
+    bands = np.asarray(bands, dtype=float)
+    poles = np.asarray(poles, dtype=float)
+    if bands.ndim != 1 or bands.shape != poles.shape or bands.size < 2:
+        raise CharacterisationError("the poles by band need two or more bands")
+    if not (np.all(np.isfinite(poles)) and np.all(poles > 0)):
+        raise CharacterisationError("a tuning pole is not a positive number")
+    if np.any(np.diff(bands) <= 0) or bands[0] != 0 or bands[-1] != 15:
+        raise CharacterisationError("the poles by band need rising codes from band 0 to band 15")
+    return (1 / np.interp(np.arange(16), bands, 1 / poles)).tolist()
+
+
+def pole_values(folder, bands=POLE_BANDS):
+    poles = []
+    for band in bands:
+        table = read_table(folder / f"pole_{band}", ["frequency", "in_re", "in_im", "tail_re", "tail_im"])
+        response = (table["tail_re"] + 1j * table["tail_im"]) / (table["in_re"] + 1j * table["in_im"])
+        poles.append(tuning_pole(table["frequency"], response))
+    by_band = pole_by_band(bands, poles)
+    # the middle band against the line through the outer two, to judge the interpolation
+    outer = pole_by_band([bands[0], bands[-1]], [poles[0], poles[-1]])
+    middle = bands[len(bands) // 2]
+    return {"pole_hz": by_band, "pole_measured_hz": [[band, pole] for band, pole in zip(bands, poles)],
+            "pole_interpolation_error": float(outer[middle] / poles[len(bands) // 2] - 1)}
+
+
+def settling_tau(t, y, start):
+    """Time constant of the exponential approach of y to its final value after start."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.ndim != 1 or t.shape != y.shape or not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
+        raise CharacterisationError("the settling waveform is missing or not a number")
+    after = t >= start
+    if np.count_nonzero(after) < 20:
+        raise CharacterisationError("the settling waveform ends before its start")
+    t, y = t[after], y[after]
+    final = y[-1]
+    error = np.abs(y - final)
+    initial = error[0]
+    tail = t >= t[0] + 0.9 * (t[-1] - t[0])
+    if initial == 0 or np.max(error[tail]) > COARSE_SETTLED * initial:
+        raise CharacterisationError("the waveform does not settle within the run")
+    window = (error < 0.5 * initial) & (error > 0.05 * initial)
+    if np.count_nonzero(window) < 5:
+        raise CharacterisationError("too few points on the settling exponential")
+    slope, _ = np.polyfit(t[window], np.log(error[window]), 1)
+    if slope >= 0:
+        raise CharacterisationError("the waveform moves away from its final value")
+    return float(-1 / slope)
+
+
+def started_time(t, y, start, settled=COARSE_SETTLED):
+    """Time after start from which y stays within settled of its final value."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    final = y[-1]
+    outside = np.flatnonzero((t >= start) & (np.abs(y - final) > settled * abs(final)))
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] + 1 >= t.size:
+        raise CharacterisationError("the waveform does not settle within the run")
+    return float(t[outside[-1] + 1] - start)
+
+
+def coarse_share(rows, vmid):
+    """I_c/I_u at V_mid: I_c is the floor of I_u below V_mid, where the fine current has cut off."""
+    table = numbers(rows, 2, "coarse share")
+    table = table[np.argsort(table[:, 0])]
+    below = table[table[:, 0] <= vmid]
+    if below.shape[0] < 3 or vmid > table[-1, 0]:
+        raise CharacterisationError("the coarse share sweep does not span V_mid and the points below it")
+    floor = below[:2, 1]
+    if np.any(floor <= 0) or abs(floor[1] / floor[0] - 1) > 0.01:
+        raise CharacterisationError("the v-to-i current has no floor below V_mid, so the fine current does not "
+                                    "cut off and the coarse share cannot be read")
+    return float(floor.mean() / np.interp(vmid, table[:, 0], table[:, 1]))
+
+
+def coarse_settling(data, bypass, ramp=COARSE_RAMP_S, closed=COARSE_BYPASS_S):
+    """Time constant of the v-to-i output and the bias start time after the supply ramp's end. With bypass
+    the time constant is read from the bypass edge, because the filter has not settled by then."""
+    t = data["time"]
+    start = started_time(t, data["v(vmid)"], ramp)
+    if bypass and start >= closed - ramp:
+        raise CharacterisationError(f"the bias starts {start * 1e9:.0f} ns after the ramp, after the bypass edge")
+    tau = settling_tau(t, np.abs(data["i(viu)"]), closed if bypass else ramp + start)
+    return tau, start
+
+
+def coarse_stimulus(vmid, bypass, ramp=COARSE_RAMP_S, closed=COARSE_BYPASS_S):
+    level = "{vdd}" if bypass else "0"
+    return ("* supplies ramp from zero, vctrl at V_mid, bypass low or raised once the bias runs\n"
+            f"vvdd vdd 0 pwl(0 0 {ramp:.4g} {{vdd}})\n"
+            f"vvcc vcc 0 pwl(0 0 {ramp:.4g} {{vcc}})\n"
+            f"vctrl vctrl 0 {vmid:.6f}\n"
+            f"vbypass bypass 0 pwl(0 0 {closed:.4g} 0 {closed + 50e-12:.4g} {level})\n")
+
+
+# oscillator check against the transistor ring
+
+CHECK_N = (16, 30)
+CHECK_SETTLE_S = 70e-9
+CHECK_AFTER_S = 100e-9
+CHECK_READ_S = 20e-9
+CHECK_STEP_V = 20e-3
+
+
+def cycle_frequencies(t, differential):
+    """Times (cycle midpoints) and frequencies of every full cycle of a differential waveform."""
+    rises = edges.crossings(np.asarray(t, dtype=float), np.asarray(differential, dtype=float), 0.0, "rise")
+    if rises.size < 3:
+        raise CharacterisationError("the ring ran fewer than two cycles")
+    return (rises[1:] + rises[:-1]) / 2, 1 / np.diff(rises), rises
+
+
+def mean_frequency(rises, start, end):
+    """Frequency from whole cycles between start and end."""
+    inside = np.asarray(rises)[(rises >= start) & (rises <= end)]
+    if inside.size < 3:
+        raise CharacterisationError(f"the ring ran fewer than two cycles from {start * 1e9:g} to {end * 1e9:g} ns")
+    return float((inside.size - 1) / (inside[-1] - inside[0]))
+
+
+def gain_slope(low, high):
+    """Slope in Hz/V of two (vctrl, frequency) points."""
+    (v_low, f_low), (v_high, f_high) = (tuple(float(value) for value in point) for point in (low, high))
+    if not all(np.isfinite([v_low, f_low, v_high, f_high])) or f_low <= 0 or f_high <= 0:
+        raise CharacterisationError("a slope point is not a positive frequency")
+    if abs(v_high - v_low) < 1e-6:
+        raise CharacterisationError("the slope points share one control voltage")
+    return (f_high - f_low) / (v_high - v_low)
+
+
+def step_response(times, frequencies, t_step, before):
+    """Size and time constant of a first-order step f0 + size (1 - exp(-(t - t_step) / tau)) from t_step on,
+    with f0 the mean frequency before it."""
+    from scipy.optimize import least_squares
+
+    times = np.asarray(times, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if times.shape != frequencies.shape or not (np.all(np.isfinite(times)) and np.all(np.isfinite(frequencies))):
+        raise CharacterisationError("the step response is missing or not a number")
+    after = times >= t_step
+    if np.count_nonzero(after) < 10:
+        raise CharacterisationError("the step response has fewer than ten cycles after the step")
+    t, f = times[after] - t_step, frequencies[after] - before
+    size = np.mean(f[t >= 0.7 * t[-1]])
+    if size == 0:
+        raise CharacterisationError("the frequency does not move after the step")
+    crossed = np.flatnonzero(f / size >= 1 - np.exp(-1))
+    first = t[crossed[0]] if crossed.size and t[crossed[0]] > 0 else t[-1] / 10
+
+    def residual(values):
+        return (values[0] * (1 - np.exp(-t / values[1])) - f) / abs(size)
+
+    fit = least_squares(residual, [size, first], bounds=([-np.inf, 1e-12], [np.inf, t[-1]]))
+    fitted_size, tau = fit.x
+    if tau >= t[-1] / 3:
+        raise CharacterisationError("the step response does not settle within a third of the run after the step")
+    return float(fitted_size), float(tau)
+
+
+def lock_point(vco, trim, band, frequency, low=0.0, high=1.2):
+    """Control voltage at which the fitted law gives frequency, by bisection."""
+    table = np.asarray(vco["iu_a"])
+    low, high = max(low, table[0, 0]), min(high, table[-1, 0])
+    if not law(vco, trim, band, low) <= frequency <= law(vco, trim, band, high):
+        raise CharacterisationError(f"band {band} at trim {trim} does not reach {frequency / 1e9:.3f} GHz")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if law(vco, trim, band, middle) < frequency:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def check_stimulus(vlock, step=CHECK_STEP_V, t_step=CHECK_SETTLE_S):
+    low, high = vlock - step / 2, vlock + step / 2
+    return ("* steady supplies, vctrl steps across the lock point after the ring has settled, bypass low\n"
+            "vvdd vdd 0 {vdd}\nvvcc vcc 0 {vcc}\n"
+            f"vctrl vctrl 0 dc {low:.6f} pwl(0 {low:.6f} {t_step:.4g} {low:.6f} {t_step + 20e-12:.6g} {high:.6f})\n"
+            "vbypass bypass 0 0\n")
+
+
+def band_file(band, t_stop):
+    bits = " ".join(f"band_b{bit}={(band >> bit) & 1}" for bit in range(4))
+    return f".param {bits} t_stop={t_stop:.4g}\n"
+
+
+def check_oscillator(data, vco, trim, band, vlock, pole_hz, step=CHECK_STEP_V, t_step=CHECK_SETTLE_S,
+                     read=CHECK_READ_S):
+    """Slope and step of the transistor ring against the fit with its pole, at one lock point."""
+    t = data["time"]
+    times, frequencies, rises = cycle_frequencies(t, data["v(osc_p)"] - data["v(osc_n)"])
+    low, high = vlock - step / 2, vlock + step / 2
+    before = mean_frequency(rises, t_step - read, t_step)
+    after = mean_frequency(rises, t[-1] - read, t[-1])
+    slope = gain_slope((low, before), (high, after))
+    fit_slope = gain_slope((low, law(vco, trim, band, low)), (high, law(vco, trim, band, high)))
+    size, tau = step_response(times, frequencies, t_step, before)
+    fit_size = fit_slope * step
+    fit_tau = 1 / (2 * np.pi * pole_hz)
+    return {"vlock": vlock, "f_before": before, "f_after": after, "slope": slope, "fit_slope": fit_slope,
+            "slope_error": slope / fit_slope - 1, "size": size, "fit_size": fit_size,
+            "size_error": size / fit_size - 1, "tau": tau, "fit_tau": fit_tau, "tau_error": tau / fit_tau - 1}
+
+
 # whole characterisation
 
 def characterise(folder, header, cells, corner, vdd=None):
@@ -619,10 +877,22 @@ def characterise(folder, header, cells, corner, vdd=None):
     if base.exists():
         shutil.rmtree(base)
     results = run_decks(base, header, netlist, BLOCK_JOBS)
-    trim = search_trim(currents(results["vco"]["log"])[3])
-    results.update(run_decks(base, header, netlist, TRIM_JOBS, {"trim.spice": trim_file(trim)}))
+    first_vmid, _, _, first_sweep = currents(results["vco"]["log"])
+    trim = search_trim(first_sweep)
+    bypass = has_bypass(cells)
+    jobs = TRIM_JOBS + (COARSE_JOBS if bypass else [])
+    stimuli = {"coarse_low": {"stimulus.inc": coarse_stimulus(first_vmid, False)},
+               "coarse_high": {"stimulus.inc": coarse_stimulus(first_vmid, True)}}
+    results.update(run_decks(base, header, netlist, jobs, {"trim.spice": trim_file(trim)}, job_extra=stimuli))
 
     vmid, vco = oscillator(results["vco"]["log"], results, trim)
+    vco.update(pole_values(results["pole"]["folder"]))
+    coarse = None
+    if bypass:
+        tau, start = coarse_settling(raw.read_raw(results["coarse_low"]["folder"] / "coarse.raw"), False)
+        bypass_tau, _ = coarse_settling(raw.read_raw(results["coarse_high"]["folder"] / "coarse.raw"), True)
+        coarse = {"share": coarse_share(char_lines(results["coarse_share"]["log"], "share"), vmid),
+                  "tau_s": tau, "bypass_tau_s": bypass_tau, "start_s": start}
     divider = divider_delay(raw.read_raw(results["divider"]["folder"] / "divider.raw"), vdd)
     reset, up_width, down_width = reset_pulse(raw.read_raw(results["pfd"]["folder"] / "pfd.raw"), vdd)
     icp_up, icp_dn, icp_window = pump_currents(results["pump"]["folder"], vdd, vmid)
@@ -636,7 +906,7 @@ def characterise(folder, header, cells, corner, vdd=None):
     settle, constant, settle_cases = preset_settling(filter_folder, vdd)
     temperature = re.search(r"^\s*\.temp\s+([-+0-9.eE]+)", header, re.M)
 
-    return {
+    params = {
         "corner": corner, "f_ref_hz": F_REF, "vmid_v": vmid, "vco": vco,
         "temp_c": float(temperature.group(1)) if temperature else float(os.environ.get("SIGNOFF_TEMP", "nan")),
         "divider": {"delay_s": divider},
@@ -648,6 +918,9 @@ def characterise(folder, header, cells, corner, vdd=None):
         "cpu_s": {name: result["cpu_s"] for name, result in results.items()},
         "shunt_ohm": {name: float(result["shunt"]) for name, result in results.items()},
     }
+    if coarse:
+        params["coarse"] = coarse
+    return params
 
 
 # model bench
@@ -708,6 +981,71 @@ def run_model(folder):
     print(output, end="")
     if process.returncode != 0:
         raise CharacterisationError(f"the model runner failed (exit {process.returncode})")
+    return output
+
+
+def model_locks(output, wanted=CHECK_N):
+    """Band and trim of each wanted N from the model's bandwidth rows, and the model's largest bandwidth."""
+    rows = {int(n): (int(band), int(trim)) for n, band, trim in
+            re.findall(r"^note: N = (\d+), band (\d+), trim (\d+), lock at", output, re.M)}
+    missing = [n for n in wanted if n not in rows]
+    if missing:
+        raise CharacterisationError(f"the model gave no lock point for N = {', '.join(map(str, missing))}, so the "
+                                    "oscillator check has nothing to check")
+    largest = re.search(r"^bandwidth_max_mhz = (\S+)$", output, re.M)
+    return {n: rows[n] for n in wanted}, float(largest.group(1)) * 1e6 if largest else None
+
+
+def tuning_figures(params, bandwidth_max):
+    poles = params["vco"]["pole_hz"]
+    print(f"tune_pole_band0_mhz = {poles[0] / 1e6:.2f}")
+    print(f"tune_pole_band15_mhz = {poles[15] / 1e6:.2f}")
+    measured = ", ".join(f"band {band:.0f} {pole / 1e6:.2f} MHz" for band, pole in params["vco"]["pole_measured_hz"])
+    print(f"note: tuning pole from vctrl to a stage tail at V_mid, {measured}; the line through bands 0 and 15 is "
+          f"{params['vco']['pole_interpolation_error'] * 100:+.1f}% off at the middle band")
+    if bandwidth_max is None:
+        print("note: tune_pole_ratio_min is not printed, because the model gave no bandwidth")
+        return
+    print(f"tune_pole_ratio_min = {min(poles) / bandwidth_max:.2f}")
+
+
+def oscillator_check(folder, header, cells, params, locks):
+    """Transients of the transistor ring at each lock point; prints the slope and step against the fit."""
+    vco = params["vco"]
+    jobs, extras, points = [], {}, {}
+    for n, (band, trim) in locks.items():
+        if trim != vco["fit_trim"]:
+            print(f"note: the model locked N = {n} at trim {trim}, the fit is at trim {vco['fit_trim']}")
+        vlock = lock_point(vco, trim, band, n * params["f_ref_hz"])
+        points[n] = (band, trim, vlock)
+        jobs.append((f"check_{n}", "check.sp", None))
+        extras[f"check_{n}"] = {"stimulus.inc": check_stimulus(vlock), "trim.spice": trim_file(trim),
+                                "band.spice": band_file(band, CHECK_SETTLE_S + CHECK_AFTER_S)}
+    base = folder / "check"
+    if base.exists():
+        shutil.rmtree(base)
+    results = run_decks(base, header, deck_cells(cells), jobs, job_extra=extras)
+
+    rows = {}
+    for n, (band, trim, vlock) in points.items():
+        data = raw.read_raw(results[f"check_{n}"]["folder"] / "check.raw")
+        rows[n] = check_oscillator(data, vco, trim, band, vlock, vco["pole_hz"][band])
+        row = rows[n]
+        print(f"note: N = {n}, band {band}, trim {trim}, lock at {vlock:.3f} V: ring {row['f_before'] / 1e9:.4f} to "
+              f"{row['f_after'] / 1e9:.4f} GHz over {CHECK_STEP_V * 1e3:g} mV, slope {row['slope'] / 1e9:.3f} GHz/V "
+              f"against {row['fit_slope'] / 1e9:.3f}; step {row['size'] / 1e6:.1f} MHz against "
+              f"{row['fit_size'] / 1e6:.1f}, time constant {row['tau'] * 1e9:.2f} ns against the pole's "
+              f"{row['fit_tau'] * 1e9:.2f} ns")
+    for n, row in rows.items():
+        print(f"osc_slope_error_pct_n{n} = {row['slope_error'] * 100:.1f}")
+    worst = max(((n, key, row[key]) for n, row in rows.items() for key in ("size_error", "tau_error")),
+                key=lambda item: abs(item[2]))
+    print(f"osc_step_error_pct = {worst[2] * 100:.1f}")
+    print(f"note: the largest step difference is the {'size' if worst[1] == 'size_error' else 'time constant'} "
+          f"at N = {worst[0]}")
+    cpu = sum(result["cpu_s"] for result in results.values())
+    print(f"check_cpu_s = {cpu:.1f}")
+    return rows
 
 
 def noise_budget(folder, header, cells, params):
@@ -733,9 +1071,15 @@ def main():
             print("note: operating point found only with another node shunt in "
                   + ", ".join(f"{name} ({value:g} Ohm)" for name, value in retried.items()))
         summary(params)
-        run_model(folder)
+        output = run_model(folder)
+        locks, bandwidth_max = model_locks(output)
+        tuning_figures(params, bandwidth_max)
+        oscillator_check(folder, header, cells, params, locks)
         if corner == "slow":
             noise_budget(folder, header, deck_cells(cells), params)
+        if "coarse" not in params:
+            raise CharacterisationError("not built yet: vi has no bypass port, so the coarse filter's share, time "
+                                        "constants and start time are not measured and params has no coarse key")
     except CharacterisationError as error:
         fail(str(error))
 

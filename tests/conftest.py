@@ -3,7 +3,7 @@ from pathlib import Path
 
 CASES = Path(__file__).parent / "cases"
 DECKS = {"divider.sp": ["divider_binary.raw", "divider_ascii.raw"], "pm_clock.sp": ["pm_clock.raw"],
-         "hbt_deck.sp": ["hbt_deck.raw"]}
+         "hbt_deck.sp": ["hbt_deck.raw"], "coarse_rc.sp": ["coarse_low.raw", "coarse_high.raw"]}
 
 
 def pytest_sessionstart(session):

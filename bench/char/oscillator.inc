@@ -1,25 +1,13 @@
-* supplies; the output loads have their own
-vvdd vdd 0 {vdd}
-vvcc vcc 0 {vcc}
+.include tuning.inc
 vload vload 0 {vcc}
 
-xbias vmid i_vi i_ring i_div2 i_div23a i_div23b i_div23c i_lvl i_pump i_tcc i_outbuf i_retime i_spare
-+ vdd vcc 0 bias
-
-* control voltage, trim and band bits
-vctrl vctrl 0 0.6
-vt0 trim0 0 {trim0_v}
-vt1 trim1 0 {trim1_v}
-vt2 trim2 0 {trim2_v}
-vt3 trim3 0 {trim3_v}
+* band bits
 vb0 band0 0 0
 vb1 band1 0 0
 vb2 band2 0 0
 vb3 band3 0 0
 
-* ammeters on the v-to-i output and on one stage tail
-xvi vctrl vmid i_vi trim0 trim1 trim2 trim3 iu_vi vdd vcc 0 vi
-viu iu_vi iu 0
+* ammeter on one stage tail
 xbank iu band0 band1 band2 band3 tail1 tail2 tail3 tailr vdd vcc 0 bandbank
 vtail tail1 tail1_ring 0
 xring tail1_ring tail2 tail3 tailr i_ring osc_p osc_n vcc 0 ring
