@@ -856,7 +856,9 @@ def check_oscillator(data, vco, trim, band, vlock, pole_hz, step=CHECK_STEP_V, t
     size, tau = step_response(times, frequencies, t_step, before)
     fit_size = fit_slope * step
     fit_tau = 1 / (2 * np.pi * pole_hz)
+    middle = (before + after) / 2
     return {"vlock": vlock, "f_before": before, "f_after": after, "slope": slope, "fit_slope": fit_slope,
+            "offset": middle / law(vco, trim, band, vlock) - 1,
             "slope_error": slope / fit_slope - 1, "size": size, "fit_size": fit_size,
             "size_error": size / fit_size - 1, "tau": tau, "fit_tau": fit_tau, "tau_error": tau / fit_tau - 1}
 
@@ -1035,7 +1037,7 @@ def oscillator_check(folder, header, cells, params, locks):
               f"{row['f_after'] / 1e9:.4f} GHz over {CHECK_STEP_V * 1e3:g} mV, slope {row['slope'] / 1e9:.3f} GHz/V "
               f"against {row['fit_slope'] / 1e9:.3f}; step {row['size'] / 1e6:.1f} MHz against "
               f"{row['fit_size'] / 1e6:.1f}, time constant {row['tau'] * 1e9:.2f} ns against the pole's "
-              f"{row['fit_tau'] * 1e9:.2f} ns")
+              f"{row['fit_tau'] * 1e9:.2f} ns; the ring runs {row['offset'] * 100:+.2f}% from the fit at the lock point")
     for n, row in rows.items():
         print(f"osc_slope_error_pct_n{n} = {row['slope_error'] * 100:.1f}")
     worst = max(((n, key, row[key]) for n, row in rows.items() for key in ("size_error", "tau_error")),
