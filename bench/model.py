@@ -1037,7 +1037,8 @@ def oscillator_check(folder, header, cells, params, locks):
               f"{row['f_after'] / 1e9:.4f} GHz over {CHECK_STEP_V * 1e3:g} mV, slope {row['slope'] / 1e9:.3f} GHz/V "
               f"against {row['fit_slope'] / 1e9:.3f}; step {row['size'] / 1e6:.1f} MHz against "
               f"{row['fit_size'] / 1e6:.1f}, time constant {row['tau'] * 1e9:.2f} ns against the pole's "
-              f"{row['fit_tau'] * 1e9:.2f} ns; the ring runs {row['offset'] * 100:+.2f}% from the fit at the lock point")
+              f"{row['fit_tau'] * 1e9:.2f} ns; the ring runs {row['offset'] * 100:+.2f}% from the fit at the lock "
+              "point")
     for n, row in rows.items():
         print(f"osc_slope_error_pct_n{n} = {row['slope_error'] * 100:.1f}")
     worst = max(((n, key, row[key]) for n, row in rows.items() for key in ("size_error", "tau_error")),
