@@ -755,7 +755,7 @@ def coarse_stimulus(vmid, bypass, ramp=COARSE_RAMP_S, closed=COARSE_BYPASS_S):
 
 CHECK_N = (16, 30)
 CHECK_SETTLE_S = 70e-9
-CHECK_AFTER_S = 100e-9
+CHECK_AFTER_S = 130e-9
 CHECK_READ_S = 20e-9
 CHECK_STEP_V = 20e-3
 
@@ -786,11 +786,10 @@ def gain_slope(low, high):
     return (f_high - f_low) / (v_high - v_low)
 
 
-def step_response(times, frequencies, t_step, before):
-    """Size and time constant of a first-order step f0 + size (1 - exp(-(t - t_step) / tau)) from t_step on,
-    with f0 the mean frequency before it."""
-    from scipy.optimize import least_squares
-
+def step_response(times, frequencies, t_step, before, read=CHECK_READ_S):
+    """Settled size and time constant of a frequency step from t_step on, with before the mean frequency ahead of
+    it. The time constant is the area above the normalised response, which is tau for a first-order lag and adds
+    any dead time, as the loop's phase sees it well below the pole."""
     times = np.asarray(times, dtype=float)
     frequencies = np.asarray(frequencies, dtype=float)
     if times.shape != frequencies.shape or not (np.all(np.isfinite(times)) and np.all(np.isfinite(frequencies))):
@@ -798,21 +797,18 @@ def step_response(times, frequencies, t_step, before):
     after = times >= t_step
     if np.count_nonzero(after) < 10:
         raise CharacterisationError("the step response has fewer than ten cycles after the step")
-    t, f = times[after] - t_step, frequencies[after] - before
-    size = np.mean(f[t >= 0.7 * t[-1]])
+    t = np.concatenate([[0.0], times[after] - t_step])
+    f = np.concatenate([[0.0], frequencies[after] - before])
+    final = f[t >= t[-1] - read]
+    earlier = f[(t >= t[-1] - 2 * read) & (t < t[-1] - read)]
+    if final.size < 3 or earlier.size < 3:
+        raise CharacterisationError("the step response is too short to read its settled value")
+    size = float(np.mean(final))
     if size == 0:
         raise CharacterisationError("the frequency does not move after the step")
-    crossed = np.flatnonzero(f / size >= 1 - np.exp(-1))
-    first = t[crossed[0]] if crossed.size and t[crossed[0]] > 0 else t[-1] / 10
-
-    def residual(values):
-        return (values[0] * (1 - np.exp(-t / values[1])) - f) / abs(size)
-
-    fit = least_squares(residual, [size, first], bounds=([-np.inf, 1e-12], [np.inf, t[-1]]))
-    fitted_size, tau = fit.x
-    if tau >= t[-1] / 3:
-        raise CharacterisationError("the step response does not settle within a third of the run after the step")
-    return float(fitted_size), float(tau)
+    if abs(np.mean(final) - np.mean(earlier)) > 0.05 * abs(size):
+        raise CharacterisationError("the step response does not settle within the run")
+    return size, float(np.trapezoid(1 - f / size, t))
 
 
 def lock_point(vco, trim, band, frequency, low=0.0, high=1.2):

@@ -150,23 +150,30 @@ def ring_edges(f_before, size, tau, t_step, t_end):
 
 
 def test_step_response_of_a_first_order_ring():
-    t, wave = ring_edges(3.0e9, 25e6, 15e-9, 70e-9, 140e-9)
+    t, wave = ring_edges(3.0e9, 25e6, 15e-9, 70e-9, 200e-9)
     times, frequencies, rises = model.cycle_frequencies(t, wave)
-    before = model.mean_frequency(rises, 40e-9, 70e-9)
+    before = model.mean_frequency(rises, 50e-9, 70e-9)
     assert before == pytest.approx(3.0e9, rel=1e-5)
     size, tau = model.step_response(times, frequencies, 70e-9, before)
-    assert size == pytest.approx(25e6, rel=0.02)
-    assert tau == pytest.approx(15e-9, rel=0.05)
+    assert size == pytest.approx(25e6, rel=0.01)
+    assert tau == pytest.approx(15e-9, rel=0.03)
 
-    t, wave = ring_edges(1.6e9, -12e6, 30e-9, 70e-9, 250e-9)
+    t, wave = ring_edges(1.6e9, -12e6, 25e-9, 70e-9, 250e-9)
     times, frequencies, rises = model.cycle_frequencies(t, wave)
-    size, tau = model.step_response(times, frequencies, 70e-9, model.mean_frequency(rises, 40e-9, 70e-9))
-    assert size == pytest.approx(-12e6, rel=0.02)
-    assert tau == pytest.approx(30e-9, rel=0.05)
+    size, tau = model.step_response(times, frequencies, 70e-9, model.mean_frequency(rises, 50e-9, 70e-9))
+    assert size == pytest.approx(-12e6, rel=0.01)
+    assert tau == pytest.approx(25e-9, rel=0.03)
+
+
+def test_step_response_adds_dead_time():
+    t, wave = ring_edges(3.0e9, 25e6, 10e-9, 75e-9, 200e-9)
+    times, frequencies, rises = model.cycle_frequencies(t, wave)
+    size, tau = model.step_response(times, frequencies, 70e-9, model.mean_frequency(rises, 50e-9, 70e-9))
+    assert tau == pytest.approx(15e-9, rel=0.03)
 
 
 def test_step_response_refuses_an_unsettled_or_garbled_run():
-    t, wave = ring_edges(3.0e9, 25e6, 60e-9, 70e-9, 140e-9)
+    t, wave = ring_edges(3.0e9, 25e6, 60e-9, 70e-9, 200e-9)
     times, frequencies, _ = model.cycle_frequencies(t, wave)
     with pytest.raises(Error):
         model.step_response(times, frequencies, 70e-9, 3.0e9)
