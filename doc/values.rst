@@ -17,26 +17,26 @@ its own characterisation decks in ``bench/char/`` and fits the model from them a
      - fast
      - bench (figure)
    * - pump current Icp, up / down (uA)
-     - 250
-     - 248.4 / 250.9
+     - 275
+     - 268.2 / 271.2
      - 211.3 / 213.5
      - 290.6 / 293.6
      - pump (icp_up_ua, icp_dn_ua)
    * - pump mismatch over 0.35 to 0.85 V
      - within 5%
-     - 1.14%
+     - 1.23%
      - 1.15%
      - 1.24%
      - pump
    * - first pulse after pump_en rises, up / dn, share of a settled pulse
      - 100%
-     - 100.2 / 99.7%
+     - 99.9 / 99.6%
      - 100.1 / 99.2%
      - 100.1 / 100.0%
      - pump
    * - dummy node after a lone 1 ns up / dn pulse (mV)
      - 
-     - 108 / 116
+     - 117 / 125
      - 88 / 94
      - 132 / 142
      - pump
@@ -64,6 +64,18 @@ its own characterisation decks in ``bench/char/`` and fits the model from them a
      - 4.3 / 618
      - 2.8 / 403
      - pump
+   * - tuning path pole, band 0 / band 15 (MHz)
+     - 
+     - 21.8 / 11.0
+     - 18.2 / 8.4
+     - not run
+     - model (tune_pole_band0_mhz, tune_pole_band15_mhz)
+   * - lowest tuning pole over the model's largest bandwidth
+     - 6 or more
+     - 2.53
+     - 2.21
+     - not run
+     - model (tune_pole_ratio_min)
    * - V_mid (V)
      - 0.6
      - 0.5996
@@ -107,6 +119,79 @@ power at band 0, because part of each stage's delay does not scale with current.
 output mirror and scales the I_b part and the Vctrl part of I_u alike, so Kvco/f does not change with it.
 Its current span is 3.38 to 1, in steps of 11% at the lowest codes down to 6.6% at the highest.
 
+The pump's sources are 27 units of the bias mirror's unit, 1.08 times the first cut's 25, in whole unit
+fingers. A raise to 27.5 units by wider fingers (11u and 4.4u against the units' 10u and 4u) left the dn
+source 2.3% above its ratio and the mismatch at 3.1%, because the narrow-width effect differs between the
+finger widths. The slow and fast pump figures above are from the 25-unit sources and have not been run
+again.
+
 The comparator's input devices carry 40 uA and its mirrors are short, which keeps the lag under 3 ns at
 every corner. The price is the input offset: ten mismatch samples give a sigma of about 2.4 mV against
-the plan's 0.67 mV, so the static phase error of the pump bench reaches 78 ps (see the README).
+the plan's 0.67 mV, so the static phase error of the pump bench reaches 72.8 ps at tt (11.1 ps without
+mismatch).
+
+Tuning path pole
+----------------
+
+The pole is measured by an AC run of the bias, V-to-I, band bank and ring at their operating point, at
+V_mid and the fitted trim, from vctrl to the current of one stage tail. One pole is fitted to the response
+up to its 45 degree point at bands 0, 7 and 15, and the time constant is interpolated linearly in the
+band code for the other bands (``vco.pole_hz`` in the parameter file). Band 7 lies within 4% of the line
+through bands 0 and 15. The pole falls with the band because every tail unit adds gate capacitance to the
+bank diode's node. The first cut's tuning path therefore stays at about 2.5 times the loop bandwidth, far
+from the 6 times that the loop needs.
+
+The settling run's behavioural oscillator carries the pole of its preset band as a first-order lag
+between vctrl and its frequency law.
+
+Oscillator check
+----------------
+
+The fitted oscillator is compared with the transistor ring at the lock points of N = 16 and N = 30, each
+at the band and trim that the model's search picks. The ring runs 70 ns at 10 mV below the lock point,
+and vctrl then steps by 20 mV. The frequency is read over the last 20 ns before the step and over the last
+20 ns of the 130 ns after it, so the swing loop and the tuning path have settled. The step's time constant
+is the area above the normalised response, which equals tau for a first-order lag and includes any dead
+time. It is compared with 1/(2 pi f_p) of the band's tuning pole.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 14 22 22 18
+
+   * - corner, N
+     - band
+     - lock point (V)
+     - slope, ring / fit (GHz/V)
+     - time constant, ring / pole (ns)
+     - ring against fit at lock
+   * - tt, 16
+     - 0
+     - 0.638
+     - 0.817 / 0.743
+     - 9.86 / 7.29
+     - -1.5%
+   * - tt, 30
+     - 12
+     - 0.658
+     - 1.171 / 1.376
+     - 16.07 / 12.91
+     - -0.8%
+
+   * - slow, 16
+     - 0
+     - 0.432
+     - 0.661 / 0.625
+     - 12.43 / 8.73
+     - -1.8%
+   * - slow, 30
+     - 14
+     - 0.607
+     - 1.067 / 1.275
+     - 25.25 / 18.24
+     - -0.6%
+
+The slope differs from the fit by 6 to 16%, with opposite signs at the two ends of the range, and the
+ring's step is 25 to 42% slower than the pole alone gives. The step starts only about 5 ns after vctrl
+moves and then rises faster than a single pole, so the ring and its swing loop add delay that the AC run
+of the tuning path does not contain. At slow the model locked N = 30 at trim 11, and the check runs at the
+trim and band of each N's own lock.
