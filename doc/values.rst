@@ -191,7 +191,7 @@ time. It is compared with 1/(2 pi f_p) of the band's tuning pole.
      - -0.6%
 
 The slope differs from the fit by 6 to 16%, with opposite signs at the two ends of the range, and the
-ring's step is 25 to 42% slower than the pole alone gives. The step starts only about 5 ns after vctrl
+ring's step is 24 to 42% slower than the pole alone gives. The step starts only about 5 ns after vctrl
 moves and then rises faster than a single pole, so the ring and its swing loop add delay that the AC run
 of the tuning path does not contain. At slow the model locked N = 30 at trim 11, and the check runs at the
 trim and band of each N's own lock.
