@@ -636,7 +636,7 @@ def tuning_pole(frequency, response):
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0) or response[0] == 0:
         raise CharacterisationError("the ac response needs rising positive frequencies and a gain at the first")
     # only the sign of the first point is taken out, because its small lag is part of the pole
-    if abs(response[0].imag) > 0.2 * abs(response[0].real):
+    if abs(response[0].imag) > np.tan(np.radians(10)) * abs(response[0].real):
         raise CharacterisationError("the ac response already lags more than 10 degrees at the sweep start")
     ratio = response * np.sign(response[0].real) / abs(response[0])
     lag = -np.unwrap(np.angle(ratio))
