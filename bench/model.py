@@ -622,7 +622,7 @@ def preset_settling(folder, vdd, band=PRESET_BAND):
 POLE_BANDS = (0, 7, 15)
 COARSE_RAMP_S = 100e-9
 COARSE_SETTLED = 0.01
-COARSE_BYPASS_S = 400e-9
+COARSE_BYPASS_S = 1e-6
 
 
 def tuning_pole(frequency, response):

@@ -1,4 +1,4 @@
-coarse filter stand-in: a 16 kOhm, 100 pF low-pass fed after a 100 ns supply ramp, its bypass switch closed at 400 ns in the second run
+coarse filter stand-in: a 16 kOhm, 100 pF low-pass fed after a 100 ns supply ramp, its bypass switch closed at 1 us in the second run
 vsupply supply 0 pwl(0 0 100n 0.6)
 
 * bias start, 10 ns after the ramp
@@ -13,7 +13,7 @@ cfilter gate 0 100p
 viu gate load 0
 rload load 0 1meg
 vbyp byp 0 pwl(0 0 {t_bypass} 0 {t_bypass + 1n} {level})
-.param t_bypass=400n level=0
+.param t_bypass=1u level=0
 
 .control
 set num_threads=1
@@ -22,7 +22,7 @@ tran 1n 16u 0 10n
 write coarse_low.raw i(viu) v(vmid)
 alterparam level=1.2
 reset
-tran 0.1n 1u 0 1n
+tran 0.1n 2u 0 1n
 write coarse_high.raw i(viu) v(vmid)
 .endc
 .end
