@@ -68,13 +68,13 @@ its own characterisation decks in ``bench/char/`` and fits the model from them a
      - 
      - 21.8 / 11.0
      - 18.2 / 8.4
-     - not run
+     - 23.3 / 12.5
      - model (tune_pole_band0_mhz, tune_pole_band15_mhz)
    * - lowest tuning pole over the model's largest bandwidth
      - 6 or more
      - 2.53
      - 2.21
-     - not run
+     - 2.66
      - model (tune_pole_ratio_min)
    * - V_mid (V)
      - 0.6
@@ -189,9 +189,21 @@ time. It is compared with 1/(2 pi f_p) of the band's tuning pole.
      - 1.067 / 1.275
      - 25.25 / 18.24
      - -0.6%
+   * - fast, 16
+     - 1
+     - 0.628
+     - 0.738 / 0.784
+     - 8.30 / 7.19
+     - -2.3%
+   * - fast, 30
+     - 13
+     - 0.649
+     - 1.349 / 1.452
+     - 13.42 / 11.89
+     - -1.0%
 
-The slope differs from the fit by 6 to 16%, with opposite signs at the two ends of the range, and the
-ring's step is 24 to 42% slower than the pole alone gives. The step starts only about 5 ns after vctrl
+The slope differs from the fit by 6 to 16%, with opposite signs at the two ends of the range at tt and
+slow, and the ring's step is 13 to 42% slower than the pole alone gives. The step starts only about 5 ns after vctrl
 moves and then rises faster than a single pole, so the ring and its swing loop add delay that the AC run
 of the tuning path does not contain. At slow the model locked N = 30 at trim 11, and the check runs at the
 trim and band of each N's own lock.
