@@ -32,6 +32,8 @@ foreach band 0 7 15
   let level = bit3*$vdd_level
   alter vb3 dc = $&level
 
+  * the ring sits at its balanced operating point, so far above the pole the response carries the ring's
+  * own unstable poles and only the part below 45 degrees of lag is fitted
   ac dec 20 100k 10g
   let in_re = real(v(vctrl))
   let in_im = imag(v(vctrl))
