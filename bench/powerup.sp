@@ -41,10 +41,13 @@ rpre vctrl_src vctrl 3k
 * band 15 and the logic's reset trim of 8, from power-up
 vband band 0 pwl(0 0 {t_ramp} {vdd})
 
+* the coarse filter is bypassed until 48 reference cycles after reset, which is past the end of the run
+vbyp bypass 0 pwl(0 0 {t_ramp} {vdd} {t_ramp+480n} {vdd} {t_ramp+480.1n} 0)
+
 * oscillator with the divider input as a load
 * no start kick: the closed gate loads osc_p and osc_n unequally, which is
 * enough to start the ring
-xvi vctrl vmid i_vi 0 0 0 band iu vdd vcc 0 vi
+xvi vctrl i_vi 0 0 0 band bypass iu vdd vcc 0 vi
 xbank iu band band band band tail1 tail2 tail3 tailr vdd vcc 0 bandbank
 xring tail1 tail2 tail3 tailr i_ring osc_p osc_n vcc 0 ring
 xdiv osc_p osc_n div_p div_n i_div2 vcc 0 div2
@@ -210,7 +213,7 @@ let power_mw = power*1e3
 
 * largest vce of every npn13G2, the grounded emitters of the bias first,
 * then the others as collector and emitter pairs
-let hbt_vce_max_v = max(vecmax(v(xbias.node_a)), max(vecmax(v(xbias.node_c)), vecmax(v(xbias.kick))))
+let hbt_vce_max_v = max(vecmax(v(xbias.node_a)), max(vecmax(v(xbias.node_c)), vecmax(v(xbias.sense))))
 set worst = xbias
 let hbt_count = 3
 set hbt = ( xring.c1a tail1 xring.c1b tail1 xring.on1 xring.c1a xring.op1 xring.c1b vcc xring.fp1 vcc xring.fn1 )
