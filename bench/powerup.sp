@@ -41,7 +41,7 @@ rpre vctrl_src vctrl 3k
 * band 15 and the logic's reset trim of 8, from power-up
 vband band 0 pwl(0 0 {t_ramp} {vdd})
 
-* the coarse filter is bypassed until 48 reference cycles after reset, which is past the end of the run
+* the logic holds bypass high for 48 or more reference cycles after reset, past the end of the run
 vbyp bypass 0 pwl(0 0 {t_ramp} {vdd} {t_ramp+480n} {vdd} {t_ramp+480.1n} 0)
 
 * oscillator with the divider input as a load

@@ -56,8 +56,8 @@ il load_e 0 1m
 * start kick, one short current pulse into an output
 ikick osc_p 0 pulse(0 300u 20p 20p 20p 100p)
 
-* a shunt of 1 nS on every node. with 100 pS the operating point fails at 125 C (tt) and
-* -40 C (slow), and with less than 100 pS at -40 C with the bias block
+* a shunt of 1 nS on every node. with 100 pS and a replica of half a half stage the operating
+* point failed at 125 C (tt, band 0), and below 100 pS it fails at -40 C with the bias block
 .option rshunt=1e9
 
 .control
