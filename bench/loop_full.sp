@@ -16,7 +16,7 @@ bref ref_src 0 v = time < {t_switch} ? v(ref_early) : v(ref_late)
 rref ref_src ref_in 50
 
 xpll ref_in clk_out_p clk_out_n band0 band1 band2 band3 trim0 trim1 trim2 trim3 p0 p1 p2 preset pump_en
-+ out_en clear ref_logic div_logic phase_ok_logic vdd vcc 0 pll
++ out_en clear coarse_bypass ref_logic div_logic phase_ok_logic vdd vcc 0 pll
 
 * logic through d_cosim, found on LD_LIBRARY_PATH
 vrst_n rst_n 0 pwl(0 0 25n 0 25.03n {vdd})
@@ -36,12 +36,12 @@ ainputs [wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0 addr wr_en rst_
 + [d_wdata7 d_wdata6 d_wdata5 d_wdata4 d_wdata3 d_wdata2 d_wdata1 d_wdata0 d_addr d_wr_en d_rst_n d_phase_ok d_div d_ref]
 + to_digital
 acore [d_wdata7 d_wdata6 d_wdata5 d_wdata4 d_wdata3 d_wdata2 d_wdata1 d_wdata0 d_addr d_wr_en d_rst_n d_phase_ok d_div d_ref]
-+ [d_trim3 d_trim2 d_trim1 d_trim0 d_cal_failed d_loss_of_lock d_lock d_clear d_out_en d_pump_en d_preset d_p2 d_p1 d_p0
++ [d_coarse_bypass d_trim3 d_trim2 d_trim1 d_trim0 d_cal_failed d_loss_of_lock d_lock d_clear d_out_en d_pump_en d_preset d_p2 d_p1 d_p0
 + d_band3 d_band2 d_band1 d_band0] logic_model
 .model logic_model d_cosim(simulation="pll_logic_cosim.so" delay=150p)
-aoutputs [d_trim3 d_trim2 d_trim1 d_trim0 d_cal_failed d_loss_of_lock d_lock d_clear d_out_en d_pump_en d_preset d_p2 d_p1
+aoutputs [d_coarse_bypass d_trim3 d_trim2 d_trim1 d_trim0 d_cal_failed d_loss_of_lock d_lock d_clear d_out_en d_pump_en d_preset d_p2 d_p1
 + d_p0 d_band3 d_band2 d_band1 d_band0]
-+ [trim3 trim2 trim1 trim0 cal_failed loss_of_lock lock clear out_en pump_en preset p2 p1 p0 band3 band2 band1 band0]
++ [coarse_bypass trim3 trim2 trim1 trim0 cal_failed loss_of_lock lock clear out_en pump_en preset p2 p1 p0 band3 band2 band1 band0]
 + to_analog
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p)
 c_cal_failed cal_failed 0 2f

@@ -53,8 +53,8 @@ cal_failed    1     out    calibration failed or a write of N was refused
 coarse_bypass 1     out    bypasses the resistor of the coarse current's filter
 ============= ===== ====== ===========================================================
 
-``pll_logic`` has two parameters, ``COARSE_BYPASS_CYCLES`` (48) and
-``TRIM_HOLD_CYCLES`` (64), which set the start-up timing below.
+``pll_logic`` has two parameters, ``COARSE_BYPASS_CYCLES`` (88) and
+``TRIM_HOLD_CYCLES`` (104), which set the start-up timing below.
 
 Registers
 ---------
@@ -117,8 +117,8 @@ band step ends on band 15 the fifth count is skipped and the search is 36
 cycles shorter. With override set, the loop closes on the written band at W +
 92 after a start and at W + 12 after a write of N. ``bench/logic_cosim.sp``
 shows the start path in d_cosim: the start is sampled at 115 ns (edge 7 after
-the release of ``rst_n``), the trim search waits until edge 64 (685 ns), the
-preset is released at 1485.3 ns and lock follows 130 cycles later at 2785.3
+the release of ``rst_n``), the trim search waits until edge 104 (1085 ns), the
+preset is released at 1885.3 ns and lock follows 130 cycles later at 3185.3
 ns.
 
 Start-up
@@ -128,9 +128,9 @@ The coarse share of the oscillator's tail current passes an RC filter of
 1.6 us (2 us with slow passives). Its bias starts after power-up, so a trim
 search that counted before the filter had settled would pick a code that is
 too high. ``coarse_bypass`` bypasses the filter's resistor while ``rst_n`` is
-low and for 48 reference edges after it rises, so the filter follows the
+low and for 88 reference edges after it rises, so the filter follows the
 bias with a short time constant while it starts. The first trim search after
-reset then waits until edge 64. Edges are counted from the rise of ``rst_n``
+reset then waits until edge 104. Edges are counted from the rise of ``rst_n``
 and include the two edges of the reset synchroniser, so the register port
 takes its first write on edge 3.
 
@@ -138,15 +138,15 @@ takes its first write on edge 3.
 event                                       edge
 =========================================== ====
 first write taken by the register port      3
-``coarse_bypass`` falls                     48
-first trim search starts, at the earliest   64
+``coarse_bypass`` falls                     88
+first trim search starts, at the earliest   104
 =========================================== ====
 
 A start written earlier is kept. The gate closes and the preset begins as
-usual, and the preset is held with band 15 and trim 8 until edge 64, when the
+usual, and the preset is held with band 15 and trim 8 until edge 104, when the
 trim search starts. A start written on edge 3 therefore starts its trim
-search at edge 64 instead of edge 15, and the rest of the sequence follows
-the table above from there. A start written on edge 52 or later is not
+search at edge 104 instead of edge 15, and the rest of the sequence follows
+the table above from there. A start written on edge 92 or later is not
 delayed. The hold applies only to the first trim search after reset, and
 ``coarse_bypass`` stays low until the next reset. A write of N during the
 hold is treated as one during the trim search.

@@ -1,6 +1,6 @@
 module pll_logic #(
-    parameter int COARSE_BYPASS_CYCLES = 48,
-    parameter int TRIM_HOLD_CYCLES = 64
+    parameter int COARSE_BYPASS_CYCLES = 88,
+    parameter int TRIM_HOLD_CYCLES = 104
 ) (
     input  logic       clk_ref,
     input  logic       clk_div,

@@ -1,6 +1,6 @@
 module startup_timer #(
-    parameter int BYPASS_CYCLES = 48,
-    parameter int TRIM_HOLD_CYCLES = 64
+    parameter int BYPASS_CYCLES = 88,
+    parameter int TRIM_HOLD_CYCLES = 104
 ) (
     input  logic clk,
     input  logic rst_n,

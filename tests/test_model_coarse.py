@@ -156,12 +156,19 @@ def slow_stand_in():
     return params
 
 
+def test_first_cycle_start_with_a_late_bias(tmp_path):
+    # the bias starts 800 ns after the release and the bypass ends on edge 88 (875 ns), so the coarse current
+    # is exp(-75/40) short there, and exp(-160/2000) of that is left on edge 104 when the search starts: 14.16%
+    params = slow_stand_in()
+    params["coarse"]["start_s"] = 800e-9
+    failures, _ = run_coarse_case(tmp_path, params)
+    assert "coarse current 14.16% short when the first trim search started" in failures
+
+
 def test_first_cycle_start_with_the_stand_in_values(tmp_path):
-    # the bias starts 300 ns after the release and the bypass ends on edge 48 (475 ns), so the coarse current
-    # is exp(-175/40) short there, and exp(-160/2000) of that is left on edge 64 when the search starts: 1.16%
     failures, note = run_coarse_case(tmp_path, slow_stand_in())
-    assert failures == ["coarse current 1.16% short when the first trim search started"]
-    assert "trim 8 from the first-cycle start, 8 once settled" in note
+    assert failures == []
+    assert note.startswith("coarse current 0.00% short")
 
 
 def test_first_cycle_start_with_an_early_bias(tmp_path):
@@ -169,7 +176,7 @@ def test_first_cycle_start_with_an_early_bias(tmp_path):
     params["coarse"]["start_s"] = 100e-9
     failures, note = run_coarse_case(tmp_path, params)
     assert failures == []
-    assert note.startswith("coarse current 0.01% short")
+    assert note.startswith("coarse current 0.00% short")
 
 
 def test_unsettled_filter_is_caught(tmp_path):
@@ -177,5 +184,5 @@ def test_unsettled_filter_is_caught(tmp_path):
     params = slow_stand_in()
     params["coarse"]["bypass_tau_s"] = 1.9e-6
     failures, _ = run_coarse_case(tmp_path, params)
-    assert any("84.19% short when the first trim search started" in text for text in failures)
+    assert any("68.21% short when the first trim search started" in text for text in failures)
     assert any("did not close" in text or "picked by the first-cycle start" in text for text in failures)

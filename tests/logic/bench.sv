@@ -8,8 +8,8 @@ module bench;
     localparam int  TRIM_STEP_CYCLES = 20;
     localparam int  PRESET_CYCLES = 10;
     localparam int  LOCK_TIMEOUT_CYCLES = 600;
-    localparam int  BYPASS_CYCLES = 48;
-    localparam int  TRIM_HOLD_CYCLES = 64;
+    localparam int  BYPASS_CYCLES = 88;
+    localparam int  TRIM_HOLD_CYCLES = 104;
     localparam int  MAX_REPORTS = 12;
 
     // stimulus
@@ -620,7 +620,7 @@ module bench;
         bypass_right = 1'b1;
         for (int c = 2; c < cycle; c++)
             bypass_right &= hist_bypass[c] == (c < released + BYPASS_CYCLES);
-        expect_that(bypass_right, "coarse_bypass high through reset and until 48 edges after the release");
+        expect_that(bypass_right, "coarse_bypass high through reset and until 88 edges after the release");
         at_reset = 1'b1;
         for (int c = 2; c < cycle; c++)
             at_reset &= hist_band[c] == 4'd8 && hist_trim[c] == 4'd8 && hist_p[c] == 3'd0
@@ -1086,7 +1086,7 @@ module bench;
         check_steady(started + 2, released + TRIM_HOLD_CYCLES - 1, 15, 8, 0, "start-up hold");
         expect_that(hist_trim[released + TRIM_HOLD_CYCLES + 19] == 4'd8
                     && hist_trim[released + TRIM_HOLD_CYCLES + 20] != 4'd8,
-                    "first trim step ends 20 cycles after edge 64, so the search started there");
+                    "first trim step ends 20 cycles after edge 104, so the search started there");
         check_trim_search(released + TRIM_HOLD_CYCLES, trim_chosen);
         check_band_search(released + TRIM_HOLD_CYCLES + 80, 16, trim_chosen, chosen, final_count, done);
         check_search_end(done, final_count);
