@@ -1,6 +1,6 @@
 * durabletileclock, the analog core around the logic
 .subckt pll ref_in clk_out_p clk_out_n band0 band1 band2 band3 trim0 trim1 trim2 trim3 p0 p1 p2 preset pump_en
-+ out_en clear coarse_bypass ref_logic div_logic phase_ok_logic vdd vcc vss
++ out_en clear ref_logic div_logic phase_ok_logic vdd vcc vss
 
 * logic outputs, each through a kit buffer
 xbuf_b0 b0 band0 vdd vss sg13g2_buf_1
@@ -18,7 +18,6 @@ xbuf_pre pre preset vdd vss sg13g2_buf_2
 xbuf_pen pen pump_en vdd vss sg13g2_buf_1
 xbuf_oen oen out_en vdd vss sg13g2_buf_1
 xbuf_clr clr clear vdd vss sg13g2_buf_1
-xbuf_byp byp coarse_bypass vdd vss sg13g2_buf_1
 
 * bias
 xbias vmid i_vi i_ring i_div2 i_div23a i_div23b i_div23c i_lvl i_pump i_tcc i_outbuf i_retime i_spare
@@ -29,7 +28,7 @@ xvmidbuf vmid i_spare vmid_buf vdd vcc vss vmidbuf
 xrefbuf ref_in ref vdd vss refbuf
 
 * oscillator
-xvi vctrl i_vi t0 t1 t2 t3 byp iu vdd vcc vss vi
+xvi vctrl vmid i_vi t0 t1 t2 t3 iu vdd vcc vss vi
 xbank iu b0 b1 b2 b3 tail1 tail2 tail3 tailr vdd vcc vss bandbank
 xring tail1 tail2 tail3 tailr i_ring osc_p osc_n vcc vss ring
 
@@ -70,6 +69,5 @@ cw_t0 t0 vss 10f
 cw_t1 t1 vss 10f
 cw_t2 t2 vss 10f
 cw_t3 t3 vss 10f
-cw_byp byp vss 10f
 cw_iu iu vss 10f
 .ends pll

@@ -518,7 +518,7 @@ def code_bits(name, code):
 def ten_params(vlock, first_ref, pump_on, stop, load_heating=None, trim=TRIM, band=BAND):
     params = {"vlock": f"{vlock:.5f}", "first_ref": f"{first_ref:.6e}", "pump_on": f"{pump_on:.6e}",
               "gate_open": f"{GATE_OPEN:.3e}", "stop": f"{stop:.6e}", "max_step": f"{TEN_STEPS[0]:.3e}",
-              "supply_start": 1, "ramp": "1e-12", "keep_from": 0, "preset_on": 0, "bypass_on": 0,
+              "supply_start": 1, "ramp": "1e-12", "keep_from": 0, "preset_on": 0,
               "gate_start": 0}
     params.update({**code_bits("trim", trim), **code_bits("band", band)})
     if load_heating is None:
@@ -593,7 +593,7 @@ def seed_run(folder):
     # every node starts at 0 V with the supplies, the filter nodes too
     params = ten_params(0.0, 2 * SEED_RUN, 2 * SEED_RUN, SEED_RUN, (0.0, 0.0), *SEED_CODES)
     params.update({"gate_open": f"{2 * SEED_RUN:.3e}", "supply_start": 0, "ramp": f"{SEED_RAMP:.3e}",
-                   "preset_on": 1, "bypass_on": 1, "keep_from": f"{SEED_RUN - 20e-12:.6e}"})
+                   "preset_on": 1, "keep_from": f"{SEED_RUN - 20e-12:.6e}"})
     def attempt(step):
         return simulate(seed_folder, "loop_ten.sp", {**params, "max_step": f"{step:.3e}"}, ["all"], "ten.raw",
                         SEED_RUN, [SEED_SHUNT], step_stop_ok=True)

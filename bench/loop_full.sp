@@ -16,7 +16,7 @@ bref ref_src 0 v = time < {t_switch} ? v(ref_early) : v(ref_late)
 rref ref_src ref_in 50
 
 xpll ref_in clk_out_p clk_out_n band0 band1 band2 band3 trim0 trim1 trim2 trim3 p0 p1 p2 preset pump_en
-+ out_en clear coarse_bypass ref_logic div_logic phase_ok_logic vdd vcc 0 pll
++ out_en clear ref_logic div_logic phase_ok_logic vdd vcc 0 pll
 
 * logic through d_cosim, found on LD_LIBRARY_PATH
 vrst_n rst_n 0 pwl(0 0 25n 0 25.03n {vdd})
@@ -44,6 +44,7 @@ aoutputs [d_coarse_bypass d_trim3 d_trim2 d_trim1 d_trim0 d_cal_failed d_loss_of
 + [coarse_bypass trim3 trim2 trim1 trim0 cal_failed loss_of_lock lock clear out_en pump_en preset p2 p1 p0 band3 band2 band1 band0]
 + to_analog
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p)
+c_coarse_bypass coarse_bypass 0 2f
 c_cal_failed cal_failed 0 2f
 c_loss_of_lock loss_of_lock 0 2f
 c_lock lock 0 2f

@@ -15,7 +15,7 @@ vref ref_src 0 pulse(0 {vdd} {first_ref} 50p 50p 4.95n 10n)
 rref ref_src ref_in 50
 
 xpll ref_in clk_out_p clk_out_n band0 band1 band2 band3 trim0 trim1 trim2 trim3 p0 p1 p2 preset pump_en
-+ out_en clear coarse_bypass ref_logic div_logic phase_ok_logic vdd vcc 0 pll
++ out_en clear ref_logic div_logic phase_ok_logic vdd vcc 0 pll
 
 * logic held at its lock state by the deck: band and trim of the settling run, P = 15, preset off (on in
 * the seed run), pump and gate on later
@@ -31,8 +31,6 @@ vp0 p0 0 {vdd}
 vp1 p1 0 {vdd}
 vp2 p2 0 {vdd}
 vpreset preset 0 {vdd*preset_on}
-* the coarse filter is bypassed while the seed run ramps the supplies, as the logic does after reset
-vcoarse_bypass coarse_bypass 0 {vdd*bypass_on}
 * the gate opens once the ring has full swing, because the retime flop has no operating point with it open;
 * a run that starts from a state with the gate already open keeps it open (gate_start = 1)
 vout_en out_en 0 pwl(0 {vdd*gate_start} {gate_open} {vdd*gate_start} {gate_open + 50p} {vdd})

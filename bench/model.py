@@ -22,8 +22,10 @@ DECK_FOLDER = ROOT / "bench" / "char"
 UPPER_FILES = ["analog/divchain.sp"]
 LEAF_CELLS = ["bias", "refbuf", "vi", "bandbank", "ring", "div2", "div23", "lvlshift", "pfd", "pump", "filter",
               "tcc", "vmidbuf"]
+# the decks take either port list of vi; only the one with bypass has the coarse filter
 PORTS = {
-    "vi": [["vctrl", "i_b", "trim0", "trim1", "trim2", "trim3", "bypass", "iu", "vdd", "vcc", "vss"]],
+    "vi": [["vctrl", "vmid", "i_b", "trim0", "trim1", "trim2", "trim3", "iu", "vdd", "vcc", "vss"],
+           ["vctrl", "i_b", "trim0", "trim1", "trim2", "trim3", "bypass", "iu", "vdd", "vcc", "vss"]],
     "vmidbuf": [["vmid", "i_b", "vmid_buf", "vdd", "vcc", "vss"]],
 }
 F_REF = 1e8
@@ -138,6 +140,11 @@ def check_cells(text):
         if found[name][0] not in choices:
             raise CharacterisationError(f"not built yet: {name} has ports {' '.join(found[name][0])}, "
                                         f"the decks need {' or '.join(' '.join(ports) for ports in choices)}")
+
+
+def has_bypass(text):
+    found = subcircuits(text)
+    return "vi" in found and "bypass" in found["vi"][0]
 
 
 def deck_cells(text):
@@ -870,17 +877,20 @@ def characterise(folder, header, cells, corner, vdd=None):
     results = run_decks(base, header, netlist, BLOCK_JOBS)
     first_vmid, _, _, first_sweep = currents(results["vco"]["log"])
     trim = search_trim(first_sweep)
-    jobs = TRIM_JOBS + COARSE_JOBS
+    bypass = has_bypass(cells)
+    jobs = TRIM_JOBS + (COARSE_JOBS if bypass else [])
     stimuli = {"coarse_low": {"stimulus.inc": coarse_stimulus(first_vmid, False)},
                "coarse_high": {"stimulus.inc": coarse_stimulus(first_vmid, True)}}
     results.update(run_decks(base, header, netlist, jobs, {"trim.spice": trim_file(trim)}, job_extra=stimuli))
 
     vmid, vco = oscillator(results["vco"]["log"], results, trim)
     vco.update(pole_values(results["pole"]["folder"]))
-    tau, start = coarse_settling(raw.read_raw(results["coarse_low"]["folder"] / "coarse.raw"), False)
-    bypass_tau, _ = coarse_settling(raw.read_raw(results["coarse_high"]["folder"] / "coarse.raw"), True)
-    coarse = {"share": coarse_share(char_lines(results["coarse_share"]["log"], "share"), vmid),
-              "tau_s": tau, "bypass_tau_s": bypass_tau, "start_s": start}
+    coarse = None
+    if bypass:
+        tau, start = coarse_settling(raw.read_raw(results["coarse_low"]["folder"] / "coarse.raw"), False)
+        bypass_tau, _ = coarse_settling(raw.read_raw(results["coarse_high"]["folder"] / "coarse.raw"), True)
+        coarse = {"share": coarse_share(char_lines(results["coarse_share"]["log"], "share"), vmid),
+                  "tau_s": tau, "bypass_tau_s": bypass_tau, "start_s": start}
     divider = divider_delay(raw.read_raw(results["divider"]["folder"] / "divider.raw"), vdd)
     reset, up_width, down_width = reset_pulse(raw.read_raw(results["pfd"]["folder"] / "pfd.raw"), vdd)
     icp_up, icp_dn, icp_window = pump_currents(results["pump"]["folder"], vdd, vmid)
@@ -905,8 +915,9 @@ def characterise(folder, header, cells, corner, vdd=None):
         "preset": {"settle_s": constant, "settle_5mv_s": settle, "settle_5mv_from_rails_s": settle_cases},
         "cpu_s": {name: result["cpu_s"] for name, result in results.items()},
         "shunt_ohm": {name: float(result["shunt"]) for name, result in results.items()},
-        "coarse": coarse,
     }
+    if coarse:
+        params["coarse"] = coarse
     return params
 
 

@@ -388,7 +388,7 @@ def without_self_heating(cells):
 
 def check_cells(cells):
     ports = subckt_ports(cells, "vi")
-    wanted = ["vctrl", "i_b", "trim0", "trim1", "trim2", "trim3", "bypass", "iu", "vdd", "vcc", "vss"]
+    wanted = ["vctrl", "vmid", "i_b", "trim0", "trim1", "trim2", "trim3", "iu", "vdd", "vcc", "vss"]
     if [p.lower() for p in ports] != wanted:
         raise NoiseError(f"the V-to-I has ports {' '.join(ports)}, not the shared {' '.join(wanted)}")
 

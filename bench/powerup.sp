@@ -41,13 +41,10 @@ rpre vctrl_src vctrl 3k
 * band 15 and the logic's reset trim of 8, from power-up
 vband band 0 pwl(0 0 {t_ramp} {vdd})
 
-* the logic holds bypass high for 48 or more reference cycles after reset, past the end of the run
-vbyp bypass 0 pwl(0 0 {t_ramp} {vdd} {t_ramp+480n} {vdd} {t_ramp+480.1n} 0)
-
 * oscillator with the divider input as a load
 * no start kick: the closed gate loads osc_p and osc_n unequally, which is
 * enough to start the ring
-xvi vctrl i_vi 0 0 0 band bypass iu vdd vcc 0 vi
+xvi vctrl vmid i_vi 0 0 0 band iu vdd vcc 0 vi
 xbank iu band band band band tail1 tail2 tail3 tailr vdd vcc 0 bandbank
 xring tail1 tail2 tail3 tailr i_ring osc_p osc_n vcc 0 ring
 xdiv osc_p osc_n div_p div_n i_div2 vcc 0 div2

@@ -42,7 +42,7 @@ vt1 t1 0 0
 vt2 t2 0 0
 vt3 t3 0 0
 
-xvi vctrl i_vi t0 t1 t2 t3 0 iu vdd vcc 0 vi
+xvi vctrl vmid i_vi t0 t1 t2 t3 iu vdd vcc 0 vi
 xbank iu b0 b1 b2 b3 tail1 tail2 tail3 tailr vdd vcc 0 bandbank
 xring tail1 tail2 tail3 tailr i_ring osc_p osc_n vcc 0 ring
 
@@ -56,9 +56,9 @@ il load_e 0 1m
 * start kick, one short current pulse into an output
 ikick osc_p 0 pulse(0 300u 20p 20p 20p 100p)
 
-* a shunt of 1 nS on every node. with 100 pS and a replica of half a half stage the operating
-* point failed at 125 C (tt, band 0), and below 100 pS it fails at -40 C with the bias block
-.option rshunt=1e9
+* a shunt of 100 pS on every node, without it the operating point with the bias block
+* fails at -40 C (at 1 TOhm too)
+.option rshunt=1e10
 
 .control
 set num_threads=1
@@ -202,7 +202,6 @@ while run < nrun
     let vq = max(vq, vecmax(v(vcc)-v(xring.fn3)))
     let vq = max(vq, vecmax(v(xring.vrep)-v(xring.rcm)))
     let vq = max(vq, vecmax(v(xring.rcm)-v(tailr)))
-    let vq = max(vq, vecmax(v(vdd)-v(xvi.gt)))
     set f_run = "$&f_run"
     set p_run = "$&p_run"
     set vq = "$&vq"

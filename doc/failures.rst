@@ -463,6 +463,67 @@ First PFD bench stopped at 112 ns
   Ideal sources on the steering drains stopped the transient with "timestep too small". The drains
   now sit behind 1 kOhm and 1 pF.
 
+Quiet tuning path (vi, bias, bandbank)
+--------------------------------------
+
+Start-up sense npn saturated
+  The bias block's start-up sense npn worked into a weak pull-up smaller than its copy of Q1's current,
+  so it sat at a Vce of 8 to 14 mV once the core ran, and most of the simulator's step stops fell on it.
+  It now works into a PMOS diode, a PMOS copy of that current works against a weak pull-down, and an lv
+  NMOS grounds the kick gate once the copy carries current. The sense stays active (Vce 0.48 to 0.72 V)
+  and the release still waits for Q1's copy to conduct, so the early release of an lv NMOS sense at
+  -40 C cannot come back (bias bench from zero at -40, 27 and 125 C at every corner).
+
+Tuning pole near 9 MHz with ringing near 100 MHz
+  The first draft of the new V-to-I coupled its PMOS gate line to the follower nodes, and the follower
+  loops and trimmed-mirror gates were slow. A small capacitor on the gate line, shorter shunt devices,
+  20u/2u followers, wider band switches and an npn follower on the trimmed mirror's gates raised the
+  pole to 25 to 42 MHz at band 15 (tune bench).
+
+Tail current fell at trim 8
+  Switching trim3 by dropping input width doubled the input leg's drop and starved the coarse mirror.
+  trim3 now adds a 0.93-weight copy of the output legs instead.
+
+V-to-I compressed at slow
+  The degeneration drops stacked on the followers' source-gate voltage left no headroom at slow. Wider
+  PMOS units and resized shunts mend the middle of the window. The local slope still falls to 0.76 of its
+  middle value between 0.35 and 0.40 V at slow.
+
+Coarse filter too slow to start
+  i_b alone charged a 10 pF filter capacitor. The filter is now 1 pF plus about 2.2 pF of gates behind
+  530 kOhm (about 94 kHz).
+
+Coarse current short at the first trim search
+  With the bypass released 48 reference cycles after reset and the search at 64, the coarse current was
+  0.49, 2.57 and 0.72% short of its final value at slow, tt and fast (bias overshoot, drains still
+  moving, and the switch's charge on the gate line). A half-size dummy switch takes back the charge, and
+  the logic now releases the bypass at 88 cycles and starts the search at 104, which gives 0.23, 0.09 and
+  0.06% (tune bench).
+
+Follower Vce above 1.6 V
+  The trimmed mirror's npn gate follower had its collector on vcc and reached 1.52 to 1.73 V. Its
+  collector is on vdd now (0.32 to 0.78 V).
+
+Swing loop and ring
+-------------------
+
+One-emitter pairs in high injection
+  With the longer load PMOS and a half-stage replica, one-emitter switching pairs entered high injection
+  near 2 mA of tail and the ring died at slow. The pairs have two emitters.
+
+Band 0 above 1.6 GHz at slow with an exact replica
+  The fixed delays at slow left band 0 above 1.6 GHz when the replica resistor was exactly twice the stage
+  resistor. It is 0.68 of that, so the swing rises toward the low bands, and the followers carry 240 uA
+  to shorten the fixed delay.
+
+Pump
+----
+
+Wider fingers for 1.1 times Icp
+  The first raise to 27.5 units used wider fingers than the units, and the down source came out 2.3%
+  above its ratio with 3.1% mismatch, because the narrow-width effect differs between finger widths. The
+  sources are 27 whole units (1.08 times the first cut, 268 and 271 uA at tt).
+
 Model, characterisation and noise budget
 ----------------------------------------
 
@@ -487,6 +548,33 @@ Verilator traps in the model
   A delayed non-blocking assignment blocks like an ordinary delay in Verilator 5.046, so the first
   oscillator ran one time step a cycle slow. Each edge is now forked into a small task. ``$realtime``
   scaled inside an expression lost its fraction and goes through a function.
+
+Tuning-path noise read above its pole
+  The budget read the tuning path's white floor at 10 MHz, above the path's pole near the loop
+  bandwidth, and applied it flat. It now refers the path's noise with its gain at each of 51 points
+  (10 a decade), which raised that source from 21.1 to 29.5 ps on the first cut at slow.
+
+AC plot written as the noise plot
+  ``setplot previous`` after the AC run of the cycle deck wrote the AC plot into the noise raw file. The
+  deck writes the noise plot before the AC run.
+
+Watchdog alias in the model's start-up
+  Running the fine share alone before the bias started put the divided clock near 50 MHz, where the
+  watchdog aliases, and both drift cases raised loss_of_lock. The model keeps the whole tail current off
+  until the bias starts.
+
+Peaking read high with the coarse filter settling
+  Bandwidth runs that started at reset saw the coarse filter's 2 us tail in the tone record and read
+  1.9 to 2.1 dB at slow. The model's experiments wait for the filter to settle before their first start.
+
+Pole fit moved by its own reference point
+  Dividing the AC response by its first point also removed that point's lag and moved the fitted pole by
+  2%. Only the sign is taken out now.
+
+Step time constant stretched by the ring's dead time
+  The ring's frequency starts to move about 5 ns after a Vctrl step and rises in an S shape, so a
+  first-order fit from a fixed start read 33 ns. The time constant is the area above the settled
+  normalised response, which equals tau for one pole and includes the dead time.
 
 Jitter four times the row at slow
   The noise budget estimates about 29 ps at slow against 7 ps. The replica swing loop of the ring

@@ -142,14 +142,17 @@ def pole_frequencies(params):
 
 
 COARSE_KEYS = ("share", "tau_s", "bypass_tau_s", "start_s")
+NO_COARSE_FILTER = {"share": 0.0, "tau_s": 1e-6, "bypass_tau_s": 1e-9, "start_s": 0.0}
 
 
 def coarse_filter(params):
     """The coarse share and its filter: share of I_u at V_mid, time constants with the bypass low and high,
-    and the bias start after reset release."""
-    coarse = params.get("coarse")
+    and the bias start after reset release. None for a tuning path without a coarse filter."""
+    if "coarse" not in params:
+        return None
+    coarse = params["coarse"]
     if not isinstance(coarse, dict):
-        raise ModelError("model parameters: section coarse missing")
+        raise ModelError("model parameters: section coarse is not a table")
     for key in COARSE_KEYS:
         if key not in coarse:
             raise ModelError(f"model parameters: coarse.{key} missing")
@@ -211,7 +214,8 @@ def write_parameter_text(params, path, step_s=STEP_S):
         ("preset_settle_s", 0, params["preset"]["settle_s"]),
         ("step_s", 0, step_s),
     ]
-    coarse = coarse_filter(params)
+    # without a coarse filter nothing of the tail current is filtered and the bias counts as started at reset
+    coarse = coarse_filter(params) or NO_COARSE_FILTER
     lines += [(f"coarse_{key}", 0, coarse[key]) for key in COARSE_KEYS]
     poles = pole_frequencies(params)
     for index, (volts, amps) in enumerate(vco["iu_a"]):
@@ -842,12 +846,15 @@ def run_model(params, run_dir, jobs=None, out=sys.stdout):
 
     band_specs, tones = bandwidth_specs(params)
     settle = settle_specs(params)
-    cases = case_specs(params) + unreachable_specs(params, run_dir) + coarse_start_specs(params)
+    coarse = coarse_filter(params)
+    cases = case_specs(params) + unreachable_specs(params, run_dir) + (coarse_start_specs(params) if coarse else [])
     offsets = offset_start_specs(params, run_dir)
     results = run_jobs(band_specs + settle + cases + offsets, run_dir, params_text, jobs)
 
-    coarse_failures, coarse_note = coarse_start_checks(params, results["coarse_start"])
-    results["coarse_start"]["assertions"] += [(0.0, "coarse_start", text) for text in coarse_failures]
+    coarse_note = "not run, because the tuning path has no coarse filter"
+    if coarse:
+        coarse_failures, coarse_note = coarse_start_checks(params, results["coarse_start"])
+        results["coarse_start"]["assertions"] += [(0.0, "coarse_start", text) for text in coarse_failures]
 
     rows = bandwidth_figures(params, results, tones)
     settles = []
@@ -881,10 +888,13 @@ def run_model(params, run_dir, jobs=None, out=sys.stdout):
     })
     print(f"note: model of corner {params.get('corner', '?')} at {corner_temperature(params):g} C", file=out)
     poles = pole_frequencies(params)
-    coarse = coarse_filter(params)
-    print(f"note: tuning path pole {min(poles) / 1e6:.2f} to {max(poles) / 1e6:.2f} MHz over the bands; coarse share "
-          f"{coarse['share']:g}, filter {coarse['tau_s'] * 1e6:g} us, bypassed {coarse['bypass_tau_s'] * 1e9:g} ns, "
-          f"bias start {coarse['start_s'] * 1e9:g} ns after reset", file=out)
+    if coarse:
+        print(f"note: tuning path pole {min(poles) / 1e6:.2f} to {max(poles) / 1e6:.2f} MHz over the bands; coarse "
+              f"share {coarse['share']:g}, filter {coarse['tau_s'] * 1e6:g} us, bypassed "
+              f"{coarse['bypass_tau_s'] * 1e9:g} ns, bias start {coarse['start_s'] * 1e9:g} ns after reset", file=out)
+    else:
+        print(f"note: tuning path pole {min(poles) / 1e6:.2f} to {max(poles) / 1e6:.2f} MHz over the bands; no coarse "
+              "filter", file=out)
     fit = check_points(params)
     if fit is not None:
         print(f"note: oscillator law within {100 * fit:.2f}% of the {len(params['vco']['f_check_hz'])} "

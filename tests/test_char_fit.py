@@ -305,7 +305,7 @@ def test_read_table(tmp_path):
         model.read_table(path, ["frequency", "a_re"])
 
 
-CELLS = """.subckt vi vctrl i_b trim0 trim1 trim2 trim3 bypass iu vdd vcc vss
+CELLS = """.subckt vi vctrl vmid i_b trim0 trim1 trim2 trim3 iu vdd vcc vss
 r1 vctrl iu 1k
 .ends
 .subckt vmidbuf vmid i_b vmid_buf vdd vcc vss
@@ -321,7 +321,7 @@ def with_leaves(text):
 
 def test_check_cells_needs_shared_ports():
     model.check_cells(with_leaves(CELLS))
-    old = CELLS.replace("vctrl i_b trim0 trim1 trim2 trim3 bypass iu", "vctrl vmid i_b trim0 trim1 trim2 trim3 iu")
+    old = CELLS.replace("trim0 trim1 trim2 trim3 iu vdd", "iu")
     with pytest.raises(Error, match="vi has ports"):
         model.check_cells(with_leaves(old))
     with pytest.raises(Error, match="vmidbuf"):

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from model.runner import (ModelError, build, check_parameters, coarse_start_checks, coarse_start_specs,
+from model.runner import (ModelError, coarse_filter, build, check_parameters, coarse_start_checks, coarse_start_specs,
                           nominal_parameters, run_jobs, write_parameter_text)
 
 
@@ -57,9 +57,16 @@ def test_swapped_coarse_time_constants_fail():
         check_parameters(params)
 
 
-def test_missing_coarse_section_fails():
+def test_tuning_path_without_a_coarse_filter():
     params = fresh()
     del params["coarse"]
+    check_parameters(params)
+    assert coarse_filter(params) is None
+
+
+def test_garbled_coarse_section_fails():
+    params = fresh()
+    params["coarse"] = [0.8, 1.6e-6]
     with pytest.raises(ModelError, match="section coarse"):
         check_parameters(params)
 

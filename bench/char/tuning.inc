@@ -11,5 +11,5 @@ vt2 trim2 0 {trim2_v}
 vt3 trim3 0 {trim3_v}
 
 * ammeter on the v-to-i output
-xvi vctrl i_vi trim0 trim1 trim2 trim3 bypass iu_vi vdd vcc 0 vi
+xvi vctrl vmid i_vi trim0 trim1 trim2 trim3 iu_vi vdd vcc 0 vi
 viu iu_vi iu 0

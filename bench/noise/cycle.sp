@@ -15,15 +15,13 @@ vb0 b0 0 {band0*vdd}
 vb1 b1 0 {band1*vdd}
 vb2 b2 0 {band2*vdd}
 vb3 b3 0 {band3*vdd}
-* coarse filter in, as after the start-up
-vbypass bypass 0 0
 vt0 t0 0 {trim0*vdd}
 vt1 t1 0 {trim1*vdd}
 vt2 t2 0 {trim2*vdd}
 vt3 t3 0 {trim3*vdd}
 
 xbias vmid i_vi i_ring i_div2 i_div23a i_div23b i_div23c i_lvl i_pump i_tcc i_outbuf i_retime i_spare vdd vcc 0 bias
-xvi vctrl i_vi t0 t1 t2 t3 bypass iu vdd vcc 0 vi
+xvi vctrl vmid i_vi t0 t1 t2 t3 iu vdd vcc 0 vi
 xbank iu b0 b1 b2 b3 tail1 tail2 tail3 tailr vdd vcc 0 bandbank
 xring tail1 tail2 tail3 tailr i_ring osc_p osc_n on1 op1 on2 op2 vcc 0 ring_probe
 
