@@ -218,3 +218,124 @@ Findings L1 to L8 changed the plan, and a second review of the changed plan adde
        lock point.
      - pump bench lag; model bandwidth and peaking rows over every N at every corner
      - lag under 3 ns at every corner; the model judges each N at its own band and lock point
+
+Findings on the corners and the noise estimate
+----------------------------------------------
+
+The logic, model and corners as landed were read again with hand calculations, the noise budget run again
+at slow, AC runs of the V-to-I and band bank at three corners and DC points of the bias block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 20 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - V1
+     - At slow the jitter estimate is 28.5 to 29.8 ps against 7 ps: the whole tail current rides on a
+       bias-derived offset through five stages of small hv MOS mirrors (21 ps) and the quarter-size
+       replica of the swing loop adds 18 ps. The tuning path's white floor was read at 10 MHz and
+       applied flat.
+     - serious
+     - The quiet tuning path (filtered coarse current, 20% fine share, degenerated mirrors, at most two
+       full-current mirror stages), a replica of half a half stage with a filtered set point and a larger
+       swing amplifier, loads at twice the minimum length, and a budget referred with the path's gain at
+       each frequency.
+     - the model bench's jitter row at slow with its table by source; the phase-noise plot by source
+     - open: the quiet tuning path and the new swing loop were designed but not kept (doc/failures.rst, row 5); the budget refers the tuning path with its gain at 51 frequencies and prints the table by source
+   * - V2
+     - The tuning path's pole (7.9 to 11.1 MHz at band 15) is in neither the model nor the settling run,
+       which hides up to 1.95 dB of peaking at slow.
+     - serious
+     - The pole at 6 or more times the loop bandwidth at every corner and band, measured by the model
+       bench and carried by the model and the settling run.
+     - the model bench's pole figures; bandwidth and peaking rows with the pole at every corner
+     - the model bench measures the pole at bands 0, 7 and 15, and the model and the settling run carry it; on the first-cut path it is 8.4 to 12.5 MHz at band 15, 2.2 to 2.7 times the largest bandwidth, so the ratio is unmet
+   * - V3
+     - No run compares the fitted oscillator's gain with the transistor ring at a lock point; a short run at
+       slow read a slope 13% under the fit.
+     - risk
+     - The model bench checks the fit against the transistor ring at the lock points of N = 16 and 30 from
+       transients of 60 ns or more, and the ring's response to a small Vctrl step, each within 10%.
+     - the oscillator check of the model bench at every corner
+     - the check is printed at every corner; the slope misses 10% at N = 30 (up to 16%) and the step's time constant misses it at tt and slow (listed in signoff/pending)
+   * - V4
+     - The pump bench drives up and dn with ideal identical pulses and runs mismatch at tt only, while the
+       closed loop reads 60.3 ps at slow.
+     - serious
+     - The pump bench takes its pulses from the transistor PFD and runs mismatch at slow as well.
+     - pump bench with samples at tt and slow
+     - open
+   * - V5
+     - The bias block's start-up npn sits in deep saturation (Vce 8 to 14 mV) and is where most of the
+       simulator's step stops fall.
+     - quality
+     - The sense npn works into a PMOS diode, and its copy releases the kick through an lv NMOS, so it stays
+       active once the core runs.
+     - bias bench start-up from zero at -40, 27 and 125 C at every corner; make loop-full at tt
+     - built; the sense npn stays at a Vce of 0.48 to 0.72 V at tt, slow and fast (bias bench); make loop-full at tt in the README
+   * - V6
+     - A start sampled on the edge where the stopped-reference flag clears is lost.
+     - serious
+     - The halted state's exit takes the start of that cycle as well as the registered one.
+     - a logic bench case with that timing
+     - open
+
+Findings on the quiet tuning path
+---------------------------------
+
+The plan's answer to V1 to V3 was worked by hand and with short scripts of its equations, the first cut's
+measured values and its noise breakdown, before the tuning path was designed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 20 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - V7
+     - Icp raised 1.3 times, with the tuning pole at 4 times the bandwidth, reaches 6.23 MHz at fast and
+       2.21 dB at slow over the lock points.
+     - serious
+     - Icp about 1.1 times the first cut's and the tuning pole at 6 or more times the bandwidth; row 4
+       judged at each N's own band.
+     - the model's bandwidth and peaking rows over every N at every corner with the pole
+     - Icp is 27 units (1.08 times); row 4 with the pole in the README
+   * - V8
+     - A start 2 us after the bias is up at slow picks trim 15 instead of 12 through the unsettled coarse
+       filter, and band 0 moves above 1.6 GHz.
+     - serious
+     - The filter's resistor is bypassed while the bias starts and for 48 reference cycles after reset,
+       and the first trim search waits 64 cycles after reset.
+     - tuning-path bench's coarse settling figure at every corner; the model case with a start on the
+       first cycle after reset at slow; the logic bench's start-after-reset case
+     - the logic's bypass output and start hold are built with a logic bench case, and the model carries the filter and its case; the kept first-cut V-to-I has no coarse filter yet, so the model case runs only on a tuning path with one
+   * - V9
+     - The ring core's 3.5 ps share had nothing behind it; the first cut measured 5.3 ps.
+     - serious
+     - The allocation is rebased on measured figures (ring core 4.5 ps with loads at twice the minimum
+       length) and the ring core is estimated first.
+     - the noise budget's table by source against the allocation
+     - the ring core with loads at twice the minimum length estimated 5.24 ps at slow, and 3.72 ps with two-emitter pairs and faster followers (designed and not kept, see doc/failures.rst)
+   * - V10
+     - The bank diode's channel noise alone gives 4.1 to 5.7 ps at 150 uA and 0.14 V of overdrive.
+     - serious
+     - The bank diode near 1 mA with about 0.3 V of overdrive, or a fine leg on each tail with the coarse gate line filtered.
+     - the noise budget's table by source
+     - a diode of 15.5 units at 0.83 mA and 0.27 V was designed (designed and not kept, see doc/failures.rst)
+   * - V11
+     - V_mid enters the V-to-I with weight g_f V_mid and carried 5 ps of the bias core's noise; the gain
+       resistor's and followers' white noise is not diluted by the fine share.
+     - serious
+     - The V-to-I's bias and its V_mid come from the same filtered reference, and its input-referred noise
+       is budgeted on its own.
+     - the noise budget's table by source (fine path)
+     - designed with the quiet tuning path (not kept); the budget groups the fine path on its own

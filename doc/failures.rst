@@ -88,6 +88,14 @@ Operating-point message from the HBT model
    carries none.
 
 
+Start-up sense npn saturated
+   The bias block's start-up sense npn worked into a weak pull-up smaller than its copy of Q1's current,
+   so it sat at a Vce of 8 to 14 mV once the core ran, and most of the simulator's step stops fell on it.
+   It now works into a PMOS diode, a PMOS copy of that current works against a weak pull-down, and an lv
+   NMOS grounds the kick gate once the copy carries current. The sense stays active (Vce 0.48 to 0.72 V)
+   and the release still waits for Q1's copy to conduct, so the early release of an lv NMOS sense at
+   -40 C cannot come back (bias bench from zero at -40, 27 and 125 C at every corner).
+
 Oscillator (vi, bandbank, ring)
 -------------------------------
 
@@ -463,16 +471,27 @@ First PFD bench stopped at 112 ns
   Ideal sources on the steering drains stopped the transient with "timestep too small". The drains
   now sit behind 1 kOhm and 1 pF.
 
-Quiet tuning path (vi, bias, bandbank)
---------------------------------------
+Quiet tuning path and swing loop, designed and not kept
+-------------------------------------------------------
 
-Start-up sense npn saturated
-  The bias block's start-up sense npn worked into a weak pull-up smaller than its copy of Q1's current,
-  so it sat at a Vce of 8 to 14 mV once the core ran, and most of the simulator's step stops fell on it.
-  It now works into a PMOS diode, a PMOS copy of that current works against a weak pull-down, and an lv
-  NMOS grounds the kick gate once the copy carries current. The sense stays active (Vce 0.48 to 0.72 V)
-  and the release still waits for Q1's copy to conduct, so the early release of an lv NMOS sense at
-  -40 C cannot come back (bias bench from zero at -40, 27 and 125 C at every corner).
+A quiet tuning path (vi and bandbank) and a new ring with a half-stage replica were designed to the plan
+in this stop, each on the first-cut version of the other, and then run together in the oscillator and
+model benches. They were not kept, for the reasons in the last two entries of this section, so the
+tree holds the first-cut V-to-I, band bank and ring. The entries record what each design met.
+
+The tuning path took the coarse current (80% of I_u) from i_b through a diode, a 530 kOhm rppd and about
+3.2 pF (94 kHz) with a PMOS bypass switch and a half-size dummy, the fine current from a V-to-I biased
+from the same filtered line with its own V_mid, degenerated mirrors (gm R 3.05 or more at tt and fast,
+2.57 at slow and 125 C), a trimmed mirror behind an npn gate follower, and a bank diode of 15.5 units at
+0.83 mA and 0.27 V. It drew 2.84 mW against the first cut's 0.93 mW. Its pole from Vctrl to a tail was
+25.4, 33.9 and 41.9 MHz at band 15 (slow, tt, fast), 29.2, 38.2 and 46.6 MHz at band 0, and its (1/I)
+dI/dV at V_mid 0.565 to 0.573 /V (tune bench of that design).
+
+The ring took load PMOS at twice the minimum length (60u/0.26u), two-emitter pairs, 240 uA followers, a
+replica of half a half stage with its resistor at 0.68 of the scaled value, a swing set point filtered to
+10 kHz with a start-up bypass, and a swing amplifier with an hv NMOS pair of 32 um2 and a 240 uA tail.
+It drew 3.1 mW more than the first cut at tt.
+
 
 Tuning pole near 9 MHz with ringing near 100 MHz
   The first draft of the new V-to-I coupled its PMOS gate line to the follower nodes, and the follower
@@ -482,39 +501,59 @@ Tuning pole near 9 MHz with ringing near 100 MHz
 
 Tail current fell at trim 8
   Switching trim3 by dropping input width doubled the input leg's drop and starved the coarse mirror.
-  trim3 now adds a 0.93-weight copy of the output legs instead.
+  trim3 then added a 0.93-weight copy of the output legs instead.
 
 V-to-I compressed at slow
   The degeneration drops stacked on the followers' source-gate voltage left no headroom at slow. Wider
-  PMOS units and resized shunts mend the middle of the window. The local slope still falls to 0.76 of its
+  PMOS units and resized shunts mended the middle of the window. The local slope still fell to 0.76 of its
   middle value between 0.35 and 0.40 V at slow.
 
 Coarse filter too slow to start
-  i_b alone charged a 10 pF filter capacitor. The filter is now 1 pF plus about 2.2 pF of gates behind
+  i_b alone charged a 10 pF filter capacitor. The filter then took 1 pF plus about 2.2 pF of gates behind
   530 kOhm (about 94 kHz).
 
 Coarse current short at the first trim search
   With the bypass released 48 reference cycles after reset and the search at 64, the coarse current was
   0.49, 2.57 and 0.72% short of its final value at slow, tt and fast (bias overshoot, drains still
-  moving, and the switch's charge on the gate line). A half-size dummy switch takes back the charge, and
+  moving, and the switch's charge on the gate line). A half-size dummy switch took back the charge, and
   the logic now releases the bypass at 88 cycles and starts the search at 104, which gives 0.23, 0.09 and
   0.06% (tune bench).
 
 Follower Vce above 1.6 V
   The trimmed mirror's npn gate follower had its collector on vcc and reached 1.52 to 1.73 V. Its
-  collector is on vdd now (0.32 to 0.78 V).
-
-Swing loop and ring
--------------------
+  collector was moved to vdd (0.32 to 0.78 V).
 
 One-emitter pairs in high injection
   With the longer load PMOS and a half-stage replica, one-emitter switching pairs entered high injection
-  near 2 mA of tail and the ring died at slow. The pairs have two emitters.
+  near 2 mA of tail and the ring died at slow. The pairs were given two emitters.
 
 Band 0 above 1.6 GHz at slow with an exact replica
   The fixed delays at slow left band 0 above 1.6 GHz when the replica resistor was exactly twice the stage
-  resistor. It is 0.68 of that, so the swing rises toward the low bands, and the followers carry 240 uA
-  to shorten the fixed delay.
+  resistor. It was set to 0.68 of that, so the swing rose toward the low bands, and the followers were given
+  240 uA to shorten the fixed delay.
+
+Band steps slower than the search's wait
+  With the first-cut band bank the new ring's frequency settled 53 to 78 ns after a band step (0.5%,
+  swing bench of that design), against the search's 40 ns. The limit was the bank's gate line: newly
+  switched unit gates draw their charge from iu, which recovers with about 10 ns at tt and 14 ns at
+  slow. With ideal tail steps the swing loop alone settled in 4 to 13 ns.
+
+Temperature drift three times larger with a half-stage replica
+  Both designs, each alone, moved band 15 by 15 to 19% over -40 to 125 C at fixed codes, against 5.3% for
+  the first cut at fast. The first cut's ring with only its replica doubled to half a half stage (and the
+  bank's replica legs doubled) gave 16.5% at fast, so the half-stage replica's own behaviour, not the
+  tuning path, causes it. The first cut's quarter replica ran its npn at a quarter of a stage's current
+  density and above a quarter of the tail (its 5 um fingers against the units' 10 um), so its swing sat
+  above 300 mV. With the half-stage replica the swing comes down to its set point, band 15 at trim 1 runs
+  at 4.42 GHz at fast instead of 3.49, and the drift grows with it. Two emitters on the replica's npn
+  pair left it at 16.7%. Such drift leaves no margin for the trim to hold from -40 to 125 C. Not mended
+  (oscillator bench at fast on copies of the first cut, by hand).
+
+Both designs together
+  The two designs in one netlist did not start band 0 at 0.35 V within the oscillator bench's window at
+  tt (the first differential crossing 2.9 ns after the kick), several 125 C drift points found no
+  operating point, the model at tt read 5.47 to 5.71 MHz of bandwidth (Kvco/f above the first cut's at
+  the low bands), and the oscillator check read -30% in slope at N = 30. They were not kept.
 
 Pump
 ----

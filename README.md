@@ -131,14 +131,25 @@ model: bandwidth and peaking over every even N from 16 to 30 at each N's own ban
 phase-modulating the reference, with the python-control transfer function of the same parameters printed
 beside them; the settling time over all 56 changes of N plus a write of N during the trim search; and
 seven cases with assertions on lock, gating and band choice (a stopped reference, an N that no band
-reaches, writes of N during the search and during acquisition, and the two drift cases). At slow it also
-runs the noise budget (`bench/noise.py`), an estimate from the ring's impulse sensitivity (34 charge
-kicks in one transient) and `.noise` at eight held points of the cycle, with the pump, Rz, TCC, V-to-I,
-bias, reference and divider noise through the loop's transfer functions.
+reaches, writes of N during the search and during acquisition, and the two drift cases). The tail current
+follows Vctrl through the tuning path's pole, which the bench measures by an AC run at bands 0, 7 and 15
+(tune_pole_band0_mhz, tune_pole_band15_mhz and their ratio to the largest bandwidth, tune_pole_ratio_min).
+A V-to-I with a coarse filter (a `bypass` input) also gets its filter's share and time constants measured
+and an eighth case, a start on the first cycle after reset; the first-cut V-to-I has none. The bench then
+checks the fitted oscillator against the transistor ring at the lock points of N = 16 and 30, from 200 ns
+transients with a small Vctrl step (osc_slope_error_pct_n16, osc_slope_error_pct_n30 and
+osc_step_error_pct, each against 10%). At slow it also runs the noise budget (`bench/noise.py`), an
+estimate from the ring's impulse sensitivity (34 charge kicks in one transient) and `.noise` at eight held
+points of the cycle, 51 frequencies from 10 kHz to 1 GHz. The tuning path's noise is referred to Vctrl
+with its gain at each frequency from an AC run at the same points, and the pump, Rz, TCC, reference and
+divider noise go through the fitted loop's transfer functions. It prints a table by source beside the
+plan's allocation, and `make noise` draws the same sources in `doc/phase_noise_slow.png`.
 
 The logic bench (`tests/logic/run_bench.sh`) runs the reset test in Icarus and then a self-checking
 bench in Verilator that closes its loops around the model's blocks with their nominal parameters, with
-24 cases (doc/logic.rst).
+25 cases (doc/logic.rst). The logic drives `coarse_bypass` for 88 reference cycles after reset and holds
+the first trim search until cycle 104, for a coarse filter in the tuning path. The first-cut V-to-I has
+no such filter, so in the transistor decks that output drives nothing.
 
 ## Sign-off
 
