@@ -16,10 +16,10 @@ xmn3c nd ncb nd3 vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd
 xmp3 ncb pb vcc vcc sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u $ 10 uA
 xmn5 ncb ncb vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ w/l a quarter of the unit
 
-* up and dn sources, 13.5 units each
-xmpu nup pb vcc vcc sg13_hv_pmos w=270u l=2u ng=27 as=52.9p ad=52.9p ps=292u pd=292u $ 27 units, 270 uA, 1.08 times the first cut in whole unit fingers
-xmnd nds nd vss vss sg13_lv_nmos w=108u l=2u ng=27 as=21.2p ad=21.2p ps=123u pd=123u $ 27 units, 270 uA
-xmnc ndn ncb nds vss sg13_lv_nmos w=108u l=0.5u ng=10 as=23.8p ad=20.5p ps=134u pd=112u $ wide, so vctrl = 0.35 v still leaves it saturated
+* up and dn sources, 12.5 units each
+xmpu nup pb vcc vcc sg13_hv_pmos w=250u l=2u ng=25 as=49p ad=49p ps=270u pd=270u $ 25 units, 250 uA
+xmnd nds nd vss vss sg13_lv_nmos w=100u l=2u ng=25 as=19.6p ad=19.6p ps=114u pd=114u $ 25 units, 250 uA
+xmnc ndn ncb nds vss sg13_lv_nmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124u pd=104u $ wide, so vctrl = 0.35 v still leaves it saturated
 cnup nup vss 20f $ wire load
 cndn ndn vss 20f $ wire load
 

@@ -274,10 +274,9 @@ at slow, AC runs of the V-to-I and band bank at three corners and DC points of t
      - The bias block's start-up npn sits in deep saturation (Vce 8 to 14 mV) and is where most of the
        simulator's step stops fall.
      - quality
-     - The sense npn works into a PMOS diode, and its copy releases the kick through an lv NMOS, so it stays
-       active once the core runs.
+     - A start-up that turns fully off once the core runs, with no device left in saturation.
      - bias bench start-up from zero at -40, 27 and 125 C at every corner; make loop-full at tt
-     - built; the sense npn stays at a Vce of 0.48 to 0.72 V at tt, slow and fast (bias bench); make loop-full at tt in the README
+     - open: a start-up that keeps the sense npn active was designed and not kept, because the divider characterisation at fast then found no operating point (doc/failures.rst); make loop-full at tt ran once with it (README)
    * - V6
      - A start sampled on the edge where the stopped-reference flag clears is lost.
      - serious

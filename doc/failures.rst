@@ -89,12 +89,16 @@ Operating-point message from the HBT model
 
 
 Start-up sense npn saturated
-   The bias block's start-up sense npn worked into a weak pull-up smaller than its copy of Q1's current,
-   so it sat at a Vce of 8 to 14 mV once the core ran, and most of the simulator's step stops fell on it.
-   It now works into a PMOS diode, a PMOS copy of that current works against a weak pull-down, and an lv
-   NMOS grounds the kick gate once the copy carries current. The sense stays active (Vce 0.48 to 0.72 V)
-   and the release still waits for Q1's copy to conduct, so the early release of an lv NMOS sense at
-   -40 C cannot come back (bias bench from zero at -40, 27 and 125 C at every corner).
+   The start-up sense npn works into a weak pull-up smaller than its copy of Q1's current, so it sits at
+   a Vce of 8 to 14 mV once the core runs, and most of the simulator's step stops fall on it. A start-up
+   in which the sense npn worked into a PMOS diode, a PMOS copy worked against a weak pull-down (done),
+   and an lv NMOS grounded the kick gate once done rose kept the sense active (Vce 0.48 to 0.72 V) and
+   started from zero at -40, 27 and 125 C at every corner within 0.06% of the operating point (bias
+   bench). It was not kept: with it the model bench's divider characterisation at fast found no
+   operating point at any of its four node shunts (1e8 to 1e11 Ohm), nor with more source or gmin steps,
+   while the first-cut start-up finds one by source stepping. A stronger pull-down on done (0.15u/2u
+   against 0.15u/10u) restored the operating point but left done near 0.3 V and the kick on at -40 and
+   27 C, with I_ref up to 4% off. The first-cut start-up stands.
 
 Oscillator (vi, bandbank, ring)
 -------------------------------

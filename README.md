@@ -70,7 +70,8 @@ at tt, slow and fast, and each loop figure names its run.
 The settling run (`bench/loop.sp`) keeps the bias, reference buffer, PFD, pump, filter, TCC and V_mid
 buffer as transistors. The oscillator (V-to-I, band bank and ring) and the divider chain are a
 behavioural phase integrator whose frequency law is fitted at that corner by the same characterisation
-as the model bench. The deck holds the logic's outputs at the preset state: the trim that the logic's own
+as the model bench, and whose control voltage lags Vctrl by the tuning path's pole measured at the preset
+band. The deck holds the logic's outputs at the preset state: the trim that the logic's own
 search picks in the model at that corner and the band nearest N = 30 at V_mid at that trim. It presets
 the filter and TCC nodes through the V_mid buffer for 10 reference cycles (no `.ic` on those nodes),
 raises pump_en, and moves the reference by 1 ns 36 cycles later, once the pull-in from the preset has
