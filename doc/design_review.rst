@@ -307,7 +307,7 @@ measured values and its noise breakdown, before the tuning path was designed.
      - Icp about 1.1 times the first cut's and the tuning pole at 6 or more times the bandwidth; row 4
        judged at each N's own band.
      - the model's bandwidth and peaking rows over every N at every corner with the pole
-     - Icp is 27 units (1.08 times); row 4 with the pole in the README
+     - open: Icp stays at the first cut's 25 units, because 27 units lost a slow mismatch sample's operating point and read 98.9 ps at fast (doc/failures.rst); row 4 holds with the measured pole (README)
    * - V8
      - A start 2 us after the bias is up at slow picks trim 15 instead of 12 through the unsettled coarse
        filter, and band 0 moves above 1.6 GHz.

@@ -562,10 +562,12 @@ Both designs together
 Pump
 ----
 
-Wider fingers for 1.1 times Icp
+Wider fingers for 1.1 times Icp, then 27 units
   The first raise to 27.5 units used wider fingers than the units, and the down source came out 2.3%
-  above its ratio with 3.1% mismatch, because the narrow-width effect differs between finger widths. The
-  sources are 27 whole units (1.08 times the first cut, 268 and 271 uA at tt).
+  above its ratio with 3.1% mismatch, because the narrow-width effect differs between finger widths. With
+  27 whole units (1.08 times the first cut, 268 and 271 uA at tt) the pump bench's mismatch samples read
+  up to 98.9 ps at fast, and one sample at slow found no operating point, so the static phase error row
+  could not be judged there. The sources stay at 25 units, and Icp is not raised.
 
 Model, characterisation and noise budget
 ----------------------------------------

@@ -17,26 +17,26 @@ its own characterisation decks in ``bench/char/`` and fits the model from them a
      - fast
      - bench (figure)
    * - pump current Icp, up / down (uA)
-     - 275
-     - 268.2 / 271.2
+     - 250
+     - 248.4 / 250.9
      - 211.3 / 213.5
      - 290.6 / 293.6
      - pump (icp_up_ua, icp_dn_ua)
    * - pump mismatch over 0.35 to 0.85 V
      - within 5%
-     - 1.23%
+     - 1.14%
      - 1.15%
      - 1.24%
      - pump
    * - first pulse after pump_en rises, up / dn, share of a settled pulse
      - 100%
-     - 99.9 / 99.6%
+     - 100.2 / 99.7%
      - 100.1 / 99.2%
      - 100.1 / 100.0%
      - pump
    * - dummy node after a lone 1 ns up / dn pulse (mV)
      - 
-     - 117 / 125
+     - 108 / 116
      - 88 / 94
      - 132 / 142
      - pump
@@ -72,9 +72,9 @@ its own characterisation decks in ``bench/char/`` and fits the model from them a
      - model (tune_pole_band0_mhz, tune_pole_band15_mhz)
    * - lowest tuning pole over the model's largest bandwidth
      - 6 or more
-     - 2.53
-     - 2.21
-     - 2.66
+     - 2.45
+     - 2.15
+     - 2.54
      - model (tune_pole_ratio_min)
    * - V_mid (V)
      - 0.6
@@ -119,16 +119,9 @@ power at band 0, because part of each stage's delay does not scale with current.
 output mirror and scales the I_b part and the Vctrl part of I_u alike, so Kvco/f does not change with it.
 Its current span is 3.38 to 1, in steps of 11% at the lowest codes down to 6.6% at the highest.
 
-The pump's sources are 27 units of the bias mirror's unit, 1.08 times the first cut's 25, in whole unit
-fingers. A raise to 27.5 units by wider fingers (11u and 4.4u against the units' 10u and 4u) left the dn
-source 2.3% above its ratio and the mismatch at 3.1%, because the narrow-width effect differs between the
-finger widths. The slow and fast pump figures above are from the 25-unit sources and have not been run
-again.
-
 The comparator's input devices carry 40 uA and its mirrors are short, which keeps the lag under 3 ns at
 every corner. The price is the input offset: ten mismatch samples give a sigma of about 2.4 mV against
-the plan's 0.67 mV, so the static phase error of the pump bench reaches 72.8 ps at tt (11.1 ps without
-mismatch).
+the plan's 0.67 mV, so the static phase error of the pump bench reaches 78 ps at tt (see the README).
 
 Tuning path pole
 ----------------
