@@ -754,8 +754,8 @@ def coarse_stimulus(vmid, bypass, ramp=COARSE_RAMP_S, closed=COARSE_BYPASS_S):
 # oscillator check against the transistor ring
 
 CHECK_N = (16, 30)
-CHECK_SETTLE_S = 70e-9
-CHECK_AFTER_S = 130e-9
+CHECK_SETTLE_S = 60e-9
+CHECK_AFTER_S = 100e-9
 CHECK_READ_S = 20e-9
 CHECK_STEP_V = 20e-3
 

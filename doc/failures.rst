@@ -621,6 +621,11 @@ Step time constant stretched by the ring's dead time
   first-order fit from a fixed start read 33 ns. The time constant is the area above the settled
   normalised response, which equals tau for one pole and includes the dead time.
 
+Oscillator check over the CI budget
+  Two ring transients of 200 ns at a 4 ps step cost 275 to 297 CPU s a corner, and the peaking fault
+  runs the model bench again at every corner, so the whole CI run at 7562bf7 took 189 CPU minutes
+  against 180. The check now runs 160 ns (60 ns before the step, 100 ns after it) at a 10 ps step.
+
 Jitter four times the row at slow
   The noise budget estimates about 29 ps at slow against 7 ps. The replica swing loop of the ring
   (flicker of the quarter-size replica PMOS and of the minimum-length load PMOS reaching all six

@@ -141,9 +141,9 @@ Oscillator check
 ----------------
 
 The fitted oscillator is compared with the transistor ring at the lock points of N = 16 and N = 30, each
-at the band and trim that the model's search picks. The ring runs 70 ns at 10 mV below the lock point,
+at the band and trim that the model's search picks. The ring runs 60 ns at 10 mV below the lock point,
 and vctrl then steps by 20 mV. The frequency is read over the last 20 ns before the step and over the last
-20 ns of the 130 ns after it, so the swing loop and the tuning path have settled. The step's time constant
+20 ns of the 100 ns after it, at a 10 ps step, so the swing loop and the tuning path have settled. The step's time constant
 is the area above the normalised response, which equals tau for a first-order lag and includes any dead
 time. It is compared with 1/(2 pi f_p) of the band's tuning pole.
 

@@ -22,7 +22,9 @@ let level = band_b3*vdd_on
 alter vb3 dc = $&level
 
 save v(osc_p) v(osc_n) v(vctrl)
-tran 4p $&t_stop 0 4p
+* 10 ps holds 33 steps a cycle at 3 GHz; the check reads differences of frequency, which a step
+* this size shifts alike, and at 4 ps the check alone cost more CPU than the CI budget has left
+tran 10p $&t_stop 0 10p
 write check.raw
 .endc
 .end

@@ -37,25 +37,27 @@ benches, run as `signoff sim signoff/pll.toml BENCH --corner CORNER` (`make BENC
 | 1. range, band 15 at 0.85 V (GHz) | at least 3.0 | 3.495 | 3.522 | 3.486 | schematic | vco |
 | 1. band overlap (%) | at least 10 | 18.9 | 14.5 | 16.6 | schematic | vco |
 | 2. static phase error, pump bench (ps) | at most 100 | 78.1, worst of 10 mismatch samples (nominal 12.7) | 15.9, nominal | 21.1, nominal | schematic | pump |
-| 2. static phase error, closed loop (ps) | at most 100 | 1.1 | 60.3 | 9.0 | schematic and behavioural oscillator | loop, settling run |
-| 3. reference spur at clk_out (dBc) | at most -32 | -55.8, a bound | -53.8, a bound | -62.1, a bound | schematic | loop, ten-cycle run |
-| 4. bandwidth, least and largest over every N (MHz) | 2.5 to 6 | 3.679 to 3.976 | 3.131 to 3.483 | 3.940 to 4.245 | model | model |
-| 4. peaking, largest over every N (dB) | at most 1.5 | 0.955 | 0.904 | 1.050 | model | model |
-| 5. jitter, 10 kHz to 50 MHz (ps rms) | at most 7 | | 29.8, an estimate | | model | model (noise budget) |
-| 6. settling after any change of N (us) | at most 5 | 3.495 | 4.035 | 2.995 | model | model |
-| 7. power at 3.0 GHz (mW) | at most 45 | 36.92 | (35.72) | (40.19) | schematic | loop, ten-cycle run |
+| 2. static phase error, closed loop (ps) | at most 100 | 0.9 | 57.3 | 13.1 | schematic and behavioural oscillator | loop, settling run |
+| 3. reference spur at clk_out (dBc) | at most -32 | -55.8, a bound | -59.9, a bound | -62.1, a bound | schematic | loop, ten-cycle run |
+| 4. bandwidth, least and largest over every N (MHz) | 2.5 to 6 | 4.247 to 4.495 | 3.544 to 3.895 | 4.587 to 4.913 | model, with the tuning path's measured pole | model |
+| 4. peaking, largest over every N (dB) | at most 1.5 | 1.144 | 1.214 | 1.239 | model, with the pole | model |
+| 5. jitter, 10 kHz to 50 MHz (ps rms) | at most 7 | | 35.24, an estimate | | model | model (noise budget) |
+| 6. settling after any change of N (us) | at most 5 | 3.785 | 4.225 | 3.895 | model, with the pole | model |
+| 7. power at 3.0 GHz (mW) | at most 45 | 36.92 | (35.71) | (40.19) | schematic | loop, ten-cycle run |
 | lock on transistors, typical | 1 | 1 | | | schematic | loop, both runs |
 | lock on transistors, every corner | 1 | 1 | 1 | 1 | schematic | loop, both runs |
-| model against transistors (%) | at most 20 | 7.5 | 8.1 | 6.9 | model and schematic | loop, settling run |
+| model against transistors (%) | at most 20 | 6.6 | 5.2 | 4.9 | model and schematic | loop, settling run |
 | HBT Vce, ring and band bank (V) | at most 1.6 | 1.057 | 0.941 | 1.149 | schematic | vco |
 | HBT Vce, loop (V) | at most 1.6 | 1.139 (npn13G2v 1.768) | 1.052 (npn13G2v 1.581) | 1.218 (npn13G2v 1.893) | schematic | loop, ten-cycle run |
-| logic bench failures, cases, reset unknowns | 0, at least 6, 0 | 0, 24, 0 | | | logic | logic |
+| logic bench failures, cases, reset unknowns | 0, at least 6, 0 | 0, 25, 0 | | | logic | logic |
 | flow violations and slack | 0, at least 0 | not built | | | logic | flow |
 | own: preset to 5 mV of V_mid (ns) | at most 100 | 40.5 | 70.5 | 25.6 | schematic | preset |
 | own: comparator lag (ns) | at most 3 | 1.89 | 2.70 | 1.46 | schematic | pump |
 | own: PFD reset pulse, up / dn (ps) | 250 to 500 | 361 / 337 | 478 / 442 | 282 / 270 | schematic | pfd |
 | own: phase_ok threshold, lead / lag (ps) | under 1000, over 500 | 775 / 725 | 925 / 875 | 625 / 575 | schematic | pfd |
 | own: output edges before release, runt pulses, pulses checked with the gate open | 0, 0, at least 20 | 0, 0, 33 | 0, 0, 26 | 0, 0, 45 | schematic | powerup |
+| plan: tuning pole over the largest bandwidth | at least 6 | 2.45 | 2.15 | 2.54 | schematic and model | model |
+| plan: oscillator check, slope at N = 16 / 30, step time constant (%) | within 10 | 10.0 / -14.9, 35.2 | 7.9 / -16.4, 47.8 | -5.9 / -7.1, 15.4 | schematic against model | model |
 
 Stretch rows are printed and gate nothing: the spur is at most -36 dBc, and the jitter at most 5 ps.
 The open items, each with its reason, are listed in `signoff/pending`, which CI prints.
@@ -99,13 +101,13 @@ where the spur is below the run's floor), the power, runt pulses and the largest
 when both runs pass.
 
 All three corners pass both runs. In the ten-cycle runs every divided cycle holds 30 ring cycles, the
-divided periods stay within 9.999 to 10.039 ns, and the error moves from -324 to -99 ps at tt, from -328
-to -216 ps at slow and from -263 to -6 ps at fast while vctrl falls by 6.2, 8.4 and 4.0 mV. At tt the
+divided periods stay within 10.002 to 10.039 ns, and the error moves from -324 to -99 ps at tt, from -326
+to -195 ps at slow and from -263 to -6 ps at fast while vctrl falls by 6.2, 7.9 and 4.0 mV. At tt the
 steady run stopped ngspice at 10 ps and was made again at 8 ps, with the main run after it. The settling
-runs settled 160, 670 and 200 ns after the step with static phase errors of 1.1, 60.3 and 9.0 ps. The
-loop bench took 1521 CPU s at tt (fits 277, settling run 321, ten-cycle runs 923 of which the seed run
-285 and the main run 228), 1395 at slow and 1587 at fast in that CI run, under the 30 CPU
-minutes that one bench run may take.
+runs, with the tuning path's pole in the behavioural oscillator, settled 210, 1020 and 130 ns after the
+step with static phase errors of 0.9, 57.3 and 13.1 ps. The loop bench took about 1660 CPU s at tt (fits
+277, settling run 271, ten-cycle runs 1114), 1420 at slow (239, 348, 835) and 1740 at fast (284, 274,
+1180) in the CI run at 7562bf7, under the 30 CPU minutes that one bench run may take.
 
 `make loop-full CORNER=tt` runs the whole transistor deck (`bench/loop_full.sp`) with the logic from
 reset, outside CI, from the same seed run and at the ten-cycle runs' 10 ps step. Its one run at tt
@@ -116,6 +118,13 @@ logic ran its trim search to trim 7 and its band search, released the preset and
 both supplies drew 37.06 mW over its last 200 ns. The lock flag needs a first 32-cycle window and four good
 ones after pump_en, with 64 cycles of phase_ok, so it was due at about 2.6 us, and the gate had not
 opened. The run did not fall back to a smaller step, which would have taken about 2 more CPU hours.
+A second run at tt in this stop, with a bias start-up that kept its sense npn out of saturation (not
+kept, see doc/failures.rst), took the seed run's fallback to 8 ps and stopped ngspice at 2.29139 us, on
+the retime flop's npn13G2v, after 8021 CPU s with its seed run. It too released the preset at 991 ns
+with trim 7, and the divided edge stood 112 ps after the reference edge at 1.8 us and 62 ps at 2.28 us,
+still short of the lock flag. The two runs stopped within 1 ns of each other on different devices, and
+the cause was not found. Neither run took the logic's later first trim search, which moves the release
+by about 0.9 us (the target now runs for 4 us).
 
 ![lock transient](doc/lock_transient.png)
 
@@ -137,7 +146,7 @@ follows Vctrl through the tuning path's pole, which the bench measures by an AC 
 (tune_pole_band0_mhz, tune_pole_band15_mhz and their ratio to the largest bandwidth, tune_pole_ratio_min).
 A V-to-I with a coarse filter (a `bypass` input) also gets its filter's share and time constants measured
 and an eighth case, a start on the first cycle after reset; the first-cut V-to-I has none. The bench then
-checks the fitted oscillator against the transistor ring at the lock points of N = 16 and 30, from 200 ns
+checks the fitted oscillator against the transistor ring at the lock points of N = 16 and 30, from 160 ns
 transients with a small Vctrl step (osc_slope_error_pct_n16, osc_slope_error_pct_n30 and
 osc_step_error_pct, each against 10%). At slow it also runs the noise budget (`bench/noise.py`), an
 estimate from the ring's impulse sensitivity (34 charge kicks in one transient) and `.noise` at eight held
@@ -169,9 +178,9 @@ Verilator, Icarus Verilog, Yosys, and Python 3 with the packages in `requirement
 | `make pfd` | builds the logic and runs the PFD bench at tt | about 2 minutes |
 | `make logic-bench` | the logic's reset test and its self-checking bench around the model | about 2 minutes |
 | `make vco`, `make pump`, `make preset`, `make powerup` | one block bench at tt (`CORNER=slow` or `fast` for the others) | 1 to 8 minutes |
-| `make model CORNER=slow` | characterisation, fit, the model's rows and the noise budget | about 8 minutes |
+| `make model CORNER=slow` | characterisation, fit, the model's rows and the noise budget | about 12 to 15 minutes (the oscillator check takes 4 to 6) |
 | `make loop` | the loop bench at tt: fits, settling run and ten-cycle run | about 30 to 40 minutes |
-| `make loop-full CORNER=tt` | the whole transistor loop from reset through lock, outside CI | about 2 to 3 hours |
+| `make loop-full CORNER=tt` | the whole transistor loop from reset through lock, outside CI | about 3 to 4 hours |
 | `make noise` | the noise budget by hand at slow, and its plot | about 3 minutes |
 | `make crossings` | every block bench at the four crossing corners (doc/crossings.rst), outside CI | about 45 minutes |
 | `make test` | builds the logic, runs the Python tests, runs `signoff run signoff/pll.toml` whole and prints `signoff/pending`; `.ci/run` calls it | about 35 minutes on 8 cores |
