@@ -145,7 +145,9 @@ at the band and trim that the model's search picks. The ring runs 60 ns at 10 mV
 and vctrl then steps by 20 mV. The frequency is read over the last 20 ns before the step and over the last
 20 ns of the 100 ns after it, at a 10 ps step, so the swing loop and the tuning path have settled. The step's time constant
 is the area above the normalised response, which equals tau for a first-order lag and includes any dead
-time. It is compared with 1/(2 pi f_p) of the band's tuning pole.
+time. It is compared with 1/(2 pi f_p) of the band's tuning pole. The table comes from earlier runs of 70 and
+130 ns at a 4 ps step (model bench by hand); the CI run's errors at 60 and 100 ns and a 10 ps step are in
+the README and differ from these by up to 8 points of the step error at fast.
 
 .. list-table::
    :header-rows: 1

@@ -87,10 +87,10 @@ The runner reads the JSON parameter file of the project, with these extra keys, 
 | preset.settle_s | time constant of the preset pull toward V_mid (not a settling time) | none, required |
 | preset.settle_5mv_s | worst preset settling time to 5 mV, only checked to be above settle_s | none |
 | vco.pole_hz | tuning path's pole in Hz for each band, at V_mid and the fit trim, 16 positive values | none, required |
-| coarse.share | I_c/I_u at V_mid, from 0 to below 1 | none, required |
-| coarse.tau_s | coarse filter time constant with the bypass low | none, required |
-| coarse.bypass_tau_s | coarse filter time constant with the bypass high, below tau_s | none, required |
-| coarse.start_s | time from reset release at which the bias has started | none, required |
+| coarse.share | I_c/I_u at V_mid, from 0 to below 1 | none; without the coarse section the tuning path has no coarse filter, the bias counts as started at reset and coarse_start is not run |
+| coarse.tau_s | coarse filter time constant with the bypass low | as coarse.share |
+| coarse.bypass_tau_s | coarse filter time constant with the bypass high, below tau_s | as coarse.share |
+| coarse.start_s | time from reset release at which the bias has started | as coarse.share |
 
 The characterisation measures the drift at two fixed points (band 0 at 0.35 V and band 15 at 0.85 V) and
 interpolates it linearly over the band code between them. Because each measured band is paired with one
@@ -161,22 +161,20 @@ parameters.
 
 | figure | value |
 |---|---|
-| bandwidth_min_mhz | 3.961 (N = 26, band 8, lock at 0.711 V) |
-| bandwidth_max_mhz | 4.286 (N = 18) |
-| peaking_db | 1.025 |
-| settle_us | 3.495 (N = 22 to 24) |
+| bandwidth_min_mhz | 3.891 (N = 24, band 6, lock at 0.739 V) |
+| bandwidth_max_mhz | 4.285 (N = 18) |
+| peaking_db | 1.036 |
+| settle_us | 3.545 (N = 16 to 30, written during the trim search) |
 | acquisition from band 0 8.1% off at N = 16 | 2.29 us from the loop closing (slowest of 8 start phases) |
-| model_cases | 8, all but coarse_start passed |
-| model_assertion_failures | 1 |
+| model_cases | 8, all passed |
+| model_assertion_failures | 0 |
 
-The tuning path's pole at 28 MHz raises the bandwidth by 8 to 9% and the peaking by 0.09 dB
+The tuning path's pole at 28 MHz raises the bandwidth by 8 to 9% and the peaking by about 0.09 dB
 against the same loop without it. The python-control loop of the same parameters, with the pole, gives
 within 1% of the model's bandwidth at every N, with peaking within 0.01 dB and 61 to 62 degrees of phase
-margin. `coarse_start` fails because the coarse current is still 1.14% short of its final value when the
-first trim search starts on edge 64. With the bias starting 300 ns after the release and a bypassed time
-constant of 40 ns, the bypass must last to about edge 52 to leave less than 0.5% (a copy of the logic with
-56 edges left 0.16% at the slow corner's fit). The model runs took 66 CPU s on a shared machine, and the
-build of the model takes about 38 CPU s.
+margin. In `coarse_start` the coarse current is within 0.01% of its final value when the first trim
+search starts on edge 104, and both starts pick trim 8. The model runs took 62 CPU s while a CI run
+shared the machine, and the build of the model takes about 38 CPU s.
 
 ## Using pll_analog in another testbench
 
