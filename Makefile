@@ -17,7 +17,7 @@ loop: logic
 
 # whole transistor loop through lock and the gate opening, outside CI (hours of CPU time a corner)
 loop-full: logic
-	$(PYTHON) bench/loop.py full --corner $(CORNER)
+	$(PYTHON) bench/loop.py full --corner $(CORNER) $(if $(STEP),--step $(STEP))
 
 vco pump preset pfd powerup: logic
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)

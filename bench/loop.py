@@ -5,6 +5,8 @@ Run by the sign-off tool as the command bench `loop`, or by hand as
     python3 bench/loop.py loop|full [--corner tt|slow|fast] [--plot PNG]
 which builds the corner's header and the cell netlist from analog/ under build/.
 """
+import fcntl
+import hashlib
 import importlib.util
 import json
 import os
@@ -26,6 +28,7 @@ LEAF_CELLS = ["bias", "refbuf", "vi", "bandbank", "ring", "div2", "div23", "lvls
               "pfd", "pump", "filter", "tcc", "vmidbuf", "outbuf", "retime"]
 UPPER_FILES = ["analog/divchain.sp", "analog/pll.sp"]
 LOGIC_FOLDER = ROOT / "build" / "logic"
+SEED_STORE = ROOT / "build" / "loop_seed"
 
 REF_PERIOD = 10e-9
 N_DIVIDE = 30
@@ -113,7 +116,9 @@ HEADER = """\
 
 # whole transistor loop outside CI
 FULL_STOP = 4.0e-6
-FULL_MAX_STEP = 10e-12      # the ten-cycle runs' step; 5 ps would take some 4 CPU hours
+# a 10 ps step stopped ngspice twice at 2.291 us, about when the lock flag was due with the logic's earlier
+# counts, and 5 ps throughout would take some 4 CPU hours; a run that stops is made again at the next step
+FULL_STEPS = (10e-12, 8e-12)
 FULL_SAVES = ["v(xpll.ref)", "v(xpll.div)", "v(xpll.vctrl)", "v(xpll.cz)", "v(xpll.osc_p)", "v(xpll.osc_n)",
               "v(clk_out_p)", "v(clk_out_n)", "v(pump_en)", "v(preset)", "v(lock)", "v(out_en)", "v(cal_failed)",
               "v(trim0)", "v(trim1)", "v(trim2)", "v(trim3)", "i(vvdd)", "i(vvcc)"]
@@ -564,6 +569,39 @@ def hold_file(folder, data, blocks, released=()):
     return len(lines)
 
 
+def seed_key(inputs):
+    """A digest of named inputs, each as bytes."""
+    digest = hashlib.sha256()
+    for name, content in inputs:
+        digest.update(name.encode() + b"\0" + len(content).to_bytes(8, "little") + content)
+    return digest.hexdigest()[:24]
+
+
+def shared_run(key, folder, run):
+    """run() fills folder and returns its CPU time. Benches that ask with the same key run it once: the first
+    keeps a copy of the folder under SEED_STORE and the others wait for it and take that copy. Returns the CPU
+    time (none for a copy) and whether the folder was a copy."""
+    SEED_STORE.mkdir(parents=True, exist_ok=True)
+    kept = SEED_STORE / key
+    with open(SEED_STORE / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        done = kept / "done.json"
+        if done.is_file():
+            shutil.rmtree(folder)
+            shutil.copytree(kept, folder)
+            return 0.0, True
+        cpu = run()
+        partial = SEED_STORE / f"{key}.partial"
+        if partial.exists():
+            shutil.rmtree(partial)
+        shutil.copytree(folder, partial)
+        (partial / "done.json").write_text(json.dumps({"cpu_s": cpu}))
+        if kept.exists():
+            shutil.rmtree(kept)
+        partial.rename(kept)
+        return cpu, False
+
+
 def seed_run(folder):
     """Supplies ramped from zero with self-heating on, filter preset, gate closed and pump off, at the typical
     corner, until the ring runs.
@@ -598,8 +636,22 @@ def seed_run(folder):
         return simulate(seed_folder, "loop_ten.sp", {**params, "max_step": f"{step:.3e}"}, ["all"], "ten.raw",
                         SEED_RUN, [SEED_SHUNT], step_stop_ok=True)
 
-    (_, data, cpu), lost = at_steps(list(SEED_STEPS), attempt, "seed run")
-    cpu += lost
+    def run():
+        (_, _, cpu), lost = at_steps(list(SEED_STEPS), attempt, "seed run")
+        return cpu + lost
+
+    inputs = [(name, (seed_folder / name).read_bytes()) for name in ("header.spice", "cells.spice", ".spiceinit")]
+    inputs += [(name, text.encode()) for name, text in texts[1:]]
+    inputs += [("params", json.dumps(params, sort_keys=True).encode()),
+               ("steps", repr((SEED_STEPS, SEED_SHUNT, SEED_RUN)).encode())]
+    inputs += [(path.name, path.read_bytes()) for path in sorted(LOGIC_FOLDER.glob("*.so"))]
+    cpu, shared = shared_run(seed_key(inputs), seed_folder, run)
+    if shared:
+        print("note: the seed run is the same deck at every corner, so this bench took it from the bench that "
+              "ran it first (build/loop_seed) and counts none of its CPU time")
+    data = raw.read_raw(seed_folder / "ten.raw")
+    if data["time"][-1] < SEED_RUN * 0.999:
+        fail(f"the seed run in {seed_folder} stopped at {data['time'][-1]:.4g} s, short of {SEED_RUN:.4g} s")
     data = with_v(data)
 
     def last(node):
@@ -820,7 +872,7 @@ def run_loop(plot_path, corner):
     print(f"locked = {int(bool(verdict['locked']) and ten_ok)}")
 
 
-def run_full(corner):
+def run_full(corner, first_step=None):
     """Whole transistor loop from reset, isothermal after a seed run, through lock and the gate opening."""
     if not (LOGIC_FOLDER / "pll_logic_cosim.so").exists():
         fail(f"the logic is not built: {LOGIC_FOLDER / 'pll_logic_cosim.so'} is missing (run make logic)")
@@ -831,11 +883,19 @@ def run_full(corner):
     load_heating, cpu_seed, _ = seed_run(folder)
     print(f"seed_cpu_s = {cpu_seed:.0f}")
     params = {"phase_step": f"{PHASE_STEP:.4e}", "t_switch": f"{(STEP_EDGE - 0.2) * REF_PERIOD:.6e}",
-              "stop": f"{FULL_STOP:.6e}", "max_step": f"{FULL_MAX_STEP:.3e}", "load_selft": 0,
+              "stop": f"{FULL_STOP:.6e}", "load_selft": 0,
               "load_dtemp_p": f"{load_heating[0]:.2f}", "load_dtemp_n": f"{load_heating[1]:.2f}",
               **code_bits("band", band)}
-    _, data, cpu = simulate(folder, "loop_full.sp", params, FULL_SAVES, "full.raw", FULL_STOP, ISOTHERMAL_SHUNTS)
-    print(f"full_cpu_s = {cpu:.0f}")
+
+    def attempt(step):
+        return simulate(folder, "loop_full.sp", {**params, "max_step": f"{step:.3e}"}, FULL_SAVES, "full.raw",
+                        FULL_STOP, ISOTHERMAL_SHUNTS, step_stop_ok=True)
+
+    steps = [step for step in FULL_STEPS if first_step is None or step <= first_step * 1.0001]
+    if first_step is not None and (not steps or abs(steps[0] - first_step) > first_step * 1e-4):
+        steps.insert(0, first_step)
+    (_, data, cpu), lost = at_steps(steps, attempt, "whole run")
+    print(f"full_cpu_s = {cpu + lost:.0f}")
 
     level = volts["vdd"] / 2
     t = data["time"]
@@ -865,7 +925,7 @@ def run_full(corner):
 
 def main():
     if len(sys.argv) < 2:
-        fail("usage: loop.py loop|model|full [--plot PNG] [--corner tt|slow|fast]")
+        fail("usage: loop.py loop|model|full [--plot PNG] [--corner tt|slow|fast] [--step SECONDS]")
     what = sys.argv[1]
     plot_path = None
     if "--plot" in sys.argv:
@@ -875,8 +935,16 @@ def main():
         fail(f"unknown corner {corner}")
     if what == "model":
         fail("not built yet: the real-number model and its block fits come with the band search")
+    first_step = None
+    if "--step" in sys.argv:
+        try:
+            first_step = float(sys.argv[sys.argv.index("--step") + 1])
+        except (IndexError, ValueError):
+            fail("--step takes the whole run's first step in seconds, for example 8e-12")
+        if not 1e-12 <= first_step <= 20e-12:
+            fail(f"--step {first_step:g} s is outside 1 to 20 ps")
     if what == "full":
-        run_full(corner)
+        run_full(corner, first_step)
     elif what == "loop":
         run_loop(plot_path, corner)
     else:

@@ -80,17 +80,17 @@ option sparse
 option itl1=1000
 set filetype=ascii
 
-noise v(out_osc) vctrl dec 10 1e4 1e9 1
+noise v(out_osc) vctrl dec 5 1e4 1e8 1
 setplot previous
 write cycle_out.raw
 
 alter rtail = 1e-3
-noise v(out_tail) vctrl dec 10 1e4 1e9 1
+noise v(out_tail) vctrl dec 5 1e4 1e8 1
 setplot previous
 write cycle_tail.raw
 
 * gain from vctrl to the held tail current at the noise points
-ac dec 10 1e4 1e9
+ac dec 5 1e4 1e8
 wrdata cycle_gain.txt i(vh_tail)
 .endc
 .end
