@@ -285,10 +285,14 @@ def block_fits(folder, corner):
     if os.environ.get("SIGNOFF_NETLIST"):
         cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     try:
-        params = characterisation.characterise(folder / "fits", header, cells, corner)
+        params, copied = characterisation.characterise_once(folder / "fits", header, cells, corner)
     except characterisation.CharacterisationError as error:
         fail(f"the block fits failed: {error}")
     (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
+    if copied:
+        print("note: the model bench at this corner characterised the same cells first, so its parameters were "
+              "taken (build/char_store) and their CPU time is not this bench's")
+        params = {**params, "cpu_s": {}}
     return params
 
 

@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
 """Command of bench model; by hand, `python3 bench/model.py` runs it at the typical corner."""
+import fcntl
+import hashlib
 import importlib.util
 import json
 import os
@@ -19,6 +21,7 @@ if str(ROOT) not in sys.path:
 from measure import edges, raw  # noqa: E402
 
 DECK_FOLDER = ROOT / "bench" / "char"
+CHAR_STORE = ROOT / "build" / "char_store"
 UPPER_FILES = ["analog/divchain.sp"]
 LEAF_CELLS = ["bias", "refbuf", "vi", "bandbank", "ring", "div2", "div23", "lvlshift", "pfd", "pump", "filter",
               "tcc", "vmidbuf"]
@@ -1047,6 +1050,43 @@ def oscillator_check(folder, header, cells, params, locks):
     return rows
 
 
+def characterise_once(folder, header, cells, corner, vdd=None):
+    """characterise() for the model and loop benches of one run, which ask with the same header and cells at
+    a corner: the first runs the decks and keeps its char folder and parameters under CHAR_STORE, and the
+    others wait for it and take a copy. Returns the parameters, as read back from JSON, and whether they are
+    a copy."""
+    sources = [ROOT / "bench" / "model.py", *(ROOT / name for name in UPPER_FILES)]
+    sources += sorted(path for path in DECK_FOLDER.iterdir() if path.is_file())
+    sources += sorted((ROOT / "measure").glob("*.py"))
+    digest = hashlib.sha256()
+    for name, text in [("header", header), ("cells", cells), ("corner", corner), ("vdd", repr(vdd)),
+                       *((str(path.relative_to(ROOT)), path.read_text()) for path in sources)]:
+        content = text.encode()
+        digest.update(name.encode() + b"\0" + len(content).to_bytes(8, "little") + content)
+    key = digest.hexdigest()[:24]
+    CHAR_STORE.mkdir(parents=True, exist_ok=True)
+    kept = CHAR_STORE / key
+    folder = pathlib.Path(folder)
+    with open(CHAR_STORE / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (kept / "params.json").is_file():
+            if (folder / "char").exists():
+                shutil.rmtree(folder / "char")
+            shutil.copytree(kept / "char", folder / "char")
+            return json.loads((kept / "params.json").read_text()), True
+        params = characterise(folder, header, cells, corner, vdd)
+        text = json.dumps(params, indent=1) + "\n"
+        partial = CHAR_STORE / f"{key}.partial"
+        if partial.exists():
+            shutil.rmtree(partial)
+        shutil.copytree(folder / "char", partial / "char")
+        (partial / "params.json").write_text(text)
+        if kept.exists():
+            shutil.rmtree(kept)
+        partial.rename(kept)
+        return json.loads(text), False
+
+
 def noise_budget(folder, header, cells, params):
     noise = load_script("bench_noise", ROOT / "bench" / "noise.py")
     try:
@@ -1060,11 +1100,17 @@ def main():
     folder, header, cells, corner = setup_folder()
     start = time.time()
     try:
-        params = characterise(folder, header, cells, corner)
+        params, copied = characterise_once(folder, header, cells, corner)
         (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
-        print(f"char_cpu_s = {sum(params['cpu_s'].values()):.1f}")
-        print(f"note: characterisation took {time.time() - start:.0f} s of wall time, ngspice "
-              + ", ".join(f"{name} {seconds:.0f}" for name, seconds in params["cpu_s"].items()) + " CPU s")
+        if copied:
+            print("char_cpu_s = 0.0")
+            print("note: the loop bench at this corner characterised the same cells first, so its parameters "
+                  "and char folder were taken (build/char_store); its ngspice took "
+                  + ", ".join(f"{name} {seconds:.0f}" for name, seconds in params["cpu_s"].items()) + " CPU s")
+        else:
+            print(f"char_cpu_s = {sum(params['cpu_s'].values()):.1f}")
+            print(f"note: characterisation took {time.time() - start:.0f} s of wall time, ngspice "
+                  + ", ".join(f"{name} {seconds:.0f}" for name, seconds in params["cpu_s"].items()) + " CPU s")
         retried = {name: value for name, value in params["shunt_ohm"].items() if value != float(SHUNTS[0])}
         if retried:
             print("note: operating point found only with another node shunt in "

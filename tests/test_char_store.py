@@ -1,0 +1,59 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+SPEC = importlib.util.spec_from_file_location("bench_model_store", Path(__file__).parent.parent / "bench" / "model.py")
+model = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(model)
+
+
+@pytest.fixture
+def runs(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "CHAR_STORE", tmp_path / "store")
+    calls = []
+
+    def characterise(folder, header, cells, corner, vdd=None):
+        calls.append((str(folder), corner))
+        (Path(folder) / "char").mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "char" / "vco.log").write_text(f"{corner} {header}")
+        return {"corner": corner, "vmid_v": 0.6, "codes": (7, 13), "cpu_s": {"vco": 61.0}}
+
+    monkeypatch.setattr(model, "characterise", characterise)
+    return tmp_path, calls
+
+
+def test_second_bench_takes_a_copy(runs):
+    root, calls = runs
+    first, copied = model.characterise_once(root / "model", "header slow", "cells", "slow")
+    second, copied_again = model.characterise_once(root / "loop" / "fits", "header slow", "cells", "slow")
+    assert (copied, copied_again) == (False, True)
+    assert len(calls) == 1
+    assert first == second
+    # both read back from json, so a tuple is a list for either bench
+    assert first["codes"] == [7, 13]
+    assert (root / "loop" / "fits" / "char" / "vco.log").read_text() == "slow header slow"
+
+
+@pytest.mark.parametrize("change", [("header fast", "cells", "slow"), ("header slow", "cells 2", "slow"),
+                                    ("header slow", "cells", "fast")])
+def test_other_inputs_characterise_again(runs, change):
+    root, calls = runs
+    model.characterise_once(root / "a", "header slow", "cells", "slow")
+    model.characterise_once(root / "b", *change)
+    assert len(calls) == 2
+
+
+def test_failed_characterisation_keeps_nothing(runs, monkeypatch):
+    root, calls = runs
+    working = model.characterise
+
+    def broken(*args, **kwargs):
+        raise model.CharacterisationError("no operating point")
+
+    monkeypatch.setattr(model, "characterise", broken)
+    with pytest.raises(model.CharacterisationError):
+        model.characterise_once(root / "a", "header", "cells", "tt")
+    monkeypatch.setattr(model, "characterise", working)
+    _, copied = model.characterise_once(root / "b", "header", "cells", "tt")
+    assert not copied and len(calls) == 1
