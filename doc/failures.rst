@@ -616,6 +616,13 @@ Pole fit moved by its own reference point
   Dividing the AC response by its first point also removed that point's lag and moved the fitted pole by
   2%. Only the sign is taken out now.
 
+Divider characterisation without an operating point at fast
+  With the bias start-up of this stop the divider deck found no operating point at fast with any node
+  shunt, and the first cut passed at only one of four shunts there. The div2 master latch holds at
+  t = 0, and a supply sweep stopped at its balance point (both outputs at 2.449 V at fast), so round-off
+  decided which start-up passed. The deck now sets the latch's state with ``.ic`` while the operating
+  point is found, which converges at every shunt and gives the same delay (477 ps at fast).
+
 Step time constant stretched by the ring's dead time
   The ring's frequency starts to move about 5 ns after a Vctrl step and rises in an S shape, so a
   first-order fit from a fixed start read 33 ns. The time constant is the area above the settled
@@ -625,6 +632,17 @@ Oscillator check over the CI budget
   Two ring transients of 200 ns at a 4 ps step cost 275 to 297 CPU s a corner, and the peaking fault
   runs the model bench again at every corner, so the whole CI run at 7562bf7 took 189 CPU minutes
   against 180. The check now runs 160 ns (60 ns before the step, 100 ns after it) at a 10 ps step.
+
+Whole CI run still over its CPU budget
+  The CI run at 6cadf98 took 192.6 CPU minutes. Its largest parts were the loop bench (about 1500 to
+  1800 CPU s a corner), the model bench run twice at every corner (once more for the peaking fault), the
+  pump bench's mismatch samples (454 CPU s at tt) and the oscillator bench run twice (153 CPU s at tt).
+  Two of those runs were made more than once with the same inputs: the loop bench's seed run is the same
+  deck at every corner (306 CPU s each), and the loop bench characterised the same cells as the model
+  bench at its corner (220 to 274 CPU s). Each is now run by the first bench that needs it and copied by
+  the others through build/loop_seed and build/char_store, keyed by a digest of every input. The noise
+  budget's tuning-path grid went from 10 to 5 points a decade and stops at 100 MHz, which moved no source
+  by more than 0.03 ps at slow (248 against 310 CPU s of ngspice).
 
 Jitter four times the row at slow
   The noise budget estimates about 29 ps at slow against 7 ps. The replica swing loop of the ring
@@ -670,6 +688,38 @@ Row 5, integrated jitter at slow: three designs
   replica PMOS. Lowering them needs a quieter bias for the V-to-I and a swing loop that is quiet and
   still settles within a search step, with fewer fixed bank units to hold the range. The row stays
   unmet.
+
+Row 5 on the quiet tuning path: attempts of this design
+  Row 5's attempts are counted afresh from the quiet tuning path. Neither attempt below was kept, so the
+  tree still holds the first cut's V-to-I, band bank and ring (35.24 ps in the CI run at 6cadf98).
+
+  1. The quiet tuning path of the previous stop on the first-cut ring, with the bank's replica legs at a
+     quarter of the stage legs and the fine gain resistor at 11.5 kOhm (branch tuning2, 8fc2aed): 14.57 ps
+     at slow from the model bench (ring core 9.40, swing loop 8.94, fine path 4.33, coarse path 4.81, pump
+     and compensator 1.34, reference and divider 0.04 ps). Bandwidth 3.30 to 3.58 MHz, peaking 0.956 dB and
+     settle_us 4.105 at slow held, and 4.84 to 5.09 MHz, 0.994 dB and 2.975 us at fast. Not kept, for four
+     reasons. The operating point failed at 125 C at tt with every node shunt (and at points at slow and
+     fast), so the oscillator bench's rows went unmeasured at every corner and the model bench failed at
+     tt; with the ring's self-heating off every point converged. The drift at fixed codes over -40 to
+     125 C was 9.6 and 10.2% at slow (band 0 and 15) and 20.0% at band 0 at fast, against 3.2 and 4.1% for
+     the first cut at fast, and the model lost lock heating N = 30 from -40 to 125 C at slow. The tuning
+     pole at band 15 at slow was 26.3 MHz against 28 (tune bench). The V-to-I's local slope fell to 0.69 of
+     its middle value at 0.35 V at slow. The first cut's replica, with 5 um fingers against the units'
+     10 um, carries 0.197 to 0.215 of a stage tail, not a quarter, and an exact quarter raised the drift,
+     so the drift is the ring's with an accurate replica, as in the next attempt.
+  2. The same tuning path with the half-stage swing loop of the previous stop and a swing set point of
+     0.41 of a Vbe below vcc (branch swing2, 4854558): 9.11 ps at slow from the noise budget on the plan's
+     nominal loop, not the model's fit (ring core 4.58, swing loop 5.52, fine path 3.88, coarse path 3.89,
+     pump and compensator 1.17, reference and divider 0.04 ps). The swing loop's share is led by the
+     replica's load PMOS (4.34 ps). Runs of the ring alone with ideal tails and an ideal 320 mV set point
+     showed the ring itself slowing by 6.1% from -40 to 27 C at fast, because its nodes never settle at
+     band 15 (185 to 190 mV on a node against the replica's 313 mV) while transit time, follower delay and
+     kT/q grow with temperature. A set point that falls with temperature cancels that at band 15 (4.7%
+     at tt and 5.2% at slow over -40 to 125 C), and band steps settled in 23.2, 12.4 and 10.1 ns at slow,
+     tt and fast against 40 ns. Not kept: band 0, whose nodes do settle, now rises 13.5 to 18.6% with
+     temperature and runs near 1.0 GHz at 0.35 V at tt, below the oscillator bench's window, and the
+     operating point failed at 27 and 125 C at fast, so the fast oscillator rows were not measured. The
+     ring drew 1.37 mA more than the first cut at tt.
 
 Loop bench
 ----------
