@@ -48,7 +48,7 @@ let power = -1e3*(i(vdd)*v(vdd) + i(vcc)*v(vcc))
 let pump = 1e6*i(vpump)
 let vce = vecmax(v(xbias.node_a))
 let vce = vecmax(vce + (v(xbias.node_c) - vce)*(v(xbias.node_c) gt vce))
-let vce = vecmax(vce + (v(xbias.kick) - vce)*(v(xbias.kick) gt vce))
+let vce = vecmax(vce + (v(xbias.sense) - vce)*(v(xbias.sense) gt vce))
 set iref = "$&iref"
 set vmid = "$&v(vmid)"
 set vce_max = "$&vce"
@@ -102,13 +102,19 @@ let ifinal = 1e6*ifinal
 echo final_iref_ua = $&ifinal
 let vce = vecmax(v(xbias.node_a))
 let vce = vecmax(vce + (vecmax(v(xbias.node_c)) - vce)*(vecmax(v(xbias.node_c)) gt vce))
-let vce = vecmax(vce + (vecmax(v(xbias.kick)) - vce)*(vecmax(v(xbias.kick)) gt vce))
+let vce = vecmax(vce + (vecmax(v(xbias.sense)) - vce)*(vecmax(v(xbias.sense)) gt vce))
 let vce = vecmax(vce + ($vce_max - vce)*($vce_max gt vce))
 set vce_max = "$&vce"
 
-* temperature spread of i_ref r and vmid
+* temperature spread of i_ref r and vmid, and a start-up from zero at each temperature
 set irr = ( )
 set vms = ( )
+setplot const
+let sense_vce_min = 9
+let sense_vbc_max = -9
+let kick_max = 0
+let start_worst = 0
+let iref_dev_max = 0
 foreach t -40 27 125
   option temp=$t
   op
@@ -116,12 +122,47 @@ foreach t -40 27 125
   let ia = 1e6*i(vvi)
   let vce = vecmax(v(xbias.node_a))
   let vce = vecmax(vce + (v(xbias.node_c) - vce)*(v(xbias.node_c) gt vce))
-  let vce = vecmax(vce + (v(xbias.kick) - vce)*(v(xbias.kick) gt vce))
+  let vce = vecmax(vce + (v(xbias.sense) - vce)*(v(xbias.sense) gt vce))
   let vce = vecmax(vce + ($vce_max - vce)*($vce_max gt vce))
   set vce_max = "$&vce"
-  echo temp $t iref_ua $&ia iref_r_v $&irr vmid_v $&v(vmid)
+  let s_vce = v(xbias.sense)
+  let s_vbc = v(xbias.node_a) - v(xbias.sense)
+  let s_kick = v(xbias.kick)
+  echo temp $t iref_ua $&ia iref_r_v $&irr vmid_v $&v(vmid) sense_vce_v $&s_vce sense_vbc_v $&s_vbc kick_v $&s_kick done_v $&v(xbias.done)
   set irr = ( $irr $&irr )
   set vms = ( $vms $&v(vmid) )
+  set s_vce = "$&s_vce"
+  set s_vbc = "$&s_vbc"
+  set s_kick = "$&s_kick"
+  set ia = "$&ia"
+
+  tran 0.5n 2u 0 1n
+  let ipin = i(vvi)
+  let last = length(ipin) - 1
+  let ifinal = ipin[last]
+  let lo = 0.98*ifinal
+  let hi = 1.02*ifinal
+  let t_lo = -1
+  let t_hi = 0
+  meas tran t_lo when ipin=lo cross=last
+  meas tran t_hi when ipin=hi cross=last
+  let t_up = 1e9*(t_lo + (t_hi - t_lo)*(t_hi gt t_lo))
+  if t_lo < 0
+    let t_up = 1e9
+  end
+  let ifinal = 1e6*ifinal
+  let dev = 100*abs(ifinal/$ia - 1)
+  let kick_end = v(xbias.kick)[last]
+  echo temp $t startup_ns $&t_up final_iref_ua $&ifinal iref_vs_op_pct $&dev kick_end_v $&kick_end
+  set t_up = "$&t_up"
+  set dev = "$&dev"
+  set kick_end = "$&kick_end"
+  setplot const
+  let sense_vce_min = min(sense_vce_min, $s_vce)
+  let sense_vbc_max = max(sense_vbc_max, $s_vbc)
+  let kick_max = max(kick_max, max($s_kick, $kick_end))
+  let start_worst = max(start_worst, $t_up)
+  let iref_dev_max = max(iref_dev_max, $dev)
 end
 let irr = vector(3)
 let vms = vector(3)
@@ -140,6 +181,11 @@ let vm_spread = 100*(vecmax(vms) - vecmin(vms))/mean(vms)
 echo iref_r_spread_pct = $&irr_spread
 echo vmid_spread_pct = $&vm_spread
 echo hbt_vce_max_v = $vce_max
+echo sense_vce_min_v = $&sense_vce_min
+echo sense_vbc_max_v = $&sense_vbc_max
+echo kick_max_v = $&kick_max
+echo startup_worst_ns = $&start_worst
+echo startup_iref_vs_op_max_pct = $&iref_dev_max
 rusage time
 .endc
 .end
