@@ -34,7 +34,7 @@ xmo4 i_div23a gate_p vcc vcc sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.
 xmo5 i_div23b gate_p vcc vcc sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; as xmo1
 xmo6 i_div23c gate_p vcc vcc sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; as xmo1
 xmo7 i_lvl gate_p vcc vcc sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; as xmo1
-xmo8 i_pump gate_p vcc vcc sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; as xmo1
+xmo8 i_pump gate_p vcc vcc sg13_hv_pmos w=11u l=2u ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u ; 1.1 units, sets icp at 1.1 times the first cut
 xmo9 i_tcc gate_p vcc vcc sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; as xmo1
 xmo10 i_outbuf gate_p vcc vcc sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; as xmo1
 xmo11 i_retime gate_p vcc vcc sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; as xmo1

@@ -2,9 +2,9 @@
 
 * bias sink
 xmb0 i_b i_b vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ unit 2u/2u at 10 uA, long for matching
-xmb1 nb1 i_b vss vss sg13_lv_nmos w=4.1u l=2u ng=2 as=1.39p ad=0.779p ps=9.56u pd=4.86u $ 2.5% wide, trims the low drain voltage under xms1
+xmb1 nb1 i_b vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ same as xmb0
 xmb2 pbb i_b vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 20 uA for the buffer bias
-xms1 pb vdd nb1 vss sg13_hv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ hv cascode, keeps pb off the lv drain
+xms1 pb vdd nb1 vss sg13_hv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ hv cascode, keeps pb off the lv drain; wide so xmb1 stays saturated at slow
 
 * mirrors stay biased while pump_en is low
 xmp0 pb pb vcc vcc sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u $ unit 10u/2u at 10 uA
