@@ -1,24 +1,24 @@
 .subckt pump up upb dn dnb pump_en vctrl i_b vdd vcc vss
 
 * bias sink
-xmb0 i_b i_b vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ unit 2u/2u at 10 uA, long for matching
+xmb0 i_b i_b vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ unit 2u/2u at 11 uA, long for matching
 xmb1 nb1 i_b vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ same as xmb0
-xmb2 pbb i_b vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 20 uA for the buffer bias
+xmb2 pbb i_b vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 22 uA for the buffer bias
 xms1 pb vdd nb1 vss sg13_hv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ hv cascode, keeps pb off the lv drain; wide so xmb1 stays saturated at slow
 
 * mirrors stay biased while pump_en is low
-xmp0 pb pb vcc vcc sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u $ unit 10u/2u at 10 uA
-xmp1 nd pb vcc vcc sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u $ 20 uA into the dn diode
-xmn3 nd3 nd vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u $ 2 units of 4u/2u, 20 uA
+xmp0 pb pb vcc vcc sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u $ unit 10u/2u at 11 uA
+xmp1 nd pb vcc vcc sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u $ 22 uA into the dn diode
+xmn3 nd3 nd vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u $ 2 units of 4u/2u, 22 uA
 xmn3c nd ncb nd3 vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u $ keeps xmn3 at the drain voltage of xmnd
 
 * dn cascode bias, a quarter-width diode so the source keeps about 0.15 v across it
-xmp3 ncb pb vcc vcc sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u $ 10 uA
+xmp3 ncb pb vcc vcc sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u $ 11 uA
 xmn5 ncb ncb vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ w/l a quarter of the unit
 
 * up and dn sources, 12.5 units each
-xmpu nup pb vcc vcc sg13_hv_pmos w=250u l=2u ng=25 as=49p ad=49p ps=270u pd=270u $ 25 units, 250 uA
-xmnd nds nd vss vss sg13_lv_nmos w=100u l=2u ng=25 as=19.6p ad=19.6p ps=114u pd=114u $ 25 units, 250 uA
+xmpu nup pb vcc vcc sg13_hv_pmos w=250u l=2u ng=25 as=49p ad=49p ps=270u pd=270u $ 25 units, 275 uA
+xmnd nds nd vss vss sg13_lv_nmos w=100u l=2u ng=25 as=19.6p ad=19.6p ps=114u pd=114u $ 25 units, 275 uA
 xmnc ndn ncb nds vss sg13_lv_nmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124u pd=104u $ wide, so vctrl = 0.35 v still leaves it saturated
 cnup nup vss 20f $ wire load
 cndn ndn vss 20f $ wire load
@@ -58,10 +58,10 @@ xmsdo vctrl don ndn vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.1u
 xmsdd dummy ddm ndn vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u $ same as xmsdo
 
 * replica buffer bias
-xmp2 pbb pbb vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u $ 20 uA
+xmp2 pbb pbb vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u $ 22 uA
 
 * replica buffer, unity gain, holds dummy at vctrl
-xmbt tail pbb vcc vcc sg13_hv_pmos w=80u l=1u ng=8 as=17p ad=15.2p ps=103.5u pd=83.2u $ 80 uA tail, returns the dummy node within about two reference cycles of a lone pulse
+xmbt tail pbb vcc vcc sg13_hv_pmos w=80u l=1u ng=8 as=17p ad=15.2p ps=103.5u pd=83.2u $ 88 uA tail, returns the dummy node within about two reference cycles of a lone pulse
 xmba bx vctrl tail tail sg13_hv_pmos w=100u l=1u ng=10 as=22p ad=19p ps=124u pd=104u $ wide for gm and low vsg at vctrl = 0.85 v
 xmbb dummy dummy tail tail sg13_hv_pmos w=100u l=1u ng=10 as=22p ad=19p ps=124u pd=104u $ same as xmba
 xmbl1 bx bx vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.8u $ long for matching, wide so the dummy node can sit at 0.35 v
