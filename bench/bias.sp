@@ -113,6 +113,7 @@ setplot const
 let sense_vce_min = 9
 let sense_vbc_max = -9
 let kick_max = 0
+let kick_ids_max = 0
 let start_worst = 0
 let iref_dev_max = 0
 foreach t -40 27 125
@@ -128,12 +129,14 @@ foreach t -40 27 125
   let s_vce = v(xbias.sense)
   let s_vbc = v(xbias.node_a) - v(xbias.sense)
   let s_kick = v(xbias.kick)
-  echo temp $t iref_ua $&ia iref_r_v $&irr vmid_v $&v(vmid) sense_vce_v $&s_vce sense_vbc_v $&s_vbc kick_v $&s_kick done_v $&v(xbias.done)
+  let s_kids = 1e9*abs(@n.xbias.xmns.nsg13_hv_nmos[ids])
+  echo temp $t iref_ua $&ia iref_r_v $&irr vmid_v $&v(vmid) sense_vce_v $&s_vce sense_vbc_v $&s_vbc kick_v $&s_kick done_v $&v(xbias.done) kick_ids_na $&s_kids
   set irr = ( $irr $&irr )
   set vms = ( $vms $&v(vmid) )
   set s_vce = "$&s_vce"
   set s_vbc = "$&s_vbc"
   set s_kick = "$&s_kick"
+  set s_kids = "$&s_kids"
   set ia = "$&ia"
 
   tran 0.5n 2u 0 1n
@@ -161,6 +164,7 @@ foreach t -40 27 125
   let sense_vce_min = min(sense_vce_min, $s_vce)
   let sense_vbc_max = max(sense_vbc_max, $s_vbc)
   let kick_max = max(kick_max, max($s_kick, $kick_end))
+  let kick_ids_max = max(kick_ids_max, $s_kids)
   let start_worst = max(start_worst, $t_up)
   let iref_dev_max = max(iref_dev_max, $dev)
 end
@@ -184,6 +188,7 @@ echo hbt_vce_max_v = $vce_max
 echo sense_vce_min_v = $&sense_vce_min
 echo sense_vbc_max_v = $&sense_vbc_max
 echo kick_max_v = $&kick_max
+echo kick_ids_max_na = $&kick_ids_max
 echo startup_worst_ns = $&start_worst
 echo startup_iref_vs_op_max_pct = $&iref_dev_max
 rusage time
