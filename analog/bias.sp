@@ -16,13 +16,13 @@ xr2a node_a vss vss rppd w=1u l=194.2u ; 50 kohm, r2/r1 zeroes the tc of i_ref*r
 xr2b node_b vss vss rppd w=1u l=194.2u ; matches xr2a
 
 * start-up
-* xqs works into a pmos diode and the kick is released by a current comparison at kick, so that xqs
-* stays active at lock and the kick device ends with its gate at the nmos copy's few mv.
+* xqs works into a pmos diode so that it stays active at lock, and a copy of its current holds the
+* kick gate near ground against the weak pull-up.
 xqs sense node_a vss vss npn13G2 Nx=1 ; copies q1, about 6 ua at lock
 xmpd sense sense vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds vce near vdd less 0.5 v
 xmpm done sense vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; copy of xqs
 xmnd done done vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; diode of the copy
-xmnr kick done vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; wants 6 ua against the pull-up, so kick ends at 0 v
+xmnr kick done vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; wants 6 ua against the pull-up, so kick ends within 30 mv of ground
 xmpu kick vss vdd vdd sg13_lv_pmos w=0.15u l=6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 0.6 to 1.4 ua, release at a fifth of q1's current
 xmns gate_p kick vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 40 ua of kick, limits the overshoot
 
