@@ -34,8 +34,8 @@ xmpb ptb ptb vcc vcc sg13_hv_pmos w=40u l=4u ng=8 as=8.5p ad=7.6p ps=53.5u pd=43
 * because a third pole in the loop set most of the old 17 ns lag.
 xmta sa ptb vcc vcc sg13_hv_pmos w=115u l=4u ng=23 as=20.4p ad=22.8p ps=128.4u pd=129.6u $ 23 units, 57.5 uA
 xmtb sb ptb vcc vcc sg13_hv_pmos w=115u l=4u ng=23 as=20.4p ad=22.8p ps=128.4u pd=129.6u $ same as xmta
-xm1a da slow sa sa sg13_hv_pmos w=200u l=1u ng=10 as=40.8p ad=38p ps=244.2u pd=204u $ wide and short, weak inversion with little gate load on sa
-xm1b db fast sb sb sg13_hv_pmos w=200u l=1u ng=10 as=40.8p ad=38p ps=244.2u pd=204u $ same as xm1a
+xm1a da slow sa sa sg13_hv_pmos w=200u l=0.5u ng=10 as=40.8p ad=38p ps=244.2u pd=204u $ wide and short, weak inversion with little gate load on sa
+xm1b db fast sb sb sg13_hv_pmos w=200u l=0.5u ng=10 as=40.8p ad=38p ps=244.2u pd=204u $ same as xm1a
 xmka da n0 vss vss sg13_lv_nmos w=64u l=8u ng=16 as=12.2p ad=12.2p ps=78.3u pd=70.4u $ 16 units, 40 uA
 xmkb db n0 vss vss sg13_lv_nmos w=64u l=8u ng=16 as=12.2p ad=12.2p ps=78.3u pd=70.4u $ same as xmka
 xm2a sc da s2a vss sg13_hv_nmos w=20u l=0.5u ng=4 as=5.1p ad=3.8p ps=32.1u pd=21.6u $ short, its gate is the loop's dominant capacitance
@@ -54,11 +54,11 @@ xrs2a s2a vss vss rppd w=1u l=18u $ 4.7 kohm, gm rs near 1.2 at 15 uA
 xrs2b s2b vss vss rppd w=1u l=18u
 xrs3a s3a vss vss rppd w=1u l=18u
 xrs3b s3b vss vss rppd w=1u l=18u
-xcs2a s2a vss cap_cmim w=36.5u l=36.5u $ 2 pF
-xcs2b s2b vss cap_cmim w=36.5u l=36.5u
-xcs3a s3a vss cap_cmim w=36.5u l=36.5u
-xcs3b s3b vss cap_cmim w=36.5u l=36.5u
-xrgt sa sb vss rppd w=1u l=124u $ about 32 kohm beside xrg, gives back the 5% of g that the degeneration takes from the loop gain
+xcs2a s2a vss cap_cmim w=45u l=45u $ 3 pF, g stays flat to 30 MHz as without rs
+xcs2b s2b vss cap_cmim w=45u l=45u
+xcs3a s3a vss cap_cmim w=45u l=45u
+xcs3b s3b vss cap_cmim w=45u l=45u
+xrgt sa sb vss rppd w=1u l=97u $ about 25 kohm beside xrg, gives back the 7% of g that the degeneration takes from the loop gain
 
 * output, slow side sinks from cz, fast side sources through the pmos mirror
 xm3a cz da s3a vss sg13_hv_nmos w=18.8u l=0.5u ng=4 as=4.79p ad=3.57p ps=30.3u pd=20.4u $ copy of xm2a less 6%, cancels the offset from the low drain voltage of xm2a
