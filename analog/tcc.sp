@@ -49,16 +49,16 @@ cda da vss 10f $ wire load
 cdb db vss 10f $ wire load
 
 * source degeneration of the nmos mirrors
-* rs sets the dc match and cs removes it above a few mhz, so the local loops keep their speed
+* rs cuts the mirror mismatch about 2.2 times at dc, and cs bypasses it above a few mhz to keep the local loops fast
 xrs2a s2a vss vss rppd w=1u l=18u $ 4.7 kohm, gm rs near 1.2 at 15 uA
 xrs2b s2b vss vss rppd w=1u l=18u
 xrs3a s3a vss vss rppd w=1u l=18u
 xrs3b s3b vss vss rppd w=1u l=18u
-xcs2a s2a vss cap_cmim w=45u l=45u $ 3 pF, g stays flat to 30 MHz as without rs
+xcs2a s2a vss cap_cmim w=45u l=45u $ 3 pF keeps g flat to 30 mhz as without rs, 2 pF adds lag and 5 pF peaks
 xcs2b s2b vss cap_cmim w=45u l=45u
 xcs3a s3a vss cap_cmim w=45u l=45u
 xcs3b s3b vss cap_cmim w=45u l=45u
-xrgt sa sb vss rppd w=1u l=97u $ about 25 kohm beside xrg, gives back the 7% of g that the degeneration takes from the loop gain
+xrgt sa sb vss rppd w=1u l=97u $ about 25 kohm beside xrg, returns the 7% of g that the degenerated mirrors take from the loop gain
 
 * output, slow side sinks from cz, fast side sources through the pmos mirror
 xm3a cz da s3a vss sg13_hv_nmos w=18.8u l=0.5u ng=4 as=4.79p ad=3.57p ps=30.3u pd=20.4u $ copy of xm2a less 6%, cancels the offset from the low drain voltage of xm2a
