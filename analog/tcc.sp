@@ -58,7 +58,7 @@ xcs2a s2a vss cap_cmim w=45u l=45u $ 3 pF keeps g flat to 30 mhz as without rs, 
 xcs2b s2b vss cap_cmim w=45u l=45u
 xcs3a s3a vss cap_cmim w=45u l=45u
 xcs3b s3b vss cap_cmim w=45u l=45u
-xrgt sa sb vss rppd w=1u l=97u $ about 25 kohm beside xrg, returns the 7% of g that the degenerated mirrors take from the loop gain
+xrgt sa sb vss rppd w=1u l=86u $ about 22 kohm beside xrg, returns the 8% of g that the degenerated mirrors take from the loop gain
 
 * output, slow side sinks from cz, fast side sources through the pmos mirror
 xm3a cz da s3a vss sg13_hv_nmos w=18.8u l=0.5u ng=4 as=4.79p ad=3.57p ps=30.3u pd=20.4u $ copy of xm2a less 6%, cancels the offset from the low drain voltage of xm2a
