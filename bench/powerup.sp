@@ -210,7 +210,7 @@ let power_mw = power*1e3
 
 * largest vce of every npn13G2, the grounded emitters of the bias first,
 * then the others as collector and emitter pairs
-let hbt_vce_max_v = max(vecmax(v(xbias.node_a)), max(vecmax(v(xbias.node_c)), vecmax(v(xbias.kick))))
+let hbt_vce_max_v = max(vecmax(v(xbias.node_a)), max(vecmax(v(xbias.node_c)), vecmax(v(xbias.sense))))
 set worst = xbias
 let hbt_count = 3
 set hbt = ( xring.c1a tail1 xring.c1b tail1 xring.on1 xring.c1a xring.op1 xring.c1b vcc xring.fp1 vcc xring.fn1 )
