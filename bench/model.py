@@ -40,6 +40,9 @@ PARALLEL = 2
 # the kit's hbt self-heating network makes the operating point hang on the shunt conductance of every node,
 # so a deck whose operating point fails is run again with the next value
 SHUNTS = ["1e9", "1e10", "1e11", "1e8"]
+# a deck's lines that set a start state for its operating point, made live only after every shunt failed
+START_MARK = "*state "
+START_STATE = re.compile(r"^" + re.escape(START_MARK), re.M)
 OP_FAILED = re.compile(r"operating point could not be simulated|Transient op failed|DC solution failed", re.I)
 
 # long runs first, so the two ngspice processes finish together; the second phase runs at the trim the first picks
@@ -206,7 +209,9 @@ def run_decks(base, header, cells, jobs, extra=None, parallel=PARALLEL, job_extr
     while queue or running:
         while queue and len(running) < parallel:
             name, deck, where, attempt = queue.pop(0)
-            set_shunt(where, SHUNTS[attempt])
+            shunt, state = attempt_settings(attempt)
+            set_shunt(where, shunt)
+            set_start_state(where, state)
             log = open(where / "run.log", "w")
             process = subprocess.Popen(["ngspice", "-b", deck], cwd=where, stdout=log, stderr=subprocess.STDOUT,
                                        env=environment)
@@ -219,10 +224,11 @@ def run_decks(base, header, cells, jobs, extra=None, parallel=PARALLEL, job_extr
         process.returncode = os.waitstatus_to_exitcode(status)
         spent[name] = spent.get(name, 0.0) + usage.ru_utime + usage.ru_stime
         text = (where / "run.log").read_text(errors="replace")
-        if OP_FAILED.search(text) and attempt + 1 < len(SHUNTS):
+        if OP_FAILED.search(text) and attempt + 1 < attempt_count(DECK_FOLDER / deck):
             queue.insert(0, (name, deck, where, attempt + 1))
             continue
-        results[name] = {"folder": where, "log": text, "cpu_s": spent[name], "shunt": SHUNTS[attempt]}
+        shunt, state = attempt_settings(attempt)
+        results[name] = {"folder": where, "log": text, "cpu_s": spent[name], "shunt": shunt, "start_state": state}
         bad = re.search(r"^.*(\berror\b|simulation interrupted|timestep too small|fatal).*$", text, re.I | re.M)
         if process.returncode != 0 or bad:
             for other in running.values():
@@ -230,6 +236,27 @@ def run_decks(base, header, cells, jobs, extra=None, parallel=PARALLEL, job_extr
             reason = bad.group(0).strip() if bad else f"exit {process.returncode}"
             raise CharacterisationError(f"ngspice failed in {name}: {reason}; see {where / 'run.log'}")
     return results
+
+
+def attempt_settings(attempt):
+    """Node shunt and start state of a deck's attempt: every shunt in turn, then every shunt again with the
+    deck's start state set."""
+    return SHUNTS[attempt % len(SHUNTS)], attempt >= len(SHUNTS)
+
+
+def attempt_count(deck):
+    """Attempts a deck may take: a second round over the shunts if it has start-state lines."""
+    return len(SHUNTS) * (2 if START_STATE.search(pathlib.Path(deck).read_text()) else 1)
+
+
+def set_start_state(where, on):
+    """With on, a deck's lines that begin with START_MARK are made live; the attempts only ever turn them
+    on, after every shunt failed without them."""
+    if not on:
+        return
+    for path in where.iterdir():
+        if path.suffix in (".sp", ".inc"):
+            path.write_text(re.sub(r"^" + re.escape(START_MARK), "", path.read_text(), flags=re.M))
 
 
 def set_shunt(where, value):

@@ -31,9 +31,10 @@ xload2 load2 div vlogic 0 sg13g2_buf_1
 
 .option rshunt=1e9
 
-* the div2 master latch holds at t = 0, and its balance point defeated the operating point at fast, so its
-* state is set while the operating point is found
-.ic v(xdiv.xhalf.m_p)={vcc} v(xdiv.xhalf.m_n)={vcc-0.33}
+* the div2 master latch holds at t = 0, and its balance point can defeat the operating point at every
+* shunt, so a retry sets its state while the operating point is found; the retry's state stopped the bias
+* core's operating point at tt, so it is not the first try
+*state .ic v(xdiv.xhalf.m_p)={vcc} v(xdiv.xhalf.m_n)={vcc-0.33}
 
 .control
 set num_threads=1
