@@ -276,7 +276,7 @@ at slow, AC runs of the V-to-I and band bank at three corners and DC points of t
      - quality
      - A start-up that turns fully off once the core runs, with no device left in saturation.
      - bias bench start-up from zero at -40, 27 and 125 C at every corner; make loop-full at tt
-     - open: a start-up that keeps the sense npn active was designed and not kept, because the divider characterisation at fast then found no operating point (doc/failures.rst); make loop-full at tt ran once with it (README)
+     - done: the sense npn works into a PMOS diode and a copy of its current grounds the kick gate, so every start-up device is out of saturation at lock (Vce 0.48 to 0.72 V) and the kick device is off; bias bench at every corner and temperature; make loop-full at tt has not run with it yet (README)
    * - V6
      - A start sampled on the edge where the stopped-reference flag clears is lost.
      - serious
@@ -307,7 +307,7 @@ measured values and its noise breakdown, before the tuning path was designed.
      - Icp about 1.1 times the first cut's and the tuning pole at 6 or more times the bandwidth; row 4
        judged at each N's own band.
      - the model's bandwidth and peaking rows over every N at every corner with the pole
-     - open: Icp stays at the first cut's 25 units, because 27 units lost a slow mismatch sample's operating point and read 98.9 ps at fast (doc/failures.rst); row 4 holds with the measured pole (README)
+     - Icp done: 1.1 times the first cut's (270, 235 and 314 uA up at tt, slow and fast), with the compensator's offset lowered so that the pump bench's samples hold row 2; row 4 holds with the measured pole; the pole at 6 times the bandwidth is open (tuning_pole_ratio)
    * - V8
      - A start 2 us after the bias is up at slow picks trim 15 instead of 12 through the unsettled coarse
        filter, and band 0 moves above 1.6 GHz.

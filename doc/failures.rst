@@ -98,7 +98,16 @@ Start-up sense npn saturated
    operating point at any of its four node shunts (1e8 to 1e11 Ohm), nor with more source or gmin steps,
    while the first-cut start-up finds one by source stepping. A stronger pull-down on done (0.15u/2u
    against 0.15u/10u) restored the operating point but left done near 0.3 V and the kick on at -40 and
-   27 C, with I_ref up to 4% off. The first-cut start-up stands.
+   27 C, with I_ref up to 4% off. The first-cut start-up stood until the next design.
+
+   The start-up now in the block keeps the sense npn on a PMOS diode, mirrors its current into an NMOS
+   diode (done), and a copy of that grounds the kick gate against the weak pull-up. It starts from zero
+   in 259 to 299 ns at -40, 27 and 125 C at every corner and settles within 0.034% of the operating
+   point's I_ref, the sense npn stays active (Vce 0.48 to 0.72 V) and the kick device is off (Vgs 27 mV
+   or less) at lock (bias bench). Its extra devices redraw every later device's mismatch sample, so the
+   pump bench's worst sample at slow read 103.3 ps with the first-cut pump, which the compensator's
+   offset (see Pump) mends. The divider deck's lost operating point at fast was the deck's own (see
+   Divider characterisation without an operating point at fast).
 
 Oscillator (vi, bandbank, ring)
 -------------------------------
@@ -567,7 +576,27 @@ Wider fingers for 1.1 times Icp, then 27 units
   above its ratio with 3.1% mismatch, because the narrow-width effect differs between finger widths. With
   27 whole units (1.08 times the first cut, 268 and 271 uA at tt) the pump bench's mismatch samples read
   up to 98.9 ps at fast, and one sample at slow found no operating point, so the static phase error row
-  could not be judged there. The sources stay at 25 units, and Icp is not raised.
+  could not be judged there. The sources stayed at 25 units, and Icp was raised through the bias block.
+
+Pump input mirror in triode at slow
+  The pump's input mirror ran at 0.255 V of Vds at slow against the 0.30 V it needs, so its ratio was
+  0.94 at slow and 1.02 at fast, and a first raise to 1.1 units of the bias block's pump output gave only
+  1.083. A wider hv cascode over it (16u against 4u) holds it in saturation, gives 0.965 to 1.010, and
+  the 2.5% width trim went.
+
+Icp at 1.1 times and the compensator's offset
+  With the bias block's pump output at 1.1 units (Icp 270, 235 and 314 uA up at tt, slow and fast) the
+  pump bench's worst sample read 107.0, 93.7 and 118.2 ps at tt, slow and fast. Splitting the charge of
+  the worst samples showed the compensator's output imbalance through Rz as the cause (33.2 of 37.9 fC
+  at fast), with an offset near 2.4 mV sigma against the plan's 0.67 mV. Offset runs with one device
+  group's mismatch at a time put the short NMOS mirrors first (1.88 mV), then the input pair (1.39 mV).
+  The mirrors now have 4.7 kOhm source resistors bypassed by 3 pF, and a 22 kOhm trim beside xrg returns
+  the 8% of G that the degeneration took. Source resistors of 6.6 kOhm alone dropped G from 0.700 to
+  0.619 mS, 2 pF bypass capacitors left the lag at 3.38 ns at slow, 5 pF made G peak by 2.6% near 10 MHz,
+  and a 25 kOhm trim left G 1.1% low and peaking at 1.543 dB at slow. A pair of 1 um or 0.7 um length
+  halved its share but lengthened the lag at slow to 4.18 and 3.78 ns, so it stays at 0.5 um. The worst
+  samples now read 73.0, 67.4 and 86.0 ps at tt, slow and fast (pump bench) with the lag at 2.04, 2.85
+  and 1.58 ns.
 
 Model, characterisation and noise budget
 ----------------------------------------

@@ -17,52 +17,52 @@ its own characterisation decks in ``bench/char/`` and fits the model from them a
      - fast
      - bench (figure)
    * - pump current Icp, up / down (uA)
-     - 250
-     - 248.4 / 250.9
-     - 211.3 / 213.5
-     - 290.6 / 293.6
+     - 275
+     - 270.1 / 272.7
+     - 235.1 / 237.4
+     - 313.8 / 317.0
      - pump (icp_up_ua, icp_dn_ua)
    * - pump mismatch over 0.35 to 0.85 V
      - within 5%
-     - 1.14%
-     - 1.15%
-     - 1.24%
+     - 1.09%
+     - 1.09%
+     - 1.19%
      - pump
    * - first pulse after pump_en rises, up / dn, share of a settled pulse
      - 100%
-     - 100.2 / 99.7%
-     - 100.1 / 99.2%
+     - 99.9 / 99.8%
+     - 100.2 / 99.3%
      - 100.1 / 100.0%
      - pump
    * - dummy node after a lone 1 ns up / dn pulse (mV)
      - 
-     - 108 / 116
-     - 88 / 94
-     - 132 / 142
+     - 117 / 125
+     - 98 / 104
+     - 142 / 152
      - pump
    * - comparator transconductance G (mS)
      - 0.7
-     - 0.700
-     - 0.616
-     - 0.790
+     - 0.708
+     - 0.617
+     - 0.797
      - pump (comp_g_ms)
    * - compensator current at 100 mV input (uA)
      - 35 (clip)
-     - 41.7
-     - 36.7
-     - 47.9
+     - 41.5
+     - 36.5
+     - 47.4
      - pump
    * - comparator lag, time constant (ns)
      - 3 or less
-     - 1.89
-     - 2.70
-     - 1.46
+     - 2.04
+     - 2.85
+     - 1.58
      - pump (lag_ns)
    * - tau_f / tau_s (ns)
      - 10 or less / 500
-     - 3.5 / 501
-     - 4.3 / 618
-     - 2.8 / 403
+     - 3.7 / 501
+     - 4.4 / 617
+     - 3.1 / 402
      - pump
    * - tuning path pole, band 0 / band 15 (MHz)
      - 
@@ -120,8 +120,12 @@ output mirror and scales the I_b part and the Vctrl part of I_u alike, so Kvco/f
 Its current span is 3.38 to 1, in steps of 11% at the lowest codes down to 6.6% at the highest.
 
 The comparator's input devices carry 40 uA and its mirrors are short, which keeps the lag under 3 ns at
-every corner. The price is the input offset: ten mismatch samples give a sigma of about 2.4 mV against
-the plan's 0.67 mV, so the static phase error of the pump bench reaches 78 ps at tt (see the README).
+every corner. The short NMOS mirrors set most of the offset, so their sources sit on 4.7 kOhm, bypassed
+by 3 pF above the comparator's bandwidth, and a 22 kOhm trim beside the degeneration resistor returns
+the 8% of G that the degeneration takes from the followers' loop gain. The input pair at 0.5 um now
+sets most of what remains (about 1.4 of 1.95 mV sigma at fast), and a longer pair would lengthen the lag
+past 3 ns at slow. The ten mismatch samples of the pump bench read at worst 73.0, 67.4 and 86.0 ps at
+tt, slow and fast, with Icp at 1.1 times the first cut's.
 
 Tuning path pole
 ----------------
