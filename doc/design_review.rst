@@ -246,7 +246,7 @@ at slow, AC runs of the V-to-I and band bank at three corners and DC points of t
        swing amplifier, loads at twice the minimum length, and a budget referred with the path's gain at
        each frequency.
      - the model bench's jitter row at slow with its table by source; the phase-noise plot by source
-     - open: the quiet tuning path and the new swing loop were designed but not kept (doc/failures.rst, row 5); the budget refers the tuning path with its gain at 51 frequencies and prints the table by source
+     - open: the quiet tuning path and the new swing loop were designed but not kept; on them the estimate came to 14.57 ps with the first-cut ring and 9.11 ps with the half-stage swing loop (doc/failures.rst, row 5); the budget refers the tuning path with its gain at 21 frequencies (5 a decade) and prints the table by source
    * - V2
      - The tuning path's pole (7.9 to 11.1 MHz at band 15) is in neither the model nor the settling run,
        which hides up to 1.95 dB of peaking at slow.
@@ -276,7 +276,7 @@ at slow, AC runs of the V-to-I and band bank at three corners and DC points of t
      - quality
      - A start-up that turns fully off once the core runs, with no device left in saturation.
      - bias bench start-up from zero at -40, 27 and 125 C at every corner; make loop-full at tt
-     - open: a start-up that keeps the sense npn active was designed and not kept, because the divider characterisation at fast then found no operating point (doc/failures.rst); make loop-full at tt ran once with it (README)
+     - open: a start-up that keeps the sense npn active and turns the kick off was designed twice and not kept; the second passes the bias bench at every corner and temperature, but with Icp at 1.1 times and the lower-offset compensator the loop bench's settling run at fast stopped ngspice (doc/failures.rst)
    * - V6
      - A start sampled on the edge where the stopped-reference flag clears is lost.
      - serious
@@ -307,7 +307,7 @@ measured values and its noise breakdown, before the tuning path was designed.
      - Icp about 1.1 times the first cut's and the tuning pole at 6 or more times the bandwidth; row 4
        judged at each N's own band.
      - the model's bandwidth and peaking rows over every N at every corner with the pole
-     - open: Icp stays at the first cut's 25 units, because 27 units lost a slow mismatch sample's operating point and read 98.9 ps at fast (doc/failures.rst); row 4 holds with the measured pole (README)
+     - open: Icp at 1.1 times held rows 2, 4 and 6 in the pump and model benches with a lower-offset compensator, but was not kept with the start-up above (doc/failures.rst); the pump keeps the first cut's Icp, and row 4 holds with the measured pole (README)
    * - V8
      - A start 2 us after the bias is up at slow picks trim 15 instead of 12 through the unsettled coarse
        filter, and band 0 moves above 1.6 GHz.

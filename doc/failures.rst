@@ -100,6 +100,19 @@ Start-up sense npn saturated
    against 0.15u/10u) restored the operating point but left done near 0.3 V and the kick on at -40 and
    27 C, with I_ref up to 4% off. The first-cut start-up stands.
 
+   A second start-up (branch bias2) keeps the sense npn on a PMOS diode, mirrors its current into an
+   NMOS diode (done), and a copy of that grounds the kick gate against the weak pull-up. It starts from
+   zero in 259 to 299 ns at -40, 27 and 125 C at every corner and settles within 0.034% of the operating
+   point's I_ref, the sense npn stays active (Vce 0.48 to 0.72 V) and the kick device is off at lock
+   (bias bench). Its extra devices redraw every later device's mismatch sample, so the pump bench's worst
+   sample at slow read 103.3 ps with the first-cut pump, which the compensator's offset mends (see
+   Pump). It was not kept in this stop, because with it, Icp at 1.1 times and the lower-offset
+   compensator together, the loop bench's settling run at fast stopped ngspice at 1.362 us on the
+   reference buffer's input node (timestep too small), and a retry at a smaller step would take the
+   loop bench at fast past its 30 CPU minutes. The model bench held rows 4 and 6 with the three changes
+   at every corner (4.655 to 4.963, 4.146 to 4.328 and 5.047 to 5.393 MHz, peaking 1.142, 1.469 and
+   1.218 dB at tt, slow and fast).
+
 Oscillator (vi, bandbank, ring)
 -------------------------------
 
@@ -568,6 +581,27 @@ Wider fingers for 1.1 times Icp, then 27 units
   27 whole units (1.08 times the first cut, 268 and 271 uA at tt) the pump bench's mismatch samples read
   up to 98.9 ps at fast, and one sample at slow found no operating point, so the static phase error row
   could not be judged there. The sources stay at 25 units, and Icp is not raised.
+
+Pump input mirror in triode at slow
+  The pump's input mirror runs at 0.255 V of Vds at slow against the 0.30 V it needs, so its ratio is
+  0.94 at slow and 1.02 at fast, and a first raise to 1.1 units of the bias block's pump output gave only
+  1.083. A wider hv cascode over it (16u against 4u) held it in saturation and gave 0.965 to 1.010
+  without the 2.5% width trim (branch bias2, not kept with the start-up above).
+
+Icp at 1.1 times and the compensator's offset
+  With the bias block's pump output at 1.1 units (Icp 270, 235 and 314 uA up at tt, slow and fast) the
+  pump bench's worst sample read 107.0, 93.7 and 118.2 ps at tt, slow and fast. Splitting the charge of
+  the worst samples showed the compensator's output imbalance through Rz as the cause (33.2 of 37.9 fC
+  at fast), with an offset near 2.4 mV sigma against the plan's 0.67 mV. Offset runs with one device
+  group's mismatch at a time put the short NMOS mirrors first (1.88 mV), then the input pair (1.39 mV).
+  Source resistors of 4.7 kOhm on the mirrors, bypassed by 3 pF, and a 22 kOhm trim beside xrg that
+  returns the 8% of G the degeneration took (branch comp2) brought the worst samples to 73.0, 67.4 and
+  86.0 ps with the lag at 2.04, 2.85 and 1.58 ns. Source resistors of 6.6 kOhm alone dropped G from
+  0.700 to 0.619 mS, 2 pF bypass capacitors left the lag at 3.38 ns at slow, 5 pF made G peak by 2.6%
+  near 10 MHz, and a 25 kOhm trim left G 1.1% low and peaking at 1.543 dB at slow. A pair of 1 um or
+  0.7 um length halved its share but lengthened the lag at slow to 4.18 and 3.78 ns. Not kept in this
+  stop, for the reason given under the bias start-up above; the TCC fault still raised the peaking at
+  slow to 5.95 dB with it.
 
 Model, characterisation and noise budget
 ----------------------------------------

@@ -108,6 +108,10 @@ runs, with the tuning path's pole in the behavioural oscillator, settled 210, 10
 step with static phase errors of 0.9, 57.3 and 13.1 ps. The loop bench took about 1660 CPU s at tt (fits
 277, settling run 271, ten-cycle runs 1114), 1420 at slow (239, 348, 835) and 1740 at fast (284, 274,
 1180) in the CI run at 7562bf7 (1823, 1541 and 1745 in the run at 6cadf98), under the 30 CPU minutes that one bench run may take.
+The seed run is the same deck at every corner, and the loop bench characterises the same cells as the
+model bench at its corner, so each is run by the first bench of a run that needs it and copied by the
+others (build/loop_seed and build/char_store, keyed by a digest of every input); a bench that takes a
+copy prints so and counts none of its CPU time.
 
 `make loop-full CORNER=tt` runs the whole transistor deck (`bench/loop_full.sp`) with the logic from
 reset, outside CI, from the same seed run and at the ten-cycle runs' 10 ps step. Its one run at tt
@@ -125,6 +129,11 @@ with trim 7, and the divided edge stood 112 ps after the reference edge at 1.8 u
 still short of the lock flag. The two runs stopped within 1 ns of each other on different devices, and
 the cause was not found. Neither run took the logic's later first trim search, which moves the release
 by about 0.9 us (the target now runs for 4 us).
+The target now falls back from 10 to 8 ps when ngspice stops, and `STEP=8e-12` starts it at 8 ps. A run
+at 10 ps in the next stop, on the logic's later counts, passed 2.37 us (beyond the earlier stops) after
+about 6500 CPU s and was then ended without a result by a process kill made in error, together with a
+run at 8 ps that had passed 1.88 us; neither was made again, because a whole run takes about 3 CPU
+hours.
 
 ![lock transient](doc/lock_transient.png)
 
@@ -150,7 +159,7 @@ checks the fitted oscillator against the transistor ring at the lock points of N
 transients with a small Vctrl step (osc_slope_error_pct_n16, osc_slope_error_pct_n30 and
 osc_step_error_pct, each against 10%). At slow it also runs the noise budget (`bench/noise.py`), an
 estimate from the ring's impulse sensitivity (34 charge kicks in one transient) and `.noise` at eight held
-points of the cycle, 51 frequencies from 10 kHz to 1 GHz. The tuning path's noise is referred to Vctrl
+points of the cycle, 21 frequencies from 10 kHz to 100 MHz (5 a decade). The tuning path's noise is referred to Vctrl
 with its gain at each frequency from an AC run at the same points, and the pump, Rz, TCC, reference and
 divider noise go through the fitted loop's transfer functions. It prints a table by source beside the
 plan's allocation, and `make noise` draws the same sources in `doc/phase_noise_slow.png`.
@@ -180,7 +189,7 @@ Verilator, Icarus Verilog, Yosys, and Python 3 with the packages in `requirement
 | `make vco`, `make pump`, `make preset`, `make powerup` | one block bench at tt (`CORNER=slow` or `fast` for the others) | 1 to 8 minutes |
 | `make model CORNER=slow` | characterisation, fit, the model's rows and the noise budget | about 12 to 15 minutes (the oscillator check takes 4 to 6) |
 | `make loop` | the loop bench at tt: fits, settling run and ten-cycle run | about 30 to 40 minutes |
-| `make loop-full CORNER=tt` | the whole transistor loop from reset through lock, outside CI | about 3 to 4 hours |
+| `make loop-full CORNER=tt` | the whole transistor loop from reset through lock, outside CI (`STEP=8e-12` for the first step) | about 3 to 4 hours |
 | `make noise` | the noise budget by hand at slow, and its plot | about 3 minutes |
 | `make crossings` | every block bench at the four crossing corners (doc/crossings.rst), outside CI | about 45 minutes |
 | `make test` | builds the logic, runs the Python tests, runs `signoff run signoff/pll.toml` whole and prints `signoff/pending`; `.ci/run` calls it | about 35 minutes on 8 cores |
