@@ -50,6 +50,9 @@ SETTLE_STEP_EDGE = 46
 SETTLE_AFTER_MIN = 1.0e-6
 SETTLE_AFTER_MAX = 3.0e-6
 SETTLE_MAX_STEP = 200e-12
+# a settling run that stops ngspice is made again with the next node shunt: at fast with a lower-offset
+# compensator a run stopped (timestep too small) at 1.36 us on the reference buffer's input, and another
+# shunt is a cheaper retry than a shorter step
 
 # ten-cycle run
 TEN_CYCLES = 10
@@ -391,7 +394,17 @@ def settling_run(folder, model, volts, plot_path, trim, band):
               "release": f"{release:.6e}", "max_step": f"{SETTLE_MAX_STEP:.3e}",
               **code_bits("trim", trim), **code_bits("band", band), **model_params(model),
               "tune_tau": f"{tuning_lag(model, band):.4e}"}
-    _, data, cpu = simulate(folder, "loop.sp", params, SETTLE_SAVES, "settle.raw", stop)
+    lost = 0.0
+    for first in range(len(SHUNTS)):
+        try:
+            _, data, cpu = simulate(folder, "loop.sp", params, SETTLE_SAVES, "settle.raw", stop, SHUNTS[first:],
+                                    step_stop_ok=first + 1 < len(SHUNTS))
+            break
+        except StepStop as stopped:
+            lost += stopped.cpu
+            print(f"note: the settling run with a {SHUNTS[first]} Ohm node shunt: {stopped}, so it is made again "
+                  f"with the next shunt")
+    cpu += lost
     print(f"settle_cpu_s = {cpu:.0f}")
 
     level = volts["vdd"] / 2
