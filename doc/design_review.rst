@@ -246,7 +246,7 @@ at slow, AC runs of the V-to-I and band bank at three corners and DC points of t
        swing amplifier, loads at twice the minimum length, and a budget referred with the path's gain at
        each frequency.
      - the model bench's jitter row at slow with its table by source; the phase-noise plot by source
-     - open: the quiet tuning path and the new swing loop were designed but not kept; on them the estimate came to 14.57 ps with the first-cut ring and 9.11 ps with the half-stage swing loop (doc/failures.rst, row 5); the budget refers the tuning path with its gain at 21 frequencies (5 a decade) and prints the table by source
+     - open: the quiet tuning path and the new swing loop were designed but not kept; on them the estimate came to 14.57 ps with the first-cut ring, 9.11 and 9.04 ps with the half-stage swing loop (doc/failures.rst, row 5); the budget refers the tuning path with its gain at 21 frequencies (5 a decade) and prints the table by source
    * - V2
      - The tuning path's pole (7.9 to 11.1 MHz at band 15) is in neither the model nor the settling run,
        which hides up to 1.95 dB of peaking at slow.

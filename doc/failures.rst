@@ -754,6 +754,19 @@ Row 5 on the quiet tuning path: attempts of this design
      temperature and runs near 1.0 GHz at 0.35 V at tt, below the oscillator bench's window, and the
      operating point failed at 27 and 125 C at fast, so the fast oscillator rows were not measured. The
      ring drew 1.37 mA more than the first cut at tt.
+  3. The same design with the set point at a quarter of a Vbe plus a fixed 20 uA share (branch swing2,
+     9fd2584): 9.04 ps at slow from the noise budget on the plan's nominal loop (ring core 4.22, swing
+     loop 5.41, fine path 4.02, coarse path 4.14, pump and compensator 1.16, reference and divider
+     0.04 ps), with the tune deck's run lengthened from 4 to 6 ns by hand, because at slow trim 8 sits
+     near the 2.3 GHz that the 4 ns run needs. Set points of 0.20, 0.25 and 0.30 of a Vbe gave band 15
+     drifts of 11.9, 10.3 and 8.4% and band 0 drifts of 6.5, 10.1 and 13.9% at tt over -40 to 125 C. A fit
+     of those runs against the set point's fall gives band 15 back about 0.54 of it and band 0 about 1.06,
+     so band 15 needs a fall of 0.22 or more and band 0 one of 0.11 or less for 6%, and no single
+     coefficient serves both; a quarter leaves about 10% at each end at tt and slow. Not kept: that drift,
+     points without an operating point at 125 C (on the bias core's xq1), and the ring stopping before
+     the gate opens in the power-up bench at slow (as with 0.41), where the set point is still near 164
+     to 238 mV at 300 ns. A set point whose slope grows with the band (taken from the replica tail) or a
+     band 15 that slows less would be the next step.
 
 Loop bench
 ----------
