@@ -107,7 +107,7 @@ steady run stopped ngspice at 10 ps and was made again at 8 ps, with the main ru
 runs, with the tuning path's pole in the behavioural oscillator, settled 210, 1020 and 130 ns after the
 step with static phase errors of 0.9, 57.3 and 13.1 ps. The loop bench took about 1660 CPU s at tt (fits
 277, settling run 271, ten-cycle runs 1114), 1420 at slow (239, 348, 835) and 1740 at fast (284, 274,
-1180) in the CI run at 7562bf7 (1823, 1541 and 1745 in the run at 6cadf98), under the 30 CPU minutes that one bench run may take.
+1180) in the CI run at 7562bf7, and 1823, 1541 and 1745 in the run at 6cadf98, where tt went just over the 30 CPU minutes that one bench run may take.
 The seed run is the same deck at every corner, and the loop bench characterises the same cells as the
 model bench at its corner, so each is run by the first bench of a run that needs it and copied by the
 others (build/loop_seed and build/char_store, keyed by a digest of every input); a bench that takes a
