@@ -276,7 +276,7 @@ at slow, AC runs of the V-to-I and band bank at three corners and DC points of t
      - quality
      - A start-up that turns fully off once the core runs, with no device left in saturation.
      - bias bench start-up from zero at -40, 27 and 125 C at every corner; make loop-full at tt
-     - open: a start-up that keeps the sense npn active and turns the kick off was designed twice and not kept; the second passes the bias bench at every corner and temperature, but with Icp at 1.1 times and the lower-offset compensator the loop bench's settling run at fast stopped ngspice (doc/failures.rst)
+     - open: a start-up that keeps the sense npn active and turns the kick off was designed twice and not kept; the second passes the bias bench at every corner and temperature, but with Icp at 1.1 times and the lower-offset compensator the loop bench at fast did not lock (doc/failures.rst)
    * - V6
      - A start sampled on the edge where the stopped-reference flag clears is lost.
      - serious

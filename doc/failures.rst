@@ -106,12 +106,15 @@ Start-up sense npn saturated
    point's I_ref, the sense npn stays active (Vce 0.48 to 0.72 V) and the kick device is off at lock
    (bias bench). Its extra devices redraw every later device's mismatch sample, so the pump bench's worst
    sample at slow read 103.3 ps with the first-cut pump, which the compensator's offset mends (see
-   Pump). It was not kept in this stop, because with it, Icp at 1.1 times and the lower-offset
-   compensator together, the loop bench's settling run at fast stopped ngspice at 1.362 us on the
-   reference buffer's input node (timestep too small), and a retry at a smaller step would take the
-   loop bench at fast past its 30 CPU minutes. The model bench held rows 4 and 6 with the three changes
-   at every corner (4.655 to 4.963, 4.146 to 4.328 and 5.047 to 5.393 MHz, peaking 1.142, 1.469 and
-   1.218 dB at tt, slow and fast).
+   Pump). It was not kept in this stop. With it, Icp at 1.1 times and the lower-offset compensator
+   together, the loop bench locked at tt and slow (static phase error 2.9 and 57.1 ps, model error 5.2
+   and 8.0%), but at fast the settling run stopped ngspice at 1.362 us on the reference buffer's input
+   node (timestep too small) with the first node shunt, and after a retry with the next shunt (which the
+   bench now makes) the ten-cycle run did not correct: its divided periods ran 10.04 to 10.095 ns and the
+   error went from -231.9 to +424.8 ps while vctrl rose 9.5 mV, so locked read 0. The model bench held
+   rows 4 and 6 with the three changes at every corner (4.655 to 4.963, 4.146 to 4.328 and 5.047 to
+   5.393 MHz, peaking 1.142, 1.469 and 1.218 dB at tt, slow and fast), and the oscillator, preset, PFD
+   and power-up (tt) benches held their rows.
 
 Oscillator (vi, bandbank, ring)
 -------------------------------
