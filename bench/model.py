@@ -1077,6 +1077,29 @@ def oscillator_check(folder, header, cells, params, locks):
     return rows
 
 
+def deck_subcircuits(cells):
+    """The subcircuits that the characterisation decks reach, each once and in name order, so that netlists
+    that differ only in comments, repeats or unused upper levels give the same text."""
+    found = subcircuits(deck_cells(cells))
+    decks = "\n".join(path.read_text() for path in DECK_FOLDER.iterdir() if path.suffix in (".sp", ".inc"))
+
+    def instances(text):
+        names = set()
+        for line in text.splitlines():
+            words = [word for word in re.split(r"[;$]", line)[0].split() if "=" not in word]
+            if len(words) > 1 and words[0][0] in "xX":
+                names.add(words[-1].lower())
+        return names
+
+    reached, waiting = set(), instances(decks)
+    while waiting:
+        name = waiting.pop()
+        if name in found and name not in reached:
+            reached.add(name)
+            waiting |= instances(found[name][1])
+    return "".join(f"{name}\n{found[name][1]}\n" for name in sorted(reached))
+
+
 def characterise_once(folder, header, cells, corner, vdd=None):
     """characterise() for the model and loop benches of one run, which ask with the same header and cells at
     a corner: the first runs the decks and keeps its char folder and parameters under CHAR_STORE, and the
@@ -1086,7 +1109,7 @@ def characterise_once(folder, header, cells, corner, vdd=None):
     sources += sorted(path for path in DECK_FOLDER.iterdir() if path.is_file())
     sources += sorted((ROOT / "measure").glob("*.py"))
     digest = hashlib.sha256()
-    for name, text in [("header", header), ("cells", cells), ("corner", corner), ("vdd", repr(vdd)),
+    for name, text in [("header", header), ("cells", deck_subcircuits(cells)), ("corner", corner), ("vdd", repr(vdd)),
                        *((str(path.relative_to(ROOT)), path.read_text()) for path in sources)]:
         content = text.encode()
         digest.update(name.encode() + b"\0" + len(content).to_bytes(8, "little") + content)

@@ -35,13 +35,28 @@ def test_second_bench_takes_a_copy(runs):
     assert (root / "loop" / "fits" / "char" / "vco.log").read_text() == "slow header slow"
 
 
-@pytest.mark.parametrize("change", [("header fast", "cells", "slow"), ("header slow", "cells 2", "slow"),
-                                    ("header slow", "cells", "fast")])
+RING = ".subckt ring a b\nr1 a b {value}\n.ends\n"
+VI = ".subckt vi a b\nr1 a b 1k\n.ends\n"
+TOP = ".subckt pll a b\nxring a b ring\n.ends\n"
+
+
+@pytest.mark.parametrize("change", [("header fast", RING.format(value="1k"), "slow"),
+                                    ("header slow", RING.format(value="2k"), "slow"),
+                                    ("header slow", RING.format(value="1k"), "fast")])
 def test_other_inputs_characterise_again(runs, change):
     root, calls = runs
-    model.characterise_once(root / "a", "header slow", "cells", "slow")
+    model.characterise_once(root / "a", "header slow", RING.format(value="1k"), "slow")
     model.characterise_once(root / "b", *change)
     assert len(calls) == 2
+
+
+def test_comments_and_unused_levels_share(runs):
+    root, calls = runs
+    model.characterise_once(root / "model", "header", "* cells of bench model\n" + RING.format(value="1k") + VI,
+                            "tt")
+    _, copied = model.characterise_once(root / "loop", "header",
+                                        "* cells of bench loop\n" + VI + RING.format(value="1k") + TOP, "tt")
+    assert copied and len(calls) == 1
 
 
 def test_failed_characterisation_keeps_nothing(runs, monkeypatch):
