@@ -677,9 +677,13 @@ Whole CI run still over its CPU budget
   Two of those runs were made more than once with the same inputs: the loop bench's seed run is the same
   deck at every corner (306 CPU s each), and the loop bench characterised the same cells as the model
   bench at its corner (220 to 274 CPU s). Each is now run by the first bench that needs it and copied by
-  the others through build/loop_seed and build/char_store, keyed by a digest of every input. The noise
-  budget's tuning-path grid went from 10 to 5 points a decade and stops at 100 MHz, which moved no source
-  by more than 0.03 ps at slow (248 against 310 CPU s of ngspice).
+  the others through build/loop_seed and build/char_store, keyed by a digest of every input. The first
+  key of the characterisation took the netlist's text, which differs between the two benches in a
+  comment line and the top level, so nothing was shared; it now takes the subcircuits that the decks
+  reach. The noise budget's tuning-path grid went from 10 to 5 points a decade and stops at 100 MHz,
+  which moved no source by more than 0.03 ps at slow (248 against 310 CPU s of ngspice). The CI run at
+  89f7789 took 93.8 CPU minutes and 21.7 minutes on an otherwise idle machine; the same benches' runs
+  cost about half of what they did in the run at 6cadf98, which shared the machine with other runs.
 
 Jitter four times the row at slow
   The noise budget estimates about 29 ps at slow against 7 ps. The replica swing loop of the ring

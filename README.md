@@ -24,8 +24,10 @@ search at every start, and a V_mid buffer presets the filter and TCC nodes befor
 ## Results
 
 Every row of the specification at each corner, with its limit, the figure, its source and the run that
-made it. Every figure comes from the whole `.ci/run` made on a clean clone at commit 6cadf98
-(`signoff run signoff/pll.toml`, ngspice 45, 8 cores, 41.4 minutes, 192.6 CPU minutes). Nothing is drawn or extracted yet, so no
+made it. Every figure comes from the whole `.ci/run` made on a clean clone at commit 89f7789
+(`signoff run signoff/pll.toml`, ngspice 45, 8 cores, 21.7 minutes, 93.8 CPU minutes on an otherwise idle
+machine; the run at 6cadf98 gave the same figures but jitter in 41.4 minutes and 192.6 CPU minutes beside
+other runs, without the shared seed run and characterisation). Nothing is drawn or extracted yet, so no
 figure is marked extracted. Schematic figures come
 from transistors with junction areas and estimated wire loads, model figures from the real-number model
 fitted at that corner, and the loop figures from the two runs described below. Run names are sign-off
@@ -41,7 +43,7 @@ benches, run as `signoff sim signoff/pll.toml BENCH --corner CORNER` (`make BENC
 | 3. reference spur at clk_out (dBc) | at most -32 | -55.8, a bound | -59.9, a bound | -62.1, a bound | schematic | loop, ten-cycle run |
 | 4. bandwidth, least and largest over every N (MHz) | 2.5 to 6 | 4.247 to 4.495 | 3.544 to 3.895 | 4.587 to 4.913 | model, with the tuning path's measured pole | model |
 | 4. peaking, largest over every N (dB) | at most 1.5 | 1.144 | 1.214 | 1.239 | model, with the pole | model |
-| 5. jitter, 10 kHz to 50 MHz (ps rms) | at most 7 | | 35.24, an estimate | | model | model (noise budget) |
+| 5. jitter, 10 kHz to 50 MHz (ps rms) | at most 7 | | 35.21, an estimate | | model | model (noise budget) |
 | 6. settling after any change of N (us) | at most 5 | 3.785 | 4.225 | 3.895 | model, with the pole | model |
 | 7. power at 3.0 GHz (mW) | at most 45 | 36.92 | (35.71) | (40.19) | schematic | loop, ten-cycle run |
 | lock on transistors, typical | 1 | 1 | | | schematic | loop, both runs |
@@ -107,7 +109,7 @@ steady run stopped ngspice at 10 ps and was made again at 8 ps, with the main ru
 runs, with the tuning path's pole in the behavioural oscillator, settled 210, 1020 and 130 ns after the
 step with static phase errors of 0.9, 57.3 and 13.1 ps. The loop bench took about 1660 CPU s at tt (fits
 277, settling run 271, ten-cycle runs 1114), 1420 at slow (239, 348, 835) and 1740 at fast (284, 274,
-1180) in the CI run at 7562bf7, and 1823, 1541 and 1745 in the run at 6cadf98, where tt went just over the 30 CPU minutes that one bench run may take.
+1180) in the CI run at 7562bf7, and 1823, 1541 and 1745 in the run at 6cadf98, where tt went just over the 30 CPU minutes that one bench run may take. In the CI run at 89f7789 it took 935 CPU s at tt (fits 146, settling run 155, ten-cycle runs 634 with the seed run), 655 at slow (123, 211, 321) and 827 at fast (150, 164, 513).
 The seed run is the same deck at every corner, and the loop bench characterises the same cells as the
 model bench at its corner, so each is run by the first bench of a run that needs it and copied by the
 others (build/loop_seed and build/char_store, keyed by a digest of every input); a bench that takes a
