@@ -5,8 +5,6 @@ Run by the sign-off tool as the command bench `loop`, or by hand as
     python3 bench/loop.py loop|full [--corner tt|slow|fast] [--plot PNG]
 which builds the corner's header and the cell netlist from analog/ under build/.
 """
-import fcntl
-import hashlib
 import importlib.util
 import json
 import os
@@ -22,7 +20,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import edges, hbt, phase, plot, power, raw, spur  # noqa: E402
+from measure import edges, hbt, phase, plot, power, raw, spur, store  # noqa: E402
 
 LEAF_CELLS = ["bias", "refbuf", "vi", "bandbank", "ring", "div2", "div23", "lvlshift",
               "pfd", "pump", "filter", "tcc", "vmidbuf", "outbuf", "retime"]
@@ -586,39 +584,6 @@ def hold_file(folder, data, blocks, released=()):
     return len(lines)
 
 
-def seed_key(inputs):
-    """A digest of named inputs, each as bytes."""
-    digest = hashlib.sha256()
-    for name, content in inputs:
-        digest.update(name.encode() + b"\0" + len(content).to_bytes(8, "little") + content)
-    return digest.hexdigest()[:24]
-
-
-def shared_run(key, folder, run):
-    """run() fills folder and returns its CPU time. Benches that ask with the same key run it once: the first
-    keeps a copy of the folder under SEED_STORE and the others wait for it and take that copy. Returns the CPU
-    time (none for a copy) and whether the folder was a copy."""
-    SEED_STORE.mkdir(parents=True, exist_ok=True)
-    kept = SEED_STORE / key
-    with open(SEED_STORE / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        done = kept / "done.json"
-        if done.is_file():
-            shutil.rmtree(folder)
-            shutil.copytree(kept, folder)
-            return 0.0, True
-        cpu = run()
-        partial = SEED_STORE / f"{key}.partial"
-        if partial.exists():
-            shutil.rmtree(partial)
-        shutil.copytree(folder, partial)
-        (partial / "done.json").write_text(json.dumps({"cpu_s": cpu}))
-        if kept.exists():
-            shutil.rmtree(kept)
-        partial.rename(kept)
-        return cpu, False
-
-
 def seed_run(folder):
     """Supplies ramped from zero with self-heating on, filter preset, gate closed and pump off, at the typical
     corner, until the ring runs.
@@ -662,8 +627,9 @@ def seed_run(folder):
     inputs += [("params", json.dumps(params, sort_keys=True).encode()),
                ("steps", repr((SEED_STEPS, SEED_SHUNT, SEED_RUN)).encode())]
     inputs += [(path.name, path.read_bytes()) for path in sorted(LOGIC_FOLDER.glob("*.so"))]
-    cpu, shared = shared_run(seed_key(inputs), seed_folder, run)
+    cpu, shared = store.once(SEED_STORE, store.digest(inputs), seed_folder, run)
     if shared:
+        cpu = 0.0
         print("note: the seed run is the same deck at every corner, so this bench took it from the bench that "
               "ran it first (build/loop_seed) and counts none of its CPU time")
     data = raw.read_raw(seed_folder / "ten.raw")
@@ -908,9 +874,9 @@ def run_full(corner, first_step=None):
         return simulate(folder, "loop_full.sp", {**params, "max_step": f"{step:.3e}"}, FULL_SAVES, "full.raw",
                         FULL_STOP, ISOTHERMAL_SHUNTS, step_stop_ok=True)
 
-    steps = [step for step in FULL_STEPS if first_step is None or step <= first_step * 1.0001]
-    if first_step is not None and (not steps or abs(steps[0] - first_step) > first_step * 1e-4):
-        steps.insert(0, first_step)
+    steps = list(FULL_STEPS)
+    if first_step is not None:
+        steps = [first_step] + [step for step in FULL_STEPS if step < first_step * 0.9999]
     (_, data, cpu), lost = at_steps(steps, attempt, "whole run")
     print(f"full_cpu_s = {cpu + lost:.0f}")
 

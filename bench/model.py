@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
 """Command of bench model; by hand, `python3 bench/model.py` runs it at the typical corner."""
-import fcntl
-import hashlib
 import importlib.util
 import json
 import os
@@ -18,7 +16,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from measure import edges, raw  # noqa: E402
+from measure import edges, raw, store  # noqa: E402
 
 DECK_FOLDER = ROOT / "bench" / "char"
 CHAR_STORE = ROOT / "build" / "char_store"
@@ -153,18 +151,23 @@ def has_bypass(text):
     return "vi" in found and "bypass" in found["vi"][0]
 
 
+def instanced(text):
+    """Names (lower case) of the subcircuits that the x lines of a netlist instantiate."""
+    names = set()
+    for line in text.splitlines():
+        words = [word for word in re.split(r"[;$]", line)[0].split() if "=" not in word]
+        if len(words) > 1 and words[0][0] in "xX":
+            names.add(words[-1].lower())
+    return names
+
+
 def deck_cells(text):
     """The sign-off cells with repeats removed, the kit cells the decks and upper levels use, and the divider chain."""
     text = without_repeats(text)
     upper = "\n".join((ROOT / name).read_text() for name in UPPER_FILES)
     sources = [text] + [path.read_text() for path in DECK_FOLDER.iterdir() if path.suffix in (".sp", ".inc")]
     sources += [(ROOT / name).read_text() for name in UPPER_FILES]
-    wanted = set()
-    for source in sources:
-        for line in source.splitlines():
-            words = [word for word in re.split(r"[;$]", line)[0].split() if "=" not in word]
-            if len(words) > 1 and words[0][0] in "xX" and words[-1].lower().startswith("sg13g2_"):
-                wanted.add(words[-1].lower())
+    wanted = {name for source in sources for name in instanced(source) if name.startswith("sg13g2_")}
     lacking = wanted - set(subcircuits(text))
     extra = []
     if lacking:
@@ -1082,21 +1085,12 @@ def deck_subcircuits(cells):
     that differ only in comments, repeats or unused upper levels give the same text."""
     found = subcircuits(deck_cells(cells))
     decks = "\n".join(path.read_text() for path in DECK_FOLDER.iterdir() if path.suffix in (".sp", ".inc"))
-
-    def instances(text):
-        names = set()
-        for line in text.splitlines():
-            words = [word for word in re.split(r"[;$]", line)[0].split() if "=" not in word]
-            if len(words) > 1 and words[0][0] in "xX":
-                names.add(words[-1].lower())
-        return names
-
-    reached, waiting = set(), instances(decks)
+    reached, waiting = set(), instanced(decks)
     while waiting:
         name = waiting.pop()
         if name in found and name not in reached:
             reached.add(name)
-            waiting |= instances(found[name][1])
+            waiting |= instanced(found[name][1])
     return "".join(f"{name}\n{found[name][1]}\n" for name in sorted(reached))
 
 
@@ -1108,33 +1102,11 @@ def characterise_once(folder, header, cells, corner, vdd=None):
     sources = [ROOT / "bench" / "model.py", *(ROOT / name for name in UPPER_FILES)]
     sources += sorted(path for path in DECK_FOLDER.iterdir() if path.is_file())
     sources += sorted((ROOT / "measure").glob("*.py"))
-    digest = hashlib.sha256()
-    for name, text in [("header", header), ("cells", deck_subcircuits(cells)), ("corner", corner), ("vdd", repr(vdd)),
-                       *((str(path.relative_to(ROOT)), path.read_text()) for path in sources)]:
-        content = text.encode()
-        digest.update(name.encode() + b"\0" + len(content).to_bytes(8, "little") + content)
-    key = digest.hexdigest()[:24]
-    CHAR_STORE.mkdir(parents=True, exist_ok=True)
-    kept = CHAR_STORE / key
+    inputs = [("header", header), ("cells", deck_subcircuits(cells)), ("corner", corner), ("vdd", repr(vdd))]
+    inputs += [(str(path.relative_to(ROOT)), path.read_text()) for path in sources]
     folder = pathlib.Path(folder)
-    with open(CHAR_STORE / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (kept / "params.json").is_file():
-            if (folder / "char").exists():
-                shutil.rmtree(folder / "char")
-            shutil.copytree(kept / "char", folder / "char")
-            return json.loads((kept / "params.json").read_text()), True
-        params = characterise(folder, header, cells, corner, vdd)
-        text = json.dumps(params, indent=1) + "\n"
-        partial = CHAR_STORE / f"{key}.partial"
-        if partial.exists():
-            shutil.rmtree(partial)
-        shutil.copytree(folder / "char", partial / "char")
-        (partial / "params.json").write_text(text)
-        if kept.exists():
-            shutil.rmtree(kept)
-        partial.rename(kept)
-        return json.loads(text), False
+    return store.once(CHAR_STORE, store.digest([(name, text.encode()) for name, text in inputs]), folder / "char",
+                      lambda: characterise(folder, header, cells, corner, vdd))
 
 
 def noise_budget(folder, header, cells, params):
