@@ -246,7 +246,7 @@ at slow, AC runs of the V-to-I and band bank at three corners and DC points of t
        swing amplifier, loads at twice the minimum length, and a budget referred with the path's gain at
        each frequency.
      - the model bench's jitter row at slow with its table by source; the phase-noise plot by source
-     - open: the quiet tuning path and the new swing loop were designed but not kept; on them the estimate came to 14.57 ps with the first-cut ring and 9.11 ps with the half-stage swing loop (doc/failures.rst, row 5); the budget refers the tuning path with its gain at 21 frequencies (5 a decade) and prints the table by source
+     - open: the quiet tuning path and the new swing loop were designed but not kept; on them the estimate came to 14.57 ps with the first-cut ring, 9.11 and 9.04 ps with the half-stage swing loop (doc/failures.rst, row 5); the budget refers the tuning path with its gain at 21 frequencies (5 a decade) and prints the table by source
    * - V2
      - The tuning path's pole (7.9 to 11.1 MHz at band 15) is in neither the model nor the settling run,
        which hides up to 1.95 dB of peaking at slow.
@@ -276,7 +276,7 @@ at slow, AC runs of the V-to-I and band bank at three corners and DC points of t
      - quality
      - A start-up that turns fully off once the core runs, with no device left in saturation.
      - bias bench start-up from zero at -40, 27 and 125 C at every corner; make loop-full at tt
-     - open: a start-up that keeps the sense npn active and turns the kick off was designed twice and not kept; the second passes the bias bench at every corner and temperature, but with Icp at 1.1 times and the lower-offset compensator the loop bench's settling run at fast stopped ngspice (doc/failures.rst)
+     - open: a start-up that keeps the sense npn active and turns the kick off was designed twice and not kept; the second passes the bias bench at every corner and temperature, but with Icp at 1.1 times and the lower-offset compensator the loop bench at fast did not lock (doc/failures.rst)
    * - V6
      - A start sampled on the edge where the stopped-reference flag clears is lost.
      - serious

@@ -115,12 +115,15 @@ Start-up sense npn saturated
    point's I_ref, the sense npn stays active (Vce 0.48 to 0.72 V) and the kick device is off at lock
    (bias bench). Its extra devices redraw every later device's mismatch sample, so the pump bench's worst
    sample at slow read 103.3 ps with the first-cut pump, which the compensator's offset mends (see
-   Pump). It was not kept in this stop, because with it, Icp at 1.1 times and the lower-offset
-   compensator together, the loop bench's settling run at fast stopped ngspice at 1.362 us on the
-   reference buffer's input node (timestep too small), and a retry at a smaller step would take the
-   loop bench at fast past its 30 CPU minutes. The model bench held rows 4 and 6 with the three changes
-   at every corner (4.655 to 4.963, 4.146 to 4.328 and 5.047 to 5.393 MHz, peaking 1.142, 1.469 and
-   1.218 dB at tt, slow and fast).
+   Pump). It was not kept in this stop. With it, Icp at 1.1 times and the lower-offset compensator
+   together, the loop bench locked at tt and slow (static phase error 2.9 and 57.1 ps, model error 5.2
+   and 8.0%), but at fast the settling run stopped ngspice at 1.362 us on the reference buffer's input
+   node (timestep too small) with the first node shunt, and after a retry with the next shunt (which the
+   bench now makes) the ten-cycle run did not correct: its divided periods ran 10.04 to 10.095 ns and the
+   error went from -231.9 to +424.8 ps while vctrl rose 9.5 mV, so locked read 0. The model bench held
+   rows 4 and 6 with the three changes at every corner (4.655 to 4.963, 4.146 to 4.328 and 5.047 to
+   5.393 MHz, peaking 1.142, 1.469 and 1.218 dB at tt, slow and fast), and the oscillator, preset, PFD
+   and power-up (tt) benches held their rows.
 
 Oscillator (vi, bandbank, ring)
 -------------------------------
@@ -703,9 +706,13 @@ Whole CI run still over its CPU budget
   Two of those runs were made more than once with the same inputs: the loop bench's seed run is the same
   deck at every corner (306 CPU s each), and the loop bench characterised the same cells as the model
   bench at its corner (220 to 274 CPU s). Each is now run by the first bench that needs it and copied by
-  the others through build/loop_seed and build/char_store, keyed by a digest of every input. The noise
-  budget's tuning-path grid went from 10 to 5 points a decade and stops at 100 MHz, which moved no source
-  by more than 0.03 ps at slow (248 against 310 CPU s of ngspice).
+  the others through build/loop_seed and build/char_store, keyed by a digest of every input. The first
+  key of the characterisation took the netlist's text, which differs between the two benches in a
+  comment line and the top level, so nothing was shared; it now takes the subcircuits that the decks
+  reach. The noise budget's tuning-path grid went from 10 to 5 points a decade and stops at 100 MHz,
+  which moved no source by more than 0.03 ps at slow (248 against 310 CPU s of ngspice). The CI run at
+  89f7789 took 93.8 CPU minutes and 21.7 minutes on an otherwise idle machine; the same benches' runs
+  cost about half of what they did in the run at 6cadf98, which shared the machine with other runs.
 
 Jitter four times the row at slow
   The noise budget estimates about 29 ps at slow against 7 ps. The replica swing loop of the ring
@@ -783,6 +790,19 @@ Row 5 on the quiet tuning path: attempts of this design
      temperature and runs near 1.0 GHz at 0.35 V at tt, below the oscillator bench's window, and the
      operating point failed at 27 and 125 C at fast, so the fast oscillator rows were not measured. The
      ring drew 1.37 mA more than the first cut at tt.
+  3. The same design with the set point at a quarter of a Vbe plus a fixed 20 uA share (branch swing2,
+     9fd2584): 9.04 ps at slow from the noise budget on the plan's nominal loop (ring core 4.22, swing
+     loop 5.41, fine path 4.02, coarse path 4.14, pump and compensator 1.16, reference and divider
+     0.04 ps), with the tune deck's run lengthened from 4 to 6 ns by hand, because at slow trim 8 sits
+     near the 2.3 GHz that the 4 ns run needs. Set points of 0.20, 0.25 and 0.30 of a Vbe gave band 15
+     drifts of 11.9, 10.3 and 8.4% and band 0 drifts of 6.5, 10.1 and 13.9% at tt over -40 to 125 C. A fit
+     of those runs against the set point's fall gives band 15 back about 0.54 of it and band 0 about 1.06,
+     so band 15 needs a fall of 0.22 or more and band 0 one of 0.11 or less for 6%, and no single
+     coefficient serves both; a quarter leaves about 10% at each end at tt and slow. Not kept: that drift,
+     points without an operating point at 125 C (on the bias core's xq1), and the ring stopping before
+     the gate opens in the power-up bench at slow (as with 0.41), where the set point is still near 164
+     to 238 mV at 300 ns. A set point whose slope grows with the band (taken from the replica tail) or a
+     band 15 that slows less would be the next step.
 
 Loop bench
 ----------
