@@ -71,12 +71,17 @@ SEED_BLOCKS = ("xpll.xring.", "xpll.xdiv.", "xpll.xretime.", "xpll.xoutbuf.")
 SEED_RELEASED = ("xpll.xring.vg", "xpll.xring.xcg.1", "xpll.xring.ad", "xpll.xring.atail", "xpll.xring.vref",
                  "xpll.xring.vrep", "xpll.xring.rcm")
 # the corner run starts from the seed at the bench's corner and codes, gate opening at GATE_OPEN, reference
-# from 1 ns and low again at its end; the steady run follows at the corrected vctrl with the gate open. The
+# from 1 ns and low again at its end; steady runs follow at the corrected vctrl with the gate open. The
 # bank's mirror gates and the swing loop settle over some 20 ns after the ring starts (the tuning path's
 # 9 MHz pole), so each later run starts from every node of the run before it
 CORNER_RUN = 28e-9
 STEADY_RUN = 40e-9
 MEASURE_WINDOW = 10e-9       # the ring's frequency is taken over the last 10 ns of a run
+# a steady run is made even when the corner run reads on target, and again until one ends on target with its last
+# window within STEADY_DRIFT of the window before. At fast the corner run's last window read 3.0012 GHz while the
+# ring was still falling toward 2.975 GHz, so a main run taken straight from it started 0.6% slow
+STEADY_RUNS = 3
+STEADY_DRIFT = 2e-4
 RUNT_FROM = 1e-9             # the main run's output is judged from here, after the release of its held nodes
 MAIN_LEAD = 2e-9             # first divided edge of the main run that takes a reference edge, at least this late
 # nodes that each later run finds at its operating point: the filter, tcc and pump, which start at vlock
@@ -665,11 +670,11 @@ def seed_run(folder):
 
 
 def ten_run(folder, params, saves, stop, what, step):
-    """One isothermal ten-cycle run at the given step; a run that keeps every node keeps only its last
-    MEASURE_WINDOW and a little more."""
+    """One isothermal ten-cycle run at the given step; a run that keeps every node keeps only its last two
+    MEASURE_WINDOWs and a little more."""
     params = {**params, "max_step": f"{step:.3e}"}
     if saves == ["all"]:
-        params["keep_from"] = f"{stop - MEASURE_WINDOW - 1e-9:.6e}"
+        params["keep_from"] = f"{stop - 2 * MEASURE_WINDOW - 1e-9:.6e}"
     _, data, cpu = simulate(folder, "loop_ten.sp", params, saves, "ten.raw", stop, ISOTHERMAL_SHUNTS,
                             step_stop_ok=True)
     print(f"note: ten-cycle {what} run took {cpu:.0f} CPU s")
@@ -696,39 +701,30 @@ def ten_cycle_run(folder, model, volts, trim, band):
     params = ten_params(vlock, 1e-9, 2 * CORNER_RUN, CORNER_RUN, load_heating, trim, band)
     data = run(params, ["all"], CORNER_RUN, "corner")
     ref_delay = reference_delay(data, level, 1e-9)
-    f_run = ring_frequency(data, CORNER_RUN - MEASURE_WINDOW)
-    stop = CORNER_RUN
+    f_run, drift, f_settled = settled_frequency(data, CORNER_RUN)
     print(f"note: ring at {f_run / 1e9:.4f} GHz at vctrl = {vlock:.4f} V over the corner run's last "
-          f"{MEASURE_WINDOW * 1e9:.0f} ns ({steps[0] * 1e12:.0f} ps step)")
-    held = hold_file(folder, data, ("xpll.",) + LOAD_NODES)
+          f"{MEASURE_WINDOW * 1e9:.0f} ns ({steps[0] * 1e12:.0f} ps step), {drift * 100:+.3f}% against the "
+          f"{MEASURE_WINDOW * 1e9:.0f} ns before, settling toward {f_settled / 1e9:.4f} GHz")
+    hold_file(folder, data, ("xpll.",) + LOAD_NODES)
 
-    # steady run: a ring off target is moved onto it and left to settle with the gate open and no reference
-    if abs(f_run / F_TARGET - 1) >= FREQUENCY_TOLERANCE:
-        vlock += np.log(F_TARGET / f_run) / gain
-        params = ten_params(vlock, 2 * STEADY_RUN, 2 * STEADY_RUN, STEADY_RUN, load_heating, trim, band)
+    # steady runs: the ring is moved onto the target and left to settle with the gate open and no reference
+    def steady(vctrl):
+        params = ten_params(vctrl, 2 * STEADY_RUN, 2 * STEADY_RUN, STEADY_RUN, load_heating, trim, band)
         params["gate_start"] = 1
         data = run(params, ["all"], STEADY_RUN, "steady")
-        f_run = ring_frequency(data, STEADY_RUN - MEASURE_WINDOW)
-        stop = STEADY_RUN
-        print(f"note: ring at {f_run / 1e9:.4f} GHz at vctrl = {vlock:.4f} V over the steady run's last "
-              f"{MEASURE_WINDOW * 1e9:.0f} ns")
         held = hold_file(folder, data, ("xpll.",) + LOAD_NODES)
-    print(f"note: the main run starts from {held} nodes held at the last run's end (filter, tcc and pump at "
-          f"their operating point with vctrl)")
+        return data, held
 
-    # divided edges of the main run, which goes on from the last run's end; a ring still off target is moved
-    # once more and its edges scaled from the start
+    data, held, vlock, f_run = settle_ring(steady, vlock, f_settled, gain)
+    print(f"note: the main run starts from {held} nodes held at the last steady run's end (filter, tcc and pump "
+          f"at their operating point with vctrl)")
+
+    # divided edges of the main run, which goes on from the last steady run's end
     div = rising(data, "v(xpll.div)", level)
     if div.size == 0:
         fail("no divided edge in the last ten-cycle run's kept window")
-    scale = 1.0
-    if abs(f_run / F_TARGET - 1) >= FREQUENCY_TOLERANCE:
-        vlock += np.log(F_TARGET / f_run) / gain
-        scale = f_run / F_TARGET
-        print(f"note: the main run moves vctrl once more, to {vlock:.4f} V, and scales its divided edges by "
-              f"{scale:.5f}")
     period = N_DIVIDE / f_run
-    expected = (div[-1] - stop + np.arange(1, 10) * period) * scale
+    expected = div[-1] - STEADY_RUN + np.arange(1, 10) * period
     div_edge = expected[np.flatnonzero(expected >= MAIN_LEAD)[0]]
     print("note: ten-cycle run, the deck holds the logic's outputs at the lock state (band, trim, P = 15, preset "
           "off, gate open, pump_en from half a cycle after the first reference edge), and self-heating is off "
@@ -748,6 +744,42 @@ def ten_cycle_run(folder, model, volts, trim, band):
     print(f"note: ten-cycle run starts at vctrl = {vlock:.4f} V, ring at {f_free / 1e9:.4f} GHz with the pump off")
     print(f"ten_cpu_s = {spent:.0f}")
     return judge_ten(data, first_ref, pump_on, volts, hbt_plain, hbt_rated)
+
+
+def settled_frequency(data, stop):
+    """The ring's frequency over a run's last MEASURE_WINDOW, its relative change against the window before,
+    and where it settles: the limit of three windows half a window apart where they close in geometrically on
+    an unsettled ring, else the last window's frequency."""
+    half = MEASURE_WINDOW / 2
+    first, middle, last = (ring_frequency(data, stop - MEASURE_WINDOW - k * half, stop - k * half)
+                           for k in (2, 1, 0))
+    drift = last / first - 1
+    settled = last
+    early, late = middle - first, last - middle
+    if abs(drift) >= STEADY_DRIFT and early * late > 0 and abs(late) < 0.9 * abs(early):
+        ratio = late / early
+        settled = last + late * ratio / (1 - ratio)
+    return last, drift, settled
+
+
+def settle_ring(steady, vlock, f_settled, gain):
+    """Steady runs until one ends with the ring on target and steady. steady(vctrl) makes one run from the last
+    run's end and returns its data and held-node count; each run first moves vctrl by the model's gain to put
+    the settled frequency of the run before on target. Returns the last run's data, held-node count, vctrl and
+    the ring's frequency over its last window."""
+    for count in range(1, STEADY_RUNS + 1):
+        if abs(f_settled / F_TARGET - 1) >= FREQUENCY_TOLERANCE:
+            vlock += np.log(F_TARGET / f_settled) / gain
+        data, held = steady(vlock)
+        f_run, drift, f_settled = settled_frequency(data, STEADY_RUN)
+        print(f"note: steady run {count}, ring at {f_run / 1e9:.4f} GHz at vctrl = {vlock:.4f} V over its last "
+              f"{MEASURE_WINDOW * 1e9:.0f} ns, {drift * 100:+.3f}% against the {MEASURE_WINDOW * 1e9:.0f} ns "
+              f"before")
+        if abs(drift) < STEADY_DRIFT and abs(f_run / F_TARGET - 1) < FREQUENCY_TOLERANCE:
+            return data, held, vlock, f_run
+    fail(f"after {STEADY_RUNS} steady runs the ring reads {f_run / 1e9:.4f} GHz and moves {drift * 100:+.3f}% "
+         f"over {MEASURE_WINDOW * 1e9:.0f} ns, so the ten-cycle run has no steady start within "
+         f"{FREQUENCY_TOLERANCE * 100:.2f}% of {F_TARGET / 1e9:.1f} GHz and {STEADY_DRIFT * 100:.2f}%")
 
 
 def model_gain(model):
