@@ -76,24 +76,12 @@ let ipin = i(vvi)
 let last = length(ipin) - 1
 let ifinal = ipin[last]
 let vfinal = v(vmid)[last]
-let lo = 0.98*ifinal
-let hi = 1.02*ifinal
-let t_lo = -1
-let t_hi = 0
-meas tran t_lo when ipin=lo cross=last
-meas tran t_hi when ipin=hi cross=last
-let t_start = 1e9*(t_lo + (t_hi - t_lo)*(t_hi gt t_lo))
-let vlo = 0.98*vfinal
-let vhi = 1.02*vfinal
-let tv_lo = -1
-let tv_hi = 0
-meas tran tv_lo when v(vmid)=vlo cross=last
-meas tran tv_hi when v(vmid)=vhi cross=last
-let tv_start = 1e9*(tv_lo + (tv_hi - tv_lo)*(tv_hi gt tv_lo))
-if t_lo < 0
+* settled after the last sample outside 2% of the final value; a start without overshoot never crosses the
+* upper bound, so no crossing is measured
+let t_start = 1e9*vecmax(time*(abs(ipin - ifinal) gt abs(0.02*ifinal)))
+let tv_start = 1e9*vecmax(time*(abs(v(vmid) - vfinal) gt abs(0.02*vfinal)))
+if abs(ifinal) < 0.5e-6*$iref
   let t_start = 1e9
-end
-if tv_lo < 0
   let tv_start = 1e9
 end
 echo startup_ns = $&t_start
@@ -143,14 +131,8 @@ foreach t -40 27 125
   let ipin = i(vvi)
   let last = length(ipin) - 1
   let ifinal = ipin[last]
-  let lo = 0.98*ifinal
-  let hi = 1.02*ifinal
-  let t_lo = -1
-  let t_hi = 0
-  meas tran t_lo when ipin=lo cross=last
-  meas tran t_hi when ipin=hi cross=last
-  let t_up = 1e9*(t_lo + (t_hi - t_lo)*(t_hi gt t_lo))
-  if t_lo < 0
+  let t_up = 1e9*vecmax(time*(abs(ipin - ifinal) gt abs(0.02*ifinal)))
+  if abs(ifinal) < 0.5e-6*$ia
     let t_up = 1e9
   end
   let ifinal = 1e6*ifinal
