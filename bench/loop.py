@@ -79,8 +79,9 @@ STEADY_RUN = 40e-9
 MEASURE_WINDOW = 10e-9       # the ring's frequency is taken over the last 10 ns of a run
 # a steady run is made even when the corner run reads on target, and again until one ends on target with its last
 # window within STEADY_DRIFT of the window before. At fast the corner run's last window read 3.0012 GHz while the
-# ring was still falling toward 2.975 GHz, so a main run taken straight from it started 0.6% slow
-STEADY_RUNS = 3
+# ring was still falling toward 2.975 GHz, so a main run taken straight from it started 0.6% slow. At slow the
+# model's gain is a third above the ring's, so a third run still moves vctrl and a fourth lets its tail settle
+STEADY_RUNS = 4
 STEADY_DRIFT = 2e-4
 RUNT_FROM = 1e-9             # the main run's output is judged from here, after the release of its held nodes
 MAIN_LEAD = 2e-9             # first divided edge of the main run that takes a reference edge, at least this late
