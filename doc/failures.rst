@@ -803,6 +803,25 @@ Row 5 on the quiet tuning path: attempts of this design
      the gate opens in the power-up bench at slow (as with 0.41), where the set point is still near 164
      to 238 mV at 300 ns. A set point whose slope grows with the band (taken from the replica tail) or a
      band 15 that slows less would be the next step.
+  4. The tuning path of attempt 1 on the first-cut ring again, with the bank's replica legs in 0.55 um
+     fingers so that they carry 0.197 to 0.213 of a stage tail from -40 to 125 C like the first cut's, a
+     bank diode of 20 units with the trimmed mirror's output legs 1.6 times wider, and half the fine
+     path's input degeneration (branch tuning3, a932a3f): 23.88 ps at slow from the model bench (ring
+     core 5.50, swing loop 22.32, fine path 4.31, coarse path 4.60, pump and compensator 1.35, reference
+     and divider 0.04 ps), because the first cut's replica ratio brings back the first cut's swing-loop
+     noise. The tune bench read the pole at band 15 at 28.29, 37.75 and 46.65 MHz at slow, tt and fast,
+     the coarse current 0.204, 0.089 and 0.064% short at the search, and the slope at 0.35 V at slow
+     0.831 of its middle value (0.686 before the input degeneration was halved). At slow the drift at
+     fixed codes fell to 7.19% at band 0 and 0.59% at band 15 against the first cut's 6.93 and 0.82%,
+     with f_low 1.455 and f_high 3.549 GHz. Not kept: every operating point of the vco bench at fast and
+     three at tt failed, although the solution exists and is the same with the switches forced off or
+     the pairs' self-heating off (the first Newton pass fails at every point and gmin stepping rescues
+     only some, and whether a point converges flips with changes that leave the DC solution alone); the
+     power-up bench counted 19 and 14 pulses with the gate open at tt and slow against 20, because the
+     3.2 pF coarse filter charges while the bias starts and its 2 um bypass switch barely conducts with
+     i_b near 1 V (an 8 um switch gave 22 at tt but 13 at slow); and the model's case with a start on
+     the first cycle after reset at slow found the coarse current 3.32% short at the first trim search,
+     which picked trim 13 instead of 12.
 
 Loop bench
 ----------
@@ -928,6 +947,29 @@ Ten-cycle runs settled at the corner
   target), and the main run goes on from every node of the steady run's end with the gate open, so it
   starts in lock. The filter, TCC and pump are left to each run's operating point. The alignment run and
   the 300 uA start kick are gone.
+
+Steady run skipped at fast
+  With the bias start-up of V5, Icp at 1.1 times and the lower-offset compensator, the fast ten-cycle
+  run counted 30 ring cycles in every divided cycle but its periods were 10.040 to 10.095 ns and the
+  error went from -231.9 to +424.8 ps while vctrl rose 9.5 mV, so the correction check failed. The
+  bias nodes held still to 0.03 mV over the corner and main runs (kick 26.7 mV, I_ref as in the bias
+  bench at -40 C), so the start-up was not the cause. The ring reached 3.127 GHz 6 ns into the corner
+  run and was still falling at its end with a time constant near 7 ns and a slower tail, toward about
+  2.975 GHz, while the tuning path's gates moved. Its last 10 ns averaged 3.0012 GHz, inside the 0.15%
+  tolerance, so the steady run was skipped and the main run started 0.6% slow. Main's tree passed at
+  fast only because its corner run read 2.9906 GHz, just outside the tolerance, and the main run then
+  moved vctrl again and scaled its edges. Fix: a steady run always follows the corner run, placed from
+  the frequency that the previous run's last three windows settle toward, and is repeated (up to four
+  runs) until one ends within 0.15% of 3 GHz with its last 10 ns within 0.02% of the 10 ns before; the
+  main run moves nothing and the bench fails if no steady run ends steady and on target. At slow four
+  runs are needed, because the fitted gain there (0.43 /V) is about a third above the ring's slope at
+  the lock point (0.31 to 0.32 /V), which the oscillator check also reports.
+
+Start-up time not found at slow
+  At slow and 125 C the bias block's new start-up approaches its final current from below without
+  overshoot, so the bias bench's measure of the upper 2% crossing found nothing. The start-up time is
+  now the last sample outside 2% of the final value either way, and a start that never comes up reads
+  1 s.
 
 Step failures of the kit's HBT model in the isothermal runs
   The runs after the seed stop with "timestep too small" at one time point after 13 step cuts, each

@@ -92,8 +92,10 @@ on, until the ring runs; it is the same run at every corner. The corner run then
 retime and outbuf nodes at the seed run's last values while it finds its operating point at the bench's
 corner and codes, releases them, and runs 28 ns with the pump off, the gate opening at 8 ns and the
 reference running. The ring's swing loop and the tuning path's mirror gates settle over some 20 ns after
-that start, so a steady run of 40 ns follows from every node of the corner run's end, with vctrl moved to
-put the ring on 3 GHz. The main run goes on from every node of the steady run's end with the gate open:
+that start, so steady runs of 40 ns follow from every node of the previous run's end, each with vctrl
+placed from the frequency that the previous run's last windows settle toward, until one ends within
+0.15% of 3 GHz and within 0.02% of its own previous 10 ns (four runs at most, or the bench fails). The
+main run goes on from every node of that run's end with the gate open and moves nothing:
 the reference starts with the divided clock 300 ps ahead of it, pump_en rises half a cycle later, and ten
 reference cycles are judged. The filter, TCC and pump are solved at each run's operating point with vctrl
 at the lock point. Every run after the seed is isothermal, with each HBT's temperature rise from the seed
