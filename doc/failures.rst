@@ -115,15 +115,16 @@ Start-up sense npn saturated
    point's I_ref, the sense npn stays active (Vce 0.48 to 0.72 V) and the kick device is off at lock
    (bias bench). Its extra devices redraw every later device's mismatch sample, so the pump bench's worst
    sample at slow read 103.3 ps with the first-cut pump, which the compensator's offset mends (see
-   Pump). It was not kept in this stop. With it, Icp at 1.1 times and the lower-offset compensator
-   together, the loop bench locked at tt and slow (static phase error 2.9 and 57.1 ps, model error 5.2
+   Pump). It is the start-up in the tree. With it, Icp at 1.1 times and the lower-offset compensator
+   together, the loop bench first locked at tt and slow (static phase error 2.9 and 57.1 ps, model error 5.2
    and 8.0%), but at fast the settling run stopped ngspice at 1.362 us on the reference buffer's input
    node (timestep too small) with the first node shunt, and after a retry with the next shunt (which the
    bench now makes) the ten-cycle run did not correct: its divided periods ran 10.04 to 10.095 ns and the
    error went from -231.9 to +424.8 ps while vctrl rose 9.5 mV, so locked read 0. The model bench held
    rows 4 and 6 with the three changes at every corner (4.655 to 4.963, 4.146 to 4.328 and 5.047 to
    5.393 MHz, peaking 1.142, 1.469 and 1.218 dB at tt, slow and fast), and the oscillator, preset, PFD
-   and power-up (tt) benches held their rows.
+   and power-up (tt) benches held their rows. The fast ten-cycle run's drift was the bench's, not the
+   start-up's (see Steady run skipped at fast under Loop bench), and with that mended all three lock.
 
 Oscillator (vi, bandbank, ring)
 -------------------------------
@@ -618,7 +619,7 @@ Pump input mirror in triode at slow
   The pump's input mirror runs at 0.255 V of Vds at slow against the 0.30 V it needs, so its ratio is
   0.94 at slow and 1.02 at fast, and a first raise to 1.1 units of the bias block's pump output gave only
   1.083. A wider hv cascode over it (16u against 4u) held it in saturation and gave 0.965 to 1.010
-  without the 2.5% width trim (branch bias2, not kept with the start-up above).
+  without the 2.5% width trim. It is in the tree.
 
 Icp at 1.1 times and the compensator's offset
   With the bias block's pump output at 1.1 units (Icp 270, 235 and 314 uA up at tt, slow and fast) the
@@ -631,9 +632,9 @@ Icp at 1.1 times and the compensator's offset
   86.0 ps with the lag at 2.04, 2.85 and 1.58 ns. Source resistors of 6.6 kOhm alone dropped G from
   0.700 to 0.619 mS, 2 pF bypass capacitors left the lag at 3.38 ns at slow, 5 pF made G peak by 2.6%
   near 10 MHz, and a 25 kOhm trim left G 1.1% low and peaking at 1.543 dB at slow. A pair of 1 um or
-  0.7 um length halved its share but lengthened the lag at slow to 4.18 and 3.78 ns. Not kept in this
-  stop, for the reason given under the bias start-up above; the TCC fault still raised the peaking at
-  slow to 5.95 dB with it.
+  0.7 um length halved its share but lengthened the lag at slow to 4.18 and 3.78 ns. The degenerated
+  compensator with its trim is in the tree, and the TCC fault still raises the peaking at slow past
+  1.5 dB with it.
 
 Model, characterisation and noise budget
 ----------------------------------------
@@ -822,6 +823,25 @@ Row 5 on the quiet tuning path: attempts of this design
      i_b near 1 V (an 8 um switch gave 22 at tt but 13 at slow); and the model's case with a start on
      the first cycle after reset at slow found the coarse current 3.32% short at the first trim search,
      which picked trim 13 instead of 12.
+  5. The tuning path and half-stage swing loop of attempt 3 with a set point that falls with
+     temperature in proportion to the band (branch swing3, f78f4e9): each band replica leg takes 0.65 of
+     its width from 0.5 um fingers, whose current against a 1 um unit rises by about 20% from -40 to
+     125 C, so the replica carries 0.463, 0.486 and 0.511 of a stage at band 15 over -40, 27 and 125 C
+     at tt while band 0 stays at 0.51, and the set point keeps 0.13 of a Vbe plus 21 uA into 10.3 kOhm
+     (321.8 mV at 27 C) behind a 66 kHz filter. The drift at fixed codes from -40 to 125 C came to
+     1.23% at band 0 and 3.21% at band 15 at 0.85 V at tt, and 2.29 and 3.23% at slow (bench/ring_drift.py),
+     against about 10% at each end for attempt 3. The vco bench read 1.121 and 3.566 GHz with 21.5%
+     overlap at tt and 1.360 and 3.462 GHz with 16.6% at slow, and band steps settled in 12.2 and
+     18.7 ns at tt and slow. The noise budget at slow read 10.10 ps (ring core 4.10, swing loop 7.29,
+     fine path 3.91, coarse path 3.93, pump and compensator 1.16, reference and divider 0.04 ps) with the
+     tune deck's run lengthened from 4 to 6 ns by hand; the smaller set-point filter, needed for the
+     power-up, raised the swing loop's share from 5.41 ps. Not kept: at fast 10 of the vco bench's 47
+     runs and every swing bench run found no operating point, although nodesets from the tt solution on
+     the ring's nodes alone, or self-heating off on the three set-point HBTs, reach the same solution
+     (a starting-point failure of the HBT thermal network, not a missing solution); the power-up bench at
+     slow checked only 11 pulses with the gate open against 20, because the bank gate sits at 0.436 V
+     while the coarse filter's bypass is on (0.57 V once settled) and the set point reached 241 of its
+     307 mV by 295 ns; and slow picks trim 15, the top code, with a count of 31.
 
 Loop bench
 ----------

@@ -24,11 +24,9 @@ search at every start, and a V_mid buffer presets the filter and TCC nodes befor
 ## Results
 
 Every row of the specification at each corner, with its limit, the figure, its source and the run that
-made it. Every figure comes from the whole `.ci/run` made on a clean clone at commit 89f7789
-(`signoff run signoff/pll.toml`, ngspice 45, 8 cores, 21.7 minutes, 93.8 CPU minutes on an otherwise idle
-machine; the run at 6cadf98 gave the same figures but jitter in 41.4 minutes and 192.6 CPU minutes beside
-other runs, without the shared seed run and characterisation). Nothing is drawn or extracted yet, so no
-figure is marked extracted. Schematic figures come
+made it. Every figure comes from `make test` (`signoff run signoff/pll.toml`, ngspice 45) at commit
+2131edd, the tree with the bias start-up, Icp at 1.1 times and the lower-offset compensator, run on
+8 cores beside other runs. Nothing is drawn or extracted yet, so no figure is marked extracted. Schematic figures come
 from transistors with junction areas and estimated wire loads, model figures from the real-number model
 fitted at that corner, and the loop figures from the two runs described below. Run names are sign-off
 benches, run as `signoff sim signoff/pll.toml BENCH --corner CORNER` (`make BENCH CORNER=...`).
@@ -38,28 +36,30 @@ benches, run as `signoff sim signoff/pll.toml BENCH --corner CORNER` (`make BENC
 | 1. range, band 0 at 0.35 V (GHz) | at most 1.6 | 1.350 | 1.533 | 1.294 | schematic | vco, at the trim the search picks (7, 12, 1) |
 | 1. range, band 15 at 0.85 V (GHz) | at least 3.0 | 3.495 | 3.522 | 3.486 | schematic | vco |
 | 1. band overlap (%) | at least 10 | 18.9 | 14.5 | 16.6 | schematic | vco |
-| 2. static phase error, pump bench (ps) | at most 100 | 78.1, worst of 10 mismatch samples (nominal 12.7) | 15.9, nominal | 21.1, nominal | schematic | pump |
-| 2. static phase error, closed loop (ps) | at most 100 | 0.9 | 57.3 | 13.1 | schematic and behavioural oscillator | loop, settling run |
-| 3. reference spur at clk_out (dBc) | at most -32 | -55.8, a bound | -59.9, a bound | -62.1, a bound | schematic | loop, ten-cycle run |
-| 4. bandwidth, least and largest over every N (MHz) | 2.5 to 6 | 4.247 to 4.495 | 3.544 to 3.895 | 4.587 to 4.913 | model, with the tuning path's measured pole | model |
-| 4. peaking, largest over every N (dB) | at most 1.5 | 1.144 | 1.214 | 1.239 | model, with the pole | model |
-| 5. jitter, 10 kHz to 50 MHz (ps rms) | at most 7 | | 35.21, an estimate | | model | model (noise budget) |
-| 6. settling after any change of N (us) | at most 5 | 3.785 | 4.225 | 3.895 | model, with the pole | model |
-| 7. power at 3.0 GHz (mW) | at most 45 | 36.92 | (35.71) | (40.19) | schematic | loop, ten-cycle run |
+| 2. static phase error, pump bench (ps) | at most 100 | 73.0, worst of 10 mismatch samples (nominal 8.6) | 14.2, nominal | 14.1, nominal | schematic | pump |
+| 2. static phase error, closed loop (ps) | at most 100 | 2.9 | 57.1 | 9.2 | schematic and behavioural oscillator | loop, settling run |
+| 3. reference spur at clk_out (dBc) | at most -32 | -64.5, a bound | -60.5, a bound | -60.2, a bound | schematic | loop, ten-cycle run |
+| 4. bandwidth, least and largest over every N (MHz) | 2.5 to 6 | 4.655 to 4.963 | 4.076 to 4.294 | 5.047 to 5.393 | model, with the tuning path's measured pole | model |
+| 4. peaking, largest over every N (dB) | at most 1.5 | 1.142 | 1.469 | 1.218 | model, with the pole | model |
+| 5. jitter, 10 kHz to 50 MHz (ps rms) | at most 7 | | 32.86, an estimate | | model | model (noise budget) |
+| 6. settling after any change of N (us) | at most 5 | 3.715 | 4.115 | 3.865 | model, with the pole | model |
+| 7. power at 3.0 GHz (mW) | at most 45 | 37.05 | (35.88) | (40.28) | schematic | loop, ten-cycle run |
 | lock on transistors, typical | 1 | 1 | | | schematic | loop, both runs |
 | lock on transistors, every corner | 1 | 1 | 1 | 1 | schematic | loop, both runs |
-| model against transistors (%) | at most 20 | 6.6 | 5.2 | 4.9 | model and schematic | loop, settling run |
+| model against transistors (%) | at most 20 | 5.2 | 8.0 | 4.8 | model and schematic | loop, settling run |
 | HBT Vce, ring and band bank (V) | at most 1.6 | 1.057 | 0.941 | 1.149 | schematic | vco |
-| HBT Vce, loop (V) | at most 1.6 | 1.139 (npn13G2v 1.768) | 1.052 (npn13G2v 1.581) | 1.218 (npn13G2v 1.893) | schematic | loop, ten-cycle run |
+| HBT Vce, loop (V) | at most 1.6 | 1.140 (npn13G2v 1.767) | 1.053 (npn13G2v 1.582) | 1.218 (npn13G2v 1.893) | schematic | loop, ten-cycle run |
 | logic bench failures, cases, reset unknowns | 0, at least 6, 0 | 0, 25, 0 | | | logic | logic |
 | flow violations and slack | 0, at least 0 | not built | | | logic | flow |
 | own: preset to 5 mV of V_mid (ns) | at most 100 | 40.5 | 70.5 | 25.6 | schematic | preset |
-| own: comparator lag (ns) | at most 3 | 1.89 | 2.70 | 1.46 | schematic | pump |
+| own: comparator lag (ns) | at most 3 | 2.04 | 2.85 | 1.58 | schematic | pump |
 | own: PFD reset pulse, up / dn (ps) | 250 to 500 | 361 / 337 | 478 / 442 | 282 / 270 | schematic | pfd |
 | own: phase_ok threshold, lead / lag (ps) | under 1000, over 500 | 775 / 725 | 925 / 875 | 625 / 575 | schematic | pfd |
-| own: output edges before release, runt pulses, pulses checked with the gate open | 0, 0, at least 20 | 0, 0, 33 | 0, 0, 26 | 0, 0, 45 | schematic | powerup |
-| plan: tuning pole over the largest bandwidth | at least 6 | 2.45 | 2.15 | 2.54 | schematic and model | model |
-| plan: oscillator check, slope at N = 16 / 30, step time constant (%) | within 10 | 10.1 / -15.1, 36.1 | 9.0 / -16.8, 48.2 | -5.4 / -7.6, 23.0 | schematic against model | model |
+| own: output edges before release, runt pulses, pulses checked with the gate open | 0, 0, at least 20 | 0, 0, 33 | 0, 0, 26 | 0, 0, 44 | schematic | powerup |
+| own: bias start-up from zero, worst of -40, 27 and 125 C (ns) | at most 1000 | 289.5 | 298.5 | 277.3 | schematic | bias |
+| own: start-up kick device at lock (nA), sense npn Vbc (V) | at most 1, at most 0.4 | 0.014, 0.157 | 0.006, 0.248 | 0.038, 0.062 | schematic | bias |
+| plan: tuning pole over the largest bandwidth | at least 6 | 2.22 | 1.95 | 2.32 | schematic and model | model |
+| plan: oscillator check, slope at N = 16 / 30, step time constant (%) | within 10 | 10.2 / -14.6, 36.5 | 9.8 / -16.7, 49.8 | -5.3 / -7.4, 23.1 | schematic against model | model |
 
 Stretch rows are printed and gate nothing: the spur is at most -36 dBc, and the jitter at most 5 ps.
 The open items, each with its reason, are listed in `signoff/pending`, which CI prints.
@@ -105,13 +105,15 @@ where the spur is below the run's floor), the power, runt pulses and the largest
 when both runs pass.
 
 All three corners pass both runs. In the ten-cycle runs every divided cycle holds 30 ring cycles, the
-divided periods stay within 10.002 to 10.039 ns, and the error moves from -324 to -99 ps at tt, from -326
-to -195 ps at slow and from -263 to -6 ps at fast while vctrl falls by 6.2, 7.9 and 4.0 mV. At tt the
-steady run stopped ngspice at 10 ps and was made again at 8 ps, with the main run after it. The settling
-runs, with the tuning path's pole in the behavioural oscillator, settled 210, 1020 and 130 ns after the
-step with static phase errors of 0.9, 57.3 and 13.1 ps. The loop bench took about 1660 CPU s at tt (fits
-277, settling run 271, ten-cycle runs 1114), 1420 at slow (239, 348, 835) and 1740 at fast (284, 274,
-1180) in the CI run at 7562bf7, and 1823, 1541 and 1745 in the run at 6cadf98, where tt went just over the 30 CPU minutes that one bench run may take. In the CI run at 89f7789 it took 935 CPU s at tt (fits 146, settling run 155, ten-cycle runs 634 with the seed run), 655 at slow (123, 211, 321) and 827 at fast (150, 164, 513).
+divided periods stay within 10.002 to 10.068 ns, and the error moves from -320.5 to -65.6 ps at tt, from
+-323.2 to -161.4 ps at slow and from -321.8 to +86.8 ps at fast while vctrl falls by 5.89, 8.05 and
+3.11 mV. At fast the error passes zero near the eighth cycle and reaches +120.6 ps at the tenth, and the
+correction check takes the mean of the last two cycles. Two steady runs were made at tt and fast and four at slow. The settling runs, with the
+tuning path's pole in the behavioural oscillator, settled 210, 960 and 270 ns after the step with static
+phase errors of 2.9, 57.1 and 9.2 ps. In the run at 2131edd the loop bench took 1103 CPU s at tt (fits
+122, settling run 161, ten-cycle runs 820 with the seed run), 854 at slow (126, 209, 519) and 1066 at
+fast (164, 316, 586). Earlier runs: 935, 655 and 827 CPU s in the CI run at 89f7789, with one steady run
+a corner.
 The seed run is the same deck at every corner, and the loop bench characterises the same cells as the
 model bench at its corner, so each is run by the first bench of a run that needs it and copied by the
 others (build/loop_seed and build/char_store, keyed by a digest of every input); a bench that takes a
