@@ -28,10 +28,24 @@ div23      clk_p clk_n modin_p modin_n p out_p out_n modout_p modout_n i_b      
 lvlshift   in_p in_n out i_b vdd vcc vss                                         CML to CMOS, 100 MHz
 pfd        ref div up upb dn dnb phase_ok vdd vss                                kit cells, RC reset delay,
                                                                                  checks after both edges
-pump       up upb dn dnb pump_en vctrl i_b vdd vcc vss                           250 uA each way
+pump       up upb dn dnb pump_en vctrl i_b vdd vcc vss                           270 uA each way at tt
 filter     vctrl cz vmid preset vdd vss                                          Rz, Cz, Cp, preset switches
 tcc        vctrl cz vmid preset i_b vdd vcc vss                                  compensator current into cz
 vmidbuf    vmid i_b vmid_buf vdd vcc vss                                         drives every preset switch
 outbuf     osc_p osc_n gate_p gate_n clk_out_p clk_out_n i_b vcc vss             loaded by the tile buffer
 retime     osc_p osc_n out_en clear gate_p gate_n i_b vdd vcc vss                falling-edge CML flop
 ========== ==================================================================== =========================
+
+Bias start-up
+-------------
+
+The bias core is a beta multiplier with a Vbe/R current added, so it has a second state with no current.
+A kick device pulls the core out of that state while the supplies ramp. A sense npn in the core carries a
+copy of the core current into a PMOS diode, that current is mirrored into an NMOS diode (``done``), and a
+copy of it grounds the kick device's gate against a weak pull-up. Once the core runs the kick device is
+off (under 0.04 nA at every corner) and the sense npn stays out of saturation, which the bias bench
+checks at -40, 27 and 125 C. The core reaches 2% of its final current within 300 ns of a supply ramp from
+zero.
+
+The pump's current comes from a bias output of 1.1 units, mirrored through an hv cascode wide enough to
+keep the pump's input mirror saturated at slow, so Icp is about 1.1 times the first cut's 250 uA.

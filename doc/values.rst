@@ -135,7 +135,7 @@ V_mid and the fitted trim, from vctrl to the current of one stage tail. One pole
 up to its 45 degree point at bands 0, 7 and 15, and the time constant is interpolated linearly in the
 band code for the other bands (``vco.pole_hz`` in the parameter file). Band 7 lies within 4% of the line
 through bands 0 and 15. The pole falls with the band because every tail unit adds gate capacitance to the
-bank diode's node. The present tuning path therefore stays at 2.2 to 2.7 times the loop bandwidth, far
+bank diode's node. The present tuning path therefore stays at 1.95 to 2.32 times the largest loop bandwidth, far
 from the 6 times that the loop needs.
 
 The settling run's behavioural oscillator carries the pole of its preset band as a first-order lag
