@@ -43,22 +43,16 @@ echo vmid_startup_ns = $&tv_start
     return float(figures["startup_ns"]), float(figures["vmid_startup_ns"])
 
 
-def test_start_with_overshoot(tmp_path):
+@pytest.mark.parametrize("current, vmid, expected", [
     # 10% over at 200 ns, back inside 2% at 288.9 ns; vmid rises monotonically and is inside 2% from 148.9 ns
-    current = "0 0 200n 22u 300n 20.2u 3u 20u"
-    vmid = "0 0 100n 0.5 150n 0.59 3u 0.6"
-    current_ns, vmid_ns = startup_ns(tmp_path, current, vmid)
-    assert current_ns == pytest.approx(288.9, abs=1.5)
-    assert vmid_ns == pytest.approx(148.9, abs=1.5)
-
-
-def test_start_without_overshoot(tmp_path):
+    ("0 0 200n 22u 300n 20.2u 3u 20u", "0 0 100n 0.5 150n 0.59 3u 0.6", (288.9, 148.9)),
     # the case whose upper crossing used to be missing: inside 2% from 250 ns, never above the final value
-    current = "0 0 250n 19.6u 3u 20u"
-    vmid = "0 0 400n 0.588 3u 0.6"
+    ("0 0 250n 19.6u 3u 20u", "0 0 400n 0.588 3u 0.6", (250, 400)),
+])
+def test_start(tmp_path, current, vmid, expected):
     current_ns, vmid_ns = startup_ns(tmp_path, current, vmid)
-    assert current_ns == pytest.approx(250, abs=1.5)
-    assert vmid_ns == pytest.approx(400, abs=1.5)
+    assert current_ns == pytest.approx(expected[0], abs=1.5)
+    assert vmid_ns == pytest.approx(expected[1], abs=1.5)
 
 
 def test_no_start(tmp_path):
