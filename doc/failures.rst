@@ -837,8 +837,11 @@ Row 5 on the quiet tuning path: attempts of this design
      tune deck's run lengthened from 4 to 6 ns by hand; the smaller set-point filter, needed for the
      power-up, raised the swing loop's share from 5.41 ps. Not kept: at fast 10 of the vco bench's 47
      runs and every swing bench run found no operating point, although nodesets from the tt solution on
-     the ring's nodes alone, or self-heating off on the three set-point HBTs, reach the same solution
-     (a starting-point failure of the HBT thermal network, not a missing solution); the power-up bench at
+     the ring's nodes alone, or self-heating off on the three set-point HBTs, reach a solution (a
+     starting-point failure of the HBT thermal network, not a missing solution; nodesets on every HBT's
+     thermal node from a converged tt run, written by a small generator, later reached all 47 vco runs at
+     fast with 3.39 and 3.47% of drift at the two ends, and a solution with self-heating on that agrees
+     to 1 uV from three different starts); the power-up bench at
      slow checked only 11 pulses with the gate open against 20, because the bank gate sits at 0.436 V
      while the coarse filter's bypass is on (0.57 V once settled) and the set point reached 241 of its
      307 mV by 295 ns; and slow picks trim 15, the top code, with a count of 31.
