@@ -1012,3 +1012,12 @@ Whole transistor loop stops before lock
   released the preset at 991 ns, and the phase error had come from -3.72 ns to 24 ps, but the lock flag
   was still due (four good 32-cycle windows after pump_en and 64 cycles of phase_ok), so the gate never
   opened. Not mended: the target has no fallback to a smaller step yet.
+
+Whole transistor loop stops at the same time at two steps
+  After the bias start-up of V5, make loop-full at tt stopped ngspice at 3161.4 ns on the retime flop's
+  npn (xqmc) at a 10 ps step, and its fallback run at 8 ps stopped at the same time on the same device,
+  0.23 ns after a reference edge, with the phase error at 28 ps and the lock flag not yet risen (173 CPU
+  minutes). A stop that does not move with the step points at an event of the deck rather than the step
+  control. Not mended, and the cause was not found: the next step (6 ps) would take about 4 more CPU
+  hours and was not run.
+

@@ -140,6 +140,14 @@ at 10 ps in the next stop, on the logic's later counts, passed 2.37 us (beyond t
 about 6500 CPU s and was then ended without a result by a process kill made in error, together with a
 run at 8 ps that had passed 1.88 us; neither was made again, because a whole run takes about 3 CPU
 hours.
+A run at tt after the bias start-up of V5, with Icp at 1.1 times and the lower-offset compensator (tree of
+commit 23cffc9, whose analog blocks are those of this tree), took 173 CPU minutes with its seed run. The
+logic ran its trim search to trim 7 and its band search and raised pump_en at 1.861 us, and the loop
+pulled in from -5.14 ns at 1.9 us to -527 ps at 2.2 us, 123 ps at 2.5 us, 39 ps at 3.0 us and 28 ps at
+3.15 us, still falling by about 0.6 ps a cycle, with vctrl at 0.593 V and both supplies drawing 37.2 mW over
+its last 200 ns. The run at 10 ps and then the run at 8 ps both stopped ngspice at 3161.4 ns, 0.23 ns after
+a reference edge, on the retime flop's npn (xqmc), before the lock flag rose, so the gate never opened
+and no output cycle was checked.
 
 ![lock transient](doc/lock_transient.png)
 
