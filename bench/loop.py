@@ -318,7 +318,7 @@ def preset_codes(model, folder):
     run_dir.mkdir(exist_ok=True)
     try:
         runner.build()
-        runner.write_parameter_text(model, run_dir / "codes_params.txt")
+        runner.write_parameter_text(plain_steps(model), run_dir / "codes_params.txt")
         # the step runs force their band the same way, so the trim search sees the same start
         lines = ["case codes"] + runner.start_lines(N_DIVIDE)[:-1] + [f"start 1 {BAND}", "log 1", "wait_lock 10",
                                                                      "mark searched"]
@@ -344,10 +344,21 @@ def model_frequency(model, vctrl, trim=TRIM, band=BAND):
     return vco["scale_hz"] * (vco["trim_gain"][trim] * vco["band_units"][band] * iu / 1e-6) ** vco["gamma"]
 
 
+def plain_steps(model):
+    """The parameters with the plain law and the tuning pole in place of the ring's step, for the trim search
+    that picks where the step is measured; the search holds vctrl at V_mid, where both give one frequency."""
+    plain = json.loads(json.dumps(model))
+    poles = plain["vco"].get("pole_hz") or [1e9] * 16
+    plain["vco"].update({"slope_factor": [1.0] * 16, "lag_s": [1 / (2 * np.pi * pole) for pole in poles],
+                         "delay_s": [0.0] * 16})
+    return plain
+
+
 def model_params(model):
     vco = model["vco"]
     table = np.array(vco["iu_a"])
-    params = {"scale_hz": f"{vco['scale_hz']:.6e}", "gamma": f"{vco['gamma']:.6f}"}
+    params = {"scale_hz": f"{vco['scale_hz']:.6e}", "gamma": f"{vco['gamma']:.6f}",
+              "iu_mid": f"{np.interp(model['vmid_v'], table[:, 0], table[:, 1]):.6e}"}
     params.update({f"iu_a{k}": f"{np.interp(v, table[:, 0], table[:, 1]):.6e}" for k, v in enumerate(SWEEP)})
     params.update({f"bu{k}": f"{value:.6f}" for k, value in enumerate(vco["band_units"])})
     params.update({f"tg{k}": f"{value:.6f}" for k, value in enumerate(vco["trim_gain"])})
@@ -355,14 +366,44 @@ def model_params(model):
 
 
 def tuning_lag(model, band):
-    """Time constant of the tuning path's measured pole at band."""
-    poles = model["vco"].get("pole_hz")
-    if not isinstance(poles, list) or len(poles) != 16:
-        fail("the block fits hold no tuning pole for each of the 16 bands (vco pole_hz)")
-    pole = float(poles[band])
-    if not np.isfinite(pole) or pole <= 0:
-        fail(f"the tuning pole of band {band} is not a positive number")
-    return 1 / (2 * np.pi * pole)
+    """Lag, dead time and slope factor of the ring's step at band, as this bench measured them."""
+    vco = model["vco"]
+    values = []
+    for key in ("lag_s", "delay_s", "slope_factor"):
+        table = vco.get(key)
+        if not isinstance(table, list) or len(table) != 16:
+            fail(f"the block fits hold no {key} for each of the 16 bands (the ring's step was not measured)")
+        values.append(float(table[band]))
+    lag, delay, factor = values
+    if not (np.isfinite(lag) and lag > 0 and np.isfinite(delay) and delay >= 0 and np.isfinite(factor)
+            and factor > 0):
+        fail(f"the ring's step at band {band} is not a positive lag, dead time and slope factor")
+    return lag, delay, factor
+
+
+def ring_step(folder, model, trim, band):
+    """The ring's step at the lock point of N = 30 at this corner, from this bench's own transient; the
+    model's vco section takes its lag, dead time and slope factor for every band."""
+    spec = importlib.util.spec_from_file_location("characterisation", ROOT / "bench" / "model.py")
+    characterisation = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(characterisation)
+    header = (folder / "header.spice").read_text()
+    cells = "\n".join((ROOT / "analog" / f"{cell}.sp").read_text() for cell in LEAF_CELLS)
+    if os.environ.get("SIGNOFF_NETLIST"):
+        cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    try:
+        vlock = characterisation.lock_point(model["vco"], trim, band, N_DIVIDE / REF_PERIOD)
+        rows = characterisation.measure_steps(folder / "ring_step", header, cells, model,
+                                              {N_DIVIDE: (band, trim, vlock)}, checks=())
+    except characterisation.CharacterisationError as error:
+        fail(f"the ring's step failed: {error}")
+    model["vco"].update(characterisation.step_parameters(rows))
+    row = rows[N_DIVIDE]
+    print(f"note: ring step at band {band}, trim {trim}, {vlock:.3f} V: {row['slope'] / 1e9:.3f} GHz/V against the "
+          f"law's {row['law_slope'] / 1e9:.3f} (slope factor {row['slope_factor']:.3f}), dead time "
+          f"{row['delay'] * 1e9:.2f} ns and lag {row['lag'] * 1e9:.2f} ns")
+    print(f"ring_step_cpu_s = {row['cpu_s']:.0f}")
+    return model
 
 
 # settling run
@@ -388,6 +429,7 @@ def model_settling(model, folder, band):
 
 def settling_run(folder, model, volts, plot_path, trim, band):
     t_switch = (SETTLE_STEP_EDGE - 0.2) * REF_PERIOD
+    lag, delay, factor = tuning_lag(model, band)
     predicted = model_settling(model, folder, band)
     after = min(max(SETTLE_AFTER_MIN, predicted), SETTLE_AFTER_MAX)
     print(f"note: the model settles the step in {predicted * 1e6:.2f} us, so the settling run lasts "
@@ -397,7 +439,7 @@ def settling_run(folder, model, volts, plot_path, trim, band):
     params = {"phase_step": f"{PHASE_STEP:.4e}", "t_switch": f"{t_switch:.6e}", "stop": f"{stop:.6e}",
               "release": f"{release:.6e}", "max_step": f"{SETTLE_MAX_STEP:.3e}",
               **code_bits("trim", trim), **code_bits("band", band), **model_params(model),
-              "tune_tau": f"{tuning_lag(model, band):.4e}"}
+              "tune_tau": f"{lag:.4e}", "tune_delay": f"{max(delay, 1e-12):.4e}", "slope_factor": f"{factor:.6f}"}
     lost = 0.0
     for first in range(len(SHUNTS)):
         try:
@@ -420,8 +462,8 @@ def settling_run(folder, model, volts, plot_path, trim, band):
     cycles_after = (step_edge - release[0]) / REF_PERIOD
     if cycles_after < 5:
         fail(f"the phase step came {cycles_after:.1f} reference cycles after pump_en rose, not 5 or more")
-    print(f"note: settling run, the oscillator carries the tuning pole of band {band}, "
-          f"{model['vco']['pole_hz'][band] / 1e6:.2f} MHz")
+    print(f"note: settling run, the oscillator carries the ring's step at band {band}, a dead time of "
+          f"{delay * 1e9:.2f} ns and a lag of {lag * 1e9:.2f} ns, with slope factor {factor:.3f}")
     print(f"note: settling run, the deck holds the logic's outputs at its preset state (trim {trim} from the "
           f"logic's search in the model, band {band} nearest N = {N_DIVIDE} at that trim, "
           f"P = 15, gate closed), preset for {PRESET_CYCLES} cycles, then pump_en; every block but the oscillator "
@@ -882,6 +924,8 @@ def run_loop(plot_path, corner):
     print(f"fit_cpu_s = {sum(model['cpu_s'].values()):.0f}")
 
     trim, band = preset_codes(model, folder)
+    model = ring_step(folder, model, trim, band)
+    (folder / "params.json").write_text(json.dumps(model, indent=1) + "\n")
     verdict, step = settling_run(folder, model, volts, plot_path or folder / "lock_transient.png", trim, band)
     model_error(folder, model, step, band)
     ten_ok = ten_cycle_run(folder, model, volts, trim, band)

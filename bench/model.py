@@ -784,13 +784,21 @@ def coarse_stimulus(vmid, bypass, ramp=COARSE_RAMP_S, closed=COARSE_BYPASS_S):
             f"vbypass bypass 0 pwl(0 0 {closed:.4g} 0 {closed + 50e-12:.4g} {level})\n")
 
 
-# oscillator check against the transistor ring
+# ring step response at the lock points
 
+STEP_N = tuple(range(16, 31, 2))
 CHECK_N = (16, 30)
-CHECK_SETTLE_S = 60e-9
+STEP_SETTLE_S = 60e-9
+STEP_AFTER_S = 100e-9
+STEP_READ_S = 20e-9
+STEP_V = 20e-3
+# the check's own step goes down from the top of the measured step to below its bottom, so it reads a
+# frequency that no fit used, of another size and sign
+CHECK_DOWN_V = 30e-3
 CHECK_AFTER_S = 100e-9
-CHECK_READ_S = 20e-9
-CHECK_STEP_V = 20e-3
+SHAPE_WINDOW_S = 2e-9
+LAG_MIN_S = 0.2e-9
+SLOPE_FACTORS = (0.2, 5.0)
 
 
 def cycle_frequencies(t, differential):
@@ -819,7 +827,7 @@ def gain_slope(low, high):
     return (f_high - f_low) / (v_high - v_low)
 
 
-def step_response(times, frequencies, t_step, before, read=CHECK_READ_S):
+def step_response(times, frequencies, t_step, before, read=STEP_READ_S):
     """Settled size and time constant of a frequency step from t_step on, with before the mean frequency ahead of
     it. The time constant is the area above the normalised response, which is tau for a first-order lag and adds
     any dead time, as the loop's phase sees it well below the pole."""
@@ -844,6 +852,69 @@ def step_response(times, frequencies, t_step, before, read=CHECK_READ_S):
     return size, float(np.trapezoid(1 - f / size, t))
 
 
+def lag_shape(t, lag, delay):
+    """Normalised step response of a dead time followed by a first-order lag."""
+    t = np.asarray(t, dtype=float)
+    return np.where(t > delay, 1 - np.exp(-np.clip(t - delay, 0, None) / lag), 0.0)
+
+
+def fit_lag(t, response, area):
+    """Lag and dead time whose step response is nearest the normalised response (t from the step), by least
+    squares from a start that splits the area between them."""
+    from scipy.optimize import least_squares
+
+    t = np.asarray(t, dtype=float)
+    response = np.asarray(response, dtype=float)
+    if t.ndim != 1 or t.shape != response.shape or t.size < 10:
+        raise CharacterisationError("the lag fit needs ten or more points of the step response")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(response))) or not area > 0:
+        raise CharacterisationError("the step response to fit is not a number or has no positive area")
+    first = [0.7 * area, 0.3 * area]
+    fit = least_squares(lambda values: lag_shape(t, *values) - response, first, x_scale=[area, area],
+                        bounds=([LAG_MIN_S, 0.0], [10 * area, 2 * area]))
+    lag, delay = (float(value) for value in fit.x)
+    return lag, delay, float(np.sqrt(np.mean(fit.fun ** 2)))
+
+
+def exponent_slope(vco, trim, band, vmid, low, high, factor):
+    """Slope between two control voltages of the law with its exponent scaled by factor about V_mid."""
+    table = np.asarray(vco["iu_a"])
+    middle = law(vco, trim, band, vmid)
+    ratios = [interpolate(table, v) / interpolate(table, vmid) for v in (low, high)]
+    return middle * (ratios[1] ** (vco["gamma"] * factor) - ratios[0] ** (vco["gamma"] * factor)) / (high - low)
+
+
+def slope_factor(vco, trim, band, vmid, low, high, slope, limits=SLOPE_FACTORS):
+    """Factor on the law's exponent about V_mid that gives the measured slope between low and high."""
+    from scipy.optimize import brentq
+
+    if not (np.isfinite(slope) and slope > 0):
+        raise CharacterisationError("the ring's slope is not a positive number")
+
+    def miss(factor):
+        return exponent_slope(vco, trim, band, vmid, low, high, factor) - slope
+
+    if miss(limits[0]) * miss(limits[1]) > 0:
+        raise CharacterisationError(f"no slope factor from {limits[0]:g} to {limits[1]:g} gives the ring's slope "
+                                    f"of {slope / 1e9:.3f} GHz/V at band {band}")
+    return float(brentq(miss, *limits, xtol=1e-9))
+
+
+def by_band(bands, values, what):
+    """A value for every band code, linear between the measured bands and held beyond the outer ones; bands
+    measured more than once take the mean."""
+    bands, values = (np.asarray(items, dtype=float) for items in (bands, values))
+    if bands.ndim != 1 or bands.shape != values.shape or bands.size == 0:
+        raise CharacterisationError(f"{what} needs one value for every measured band")
+    if not (np.all(np.isfinite(bands)) and np.all(np.isfinite(values))):
+        raise CharacterisationError(f"a {what} point is not a number")
+    if np.any(bands < 0) or np.any(bands > 15) or np.any(bands != np.round(bands)):
+        raise CharacterisationError(f"a {what} point is not at a band code 0 to 15")
+    measured = np.unique(bands)
+    mean = np.array([values[bands == band].mean() for band in measured])
+    return np.interp(np.arange(16), measured, mean).tolist()
+
+
 def lock_point(vco, trim, band, frequency, low=0.0, high=1.2):
     """Control voltage at which the fitted law gives frequency, by bisection."""
     table = np.asarray(vco["iu_a"])
@@ -859,11 +930,22 @@ def lock_point(vco, trim, band, frequency, low=0.0, high=1.2):
     return (low + high) / 2
 
 
-def check_stimulus(vlock, step=CHECK_STEP_V, t_step=CHECK_SETTLE_S):
+def step_levels(vlock, check, step=STEP_V, down=CHECK_DOWN_V):
+    """Times and levels of the control voltage: up across the lock point, and for the check down again past it."""
     low, high = vlock - step / 2, vlock + step / 2
+    points = [(0.0, low), (STEP_SETTLE_S, low), (STEP_SETTLE_S + 20e-12, high)]
+    if check:
+        t_down = STEP_SETTLE_S + STEP_AFTER_S
+        points += [(t_down, high), (t_down + 20e-12, high - down)]
+    return points
+
+
+def step_stimulus(vlock, check):
+    points = step_levels(vlock, check)
+    wave = " ".join(f"{t:.6g} {v:.6f}" for t, v in points)
     return ("* steady supplies, vctrl steps across the lock point after the ring has settled, bypass low\n"
             "vvdd vdd 0 {vdd}\nvvcc vcc 0 {vcc}\n"
-            f"vctrl vctrl 0 dc {low:.6f} pwl(0 {low:.6f} {t_step:.4g} {low:.6f} {t_step + 20e-12:.6g} {high:.6f})\n"
+            f"vctrl vctrl 0 dc {points[0][1]:.6f} pwl({wave})\n"
             "vbypass bypass 0 0\n")
 
 
@@ -872,24 +954,141 @@ def band_file(band, t_stop):
     return f".param {bits} t_stop={t_stop:.4g}\n"
 
 
-def check_oscillator(data, vco, trim, band, vlock, pole_hz, step=CHECK_STEP_V, t_step=CHECK_SETTLE_S,
-                     read=CHECK_READ_S):
-    """Slope and step of the transistor ring against the fit with its pole, at one lock point."""
-    t = data["time"]
-    times, frequencies, rises = cycle_frequencies(t, data["v(osc_p)"] - data["v(osc_n)"])
-    low, high = vlock - step / 2, vlock + step / 2
-    before = mean_frequency(rises, t_step - read, t_step)
-    after = mean_frequency(rises, t[-1] - read, t[-1])
-    slope = gain_slope((low, before), (high, after))
-    fit_slope = gain_slope((low, law(vco, trim, band, low)), (high, law(vco, trim, band, high)))
-    size, tau = step_response(times, frequencies, t_step, before)
-    fit_size = fit_slope * step
-    fit_tau = 1 / (2 * np.pi * pole_hz)
-    middle = (before + after) / 2
-    return {"vlock": vlock, "f_before": before, "f_after": after, "slope": slope, "fit_slope": fit_slope,
-            "offset": middle / law(vco, trim, band, vlock) - 1,
-            "slope_error": slope / fit_slope - 1, "size": size, "fit_size": fit_size,
-            "size_error": size / fit_size - 1, "tau": tau, "fit_tau": fit_tau, "tau_error": tau / fit_tau - 1}
+def ring_step(times, frequencies, rises, t_step, before_window, after_end, read=STEP_READ_S):
+    """Settled frequencies before and after a step at t_step, its size, area, lag and dead time, from the
+    cycles up to after_end."""
+    before = mean_frequency(rises, before_window[0], before_window[1])
+    after = mean_frequency(rises, after_end - read, after_end)
+    keep = times <= after_end
+    size, area = step_response(times[keep], frequencies[keep], t_step, before, read)
+    inside = keep & (times >= t_step)
+    lag, delay, rms = fit_lag(times[inside] - t_step, (frequencies[inside] - before) / size, area)
+    return {"f_before": before, "f_after": after, "size": size, "area": area, "lag": lag, "delay": delay,
+            "fit_rms": rms}
+
+
+def runner_module():
+    return load_script("model_runner", ROOT / "model" / "runner.py")
+
+
+def step_points(params, wanted=STEP_N):
+    """Band, trim and lock point of each N, as the model's searches pick them on the fitted law. The slope
+    factor leaves the law at V_mid alone, so the plain law gives the same codes."""
+    runner = runner_module()
+    plain = json.loads(json.dumps(params))
+    plain["vco"].update({"slope_factor": [1.0] * 16, "lag_s": [1.0] * 16, "delay_s": [0.0] * 16})
+    try:
+        trim = runner.search_trim(plain)
+        bands = {n: runner.nearest_band(plain, n, trim) for n in wanted}
+    except runner.ModelError as error:
+        raise CharacterisationError(f"the model's searches failed on the fitted law: {error}") from None
+    return {n: (bands[n], trim, lock_point(params["vco"], trim, bands[n], n * params["f_ref_hz"])) for n in wanted}
+
+
+def measure_steps(folder, header, cells, params, points, checks=CHECK_N):
+    """Ring transients at each (band, trim, vlock) of points, by N; the N of checks also take the check's
+    down step. Returns the measured step of each N with its run folder."""
+    jobs, extras = [], {}
+    for n, (band, trim, vlock) in points.items():
+        check = n in checks
+        stop = STEP_SETTLE_S + STEP_AFTER_S + (CHECK_AFTER_S if check else 0.0)
+        jobs.append((f"step_{n}", "check.sp", None))
+        extras[f"step_{n}"] = {"stimulus.inc": step_stimulus(vlock, check), "trim.spice": trim_file(trim),
+                               "band.spice": band_file(band, stop)}
+    base = pathlib.Path(folder)
+    if base.exists():
+        shutil.rmtree(base)
+    results = run_decks(base, header, deck_cells(cells), jobs, job_extra=extras)
+
+    rows = {}
+    for n, (band, trim, vlock) in points.items():
+        run = results[f"step_{n}"]
+        data = raw.read_raw(run["folder"] / "check.raw")
+        times, frequencies, rises = cycle_frequencies(data["time"], data["v(osc_p)"] - data["v(osc_n)"])
+        row = ring_step(times, frequencies, rises, STEP_SETTLE_S, (STEP_SETTLE_S - STEP_READ_S, STEP_SETTLE_S),
+                        STEP_SETTLE_S + STEP_AFTER_S)
+        low, high = vlock - STEP_V / 2, vlock + STEP_V / 2
+        row["slope"] = gain_slope((low, row["f_before"]), (high, row["f_after"]))
+        row["law_slope"] = gain_slope((low, law(params["vco"], trim, band, low)),
+                                      (high, law(params["vco"], trim, band, high)))
+        row["slope_factor"] = slope_factor(params["vco"], trim, band, params["vmid_v"], low, high, row["slope"])
+        row.update({"n": n, "band": band, "trim": trim, "vlock": vlock, "folder": str(run["folder"]),
+                    "cpu_s": run["cpu_s"], "offset": (row["f_before"] + row["f_after"]) / 2
+                    / law(params["vco"], trim, band, vlock) - 1})
+        rows[n] = row
+    return rows
+
+
+def step_parameters(rows):
+    """Slope factor, lag and dead time of every band from the measured steps."""
+    bands = [row["band"] for row in rows.values()]
+    return {"slope_factor": by_band(bands, [row["slope_factor"] for row in rows.values()], "slope factor"),
+            "lag_s": by_band(bands, [row["lag"] for row in rows.values()], "lag"),
+            "delay_s": by_band(bands, [row["delay"] for row in rows.values()], "dead time"),
+            "step_points": [{key: row[key] for key in ("n", "band", "trim", "vlock", "slope", "law_slope",
+                                                       "slope_factor", "size", "area", "lag", "delay", "fit_rms",
+                                                       "offset")} for row in rows.values()]}
+
+
+def oscillator_steps(folder, header, cells, params, wanted=STEP_N):
+    """Measures the ring's step at the lock point of every wanted N and puts the band values into the
+    parameters' vco section; returns the measured steps."""
+    rows = measure_steps(folder, header, cells, params, step_points(params, wanted))
+    params["vco"].update(step_parameters(rows))
+    return rows
+
+
+def shape_difference(ring_t, ring_y, model_t, model_y, window=SHAPE_WINDOW_S):
+    """Largest difference of two normalised step responses, each averaged over windows of the given length
+    from the step to the end of the shorter record."""
+    ring_t, ring_y, model_t, model_y = (np.asarray(items, dtype=float) for items in (ring_t, ring_y, model_t,
+                                                                                      model_y))
+    end = min(ring_t[-1], model_t[-1])
+    edges_t = np.arange(0.0, end, window)
+    if edges_t.size < 5:
+        raise CharacterisationError("the step responses are too short to compare their shapes")
+    worst = 0.0
+    for left in edges_t:
+        ring_in = (ring_t >= left) & (ring_t < left + window)
+        model_in = (model_t >= left) & (model_t < left + window)
+        if not np.any(ring_in) or not np.any(model_in):
+            raise CharacterisationError("a window of the step responses holds no point")
+        worst = max(worst, abs(ring_y[ring_in].mean() - model_y[model_in].mean()))
+    return float(worst)
+
+
+def check_step(row, params, runner, down=CHECK_DOWN_V, read=STEP_READ_S):
+    """The check's down step of one lock point: the ring against the model's oscillator run on the same
+    control voltage, by slope over the check's span, area and shape."""
+    path = pathlib.Path(row["folder"]) / "check.raw"
+    if not path.exists():
+        raise CharacterisationError(f"the check run at N = {row['n']} left no {path}")
+    data = raw.read_raw(path)
+    times, frequencies, rises = cycle_frequencies(data["time"], data["v(osc_p)"] - data["v(osc_n)"])
+    t_down = STEP_SETTLE_S + STEP_AFTER_S
+    end = t_down + CHECK_AFTER_S
+    if data["time"][-1] < end * 0.999:
+        raise CharacterisationError(f"the check run at N = {row['n']} ends before its down step has settled")
+    ring = ring_step(times, frequencies, rises, t_down, (t_down - read, t_down), end)
+    levels = step_levels(row["vlock"], True)
+    wave_t, wave_v = np.array(levels).T
+
+    model_t, model_f = runner.oscillator_response(params, row["trim"], row["band"],
+                                                  lambda t: float(np.interp(t, wave_t, wave_v)), end)
+    model = {"f_before": float(model_f[(model_t >= t_down - read) & (model_t < t_down)].mean()),
+             "f_after": float(model_f[model_t >= end - read].mean())}
+    model["size"], model["area"] = step_response(model_t, model_f, t_down, model["f_before"], read)
+
+    high = row["vlock"] + STEP_V / 2
+    slope = gain_slope((high, ring["f_before"]), (high - down, ring["f_after"]))
+    model_slope = gain_slope((high, model["f_before"]), (high - down, model["f_after"]))
+    after = times >= t_down
+    shape = shape_difference(times[after] - t_down, (frequencies[after] - ring["f_before"]) / ring["size"],
+                             model_t[model_t >= t_down] - t_down,
+                             (model_f[model_t >= t_down] - model["f_before"]) / model["size"])
+    return {"slope": slope, "model_slope": model_slope, "slope_error": slope / model_slope - 1,
+            "area": ring["area"], "model_area": model["area"], "area_error": ring["area"] / model["area"] - 1,
+            "shape_error": shape, "lag": ring["lag"], "delay": ring["delay"]}
 
 
 # whole characterisation
@@ -1040,44 +1239,47 @@ def tuning_figures(params, bandwidth_max):
     print(f"tune_pole_ratio_min = {min(poles) / bandwidth_max:.2f}")
 
 
-def oscillator_check(folder, header, cells, params, locks):
-    """Transients of the transistor ring at each lock point; prints the slope and step against the fit."""
-    vco = params["vco"]
-    jobs, extras, points = [], {}, {}
-    for n, (band, trim) in locks.items():
-        if trim != vco["fit_trim"]:
-            print(f"note: the model locked N = {n} at trim {trim}, the fit is at trim {vco['fit_trim']}")
-        vlock = lock_point(vco, trim, band, n * params["f_ref_hz"])
-        points[n] = (band, trim, vlock)
-        jobs.append((f"check_{n}", "check.sp", None))
-        extras[f"check_{n}"] = {"stimulus.inc": check_stimulus(vlock), "trim.spice": trim_file(trim),
-                                "band.spice": band_file(band, CHECK_SETTLE_S + CHECK_AFTER_S)}
-    base = folder / "check"
-    if base.exists():
-        shutil.rmtree(base)
-    results = run_decks(base, header, deck_cells(cells), jobs, job_extra=extras)
-
-    rows = {}
-    for n, (band, trim, vlock) in points.items():
-        data = raw.read_raw(results[f"check_{n}"]["folder"] / "check.raw")
-        rows[n] = check_oscillator(data, vco, trim, band, vlock, vco["pole_hz"][band])
-        row = rows[n]
-        print(f"note: N = {n}, band {band}, trim {trim}, lock at {vlock:.3f} V: ring {row['f_before'] / 1e9:.4f} to "
-              f"{row['f_after'] / 1e9:.4f} GHz over {CHECK_STEP_V * 1e3:g} mV, slope {row['slope'] / 1e9:.3f} GHz/V "
-              f"against {row['fit_slope'] / 1e9:.3f}; step {row['size'] / 1e6:.1f} MHz against "
-              f"{row['fit_size'] / 1e6:.1f}, time constant {row['tau'] * 1e9:.2f} ns against the pole's "
-              f"{row['fit_tau'] * 1e9:.2f} ns; the ring runs {row['offset'] * 100:+.2f}% from the fit at the lock "
-              "point")
+def step_summary(rows):
     for n, row in rows.items():
-        print(f"osc_slope_error_pct_n{n} = {row['slope_error'] * 100:.1f}")
-    worst = max(((n, key, row[key]) for n, row in rows.items() for key in ("size_error", "tau_error")),
+        print(f"note: N = {n}, band {row['band']}, trim {row['trim']}, lock at {row['vlock']:.3f} V: ring "
+              f"{row['slope'] / 1e9:.3f} GHz/V against the law's {row['law_slope'] / 1e9:.3f} (slope factor "
+              f"{row['slope_factor']:.3f}), step area {row['area'] * 1e9:.2f} ns, dead time {row['delay'] * 1e9:.2f} ns "
+              f"and lag {row['lag'] * 1e9:.2f} ns within {row['fit_rms'] * 100:.1f}% rms; the ring runs "
+              f"{row['offset'] * 100:+.2f}% from the law there")
+    print(f"step_cpu_s = {sum(row['cpu_s'] for row in rows.values()):.1f}")
+
+
+def oscillator_check(params, rows, locks):
+    """The check's down step at each lock point of CHECK_N, the ring against the model's oscillator; prints
+    the slope and step differences."""
+    runner = runner_module()
+    moved = [n for n in CHECK_N if locks[n] != (rows[n]["band"], rows[n]["trim"])]
+    if moved:
+        for n in moved:
+            print(f"note: the model locked N = {n} at band {locks[n][0]}, trim {locks[n][1]}, and the ring was "
+                  f"measured at band {rows[n]['band']}, trim {rows[n]['trim']}")
+        print("note: the oscillator check is not printed, because the model did not lock where the ring was measured")
+        return None
+    checks = {}
+    for n in CHECK_N:
+        try:
+            checks[n] = check_step(rows[n], params, runner)
+        except runner.ModelError as error:
+            raise CharacterisationError(f"the model's oscillator could not be run for the check: {error}") from None
+        check = checks[n]
+        print(f"note: check at N = {n}, {CHECK_DOWN_V * 1e3:g} mV down from {rows[n]['vlock'] + STEP_V / 2:.3f} V: "
+              f"ring {check['slope'] / 1e9:.3f} GHz/V against the model's {check['model_slope'] / 1e9:.3f}, "
+              f"area {check['area'] * 1e9:.2f} ns against {check['model_area'] * 1e9:.2f} ns, largest shape "
+              f"difference {check['shape_error'] * 100:.1f}% of the step (ring's own fit: dead time "
+              f"{check['delay'] * 1e9:.2f} ns, lag {check['lag'] * 1e9:.2f} ns)")
+    for n, check in checks.items():
+        print(f"osc_slope_error_pct_n{n} = {check['slope_error'] * 100:.1f}")
+    worst = max(((n, key, check[key]) for n, check in checks.items() for key in ("area_error", "shape_error")),
                 key=lambda item: abs(item[2]))
     print(f"osc_step_error_pct = {worst[2] * 100:.1f}")
-    print(f"note: the largest step difference is the {'size' if worst[1] == 'size_error' else 'time constant'} "
-          f"at N = {worst[0]}")
-    cpu = sum(result["cpu_s"] for result in results.values())
-    print(f"check_cpu_s = {cpu:.1f}")
-    return rows
+    print(f"note: the largest step difference is the {'area' if worst[1] == 'area_error' else 'shape'} at "
+          f"N = {worst[0]}")
+    return checks
 
 
 def deck_subcircuits(cells):
@@ -1138,10 +1340,13 @@ def main():
             print("note: operating point found only with another node shunt in "
                   + ", ".join(f"{name} ({value:g} Ohm)" for name, value in retried.items()))
         summary(params)
+        rows = oscillator_steps(folder / "steps", header, cells, params)
+        (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
+        step_summary(rows)
         output = run_model(folder)
         locks, bandwidth_max = model_locks(output)
         tuning_figures(params, bandwidth_max)
-        oscillator_check(folder, header, cells, params, locks)
+        oscillator_check(params, rows, locks)
         if corner == "slow":
             noise_budget(folder, header, deck_cells(cells), params)
     except CharacterisationError as error:

@@ -18,6 +18,9 @@ package pll_params;
     real vco_band_units [16];
     real vco_drift_per_k_band [16];
     real vco_pole_hz [16];
+    real vco_slope_factor [16];
+    real vco_lag_s [16];
+    real vco_delay_s [16];
 
     // coarse share of the tail current and its filter
     real coarse_share;
@@ -67,6 +70,9 @@ package pll_params;
             "vco_drift_per_k_band": vco_drift_per_k_band[index] = value;
             "vco_drift_per_k":   foreach (vco_drift_per_k_band[k]) vco_drift_per_k_band[k] = value;
             "vco_pole_hz":       vco_pole_hz[index] = value;
+            "vco_slope_factor":  vco_slope_factor[index] = value;
+            "vco_lag_s":         vco_lag_s[index] = value;
+            "vco_delay_s":       vco_delay_s[index] = value;
             "coarse_share":      coarse_share = value;
             "coarse_tau_s":      coarse_tau_s = value;
             "coarse_bypass_tau_s": coarse_bypass_tau_s = value;
@@ -125,6 +131,9 @@ package pll_params;
         foreach (vco_pole_hz[k])
             if (!(vco_pole_hz[k] > 0))
                 $fatal(1, "vco_pole_hz %0d missing or not positive in %s", k, path);
+        foreach (vco_lag_s[k])
+            if (!(vco_slope_factor[k] > 0) || !(vco_lag_s[k] > 0) || !(vco_delay_s[k] >= 0))
+                $fatal(1, "vco slope factor, lag or delay of band %0d missing or out of range in %s", k, path);
         if (coarse_share < 0 || coarse_share >= 1 || !(coarse_tau_s > 0) || !(coarse_bypass_tau_s > 0)
             || coarse_start_s < 0)
             $fatal(1, "coarse filter parameters missing or out of range in %s", path);
@@ -156,14 +165,21 @@ package pll_params;
         return current_hz(control_current_a(vctrl), trim, band, temp_c);
     endfunction
 
+    // the band's slope factor scales the exponent about the unit current at V_mid, so the band and trim
+    // searches at V_mid see the plain law
     function automatic real current_hz(real unit_a, int trim, int band, real temp_c);
         real units;
+        real middle;
         units = vco_trim_gain[trim] * vco_band_units[band] * unit_a / 1.0e-6;
+        middle = vco_trim_gain[trim] * vco_band_units[band] * control_current_a(vmid_v) / 1.0e-6;
 
         // the table may be extrapolated below its first point, so keep the current positive
         if (units < 1.0e-3)
             units = 1.0e-3;
-        return vco_scale_hz * (units ** vco_gamma) * (1.0 + vco_drift_per_k_band[band] * (temp_c - temp_fit_c));
+        if (middle < 1.0e-3)
+            middle = 1.0e-3;
+        return vco_scale_hz * (middle ** vco_gamma) * ((units / middle) ** (vco_gamma * vco_slope_factor[band]))
+               * (1.0 + vco_drift_per_k_band[band] * (temp_c - temp_fit_c));
     endfunction
 
 endpackage

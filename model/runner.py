@@ -50,7 +50,8 @@ def nominal_parameters():
         "temp_c": 27.0,
         "vco": {"gamma": gamma, "scale_hz": 3.2e9 / units_top ** gamma, "iu_a": table,
                 "trim_gain": trim_gain, "band_units": band_units, "drift_per_k": -1.5e-4, "f_check_hz": [],
-                "pole_hz": [28e6] * 16},
+                "pole_hz": [28e6] * 16, "slope_factor": [1.0] * 16, "lag_s": [1 / (2 * math.pi * 28e6)] * 16,
+                "delay_s": [0.0] * 16},
         "divider": {"delay_s": 300e-12},
         "pfd": {"reset_pulse_s": 344e-12, "phase_ok_window_s": 1e-9},
         "pump": {"icp_up_a": 250e-6, "icp_dn_a": 250e-6},
@@ -95,6 +96,7 @@ def check_parameters(params):
         raise ModelError("model parameters: iu_a needs at least two points in rising vctrl")
     drift_by_band(params)
     pole_frequencies(params)
+    step_lags(params)
     coarse_filter(params)
     preset = params["preset"]
     if not preset["settle_s"] > 0:
@@ -139,6 +141,31 @@ def pole_frequencies(params):
         if not is_number(value) or not value > 0:
             raise ModelError(f"model parameters: vco.pole_hz[{band}] is {value!r}, not a positive number")
     return [float(value) for value in values]
+
+
+STEP_KEYS = ("slope_factor", "lag_s", "delay_s")
+
+
+def step_lags(params):
+    """Slope factor, lag and dead time of every band, from the ring's step response at the lock points."""
+    vco = params["vco"]
+    found = {}
+    for key in STEP_KEYS:
+        if key not in vco:
+            raise ModelError(f"model parameters: vco.{key} missing (16 values, one a band, from the ring's step "
+                             "response)")
+        values = vco[key]
+        if not isinstance(values, list) or len(values) != 16:
+            raise ModelError(f"model parameters: vco.{key} needs 16 values, one a band")
+        for band, value in enumerate(values):
+            if not is_number(value):
+                raise ModelError(f"model parameters: vco.{key}[{band}] is {value!r}, not a number")
+        found[key] = [float(value) for value in values]
+    if not all(value > 0 for value in found["slope_factor"] + found["lag_s"]):
+        raise ModelError("model parameters: vco.slope_factor and vco.lag_s must be positive")
+    if not all(value >= 0 for value in found["delay_s"]):
+        raise ModelError("model parameters: vco.delay_s must not be negative")
+    return found
 
 
 COARSE_KEYS = ("share", "tau_s", "bypass_tau_s", "start_s")
@@ -222,7 +249,10 @@ def write_parameter_text(params, path, step_s=STEP_S):
         lines.append(("vco_iu_v", index, volts))
         lines.append(("vco_iu_a", index, amps))
     drifts = drift_by_band(params)
+    steps = step_lags(params)
     for index in range(16):
+        for key in STEP_KEYS:
+            lines.append((f"vco_{key}", index, steps[key][index]))
         lines.append(("vco_trim_gain", index, vco["trim_gain"][index]))
         lines.append(("vco_band_units", index, vco["band_units"][index]))
         lines.append(("vco_drift_per_k_band", index, drifts[index]))
@@ -242,13 +272,50 @@ def control_current_a(params, vctrl):
 
 
 def oscillator_hz(params, vctrl, trim, band, temp_c=None):
+    return current_hz(params, control_current_a(params, vctrl), trim, band, temp_c)
+
+
+def current_hz(params, unit_a, trim, band, temp_c=None):
+    """The law of pll_params::current_hz, with the band's slope factor on the exponent about V_mid."""
     vco = params["vco"]
-    units = vco["trim_gain"][trim] * vco["band_units"][band] * control_current_a(params, vctrl) / 1e-6
-    units = max(units, 1e-3)
+    weight = vco["trim_gain"][trim] * vco["band_units"][band] / 1e-6
+    units = max(weight * unit_a, 1e-3)
+    middle = max(weight * control_current_a(params, params["vmid_v"]), 1e-3)
     if temp_c is None:
         temp_c = corner_temperature(params)
     drift = 1.0 + drift_by_band(params)[band] * (temp_c - corner_temperature(params))
-    return vco["scale_hz"] * units ** vco["gamma"] * drift
+    factor = step_lags(params)["slope_factor"][band]
+    return vco["scale_hz"] * middle ** vco["gamma"] * (units / middle) ** (vco["gamma"] * factor) * drift
+
+
+def oscillator_response(params, trim, band, vctrl, t_end_s, step_s=STEP_S):
+    """Frequency of the model's oscillator on a grid of step_s from 0 to t_end_s, for vctrl(t) a function of
+    time in seconds, stepped as vco.sv steps it: the target unit current of each step, delay_s back, through
+    an exact exponential of lag_s. Starts settled at vctrl(0)."""
+    from scipy.signal import lfilter
+
+    steps = step_lags(params)
+    lag, delay = steps["lag_s"][band], steps["delay_s"][band]
+    times = np.arange(0.0, t_end_s + step_s / 2, step_s)
+    points = np.asarray(params["vco"]["iu_a"], dtype=float)
+    volts = np.array([vctrl(t) for t in times])
+
+    # linear in the table's segment, and along the outer segments beyond its ends, as control_current_a
+    segment = np.clip(np.searchsorted(points[:, 0], volts, side="left") - 1, 0, len(points) - 2)
+    v0, v1 = points[segment, 0], points[segment + 1, 0]
+    i0, i1 = points[segment, 1], points[segment + 1, 1]
+    targets = i0 + (i1 - i0) / (v1 - v0) * (volts - v0)
+
+    delayed = np.interp(times - delay, times, targets, left=targets[0])
+    decay = math.exp(-step_s / lag)
+    unit, _ = lfilter([1 - decay], [1, -decay], delayed, zi=[decay * delayed[0]])
+
+    vco = params["vco"]
+    weight = vco["trim_gain"][trim] * vco["band_units"][band] / 1e-6
+    units = np.maximum(weight * unit, 1e-3)
+    middle = max(weight * control_current_a(params, params["vmid_v"]), 1e-3)
+    return times, vco["scale_hz"] * middle ** vco["gamma"] * (units / middle) ** (vco["gamma"]
+                                                                                   * steps["slope_factor"][band])
 
 
 def lock_vctrl(params, n, trim, band, temp_c=None):
@@ -484,9 +551,9 @@ def bandwidth_and_peaking(freqs_hz, gains):
 
 # linear loop of the same parameters
 
-def loop_transfer(params, n, kvco_hz_per_v, pole_hz=None):
+def loop_transfer(params, n, kvco_hz_per_v, pole_hz=None, delay_s=0.0):
     """Open loop L(s) and closed loop L/(1+L) from the reference phase to the divided phase, with the tuning
-    path's pole when pole_hz is given."""
+    path's pole when pole_hz is given and a dead time of delay_s (third-order Pade)."""
     import control
 
     s = control.tf("s")
@@ -495,14 +562,16 @@ def loop_transfer(params, n, kvco_hz_per_v, pole_hz=None):
     compensator = (1 / (1 + s * tcc["tau_f_s"]) - 1 / (1 + s * tcc["tau_s_s"])) / (1 + s * tcc["lag_s"])
     admittance = s * filt["cp_f"] + (s * filt["cz_f"] + tcc["g_s"] * compensator) / (1 + s * filt["rz_ohm"] * filt["cz_f"])
     tuning = 1 if pole_hz is None else 1 / (1 + s / (2 * np.pi * pole_hz))
+    if delay_s > 0:
+        tuning = tuning * control.tf(*control.pade(delay_s, 3))
     open_loop = control.minreal(icp * kvco_hz_per_v * tuning / (n * s * admittance), verbose=False)
     return open_loop, control.feedback(open_loop, 1)
 
 
-def linear_bandwidth(params, n, kvco_hz_per_v, pole_hz=None):
+def linear_bandwidth(params, n, kvco_hz_per_v, pole_hz=None, delay_s=0.0):
     import control
 
-    open_loop, closed_loop = loop_transfer(params, n, kvco_hz_per_v, pole_hz)
+    open_loop, closed_loop = loop_transfer(params, n, kvco_hz_per_v, pole_hz, delay_s)
     freqs = np.logspace(5, 8.5, 1500)
     response = closed_loop(2j * np.pi * freqs)
     bandwidth, peaking = bandwidth_and_peaking(freqs, response)
@@ -582,7 +651,8 @@ def bandwidth_figures(params, results, tones):
         if vctrl is None:
             raise ModelError(f"N = {n}: band {band} at trim {trim} has no lock point")
         kvco = kvco_hz_per_v(params, vctrl, trim, band)
-        linear = linear_bandwidth(params, n, kvco, pole_frequencies(params)[band])
+        steps = step_lags(params)
+        linear = linear_bandwidth(params, n, kvco, 1 / (2 * np.pi * steps["lag_s"][band]), steps["delay_s"][band])
         rows.append({"n": n, "band": band, "trim": trim, "vctrl": vctrl, "kvco": kvco,
                      "bandwidth": bandwidth, "peaking": peaking, "linear": linear})
     return rows
@@ -895,6 +965,11 @@ def run_model(params, run_dir, jobs=None, out=sys.stdout):
     else:
         print(f"note: tuning path pole {min(poles) / 1e6:.2f} to {max(poles) / 1e6:.2f} MHz over the bands; no coarse "
               "filter", file=out)
+    steps = step_lags(params)
+    print(f"note: the oscillator follows vctrl through a dead time of {min(steps['delay_s']) * 1e9:.2f} to "
+          f"{max(steps['delay_s']) * 1e9:.2f} ns and a lag of {min(steps['lag_s']) * 1e9:.2f} to "
+          f"{max(steps['lag_s']) * 1e9:.2f} ns, with slope factors {min(steps['slope_factor']):.3f} to "
+          f"{max(steps['slope_factor']):.3f}, over the bands", file=out)
     fit = check_points(params)
     if fit is not None:
         print(f"note: oscillator law within {100 * fit:.2f}% of the {len(params['vco']['f_check_hz'])} "

@@ -25,6 +25,12 @@ module vco (
     real release_s;
     real coarse_target;
     real coarse_tau_s;
+    real delayed_a;
+
+    // unit current targets of the past steps, for the ring's dead time
+    localparam int HISTORY = 8192;
+    real history [HISTORY];
+    longint written;
 
     // an edge is forked off, so the integration loop never waits for it
     task automatic schedule_edge(real delay_ps, logic level);
@@ -40,6 +46,27 @@ module vco (
         real v;
         v = vctrl + vctrl_slope * (time_s - vctrl_time_s);
         return coarse_target * pll_params::unit_current_a(v, coarse_settled);
+    endfunction
+
+    // target of delay_s ago, linear between the stored steps; before the first step the first target
+    function automatic real delayed_target_a(real delay_s);
+        real steps;
+        longint whole;
+        longint newer;
+        longint older;
+        real fraction;
+        steps = delay_s / step_s;
+        whole = longint'($floor(steps));
+        fraction = steps - real'(whole);
+        if (whole + 2 >= HISTORY)
+            $fatal(1, "oscillator delay %g s is longer than the history of %0d steps", delay_s, HISTORY);
+        newer = written - 1 - whole;
+        older = newer - 1;
+        if (newer < 0)
+            newer = 0;
+        if (older < 0)
+            older = 0;
+        return (1.0 - fraction) * history[newer % HISTORY] + fraction * history[older % HISTORY];
     endfunction
 
     // every reset is taken as a power-up, so the bias starts again after its release
@@ -65,6 +92,7 @@ module vco (
         unit_a = unit_target_a(now_s);
         freq_last = pll_params::current_hz(unit_a, int'(trim), int'(band), temp_c);
         interval_s = 0.5 * step_s;
+        written = 0;
 
         forever begin
             #(interval_s * 1.0e12);
@@ -75,9 +103,11 @@ module vco (
             coarse_tau_s = coarse_bypass === 1'b0 ? pll_params::coarse_tau_s : pll_params::coarse_bypass_tau_s;
             coarse_settled += (coarse_target - coarse_settled) * (1.0 - $exp(-interval_s / coarse_tau_s));
 
-            // tuning path pole of the present band
-            unit_a += (unit_target_a(now_s) - unit_a)
-                    * (1.0 - $exp(-2.0 * 3.14159265358979 * pll_params::vco_pole_hz[band] * interval_s));
+            // the ring's measured step response at the present band: a dead time, then a first-order lag
+            history[written % HISTORY] = unit_target_a(now_s);
+            written++;
+            delayed_a = delayed_target_a(pll_params::vco_delay_s[band]);
+            unit_a += (delayed_a - unit_a) * (1.0 - $exp(-interval_s / pll_params::vco_lag_s[band]));
 
             freq_hz = pll_params::current_hz(unit_a, int'(trim), int'(band), temp_c);
             phase += 0.5 * (freq_last + freq_hz) * interval_s;

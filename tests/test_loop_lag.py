@@ -9,14 +9,33 @@ loop = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(loop)
 
 
-def test_lag_of_the_preset_band():
-    poles = list(np.linspace(20e6, 10e6, 16))
-    assert loop.tuning_lag({"vco": {"pole_hz": poles}}, 15) == pytest.approx(1 / (2 * np.pi * 10e6))
-    assert loop.tuning_lag({"vco": {"pole_hz": poles}}, 0) == pytest.approx(1 / (2 * np.pi * 20e6))
+def measured(lag=None, delay=None, factor=None):
+    return {"lag_s": lag or list(np.linspace(8e-9, 12e-9, 16)), "delay_s": delay or list(np.linspace(4e-9, 6e-9, 16)),
+            "slope_factor": factor or list(np.linspace(1.1, 0.85, 16))}
 
 
-@pytest.mark.parametrize("poles", [None, [10e6] * 15, [10e6] * 15 + [0.0], [10e6] * 15 + [float("nan")]])
-def test_lag_refuses_missing_poles(poles):
-    vco = {} if poles is None else {"pole_hz": poles}
+def test_step_of_the_preset_band():
+    lag, delay, factor = loop.tuning_lag({"vco": measured()}, 15)
+    assert (lag, delay, factor) == (pytest.approx(12e-9), pytest.approx(6e-9), pytest.approx(0.85))
+    lag, delay, factor = loop.tuning_lag({"vco": measured()}, 0)
+    assert (lag, delay, factor) == (pytest.approx(8e-9), pytest.approx(4e-9), pytest.approx(1.1))
+
+
+@pytest.mark.parametrize("key, table", [("lag_s", None), ("lag_s", [10e-9] * 15), ("lag_s", [10e-9] * 15 + [0.0]),
+                                        ("delay_s", [1e-9] * 15 + [-1e-9]), ("slope_factor", [1.0] * 15 + [np.nan])])
+def test_step_refused_when_missing_or_bad(key, table):
+    vco = measured()
+    if table is None:
+        del vco[key]
+    else:
+        vco[key] = table
     with pytest.raises(SystemExit):
         loop.tuning_lag({"vco": vco}, 15)
+
+
+def test_plain_steps_for_the_search():
+    model = {"vmid_v": 0.6, "vco": {"pole_hz": [10e6] * 16, **measured()}}
+    plain = loop.plain_steps(model)
+    assert plain["vco"]["slope_factor"] == [1.0] * 16 and plain["vco"]["delay_s"] == [0.0] * 16
+    assert plain["vco"]["lag_s"][3] == pytest.approx(1 / (2 * np.pi * 10e6))
+    assert model["vco"]["slope_factor"][0] == pytest.approx(1.1)

@@ -100,8 +100,12 @@ module bench;
             pll_params::set_value("vco_band_units", code, 10.0 + code);
         end
         pll_params::set_value("vco_drift_per_k", 0, -1.5e-4);
-        for (int code = 0; code < 16; code++)
+        for (int code = 0; code < 16; code++) begin
             pll_params::set_value("vco_pole_hz", code, 28.0e6);
+            pll_params::set_value("vco_slope_factor", code, 1.0);
+            pll_params::set_value("vco_lag_s", code, 5.684e-9);
+            pll_params::set_value("vco_delay_s", code, 0.0);
+        end
         pll_params::set_value("coarse_share", 0, 0.8);
         pll_params::set_value("coarse_tau_s", 0, 1.6e-6);
         pll_params::set_value("coarse_bypass_tau_s", 0, 40.0e-9);

@@ -1,0 +1,169 @@
+import importlib.util
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from helpers import write_raw
+from model.runner import nominal_parameters, oscillator_response
+
+SPEC = importlib.util.spec_from_file_location("bench_model", Path(__file__).parent.parent / "bench" / "model.py")
+model = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(model)
+Error = model.CharacterisationError
+
+
+def ring_wave(t, frequency):
+    phase = np.concatenate([[0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * np.diff(t))])
+    return np.sin(2 * np.pi * phase)
+
+
+def lagged_ring(f_before, size, lag, delay, t_step, t_end):
+    t = np.linspace(0, t_end, int(t_end / 0.5e-12) + 1)
+    frequency = f_before + size * model.lag_shape(t - t_step, lag, delay)
+    return t, ring_wave(t, frequency)
+
+
+# lag and dead time
+
+def test_fit_finds_lag_and_dead_time():
+    t = np.linspace(0, 100e-9, 400)
+    lag, delay, rms = model.fit_lag(t, model.lag_shape(t, 10e-9, 6e-9), 16e-9)
+    assert lag == pytest.approx(10e-9, rel=0.01) and delay == pytest.approx(6e-9, rel=0.02) and rms < 1e-3
+    lag, delay, _ = model.fit_lag(t, model.lag_shape(t, 20e-9, 1e-9), 21e-9)
+    assert lag == pytest.approx(20e-9, rel=0.01) and delay == pytest.approx(1e-9, abs=0.1e-9)
+
+
+@pytest.mark.parametrize("case", ["short", "nan", "area"])
+def test_fit_refuses_bad_input(case):
+    t = np.linspace(0, 100e-9, 400)
+    response = model.lag_shape(t, 10e-9, 6e-9)
+    area = 16e-9
+    if case == "short":
+        t, response = t[:5], response[:5]
+    elif case == "nan":
+        response[40] = np.nan
+    else:
+        area = 0.0
+    with pytest.raises(Error):
+        model.fit_lag(t, response, area)
+
+
+def test_ring_step_of_a_lagged_ring():
+    t, wave = lagged_ring(2.9e9, 24e6, 10e-9, 6e-9, 60e-9, 160e-9)
+    times, frequencies, rises = model.cycle_frequencies(t, wave)
+    row = model.ring_step(times, frequencies, rises, 60e-9, (40e-9, 60e-9), 160e-9)
+    assert row["f_before"] == pytest.approx(2.9e9, rel=1e-5)
+    assert row["f_after"] == pytest.approx(2.924e9, rel=1e-5)
+    assert row["size"] == pytest.approx(24e6, rel=0.01)
+    assert row["area"] == pytest.approx(16e-9, rel=0.03)
+    assert row["lag"] == pytest.approx(10e-9, rel=0.05) and row["delay"] == pytest.approx(6e-9, rel=0.08)
+
+
+def test_ring_step_falling():
+    t, wave = lagged_ring(1.6e9, -12e6, 12e-9, 4e-9, 60e-9, 160e-9)
+    times, frequencies, rises = model.cycle_frequencies(t, wave)
+    row = model.ring_step(times, frequencies, rises, 60e-9, (40e-9, 60e-9), 160e-9)
+    assert row["size"] == pytest.approx(-12e6, rel=0.01)
+    assert row["lag"] == pytest.approx(12e-9, rel=0.05) and row["delay"] == pytest.approx(4e-9, rel=0.1)
+
+
+# slope factor and bands
+
+VCO = {"scale_hz": 1e8, "gamma": 0.8, "iu_a": [[0.0, 5e-6], [0.6, 10e-6], [1.2, 15e-6]], "trim_gain": [1.0] * 16,
+       "band_units": [10.0] * 16}
+
+
+def test_slope_factor_known_answer():
+    low, high = 0.62, 0.64
+    law_slope = (model.law(VCO, 0, 3, high) - model.law(VCO, 0, 3, low)) / (high - low)
+    assert model.slope_factor(VCO, 0, 3, 0.6, low, high, law_slope) == pytest.approx(1.0, abs=1e-6)
+    for factor in (0.8, 1.2):
+        slope = model.exponent_slope(VCO, 0, 3, 0.6, low, high, factor)
+        assert slope / law_slope == pytest.approx(factor, rel=0.02)
+        assert model.slope_factor(VCO, 0, 3, 0.6, low, high, slope) == pytest.approx(factor, rel=1e-6)
+
+
+@pytest.mark.parametrize("slope", [-1e9, 0.0, np.nan, 1e12])
+def test_slope_factor_refuses(slope):
+    with pytest.raises(Error):
+        model.slope_factor(VCO, 0, 3, 0.6, 0.62, 0.64, slope)
+
+
+def test_values_by_band():
+    values = model.by_band([12, 2, 12], [1.0, 2.0, 3.0], "lag")
+    assert values[0] == values[2] == pytest.approx(2.0)
+    assert values[7] == pytest.approx(2.0)
+    assert values[12] == values[15] == pytest.approx(2.0)
+    values = model.by_band([2, 12], [1.0, 3.0], "lag")
+    assert values[7] == pytest.approx(2.0) and values[12] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("bands, values", [([16], [1.0]), ([2.5], [1.0]), ([2], [np.nan]), ([], []),
+                                           ([2, 3], [1.0])])
+def test_values_by_band_refused(bands, values):
+    with pytest.raises(Error):
+        model.by_band(bands, values, "lag")
+
+
+def test_step_levels():
+    up = model.step_levels(0.6, False)
+    assert [v for _, v in up] == pytest.approx([0.59, 0.59, 0.61])
+    down = model.step_levels(0.6, True)
+    assert down[-1][1] == pytest.approx(0.58) and down[-1][0] > down[-2][0] > up[-1][0]
+    assert "pwl(0 0.590000" in model.step_stimulus(0.6, True)
+
+
+# shape and the check
+
+def test_shape_difference():
+    t = np.linspace(0, 100e-9, 2001)
+    same = model.lag_shape(t, 10e-9, 5e-9)
+    assert model.shape_difference(t, same, t, same) == pytest.approx(0.0, abs=1e-12)
+    later = model.lag_shape(t, 10e-9, 7e-9)
+    difference = model.shape_difference(t, same, t, later)
+    assert 0.1 < difference < 0.2
+    assert model.shape_difference(t, later, t, same) == pytest.approx(difference)
+    with pytest.raises(Error):
+        model.shape_difference(t[:50], same[:50], t, same)
+
+
+def check_params():
+    params = nominal_parameters()
+    params["vco"].update({"slope_factor": [1.0] * 16, "lag_s": [10e-9] * 16, "delay_s": [6e-9] * 16})
+    return params
+
+
+def check_raw(tmp_path, params, lag, delay, factor=1.0):
+    """A ring that follows the check's control voltage with the given lag, dead time and slope factor."""
+    ring = json.loads(json.dumps(params))
+    ring["vco"].update({"slope_factor": [factor] * 16, "lag_s": [lag] * 16, "delay_s": [delay] * 16})
+    levels = np.array(model.step_levels(0.6, True)).T
+    end = model.STEP_SETTLE_S + model.STEP_AFTER_S + model.CHECK_AFTER_S
+    grid, frequency = oscillator_response(ring, 8, 12, lambda t: float(np.interp(t, *levels)), end, step_s=1e-12)
+    wave = ring_wave(grid, frequency)
+    write_raw(tmp_path / "check.raw", {"time": grid, "v(osc_p)": wave / 2, "v(osc_n)": -wave / 2})
+    return {"n": 30, "band": 12, "trim": 8, "vlock": 0.6, "folder": str(tmp_path)}
+
+
+def test_check_of_a_ring_like_the_model(tmp_path):
+    params = check_params()
+    row = check_raw(tmp_path, params, 10e-9, 6e-9)
+    check = model.check_step(row, params, model.runner_module())
+    assert abs(check["slope_error"]) < 0.005 and abs(check["area_error"]) < 0.02 and check["shape_error"] < 0.03
+
+
+def test_check_sees_a_slow_or_steep_ring(tmp_path):
+    params = check_params()
+    check = model.check_step(check_raw(tmp_path, params, 20e-9, 6e-9), params, model.runner_module())
+    assert 0.45 < check["area_error"] < 0.7 and check["shape_error"] > 0.15
+    (tmp_path / "check.raw").unlink()
+    check = model.check_step(check_raw(tmp_path, params, 10e-9, 6e-9, 1.2), params, model.runner_module())
+    assert check["slope_error"] == pytest.approx(0.2, abs=0.01) and abs(check["area_error"]) < 0.02
+
+
+def test_check_without_its_run_fails(tmp_path):
+    with pytest.raises(Error):
+        model.check_step({"n": 30, "band": 12, "trim": 8, "vlock": 0.6, "folder": str(tmp_path)}, check_params(),
+                         model.runner_module())
