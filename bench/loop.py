@@ -349,8 +349,9 @@ def plain_steps(model):
     that picks where the step is measured; the search holds vctrl at V_mid, where both give one frequency."""
     plain = json.loads(json.dumps(model))
     poles = plain["vco"].get("pole_hz") or [1e9] * 16
-    plain["vco"].update({"slope_factor": [1.0] * 16, "lag_s": [1 / (2 * np.pi * pole) for pole in poles],
-                         "delay_s": [0.0] * 16})
+    plain["vco"].update({"slope_factor": [1.0] * 16, "delay_s": [0.0] * 16,
+                         "lag_s": [1 / (2 * np.pi * pole) for pole in poles], "second_lag_s": [1e-15] * 16,
+                         "third_lag_s": [1e-15] * 16, "second_share": [1.0] * 16})
     return plain
 
 
@@ -365,20 +366,24 @@ def model_params(model):
     return params
 
 
+STEP_KEYS = ("slope_factor", "delay_s", "lag_s", "second_lag_s", "third_lag_s", "second_share")
+
+
 def tuning_lag(model, band):
-    """Lag, dead time and slope factor of the ring's step at band, as this bench measured them."""
+    """Slope factor, dead time and lags of the ring's step at band, as this bench measured them, by key."""
     vco = model["vco"]
-    values = []
-    for key in ("lag_s", "delay_s", "slope_factor"):
+    values = {}
+    for key in STEP_KEYS:
         table = vco.get(key)
         if not isinstance(table, list) or len(table) != 16:
             fail(f"the block fits hold no {key} for each of the 16 bands (the ring's step was not measured)")
-        values.append(float(table[band]))
-    lag, delay, factor = values
-    if not (np.isfinite(lag) and lag > 0 and np.isfinite(delay) and delay >= 0 and np.isfinite(factor)
-            and factor > 0):
-        fail(f"the ring's step at band {band} is not a positive lag, dead time and slope factor")
-    return lag, delay, factor
+        values[key] = float(table[band])
+    if not all(np.isfinite(value) for value in values.values()):
+        fail(f"the ring's step at band {band} holds a value that is not a number")
+    if not (values["slope_factor"] > 0 and values["delay_s"] >= 0 and 0 <= values["second_share"] <= 1
+            and min(values["lag_s"], values["second_lag_s"], values["third_lag_s"]) > 0):
+        fail(f"the ring's step at band {band} is out of range: {values}")
+    return values
 
 
 def ring_step(folder, model, trim, band):
@@ -400,8 +405,8 @@ def ring_step(folder, model, trim, band):
     model["vco"].update(characterisation.step_parameters(rows))
     row = rows[N_DIVIDE]
     print(f"note: ring step at band {band}, trim {trim}, {vlock:.3f} V: {row['slope'] / 1e9:.3f} GHz/V against the "
-          f"law's {row['law_slope'] / 1e9:.3f} (slope factor {row['slope_factor']:.3f}), dead time "
-          f"{row['delay'] * 1e9:.2f} ns and lag {row['lag'] * 1e9:.2f} ns")
+          f"law's {row['law_slope'] / 1e9:.3f} (slope factor {row['slope_factor']:.3f}), area {row['area'] * 1e9:.2f} "
+          f"ns, {characterisation.lag_text(row)}")
     print(f"ring_step_cpu_s = {row['cpu_s']:.0f}")
     return model
 
@@ -429,7 +434,7 @@ def model_settling(model, folder, band):
 
 def settling_run(folder, model, volts, plot_path, trim, band):
     t_switch = (SETTLE_STEP_EDGE - 0.2) * REF_PERIOD
-    lag, delay, factor = tuning_lag(model, band)
+    ring = tuning_lag(model, band)
     predicted = model_settling(model, folder, band)
     after = min(max(SETTLE_AFTER_MIN, predicted), SETTLE_AFTER_MAX)
     print(f"note: the model settles the step in {predicted * 1e6:.2f} us, so the settling run lasts "
@@ -439,7 +444,9 @@ def settling_run(folder, model, volts, plot_path, trim, band):
     params = {"phase_step": f"{PHASE_STEP:.4e}", "t_switch": f"{t_switch:.6e}", "stop": f"{stop:.6e}",
               "release": f"{release:.6e}", "max_step": f"{SETTLE_MAX_STEP:.3e}",
               **code_bits("trim", trim), **code_bits("band", band), **model_params(model),
-              "tune_tau": f"{lag:.4e}", "tune_delay": f"{max(delay, 1e-12):.4e}", "slope_factor": f"{factor:.6f}"}
+              "tune_delay": f"{max(ring['delay_s'], 1e-12):.4e}", "tune_lag": f"{ring['lag_s']:.4e}",
+              "tune_second": f"{ring['second_lag_s']:.4e}", "tune_third": f"{ring['third_lag_s']:.4e}",
+              "tune_share": f"{ring['second_share']:.6f}", "slope_factor": f"{ring['slope_factor']:.6f}"}
     lost = 0.0
     for first in range(len(SHUNTS)):
         try:
@@ -462,8 +469,10 @@ def settling_run(folder, model, volts, plot_path, trim, band):
     cycles_after = (step_edge - release[0]) / REF_PERIOD
     if cycles_after < 5:
         fail(f"the phase step came {cycles_after:.1f} reference cycles after pump_en rose, not 5 or more")
-    print(f"note: settling run, the oscillator carries the ring's step at band {band}, a dead time of "
-          f"{delay * 1e9:.2f} ns and a lag of {lag * 1e9:.2f} ns, with slope factor {factor:.3f}")
+    print(f"note: settling run, the oscillator carries the ring's step at band {band}: dead time "
+          f"{ring['delay_s'] * 1e9:.2f} ns, lag {ring['lag_s'] * 1e9:.2f} ns, then {ring['second_share'] * 100:.0f}% "
+          f"through {ring['second_lag_s'] * 1e9:.2f} ns and the rest through {ring['third_lag_s'] * 1e9:.2f} ns, "
+          f"slope factor {ring['slope_factor']:.3f}")
     print(f"note: settling run, the deck holds the logic's outputs at its preset state (trim {trim} from the "
           f"logic's search in the model, band {band} nearest N = {N_DIVIDE} at that trim, "
           f"P = 15, gate closed), preset for {PRESET_CYCLES} cycles, then pump_en; every block but the oscillator "

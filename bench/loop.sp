@@ -87,16 +87,22 @@ bunits units 0 v = pwl(v(band_code),
 bgain gain 0 v = pwl(v(trim_code),
 + 0, {tg0}, 1, {tg1}, 2, {tg2}, 3, {tg3}, 4, {tg4}, 5, {tg5}, 6, {tg6}, 7, {tg7},
 + 8, {tg8}, 9, {tg9}, 10, {tg10}, 11, {tg11}, 12, {tg12}, 13, {tg13}, 14, {tg14}, 15, {tg15})
-* the ring's measured step at the preset band, a dead time and a first-order lag from vctrl to the frequency law;
-* the line is matched and read through a buffer, so the lag does not load it
+* the ring's measured step at the preset band, a dead time and a lag, then two lags side by side, from vctrl to
+* the frequency law; the line is matched and every stage is read through a buffer, so no stage loads another
 tdead iu_model 0 iu_dead 0 z0=1k td={tune_delay}
 rdead iu_dead 0 1k
 bdead iu_held 0 v = v(iu_dead)
-rlag iu_held iu_lag 1k
-clag iu_lag 0 {tune_tau/1k}
+rlag iu_held iu_common 1k
+clag iu_common 0 {tune_lag/1k}
+bcommon iu_shared 0 v = v(iu_common)
+rsecond iu_shared iu_second 1k
+csecond iu_second 0 {tune_second/1k}
+rthird iu_shared iu_third 1k
+cthird iu_third 0 {tune_third/1k}
 * the band's slope factor scales the exponent about the current at V_mid, as in the model
 bfreq f_div 0 v = 1e-9*{scale_hz}*pwr(max(v(gain)*v(units)*{iu_mid}/1e-6, 1), {gamma})
-+ *pwr(max(v(iu_lag)/{iu_mid}, 1e-3), {gamma*slope_factor})/(2*(8 + v(p_code)))
++ *pwr(max(({tune_share}*v(iu_second) + (1 - {tune_share})*v(iu_third))/{iu_mid}, 1e-3), {gamma*slope_factor})
++ /(2*(8 + v(p_code)))
 bphase 0 phase i = v(f_div)
 cphase phase 0 1n
 .ic v(phase)=0

@@ -797,7 +797,9 @@ STEP_V = 20e-3
 CHECK_DOWN_V = 30e-3
 CHECK_AFTER_S = 100e-9
 SHAPE_WINDOW_S = 2e-9
-LAG_MIN_S = 0.2e-9
+LAG_MIN_S = 0.05e-9
+STEPS_A_CYCLE = 33
+STEP_MAX_S = 20e-12
 SLOPE_FACTORS = (0.2, 5.0)
 
 
@@ -852,15 +854,33 @@ def step_response(times, frequencies, t_step, before, read=STEP_READ_S):
     return size, float(np.trapezoid(1 - f / size, t))
 
 
-def lag_shape(t, lag, delay):
-    """Normalised step response of a dead time followed by a first-order lag."""
+def two_lags(x, first, second):
+    """Normalised step response of two first-order lags in series, x from the start of the step."""
+    x = np.clip(np.asarray(x, dtype=float), 0, None)
+    if abs(first - second) < 1e-6 * first:
+        return 1 - (1 + x / first) * np.exp(-x / first)
+    return 1 - (first * np.exp(-x / first) - second * np.exp(-x / second)) / (first - second)
+
+
+def lag_shape(t, delay, lag, second_lag, third_lag, second_share):
+    """Normalised step response of a dead time and a lag, followed by two lags side by side that carry
+    second_share and the rest of the step."""
     t = np.asarray(t, dtype=float)
-    return np.where(t > delay, 1 - np.exp(-np.clip(t - delay, 0, None) / lag), 0.0)
+    x = t - delay
+    response = second_share * two_lags(x, lag, second_lag) + (1 - second_share) * two_lags(x, lag, third_lag)
+    return np.where(x > 0, response, 0.0)
+
+
+LAG_KEYS = ("delay", "lag", "second_lag", "third_lag", "second_share")
+# starts as shares of the area: dead time, lag, second and third lag, and the second lag's share of the step
+LAG_STARTS = [(delay, lag, second, third, share) for delay in (0.2, 0.4) for lag in (0.05, 0.15)
+              for second in (0.1, 0.3) for third in (0.5, 1.0) for share in (0.5, 0.8)]
 
 
 def fit_lag(t, response, area):
-    """Lag and dead time whose step response is nearest the normalised response (t from the step), by least
-    squares from a start that splits the area between them."""
+    """Dead time and lags (LAG_KEYS) whose step response is nearest the normalised response (t from the
+    step), by least squares from several starts; the second lag is the shorter of the two side by side.
+    Returns the values by name and the rms difference."""
     from scipy.optimize import least_squares
 
     t = np.asarray(t, dtype=float)
@@ -869,11 +889,27 @@ def fit_lag(t, response, area):
         raise CharacterisationError("the lag fit needs ten or more points of the step response")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(response))) or not area > 0:
         raise CharacterisationError("the step response to fit is not a number or has no positive area")
-    first = [0.7 * area, 0.3 * area]
-    fit = least_squares(lambda values: lag_shape(t, *values) - response, first, x_scale=[area, area],
-                        bounds=([LAG_MIN_S, 0.0], [10 * area, 2 * area]))
-    lag, delay = (float(value) for value in fit.x)
-    return lag, delay, float(np.sqrt(np.mean(fit.fun ** 2)))
+    lower = [0.0, LAG_MIN_S, LAG_MIN_S, LAG_MIN_S, 0.0]
+    upper = [2 * area, 10 * area, 10 * area, 10 * area, 1.0]
+    scale = [area, area, area, area, 1.0]
+    best = None
+    for start in LAG_STARTS:
+        first = [value * area for value in start[:4]] + [start[4]]
+        fit = least_squares(lambda values: lag_shape(t, *values) - response, first, x_scale=scale,
+                            bounds=(lower, upper))
+        if best is None or fit.cost < best.cost:
+            best = fit
+    delay, lag, second, third, share = (float(value) for value in best.x)
+    if second > third:
+        second, third, share = third, second, 1 - share
+    values = {"delay": delay, "lag": lag, "second_lag": second, "third_lag": third, "second_share": share}
+    return values, float(np.sqrt(np.mean(best.fun ** 2)))
+
+
+def lag_area(values):
+    """Area above the normalised response of the fitted dead time and lags."""
+    return (values["delay"] + values["lag"] + values["second_share"] * values["second_lag"]
+            + (1 - values["second_share"]) * values["third_lag"])
 
 
 def exponent_slope(vco, trim, band, vmid, low, high, factor):
@@ -949,9 +985,13 @@ def step_stimulus(vlock, check):
             "vbypass bypass 0 0\n")
 
 
-def band_file(band, t_stop):
+def band_file(band, t_stop, frequency):
+    """Band bits, stop time and a maximum step of STEPS_A_CYCLE at the frequency, at most STEP_MAX_S."""
     bits = " ".join(f"band_b{bit}={(band >> bit) & 1}" for bit in range(4))
-    return f".param {bits} t_stop={t_stop:.4g}\n"
+    if not frequency > 0:
+        raise CharacterisationError(f"no maximum step for a ring at {frequency} Hz")
+    t_max = min(STEP_MAX_S, 1 / (STEPS_A_CYCLE * frequency))
+    return f".param {bits} t_stop={t_stop:.4g} t_max={t_max:.3g}\n"
 
 
 def ring_step(times, frequencies, rises, t_step, before_window, after_end, read=STEP_READ_S):
@@ -962,9 +1002,8 @@ def ring_step(times, frequencies, rises, t_step, before_window, after_end, read=
     keep = times <= after_end
     size, area = step_response(times[keep], frequencies[keep], t_step, before, read)
     inside = keep & (times >= t_step)
-    lag, delay, rms = fit_lag(times[inside] - t_step, (frequencies[inside] - before) / size, area)
-    return {"f_before": before, "f_after": after, "size": size, "area": area, "lag": lag, "delay": delay,
-            "fit_rms": rms}
+    lags, rms = fit_lag(times[inside] - t_step, (frequencies[inside] - before) / size, area)
+    return {"f_before": before, "f_after": after, "size": size, "area": area, **lags, "fit_rms": rms}
 
 
 def runner_module():
@@ -994,7 +1033,7 @@ def measure_steps(folder, header, cells, params, points, checks=CHECK_N):
         stop = STEP_SETTLE_S + STEP_AFTER_S + (CHECK_AFTER_S if check else 0.0)
         jobs.append((f"step_{n}", "check.sp", None))
         extras[f"step_{n}"] = {"stimulus.inc": step_stimulus(vlock, check), "trim.spice": trim_file(trim),
-                               "band.spice": band_file(band, stop)}
+                               "band.spice": band_file(band, stop, n * params["f_ref_hz"])}
     base = pathlib.Path(folder)
     if base.exists():
         shutil.rmtree(base)
@@ -1020,14 +1059,16 @@ def measure_steps(folder, header, cells, params, points, checks=CHECK_N):
 
 
 def step_parameters(rows):
-    """Slope factor, lag and dead time of every band from the measured steps."""
+    """Slope factor, dead time and lags of every band from the measured steps."""
     bands = [row["band"] for row in rows.values()]
-    return {"slope_factor": by_band(bands, [row["slope_factor"] for row in rows.values()], "slope factor"),
-            "lag_s": by_band(bands, [row["lag"] for row in rows.values()], "lag"),
-            "delay_s": by_band(bands, [row["delay"] for row in rows.values()], "dead time"),
-            "step_points": [{key: row[key] for key in ("n", "band", "trim", "vlock", "slope", "law_slope",
-                                                       "slope_factor", "size", "area", "lag", "delay", "fit_rms",
-                                                       "offset")} for row in rows.values()]}
+    values = {"slope_factor": by_band(bands, [row["slope_factor"] for row in rows.values()], "slope factor")}
+    for key in LAG_KEYS:
+        name = key if key == "second_share" else f"{key}_s"
+        values[name] = by_band(bands, [row[key] for row in rows.values()], key.replace("_", " "))
+    values["step_points"] = [{key: row[key] for key in ("n", "band", "trim", "vlock", "slope", "law_slope",
+                                                        "slope_factor", "size", "area", *LAG_KEYS, "fit_rms",
+                                                        "offset")} for row in rows.values()]
+    return values
 
 
 def oscillator_steps(folder, header, cells, params, wanted=STEP_N):
@@ -1088,7 +1129,7 @@ def check_step(row, params, runner, down=CHECK_DOWN_V, read=STEP_READ_S):
                              (model_f[model_t >= t_down] - model["f_before"]) / model["size"])
     return {"slope": slope, "model_slope": model_slope, "slope_error": slope / model_slope - 1,
             "area": ring["area"], "model_area": model["area"], "area_error": ring["area"] / model["area"] - 1,
-            "shape_error": shape, "lag": ring["lag"], "delay": ring["delay"]}
+            "shape_error": shape, **{key: ring[key] for key in LAG_KEYS}}
 
 
 # whole characterisation
@@ -1239,12 +1280,18 @@ def tuning_figures(params, bandwidth_max):
     print(f"tune_pole_ratio_min = {min(poles) / bandwidth_max:.2f}")
 
 
+def lag_text(values):
+    return (f"dead time {values['delay'] * 1e9:.2f} ns, lag {values['lag'] * 1e9:.2f} ns, then "
+            f"{values['second_share'] * 100:.0f}% through {values['second_lag'] * 1e9:.2f} ns and the rest through "
+            f"{values['third_lag'] * 1e9:.2f} ns")
+
+
 def step_summary(rows):
     for n, row in rows.items():
         print(f"note: N = {n}, band {row['band']}, trim {row['trim']}, lock at {row['vlock']:.3f} V: ring "
               f"{row['slope'] / 1e9:.3f} GHz/V against the law's {row['law_slope'] / 1e9:.3f} (slope factor "
-              f"{row['slope_factor']:.3f}), step area {row['area'] * 1e9:.2f} ns, dead time {row['delay'] * 1e9:.2f} ns "
-              f"and lag {row['lag'] * 1e9:.2f} ns within {row['fit_rms'] * 100:.1f}% rms; the ring runs "
+              f"{row['slope_factor']:.3f}), step area {row['area'] * 1e9:.2f} ns, {lag_text(row)} within "
+              f"{row['fit_rms'] * 100:.1f}% rms; the ring runs "
               f"{row['offset'] * 100:+.2f}% from the law there")
     print(f"step_cpu_s = {sum(row['cpu_s'] for row in rows.values()):.1f}")
 
@@ -1270,8 +1317,7 @@ def oscillator_check(params, rows, locks):
         print(f"note: check at N = {n}, {CHECK_DOWN_V * 1e3:g} mV down from {rows[n]['vlock'] + STEP_V / 2:.3f} V: "
               f"ring {check['slope'] / 1e9:.3f} GHz/V against the model's {check['model_slope'] / 1e9:.3f}, "
               f"area {check['area'] * 1e9:.2f} ns against {check['model_area'] * 1e9:.2f} ns, largest shape "
-              f"difference {check['shape_error'] * 100:.1f}% of the step (ring's own fit: dead time "
-              f"{check['delay'] * 1e9:.2f} ns, lag {check['lag'] * 1e9:.2f} ns)")
+              f"difference {check['shape_error'] * 100:.1f}% of the step (ring's own fit: {lag_text(check)})")
     for n, check in checks.items():
         print(f"osc_slope_error_pct_n{n} = {check['slope_error'] * 100:.1f}")
     worst = max(((n, key, check[key]) for n, check in checks.items() for key in ("area_error", "shape_error")),

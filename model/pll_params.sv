@@ -19,8 +19,11 @@ package pll_params;
     real vco_drift_per_k_band [16];
     real vco_pole_hz [16];
     real vco_slope_factor [16];
-    real vco_lag_s [16];
     real vco_delay_s [16];
+    real vco_lag_s [16];
+    real vco_second_lag_s [16];
+    real vco_third_lag_s [16];
+    real vco_second_share [16];
 
     // coarse share of the tail current and its filter
     real coarse_share;
@@ -71,8 +74,11 @@ package pll_params;
             "vco_drift_per_k":   foreach (vco_drift_per_k_band[k]) vco_drift_per_k_band[k] = value;
             "vco_pole_hz":       vco_pole_hz[index] = value;
             "vco_slope_factor":  vco_slope_factor[index] = value;
-            "vco_lag_s":         vco_lag_s[index] = value;
             "vco_delay_s":       vco_delay_s[index] = value;
+            "vco_lag_s":         vco_lag_s[index] = value;
+            "vco_second_lag_s":  vco_second_lag_s[index] = value;
+            "vco_third_lag_s":   vco_third_lag_s[index] = value;
+            "vco_second_share":  vco_second_share[index] = value;
             "coarse_share":      coarse_share = value;
             "coarse_tau_s":      coarse_tau_s = value;
             "coarse_bypass_tau_s": coarse_bypass_tau_s = value;
@@ -132,8 +138,10 @@ package pll_params;
             if (!(vco_pole_hz[k] > 0))
                 $fatal(1, "vco_pole_hz %0d missing or not positive in %s", k, path);
         foreach (vco_lag_s[k])
-            if (!(vco_slope_factor[k] > 0) || !(vco_lag_s[k] > 0) || !(vco_delay_s[k] >= 0))
-                $fatal(1, "vco slope factor, lag or delay of band %0d missing or out of range in %s", k, path);
+            if (!(vco_slope_factor[k] > 0) || !(vco_delay_s[k] >= 0) || !(vco_lag_s[k] > 0)
+                || !(vco_second_lag_s[k] > 0) || !(vco_third_lag_s[k] > 0)
+                || !(vco_second_share[k] >= 0) || !(vco_second_share[k] <= 1))
+                $fatal(1, "vco slope factor, dead time or lags of band %0d missing or out of range in %s", k, path);
         if (coarse_share < 0 || coarse_share >= 1 || !(coarse_tau_s > 0) || !(coarse_bypass_tau_s > 0)
             || coarse_start_s < 0)
             $fatal(1, "coarse filter parameters missing or out of range in %s", path);

@@ -50,8 +50,9 @@ def nominal_parameters():
         "temp_c": 27.0,
         "vco": {"gamma": gamma, "scale_hz": 3.2e9 / units_top ** gamma, "iu_a": table,
                 "trim_gain": trim_gain, "band_units": band_units, "drift_per_k": -1.5e-4, "f_check_hz": [],
-                "pole_hz": [28e6] * 16, "slope_factor": [1.0] * 16, "lag_s": [1 / (2 * math.pi * 28e6)] * 16,
-                "delay_s": [0.0] * 16},
+                "pole_hz": [28e6] * 16, "slope_factor": [1.0] * 16, "delay_s": [0.0] * 16,
+                "lag_s": [1 / (2 * math.pi * 28e6)] * 16, "second_lag_s": [1e-15] * 16,
+                "third_lag_s": [1e-15] * 16, "second_share": [1.0] * 16},
         "divider": {"delay_s": 300e-12},
         "pfd": {"reset_pulse_s": 344e-12, "phase_ok_window_s": 1e-9},
         "pump": {"icp_up_a": 250e-6, "icp_dn_a": 250e-6},
@@ -143,11 +144,12 @@ def pole_frequencies(params):
     return [float(value) for value in values]
 
 
-STEP_KEYS = ("slope_factor", "lag_s", "delay_s")
+STEP_KEYS = ("slope_factor", "delay_s", "lag_s", "second_lag_s", "third_lag_s", "second_share")
+LAG_KEYS = ("lag_s", "second_lag_s", "third_lag_s")
 
 
 def step_lags(params):
-    """Slope factor, lag and dead time of every band, from the ring's step response at the lock points."""
+    """Slope factor, dead time and lags of every band, from the ring's step response at the lock points."""
     vco = params["vco"]
     found = {}
     for key in STEP_KEYS:
@@ -161,11 +163,31 @@ def step_lags(params):
             if not is_number(value):
                 raise ModelError(f"model parameters: vco.{key}[{band}] is {value!r}, not a number")
         found[key] = [float(value) for value in values]
-    if not all(value > 0 for value in found["slope_factor"] + found["lag_s"]):
-        raise ModelError("model parameters: vco.slope_factor and vco.lag_s must be positive")
+    if not all(value > 0 for key in ("slope_factor", *LAG_KEYS) for value in found[key]):
+        raise ModelError("model parameters: vco.slope_factor and the vco lags must be positive")
     if not all(value >= 0 for value in found["delay_s"]):
         raise ModelError("model parameters: vco.delay_s must not be negative")
+    if not all(0 <= value <= 1 for value in found["second_share"]):
+        raise ModelError("model parameters: vco.second_share must be from 0 to 1")
     return found
+
+
+def lag_response(params, band, targets, step_s):
+    """Unit current of vco.sv's tuning path for targets, one a step of step_s: the dead time, the lag, and the
+    second and third lags side by side."""
+    from scipy.signal import lfilter
+
+    steps = step_lags(params)
+    grid = np.arange(targets.size) * step_s
+    delayed = np.interp(grid - steps["delay_s"][band], grid, targets, left=targets[0])
+
+    def lag(values, key):
+        decay = math.exp(-step_s / steps[key][band])
+        return lfilter([1 - decay], [1, -decay], values, zi=[decay * values[0]])[0]
+
+    common = lag(delayed, "lag_s")
+    share = steps["second_share"][band]
+    return share * lag(common, "second_lag_s") + (1 - share) * lag(common, "third_lag_s")
 
 
 COARSE_KEYS = ("share", "tau_s", "bypass_tau_s", "start_s")
@@ -290,12 +312,8 @@ def current_hz(params, unit_a, trim, band, temp_c=None):
 
 def oscillator_response(params, trim, band, vctrl, t_end_s, step_s=STEP_S):
     """Frequency of the model's oscillator on a grid of step_s from 0 to t_end_s, for vctrl(t) a function of
-    time in seconds, stepped as vco.sv steps it: the target unit current of each step, delay_s back, through
-    an exact exponential of lag_s. Starts settled at vctrl(0)."""
-    from scipy.signal import lfilter
-
+    time in seconds, stepped as vco.sv steps it (lag_response). Starts settled at vctrl(0)."""
     steps = step_lags(params)
-    lag, delay = steps["lag_s"][band], steps["delay_s"][band]
     times = np.arange(0.0, t_end_s + step_s / 2, step_s)
     points = np.asarray(params["vco"]["iu_a"], dtype=float)
     volts = np.array([vctrl(t) for t in times])
@@ -306,9 +324,7 @@ def oscillator_response(params, trim, band, vctrl, t_end_s, step_s=STEP_S):
     i0, i1 = points[segment, 1], points[segment + 1, 1]
     targets = i0 + (i1 - i0) / (v1 - v0) * (volts - v0)
 
-    delayed = np.interp(times - delay, times, targets, left=targets[0])
-    decay = math.exp(-step_s / lag)
-    unit, _ = lfilter([1 - decay], [1, -decay], delayed, zi=[decay * delayed[0]])
+    unit = lag_response(params, band, targets, step_s)
 
     vco = params["vco"]
     weight = vco["trim_gain"][trim] * vco["band_units"][band] / 1e-6
@@ -551,9 +567,10 @@ def bandwidth_and_peaking(freqs_hz, gains):
 
 # linear loop of the same parameters
 
-def loop_transfer(params, n, kvco_hz_per_v, pole_hz=None, delay_s=0.0):
+def loop_transfer(params, n, kvco_hz_per_v, pole_hz=None, band=None):
     """Open loop L(s) and closed loop L/(1+L) from the reference phase to the divided phase, with the tuning
-    path's pole when pole_hz is given and a dead time of delay_s (third-order Pade)."""
+    path's pole when pole_hz is given, or the ring's step response of band (dead time as a third-order
+    Pade) when band is given."""
     import control
 
     s = control.tf("s")
@@ -562,16 +579,21 @@ def loop_transfer(params, n, kvco_hz_per_v, pole_hz=None, delay_s=0.0):
     compensator = (1 / (1 + s * tcc["tau_f_s"]) - 1 / (1 + s * tcc["tau_s_s"])) / (1 + s * tcc["lag_s"])
     admittance = s * filt["cp_f"] + (s * filt["cz_f"] + tcc["g_s"] * compensator) / (1 + s * filt["rz_ohm"] * filt["cz_f"])
     tuning = 1 if pole_hz is None else 1 / (1 + s / (2 * np.pi * pole_hz))
-    if delay_s > 0:
-        tuning = tuning * control.tf(*control.pade(delay_s, 3))
+    if band is not None:
+        steps = {key: values[band] for key, values in step_lags(params).items()}
+        share = steps["second_share"]
+        tuning = (share / (1 + s * steps["second_lag_s"]) + (1 - share) / (1 + s * steps["third_lag_s"])) \
+            / (1 + s * steps["lag_s"])
+        if steps["delay_s"] > 0:
+            tuning = tuning * control.tf(*control.pade(steps["delay_s"], 3))
     open_loop = control.minreal(icp * kvco_hz_per_v * tuning / (n * s * admittance), verbose=False)
     return open_loop, control.feedback(open_loop, 1)
 
 
-def linear_bandwidth(params, n, kvco_hz_per_v, pole_hz=None, delay_s=0.0):
+def linear_bandwidth(params, n, kvco_hz_per_v, pole_hz=None, band=None):
     import control
 
-    open_loop, closed_loop = loop_transfer(params, n, kvco_hz_per_v, pole_hz, delay_s)
+    open_loop, closed_loop = loop_transfer(params, n, kvco_hz_per_v, pole_hz, band)
     freqs = np.logspace(5, 8.5, 1500)
     response = closed_loop(2j * np.pi * freqs)
     bandwidth, peaking = bandwidth_and_peaking(freqs, response)
@@ -651,8 +673,7 @@ def bandwidth_figures(params, results, tones):
         if vctrl is None:
             raise ModelError(f"N = {n}: band {band} at trim {trim} has no lock point")
         kvco = kvco_hz_per_v(params, vctrl, trim, band)
-        steps = step_lags(params)
-        linear = linear_bandwidth(params, n, kvco, 1 / (2 * np.pi * steps["lag_s"][band]), steps["delay_s"][band])
+        linear = linear_bandwidth(params, n, kvco, band=band)
         rows.append({"n": n, "band": band, "trim": trim, "vctrl": vctrl, "kvco": kvco,
                      "bandwidth": bandwidth, "peaking": peaking, "linear": linear})
     return rows
@@ -966,10 +987,12 @@ def run_model(params, run_dir, jobs=None, out=sys.stdout):
         print(f"note: tuning path pole {min(poles) / 1e6:.2f} to {max(poles) / 1e6:.2f} MHz over the bands; no coarse "
               "filter", file=out)
     steps = step_lags(params)
-    print(f"note: the oscillator follows vctrl through a dead time of {min(steps['delay_s']) * 1e9:.2f} to "
-          f"{max(steps['delay_s']) * 1e9:.2f} ns and a lag of {min(steps['lag_s']) * 1e9:.2f} to "
-          f"{max(steps['lag_s']) * 1e9:.2f} ns, with slope factors {min(steps['slope_factor']):.3f} to "
-          f"{max(steps['slope_factor']):.3f}, over the bands", file=out)
+    areas = [delay + lag + share * second + (1 - share) * third for delay, lag, second, third, share in
+             zip(*(steps[key] for key in STEP_KEYS[1:]))]
+    print(f"note: the oscillator follows vctrl through the ring's step, dead time {min(steps['delay_s']) * 1e9:.2f} "
+          f"to {max(steps['delay_s']) * 1e9:.2f} ns and area {min(areas) * 1e9:.2f} to {max(areas) * 1e9:.2f} ns, "
+          f"with slope factors {min(steps['slope_factor']):.3f} to {max(steps['slope_factor']):.3f}, over the "
+          "bands", file=out)
     fit = check_points(params)
     if fit is not None:
         print(f"note: oscillator law within {100 * fit:.2f}% of the {len(params['vco']['f_check_hz'])} "

@@ -26,6 +26,9 @@ module vco (
     real coarse_target;
     real coarse_tau_s;
     real delayed_a;
+    real common_a;
+    real second_a;
+    real third_a;
 
     // unit current targets of the past steps, for the ring's dead time
     localparam int HISTORY = 8192;
@@ -90,6 +93,9 @@ module vco (
         // run half a step after the filter so that the control voltage is never read mid-update
         now_s = pll_params::seconds($realtime);
         unit_a = unit_target_a(now_s);
+        common_a = unit_a;
+        second_a = unit_a;
+        third_a = unit_a;
         freq_last = pll_params::current_hz(unit_a, int'(trim), int'(band), temp_c);
         interval_s = 0.5 * step_s;
         written = 0;
@@ -103,11 +109,16 @@ module vco (
             coarse_tau_s = coarse_bypass === 1'b0 ? pll_params::coarse_tau_s : pll_params::coarse_bypass_tau_s;
             coarse_settled += (coarse_target - coarse_settled) * (1.0 - $exp(-interval_s / coarse_tau_s));
 
-            // the ring's measured step response at the present band: a dead time, then a first-order lag
+            // the ring's measured step response at the present band: a dead time and a lag, then two lags
+            // side by side
             history[written % HISTORY] = unit_target_a(now_s);
             written++;
             delayed_a = delayed_target_a(pll_params::vco_delay_s[band]);
-            unit_a += (delayed_a - unit_a) * (1.0 - $exp(-interval_s / pll_params::vco_lag_s[band]));
+            common_a += (delayed_a - common_a) * (1.0 - $exp(-interval_s / pll_params::vco_lag_s[band]));
+            second_a += (common_a - second_a) * (1.0 - $exp(-interval_s / pll_params::vco_second_lag_s[band]));
+            third_a += (common_a - third_a) * (1.0 - $exp(-interval_s / pll_params::vco_third_lag_s[band]));
+            unit_a = pll_params::vco_second_share[band] * second_a
+                   + (1.0 - pll_params::vco_second_share[band]) * third_a;
 
             freq_hz = pll_params::current_hz(unit_a, int'(trim), int'(band), temp_c);
             phase += 0.5 * (freq_last + freq_hz) * interval_s;

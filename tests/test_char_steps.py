@@ -19,26 +19,45 @@ def ring_wave(t, frequency):
     return np.sin(2 * np.pi * phase)
 
 
-def lagged_ring(f_before, size, lag, delay, t_step, t_end):
+SHAPE = {"delay": 4e-9, "lag": 2.5e-9, "second_lag": 2e-9, "third_lag": 9e-9, "second_share": 0.7}
+
+
+def shape(t, **changes):
+    return model.lag_shape(t, *[{**SHAPE, **changes}[key] for key in model.LAG_KEYS])
+
+
+def lagged_ring(f_before, size, t_step, t_end, **changes):
     t = np.linspace(0, t_end, int(t_end / 0.5e-12) + 1)
-    frequency = f_before + size * model.lag_shape(t - t_step, lag, delay)
+    frequency = f_before + size * shape(t - t_step, **changes)
     return t, ring_wave(t, frequency)
 
 
-# lag and dead time
+# dead time and lags
 
-def test_fit_finds_lag_and_dead_time():
-    t = np.linspace(0, 100e-9, 400)
-    lag, delay, rms = model.fit_lag(t, model.lag_shape(t, 10e-9, 6e-9), 16e-9)
-    assert lag == pytest.approx(10e-9, rel=0.01) and delay == pytest.approx(6e-9, rel=0.02) and rms < 1e-3
-    lag, delay, _ = model.fit_lag(t, model.lag_shape(t, 20e-9, 1e-9), 21e-9)
-    assert lag == pytest.approx(20e-9, rel=0.01) and delay == pytest.approx(1e-9, abs=0.1e-9)
+def test_shape_of_one_lag_and_dead_time():
+    t = np.array([5e-9, 6e-9, 16e-9])
+    response = model.lag_shape(t, 6e-9, 10e-9, 1e-15, 1e-15, 1.0)
+    assert response == pytest.approx([0.0, 0.0, 1 - np.exp(-1)], abs=1e-6)
+    assert model.lag_area(dict(SHAPE)) == pytest.approx(4e-9 + 2.5e-9 + 0.7 * 2e-9 + 0.3 * 9e-9)
+
+
+def test_fit_finds_dead_time_and_lags():
+    t = np.linspace(0, 100e-9, 500)
+    area = model.lag_area(SHAPE)
+    values, rms = model.fit_lag(t, shape(t), area)
+    assert rms < 5e-3
+    assert values["delay"] == pytest.approx(4e-9, abs=1e-9)
+    assert model.lag_area(values) == pytest.approx(area, rel=0.01)
+    assert values["second_lag"] <= values["third_lag"]
+    assert np.max(np.abs(model.lag_shape(t, *[values[key] for key in model.LAG_KEYS]) - shape(t))) < 0.03
+    values, _ = model.fit_lag(t, model.lag_shape(t, 1e-9, 20e-9, 1e-15, 1e-15, 1.0), 21e-9)
+    assert model.lag_area(values) == pytest.approx(21e-9, rel=0.01)
 
 
 @pytest.mark.parametrize("case", ["short", "nan", "area"])
 def test_fit_refuses_bad_input(case):
     t = np.linspace(0, 100e-9, 400)
-    response = model.lag_shape(t, 10e-9, 6e-9)
+    response = shape(t)
     area = 16e-9
     if case == "short":
         t, response = t[:5], response[:5]
@@ -51,22 +70,24 @@ def test_fit_refuses_bad_input(case):
 
 
 def test_ring_step_of_a_lagged_ring():
-    t, wave = lagged_ring(2.9e9, 24e6, 10e-9, 6e-9, 60e-9, 160e-9)
+    t, wave = lagged_ring(2.9e9, 24e6, 60e-9, 160e-9)
     times, frequencies, rises = model.cycle_frequencies(t, wave)
     row = model.ring_step(times, frequencies, rises, 60e-9, (40e-9, 60e-9), 160e-9)
     assert row["f_before"] == pytest.approx(2.9e9, rel=1e-5)
     assert row["f_after"] == pytest.approx(2.924e9, rel=1e-5)
     assert row["size"] == pytest.approx(24e6, rel=0.01)
-    assert row["area"] == pytest.approx(16e-9, rel=0.03)
-    assert row["lag"] == pytest.approx(10e-9, rel=0.05) and row["delay"] == pytest.approx(6e-9, rel=0.08)
+    assert row["area"] == pytest.approx(model.lag_area(SHAPE), rel=0.03)
+    assert model.lag_area(row) == pytest.approx(model.lag_area(SHAPE), rel=0.03)
+    assert row["delay"] == pytest.approx(4e-9, abs=0.5e-9)
 
 
 def test_ring_step_falling():
-    t, wave = lagged_ring(1.6e9, -12e6, 12e-9, 4e-9, 60e-9, 160e-9)
+    t, wave = lagged_ring(1.6e9, -12e6, 60e-9, 160e-9, delay=7e-9)
     times, frequencies, rises = model.cycle_frequencies(t, wave)
     row = model.ring_step(times, frequencies, rises, 60e-9, (40e-9, 60e-9), 160e-9)
     assert row["size"] == pytest.approx(-12e6, rel=0.01)
-    assert row["lag"] == pytest.approx(12e-9, rel=0.05) and row["delay"] == pytest.approx(4e-9, rel=0.1)
+    assert row["delay"] == pytest.approx(7e-9, abs=1.5e-9)
+    assert model.lag_area(row) == pytest.approx(model.lag_area({**SHAPE, "delay": 7e-9}), rel=0.03)
 
 
 # slope factor and bands
@@ -119,9 +140,9 @@ def test_step_levels():
 
 def test_shape_difference():
     t = np.linspace(0, 100e-9, 2001)
-    same = model.lag_shape(t, 10e-9, 5e-9)
+    same = model.lag_shape(t, 5e-9, 10e-9, 1e-15, 1e-15, 1.0)
     assert model.shape_difference(t, same, t, same) == pytest.approx(0.0, abs=1e-12)
-    later = model.lag_shape(t, 10e-9, 7e-9)
+    later = model.lag_shape(t, 7e-9, 10e-9, 1e-15, 1e-15, 1.0)
     difference = model.shape_difference(t, same, t, later)
     assert 0.1 < difference < 0.2
     assert model.shape_difference(t, later, t, same) == pytest.approx(difference)
@@ -129,16 +150,21 @@ def test_shape_difference():
         model.shape_difference(t[:50], same[:50], t, same)
 
 
+def step_values(lag, delay, factor=1.0):
+    return {"slope_factor": [factor] * 16, "delay_s": [delay] * 16, "lag_s": [lag] * 16,
+            "second_lag_s": [2e-9] * 16, "third_lag_s": [8e-9] * 16, "second_share": [0.7] * 16}
+
+
 def check_params():
     params = nominal_parameters()
-    params["vco"].update({"slope_factor": [1.0] * 16, "lag_s": [10e-9] * 16, "delay_s": [6e-9] * 16})
+    params["vco"].update(step_values(10e-9, 6e-9))
     return params
 
 
 def check_raw(tmp_path, params, lag, delay, factor=1.0):
     """A ring that follows the check's control voltage with the given lag, dead time and slope factor."""
     ring = json.loads(json.dumps(params))
-    ring["vco"].update({"slope_factor": [factor] * 16, "lag_s": [lag] * 16, "delay_s": [delay] * 16})
+    ring["vco"].update(step_values(lag, delay, factor))
     levels = np.array(model.step_levels(0.6, True)).T
     end = model.STEP_SETTLE_S + model.STEP_AFTER_S + model.CHECK_AFTER_S
     grid, frequency = oscillator_response(ring, 8, 12, lambda t: float(np.interp(t, *levels)), end, step_s=1e-12)
@@ -157,7 +183,7 @@ def test_check_of_a_ring_like_the_model(tmp_path):
 def test_check_sees_a_slow_or_steep_ring(tmp_path):
     params = check_params()
     check = model.check_step(check_raw(tmp_path, params, 20e-9, 6e-9), params, model.runner_module())
-    assert 0.45 < check["area_error"] < 0.7 and check["shape_error"] > 0.15
+    assert 0.3 < check["area_error"] < 0.6 and check["shape_error"] > 0.15
     (tmp_path / "check.raw").unlink()
     check = model.check_step(check_raw(tmp_path, params, 10e-9, 6e-9, 1.2), params, model.runner_module())
     assert check["slope_error"] == pytest.approx(0.2, abs=0.01) and abs(check["area_error"]) < 0.02

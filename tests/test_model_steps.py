@@ -7,9 +7,10 @@ from model.runner import (ModelError, current_hz, nominal_parameters, oscillator
                           step_lags, write_parameter_text)
 
 
-def with_steps(factor=1.0, lag=10e-9, delay=5e-9):
+def with_steps(factor=1.0, lag=10e-9, delay=5e-9, second=1e-15, third=1e-15, share=1.0):
     params = nominal_parameters()
-    params["vco"].update({"slope_factor": [factor] * 16, "lag_s": [lag] * 16, "delay_s": [delay] * 16})
+    params["vco"].update({"slope_factor": [factor] * 16, "lag_s": [lag] * 16, "delay_s": [delay] * 16,
+                          "second_lag_s": [second] * 16, "third_lag_s": [third] * 16, "second_share": [share] * 16})
     return params
 
 
@@ -49,6 +50,16 @@ def test_response_of_dead_time_and_lag():
     assert area == pytest.approx(15e-9, rel=0.02)
 
 
+def test_response_of_two_lags_side_by_side():
+    params = with_steps(1.0, lag=1e-15, delay=0.0, second=2e-9, third=20e-9, share=0.6)
+    times, frequencies = oscillator_response(params, 8, 12, lambda t: 0.6 if t < 10e-9 else 0.62, 200e-9)
+    normal = (frequencies - frequencies[0]) / (frequencies[-1] - frequencies[0])
+    # frequency is not linear in the current, so the share is only near its value on the plateau
+    assert normal[np.searchsorted(times, 22e-9)] == pytest.approx(0.6 + 0.4 * (1 - math.exp(-0.6)), abs=0.03)
+    area = np.trapezoid(1 - normal[times >= 10e-9], times[times >= 10e-9])
+    assert area == pytest.approx(0.6 * 2e-9 + 0.4 * 20e-9, rel=0.03)
+
+
 def test_falling_step_falls():
     params = with_steps(1.0, lag=10e-9, delay=0.0)
     _, frequencies = oscillator_response(params, 8, 12, lambda t: 0.62 if t < 20e-9 else 0.58, 100e-9)
@@ -56,7 +67,8 @@ def test_falling_step_falls():
 
 
 @pytest.mark.parametrize("key, value", [("slope_factor", 0.0), ("lag_s", -1e-9), ("delay_s", -1e-9),
-                                        ("lag_s", float("nan")), ("delay_s", None)])
+                                        ("lag_s", float("nan")), ("delay_s", None), ("third_lag_s", 0.0),
+                                        ("second_share", 1.2), ("second_share", -0.1)])
 def test_step_values_refused(key, value):
     params = with_steps()
     params["vco"][key][3] = value
@@ -64,7 +76,7 @@ def test_step_values_refused(key, value):
         step_lags(params)
 
 
-@pytest.mark.parametrize("key", ["slope_factor", "lag_s", "delay_s"])
+@pytest.mark.parametrize("key", ["slope_factor", "lag_s", "delay_s", "second_lag_s", "third_lag_s", "second_share"])
 def test_step_values_missing_or_short(key, tmp_path):
     params = with_steps()
     params["vco"][key] = params["vco"][key][:15]

@@ -4,7 +4,7 @@ oscillator check: ring frequency at a lock point and through a small vctrl step
 .include oscillator.inc
 .include trim.spice
 .include band.spice
-.csparam band_b0={band_b0} band_b1={band_b1} band_b2={band_b2} band_b3={band_b3} t_stop={t_stop}
+.csparam band_b0={band_b0} band_b1={band_b1} band_b2={band_b2} band_b3={band_b3} t_stop={t_stop} t_max={t_max}
 
 .control
 set num_threads=1
@@ -22,9 +22,9 @@ let level = band_b3*vdd_on
 alter vb3 dc = $&level
 
 save v(osc_p) v(osc_n) v(vctrl)
-* 10 ps holds 33 steps a cycle at 3 GHz; the check reads differences of frequency, which a step
-* this size shifts alike, and at 4 ps the check alone cost more CPU than the CI budget has left
-tran 10p $&t_stop 0 10p
+* t_max holds 33 steps a cycle at the lock point (10 ps at 3 GHz); the runs read differences of frequency,
+* which a step this size shifts alike, and at 4 ps the check alone cost more CPU than the CI budget has left
+tran $&t_max $&t_stop 0 $&t_max
 write check.raw
 .endc
 .end

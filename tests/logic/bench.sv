@@ -103,8 +103,11 @@ module bench;
         for (int code = 0; code < 16; code++) begin
             pll_params::set_value("vco_pole_hz", code, 28.0e6);
             pll_params::set_value("vco_slope_factor", code, 1.0);
-            pll_params::set_value("vco_lag_s", code, 5.684e-9);
             pll_params::set_value("vco_delay_s", code, 0.0);
+            pll_params::set_value("vco_lag_s", code, 5.684e-9);
+            pll_params::set_value("vco_second_lag_s", code, 1.0e-15);
+            pll_params::set_value("vco_third_lag_s", code, 1.0e-15);
+            pll_params::set_value("vco_second_share", code, 1.0);
         end
         pll_params::set_value("coarse_share", 0, 0.8);
         pll_params::set_value("coarse_tau_s", 0, 1.6e-6);

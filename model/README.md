@@ -9,7 +9,7 @@ text form the simulation reads, runs the experiments and prints the figures.
 
 | file | module | behaviour |
 |---|---|---|
-| `vco.sv` | `vco` | f = scale_hz (trim_gain[trim] band_units[band] i_tail/1 uA)^gamma (1 + drift_per_k_band[band] (T - T_fit)), where i_tail follows the unit current through the tuning path's pole of the present band, and the unit current is iu(vctrl) less the unsettled part of the coarse share; iu interpolated linearly in the `iu_a` table (extrapolated past its ends); phase integrated in time, edges placed inside the step |
+| `vco.sv` | `vco` | f = scale_hz (w i_mid/1 uA)^gamma (i_tail/i_mid)^(gamma k[band]) (1 + drift_per_k_band[band] (T - T_fit)), with w = trim_gain[trim] band_units[band], i_mid the unit current at V_mid and k the band's slope factor; i_tail follows the unit current through the ring's measured dead time and lag of the present band, and the unit current is iu(vctrl) less the unsettled part of the coarse share; iu interpolated linearly in the `iu_a` table (extrapolated past its ends); phase integrated in time, edges placed inside the step |
 | `divider.sv` | `divider` | divides by N = 2 (p + 8), takes a new p at the end of each divided cycle, delay `divider.delay_s` on both edges |
 | `pfd.sv` | `pfd` | tri-state, both flops cleared `pfd.reset_pulse_s` after both are set, edges ignored during the reset; `phase_ok` is written 1 ns after each reference edge and is low when up is still high then or dn was still high 1 ns after the last divided edge |
 | `pump.sv` | `pump` | up and down sources of `icp_up_a` and `icp_dn_a`, no current while `pump_en` is low; keeps the running charge of each source so the filter sees every switching instant exactly |
@@ -30,9 +30,17 @@ bias has not started and no tail current flows, so the oscillator stands still. 
 current is iu(vctrl) - share iu(V_mid) (1 - x), where x is the settled fraction of the coarse current. x
 starts from zero and follows its step with `coarse.bypass_tau_s` while `coarse_bypass` is high and with
 `coarse.tau_s` once it is low. The fine share starts at once. The tail current follows the unit current
-through a first-order lag at `vco.pole_hz[band]`, so a band or trim change acts at once and a change of
-vctrl through the pole. Both lags are taken as exact exponentials over each step, so a pole far above the
-loop (1e15 Hz, for example) gives the oscillator without a pole.
+through the ring's own step response at the present band: the unit current of `vco.delay_s[band]` ago
+(linear between the stored steps) drives a first-order lag of `vco.lag_s[band]`. A band or trim change
+therefore acts at once and a change of vctrl after the dead time and through the lag. Both lags are taken
+as exact exponentials over each step, so a lag of 1e-15 s and no dead time give the oscillator without a
+lag. The history holds 8192 steps, and a longer dead time stops the run.
+
+The band's slope factor k scales the law's exponent about the unit current at V_mid. At V_mid the law is
+therefore unchanged, so the band and trim searches see the same frequencies as with k = 1, and elsewhere
+the slope df/dvctrl is k times that of the plain law. The characterisation sets k so that the slope across
+its step at the lock point is the ring's (see below). Bands between the measured ones take values linear in
+the band code, and bands beyond the outer ones take the nearest measured value.
 
 The law that the runner and the band check use (`oscillator_hz`) is the settled one, with x = 1 and no
 lag. Every experiment except `coarse_start` writes its first start only once x is within 1e-4 of 1
@@ -86,7 +94,10 @@ The runner reads the JSON parameter file of the project, with these extra keys, 
 | vco.drift_per_k_band | relative frequency change per kelvin of each band code, 16 values | drift_per_k for every band |
 | preset.settle_s | time constant of the preset pull toward V_mid (not a settling time) | none, required |
 | preset.settle_5mv_s | worst preset settling time to 5 mV, only checked to be above settle_s | none |
-| vco.pole_hz | tuning path's pole in Hz for each band, at V_mid and the fit trim, 16 positive values | none, required |
+| vco.pole_hz | tuning path's pole in Hz for each band, at V_mid and the fit trim, 16 positive values (the noise budget and the tune_pole figures use it) | none, required |
+| vco.slope_factor | factor on the law's exponent about V_mid for each band, 16 positive values | none, required |
+| vco.lag_s | lag of the ring's step response for each band, 16 positive values | none, required |
+| vco.delay_s | dead time of the ring's step response for each band, 16 values of zero or more | none, required |
 | coarse.share | I_c/I_u at V_mid, from 0 to below 1 | none; without the coarse section the tuning path has no coarse filter, the bias counts as started at reset and coarse_start is not run |
 | coarse.tau_s | coarse filter time constant with the bypass low | as coarse.share |
 | coarse.bypass_tau_s | coarse filter time constant with the bypass high, below tau_s | as coarse.share |
@@ -100,7 +111,8 @@ vctrl, the drift is not split into a band and a vctrl dependence, so the model c
 `nominal_parameters()` gives the plan's loop values: Icp 250 uA, Rz 1.5 kOhm, Cz = Cp = 20 pF, G 0.7 mS,
 clip 35 uA, tau_f 3 ns, tau_s 0.5 us, lag 3 ns, alpha 0.58 /V at V_mid 0.6 V, gamma 0.78, band units
 10 + code, trim gain 1.08 per code, and band 15 at V_mid at 3.2 GHz at trim 8. Its tuning path's pole is
-28 MHz in every band (six times the planned 4.65 MHz) and its coarse filter has share 0.8, 1.6 us, 40 ns
+28 MHz in every band (six times the planned 4.65 MHz), taken as the lag with no dead time and a slope
+factor of 1, and its coarse filter has share 0.8, 1.6 us, 40 ns
 bypassed and a bias start 300 ns after reset. These are planning values, not measurements.
 
 ## Experiments
@@ -108,7 +120,7 @@ bypassed and a bias start 300 ns after reset. These are planning values, not mea
 | experiment | run | figure |
 |---|---|---|
 | bandwidth and peaking | every even N from 16 to 30, each at the band and trim of the logic's own search; 23 tones from 0.39 to 20 MHz of 2 ps each, with seeded phases, modulate the reference together from the start; the response is taken over 1024 cycles from 5 us after the loop closes | bandwidth_min_mhz, bandwidth_max_mhz, peaking_db |
-| linear loop | python-control, L(s) = Icp Kvco/(N s Y(s) (1 + s/w_p)) with the comparator lag, the tuning path's pole w_p of the band and Kvco at each N's lock point | note lines beside the figures |
+| linear loop | python-control, L(s) = Icp Kvco e^(-s t_d)/(N s Y(s) (1 + s t_l)) with the comparator lag, the band's dead time t_d (third-order Pade) and lag t_l, and Kvco at each N's lock point | note lines beside the figures |
 | settling | the 56 ordered changes of N as one walk in four runs with seeded start phases and write times, a write of N = 30 during the trim search, and the change of N after each drift case; settled when the error stays within 50 ps of the mean of the last 20 cycles before the next change, 7 us after the write | settle_us |
 | acquisition | N = 16 with band 0 forced and its unit weight moved so that it starts 8.1% above or below N f_ref at V_mid (half a band step plus one count), four start phases each; settle time from the loop closing | note line |
 | cases | stopped reference, refused N, N that no band reaches, writes during the band search and during acquisition, two drift cases | model_cases, model_assertion_failures |
