@@ -1015,7 +1015,7 @@ def step_points(params, wanted=STEP_N):
     factor leaves the law at V_mid alone, so the plain law gives the same codes."""
     runner = runner_module()
     plain = json.loads(json.dumps(params))
-    plain["vco"].update({"slope_factor": [1.0] * 16, "lag_s": [1.0] * 16, "delay_s": [0.0] * 16})
+    plain["vco"].update({key: [0.0 if key == "delay_s" else 1.0] * 16 for key in runner.STEP_KEYS})
     try:
         trim = runner.search_trim(plain)
         bands = {n: runner.nearest_band(plain, n, trim) for n in wanted}

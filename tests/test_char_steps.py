@@ -193,3 +193,16 @@ def test_check_without_its_run_fails(tmp_path):
     with pytest.raises(Error):
         model.check_step({"n": 30, "band": 12, "trim": 8, "vlock": 0.6, "folder": str(tmp_path)}, check_params(),
                          model.runner_module())
+
+
+def test_step_points_follow_the_search_rule():
+    params = nominal_parameters()
+    for key in ("slope_factor", "delay_s", "lag_s", "second_lag_s", "third_lag_s", "second_share"):
+        del params["vco"][key]
+    points = model.step_points(params, (16, 30))
+    runner = model.runner_module()
+    trim = runner.search_trim(nominal_parameters())
+    for n, (band, picked, vlock) in points.items():
+        assert picked == trim and band == runner.nearest_band(nominal_parameters(), n, trim)
+        assert model.law(params["vco"], trim, band, vlock) == pytest.approx(n * 1e8, rel=1e-9)
+    assert points[16][0] < points[30][0]

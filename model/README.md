@@ -30,11 +30,17 @@ bias has not started and no tail current flows, so the oscillator stands still. 
 current is iu(vctrl) - share iu(V_mid) (1 - x), where x is the settled fraction of the coarse current. x
 starts from zero and follows its step with `coarse.bypass_tau_s` while `coarse_bypass` is high and with
 `coarse.tau_s` once it is low. The fine share starts at once. The tail current follows the unit current
-through the ring's own step response at the present band: the unit current of `vco.delay_s[band]` ago
-(linear between the stored steps) drives a first-order lag of `vco.lag_s[band]`. A band or trim change
-therefore acts at once and a change of vctrl after the dead time and through the lag. Both lags are taken
-as exact exponentials over each step, so a lag of 1e-15 s and no dead time give the oscillator without a
-lag. The history holds 8192 steps, and a longer dead time stops the run.
+through the ring's own step response at the present band. The unit current of `vco.delay_s[band]` ago
+(linear between the stored steps) drives a first-order lag of `vco.lag_s[band]`, whose output feeds two
+lags side by side, `vco.second_lag_s[band]` carrying the share `vco.second_share[band]` of the current and
+`vco.third_lag_s[band]` the rest. A band or trim change therefore acts at once and a change of vctrl after
+the dead time and through the lags. Every lag is taken as an exact exponential over each step, so lags of
+1e-15 s and no dead time give the oscillator without a lag. The history holds 8192 steps, and a longer dead
+time stops the run.
+
+The ring's response to a small Vctrl step starts after 3 to 6 ns, rises steeply and ends in a slower
+tail, so one lag with a dead time left up to 18% of the step between the model and the ring at N = 16
+(tt). The two lags side by side follow the tail.
 
 The band's slope factor k scales the law's exponent about the unit current at V_mid. At V_mid the law is
 therefore unchanged, so the band and trim searches see the same frequencies as with k = 1, and elsewhere
@@ -96,8 +102,10 @@ The runner reads the JSON parameter file of the project, with these extra keys, 
 | preset.settle_5mv_s | worst preset settling time to 5 mV, only checked to be above settle_s | none |
 | vco.pole_hz | tuning path's pole in Hz for each band, at V_mid and the fit trim, 16 positive values (the noise budget and the tune_pole figures use it) | none, required |
 | vco.slope_factor | factor on the law's exponent about V_mid for each band, 16 positive values | none, required |
-| vco.lag_s | lag of the ring's step response for each band, 16 positive values | none, required |
 | vco.delay_s | dead time of the ring's step response for each band, 16 values of zero or more | none, required |
+| vco.lag_s | first lag of the ring's step response for each band, 16 positive values | none, required |
+| vco.second_lag_s, vco.third_lag_s | the two lags side by side after it, 16 positive values each | none, required |
+| vco.second_share | share of the step through the second lag, 16 values from 0 to 1 | none, required |
 | coarse.share | I_c/I_u at V_mid, from 0 to below 1 | none; without the coarse section the tuning path has no coarse filter, the bias counts as started at reset and coarse_start is not run |
 | coarse.tau_s | coarse filter time constant with the bypass low | as coarse.share |
 | coarse.bypass_tau_s | coarse filter time constant with the bypass high, below tau_s | as coarse.share |
@@ -111,8 +119,8 @@ vctrl, the drift is not split into a band and a vctrl dependence, so the model c
 `nominal_parameters()` gives the plan's loop values: Icp 250 uA, Rz 1.5 kOhm, Cz = Cp = 20 pF, G 0.7 mS,
 clip 35 uA, tau_f 3 ns, tau_s 0.5 us, lag 3 ns, alpha 0.58 /V at V_mid 0.6 V, gamma 0.78, band units
 10 + code, trim gain 1.08 per code, and band 15 at V_mid at 3.2 GHz at trim 8. Its tuning path's pole is
-28 MHz in every band (six times the planned 4.65 MHz), taken as the lag with no dead time and a slope
-factor of 1, and its coarse filter has share 0.8, 1.6 us, 40 ns
+28 MHz in every band (six times the planned 4.65 MHz), taken as the first lag with no dead time, the
+other two lags at 1e-15 s and a slope factor of 1, and its coarse filter has share 0.8, 1.6 us, 40 ns
 bypassed and a bias start 300 ns after reset. These are planning values, not measurements.
 
 ## Experiments
@@ -120,7 +128,7 @@ bypassed and a bias start 300 ns after reset. These are planning values, not mea
 | experiment | run | figure |
 |---|---|---|
 | bandwidth and peaking | every even N from 16 to 30, each at the band and trim of the logic's own search; 23 tones from 0.39 to 20 MHz of 2 ps each, with seeded phases, modulate the reference together from the start; the response is taken over 1024 cycles from 5 us after the loop closes | bandwidth_min_mhz, bandwidth_max_mhz, peaking_db |
-| linear loop | python-control, L(s) = Icp Kvco e^(-s t_d)/(N s Y(s) (1 + s t_l)) with the comparator lag, the band's dead time t_d (third-order Pade) and lag t_l, and Kvco at each N's lock point | note lines beside the figures |
+| linear loop | python-control, L(s) = Icp Kvco T(s)/(N s Y(s)) with the comparator lag, the band's step response T(s) (dead time as a third-order Pade, then the lags) and Kvco at each N's lock point | note lines beside the figures |
 | settling | the 56 ordered changes of N as one walk in four runs with seeded start phases and write times, a write of N = 30 during the trim search, and the change of N after each drift case; settled when the error stays within 50 ps of the mean of the last 20 cycles before the next change, 7 us after the write | settle_us |
 | acquisition | N = 16 with band 0 forced and its unit weight moved so that it starts 8.1% above or below N f_ref at V_mid (half a band step plus one count), four start phases each; settle time from the loop closing | note line |
 | cases | stopped reference, refused N, N that no band reaches, writes during the band search and during acquisition, two drift cases | model_cases, model_assertion_failures |
