@@ -567,13 +567,11 @@ def bandwidth_and_peaking(freqs_hz, gains):
 
 # linear loop of the same parameters
 
-def loop_transfer(params, n, kvco_hz_per_v, pole_hz=None, band=None):
-    """Open loop L(s) and closed loop L/(1+L) from the reference phase to the divided phase, with the tuning
-    path's pole when pole_hz is given, or the ring's step response of band (dead time as a third-order
-    Pade) when band is given."""
-    import control
-
-    s = control.tf("s")
+def open_loop_response(params, n, kvco_hz_per_v, freqs_hz, pole_hz=None, band=None):
+    """Open loop L(j 2 pi f) from the reference phase to the divided phase at each frequency, with the tuning
+    path's pole when pole_hz is given, or the ring's step response of band (its dead time exact) when band is
+    given. It is evaluated point by point, because the polynomials of a dead time and three lags overflow."""
+    s = 2j * np.pi * np.asarray(freqs_hz, dtype=float)
     filt, tcc = params["filter"], params["tcc"]
     icp = 0.5 * (params["pump"]["icp_up_a"] + params["pump"]["icp_dn_a"])
     compensator = (1 / (1 + s * tcc["tau_f_s"]) - 1 / (1 + s * tcc["tau_s_s"])) / (1 + s * tcc["lag_s"])
@@ -583,22 +581,27 @@ def loop_transfer(params, n, kvco_hz_per_v, pole_hz=None, band=None):
         steps = {key: values[band] for key, values in step_lags(params).items()}
         share = steps["second_share"]
         tuning = (share / (1 + s * steps["second_lag_s"]) + (1 - share) / (1 + s * steps["third_lag_s"])) \
-            / (1 + s * steps["lag_s"])
-        if steps["delay_s"] > 0:
-            tuning = tuning * control.tf(*control.pade(steps["delay_s"], 3))
-    open_loop = control.minreal(icp * kvco_hz_per_v * tuning / (n * s * admittance), verbose=False)
-    return open_loop, control.feedback(open_loop, 1)
+            / (1 + s * steps["lag_s"]) * np.exp(-s * steps["delay_s"])
+    return icp * kvco_hz_per_v * tuning / (n * s * admittance)
+
+
+def phase_margin(freqs_hz, open_loop):
+    """Phase margin in degrees at the first fall of |L| through 1, interpolated on log frequency."""
+    magnitude = np.abs(open_loop)
+    below = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if len(below) == 0:
+        raise ModelError("linear loop: the open-loop gain never falls through 1")
+    k = below[0]
+    fraction = np.log(magnitude[k]) / (np.log(magnitude[k]) - np.log(magnitude[k + 1]))
+    phase = np.unwrap(np.angle(open_loop))
+    return float(180 + np.degrees(phase[k] + fraction * (phase[k + 1] - phase[k])))
 
 
 def linear_bandwidth(params, n, kvco_hz_per_v, pole_hz=None, band=None):
-    import control
-
-    open_loop, closed_loop = loop_transfer(params, n, kvco_hz_per_v, pole_hz, band)
     freqs = np.logspace(5, 8.5, 1500)
-    response = closed_loop(2j * np.pi * freqs)
-    bandwidth, peaking = bandwidth_and_peaking(freqs, response)
-    margin = control.stability_margins(open_loop)[1]
-    return bandwidth, peaking, margin
+    open_loop = open_loop_response(params, n, kvco_hz_per_v, freqs, pole_hz, band)
+    bandwidth, peaking = bandwidth_and_peaking(freqs, open_loop / (1 + open_loop))
+    return bandwidth, peaking, phase_margin(freqs, open_loop)
 
 
 # scripts
