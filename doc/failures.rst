@@ -700,6 +700,25 @@ Oscillator check over the CI budget
   runs the model bench again at every corner, so the whole CI run at 7562bf7 took 189 CPU minutes
   against 180. The check now runs 160 ns (60 ns before the step, 100 ns after it) at a 10 ps step.
 
+Oscillator slope from short runs
+  The oscillator law is fitted to runs of four periods that start from the operating point, before the
+  ring's swing loop has settled, and its slope at the lock points missed the settled ring by +10 to
+  -17% (N = 16 and 30 over the corners). The model bench now runs the ring for 160 ns at the lock point
+  of every even N and gives each band a slope factor on the law's exponent, taken about V_mid so that
+  the band and trim searches see the unchanged law. At tt the factor runs from 1.09 at band 0 to 0.85 at
+  band 13.
+
+Step response as one lag and a dead time
+  The first measured form of the ring's step was a dead time and one lag fitted to the rising step. It
+  matched the area within 1%, but at N = 16 (band 0, tt) the check's falling step differed from it by
+  up to 18.1% of the step in a 2 ns window, because the ring's frequency rises steeply after 4 ns and
+  then ends in a slower tail. A dead time, a lag and two lags side by side follow the tail (3.4% at N = 16
+  and 1.8% at N = 30 on the same runs).
+
+Linear loop overflowed with the ring's step
+  The python-control loop with the dead time as a Pade term and three lags overflowed in the phase
+  margin's polynomial roots. The linear loop is now evaluated point by point with the dead time exact.
+
 Whole CI run still over its CPU budget
   The CI run at 6cadf98 took 192.6 CPU minutes. Its largest parts were the loop bench (about 1500 to
   1800 CPU s a corner), the model bench run twice at every corner (once more for the peaking fault), the

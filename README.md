@@ -164,14 +164,20 @@ model: bandwidth and peaking over every even N from 16 to 30 at each N's own ban
 phase-modulating the reference, with the python-control transfer function of the same parameters printed
 beside them; the settling time over all 56 changes of N plus a write of N during the trim search; and
 seven cases with assertions on lock, gating and band choice (a stopped reference, an N that no band
-reaches, writes of N during the search and during acquisition, and the two drift cases). The tail current
-follows Vctrl through the tuning path's pole, which the bench measures by an AC run at bands 0, 7 and 15
-(tune_pole_band0_mhz, tune_pole_band15_mhz and their ratio to the largest bandwidth, tune_pole_ratio_min).
+reaches, writes of N during the search and during acquisition, and the two drift cases). The bench
+also measures the tuning path's pole by an AC run at bands 0, 7 and 15 (tune_pole_band0_mhz,
+tune_pole_band15_mhz and their ratio to the largest bandwidth, tune_pole_ratio_min). The model's
+oscillator, though, follows Vctrl through the ring's own step response: at the lock point of every even N
+from 16 to 30, at the band and trim that the model's searches pick on the fitted law, a transient of the
+transistor ring settles for 60 ns and then takes a 20 mV Vctrl step across the lock point for 100 ns. Its
+settled slope sets the band's slope factor, and a dead time, a lag and two lags side by side are fitted to
+the frequency's path (step_cpu_s).
 A V-to-I with a coarse filter (a `bypass` input) also gets its filter's share and time constants measured
-and an eighth case, a start on the first cycle after reset; the first-cut V-to-I has none. The bench then
-checks the fitted oscillator against the transistor ring at the lock points of N = 16 and 30, from 160 ns
-transients with a small Vctrl step (osc_slope_error_pct_n16, osc_slope_error_pct_n30 and
-osc_step_error_pct, each against 10%). At slow it also runs the noise budget (`bench/noise.py`), an
+and an eighth case, a start on the first cycle after reset; the first-cut V-to-I has none. The runs at N = 16
+and 30 go on with a 30 mV step down to below the measured span, which no fit uses, and the bench checks
+the model's oscillator on the same Vctrl against the ring there: the slope over that step
+(osc_slope_error_pct_n16, osc_slope_error_pct_n30) and the step's area and largest difference of shape
+in 2 ns windows (the worse of the two is osc_step_error_pct), each against 10%. At slow it also runs the noise budget (`bench/noise.py`), an
 estimate from the ring's impulse sensitivity (34 charge kicks in one transient) and `.noise` at eight held
 points of the cycle, 21 frequencies from 10 kHz to 100 MHz (5 a decade). The tuning path's noise is referred to Vctrl
 with its gain at each frequency from an AC run at the same points, and the pump, Rz, TCC, reference and
