@@ -1300,13 +1300,13 @@ def oscillator_check(params, rows, locks):
     """The check's down step at each lock point of CHECK_N, the ring against the model's oscillator; prints
     the slope and step differences."""
     runner = runner_module()
-    moved = [n for n in CHECK_N if locks[n] != (rows[n]["band"], rows[n]["trim"])]
-    if moved:
-        for n in moved:
+    # the model's oscillator runs at the measured codes either way, so a search that ended a code away
+    # changes where the loop locks but not what is compared
+    for n in CHECK_N:
+        if locks[n] != (rows[n]["band"], rows[n]["trim"]):
             print(f"note: the model locked N = {n} at band {locks[n][0]}, trim {locks[n][1]}, and the ring was "
-                  f"measured at band {rows[n]['band']}, trim {rows[n]['trim']}")
-        print("note: the oscillator check is not printed, because the model did not lock where the ring was measured")
-        return None
+                  f"measured at band {rows[n]['band']}, trim {rows[n]['trim']}, where the check runs the model's "
+                  "oscillator")
     checks = {}
     for n in CHECK_N:
         try:
