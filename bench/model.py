@@ -1309,10 +1309,12 @@ def oscillator_check(params, rows, locks):
                   "oscillator")
     checks = {}
     for n in CHECK_N:
+        # a check that cannot be read leaves its figures out, so they fail, and the rows printed before stand
         try:
             checks[n] = check_step(rows[n], params, runner)
-        except runner.ModelError as error:
-            raise CharacterisationError(f"the model's oscillator could not be run for the check: {error}") from None
+        except (CharacterisationError, runner.ModelError) as error:
+            print(f"note: the oscillator check at N = {n} could not be read: {error}")
+            continue
         check = checks[n]
         print(f"note: check at N = {n}, {CHECK_DOWN_V * 1e3:g} mV down from {rows[n]['vlock'] + STEP_V / 2:.3f} V: "
               f"ring {check['slope'] / 1e9:.3f} GHz/V against the model's {check['model_slope'] / 1e9:.3f}, "
@@ -1320,6 +1322,9 @@ def oscillator_check(params, rows, locks):
               f"difference {check['shape_error'] * 100:.1f}% of the step (ring's own fit: {lag_text(check)})")
     for n, check in checks.items():
         print(f"osc_slope_error_pct_n{n} = {check['slope_error'] * 100:.1f}")
+    if len(checks) < len(CHECK_N):
+        print("note: osc_step_error_pct is not printed, because the check could not be read at every lock point")
+        return checks
     worst = max(((n, key, check[key]) for n, check in checks.items() for key in ("area_error", "shape_error")),
                 key=lambda item: abs(item[2]))
     print(f"osc_step_error_pct = {worst[2] * 100:.1f}")

@@ -206,3 +206,15 @@ def test_step_points_follow_the_search_rule():
         assert picked == trim and band == runner.nearest_band(nominal_parameters(), n, trim)
         assert model.law(params["vco"], trim, band, vlock) == pytest.approx(n * 1e8, rel=1e-9)
     assert points[16][0] < points[30][0]
+
+
+def test_check_prints_only_what_it_read(tmp_path, capsys):
+    params = check_params()
+    (tmp_path / "n16").mkdir()
+    good = check_raw(tmp_path / "n16", params, 10e-9, 6e-9)
+    rows = {16: {**good, "n": 16}, 30: {"n": 30, "band": 12, "trim": 8, "vlock": 0.6, "folder": str(tmp_path)}}
+    checks = model.oscillator_check(params, rows, {16: (12, 8), 30: (12, 8)})
+    printed = capsys.readouterr().out
+    assert list(checks) == [16]
+    assert "osc_slope_error_pct_n16 = " in printed and "osc_slope_error_pct_n30" not in printed
+    assert "osc_step_error_pct =" not in printed and "could not be read" in printed
