@@ -42,7 +42,7 @@ xm2a sc da s2a vss sg13_hv_nmos w=20u l=0.5u ng=4 as=5.1p ad=3.8p ps=32.1u pd=21
 xm2b sd db s2b vss sg13_hv_nmos w=20u l=0.5u ng=4 as=5.1p ad=3.8p ps=32.1u pd=21.6u $ same as xm2a
 xm2ac sa sa sc vss sg13_hv_nmos w=20u l=0.5u ng=4 as=5.1p ad=3.8p ps=32.1u pd=21.6u $ drops sa by one vgs, so xm2a sits near vctrl like xm3a
 xm2bc sb sb sd vss sg13_hv_nmos w=20u l=0.5u ng=4 as=5.1p ad=3.8p ps=32.1u pd=21.6u $ same as xm2ac
-xrg sa sb vss rppd w=2u l=20.5u $ about 2.95 kohm, g = 0.7 mS with the finite loop gain
+xrg sa sb vss rppd w=2u l=19u $ about 2.73 kohm, g = 0.76 mS with the finite loop gain
 csa sa vss 20f $ wire load
 csb sb vss 20f $ wire load
 cda da vss 10f $ wire load
@@ -58,7 +58,7 @@ xcs2a s2a vss cap_cmim w=45u l=45u $ 3 pF keeps g flat to 30 mhz as without rs, 
 xcs2b s2b vss cap_cmim w=45u l=45u
 xcs3a s3a vss cap_cmim w=45u l=45u
 xcs3b s3b vss cap_cmim w=45u l=45u
-xrgt sa sb vss rppd w=1u l=86u $ about 22 kohm beside xrg, returns the 8% of g that the degenerated mirrors take from the loop gain
+xrgt sa sb vss rppd w=1u l=79.6u $ about 20 kohm beside xrg, returns the 8% of g that the degenerated mirrors take from the loop gain
 
 * output, slow side sinks from cz, fast side sources through the pmos mirror
 xm3a cz da s3a vss sg13_hv_nmos w=18.8u l=0.5u ng=4 as=4.79p ad=3.57p ps=30.3u pd=20.4u $ copy of xm2a less 6%, cancels the offset from the low drain voltage of xm2a
