@@ -464,6 +464,16 @@ G halved in the first cascoded PMOS mirror
   Body effect with the bulk at vcc starved the fast side, so G halved and the offset reached -40 mV.
   The bulk is now at the source and the wide-swing cascode is biased from the tail node.
 
+Peaking past row 4 at slow with the ring's own step
+  With the model's oscillator on the ring's measured slope and step, peaking at slow rose from 1.469 to
+  1.768 dB (N = 16 at band 0, and 1.69 dB at N = 26 to 30), because the ring adds 3 to 9 ns of dead
+  time and a slower tail to the tuning path's pole (step areas of 13 to 25 ns at slow). In the linear
+  loop of the slow fit, Icp at 0.9 and 0.8 times gave 1.43 and 1.45 dB and Rz at 1.1 times 1.48 dB, while
+  G at 1.05, 1.1 and 1.2 times gave 1.35, 1.28 and 1.24 dB. G at 1.1 times (xrg l=18.6u, xrgt l=78.2u)
+  raised the comparator lag at slow to 3.009 ns against 3 ns (pump bench), so it was not kept. The
+  degeneration is now 8% lower (xrg l=19u, xrgt l=79.6u), which gives G 0.659 mS and a lag of 2.973 ns
+  at slow.
+
 Steering gates added 40 ps of static phase error
   The new pump_en steering made the dn pulse longer. A weaker NAND pull-up balances the edges between
   the slow and fast corners.
@@ -714,6 +724,16 @@ Step response as one lag and a dead time
   up to 18.1% of the step in a 2 ns window, because the ring's frequency rises steeply after 4 ns and
   then ends in a slower tail. A dead time, a lag and two lags side by side follow the tail (3.4% at N = 16
   and 1.8% at N = 30 on the same runs).
+
+Oscillator check at fast, the ring's slow fall
+  With the dead time and three lags the check passed at tt (3.0%) and slow (7.7%), but at fast the
+  ring's frequency kept falling for some 200 ns after the check's 30 mV falling step. At N = 16 that read
+  +8.4% of slope and +38% of area against the model, and at N = 30 the step had not settled by the end
+  of the run, so no figure was printed. A run by hand at fast (N = 30 lock point, band 14, trim 1, the
+  same steps and 460 ns more) fell by 44 MHz in the first 40 ns and by 117 MHz in all, and 10 mV up again
+  it settled 2.6% below the frequency it had held at the same Vctrl before the steps. The rising steps
+  show none of this, so the ring or its swing loop holds a second, slower state at fast that the model
+  does not carry. Not mended.
 
 Linear loop overflowed with the ring's step
   The python-control loop with the dead time as a Pade term and three lags overflowed in the phase

@@ -42,21 +42,21 @@ its own characterisation decks in ``bench/char/`` and fits the model from them a
      - pump
    * - comparator transconductance G (mS)
      - 0.7
-     - 0.708
-     - 0.617
-     - 0.797
+     - 0.758
+     - 0.659
+     - 0.853
      - pump (comp_g_ms)
    * - compensator current at 100 mV input (uA)
      - 35 (clip)
-     - 41.5
-     - 36.5
-     - 47.4
+     - 42.4
+     - 37.3
+     - 48.7
      - pump
    * - comparator lag, time constant (ns)
      - 3 or less
-     - 2.04
-     - 2.85
-     - 1.58
+     - 2.13
+     - 2.97
+     - 1.65
      - pump (lag_ns)
    * - tau_f / tau_s (ns)
      - 10 or less / 500
@@ -76,6 +76,24 @@ its own characterisation decks in ``bench/char/`` and fits the model from them a
      - 2.15
      - 2.54
      - model (tune_pole_ratio_min)
+   * - ring slope over the law's at the lock point of N = 16 / 30
+     - 
+     - 1.094 / 0.853
+     - 1.098 / 0.835
+     - 0.943 / 0.912
+     - model (note lines)
+   * - ring step at N = 16 / 30, area above the response (ns)
+     - 
+     - 9.96 / 16.84
+     - 13.44 / 24.95
+     - 8.94 / 13.53
+     - model (note lines)
+   * - ring step at N = 16 / 30, dead time of the fit (ns)
+     - 
+     - 3.93 / 5.37
+     - 5.51 / 5.77
+     - 2.88 / 4.32
+     - model (note lines)
    * - V_mid (V)
      - 0.6
      - 0.5996
@@ -206,3 +224,9 @@ slow, and the ring's step is 13 to 42% slower than the pole alone gives. The ste
 moves and then rises faster than a single pole, so the ring and its swing loop add delay that the AC run
 of the tuning path does not contain. At slow the model locked N = 30 at trim 11, and the check runs at the
 trim and band of each N's own lock.
+
+The ring's response to a Vctrl step is slower than the tuning path's pole alone. It starts after a dead
+time of 3 to 6 ns and has an area of 9 to 25 ns, against the 7 to 19 ns of the pole, and its slope at
+the lock points runs from 0.84 to 1.10 times that of the fitted law. With it the model read 1.77 dB of
+peaking at slow, so the comparator's degeneration resistors are 8% shorter than in the first cut, which
+raises G by 7%. A 10% raise put the comparator lag at slow over its 3 ns (doc/failures.rst).

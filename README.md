@@ -36,13 +36,13 @@ benches, run as `signoff sim signoff/pll.toml BENCH --corner CORNER` (`make BENC
 | 1. range, band 0 at 0.35 V (GHz) | at most 1.6 | 1.350 | 1.533 | 1.294 | schematic | vco, at the trim the search picks (7, 12, 1) |
 | 1. range, band 15 at 0.85 V (GHz) | at least 3.0 | 3.495 | 3.522 | 3.486 | schematic | vco |
 | 1. band overlap (%) | at least 10 | 18.9 | 14.5 | 16.6 | schematic | vco |
-| 2. static phase error, pump bench (ps) | at most 100 | 73.0, worst of 10 mismatch samples (nominal 8.6) | 14.2, nominal | 14.1, nominal | schematic | pump |
+| 2. static phase error, pump bench (ps) | at most 100 | 76.2, worst of 10 mismatch samples (nominal 8.0) | 70.6, worst of 10 (nominal 17.1) | 94.2, worst of 10 (nominal 14.6) | schematic | pump |
 | 2. static phase error, closed loop (ps) | at most 100 | 2.9 | 57.1 | 9.2 | schematic and behavioural oscillator | loop, settling run |
 | 3. reference spur at clk_out (dBc) | at most -32 | -64.5, a bound | -60.5, a bound | -60.2, a bound | schematic | loop, ten-cycle run |
-| 4. bandwidth, least and largest over every N (MHz) | 2.5 to 6 | 4.655 to 4.963 | 4.076 to 4.294 | 5.047 to 5.393 | model, with the tuning path's measured pole | model |
-| 4. peaking, largest over every N (dB) | at most 1.5 | 1.142 | 1.469 | 1.218 | model, with the pole | model |
-| 5. jitter, 10 kHz to 50 MHz (ps rms) | at most 7 | | 32.86, an estimate | | model | model (noise budget) |
-| 6. settling after any change of N (us) | at most 5 | 3.715 | 4.115 | 3.865 | model, with the pole | model |
+| 4. bandwidth, least and largest over every N (MHz) | 2.5 to 6 | 4.366 to 5.304 | 3.725 to 4.852 | 4.796 to 5.500 | model, with the ring's measured step | model |
+| 4. peaking, largest over every N (dB) | at most 1.5 | 1.229 | 1.336 | 1.233 | model, with the ring's step | model |
+| 5. jitter, 10 kHz to 50 MHz (ps rms) | at most 7 | | 33.44, an estimate | | model | model (noise budget) |
+| 6. settling after any change of N (us) | at most 5 | 4.565 | 4.205 | 3.495 | model, with the ring's step | model |
 | 7. power at 3.0 GHz (mW) | at most 45 | 37.05 | (35.88) | (40.28) | schematic | loop, ten-cycle run |
 | lock on transistors, typical | 1 | 1 | | | schematic | loop, both runs |
 | lock on transistors, every corner | 1 | 1 | 1 | 1 | schematic | loop, both runs |
@@ -52,14 +52,14 @@ benches, run as `signoff sim signoff/pll.toml BENCH --corner CORNER` (`make BENC
 | logic bench failures, cases, reset unknowns | 0, at least 6, 0 | 0, 25, 0 | | | logic | logic |
 | flow violations and slack | 0, at least 0 | not built | | | logic | flow |
 | own: preset to 5 mV of V_mid (ns) | at most 100 | 40.5 | 70.5 | 25.6 | schematic | preset |
-| own: comparator lag (ns) | at most 3 | 2.04 | 2.85 | 1.58 | schematic | pump |
+| own: comparator lag (ns) | at most 3 | 2.13 | 2.97 | 1.65 | schematic | pump |
 | own: PFD reset pulse, up / dn (ps) | 250 to 500 | 361 / 337 | 478 / 442 | 282 / 270 | schematic | pfd |
 | own: phase_ok threshold, lead / lag (ps) | under 1000, over 500 | 775 / 725 | 925 / 875 | 625 / 575 | schematic | pfd |
 | own: output edges before release, runt pulses, pulses checked with the gate open | 0, 0, at least 20 | 0, 0, 33 | 0, 0, 26 | 0, 0, 44 | schematic | powerup |
 | own: bias start-up from zero, worst of -40, 27 and 125 C (ns) | at most 1000 | 289.5 | 298.5 | 277.3 | schematic | bias |
 | own: start-up kick device at lock (nA), sense npn Vbc (V) | at most 1, at most 0.4 | 0.014, 0.157 | 0.006, 0.248 | 0.038, 0.062 | schematic | bias |
-| plan: tuning pole over the largest bandwidth | at least 6 | 2.22 | 1.95 | 2.32 | schematic and model | model |
-| plan: oscillator check, slope at N = 16 / 30, step time constant (%) | within 10 | 10.2 / -14.6, 36.5 | 9.8 / -16.7, 49.8 | -5.3 / -7.4, 23.1 | schematic against model | model |
+| plan: tuning pole over the largest bandwidth | at least 6 | 2.08 | 1.73 | 2.27 | schematic and model | model |
+| plan: oscillator check, slope at N = 16 / 30, step (%) | within 10 | -0.0 / 0.8, 3.0 | 1.0 / 1.4, 7.7 | 8.3 / not read, not read | schematic against model | model |
 
 Stretch rows are printed and gate nothing: the spur is at most -36 dBc, and the jitter at most 5 ps.
 The open items, each with its reason, are listed in `signoff/pending`, which CI prints.
@@ -207,7 +207,7 @@ Verilator, Icarus Verilog, Yosys, and Python 3 with the packages in `requirement
 | `make pfd` | builds the logic and runs the PFD bench at tt | about 2 minutes |
 | `make logic-bench` | the logic's reset test and its self-checking bench around the model | about 2 minutes |
 | `make vco`, `make pump`, `make preset`, `make powerup` | one block bench at tt (`CORNER=slow` or `fast` for the others) | 1 to 8 minutes |
-| `make model CORNER=slow` | characterisation, fit, the model's rows and the noise budget | about 12 to 15 minutes (the oscillator check takes 4 to 6) |
+| `make model CORNER=slow` | characterisation, the ring's steps, fit, the model's rows and the noise budget | about 18 minutes (13 at tt and 16 at fast, of which the ring's steps take 7 to 9) |
 | `make loop` | the loop bench at tt: fits, settling run and ten-cycle run | about 30 to 40 minutes |
 | `make loop-full CORNER=tt` | the whole transistor loop from reset through lock, outside CI (`STEP=8e-12` for the first step) | about 3 to 4 hours |
 | `make noise` | the noise budget by hand at slow, and its plot | about 3 minutes |
