@@ -34,6 +34,12 @@ PHASE_OK_WINDOW = 1e-9
 COLD, HOT = -40.0, 125.0
 PRESET_BAND = 5e-3
 PRESET_NODES = ("v(vctrl)", "v(cz)", "v(xtcc.fast)", "v(xtcc.slow)")
+# the compensator law is swept over at least this much branch difference either way, and its slope at the
+# operating point is taken within TCC_SLOPE_SPAN; that slope and the ac gain must agree within the factor
+TCC_LAW_SPAN = 0.25
+TCC_SLOPE_SPAN = 0.01
+TCC_GAIN_AGREEMENT = 1.2
+TCC_LINEAR_BAND = 0.1
 PARALLEL = 2
 # the kit's hbt self-heating network makes the operating point hang on the shunt conductance of every node,
 # so a deck whose operating point fails is run again with the next value
@@ -51,6 +57,7 @@ BLOCK_JOBS = [
     ("pfd", "pfd.sp", None),
     ("pump", "pump.sp", None),
     ("tcc", "tcc.sp", None),
+    ("tcc_law", "tcc_law.sp", None),
 ]
 TRIM_JOBS = [
     ("grid", "grid.sp", None),
@@ -551,7 +558,7 @@ def single_pole(frequency, ratio):
     return float(gain), float(tau)
 
 
-def tcc_values(ac, tran, offsets, vmid=0.6):
+def tcc_values(ac, law, offsets, vmid=0.6):
     frequency = ac["frequency"]
     vin = ac["in_re"] + 1j * ac["in_im"]
     fast = ac["fast_re"] + 1j * ac["fast_im"]
@@ -566,7 +573,7 @@ def tcc_values(ac, tran, offsets, vmid=0.6):
     band = np.arange(frequency.size) < last
     if np.count_nonzero(band) < 4:
         raise CharacterisationError("the tcc comparator lags 45 degrees within four points of the sweep start")
-    g, lag = single_pole(frequency[band], ratio[band])
+    g_ac, lag = single_pole(frequency[band], ratio[band])
 
     # branch time constants over the loop's band, below the comparator's coupling into the slow node
     low = frequency <= 1e7
@@ -574,21 +581,48 @@ def tcc_values(ac, tran, offsets, vmid=0.6):
     low = frequency <= 2e6
     _, tau_s = single_pole(frequency[low], slow[low] / vin[low])
 
-    # clip on the plateaus of both steps
-    difference = tran["v(xtcc.fast)"] - tran["v(xtcc.slow)"]
-    current = tran["i(vcz)"]
-    high = difference > 0.15
-    low = difference < -0.15
-    if np.count_nonzero(high) < 10 or np.count_nonzero(low) < 10:
-        raise CharacterisationError("the tcc steps never reach 150 mV of branch difference")
-    clip_sink = -float(np.median(current[high]))
-    clip_source = float(np.median(current[low]))
+    table, g, crossing = compensator_law(law)
+    if g * g_ac <= 0 or not 1 / TCC_GAIN_AGREEMENT < g / g_ac < TCC_GAIN_AGREEMENT:
+        raise CharacterisationError(f"the tcc law's slope at zero difference ({g * 1e3:.3f} mS) and the ac gain "
+                                    f"({g_ac * 1e3:.3f} mS) disagree")
+    linear = -g * (table[:, 0] - crossing)
+    departed = ((np.abs(table[:, 1] - linear) > TCC_LINEAR_BAND * np.abs(linear))
+                & (np.abs(table[:, 0] - crossing) > TCC_SLOPE_SPAN))
+    below = table[departed & (table[:, 0] < crossing), 0]
+    above = table[departed & (table[:, 0] > crossing), 0]
 
     offsets = numbers(offsets, 2, "tcc offset")
-    at_mid = offsets[np.argmin(np.abs(offsets[:, 0] - vmid))]
-    return {"g_s": g, "lag_s": lag, "tau_f_s": tau_f, "tau_s_s": tau_s,
-            "clip_a": min(clip_sink, clip_source), "clip_sink_a": clip_sink, "clip_source_a": clip_source,
-            "offset_v": float(at_mid[1] / g), "offset_a": offsets.tolist()}
+    return {"g_s": g, "g_ac_s": g_ac, "lag_s": lag, "tau_f_s": tau_f, "tau_s_s": tau_s, "offset_v": -crossing,
+            "law_a": table.tolist(), "linear_from_v": float(below.max()) if below.size else float(table[0, 0]),
+            "linear_to_v": float(above.min()) if above.size else float(table[-1, 0]),
+            "offset_a": offsets.tolist()}
+
+
+def compensator_law(rows):
+    """The compensator's current into Cz against its input (fast minus slow) from the dc sweep, its slope G
+    at zero difference (the operating point, taken positive when the current falls) and the difference
+    where the current crosses zero."""
+    table = numbers(rows, 2, "tcc law")
+    if table.shape[0] < 5 or np.any(np.diff(table[:, 0]) <= 0):
+        raise CharacterisationError("the tcc law needs five or more points in rising difference")
+    if table[0, 0] > -TCC_LAW_SPAN or table[-1, 0] < TCC_LAW_SPAN:
+        raise CharacterisationError(f"the tcc law covers {table[0, 0] * 1e3:.0f} to {table[-1, 0] * 1e3:.0f} mV, "
+                                    f"not -{TCC_LAW_SPAN * 1e3:.0f} to {TCC_LAW_SPAN * 1e3:.0f} mV")
+    near = np.abs(table[:, 0]) <= TCC_SLOPE_SPAN + 1e-9
+    if np.count_nonzero(near) < 3:
+        raise CharacterisationError(f"the tcc law has fewer than three points within {TCC_SLOPE_SPAN * 1e3:.0f} mV "
+                                    "of zero difference")
+    g = -float(np.polyfit(table[near, 0], table[near, 1], 1)[0])
+
+    # the zero crossing nearest the operating point
+    sign = np.sign(table[:, 1])
+    changes = np.flatnonzero(sign[:-1] * sign[1:] <= 0)
+    if changes.size == 0:
+        raise CharacterisationError("the tcc law's current never crosses zero")
+    k = changes[np.argmin(np.abs(table[changes, 0]))]
+    (v0, i0), (v1, i1) = table[k], table[k + 1]
+    crossing = float(v0) if i1 == i0 else float(v0 - i0 * (v1 - v0) / (i1 - i0))
+    return table, g, crossing
 
 
 def filter_values(ac):
@@ -928,9 +962,11 @@ def characterise(folder, header, cells, corner, vdd=None):
     reset, up_width, down_width = reset_pulse(raw.read_raw(results["pfd"]["folder"] / "pfd.raw"), vdd)
     icp_up, icp_dn, icp_window = pump_currents(results["pump"]["folder"], vdd, vmid)
     tcc_folder = results["tcc"]["folder"]
+    law = read_table(results["tcc_law"]["folder"] / "tcc_law.txt", ["difference", "current"])
     tcc = tcc_values(read_table(tcc_folder / "tcc_ac.txt", ["frequency", "in_re", "in_im", "fast_re", "fast_im",
                                                              "slow_re", "slow_im", "out_re", "out_im"]),
-                     raw.read_raw(tcc_folder / "tcc_tran.raw"), char_lines(results["tcc"]["log"], "offset"), vmid)
+                     np.column_stack([law["difference"], law["current"]]),
+                     char_lines(results["tcc"]["log"], "offset"), vmid)
     filter_folder = results["filter"]["folder"]
     loop_filter = filter_values(read_table(filter_folder / "filter_ac.txt", ["frequency", "in_re", "in_im", "i_re",
                                                                              "i_im"]))
@@ -985,9 +1021,14 @@ def summary(params):
           f"{params['divider']['delay_s'] * 1e12:.0f} ps")
     print(f"note: rz {loop_filter['rz_ohm']:.0f} Ohm, cz {loop_filter['cz_f'] * 1e12:.2f} pF, "
           f"cp {loop_filter['cp_f'] * 1e12:.2f} pF")
-    print(f"note: tcc g {tcc['g_s'] * 1e3:.3f} mS, lag {tcc['lag_s'] * 1e9:.2f} ns, clip {tcc['clip_a'] * 1e6:.1f} uA, "
-          f"tau_f {tcc['tau_f_s'] * 1e9:.2f} ns, tau_s {tcc['tau_s_s'] * 1e6:.3f} us, offset "
-          f"{tcc['offset_v'] * 1e3:.2f} mV")
+    law = np.array(tcc["law_a"])
+    ends = np.interp([-TCC_LAW_SPAN, TCC_LAW_SPAN], law[:, 0], law[:, 1])
+    print(f"note: tcc g {tcc['g_s'] * 1e3:.3f} mS at zero difference ({tcc['g_ac_s'] * 1e3:.3f} mS ac), lag "
+          f"{tcc['lag_s'] * 1e9:.2f} ns, tau_f {tcc['tau_f_s'] * 1e9:.2f} ns, tau_s {tcc['tau_s_s'] * 1e6:.3f} us, "
+          f"offset {tcc['offset_v'] * 1e3:.2f} mV")
+    print(f"note: tcc law {TCC_LINEAR_BAND * 100:.0f}% off G from {tcc['linear_from_v'] * 1e3:.0f} and "
+          f"{tcc['linear_to_v'] * 1e3:.0f} mV of branch difference, {ends[0] * 1e6:.1f} and {ends[1] * 1e6:.1f} uA at "
+          f"-{TCC_LAW_SPAN * 1e3:.0f} and {TCC_LAW_SPAN * 1e3:.0f} mV")
     print(f"note: preset settles within 5 mV in {params['preset']['settle_5mv_s'] * 1e9:.0f} ns (time constant "
           f"{params['preset']['settle_s'] * 1e9:.1f} ns), vmid {params['vmid_v']:.4f} V")
 

@@ -49,11 +49,6 @@ module loop_filter (
         return source_up * up_share - source_dn * dn_share;
     endfunction
 
-    function automatic real compensator(real lagged);
-        return clip(-pll_params::tcc_g_s * (lagged + pll_params::tcc_offset_v),
-                    -pll_params::tcc_clip_a, pll_params::tcc_clip_a);
-    endfunction
-
     task automatic derivative(input real c, input real z, input real f, input real s, input real l,
                               output real dc, output real dz, output real df, output real ds,
                               output real dl);
@@ -61,7 +56,7 @@ module loop_filter (
         real hold;
         i_rz = (c - z) / pll_params::filter_rz_ohm;
         dc = (pump_current(c, i_up, i_dn) - i_rz) / pll_params::filter_cp_f;
-        dz = (i_rz + compensator(l)) / pll_params::filter_cz_f;
+        dz = (i_rz + pll_params::compensator_a(l)) / pll_params::filter_cz_f;
         df = (c - f) / pll_params::tcc_tau_f_s;
         ds = (c - s) / pll_params::tcc_tau_s_s;
         if (pll_params::tcc_lag_s > 0.0)
@@ -131,7 +126,7 @@ module loop_filter (
             vctrl = vc;
             vcz = vz;
             vctrl_time_s = now_s;
-            comp_current_a = compensator(vl);
+            comp_current_a = pll_params::compensator_a(vl);
         end
     end
 

@@ -3,6 +3,7 @@
 package pll_params;
 
     localparam int TABLE_SIZE = 64;
+    localparam int TCC_TABLE_SIZE = 128;
 
     real f_ref_hz;
     real vmid_v;
@@ -38,12 +39,12 @@ package pll_params;
     real filter_rz_ohm;
     real filter_cz_f;
     real filter_cp_f;
-    real tcc_g_s;
-    real tcc_clip_a;
     real tcc_lag_s;
     real tcc_tau_f_s;
     real tcc_tau_s_s;
-    real tcc_offset_v;
+    int  tcc_law_points;
+    real tcc_law_v [TCC_TABLE_SIZE];
+    real tcc_law_a [TCC_TABLE_SIZE];
     real preset_settle_s;
 
     // solver and start state
@@ -81,12 +82,12 @@ package pll_params;
             "filter_rz_ohm":     filter_rz_ohm = value;
             "filter_cz_f":       filter_cz_f = value;
             "filter_cp_f":       filter_cp_f = value;
-            "tcc_g_s":           tcc_g_s = value;
-            "tcc_clip_a":        tcc_clip_a = value;
             "tcc_lag_s":         tcc_lag_s = value;
             "tcc_tau_f_s":       tcc_tau_f_s = value;
             "tcc_tau_s_s":       tcc_tau_s_s = value;
-            "tcc_offset_v":      tcc_offset_v = value;
+            "tcc_law_points":    tcc_law_points = int'(value);
+            "tcc_law_v":         tcc_law_v[index] = value;
+            "tcc_law_a":         tcc_law_a[index] = value;
             "preset_settle_s":   preset_settle_s = value;
             "step_s":            step_s = value;
             default:             $fatal(1, "unknown model parameter %s", name);
@@ -122,6 +123,11 @@ package pll_params;
             || filter_rz_ohm <= 0 || tcc_tau_f_s <= 0 || tcc_tau_s_s <= 0 || preset_settle_s <= 0
             || step_s <= 0)
             $fatal(1, "model parameters missing or not positive in %s", path);
+        if (tcc_law_points < 2 || tcc_law_points > TCC_TABLE_SIZE)
+            $fatal(1, "tcc_law_points %0d out of range", tcc_law_points);
+        for (int k = 1; k < tcc_law_points; k++)
+            if (!(tcc_law_v[k] > tcc_law_v[k - 1]))
+                $fatal(1, "tcc_law_v not rising at point %0d in %s", k, path);
         foreach (vco_pole_hz[k])
             if (!(vco_pole_hz[k] > 0))
                 $fatal(1, "vco_pole_hz %0d missing or not positive in %s", k, path);
@@ -150,6 +156,28 @@ package pll_params;
     // unit current with the coarse share at the given fraction of its settled value
     function automatic real unit_current_a(real vctrl, real coarse_settled);
         return control_current_a(vctrl) - coarse_share * control_current_a(vmid_v) * (1.0 - coarse_settled);
+    endfunction
+
+    // compensator current into cz, linear between table points and held beyond its ends
+    function automatic real compensator_a(real difference);
+        int low;
+        int high;
+        int middle;
+        if (difference <= tcc_law_v[0])
+            return tcc_law_a[0];
+        if (difference >= tcc_law_v[tcc_law_points - 1])
+            return tcc_law_a[tcc_law_points - 1];
+        low = 0;
+        high = tcc_law_points - 1;
+        while (high - low > 1) begin
+            middle = (low + high) / 2;
+            if (difference < tcc_law_v[middle])
+                high = middle;
+            else
+                low = middle;
+        end
+        return tcc_law_a[low] + (tcc_law_a[high] - tcc_law_a[low]) * (difference - tcc_law_v[low])
+               / (tcc_law_v[high] - tcc_law_v[low]);
     endfunction
 
     function automatic real oscillator_hz(real vctrl, int trim, int band, real temp_c);

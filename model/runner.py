@@ -55,8 +55,9 @@ def nominal_parameters():
         "pfd": {"reset_pulse_s": 344e-12, "phase_ok_window_s": 1e-9},
         "pump": {"icp_up_a": 250e-6, "icp_dn_a": 250e-6},
         "filter": {"rz_ohm": 1500.0, "cz_f": 20e-12, "cp_f": 20e-12},
-        "tcc": {"g_s": 0.7e-3, "clip_a": 35e-6, "lag_s": 3e-9, "tau_f_s": 3e-9, "tau_s_s": 0.5e-6,
-                "offset_v": 0.0},
+        # linear at 0.7 mS up to a clip at 35 uA
+        "tcc": {"g_s": 0.7e-3, "lag_s": 3e-9, "tau_f_s": 3e-9, "tau_s_s": 0.5e-6, "offset_v": 0.0,
+                "law_a": [[-0.3, 35e-6], [-0.05, 35e-6], [0.05, -35e-6], [0.3, -35e-6]]},
         "preset": {"settle_s": 20e-9},
         "coarse": {"share": 0.8, "tau_s": 1.6e-6, "bypass_tau_s": 40e-9, "start_s": 300e-9},
     }
@@ -77,7 +78,7 @@ def check_parameters(params):
         "pfd": ["reset_pulse_s", "phase_ok_window_s"],
         "pump": ["icp_up_a", "icp_dn_a"],
         "filter": ["rz_ohm", "cz_f", "cp_f"],
-        "tcc": ["g_s", "clip_a", "lag_s", "tau_f_s", "tau_s_s", "offset_v"],
+        "tcc": ["g_s", "lag_s", "tau_f_s", "tau_s_s", "law_a"],
         "preset": ["settle_s"],
     }
     for group, keys in required.items():
@@ -96,6 +97,7 @@ def check_parameters(params):
     drift_by_band(params)
     pole_frequencies(params)
     coarse_filter(params)
+    compensator_law(params)
     preset = params["preset"]
     if not preset["settle_s"] > 0:
         raise ModelError("model parameters: preset.settle_s is not positive")
@@ -139,6 +141,23 @@ def pole_frequencies(params):
         if not is_number(value) or not value > 0:
             raise ModelError(f"model parameters: vco.pole_hz[{band}] is {value!r}, not a positive number")
     return [float(value) for value in values]
+
+
+TCC_LAW_POINTS = 128
+
+
+def compensator_law(params):
+    """The compensator's current into Cz against the lagged branch difference, as (volts, amps) pairs in
+    rising volts; the model holds the end values beyond the table."""
+    points = params["tcc"]["law_a"]
+    if not isinstance(points, list) or not 2 <= len(points) <= TCC_LAW_POINTS:
+        raise ModelError(f"model parameters: tcc.law_a needs 2 to {TCC_LAW_POINTS} points")
+    for point in points:
+        if not isinstance(point, list) or len(point) != 2 or not all(is_number(value) for value in point):
+            raise ModelError(f"model parameters: tcc.law_a holds {point!r}, not a pair of numbers")
+    if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise ModelError("model parameters: tcc.law_a is not in rising volts")
+    return [(float(volts), float(amps)) for volts, amps in points]
 
 
 COARSE_KEYS = ("share", "tau_s", "bypass_tau_s", "start_s")
@@ -205,18 +224,20 @@ def write_parameter_text(params, path, step_s=STEP_S):
         ("filter_rz_ohm", 0, params["filter"]["rz_ohm"]),
         ("filter_cz_f", 0, params["filter"]["cz_f"]),
         ("filter_cp_f", 0, params["filter"]["cp_f"]),
-        ("tcc_g_s", 0, params["tcc"]["g_s"]),
-        ("tcc_clip_a", 0, params["tcc"]["clip_a"]),
         ("tcc_lag_s", 0, params["tcc"]["lag_s"]),
         ("tcc_tau_f_s", 0, params["tcc"]["tau_f_s"]),
         ("tcc_tau_s_s", 0, params["tcc"]["tau_s_s"]),
-        ("tcc_offset_v", 0, params["tcc"]["offset_v"]),
         ("preset_settle_s", 0, params["preset"]["settle_s"]),
         ("step_s", 0, step_s),
     ]
     # without a coarse filter nothing of the tail current is filtered and the bias counts as started at reset
     coarse = coarse_filter(params) or NO_COARSE_FILTER
     lines += [(f"coarse_{key}", 0, coarse[key]) for key in COARSE_KEYS]
+    law = compensator_law(params)
+    lines.append(("tcc_law_points", 0, len(law)))
+    for index, (volts, amps) in enumerate(law):
+        lines.append(("tcc_law_v", index, volts))
+        lines.append(("tcc_law_a", index, amps))
     poles = pole_frequencies(params)
     for index, (volts, amps) in enumerate(vco["iu_a"]):
         lines.append(("vco_iu_v", index, volts))

@@ -188,11 +188,12 @@ def tcc_ac(g=0.7e-3, lag=3e-9, tau_f=3e-9, tau_s=0.5e-6):
     return columns
 
 
-def tcc_tran(sink, source):
-    t = np.linspace(0, 120e-9, 1201)
-    difference = np.where(t < 5e-9, 0.0, np.where(t < 60e-9, 0.25, -0.48))
-    current = np.where(difference > 0.1, -sink, np.where(difference < -0.1, source, 0.0))
-    return {"time": t, "v(xtcc.fast)": 0.6 + difference, "v(xtcc.slow)": np.full_like(t, 0.6), "i(vcz)": current}
+def tcc_law(g=0.7e-3, source=38e-6, sink=60e-6, crossing=0.2e-3, span=0.3, step=0.005):
+    """Current into Cz against the branch difference: slope -g at the crossing, bending to source and sink."""
+    difference = np.arange(-span, span + step / 2, step)
+    x = -g * (difference - crossing)
+    current = np.where(x > 0, source * np.tanh(x / source), sink * np.tanh(x / sink))
+    return np.column_stack([difference, current])
 
 
 def test_single_pole_fit():
@@ -202,27 +203,66 @@ def test_single_pole_fit():
 
 
 def test_tcc_values_known_answer():
-    values = model.tcc_values(tcc_ac(), tcc_tran(35e-6, 30e-6), [["0.6", "1.4e-7"]])
+    values = model.tcc_values(tcc_ac(), tcc_law(), [["0.6", "1.4e-7"]])
     assert values["g_s"] == pytest.approx(0.7e-3, rel=0.01)
+    assert values["g_ac_s"] == pytest.approx(0.7e-3, rel=0.01)
     assert values["lag_s"] == pytest.approx(3e-9, rel=0.05)
     assert values["tau_f_s"] == pytest.approx(3e-9, rel=0.01)
     assert values["tau_s_s"] == pytest.approx(0.5e-6, rel=0.01)
-    assert values["offset_v"] == pytest.approx(0.2e-3, rel=0.01)
-    assert values["clip_a"] == pytest.approx(30e-6)
-    swapped = model.tcc_values(tcc_ac(), tcc_tran(30e-6, 35e-6), [["0.6", "1.4e-7"]])
-    assert swapped["clip_a"] == pytest.approx(30e-6)
+    assert values["offset_v"] == pytest.approx(-0.2e-3, rel=0.01)
+    law = np.array(values["law_a"])
+    assert law[0, 1] == pytest.approx(38e-6 * np.tanh(0.7e-3 * 0.3002 / 38e-6))
+    assert law[-1, 1] == pytest.approx(-60e-6 * np.tanh(0.7e-3 * 0.2998 / 60e-6))
+
+
+def test_tcc_law_bends_where_it_is_measured():
+    # tanh falls 10% short of its line at x = 0.56 of the knee: 30 mV on the source side, 48 mV on the sink side
+    values = model.tcc_values(tcc_ac(), tcc_law(crossing=0.0), [["0.6", "0"]])
+    assert values["linear_from_v"] == pytest.approx(-0.030, abs=0.0051)
+    assert values["linear_to_v"] == pytest.approx(0.050, abs=0.0051)
+    swapped = model.tcc_values(tcc_ac(), tcc_law(source=60e-6, sink=38e-6, crossing=0.0), [["0.6", "0"]])
+    assert swapped["linear_from_v"] == pytest.approx(-0.050, abs=0.0051)
+    assert swapped["linear_to_v"] == pytest.approx(0.030, abs=0.0051)
 
 
 def test_tcc_sign_of_the_compensator_is_kept():
-    values = model.tcc_values(tcc_ac(g=-0.7e-3), tcc_tran(35e-6, 30e-6), [["0.6", "0"]])
+    values = model.tcc_values(tcc_ac(g=-0.7e-3), tcc_law(g=-0.7e-3), [["0.6", "0"]])
     assert values["g_s"] == pytest.approx(-0.7e-3, rel=0.01)
+    assert values["law_a"][0][1] < 0 < values["law_a"][-1][1]
 
 
-def test_tcc_needs_both_steps():
-    tran = tcc_tran(35e-6, 30e-6)
-    tran["v(xtcc.fast)"] = np.minimum(tran["v(xtcc.fast)"], 0.7)
+def test_tcc_law_against_an_ac_gain_twice_as_large_fails():
     with pytest.raises(Error):
-        model.tcc_values(tcc_ac(), tran, [["0.6", "0"]])
+        model.tcc_values(tcc_ac(g=1.4e-3), tcc_law(), [["0.6", "0"]])
+
+
+def test_tcc_law_of_the_other_sign_fails():
+    with pytest.raises(Error):
+        model.tcc_values(tcc_ac(), tcc_law(g=-0.7e-3), [["0.6", "0"]])
+
+
+def test_tcc_law_short_of_250_mv_fails():
+    with pytest.raises(Error):
+        model.tcc_values(tcc_ac(), tcc_law(span=0.2), [["0.6", "0"]])
+
+
+def test_tcc_law_without_a_zero_crossing_fails():
+    law = tcc_law()
+    law[:, 1] += 1e-3
+    with pytest.raises(Error):
+        model.tcc_values(tcc_ac(), law, [["0.6", "0"]])
+
+
+@pytest.mark.parametrize("rows", [[], [["-0.3", "1e-5"], ["0.3", "nan"]], [["-0.3", "abc"]],
+                                  tcc_law()[::-1].tolist(), [["0.1", "2e-5", "3"]]])
+def test_garbled_or_missing_tcc_law_fails(rows):
+    with pytest.raises(Error):
+        model.tcc_values(tcc_ac(), rows, [["0.6", "0"]])
+
+
+def test_missing_tcc_law_file_fails(tmp_path):
+    with pytest.raises(Error):
+        model.read_table(tmp_path / "tcc_law.txt", ["difference", "current"])
 
 
 def filter_ac(rz=1500.0, cz=20e-12, cp=20e-12):

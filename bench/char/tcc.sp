@@ -1,4 +1,4 @@
-tcc characterisation: transconductance, lag, branch time constants, offset and clip
+tcc characterisation: transconductance, lag, branch time constants and offset
 .include header.spice
 .include cells.spice
 
@@ -9,8 +9,7 @@ xbias vmid i_vi i_ring i_div2 i_div23a i_div23b i_div23c i_lvl i_pump i_tcc i_ou
 + vdd vcc 0 bias
 xbpre preset 0 vdd 0 sg13g2_buf_2
 
-* vctrl steps to both ends of the window for the clip, 50 ps edges
-vin vctrl 0 dc 0.6 ac 1 pwl(0 0.6 5n 0.6 5.05n 0.85 60n 0.85 60.05n 0.35 120n 0.35)
+vin vctrl 0 dc 0.6 ac 1
 
 * cz held, so its current is the compensator output
 vcz cz 0 0.6
@@ -45,8 +44,5 @@ let slow_im = imag(v(xtcc.slow))
 let out_re = real(i(vcz))
 let out_im = imag(i(vcz))
 wrdata tcc_ac.txt in_re in_im fast_re fast_im slow_re slow_im out_re out_im
-
-tran 10p 120n 0 50p
-write tcc_tran.raw v(vctrl) v(xtcc.fast) v(xtcc.slow) i(vcz)
 .endc
 .end
