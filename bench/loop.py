@@ -2,8 +2,9 @@
 """Closed loop of durabletileclock at N = 30.
 
 Run by the sign-off tool as the command bench `loop`, or by hand as
-    python3 bench/loop.py loop|full [--corner tt|slow|fast] [--plot PNG]
-which builds the corner's header and the cell netlist from analog/ under build/.
+    python3 bench/loop.py loop|full|step [--corner tt|slow|fast] [--plot PNG]
+which builds the corner's header and the cell netlist from analog/ under build/; step is the frequency
+step run alone.
 """
 import importlib.util
 import json
@@ -48,6 +49,12 @@ SETTLE_STEP_EDGE = 46
 SETTLE_AFTER_MIN = 1.0e-6
 SETTLE_AFTER_MAX = 3.0e-6
 SETTLE_MAX_STEP = 200e-12
+# frequency step run: the same start, with the reference period changed from edge SETTLE_STEP_EDGE on in
+# place of the phase step. A fall of 5% moves vctrl by some 0.1 V and drives the tcc comparator's input well
+# past the 40 mV where its law leaves G. It is left out of the CI bench while FREQUENCY_STEP_RUN is False,
+# because it costs as much as the settling run again
+FREQUENCY_STEP_RUN = False
+FREQUENCY_STEP = -0.05
 # a settling run that stops ngspice is made again with the next node shunt: at fast with a lower-offset
 # compensator a run stopped (timestep too small) at 1.36 us on the reference buffer's input, and another
 # shunt is a cheaper retry than a shorter step
@@ -371,14 +378,15 @@ SETTLE_SAVES = ["v(ref)", "v(div)", "v(vctrl)", "v(cz)", "v(pump_en)", "v(preset
                 "v(xtcc.fast)", "v(xtcc.slow)", "v(vmid)", "v(vmid_buf)"]
 
 
-def model_settling(model, folder, band):
-    """Time the model takes to settle the settling run's phase step from the same preset start."""
+def model_settling(model, folder, band, name="model_settle", step_s=PHASE_STEP, ref_period_s=None):
+    """Time the model takes to settle the settling run's step from the same preset start."""
     runner = runner_module()
     try:
-        response = runner.phase_step_response(model, folder / "model_settle", n=N_DIVIDE, step_s=PHASE_STEP,
+        response = runner.phase_step_response(model, folder / name, n=N_DIVIDE, step_s=step_s,
                                               start="release", band=band,
                                               release_cycles=SETTLE_STEP_EDGE - PRESET_CYCLES - 0.75,
-                                              duration_us=SETTLE_AFTER_MAX * 2e6, seed=MODEL_SEED)
+                                              duration_us=SETTLE_AFTER_MAX * 2e6, seed=MODEL_SEED,
+                                              ref_period_s=ref_period_s)
         times = np.asarray(response["t_s"])
         settle = runner.settle_time(times, response["error_s"], 0.0, times[-1] + REF_PERIOD / 2)
     except runner.ModelError as error:
@@ -386,18 +394,15 @@ def model_settling(model, folder, band):
     return SETTLE_AFTER_MAX * 2 if settle is None else settle
 
 
-def settling_run(folder, model, volts, plot_path, trim, band):
-    t_switch = (SETTLE_STEP_EDGE - 0.2) * REF_PERIOD
-    predicted = model_settling(model, folder, band)
-    after = min(max(SETTLE_AFTER_MIN, predicted), SETTLE_AFTER_MAX)
-    print(f"note: the model settles the step in {predicted * 1e6:.2f} us, so the settling run lasts "
-          f"{after * 1e6:.2f} us after it")
-    stop = SETTLE_STEP_EDGE * REF_PERIOD + after
-    release = PRESET_CYCLES * REF_PERIOD + LOGIC_DELAY
-    params = {"phase_step": f"{PHASE_STEP:.4e}", "t_switch": f"{t_switch:.6e}", "stop": f"{stop:.6e}",
-              "release": f"{release:.6e}", "max_step": f"{SETTLE_MAX_STEP:.3e}",
-              **code_bits("trim", trim), **code_bits("band", band), **model_params(model),
-              "tune_tau": f"{tuning_lag(model, band):.4e}"}
+def late_reference(shift=0.0, period=REF_PERIOD):
+    """The deck's late reference source: edges from the one before SETTLE_STEP_EDGE on, moved by shift and
+    spaced by period. The deck switches to it after that edge."""
+    return {"late_delay": f"{(SETTLE_STEP_EDGE - 1) * REF_PERIOD + shift:.6e}", "late_period": f"{period:.6e}",
+            "late_width": f"{period / 2 - 50e-12:.6e}"}
+
+
+def settling_simulation(folder, params, stop):
+    """The settling deck with its parameters; returns the data and the CPU time of every attempt."""
     lost = 0.0
     for first in range(len(SHUNTS)):
         try:
@@ -408,7 +413,22 @@ def settling_run(folder, model, volts, plot_path, trim, band):
             lost += stopped.cpu
             print(f"note: the settling run with a {SHUNTS[first]} Ohm node shunt: {stopped}, so it is made again "
                   f"with the next shunt")
-    cpu += lost
+    return data, cpu + lost
+
+
+def settling_run(folder, model, volts, plot_path, trim, band):
+    t_switch = (SETTLE_STEP_EDGE - 0.2) * REF_PERIOD
+    predicted = model_settling(model, folder, band)
+    after = min(max(SETTLE_AFTER_MIN, predicted), SETTLE_AFTER_MAX)
+    print(f"note: the model settles the step in {predicted * 1e6:.2f} us, so the settling run lasts "
+          f"{after * 1e6:.2f} us after it")
+    stop = SETTLE_STEP_EDGE * REF_PERIOD + after
+    release = PRESET_CYCLES * REF_PERIOD + LOGIC_DELAY
+    params = {**late_reference(PHASE_STEP), "t_switch": f"{t_switch:.6e}", "stop": f"{stop:.6e}",
+              "release": f"{release:.6e}", "max_step": f"{SETTLE_MAX_STEP:.3e}",
+              **code_bits("trim", trim), **code_bits("band", band), **model_params(model),
+              "tune_tau": f"{tuning_lag(model, band):.4e}"}
+    data, cpu = settling_simulation(folder, params, stop)
     print(f"settle_cpu_s = {cpu:.0f}")
 
     level = volts["vdd"] / 2
@@ -491,6 +511,114 @@ def model_error(folder, params, step, band):
     print(f"note: error at the stepped edge, model {modelled[0] * 1e12:.0f} ps, transistors {transistor[0] * 1e12:.0f} ps")
     print(f"note: largest model difference {cycles} cycles compared, at cycle {worst} after the step "
           f"(model {modelled[worst] * 1e12:.0f} ps, transistors {transistor[worst] * 1e12:.0f} ps)")
+
+
+def frequency_step_run(folder, model, volts, trim, band):
+    """The settling run's start with a step of the reference frequency on edge SETTLE_STEP_EDGE, and the
+    model on the same step."""
+    runner = runner_module()
+    period = REF_PERIOD / (1 + FREQUENCY_STEP)
+    shift = period - REF_PERIOD
+    where = folder / "frequency_step"
+    if where.exists():
+        shutil.rmtree(where)
+    where.mkdir()
+    for name in ("header.spice", "cells.spice", "loop_seed.spice", ".spiceinit"):
+        shutil.copy(folder / name, where / name)
+
+    predicted = model_settling(model, where, band, "model_settle", 0.0, period)
+    after = min(max(SETTLE_AFTER_MIN, predicted), SETTLE_AFTER_MAX)
+    print(f"note: the model settles the {FREQUENCY_STEP * 100:+.0f}% frequency step in {predicted * 1e6:.2f} us, "
+          f"so the frequency step run lasts {after * 1e6:.2f} us after it")
+    stop = SETTLE_STEP_EDGE * REF_PERIOD + shift + after
+    release = PRESET_CYCLES * REF_PERIOD + LOGIC_DELAY
+    params = {**late_reference(0.0, period), "t_switch": f"{(SETTLE_STEP_EDGE - 0.2) * REF_PERIOD:.6e}",
+              "stop": f"{stop:.6e}", "release": f"{release:.6e}", "max_step": f"{SETTLE_MAX_STEP:.3e}",
+              **code_bits("trim", trim), **code_bits("band", band), **model_params(model),
+              "tune_tau": f"{tuning_lag(model, band):.4e}"}
+    data, cpu = settling_simulation(where, params, stop)
+    print(f"freq_step_cpu_s = {cpu:.0f}")
+
+    level = volts["vdd"] / 2
+    release = rising(data, "v(pump_en)", level)
+    if release.size == 0:
+        fail("pump_en never rose in the frequency step run")
+    ref = rising(data, "v(ref)", level)
+    div = rising(data, "v(div)", level)
+    step_edge = ref[np.argmin(np.abs(ref - (SETTLE_STEP_EDGE * REF_PERIOD + shift)))]
+    spacing = step_edge - ref[ref < step_edge][-1]
+    if abs(spacing / period - 1) > 0.01:
+        fail(f"the frequency step run's stepped edge came {spacing * 1e9:.3f} ns after the one before, not "
+             f"{period * 1e9:.3f} ns")
+    t = data["time"]
+    kept = t >= step_edge - REF_PERIOD
+    difference = (data["v(xtcc.fast)"] - data["v(xtcc.slow)"])[kept]
+    peak = float(difference[np.argmax(np.abs(difference))])
+    law = np.array(model["tcc"]["law_a"])
+    print(f"freq_step_tcc_input_mv = {peak * 1e3:.1f}")
+    print(f"note: frequency step run, reference from {REF_PERIOD * 1e9:.3f} to {period * 1e9:.3f} ns on edge "
+          f"{SETTLE_STEP_EDGE}, the tcc comparator's input reaches {peak * 1e3:.1f} mV, where the measured law "
+          f"gives {np.interp(peak, law[:, 0], law[:, 1]) * 1e6:.1f} uA and G alone "
+          f"{-model['tcc']['g_s'] * (peak + model['tcc']['offset_v']) * 1e6:.1f} uA")
+
+    verdict = phase.lock_verdict(ref[ref > step_edge - period / 2], div[div > step_edge - period], period=period,
+                                 hold_cycles=HOLD_CYCLES, tolerance=TOLERANCE)
+    print(f"freq_step_locked = {verdict['locked']}")
+    print(f"freq_step_slips = {verdict['slips']}")
+    if np.isfinite(verdict["settle_time"]):
+        print(f"freq_step_settle_ns = {(verdict['settle_time'] - step_edge) * 1e9:.0f}")
+    else:
+        print("note: the phase error did not settle within the frequency step run")
+    plot.lock_plot(data, where / "lock_transient.png", vctrl="v(vctrl)", cz="v(cz)", ref="v(ref)", div="v(div)",
+                   level=level)
+
+    # the model from the same start, edge by edge from the stepped edge
+    times, errors = phase.pfd_errors(ref, div)
+    closing = np.flatnonzero(times > release[0])[0]
+    transistor = errors[times >= step_edge - REF_PERIOD / 4]
+    try:
+        response = runner.phase_step_response(model, where / "model_step", n=N_DIVIDE, step_s=0.0,
+                                              start="release", band=band, release_error_s=float(errors[closing]),
+                                              release_cycles=(step_edge - shift - release[0]) / REF_PERIOD - 0.75,
+                                              duration_us=(times[-1] - step_edge) * 1e6 + 0.05, seed=MODEL_SEED,
+                                              ref_period_s=period)
+    except runner.ModelError as error:
+        print(f"note: model_error_freq_pct is not printed, because the model's run of the step failed: {error}")
+        return
+    modelled = np.asarray(response["error_s"])[np.asarray(response["t_s"]) >= -REF_PERIOD / 4]
+    compared = response_difference(transistor, modelled)
+    if compared is None:
+        print("note: model_error_freq_pct is not printed, because the model's run of the step kept too few cycles")
+        return
+    print(f"model_error_freq_pct = {compared['pct']:.1f}")
+    worst = compared["cycle"]
+    model_settle = runner.settle_time(np.asarray(response["t_s"]), response["error_s"], 0.0,
+                                      response["t_s"][-1] + REF_PERIOD / 2)
+    print(f"note: frequency step, largest error model {np.max(np.abs(modelled)) * 1e12:.0f} ps, transistors "
+          f"{compared['scale'] * 1e12:.0f} ps; largest difference at cycle {worst} after the step (model "
+          f"{modelled[worst] * 1e12:.0f} ps, transistors {transistor[worst] * 1e12:.0f} ps), in percent of the "
+          f"transistors' largest error; the model settles within 50 ps in "
+          + ("more than the run" if model_settle is None else f"{model_settle * 1e9:.0f} ns"))
+
+
+def response_difference(transistor, modelled, least=HOLD_CYCLES):
+    """Largest difference of two error responses taken edge by edge over the cycles both hold, in percent of
+    the transistors' largest error, with its cycle; None when they share fewer than least cycles."""
+    transistor = np.asarray(transistor, dtype=float)
+    modelled = np.asarray(modelled, dtype=float)
+    if transistor.ndim != 1 or modelled.ndim != 1:
+        raise ValueError("error responses must be 1-D")
+    cycles = min(transistor.size, modelled.size)
+    if cycles < least:
+        return None
+    transistor, modelled = transistor[:cycles], modelled[:cycles]
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(modelled))):
+        raise ValueError("an error response holds a value that is not finite")
+    scale = float(np.max(np.abs(transistor)))
+    if not scale > 0:
+        raise ValueError("the transistors' error response is zero throughout")
+    worst = int(np.argmax(np.abs(modelled - transistor)))
+    return {"pct": abs(modelled[worst] - transistor[worst]) / scale * 100, "cycle": worst, "scale": scale}
 
 
 # ten-cycle run
@@ -884,8 +1012,20 @@ def run_loop(plot_path, corner):
     trim, band = preset_codes(model, folder)
     verdict, step = settling_run(folder, model, volts, plot_path or folder / "lock_transient.png", trim, band)
     model_error(folder, model, step, band)
+    if FREQUENCY_STEP_RUN:
+        frequency_step_run(folder, model, volts, trim, band)
     ten_ok = ten_cycle_run(folder, model, volts, trim, band)
     print(f"locked = {int(bool(verdict['locked']) and ten_ok)}")
+
+
+def run_frequency_step(corner):
+    """The frequency step run alone, by hand, with its own characterisation."""
+    folder, _ = setup_folder("loop_step", corner)
+    volts = {"vdd": CORNERS[corner]["vdd"], "vcc": CORNERS[corner]["vcc"]}
+    model = block_fits(folder, corner)
+    print(f"fit_cpu_s = {sum(model['cpu_s'].values()):.0f}")
+    trim, band = preset_codes(model, folder)
+    frequency_step_run(folder, model, volts, trim, band)
 
 
 def run_full(corner, first_step=None):
@@ -941,7 +1081,7 @@ def run_full(corner, first_step=None):
 
 def main():
     if len(sys.argv) < 2:
-        fail("usage: loop.py loop|model|full [--plot PNG] [--corner tt|slow|fast] [--step SECONDS]")
+        fail("usage: loop.py loop|model|full|step [--plot PNG] [--corner tt|slow|fast] [--step SECONDS]")
     what = sys.argv[1]
     plot_path = None
     if "--plot" in sys.argv:
@@ -961,6 +1101,8 @@ def main():
             fail(f"--step {first_step:g} s is outside 1 to 20 ps")
     if what == "full":
         run_full(corner, first_step)
+    elif what == "step":
+        run_frequency_step(corner)
     elif what == "loop":
         run_loop(plot_path, corner)
     else:

@@ -6,9 +6,10 @@ durabletileclock, settling run with the oscillator and dividers as a fitted mode
 vvdd vdd 0 {vdd}
 vvcc vcc 0 {vcc}
 
-* reference through 50 ohm with 50 ps edges, 1 ns later from t_switch on
+* reference through 50 ohm with 50 ps edges, from t_switch on the late source, which carries the step
+* in phase or in period
 vref_early ref_early 0 pulse(0 {vdd} 0 50p 50p 4.95n 10n)
-vref_late ref_late 0 pulse(0 {vdd} {phase_step} 50p 50p 4.95n 10n)
+vref_late ref_late 0 pulse(0 {vdd} {late_delay} 50p 50p {late_width} {late_period})
 bref ref_src 0 v = time < {t_switch} ? v(ref_early) : v(ref_late)
 rref ref_src ref_in 50
 

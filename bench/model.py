@@ -35,10 +35,11 @@ COLD, HOT = -40.0, 125.0
 PRESET_BAND = 5e-3
 PRESET_NODES = ("v(vctrl)", "v(cz)", "v(xtcc.fast)", "v(xtcc.slow)")
 # the compensator law is swept over at least this much branch difference either way, and its slope at the
-# operating point is taken within TCC_SLOPE_SPAN; that slope and the ac gain must agree within the factor
+# operating point is taken within TCC_SLOPE_SPAN; that slope and the ac gain at the sweep's start must agree
+# within the factor
 TCC_LAW_SPAN = 0.25
 TCC_SLOPE_SPAN = 0.01
-TCC_GAIN_AGREEMENT = 1.2
+TCC_GAIN_AGREEMENT = 1.05
 TCC_LINEAR_BAND = 0.1
 PARALLEL = 2
 # the kit's hbt self-heating network makes the operating point hang on the shunt conductance of every node,
@@ -558,6 +559,18 @@ def single_pole(frequency, ratio):
     return float(gain), float(tau)
 
 
+def pole_lag(frequency, ratio, gain):
+    """Time constant of ratio = gain / (1 + j 2 pi f tau) with the gain given, fitted over every point."""
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    ratio = np.asarray(ratio, dtype=complex)
+    # j omega tau ratio = gain - ratio is linear in tau
+    column = 1j * omega * ratio
+    target = gain - ratio
+    column = np.concatenate([column.real, column.imag])
+    target = np.concatenate([target.real, target.imag])
+    return float(column @ target / (column @ column))
+
+
 def tcc_values(ac, law, offsets, vmid=0.6):
     frequency = ac["frequency"]
     vin = ac["in_re"] + 1j * ac["in_im"]
@@ -565,26 +578,29 @@ def tcc_values(ac, law, offsets, vmid=0.6):
     slow = ac["slow_re"] + 1j * ac["slow_im"]
     out = ac["out_re"] + 1j * ac["out_im"]
 
-    # comparator up to where its lag reaches 45 degrees; higher poles and the branch coupling spoil the fit above
-    ratio = -out / (fast - slow)
-    lag_angle = -np.unwrap(np.angle(ratio))
-    beyond = np.flatnonzero(lag_angle > np.pi / 4)
-    last = beyond[0] if beyond.size else frequency.size
-    band = np.arange(frequency.size) < last
-    if np.count_nonzero(band) < 4:
-        raise CharacterisationError("the tcc comparator lags 45 degrees within four points of the sweep start")
-    g_ac, lag = single_pole(frequency[band], ratio[band])
-
     # branch time constants over the loop's band, below the comparator's coupling into the slow node
     low = frequency <= 1e7
     _, tau_f = single_pole(frequency[low], fast[low] / vin[low])
     low = frequency <= 2e6
     _, tau_s = single_pole(frequency[low], slow[low] / vin[low])
 
+    # G is the law's slope, which the ac gain at the sweep's start must confirm
     table, g, crossing = compensator_law(law)
+    ratio = -out / (fast - slow)
+    g_ac = float(ratio[0].real)
     if g * g_ac <= 0 or not 1 / TCC_GAIN_AGREEMENT < g / g_ac < TCC_GAIN_AGREEMENT:
         raise CharacterisationError(f"the tcc law's slope at zero difference ({g * 1e3:.3f} mS) and the ac gain "
-                                    f"({g_ac * 1e3:.3f} mS) disagree")
+                                    f"at {frequency[0]:.3g} Hz ({g_ac * 1e3:.3f} mS) disagree")
+
+    # comparator lag up to where it reaches 45 degrees, with the gain held at G. a free gain came out 1.1%
+    # high at slow, because the higher poles and the branch coupling bend the response
+    lag_angle = -np.unwrap(np.angle(ratio))
+    beyond = np.flatnonzero(lag_angle > np.pi / 4)
+    last = beyond[0] if beyond.size else frequency.size
+    band = np.arange(frequency.size) < last
+    if np.count_nonzero(band) < 4:
+        raise CharacterisationError("the tcc comparator lags 45 degrees within four points of the sweep start")
+    lag = pole_lag(frequency[band], ratio[band], g)
     linear = -g * (table[:, 0] - crossing)
     departed = ((np.abs(table[:, 1] - linear) > TCC_LINEAR_BAND * np.abs(linear))
                 & (np.abs(table[:, 0] - crossing) > TCC_SLOPE_SPAN))

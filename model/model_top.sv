@@ -102,10 +102,14 @@ module model_top;
     bit  ref_running;
     real ref_period_s;
     longint ref_cycle;
+    real ref_stretch;
+    real ref_anchor_s;
 
     function automatic real reference_offset_s(real ideal_s);
         real offset;
         offset = ref_step_s;
+        if (ideal_s > ref_anchor_s)
+            offset += ref_stretch * (ideal_s - ref_anchor_s);
         for (int k = 0; k < tones; k++)
             offset += tone_amp_s[k] * $sin(2.0 * 3.14159265358979 * tone_hz[k] * ideal_s + tone_phase[k]);
         return offset;
@@ -387,6 +391,12 @@ module model_top;
                 "ref_step": begin
                     void'($fscanf(fd, "%f", number));
                     ref_step_s += number;
+                end
+                // the edge in wait or just sent keeps its time and the edges after it take the new period
+                "ref_period": begin
+                    void'($fscanf(fd, "%f", number));
+                    ref_anchor_s = ref_cycle * ref_period_s;
+                    ref_stretch = number / ref_period_s - 1.0;
                 end
                 "ref_align": begin
                     void'($fscanf(fd, "%f %d", number, value));

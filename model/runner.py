@@ -786,7 +786,8 @@ def unreachable_specs(params, run_dir):
 
 
 def phase_step_response(params, run_dir, n=30, step_s=1e-9, start="locked", band=None, release_error_s=0.0,
-                        settle_us=2.0, release_cycles=5, duration_us=3.0, seed=41, solver_step_s=STEP_S):
+                        settle_us=2.0, release_cycles=5, duration_us=3.0, seed=41, solver_step_s=STEP_S,
+                        ref_period_s=None):
     """Response of the phase error at the PFD to a step of the reference phase.
 
     params: parameter dictionary (see load_parameters). run_dir: folder for the run's files. n: divide ratio.
@@ -799,7 +800,9 @@ def phase_step_response(params, run_dir, n=30, step_s=1e-9, start="locked", band
     and the step comes release_cycles reference cycles after pump_en rises, as in the transistor loop
     bench. A release start always forces a band (by default the one nearest N at V_mid) so that the loop
     closes straight after the preset. duration_us: time kept after the step. seed: start phase of the oscillator.
-    solver_step_s: time step of the filter and oscillator.
+    solver_step_s: time step of the filter and oscillator. ref_period_s: the reference's period from the step
+    on, for a step of its frequency (with step_s = 0 alone); the first edge after the step comes one new
+    period after the last edge before it.
     Returns a dictionary: "t_s" (reference edge times from the first edge after the step, starting
     10 cycles before it), "error_s", "n", "band", "trim", "assertions" (failed assertions) and
     "release_error_s" (the error at the first edge after the release, None for a locked start)."""
@@ -823,7 +826,12 @@ def phase_step_response(params, run_dir, n=30, step_s=1e-9, start="locked", band
                   "wait_flag pump_en 1 2", f"wait_us {release_cycles * period_us}"]
     elif start != "locked":
         raise ModelError(f"unknown start {start!r}")
-    lines = ["case phase_step"] + lines + ["mark step", f"ref_step {step_s:.6e}", f"wait_us {duration_us}"]
+    lines = ["case phase_step"] + lines + ["mark step", f"ref_step {step_s:.6e}"]
+    if ref_period_s is not None:
+        if not is_number(ref_period_s) or not 0.5 < ref_period_s * params["f_ref_hz"] < 2:
+            raise ModelError(f"reference period {ref_period_s!r} is not within a factor of 2 of the reference's")
+        lines.append(f"ref_period {ref_period_s:.9e}")
+    lines.append(f"wait_us {duration_us}")
     result = finish(run_script(lines, run_dir, "phase_step", params_text, seed))
     marks = [t for t, label in result["marks"] if label == "step"]
     if not marks:

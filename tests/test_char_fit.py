@@ -202,6 +202,13 @@ def test_single_pole_fit():
     assert gain == pytest.approx(2.0) and tau == pytest.approx(4e-9)
 
 
+def test_pole_lag_with_the_gain_given():
+    frequency = np.logspace(5, 8, 31)
+    ratio = 0.6e-3 / (1 + 2j * np.pi * frequency * 2.5e-9)
+    assert model.pole_lag(frequency, ratio, 0.6e-3) == pytest.approx(2.5e-9, rel=1e-6)
+    assert model.pole_lag(frequency, ratio, -0.6e-3) < 0
+
+
 def test_tcc_values_known_answer():
     values = model.tcc_values(tcc_ac(), tcc_law(), [["0.6", "1.4e-7"]])
     assert values["g_s"] == pytest.approx(0.7e-3, rel=0.01)

@@ -13,11 +13,18 @@ text form the simulation reads, runs the experiments and prints the figures.
 | `divider.sv` | `divider` | divides by N = 2 (p + 8), takes a new p at the end of each divided cycle, delay `divider.delay_s` on both edges |
 | `pfd.sv` | `pfd` | tri-state, both flops cleared `pfd.reset_pulse_s` after both are set, edges ignored during the reset; `phase_ok` is written 1 ns after each reference edge and is low when up is still high then or dn was still high 1 ns after the last divided edge |
 | `pump.sv` | `pump` | up and down sources of `icp_up_a` and `icp_dn_a`, no current while `pump_en` is low; keeps the running charge of each source so the filter sees every switching instant exactly |
-| `loop_filter.sv` | `loop_filter` | Cp on vctrl, Rz in series with Cz, fast and slow branches, the comparator lag as a pole, compensator -G (v_lag + offset) into Cz clipped at +-clip_a, preset pulling every node to V_mid with time constant `preset.settle_s` |
+| `loop_filter.sv` | `loop_filter` | Cp on vctrl, Rz in series with Cz, fast and slow branches, the comparator lag as a pole, compensator current into Cz from the measured law `tcc.law_a` at the lagged branch difference, preset pulling every node to V_mid with time constant `preset.settle_s` |
 | `output_gate.sv` | `output_gate` | gate flop on the falling oscillator edge with an asynchronous clear, output = oscillator AND gate |
 | `pll_analog.sv` | `pll_analog` | the blocks above, and the phase error at the PFD |
 | `pll_params.sv` | `pll_params` | parameters read at run time and the oscillator law |
 | `model_top.sv` | `model_top` | testbench: reference, register port, script, log and assertions |
+
+The compensator's law is the table that the characterisation measures at the corner (`tcc.law_a`,
+pairs of branch difference fast minus slow in volts and current into Cz in amperes, sign as measured),
+interpolated linearly and held at its end values beyond the table. It is linear at G only to about 40 mV
+and bends unequally on the two sides, so large changes of N and acquisitions see less compensator current
+than G gives. The table holds 2 to 128 points in rising volts. `tcc.g_s` (the law's slope at zero
+difference) serves only the linear loop of python-control.
 
 The pump sources lose their compliance over the last 100 mV before `pump.v_max_v` (default 1.1 V) and
 `pump.v_min_v` (default 0.1 V), so an N that no band reaches drives vctrl to a limit rather than past the
@@ -85,6 +92,7 @@ The runner reads the JSON parameter file of the project, with these extra keys, 
 | pump.v_max_v, pump.v_min_v | pump compliance limits | 1.1 V, 0.1 V |
 | vco.drift_per_k_band | relative frequency change per kelvin of each band code, 16 values | drift_per_k for every band |
 | preset.settle_s | time constant of the preset pull toward V_mid (not a settling time) | none, required |
+| tcc.law_a | compensator current into Cz against the branch difference, 2 to 128 (volts, amperes) pairs in rising volts | none, required |
 | preset.settle_5mv_s | worst preset settling time to 5 mV, only checked to be above settle_s | none |
 | vco.pole_hz | tuning path's pole in Hz for each band, at V_mid and the fit trim, 16 positive values | none, required |
 | coarse.share | I_c/I_u at V_mid, from 0 to below 1 | none; without the coarse section the tuning path has no coarse filter, the bias counts as started at reset and coarse_start is not run |
@@ -97,8 +105,8 @@ interpolates it linearly over the band code between them. Because each measured 
 vctrl, the drift is not split into a band and a vctrl dependence, so the model carries it by band only.
 `drift_per_k` stays in the file as the worst measured point for readers that want one figure.
 
-`nominal_parameters()` gives the plan's loop values: Icp 250 uA, Rz 1.5 kOhm, Cz = Cp = 20 pF, G 0.7 mS,
-clip 35 uA, tau_f 3 ns, tau_s 0.5 us, lag 3 ns, alpha 0.58 /V at V_mid 0.6 V, gamma 0.78, band units
+`nominal_parameters()` gives the plan's loop values: Icp 250 uA, Rz 1.5 kOhm, Cz = Cp = 20 pF, G 0.7 mS
+up to a clip at 35 uA (a four-point law), tau_f 3 ns, tau_s 0.5 us, lag 3 ns, alpha 0.58 /V at V_mid 0.6 V, gamma 0.78, band units
 10 + code, trim gain 1.08 per code, and band 15 at V_mid at 3.2 GHz at trim 8. Its tuning path's pole is
 28 MHz in every band (six times the planned 4.65 MHz) and its coarse filter has share 0.8, 1.6 us, 40 ns
 bypassed and a bias start 300 ns after reset. These are planning values, not measurements.
@@ -151,7 +159,9 @@ filter is preset to V_mid with the pump off, and steps the reference `release_cy
 after pump_en rises. Two cycles before the release, when the oscillator has run at V_mid for nine cycles, the reference is moved so
 that the error at the first edge after the release is `release_error_s`. The runner fails when the model misses
 that error by more than 50 ps. The pump already acts on the release edge, so a positive error there comes back
-some 20 ps smaller.
+some 20 ps smaller. With `ref_period_s` the reference steps in frequency instead (script command
+`ref_period`): the edge already scheduled keeps its time and every later edge follows one new period after
+the one before.
 
 ## Results with the plan's values
 
