@@ -1042,7 +1042,7 @@ def summary(params):
     print(f"note: tcc g {tcc['g_s'] * 1e3:.3f} mS at zero difference ({tcc['g_ac_s'] * 1e3:.3f} mS ac), lag "
           f"{tcc['lag_s'] * 1e9:.2f} ns, tau_f {tcc['tau_f_s'] * 1e9:.2f} ns, tau_s {tcc['tau_s_s'] * 1e6:.3f} us, "
           f"offset {tcc['offset_v'] * 1e3:.2f} mV")
-    print(f"note: tcc law {TCC_LINEAR_BAND * 100:.0f}% off G from {tcc['linear_from_v'] * 1e3:.0f} and "
+    print(f"note: tcc law leaves G by {TCC_LINEAR_BAND * 100:.0f}% at {tcc['linear_from_v'] * 1e3:.0f} and "
           f"{tcc['linear_to_v'] * 1e3:.0f} mV of branch difference, {ends[0] * 1e6:.1f} and {ends[1] * 1e6:.1f} uA at "
           f"-{TCC_LAW_SPAN * 1e3:.0f} and {TCC_LAW_SPAN * 1e3:.0f} mV")
     print(f"note: preset settles within 5 mV in {params['preset']['settle_5mv_s'] * 1e9:.0f} ns (time constant "

@@ -652,6 +652,24 @@ Comparator lag fitted too short
   A single-pole fit over a wide band gave 5 ns for a true 17.7 ns lag. The fit now stops where the
   lag reaches 45 degrees.
 
+Comparator gain read high by a free pole fit
+  Fitted with a free gain up to 45 degrees of lag, the comparator's G came out 1.1% above its gain at
+  100 kHz at slow (0.624 against 0.618 mS), because its higher poles bend the response. The DC slope of
+  the compensator law agrees with the 100 kHz gain within 0.1%, and a pole of 2.48 ns on that gain meets
+  the AC response within 0.1% from 1 to 10 MHz. G is now the law's slope at zero difference, checked
+  against the AC gain at the sweep's start, and the lag is fitted with that gain held. The model bench's
+  peaking at slow rose from 1.485 to 1.565 dB with the lower G (model runner on one slow fit, linear law
+  with a 38.2 uA clip at each G), so row 4 misses at slow by 0.064 dB.
+
+Compensator law taken as linear with a clip
+  The characterisation took the compensator's clip at 250 mV of branch difference and the model carried
+  -G (v_lag + offset) clipped there, while the transistor compensator leaves G from about 40 mV, and
+  unequally on its two sides. Its offset also had the wrong sign (0.1 mV). The characterisation now
+  sweeps the fast node from -300 to 300 mV about the slow node held at vctrl (DC, 5 mV steps), as after a
+  step of vctrl, and the model interpolates that table. At slow the law leaves G by 10% at -50 and
+  55 mV and gives 38.2 and -57.3 uA at -250 and 250 mV. On one slow fit the law moved settle_us from 4.095
+  to 4.135 us against the linear law with the same G.
+
 False bandwidth miss at slow
   A 7-point V-to-I table read 2.468 MHz at N = 16 because the V-to-I flattens below about 0.45 V at
   slow. A 25-point DC sweep gives 3.13 MHz.
@@ -953,8 +971,8 @@ Model against the settling run at tt and fast
   fast (settling runs by hand with the CI run's fitted parameters, 245 to 285 CPU s each). A tanh
   compensator law from G and the clip reached 23.0% at fast with the early step, and a 100 ps step in
   the settling run cleans the figures further (3.1% at tt) for about 90 CPU s more than the bench has.
-  Not mended: the compensator's large-signal law in the characterisation and the model, which the
-  model bench's frequency steps also reach.
+  The compensator's large-signal law is now measured and carried by the model (see "Compensator law
+  taken as linear with a clip").
 
 Ten-cycle runs settled at the corner
   Started from the typical seed at fast, the ring ran at 3.06 GHz 4 ns in and fell to 2.968 GHz by
