@@ -10,9 +10,7 @@ import json
 import os
 import pathlib
 import re
-import resource
 import shutil
-import subprocess
 import sys
 
 import numpy as np
@@ -20,13 +18,13 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import edges, hbt, phase, plot, power, raw, spur, store  # noqa: E402
+from bench import kit  # noqa: E402
+from measure import edges, hbt, phase, plot, power, raw, spur  # noqa: E402
 
 LEAF_CELLS = ["bias", "refbuf", "vi", "bandbank", "ring", "div2", "div23", "lvlshift",
               "pfd", "pump", "filter", "tcc", "vmidbuf", "outbuf", "retime"]
 UPPER_FILES = ["analog/divchain.sp", "analog/pll.sp"]
 LOGIC_FOLDER = ROOT / "build" / "logic"
-SEED_STORE = ROOT / "build" / "loop_seed"
 
 REF_PERIOD = 10e-9
 N_DIVIDE = 30
@@ -99,27 +97,8 @@ F_TARGET = N_DIVIDE / REF_PERIOD
 
 SHUNTS = ["1e10", "1e9", "1e11", "1e8"]
 ISOTHERMAL_SHUNTS = ["1e9", "1e10", "1e11", "1e8"]
-OP_FAILED = re.compile(r"operating point could not be simulated|Transient op failed|DC solution failed", re.I)
 
 SWEEP = np.round(np.arange(0.25, 0.951, 0.05), 2)
-
-# corners of signoff/pll.limits.toml, for runs made outside the sign-off tool
-CORNERS = {
-    "tt": {"mos": "tt", "passive": "typ", "temp": 27, "vdd": 1.2, "vcc": 2.5},
-    "slow": {"mos": "ss", "passive": "wcs", "temp": 125, "vdd": 1.14, "vcc": 2.375},
-    "fast": {"mos": "ff", "passive": "bcs", "temp": -40, "vdd": 1.26, "vcc": 2.625},
-}
-HEADER = """\
-.lib {models}/cornerMOSlv.lib mos_{mos}
-.lib {models}/cornerMOShv.lib mos_{mos}
-.lib {models}/cornerRES.lib res_{passive}
-.lib {models}/cornerCAP.lib cap_{passive}
-.lib {models}/cornerHBT.lib hbt_{passive}
-.lib {models}/cornerDIO.lib dio_{mos}
-.temp {temp}
-.param vdd={vdd}
-.param vcc={vcc}
-"""
 
 # whole transistor loop outside CI
 FULL_STOP = 4.0e-6
@@ -136,75 +115,22 @@ def fail(message):
     sys.exit(1)
 
 
-def kit_root():
-    return pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-
-
-def stdcell_library():
-    return (kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice").read_text()
-
-
-def subckt_blocks(text):
-    return list(re.finditer(r"^\.subckt\s+(\S+).*?^\.ends.*?$", text, re.I | re.M | re.S))
-
-
-def without_repeats(text):
-    """The sign-off netlist carries a kit cell once for every block that uses it; keep one of equal copies."""
-    seen = {}
-    kept = []
-    last = 0
-    for match in subckt_blocks(text):
-        name = match.group(1).lower()
-        body = match.group(0)
-        kept.append(text[last:match.start()])
-        last = match.end()
-        if name in seen:
-            if seen[name] != body:
-                fail(f"two different subcircuits named {match.group(1)} in the netlist")
-            continue
-        seen[name] = body
-        kept.append(body)
-    kept.append(text[last:])
-    return "".join(kept)
-
-
-def kit_cells_missing(text, decks):
-    """Kit standard cells that the cells or the decks use but the netlist does not define."""
-    defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.I | re.M)}
-    wanted = set()
-    for source in [text] + decks:
-        wanted |= {name.lower() for name in re.findall(r"\b(sg13g2_[a-z0-9_]+)\s*(?:[;$].*)?$", source, re.I | re.M)}
-    lacking = wanted - defined
-    if not lacking:
-        return ""
-    found = {match.group(1).lower(): match.group(0) for match in subckt_blocks(stdcell_library())}
-    missing = lacking - set(found)
-    if missing:
-        fail(f"kit cells not found in the kit library: {sorted(missing)}")
-    return "\n".join(found[name] for name in sorted(lacking))
-
-
 def setup_folder(name="loop", corner="tt"):
     """Run folder with header.spice and cells.spice: the sign-off tool's, or our own at the corner."""
-    if os.environ.get("SIGNOFF_DIR") and name == "loop":
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    given = kit.signoff_inputs() if name == "loop" else None
+    if given:
+        folder, header, cells, _ = given
     else:
         folder = ROOT / "build" / name / corner
         if folder.exists():
             shutil.rmtree(folder)
-        folder.mkdir(parents=True)
-        header = HEADER.format(models=kit_root() / "libs.tech" / "ngspice" / "models", **CORNERS[corner])
-        cells = "\n".join((ROOT / "analog" / f"{cell}.sp").read_text() for cell in LEAF_CELLS)
-    cells = without_repeats(cells)
+        header = kit.corner_header(corner)
+        cells = kit.project_cells(LEAF_CELLS)
     upper = "\n".join((ROOT / name).read_text() for name in UPPER_FILES)
     decks = [(ROOT / "bench" / deck).read_text() for deck in ("loop.sp", "loop_ten.sp", "loop_full.sp")]
-    cells = cells + "\n" + kit_cells_missing(cells + "\n" + upper, decks) + "\n" + upper + "\n"
-    (folder / "header.spice").write_text(header)
-    (folder / "cells.spice").write_text(cells)
+    cells = kit.with_kit_cells(cells + "\n" + upper, decks) + "\n"
+    kit.deck_folder(folder, header, cells)
     (folder / "loop_seed.spice").write_text("")
-    shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     return folder, cells
 
 
@@ -243,19 +169,13 @@ def simulate(folder, deck, params, saves=(), raw_name=None, stop=None, shunts=No
     (folder / "loop_saves.spice").write_text(
         "".join(".save " + " ".join(saves[k:k + 8]) + "\n" for k in range(0, len(saves), 8)))
     log_path = folder / (pathlib.Path(deck).stem + ".log")
-    library_path = os.pathsep.join(filter(None, [str(LOGIC_FOLDER), os.environ.get("LD_LIBRARY_PATH")]))
     cpu = 0.0
     for shunt in shunts or SHUNTS:
         (folder / "loop_params.spice").write_text(
             "".join(f".param {key}={value}\n" for key, value in {**params, "shunt": shunt}.items()))
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(log_path, "w") as log:
-            status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                    env={**os.environ, "PDK": "ihp-sg13g2", "LD_LIBRARY_PATH": library_path}).returncode
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        text = log_path.read_text(errors="replace")
-        if not OP_FAILED.search(text):
+        status, text, spent = kit.ngspice(folder, deck, log_path, LOGIC_FOLDER)
+        cpu += spent
+        if not kit.OP_FAILED.search(text):
             break
         print(f"note: {deck} found no operating point with a {shunt} Ohm shunt")
     step_stop = re.search(r"timestep too small[^\n]*", text, re.I)
@@ -288,18 +208,13 @@ def block_fits(folder, corner):
     characterisation = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(characterisation)
     header = (folder / "header.spice").read_text()
-    cells = "\n".join((ROOT / "analog" / f"{cell}.sp").read_text() for cell in LEAF_CELLS)
-    if os.environ.get("SIGNOFF_NETLIST"):
-        cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    given = kit.signoff_inputs()
+    cells = given[2] if given else kit.project_cells(LEAF_CELLS)
     try:
-        params, copied = characterisation.characterise_once(folder / "fits", header, cells, corner)
-    except characterisation.CharacterisationError as error:
+        params = characterisation.characterise(folder / "fits", header, cells, corner)
+    except kit.KitError as error:
         fail(f"the block fits failed: {error}")
     (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
-    if copied:
-        print("note: the model bench at this corner characterised the same cells first, so its parameters were "
-              "taken (build/char_store) and their CPU time is not this bench's")
-        params = {**params, "cpu_s": {}}
     return params
 
 
@@ -610,8 +525,7 @@ def seed_run(folder):
     if seed_folder.exists():
         shutil.rmtree(seed_folder)
     seed_folder.mkdir()
-    (seed_folder / "header.spice").write_text(HEADER.format(models=kit_root() / "libs.tech" / "ngspice" / "models",
-                                                            **CORNERS["tt"]))
+    (seed_folder / "header.spice").write_text(kit.corner_header("tt"))
     (seed_folder / "cells.spice").write_text(deck_text)
     (seed_folder / "loop_seed.spice").write_text("")
     shutil.copy(folder / ".spiceinit", seed_folder / ".spiceinit")
@@ -624,20 +538,8 @@ def seed_run(folder):
         return simulate(seed_folder, "loop_ten.sp", {**params, "max_step": f"{step:.3e}"}, ["all"], "ten.raw",
                         SEED_RUN, [SEED_SHUNT], step_stop_ok=True)
 
-    def run():
-        (_, _, cpu), lost = at_steps(list(SEED_STEPS), attempt, "seed run")
-        return cpu + lost
-
-    inputs = [(name, (seed_folder / name).read_bytes()) for name in ("header.spice", "cells.spice", ".spiceinit")]
-    inputs += [(name, text.encode()) for name, text in texts[1:]]
-    inputs += [("params", json.dumps(params, sort_keys=True).encode()),
-               ("steps", repr((SEED_STEPS, SEED_SHUNT, SEED_RUN)).encode())]
-    inputs += [(path.name, path.read_bytes()) for path in sorted(LOGIC_FOLDER.glob("*.so"))]
-    cpu, shared = store.once(SEED_STORE, store.digest(inputs), seed_folder, run)
-    if shared:
-        cpu = 0.0
-        print("note: the seed run is the same deck at every corner, so this bench took it from the bench that "
-              "ran it first (build/loop_seed) and counts none of its CPU time")
+    (_, _, cpu), lost = at_steps(list(SEED_STEPS), attempt, "seed run")
+    cpu += lost
     data = raw.read_raw(seed_folder / "ten.raw")
     if data["time"][-1] < SEED_RUN * 0.999:
         fail(f"the seed run in {seed_folder} stopped at {data['time'][-1]:.4g} s, short of {SEED_RUN:.4g} s")
@@ -871,11 +773,11 @@ SPUR_CONTROLS = [130e6, 150e6, 170e6]
 
 def run_loop(plot_path, corner):
     corner = os.environ.get("SIGNOFF_CORNER", corner)
-    if corner not in CORNERS:
+    if corner not in kit.CORNERS:
         fail(f"not built for corner {corner}: the loop bench knows tt, slow and fast")
     folder, _ = setup_folder("loop", corner)
-    volts = {"vdd": float(os.environ.get("SIGNOFF_VDD", CORNERS[corner]["vdd"])),
-             "vcc": float(os.environ.get("SIGNOFF_VCC", CORNERS[corner]["vcc"]))}
+    volts = {"vdd": float(os.environ.get("SIGNOFF_VDD", kit.CORNERS[corner]["vdd"])),
+             "vcc": float(os.environ.get("SIGNOFF_VCC", kit.CORNERS[corner]["vcc"]))}
 
     model = block_fits(folder, corner)
     volts["vmid"] = model["vmid_v"]
@@ -893,7 +795,7 @@ def run_full(corner, first_step=None):
     if not (LOGIC_FOLDER / "pll_logic_cosim.so").exists():
         fail(f"the logic is not built: {LOGIC_FOLDER / 'pll_logic_cosim.so'} is missing (run make logic)")
     folder, _ = setup_folder("loop_full", corner)
-    volts = {"vdd": CORNERS[corner]["vdd"], "vcc": CORNERS[corner]["vcc"]}
+    volts = {"vdd": kit.CORNERS[corner]["vdd"], "vcc": kit.CORNERS[corner]["vcc"]}
     model = block_fits(folder, corner)
     trim, band = preset_codes(model, folder)
     load_heating, cpu_seed, _ = seed_run(folder)
@@ -947,7 +849,7 @@ def main():
     if "--plot" in sys.argv:
         plot_path = sys.argv[sys.argv.index("--plot") + 1]
     corner = sys.argv[sys.argv.index("--corner") + 1] if "--corner" in sys.argv else "tt"
-    if corner not in CORNERS:
+    if corner not in kit.CORNERS:
         fail(f"unknown corner {corner}")
     if what == "model":
         fail("not built yet: the real-number model and its block fits come with the band search")
@@ -959,12 +861,15 @@ def main():
             fail("--step takes the whole run's first step in seconds, for example 8e-12")
         if not 1e-12 <= first_step <= 20e-12:
             fail(f"--step {first_step:g} s is outside 1 to 20 ps")
-    if what == "full":
-        run_full(corner, first_step)
-    elif what == "loop":
-        run_loop(plot_path, corner)
-    else:
-        fail(f"unknown bench {what}")
+    try:
+        if what == "full":
+            run_full(corner, first_step)
+        elif what == "loop":
+            run_loop(plot_path, corner)
+        else:
+            fail(f"unknown bench {what}")
+    except kit.KitError as error:
+        fail(str(error))
 
 
 if __name__ == "__main__":

@@ -16,10 +16,10 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from measure import edges, raw, store  # noqa: E402
+from bench import kit  # noqa: E402
+from measure import edges, raw  # noqa: E402
 
 DECK_FOLDER = ROOT / "bench" / "char"
-CHAR_STORE = ROOT / "build" / "char_store"
 UPPER_FILES = ["analog/divchain.sp"]
 LEAF_CELLS = ["bias", "refbuf", "vi", "bandbank", "ring", "div2", "div23", "lvlshift", "pfd", "pump", "filter",
               "tcc", "vmidbuf"]
@@ -41,7 +41,6 @@ SHUNTS = ["1e9", "1e10", "1e11", "1e8"]
 # a deck's lines that set a start state for its operating point, made live only after every shunt failed
 START_MARK = "*state "
 START_STATE = re.compile(r"^" + re.escape(START_MARK), re.M)
-OP_FAILED = re.compile(r"operating point could not be simulated|Transient op failed|DC solution failed", re.I)
 
 # long runs first, so the two ngspice processes finish together; the second phase runs at the trim the first picks
 BLOCK_JOBS = [
@@ -66,22 +65,7 @@ COARSE_JOBS = [
 # the trim search keeps the trim whose band 15 at V_mid counts nearest 32 in 16 reference cycles at N = 16
 TRIM_TARGET_HZ = 32 * F_REF
 
-TYPICAL_HEADER = """\
-* tt
-.lib {models}/cornerMOSlv.lib mos_tt
-.lib {models}/cornerMOShv.lib mos_tt
-.lib {models}/cornerRES.lib res_typ
-.lib {models}/cornerCAP.lib cap_typ
-.lib {models}/cornerHBT.lib hbt_typ
-.lib {models}/cornerDIO.lib dio_tt
-.option seed=1
-.temp 27
-.param vdd=1.2
-.param vcc=2.5
-"""
-
-
-class CharacterisationError(RuntimeError):
+class CharacterisationError(kit.KitError):
     pass
 
 
@@ -90,100 +74,21 @@ def fail(message):
     sys.exit(1)
 
 
-def kit_root():
-    return pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-
-
-def stdcell_library():
-    return (kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice").read_text()
-
-
-SUBCKT = re.compile(r"^\.subckt\s+(\S+)(.*?)$(.*?)^\.ends.*?$", re.I | re.M | re.S)
-
-
-def subcircuits(text):
-    """Name (lower case) to (ports, whole text) of every subcircuit, continuation lines joined."""
-    found = {}
-    for match in SUBCKT.finditer(text):
-        head = match.group(2)
-        body = match.group(3)
-        continued = re.match(r"((?:\n\+[^\n]*)*)", body)
-        head += " " + continued.group(1).replace("\n+", " ")
-        ports = [word.lower() for word in head.split() if "=" not in word]
-        found[match.group(1).lower()] = (ports, match.group(0))
-    return found
-
-
-def without_repeats(text):
-    """The sign-off netlist carries a kit cell once for every block that uses it; keep one of equal copies."""
-    seen = {}
-    kept = []
-    last = 0
-    for match in SUBCKT.finditer(text):
-        name = match.group(1).lower()
-        body = match.group(0)
-        kept.append(text[last:match.start()])
-        last = match.end()
-        if name in seen:
-            if seen[name] != body:
-                raise CharacterisationError(f"two different subcircuits named {match.group(1)} in the netlist")
-            continue
-        seen[name] = body
-        kept.append(body)
-    kept.append(text[last:])
-    return "".join(kept)
-
-
 def check_cells(text):
     """Every leaf block the decks place, with the shared ports."""
-    found = subcircuits(text)
-    missing = [name for name in LEAF_CELLS if name not in found]
-    if missing:
-        raise CharacterisationError(f"not built yet: the netlist has no {', '.join(missing)}")
-    for name, choices in PORTS.items():
-        if found[name][0] not in choices:
-            raise CharacterisationError(f"not built yet: {name} has ports {' '.join(found[name][0])}, "
-                                        f"the decks need {' or '.join(' '.join(ports) for ports in choices)}")
+    kit.check_ports(text, LEAF_CELLS, PORTS)
 
 
 def has_bypass(text):
-    found = subcircuits(text)
+    found = kit.subcircuits(text)
     return "vi" in found and "bypass" in found["vi"][0]
 
 
-def instanced(text):
-    """Names (lower case) of the subcircuits that the x lines of a netlist instantiate."""
-    names = set()
-    for line in text.splitlines():
-        words = [word for word in re.split(r"[;$]", line)[0].split() if "=" not in word]
-        if len(words) > 1 and words[0][0] in "xX":
-            names.add(words[-1].lower())
-    return names
-
-
 def deck_cells(text):
-    """The sign-off cells with repeats removed, the kit cells the decks and upper levels use, and the divider chain."""
-    text = without_repeats(text)
+    """The sign-off cells with repeats removed, the divider chain, and the kit cells that they or the decks use."""
     upper = "\n".join((ROOT / name).read_text() for name in UPPER_FILES)
-    sources = [text] + [path.read_text() for path in DECK_FOLDER.iterdir() if path.suffix in (".sp", ".inc")]
-    sources += [(ROOT / name).read_text() for name in UPPER_FILES]
-    wanted = {name for source in sources for name in instanced(source) if name.startswith("sg13g2_")}
-    lacking = wanted - set(subcircuits(text))
-    extra = []
-    if lacking:
-        library = subcircuits(stdcell_library())
-        absent = sorted(lacking - set(library))
-        if absent:
-            raise CharacterisationError(f"kit cells not found in the kit library: {absent}")
-        extra = [library[name][1] for name in sorted(lacking)]
-    return "\n".join([text] + extra + [upper]) + "\n"
-
-
-def at_temperature(header, temp):
-    if temp is None:
-        return header
-    lines = [line for line in header.splitlines() if not re.match(r"\s*\.temp\b", line, re.I)]
-    return "\n".join(lines + [f".temp {temp:g}"]) + "\n"
+    decks = [path.read_text() for path in DECK_FOLDER.iterdir() if path.suffix in (".sp", ".inc")]
+    return kit.with_kit_cells(text + "\n" + upper, decks) + "\n"
 
 
 # run decks
@@ -198,14 +103,12 @@ def run_decks(base, header, cells, jobs, extra=None, parallel=PARALLEL, job_extr
         for source in DECK_FOLDER.iterdir():
             if source.suffix in (".sp", ".inc"):
                 shutil.copy(source, where / source.name)
-        shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", where / ".spiceinit")
-        (where / "header.spice").write_text(at_temperature(header, temp))
-        (where / "cells.spice").write_text(cells)
+        kit.deck_folder(where, kit.at_temperature(header, temp), cells)
         for file_name, text in {**(extra or {}), **(job_extra or {}).get(name, {})}.items():
             (where / file_name).write_text(text)
         queue.append((name, deck, where, 0))
 
-    environment = {**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
+    environment = kit.environment()
     running = {}
     results = {}
     spent = {}
@@ -227,7 +130,7 @@ def run_decks(base, header, cells, jobs, extra=None, parallel=PARALLEL, job_extr
         process.returncode = os.waitstatus_to_exitcode(status)
         spent[name] = spent.get(name, 0.0) + usage.ru_utime + usage.ru_stime
         text = (where / "run.log").read_text(errors="replace")
-        if OP_FAILED.search(text) and attempt + 1 < attempt_count(DECK_FOLDER / deck):
+        if kit.OP_FAILED.search(text) and attempt + 1 < attempt_count(DECK_FOLDER / deck):
             queue.insert(0, (name, deck, where, attempt + 1))
             continue
         shunt, state = attempt_settings(attempt)
@@ -899,10 +802,7 @@ def characterise(folder, header, cells, corner, vdd=None):
     folder = pathlib.Path(folder)
     check_cells(cells)
     if vdd is None:
-        match = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", header, re.M)
-        if not match:
-            raise CharacterisationError("the header sets no vdd")
-        vdd = float(match.group(1))
+        vdd = kit.header_value(header, "vdd")
     netlist = deck_cells(cells)
     base = folder / "char"
     if base.exists():
@@ -958,17 +858,12 @@ def characterise(folder, header, cells, corner, vdd=None):
 
 def setup_folder():
     """Run folder, header and cells: the sign-off tool's, or the typical corner's built here."""
-    if os.environ.get("SIGNOFF_DIR"):
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        return folder, header, cells, os.environ.get("SIGNOFF_CORNER", "")
+    given = kit.signoff_inputs()
+    if given:
+        return given
     folder = ROOT / "build" / "char" / "tt"
     folder.mkdir(parents=True, exist_ok=True)
-    header = TYPICAL_HEADER.format(models=kit_root() / "libs.tech" / "ngspice" / "models")
-    cells = "\n".join((ROOT / "analog" / f"{cell}.sp").read_text() for cell in LEAF_CELLS
-                      if (ROOT / "analog" / f"{cell}.sp").exists())
-    return folder, header, cells, "tt"
+    return folder, kit.corner_header("tt"), kit.project_cells(LEAF_CELLS), "tt"
 
 
 def summary(params):
@@ -1080,35 +975,6 @@ def oscillator_check(folder, header, cells, params, locks):
     return rows
 
 
-def deck_subcircuits(cells):
-    """The subcircuits that the characterisation decks reach, each once and in name order, so that netlists
-    that differ only in comments, repeats or unused upper levels give the same text."""
-    found = subcircuits(deck_cells(cells))
-    decks = "\n".join(path.read_text() for path in DECK_FOLDER.iterdir() if path.suffix in (".sp", ".inc"))
-    reached, waiting = set(), instanced(decks)
-    while waiting:
-        name = waiting.pop()
-        if name in found and name not in reached:
-            reached.add(name)
-            waiting |= instanced(found[name][1])
-    return "".join(f"{name}\n{found[name][1]}\n" for name in sorted(reached))
-
-
-def characterise_once(folder, header, cells, corner, vdd=None):
-    """characterise() for the model and loop benches of one run, which ask with the same header and cells at
-    a corner: the first runs the decks and keeps its char folder and parameters under CHAR_STORE, and the
-    others wait for it and take a copy. Returns the parameters, as read back from JSON, and whether they are
-    a copy."""
-    sources = [ROOT / "bench" / "model.py", *(ROOT / name for name in UPPER_FILES)]
-    sources += sorted(path for path in DECK_FOLDER.iterdir() if path.is_file())
-    sources += sorted((ROOT / "measure").glob("*.py"))
-    inputs = [("header", header), ("cells", deck_subcircuits(cells)), ("corner", corner), ("vdd", repr(vdd))]
-    inputs += [(str(path.relative_to(ROOT)), path.read_text()) for path in sources]
-    folder = pathlib.Path(folder)
-    return store.once(CHAR_STORE, store.digest([(name, text.encode()) for name, text in inputs]), folder / "char",
-                      lambda: characterise(folder, header, cells, corner, vdd))
-
-
 def noise_budget(folder, header, cells, params):
     noise = load_script("bench_noise", ROOT / "bench" / "noise.py")
     try:
@@ -1122,17 +988,11 @@ def main():
     folder, header, cells, corner = setup_folder()
     start = time.time()
     try:
-        params, copied = characterise_once(folder, header, cells, corner)
+        params = characterise(folder, header, cells, corner)
         (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
-        if copied:
-            print("char_cpu_s = 0.0")
-            print("note: the loop bench at this corner characterised the same cells first, so its parameters "
-                  "and char folder were taken (build/char_store); its ngspice took "
-                  + ", ".join(f"{name} {seconds:.0f}" for name, seconds in params["cpu_s"].items()) + " CPU s")
-        else:
-            print(f"char_cpu_s = {sum(params['cpu_s'].values()):.1f}")
-            print(f"note: characterisation took {time.time() - start:.0f} s of wall time, ngspice "
-                  + ", ".join(f"{name} {seconds:.0f}" for name, seconds in params["cpu_s"].items()) + " CPU s")
+        print(f"char_cpu_s = {sum(params['cpu_s'].values()):.1f}")
+        print(f"note: characterisation took {time.time() - start:.0f} s of wall time, ngspice "
+              + ", ".join(f"{name} {seconds:.0f}" for name, seconds in params["cpu_s"].items()) + " CPU s")
         retried = {name: value for name, value in params["shunt_ohm"].items() if value != float(SHUNTS[0])}
         if retried:
             print("note: operating point found only with another node shunt in "
@@ -1144,7 +1004,7 @@ def main():
         oscillator_check(folder, header, cells, params, locks)
         if corner == "slow":
             noise_budget(folder, header, deck_cells(cells), params)
-    except CharacterisationError as error:
+    except kit.KitError as error:
         fail(str(error))
 
 

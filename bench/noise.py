@@ -7,12 +7,8 @@ The model bench calls budget() at the slow corner. By hand, with a header built 
 import argparse
 import json
 import math
-import os
 import pathlib
 import re
-import resource
-import shutil
-import subprocess
 import sys
 
 import numpy as np
@@ -21,8 +17,8 @@ from scipy.integrate import trapezoid
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "bench" / "noise"
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "bench"))
 
+from bench import kit  # noqa: E402
 from measure import edges, raw  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
@@ -56,8 +52,6 @@ DIVIDER_SWING = 0.64
 # the kit's hbt self-heating network can leave the operating point at NaN for one node shunt and not another,
 # so a deck whose operating point fails is run again with the shunts bench/model.py uses, in the same order
 SHUNTS = ["1e9", "1e10", "1e11", "1e8"]
-OP_FAILED = re.compile(r"operating point could not be simulated|operating point failed|Transient op failed"
-                       r"|DC solution failed", re.I)
 
 # the plan's nominal loop, for runs by hand before the characterisation writes its file
 NOMINAL = {
@@ -69,17 +63,7 @@ NOMINAL = {
     "kvco_over_n_hz_per_v": 44e6,
 }
 
-CORNERS = {
-    "tt": {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "hbt": "hbt_typ", "dio": "dio_tt",
-           "temp": 27, "vdd": 1.2, "vcc": 2.5},
-    "slow": {"mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs", "hbt": "hbt_wcs", "dio": "dio_ss",
-             "temp": 125, "vdd": 1.14, "vcc": 2.375},
-    "fast": {"mos": "mos_ff", "res": "res_bcs", "cap": "cap_bcs", "hbt": "hbt_bcs", "dio": "dio_ff",
-             "temp": -40, "vdd": 1.26, "vcc": 2.625},
-}
-
-
-class NoiseError(RuntimeError):
+class NoiseError(kit.KitError):
     pass
 
 
@@ -321,46 +305,13 @@ def lock_point_from_fit(params):
 
 # netlists and runs
 
-def kit_root():
-    return pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-
-
-def corner_header(corner):
-    """A header for a corner, built from the kit's corner libraries as the sign-off tool builds it."""
-    if corner not in CORNERS:
-        raise NoiseError(f"unknown corner {corner}; known: {', '.join(CORNERS)}")
-    c = CORNERS[corner]
-    models = kit_root() / "libs.tech" / "ngspice" / "models"
-    if not models.is_dir():
-        raise NoiseError(f"the kit's models are not at {models}")
-    return (f"* {corner}\n"
-            f".lib {models}/cornerMOSlv.lib {c['mos']}\n.lib {models}/cornerMOShv.lib {c['mos']}\n"
-            f".lib {models}/cornerRES.lib {c['res']}\n.lib {models}/cornerCAP.lib {c['cap']}\n"
-            f".lib {models}/cornerHBT.lib {c['hbt']}\n.lib {models}/cornerDIO.lib {c['dio']}\n"
-            f".option seed=1\n.temp {c['temp']}\n.param vdd={c['vdd']}\n.param vcc={c['vcc']}\n")
-
-
-def header_value(header, pattern, name):
-    match = re.search(pattern, header, re.I | re.M)
-    if not match:
-        raise NoiseError(f"the header sets no {name}")
-    return float(match.group(1))
-
-
-def subckt_ports(cells, name):
-    match = re.search(rf"^[ \t]*\.subckt[ \t]+{name}[ \t]+([^\n]*(?:\n\+[^\n]*)*)", cells, re.I | re.M)
-    if not match:
-        raise NoiseError(f"the cell netlist has no subcircuit {name}")
-    return match.group(1).replace("\n+", " ").split()
-
-
 def ring_probe(cells):
     """The ring with its first two stages' outputs brought out as ports, so a deck can hold them."""
     match = re.search(r"^[ \t]*\.subckt[ \t]+ring[ \t].*?^[ \t]*\.ends.*?$", cells, re.I | re.M | re.S)
     if not match:
         raise NoiseError("the cell netlist has no subcircuit ring")
     body = match.group(0)
-    ports = subckt_ports(cells, "ring")
+    ports = kit.subcircuit_ports(cells, "ring")
     if ports != ["tail1", "tail2", "tail3", "tailr", "i_b", "osc_p", "osc_n", "vcc", "vss"]:
         raise NoiseError(f"the ring's ports changed: {' '.join(ports)}")
     for node in ["on1", "op1", "on2", "op2"]:
@@ -387,50 +338,26 @@ def without_self_heating(cells):
 
 
 def check_cells(cells):
-    ports = subckt_ports(cells, "vi")
     wanted = ["vctrl", "vmid", "i_b", "trim0", "trim1", "trim2", "trim3", "iu", "vdd", "vcc", "vss"]
-    if [p.lower() for p in ports] != wanted:
-        raise NoiseError(f"the V-to-I has ports {' '.join(ports)}, not the shared {' '.join(wanted)}")
-
-
-def with_kit_cells(cells):
-    """The netlist with one copy of each subcircuit, and the kit's standard cells if the buffers lack them."""
-    from loop import without_repeats
-
-    cells = without_repeats(cells)
-    if not re.search(r"^[ \t]*\.subckt[ \t]+sg13g2_buf_1\b", cells, re.I | re.M):
-        library = kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-        if not library.exists():
-            raise NoiseError(f"the kit's standard cells are not at {library}")
-        cells += "\n" + library.read_text()
-    return cells
+    kit.check_ports(cells, ["vi"], {"vi": [wanted]})
 
 
 class Runner:
     """Plain decks from bench/noise run one at a time in the run folder, with their CPU time summed."""
 
     def __init__(self, folder, header, cells):
-        self.folder = pathlib.Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / "header.spice").write_text(header)
-        cells = with_kit_cells(cells)
-        (self.folder / "cells.spice").write_text(cells)
+        decks = [path.read_text() for path in DECKS.glob("*.sp")]
+        cells = kit.with_kit_cells(cells, decks)
+        self.folder = kit.deck_folder(folder, header, cells)
         (self.folder / "cells_frozen.spice").write_text(without_self_heating(cells))
         (self.folder / "ring_probe.spice").write_text(without_self_heating(ring_probe(cells)))
-        spiceinit = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
-        if not (self.folder / ".spiceinit").exists():
-            shutil.copy(spiceinit, self.folder / ".spiceinit")
         self.cpu = 0.0
         self.shunts = {}
 
     def spice(self, tag):
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(self.folder / f"{tag}.log", "w") as log:
-            status = subprocess.run(["ngspice", "-b", f"{tag}.sp"], cwd=self.folder, stdout=log,
-                                    stderr=subprocess.STDOUT, env={**os.environ, "PDK": "ihp-sg13g2"}).returncode
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        return status, (self.folder / f"{tag}.log").read_text(errors="replace")
+        status, text, cpu = kit.ngspice(self.folder, f"{tag}.sp", self.folder / f"{tag}.log")
+        self.cpu += cpu
+        return status, text
 
     def outputs(self, deck_text):
         """Files the deck writes, removed before each attempt so that a failed run leaves none behind."""
@@ -449,7 +376,7 @@ class Runner:
             for stale in self.outputs(deck_text):
                 stale.unlink(missing_ok=True)
             status, text = self.spice(tag)
-            if not OP_FAILED.search(text):
+            if not kit.OP_FAILED.search(text):
                 break
             if attempt + 1 == len(shunts):
                 raise NoiseError(f"no operating point in {tag} with any node shunt ({', '.join(shunts)} Ohm); "
@@ -829,7 +756,7 @@ def budget(folder, header, cells, params, plot_path=None, command=None):
 
 def estimate(folder, header, cells, params, lock, plot_path, command):
     values = loop_values(params)
-    temperature = header_value(header, r"^\s*\.temp\s+([-+0-9.eE]+)", ".temp")
+    temperature = kit.header_value(header, "temp")
     runner = Runner(folder, header, cells)
     f_carrier = lock["f"]
 
@@ -837,7 +764,7 @@ def estimate(folder, header, cells, params, lock, plot_path, command):
     cycle = run_cycle(runner, lock["vctrl"], lock["trim"], phase, holds)
     grid, gain = cycle["grid"], cycle["gain"]
     blocks = run_loop_blocks(runner, lock["vctrl"], temperature, values)
-    edge_noise = run_edges(runner, header_value(header, r"^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)", "vdd"),
+    edge_noise = run_edges(runner, kit.header_value(header, "vdd"),
                            values["f_ref"])
 
     # free-running ring: six equal stage outputs and three equal tails, and the swing loop, which drives
@@ -1057,8 +984,8 @@ def main():
     args = parser.parse_args()
     command = "python3 bench/noise.py " + " ".join(sys.argv[1:])
     try:
-        header = corner_header(args.corner)
-        cells = "\n".join((ROOT / "analog" / f"{cell}.sp").read_text() for cell in LEAF_CELLS)
+        header = kit.corner_header(args.corner)
+        cells = kit.project_cells(LEAF_CELLS)
         check_cells(cells)
         folder = pathlib.Path(args.folder) if args.folder else ROOT / "build" / "noise" / args.corner
         if args.params:
@@ -1073,7 +1000,7 @@ def main():
                       "kvco_hz_per_v": NOMINAL["kvco_over_n_hz_per_v"] * N_DIVIDE}
             total, result = estimate(folder, header, cells, params, lock, args.plot, command)
             print(f"note: the lock point search took {runner.cpu:.0f} CPU s of ngspice, not counted below")
-    except NoiseError as problem:
+    except kit.KitError as problem:
         print(f"noise budget failed: {problem}", file=sys.stderr)
         sys.exit(1)
     report(total, result)

@@ -305,38 +305,3 @@ def test_read_table(tmp_path):
         model.read_table(path, ["frequency", "a_re"])
 
 
-CELLS = """.subckt vi vctrl vmid i_b trim0 trim1 trim2 trim3 iu vdd vcc vss
-r1 vctrl iu 1k
-.ends
-.subckt vmidbuf vmid i_b vmid_buf vdd vcc vss
-r1 vmid vmid_buf 1k
-.ends
-"""
-
-
-def with_leaves(text):
-    others = [name for name in model.LEAF_CELLS if name not in ("vi", "vmidbuf")]
-    return text + "".join(f".subckt {name} a b\nr1 a b 1k\n.ends\n" for name in others)
-
-
-def test_check_cells_needs_shared_ports():
-    model.check_cells(with_leaves(CELLS))
-    old = CELLS.replace("trim0 trim1 trim2 trim3 iu vdd", "iu")
-    with pytest.raises(Error, match="vi has ports"):
-        model.check_cells(with_leaves(old))
-    with pytest.raises(Error, match="vmidbuf"):
-        model.check_cells(with_leaves(CELLS.split(".subckt vmidbuf")[0]))
-
-
-def test_repeated_cells_must_be_equal():
-    block = ".subckt sg13g2_buf_1 X A VDD VSS\nr1 X A 1\n.ends\n"
-    assert model.without_repeats(block + block).count(".subckt") == 1
-    with pytest.raises(Error):
-        model.without_repeats(block + block.replace("r1 X A 1", "r1 X A 2"))
-
-
-def test_temperature_of_the_header():
-    header = "* slow\n.temp 125\n.param vdd=1.14\n"
-    cold = model.at_temperature(header, -40.0)
-    assert ".temp -40" in cold and ".temp 125" not in cold and ".param vdd=1.14" in cold
-    assert model.at_temperature(header, None) == header
