@@ -874,6 +874,12 @@ Settling run too long for CI
   rule picks from the characterised oscillator, and stops 1 us after the step (310 to 336 CPU s). The
   ten-cycle run makes one alignment run instead of two. The loop bench at slow now costs 1362 CPU s.
 
+Frequency step run over the loop bench's budget
+  A -5% step of the reference frequency from the settling run's start drives the comparator's input to
+  -147 mV at slow and settles in 1.9 us, so its run lasts 2.77 us and took 621 CPU s of ngspice at slow,
+  against the 1 to 4 CPU minutes that the loop bench has left under its 17. The run stays out of the
+  bench (``FREQUENCY_STEP_RUN``) and is made by hand.
+
 Forced band against the logic's own trim
   When the logic ran its own trim search, the model's prediction of the trim differed from the logic's
   count by one code at slow and fast, and with the band forced for the predicted trim the loop did not

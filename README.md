@@ -85,6 +85,28 @@ settled when the phase error at the PFD stays within 50 ps of its final value wi
 last 20 reference cycles. It gives the static phase error and the response that the model is compared
 with (model_error_pct, the largest difference as a share of the step).
 
+The frequency step run takes the same deck and start and steps the reference frequency instead, by
+-5% on edge 46 (10 to 10.526 ns), which moves vctrl by some 0.1 V and drives the TCC comparator's input
+far past its linear range. The model runs the same step from the same start, and the largest difference
+of the two error responses, as a share of the transistors' largest error, is printed as
+model_error_freq_pct beside the run's own settling figures (freq_step_locked, freq_step_settle_ns,
+freq_step_slips and freq_step_tcc_input_mv, none of them a row). The run costs about as much as the
+settling run again, so `FREQUENCY_STEP_RUN` in `bench/loop.py` keeps it out of the loop bench, and
+`python3 bench/loop.py step --corner CORNER` runs it alone with its own characterisation.
+
+| frequency step run at slow | figure |
+|---|---|
+| comparator input, largest (mV) | -146.7, where the law gives 37.3 uA and G alone 90.5 uA |
+| locked, slips | 1, 0 |
+| settled within 50 ps after the step, transistors / model (ns) | 1884 / 1916 |
+| largest error, transistors / model (ps) | 3736 / 3628 |
+| model_error_freq_pct | 6.8 (8.1 with a linear law clipped at 38.2 uA at the same G) |
+| CPU time (s) | 621 for the run, 270 for the characterisation |
+
+These figures come from `python3 bench/loop.py step --corner slow` on the tcc branch before its merge
+of the shared kit module. The comparison with the linear law reran the model alone on the same transistor
+response.
+
 The ten-cycle run (`bench/loop_ten.sp`) is the whole transistor deck at N = 30, started in lock with the
 gate open. The whole deck has no operating point of its own in ngspice (doc/failures.rst), so a seed run
 first ramps every node from 0 V with the supplies, at the typical corner with its codes and self-heating
@@ -167,7 +189,10 @@ seven cases with assertions on lock, gating and band choice (a stopped reference
 reaches, writes of N during the search and during acquisition, and the two drift cases). The tail current
 follows Vctrl through the tuning path's pole, which the bench measures by an AC run at bands 0, 7 and 15
 (tune_pole_band0_mhz, tune_pole_band15_mhz and their ratio to the largest bandwidth, tune_pole_ratio_min).
-A V-to-I with a coarse filter (a `bypass` input) also gets its filter's share and time constants measured
+The TCC's compensator is measured by a DC sweep of its input (the fast node from -300 to 300 mV about
+the slow node held at vctrl, `bench/char/tcc_law.sp`), and the model interpolates that law. G is the
+law's slope at zero difference, which the linear transfer function uses, and the comparator lag is
+fitted to the AC response with that gain held. A V-to-I with a coarse filter (a `bypass` input) also gets its filter's share and time constants measured
 and an eighth case, a start on the first cycle after reset; the first-cut V-to-I has none. The bench then
 checks the fitted oscillator against the transistor ring at the lock points of N = 16 and 30, from 160 ns
 transients with a small Vctrl step (osc_slope_error_pct_n16, osc_slope_error_pct_n30 and
