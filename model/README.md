@@ -21,7 +21,7 @@ text form the simulation reads, runs the experiments and prints the figures.
 
 The compensator's law is the table that the characterisation measures at the corner (`tcc.law_a`,
 pairs of branch difference fast minus slow in volts and current into Cz in amperes, sign as measured),
-interpolated linearly and held at its end values beyond the table. It is linear at G only to about 40 mV
+interpolated linearly and held at its end values beyond the table. It leaves G by 10% at about 50 mV
 and bends unequally on the two sides, so large changes of N and acquisitions see less compensator current
 than G gives. The table holds 2 to 128 points in rising volts. `tcc.g_s` (the law's slope at zero
 difference) serves only the linear loop of python-control.
