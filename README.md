@@ -64,6 +64,31 @@ benches, run as `signoff sim signoff/pll.toml BENCH --corner CORNER` (`make BENC
 Stretch rows are printed and gate nothing: the spur is at most -36 dBc, and the jitter at most 5 ps.
 The open items, each with its reason, are listed in `signoff/pending`, which CI prints.
 
+### Model bench with the measured compensator law
+
+The model bench was run again at each corner once the model carried the compensator's measured law
+(`signoff sim signoff/pll.toml model --corner CORNER` on the tcc branch, slow and fast after its merge of
+the shared kit module, tt before it, where slow gave the same figures). The table gives the figures of the run at 2131edd and of these runs.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| bandwidth (MHz), before | 4.655 to 4.963 | 4.076 to 4.294 | 5.047 to 5.393 |
+| bandwidth (MHz), with the law | 4.681 to 4.982 | 4.087 to 4.302 | 5.088 to 5.422 |
+| peaking (dB), before | 1.142 | 1.469 | 1.218 |
+| peaking (dB), with the law | 1.164 | 1.564 | 1.229 |
+| settle_us, before | 3.715 | 4.115 | 3.865 |
+| settle_us, with the law | 3.715 | 4.135 | 3.865 |
+| slowest acquisition from band 0 8.1% off (us), with the law | 2.16 | 2.90 | 1.77 |
+| model cases, assertion failures | 7 passed, 0 | 7 passed, 0 | 7 passed, 0 |
+
+Row 4's peaking now misses at slow by 0.064 dB. The law's shape is not the cause: the model with a
+linear law clipped at 38.2 uA and the same G gave 1.565 dB on the same fit. G is now the law's slope at
+zero difference (0.617 mS at slow), which the AC gain at 100 kHz confirms, where the earlier single-pole
+fit with a free gain read 0.624 mS. The peaking rose by about 0.07 dB for each percent of G lost. The law
+raised settle_us at slow by 0.04 us against the linear law with the same G. Row 4's bandwidth and row 6
+hold at every corner. The planted fault `tests/faults/tcc_rg_width.patch`, applied to a
+copy of the tree, gives G = 0.412 mS and 5.445 dB of peaking at tt.
+
 ## Closed-loop runs
 
 The whole transistor loop through lock declaration, the gate opening and 20 output cycles costs hours of
