@@ -49,8 +49,8 @@ SETTLE_AFTER_MAX = 3.0e-6
 SETTLE_MAX_STEP = 200e-12
 # frequency step run: the same start, with the reference period changed from edge SETTLE_STEP_EDGE on in
 # place of the phase step. A fall of 5% moves vctrl by some 0.1 V and drives the tcc comparator's input well
-# past the 40 mV where its law leaves G. It is left out of the CI bench while FREQUENCY_STEP_RUN is False,
-# because it costs as much as the settling run again
+# past the 50 mV where its law leaves G. It is left out of the CI bench while FREQUENCY_STEP_RUN is False,
+# because its ngspice run took 621 CPU s at slow, three times the settling run's
 FREQUENCY_STEP_RUN = False
 FREQUENCY_STEP = -0.05
 # a settling run that stops ngspice is made again with the next node shunt: at fast with a lower-offset

@@ -474,7 +474,7 @@ def pole_lag(frequency, ratio, gain):
     return float(column @ target / (column @ column))
 
 
-def tcc_values(ac, law, offsets, vmid=0.6):
+def tcc_values(ac, law, offsets):
     frequency = ac["frequency"]
     vin = ac["in_re"] + 1j * ac["in_im"]
     fast = ac["fast_re"] + 1j * ac["fast_im"]
@@ -504,6 +504,8 @@ def tcc_values(ac, law, offsets, vmid=0.6):
     if np.count_nonzero(band) < 4:
         raise CharacterisationError("the tcc comparator lags 45 degrees within four points of the sweep start")
     lag = pole_lag(frequency[band], ratio[band], g)
+
+    # where the law leaves G
     linear = -g * (table[:, 0] - crossing)
     departed = ((np.abs(table[:, 1] - linear) > TCC_LINEAR_BAND * np.abs(linear))
                 & (np.abs(table[:, 0] - crossing) > TCC_SLOPE_SPAN))
@@ -882,7 +884,7 @@ def characterise(folder, header, cells, corner, vdd=None):
     tcc = tcc_values(read_table(tcc_folder / "tcc_ac.txt", ["frequency", "in_re", "in_im", "fast_re", "fast_im",
                                                              "slow_re", "slow_im", "out_re", "out_im"]),
                      np.column_stack([law["difference"], law["current"]]),
-                     char_lines(results["tcc"]["log"], "offset"), vmid)
+                     char_lines(results["tcc"]["log"], "offset"))
     filter_folder = results["filter"]["folder"]
     loop_filter = filter_values(read_table(filter_folder / "filter_ac.txt", ["frequency", "in_re", "in_im", "i_re",
                                                                              "i_im"]))

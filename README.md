@@ -68,7 +68,7 @@ The open items, each with its reason, are listed in `signoff/pending`, which CI 
 
 The model bench was run again at each corner once the model carried the compensator's measured law
 (`signoff sim signoff/pll.toml model --corner CORNER` on the tcc branch, slow and fast after its merge of
-the shared kit module, tt before it, where slow gave the same figures). The table gives the figures of the run at 2131edd and of these runs.
+the shared kit module, tt before it; slow gave the same figures before and after the merge). The table gives the figures of the run at 2131edd and of these runs.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
