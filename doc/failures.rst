@@ -876,8 +876,8 @@ Settling run too long for CI
 
 Frequency step run over the loop bench's budget
   A -5% step of the reference frequency from the settling run's start drives the comparator's input to
-  -147 mV at slow and settles in 1.9 us, so its run lasts 2.77 us and took 621 CPU s of ngspice at slow,
-  against the 1 to 4 CPU minutes that the loop bench has left under its 17. The run stays out of the
+  -147 mV at slow and settles in 1.9 us, so its run lasts 2.77 us and took 621 CPU s of ngspice at slow
+  (613 at tt, 521 at fast), against the 1 to 4 CPU minutes that the loop bench has left under its 17. The run stays out of the
   bench (``FREQUENCY_STEP_RUN``) and is made by hand.
 
 Forced band against the logic's own trim

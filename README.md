@@ -115,22 +115,24 @@ The frequency step run takes the same deck and start and steps the reference fre
 far past its linear range. The model runs the same step from the same start, and the largest difference
 of the two error responses, as a share of the transistors' largest error, is printed as
 model_error_freq_pct beside the run's own settling figures (freq_step_locked, freq_step_settle_ns,
-freq_step_slips and freq_step_tcc_input_mv, none of them a row). The run costs about as much as the
-settling run again, so `FREQUENCY_STEP_RUN` in `bench/loop.py` keeps it out of the loop bench, and
+freq_step_slips and freq_step_tcc_input_mv, none of them a row). The run costs about three times
+the settling run, so `FREQUENCY_STEP_RUN` in `bench/loop.py` keeps it out of the loop bench, and
 `python3 bench/loop.py step --corner CORNER` runs it alone with its own characterisation.
 
-| frequency step run at slow | figure |
-|---|---|
-| comparator input, largest (mV) | -146.7, where the law gives 37.3 uA and G alone 90.5 uA |
-| locked, slips | 1, 0 |
-| settled within 50 ps after the step, transistors / model (ns) | 1884 / 1916 |
-| largest error, transistors / model (ps) | 3736 / 3628 |
-| model_error_freq_pct | 6.8 (8.1 with a linear law clipped at 38.2 uA at the same G) |
-| CPU time (s) | 621 for the run, 270 for the characterisation |
+| frequency step run | tt | slow | fast |
+|---|---|---|---|
+| comparator input, largest (mV) | -142.8 | -146.7 | -135.4 |
+| law's current there against G's (uA) | 48.4 / 101.1 | 37.3 / 90.5 | 56.5 / 108.0 |
+| locked, slips | 1, 0 | 1, 0 | 1, 0 |
+| settled within 50 ps after the step, transistors / model (ns) | 1558 / 1579 | 1884 / 1916 | 1221 / 1232 |
+| largest error, transistors / model (ps) | 3514 / 3467 | 3736 / 3628 | 3175 / 3105 |
+| model_error_freq_pct | 9.2 | 6.8 | 9.5 |
+| CPU time of the run, of the characterisation (s) | 613, 226 | 621, 270 | 521, 308 |
 
-These figures come from `python3 bench/loop.py step --corner slow` on the tcc branch before its merge
-of the shared kit module. The comparison with the linear law reran the model alone on the same transistor
-response.
+These figures come from `python3 bench/loop.py step --corner CORNER` on the tcc branch (slow before its
+merge of the shared kit module, tt and fast after it). At fast the first two node shunts stopped ngspice
+and the third ran through. At slow the model with a linear law clipped at 38.2 uA and the same G gave
+8.1% in place of 6.8% (the model alone on the same transistor response).
 
 The ten-cycle run (`bench/loop_ten.sp`) is the whole transistor deck at N = 30, started in lock with the
 gate open. The whole deck has no operating point of its own in ngspice (doc/failures.rst), so a seed run
