@@ -2,17 +2,16 @@
 """Closed loop of durabletileclock at N = 30.
 
 Run by the sign-off tool as the command bench `loop`, or by hand as
-    python3 bench/loop.py loop|full [--corner tt|slow|fast] [--plot PNG]
-which builds the corner's header and the cell netlist from analog/ under build/.
+    python3 bench/loop.py loop|full|step [--corner tt|slow|fast] [--plot PNG]
+which builds the corner's header and the cell netlist from analog/ under build/; step is the frequency
+step run alone.
 """
 import importlib.util
 import json
 import os
 import pathlib
 import re
-import resource
 import shutil
-import subprocess
 import sys
 
 import numpy as np
@@ -20,13 +19,13 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import edges, hbt, phase, plot, power, raw, spur, store  # noqa: E402
+from bench import kit  # noqa: E402
+from measure import edges, hbt, phase, plot, power, raw, spur  # noqa: E402
 
 LEAF_CELLS = ["bias", "refbuf", "vi", "bandbank", "ring", "div2", "div23", "lvlshift",
               "pfd", "pump", "filter", "tcc", "vmidbuf", "outbuf", "retime"]
 UPPER_FILES = ["analog/divchain.sp", "analog/pll.sp"]
 LOGIC_FOLDER = ROOT / "build" / "logic"
-SEED_STORE = ROOT / "build" / "loop_seed"
 
 REF_PERIOD = 10e-9
 N_DIVIDE = 30
@@ -48,6 +47,12 @@ SETTLE_STEP_EDGE = 46
 SETTLE_AFTER_MIN = 1.0e-6
 SETTLE_AFTER_MAX = 3.0e-6
 SETTLE_MAX_STEP = 200e-12
+# frequency step run: the same start, with the reference period changed from edge SETTLE_STEP_EDGE on in
+# place of the phase step. A fall of 5% moves vctrl by some 0.1 V and drives the tcc comparator's input well
+# past the 50 mV where its law leaves G. It is left out of the CI bench while FREQUENCY_STEP_RUN is False,
+# because its ngspice run took 621 CPU s at slow, three times the settling run's
+FREQUENCY_STEP_RUN = False
+FREQUENCY_STEP = -0.05
 # a settling run that stops ngspice is made again with the next node shunt: at fast with a lower-offset
 # compensator a run stopped (timestep too small) at 1.36 us on the reference buffer's input, and another
 # shunt is a cheaper retry than a shorter step
@@ -99,27 +104,8 @@ F_TARGET = N_DIVIDE / REF_PERIOD
 
 SHUNTS = ["1e10", "1e9", "1e11", "1e8"]
 ISOTHERMAL_SHUNTS = ["1e9", "1e10", "1e11", "1e8"]
-OP_FAILED = re.compile(r"operating point could not be simulated|Transient op failed|DC solution failed", re.I)
 
 SWEEP = np.round(np.arange(0.25, 0.951, 0.05), 2)
-
-# corners of signoff/pll.limits.toml, for runs made outside the sign-off tool
-CORNERS = {
-    "tt": {"mos": "tt", "passive": "typ", "temp": 27, "vdd": 1.2, "vcc": 2.5},
-    "slow": {"mos": "ss", "passive": "wcs", "temp": 125, "vdd": 1.14, "vcc": 2.375},
-    "fast": {"mos": "ff", "passive": "bcs", "temp": -40, "vdd": 1.26, "vcc": 2.625},
-}
-HEADER = """\
-.lib {models}/cornerMOSlv.lib mos_{mos}
-.lib {models}/cornerMOShv.lib mos_{mos}
-.lib {models}/cornerRES.lib res_{passive}
-.lib {models}/cornerCAP.lib cap_{passive}
-.lib {models}/cornerHBT.lib hbt_{passive}
-.lib {models}/cornerDIO.lib dio_{mos}
-.temp {temp}
-.param vdd={vdd}
-.param vcc={vcc}
-"""
 
 # whole transistor loop outside CI
 FULL_STOP = 4.0e-6
@@ -136,75 +122,22 @@ def fail(message):
     sys.exit(1)
 
 
-def kit_root():
-    return pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-
-
-def stdcell_library():
-    return (kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice").read_text()
-
-
-def subckt_blocks(text):
-    return list(re.finditer(r"^\.subckt\s+(\S+).*?^\.ends.*?$", text, re.I | re.M | re.S))
-
-
-def without_repeats(text):
-    """The sign-off netlist carries a kit cell once for every block that uses it; keep one of equal copies."""
-    seen = {}
-    kept = []
-    last = 0
-    for match in subckt_blocks(text):
-        name = match.group(1).lower()
-        body = match.group(0)
-        kept.append(text[last:match.start()])
-        last = match.end()
-        if name in seen:
-            if seen[name] != body:
-                fail(f"two different subcircuits named {match.group(1)} in the netlist")
-            continue
-        seen[name] = body
-        kept.append(body)
-    kept.append(text[last:])
-    return "".join(kept)
-
-
-def kit_cells_missing(text, decks):
-    """Kit standard cells that the cells or the decks use but the netlist does not define."""
-    defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.I | re.M)}
-    wanted = set()
-    for source in [text] + decks:
-        wanted |= {name.lower() for name in re.findall(r"\b(sg13g2_[a-z0-9_]+)\s*(?:[;$].*)?$", source, re.I | re.M)}
-    lacking = wanted - defined
-    if not lacking:
-        return ""
-    found = {match.group(1).lower(): match.group(0) for match in subckt_blocks(stdcell_library())}
-    missing = lacking - set(found)
-    if missing:
-        fail(f"kit cells not found in the kit library: {sorted(missing)}")
-    return "\n".join(found[name] for name in sorted(lacking))
-
-
 def setup_folder(name="loop", corner="tt"):
     """Run folder with header.spice and cells.spice: the sign-off tool's, or our own at the corner."""
-    if os.environ.get("SIGNOFF_DIR") and name == "loop":
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    given = kit.signoff_inputs() if name == "loop" else None
+    if given:
+        folder, header, cells, _ = given
     else:
         folder = ROOT / "build" / name / corner
         if folder.exists():
             shutil.rmtree(folder)
-        folder.mkdir(parents=True)
-        header = HEADER.format(models=kit_root() / "libs.tech" / "ngspice" / "models", **CORNERS[corner])
-        cells = "\n".join((ROOT / "analog" / f"{cell}.sp").read_text() for cell in LEAF_CELLS)
-    cells = without_repeats(cells)
+        header = kit.corner_header(corner)
+        cells = kit.project_cells(LEAF_CELLS)
     upper = "\n".join((ROOT / name).read_text() for name in UPPER_FILES)
     decks = [(ROOT / "bench" / deck).read_text() for deck in ("loop.sp", "loop_ten.sp", "loop_full.sp")]
-    cells = cells + "\n" + kit_cells_missing(cells + "\n" + upper, decks) + "\n" + upper + "\n"
-    (folder / "header.spice").write_text(header)
-    (folder / "cells.spice").write_text(cells)
+    cells = kit.with_kit_cells(cells + "\n" + upper, decks) + "\n"
+    kit.deck_folder(folder, header, cells)
     (folder / "loop_seed.spice").write_text("")
-    shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     return folder, cells
 
 
@@ -243,19 +176,13 @@ def simulate(folder, deck, params, saves=(), raw_name=None, stop=None, shunts=No
     (folder / "loop_saves.spice").write_text(
         "".join(".save " + " ".join(saves[k:k + 8]) + "\n" for k in range(0, len(saves), 8)))
     log_path = folder / (pathlib.Path(deck).stem + ".log")
-    library_path = os.pathsep.join(filter(None, [str(LOGIC_FOLDER), os.environ.get("LD_LIBRARY_PATH")]))
     cpu = 0.0
     for shunt in shunts or SHUNTS:
         (folder / "loop_params.spice").write_text(
             "".join(f".param {key}={value}\n" for key, value in {**params, "shunt": shunt}.items()))
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(log_path, "w") as log:
-            status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                    env={**os.environ, "PDK": "ihp-sg13g2", "LD_LIBRARY_PATH": library_path}).returncode
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        text = log_path.read_text(errors="replace")
-        if not OP_FAILED.search(text):
+        status, text, spent = kit.ngspice(folder, deck, log_path, LOGIC_FOLDER)
+        cpu += spent
+        if not kit.OP_FAILED.search(text):
             break
         print(f"note: {deck} found no operating point with a {shunt} Ohm shunt")
     step_stop = re.search(r"timestep too small[^\n]*", text, re.I)
@@ -288,18 +215,13 @@ def block_fits(folder, corner):
     characterisation = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(characterisation)
     header = (folder / "header.spice").read_text()
-    cells = "\n".join((ROOT / "analog" / f"{cell}.sp").read_text() for cell in LEAF_CELLS)
-    if os.environ.get("SIGNOFF_NETLIST"):
-        cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    given = kit.signoff_inputs()
+    cells = given[2] if given else kit.project_cells(LEAF_CELLS)
     try:
-        params, copied = characterisation.characterise_once(folder / "fits", header, cells, corner)
-    except characterisation.CharacterisationError as error:
+        params = characterisation.characterise(folder / "fits", header, cells, corner)
+    except kit.KitError as error:
         fail(f"the block fits failed: {error}")
     (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
-    if copied:
-        print("note: the model bench at this corner characterised the same cells first, so its parameters were "
-              "taken (build/char_store) and their CPU time is not this bench's")
-        params = {**params, "cpu_s": {}}
     return params
 
 
@@ -386,6 +308,14 @@ def tuning_lag(model, band):
     return values
 
 
+def ring_params(model, band):
+    """The settling deck's parameters of the ring's step at band."""
+    ring = tuning_lag(model, band)
+    return {"tune_delay": f"{max(ring['delay_s'], 1e-12):.4e}", "tune_lag": f"{ring['lag_s']:.4e}",
+            "tune_second": f"{ring['second_lag_s']:.4e}", "tune_third": f"{ring['third_lag_s']:.4e}",
+            "tune_share": f"{ring['second_share']:.6f}", "slope_factor": f"{ring['slope_factor']:.6f}"}
+
+
 def ring_step(folder, model, trim, band):
     """The ring's step at the lock point of N = 30 at this corner, from this bench's own transient; the
     model's vco section takes its lag, dead time and slope factor for every band."""
@@ -393,14 +323,13 @@ def ring_step(folder, model, trim, band):
     characterisation = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(characterisation)
     header = (folder / "header.spice").read_text()
-    cells = "\n".join((ROOT / "analog" / f"{cell}.sp").read_text() for cell in LEAF_CELLS)
-    if os.environ.get("SIGNOFF_NETLIST"):
-        cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    given = kit.signoff_inputs()
+    cells = given[2] if given else kit.project_cells(LEAF_CELLS)
     try:
         vlock = characterisation.lock_point(model["vco"], trim, band, N_DIVIDE / REF_PERIOD)
         rows = characterisation.measure_steps(folder / "ring_step", header, cells, model,
                                               {N_DIVIDE: (band, trim, vlock)}, checks=())
-    except characterisation.CharacterisationError as error:
+    except kit.KitError as error:
         fail(f"the ring's step failed: {error}")
     model["vco"].update(characterisation.step_parameters(rows))
     row = rows[N_DIVIDE]
@@ -417,14 +346,15 @@ SETTLE_SAVES = ["v(ref)", "v(div)", "v(vctrl)", "v(cz)", "v(pump_en)", "v(preset
                 "v(xtcc.fast)", "v(xtcc.slow)", "v(vmid)", "v(vmid_buf)"]
 
 
-def model_settling(model, folder, band):
-    """Time the model takes to settle the settling run's phase step from the same preset start."""
+def model_settling(model, folder, band, name="model_settle", step_s=PHASE_STEP, ref_period_s=None):
+    """Time the model takes to settle the settling run's step from the same preset start."""
     runner = runner_module()
     try:
-        response = runner.phase_step_response(model, folder / "model_settle", n=N_DIVIDE, step_s=PHASE_STEP,
+        response = runner.phase_step_response(model, folder / name, n=N_DIVIDE, step_s=step_s,
                                               start="release", band=band,
                                               release_cycles=SETTLE_STEP_EDGE - PRESET_CYCLES - 0.75,
-                                              duration_us=SETTLE_AFTER_MAX * 2e6, seed=MODEL_SEED)
+                                              duration_us=SETTLE_AFTER_MAX * 2e6, seed=MODEL_SEED,
+                                              ref_period_s=ref_period_s)
         times = np.asarray(response["t_s"])
         settle = runner.settle_time(times, response["error_s"], 0.0, times[-1] + REF_PERIOD / 2)
     except runner.ModelError as error:
@@ -432,21 +362,15 @@ def model_settling(model, folder, band):
     return SETTLE_AFTER_MAX * 2 if settle is None else settle
 
 
-def settling_run(folder, model, volts, plot_path, trim, band):
-    t_switch = (SETTLE_STEP_EDGE - 0.2) * REF_PERIOD
-    ring = tuning_lag(model, band)
-    predicted = model_settling(model, folder, band)
-    after = min(max(SETTLE_AFTER_MIN, predicted), SETTLE_AFTER_MAX)
-    print(f"note: the model settles the step in {predicted * 1e6:.2f} us, so the settling run lasts "
-          f"{after * 1e6:.2f} us after it")
-    stop = SETTLE_STEP_EDGE * REF_PERIOD + after
-    release = PRESET_CYCLES * REF_PERIOD + LOGIC_DELAY
-    params = {"phase_step": f"{PHASE_STEP:.4e}", "t_switch": f"{t_switch:.6e}", "stop": f"{stop:.6e}",
-              "release": f"{release:.6e}", "max_step": f"{SETTLE_MAX_STEP:.3e}",
-              **code_bits("trim", trim), **code_bits("band", band), **model_params(model),
-              "tune_delay": f"{max(ring['delay_s'], 1e-12):.4e}", "tune_lag": f"{ring['lag_s']:.4e}",
-              "tune_second": f"{ring['second_lag_s']:.4e}", "tune_third": f"{ring['third_lag_s']:.4e}",
-              "tune_share": f"{ring['second_share']:.6f}", "slope_factor": f"{ring['slope_factor']:.6f}"}
+def late_reference(shift=0.0, period=REF_PERIOD):
+    """The deck's late reference source: edges from the one before SETTLE_STEP_EDGE on, moved by shift and
+    spaced by period. The deck switches to it after that edge."""
+    return {"late_delay": f"{(SETTLE_STEP_EDGE - 1) * REF_PERIOD + shift:.6e}", "late_period": f"{period:.6e}",
+            "late_width": f"{period / 2 - 50e-12:.6e}"}
+
+
+def settling_simulation(folder, params, stop):
+    """The settling deck with its parameters; returns the data and the CPU time of every attempt."""
     lost = 0.0
     for first in range(len(SHUNTS)):
         try:
@@ -457,7 +381,22 @@ def settling_run(folder, model, volts, plot_path, trim, band):
             lost += stopped.cpu
             print(f"note: the settling run with a {SHUNTS[first]} Ohm node shunt: {stopped}, so it is made again "
                   f"with the next shunt")
-    cpu += lost
+    return data, cpu + lost
+
+
+def settling_run(folder, model, volts, plot_path, trim, band):
+    t_switch = (SETTLE_STEP_EDGE - 0.2) * REF_PERIOD
+    predicted = model_settling(model, folder, band)
+    after = min(max(SETTLE_AFTER_MIN, predicted), SETTLE_AFTER_MAX)
+    print(f"note: the model settles the step in {predicted * 1e6:.2f} us, so the settling run lasts "
+          f"{after * 1e6:.2f} us after it")
+    stop = SETTLE_STEP_EDGE * REF_PERIOD + after
+    release = PRESET_CYCLES * REF_PERIOD + LOGIC_DELAY
+    params = {**late_reference(PHASE_STEP), "t_switch": f"{t_switch:.6e}", "stop": f"{stop:.6e}",
+              "release": f"{release:.6e}", "max_step": f"{SETTLE_MAX_STEP:.3e}",
+              **code_bits("trim", trim), **code_bits("band", band), **model_params(model),
+              **ring_params(model, band)}
+    data, cpu = settling_simulation(folder, params, stop)
     print(f"settle_cpu_s = {cpu:.0f}")
 
     level = volts["vdd"] / 2
@@ -469,6 +408,7 @@ def settling_run(folder, model, volts, plot_path, trim, band):
     cycles_after = (step_edge - release[0]) / REF_PERIOD
     if cycles_after < 5:
         fail(f"the phase step came {cycles_after:.1f} reference cycles after pump_en rose, not 5 or more")
+    ring = tuning_lag(model, band)
     print(f"note: settling run, the oscillator carries the ring's step at band {band}: dead time "
           f"{ring['delay_s'] * 1e9:.2f} ns, lag {ring['lag_s'] * 1e9:.2f} ns, then {ring['second_share'] * 100:.0f}% "
           f"through {ring['second_lag_s'] * 1e9:.2f} ns and the rest through {ring['third_lag_s'] * 1e9:.2f} ns, "
@@ -542,6 +482,114 @@ def model_error(folder, params, step, band):
     print(f"note: error at the stepped edge, model {modelled[0] * 1e12:.0f} ps, transistors {transistor[0] * 1e12:.0f} ps")
     print(f"note: largest model difference {cycles} cycles compared, at cycle {worst} after the step "
           f"(model {modelled[worst] * 1e12:.0f} ps, transistors {transistor[worst] * 1e12:.0f} ps)")
+
+
+def frequency_step_run(folder, model, volts, trim, band):
+    """The settling run's start with a step of the reference frequency on edge SETTLE_STEP_EDGE, and the
+    model on the same step."""
+    runner = runner_module()
+    period = REF_PERIOD / (1 + FREQUENCY_STEP)
+    shift = period - REF_PERIOD
+    where = folder / "frequency_step"
+    if where.exists():
+        shutil.rmtree(where)
+    where.mkdir()
+    for name in ("header.spice", "cells.spice", "loop_seed.spice", ".spiceinit"):
+        shutil.copy(folder / name, where / name)
+
+    predicted = model_settling(model, where, band, "model_settle", 0.0, period)
+    after = min(max(SETTLE_AFTER_MIN, predicted), SETTLE_AFTER_MAX)
+    print(f"note: the model settles the {FREQUENCY_STEP * 100:+.0f}% frequency step in {predicted * 1e6:.2f} us, "
+          f"so the frequency step run lasts {after * 1e6:.2f} us after it")
+    stop = SETTLE_STEP_EDGE * REF_PERIOD + shift + after
+    release = PRESET_CYCLES * REF_PERIOD + LOGIC_DELAY
+    params = {**late_reference(0.0, period), "t_switch": f"{(SETTLE_STEP_EDGE - 0.2) * REF_PERIOD:.6e}",
+              "stop": f"{stop:.6e}", "release": f"{release:.6e}", "max_step": f"{SETTLE_MAX_STEP:.3e}",
+              **code_bits("trim", trim), **code_bits("band", band), **model_params(model),
+              **ring_params(model, band)}
+    data, cpu = settling_simulation(where, params, stop)
+    print(f"freq_step_cpu_s = {cpu:.0f}")
+
+    level = volts["vdd"] / 2
+    release = rising(data, "v(pump_en)", level)
+    if release.size == 0:
+        fail("pump_en never rose in the frequency step run")
+    ref = rising(data, "v(ref)", level)
+    div = rising(data, "v(div)", level)
+    step_edge = ref[np.argmin(np.abs(ref - (SETTLE_STEP_EDGE * REF_PERIOD + shift)))]
+    spacing = step_edge - ref[ref < step_edge][-1]
+    if abs(spacing / period - 1) > 0.01:
+        fail(f"the frequency step run's stepped edge came {spacing * 1e9:.3f} ns after the one before, not "
+             f"{period * 1e9:.3f} ns")
+    t = data["time"]
+    kept = t >= step_edge - REF_PERIOD
+    difference = (data["v(xtcc.fast)"] - data["v(xtcc.slow)"])[kept]
+    peak = float(difference[np.argmax(np.abs(difference))])
+    law = np.array(model["tcc"]["law_a"])
+    print(f"freq_step_tcc_input_mv = {peak * 1e3:.1f}")
+    print(f"note: frequency step run, reference from {REF_PERIOD * 1e9:.3f} to {period * 1e9:.3f} ns on edge "
+          f"{SETTLE_STEP_EDGE}, the tcc comparator's input reaches {peak * 1e3:.1f} mV, where the measured law "
+          f"gives {np.interp(peak, law[:, 0], law[:, 1]) * 1e6:.1f} uA and G alone "
+          f"{-model['tcc']['g_s'] * (peak + model['tcc']['offset_v']) * 1e6:.1f} uA")
+
+    verdict = phase.lock_verdict(ref[ref > step_edge - period / 2], div[div > step_edge - period], period=period,
+                                 hold_cycles=HOLD_CYCLES, tolerance=TOLERANCE)
+    print(f"freq_step_locked = {verdict['locked']}")
+    print(f"freq_step_slips = {verdict['slips']}")
+    if np.isfinite(verdict["settle_time"]):
+        print(f"freq_step_settle_ns = {(verdict['settle_time'] - step_edge) * 1e9:.0f}")
+    else:
+        print("note: the phase error did not settle within the frequency step run")
+    plot.lock_plot(data, where / "lock_transient.png", vctrl="v(vctrl)", cz="v(cz)", ref="v(ref)", div="v(div)",
+                   level=level)
+
+    # the model from the same start, edge by edge from the stepped edge
+    times, errors = phase.pfd_errors(ref, div)
+    closing = np.flatnonzero(times > release[0])[0]
+    transistor = errors[times >= step_edge - REF_PERIOD / 4]
+    try:
+        response = runner.phase_step_response(model, where / "model_step", n=N_DIVIDE, step_s=0.0,
+                                              start="release", band=band, release_error_s=float(errors[closing]),
+                                              release_cycles=(step_edge - shift - release[0]) / REF_PERIOD - 0.75,
+                                              duration_us=(times[-1] - step_edge) * 1e6 + 0.05, seed=MODEL_SEED,
+                                              ref_period_s=period)
+    except runner.ModelError as error:
+        print(f"note: model_error_freq_pct is not printed, because the model's run of the step failed: {error}")
+        return
+    modelled = np.asarray(response["error_s"])[np.asarray(response["t_s"]) >= -REF_PERIOD / 4]
+    compared = response_difference(transistor, modelled)
+    if compared is None:
+        print("note: model_error_freq_pct is not printed, because the model's run of the step kept too few cycles")
+        return
+    print(f"model_error_freq_pct = {compared['pct']:.1f}")
+    worst = compared["cycle"]
+    model_settle = runner.settle_time(np.asarray(response["t_s"]), response["error_s"], 0.0,
+                                      response["t_s"][-1] + REF_PERIOD / 2)
+    print(f"note: frequency step, largest error model {np.max(np.abs(modelled)) * 1e12:.0f} ps, transistors "
+          f"{compared['scale'] * 1e12:.0f} ps; largest difference at cycle {worst} after the step (model "
+          f"{modelled[worst] * 1e12:.0f} ps, transistors {transistor[worst] * 1e12:.0f} ps), in percent of the "
+          f"transistors' largest error; the model settles within 50 ps in "
+          + ("more than the run" if model_settle is None else f"{model_settle * 1e9:.0f} ns"))
+
+
+def response_difference(transistor, modelled, least=HOLD_CYCLES):
+    """Largest difference of two error responses taken edge by edge over the cycles both hold, in percent of
+    the transistors' largest error, with its cycle; None when they share fewer than least cycles."""
+    transistor = np.asarray(transistor, dtype=float)
+    modelled = np.asarray(modelled, dtype=float)
+    if transistor.ndim != 1 or modelled.ndim != 1:
+        raise ValueError("error responses must be 1-D")
+    cycles = min(transistor.size, modelled.size)
+    if cycles < least:
+        return None
+    transistor, modelled = transistor[:cycles], modelled[:cycles]
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(modelled))):
+        raise ValueError("an error response holds a value that is not finite")
+    scale = float(np.max(np.abs(transistor)))
+    if not scale > 0:
+        raise ValueError("the transistors' error response is zero throughout")
+    worst = int(np.argmax(np.abs(modelled - transistor)))
+    return {"pct": abs(modelled[worst] - transistor[worst]) / scale * 100, "cycle": worst, "scale": scale}
 
 
 # ten-cycle run
@@ -661,8 +709,7 @@ def seed_run(folder):
     if seed_folder.exists():
         shutil.rmtree(seed_folder)
     seed_folder.mkdir()
-    (seed_folder / "header.spice").write_text(HEADER.format(models=kit_root() / "libs.tech" / "ngspice" / "models",
-                                                            **CORNERS["tt"]))
+    (seed_folder / "header.spice").write_text(kit.corner_header("tt"))
     (seed_folder / "cells.spice").write_text(deck_text)
     (seed_folder / "loop_seed.spice").write_text("")
     shutil.copy(folder / ".spiceinit", seed_folder / ".spiceinit")
@@ -675,20 +722,8 @@ def seed_run(folder):
         return simulate(seed_folder, "loop_ten.sp", {**params, "max_step": f"{step:.3e}"}, ["all"], "ten.raw",
                         SEED_RUN, [SEED_SHUNT], step_stop_ok=True)
 
-    def run():
-        (_, _, cpu), lost = at_steps(list(SEED_STEPS), attempt, "seed run")
-        return cpu + lost
-
-    inputs = [(name, (seed_folder / name).read_bytes()) for name in ("header.spice", "cells.spice", ".spiceinit")]
-    inputs += [(name, text.encode()) for name, text in texts[1:]]
-    inputs += [("params", json.dumps(params, sort_keys=True).encode()),
-               ("steps", repr((SEED_STEPS, SEED_SHUNT, SEED_RUN)).encode())]
-    inputs += [(path.name, path.read_bytes()) for path in sorted(LOGIC_FOLDER.glob("*.so"))]
-    cpu, shared = store.once(SEED_STORE, store.digest(inputs), seed_folder, run)
-    if shared:
-        cpu = 0.0
-        print("note: the seed run is the same deck at every corner, so this bench took it from the bench that "
-              "ran it first (build/loop_seed) and counts none of its CPU time")
+    (_, _, cpu), lost = at_steps(list(SEED_STEPS), attempt, "seed run")
+    cpu += lost
     data = raw.read_raw(seed_folder / "ten.raw")
     if data["time"][-1] < SEED_RUN * 0.999:
         fail(f"the seed run in {seed_folder} stopped at {data['time'][-1]:.4g} s, short of {SEED_RUN:.4g} s")
@@ -922,11 +957,11 @@ SPUR_CONTROLS = [130e6, 150e6, 170e6]
 
 def run_loop(plot_path, corner):
     corner = os.environ.get("SIGNOFF_CORNER", corner)
-    if corner not in CORNERS:
+    if corner not in kit.CORNERS:
         fail(f"not built for corner {corner}: the loop bench knows tt, slow and fast")
     folder, _ = setup_folder("loop", corner)
-    volts = {"vdd": float(os.environ.get("SIGNOFF_VDD", CORNERS[corner]["vdd"])),
-             "vcc": float(os.environ.get("SIGNOFF_VCC", CORNERS[corner]["vcc"]))}
+    volts = {"vdd": float(os.environ.get("SIGNOFF_VDD", kit.CORNERS[corner]["vdd"])),
+             "vcc": float(os.environ.get("SIGNOFF_VCC", kit.CORNERS[corner]["vcc"]))}
 
     model = block_fits(folder, corner)
     volts["vmid"] = model["vmid_v"]
@@ -937,8 +972,20 @@ def run_loop(plot_path, corner):
     (folder / "params.json").write_text(json.dumps(model, indent=1) + "\n")
     verdict, step = settling_run(folder, model, volts, plot_path or folder / "lock_transient.png", trim, band)
     model_error(folder, model, step, band)
+    if FREQUENCY_STEP_RUN:
+        frequency_step_run(folder, model, volts, trim, band)
     ten_ok = ten_cycle_run(folder, model, volts, trim, band)
     print(f"locked = {int(bool(verdict['locked']) and ten_ok)}")
+
+
+def run_frequency_step(corner):
+    """The frequency step run alone, by hand, with its own characterisation."""
+    folder, _ = setup_folder("loop_step", corner)
+    volts = {"vdd": kit.CORNERS[corner]["vdd"], "vcc": kit.CORNERS[corner]["vcc"]}
+    model = block_fits(folder, corner)
+    print(f"fit_cpu_s = {sum(model['cpu_s'].values()):.0f}")
+    trim, band = preset_codes(model, folder)
+    frequency_step_run(folder, model, volts, trim, band)
 
 
 def run_full(corner, first_step=None):
@@ -946,7 +993,7 @@ def run_full(corner, first_step=None):
     if not (LOGIC_FOLDER / "pll_logic_cosim.so").exists():
         fail(f"the logic is not built: {LOGIC_FOLDER / 'pll_logic_cosim.so'} is missing (run make logic)")
     folder, _ = setup_folder("loop_full", corner)
-    volts = {"vdd": CORNERS[corner]["vdd"], "vcc": CORNERS[corner]["vcc"]}
+    volts = {"vdd": kit.CORNERS[corner]["vdd"], "vcc": kit.CORNERS[corner]["vcc"]}
     model = block_fits(folder, corner)
     trim, band = preset_codes(model, folder)
     load_heating, cpu_seed, _ = seed_run(folder)
@@ -994,13 +1041,13 @@ def run_full(corner, first_step=None):
 
 def main():
     if len(sys.argv) < 2:
-        fail("usage: loop.py loop|model|full [--plot PNG] [--corner tt|slow|fast] [--step SECONDS]")
+        fail("usage: loop.py loop|model|full|step [--plot PNG] [--corner tt|slow|fast] [--step SECONDS]")
     what = sys.argv[1]
     plot_path = None
     if "--plot" in sys.argv:
         plot_path = sys.argv[sys.argv.index("--plot") + 1]
     corner = sys.argv[sys.argv.index("--corner") + 1] if "--corner" in sys.argv else "tt"
-    if corner not in CORNERS:
+    if corner not in kit.CORNERS:
         fail(f"unknown corner {corner}")
     if what == "model":
         fail("not built yet: the real-number model and its block fits come with the band search")
@@ -1012,12 +1059,17 @@ def main():
             fail("--step takes the whole run's first step in seconds, for example 8e-12")
         if not 1e-12 <= first_step <= 20e-12:
             fail(f"--step {first_step:g} s is outside 1 to 20 ps")
-    if what == "full":
-        run_full(corner, first_step)
-    elif what == "loop":
-        run_loop(plot_path, corner)
-    else:
-        fail(f"unknown bench {what}")
+    try:
+        if what == "full":
+            run_full(corner, first_step)
+        elif what == "step":
+            run_frequency_step(corner)
+        elif what == "loop":
+            run_loop(plot_path, corner)
+        else:
+            fail(f"unknown bench {what}")
+    except kit.KitError as error:
+        fail(str(error))
 
 
 if __name__ == "__main__":

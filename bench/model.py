@@ -16,10 +16,10 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from measure import edges, raw, store  # noqa: E402
+from bench import kit  # noqa: E402
+from measure import edges, raw  # noqa: E402
 
 DECK_FOLDER = ROOT / "bench" / "char"
-CHAR_STORE = ROOT / "build" / "char_store"
 UPPER_FILES = ["analog/divchain.sp"]
 LEAF_CELLS = ["bias", "refbuf", "vi", "bandbank", "ring", "div2", "div23", "lvlshift", "pfd", "pump", "filter",
               "tcc", "vmidbuf"]
@@ -34,6 +34,13 @@ PHASE_OK_WINDOW = 1e-9
 COLD, HOT = -40.0, 125.0
 PRESET_BAND = 5e-3
 PRESET_NODES = ("v(vctrl)", "v(cz)", "v(xtcc.fast)", "v(xtcc.slow)")
+# the compensator law is swept over at least this much branch difference either way, and its slope at the
+# operating point is taken within TCC_SLOPE_SPAN; that slope and the ac gain at the sweep's start must agree
+# within the factor
+TCC_LAW_SPAN = 0.25
+TCC_SLOPE_SPAN = 0.01
+TCC_GAIN_AGREEMENT = 1.05
+TCC_LINEAR_BAND = 0.1
 PARALLEL = 2
 # the kit's hbt self-heating network makes the operating point hang on the shunt conductance of every node,
 # so a deck whose operating point fails is run again with the next value
@@ -41,7 +48,6 @@ SHUNTS = ["1e9", "1e10", "1e11", "1e8"]
 # a deck's lines that set a start state for its operating point, made live only after every shunt failed
 START_MARK = "*state "
 START_STATE = re.compile(r"^" + re.escape(START_MARK), re.M)
-OP_FAILED = re.compile(r"operating point could not be simulated|Transient op failed|DC solution failed", re.I)
 
 # long runs first, so the two ngspice processes finish together; the second phase runs at the trim the first picks
 BLOCK_JOBS = [
@@ -51,6 +57,7 @@ BLOCK_JOBS = [
     ("pfd", "pfd.sp", None),
     ("pump", "pump.sp", None),
     ("tcc", "tcc.sp", None),
+    ("tcc_law", "tcc_law.sp", None),
 ]
 TRIM_JOBS = [
     ("grid", "grid.sp", None),
@@ -66,22 +73,7 @@ COARSE_JOBS = [
 # the trim search keeps the trim whose band 15 at V_mid counts nearest 32 in 16 reference cycles at N = 16
 TRIM_TARGET_HZ = 32 * F_REF
 
-TYPICAL_HEADER = """\
-* tt
-.lib {models}/cornerMOSlv.lib mos_tt
-.lib {models}/cornerMOShv.lib mos_tt
-.lib {models}/cornerRES.lib res_typ
-.lib {models}/cornerCAP.lib cap_typ
-.lib {models}/cornerHBT.lib hbt_typ
-.lib {models}/cornerDIO.lib dio_tt
-.option seed=1
-.temp 27
-.param vdd=1.2
-.param vcc=2.5
-"""
-
-
-class CharacterisationError(RuntimeError):
+class CharacterisationError(kit.KitError):
     pass
 
 
@@ -90,100 +82,21 @@ def fail(message):
     sys.exit(1)
 
 
-def kit_root():
-    return pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-
-
-def stdcell_library():
-    return (kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice").read_text()
-
-
-SUBCKT = re.compile(r"^\.subckt\s+(\S+)(.*?)$(.*?)^\.ends.*?$", re.I | re.M | re.S)
-
-
-def subcircuits(text):
-    """Name (lower case) to (ports, whole text) of every subcircuit, continuation lines joined."""
-    found = {}
-    for match in SUBCKT.finditer(text):
-        head = match.group(2)
-        body = match.group(3)
-        continued = re.match(r"((?:\n\+[^\n]*)*)", body)
-        head += " " + continued.group(1).replace("\n+", " ")
-        ports = [word.lower() for word in head.split() if "=" not in word]
-        found[match.group(1).lower()] = (ports, match.group(0))
-    return found
-
-
-def without_repeats(text):
-    """The sign-off netlist carries a kit cell once for every block that uses it; keep one of equal copies."""
-    seen = {}
-    kept = []
-    last = 0
-    for match in SUBCKT.finditer(text):
-        name = match.group(1).lower()
-        body = match.group(0)
-        kept.append(text[last:match.start()])
-        last = match.end()
-        if name in seen:
-            if seen[name] != body:
-                raise CharacterisationError(f"two different subcircuits named {match.group(1)} in the netlist")
-            continue
-        seen[name] = body
-        kept.append(body)
-    kept.append(text[last:])
-    return "".join(kept)
-
-
 def check_cells(text):
     """Every leaf block the decks place, with the shared ports."""
-    found = subcircuits(text)
-    missing = [name for name in LEAF_CELLS if name not in found]
-    if missing:
-        raise CharacterisationError(f"not built yet: the netlist has no {', '.join(missing)}")
-    for name, choices in PORTS.items():
-        if found[name][0] not in choices:
-            raise CharacterisationError(f"not built yet: {name} has ports {' '.join(found[name][0])}, "
-                                        f"the decks need {' or '.join(' '.join(ports) for ports in choices)}")
+    kit.check_ports(text, LEAF_CELLS, PORTS)
 
 
 def has_bypass(text):
-    found = subcircuits(text)
+    found = kit.subcircuits(text)
     return "vi" in found and "bypass" in found["vi"][0]
 
 
-def instanced(text):
-    """Names (lower case) of the subcircuits that the x lines of a netlist instantiate."""
-    names = set()
-    for line in text.splitlines():
-        words = [word for word in re.split(r"[;$]", line)[0].split() if "=" not in word]
-        if len(words) > 1 and words[0][0] in "xX":
-            names.add(words[-1].lower())
-    return names
-
-
 def deck_cells(text):
-    """The sign-off cells with repeats removed, the kit cells the decks and upper levels use, and the divider chain."""
-    text = without_repeats(text)
+    """The sign-off cells with repeats removed, the divider chain, and the kit cells that they or the decks use."""
     upper = "\n".join((ROOT / name).read_text() for name in UPPER_FILES)
-    sources = [text] + [path.read_text() for path in DECK_FOLDER.iterdir() if path.suffix in (".sp", ".inc")]
-    sources += [(ROOT / name).read_text() for name in UPPER_FILES]
-    wanted = {name for source in sources for name in instanced(source) if name.startswith("sg13g2_")}
-    lacking = wanted - set(subcircuits(text))
-    extra = []
-    if lacking:
-        library = subcircuits(stdcell_library())
-        absent = sorted(lacking - set(library))
-        if absent:
-            raise CharacterisationError(f"kit cells not found in the kit library: {absent}")
-        extra = [library[name][1] for name in sorted(lacking)]
-    return "\n".join([text] + extra + [upper]) + "\n"
-
-
-def at_temperature(header, temp):
-    if temp is None:
-        return header
-    lines = [line for line in header.splitlines() if not re.match(r"\s*\.temp\b", line, re.I)]
-    return "\n".join(lines + [f".temp {temp:g}"]) + "\n"
+    decks = [path.read_text() for path in DECK_FOLDER.iterdir() if path.suffix in (".sp", ".inc")]
+    return kit.with_kit_cells(text + "\n" + upper, decks) + "\n"
 
 
 # run decks
@@ -198,14 +111,12 @@ def run_decks(base, header, cells, jobs, extra=None, parallel=PARALLEL, job_extr
         for source in DECK_FOLDER.iterdir():
             if source.suffix in (".sp", ".inc"):
                 shutil.copy(source, where / source.name)
-        shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", where / ".spiceinit")
-        (where / "header.spice").write_text(at_temperature(header, temp))
-        (where / "cells.spice").write_text(cells)
+        kit.deck_folder(where, kit.at_temperature(header, temp), cells)
         for file_name, text in {**(extra or {}), **(job_extra or {}).get(name, {})}.items():
             (where / file_name).write_text(text)
         queue.append((name, deck, where, 0))
 
-    environment = {**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
+    environment = kit.environment()
     running = {}
     results = {}
     spent = {}
@@ -227,7 +138,7 @@ def run_decks(base, header, cells, jobs, extra=None, parallel=PARALLEL, job_extr
         process.returncode = os.waitstatus_to_exitcode(status)
         spent[name] = spent.get(name, 0.0) + usage.ru_utime + usage.ru_stime
         text = (where / "run.log").read_text(errors="replace")
-        if OP_FAILED.search(text) and attempt + 1 < attempt_count(DECK_FOLDER / deck):
+        if kit.OP_FAILED.search(text) and attempt + 1 < attempt_count(DECK_FOLDER / deck):
             queue.insert(0, (name, deck, where, attempt + 1))
             continue
         shunt, state = attempt_settings(attempt)
@@ -551,22 +462,24 @@ def single_pole(frequency, ratio):
     return float(gain), float(tau)
 
 
-def tcc_values(ac, tran, offsets, vmid=0.6):
+def pole_lag(frequency, ratio, gain):
+    """Time constant of ratio = gain / (1 + j 2 pi f tau) with the gain given, fitted over every point."""
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    ratio = np.asarray(ratio, dtype=complex)
+    # j omega tau ratio = gain - ratio is linear in tau
+    column = 1j * omega * ratio
+    target = gain - ratio
+    column = np.concatenate([column.real, column.imag])
+    target = np.concatenate([target.real, target.imag])
+    return float(column @ target / (column @ column))
+
+
+def tcc_values(ac, law, offsets):
     frequency = ac["frequency"]
     vin = ac["in_re"] + 1j * ac["in_im"]
     fast = ac["fast_re"] + 1j * ac["fast_im"]
     slow = ac["slow_re"] + 1j * ac["slow_im"]
     out = ac["out_re"] + 1j * ac["out_im"]
-
-    # comparator up to where its lag reaches 45 degrees; higher poles and the branch coupling spoil the fit above
-    ratio = -out / (fast - slow)
-    lag_angle = -np.unwrap(np.angle(ratio))
-    beyond = np.flatnonzero(lag_angle > np.pi / 4)
-    last = beyond[0] if beyond.size else frequency.size
-    band = np.arange(frequency.size) < last
-    if np.count_nonzero(band) < 4:
-        raise CharacterisationError("the tcc comparator lags 45 degrees within four points of the sweep start")
-    g, lag = single_pole(frequency[band], ratio[band])
 
     # branch time constants over the loop's band, below the comparator's coupling into the slow node
     low = frequency <= 1e7
@@ -574,21 +487,63 @@ def tcc_values(ac, tran, offsets, vmid=0.6):
     low = frequency <= 2e6
     _, tau_s = single_pole(frequency[low], slow[low] / vin[low])
 
-    # clip on the plateaus of both steps
-    difference = tran["v(xtcc.fast)"] - tran["v(xtcc.slow)"]
-    current = tran["i(vcz)"]
-    high = difference > 0.15
-    low = difference < -0.15
-    if np.count_nonzero(high) < 10 or np.count_nonzero(low) < 10:
-        raise CharacterisationError("the tcc steps never reach 150 mV of branch difference")
-    clip_sink = -float(np.median(current[high]))
-    clip_source = float(np.median(current[low]))
+    # G is the law's slope, which the ac gain at the sweep's start must confirm
+    table, g, crossing = compensator_law(law)
+    ratio = -out / (fast - slow)
+    g_ac = float(ratio[0].real)
+    if g * g_ac <= 0 or not 1 / TCC_GAIN_AGREEMENT < g / g_ac < TCC_GAIN_AGREEMENT:
+        raise CharacterisationError(f"the tcc law's slope at zero difference ({g * 1e3:.3f} mS) and the ac gain "
+                                    f"at {frequency[0]:.3g} Hz ({g_ac * 1e3:.3f} mS) disagree")
+
+    # comparator lag up to where it reaches 45 degrees, with the gain held at G. a free gain came out 1.1%
+    # high at slow, because the higher poles and the branch coupling bend the response
+    lag_angle = -np.unwrap(np.angle(ratio))
+    beyond = np.flatnonzero(lag_angle > np.pi / 4)
+    last = beyond[0] if beyond.size else frequency.size
+    band = np.arange(frequency.size) < last
+    if np.count_nonzero(band) < 4:
+        raise CharacterisationError("the tcc comparator lags 45 degrees within four points of the sweep start")
+    lag = pole_lag(frequency[band], ratio[band], g)
+
+    # where the law leaves G
+    linear = -g * (table[:, 0] - crossing)
+    departed = ((np.abs(table[:, 1] - linear) > TCC_LINEAR_BAND * np.abs(linear))
+                & (np.abs(table[:, 0] - crossing) > TCC_SLOPE_SPAN))
+    below = table[departed & (table[:, 0] < crossing), 0]
+    above = table[departed & (table[:, 0] > crossing), 0]
 
     offsets = numbers(offsets, 2, "tcc offset")
-    at_mid = offsets[np.argmin(np.abs(offsets[:, 0] - vmid))]
-    return {"g_s": g, "lag_s": lag, "tau_f_s": tau_f, "tau_s_s": tau_s,
-            "clip_a": min(clip_sink, clip_source), "clip_sink_a": clip_sink, "clip_source_a": clip_source,
-            "offset_v": float(at_mid[1] / g), "offset_a": offsets.tolist()}
+    return {"g_s": g, "g_ac_s": g_ac, "lag_s": lag, "tau_f_s": tau_f, "tau_s_s": tau_s, "offset_v": -crossing,
+            "law_a": table.tolist(), "linear_from_v": float(below.max()) if below.size else float(table[0, 0]),
+            "linear_to_v": float(above.min()) if above.size else float(table[-1, 0]),
+            "offset_a": offsets.tolist()}
+
+
+def compensator_law(rows):
+    """The compensator's current into Cz against its input (fast minus slow) from the dc sweep, its slope G
+    at zero difference (the operating point, taken positive when the current falls) and the difference
+    where the current crosses zero."""
+    table = numbers(rows, 2, "tcc law")
+    if table.shape[0] < 5 or np.any(np.diff(table[:, 0]) <= 0):
+        raise CharacterisationError("the tcc law needs five or more points in rising difference")
+    if table[0, 0] > -TCC_LAW_SPAN or table[-1, 0] < TCC_LAW_SPAN:
+        raise CharacterisationError(f"the tcc law covers {table[0, 0] * 1e3:.0f} to {table[-1, 0] * 1e3:.0f} mV, "
+                                    f"not -{TCC_LAW_SPAN * 1e3:.0f} to {TCC_LAW_SPAN * 1e3:.0f} mV")
+    near = np.abs(table[:, 0]) <= TCC_SLOPE_SPAN + 1e-9
+    if np.count_nonzero(near) < 3:
+        raise CharacterisationError(f"the tcc law has fewer than three points within {TCC_SLOPE_SPAN * 1e3:.0f} mV "
+                                    "of zero difference")
+    g = -float(np.polyfit(table[near, 0], table[near, 1], 1)[0])
+
+    # the zero crossing nearest the operating point
+    sign = np.sign(table[:, 1])
+    changes = np.flatnonzero(sign[:-1] * sign[1:] <= 0)
+    if changes.size == 0:
+        raise CharacterisationError("the tcc law's current never crosses zero")
+    k = changes[np.argmin(np.abs(table[changes, 0]))]
+    (v0, i0), (v1, i1) = table[k], table[k + 1]
+    crossing = float(v0) if i1 == i0 else float(v0 - i0 * (v1 - v0) / (i1 - i0))
+    return table, g, crossing
 
 
 def filter_values(ac):
@@ -1139,10 +1094,7 @@ def characterise(folder, header, cells, corner, vdd=None):
     folder = pathlib.Path(folder)
     check_cells(cells)
     if vdd is None:
-        match = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", header, re.M)
-        if not match:
-            raise CharacterisationError("the header sets no vdd")
-        vdd = float(match.group(1))
+        vdd = kit.header_value(header, "vdd")
     netlist = deck_cells(cells)
     base = folder / "char"
     if base.exists():
@@ -1168,9 +1120,11 @@ def characterise(folder, header, cells, corner, vdd=None):
     reset, up_width, down_width = reset_pulse(raw.read_raw(results["pfd"]["folder"] / "pfd.raw"), vdd)
     icp_up, icp_dn, icp_window = pump_currents(results["pump"]["folder"], vdd, vmid)
     tcc_folder = results["tcc"]["folder"]
+    law = read_table(results["tcc_law"]["folder"] / "tcc_law.txt", ["difference", "current"])
     tcc = tcc_values(read_table(tcc_folder / "tcc_ac.txt", ["frequency", "in_re", "in_im", "fast_re", "fast_im",
                                                              "slow_re", "slow_im", "out_re", "out_im"]),
-                     raw.read_raw(tcc_folder / "tcc_tran.raw"), char_lines(results["tcc"]["log"], "offset"), vmid)
+                     np.column_stack([law["difference"], law["current"]]),
+                     char_lines(results["tcc"]["log"], "offset"))
     filter_folder = results["filter"]["folder"]
     loop_filter = filter_values(read_table(filter_folder / "filter_ac.txt", ["frequency", "in_re", "in_im", "i_re",
                                                                              "i_im"]))
@@ -1198,17 +1152,12 @@ def characterise(folder, header, cells, corner, vdd=None):
 
 def setup_folder():
     """Run folder, header and cells: the sign-off tool's, or the typical corner's built here."""
-    if os.environ.get("SIGNOFF_DIR"):
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        return folder, header, cells, os.environ.get("SIGNOFF_CORNER", "")
+    given = kit.signoff_inputs()
+    if given:
+        return given
     folder = ROOT / "build" / "char" / "tt"
     folder.mkdir(parents=True, exist_ok=True)
-    header = TYPICAL_HEADER.format(models=kit_root() / "libs.tech" / "ngspice" / "models")
-    cells = "\n".join((ROOT / "analog" / f"{cell}.sp").read_text() for cell in LEAF_CELLS
-                      if (ROOT / "analog" / f"{cell}.sp").exists())
-    return folder, header, cells, "tt"
+    return folder, kit.corner_header("tt"), kit.project_cells(LEAF_CELLS), "tt"
 
 
 def summary(params):
@@ -1225,9 +1174,14 @@ def summary(params):
           f"{params['divider']['delay_s'] * 1e12:.0f} ps")
     print(f"note: rz {loop_filter['rz_ohm']:.0f} Ohm, cz {loop_filter['cz_f'] * 1e12:.2f} pF, "
           f"cp {loop_filter['cp_f'] * 1e12:.2f} pF")
-    print(f"note: tcc g {tcc['g_s'] * 1e3:.3f} mS, lag {tcc['lag_s'] * 1e9:.2f} ns, clip {tcc['clip_a'] * 1e6:.1f} uA, "
-          f"tau_f {tcc['tau_f_s'] * 1e9:.2f} ns, tau_s {tcc['tau_s_s'] * 1e6:.3f} us, offset "
-          f"{tcc['offset_v'] * 1e3:.2f} mV")
+    law = np.array(tcc["law_a"])
+    ends = np.interp([-TCC_LAW_SPAN, TCC_LAW_SPAN], law[:, 0], law[:, 1])
+    print(f"note: tcc g {tcc['g_s'] * 1e3:.3f} mS at zero difference ({tcc['g_ac_s'] * 1e3:.3f} mS ac), lag "
+          f"{tcc['lag_s'] * 1e9:.2f} ns, tau_f {tcc['tau_f_s'] * 1e9:.2f} ns, tau_s {tcc['tau_s_s'] * 1e6:.3f} us, "
+          f"offset {tcc['offset_v'] * 1e3:.2f} mV")
+    print(f"note: tcc law leaves G by {TCC_LINEAR_BAND * 100:.0f}% at {tcc['linear_from_v'] * 1e3:.0f} and "
+          f"{tcc['linear_to_v'] * 1e3:.0f} mV of branch difference, {ends[0] * 1e6:.1f} and {ends[1] * 1e6:.1f} uA at "
+          f"-{TCC_LAW_SPAN * 1e3:.0f} and {TCC_LAW_SPAN * 1e3:.0f} mV")
     print(f"note: preset settles within 5 mV in {params['preset']['settle_5mv_s'] * 1e9:.0f} ns (time constant "
           f"{params['preset']['settle_s'] * 1e9:.1f} ns), vmid {params['vmid_v']:.4f} V")
 
@@ -1333,35 +1287,6 @@ def oscillator_check(params, rows, locks):
     return checks
 
 
-def deck_subcircuits(cells):
-    """The subcircuits that the characterisation decks reach, each once and in name order, so that netlists
-    that differ only in comments, repeats or unused upper levels give the same text."""
-    found = subcircuits(deck_cells(cells))
-    decks = "\n".join(path.read_text() for path in DECK_FOLDER.iterdir() if path.suffix in (".sp", ".inc"))
-    reached, waiting = set(), instanced(decks)
-    while waiting:
-        name = waiting.pop()
-        if name in found and name not in reached:
-            reached.add(name)
-            waiting |= instanced(found[name][1])
-    return "".join(f"{name}\n{found[name][1]}\n" for name in sorted(reached))
-
-
-def characterise_once(folder, header, cells, corner, vdd=None):
-    """characterise() for the model and loop benches of one run, which ask with the same header and cells at
-    a corner: the first runs the decks and keeps its char folder and parameters under CHAR_STORE, and the
-    others wait for it and take a copy. Returns the parameters, as read back from JSON, and whether they are
-    a copy."""
-    sources = [ROOT / "bench" / "model.py", *(ROOT / name for name in UPPER_FILES)]
-    sources += sorted(path for path in DECK_FOLDER.iterdir() if path.is_file())
-    sources += sorted((ROOT / "measure").glob("*.py"))
-    inputs = [("header", header), ("cells", deck_subcircuits(cells)), ("corner", corner), ("vdd", repr(vdd))]
-    inputs += [(str(path.relative_to(ROOT)), path.read_text()) for path in sources]
-    folder = pathlib.Path(folder)
-    return store.once(CHAR_STORE, store.digest([(name, text.encode()) for name, text in inputs]), folder / "char",
-                      lambda: characterise(folder, header, cells, corner, vdd))
-
-
 def noise_budget(folder, header, cells, params):
     noise = load_script("bench_noise", ROOT / "bench" / "noise.py")
     try:
@@ -1375,17 +1300,11 @@ def main():
     folder, header, cells, corner = setup_folder()
     start = time.time()
     try:
-        params, copied = characterise_once(folder, header, cells, corner)
+        params = characterise(folder, header, cells, corner)
         (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
-        if copied:
-            print("char_cpu_s = 0.0")
-            print("note: the loop bench at this corner characterised the same cells first, so its parameters "
-                  "and char folder were taken (build/char_store); its ngspice took "
-                  + ", ".join(f"{name} {seconds:.0f}" for name, seconds in params["cpu_s"].items()) + " CPU s")
-        else:
-            print(f"char_cpu_s = {sum(params['cpu_s'].values()):.1f}")
-            print(f"note: characterisation took {time.time() - start:.0f} s of wall time, ngspice "
-                  + ", ".join(f"{name} {seconds:.0f}" for name, seconds in params["cpu_s"].items()) + " CPU s")
+        print(f"char_cpu_s = {sum(params['cpu_s'].values()):.1f}")
+        print(f"note: characterisation took {time.time() - start:.0f} s of wall time, ngspice "
+              + ", ".join(f"{name} {seconds:.0f}" for name, seconds in params["cpu_s"].items()) + " CPU s")
         retried = {name: value for name, value in params["shunt_ohm"].items() if value != float(SHUNTS[0])}
         if retried:
             print("note: operating point found only with another node shunt in "
@@ -1400,7 +1319,7 @@ def main():
         oscillator_check(params, rows, locks)
         if corner == "slow":
             noise_budget(folder, header, deck_cells(cells), params)
-    except CharacterisationError as error:
+    except kit.KitError as error:
         fail(str(error))
 
 
