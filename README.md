@@ -64,6 +64,14 @@ benches, run as `signoff sim signoff/pll.toml BENCH --corner CORNER` (`make BENC
 Stretch rows are printed and gate nothing: the spur is at most -36 dBc, and the jitter at most 5 ps.
 The open items, each with its reason, are listed in `signoff/pending`, which CI prints.
 
+### Model bench with the ring's own step
+
+Rows 4 and 6 and the oscillator check in the table above come from the model bench with the ring's
+measured step and G raised 7% (`signoff sim signoff/pll.toml model --corner CORNER` on the osc branch,
+before its merge of the measured compensator law). Before G was raised the same oscillator gave 1.768 dB
+of peaking at slow. After the merge the bench was run again at tt only, which gave 4.391 to 5.322 MHz, 1.226 dB, settle_us 4.575 and the check at -0.0 / 0.8% and 3.0%. Slow and
+fast were not run again with the compensator law.
+
 ### Model bench with the measured compensator law
 
 The model bench was run again at each corner once the model carried the compensator's measured law
