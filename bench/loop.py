@@ -20,13 +20,12 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import edges, hbt, phase, plot, power, raw, spur, store  # noqa: E402
+from measure import edges, hbt, phase, plot, power, raw, spur  # noqa: E402
 
 LEAF_CELLS = ["bias", "refbuf", "vi", "bandbank", "ring", "div2", "div23", "lvlshift",
               "pfd", "pump", "filter", "tcc", "vmidbuf", "outbuf", "retime"]
 UPPER_FILES = ["analog/divchain.sp", "analog/pll.sp"]
 LOGIC_FOLDER = ROOT / "build" / "logic"
-SEED_STORE = ROOT / "build" / "loop_seed"
 
 REF_PERIOD = 10e-9
 N_DIVIDE = 30
@@ -56,24 +55,21 @@ SETTLE_MAX_STEP = 200e-12
 TEN_CYCLES = 10
 OFFSET = 300e-12             # divided clock leads the reference by this much at the first edge
 GATE_OPEN = 8e-9             # the ring has full swing by then
-# the seed run ramps the supplies over 20 ns, the bias starts some 40 ns later at tt and the ring some 35 ns
-# after that; a kick every 10 ns, to start it sooner, stopped ngspice, and so did a 20 ps step (at 63 ns)
-SEED_RUN = 120e-9
-SEED_RAMP = 20e-9
-SEED_STEPS = (10e-12, 8e-12)
-SEED_SHUNT = "1e9"
-# trim and band of the seed run at every corner, the typical corner's own codes; with the slow and fast
-# corners' codes the ramp stopped ngspice at 79 and 93 ns
-SEED_CODES = (7, 13)
-SEED_BLOCKS = ("xpll.xring.", "xpll.xdiv.", "xpll.xretime.", "xpll.xoutbuf.")
-# the ring's swing loop is a dc loop that the corner's own operating point sets; held at the typical seed's
-# values it started the ring at 670 ps periods at slow
-SEED_RELEASED = ("xpll.xring.vg", "xpll.xring.xcg.1", "xpll.xring.ad", "xpll.xring.atail", "xpll.xring.vref",
-                 "xpll.xring.vrep", "xpll.xring.rcm")
-# the corner run starts from the seed at the bench's corner and codes, gate opening at GATE_OPEN, reference
-# from 1 ns and low again at its end; steady runs follow at the corrected vctrl with the gate open. The
-# bank's mirror gates and the swing loop settle over some 20 ns after the ring starts (the tuning path's
-# 9 MHz pole), so each later run starts from every node of the run before it
+# start: the whole deck finds its operating point with the ring's output pair and the div2 master latch
+# held one ECL swing apart, as in the divider characterisation. With the ring balanced the retime flop,
+# the divider latches and the outbuf sit at their own balance points, and at fast no operating point was
+# found. The operating point run and the corner run both hold them, and the released pair kicks the ring
+START_SWING = 0.33
+START_RUN = 20e-12
+START_NODES = ("xpll.osc_p", "xpll.osc_n", "xpll.xdiv.xhalf.m_p", "xpll.xdiv.xhalf.m_n")
+# the bias core also has a zero-current state, in which its start-up kick stays on
+KICK_RELEASED = 0.1
+CORE_CURRENT_MIN = 1e-6
+CORE_CURRENT = "@q.xpll.xbias.xq1.qnpn13g2[ic]"
+# the corner run starts from the operating point at the bench's corner and codes, gate opening at
+# GATE_OPEN, reference from 1 ns and low again at its end; steady runs follow at the corrected vctrl with
+# the gate open. The bank's mirror gates and the swing loop settle over some 20 ns after the ring starts
+# (the tuning path's 9 MHz pole), so each later run starts from every node of the run before it
 CORNER_RUN = 28e-9
 STEADY_RUN = 40e-9
 MEASURE_WINDOW = 10e-9       # the ring's frequency is taken over the last 10 ns of a run
@@ -88,8 +84,9 @@ MAIN_LEAD = 2e-9             # first divided edge of the main run that takes a r
 # nodes that each later run finds at its operating point: the filter, tcc and pump, which start at vlock
 HOLD_FREE = ("xpll.vctrl", "xpll.cz", "xpll.xfilter.", "xpll.xtcc.", "xpll.xpump.")
 LOAD_NODES = ("clk_out_p", "clk_out_n", "load_p", "load_n", "load_e")
+LOAD_AMBIENT = (0.0, 0.0)     # the tile's clock buffer pair stays at ambient
 TEN_TAIL = 0.7               # cycles kept after the tenth reference edge, past the half cycle the count looks at
-# the runs after the seed take one step, so the frequency each one measures holds for the next; the ring runs
+# the ten-cycle runs take one step, so the frequency each one measures holds for the next; the ring runs
 # 0.2% slower at 10 ps than at 5 ps. A 10 ps step stops ngspice now and then, most often on the bias block's
 # saturated start-up npn, and a small change anywhere moves the stop, so a run that stops is made again at the
 # next step and the later runs keep it
@@ -203,7 +200,7 @@ def setup_folder(name="loop", corner="tt"):
     cells = cells + "\n" + kit_cells_missing(cells + "\n" + upper, decks) + "\n" + upper + "\n"
     (folder / "header.spice").write_text(header)
     (folder / "cells.spice").write_text(cells)
-    (folder / "loop_seed.spice").write_text("")
+    (folder / "loop_hold.spice").write_text("")
     shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     return folder, cells
 
@@ -544,8 +541,7 @@ def code_bits(name, code):
 def ten_params(vlock, first_ref, pump_on, stop, load_heating=None, trim=TRIM, band=BAND):
     params = {"vlock": f"{vlock:.5f}", "first_ref": f"{first_ref:.6e}", "pump_on": f"{pump_on:.6e}",
               "gate_open": f"{GATE_OPEN:.3e}", "stop": f"{stop:.6e}", "max_step": f"{TEN_STEPS[0]:.3e}",
-              "supply_start": 1, "ramp": "1e-12", "keep_from": 0, "preset_on": 0,
-              "gate_start": 0}
+              "keep_from": 0, "gate_start": 0}
     params.update({**code_bits("trim", trim), **code_bits("band", band)})
     if load_heating is None:
         params.update({"load_selft": 1, "load_dtemp_p": 0, "load_dtemp_n": 0})
@@ -570,12 +566,13 @@ TEN_SAVES = ["v(xpll.ref)", "v(xpll.div)", "v(xpll.vctrl)", "v(xpll.cz)", "v(xpl
 
 
 def with_v(data):
-    """A node saved with .save all may come without v()."""
-    return {name if name == "time" or "(" in name else f"v({name})": values for name, values in data.items()}
+    """A node saved with .save all may come without v(); a device quantity keeps its @ name."""
+    return {name if name == "time" or "(" in name or name.startswith("@") else f"v({name})": values
+            for name, values in data.items()}
 
 
 def hold_file(folder, data, blocks, released=()):
-    """Write loop_seed.spice: every node under the blocks held at its last value in the run's data, except
+    """Write loop_hold.spice: every node under the blocks held at its last value in the run's data, except
     the released ones, device-internal nodes and thermal nodes. Returns the number of nodes held."""
     lines = []
     for name in sorted(data):
@@ -586,95 +583,149 @@ def hold_file(folder, data, blocks, released=()):
             continue
         if node.startswith(blocks) and not node.startswith(HOLD_FREE):
             lines.append(f".ic v({node})={float(data[name][-1]):.6g}")
-    (folder / "loop_seed.spice").write_text("\n".join(lines) + "\n")
+    (folder / "loop_hold.spice").write_text("\n".join(lines) + "\n")
     return len(lines)
 
 
-def seed_run(folder):
-    """Supplies ramped from zero with self-heating on, filter preset, gate closed and pump off, at the typical
-    corner, until the ring runs.
+def start_file(folder, vcc):
+    """Write loop_hold.spice with the start: the ring's output pair and the div2 master latch one swing apart."""
+    high, low = vcc, vcc - START_SWING
+    values = dict(zip(START_NODES, (high, low, high, low)))
+    (folder / "loop_hold.spice").write_text("".join(f".ic v({node})={value:.4f}\n" for node, value in values.items()))
 
-    The whole deck finds no operating point of its own, so its last values of the ring, divider, retime and
-    outbuf nodes become the initial conditions that the corner run at the bench's corner holds while it finds
-    its operating point and releases at its start, and each HBT's heating there sets its dtemp in the
-    isothermal cells of the later runs. The typical corner and its codes serve every corner, because at fast
-    the ramp stops ngspice as the bias starts and at slow the ring starts some 60 ns later, so the seed run is
-    the same at every corner. Returns the load pair's heating, the CPU time and the deck texts.
-    """
+
+def hbt_cards(cells):
+    """Model and instance parameters of every HBT line in the cells, by (parent subcircuit, instance)."""
+    cards = {}
+    parent = None
+    for line in cells.splitlines():
+        words = re.split(r"\s[;$]", line, maxsplit=1)[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            parent = words[1].lower()
+        elif head == ".ends":
+            parent = None
+        elif parent and head.startswith("x"):
+            models = [k for k, word in enumerate(words) if word.lower() in hbt.HBT_MODELS]
+            if models:
+                k = models[0]
+                cards[(parent, head)] = (words[k], k - 1,
+                                         " ".join(w for w in words[k + 1:] if not re.match(r"(selft|dtemp)=", w, re.I)))
+    return cards
+
+
+def inner_device(family):
+    """Name of the kit's VBIC instance inside an HBT subcircuit of the family."""
+    return "q" + family
+
+
+def thermal_resistances(folder, cards):
+    """Each HBT line's thermal resistance with self-heating on, read from the kit's own model by a probe deck."""
+    keys = sorted(cards)
+    lines = ["rth probe", ".include header.spice", "vnode c 0 0"]
+    for k, key in enumerate(keys):
+        model, nodes, params = cards[key]
+        lines.append(f"xprobe{k} " + " ".join(["c", "c", "0"] + ["0"] * (nodes - 3)) + f" {model} {params} selft=1")
+    lines += [".control", "set num_threads=1", "op"]
+    for k, key in enumerate(keys):
+        lines.append(f"showmod q.xprobe{k}.{inner_device(hbt.HBT_MODELS[cards[key][0].lower()])} : rth")
+    lines += [".endc", ".end"]
+    (folder / "rth.sp").write_text("\n".join(lines) + "\n")
+    run = subprocess.run(["ngspice", "-b", "rth.sp"], cwd=folder, capture_output=True, text=True,
+                         env={**os.environ, "PDK": "ihp-sg13g2"})
+    (folder / "rth.log").write_text(run.stdout + run.stderr)
+    return parse_rth(run.stdout, keys)
+
+
+def parse_rth(text, keys):
+    """The probe's showmod output, one rth a probe instance, in the order of keys."""
+    found = {int(k): float(value) for k, value in
+             re.findall(r"model\s+xprobe(\d+):\S+\s+rth\s+([-+0-9.eE]+)", text)}
+    if sorted(found) != list(range(len(keys))) or not all(value > 0 for value in found.values()):
+        fail(f"the thermal resistance probe read {len(found)} of {len(keys)} HBT models")
+    return {key: found[k] for k, key in enumerate(keys)}
+
+
+def dissipation_saves(devices):
+    return [f"@q.{path}.{inner_device(family)}[p]" for path, parent, _, family in devices if parent is not None]
+
+
+def heating(data, devices, rth, start, end):
+    """Each HBT line's temperature rise: its thermal resistance times its mean dissipation over start to end,
+    averaged over the line's instances."""
+    t = data["time"]
+    kept = (t >= start) & (t <= end)
+    if np.count_nonzero(kept) < 2 and start < end:
+        fail(f"no data from {start:.4g} to {end:.4g} s to take the HBT dissipation from")
+    rises = {}
+    for path, parent, card, family in devices:
+        if parent is None:
+            continue
+        name = f"@q.{path}.{inner_device(family)}[p]"
+        if name not in data:
+            fail(f"the run saved no dissipation of {path}")
+        watts = data[name]
+        mean = float(np.trapezoid(watts[kept], t[kept]) / np.ptp(t[kept])) if start < end else float(watts[0])
+        rises.setdefault((parent, card), []).append(rth[(parent, card)] * mean)
+    return {key: float(np.mean(values)) for key, values in rises.items()}
+
+
+def bias_started(data):
+    """The bias core at its working point, not its zero-current state: the start-up kick released and the
+    core's unit npn carrying current, at the run's first point."""
+    current = [data[name] for name in (CORE_CURRENT, f"i({CORE_CURRENT})") if name in data]
+    if "v(xpll.xbias.kick)" not in data or not current:
+        fail("the operating point run saved no bias kick gate or core current")
+    kick = float(data["v(xpll.xbias.kick)"][0])
+    core = float(current[0][0])
+    print(f"note: start, bias kick gate at {kick * 1e3:.1f} mV and core npn at {core * 1e6:.2f} uA")
+    if kick > KICK_RELEASED or core < CORE_CURRENT_MIN:
+        fail("the ten-cycle deck's operating point has the bias core at its zero-current state")
+
+
+def start_point(folder, vlock, trim, band, volts):
+    """Operating point of the whole deck at the bench's corner and codes with self-heating off, from which
+    each HBT's dtemp is set: its thermal resistance times its dissipation there. Returns the deck texts,
+    the HBTs, their thermal resistances and the CPU time."""
     deck_text = (folder / "cells.spice").read_text()
     texts = [("cells.spice", deck_text), ("loop_ten.sp", (ROOT / "bench" / "loop_ten.sp").read_text())]
     devices = hbt_instances(texts)
     if not any(family == "npn13g2" for *_, family in devices):
         fail("no npn13G2 found in the ten-cycle deck")
-    seed_folder = folder / "seed"
-    if seed_folder.exists():
-        shutil.rmtree(seed_folder)
-    seed_folder.mkdir()
-    (seed_folder / "header.spice").write_text(HEADER.format(models=kit_root() / "libs.tech" / "ngspice" / "models",
-                                                            **CORNERS["tt"]))
-    (seed_folder / "cells.spice").write_text(deck_text)
-    (seed_folder / "loop_seed.spice").write_text("")
-    shutil.copy(folder / ".spiceinit", seed_folder / ".spiceinit")
+    cards = hbt_cards(deck_text)
+    missing = {(parent, card) for _, parent, card, _ in devices if parent is not None} - set(cards)
+    if missing:
+        fail(f"no instance line found for {sorted(missing)}")
+    rth = thermal_resistances(folder, cards)
+    (folder / "cells.spice").write_text(isothermal_cells(deck_text, {key: 0.0 for key in cards}))
 
-    # every node starts at 0 V with the supplies, the filter nodes too
-    params = ten_params(0.0, 2 * SEED_RUN, 2 * SEED_RUN, SEED_RUN, (0.0, 0.0), *SEED_CODES)
-    params.update({"gate_open": f"{2 * SEED_RUN:.3e}", "supply_start": 0, "ramp": f"{SEED_RAMP:.3e}",
-                   "preset_on": 1, "keep_from": f"{SEED_RUN - 20e-12:.6e}"})
-    def attempt(step):
-        return simulate(seed_folder, "loop_ten.sp", {**params, "max_step": f"{step:.3e}"}, ["all"], "ten.raw",
-                        SEED_RUN, [SEED_SHUNT], step_stop_ok=True)
-
-    def run():
-        (_, _, cpu), lost = at_steps(list(SEED_STEPS), attempt, "seed run")
-        return cpu + lost
-
-    inputs = [(name, (seed_folder / name).read_bytes()) for name in ("header.spice", "cells.spice", ".spiceinit")]
-    inputs += [(name, text.encode()) for name, text in texts[1:]]
-    inputs += [("params", json.dumps(params, sort_keys=True).encode()),
-               ("steps", repr((SEED_STEPS, SEED_SHUNT, SEED_RUN)).encode())]
-    inputs += [(path.name, path.read_bytes()) for path in sorted(LOGIC_FOLDER.glob("*.so"))]
-    cpu, shared = store.once(SEED_STORE, store.digest(inputs), seed_folder, run)
-    if shared:
-        cpu = 0.0
-        print("note: the seed run is the same deck at every corner, so this bench took it from the bench that "
-              "ran it first (build/loop_seed) and counts none of its CPU time")
-    data = raw.read_raw(seed_folder / "ten.raw")
-    if data["time"][-1] < SEED_RUN * 0.999:
-        fail(f"the seed run in {seed_folder} stopped at {data['time'][-1]:.4g} s, short of {SEED_RUN:.4g} s")
+    start_file(folder, volts["vcc"])
+    params = ten_params(vlock, 2 * START_RUN, 2 * START_RUN, START_RUN, (0.0, 0.0), trim, band)
+    params["gate_open"] = f"{2 * START_RUN:.3e}"
+    saves = ["all", CORE_CURRENT] + dissipation_saves(devices)
+    _, data, cpu = simulate(folder, "loop_ten.sp", params, saves, "ten.raw", START_RUN, ISOTHERMAL_SHUNTS)
     data = with_v(data)
+    bias_started(data)
+    rises = heating(data, devices, rth, 0.0, 0.0)
+    set_heating(folder, deck_text, rises, "the operating point")
+    print(f"note: ten-cycle operating point run took {cpu:.0f} CPU s")
+    return texts, devices, rth, cpu
 
-    def last(node):
-        if f"v({node})" not in data:
-            fail(f"the seed run saved no {node}")
-        return float(data[f"v({node})"][-1])
 
-    osc = [last("xpll.xring.on1") - last("xpll.xring.op1"), last("xpll.xring.on2") - last("xpll.xring.op2"),
-           last("xpll.osc_n") - last("xpll.osc_p")]
-    if max(abs(value) for value in osc) < 0.05:
-        fail("the ring was not running at the end of the seed run")
-    heating = {}
-    for path, parent, card, _ in devices:
-        if parent is not None:
-            heating.setdefault((parent, card), []).append(last(f"{path}.t"))
-    heating = {key: float(np.mean(values)) for key, values in heating.items()}
-    print(f"note: hottest HBT {max(heating.values()):.1f} K above ambient at the end of the seed run")
-    (folder / "cells_heating.json").write_text(json.dumps({f"{p}.{c}": v for (p, c), v in heating.items()}))
-    (folder / "cells.spice").write_text(isothermal_cells(deck_text, heating))
-
-    held = hold_file(folder, data, SEED_BLOCKS, SEED_RELEASED)
-    if held < 100:
-        fail(f"only {held} seed nodes found in the seed run")
-    print(f"note: {held} nodes of the ring, divider, retime and outbuf are held at the seed run's last values while "
-          f"the next run finds its operating point (the ring's swing loop is left to it)")
-    # the tile's clock buffer pair stopped ngspice in ramps at fast with self-heating on, so it stays at ambient
-    return (0.0, 0.0), cpu, texts
+def set_heating(folder, deck_text, rises, where):
+    hottest = max(rises, key=rises.get)
+    print(f"note: hottest HBT {rises[hottest]:.1f} K above ambient at {where} ({'.'.join(hottest)})")
+    (folder / "cells_heating.json").write_text(json.dumps({f"{p}.{c}": v for (p, c), v in rises.items()}))
+    (folder / "cells.spice").write_text(isothermal_cells(deck_text, rises))
 
 
 def ten_run(folder, params, saves, stop, what, step):
     """One isothermal ten-cycle run at the given step; a run that keeps every node keeps only its last two
     MEASURE_WINDOWs and a little more."""
     params = {**params, "max_step": f"{step:.3e}"}
-    if saves == ["all"]:
+    if "all" in saves:
         params["keep_from"] = f"{stop - 2 * MEASURE_WINDOW - 1e-9:.6e}"
     _, data, cpu = simulate(folder, "loop_ten.sp", params, saves, "ten.raw", stop, ISOTHERMAL_SHUNTS,
                             step_stop_ok=True)
@@ -686,10 +737,9 @@ def ten_cycle_run(folder, model, volts, trim, band):
     level = volts["vdd"] / 2
     gain = model_gain(model)
     vlock = volts["vmid"] + np.log(F_TARGET / model_frequency(model, volts["vmid"], trim, band)) / gain
-    load_heating, cpu_seed, texts = seed_run(folder)
-    print(f"note: ten-cycle seed run took {cpu_seed:.0f} CPU s")
+    texts, devices, rth, spent = start_point(folder, vlock, trim, band, volts)
+    load_heating = LOAD_AMBIENT
     steps = list(TEN_STEPS)
-    spent = cpu_seed
 
     def run(params, saves, stop, what):
         nonlocal spent
@@ -698,15 +748,26 @@ def ten_cycle_run(folder, model, volts, trim, band):
         spent += cpu + lost
         return data
 
-    # corner run: from the seed at the bench's corner and codes, pump off, gate opening, reference from 1 ns
+    # corner run: from the start at the bench's corner and codes, pump off, gate opening, reference from 1 ns
     params = ten_params(vlock, 1e-9, 2 * CORNER_RUN, CORNER_RUN, load_heating, trim, band)
-    data = run(params, ["all"], CORNER_RUN, "corner")
+    data = run(params, ["all"] + dissipation_saves(devices), CORNER_RUN, "corner")
+    f_free = ring_frequency(data, CORNER_RUN - MEASURE_WINDOW, CORNER_RUN)
+    if f_free < 0.5 * F_TARGET:
+        fail(f"the ring runs at {f_free / 1e9:.3f} GHz at the end of the corner run, not near its target")
     ref_delay = reference_delay(data, level, 1e-9)
     f_run, drift, f_settled = settled_frequency(data, CORNER_RUN)
     print(f"note: ring at {f_run / 1e9:.4f} GHz at vctrl = {vlock:.4f} V over the corner run's last "
           f"{MEASURE_WINDOW * 1e9:.0f} ns ({steps[0] * 1e12:.0f} ps step), {drift * 100:+.3f}% against the "
           f"{MEASURE_WINDOW * 1e9:.0f} ns before, settling toward {f_settled / 1e9:.4f} GHz")
     hold_file(folder, data, ("xpll.",) + LOAD_NODES)
+
+    # the switching HBTs sit at one side of their swing at the operating point, so the later runs take each
+    # one's dtemp from its mean dissipation over the corner run's last window
+    before = json.loads((folder / "cells_heating.json").read_text())
+    rises = heating(data, devices, rth, CORNER_RUN - MEASURE_WINDOW, CORNER_RUN)
+    set_heating(folder, texts[0][1], rises, "the corner run's end")
+    moved = max(abs(rises[key] - before[".".join(key)]) for key in rises)
+    print(f"note: dtemp moved by {moved:.1f} K at most from the operating point to the corner run's end")
 
     # steady runs: the ring is moved onto the target and left to settle with the gate open and no reference
     def steady(vctrl):
@@ -729,7 +790,7 @@ def ten_cycle_run(folder, model, volts, trim, band):
     div_edge = expected[np.flatnonzero(expected >= MAIN_LEAD)[0]]
     print("note: ten-cycle run, the deck holds the logic's outputs at the lock state (band, trim, P = 15, preset "
           "off, gate open, pump_en from half a cycle after the first reference edge), and self-heating is off "
-          "with each HBT's dtemp from the seed run")
+          "with each HBT's dtemp from its mean dissipation at the end of the corner run")
 
     # main run: reference edges from the expected divided edge plus the offset, pump on half a cycle later
     first_ref = div_edge + OFFSET - ref_delay
@@ -889,15 +950,18 @@ def run_loop(plot_path, corner):
 
 
 def run_full(corner, first_step=None):
-    """Whole transistor loop from reset, isothermal after a seed run, through lock and the gate opening."""
+    """Whole transistor loop from reset, isothermal from the ten-cycle deck's operating point, through lock and
+    the gate opening."""
     if not (LOGIC_FOLDER / "pll_logic_cosim.so").exists():
         fail(f"the logic is not built: {LOGIC_FOLDER / 'pll_logic_cosim.so'} is missing (run make logic)")
     folder, _ = setup_folder("loop_full", corner)
     volts = {"vdd": CORNERS[corner]["vdd"], "vcc": CORNERS[corner]["vcc"]}
     model = block_fits(folder, corner)
     trim, band = preset_codes(model, folder)
-    load_heating, cpu_seed, _ = seed_run(folder)
-    print(f"seed_cpu_s = {cpu_seed:.0f}")
+    volts["vmid"] = model["vmid_v"]
+    *_, cpu_start = start_point(folder, model["vmid_v"], trim, band, volts)
+    load_heating = LOAD_AMBIENT
+    print(f"start_cpu_s = {cpu_start:.0f}")
     params = {"phase_step": f"{PHASE_STEP:.4e}", "t_switch": f"{(STEP_EDGE - 0.2) * REF_PERIOD:.6e}",
               "stop": f"{FULL_STOP:.6e}", "load_selft": 0,
               "load_dtemp_p": f"{load_heating[0]:.2f}", "load_dtemp_n": f"{load_heating[1]:.2f}",

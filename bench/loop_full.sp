@@ -1,7 +1,7 @@
 durabletileclock, whole transistor loop from reset through lock and the gate opening
 .include header.spice
 .include cells.spice
-* cells.spice comes with self-heating off and each hbt's dtemp from the seed run of loop_ten.sp
+* cells.spice comes with self-heating off and each hbt's dtemp from the operating point of loop_ten.sp
 .include loop_params.spice
 
 * supplies of the ip, and a separate one for the tile's clock buffer
@@ -58,8 +58,8 @@ rload_p vccl load_p 300
 rload_n vccl load_n 300
 iload load_e 0 1m
 
-* ring, divider, retime and outbuf held at the seed run's values while the operating point is found
-.include loop_seed.spice
+* the ring's output pair and the div2 master latch one swing apart while the operating point is found
+.include loop_hold.spice
 
 .include loop_saves.spice
 .csparam shunt={shunt}

@@ -1021,3 +1021,24 @@ Whole transistor loop stops at the same time at two steps
   control. Not mended, and the cause was not found: the next step (6 ps) would take about 4 more CPU
   hours and was not run.
 
+
+Seed run shared between corners and benches
+  The seed run ramped the supplies at the typical corner and codes for every corner, was stored in
+  build/loop_seed for the other corners and benches, and held the ring, divider, retime and outbuf at its
+  values; each HBT's dtemp at every corner was the typical corner's. That breaks the rule that no bench
+  reads what another bench, corner or run wrote, and in a CI run the seed fell back from 10 to 8 ps at
+  80.7 ns on the bias block's npn (771 CPU s), which took every later run to 8 ps. Start attempts at the
+  bench's own corner, each with self-heating off and dtemp = 0:
+
+  1. The whole deck with no node held: the operating point converged at tt and slow (about 15 CPU s) but
+     not at fast, with any node shunt (1e9 to 1e11 Ohm), nor at 27 C with the fast models.
+  2. Every internal node of the ring, divider, retime and outbuf held at 0 V: the operating point
+     converged at fast, and the release stopped ngspice at the first time point on a ring npn.
+  3. Those blocks solved one at a time, each free with the others held at the stage before (1 Ohm holds):
+     the divider's input followers, held at 0 V, loaded the ring's outputs to 1.3 V, and with only the
+     ring's output pair held the divider stage found no operating point. Note that ngspice's ``op`` does
+     not hold ``.ic`` nodes, so the filter and TCC nodes float there and the operating point fails where
+     the transient's own converges.
+  4. The ring's output pair and the div2 master latch held one ECL swing apart by ``.ic`` (osc_p and m_p
+     at vcc, osc_n and m_n 330 mV lower, the rule of the divider characterisation): the operating point
+     converged at fast (27 CPU s) and the release starts the ring. Kept.

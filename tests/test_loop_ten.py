@@ -46,7 +46,7 @@ def test_hold_file_keeps_last_values_and_frees_the_filter(tmp_path):
             "v(ref_src)": np.array([0.0, 1.2]),
             "i(vvdd)": np.array([1e-3, 1e-3])}
     held = loop.hold_file(tmp_path, data, ("xpll.",) + loop.LOAD_NODES, ("xpll.xring.vg",))
-    lines = (tmp_path / "loop_seed.spice").read_text().split("\n")
+    lines = (tmp_path / "loop_hold.spice").read_text().split("\n")
     assert held == 3
     assert lines[:3] == [".ic v(clk_out_p)=2.4", ".ic v(xpll.xbank.g3)=0.31", ".ic v(xpll.xring.on1)=2.25"]
 
@@ -77,7 +77,7 @@ def test_every_step_stopped_fails():
         raise loop.StepStop("ngspice cut its step to nothing", 1.0)
 
     with pytest.raises(SystemExit):
-        loop.at_steps([10e-12, 8e-12], attempt, "seed run")
+        loop.at_steps([10e-12, 8e-12], attempt, "corner run")
 
 
 def ring(frequency, stop, step=2e-12):
@@ -163,3 +163,107 @@ def test_a_ring_that_never_settles_fails():
     with pytest.raises(SystemExit):
         loop.settle_ring(fake, 0.59, 3.1e9, 0.5)
     assert len(fake.calls) == loop.STEADY_RUNS
+
+
+CELLS = """\
+.subckt ring a b vcc vss
+xq1a c1a fn3 tail1 vss npn13G2 Nx=1 $ one emitter
+xq1b c1b fp3 tail1 vss npn13G2 Nx=2 selft=0 dtemp=3.00
+xr1a vcc on1 vss rppd w=2u l=8.3u
+.ends
+.subckt retime a vss
+xqmc m_p force master_tail vss npn13G2v Nx=1 ; clear
+.ends
+"""
+
+
+def test_hbt_cards_keep_model_and_size_without_heating():
+    cards = loop.hbt_cards(CELLS)
+    assert cards == {("ring", "xq1a"): ("npn13G2", 4, "Nx=1"), ("ring", "xq1b"): ("npn13G2", 4, "Nx=2"),
+                     ("retime", "xqmc"): ("npn13G2v", 4, "Nx=1")}
+
+
+SHOWMOD = """\
+ VBIC models (Vertical Bipolar Inter-Company Model)
+      model  xprobe1:npn13g2_nx_vbic
+        rth               6083.38
+ VBIC models (Vertical Bipolar Inter-Company Model)
+      model  xprobe0:npn13g2v_nx_vbic
+        rth                  1550
+"""
+
+
+def test_parse_rth_by_probe_number():
+    keys = [("retime", "xqmc"), ("ring", "xq1b")]
+    assert loop.parse_rth(SHOWMOD, keys) == {("retime", "xqmc"): 1550.0, ("ring", "xq1b"): 6083.38}
+
+
+@pytest.mark.parametrize("text", [SHOWMOD.split(" VBIC", 2)[1], SHOWMOD.replace("1550", "0"), ""])
+def test_parse_rth_missing_or_zero_fails(text):
+    with pytest.raises(SystemExit):
+        loop.parse_rth(text, [("retime", "xqmc"), ("ring", "xq1b")])
+
+
+DEVICES = [("xpll.xring.xq1a", "ring", "xq1a", "npn13g2"), ("xpll.xring.xq1b", "ring", "xq1b", "npn13g2"),
+           ("xpll.xb.xring.xq1a", "ring", "xq1a", "npn13g2"), ("xload_p", None, "xload_p", "npn13g2")]
+RTH = {("ring", "xq1a"): 10e3, ("ring", "xq1b"): 5e3}
+
+
+def switching(time):
+    # one side on for the first half of each 1 ns cycle, the other for the second
+    on = (time % 1e-9) < 0.5e-9
+    return {"time": time,
+            "@q.xpll.xring.xq1a.qnpn13g2[p]": np.where(on, 2e-3, 0.0),
+            "@q.xpll.xring.xq1b.qnpn13g2[p]": np.where(on, 0.0, 2e-3),
+            "@q.xpll.xb.xring.xq1a.qnpn13g2[p]": np.full_like(time, 0.4e-3)}
+
+
+def test_heating_is_rth_times_mean_dissipation():
+    data = switching(np.arange(0, 20e-9 + 1e-15, 1e-12))
+    rises = loop.heating(data, DEVICES, RTH, 10e-9, 20e-9)
+    # 1 mW mean and 0.4 mW averaged over the line's two instances, into 10 kOhm
+    assert rises[("ring", "xq1a")] == pytest.approx(7.0, rel=0.01)
+    assert rises[("ring", "xq1b")] == pytest.approx(5.0, rel=0.01)
+
+
+def test_heating_at_one_point_takes_its_first_sample():
+    data = switching(np.arange(0, 2e-9, 1e-12))
+    rises = loop.heating(data, DEVICES, RTH, 0.0, 0.0)
+    assert rises[("ring", "xq1a")] == pytest.approx(12.0)
+    assert rises[("ring", "xq1b")] == pytest.approx(0.0)
+
+
+def test_heating_needs_every_dissipation():
+    data = switching(np.arange(0, 20e-9, 1e-12))
+    del data["@q.xpll.xring.xq1b.qnpn13g2[p]"]
+    with pytest.raises(SystemExit):
+        loop.heating(data, DEVICES, RTH, 10e-9, 20e-9)
+
+
+@pytest.mark.parametrize("kick, core, ok", [(0.027, 4.9e-6, True), (0.9, 4.9e-6, False), (0.027, 1e-9, False),
+                                            (1.1, 1e-10, False)])
+def test_bias_started_tells_the_zero_current_state(kick, core, ok):
+    data = {"time": np.array([0.0, 1e-12]), "v(xpll.xbias.kick)": np.array([kick, kick]),
+            f"i({loop.CORE_CURRENT})": np.array([core, core])}
+    if ok:
+        loop.bias_started(data)
+    else:
+        with pytest.raises(SystemExit):
+            loop.bias_started(data)
+
+
+def test_bias_started_needs_its_signals():
+    with pytest.raises(SystemExit):
+        loop.bias_started({"time": np.array([0.0, 1e-12]), "v(xpll.xbias.kick)": np.array([0.0, 0.0])})
+
+
+def test_start_file_sets_the_ring_and_latch_one_swing_apart(tmp_path):
+    loop.start_file(tmp_path, 2.625)
+    lines = (tmp_path / "loop_hold.spice").read_text().split("\n")
+    assert lines[:4] == [".ic v(xpll.osc_p)=2.6250", ".ic v(xpll.osc_n)=2.2950",
+                         ".ic v(xpll.xdiv.xhalf.m_p)=2.6250", ".ic v(xpll.xdiv.xhalf.m_n)=2.2950"]
+
+
+def test_with_v_keeps_device_quantities():
+    named = loop.with_v({"time": [0], "@q.x.qnpn13g2[p]": [1]})
+    assert set(named) == {"time", "@q.x.qnpn13g2[p]"}

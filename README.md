@@ -86,20 +86,25 @@ last 20 reference cycles. It gives the static phase error and the response that 
 with (model_error_pct, the largest difference as a share of the step).
 
 The ten-cycle run (`bench/loop_ten.sp`) is the whole transistor deck at N = 30, started in lock with the
-gate open. The whole deck has no operating point of its own in ngspice (doc/failures.rst), so a seed run
-first ramps every node from 0 V with the supplies, at the typical corner with its codes and self-heating
-on, until the ring runs; it is the same run at every corner. The corner run then holds the ring, divider,
-retime and outbuf nodes at the seed run's last values while it finds its operating point at the bench's
-corner and codes, releases them, and runs 28 ns with the pump off, the gate opening at 8 ns and the
-reference running. The ring's swing loop and the tuning path's mirror gates settle over some 20 ns after
-that start, so steady runs of 40 ns follow from every node of the previous run's end, each with vctrl
-placed from the frequency that the previous run's last windows settle toward, until one ends within
-0.15% of 3 GHz and within 0.02% of its own previous 10 ns (four runs at most, or the bench fails). The
-main run goes on from every node of that run's end with the gate open and moves nothing:
-the reference starts with the divided clock 300 ps ahead of it, pump_en rises half a cycle later, and ten
-reference cycles are judged. The filter, TCC and pump are solved at each run's operating point with vctrl
-at the lock point. Every run after the seed is isothermal, with each HBT's temperature rise from the seed
-run as its dtemp, and takes a 10 ps step (8 ps and then 6 ps once a run has stopped ngspice at the step before). The run must show
+gate open. Every run of it is made at the bench's own corner and codes and reads nothing that another
+bench, corner or earlier run wrote. The first run finds the deck's operating point with self-heating off
+and with the ring's output pair and the div2 master latch held one ECL swing (330 mV) apart, because with
+the ring balanced the retime flop, the divider latches and the outbuf sit at their balance points and
+ngspice found no operating point at fast (doc/failures.rst). It confirms that the bias core is at its
+working point and not at its zero-current state (start-up kick gate below 100 mV, core npn above 1 uA),
+and sets each HBT's dtemp to its thermal resistance, read from the kit's model with self-heating on,
+times its dissipation there. The corner run finds the same operating point, releases the held pair,
+which kicks the ring, and runs 28 ns with the pump off, the gate opening at 8 ns and the reference
+running. Each HBT's dtemp is then set again from its mean dissipation over the corner run's last 10 ns,
+because a switching HBT sits at one side of its swing at the operating point. The ring's swing loop and
+the tuning path's mirror gates settle over some 20 ns after the start, so steady runs of 40 ns follow
+from every node of the previous run's end, each with vctrl placed from the frequency that the previous
+run's last windows settle toward, until one ends within 0.15% of 3 GHz and within 0.02% of its own
+previous 10 ns (four runs at most, or the bench fails). The main run goes on from every node of that
+run's end with the gate open and moves nothing: the reference starts with the divided clock 300 ps ahead
+of it, pump_en rises half a cycle later, and ten reference cycles are judged. The filter, TCC and pump
+are solved at each run's operating point with vctrl at the lock point. Every run is isothermal and takes
+a 10 ps step (8 ps and then 6 ps once a run has stopped ngspice at the step before). The run must show
 30 ring cycles per divided cycle and a correction of the right sign, and gives the spur at clk_out (a bound
 where the spur is below the run's floor), the power, runt pulses and the largest HBT Vce. locked is 1 only
 when both runs pass.
@@ -114,13 +119,15 @@ phase errors of 2.9, 57.1 and 9.2 ps. In the run at 2131edd the loop bench took 
 122, settling run 161, ten-cycle runs 820 with the seed run), 854 at slow (126, 209, 519) and 1066 at
 fast (164, 316, 586). Earlier runs: 935, 655 and 827 CPU s in the CI run at 89f7789, with one steady run
 a corner.
-The seed run is the same deck at every corner, and the loop bench characterises the same cells as the
-model bench at its corner, so each is run by the first bench of a run that needs it and copied by the
-others (build/loop_seed and build/char_store, keyed by a digest of every input); a bench that takes a
-copy prints so and counts none of its CPU time.
+The loop bench characterises the same cells as the model bench at its corner, so the fits are run by the
+first bench of a run that needs them and copied by the other (build/char_store, keyed by a digest of
+every input); a bench that takes a copy prints so and counts none of its CPU time.
 
 `make loop-full CORNER=tt` runs the whole transistor deck (`bench/loop_full.sp`) with the logic from
-reset, outside CI, from the same seed run and at the ten-cycle runs' 10 ps step. Its one run at tt
+reset, outside CI, at the ten-cycle runs' 10 ps step. It starts as the ten-cycle run does, with the ring's
+output pair and the div2 master latch held apart while the operating point is found and each HBT's dtemp
+from the ten-cycle deck's operating point at the preset codes; that start has not been run in the whole
+deck yet. The runs below started from a seed run that ramped the supplies at the typical corner. Its one run at tt
 (commit c8db081) stopped ngspice at 2.291 us of its 3 us, on the bias block's start-up npn, after about
 5450 CPU s of simulation (plus 300 for the seed run), before the logic declared lock. Up to the stop the
 logic ran its trim search to trim 7 and its band search, released the preset and raised pump_en at
