@@ -10,9 +10,7 @@ import json
 import os
 import pathlib
 import re
-import resource
 import shutil
-import subprocess
 import sys
 
 import numpy as np
@@ -20,6 +18,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from bench import kit  # noqa: E402
 from measure import edges, hbt, phase, plot, power, raw, spur  # noqa: E402
 
 LEAF_CELLS = ["bias", "refbuf", "vi", "bandbank", "ring", "div2", "div23", "lvlshift",
@@ -55,12 +54,14 @@ SETTLE_MAX_STEP = 200e-12
 TEN_CYCLES = 10
 OFFSET = 300e-12             # divided clock leads the reference by this much at the first edge
 GATE_OPEN = 8e-9             # the ring has full swing by then
-# start: the whole deck finds its operating point with the ring's output pair and the div2 master latch
-# held one ECL swing apart, as in the divider characterisation. With the ring balanced the retime flop,
-# the divider latches and the outbuf sit at their own balance points, and at fast no operating point was
-# found. The operating point run and the corner run both hold them, and the released pair kicks the ring
+# start: the whole deck's operating point at the bench's corner and codes, first as it is and then with the
+# ring's output pair and the div2 master latch held one ECL swing apart, as in the divider
+# characterisation. As it is, the deck found no operating point at fast, where the retime flop, the
+# divider latches and the outbuf sit at their balance points with the ring, and held apart it found none
+# at tt. The corner run holds every node at the operating point, the ring's pair one swing apart
 START_SWING = 0.33
 START_RUN = 20e-12
+START_SHUNT = "1e9"
 START_NODES = ("xpll.osc_p", "xpll.osc_n", "xpll.xdiv.xhalf.m_p", "xpll.xdiv.xhalf.m_n")
 # the bias core also has a zero-current state, in which its start-up kick stays on
 KICK_RELEASED = 0.1
@@ -96,27 +97,8 @@ F_TARGET = N_DIVIDE / REF_PERIOD
 
 SHUNTS = ["1e10", "1e9", "1e11", "1e8"]
 ISOTHERMAL_SHUNTS = ["1e9", "1e10", "1e11", "1e8"]
-OP_FAILED = re.compile(r"operating point could not be simulated|Transient op failed|DC solution failed", re.I)
 
 SWEEP = np.round(np.arange(0.25, 0.951, 0.05), 2)
-
-# corners of signoff/pll.limits.toml, for runs made outside the sign-off tool
-CORNERS = {
-    "tt": {"mos": "tt", "passive": "typ", "temp": 27, "vdd": 1.2, "vcc": 2.5},
-    "slow": {"mos": "ss", "passive": "wcs", "temp": 125, "vdd": 1.14, "vcc": 2.375},
-    "fast": {"mos": "ff", "passive": "bcs", "temp": -40, "vdd": 1.26, "vcc": 2.625},
-}
-HEADER = """\
-.lib {models}/cornerMOSlv.lib mos_{mos}
-.lib {models}/cornerMOShv.lib mos_{mos}
-.lib {models}/cornerRES.lib res_{passive}
-.lib {models}/cornerCAP.lib cap_{passive}
-.lib {models}/cornerHBT.lib hbt_{passive}
-.lib {models}/cornerDIO.lib dio_{mos}
-.temp {temp}
-.param vdd={vdd}
-.param vcc={vcc}
-"""
 
 # whole transistor loop outside CI
 FULL_STOP = 4.0e-6
@@ -133,75 +115,22 @@ def fail(message):
     sys.exit(1)
 
 
-def kit_root():
-    return pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-
-
-def stdcell_library():
-    return (kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice").read_text()
-
-
-def subckt_blocks(text):
-    return list(re.finditer(r"^\.subckt\s+(\S+).*?^\.ends.*?$", text, re.I | re.M | re.S))
-
-
-def without_repeats(text):
-    """The sign-off netlist carries a kit cell once for every block that uses it; keep one of equal copies."""
-    seen = {}
-    kept = []
-    last = 0
-    for match in subckt_blocks(text):
-        name = match.group(1).lower()
-        body = match.group(0)
-        kept.append(text[last:match.start()])
-        last = match.end()
-        if name in seen:
-            if seen[name] != body:
-                fail(f"two different subcircuits named {match.group(1)} in the netlist")
-            continue
-        seen[name] = body
-        kept.append(body)
-    kept.append(text[last:])
-    return "".join(kept)
-
-
-def kit_cells_missing(text, decks):
-    """Kit standard cells that the cells or the decks use but the netlist does not define."""
-    defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.I | re.M)}
-    wanted = set()
-    for source in [text] + decks:
-        wanted |= {name.lower() for name in re.findall(r"\b(sg13g2_[a-z0-9_]+)\s*(?:[;$].*)?$", source, re.I | re.M)}
-    lacking = wanted - defined
-    if not lacking:
-        return ""
-    found = {match.group(1).lower(): match.group(0) for match in subckt_blocks(stdcell_library())}
-    missing = lacking - set(found)
-    if missing:
-        fail(f"kit cells not found in the kit library: {sorted(missing)}")
-    return "\n".join(found[name] for name in sorted(lacking))
-
-
 def setup_folder(name="loop", corner="tt"):
     """Run folder with header.spice and cells.spice: the sign-off tool's, or our own at the corner."""
-    if os.environ.get("SIGNOFF_DIR") and name == "loop":
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    given = kit.signoff_inputs() if name == "loop" else None
+    if given:
+        folder, header, cells, _ = given
     else:
         folder = ROOT / "build" / name / corner
         if folder.exists():
             shutil.rmtree(folder)
-        folder.mkdir(parents=True)
-        header = HEADER.format(models=kit_root() / "libs.tech" / "ngspice" / "models", **CORNERS[corner])
-        cells = "\n".join((ROOT / "analog" / f"{cell}.sp").read_text() for cell in LEAF_CELLS)
-    cells = without_repeats(cells)
+        header = kit.corner_header(corner)
+        cells = kit.project_cells(LEAF_CELLS)
     upper = "\n".join((ROOT / name).read_text() for name in UPPER_FILES)
     decks = [(ROOT / "bench" / deck).read_text() for deck in ("loop.sp", "loop_ten.sp", "loop_full.sp")]
-    cells = cells + "\n" + kit_cells_missing(cells + "\n" + upper, decks) + "\n" + upper + "\n"
-    (folder / "header.spice").write_text(header)
-    (folder / "cells.spice").write_text(cells)
+    cells = kit.with_kit_cells(cells + "\n" + upper, decks) + "\n"
+    kit.deck_folder(folder, header, cells)
     (folder / "loop_hold.spice").write_text("")
-    shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     return folder, cells
 
 
@@ -229,32 +158,39 @@ def at_steps(steps, attempt, what):
     fail(f"the {what} stopped ngspice at every step it may take")
 
 
-def simulate(folder, deck, params, saves=(), raw_name=None, stop=None, shunts=None, step_stop_ok=False):
+class NoOperatingPoint(Exception):
+    """ngspice found no operating point at any shunt, in a run that may be made again from another start."""
+
+    def __init__(self, message, cpu):
+        super().__init__(message)
+        self.cpu = cpu
+
+
+def simulate(folder, deck, params, saves=(), raw_name=None, stop=None, shunts=None, step_stop_ok=False,
+             op_fail_ok=False):
     """Run one bench deck in the folder with its parameters; returns the log, the raw data and the CPU time.
 
     The kit's HBT self-heating network makes the operating point hang on the shunt conductance of every node,
     so a run whose operating point fails is made again with the next shunt. With step_stop_ok, a run that
-    stops with "timestep too small" raises StepStop instead of failing the bench.
+    stops with "timestep too small" raises StepStop instead of failing the bench, and with op_fail_ok a run
+    without an operating point raises NoOperatingPoint.
     """
     shutil.copy(ROOT / "bench" / deck, folder / deck)
     (folder / "loop_saves.spice").write_text(
         "".join(".save " + " ".join(saves[k:k + 8]) + "\n" for k in range(0, len(saves), 8)))
     log_path = folder / (pathlib.Path(deck).stem + ".log")
-    library_path = os.pathsep.join(filter(None, [str(LOGIC_FOLDER), os.environ.get("LD_LIBRARY_PATH")]))
     cpu = 0.0
     for shunt in shunts or SHUNTS:
         (folder / "loop_params.spice").write_text(
             "".join(f".param {key}={value}\n" for key, value in {**params, "shunt": shunt}.items()))
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(log_path, "w") as log:
-            status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                    env={**os.environ, "PDK": "ihp-sg13g2", "LD_LIBRARY_PATH": library_path}).returncode
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        text = log_path.read_text(errors="replace")
-        if not OP_FAILED.search(text):
+        status, text, spent = kit.ngspice(folder, deck, log_path, LOGIC_FOLDER)
+        cpu += spent
+        if not kit.OP_FAILED.search(text):
             break
         print(f"note: {deck} found no operating point with a {shunt} Ohm shunt")
+    else:
+        if op_fail_ok:
+            raise NoOperatingPoint(f"no operating point in {deck}", cpu)
     step_stop = re.search(r"timestep too small[^\n]*", text, re.I)
     if step_stop and step_stop_ok:
         # said in other words, because the sign-off tool reads ngspice's own message in a bench's output as a
@@ -285,18 +221,13 @@ def block_fits(folder, corner):
     characterisation = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(characterisation)
     header = (folder / "header.spice").read_text()
-    cells = "\n".join((ROOT / "analog" / f"{cell}.sp").read_text() for cell in LEAF_CELLS)
-    if os.environ.get("SIGNOFF_NETLIST"):
-        cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    given = kit.signoff_inputs()
+    cells = given[2] if given else kit.project_cells(LEAF_CELLS)
     try:
-        params, copied = characterisation.characterise_once(folder / "fits", header, cells, corner)
-    except characterisation.CharacterisationError as error:
+        params = characterisation.characterise(folder / "fits", header, cells, corner)
+    except kit.KitError as error:
         fail(f"the block fits failed: {error}")
     (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
-    if copied:
-        print("note: the model bench at this corner characterised the same cells first, so its parameters were "
-              "taken (build/char_store) and their CPU time is not this bench's")
-        params = {**params, "cpu_s": {}}
     return params
 
 
@@ -571,9 +502,10 @@ def with_v(data):
             for name, values in data.items()}
 
 
-def hold_file(folder, data, blocks, released=()):
+def hold_file(folder, data, blocks, released=(), offsets=None):
     """Write loop_hold.spice: every node under the blocks held at its last value in the run's data, except
-    the released ones, device-internal nodes and thermal nodes. Returns the number of nodes held."""
+    the released ones, device-internal nodes and thermal nodes, each moved by its offset if it has one.
+    Returns the number of nodes held."""
     lines = []
     for name in sorted(data):
         if not name.startswith("v("):
@@ -582,7 +514,7 @@ def hold_file(folder, data, blocks, released=()):
         if "#" in node or "(" in node or node.endswith(".t") or node in released:
             continue
         if node.startswith(blocks) and not node.startswith(HOLD_FREE):
-            lines.append(f".ic v({node})={float(data[name][-1]):.6g}")
+            lines.append(f".ic v({node})={float(data[name][-1]) + (offsets or {}).get(node, 0.0):.6g}")
     (folder / "loop_hold.spice").write_text("\n".join(lines) + "\n")
     return len(lines)
 
@@ -622,7 +554,8 @@ def inner_device(family):
 
 
 def thermal_resistances(folder, cards):
-    """Each HBT line's thermal resistance with self-heating on, read from the kit's own model by a probe deck."""
+    """Each HBT line's thermal resistance with self-heating on, read from the kit's own model by a probe deck,
+    and the probe's CPU time."""
     keys = sorted(cards)
     lines = ["rth probe", ".include header.spice", "vnode c 0 0"]
     for k, key in enumerate(keys):
@@ -633,10 +566,10 @@ def thermal_resistances(folder, cards):
         lines.append(f"showmod q.xprobe{k}.{inner_device(hbt.HBT_MODELS[cards[key][0].lower()])} : rth")
     lines += [".endc", ".end"]
     (folder / "rth.sp").write_text("\n".join(lines) + "\n")
-    run = subprocess.run(["ngspice", "-b", "rth.sp"], cwd=folder, capture_output=True, text=True,
-                         env={**os.environ, "PDK": "ihp-sg13g2"})
-    (folder / "rth.log").write_text(run.stdout + run.stderr)
-    return parse_rth(run.stdout, keys)
+    status, text, cpu = kit.ngspice(folder, "rth.sp", folder / "rth.log")
+    if status != 0:
+        fail(f"the thermal resistance probe failed (exit {status}); see {folder / 'rth.log'}")
+    return parse_rth(text, keys), cpu
 
 
 def parse_rth(text, keys):
@@ -698,20 +631,44 @@ def start_point(folder, vlock, trim, band, volts):
     missing = {(parent, card) for _, parent, card, _ in devices if parent is not None} - set(cards)
     if missing:
         fail(f"no instance line found for {sorted(missing)}")
-    rth = thermal_resistances(folder, cards)
+    rth, cpu_probe = thermal_resistances(folder, cards)
     (folder / "cells.spice").write_text(isothermal_cells(deck_text, {key: 0.0 for key in cards}))
 
-    start_file(folder, volts["vcc"])
     params = ten_params(vlock, 2 * START_RUN, 2 * START_RUN, START_RUN, (0.0, 0.0), trim, band)
     params["gate_open"] = f"{2 * START_RUN:.3e}"
     saves = ["all", CORE_CURRENT] + dissipation_saves(devices)
-    _, data, cpu = simulate(folder, "loop_ten.sp", params, saves, "ten.raw", START_RUN, ISOTHERMAL_SHUNTS)
+    other_shunts = [shunt for shunt in ISOTHERMAL_SHUNTS if shunt != START_SHUNT]
+    cpu = 0.0
+    for apart, shunts in ((False, [START_SHUNT]), (True, [START_SHUNT]), (False, other_shunts), (True, other_shunts)):
+        how = "with the ring's pair and the div2 latch held apart" if apart else "as it is"
+        if apart:
+            start_file(folder, volts["vcc"])
+        else:
+            (folder / "loop_hold.spice").write_text("")
+        try:
+            _, data, spent = simulate(folder, "loop_ten.sp", params, saves, "ten.raw", START_RUN, shunts,
+                                      step_stop_ok=True, op_fail_ok=True)
+        except (NoOperatingPoint, StepStop) as failed:
+            cpu += failed.cpu
+            print(f"note: the ten-cycle deck {how} at a {'/'.join(shunts)} Ohm shunt: {failed}")
+            continue
+        cpu += spent
+        print(f"note: the ten-cycle deck found its operating point {how}")
+        break
+    else:
+        fail("the ten-cycle deck found no operating point from any start")
     data = with_v(data)
     bias_started(data)
     rises = heating(data, devices, rth, 0.0, 0.0)
     set_heating(folder, deck_text, rises, "the operating point")
-    print(f"note: ten-cycle operating point run took {cpu:.0f} CPU s")
-    return texts, devices, rth, cpu
+    point = {name: values[:1] for name, values in data.items()}
+    kick = None if apart else {"xpll.osc_p": START_SWING / 2, "xpll.osc_n": -START_SWING / 2}
+    held = hold_file(folder, point, ("xpll.",) + LOAD_NODES, offsets=kick)
+    print(f"note: the corner run holds {held} nodes at the operating point, the ring's output pair "
+          f"{START_SWING * 1e3:.0f} mV apart")
+    print(f"note: ten-cycle operating point run took {cpu:.0f} CPU s, and the thermal resistance probe "
+          f"{cpu_probe:.0f}")
+    return texts, devices, rth, cpu + cpu_probe
 
 
 def set_heating(folder, deck_text, rises, where):
@@ -932,11 +889,11 @@ SPUR_CONTROLS = [130e6, 150e6, 170e6]
 
 def run_loop(plot_path, corner):
     corner = os.environ.get("SIGNOFF_CORNER", corner)
-    if corner not in CORNERS:
+    if corner not in kit.CORNERS:
         fail(f"not built for corner {corner}: the loop bench knows tt, slow and fast")
     folder, _ = setup_folder("loop", corner)
-    volts = {"vdd": float(os.environ.get("SIGNOFF_VDD", CORNERS[corner]["vdd"])),
-             "vcc": float(os.environ.get("SIGNOFF_VCC", CORNERS[corner]["vcc"]))}
+    volts = {"vdd": float(os.environ.get("SIGNOFF_VDD", kit.CORNERS[corner]["vdd"])),
+             "vcc": float(os.environ.get("SIGNOFF_VCC", kit.CORNERS[corner]["vcc"]))}
 
     model = block_fits(folder, corner)
     volts["vmid"] = model["vmid_v"]
@@ -955,7 +912,7 @@ def run_full(corner, first_step=None):
     if not (LOGIC_FOLDER / "pll_logic_cosim.so").exists():
         fail(f"the logic is not built: {LOGIC_FOLDER / 'pll_logic_cosim.so'} is missing (run make logic)")
     folder, _ = setup_folder("loop_full", corner)
-    volts = {"vdd": CORNERS[corner]["vdd"], "vcc": CORNERS[corner]["vcc"]}
+    volts = {"vdd": kit.CORNERS[corner]["vdd"], "vcc": kit.CORNERS[corner]["vcc"]}
     model = block_fits(folder, corner)
     trim, band = preset_codes(model, folder)
     volts["vmid"] = model["vmid_v"]
@@ -1011,7 +968,7 @@ def main():
     if "--plot" in sys.argv:
         plot_path = sys.argv[sys.argv.index("--plot") + 1]
     corner = sys.argv[sys.argv.index("--corner") + 1] if "--corner" in sys.argv else "tt"
-    if corner not in CORNERS:
+    if corner not in kit.CORNERS:
         fail(f"unknown corner {corner}")
     if what == "model":
         fail("not built yet: the real-number model and its block fits come with the band search")
@@ -1023,12 +980,15 @@ def main():
             fail("--step takes the whole run's first step in seconds, for example 8e-12")
         if not 1e-12 <= first_step <= 20e-12:
             fail(f"--step {first_step:g} s is outside 1 to 20 ps")
-    if what == "full":
-        run_full(corner, first_step)
-    elif what == "loop":
-        run_loop(plot_path, corner)
-    else:
-        fail(f"unknown bench {what}")
+    try:
+        if what == "full":
+            run_full(corner, first_step)
+        elif what == "loop":
+            run_loop(plot_path, corner)
+        else:
+            fail(f"unknown bench {what}")
+    except kit.KitError as error:
+        fail(str(error))
 
 
 if __name__ == "__main__":

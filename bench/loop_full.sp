@@ -58,7 +58,8 @@ rload_p vccl load_p 300
 rload_n vccl load_n 300
 iload load_e 0 1m
 
-* the ring's output pair and the div2 master latch one swing apart while the operating point is found
+* every node of the ip at the ten-cycle deck's operating point, the ring's output pair one swing apart, while
+* the operating point is found
 .include loop_hold.spice
 
 .include loop_saves.spice

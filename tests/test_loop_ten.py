@@ -267,3 +267,12 @@ def test_start_file_sets_the_ring_and_latch_one_swing_apart(tmp_path):
 def test_with_v_keeps_device_quantities():
     named = loop.with_v({"time": [0], "@q.x.qnpn13g2[p]": [1]})
     assert set(named) == {"time", "@q.x.qnpn13g2[p]"}
+
+
+def test_hold_file_moves_the_kicked_pair(tmp_path):
+    data = {"time": np.array([0.0]), "v(xpll.osc_p)": np.array([2.377]), "v(xpll.osc_n)": np.array([2.377]),
+            "v(xpll.xbias.kick)": np.array([0.0167])}
+    held = loop.hold_file(tmp_path, data, ("xpll.",), offsets={"xpll.osc_p": 0.165, "xpll.osc_n": -0.165})
+    lines = (tmp_path / "loop_hold.spice").read_text().split("\n")
+    assert held == 3
+    assert lines[:3] == [".ic v(xpll.osc_n)=2.212", ".ic v(xpll.osc_p)=2.542", ".ic v(xpll.xbias.kick)=0.0167"]
