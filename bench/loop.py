@@ -87,10 +87,11 @@ HOLD_FREE = ("xpll.vctrl", "xpll.cz", "xpll.xfilter.", "xpll.xtcc.", "xpll.xpump
 LOAD_NODES = ("clk_out_p", "clk_out_n", "load_p", "load_n", "load_e")
 LOAD_AMBIENT = (0.0, 0.0)     # the tile's clock buffer pair stays at ambient
 TEN_TAIL = 0.7               # cycles kept after the tenth reference edge, past the half cycle the count looks at
-# the ten-cycle runs take one step, so the frequency each one measures holds for the next; the ring runs
-# 0.2% slower at 10 ps than at 5 ps. A 10 ps step stops ngspice now and then, most often on the bias block's
-# saturated start-up npn, and a small change anywhere moves the stop, so a run that stops is made again at the
-# next step and the later runs keep it
+# the steady and main runs take one step, so the frequency each one measures holds for the next; the ring
+# runs 0.2% slower at 10 ps than at 5 ps. A 10 ps step stops ngspice now and then, most often on the bias
+# block's saturated start-up npn, and a small change anywhere moves the stop, so a run that stops is made
+# again at the next step and the later runs keep it. The corner run's step is its own, because the steady
+# runs measure the ring again at theirs
 TEN_STEPS = (10e-12, 8e-12, 6e-12)
 FREQUENCY_TOLERANCE = 1.5e-3
 F_TARGET = N_DIVIDE / REF_PERIOD
@@ -152,8 +153,7 @@ def at_steps(steps, attempt, what):
             return attempt(steps[0]), lost
         except StepStop as stopped:
             lost += stopped.cpu
-            print(f"note: in the {what} at a {steps[0] * 1e12:.0f} ps step {stopped}, so it and every later run "
-                  f"take the next step")
+            print(f"note: in the {what} at a {steps[0] * 1e12:.0f} ps step {stopped}, so it takes the next step")
             steps.pop(0)
     fail(f"the {what} stopped ngspice at every step it may take")
 
@@ -698,23 +698,25 @@ def ten_cycle_run(folder, model, volts, trim, band):
     load_heating = LOAD_AMBIENT
     steps = list(TEN_STEPS)
 
-    def run(params, saves, stop, what):
+    def run(params, saves, stop, what, run_steps=None):
         nonlocal spent
-        (data, cpu), lost = at_steps(steps, lambda step: ten_run(folder, params, saves, stop, what, step),
+        (data, cpu), lost = at_steps(steps if run_steps is None else run_steps,
+                                     lambda step: ten_run(folder, params, saves, stop, what, step),
                                      f"ten-cycle {what} run")
         spent += cpu + lost
         return data
 
     # corner run: from the start at the bench's corner and codes, pump off, gate opening, reference from 1 ns
     params = ten_params(vlock, 1e-9, 2 * CORNER_RUN, CORNER_RUN, load_heating, trim, band)
-    data = run(params, ["all"] + dissipation_saves(devices), CORNER_RUN, "corner")
+    corner_steps = list(TEN_STEPS)
+    data = run(params, ["all"] + dissipation_saves(devices), CORNER_RUN, "corner", corner_steps)
     f_free = ring_frequency(data, CORNER_RUN - MEASURE_WINDOW, CORNER_RUN)
     if f_free < 0.5 * F_TARGET:
         fail(f"the ring runs at {f_free / 1e9:.3f} GHz at the end of the corner run, not near its target")
     ref_delay = reference_delay(data, level, 1e-9)
     f_run, drift, f_settled = settled_frequency(data, CORNER_RUN)
     print(f"note: ring at {f_run / 1e9:.4f} GHz at vctrl = {vlock:.4f} V over the corner run's last "
-          f"{MEASURE_WINDOW * 1e9:.0f} ns ({steps[0] * 1e12:.0f} ps step), {drift * 100:+.3f}% against the "
+          f"{MEASURE_WINDOW * 1e9:.0f} ns ({corner_steps[0] * 1e12:.0f} ps step), {drift * 100:+.3f}% against the "
           f"{MEASURE_WINDOW * 1e9:.0f} ns before, settling toward {f_settled / 1e9:.4f} GHz")
     hold_file(folder, data, ("xpll.",) + LOAD_NODES)
 

@@ -1041,4 +1041,7 @@ Seed run shared between corners and benches
      the transient's own converges.
   4. The ring's output pair and the div2 master latch held one ECL swing apart by ``.ic`` (osc_p and m_p
      at vcc, osc_n and m_n 330 mV lower, the rule of the divider characterisation): the operating point
-     converged at fast (27 CPU s) and the release starts the ring. Kept.
+     converged at fast (27 CPU s) and the release starts the ring, but at tt it found none.
+
+  Fix: the deck is tried as it is and then held apart, each at a 1e9 Ohm shunt first, and the corner run
+  holds every node at the operating point found, with the ring's output pair 330 mV apart.

@@ -87,16 +87,17 @@ with (model_error_pct, the largest difference as a share of the step).
 
 The ten-cycle run (`bench/loop_ten.sp`) is the whole transistor deck at N = 30, started in lock with the
 gate open. Every run of it is made at the bench's own corner and codes and reads nothing that another
-bench, corner or earlier run wrote. The first run finds the deck's operating point with self-heating off
-and with the ring's output pair and the div2 master latch held one ECL swing (330 mV) apart, because with
-the ring balanced the retime flop, the divider latches and the outbuf sit at their balance points and
-ngspice found no operating point at fast (doc/failures.rst). It confirms that the bias core is at its
-working point and not at its zero-current state (start-up kick gate below 100 mV, core npn above 1 uA),
-and sets each HBT's dtemp to its thermal resistance, read from the kit's model with self-heating on,
-times its dissipation there. The corner run finds the same operating point, releases the held pair,
-which kicks the ring, and runs 28 ns with the pump off, the gate opening at 8 ns and the reference
-running. Each HBT's dtemp is then set again from its mean dissipation over the corner run's last 10 ns,
-because a switching HBT sits at one side of its swing at the operating point. The ring's swing loop and
+bench, corner or earlier run wrote. The first run finds the deck's operating point with self-heating off, first as it is and, where that
+fails, with the ring's output pair and the div2 master latch held one ECL swing (330 mV) apart (at tt and
+slow the deck converges as it is; at fast only held apart, because with the ring balanced the retime
+flop, the divider latches and the outbuf sit at their balance points, see doc/failures.rst). It confirms
+that the bias core is at its working point and not at its zero-current state (start-up kick gate below
+100 mV, core npn above 1 uA), and sets each HBT's dtemp to its thermal resistance, read from the kit's
+model with self-heating on, times its dissipation there. The corner run holds every node at that
+operating point with the ring's output pair 330 mV apart, releases them, which kicks the ring, and runs
+28 ns with the pump off, the gate opening at 8 ns and the reference running. Each HBT's dtemp is then set
+again from its mean dissipation over the corner run's last 10 ns, because a switching HBT sits at one
+side of its swing at the operating point. The ring's swing loop and
 the tuning path's mirror gates settle over some 20 ns after the start, so steady runs of 40 ns follow
 from every node of the previous run's end, each with vctrl placed from the frequency that the previous
 run's last windows settle toward, until one ends within 0.15% of 3 GHz and within 0.02% of its own
