@@ -1030,8 +1030,9 @@ Seed run shared between corners and benches
   80.7 ns on the bias block's npn (771 CPU s), which took every later run to 8 ps. Start attempts at the
   bench's own corner, each with self-heating off and dtemp = 0:
 
-  1. The whole deck with no node held: the operating point converged at tt and slow (about 15 CPU s) but
-     not at fast, with any node shunt (1e9 to 1e11 Ohm), nor at 27 C with the fast models.
+  1. The whole deck with no node held: the operating point converged at tt and slow (about 15 CPU s; at
+     the tt lock point of the bench run only with a 1e10 Ohm shunt) but not at fast, with any node shunt
+     (1e9 to 1e11 Ohm), nor at 27 C with the fast models.
   2. Every internal node of the ring, divider, retime and outbuf held at 0 V: the operating point
      converged at fast, and the release stopped ngspice at the first time point on a ring npn.
   3. Those blocks solved one at a time, each free with the others held at the stage before (1 Ohm holds):
@@ -1045,3 +1046,8 @@ Seed run shared between corners and benches
 
   Fix: the deck is tried as it is and then held apart, each at a 1e9 Ohm shunt first, and the corner run
   holds every node at the operating point found, with the ring's output pair 330 mV apart.
+
+  With this start the first loop bench run at tt stopped ngspice 12.165 ns into the corner run at 10 ps,
+  and the steady and main runs then took 8 ps with it (ten-cycle runs 1206 CPU s on a loaded machine).
+  The corner run's frequency is only where the steady runs begin, so a stop there now moves the corner
+  run alone to the next step.

@@ -105,7 +105,9 @@ previous 10 ns (four runs at most, or the bench fails). The main run goes on fro
 run's end with the gate open and moves nothing: the reference starts with the divided clock 300 ps ahead
 of it, pump_en rises half a cycle later, and ten reference cycles are judged. The filter, TCC and pump
 are solved at each run's operating point with vctrl at the lock point. Every run is isothermal and takes
-a 10 ps step (8 ps and then 6 ps once a run has stopped ngspice at the step before). The run must show
+a 10 ps step (8 ps and then 6 ps once a run has stopped ngspice at the step before). A steady or main run
+that stops keeps the smaller step for the runs after it, so that the main run starts at the step that the
+last steady run measured; a stop in the corner run moves only the corner run. The run must show
 30 ring cycles per divided cycle and a correction of the right sign, and gives the spur at clk_out (a bound
 where the spur is below the run's floor), the power, runt pulses and the largest HBT Vce. locked is 1 only
 when both runs pass.
