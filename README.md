@@ -64,6 +64,31 @@ benches, run as `signoff sim signoff/pll.toml BENCH --corner CORNER` (`make BENC
 Stretch rows are printed and gate nothing: the spur is at most -36 dBc, and the jitter at most 5 ps.
 The open items, each with its reason, are listed in `signoff/pending`, which CI prints.
 
+### Model bench with the measured compensator law
+
+The model bench was run again at each corner once the model carried the compensator's measured law
+(`signoff sim signoff/pll.toml model --corner CORNER` on the tcc branch, slow and fast after its merge of
+the shared kit module, tt before it; slow gave the same figures before and after the merge). The table gives the figures of the run at 2131edd and of these runs.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| bandwidth (MHz), before | 4.655 to 4.963 | 4.076 to 4.294 | 5.047 to 5.393 |
+| bandwidth (MHz), with the law | 4.681 to 4.982 | 4.087 to 4.302 | 5.088 to 5.422 |
+| peaking (dB), before | 1.142 | 1.469 | 1.218 |
+| peaking (dB), with the law | 1.164 | 1.564 | 1.229 |
+| settle_us, before | 3.715 | 4.115 | 3.865 |
+| settle_us, with the law | 3.715 | 4.135 | 3.865 |
+| slowest acquisition from band 0 8.1% off (us), with the law | 2.16 | 2.90 | 1.77 |
+| model cases, assertion failures | 7 passed, 0 | 7 passed, 0 | 7 passed, 0 |
+
+Row 4's peaking now misses at slow by 0.064 dB. The law's shape is not the cause: the model with a
+linear law clipped at 38.2 uA and the same G gave 1.565 dB on the same fit. G is now the law's slope at
+zero difference (0.617 mS at slow), which the AC gain at 100 kHz confirms, where the earlier single-pole
+fit with a free gain read 0.624 mS. The peaking rose by about 0.07 dB for each percent of G lost. The law
+raised settle_us at slow by 0.04 us against the linear law with the same G. Row 4's bandwidth and row 6
+hold at every corner. The planted fault `tests/faults/tcc_rg_width.patch`, applied to a
+copy of the tree, gives G = 0.412 mS and 5.445 dB of peaking at tt.
+
 ## Closed-loop runs
 
 The whole transistor loop through lock declaration, the gate opening and 20 output cycles costs hours of
@@ -84,6 +109,30 @@ takes to settle the same step from the same start (1 to 3 us after the step). Th
 settled when the phase error at the PFD stays within 50 ps of its final value with no cycle slip for the
 last 20 reference cycles. It gives the static phase error and the response that the model is compared
 with (model_error_pct, the largest difference as a share of the step).
+
+The frequency step run takes the same deck and start and steps the reference frequency instead, by
+-5% on edge 46 (10 to 10.526 ns), which moves vctrl by some 0.1 V and drives the TCC comparator's input
+far past its linear range. The model runs the same step from the same start, and the largest difference
+of the two error responses, as a share of the transistors' largest error, is printed as
+model_error_freq_pct beside the run's own settling figures (freq_step_locked, freq_step_settle_ns,
+freq_step_slips and freq_step_tcc_input_mv, none of them a row). The run costs about three times
+the settling run, so `FREQUENCY_STEP_RUN` in `bench/loop.py` keeps it out of the loop bench, and
+`python3 bench/loop.py step --corner CORNER` runs it alone with its own characterisation.
+
+| frequency step run | tt | slow | fast |
+|---|---|---|---|
+| comparator input, largest (mV) | -142.8 | -146.7 | -135.4 |
+| law's current there against G's (uA) | 48.4 / 101.1 | 37.3 / 90.5 | 56.5 / 108.0 |
+| locked, slips | 1, 0 | 1, 0 | 1, 0 |
+| settled within 50 ps after the step, transistors / model (ns) | 1558 / 1579 | 1884 / 1916 | 1221 / 1232 |
+| largest error, transistors / model (ps) | 3514 / 3467 | 3736 / 3628 | 3175 / 3105 |
+| model_error_freq_pct | 9.2 | 6.8 | 9.5 |
+| CPU time of the run, of the characterisation (s) | 613, 226 | 621, 270 | 521, 308 |
+
+These figures come from `python3 bench/loop.py step --corner CORNER` on the tcc branch (slow before its
+merge of the shared kit module, tt and fast after it). At fast the first two node shunts stopped ngspice
+and the third ran through. At slow the model with a linear law clipped at 38.2 uA and the same G gave
+8.1% in place of 6.8% (the model alone on the same transistor response).
 
 The ten-cycle run (`bench/loop_ten.sp`) is the whole transistor deck at N = 30, started in lock with the
 gate open. Every run of it is made at the bench's own corner and codes and reads nothing that another
@@ -177,7 +226,10 @@ seven cases with assertions on lock, gating and band choice (a stopped reference
 reaches, writes of N during the search and during acquisition, and the two drift cases). The tail current
 follows Vctrl through the tuning path's pole, which the bench measures by an AC run at bands 0, 7 and 15
 (tune_pole_band0_mhz, tune_pole_band15_mhz and their ratio to the largest bandwidth, tune_pole_ratio_min).
-A V-to-I with a coarse filter (a `bypass` input) also gets its filter's share and time constants measured
+The TCC's compensator is measured by a DC sweep of its input (the fast node from -300 to 300 mV about
+the slow node held at vctrl, `bench/char/tcc_law.sp`), and the model interpolates that law. G is the
+law's slope at zero difference, which the linear transfer function uses, and the comparator lag is
+fitted to the AC response with that gain held. A V-to-I with a coarse filter (a `bypass` input) also gets its filter's share and time constants measured
 and an eighth case, a start on the first cycle after reset; the first-cut V-to-I has none. The bench then
 checks the fitted oscillator against the transistor ring at the lock points of N = 16 and 30, from 160 ns
 transients with a small Vctrl step (osc_slope_error_pct_n16, osc_slope_error_pct_n30 and
