@@ -451,7 +451,7 @@ def frequency_step_run(folder, model, volts, trim, band):
     if where.exists():
         shutil.rmtree(where)
     where.mkdir()
-    for name in ("header.spice", "cells.spice", "loop_seed.spice", ".spiceinit"):
+    for name in ("header.spice", "cells.spice", "loop_hold.spice", ".spiceinit"):
         shutil.copy(folder / name, where / name)
 
     predicted = model_settling(model, where, band, "model_settle", 0.0, period)
