@@ -249,11 +249,12 @@ def preset_codes(model, folder):
     """The trim that the logic's own search picks in the model, with the start phase of the model's step run,
     and the band nearest N at V_mid at that trim."""
     runner = runner_module()
+    plain = plain_steps(model)
     run_dir = folder / "model_codes"
     run_dir.mkdir(exist_ok=True)
     try:
         runner.build()
-        runner.write_parameter_text(plain_steps(model), run_dir / "codes_params.txt")
+        runner.write_parameter_text(plain, run_dir / "codes_params.txt")
         # the step runs force their band the same way, so the trim search sees the same start
         lines = ["case codes"] + runner.start_lines(N_DIVIDE)[:-1] + [f"start 1 {BAND}", "log 1", "wait_lock 10",
                                                                      "mark searched"]
@@ -264,8 +265,8 @@ def preset_codes(model, folder):
     trim = runner.state_at(result, marks[0]).get("trim") if marks else None
     if trim is None:
         fail("the model's trim search left no trim")
-    band = runner.nearest_band(model, N_DIVIDE, trim)
-    rule = runner.search_trim(model)
+    band = runner.nearest_band(plain, N_DIVIDE, trim)
+    rule = runner.search_trim(plain)
     print(f"note: preset codes trim {trim} from the logic's search in the model and band {band}, the band nearest "
           f"N = {N_DIVIDE} at V_mid" + (f" (the search rule on the fitted oscillator gives trim {rule})"
                                          if rule != trim else ""))
@@ -1103,6 +1104,7 @@ def run_frequency_step(corner):
     model = block_fits(folder, corner)
     print(f"fit_cpu_s = {sum(model['cpu_s'].values()):.0f}")
     trim, band = preset_codes(model, folder)
+    model = ring_step(folder, model, trim, band)
     frequency_step_run(folder, model, volts, trim, band)
 
 
