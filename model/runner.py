@@ -23,6 +23,7 @@ CORNER_TEMPERATURE_C = {"tt": 27.0, "slow": 125.0, "fast": -40.0}
 PRESET_EDGES = 11             # reference edges from pump_en falling after a write of N to pump_en rising
 ALIGN_EDGES = 9               # reference edges from pump_en falling to the alignment of a release start
 RELEASE_TOLERANCE_S = 50e-12  # the pump acts on the release edge itself, which moves the next edge
+RELEASE_AIMS = 4
 BAND0_LOW_V = 0.35
 COARSE_SETTLED_MIN = 0.995    # coarse current against its final value when the first trim search starts
 BAND0_LOW_MAX_HZ = 1.6e9
@@ -908,29 +909,37 @@ def phase_step_response(params, run_dir, n=30, step_s=1e-9, start="locked", band
     period_us = 1e6 / params["f_ref_hz"]
     if start == "release" and band is None:
         band = nearest_band(params, n, search_trim(params))
-    lines = start_lines(n)
-    if band is not None:
-        lines[-1] = f"start 1 {band}"
-    lines += ["log 1", "wait_lock 10", f"wait_us {settle_us}"]
-    if start == "release":
-        # the reference is moved late in the preset, once the oscillator runs at V_mid, so that the error
-        # drifts no further before the first edge after the release
-        lines += [f"write_n {n}", "wait_flag pump_en 0 1", f"wait_us {ALIGN_EDGES * period_us}",
-                  f"ref_align {release_error_s:.6e} {PRESET_EDGES - ALIGN_EDGES + 1}",
-                  "wait_flag pump_en 1 2", f"wait_us {release_cycles * period_us}"]
-    elif start != "locked":
+    if ref_period_s is not None and (not is_number(ref_period_s) or not 0.5 < ref_period_s * params["f_ref_hz"] < 2):
+        raise ModelError(f"reference period {ref_period_s!r} is not within a factor of 2 of the reference's")
+    if start not in ("locked", "release"):
         raise ModelError(f"unknown start {start!r}")
-    lines = ["case phase_step"] + lines + ["mark step", f"ref_step {step_s:.6e}"]
-    if ref_period_s is not None:
-        if not is_number(ref_period_s) or not 0.5 < ref_period_s * params["f_ref_hz"] < 2:
-            raise ModelError(f"reference period {ref_period_s!r} is not within a factor of 2 of the reference's")
-        lines.append(f"ref_period {ref_period_s:.9e}")
-    lines.append(f"wait_us {duration_us}")
-    result = finish(run_script(lines, run_dir, "phase_step", params_text, seed))
-    marks = [t for t, label in result["marks"] if label == "step"]
-    if not marks:
-        raise ModelError("the phase step run ended before the step")
-    if start == "release":
+
+    def script(aim):
+        lines = start_lines(n)
+        if band is not None:
+            lines[-1] = f"start 1 {band}"
+        lines += ["log 1", "wait_lock 10", f"wait_us {settle_us}"]
+        if start == "release":
+            # the reference is moved late in the preset, once the oscillator runs at V_mid, so that the error
+            # drifts no further before the first edge after the release
+            lines += [f"write_n {n}", "wait_flag pump_en 0 1", f"wait_us {ALIGN_EDGES * period_us}",
+                      f"ref_align {aim:.6e} {PRESET_EDGES - ALIGN_EDGES + 1}",
+                      "wait_flag pump_en 1 2", f"wait_us {release_cycles * period_us}"]
+        lines = ["case phase_step"] + lines + ["mark step", f"ref_step {step_s:.6e}"]
+        if ref_period_s is not None:
+            lines.append(f"ref_period {ref_period_s:.9e}")
+        return lines + [f"wait_us {duration_us}"]
+
+    # the alignment takes the divided period of its moment, and the oscillator's lags may still be moving it,
+    # so a release that misses is run again aimed past the miss
+    aim = release_error_s
+    for attempt in range(RELEASE_AIMS):
+        result = finish(run_script(script(aim), run_dir, "phase_step", params_text, seed))
+        marks = [t for t, label in result["marks"] if label == "step"]
+        if not marks:
+            raise ModelError("the phase step run ended before the step")
+        if start != "release":
+            break
         levels = [(t, values.get("pump_en")) for t, values in result["flags"] if t < marks[0]]
         release = [t for (t, level), (_, before) in zip(levels[1:], levels) if level == 1 and before == 0]
         closing = np.nonzero(result["ref_s"] > release[-1] + 1e-12)[0] if release else []
@@ -938,9 +947,12 @@ def phase_step_response(params, run_dir, n=30, step_s=1e-9, start="locked", band
             raise ModelError("the phase step run has no reference edge after the release")
         released = float(result["error_s"][closing[0]])
         missed = released - release_error_s
-        if abs(missed) > RELEASE_TOLERANCE_S:
-            raise ModelError(f"the error at the first edge after the release misses release_error_s by "
-                             f"{missed * 1e12:.1f} ps")
+        if abs(missed) <= RELEASE_TOLERANCE_S:
+            break
+        aim -= missed
+    else:
+        raise ModelError(f"the error at the first edge after the release misses release_error_s by "
+                         f"{missed * 1e12:.1f} ps after {RELEASE_AIMS} runs")
     after = np.nonzero(result["ref_s"] > marks[0])[0]
     if len(after) < 10:
         raise ModelError("the phase step run kept too few cycles after the step")

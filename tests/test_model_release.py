@@ -15,3 +15,15 @@ def test_release_start_matches_the_error_at_the_first_edge(tmp_path, release_err
     first = np.flatnonzero(times >= 0)[0] - 2
     assert errors[first] == pytest.approx(release_error, abs=2e-12)
     assert errors[first + 2] - errors[first + 1] == pytest.approx(-1e-9, abs=0.3e-9)
+
+
+def test_release_lands_with_a_slow_ring_off_its_lock_point(tmp_path):
+    # band 15 runs well off N = 30 at V_mid, and the ring's dead time and lags still move the divided period
+    # when the preset aligns the reference, so the first aim misses by far more than the tolerance
+    params = nominal_parameters()
+    params["vco"].update({"delay_s": [6e-9] * 16, "lag_s": [6e-9] * 16, "second_lag_s": [13.5e-9] * 16,
+                          "third_lag_s": [13.6e-9] * 16, "second_share": [0.5] * 16})
+    response = phase_step_response(params, tmp_path, start="release", band=15, release_error_s=-0.3e-9,
+                                   release_cycles=2.25, duration_us=0.2)
+    assert response["band"] == 15
+    assert response["release_error_s"] == pytest.approx(-0.3e-9, abs=2e-12)
