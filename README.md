@@ -161,8 +161,8 @@ last steady run measured; a stop in the corner run moves only the corner run. Th
 where the spur is below the run's floor), the power, runt pulses and the largest HBT Vce. locked is 1 only
 when both runs pass.
 
-All three corners pass both runs. In the ten-cycle runs every divided cycle holds 30 ring cycles, the
-divided periods stay within 10.002 to 10.068 ns, and the error moves from -320.5 to -65.6 ps at tt, from
+In the sign-off run at 2131edd, with the seed run, all three corners passed both runs. In the ten-cycle
+runs every divided cycle held 30 ring cycles, the divided periods stayed within 10.002 to 10.068 ns, and the error moves from -320.5 to -65.6 ps at tt, from
 -323.2 to -161.4 ps at slow and from -321.8 to +86.8 ps at fast while vctrl falls by 5.89, 8.05 and
 3.11 mV. At fast the error passes zero near the eighth cycle and reaches +120.6 ps at the tenth, and the
 correction check takes the mean of the last two cycles. Two steady runs were made at tt and fast and four at slow. The settling runs, with the
@@ -171,6 +171,30 @@ phase errors of 2.9, 57.1 and 9.2 ps. In the run at 2131edd the loop bench took 
 122, settling run 161, ten-cycle runs 820 with the seed run), 854 at slow (126, 209, 519) and 1066 at
 fast (164, 316, 586). Earlier runs: 935, 655 and 827 CPU s in the CI run at 89f7789, with one steady run
 a corner.
+
+With the start at the bench's own corner the loop bench was run by `make loop CORNER=...` on 8 cores
+beside three other workers' runs, which about doubled the CPU time of the fits and the settling run
+against the run at 2131edd. The tt run was made before the corner run got its own step fallback, so its
+steady and main runs took 8 ps after the corner run stopped at 10 ps. The three runs were made before the
+measured compensator law came into the tree, so their settling runs still used the linear law with a clip.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| locked | 1 | 1 | 1 |
+| static phase error, settling run (ps) | 2.9 | 57.1 | 9.2 |
+| model against transistors (%) | 5.2 | 8.0 | 4.8 |
+| ring cycles per divided cycle | 30 to 30 | 30 to 30 | 30 to 30 |
+| divided period (ns) | 10.011 to 10.045 | 10.003 to 10.035 | 10.012 to 10.094 |
+| error, first and last (ps) | -314.9, -28.0 | -322.1, -149.7 | -315.6, 212.9 |
+| vctrl move (mV) | -4.82 | -7.78 | -1.30 |
+| reference spur (dBc) | -65.3 | -60.7, a bound | -57.7, a bound |
+| runt pulses | 0 | 0 | 0 |
+| power (mW) | 37.08 | 35.92 | 40.31 |
+| largest Vce, npn13G2 / npn13G2v (V) | 1.140 / 1.766 | 1.053 / 1.582 | 1.218 / 1.891 |
+| steady runs | 2 | 3 | 3 |
+| CPU s: fits, settling run, ten-cycle runs | 284, 346, 1206 | 246, 441, 1001 | 428, 756, 1486 |
+| CPU s: operating point, corner, steady, main | 98, 164, 394, 446 | 18, 113, 437, 434 | 84, 158, 690, 554 |
+| CPU s of the whole bench (user and system) | 1847 | 1700 | 2684 |
 The loop bench characterises the same cells as the model bench at its corner, so the fits are run by the
 first bench of a run that needs them and copied by the other (build/char_store, keyed by a digest of
 every input); a bench that takes a copy prints so and counts none of its CPU time.
