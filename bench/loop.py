@@ -249,11 +249,12 @@ def preset_codes(model, folder):
     """The trim that the logic's own search picks in the model, with the start phase of the model's step run,
     and the band nearest N at V_mid at that trim."""
     runner = runner_module()
+    plain = plain_steps(model)
     run_dir = folder / "model_codes"
     run_dir.mkdir(exist_ok=True)
     try:
         runner.build()
-        runner.write_parameter_text(model, run_dir / "codes_params.txt")
+        runner.write_parameter_text(plain, run_dir / "codes_params.txt")
         # the step runs force their band the same way, so the trim search sees the same start
         lines = ["case codes"] + runner.start_lines(N_DIVIDE)[:-1] + [f"start 1 {BAND}", "log 1", "wait_lock 10",
                                                                      "mark searched"]
@@ -264,8 +265,8 @@ def preset_codes(model, folder):
     trim = runner.state_at(result, marks[0]).get("trim") if marks else None
     if trim is None:
         fail("the model's trim search left no trim")
-    band = runner.nearest_band(model, N_DIVIDE, trim)
-    rule = runner.search_trim(model)
+    band = runner.nearest_band(plain, N_DIVIDE, trim)
+    rule = runner.search_trim(plain)
     print(f"note: preset codes trim {trim} from the logic's search in the model and band {band}, the band nearest "
           f"N = {N_DIVIDE} at V_mid" + (f" (the search rule on the fitted oscillator gives trim {rule})"
                                          if rule != trim else ""))
@@ -279,25 +280,78 @@ def model_frequency(model, vctrl, trim=TRIM, band=BAND):
     return vco["scale_hz"] * (vco["trim_gain"][trim] * vco["band_units"][band] * iu / 1e-6) ** vco["gamma"]
 
 
+def plain_steps(model):
+    """The parameters with the plain law and the tuning pole in place of the ring's step, for the trim search
+    that picks where the step is measured; the search holds vctrl at V_mid, where both give one frequency."""
+    plain = json.loads(json.dumps(model))
+    poles = plain["vco"].get("pole_hz") or [1e9] * 16
+    plain["vco"].update({"slope_factor": [1.0] * 16, "delay_s": [0.0] * 16,
+                         "lag_s": [1 / (2 * np.pi * pole) for pole in poles], "second_lag_s": [1e-15] * 16,
+                         "third_lag_s": [1e-15] * 16, "second_share": [1.0] * 16})
+    return plain
+
+
 def model_params(model):
     vco = model["vco"]
     table = np.array(vco["iu_a"])
-    params = {"scale_hz": f"{vco['scale_hz']:.6e}", "gamma": f"{vco['gamma']:.6f}"}
+    params = {"scale_hz": f"{vco['scale_hz']:.6e}", "gamma": f"{vco['gamma']:.6f}",
+              "iu_mid": f"{np.interp(model['vmid_v'], table[:, 0], table[:, 1]):.6e}"}
     params.update({f"iu_a{k}": f"{np.interp(v, table[:, 0], table[:, 1]):.6e}" for k, v in enumerate(SWEEP)})
     params.update({f"bu{k}": f"{value:.6f}" for k, value in enumerate(vco["band_units"])})
     params.update({f"tg{k}": f"{value:.6f}" for k, value in enumerate(vco["trim_gain"])})
     return params
 
 
+STEP_KEYS = ("slope_factor", "delay_s", "lag_s", "second_lag_s", "third_lag_s", "second_share")
+
+
 def tuning_lag(model, band):
-    """Time constant of the tuning path's measured pole at band."""
-    poles = model["vco"].get("pole_hz")
-    if not isinstance(poles, list) or len(poles) != 16:
-        fail("the block fits hold no tuning pole for each of the 16 bands (vco pole_hz)")
-    pole = float(poles[band])
-    if not np.isfinite(pole) or pole <= 0:
-        fail(f"the tuning pole of band {band} is not a positive number")
-    return 1 / (2 * np.pi * pole)
+    """Slope factor, dead time and lags of the ring's step at band, as this bench measured them, by key."""
+    vco = model["vco"]
+    values = {}
+    for key in STEP_KEYS:
+        table = vco.get(key)
+        if not isinstance(table, list) or len(table) != 16:
+            fail(f"the block fits hold no {key} for each of the 16 bands (the ring's step was not measured)")
+        values[key] = float(table[band])
+    if not all(np.isfinite(value) for value in values.values()):
+        fail(f"the ring's step at band {band} holds a value that is not a number")
+    if not (values["slope_factor"] > 0 and values["delay_s"] >= 0 and 0 <= values["second_share"] <= 1
+            and min(values["lag_s"], values["second_lag_s"], values["third_lag_s"]) > 0):
+        fail(f"the ring's step at band {band} is out of range: {values}")
+    return values
+
+
+def ring_params(model, band):
+    """The settling deck's parameters of the ring's step at band."""
+    ring = tuning_lag(model, band)
+    return {"tune_delay": f"{max(ring['delay_s'], 1e-12):.4e}", "tune_lag": f"{ring['lag_s']:.4e}",
+            "tune_second": f"{ring['second_lag_s']:.4e}", "tune_third": f"{ring['third_lag_s']:.4e}",
+            "tune_share": f"{ring['second_share']:.6f}", "slope_factor": f"{ring['slope_factor']:.6f}"}
+
+
+def ring_step(folder, model, trim, band):
+    """The ring's step at the lock point of N = 30 at this corner, from this bench's own transient; the
+    model's vco section takes its lag, dead time and slope factor for every band."""
+    spec = importlib.util.spec_from_file_location("characterisation", ROOT / "bench" / "model.py")
+    characterisation = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(characterisation)
+    header = (folder / "header.spice").read_text()
+    given = kit.signoff_inputs()
+    cells = given[2] if given else kit.project_cells(LEAF_CELLS)
+    try:
+        vlock = characterisation.lock_point(model["vco"], trim, band, N_DIVIDE / REF_PERIOD)
+        rows = characterisation.measure_steps(folder / "ring_step", header, cells, model,
+                                              {N_DIVIDE: (band, trim, vlock)}, checks=())
+    except kit.KitError as error:
+        fail(f"the ring's step failed: {error}")
+    model["vco"].update(characterisation.step_parameters(rows))
+    row = rows[N_DIVIDE]
+    print(f"note: ring step at band {band}, trim {trim}, {vlock:.3f} V: {row['slope'] / 1e9:.3f} GHz/V against the "
+          f"law's {row['law_slope'] / 1e9:.3f} (slope factor {row['slope_factor']:.3f}), area {row['area'] * 1e9:.2f} "
+          f"ns, {characterisation.lag_text(row)}")
+    print(f"ring_step_cpu_s = {row['cpu_s']:.0f}")
+    return model
 
 
 # settling run
@@ -355,7 +409,7 @@ def settling_run(folder, model, volts, plot_path, trim, band):
     params = {**late_reference(PHASE_STEP), "t_switch": f"{t_switch:.6e}", "stop": f"{stop:.6e}",
               "release": f"{release:.6e}", "max_step": f"{SETTLE_MAX_STEP:.3e}",
               **code_bits("trim", trim), **code_bits("band", band), **model_params(model),
-              "tune_tau": f"{tuning_lag(model, band):.4e}"}
+              **ring_params(model, band)}
     data, cpu = settling_simulation(folder, params, stop)
     print(f"settle_cpu_s = {cpu:.0f}")
 
@@ -368,8 +422,11 @@ def settling_run(folder, model, volts, plot_path, trim, band):
     cycles_after = (step_edge - release[0]) / REF_PERIOD
     if cycles_after < 5:
         fail(f"the phase step came {cycles_after:.1f} reference cycles after pump_en rose, not 5 or more")
-    print(f"note: settling run, the oscillator carries the tuning pole of band {band}, "
-          f"{model['vco']['pole_hz'][band] / 1e6:.2f} MHz")
+    ring = tuning_lag(model, band)
+    print(f"note: settling run, the oscillator carries the ring's step at band {band}: dead time "
+          f"{ring['delay_s'] * 1e9:.2f} ns, lag {ring['lag_s'] * 1e9:.2f} ns, then {ring['second_share'] * 100:.0f}% "
+          f"through {ring['second_lag_s'] * 1e9:.2f} ns and the rest through {ring['third_lag_s'] * 1e9:.2f} ns, "
+          f"slope factor {ring['slope_factor']:.3f}")
     print(f"note: settling run, the deck holds the logic's outputs at its preset state (trim {trim} from the "
           f"logic's search in the model, band {band} nearest N = {N_DIVIDE} at that trim, "
           f"P = 15, gate closed), preset for {PRESET_CYCLES} cycles, then pump_en; every block but the oscillator "
@@ -463,7 +520,7 @@ def frequency_step_run(folder, model, volts, trim, band):
     params = {**late_reference(0.0, period), "t_switch": f"{(SETTLE_STEP_EDGE - 0.2) * REF_PERIOD:.6e}",
               "stop": f"{stop:.6e}", "release": f"{release:.6e}", "max_step": f"{SETTLE_MAX_STEP:.3e}",
               **code_bits("trim", trim), **code_bits("band", band), **model_params(model),
-              "tune_tau": f"{tuning_lag(model, band):.4e}"}
+              **ring_params(model, band)}
     data, cpu = settling_simulation(where, params, stop)
     print(f"freq_step_cpu_s = {cpu:.0f}")
 
@@ -1030,6 +1087,8 @@ def run_loop(plot_path, corner):
     print(f"fit_cpu_s = {sum(model['cpu_s'].values()):.0f}")
 
     trim, band = preset_codes(model, folder)
+    model = ring_step(folder, model, trim, band)
+    (folder / "params.json").write_text(json.dumps(model, indent=1) + "\n")
     verdict, step = settling_run(folder, model, volts, plot_path or folder / "lock_transient.png", trim, band)
     model_error(folder, model, step, band)
     if FREQUENCY_STEP_RUN:
@@ -1045,6 +1104,7 @@ def run_frequency_step(corner):
     model = block_fits(folder, corner)
     print(f"fit_cpu_s = {sum(model['cpu_s'].values()):.0f}")
     trim, band = preset_codes(model, folder)
+    model = ring_step(folder, model, trim, band)
     frequency_step_run(folder, model, volts, trim, band)
 
 

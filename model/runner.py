@@ -50,7 +50,9 @@ def nominal_parameters():
         "temp_c": 27.0,
         "vco": {"gamma": gamma, "scale_hz": 3.2e9 / units_top ** gamma, "iu_a": table,
                 "trim_gain": trim_gain, "band_units": band_units, "drift_per_k": -1.5e-4, "f_check_hz": [],
-                "pole_hz": [28e6] * 16},
+                "pole_hz": [28e6] * 16, "slope_factor": [1.0] * 16, "delay_s": [0.0] * 16,
+                "lag_s": [1 / (2 * math.pi * 28e6)] * 16, "second_lag_s": [1e-15] * 16,
+                "third_lag_s": [1e-15] * 16, "second_share": [1.0] * 16},
         "divider": {"delay_s": 300e-12},
         "pfd": {"reset_pulse_s": 344e-12, "phase_ok_window_s": 1e-9},
         "pump": {"icp_up_a": 250e-6, "icp_dn_a": 250e-6},
@@ -96,6 +98,7 @@ def check_parameters(params):
         raise ModelError("model parameters: iu_a needs at least two points in rising vctrl")
     drift_by_band(params)
     pole_frequencies(params)
+    step_lags(params)
     coarse_filter(params)
     compensator_law(params)
     preset = params["preset"]
@@ -141,6 +144,52 @@ def pole_frequencies(params):
         if not is_number(value) or not value > 0:
             raise ModelError(f"model parameters: vco.pole_hz[{band}] is {value!r}, not a positive number")
     return [float(value) for value in values]
+
+
+STEP_KEYS = ("slope_factor", "delay_s", "lag_s", "second_lag_s", "third_lag_s", "second_share")
+LAG_KEYS = ("lag_s", "second_lag_s", "third_lag_s")
+
+
+def step_lags(params):
+    """Slope factor, dead time and lags of every band, from the ring's step response at the lock points."""
+    vco = params["vco"]
+    found = {}
+    for key in STEP_KEYS:
+        if key not in vco:
+            raise ModelError(f"model parameters: vco.{key} missing (16 values, one a band, from the ring's step "
+                             "response)")
+        values = vco[key]
+        if not isinstance(values, list) or len(values) != 16:
+            raise ModelError(f"model parameters: vco.{key} needs 16 values, one a band")
+        for band, value in enumerate(values):
+            if not is_number(value):
+                raise ModelError(f"model parameters: vco.{key}[{band}] is {value!r}, not a number")
+        found[key] = [float(value) for value in values]
+    if not all(value > 0 for key in ("slope_factor", *LAG_KEYS) for value in found[key]):
+        raise ModelError("model parameters: vco.slope_factor and the vco lags must be positive")
+    if not all(value >= 0 for value in found["delay_s"]):
+        raise ModelError("model parameters: vco.delay_s must not be negative")
+    if not all(0 <= value <= 1 for value in found["second_share"]):
+        raise ModelError("model parameters: vco.second_share must be from 0 to 1")
+    return found
+
+
+def lag_response(params, band, targets, step_s):
+    """Unit current of vco.sv's tuning path for targets, one a step of step_s: the dead time, the lag, and the
+    second and third lags side by side."""
+    from scipy.signal import lfilter
+
+    steps = step_lags(params)
+    grid = np.arange(targets.size) * step_s
+    delayed = np.interp(grid - steps["delay_s"][band], grid, targets, left=targets[0])
+
+    def lag(values, key):
+        decay = math.exp(-step_s / steps[key][band])
+        return lfilter([1 - decay], [1, -decay], values, zi=[decay * values[0]])[0]
+
+    common = lag(delayed, "lag_s")
+    share = steps["second_share"][band]
+    return share * lag(common, "second_lag_s") + (1 - share) * lag(common, "third_lag_s")
 
 
 TCC_LAW_POINTS = 128
@@ -243,7 +292,10 @@ def write_parameter_text(params, path, step_s=STEP_S):
         lines.append(("vco_iu_v", index, volts))
         lines.append(("vco_iu_a", index, amps))
     drifts = drift_by_band(params)
+    steps = step_lags(params)
     for index in range(16):
+        for key in STEP_KEYS:
+            lines.append((f"vco_{key}", index, steps[key][index]))
         lines.append(("vco_trim_gain", index, vco["trim_gain"][index]))
         lines.append(("vco_band_units", index, vco["band_units"][index]))
         lines.append(("vco_drift_per_k_band", index, drifts[index]))
@@ -263,13 +315,44 @@ def control_current_a(params, vctrl):
 
 
 def oscillator_hz(params, vctrl, trim, band, temp_c=None):
+    return current_hz(params, control_current_a(params, vctrl), trim, band, temp_c)
+
+
+def current_hz(params, unit_a, trim, band, temp_c=None):
+    """The law of pll_params::current_hz, with the band's slope factor on the exponent about V_mid."""
     vco = params["vco"]
-    units = vco["trim_gain"][trim] * vco["band_units"][band] * control_current_a(params, vctrl) / 1e-6
-    units = max(units, 1e-3)
+    weight = vco["trim_gain"][trim] * vco["band_units"][band] / 1e-6
+    units = max(weight * unit_a, 1e-3)
+    middle = max(weight * control_current_a(params, params["vmid_v"]), 1e-3)
     if temp_c is None:
         temp_c = corner_temperature(params)
     drift = 1.0 + drift_by_band(params)[band] * (temp_c - corner_temperature(params))
-    return vco["scale_hz"] * units ** vco["gamma"] * drift
+    factor = step_lags(params)["slope_factor"][band]
+    return vco["scale_hz"] * middle ** vco["gamma"] * (units / middle) ** (vco["gamma"] * factor) * drift
+
+
+def oscillator_response(params, trim, band, vctrl, t_end_s, step_s=STEP_S):
+    """Frequency of the model's oscillator on a grid of step_s from 0 to t_end_s, for vctrl(t) a function of
+    time in seconds, stepped as vco.sv steps it (lag_response). Starts settled at vctrl(0)."""
+    steps = step_lags(params)
+    times = np.arange(0.0, t_end_s + step_s / 2, step_s)
+    points = np.asarray(params["vco"]["iu_a"], dtype=float)
+    volts = np.array([vctrl(t) for t in times])
+
+    # linear in the table's segment, and along the outer segments beyond its ends, as control_current_a
+    segment = np.clip(np.searchsorted(points[:, 0], volts, side="left") - 1, 0, len(points) - 2)
+    v0, v1 = points[segment, 0], points[segment + 1, 0]
+    i0, i1 = points[segment, 1], points[segment + 1, 1]
+    targets = i0 + (i1 - i0) / (v1 - v0) * (volts - v0)
+
+    unit = lag_response(params, band, targets, step_s)
+
+    vco = params["vco"]
+    weight = vco["trim_gain"][trim] * vco["band_units"][band] / 1e-6
+    units = np.maximum(weight * unit, 1e-3)
+    middle = max(weight * control_current_a(params, params["vmid_v"]), 1e-3)
+    return times, vco["scale_hz"] * middle ** vco["gamma"] * (units / middle) ** (vco["gamma"]
+                                                                                   * steps["slope_factor"][band])
 
 
 def lock_vctrl(params, n, trim, band, temp_c=None):
@@ -505,30 +588,41 @@ def bandwidth_and_peaking(freqs_hz, gains):
 
 # linear loop of the same parameters
 
-def loop_transfer(params, n, kvco_hz_per_v, pole_hz=None):
-    """Open loop L(s) and closed loop L/(1+L) from the reference phase to the divided phase, with the tuning
-    path's pole when pole_hz is given."""
-    import control
-
-    s = control.tf("s")
+def open_loop_response(params, n, kvco_hz_per_v, freqs_hz, pole_hz=None, band=None):
+    """Open loop L(j 2 pi f) from the reference phase to the divided phase at each frequency, with the tuning
+    path's pole when pole_hz is given, or the ring's step response of band (its dead time exact) when band is
+    given. It is evaluated point by point, because the polynomials of a dead time and three lags overflow."""
+    s = 2j * np.pi * np.asarray(freqs_hz, dtype=float)
     filt, tcc = params["filter"], params["tcc"]
     icp = 0.5 * (params["pump"]["icp_up_a"] + params["pump"]["icp_dn_a"])
     compensator = (1 / (1 + s * tcc["tau_f_s"]) - 1 / (1 + s * tcc["tau_s_s"])) / (1 + s * tcc["lag_s"])
     admittance = s * filt["cp_f"] + (s * filt["cz_f"] + tcc["g_s"] * compensator) / (1 + s * filt["rz_ohm"] * filt["cz_f"])
     tuning = 1 if pole_hz is None else 1 / (1 + s / (2 * np.pi * pole_hz))
-    open_loop = control.minreal(icp * kvco_hz_per_v * tuning / (n * s * admittance), verbose=False)
-    return open_loop, control.feedback(open_loop, 1)
+    if band is not None:
+        steps = {key: values[band] for key, values in step_lags(params).items()}
+        share = steps["second_share"]
+        tuning = (share / (1 + s * steps["second_lag_s"]) + (1 - share) / (1 + s * steps["third_lag_s"])) \
+            / (1 + s * steps["lag_s"]) * np.exp(-s * steps["delay_s"])
+    return icp * kvco_hz_per_v * tuning / (n * s * admittance)
 
 
-def linear_bandwidth(params, n, kvco_hz_per_v, pole_hz=None):
-    import control
+def phase_margin(freqs_hz, open_loop):
+    """Phase margin in degrees at the first fall of |L| through 1, interpolated on log frequency."""
+    magnitude = np.abs(open_loop)
+    below = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if len(below) == 0:
+        raise ModelError("linear loop: the open-loop gain never falls through 1")
+    k = below[0]
+    fraction = np.log(magnitude[k]) / (np.log(magnitude[k]) - np.log(magnitude[k + 1]))
+    phase = np.unwrap(np.angle(open_loop))
+    return float(180 + np.degrees(phase[k] + fraction * (phase[k + 1] - phase[k])))
 
-    open_loop, closed_loop = loop_transfer(params, n, kvco_hz_per_v, pole_hz)
+
+def linear_bandwidth(params, n, kvco_hz_per_v, pole_hz=None, band=None):
     freqs = np.logspace(5, 8.5, 1500)
-    response = closed_loop(2j * np.pi * freqs)
-    bandwidth, peaking = bandwidth_and_peaking(freqs, response)
-    margin = control.stability_margins(open_loop)[1]
-    return bandwidth, peaking, margin
+    open_loop = open_loop_response(params, n, kvco_hz_per_v, freqs, pole_hz, band)
+    bandwidth, peaking = bandwidth_and_peaking(freqs, open_loop / (1 + open_loop))
+    return bandwidth, peaking, phase_margin(freqs, open_loop)
 
 
 # scripts
@@ -603,7 +697,7 @@ def bandwidth_figures(params, results, tones):
         if vctrl is None:
             raise ModelError(f"N = {n}: band {band} at trim {trim} has no lock point")
         kvco = kvco_hz_per_v(params, vctrl, trim, band)
-        linear = linear_bandwidth(params, n, kvco, pole_frequencies(params)[band])
+        linear = linear_bandwidth(params, n, kvco, band=band)
         rows.append({"n": n, "band": band, "trim": trim, "vctrl": vctrl, "kvco": kvco,
                      "bandwidth": bandwidth, "peaking": peaking, "linear": linear})
     return rows
@@ -924,6 +1018,13 @@ def run_model(params, run_dir, jobs=None, out=sys.stdout):
     else:
         print(f"note: tuning path pole {min(poles) / 1e6:.2f} to {max(poles) / 1e6:.2f} MHz over the bands; no coarse "
               "filter", file=out)
+    steps = step_lags(params)
+    areas = [delay + lag + share * second + (1 - share) * third for delay, lag, second, third, share in
+             zip(*(steps[key] for key in STEP_KEYS[1:]))]
+    print(f"note: the oscillator follows vctrl through the ring's step, dead time {min(steps['delay_s']) * 1e9:.2f} "
+          f"to {max(steps['delay_s']) * 1e9:.2f} ns and area {min(areas) * 1e9:.2f} to {max(areas) * 1e9:.2f} ns, "
+          f"with slope factors {min(steps['slope_factor']):.3f} to {max(steps['slope_factor']):.3f}, over the "
+          "bands", file=out)
     fit = check_points(params)
     if fit is not None:
         print(f"note: oscillator law within {100 * fit:.2f}% of the {len(params['vco']['f_check_hz'])} "
