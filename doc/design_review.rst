@@ -338,3 +338,85 @@ measured values and its noise breakdown, before the tuning path was designed.
        is budgeted on its own.
      - the noise budget's table by source (fine path)
      - designed with the quiet tuning path (not kept); the budget groups the fine path on its own
+
+Findings on the tree after the quiet tuning path's attempts
+-----------------------------------------------------------
+
+The tree with the bias start-up, Icp at 1.1 times and the lower-offset compensator was read again, its CI
+run made again on a clean clone, and the oscillator check's own measurements put into a linear loop of the
+fitted values. W3 to W8 concern the quiet tuning path and the swing loop, which wait for their own work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 20 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - W1
+     - The loop bench took its characterisation and its seed run from files that the model bench or another
+       corner wrote, so a bench run alone and the same bench in a whole run judged different work, and a
+       clean-clone CI run took 268 CPU minutes with the seed run falling back to an 8 ps step.
+     - serious
+     - No bench reads a file that another bench, corner or earlier run wrote; the loop bench characterises
+       and reaches its ten-cycle start at its own corner, and code is shared through one module.
+     - the clean-clone CI run with each bench's CPU time in the README
+     - measure/store.py, build/char_store and build/loop_seed are gone and bench/kit.py holds the shared
+       code; the ten-cycle start is the deck's own operating point at the bench's corner (README,
+       closed-loop runs); the CPU of each bench is in the README from the CI run
+   * - W2
+     - At slow, N = 30, the ring reads 1.049 GHz/V against the fit's 1.259 and a step time constant of
+       24.95 ns against the tuning pole's 16.74, which moves peaking from 1.36 to about 1.55 dB.
+     - serious
+     - The model and the settling run take the slope at each lock point and the step response from ring
+       transients at that corner; where row 4 then misses, the loop is mended.
+     - the model's rows 4 and 6 and the oscillator check at every corner; the settling run's model error
+     - the model carries a slope factor, a dead time and three lags by band from the ring's step at the
+       lock point of every even N, and the settling run the same at N = 30 from its own transient; with
+       them peaking at slow rose to 1.768 dB, and G raised 7% brings it back inside the row; the check
+       holds 10% at tt and slow, and at fast it misses (signoff/pending, oscillator_check)
+   * - W3
+     - Designs kept on branches were lost, so attempt 5 of the quiet tuning path cannot be rerun.
+     - process
+     - Every design worth keeping lands on main; one not kept is recorded with its sizes.
+     - reading doc/failures.rst
+     - open: the earlier attempts cite branch commits that are not on main
+   * - W4
+     - The power-up bench opens the gate 3.5 us before the logic would.
+     - bench
+     - The bench drives the bypass pins as the logic does and opens the gate once the ring has settled.
+     - the power-up bench's rows at every corner
+     - open, waits for the quiet tuning path
+   * - W5
+     - Eight times the replica and amplifier area leaves the swing loop at 6.4 to 7.3 ps, not 2.5 ps.
+     - serious
+     - Longer replica loads, a larger amplifier pair and a set-point filter at 10 kHz or lower with a bypass.
+     - the noise budget's table by source and the drift run
+     - open, waits for the quiet tuning path
+   * - W6
+     - The coarse filter's bypass barely conducts and is released before the bias is up.
+     - serious
+     - A bypass that conducts at every corner, released and searched about 2 us after reset.
+     - the model's start-after-reset case at slow
+     - open, waits for the quiet tuning path
+   * - W7
+     - A 20% fine share swings 6.3 to 1 over the window and loses its slope at 0.35 V.
+     - serious
+     - A fine share near 30%.
+     - the tuning bench's slope over the window
+     - open, waits for the quiet tuning path
+   * - W8
+     - Attempt 5 picks trim 15 at slow and leaves the drawn ring no code.
+     - serious
+     - The ladder centred so that slow picks at most code 12 on the schematic.
+     - the vco bench's trim at every corner
+     - open, waits for the quiet tuning path
+   * - W9
+     - make loop-full at tt stopped ngspice at 3161.4 ns on the retime flop's npn at both 10 and 8 ps.
+     - risk
+     - Find what the logic's outputs and the flop's nodes do at that edge and mend the cause.
+     - make loop-full at tt through 20 output cycles
+     - open
