@@ -360,7 +360,7 @@ SETTLE_SAVES = ["v(ref)", "v(div)", "v(vctrl)", "v(cz)", "v(pump_en)", "v(preset
                 "v(xtcc.fast)", "v(xtcc.slow)", "v(vmid)", "v(vmid_buf)"]
 
 
-def model_settling(model, folder, band, name="model_settle", step_s=PHASE_STEP, ref_period_s=None):
+def model_settling(model, folder, band, trim, name="model_settle", step_s=PHASE_STEP, ref_period_s=None):
     """Time the model takes to settle the settling run's step from the same preset start."""
     runner = runner_module()
     try:
@@ -368,7 +368,7 @@ def model_settling(model, folder, band, name="model_settle", step_s=PHASE_STEP, 
                                               start="release", band=band,
                                               release_cycles=SETTLE_STEP_EDGE - PRESET_CYCLES - 0.75,
                                               duration_us=SETTLE_AFTER_MAX * 2e6, seed=MODEL_SEED,
-                                              ref_period_s=ref_period_s)
+                                              ref_period_s=ref_period_s, trim=trim)
         times = np.asarray(response["t_s"])
         settle = runner.settle_time(times, response["error_s"], 0.0, times[-1] + REF_PERIOD / 2)
     except runner.ModelError as error:
@@ -400,7 +400,7 @@ def settling_simulation(folder, params, stop):
 
 def settling_run(folder, model, volts, plot_path, trim, band):
     t_switch = (SETTLE_STEP_EDGE - 0.2) * REF_PERIOD
-    predicted = model_settling(model, folder, band)
+    predicted = model_settling(model, folder, band, trim)
     after = min(max(SETTLE_AFTER_MIN, predicted), SETTLE_AFTER_MAX)
     print(f"note: the model settles the step in {predicted * 1e6:.2f} us, so the settling run lasts "
           f"{after * 1e6:.2f} us after it")
@@ -469,20 +469,16 @@ def model_error(folder, params, step, band):
                                               start="release", band=band,
                                               release_error_s=step["release_error_s"],
                                               release_cycles=step["release_cycles"], duration_us=duration,
-                                              seed=MODEL_SEED)
+                                              seed=MODEL_SEED, trim=step["trim"])
     except runner.ModelError as error:
         print(f"note: model_error_pct is not printed, because the model's step run failed: {error}")
         return
-    if response["trim"] is not None and response["trim"] != step["trim"]:
-        print(f"note: the model's trim search ended on trim {response['trim']}, the settling run's on {step['trim']}")
-    model_e = np.asarray(response["error_s"])
-    # a step, not a wrap of the error over a whole period
-    change = np.diff(model_e)
-    jumps = np.flatnonzero((change < -PHASE_STEP / 2) & (change > -1.5 * PHASE_STEP))
-    if jumps.size == 0:
-        print("note: model_error_pct is not printed, because no step is seen in the model's response")
+    if response["trim"] != step["trim"]:
+        print(f"note: model_error_pct is not printed, because the model ran at trim {response['trim']} and the "
+              f"settling run at {step['trim']}")
         return
-    modelled = model_e[jumps[0] + 1:]
+    # from the stepped edge on, as the transistors' response
+    modelled = np.asarray(response["error_s"])[np.asarray(response["t_s"]) >= -REF_PERIOD / 4]
     cycles = min(modelled.size, step["t_s"].size)
     if cycles < HOLD_CYCLES:
         print("note: model_error_pct is not printed, because the model's step run kept too few cycles")
@@ -511,7 +507,7 @@ def frequency_step_run(folder, model, volts, trim, band):
     for name in ("header.spice", "cells.spice", "loop_hold.spice", ".spiceinit"):
         shutil.copy(folder / name, where / name)
 
-    predicted = model_settling(model, where, band, "model_settle", 0.0, period)
+    predicted = model_settling(model, where, band, trim, "model_settle", 0.0, period)
     after = min(max(SETTLE_AFTER_MIN, predicted), SETTLE_AFTER_MAX)
     print(f"note: the model settles the {FREQUENCY_STEP * 100:+.0f}% frequency step in {predicted * 1e6:.2f} us, "
           f"so the frequency step run lasts {after * 1e6:.2f} us after it")
@@ -566,7 +562,7 @@ def frequency_step_run(folder, model, volts, trim, band):
                                               start="release", band=band, release_error_s=float(errors[closing]),
                                               release_cycles=(step_edge - shift - release[0]) / REF_PERIOD - 0.75,
                                               duration_us=(times[-1] - step_edge) * 1e6 + 0.05, seed=MODEL_SEED,
-                                              ref_period_s=period)
+                                              ref_period_s=period, trim=trim)
     except runner.ModelError as error:
         print(f"note: model_error_freq_pct is not printed, because the model's run of the step failed: {error}")
         return
@@ -1003,6 +999,20 @@ def reference_delay(data, level, first_ref):
     return (ref[0] - (first_ref + 25e-12)) % REF_PERIOD
 
 
+def first_correction(errors, ref, t, vctrl, pump_on):
+    """Move of vctrl from pump_on to the reference edge that follows the last error of the first error's sign,
+    and that edge's index. The pump acts on each error after its edge, so the move up to that edge holds every
+    correction of the first sign; a loop that pulls the error through zero within the run turns vctrl back
+    after it, as it should, so a later edge would read the correction's sign wrongly."""
+    errors, ref = np.asarray(errors, dtype=float), np.asarray(ref, dtype=float)
+    if errors.size < 2 or errors.size != ref.size or not np.all(np.isfinite(errors)) or errors[0] == 0:
+        raise ValueError("the correction needs two or more finite errors, the first not zero, one at each "
+                         "reference edge")
+    flipped = np.flatnonzero(np.sign(errors) != np.sign(errors[0]))
+    edge = int(flipped[0]) if flipped.size else errors.size - 1
+    return float(np.interp(ref[edge], t, vctrl) - np.interp(pump_on, t, vctrl)), edge
+
+
 def judge_ten(data, first_ref, pump_on, volts, hbt_plain, hbt_rated):
     level = volts["vdd"] / 2
     t = data["time"]
@@ -1031,13 +1041,15 @@ def judge_ten(data, first_ref, pump_on, volts, hbt_plain, hbt_rated):
     print(f"ten_div_period_ns_max = {spacing.max() * 1e9:.3f}" if spacing.size else "note: no divided period")
 
     # correction: the divided clock starts ahead, so the pump must pull vctrl down and the error toward zero
-    vctrl = data["v(xpll.vctrl)"]
-    moved = float(np.interp(ref[-1], t, vctrl) - np.interp(pump_on, t, vctrl))
+    moved, read_at = first_correction(errors, ref, t, data["v(xpll.vctrl)"], pump_on)
     last_error = float(np.mean(errors[-2:]))
     correction_ok = first_error < 0 and moved < 0 and abs(last_error) < abs(first_error)
     print(f"ten_first_error_ps = {first_error * 1e12:.1f}")
     print(f"ten_last_error_ps = {last_error * 1e12:.1f}")
     print(f"ten_vctrl_move_mv = {moved * 1e3:.2f}")
+    if read_at < len(ref) - 1:
+        print(f"note: the error changed sign at cycle {read_at + 1}, so the correction's sign is read from pump_en "
+              f"to that cycle's reference edge, before the loop turns vctrl back")
 
     # output: spur, runt pulses, power over the counted cycles
     start, end = ref[0], ref[-1]

@@ -12,6 +12,7 @@ module model_top;
     logic [7:0] wdata;
     logic [3:0] band;
     logic [3:0] trim;
+    logic [3:0] osc_trim;      // the trim the oscillator runs at: the logic's, or one that a script forces
     logic [2:0] p;
     logic       preset;
     logic       pump_en;
@@ -56,7 +57,7 @@ module model_top;
     pll_analog analog (
         .clk_ref          (clk_ref),
         .band             (band),
-        .trim             (trim),
+        .trim             (osc_trim),
         .p                (p),
         .preset           (preset),
         .pump_en          (pump_en),
@@ -83,6 +84,12 @@ module model_top;
     int    failures;
     int    case_failures;
     bit    band_forced;
+    bit    trim_forced;
+    logic [3:0] forced_trim;
+
+    // a transistor run that holds its codes is compared with the model at the same trim, whatever the
+    // logic's search in the model ended on
+    assign osc_trim = trim_forced ? forced_trim : trim;
 
     task automatic fail(string what);
         failures++;
@@ -177,7 +184,7 @@ module model_top;
     always @(lock or cal_failed or loss_of_lock or pump_en or out_en)
         if (log_fd != 0)
             $fdisplay(log_fd, "f %0.3f lock %0d cal_failed %0d loss_of_lock %0d pump_en %0d out_en %0d band %0d trim %0d",
-                      $realtime, lock, cal_failed, loss_of_lock, pump_en, out_en, band, trim);
+                      $realtime, lock, cal_failed, loss_of_lock, pump_en, out_en, band, osc_trim);
 
     // optional trace of the control voltage and the oscillator
     bit tracing;
@@ -227,7 +234,7 @@ module model_top;
     // band choice when the loop closes after a search
     function automatic real band_error(int code, int n);
         real error;
-        error = pll_params::oscillator_hz(pll_params::vmid_v, int'(trim), code, temp_c)
+        error = pll_params::oscillator_hz(pll_params::vmid_v, int'(osc_trim), code, temp_c)
               / (n * pll_params::f_ref_hz) - 1.0;
         return error < 0.0 ? -error : error;
     endfunction
@@ -245,7 +252,7 @@ module model_top;
             chosen = band_error(int'(band), n);
             if (log_fd != 0)
                 $fdisplay(log_fd, "b %0.3f n %0d band %0d trim %0d error %0.5f best %0.5f",
-                          $realtime, n, band, trim, chosen, best);
+                          $realtime, n, band, osc_trim, chosen, best);
             if (chosen > best + 2.0 / 32.0 + 0.005)
                 fail($sformatf("band %0d chosen for N = %0d, %0.1f%% off against %0.1f%%",
                                band, n, 100.0 * chosen, 100.0 * best));
@@ -339,6 +346,16 @@ module model_top;
                         $fdisplay(log_fd, "m %0.3f reset_release", $realtime);
                     @(negedge clk_ref);
                     write_register(1'b1, {4'(second), 2'b00, 1'(value), 1'b1});
+                end
+                "trim_force": begin
+                    void'($fscanf(fd, "%d", value));
+                    if (value < 0 || value > 15)
+                        $fatal(1, "trim_force needs a code from 0 to 15, not %0d", value);
+                    forced_trim = 4'(value);
+                    trim_forced = 1'b1;
+                    if (log_fd != 0)
+                        $fdisplay(log_fd, "f %0.3f lock %0d cal_failed %0d loss_of_lock %0d pump_en %0d out_en %0d band %0d trim %0d",
+                                  $realtime, lock, cal_failed, loss_of_lock, pump_en, out_en, band, forced_trim);
                 end
                 "wait_coarse":
                     while (analog.coarse_settled < 0.9999)

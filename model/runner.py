@@ -882,7 +882,7 @@ def unreachable_specs(params, run_dir):
 
 def phase_step_response(params, run_dir, n=30, step_s=1e-9, start="locked", band=None, release_error_s=0.0,
                         settle_us=2.0, release_cycles=5, duration_us=3.0, seed=41, solver_step_s=STEP_S,
-                        ref_period_s=None):
+                        ref_period_s=None, trim=None):
     """Response of the phase error at the PFD to a step of the reference phase.
 
     params: parameter dictionary (see load_parameters). run_dir: folder for the run's files. n: divide ratio.
@@ -897,7 +897,9 @@ def phase_step_response(params, run_dir, n=30, step_s=1e-9, start="locked", band
     closes straight after the preset. duration_us: time kept after the step. seed: start phase of the oscillator.
     solver_step_s: time step of the filter and oscillator. ref_period_s: the reference's period from the step
     on, for a step of its frequency (with step_s = 0 alone); the first edge after the step comes one new
-    period after the last edge before it.
+    period after the last edge before it. trim: a code that the oscillator takes once the loop has first
+    locked, in place of the one the logic's search picked, so that the model runs at the codes that a
+    transistor run holds; None keeps the search's.
     Returns a dictionary: "t_s" (reference edge times from the first edge after the step, starting
     10 cycles before it), "error_s", "n", "band", "trim", "assertions" (failed assertions) and
     "release_error_s" (the error at the first edge after the release, None for a locked start)."""
@@ -907,8 +909,10 @@ def phase_step_response(params, run_dir, n=30, step_s=1e-9, start="locked", band
     params_text = run_dir / "step_params.txt"
     write_parameter_text(params, params_text, step_s=solver_step_s)
     period_us = 1e6 / params["f_ref_hz"]
+    if trim is not None and (isinstance(trim, bool) or not isinstance(trim, int) or not 0 <= trim <= 15):
+        raise ModelError(f"trim {trim!r} is not a code from 0 to 15")
     if start == "release" and band is None:
-        band = nearest_band(params, n, search_trim(params))
+        band = nearest_band(params, n, search_trim(params) if trim is None else trim)
     if ref_period_s is not None and (not is_number(ref_period_s) or not 0.5 < ref_period_s * params["f_ref_hz"] < 2):
         raise ModelError(f"reference period {ref_period_s!r} is not within a factor of 2 of the reference's")
     if start not in ("locked", "release"):
@@ -918,7 +922,8 @@ def phase_step_response(params, run_dir, n=30, step_s=1e-9, start="locked", band
         lines = start_lines(n)
         if band is not None:
             lines[-1] = f"start 1 {band}"
-        lines += ["log 1", "wait_lock 10", f"wait_us {settle_us}"]
+        lines += ["log 1", "wait_lock 10"] + ([f"trim_force {trim}"] if trim is not None else [])
+        lines += [f"wait_us {settle_us}"]
         if start == "release":
             # the reference is moved late in the preset, once the oscillator runs at V_mid, so that the error
             # drifts no further before the first edge after the release

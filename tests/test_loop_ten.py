@@ -276,3 +276,37 @@ def test_hold_file_moves_the_kicked_pair(tmp_path):
     lines = (tmp_path / "loop_hold.spice").read_text().split("\n")
     assert held == 3
     assert lines[:3] == [".ic v(xpll.osc_n)=2.212", ".ic v(xpll.osc_p)=2.542", ".ic v(xpll.xbias.kick)=0.0167"]
+
+
+def test_correction_read_before_the_error_changes_sign():
+    # the error crosses zero at the fourth edge, after which the loop turns vctrl back above its start
+    ref = 20e-9 + np.arange(6) * 10e-9
+    errors = np.array([-300, -200, -90, 40, 150, 230]) * 1e-12
+    t = np.linspace(0, 80e-9, 801)
+    vctrl = 0.6 - 0.01 * np.sin(np.pi * t / 80e-9)     # down by 10 mV at 40 ns, back at 80 ns
+    vctrl[t > 60e-9] += 0.02 * (t[t > 60e-9] - 60e-9) / 20e-9
+    moved, edge = loop.first_correction(errors, ref, t, vctrl, 5e-9)
+    assert edge == 3
+    expected = np.interp(ref[3], t, vctrl) - np.interp(5e-9, t, vctrl)
+    assert moved == pytest.approx(expected) and moved < -0.005
+    # at the last edge the same run reads a rise, the wrong sign for the first error
+    assert np.interp(ref[-1], t, vctrl) - np.interp(5e-9, t, vctrl) > 0
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_correction_without_a_sign_change_reads_to_the_last_edge(sign):
+    ref = 20e-9 + np.arange(4) * 10e-9
+    errors = sign * np.array([300, 250, 180, 120]) * 1e-12
+    t = np.linspace(0, 60e-9, 601)
+    vctrl = 0.6 + sign * 1e5 * t                       # 1 mV every 10 ns, with the error's sign
+    moved, edge = loop.first_correction(errors, ref, t, vctrl, 15e-9)
+    assert edge == 3
+    assert moved == pytest.approx(sign * 1e5 * (ref[-1] - 15e-9))
+
+
+@pytest.mark.parametrize("errors", [[], [-1e-10], [0.0, -1e-10], [-1e-10, np.nan], [-1e-10, -2e-10, -3e-10]])
+def test_correction_refuses_garbled_errors(errors):
+    ref = 20e-9 + np.arange(2) * 10e-9
+    t = np.linspace(0, 60e-9, 61)
+    with pytest.raises(ValueError):
+        loop.first_correction(errors, ref, t, 0.6 + 0 * t, 15e-9)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.runner import nominal_parameters, phase_step_response
+from model.runner import ModelError, nominal_parameters, phase_step_response
 
 
 @pytest.mark.parametrize("release_error", [-1.1e-9, -0.3e-9])
@@ -27,3 +27,22 @@ def test_release_lands_with_a_slow_ring_off_its_lock_point(tmp_path):
                                    release_cycles=2.25, duration_us=0.2)
     assert response["band"] == 15
     assert response["release_error_s"] == pytest.approx(-0.3e-9, abs=2e-12)
+
+
+def test_release_start_runs_at_the_forced_trim(tmp_path):
+    # the nominal search picks its own trim; a forced code two away must be the one the oscillator runs at,
+    # with the error at the first edge after the release still on its aim
+    params = nominal_parameters()
+    searched = phase_step_response(params, tmp_path / "searched", start="release", band=15,
+                                   release_error_s=-0.3e-9, release_cycles=2.25, duration_us=0.2)
+    forced = (searched["trim"] + 2) % 16
+    response = phase_step_response(params, tmp_path / "forced", start="release", band=15, release_error_s=-0.3e-9,
+                                   release_cycles=2.25, duration_us=0.2, trim=forced)
+    assert response["trim"] == forced != searched["trim"]
+    assert response["release_error_s"] == pytest.approx(-0.3e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("trim", [-1, 16, "3", 2.0, True])
+def test_release_start_refuses_a_trim_that_is_no_code(tmp_path, trim):
+    with pytest.raises(ModelError):
+        phase_step_response(nominal_parameters(), tmp_path, start="release", trim=trim, duration_us=0.2)
