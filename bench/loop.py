@@ -231,7 +231,8 @@ def block_fits(folder, corner):
     given = kit.signoff_inputs()
     cells = given[2] if given else kit.project_cells(LEAF_CELLS)
     try:
-        params = characterisation.characterise(folder / "fits", header, cells, corner)
+        # every run of this bench holds the corner's temperature, so the two drift runs are left out
+        params = characterisation.characterise(folder / "fits", header, cells, corner, drift=False)
     except kit.KitError as error:
         fail(f"the block fits failed: {error}")
     (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
@@ -871,10 +872,30 @@ def ten_run(folder, params, saves, stop, what, step):
     return with_v(data), cpu
 
 
+def ring_target(model, trim, band):
+    """vctrl that puts the ring on F_TARGET and the ring's relative gain per volt there, from this bench's own
+    ring step at N_DIVIDE (the settled frequencies on either side of its step)."""
+    points = [point for point in model["vco"].get("step_points", [])
+              if (point.get("n"), point.get("band"), point.get("trim")) == (N_DIVIDE, band, trim)]
+    if len(points) != 1:
+        fail(f"the block fits hold no single ring step at N = {N_DIVIDE}, band {band}, trim {trim}")
+    values = [points[0].get(key) for key in ("v_before", "v_after", "f_before", "f_after")]
+    if not all(isinstance(value, (int, float)) and np.isfinite(value) for value in values):
+        fail(f"the ring step at N = {N_DIVIDE} holds no settled frequency on each side of its step: {values}")
+    low, high, f_low, f_high = values
+    if not (low < high and 0 < f_low < f_high):
+        fail(f"the ring step at N = {N_DIVIDE} does not rise with vctrl: {f_low:.6g} Hz at {low:.4f} V and "
+             f"{f_high:.6g} Hz at {high:.4f} V")
+    gain = np.log(f_high / f_low) / (high - low)
+    return low + np.log(F_TARGET / f_low) / gain, gain
+
+
 def ten_cycle_run(folder, model, volts, trim, band):
     level = volts["vdd"] / 2
-    gain = model_gain(model)
-    vlock = volts["vmid"] + np.log(F_TARGET / model_frequency(model, volts["vmid"], trim, band)) / gain
+    vlock, gain = ring_target(model, trim, band)
+    print(f"note: the ten-cycle run starts at vctrl = {vlock:.4f} V, where the ring's own step puts it on "
+          f"{F_TARGET / 1e9:.1f} GHz (gain {gain * 100:.1f}%/V); the model's law puts it at "
+          f"{volts['vmid'] + np.log(F_TARGET / model_frequency(model, volts['vmid'], trim, band)) / model_gain(model):.4f} V")
     texts, devices, rth, spent = start_point(folder, vlock, trim, band, volts)
     load_heating = LOAD_AMBIENT
     steps = list(TEN_STEPS)

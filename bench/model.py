@@ -344,6 +344,10 @@ def oscillator(first, results, trim):
     vmid, iu_table, band_units, sweep = currents(first)
     grid = frequency_points(results["grid"]["log"], "grid", 3)
     vco = fit_vco(iu_table, band_units, grid, sweep, trim)
+    if "cold" not in results and "hot" not in results:
+        # runs held at the corner's own temperature take no drift
+        vco.update({"drift_per_k": 0.0, "drift_per_k_band": [0.0] * 16, "drift_points": [], "drift_measured": False})
+        return vmid, vco
 
     # drift at the points both temperature runs share with the grid
     cold = frequency_points(results["cold"]["log"], "cold", 3)
@@ -1006,7 +1010,8 @@ def measure_steps(folder, header, cells, params, points, checks=CHECK_N):
         row["law_slope"] = gain_slope((low, law(params["vco"], trim, band, low)),
                                       (high, law(params["vco"], trim, band, high)))
         row["slope_factor"] = slope_factor(params["vco"], trim, band, params["vmid_v"], low, high, row["slope"])
-        row.update({"n": n, "band": band, "trim": trim, "vlock": vlock, "folder": str(run["folder"]),
+        row.update({"n": n, "band": band, "trim": trim, "vlock": vlock, "v_before": low, "v_after": high,
+                    "folder": str(run["folder"]),
                     "cpu_s": run["cpu_s"], "offset": (row["f_before"] + row["f_after"]) / 2
                     / law(params["vco"], trim, band, vlock) - 1})
         rows[n] = row
@@ -1020,7 +1025,8 @@ def step_parameters(rows):
     for key in LAG_KEYS:
         name = key if key == "second_share" else f"{key}_s"
         values[name] = by_band(bands, [row[key] for row in rows.values()], key.replace("_", " "))
-    values["step_points"] = [{key: row[key] for key in ("n", "band", "trim", "vlock", "slope", "law_slope",
+    values["step_points"] = [{key: row[key] for key in ("n", "band", "trim", "vlock", "v_before", "v_after",
+                                                        "f_before", "f_after", "slope", "law_slope",
                                                         "slope_factor", "size", "area", *LAG_KEYS, "fit_rms",
                                                         "offset")} for row in rows.values()]
     return values
@@ -1089,8 +1095,9 @@ def check_step(row, params, runner, down=CHECK_DOWN_V, read=STEP_READ_S):
 
 # whole characterisation
 
-def characterise(folder, header, cells, corner, vdd=None):
-    """Run every characterisation deck at the corner of header and return the model parameters."""
+def characterise(folder, header, cells, corner, vdd=None, drift=True):
+    """Run every characterisation deck at the corner of header and return the model parameters. drift=False
+    leaves out the two temperature runs, for a bench whose model runs stay at the corner's temperature."""
     folder = pathlib.Path(folder)
     check_cells(cells)
     if vdd is None:
@@ -1103,7 +1110,7 @@ def characterise(folder, header, cells, corner, vdd=None):
     first_vmid, _, _, first_sweep = currents(results["vco"]["log"])
     trim = search_trim(first_sweep)
     bypass = has_bypass(cells)
-    jobs = TRIM_JOBS + (COARSE_JOBS if bypass else [])
+    jobs = [job for job in TRIM_JOBS if drift or job[0] not in ("cold", "hot")] + (COARSE_JOBS if bypass else [])
     stimuli = {"coarse_low": {"stimulus.inc": coarse_stimulus(first_vmid, False)},
                "coarse_high": {"stimulus.inc": coarse_stimulus(first_vmid, True)}}
     results.update(run_decks(base, header, netlist, jobs, {"trim.spice": trim_file(trim)}, job_extra=stimuli))

@@ -310,3 +310,29 @@ def test_correction_refuses_garbled_errors(errors):
     t = np.linspace(0, 60e-9, 61)
     with pytest.raises(ValueError):
         loop.first_correction(errors, ref, t, 0.6 + 0 * t, 15e-9)
+
+
+def step_model(points):
+    return {"vco": {"step_points": points}}
+
+
+def test_ring_target_from_the_ring_step():
+    # 2.97 GHz at 0.59 V and 3.03 GHz at 0.61 V: 3 GHz lies halfway on the log scale near 0.6 V
+    point = {"n": 30, "band": 12, "trim": 7, "v_before": 0.59, "v_after": 0.61, "f_before": 2.97e9,
+             "f_after": 3.03e9}
+    vlock, gain = loop.ring_target(step_model([point]), 7, 12)
+    assert gain == pytest.approx(np.log(3.03 / 2.97) / 0.02)
+    assert 2.97e9 * np.exp(gain * (vlock - 0.59)) == pytest.approx(3e9, rel=1e-12)
+    assert vlock == pytest.approx(0.5999, abs=2e-4)
+    # the same pair a code away is not this run's ring
+    with pytest.raises(SystemExit):
+        loop.ring_target(step_model([point]), 8, 12)
+
+
+@pytest.mark.parametrize("change", [{"f_after": 2.9e9}, {"v_after": 0.58}, {"f_before": None},
+                                    {"f_after": float("nan")}])
+def test_ring_target_refuses_a_garbled_step(change):
+    point = {"n": 30, "band": 12, "trim": 7, "v_before": 0.59, "v_after": 0.61, "f_before": 2.97e9,
+             "f_after": 3.03e9, **change}
+    with pytest.raises(SystemExit):
+        loop.ring_target(step_model([point]), 7, 12)
