@@ -5,6 +5,9 @@ PYTHON ?= python3
 .PHONY: all logic loop loop-full vco pump preset pfd powerup model logic-bench noise crossings measure-tests signoff test clean
 
 CORNER ?= tt
+# runs that the sign-off makes side by side: CI must pass on a 2-core machine, and on a machine with more
+# cores busy the same runs cost up to twice the CPU time
+SIGNOFF_JOBS ?= 2
 
 all: logic
 
@@ -42,11 +45,11 @@ measure-tests:
 	$(PYTHON) -m pytest -q tests
 
 signoff: logic
-	signoff run signoff/pll.toml
+	signoff run signoff/pll.toml -j $(SIGNOFF_JOBS)
 
 # build, measurement tests, then the whole sign-off; the pending list is printed either way
 test: logic measure-tests
-	status=0; signoff run signoff/pll.toml || status=$$?; \
+	status=0; signoff run signoff/pll.toml -j $(SIGNOFF_JOBS) || status=$$?; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:

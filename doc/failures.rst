@@ -1114,3 +1114,45 @@ Seed run shared between corners and benches
   and the steady and main runs then took 8 ps with it (ten-cycle runs 1206 CPU s on a loaded machine).
   The corner run's frequency is only where the steady runs begin, so a stop there now moves the corner
   run alone to the next step.
+
+Model and loop benches that make their own runs
+-----------------------------------------------
+
+Planted fault no longer applied
+  The clean-clone CI run at 7a472d6 failed the faults check on tcc_rg_width: the patch still named xrg at
+  20.5 um, and the TCC's main degeneration resistor had become 19 um long when G was raised 7%. Fix: the
+  patch is made again on the present line (1 um wide in place of 2 um, the same slip), and its text no
+  longer gives the old G.
+
+Model compared at another trim than the transistors
+  In the same CI run model_agreement read 225.4% at slow: the model's error at the stepped edge was
+  -2470 ps against the transistors' -437 ps, and 2871 ps against 617 ps at its worst cycle, while both
+  matched the 1070 ps at the release. The preset codes come from the logic's trim search in the model on
+  the plain law (trim 12 at slow), but the model's own step run searched again with the ring's measured
+  lags and ended on trim 11, about 2% lower in frequency at V_mid, so its pull-in from the preset was
+  another response. Fix: the model's harness takes a ``trim_force`` command that sets the oscillator's
+  trim once the loop has first locked, the step runs (settling and frequency step) force the settling
+  run's trim, the comparison refuses a model run at another trim, and the model's stepped edge is read by
+  its time rather than by a jump of the error. On the same transistor run the model then read 6.7% at
+  slow (loop bench at c1facd7: 6.4, 6.7 and 8.2% at tt, slow and fast).
+
+Ten-cycle correction read after the loop turned back
+  In the same CI run the ten-cycle run at fast read locked = 0: the error went from -315.9 to +227.7 ps
+  and vctrl stood 0.12 mV above its value at pump_en at the tenth edge. vctrl had fallen by some 10 mV
+  over cycles 2 to 6, the error passed zero at the seventh cycle, and the loop then turned vctrl back up,
+  as it should, while the ring went on slowing (the slower second state of the ring at fast that the
+  oscillator check finds, signoff/pending oscillator_check). The check read vctrl at the tenth edge
+  whatever the error did before it. Fix: the correction's sign is read at the edge where the error first
+  changes sign, or at the tenth edge where it never does (on the same run: -6.7 mV at the seventh edge);
+  the other conditions stand. With the start from the ring's own step the next run at fast went from
+  -318.9 to +28.6 ps, passed zero at the ninth cycle and read -3.83 mV.
+
+Loop and model benches over the CPU budget
+  The same CI run took 242 CPU minutes against 180. Run alone on an otherwise idle machine the loop bench
+  takes 820 to 1010 CPU s a corner and the model bench about 420 at tt, but with every core busy the same
+  runs cost two to two and a half times as much (fast: fits 417 against 165 CPU s, ten-cycle runs 1273
+  against 728). Fix, in three parts: the loop bench's fits leave out the two drift runs, which its runs at
+  the corner's temperature never use; its ten-cycle start takes vctrl from its own ring step, 25 to 27 mV
+  above the model's law, with the ring's gain for each correction, so two steady runs reach the target at
+  every corner instead of two to four; and `make test` runs two sign-off runs at a time, as the 2-core
+  machine that CI must pass on would.

@@ -24,9 +24,13 @@ search at every start, and a V_mid buffer presets the filter and TCC nodes befor
 ## Results
 
 Every row of the specification at each corner, with its limit, the figure, its source and the run that
-made it. Every figure comes from `make test` (`signoff run signoff/pll.toml`, ngspice 45) at commit
-2131edd, the tree with the bias start-up, Icp at 1.1 times and the lower-offset compensator, run on
-8 cores beside other runs. Nothing is drawn or extracted yet, so no figure is marked extracted. Schematic figures come
+made it. The block benches' figures (vco, pump, preset, pfd, bias, powerup) come from `make test`
+(`signoff run signoff/pll.toml`, ngspice 45) at commit 2131edd; those blocks have not changed since, and
+the pump bench at every corner and the other block benches at tt, run again at c1facd7, gave the same
+figures (preset 40.6 in place of 40.5 ns). The model figures come from the model bench at c1facd7
+(`signoff sim signoff/pll.toml model --corner CORNER`), and the loop figures from the loop bench at
+c1facd7 (`python3 bench/loop.py loop --corner CORNER`, see Closed-loop runs), each run alone beside the
+others on an otherwise idle machine. Nothing is drawn or extracted yet, so no figure is marked extracted. Schematic figures come
 from transistors with junction areas and estimated wire loads, model figures from the real-number model
 fitted at that corner, and the loop figures from the two runs described below. Run names are sign-off
 benches, run as `signoff sim signoff/pll.toml BENCH --corner CORNER` (`make BENCH CORNER=...`).
@@ -37,18 +41,18 @@ benches, run as `signoff sim signoff/pll.toml BENCH --corner CORNER` (`make BENC
 | 1. range, band 15 at 0.85 V (GHz) | at least 3.0 | 3.495 | 3.522 | 3.486 | schematic | vco |
 | 1. band overlap (%) | at least 10 | 18.9 | 14.5 | 16.6 | schematic | vco |
 | 2. static phase error, pump bench (ps) | at most 100 | 76.2, worst of 10 mismatch samples (nominal 8.0) | 70.6, worst of 10 (nominal 17.1) | 94.2, worst of 10 (nominal 14.6) | schematic | pump |
-| 2. static phase error, closed loop (ps) | at most 100 | 2.9 | 57.1 | 9.2 | schematic and behavioural oscillator | loop, settling run |
-| 3. reference spur at clk_out (dBc) | at most -32 | -64.5, a bound | -60.5, a bound | -60.2, a bound | schematic | loop, ten-cycle run |
-| 4. bandwidth, least and largest over every N (MHz) | 2.5 to 6 | 4.366 to 5.304 | 3.725 to 4.852 | 4.796 to 5.500 | model, with the ring's measured step | model |
-| 4. peaking, largest over every N (dB) | at most 1.5 | 1.229 | 1.336 | 1.233 | model, with the ring's step | model |
-| 5. jitter, 10 kHz to 50 MHz (ps rms) | at most 7 | | 33.44, an estimate | | model | model (noise budget) |
-| 6. settling after any change of N (us) | at most 5 | 4.565 | 4.205 | 3.495 | model, with the ring's step | model |
-| 7. power at 3.0 GHz (mW) | at most 45 | 37.05 | (35.88) | (40.28) | schematic | loop, ten-cycle run |
+| 2. static phase error, closed loop (ps) | at most 100 | 1.4 | 59.0 | 14.4 | schematic and behavioural oscillator | loop, settling run |
+| 3. reference spur at clk_out (dBc) | at most -32 | -55.3, a bound | -60.8, a bound | -59.1, a bound | schematic | loop, ten-cycle run |
+| 4. bandwidth, least and largest over every N (MHz) | 2.5 to 6 | 4.391 to 5.322 | 3.737 to 4.854 | 4.855 to 5.534 | model, with the ring's measured step and the compensator's law | model |
+| 4. peaking, largest over every N (dB) | at most 1.5 | 1.226 | 1.376 | 1.247 | model, with the ring's step and the law | model |
+| 5. jitter, 10 kHz to 50 MHz (ps rms) | at most 7 | | 33.33, an estimate | | model | model (noise budget) |
+| 6. settling after any change of N (us) | at most 5 | 4.575 | 4.275 | 3.445 | model, with the ring's step and the law | model |
+| 7. power at 3.0 GHz (mW) | at most 45 | 37.10 | (35.92) | (40.35) | schematic | loop, ten-cycle run |
 | lock on transistors, typical | 1 | 1 | | | schematic | loop, both runs |
 | lock on transistors, every corner | 1 | 1 | 1 | 1 | schematic | loop, both runs |
-| model against transistors (%) | at most 20 | 5.2 | 8.0 | 4.8 | model and schematic | loop, settling run |
+| model against transistors (%) | at most 20 | 6.4 | 6.7 | 8.2 | model and schematic | loop, settling run |
 | HBT Vce, ring and band bank (V) | at most 1.6 | 1.057 | 0.941 | 1.149 | schematic | vco |
-| HBT Vce, loop (V) | at most 1.6 | 1.140 (npn13G2v 1.767) | 1.053 (npn13G2v 1.582) | 1.218 (npn13G2v 1.893) | schematic | loop, ten-cycle run |
+| HBT Vce, loop (V) | at most 1.6 | 1.140 (npn13G2v 1.766) | 1.053 (npn13G2v 1.582) | 1.218 (npn13G2v 1.892) | schematic | loop, ten-cycle run |
 | logic bench failures, cases, reset unknowns | 0, at least 6, 0 | 0, 25, 0 | | | logic | logic |
 | flow violations and slack | 0, at least 0 | not built | | | logic | flow |
 | own: preset to 5 mV of V_mid (ns) | at most 100 | 40.5 | 70.5 | 25.6 | schematic | preset |
@@ -58,44 +62,40 @@ benches, run as `signoff sim signoff/pll.toml BENCH --corner CORNER` (`make BENC
 | own: output edges before release, runt pulses, pulses checked with the gate open | 0, 0, at least 20 | 0, 0, 33 | 0, 0, 26 | 0, 0, 44 | schematic | powerup |
 | own: bias start-up from zero, worst of -40, 27 and 125 C (ns) | at most 1000 | 289.5 | 298.5 | 277.3 | schematic | bias |
 | own: start-up kick device at lock (nA), sense npn Vbc (V) | at most 1, at most 0.4 | 0.014, 0.157 | 0.006, 0.248 | 0.038, 0.062 | schematic | bias |
-| plan: tuning pole over the largest bandwidth | at least 6 | 2.08 | 1.73 | 2.27 | schematic and model | model |
+| plan: tuning pole over the largest bandwidth | at least 6 | 2.07 | 1.73 | 2.26 | schematic and model | model |
 | plan: oscillator check, slope at N = 16 / 30, step (%) | within 10 | -0.0 / 0.8, 3.0 | 1.0 / 1.4, 7.7 | 8.3 / not read, not read | schematic against model | model |
 
 Stretch rows are printed and gate nothing: the spur is at most -36 dBc, and the jitter at most 5 ps.
 The open items, each with its reason, are listed in `signoff/pending`, which CI prints.
 
-### Model bench with the ring's own step
+### Model bench with the ring's own step and the compensator's law
 
-Rows 4 and 6 and the oscillator check in the table above come from the model bench with the ring's
-measured step and G raised 7% (`signoff sim signoff/pll.toml model --corner CORNER` on the osc branch,
-before its merge of the measured compensator law). Before G was raised the same oscillator gave 1.768 dB
-of peaking at slow. After the merge the bench was run again at tt only, which gave 4.391 to 5.322 MHz, 1.226 dB, settle_us 4.575 and the check at -0.0 / 0.8% and 3.0%. Slow and
-fast were not run again with the compensator law.
-
-### Model bench with the measured compensator law
-
-The model bench was run again at each corner once the model carried the compensator's measured law
-(`signoff sim signoff/pll.toml model --corner CORNER` on the tcc branch, slow and fast after its merge of
-the shared kit module, tt before it; slow gave the same figures before and after the merge). The table gives the figures of the run at 2131edd and of these runs.
+Rows 4 and 6 now rest on the ring's measured step (a slope factor by band, a dead time, a lag and two lags
+side by side from ring transients at the lock point of every even N) and on the compensator's measured
+DC law, in place of the fitted law with the tuning path's AC pole and a linear compensator with a clip;
+G was raised 7% (TCC degeneration 19 um in place of 20.5 um) against the peaking that the ring's own step
+adds at slow, where the same oscillator with the earlier G gave 1.768 dB. Before: the sign-off run at
+2131edd. After: the model bench at c1facd7.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | bandwidth (MHz), before | 4.655 to 4.963 | 4.076 to 4.294 | 5.047 to 5.393 |
-| bandwidth (MHz), with the law | 4.681 to 4.982 | 4.087 to 4.302 | 5.088 to 5.422 |
+| bandwidth (MHz), after | 4.391 to 5.322 | 3.737 to 4.854 | 4.855 to 5.534 |
 | peaking (dB), before | 1.142 | 1.469 | 1.218 |
-| peaking (dB), with the law | 1.164 | 1.564 | 1.229 |
+| peaking (dB), after | 1.226 | 1.376 | 1.247 |
 | settle_us, before | 3.715 | 4.115 | 3.865 |
-| settle_us, with the law | 3.715 | 4.135 | 3.865 |
-| slowest acquisition from band 0 8.1% off (us), with the law | 2.16 | 2.90 | 1.77 |
-| model cases, assertion failures | 7 passed, 0 | 7 passed, 0 | 7 passed, 0 |
+| settle_us, after | 4.575 | 4.275 | 3.445 |
+| oscillator check, slope at N = 16 / 30, step (%), after | -0.0 / 0.8, 3.0 | 1.0 / 1.4, 7.7 | 8.3 / not read, not read |
+| model cases, assertion failures, after | 7 passed, 0 | 7 passed, 0 | 7 passed, 0 |
+| CPU s: characterisation, ring steps, model runs (noise budget) | 124, 248, 42 | 133, 286, 44 (138) | 170, 334, 46 |
+| CPU s of the whole bench | 418 | 615 | 552 |
 
-Row 4's peaking now misses at slow by 0.064 dB. The law's shape is not the cause: the model with a
-linear law clipped at 38.2 uA and the same G gave 1.565 dB on the same fit. G is now the law's slope at
-zero difference (0.617 mS at slow), which the AC gain at 100 kHz confirms, where the earlier single-pole
-fit with a free gain read 0.624 mS. The peaking rose by about 0.07 dB for each percent of G lost. The law
-raised settle_us at slow by 0.04 us against the linear law with the same G. Row 4's bandwidth and row 6
-hold at every corner. The planted fault `tests/faults/tcc_rg_width.patch`, applied to a
-copy of the tree, gives G = 0.412 mS and 5.445 dB of peaking at tt.
+The law's shape is not what moves the peaking: at slow the model with a linear law clipped at 38.2 uA and
+the same G gave 1.565 dB on the same fit, and peaking rises by about 0.07 dB for each percent of G lost.
+G is the law's slope at zero difference, which the AC gain at 100 kHz confirms. The planted fault
+`tests/faults/tcc_rg_width.patch`, applied to a copy of the tree, narrows the TCC's main degeneration
+resistor, which cuts G and lets the peaking past row 4. At fast the ring has a slower second state of its
+swing loop that the model does not carry, so the oscillator check there stays open (signoff/pending).
 
 ## Closed-loop runs
 
@@ -107,16 +107,23 @@ at tt, slow and fast, and each loop figure names its run.
 The settling run (`bench/loop.sp`) keeps the bias, reference buffer, PFD, pump, filter, TCC and V_mid
 buffer as transistors. The oscillator (V-to-I, band bank and ring) and the divider chain are a
 behavioural phase integrator whose frequency law is fitted at that corner by the same characterisation
-as the model bench, and whose control voltage lags Vctrl by the tuning path's pole measured at the preset
-band. The deck holds the logic's outputs at the preset state: the trim that the logic's own
-search picks in the model at that corner and the band nearest N = 30 at V_mid at that trim. It presets
+decks as the model bench (run again by this bench, without the two drift runs, because every run of it
+holds the corner's temperature), and whose frequency follows Vctrl through the ring's own step at the
+preset codes: a slope factor, a dead time, a lag and two lags side by side, from a 160 ns transient of
+the transistor ring at the lock point of N = 30 that the bench makes itself. The deck holds the logic's
+outputs at the preset state: the trim that the logic's own search picks in the model at that corner and
+the band nearest N = 30 at V_mid at that trim. It presets
 the filter and TCC nodes through the V_mid buffer for 10 reference cycles (no `.ic` on those nodes),
 raises pump_en, and moves the reference by 1 ns 36 cycles later, once the pull-in from the preset has
 settled. The run lasts as long as the model
 takes to settle the same step from the same start (1 to 3 us after the step). The loop counts as
 settled when the phase error at the PFD stays within 50 ps of its final value with no cycle slip for the
 last 20 reference cycles. It gives the static phase error and the response that the model is compared
-with (model_error_pct, the largest difference as a share of the step).
+with (model_error_pct, the largest difference as a share of the step, edge by edge from the stepped
+edge). The model runs that step at the settling run's trim: its harness forces the oscillator's trim once
+the loop has first locked (`trim_force`), because with the ring's lags the logic's search in the model
+can end a code away from the search on the plain law that picks the preset codes (at slow it ended on
+trim 11 against 12, and the comparison read 225.4%, see doc/failures.rst).
 
 The frequency step run takes the same deck and start and steps the reference frequency instead, by
 -5% on edge 46 (10 to 10.526 ns), which moves vctrl by some 0.1 V and drives the TCC comparator's input
@@ -154,58 +161,62 @@ model with self-heating on, times its dissipation there. The corner run holds ev
 operating point with the ring's output pair 330 mV apart, releases them, which kicks the ring, and runs
 28 ns with the pump off, the gate opening at 8 ns and the reference running. Each HBT's dtemp is then set
 again from its mean dissipation over the corner run's last 10 ns, because a switching HBT sits at one
-side of its swing at the operating point. The ring's swing loop and
-the tuning path's mirror gates settle over some 20 ns after the start, so steady runs of 40 ns follow
-from every node of the previous run's end, each with vctrl placed from the frequency that the previous
-run's last windows settle toward, until one ends within 0.15% of 3 GHz and within 0.02% of its own
-previous 10 ns (four runs at most, or the bench fails). The main run goes on from every node of that
+side of its swing at the operating point. The corner run
+and the steady runs start at the vctrl where the bench's own ring step at N = 30 puts the ring on
+3 GHz (the settled frequencies on each side of the step, 20 mV apart), which lies 25 to 27 mV above the
+model's law. The ring's swing loop and the tuning path's mirror gates settle over some 20 ns after the
+start, so steady runs of 40 ns follow from every node of the previous run's end, each with vctrl moved
+by the ring's gain from that step to put the frequency that the previous run's last windows settle
+toward on target, until one ends within 0.15% of 3 GHz and within 0.02% of its own previous 10 ns (four
+runs at most, or the bench fails). The main run goes on from every node of that
 run's end with the gate open and moves nothing: the reference starts with the divided clock 300 ps ahead
 of it, pump_en rises half a cycle later, and ten reference cycles are judged. The filter, TCC and pump
 are solved at each run's operating point with vctrl at the lock point. Every run is isothermal and takes
 a 10 ps step (8 ps and then 6 ps once a run has stopped ngspice at the step before). A steady or main run
 that stops keeps the smaller step for the runs after it, so that the main run starts at the step that the
 last steady run measured; a stop in the corner run moves only the corner run. The run must show
-30 ring cycles per divided cycle and a correction of the right sign, and gives the spur at clk_out (a bound
+30 ring cycles per divided cycle and a correction of the right sign: vctrl lower than at pump_en at the
+reference edge where the error first changes sign (at the tenth edge where it never does), and the mean
+of the last two errors smaller than the first. A loop that pulls the error through zero within the ten
+cycles turns vctrl back after that edge, as it should, so a later edge would read the sign wrongly (at
+fast the error passes zero near the eighth or ninth cycle, see doc/failures.rst). The run gives the spur at clk_out (a bound
 where the spur is below the run's floor), the power, runt pulses and the largest HBT Vce. locked is 1 only
 when both runs pass.
 
-In the sign-off run at 2131edd, with the seed run, all three corners passed both runs. In the ten-cycle
-runs every divided cycle held 30 ring cycles, the divided periods stayed within 10.002 to 10.068 ns, and the error moves from -320.5 to -65.6 ps at tt, from
--323.2 to -161.4 ps at slow and from -321.8 to +86.8 ps at fast while vctrl falls by 5.89, 8.05 and
-3.11 mV. At fast the error passes zero near the eighth cycle and reaches +120.6 ps at the tenth, and the
-correction check takes the mean of the last two cycles. Two steady runs were made at tt and fast and four at slow. The settling runs, with the
-tuning path's pole in the behavioural oscillator, settled 210, 960 and 270 ns after the step with static
-phase errors of 2.9, 57.1 and 9.2 ps. In the run at 2131edd the loop bench took 1103 CPU s at tt (fits
-122, settling run 161, ten-cycle runs 820 with the seed run), 854 at slow (126, 209, 519) and 1066 at
-fast (164, 316, 586). Earlier runs: 935, 655 and 827 CPU s in the CI run at 89f7789, with one steady run
-a corner.
-
-With the start at the bench's own corner the loop bench was run by `make loop CORNER=...` on 8 cores
-beside three other workers' runs, which about doubled the CPU time of the fits and the settling run
-against the run at 2131edd. The tt run was made before the corner run got its own step fallback, so its
-steady and main runs took 8 ps after the corner run stopped at 10 ps. The three runs were made before the
-measured compensator law came into the tree, so their settling runs still used the linear law with a clip.
+The loop bench was run by `python3 bench/loop.py loop --corner CORNER` at c1facd7, the three corners
+side by side on an otherwise idle 8-core machine. Each corner characterises its blocks, measures its ring
+step, runs the settling run and the model's step, and reaches its ten-cycle start itself; no bench reads
+a file that another bench, corner or earlier run wrote.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | locked | 1 | 1 | 1 |
-| static phase error, settling run (ps) | 2.9 | 57.1 | 9.2 |
-| model against transistors (%) | 5.2 | 8.0 | 4.8 |
+| preset codes, trim and band | 7, 13 | 12, 12 | 1, 14 |
+| ring step at N = 30: slope against the law (GHz/V), dead time and lag (ns) | 1.227 / 1.437, 5.37, 5.38 | 1.049 / 1.259, 5.77, 5.61 | 1.383 / 1.515, 4.34, 5.17 |
+| static phase error, settling run (ps) | 1.4 | 59.0 | 14.4 |
+| settled after the step (ns) | 150 | 1030 | 140 |
+| model against transistors (%) | 6.4 | 6.7 | 8.2 |
 | ring cycles per divided cycle | 30 to 30 | 30 to 30 | 30 to 30 |
-| divided period (ns) | 10.011 to 10.045 | 10.003 to 10.035 | 10.012 to 10.094 |
-| error, first and last (ps) | -314.9, -28.0 | -322.1, -149.7 | -315.6, 212.9 |
-| vctrl move (mV) | -4.82 | -7.78 | -1.30 |
-| reference spur (dBc) | -65.3 | -60.7, a bound | -57.7, a bound |
-| runt pulses | 0 | 0 | 0 |
-| power (mW) | 37.08 | 35.92 | 40.31 |
-| largest Vce, npn13G2 / npn13G2v (V) | 1.140 / 1.766 | 1.053 / 1.582 | 1.218 / 1.891 |
-| steady runs | 2 | 3 | 3 |
-| CPU s: fits, settling run, ten-cycle runs | 284, 346, 1206 | 246, 441, 1001 | 428, 756, 1486 |
-| CPU s: operating point, corner, steady, main | 98, 164, 394, 446 | 18, 113, 437, 434 | 84, 158, 690, 554 |
-| CPU s of the whole bench (user and system) | 1847 | 1700 | 2684 |
-The loop bench characterises the same cells as the model bench at its corner, so the fits are run by the
-first bench of a run that needs them and copied by the other (build/char_store, keyed by a digest of
-every input); a bench that takes a copy prints so and counts none of its CPU time.
+| divided period (ns) | 10.003 to 10.041 | 10.005 to 10.036 | 10.008 to 10.055 |
+| error, first and last (ps) | -322.5, -82.7 | -320.1, -137.5 | -318.9, +28.6 |
+| vctrl move to the edge where the error changes sign, or to the tenth (mV) | -5.89 | -7.15 | -3.83 (ninth edge) |
+| reference spur (dBc) | -55.3, a bound | -60.8, a bound | -59.1, a bound |
+| power (mW) | 37.10 | 35.92 | 40.35 |
+| largest Vce, npn13G2 / npn13G2v (V) | 1.140 / 1.766 | 1.053 / 1.582 | 1.218 / 1.892 |
+| steady runs | 2 | 2 | 2 |
+| CPU s: fits, ring step, settling run, ten-cycle runs | 98, 35, 169, 666 | 108, 39, 236, 437 | 148, 45, 184, 625 |
+| CPU s: operating point, corner, steady, main | 8, 84, 215, 260 | 7, 64, 168, 198 | 45, 77, 220, 285 |
+| CPU s of the whole bench (user and system) | 972 | 824 | 1007 |
+
+The same benches cost about twice as much CPU time with every core of the machine busy: in the clean-clone
+CI run at 7a472d6, with all benches side by side on 8 cores, the loop bench at fast took 417 CPU s for its
+fits, 92 for its ring step, 456 for the settling run and 1273 for the ten-cycle runs. So `make test` runs
+two sign-off runs at a time (`SIGNOFF_JOBS`), as a 2-core machine would.
+
+At slow the static phase error of 59.0 ps is read at the run's end, 1.47 us after the step, while the
+error is still falling; the run at 7a472d6, whose model had ended its search on another trim and so
+predicted a longer settling, read 12.6 ps at 2.47 us. That slow tail belongs to the next issue (row 2 at
+slow).
 
 `make loop-full CORNER=tt` runs the whole transistor deck (`bench/loop_full.sp`) with the logic from
 reset, outside CI, at the ten-cycle runs' 10 ps step. It starts as the ten-cycle run does, with the ring's
@@ -301,12 +312,12 @@ Verilator, Icarus Verilog, Yosys, and Python 3 with the packages in `requirement
 | `make pfd` | builds the logic and runs the PFD bench at tt | about 2 minutes |
 | `make logic-bench` | the logic's reset test and its self-checking bench around the model | about 2 minutes |
 | `make vco`, `make pump`, `make preset`, `make powerup` | one block bench at tt (`CORNER=slow` or `fast` for the others) | 1 to 8 minutes |
-| `make model CORNER=slow` | characterisation, the ring's steps, fit, the model's rows and the noise budget | about 18 minutes (13 at tt and 16 at fast, of which the ring's steps take 7 to 9) |
-| `make loop` | the loop bench at tt: fits, settling run and ten-cycle run | about 30 to 40 minutes |
+| `make model CORNER=slow` | characterisation, the ring's steps, fit, the model's rows and the noise budget | about 10 minutes (7 at tt and 9 at fast, of which the ring's steps take 4 to 6), twice that with every core busy |
+| `make loop` | the loop bench at tt: fits, ring step, settling run and ten-cycle run | about 14 to 17 minutes, twice that with every core busy |
 | `make loop-full CORNER=tt` | the whole transistor loop from reset through lock, outside CI (`STEP=8e-12` for the first step) | about 3 to 4 hours |
 | `make noise` | the noise budget by hand at slow, and its plot | about 3 minutes |
 | `make crossings` | every block bench at the four crossing corners (doc/crossings.rst), outside CI | about 45 minutes |
-| `make test` | builds the logic, runs the Python tests, runs `signoff run signoff/pll.toml` whole and prints `signoff/pending`; `.ci/run` calls it | about 35 minutes on 8 cores |
+| `make test` | builds the logic, runs the Python tests, runs `signoff run signoff/pll.toml` whole, two runs at a time (`SIGNOFF_JOBS=2`), and prints `signoff/pending`; `.ci/run` calls it | about 2.5 CPU hours, some 75 minutes |
 
 ## Layout
 
