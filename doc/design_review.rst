@@ -363,10 +363,13 @@ fitted values. W3 to W8 concern the quiet tuning path and the swing loop, which 
      - serious
      - No bench reads a file that another bench, corner or earlier run wrote; the loop bench characterises
        and reaches its ten-cycle start at its own corner, and code is shared through one module.
-     - the clean-clone CI run with each bench's CPU time in the README
-     - measure/store.py, build/char_store and build/loop_seed are gone and bench/kit.py holds the shared
-       code; the ten-cycle start is the deck's own operating point at the bench's corner (README,
-       closed-loop runs); the CPU of each bench is in the README from the CI run
+     - the loop bench at each corner and the model bench at each corner, run alone at c1facd7, and the
+       clean-clone CI run at f518a3f (README, closed-loop runs and the model bench's section)
+     - done: measure/store.py, build/char_store and build/loop_seed are gone and bench/kit.py holds the
+       shared code; the ten-cycle start is the deck's own operating point at the bench's corner, with
+       vctrl from the bench's own ring step, and two steady runs at every corner; the loop bench took
+       972, 824 and 1007 CPU s at tt, slow and fast alone, and about twice that with every core busy, so
+       `make test` runs two sign-off runs at a time
    * - W2
      - At slow, N = 30, the ring reads 1.049 GHz/V against the fit's 1.259 and a step time constant of
        24.95 ns against the tuning pole's 16.74, which moves peaking from 1.36 to about 1.55 dB.
@@ -374,10 +377,12 @@ fitted values. W3 to W8 concern the quiet tuning path and the swing loop, which 
      - The model and the settling run take the slope at each lock point and the step response from ring
        transients at that corner; where row 4 then misses, the loop is mended.
      - the model's rows 4 and 6 and the oscillator check at every corner; the settling run's model error
-     - the model carries a slope factor, a dead time and three lags by band from the ring's step at the
-       lock point of every even N, and the settling run the same at N = 30 from its own transient; with
-       them peaking at slow rose to 1.768 dB, and G raised 7% brings it back inside the row; the check
-       holds 10% at tt and slow, and at fast it misses (signoff/pending, oscillator_check)
+     - done but the check at fast: the model carries a slope factor, a dead time and three lags by band
+       from the ring's step at the lock point of every even N, and the settling run the same at N = 30
+       from its own transient; with them peaking at slow rose to 1.768 dB, and G raised 7% brings it back
+       (1.226, 1.376 and 1.247 dB at tt, slow and fast, model bench at c1facd7); the check holds 10% at tt
+       and slow, and at fast it misses on a slower second state of the ring's swing loop
+       (signoff/pending, oscillator_check)
    * - W3
      - Designs kept on branches were lost, so attempt 5 of the quiet tuning path cannot be rerun.
      - process

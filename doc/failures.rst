@@ -1155,4 +1155,5 @@ Loop and model benches over the CPU budget
   the corner's temperature never use; its ten-cycle start takes vctrl from its own ring step, 25 to 27 mV
   above the model's law, with the ring's gain for each correction, so two steady runs reach the target at
   every corner instead of two to four; and `make test` runs two sign-off runs at a time, as the 2-core
-  machine that CI must pass on would.
+  machine that CI must pass on would. The clean-clone CI run at f518a3f then took 139.9 CPU minutes and
+  64.1 minutes, with the planted TCC fault's three model benches in it.

@@ -24,13 +24,9 @@ search at every start, and a V_mid buffer presets the filter and TCC nodes befor
 ## Results
 
 Every row of the specification at each corner, with its limit, the figure, its source and the run that
-made it. The block benches' figures (vco, pump, preset, pfd, bias, powerup) come from `make test`
-(`signoff run signoff/pll.toml`, ngspice 45) at commit 2131edd; those blocks have not changed since, and
-the pump bench at every corner and the other block benches at tt, run again at c1facd7, gave the same
-figures (preset 40.6 in place of 40.5 ns). The model figures come from the model bench at c1facd7
-(`signoff sim signoff/pll.toml model --corner CORNER`), and the loop figures from the loop bench at
-c1facd7 (`python3 bench/loop.py loop --corner CORNER`, see Closed-loop runs), each run alone beside the
-others on an otherwise idle machine. Nothing is drawn or extracted yet, so no figure is marked extracted. Schematic figures come
+made it. Every figure comes from the clean-clone CI run (`.ci/run`, which calls `make test`: `signoff run
+signoff/pll.toml -j 2`, ngspice 45) at commit f518a3f. The model and loop benches run alone at c1facd7,
+whose benches are the same, gave the same figures. Nothing is drawn or extracted yet, so no figure is marked extracted. Schematic figures come
 from transistors with junction areas and estimated wire loads, model figures from the real-number model
 fitted at that corner, and the loop figures from the two runs described below. Run names are sign-off
 benches, run as `signoff sim signoff/pll.toml BENCH --corner CORNER` (`make BENCH CORNER=...`).
@@ -96,6 +92,27 @@ G is the law's slope at zero difference, which the AC gain at 100 kHz confirms. 
 `tests/faults/tcc_rg_width.patch`, applied to a copy of the tree, narrows the TCC's main degeneration
 resistor, which cuts G and lets the peaking past row 4. At fast the ring has a slower second state of its
 swing loop that the model does not carry, so the oscillator check there stays open (signoff/pending).
+
+### CPU time of each bench in CI
+
+The clean-clone CI run at f518a3f (8 cores, two sign-off runs at a time, empty HOME) took 64.1 minutes
+and 139.9 CPU minutes of user time (1.0 of system time), with SIGNOFF OPEN: spec 42 of 46 items, the
+four left (jitter and the three flow rows) on the pending list, faults 3 of 3 and 582 Python tests
+passed. The loop and model benches print their own CPU time by part; each block bench is one ngspice
+run with one thread, given here by its wall time from its run folder's file times, which bounds its CPU
+time. The three planted faults took 1095 s of wall time together (the TCC fault runs the model bench at
+each corner; it read G = 0.390 mS and 6.533 dB of peaking).
+
+| bench | tt | slow | fast |
+|---|---|---|---|
+| loop: fits, ring step, settling run, ten-cycle runs (CPU s) | 96, 34, 161, 682 | 107, 37, 228, 452 | 173, 46, 220, 663 |
+| loop: ten-cycle operating point, corner, two steady, main (CPU s) | 9, 89, 188, 289 | 10, 68, 155, 218 | 59, 83, 238, 283 |
+| model: characterisation, ring steps, model runs, noise budget (CPU s) | 137, 285, 52 | 146, 305, 52, 156 | 172, 375, 57 |
+| vco (s) | 96 | 109 | 120 |
+| pump (s; tt with 10 mismatch samples) | 207 | 17 | 22 |
+| preset, pfd, bias (s) | 5, 54, 4 | 6, 61, 4 | 5, 53, 3 |
+| powerup (s) | 206 | 191 | 266 |
+| logic (s, no corner) | 69 | | |
 
 ## Closed-loop runs
 
@@ -317,7 +334,7 @@ Verilator, Icarus Verilog, Yosys, and Python 3 with the packages in `requirement
 | `make loop-full CORNER=tt` | the whole transistor loop from reset through lock, outside CI (`STEP=8e-12` for the first step) | about 3 to 4 hours |
 | `make noise` | the noise budget by hand at slow, and its plot | about 3 minutes |
 | `make crossings` | every block bench at the four crossing corners (doc/crossings.rst), outside CI | about 45 minutes |
-| `make test` | builds the logic, runs the Python tests, runs `signoff run signoff/pll.toml` whole, two runs at a time (`SIGNOFF_JOBS=2`), and prints `signoff/pending`; `.ci/run` calls it | about 2.5 CPU hours, some 75 minutes |
+| `make test` | builds the logic, runs the Python tests, runs `signoff run signoff/pll.toml` whole, two runs at a time (`SIGNOFF_JOBS=2`), and prints `signoff/pending`; `.ci/run` calls it | about 140 CPU minutes, some 65 minutes (CI run at f518a3f) |
 
 ## Layout
 
