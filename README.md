@@ -36,7 +36,7 @@ benches, run as `signoff sim signoff/pll.toml BENCH --corner CORNER` (`make BENC
 | 1. range, band 0 at 0.35 V (GHz) | at most 1.6 | 1.350 | 1.533 | 1.294 | schematic | vco, at the trim the search picks (7, 12, 1) |
 | 1. range, band 15 at 0.85 V (GHz) | at least 3.0 | 3.495 | 3.522 | 3.486 | schematic | vco |
 | 1. band overlap (%) | at least 10 | 18.9 | 14.5 | 16.6 | schematic | vco |
-| 2. static phase error, pump bench (ps) | at most 100 | 76.2, worst of 10 mismatch samples (nominal 8.0) | 70.6, worst of 10 (nominal 17.1) | 94.2, worst of 10 (nominal 14.6) | schematic | pump |
+| 2. static phase error, pump bench (ps) | at most 100 | 76.2, worst of 10 mismatch samples (nominal 8.0) | 17.1, nominal only (the row draws its samples at tt; `signoff sim signoff/pll.toml pump --corner slow` at c1facd7 drew 10 there, worst 70.6) | 14.6, nominal only (worst of 10 by hand at c1facd7: 94.2) | schematic | pump |
 | 2. static phase error, closed loop (ps) | at most 100 | 1.4 | 59.0 | 14.4 | schematic and behavioural oscillator | loop, settling run |
 | 3. reference spur at clk_out (dBc) | at most -32 | -55.3, a bound | -60.8, a bound | -59.1, a bound | schematic | loop, ten-cycle run |
 | 4. bandwidth, least and largest over every N (MHz) | 2.5 to 6 | 4.391 to 5.322 | 3.737 to 4.854 | 4.855 to 5.534 | model, with the ring's measured step and the compensator's law | model |
