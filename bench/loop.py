@@ -893,9 +893,9 @@ def ring_target(model, trim, band):
 def ten_cycle_run(folder, model, volts, trim, band):
     level = volts["vdd"] / 2
     vlock, gain = ring_target(model, trim, band)
+    law_vlock = volts["vmid"] + np.log(F_TARGET / model_frequency(model, volts["vmid"], trim, band)) / model_gain(model)
     print(f"note: the ten-cycle run starts at vctrl = {vlock:.4f} V, where the ring's own step puts it on "
-          f"{F_TARGET / 1e9:.1f} GHz (gain {gain * 100:.1f}%/V); the model's law puts it at "
-          f"{volts['vmid'] + np.log(F_TARGET / model_frequency(model, volts['vmid'], trim, band)) / model_gain(model):.4f} V")
+          f"{F_TARGET / 1e9:.1f} GHz (gain {gain * 100:.1f}%/V); the model's law puts it at {law_vlock:.4f} V")
     texts, devices, rth, spent = start_point(folder, vlock, trim, band, volts)
     load_heating = LOAD_AMBIENT
     steps = list(TEN_STEPS)

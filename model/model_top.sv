@@ -181,10 +181,16 @@ module model_top;
         if (logging)
             $fdisplay(log_fd, "e %0.4f %0.4f", error_ref_time_s * 1.0e12, phase_error_s * 1.0e12);
 
-    always @(lock or cal_failed or loss_of_lock or pump_en or out_en)
+    // flag log line; shown_trim is the oscillator's trim, passed in because a forced code reaches osc_trim
+    // only after the statement that forces it
+    task automatic log_flags(logic [3:0] shown_trim);
         if (log_fd != 0)
             $fdisplay(log_fd, "f %0.3f lock %0d cal_failed %0d loss_of_lock %0d pump_en %0d out_en %0d band %0d trim %0d",
-                      $realtime, lock, cal_failed, loss_of_lock, pump_en, out_en, band, osc_trim);
+                      $realtime, lock, cal_failed, loss_of_lock, pump_en, out_en, band, shown_trim);
+    endtask
+
+    always @(lock or cal_failed or loss_of_lock or pump_en or out_en)
+        log_flags(osc_trim);
 
     // optional trace of the control voltage and the oscillator
     bit tracing;
@@ -353,9 +359,7 @@ module model_top;
                         $fatal(1, "trim_force needs a code from 0 to 15, not %0d", value);
                     forced_trim = 4'(value);
                     trim_forced = 1'b1;
-                    if (log_fd != 0)
-                        $fdisplay(log_fd, "f %0.3f lock %0d cal_failed %0d loss_of_lock %0d pump_en %0d out_en %0d band %0d trim %0d",
-                                  $realtime, lock, cal_failed, loss_of_lock, pump_en, out_en, band, forced_trim);
+                    log_flags(forced_trim);
                 end
                 "wait_coarse":
                     while (analog.coarse_settled < 0.9999)
