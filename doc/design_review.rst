@@ -388,7 +388,8 @@ fitted values. W3 to W8 concern the quiet tuning path and the swing loop, which 
      - process
      - Every design worth keeping lands on main; one not kept is recorded with its sizes.
      - reading doc/failures.rst
-     - open: the earlier attempts cite branch commits that are not on main
+     - open, waits for the quiet tuning path: doc/failures.rst now cites no commit off main, and each
+       attempt not kept stands by the sizes given in its note
    * - W4
      - The power-up bench opens the gate 3.5 us before the logic would.
      - bench

@@ -822,7 +822,7 @@ Row 5 on the quiet tuning path: attempts of this design
   tree still holds the first cut's V-to-I, band bank and ring (35.24 ps in the CI run at 6cadf98).
 
   1. The quiet tuning path of the previous stop on the first-cut ring, with the bank's replica legs at a
-     quarter of the stage legs and the fine gain resistor at 11.5 kOhm (branch tuning2, 8fc2aed): 14.57 ps
+     quarter of the stage legs and the fine gain resistor at 11.5 kOhm (branch tuning2, not on main): 14.57 ps
      at slow from the model bench (ring core 9.40, swing loop 8.94, fine path 4.33, coarse path 4.81, pump
      and compensator 1.34, reference and divider 0.04 ps). Bandwidth 3.30 to 3.58 MHz, peaking 0.956 dB and
      settle_us 4.105 at slow held, and 4.84 to 5.09 MHz, 0.994 dB and 2.975 us at fast. Not kept, for four
@@ -836,7 +836,7 @@ Row 5 on the quiet tuning path: attempts of this design
      10 um, carries 0.197 to 0.215 of a stage tail, not a quarter, and an exact quarter raised the drift,
      so the drift is the ring's with an accurate replica, as in the next attempt.
   2. The same tuning path with the half-stage swing loop of the previous stop and a swing set point of
-     0.41 of a Vbe below vcc (branch swing2, 4854558): 9.11 ps at slow from the noise budget on the plan's
+     0.41 of a Vbe below vcc (branch swing2, not on main): 9.11 ps at slow from the noise budget on the plan's
      nominal loop, not the model's fit (ring core 4.58, swing loop 5.52, fine path 3.88, coarse path 3.89,
      pump and compensator 1.17, reference and divider 0.04 ps). The swing loop's share is led by the
      replica's load PMOS (4.34 ps). Runs of the ring alone with ideal tails and an ideal 320 mV set point
@@ -849,7 +849,7 @@ Row 5 on the quiet tuning path: attempts of this design
      operating point failed at 27 and 125 C at fast, so the fast oscillator rows were not measured. The
      ring drew 1.37 mA more than the first cut at tt.
   3. The same design with the set point at a quarter of a Vbe plus a fixed 20 uA share (branch swing2,
-     9fd2584): 9.04 ps at slow from the noise budget on the plan's nominal loop (ring core 4.22, swing
+     not on main): 9.04 ps at slow from the noise budget on the plan's nominal loop (ring core 4.22, swing
      loop 5.41, fine path 4.02, coarse path 4.14, pump and compensator 1.16, reference and divider
      0.04 ps), with the tune deck's run lengthened from 4 to 6 ns by hand, because at slow trim 8 sits
      near the 2.3 GHz that the 4 ns run needs. Set points of 0.20, 0.25 and 0.30 of a Vbe gave band 15
@@ -864,7 +864,7 @@ Row 5 on the quiet tuning path: attempts of this design
   4. The tuning path of attempt 1 on the first-cut ring again, with the bank's replica legs in 0.55 um
      fingers so that they carry 0.197 to 0.213 of a stage tail from -40 to 125 C like the first cut's, a
      bank diode of 20 units with the trimmed mirror's output legs 1.6 times wider, and half the fine
-     path's input degeneration (branch tuning3, a932a3f): 23.88 ps at slow from the model bench (ring
+     path's input degeneration (branch tuning3, not on main): 23.88 ps at slow from the model bench (ring
      core 5.50, swing loop 22.32, fine path 4.31, coarse path 4.60, pump and compensator 1.35, reference
      and divider 0.04 ps), because the first cut's replica ratio brings back the first cut's swing-loop
      noise. The tune bench read the pole at band 15 at 28.29, 37.75 and 46.65 MHz at slow, tt and fast,
@@ -881,7 +881,7 @@ Row 5 on the quiet tuning path: attempts of this design
      the first cycle after reset at slow found the coarse current 3.32% short at the first trim search,
      which picked trim 13 instead of 12.
   5. The tuning path and half-stage swing loop of attempt 3 with a set point that falls with
-     temperature in proportion to the band (branch swing3, f78f4e9): each band replica leg takes 0.65 of
+     temperature in proportion to the band (branch swing3, not on main): each band replica leg takes 0.65 of
      its width from 0.5 um fingers, whose current against a 1 um unit rises by about 20% from -40 to
      125 C, so the replica carries 0.463, 0.486 and 0.511 of a stage at band 15 over -40, 27 and 125 C
      at tt while band 0 stays at 0.51, and the set point keeps 0.13 of a Vbe plus 21 uA into 10.3 kOhm
