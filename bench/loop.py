@@ -2,9 +2,9 @@
 """Closed loop of durabletileclock at N = 30.
 
 Run by the sign-off tool as the command bench `loop`, or by hand as
-    python3 bench/loop.py loop|full|step [--corner tt|slow|fast] [--plot PNG]
+    python3 bench/loop.py loop|full|step|settle [--corner tt|slow|fast] [--plot PNG]
 which builds the corner's header and the cell netlist from analog/ under build/; step is the frequency
-step run alone.
+step run alone and settle the settling run alone.
 """
 import importlib.util
 import json
@@ -46,6 +46,11 @@ SETTLE_STEP_EDGE = 46
 # the run after the step lasts as long as the model takes to settle the same step, within these
 SETTLE_AFTER_MIN = 1.0e-6
 SETTLE_AFTER_MAX = 3.0e-6
+# and until the model's error stays within STATIC_BAND of its final value, because the static phase error is read
+# over the run's last cycles. The release from V_mid leaves the compensator's slow node behind the lock point,
+# and the pump offsets g times that difference with a phase error that decays with tau_s (0.6 us at slow). The
+# model's 50 ps settling came 1.47 us after the step at slow, where that tail still carried some 47 ps
+STATIC_BAND = 5e-12
 SETTLE_MAX_STEP = 200e-12
 # frequency step run: the same start, with the reference period changed from edge SETTLE_STEP_EDGE on in
 # place of the phase step. A fall of 5% moves vctrl by some 0.1 V and drives the tcc comparator's input well
@@ -361,8 +366,10 @@ SETTLE_SAVES = ["v(ref)", "v(div)", "v(vctrl)", "v(cz)", "v(pump_en)", "v(preset
                 "v(xtcc.fast)", "v(xtcc.slow)", "v(vmid)", "v(vmid_buf)"]
 
 
-def model_settling(model, folder, band, trim, name="model_settle", step_s=PHASE_STEP, ref_period_s=None):
-    """Time the model takes to settle the settling run's step from the same preset start."""
+def model_settling(model, folder, band, trim, name="model_settle", step_s=PHASE_STEP, ref_period_s=None,
+                   bands=(None,)):
+    """Time the model takes to settle the settling run's step from the same preset start, one for each band
+    around its final error (None for the model's own settling band)."""
     runner = runner_module()
     try:
         response = runner.phase_step_response(model, folder / name, n=N_DIVIDE, step_s=step_s,
@@ -371,10 +378,29 @@ def model_settling(model, folder, band, trim, name="model_settle", step_s=PHASE_
                                               duration_us=SETTLE_AFTER_MAX * 2e6, seed=MODEL_SEED,
                                               ref_period_s=ref_period_s, trim=trim)
         times = np.asarray(response["t_s"])
-        settle = runner.settle_time(times, response["error_s"], 0.0, times[-1] + REF_PERIOD / 2)
+        settles = [runner.settle_time(times, response["error_s"], 0.0, times[-1] + REF_PERIOD / 2,
+                                      **({} if width is None else {"band_s": width})) for width in bands]
     except runner.ModelError as error:
         fail(f"the model's run of the settling run's step failed: {error}")
-    return SETTLE_AFTER_MAX * 2 if settle is None else settle
+    settles = [SETTLE_AFTER_MAX * 2 if settle is None else settle for settle in settles]
+    return settles[0] if len(settles) == 1 else settles
+
+
+def compensator_share(t, difference, start, end, g_s, icp_a, period=REF_PERIOD):
+    """Mean of the compensator's input (fast minus slow node) from start to end, and the phase error with
+    which the pump offsets its current g times that mean (positive: the divided edge lags)."""
+    t = np.asarray(t, dtype=float)
+    difference = np.asarray(difference, dtype=float)
+    if t.shape != difference.shape or t.ndim != 1:
+        raise ValueError("times and compensator input differ in shape")
+    if not (end > start and g_s > 0 and icp_a > 0):
+        raise ValueError("the window must be positive, and g and Icp above zero")
+    inside = (t >= start) & (t <= end)
+    if np.count_nonzero(inside) < 2 or not np.all(np.isfinite(difference[inside])):
+        raise ValueError("fewer than two finite samples in the window")
+    window_t, window_v = t[inside], difference[inside]
+    mean = float(np.sum((window_v[1:] + window_v[:-1]) / 2 * np.diff(window_t)) / (window_t[-1] - window_t[0]))
+    return mean, g_s * mean * period / icp_a
 
 
 def late_reference(shift=0.0, period=REF_PERIOD):
@@ -401,9 +427,10 @@ def settling_simulation(folder, params, stop):
 
 def settling_run(folder, model, volts, plot_path, trim, band):
     t_switch = (SETTLE_STEP_EDGE - 0.2) * REF_PERIOD
-    predicted = model_settling(model, folder, band, trim)
-    after = min(max(SETTLE_AFTER_MIN, predicted), SETTLE_AFTER_MAX)
-    print(f"note: the model settles the step in {predicted * 1e6:.2f} us, so the settling run lasts "
+    predicted, static = model_settling(model, folder, band, trim, bands=(None, STATIC_BAND))
+    after = min(max(SETTLE_AFTER_MIN, predicted, static), SETTLE_AFTER_MAX)
+    print(f"note: the model settles the step in {predicted * 1e6:.2f} us and stays within "
+          f"{STATIC_BAND * 1e12:.0f} ps of its final error from {static * 1e6:.2f} us, so the settling run lasts "
           f"{after * 1e6:.2f} us after it")
     stop = SETTLE_STEP_EDGE * REF_PERIOD + after
     release = PRESET_CYCLES * REF_PERIOD + LOGIC_DELAY
@@ -446,6 +473,13 @@ def settling_run(folder, model, volts, plot_path, trim, band):
     else:
         print("note: the phase error did not settle within the settling run")
     print(f"settle_slips = {verdict['slips']}")
+    held = verdict["times"][-HOLD_CYCLES:]
+    icp = (model["pump"]["icp_up_a"] + model["pump"]["icp_dn_a"]) / 2
+    difference, share = compensator_share(data["time"], data["v(xtcc.fast)"] - data["v(xtcc.slow)"],
+                                          held[0] - REF_PERIOD / 2, held[-1] + REF_PERIOD / 2,
+                                          model["tcc"]["g_s"], icp)
+    print(f"note: over the last {HOLD_CYCLES} cycles the compensator's input is {difference * 1e3:+.3f} mV, which "
+          f"the pump offsets with {share * 1e12:+.1f} ps of the static phase error")
     plot.lock_plot(data, plot_path, vctrl="v(vctrl)", cz="v(cz)", ref="v(ref)", div="v(div)", level=level)
 
     # the start of the step response, for the model's run from the same start
@@ -1141,6 +1175,19 @@ def run_frequency_step(corner):
     frequency_step_run(folder, model, volts, trim, band)
 
 
+def run_settling(corner):
+    """The settling run and the model's step alone, by hand, with their own characterisation."""
+    folder, _ = setup_folder("loop_settle", corner)
+    volts = {"vdd": kit.CORNERS[corner]["vdd"], "vcc": kit.CORNERS[corner]["vcc"]}
+    model = block_fits(folder, corner)
+    volts["vmid"] = model["vmid_v"]
+    print(f"fit_cpu_s = {sum(model['cpu_s'].values()):.0f}")
+    trim, band = preset_codes(model, folder)
+    model = ring_step(folder, model, trim, band)
+    _, step = settling_run(folder, model, volts, folder / "lock_transient.png", trim, band)
+    model_error(folder, model, step, band)
+
+
 def run_full(corner, first_step=None):
     """Whole transistor loop from reset, isothermal from the ten-cycle deck's operating point, through lock and
     the gate opening."""
@@ -1197,7 +1244,7 @@ def run_full(corner, first_step=None):
 
 def main():
     if len(sys.argv) < 2:
-        fail("usage: loop.py loop|model|full|step [--plot PNG] [--corner tt|slow|fast] [--step SECONDS]")
+        fail("usage: loop.py loop|model|full|step|settle [--plot PNG] [--corner tt|slow|fast] [--step SECONDS]")
     what = sys.argv[1]
     plot_path = None
     if "--plot" in sys.argv:
@@ -1220,6 +1267,8 @@ def main():
             run_full(corner, first_step)
         elif what == "step":
             run_frequency_step(corner)
+        elif what == "settle":
+            run_settling(corner)
         elif what == "loop":
             run_loop(plot_path, corner)
         else:

@@ -1157,3 +1157,45 @@ Loop and model benches over the CPU budget
   every corner instead of two to four; and `make test` runs two sign-off runs at a time, as the 2-core
   machine that CI must pass on would. The clean-clone CI run at f518a3f then took 139.9 CPU minutes and
   64.1 minutes, with the planted TCC fault's three model benches in it.
+
+Static phase error at slow read on the compensator's tail
+  The slow settling run read 59.0 ps at its end, 1.47 us after the step, against 14 to 17 ps in the
+  pump bench, and the error was still falling. The preset leaves the filter and TCC nodes at V_mid
+  (0.596 V) and the loop locks N = 30 at 0.632 V, so the compensator's slow node has 36 mV to follow
+  through tau_s (0.6 us at slow). The pump offsets the compensator's current, g times fast minus slow,
+  with about 28 ps of phase error for each millivolt, and at the run's end the slow node was still
+  1.67 mV behind. The causes were separated with the settling deck run by hand at slow on this
+  branch, with the loop bench's own fits and 0 V sources in the pump's and the TCC's outputs:
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 44 14 14 14
+
+     * - settling deck at slow
+       - error at the bench's read (ps)
+       - error at 3.6 us (ps)
+       - CPU s
+     * - as the bench runs it, on to 3.6 us
+       - 57.8
+       - 0.2
+       - 504
+     * - TCC's fast and slow nodes preset to the lock point (0.632 V)
+       - 0.8
+       -
+       - 278
+
+  In the longer run the error's 20-cycle mean stayed within 11 ps of g times the compensator's input
+  from 1.4 us on, and both fell to zero. At its end the input was -0.005 mV, the TCC gave
+  0.017 uA (the comparator's offset, about 0.7 ps), and the PFD's pulses were 491.7 ps up and 494.3 ps
+  dn. So the PFD's pulse difference, the pump's mismatch at the slow lock point and the comparator's
+  offset together leave under 1 ps in the loop, and the pump bench's 14 to 17 ps, taken with identical
+  ideal pulses, does not carry over to it. A compensator with a faster tail was not kept: in the
+  linear loop of the slow fit at N = 30, tau_s at 0.8 and 0.7 times raises the peaking from 1.34 to
+  1.65 and 1.88 dB, past row 4, and g at 0.8 times (less current in the tail) gives 3.13 dB. The
+  read was wrong for the
+  row, which asks for the offset after settling. Fix: the settling run also lasts until the model's
+  error stays within 5 ps of its final value (2.62 us after the step at slow, 1.13 us at tt), and the
+  bench prints the compensator's input over the last 20 cycles with the part of the figure that the
+  pump spends on it. The loop bench on this branch then read 10.6 ps at slow (6.3 ps of it the
+  compensator's tail) and 0.5 ps at tt, and its settling time, read against the settled error, grew
+  from 1030 to 1340 ns at slow.

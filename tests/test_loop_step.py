@@ -84,3 +84,37 @@ def test_model_reference_takes_the_new_period_after_the_step(tmp_path):
 def test_model_refuses_a_reference_period_far_off(tmp_path):
     with pytest.raises(ModelError):
         phase_step_response(nominal_parameters(), tmp_path, step_s=0.0, duration_us=0.2, ref_period_s=3 * T)
+
+
+def test_compensator_share_known_answer():
+    t = np.linspace(0.0, 200e-9, 401)
+    difference = np.full_like(t, 1e-3)
+    difference[t > 100e-9] = 3e-3
+    mean, share = loop.compensator_share(t, difference, 0.0, 200e-9, 0.66e-3, 236e-6)
+    assert mean == pytest.approx(2e-3, rel=1e-2)
+    # 0.66 mS times 2 mV for 10 ns on 236 uA
+    assert share == pytest.approx(55.9e-12, rel=1e-2)
+    _, below = loop.compensator_share(t, -difference, 0.0, 100e-9, 0.66e-3, 236e-6)
+    assert below == pytest.approx(-28.0e-12, rel=2e-2)
+
+
+def test_compensator_share_fails_without_samples_or_gain():
+    t = np.linspace(0.0, 100e-9, 11)
+    difference = np.zeros_like(t)
+    with pytest.raises(ValueError):
+        loop.compensator_share(t, difference, 200e-9, 300e-9, 0.66e-3, 236e-6)
+    with pytest.raises(ValueError):
+        loop.compensator_share(t, difference, 0.0, 100e-9, 0.0, 236e-6)
+    with pytest.raises(ValueError):
+        loop.compensator_share(t, difference[:-1], 0.0, 100e-9, 0.66e-3, 236e-6)
+    difference[3] = np.nan
+    with pytest.raises(ValueError):
+        loop.compensator_share(t, difference, 0.0, 100e-9, 0.66e-3, 236e-6)
+
+
+def test_model_settling_takes_longer_within_the_static_band(tmp_path):
+    params = nominal_parameters()
+    wide, static = loop.model_settling(params, tmp_path, None, None, bands=(None, loop.STATIC_BAND))
+    alone = loop.model_settling(params, tmp_path, None, None)
+    assert alone == pytest.approx(wide)
+    assert 0 < wide < static < 2 * loop.SETTLE_AFTER_MAX
