@@ -1189,15 +1189,16 @@ Static phase error at slow read on the compensator's tail
   comparator's offset, about 0.7 ps), and the PFD's pulses were 491.7 ps up and 494.3 ps dn. So the PFD's
   pulse difference, the pump's mismatch at the slow lock point and the comparator's offset together leave
   under 1 ps in the loop, and the pump bench's 14 to 17 ps, taken with identical ideal pulses, does not
-  carry over to it. A compensator with a faster tail was not kept: in the linear loop of the slow fit at
-  N = 30, tau_s at 0.8 and 0.7 times raises the peaking from 1.34 to 1.65 and 1.88 dB, past row 4, and g at
-  0.8 times (less current in the tail) gives 3.13 dB. The read was wrong for the row, which asks for the
-  offset after settling. Fix: the settling run also lasts until the model's error stays within 5 ps of its
-  final value (2.62 us after the step at slow, 1.13 us at tt and 1.14 us at fast, against 1.47, 1.0 and
-  1.0 us before), and the bench prints the compensator's input over the last 20 cycles with the part of
-  the figure that the pump spends on it. The loop bench on this branch then read 0.5, 10.6 and 9.9 ps at
-  tt, slow and fast (of which +6.3 ps at slow and -6.4 ps at fast are still the compensator's tail),
-  against 1.4, 59.0 and 14.4 ps in the clean-clone CI run at f518a3f (59.0 again on this branch before the
-  change), with the model error unchanged. Its settling time, read against the settled error, grew from
-  1030 to 1340 ns at slow. The settling run costs about 50% more CPU at slow (444 against 300 CPU s on a
-  loaded machine), and it is about 9% longer at tt and fast.
+  carry over to it. A compensator with a faster tail was not kept. The model on the loop bench's slow fits
+  (the ring's step at N = 30 for every band, 55 CPU s a run) reads a peaking of 1.714 dB over every N with
+  tau_s at 0.8 times, against 1.454 dB as built and row 4's 1.5 dB, and in the linear loop at N = 30 g at
+  0.8 times (less current in the tail) gives 3.13 dB against 1.34 dB. The read was wrong for the row,
+  which asks for the offset after settling. Fix: the settling run also lasts until the model's error stays
+  within 5 ps of its final value (2.62 us after the step at slow, 1.13 us at tt and 1.14 us at fast,
+  against 1.47, 1.0 and 1.0 us before), and the bench prints the compensator's input over the last 20
+  cycles with the part of the figure that the pump spends on it. The loop bench on this branch then read
+  0.5, 10.6 and 9.9 ps at tt, slow and fast (of which +6.3 ps at slow and -6.4 ps at fast are still the
+  compensator's tail), against 1.4, 59.0 and 14.4 ps in the clean-clone CI run at f518a3f (59.0 again on
+  this branch before the change), with the model error unchanged. Its settling time, read against the
+  settled error, grew from 1030 to 1340 ns at slow. The settling run costs about 50% more CPU at slow (444
+  against 300 CPU s on a loaded machine), and it is about 9% longer at tt and fast.
