@@ -1197,7 +1197,7 @@ def run_full(corner, first_step=None):
 
 def main():
     if len(sys.argv) < 2:
-        fail("usage: loop.py loop|model|full|step [--plot PNG] [--corner tt|slow|fast] [--step SECONDS]")
+        fail("usage: loop.py loop|full|step [--plot PNG] [--corner tt|slow|fast] [--step SECONDS]")
     what = sys.argv[1]
     plot_path = None
     if "--plot" in sys.argv:
@@ -1205,8 +1205,6 @@ def main():
     corner = sys.argv[sys.argv.index("--corner") + 1] if "--corner" in sys.argv else "tt"
     if corner not in kit.CORNERS:
         fail(f"unknown corner {corner}")
-    if what == "model":
-        fail("not built yet: the real-number model and its block fits come with the band search")
     first_step = None
     if "--step" in sys.argv:
         try:

@@ -153,8 +153,10 @@ module pll_sequencer (
             state_next = CLOSING;
         else begin
             case (state)
+                // a start sampled on the edge that cleared the flag is not in
+                // started yet, and idle would drop it
                 HALTED:
-                    if (started)
+                    if (started || start)
                         state_next = CLOSING;
                     else
                         state_next = IDLE;

@@ -1058,6 +1058,68 @@ module bench;
         end_case();
     endtask
 
+    // the reference stops before the first start, and the start is sampled on
+    // the edge where the watchdog flag clears in the reference domain
+    task automatic case_start_on_resume();
+        int  written;
+        int  started;
+        int  resumed;
+        int  chosen;
+        int  final_count;
+        int  done;
+        int  locked_at;
+        bit  flags_right;
+        bit  found;
+
+        begin_case("start_on_resume");
+        apply_reset();
+        write_n(22, written);
+        wait_cycles(10);
+        @(negedge clk_ref);
+        ref_running = 1'b0;
+        #300000;
+        flags_right = 1'b1;
+        repeat (10) begin
+            #10000;
+            flags_right &= loss_of_lock && !lock && !pump_en && !out_en;
+        end
+        expect_that(flags_right, "watchdog flag up while the reference is stopped");
+
+        // the write is driven in the cycle after the synchroniser's first flop
+        // has cleared, so the edge that samples it also clears the flag
+        resumed = cycle + 1;
+        ref_running = 1'b1;
+        found = 1'b0;
+        while (!found && cycle < resumed + 40) begin
+            @(negedge clk_ref);
+            found = dut.watchdog.stopped_ref && !dut.watchdog.stopped_meta;
+        end
+        expect_that(found, "the watchdog flag clears within 40 cycles of the reference returning");
+        if (!found) begin
+            end_case();
+            return;
+        end
+        wr_en   = 1'b1;
+        addr    = 1'b1;
+        wdata   = 8'd1;
+        started = cycle + 1;
+        @(negedge clk_ref);
+        wr_en = 1'b0;
+        addr  = 1'b0;
+        wdata = 8'd0;
+        expect_that(!dut.watchdog.stopped_ref, "the flag cleared on the edge that sampled the start");
+
+        wait_until_cycle(started + 12 + 80 + 140);
+        check_closing(started, 1'b0);
+        check_trim_search(started + 12, trim_chosen);
+        check_band_search(started + 12 + 80, 22, trim_chosen, chosen, final_count, done);
+        check_search_end(done, final_count);
+        check_lock(done, 22, locked_at);
+        if (locked_at != 0)
+            check_hold(locked_at, 22, 100);
+        end_case();
+    endtask
+
     // a start sampled on the first edge out of reset waits for the coarse filter
     task automatic case_start_first_cycle();
         int released;
@@ -1138,6 +1200,7 @@ module bench;
         case_unreachable_band();
         case_unreachable_timeout();
         case_stopped_reference_in_trim();
+        case_start_on_resume();
         case_start_first_cycle();
 
         if (failed_cases.size() != 0) begin
