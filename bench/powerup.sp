@@ -12,16 +12,18 @@ powerup bench: bias, oscillator, retime and outbuf from a supply ramp through cl
 .include ../analog/div2.sp
 .include ../analog/outbuf.sp
 .include ../analog/retime.sp
-.param vdd=1.2 vcc=2.5
 .param t_ramp=100n
 .param t_release=302n t_open=304.1n t_close=314.05n
 
+* search = 1 builds the trim search runs below: supplies up from the start,
+* a start kick and the vco bench's output load
+.param search=0 trim=8
+.param trim0={trim - 2*floor(trim/2)} trim1={floor(trim/2) - 2*floor(trim/4)}
+.param trim2={floor(trim/4) - 2*floor(trim/8)} trim3={floor(trim/8)}
+
 * supplies ramp from zero
-* outbuf and retime have their own sources for the power figure
-vcca vcc 0 pwl(0 0 {t_ramp} {vcc})
-vdda vdd 0 pwl(0 0 {t_ramp} {vdd})
-vccb vcc_blk 0 pwl(0 0 {t_ramp} {vcc})
-vddb vdd_blk 0 pwl(0 0 {t_ramp} {vdd})
+vcca vcc 0 pwl(0 {search*vcc} {t_ramp} {vcc})
+vdda vdd 0 pwl(0 {search*vdd} {t_ramp} {vdd})
 
 * bias, with 40 kOhm (0.8 V at 20 uA) on the pins of blocks left out
 xbias vmid i_vi i_ring i_div2 i_div23a i_div23b i_div23c i_lvl i_pump i_tcc i_outbuf i_retime i_spare
@@ -34,24 +36,61 @@ rpump i_pump 0 40k
 rtcc i_tcc 0 40k
 rspare i_spare 0 40k
 
+* band 15 and the trim under test, from power-up
+vband band 0 pwl(0 {search*vdd} {t_ramp} {vdd})
+vtrim0 t0 0 pwl(0 {search*trim0*vdd} {t_ramp} {trim0*vdd})
+vtrim1 t1 0 pwl(0 {search*trim1*vdd} {t_ramp} {trim1*vdd})
+vtrim2 t2 0 pwl(0 {search*trim2*vdd} {t_ramp} {trim2*vdd})
+vtrim3 t3 0 pwl(0 {search*trim3*vdd} {t_ramp} {trim3*vdd})
+
+* oscillator, with vctrl held through the preset's 3 kOhm
+rpre vctrl_src vctrl 3k
+xvi vctrl vmid i_vi t0 t1 t2 t3 iu vdd vcc 0 vi
+xbank iu band band band band tail1 tail2 tail3 tailr vdd vcc 0 bandbank
+xring tail1 tail2 tail3 tailr i_ring osc_p osc_n vcc 0 ring
+cw_osc_p osc_p 0 15f
+cw_osc_n osc_n 0 15f
+cw_vctrl vctrl 0 20f
+cw_vmid vmid 0 20f
+cw_iu iu 0 10f
+
+.if (search == 1)
+
+* search runs
+* vctrl held at the bias block's own V_mid, as the logic's preset holds it
+epre vctrl_src 0 vmid 0 1
+
+* ngspice finds no operating point with the divider, retime and outbuf at
+* full supply (it fails from the HBT self-heating start), so these runs load
+* the ring as the vco bench does: 30 fF and one base of a cml pair with a
+* 1 mA tail on each output
+rdiv2 i_div2 0 40k
+routbuf i_outbuf 0 40k
+rretime i_retime 0 40k
+vload vload 0 {vcc}
+cl_p osc_p 0 30f
+cl_n osc_n 0 30f
+xql_p vload osc_p load_e 0 npn13G2 Nx=1
+xql_n vload osc_n load_e 0 npn13G2 Nx=1
+il load_e 0 1m
+ikick osc_p 0 pulse(0 300u 20p 20p 20p 100p)
+
+.else
+
 * vctrl held by the filter preset
 vpre vctrl_src 0 0.6
-rpre vctrl_src vctrl 3k
-
-* band 15 and the logic's reset trim of 8, from power-up
-vband band 0 pwl(0 0 {t_ramp} {vdd})
 
 * oscillator with the divider input as a load
 * no start kick: the closed gate loads osc_p and osc_n unequally, which is
 * enough to start the ring
-xvi vctrl vmid i_vi 0 0 0 band iu vdd vcc 0 vi
-xbank iu band band band band tail1 tail2 tail3 tailr vdd vcc 0 bandbank
-xring tail1 tail2 tail3 tailr i_ring osc_p osc_n vcc 0 ring
 xdiv osc_p osc_n div_p div_n i_div2 vcc 0 div2
 cdiv_p div_p 0 5f
 cdiv_n div_n 0 5f
 
 * control pins from kit buffers on vdd, with clear high from power-up
+* outbuf and retime have their own sources for the power figure
+vccb vcc_blk 0 pwl(0 0 {t_ramp} {vcc})
+vddb vdd_blk 0 pwl(0 0 {t_ramp} {vdd})
 vclr clear_src 0 pwl(0 0 {t_ramp} {vdd} {t_release} {vdd} {t_release+50p} 0)
 ven en_src 0 pwl(0 0 {t_open} 0 {t_open+50p} {vdd} {t_close} {vdd} {t_close+50p} 0)
 xbuf_clr clear clear_src vdd 0 sg13g2_buf_1
@@ -59,15 +98,8 @@ xbuf_oen out_en en_src vdd 0 sg13g2_buf_1
 
 xrt osc_p osc_n out_en clear gate_p gate_n i_retime vdd_blk vcc_blk 0 retime
 xob osc_p osc_n gate_p gate_n clk_out_p clk_out_n i_outbuf vcc_blk 0 outbuf
-
-* wire between the blocks
-cw_osc_p osc_p 0 15f
-cw_osc_n osc_n 0 15f
 cw_gate_p gate_p 0 10f
 cw_gate_n gate_n 0 10f
-cw_vctrl vctrl 0 20f
-cw_vmid vmid 0 20f
-cw_iu iu 0 10f
 
 * tile clock buffer: npn13G2 pair, 1 mA tail, 50 fF of wire a side
 vtile vcc_tile 0 pwl(0 0 {t_ramp} {vcc})
@@ -79,10 +111,75 @@ rtp vcc_tile tile_p 300
 rtn vcc_tile tile_n 300
 itile tile_e 0 pwl(0 0 {t_ramp} 1m)
 
+.endif
+
 .option noinit
 .control
 set num_threads=1
 option method=trap
+set resplot = $curplot
+
+* trim search as the logic runs it, at band 15 and V_mid: a count of divided
+* edges over 16 reference cycles at N = 16 against 32, most significant bit
+* first, then the counted code nearest 32 with ties to the lower code. each
+* run reads three periods from 1 ns after the kick, as the vco bench does
+alterparam search=1
+let count = vector(16)
+let counted = vector(16)
+let search_failed = 0
+let trim = 0
+let step = 0
+while step < 4
+  let trial = trim + 2^(3 - step)
+  alterparam trim = $&trial
+  reset
+  * 100 pS on every node, as in the vco bench, because the operating point
+  * with the bias block fails at -40 C without it. reset drops the option,
+  * so the power-up run has no shunts
+  option rshunt=1e10
+  tran 4p 4.6n 0 4p
+  let t_first = -1
+  let t_last = -1
+  meas tran t_first when v(osc_p)=v(osc_n) rise=1 td=1n
+  meas tran t_last when v(osc_p)=v(osc_n) rise=4 td=1n
+  let f_run = 0
+  if (t_first gt 0) and (t_last gt t_first)
+    let f_run = 3/(t_last - t_first)
+  end
+  set f_run = "$&f_run"
+  setplot $resplot
+  destroy all
+  let f_run = $f_run
+  if f_run = 0
+    let search_failed = search_failed + 1
+  end
+  let count[trial] = floor(f_run*160e-9/16)
+  let counted[trial] = 1
+  if count[trial] < 32
+    let trim = trial
+  end
+  let f_ghz = f_run/1e9
+  let c_run = count[trial]
+  echo "note: search step, trim $&trial at $&f_ghz GHz, count $&c_run"
+  let step = step + 1
+end
+let best = 99
+let picked = 0
+let code = 0
+while code < 16
+  if counted[code] = 1
+    if abs(count[code] - 32) < best
+      let best = abs(count[code] - 32)
+      let picked = code
+    end
+  end
+  let code = code + 1
+end
+
+* power-up run at the picked trim
+alterparam search=0
+alterparam trim = $&picked
+reset
 
 * the step limit is 6 ps. with 10 ps the deck stops with "timestep too small"
 * about 6 ns after the gate opens, with the kit's self-heating on or switched
@@ -93,7 +190,7 @@ let diff = v(clk_out_p) - v(clk_out_n)
 let osc_diff = v(osc_p) - v(osc_n)
 
 * release and gate times at the block pins
-let failed = 0
+let failed = search_failed
 let release = -1
 let t_en_rise = -1
 let t_en_fall = -1
@@ -253,6 +350,7 @@ let release_ns = release*1e9
 let ring_start_ns = ring_start*1e9
 let ring_full_ns = ring_full*1e9
 let shortest_ps = shortest*1e12
+echo "trim_code = $&picked"
 echo "ring_start_ns = $&ring_start_ns"
 echo "ring_full_ns = $&ring_full_ns"
 echo "osc_ghz = $&osc_ghz"

@@ -425,6 +425,27 @@ Step failure after the gate opens, traced to the retime switches
   The deck now runs at a 6 ps limit, through the gate opening and more than 20 output cycles, with
   self-heating on. The mechanism inside ngspice was not found.
 
+Power-up run at the reset trim and at the typical supplies
+  The deck held trim 8, the logic's reset code, at every corner, so at slow the ring ran at 2.55 GHz
+  when the gate opened. Its own ``.param vdd=1.2 vcc=2.5`` line also followed the corner's values in
+  the deck that signoff writes, and ngspice keeps the later of two ``.param`` lines, so the slow and
+  fast runs had 1.2 and 2.5 V too. The line is gone, and the deck now runs the logic's trim search
+  before the power-up run: four short ring runs at band 15 with vctrl at V_mid, each counted as the
+  logic counts and the bit kept below 32, then the counted code nearest 32. It picks 7, 12 and 1 at
+  tt, slow and fast, the codes of the loop bench. The vco, pump, preset, pfd and bias decks still
+  carry the same line (signoff/pending, deck_supplies).
+
+Trim search runs on the whole power-up deck found no operating point
+  Search runs that start from the operating point at full supply failed at tt with the divider,
+  retime and outbuf in the deck (NaN on the bias HBT's thermal node in gmin and source stepping), with
+  shunts of 10 GOhm to 100 MOhm, with the three blocks present but unpowered, and with nodesets of 0 V
+  on all 64 HBT thermal nodes (the operating point was then found, but the transient stopped on its
+  first step). With the three blocks left out the runs converged at every corner, so the search runs
+  load the ring as the vco bench does, through ``.if`` on a deck parameter and ``reset``. Holding
+  vctrl at the bias block's V_mid through an ideal buffer in the power-up run as well read V_mid at
+  the release as 0.622 V at tt, against 0.606 V with vctrl at 0.6 V (both at trim 7). That was not
+  explained, so the power-up run keeps its fixed 0.6 V.
+
 Range trim and oscillator
 -------------------------
 
@@ -786,6 +807,15 @@ Band start wider than half a band step plus one count
   between the top bands, so a wrong second bit leaves the compared pair two bands away. The widest
   start in the logic bench is 5.9% (N = 24), inside the 8.1% that the settling budget allows, and the
   bench checks that bound. A third step over 32 cycles would narrow it at a cost of 0.16 us.
+
+Start lost on leaving the stopped-reference state (review finding V6)
+  With the reference stopped before the first start, a start sampled on the edge where the watchdog
+  flag cleared in the reference domain was lost. The halted state looked only at the registered
+  started flag, which that start sets on the very edge that leaves the halted state, so the sequencer
+  went to idle with started and trim_pending set. Idle has no exit of its own, and while trim_pending held a write of N started
+  nothing, until a second start. The logic bench's case start_on_resume, run on the sequencer before
+  the fix, saw no trim search and no lock (20 failures, every other case passed). The halted state's
+  exit now takes the start pulse of that edge as well as the registered flag, and the case passes.
 
 Unreachable N still locked in the model
   A band 15 scaled to top out 2% below the target at 0.85 V still locked, because the model's pump

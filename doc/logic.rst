@@ -77,6 +77,11 @@ After reset N is 16 and the band field is 8. The divider program is
 ``p = N/2 - 8``, so N = 30 gives ``p = 3'b111``. Before the first start a
 write of N only sets the register, and ``p`` follows it.
 
+A write to address 1 loads start, override and band together. A write that
+sets only start therefore clears an override written before it, and the
+sequence that it starts runs the band search. To start on a written band,
+set start, override and band in the same write.
+
 Sequence
 --------
 
@@ -274,9 +279,12 @@ the flag through two flip-flops and returns it to the divided-clock domain as
 the acknowledge, which clears it. While the flag is seen the sequencer holds
 the gate closed and the pump off, and once it has cleared the sequence runs
 again from gate closing and preset (with the trim search if none has finished
-since the last start). ``loss_of_lock`` stays set. The flag can fire again
-while the acknowledge is still high, so a reference that stops again during
-the handshake is still seen.
+since the last start). ``loss_of_lock`` stays set. Before the first start
+the logic returns to idle instead. A start sampled on the edge on which the
+flag clears is taken as well, and the sequence follows the timing table
+above from that edge (edge W). The flag can fire again while the acknowledge
+is still high, so a reference that stops again during the handshake is still
+seen.
 
 Resets
 ------
@@ -373,14 +381,14 @@ compares each count with the model's frequency within 1.5 counts, and checks
 the lock rule, the 6 us time-out, the closing order of ``out_en`` and
 ``clear``, and that the band, trim and ``p`` never move while the gate is
 open. A case that fails stays in the list. Every case that resets the logic,
-except ``start_first_cycle``, waits 64 cycles after the release before its
+except ``start_first_cycle``, waits 104 cycles after the release before its
 first write, so its start is not held.
 
 ============================== ===================================================================
 case                           checks
 ============================== ===================================================================
 reset                          reset values through reset and release, ``coarse_bypass`` falling on
-                               edge 48, no flag from the watchdog
+                               edge 88, no flag from the watchdog
 refused_n14, refused_n32       N outside 16 to 30 raises ``cal_failed`` and leaves N at 16
 start_lock_n16, start_lock_n30 start, trim search, band search, lock, 1000 cycles locked with the
                                output at N times the reference and no loss of lock
@@ -403,9 +411,12 @@ unreachable_timeout            band 15 counts 29.5 and the pump cannot raise the
                                above 0.62 V: ``cal_failed`` 600 cycles after the loop closes
 stopped_reference_in_trim      the reference stops for 0.5 us in the trim search, which runs again
                                from its preset when the reference returns
+start_on_resume                the reference stops before the first start, and the start is sampled
+                               on the edge where the watchdog flag clears in the reference domain:
+                               trim search, band search, lock and 100 cycles locked at N = 22
 start_first_cycle              start sampled on edge 3 after the release: ``coarse_bypass`` high
-                               through reset and falling on edge 48, the preset holding band 15 and
-                               trim 8 until edge 64, the trim search starting there and not before,
+                               through reset and falling on edge 88, the preset holding band 15 and
+                               trim 8 until edge 104, the trim search starting there and not before,
                                then band search, lock and 100 cycles locked at N = 16
 ============================== ===================================================================
 
@@ -414,7 +425,7 @@ comparison of the fifth count, so the search keeps the band of the pair that
 is farther from 32. The bench reports failures on it.
 
 ``yosys -p "read_slang rtl/*.sv --top pll_logic; synth -top pll_logic"``
-(Yosys 0.69) maps the logic to 879 generic cells, 174 of them flip-flops, and
+(Yosys 0.69) maps the logic to 899 generic cells, 174 of them flip-flops, and
 infers no latch.
 
 Results
@@ -430,15 +441,16 @@ figure                         value     note
 ============================== ========= ==================================================
 reset_unknowns                 0         Icarus reset test
 failures                       0         every check of every case
-cases                          25        all passed
+cases                          26        all passed
 widest band start              5.9%      at N = 24, where the nearest band is 1.3% off
 unreachable N                  27 counts band 15 at V_mid, ``cal_failed`` at the end of the
                                          search
-CPU time                       102 s     build and run, of which 23 s simulate 207 us
+CPU time                       101 s     build and run, of which 25 s simulate 217 us
 ============================== ========= ==================================================
 
-With ``tests/faults/fifth_count.patch`` applied to a copy, the same command
-printed ``failures = 16``.
+With ``tests/faults/fifth_count.patch`` applied to a copy,
+``sh tests/logic/run_bench.sh`` printed ``failures = 15``, in 15 of the 26
+cases.
 
 ``bench/logic_cosim.sp`` runs the logic in ``d_cosim`` with an ideal 100 MHz
 reference, a divided clock at the same rate 300 ps behind it, ``phase_ok``
