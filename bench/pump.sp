@@ -1,4 +1,4 @@
-pump, filter and tcc at lock, pump release and lone pulses, comparator g, clip and lag
+pfd, pump, filter and tcc at lock, pump release and lone pulses, comparator g, clip and lag
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -6,11 +6,14 @@ pump, filter and tcc at lock, pump release and lone pulses, comparator g, clip a
 .lib cornerHBT.lib hbt_typ
 .include sg13g2_stdcell.spice
 .include ../analog/bias.sp
+.include ../analog/refbuf.sp
+.include ../analog/pfd.sp
 .include ../analog/pump.sp
 .include ../analog/filter.sp
 .include ../analog/tcc.sp
 .param vdd=1.2 vcc=2.5
-.options method=trap
+* 10 gohm node shunts, without which a slow mismatch sample found no operating point on the bias npn
+.options method=trap rshunt=1e10
 
 .param vnom=0.6
 vdd vdd 0 {vdd}
@@ -46,15 +49,33 @@ xm8 j_outbuf j_outbuf 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4
 xm9 j_retime j_retime 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm10 j_spare j_spare 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* locked pfd: up and dn pulse together in the first two cycles, complementary pairs through kit buffers
-vupin upin 0 pwl(0 0 1n 0 1.04n {vdd} 1.3n {vdd} 1.34n 0 11n 0 11.04n {vdd} 11.3n {vdd} 11.34n 0)
-vupbin upbin 0 pwl(0 {vdd} 1n {vdd} 1.04n 0 1.3n 0 1.34n {vdd} 11n {vdd} 11.04n 0 11.3n 0 11.34n {vdd})
-vdnin dnin 0 pwl(0 0 1n 0 1.04n {vdd} 1.3n {vdd} 1.34n 0 11n 0 11.04n {vdd} 11.3n {vdd} 11.34n 0)
-vdnbin dnbin 0 pwl(0 {vdd} 1n {vdd} 1.04n 0 1.3n 0 1.34n {vdd} 11n {vdd} 11.04n 0 11.3n 0 11.34n {vdd})
-xbup up upin vdd 0 sg13g2_buf_2
-xbupb upb upbin vdd 0 sg13g2_buf_2
-xbdn dn dnin vdd 0 sg13g2_buf_2
-xbdnb dnb dnbin vdd 0 sg13g2_buf_2
+* locked pfd, reference and divided clock aligned, two cycles
+* the divided clock's driver is a second refbuf, so both pfd inputs see the same edge and load and
+* the net charge is that of the pfd and pump alone
+vref ref_src 0 pwl(0 0 1n 0 1.05n {vdd} 6n {vdd} 6.05n 0 11n 0 11.05n {vdd} 16n {vdd} 16.05n 0)
+rref ref_src ref_in 50
+xrefbuf ref_in ref vdd 0 refbuf
+vdiv div_src 0 pwl(0 0 1n 0 1.05n {vdd} 6n {vdd} 6.05n 0 11n 0 11.05n {vdd} 16n {vdd} 16.05n 0)
+rdiv div_src div_in 50
+xdivbuf div_in div vdd 0 refbuf
+xbuf_ref ref_logic ref vdd 0 sg13g2_buf_1
+xbuf_div div_logic div vdd 0 sg13g2_buf_1
+xpfd ref div up upb dn dnb phase_ok vdd 0 pfd
+xbuf_pok phase_ok_logic phase_ok vdd 0 sg13g2_buf_1
+
+* time points over the measured cycle's pulses, set in the control block
+* the pfd's edges are not breakpoints, and at the 100 ps step alone the net charge read up to 5 fC off
+vgrid grid 0 pwl(0 0 1n 0)
+rgrid grid 0 1k
+
+* wire between the blocks
+cw_ref ref 0 10f
+cw_div div 0 10f
+cw_up up 0 5f
+cw_upb upb 0 5f
+cw_dn dn 0 5f
+cw_dnb dnb 0 5f
+cw_pok phase_ok 0 5f
 
 * control pins from kit buffers
 venin enin 0 {vdd}
@@ -103,6 +124,17 @@ set gmrepmax = 0
 set gmcompmin = 1
 set gmcompmax = 0
 
+* a breakpoint every 20 ps from 11 to 12.8 ns
+let npoints = 91
+let grid = vector(2*npoints)
+let k = 0
+while k lt npoints
+  let grid[2*k] = 11n + 20p*k
+  let grid[2*k + 1] = 0
+  let k = k + 1
+end
+alter @vgrid[pwl] = grid
+
 * small-signal g at 1 mhz, tau_s at 100 khz, tau_f at 10 mhz
 ac dec 1 100k 10meg
 let hg = i(vczg)/(v(xtccg.fast) - v(xtccg.slow))
@@ -128,6 +160,10 @@ destroy all
 foreach vc 0.35 0.475 0.6 0.725 0.85
   alter vhold dc = $vc
   op
+  if (v(up) gt v(vdd)/2) or (v(dn) gt v(vdd)/2)
+    echo "error: pfd pulse on at the operating point, vctrl $vc"
+    set failed = 1
+  end
   let iup = abs(@n.xpump.xmpu.nsg13_hv_pmos[ids])
   let idn = abs(@n.xpump.xmnd.nsg13_lv_nmos[ids])
   let icp = (iup + idn)/2

@@ -49,3 +49,15 @@ zero.
 
 The pump's current comes from a bias output of 1.1 units, mirrored through an hv cascode wide enough to
 keep the pump's input mirror saturated at slow, so Icp is about 1.1 times the first cut's 250 uA.
+
+Pump at lock
+------------
+
+Row 2 is judged in the pump bench. Its locked part feeds the PFD from two reference buffers, one for the
+reference and one in place of the divider's output stage, each driven through 50 Ohm with 50 ps edges,
+so both PFD inputs see the same edge and load and the pump gets the PFD's own up, upb, dn and dnb. vctrl
+is held by a source at five points from 0.35 to 0.85 V, and the static phase error is that source's net
+charge over the second reference cycle, which takes in the filter and TCC, divided by Icp. A source with
+a breakpoint every 20 ps over the measured cycle's pulses keeps the simulator's step on the PFD's edges.
+The row draws ten mismatch samples at tt, and the project row static_phase_error_pump_slow draws ten at
+slow. The release pump keeps its own buffered pulses.

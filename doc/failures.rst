@@ -646,6 +646,31 @@ Icp at 1.1 times and the compensator's offset
   compensator with its trim is in the tree, and the TCC fault still raises the peaking at slow past
   1.5 dB with it.
 
+Row 2 judged without the PFD
+  The pump bench drove up, upb, dn and dnb with identical ideal 300 ps pulses and drew its mismatch
+  samples at tt alone, while the PFD's up and dn pulses differ and the slow corner has the largest
+  systematic error. The bench now takes the four lines from the reference buffer and PFD with aligned
+  inputs, and a project row draws ten samples at slow. The nominal static phase error reads 8.3, 17.3
+  and 6.5 ps at tt, slow and fast, and the worst sample 76.5 ps at tt and 66.0 ps at slow (pump bench),
+  so the PFD's pulses do not push a sample past 100 ps and the PFD and pump were not changed. With the
+  pump's own gates as load the PFD's up pulse is 376, 496 and 291 ps at tt, slow and fast (by hand, in
+  the pump bench's deck), against 361, 479 and 282 ps in the PFD bench, whose stand-in load is the
+  pump's earlier steering switches.
+
+Net charge misread at a 100 ps step
+  With the PFD in the pump bench, the locked cycle's net charge at vctrl = 0.35 V and tt read 7.9 fC at
+  a 100 ps maximum step against 2.3 fC at 5 ps, and 0.1 fC once a source that does not touch the
+  circuit was added, because the PFD's edges are no source's breakpoints. A source with a breakpoint every
+  20 ps from 11 to 12.8 ns brings the 100 ps run within 0.1 fC of the 5 ps run at tt, slow and fast.
+  The ideal pulses of the earlier bench were breakpoints, yet its net charge at tt and 0.6 V still read
+  -1.34 fC at 100 ps against 0.02 fC at 5 ps.
+
+Operating point lost in a slow sample
+  With the PFD's devices in the deck, the later devices' mismatch values are drawn again, and the first
+  sample at slow found no operating point at vctrl = 0.35 and 0.475 V (gmin and source stepping failed
+  on the bias core's npn13G2, xbias.xq1). 10 GOhm shunts on every node (rshunt) find it. They move the
+  nominal figures by under 0.1% (static phase error 8.51 to 8.29 ps and V_mid by 0.13 mV at tt).
+
 Model, characterisation and noise budget
 ----------------------------------------
 
