@@ -282,7 +282,36 @@ at slow, AC runs of the V-to-I and band bank at three corners and DC points of t
      - serious
      - The halted state's exit takes the start of that cycle as well as the registered one.
      - a logic bench case with that timing
-     - open
+     - closed: the halted state's exit takes the start of that edge as well; the logic bench's case
+       start_on_resume failed on the earlier sequencer (20 failures, no trim search) and passes with the
+       fix (0 failures in 26 cases)
+
+The same reading listed lesser findings, each with what now covers it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - finding
+     - status
+   * - A start-only write clears a pending band override, which the register map allows.
+     - doc/logic.rst says so under Registers.
+   * - loss_of_lock may dip for about 2 ns when the watchdog is acknowledged during the trim search
+       (read, not run).
+     - open, not run.
+   * - The watchdog samples the reference's toggle with the divided clock, so a divided clock near
+       50 MHz would alias.
+     - open. No search reaches 50 MHz, and no case runs it.
+   * - The power-up bench runs at trim 8 at every corner.
+     - closed: the deck runs the logic's trim search first and picks 7, 12 and 1 at tt, slow and fast,
+       the loop bench's codes; its rows hold at every corner.
+   * - The ten-cycle runs at slow and fast take each HBT's temperature rise from the typical seed run.
+     - closed by W1: the loop bench reaches its ten-cycle start at its own corner.
+   * - The flow bench's message and a dead branch of the loop script say "comes with the band search".
+     - closed: the message says the flow script is not written, and the branch is removed.
+   * - An estimate of the spur from the ten-cycle pull-in gives -48 to -51 dBc against the -55.8 dBc
+       bound.
+     - open, not reconciled. Row 3's limit is -32 dBc, so either figure meets it.
 
 Findings on the quiet tuning path
 ---------------------------------
