@@ -115,7 +115,14 @@ FULL_STOP = 4.0e-6
 FULL_STEPS = (10e-12, 8e-12)
 FULL_SAVES = ["v(xpll.ref)", "v(xpll.div)", "v(xpll.vctrl)", "v(xpll.cz)", "v(xpll.osc_p)", "v(xpll.osc_n)",
               "v(clk_out_p)", "v(clk_out_n)", "v(pump_en)", "v(preset)", "v(lock)", "v(out_en)", "v(cal_failed)",
-              "v(trim0)", "v(trim1)", "v(trim2)", "v(trim3)", "i(vvdd)", "i(vvcc)"]
+              "v(trim0)", "v(trim1)", "v(trim2)", "v(trim3)", "i(vvdd)", "i(vvcc)", "v(clear)",
+              "v(xpll.clr)", "v(xpll.oen)", "v(xpll.gate_p)", "v(xpll.gate_n)"]
+# retime flop, where the run has stopped ngspice
+FULL_SAVES += [f"v(xpll.xretime.{node})" for node in (
+    "clr_lo", "clr_hi", "clr_hi_late", "clr_lo_late", "clr_on", "clr_off", "force", "clear_tail",
+    "en_lo", "en_hi", "en_on", "en_off", "d_p", "d_n", "enable_tail", "clock_p", "clock_n", "ck_p", "ck_n",
+    "clock_tail", "m_p", "m_n", "m_track", "m_hold", "master_tail", "s_p", "s_n", "s_track", "s_hold",
+    "slave_tail")]
 
 
 def fail(message):
@@ -1160,8 +1167,15 @@ def run_full(corner, first_step=None):
               **code_bits("band", band)}
 
     def attempt(step):
-        return simulate(folder, "loop_full.sp", {**params, "max_step": f"{step:.3e}"}, FULL_SAVES, "full.raw",
-                        FULL_STOP, ISOTHERMAL_SHUNTS, step_stop_ok=True)
+        try:
+            return simulate(folder, "loop_full.sp", {**params, "max_step": f"{step:.3e}"}, FULL_SAVES, "full.raw",
+                            FULL_STOP, ISOTHERMAL_SHUNTS, step_stop_ok=True)
+        except StepStop:
+            # keep what the stopped run wrote, because the next step overwrites it
+            for name in ("full.raw", "loop_full.log"):
+                if (folder / name).exists():
+                    (folder / name).rename(folder / f"stopped_{step * 1e12:.0f}ps_{name}")
+            raise
 
     steps = list(FULL_STEPS)
     if first_step is not None:

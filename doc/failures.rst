@@ -1084,6 +1084,48 @@ Whole transistor loop stops at the same time at two steps
   control. Not mended, and the cause was not found: the next step (6 ps) would take about 4 more CPU
   hours and was not run.
 
+Gate release in short decks does not stop ngspice
+  The reference edge of the stop at 3161.4 ns is the one on which the logic raises lock and out_en and
+  drops clear. The three pins leave d_cosim 150 ps after the buffered reference and ramp for 50 ps in their
+  dac bridges. With the reference at the PFD at T, they start to move at T + 0.22 ns and cross mid-level at
+  T + 0.24 ns, the core's kit buffers pass them on at T + 0.30 ns, and the retime flop's switch gates start
+  to move at about T + 0.4 ns. Taking the 0.23 ns from the reference at the PFD (v(xpll.ref), the one the
+  run saves), the stop falls on the dac bridges' ramps, before any node of the retime flop has moved.
+  Short decks at tt were built to reproduce it, and none stopped ngspice at a release at 8 ps, nor the
+  whole deck at 10 ps. They were not kept.
+
+  ================================================================  ===========  =========================  =======
+  Deck                                                              Step         Result                     CPU s
+  ================================================================  ===========  =========================  =======
+  retime and outbuf alone, ring from two sine sources, pins from    10 ps        31 of 36 ring phases       3 each
+  dac bridges, released at 2 ns, 20 ns long                                      stopped, 1 to 14 ns after
+                                                                                 the release
+  the same                                                          8 and 6 ps   all 36 phases ran through  3 each
+  the same, gate held closed                                        10 ps        all 36 phases ran through  3 each
+  whole deck from loop-full's start, pins from a flop on ref_logic  10 ps        ran through                92
+  (150 ps, 50 ps ramps), one release at 21.4 ns, 30 ns long
+  the same, ten releases and nine closings in the logic's order     8 ps         ran through                779
+  over 300 ns
+  the same, one release with the divided edge from 30 ps ahead of   8 and 10 ps  all nine ran through       96 to
+  to 65 ps behind the reference (28 ps behind at 3.15 us), with                                             119
+  the flop and with a d_cosim model in its place
+  the same, out_en and clear switched together at a closing         10 ps        stopped at 31.608 ns on    115
+                                                                                 node xpll.i_vi, ran
+                                                                                 through at 8 ps
+  ================================================================  ===========  =========================  =======
+
+  The whole deck runs isothermal with each HBT's dtemp from loop-full's operating point, at trim 7, band
+  13 and vctrl 0.601 V. The stops in the retime deck fell on the clock buffer (xqb1), its node ck_p and
+  the outbuf's xq3, so with the gate open a 10 ps step is too coarse for these two blocks, as it was in
+  the power-up bench. That does not explain a stop at both 10 and 8 ps. Cause not found, not mended.
+
+  The same runs show an overshoot at every change of the gate, though the switch pairs are make-before-
+  break. At a release d_n reaches 2.672 V and force 2.647 V (vcc 2.5 V) for about 100 ps, and at a closing
+  d_p reaches 2.652 V. d_n rises by 190 mV while en_on rises and xmeoff still carries the enable tail, so
+  the switches are not both off; charge through xmeon's gate-drain capacitance is the likely path, which
+  was not proved. The 10 ps stop at a closing fell on such an overshoot. It is recorded and not mended,
+  because no stop at 8 ps was traced to it.
+
 
 Seed run shared between corners and benches
   The seed run ramped the supplies at the typical corner and codes for every corner, was stored in
