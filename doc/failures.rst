@@ -1126,6 +1126,10 @@ Gate release in short decks does not stop ngspice
   was not proved. The 10 ps stop at a closing fell on such an overshoot. It is recorded and not mended,
   because no stop at 8 ps was traced to it.
 
+  make loop-full CORNER=tt STEP=10e-12 on this branch (analog blocks as in the run above) ran past
+  3161.4 ns at 10 ps without a stop and had reached 3.26 us after 104 minutes. Its figures were not read
+  when this note was written.
+
 
 Seed run shared between corners and benches
   The seed run ramped the supplies at the typical corner and codes for every corner, was stored in
