@@ -1128,8 +1128,8 @@ Gate release in short decks does not stop ngspice
 
   make loop-full CORNER=tt STEP=10e-12 on this branch (analog blocks as in the run above) ran through its
   4 us at 10 ps without a stop (7249 CPU s, 17 more for its start). The logic took trim 7 and raised
-  pump_en at 1861.4 ns as before, and the divided edge stood 4.10 ns ahead at 1.9 us, 766 ps behind at
-  2.2 us, 277 ps ahead at 2.5 us, 84 ps at 3.0 us, 61 ps at 3.15 us and 13.2 ps at 3.9 us. The lock flag
+  pump_en at 1861.4 ns as before, and the phase error read +4.10 ns at 1.9 us, -766 ps at 2.2 us,
+  +277 ps at 2.5 us, +84 ps at 3.0 us, +61 ps at 3.15 us and +13.2 ps at 3.9 us. The lock flag
   never rose, so there was no release at 3161.4 ns, the gate never opened and no output cycle was
   checked. Both supplies drew 37.29 mW over the last 200 ns. Why the flag stayed low (windows or
   phase_ok) was not read. So the earlier stop may not have been at the lock edge either.
