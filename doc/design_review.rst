@@ -269,7 +269,11 @@ at slow, AC runs of the V-to-I and band bank at three corners and DC points of t
      - serious
      - The pump bench takes its pulses from the transistor PFD and runs mismatch at slow as well.
      - pump bench with samples at tt and slow
-     - open
+     - closed: the pump bench takes its pulses from two reference buffers and the PFD driven through
+       50 Ohm with 50 ps edges, and draws 10 samples at tt and at slow (worst 76.5 and 66.0 ps, fast
+       nominal 6.5 ps, signoff sim on branch pump before its merge); the slow settling run's 59.0 ps was
+       the compensator's slow node still following the lock point after the release from V_mid, and
+       read once that tail has settled it gives 10.6 ps (doc/failures.rst)
    * - V5
      - The bias block's start-up npn sits in deep saturation (Vce 8 to 14 mV) and is where most of the
        simulator's step stops fall.
@@ -454,4 +458,7 @@ fitted values. W3 to W8 concern the quiet tuning path and the swing loop, which 
      - risk
      - Find what the logic's outputs and the flop's nodes do at that edge and mend the cause.
      - make loop-full at tt through 20 output cycles
-     - open
+     - open: short decks of the gate release at 8 and 10 ps did not stop ngspice, and a whole run at
+       10 ps on the tree of 722f202 ran through 4 us without a stop, but its lock flag never rose, so
+       the gate never opened; the cause of the earlier stop and of the low flag is not found
+       (doc/failures.rst)

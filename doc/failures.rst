@@ -1181,13 +1181,19 @@ Gate release in short decks does not stop ngspice
   was not proved. The 10 ps stop at a closing fell on such an overshoot. It is recorded and not mended,
   because no stop at 8 ps was traced to it.
 
-  make loop-full CORNER=tt STEP=10e-12 on this branch (analog blocks as in the run above) ran through its
+  make loop-full CORNER=tt STEP=10e-12 on the tree of 722f202 (analog blocks as in the run above) ran through its
   4 us at 10 ps without a stop (7249 CPU s, 17 more for its start). The logic took trim 7 and raised
   pump_en at 1861.4 ns as before, and the phase error read +4.10 ns at 1.9 us, -766 ps at 2.2 us,
   +277 ps at 2.5 us, +84 ps at 3.0 us, +61 ps at 3.15 us and +13.2 ps at 3.9 us. The lock flag
   never rose, so there was no release at 3161.4 ns, the gate never opened and no output cycle was
   checked. Both supplies drew 37.29 mW over the last 200 ns. Why the flag stayed low (windows or
-  phase_ok) was not read. So the earlier stop may not have been at the lock edge either.
+  phase_ok) was not found. The divided edges counted over 32-cycle windows of the reference from
+  1.871 us read 32, 31, 32, 32, 32 and 32, all inside the detector's 31 to 33, and the error stays
+  under 100 ps from 2.9 us, so four good windows and 64 cycles of phase_ok should have raised the flag
+  near 3.5 us. phase_ok and the logic's state were not saved, so which of the two held it low is not
+  known. The earlier stop at 3161.4 ns falls one reference cycle after the window boundary at
+  3.151 us, and may not have been at the lock edge either. W9 stays open (signoff/pending,
+  loop_full_run): the next whole run saves phase_ok_logic and the sequencer's state.
 
 
 Seed run shared between corners and benches
@@ -1301,7 +1307,7 @@ Static phase error at slow read on the compensator's tail
   which asks for the offset after settling. Fix: the settling run also lasts until the model's error stays
   within 5 ps of its final value (2.62 us after the step at slow, 1.13 us at tt and 1.14 us at fast,
   against 1.47, 1.0 and 1.0 us before), and the bench prints the compensator's input over the last 20
-  cycles with the part of the figure that the pump spends on it. The loop bench on this branch then read
+  cycles with the part of the figure that the pump spends on it. The loop bench on that tree then read
   0.5, 10.6 and 9.9 ps at tt, slow and fast (of which +6.3 ps at slow and -6.4 ps at fast are still the
   compensator's tail), against 1.4, 59.0 and 14.4 ps in the clean-clone CI run at f518a3f (59.0 again on
   this branch before the change), with the model error unchanged. Its settling time, read against the

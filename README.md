@@ -267,6 +267,11 @@ pulled in from -5.14 ns at 1.9 us to -527 ps at 2.2 us, 123 ps at 2.5 us, 39 ps 
 its last 200 ns. The run at 10 ps and then the run at 8 ps both stopped ngspice at 3161.4 ns, 0.23 ns after
 a reference edge, on the retime flop's npn (xqmc), before the lock flag rose, so the gate never opened
 and no output cycle was checked.
+The same target on the tree of 722f202 (the same analog blocks) ran through its 4 us at 10 ps without a
+stop, in 7249 CPU s. pump_en rose at 1861.4 ns again and the error came to +84 ps at 3.0 us and +13.2 ps
+at 3.9 us, with 37.29 mW over the last 200 ns, but the lock flag never rose, although every 32-cycle
+window from 1.871 us counted 31 or 32 divided edges. So the gate never opened in that run either, and
+why the flag stayed low is open (doc/failures.rst, signoff/pending).
 
 ![lock transient](doc/lock_transient.png)
 
