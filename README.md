@@ -25,8 +25,7 @@ search at every start, and a V_mid buffer presets the filter and TCC nodes befor
 
 Every row of the specification at each corner, with its limit, the figure, its source and the run that
 made it. Every figure comes from the clean-clone CI run (`.ci/run`, which calls `make test`: `signoff run
-signoff/pll.toml -j 2`, ngspice 45) at commit f518a3f. The model and loop benches run alone at c1facd7,
-whose benches are the same, gave the same figures. Nothing is drawn or extracted yet, so no figure is marked extracted. Schematic figures come
+signoff/pll.toml -j 2`, ngspice 45) at commit 22983cf. Nothing is drawn or extracted yet, so no figure is marked extracted. Schematic figures come
 from transistors with junction areas and estimated wire loads, model figures from the real-number model
 fitted at that corner, and the loop figures from the two runs described below. Run names are sign-off
 benches, run as `signoff sim signoff/pll.toml BENCH --corner CORNER` (`make BENCH CORNER=...`).
@@ -36,8 +35,8 @@ benches, run as `signoff sim signoff/pll.toml BENCH --corner CORNER` (`make BENC
 | 1. range, band 0 at 0.35 V (GHz) | at most 1.6 | 1.350 | 1.533 | 1.294 | schematic | vco, at the trim the search picks (7, 12, 1) |
 | 1. range, band 15 at 0.85 V (GHz) | at least 3.0 | 3.495 | 3.522 | 3.486 | schematic | vco |
 | 1. band overlap (%) | at least 10 | 18.9 | 14.5 | 16.6 | schematic | vco |
-| 2. static phase error, pump bench (ps) | at most 100 | 76.2, worst of 10 mismatch samples (nominal 8.0) | 17.1, nominal only (the row draws its samples at tt; `signoff sim signoff/pll.toml pump --corner slow` at c1facd7 drew 10 there, worst 70.6) | 14.6, nominal only (worst of 10 by hand at c1facd7: 94.2) | schematic | pump |
-| 2. static phase error, closed loop (ps) | at most 100 | 1.4 | 59.0 | 14.4 | schematic and behavioural oscillator | loop, settling run |
+| 2. static phase error, pump bench (ps) | at most 100 | 76.5, worst of 10 mismatch samples (7.5 to 76.5) | 66.0, worst of 10 mismatch samples (19.1 to 66.0) | 6.5, nominal only | schematic, reference buffers and PFD driving the pump | pump |
+| 2. static phase error, closed loop (ps) | at most 100 | 0.5 | 10.6 | 9.9 | schematic and behavioural oscillator | loop, settling run |
 | 3. reference spur at clk_out (dBc) | at most -32 | -55.3, a bound | -60.8, a bound | -59.1, a bound | schematic | loop, ten-cycle run |
 | 4. bandwidth, least and largest over every N (MHz) | 2.5 to 6 | 4.391 to 5.322 | 3.737 to 4.854 | 4.855 to 5.534 | model, with the ring's measured step and the compensator's law | model |
 | 4. peaking, largest over every N (dB) | at most 1.5 | 1.226 | 1.376 | 1.247 | model, with the ring's step and the law | model |
@@ -49,13 +48,13 @@ benches, run as `signoff sim signoff/pll.toml BENCH --corner CORNER` (`make BENC
 | model against transistors (%) | at most 20 | 6.4 | 6.7 | 8.2 | model and schematic | loop, settling run |
 | HBT Vce, ring and band bank (V) | at most 1.6 | 1.057 | 0.941 | 1.149 | schematic | vco |
 | HBT Vce, loop (V) | at most 1.6 | 1.140 (npn13G2v 1.766) | 1.053 (npn13G2v 1.582) | 1.218 (npn13G2v 1.892) | schematic | loop, ten-cycle run |
-| logic bench failures, cases, reset unknowns | 0, at least 6, 0 | 0, 25, 0 | | | logic | logic |
+| logic bench failures, cases, reset unknowns | 0, at least 6, 0 | 0, 26, 0 | | | logic | logic |
 | flow violations and slack | 0, at least 0 | not built | | | logic | flow |
 | own: preset to 5 mV of V_mid (ns) | at most 100 | 40.5 | 70.5 | 25.6 | schematic | preset |
 | own: comparator lag (ns) | at most 3 | 2.13 | 2.97 | 1.65 | schematic | pump |
 | own: PFD reset pulse, up / dn (ps) | 250 to 500 | 361 / 337 | 478 / 442 | 282 / 270 | schematic | pfd |
 | own: phase_ok threshold, lead / lag (ps) | under 1000, over 500 | 775 / 725 | 925 / 875 | 625 / 575 | schematic | pfd |
-| own: output edges before release, runt pulses, pulses checked with the gate open | 0, 0, at least 20 | 0, 0, 33 | 0, 0, 26 | 0, 0, 44 | schematic | powerup |
+| own: output edges before release, runt pulses, pulses checked with the gate open | 0, 0, at least 20 | 0, 0, 31 | 0, 0, 32 | 0, 0, 31 | schematic | powerup, at the trim its search picks (7, 12, 1) |
 | own: bias start-up from zero, worst of -40, 27 and 125 C (ns) | at most 1000 | 289.5 | 298.5 | 277.3 | schematic | bias |
 | own: start-up kick device at lock (nA), sense npn Vbc (V) | at most 1, at most 0.4 | 0.014, 0.157 | 0.006, 0.248 | 0.038, 0.062 | schematic | bias |
 | plan: tuning pole over the largest bandwidth | at least 6 | 2.07 | 1.73 | 2.26 | schematic and model | model |
@@ -95,24 +94,24 @@ swing loop that the model does not carry, so the oscillator check there stays op
 
 ### CPU time of each bench in CI
 
-The clean-clone CI run at f518a3f (8 cores, two sign-off runs at a time, empty HOME) took 64.1 minutes
-and 139.9 CPU minutes of user time (1.0 of system time), with SIGNOFF OPEN: spec 42 of 46 items, the
-four left (jitter and the three flow rows) on the pending list, faults 3 of 3 and 582 Python tests
-passed. The loop and model benches print their own CPU time by part; each block bench is one ngspice
-run with one thread, given here by its wall time from its run folder's file times, which bounds its CPU
-time. The three planted faults took 1095 s of wall time together (the TCC fault runs the model bench at
-each corner; it read G = 0.390 mS and 6.533 dB of peaking).
+The clean-clone CI run at 22983cf (8 cores, two sign-off runs at a time, empty HOME) took 81.1 minutes
+and 175.6 CPU minutes of user time (1.1 of system time), with SIGNOFF OPEN: spec 43 of 47 items, the
+four left (jitter and the three flow rows) on the pending list, faults 3 of 3 and 585 Python tests
+passed. That is close to the 180 CPU minutes that CI may take, against 139.9 at f518a3f: the pump bench's
+20 mismatch samples with the reference buffers and PFD cost about 1300 s more, and the longer settling
+run about 250 s. The loop and model benches print their own CPU time by part; each block bench is one
+ngspice run with one thread, given here by its wall time from its run folder's file times, which bounds
+its CPU time. The three planted faults took 1067 s of wall time together.
 
 | bench | tt | slow | fast |
 |---|---|---|---|
-| loop: fits, ring step, settling run, ten-cycle runs (CPU s) | 96, 34, 161, 682 | 107, 37, 228, 452 | 173, 46, 220, 663 |
-| loop: ten-cycle operating point, corner, two steady, main (CPU s) | 9, 89, 188, 289 | 10, 68, 155, 218 | 59, 83, 238, 283 |
-| model: characterisation, ring steps, model runs, noise budget (CPU s) | 137, 285, 52 | 146, 305, 52, 156 | 172, 375, 57 |
-| vco (s) | 96 | 109 | 120 |
-| pump (s; tt with 10 mismatch samples) | 207 | 17 | 22 |
-| preset, pfd, bias (s) | 5, 54, 4 | 6, 61, 4 | 5, 53, 3 |
-| powerup (s) | 206 | 191 | 266 |
-| logic (s, no corner) | 69 | | |
+| loop: fits, ring step, settling run, ten-cycle runs (CPU s) | 102, 38, 183, 788 | 115, 40, 402, 524 | 196, 57, 239, 777 |
+| model: characterisation, ring steps, model runs, noise budget (CPU s) | 168, 319, 56 | 142, 316, 45, 163 | 222, 423, 56 |
+| vco (s) | 92 | 107 | 130 |
+| pump (s; tt and slow with 10 mismatch samples each) | 649 | 794 | 78 |
+| preset, pfd, bias (s) | 5, 72, 3 | 7, 68, 3 | 6, 61, 4 |
+| powerup (s, with its trim search) | 238 | 237 | 341 |
+| logic (s, no corner) | 74 | | |
 
 ## Closed-loop runs
 
@@ -133,7 +132,8 @@ the band nearest N = 30 at V_mid at that trim. It presets
 the filter and TCC nodes through the V_mid buffer for 10 reference cycles (no `.ic` on those nodes),
 raises pump_en, and moves the reference by 1 ns 36 cycles later, once the pull-in from the preset has
 settled. The run lasts as long as the model
-takes to settle the same step from the same start (1 to 3 us after the step). The loop counts as
+takes to settle the same step from the same start, and until the model's error stays within 5 ps of
+its final value (1 to 3 us after the step). The loop counts as
 settled when the phase error at the PFD stays within 50 ps of its final value with no cycle slip for the
 last 20 reference cycles. It gives the static phase error and the response that the model is compared
 with (model_error_pct, the largest difference as a share of the step, edge by edge from the stepped
@@ -203,15 +203,17 @@ when both runs pass.
 The loop bench was run by `python3 bench/loop.py loop --corner CORNER` at c1facd7, the three corners
 side by side on an otherwise idle 8-core machine. Each corner characterises its blocks, measures its ring
 step, runs the settling run and the model's step, and reaches its ten-cycle start itself; no bench reads
-a file that another bench, corner or earlier run wrote.
+a file that another bench, corner or earlier run wrote. The settling run's static phase error and settling
+time below come from the clean-clone CI run at 22983cf, whose settling run lasts longer; the rest of the
+table is the run at c1facd7, and the CI run at 22983cf gave the same figures for it.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | locked | 1 | 1 | 1 |
 | preset codes, trim and band | 7, 13 | 12, 12 | 1, 14 |
 | ring step at N = 30: slope against the law (GHz/V), dead time and lag (ns) | 1.227 / 1.437, 5.37, 5.38 | 1.049 / 1.259, 5.77, 5.61 | 1.383 / 1.515, 4.34, 5.17 |
-| static phase error, settling run (ps) | 1.4 | 59.0 | 14.4 |
-| settled after the step (ns) | 150 | 1030 | 140 |
+| static phase error, settling run (ps) | 0.5 | 10.6 | 9.9 |
+| settled after the step (ns) | 150 | 1340 | 140 |
 | model against transistors (%) | 6.4 | 6.7 | 8.2 |
 | ring cycles per divided cycle | 30 to 30 | 30 to 30 | 30 to 30 |
 | divided period (ns) | 10.003 to 10.041 | 10.005 to 10.036 | 10.008 to 10.055 |
@@ -230,10 +232,12 @@ CI run at 7a472d6, with all benches side by side on 8 cores, the loop bench at f
 fits, 92 for its ring step, 456 for the settling run and 1273 for the ten-cycle runs. So `make test` runs
 two sign-off runs at a time (`SIGNOFF_JOBS`), as a 2-core machine would.
 
-At slow the static phase error of 59.0 ps is read at the run's end, 1.47 us after the step, while the
-error is still falling; the run at 7a472d6, whose model had ended its search on another trim and so
-predicted a longer settling, read 12.6 ps at 2.47 us. That slow tail belongs to the next issue (row 2 at
-slow).
+The settling run also lasts until the model's error stays within 5 ps of its final value (1.13, 2.62 and
+1.14 us after the step at tt, slow and fast). Read 1.47 us after the step, as before, the slow run gave
+59.0 ps (CI run at f518a3f): the preset leaves the compensator's slow node at V_mid, 36 mV from the
+lock point, and the pump offsets g times what is left of it with about 28 ps a millivolt while the node
+follows with tau_s. Read after that tail it gives 10.6 ps, of which the bench attributes +6.3 ps to the
+compensator's input over the last 20 cycles (doc/failures.rst).
 
 `make loop-full CORNER=tt` runs the whole transistor deck (`bench/loop_full.sp`) with the logic from
 reset, outside CI, at the ten-cycle runs' 10 ps step. It starts as the ten-cycle run does, with the ring's
