@@ -50,7 +50,7 @@ benches, run as `signoff sim signoff/pll.toml BENCH --corner CORNER` (`make BENC
 | HBT Vce, loop (V) | at most 1.6 | 1.140 (npn13G2v 1.766) | 1.053 (npn13G2v 1.582) | 1.218 (npn13G2v 1.892) | schematic | loop, ten-cycle run |
 | logic bench failures, cases, reset unknowns | 0, at least 6, 0 | 0, 26, 0 | | | logic | logic |
 | flow violations and slack | 0, at least 0 | not built | | | logic | flow |
-| own: preset to 5 mV of V_mid (ns) | at most 100 | 40.5 | 70.5 | 25.6 | schematic | preset |
+| own: preset to 5 mV of V_mid (ns) | at most 100 | 40.6 | 70.5 | 25.7 | schematic | preset |
 | own: comparator lag (ns) | at most 3 | 2.13 | 2.97 | 1.65 | schematic | pump |
 | own: PFD reset pulse, up / dn (ps) | 250 to 500 | 361 / 337 | 478 / 442 | 282 / 270 | schematic | pfd |
 | own: phase_ok threshold, lead / lag (ps) | under 1000, over 500 | 775 / 725 | 925 / 875 | 625 / 575 | schematic | pfd |
