@@ -375,7 +375,7 @@ SETTLE_SAVES = ["v(ref)", "v(div)", "v(vctrl)", "v(cz)", "v(pump_en)", "v(preset
 
 def model_settling(model, folder, band, trim, name="model_settle", step_s=PHASE_STEP, ref_period_s=None,
                    bands=(None,)):
-    """Time the model takes to settle the settling run's step from the same preset start, one for each band
+    """Times the model takes to settle the settling run's step from the same preset start, one for each band
     around its final error (None for the model's own settling band)."""
     runner = runner_module()
     try:
@@ -389,8 +389,7 @@ def model_settling(model, folder, band, trim, name="model_settle", step_s=PHASE_
                                       **({} if width is None else {"band_s": width})) for width in bands]
     except runner.ModelError as error:
         fail(f"the model's run of the settling run's step failed: {error}")
-    settles = [SETTLE_AFTER_MAX * 2 if settle is None else settle for settle in settles]
-    return settles[0] if len(settles) == 1 else settles
+    return [SETTLE_AFTER_MAX * 2 if settle is None else settle for settle in settles]
 
 
 def compensator_share(t, difference, start, end, g_s, icp_a, period=REF_PERIOD):
@@ -549,7 +548,7 @@ def frequency_step_run(folder, model, volts, trim, band):
     for name in ("header.spice", "cells.spice", "loop_hold.spice", ".spiceinit"):
         shutil.copy(folder / name, where / name)
 
-    predicted = model_settling(model, where, band, trim, "model_settle", 0.0, period)
+    predicted, = model_settling(model, where, band, trim, "model_settle", 0.0, period)
     after = min(max(SETTLE_AFTER_MIN, predicted), SETTLE_AFTER_MAX)
     print(f"note: the model settles the {FREQUENCY_STEP * 100:+.0f}% frequency step in {predicted * 1e6:.2f} us, "
           f"so the frequency step run lasts {after * 1e6:.2f} us after it")
@@ -1171,26 +1170,26 @@ def run_loop(plot_path, corner):
     print(f"locked = {int(bool(verdict['locked']) and ten_ok)}")
 
 
-def run_frequency_step(corner):
-    """The frequency step run alone, by hand, with its own characterisation."""
-    folder, _ = setup_folder("loop_step", corner)
+def by_hand(name, corner):
+    """Folder, supplies, fitted blocks with the ring's step and preset codes for a run made alone by hand."""
+    folder, _ = setup_folder(name, corner)
     volts = {"vdd": kit.CORNERS[corner]["vdd"], "vcc": kit.CORNERS[corner]["vcc"]}
     model = block_fits(folder, corner)
     print(f"fit_cpu_s = {sum(model['cpu_s'].values()):.0f}")
     trim, band = preset_codes(model, folder)
     model = ring_step(folder, model, trim, band)
+    return folder, volts, model, trim, band
+
+
+def run_frequency_step(corner):
+    """The frequency step run alone, by hand, with its own characterisation."""
+    folder, volts, model, trim, band = by_hand("loop_step", corner)
     frequency_step_run(folder, model, volts, trim, band)
 
 
 def run_settling(corner):
     """The settling run and the model's step alone, by hand, with their own characterisation."""
-    folder, _ = setup_folder("loop_settle", corner)
-    volts = {"vdd": kit.CORNERS[corner]["vdd"], "vcc": kit.CORNERS[corner]["vcc"]}
-    model = block_fits(folder, corner)
-    volts["vmid"] = model["vmid_v"]
-    print(f"fit_cpu_s = {sum(model['cpu_s'].values()):.0f}")
-    trim, band = preset_codes(model, folder)
-    model = ring_step(folder, model, trim, band)
+    folder, volts, model, trim, band = by_hand("loop_settle", corner)
     _, step = settling_run(folder, model, volts, folder / "lock_transient.png", trim, band)
     model_error(folder, model, step, band)
 

@@ -115,6 +115,6 @@ def test_compensator_share_fails_without_samples_or_gain():
 def test_model_settling_takes_longer_within_the_static_band(tmp_path):
     params = nominal_parameters()
     wide, static = loop.model_settling(params, tmp_path, None, None, bands=(None, loop.STATIC_BAND))
-    alone = loop.model_settling(params, tmp_path, None, None)
+    alone, = loop.model_settling(params, tmp_path, None, None)
     assert alone == pytest.approx(wide)
     assert 0 < wide < static < 2 * loop.SETTLE_AFTER_MAX
