@@ -586,6 +586,19 @@ module bench;
         check_lock(done, n, locked_at);
     endtask
 
+    // closing, trim search, band search and lock after a start from idle
+    task automatic check_start_to_lock(input int started, input int n, output int locked_at);
+        int chosen;
+        int final_count;
+        int done;
+
+        check_closing(started, 1'b0);
+        check_trim_search(started + 12, trim_chosen);
+        check_band_search(started + 12 + 80, n, trim_chosen, chosen, final_count, done);
+        check_search_end(done, final_count);
+        check_lock(done, n, locked_at);
+    endtask
+
     // write of N after a start: closing, preset, band search, lock
     task automatic change_and_lock(input int n, output int locked_at);
         int written;
@@ -698,9 +711,6 @@ module bench;
         int written;
         int started;
         int changed;
-        int chosen;
-        int final_count;
-        int done;
         int locked_at;
 
         begin_case("change_during_trim");
@@ -710,11 +720,7 @@ module bench;
         wait_until_cycle(started + 12 + 45);
         write_n(30, changed);
         wait_until_cycle(started + 12 + 80 + 140);
-        check_closing(started, 1'b0);
-        check_trim_search(started + 12, trim_chosen);
-        check_band_search(started + 12 + 80, 30, trim_chosen, chosen, final_count, done);
-        check_search_end(done, final_count);
-        check_lock(done, 30, locked_at);
+        check_start_to_lock(started, 30, locked_at);
         if (locked_at != 0)
             check_hold(locked_at, 30, 100);
         end_case();
@@ -1064,9 +1070,6 @@ module bench;
         int  written;
         int  started;
         int  resumed;
-        int  chosen;
-        int  final_count;
-        int  done;
         int  locked_at;
         bit  flags_right;
         bit  found;
@@ -1110,11 +1113,7 @@ module bench;
         expect_that(!dut.watchdog.stopped_ref, "the flag cleared on the edge that sampled the start");
 
         wait_until_cycle(started + 12 + 80 + 140);
-        check_closing(started, 1'b0);
-        check_trim_search(started + 12, trim_chosen);
-        check_band_search(started + 12 + 80, 22, trim_chosen, chosen, final_count, done);
-        check_search_end(done, final_count);
-        check_lock(done, 22, locked_at);
+        check_start_to_lock(started, 22, locked_at);
         if (locked_at != 0)
             check_hold(locked_at, 22, 100);
         end_case();
