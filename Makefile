@@ -1,15 +1,26 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 PYTHON ?= python3
+# python with the klayout module, for the layout scripts
+PYTHON_EXE ?= /opt/eda/bin/python
 
-.PHONY: all logic loop loop-full vco pump preset pfd powerup model logic-bench noise crossings measure-tests signoff test clean
+.PHONY: all layout logic loop loop-full vco pump preset pfd powerup model logic-bench noise crossings measure-tests signoff test clean
 
 CORNER ?= tt
 # runs that the sign-off makes side by side: CI must pass on a 2-core machine, and on a machine with more
 # cores busy the same runs cost up to twice the CPU time
 SIGNOFF_JOBS ?= 2
 
-all: logic
+all: logic layout
+
+# drawn cells, each from its own script into build/gds
+LAYOUT_CELLS = ring bandbank
+
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds
+	$(PYTHON_EXE) $<
 
 logic:
 	$(MAKE) -C rtl logic
@@ -44,12 +55,18 @@ crossings: logic
 measure-tests:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
-	signoff run signoff/pll.toml -j $(SIGNOFF_JOBS)
+signoff: logic layout
+	status=0; for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    signoff run $$config -j $(SIGNOFF_JOBS) || status=$$?; \
+	done; exit $$status
 
 # build, measurement tests, then the whole sign-off; the pending list is printed either way
-test: logic measure-tests
-	status=0; signoff run signoff/pll.toml -j $(SIGNOFF_JOBS) || status=$$?; \
+test: logic layout measure-tests
+	status=0; for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    signoff run $$config -j $(SIGNOFF_JOBS) || status=$$?; \
+	done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:
