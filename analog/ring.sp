@@ -67,12 +67,4 @@ xma3 ad ad vcc vcc sg13_hv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.7
 xma4 vg ad vcc vcc sg13_hv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xcg vg vcc cap_cmim w=10u l=10u                                     $ dominant pole, and holds vg against the stage kicks
 
-* wire loads
-cw1 op1 vss 5f
-cw2 on1 vss 5f
-cw3 op2 vss 5f
-cw4 on2 vss 5f
-cw5 osc_p vss 5f
-cw6 osc_n vss 5f
-cw7 vg vss 10f
 .ends ring
