@@ -51,9 +51,8 @@ def shapes_of(cell, name):
     return sorted((box.left * layout.dbu, box.right * layout.dbu) for box in (p.bbox() for p in region.each()))
 
 
+# one half of the cell, mirrored about x = 0 when side is -1
 class Frame:
-    """Places shapes and cells in a half-plane coordinate system, mirrored about x = 0 when side is -1."""
-
     def __init__(self, side, y0):
         self.side = side
         self.y0 = y0
@@ -77,8 +76,8 @@ class Frame:
         top.shapes(layer(name, TEXT_LAYERS)).insert(db.DText(text, self.side * x, self.y0 + y))
 
 
+# MOS with its gate bar below, its source bar above and its drains lifted to Metal2
 def mos(frame, cell, x, y, drain_bar=True, thick=False):
-    """Draws a MOS with its gate bar below, its source bar above and its drains lifted to Metal2."""
     strips = shapes_of(cell, "m1")
     fingers = shapes_of(cell, "poly")
     height = db.Region(cell.begin_shapes_rec(layer("activ"))).bbox().height() * layout.dbu
@@ -119,15 +118,14 @@ def mos(frame, cell, x, y, drain_bar=True, thick=False):
             frame.box("via1", x + centre - 0.095, y + level - 0.095, x + centre + 0.095, y + level + 0.095)
             frame.box("m1", x + centre - 0.105, y + level - 0.145, x + centre + 0.105, y + level + 0.145)
         top_end = height + 1.2 if drain_bar else height
-        frame.box("m2", x + centre - 0.13, y + levels[-1] - 0.145, x + centre + 0.13, y + top_end)
+        frame.box("m2", x + centre - 0.18, y + levels[-1] - 0.145, x + centre + 0.18, y + top_end)
     if drain_bar:
-        frame.box("m2", x + drains[0] - 0.13, y + height + 0.8, x + drains[-1] + 0.13, y + height + 1.2)
+        frame.box("m2", x + drains[0] - 0.18, y + height + 0.8, x + drains[-1] + 0.18, y + height + 1.2)
     return {"gate": gate, "source": source, "drains": [x + centre for centre in drains],
             "top": y + height, "width": strips[-1][1] + 0.07}
 
 
 def ptap_row(frame, x1, x2, y):
-    """Substrate ties along a row, with vias up to the Metal3 ground rail."""
     pieces = int((x2 - x1) // 20) + 1
     step = round((x2 - x1) / pieces, 1)
     for index in range(pieces):
@@ -142,8 +140,14 @@ FOLLOWER_X = 12.0
 NEXT_TRACK = 12.0
 WRAP_TRACK = 14.2
 VG_TRACK = 23.5
-VCC_SPINE = (46.5, 50.5)
-VSS_SPINE = (51.2, 53.2)
+# vcc carries about 6.2 mA at the top band (three 1.6 mA tails, six 0.16 mA followers, the 0.4 mA
+# replica and the bias) and vss about 1 mA. Metal2 to Metal5 are rated at 2 mA per um of width at 105 C
+# (SG13G2 Process Specification, Maximum Current Densities), so the two 4 um Metal4 supply spines take
+# 8 mA each, a 2.2 um Metal3 stage rail takes 4.4 mA against the 1.9 mA of its stage, and the 2 um
+# ground spines take 4 mA each.
+VCC_SPINE = (39.6, 43.6)
+VSS_SPINE = (44.1, 46.1)
+EDGE_TIE = VSS_SPINE[1] + 0.3
 BIAS_HEIGHT = 25.0
 STAGE_HEIGHT = 22.6
 RAIL_VIA_Y = 21.1
@@ -152,8 +156,8 @@ stage_y = [BIAS_HEIGHT + index * STAGE_HEIGHT for index in range(3)]
 cell_top = stage_y[-1] + STAGE_HEIGHT + 1.2
 
 
+# ground rail along the bottom of a row and supply rail at vcc_at, both on Metal3
 def rails(frame_y, vcc_at):
-    """Ground rail at the bottom of a row and supply rail at vcc_at, both Metal3, tied to the spines."""
     for side in (1, -1):
         frame = Frame(side, frame_y)
         ptap_row(frame, 0.0, VSS_SPINE[1], 0.21)
@@ -169,7 +173,6 @@ def rails(frame_y, vcc_at):
 
 
 def half_stage(frame, tail, incoming_track, outgoing_track, output):
-    """One side of a differential stage: pair, cascode, load, clamp PMOS, load capacitor and follower."""
     pair_y, cascode_y = 5.6, 13.6
 
     # pair and cascode
@@ -194,7 +197,9 @@ def half_stage(frame, tail, incoming_track, outgoing_track, output):
     frame.via("Metal1", "Metal2", PAIR_X, 18.4, 3, 2)
     frame.box("m2", PAIR_X - 0.55, 18.0, 22.65, 18.8)
     if output:
-        frame.label("m2", output, 15.5, 18.4)
+        frame.via("Metal2", "Metal4", 15.5, 18.4)
+        frame.box("m4", 15.25, 18.4, 15.75, cell_top - frame.y0)
+        frame.label("m4", output, 15.5, cell_top - frame.y0 - 0.5)
 
     # follower
     frame.place(npn, FOLLOWER_X, cascode_y)
@@ -217,18 +222,18 @@ def half_stage(frame, tail, incoming_track, outgoing_track, output):
     frame.via("Metal1", "Metal2", 17.6, 7.8)
     frame.box("m2", 17.25, 7.49, 17.95, 18.8)
     frame.box("m1", 17.1, 16.73, 18.1, RAIL_VIA_Y + 0.3)
-    frame.via("Metal1", "Metal3", 17.6, RAIL_VIA_Y)
+    frame.via("Metal1", "Metal3", 17.6, RAIL_VIA_Y, 3, 2)
 
-    # clamp PMOS and its well tie
+    # load PMOS and its well tie
     pmos = mos(frame, device("pmos", w="30u", l="0.13u", ng=4), 20.2, 8.8)
     for centre in pmos["drains"]:
-        frame.box("m2", centre - 0.13, pmos["top"], centre + 0.13, 18.8)
+        frame.box("m2", centre - 0.18, pmos["top"], centre + 0.18, 18.8)
     frame.box("m1", pmos["gate"][0], pmos["gate"][1], VG_TRACK + 0.35, pmos["gate"][3])
     frame.via("Metal1", "Metal4", VG_TRACK, 8.4)
     frame.place(device("ntap1", w="1u", l="1u"), 20.9, 17.2)
     frame.box("nwell", 19.89, 16.5, 22.85, 18.44)
-    frame.box("m1", 21.0, pmos["source"][1], 21.8, RAIL_VIA_Y + 0.3)
-    frame.via("Metal1", "Metal3", 21.4, RAIL_VIA_Y)
+    frame.box("m1", 20.4, pmos["source"][1], 22.4, RAIL_VIA_Y + 0.3)
+    frame.via("Metal1", "Metal3", 21.4, RAIL_VIA_Y, 3, 2)
 
     # load capacitor, top plate on the output
     frame.place(device("cmim", w="15.3u", l="15.3u"), 25.0, 2.5)
@@ -238,9 +243,16 @@ def half_stage(frame, tail, incoming_track, outgoing_track, output):
     frame.box("m5", 24.4, 18.0, 40.9, 21.6)
     frame.via("Metal3", "Metal5", 32.65, RAIL_VIA_Y)
 
+    # ties at the axis and at the outer edge
+    if frame.side > 0:
+        frame.place(device("ptap1", w="0.78u", l="20u"), -0.39, 1.4)
+    frame.box("m1", 0.0, 0.3, 0.75, 1.6)
+    frame.place(device("ptap1", w="0.78u", l="20u"), EDGE_TIE, 1.4)
+    frame.box("m1", EDGE_TIE - 1.25, 0.3, EDGE_TIE + 0.7, 1.6)
+
     # tail
     if tail:
-        Frame(1, frame.y0).via("Metal2", "Metal4", TAIL_X[tail], pair_y)
+        Frame(1, frame.y0).via("Metal2", "Metal4", TAIL_X[tail], pair_y, 2, 3)
 
 
 stages = [
@@ -316,7 +328,7 @@ right.box("nwell", 10.19, 11.69, 13.54, 19.81)
 right.box("m1", 12.4, 15.1, 13.2, bias_vcc + 0.3)
 right.via("Metal1", "Metal3", 12.8, bias_vcc)
 
-# gate line of the clamp PMOS, from the swing amplifier to both vg tracks
+# vg from the swing amplifier to both tracks
 right.box("m3", -VG_TRACK - 0.35, 10.6, VG_TRACK + 0.35, 11.2)
 for frame in (right, left):
     frame.via("Metal3", "Metal4", VG_TRACK, 10.9)
@@ -336,12 +348,14 @@ amplifier_tail = mos(right, hv_bias, -27.5, 6.0, thick=True)
 diode = mos(right, hv_bias, -21.0, 6.0, thick=True)
 right.box("m1", reference["gate"][0], 5.47, -14.85, 5.73)
 right.box("m2", -35.75, 9.4, reference["drains"][0] + 0.13, 9.8)
-right.box("m2", reference["drains"][0] - 0.13, 8.8, reference["drains"][0] + 0.13, 9.8)
+right.box("m2", reference["drains"][0] - 0.18, 8.8, reference["drains"][0] + 0.18, 9.8)
 right.box("m2", diode["drains"][0] - 0.13, 8.8, -14.85, 9.2)
 right.box("m2", -15.55, 6.69, -14.85, 9.2)
 right.via("Metal1", "Metal2", -15.2, 7.0)
 right.box("m1", -15.55, 5.47, -14.85, 7.0)
-right.label("m2", "i_b", -16.5, 9.0)
+right.via("Metal2", "Metal4", -15.2, 7.5)
+right.box("m4", -15.45, 0.0, -14.95, 7.5)
+right.label("m4", "i_b", -15.2, 0.5)
 for mirror in (reference, amplifier_tail, diode):
     x = mirror["source"][0] + 0.45
     right.via("Metal1", "Metal3", x, 8.4)
@@ -357,7 +371,7 @@ right.box("m1", driving["source"][0], driving["source"][1], sensing["source"][2]
 right.via("Metal1", "Metal3", -12.5, 8.4)
 right.box("m3", amplifier_tail["drains"][0] - 0.35, 9.3, -12.15, 9.9)
 right.box("m3", -12.85, 8.4, -12.15, 9.9)
-right.box("m2", amplifier_tail["drains"][0] - 0.13, 8.8, amplifier_tail["drains"][0] + 0.13, 9.9)
+right.box("m2", amplifier_tail["drains"][0] - 0.35, 8.8, amplifier_tail["drains"][0] + 0.35, 9.9)
 right.via("Metal2", "Metal3", amplifier_tail["drains"][0], 9.6)
 
 # vref to the driving gate, vrep to the sensing gate
