@@ -61,8 +61,8 @@ class Frame:
         xa, xb = sorted((self.side * x1, self.side * x2))
         top.shapes(layer(name)).insert(db.DBox(xa, self.y0 + min(y1, y2), xb, self.y0 + max(y1, y2)))
 
-    def place(self, cell, x, y, rotation=0, flip=False):
-        local = db.DTrans(rotation, flip, x, y)
+    def place(self, cell, x, y, rotation=0):
+        local = db.DTrans(rotation, False, x, y)
         frame = db.DTrans(0, self.y0) * (db.DTrans.M90 if self.side < 0 else db.DTrans.R0)
         top.insert(db.DCellInstArray(cell.cell_index(), frame * local))
 
@@ -121,8 +121,7 @@ def mos(frame, cell, x, y, drain_bar=True, thick=False):
         frame.box("m2", x + centre - 0.18, y + levels[-1] - 0.145, x + centre + 0.18, y + top_end)
     if drain_bar:
         frame.box("m2", x + drains[0] - 0.18, y + height + 0.8, x + drains[-1] + 0.18, y + height + 1.2)
-    return {"gate": gate, "source": source, "drains": [x + centre for centre in drains],
-            "top": y + height, "width": strips[-1][1] + 0.07}
+    return {"gate": gate, "source": source, "drains": [x + centre for centre in drains], "top": y + height}
 
 
 def ptap_row(frame, x1, x2, y):
@@ -285,6 +284,9 @@ rails(0.0, BIAS_HEIGHT - 1.5)
 right = Frame(1, 0.0)
 left = Frame(-1, 0.0)
 bias_vcc = BIAS_HEIGHT - 1.5
+for frame in (right, left):
+    frame.place(device("ptap1", w="0.78u", l="22u"), EDGE_TIE, 1.4)
+    frame.box("m1", EDGE_TIE - 1.25, 0.3, EDGE_TIE + 0.7, 1.6)
 
 # swing reference resistor, vref at the left end and vcc at the right
 right.place(device("rppd", w="1u", l="58u"), -35.0, 3.6, rotation=3)
