@@ -59,10 +59,4 @@ xmtailr2 tailr g2 vss vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.1u 
 xmtailr3a tailr g3 vss vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
 xmtailr3b tailr g3 vss vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
 
-* wire loads
-cw0 iu vss 20f
-cw1 g0 vss 20f
-cw2 g1 vss 20f
-cw3 g2 vss 20f
-cw4 g3 vss 20f
 .ends bandbank
