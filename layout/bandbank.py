@@ -402,18 +402,18 @@ ROOT.box("Metal1", slice_x - 2.2 + inset, slice_y - 2.2 + inset, slice_x - 1.2 -
 ROOT.box("Metal1", slice_x - 2.2 + inset, switch_top + inset, ring_left + inset, switch_top + RING_W - inset)
 
 # gate trunks; iu, vdd and vcc leave at the north edge, vss at the south edge
-north_edge = ring_top + RING_W + 2.0
+north_edge = ring_top + RING_W + 0.5
 for net, (left, right) in gate_trunk.items():
     bottom = min(Y_LOWER - 13.8, slice_y + 1.3) - 0.3
     upper_end = north_edge if net == "iu" else Y_UPPER + 13.6 + 0.3
     ROOT.box("Metal3", left, bottom, right, upper_end)
-pin("Metal3", "iu", gate_trunk["iu"][0], north_edge - 0.6, gate_trunk["iu"][1], north_edge)
+pin("Metal3", "iu", gate_trunk["iu"][0], north_edge - 0.5, gate_trunk["iu"][1], north_edge)
 ROOT.box("Metal3", vdd_bar[0], slice_y + 5.5, vdd_bar[1], north_edge)
-pin("Metal3", "vdd", vdd_bar[0], north_edge - 0.6, vdd_bar[1], north_edge)
+pin("Metal3", "vdd", vdd_bar[0], north_edge - 0.5, vdd_bar[1], north_edge)
 # no device in this cell uses vcc; a bare tab keeps the port
-pin("Metal3", "vcc", slice_x + 1.0, north_edge - 0.6, slice_x + 2.0, north_edge)
-ROOT.box("Metal1", ring_left + 4.0, ring_bottom - 1.5, ring_left + 6.0, ring_bottom + 0.5)
-pin("Metal1", "vss", ring_left + 4.0, ring_bottom - 1.5, ring_left + 6.0, ring_bottom - 1.0)
+pin("Metal3", "vcc", slice_x + 3.0, north_edge - 0.5, slice_x + 4.0, north_edge)
+ROOT.box("Metal1", ring_left + 4.0, ring_bottom - 0.5, ring_left + 6.0, ring_bottom + 0.5)
+pin("Metal1", "vss", ring_left + 4.0, ring_bottom - 0.5, ring_left + 6.0, ring_bottom)
 
 os.makedirs("build/gds", exist_ok=True)
 layout.write("build/gds/bandbank.gds")
