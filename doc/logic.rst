@@ -456,19 +456,19 @@ cases.
 reference, a divided clock at the same rate 300 ps behind it, ``phase_ok``
 held high, a reset until 52 ns, a write of N = 30 at 105 ns and a start with
 override and band 12 sampled at 115 ns. Every output drives one
-``sg13g2_buf_1`` loaded with 5 fF. It was run by hand at tt (ngspice 45,
-5 us of simulated time, 39.7 s of CPU time). Times are taken at vdd/2 on the
+``sg13g2_buf_1`` loaded with 5 fF. It was run outside CI at tt on the logic of e7cd7dd (ngspice 45,
+5 us of simulated time, 20.2 s of CPU time). Times are taken at vdd/2 on the
 buffer outputs.
 
 ===================== ======= ==================================================
 figure                value   note
 ===================== ======= ==================================================
-bypass_fall_ns        525.3   edge 48 after ``rst_n`` rises at 52 ns
-preset_release_ns     1485.3  after the trim search, which started on edge 64
-pump_en_ns            1485.3  same edge as the preset release
-lock_ns               2785.3  130 cycles after the loop closed
-out_en_ns             2785.3  same edge as lock
-clear_release_ns      2785.3  same edge as lock
+bypass_fall_ns        925.3   edge 88 after ``rst_n`` rises at 52 ns
+preset_release_ns     1885.3  after the trim search, which started on edge 104
+pump_en_ns            1885.3  same edge as the preset release
+lock_ns               3185.3  130 cycles after the loop closed
+out_en_ns             3185.3  same edge as lock
+clear_release_ns      3185.3  same edge as lock
 p_bits                7       N = 30
 band_code             12      override band
 trim_code             8       every count 16, so the four codes tie and the
