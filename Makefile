@@ -2,7 +2,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 PYTHON ?= python3
 
-.PHONY: all logic loop loop-full vco pump preset pfd powerup model logic-bench noise crossings measure-tests signoff test clean
+.PHONY: all logic loop loop-full vco pump compensator preset pfd powerup model logic-bench noise crossings measure-tests signoff test clean
 
 CORNER ?= tt
 # runs that the sign-off makes side by side: CI must pass on a 2-core machine, and on a machine with more
@@ -22,7 +22,7 @@ loop: logic
 loop-full: logic
 	$(PYTHON) bench/loop.py full --corner $(CORNER) $(if $(STEP),--step $(STEP))
 
-vco pump preset pfd powerup: logic
+vco pump compensator preset pfd powerup: logic
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
 # characterisation, fit and the real-number model around the logic (jitter at slow only)

@@ -42,8 +42,13 @@ def test_ngspice_print_lines_are_read_too():
 
 def test_pump_rows_of_the_project():
     rows = {item["figure"]: item for item in read_rows(LIMITS, "pump")}
-    assert rows["lag_ns"]["max"] == 3 and rows["lag_ns"]["min"] is None
     assert rows["static_phase_error_ps"]["max"] == 100
+    assert "lag_ns" not in rows
+
+
+def test_compensator_rows_of_the_project():
+    rows = {item["figure"]: item for item in read_rows(LIMITS, "compensator")}
+    assert rows["lag_ns"]["max"] == 3 and rows["lag_ns"]["min"] is None
 
 
 @pytest.mark.parametrize("values", [[1.2, 1.5], [1.5, 1.2]])
@@ -108,6 +113,6 @@ def test_bench_without_rows_fails():
 
 def test_row_without_limit_fails(tmp_path):
     path = tmp_path / "rows.toml"
-    path.write_text('[[spec]]\nname = "lag"\nfigure = "pump.lag_ns"\n')
+    path.write_text('[[spec]]\nname = "lag"\nfigure = "compensator.lag_ns"\n')
     with pytest.raises(ValueError, match="no limit"):
-        read_rows([path], "pump")
+        read_rows([path], "compensator")
