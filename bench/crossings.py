@@ -25,7 +25,7 @@ BENCH_ERROR = re.compile(r"^error:")
 NGSPICE_ERROR = re.compile(r"\berror\b|timestep too small|interrupted", re.I)
 
 # longest first, so that the two slots end together
-ORDER = ["vco", "powerup", "compensator", "pump", "preset", "pfd"]
+ORDER = ["vco", "powerup", "pump", "preset", "pfd", "compensator"]
 
 
 def say(text):

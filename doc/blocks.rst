@@ -60,4 +60,7 @@ is held by a source at five points from 0.35 to 0.85 V, and the static phase err
 charge over the second reference cycle, which takes in the filter and TCC, divided by Icp. A source with
 a breakpoint every 20 ps over the measured cycle's pulses keeps the simulator's step on the PFD's edges.
 The row draws ten mismatch samples at tt, and the project row static_phase_error_pump_slow draws ten at
-slow. The release pump keeps its own buffered pulses.
+slow. The pump's release after pump_en, its hold, the lone pulses and the dummy node's recovery are
+measured in the compensator bench (``bench/compensator.sp``), which also gives the comparator's G,
+offset, clip, lag and time constants. That bench has a bias block of its own, drives the pump from
+buffered pulses and runs once a corner, without mismatch samples.

@@ -52,10 +52,10 @@ Running
 
 ``make crossings`` builds the logic and runs ``bench/crossings.py``. The script calls
 ``signoff sim bench/crossings.toml BENCH --corner CORNER --samples 0`` once for each block bench
-(vco, powerup, pump, preset and pfd) at each crossing corner, two runs at a time, and each deck runs
-ngspice on one thread. The pump bench runs without its ten mismatch samples, so its static phase
-error is the nominal part only. A whole run takes 2,400 to 2,800 CPU seconds, or about 23
-minutes on two cores.
+(vco, powerup, pump, preset, pfd and compensator) at each crossing corner, two runs at a time, and
+each deck runs ngspice on one thread. The pump bench runs without its ten mismatch samples, so its
+static phase error is the nominal part only. A whole run takes 2,400 to 2,800 CPU seconds, or about
+23 minutes on two cores.
 
 Each run has its own folder ``build/crossings/runs/BENCH/CORNER``. It holds ``run.json`` (exit
 status, CPU and wall time) and signoff's folder ``sim/``, with the deck and its log under
@@ -78,7 +78,8 @@ Results
 
 Every figure below comes from ``make crossings`` on 2026-12-21, on the schematic at commit ed04d97
 (the last commit that changed ``analog/`` or a block bench), with ngspice 45. Misses are marked
-**miss**, and figures that a stopped run printed are marked *stopped*.
+**miss**, and figures that a stopped run printed are marked *stopped*. That run predates the
+compensator bench, so lag_ns is listed under the pump bench, which printed it then.
 
 .. list-table::
    :header-rows: 1

@@ -33,37 +33,37 @@ its own characterisation decks in ``bench/char/`` and fits the model from them a
      - 99.9 / 99.8%
      - 100.2 / 99.3%
      - 100.1 / 100.0%
-     - pump
+     - compensator
    * - dummy node after a lone 1 ns up / dn pulse (mV)
      - 
      - 117 / 125
      - 98 / 104
      - 142 / 152
-     - pump
+     - compensator
    * - comparator transconductance G (mS)
      - 0.7
      - 0.758
      - 0.659
      - 0.853
-     - pump (comp_g_ms)
+     - compensator (comp_g_ms)
    * - compensator current at 100 mV input (uA)
      - 35 (clip)
      - 42.4
      - 37.3
      - 48.7
-     - pump
+     - compensator
    * - comparator lag, time constant (ns)
      - 3 or less
      - 2.13
      - 2.97
      - 1.65
-     - pump (lag_ns)
+     - compensator (lag_ns)
    * - tau_f / tau_s (ns)
      - 10 or less / 500
      - 3.7 / 501
      - 4.4 / 617
      - 3.1 / 402
-     - pump
+     - compensator
    * - tuning path pole, band 0 / band 15 (MHz)
      - 
      - 21.8 / 11.0

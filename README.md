@@ -51,7 +51,7 @@ benches, run as `signoff sim signoff/pll.toml BENCH --corner CORNER` (`make BENC
 | logic bench failures, cases, reset unknowns | 0, at least 6, 0 | 0, 26, 0 | | | logic | logic |
 | flow violations and slack | 0, at least 0 | not built | | | logic | flow |
 | own: preset to 5 mV of V_mid (ns) | at most 100 | 40.6 | 70.5 | 25.7 | schematic | preset |
-| own: comparator lag (ns) | at most 3 | 2.13 | 2.97 | 1.65 | schematic | pump |
+| own: comparator lag (ns) | at most 3 | 2.13 | 2.97 | 1.65 | schematic | compensator |
 | own: PFD reset pulse, up / dn (ps) | 250 to 500 | 361 / 337 | 478 / 442 | 282 / 270 | schematic | pfd |
 | own: phase_ok threshold, lead / lag (ps) | under 1000, over 500 | 775 / 725 | 925 / 875 | 625 / 575 | schematic | pfd |
 | own: output edges before release, runt pulses, pulses checked with the gate open | 0, 0, at least 20 | 0, 0, 31 | 0, 0, 32 | 0, 0, 31 | schematic | powerup, at the trim its search picks (7, 12, 1) |
@@ -112,6 +112,19 @@ its CPU time. The three planted faults took 1067 s of wall time together.
 | preset, pfd, bias (s) | 5, 72, 3 | 7, 68, 3 | 6, 61, 4 |
 | powerup (s, with its trim search) | 238 | 237 | 341 |
 | logic (s, no corner) | 74 | | |
+
+The pump bench has since been split in two. `bench/pump.sp` keeps the locked part that row 2 samples,
+and the compensator bench (`bench/compensator.sp`) holds the release pump, the hold and lone pulses,
+the dummy node and the comparator's G, offset, clip, lag and time constants, and runs once a corner. On
+this machine, outside CI and two runs at a time, the pump bench's ten samples took 288 CPU s at tt and
+287 at slow (26 to 38 s of wall time a sample, against 64 to 76 CPU s for a nominal run of the whole
+deck). Its nominal run took 32 CPU s at tt, slow and fast, and the compensator bench 8, 5 and 5 CPU s.
+With fewer devices in the deck the samples draw differently, and row 2's worst sample read 70.6 ps at
+tt (14.2 to 70.6) and 52.2 ps at slow (15.4 to 52.2). The pump bench's nominal figures are unchanged,
+and the compensator bench's are within 0.07% of the whole deck's except the first up pulse after
+pump_en (release_up_pct). That figure follows the simulator's time points over the release, so it moved
+from 100.31 to 100.23% at slow and from 100.14 to 100.01% at fast. A copy of the compensator deck with a
+10 ps step read 100.29 and 100.08%.
 
 ## Closed-loop runs
 
