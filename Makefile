@@ -22,6 +22,11 @@ build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
 	$(PYTHON_EXE) $<
 
+# the sign-off tool's extraction of the drawn cells, with each MOS's fingers joined into one device
+extracted: layout
+	signoff extract signoff/osc.toml -D merged= $(LAYOUT_CELLS)
+	$(PYTHON) layout/merge_fingers.py $(LAYOUT_CELLS)
+
 logic:
 	$(MAKE) -C rtl logic
 
@@ -55,14 +60,14 @@ crossings: logic
 measure-tests:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic layout
+signoff: logic extracted
 	status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    signoff run $$config -j $(SIGNOFF_JOBS) || status=$$?; \
 	done; exit $$status
 
 # build, measurement tests, then the whole sign-off; the pending list is printed either way
-test: logic layout measure-tests
+test: logic extracted measure-tests
 	status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    signoff run $$config -j $(SIGNOFF_JOBS) || status=$$?; \

@@ -18,8 +18,8 @@ xc1a on1 vcc cap_cmim w=15.3u l=15.3u                               $ 354 fF, ab
 xc1b op1 vcc cap_cmim w=15.3u l=15.3u
 xq1e vcc op1 fp1 vss npn13G2 Nx=1                                   $ follower, shifts the next pair below the cascode
 xq1f vcc on1 fn1 vss npn13G2 Nx=1
-xr1e fp1 vss vss rppd w=1u l=36u                                    $ 9.3 kohm, about 160 uA
-xr1f fn1 vss vss rppd w=1u l=36u
+xr1e fp1 vss vss rppd w=1u l=24u                                    $ 6.2 kohm, about 0.24 mA, so the follower keeps pace with its extracted wire
+xr1f fn1 vss vss rppd w=1u l=24u
 
 * stage 2
 xq2a c2a fp1 tail2 vss npn13G2 Nx=1
@@ -34,8 +34,8 @@ xc2a on2 vcc cap_cmim w=15.3u l=15.3u
 xc2b op2 vcc cap_cmim w=15.3u l=15.3u
 xq2e vcc op2 fp2 vss npn13G2 Nx=1
 xq2f vcc on2 fn2 vss npn13G2 Nx=1
-xr2e fp2 vss vss rppd w=1u l=36u
-xr2f fn2 vss vss rppd w=1u l=36u
+xr2e fp2 vss vss rppd w=1u l=24u
+xr2f fn2 vss vss rppd w=1u l=24u
 
 * stage 3, drives the outputs
 xq3a c3a fp2 tail3 vss npn13G2 Nx=1
@@ -50,8 +50,8 @@ xc3a osc_n vcc cap_cmim w=15.3u l=15.3u
 xc3b osc_p vcc cap_cmim w=15.3u l=15.3u
 xq3e vcc osc_p fp3 vss npn13G2 Nx=1
 xq3f vcc osc_n fn3 vss npn13G2 Nx=1
-xr3e fp3 vss vss rppd w=1u l=36u
-xr3f fn3 vss vss rppd w=1u l=36u
+xr3e fp3 vss vss rppd w=1u l=24u
+xr3f fn3 vss vss rppd w=1u l=24u
 
 * replica of one conducting half stage at a quarter of the tail
 xqrc vrep vcc rcm vss npn13G2 Nx=1

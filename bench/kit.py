@@ -8,6 +8,8 @@ import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KIT = "ihp-sg13g2"
+# cells simulated from their layout's extraction, as signoff/pll.toml gives them
+DRAWN = ("bandbank", "ring")
 
 # corners of signoff/pll.limits.toml, for runs made outside the sign-off tool
 CORNERS = {
@@ -89,9 +91,20 @@ def signoff_inputs():
 
 
 def project_cells(names):
-    """The leaf cells of analog/ that exist, one after another."""
-    return "\n".join((ROOT / "analog" / f"{name}.sp").read_text() for name in names
-                     if (ROOT / "analog" / f"{name}.sp").exists())
+    """The leaf cells that exist, one after another: drawn ones as extracted (make extracted), the rest from
+    analog/."""
+    texts = []
+    for name in names:
+        if name in DRAWN:
+            path = ROOT / "build" / "merged" / f"{name}.spice"
+            if not path.exists():
+                raise KitError(f"{name} is drawn but not extracted: run make extracted")
+        else:
+            path = ROOT / "analog" / f"{name}.sp"
+            if not path.exists():
+                continue
+        texts.append(path.read_text())
+    return "\n".join(texts)
 
 
 def subcircuits(text):

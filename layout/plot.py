@@ -3,8 +3,10 @@ import sys
 
 import klayout.lay as lay
 
-# writes doc/ring_layout.png, the committed picture of build/gds/ring.gds (run by hand after make layout)
+# writes doc/CELL_layout.png, the committed picture of build/gds/CELL.gds (run by hand after make layout):
+# $PYTHON_EXE layout/plot.py ring, and $PYTHON_EXE layout/plot.py bandbank 1100 560
 cell = sys.argv[1] if len(sys.argv) > 1 else "ring"
+size = [int(value) for value in sys.argv[2:4]] or [760, 760]
 kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 shown = {(1, 0), (5, 0), (31, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (36, 0), (126, 0)}
 
@@ -28,4 +30,4 @@ while not layers.at_end():
     layers.next()
 
 view.zoom_fit()
-view.save_image(f"doc/{cell}_layout.png", 760, 760)
+view.save_image(f"doc/{cell}_layout.png", *size)

@@ -148,6 +148,7 @@ VCC_SPINE = (39.6, 43.6)
 VSS_SPINE = (44.1, 46.1)
 EDGE_TIE = VSS_SPINE[1] + 0.3
 BIAS_HEIGHT = 25.0
+FOLLOWER_LENGTH = 24.0
 STAGE_HEIGHT = 22.6
 RAIL_VIA_Y = 21.1
 
@@ -212,9 +213,9 @@ def half_stage(frame, tail, incoming_track, outgoing_track, output):
     frame.via("Metal2", "Metal4", outgoing_track, 3.1)
 
     # follower resistor, lying under the load capacitor
-    frame.place(device("rppd", w="1u", l="36u"), 9.3, 3.6, rotation=3)
+    frame.place(device("rppd", w="1u", l=f"{FOLLOWER_LENGTH:g}u"), 9.3, 3.6, rotation=3)
     frame.via("Metal1", "Metal2", 8.6, 3.1)
-    frame.box("m1", 45.43, 0.5, 45.73, 3.58)
+    frame.box("m1", 9.43 + FOLLOWER_LENGTH, 0.5, 9.73 + FOLLOWER_LENGTH, 3.58)
 
     # load resistor
     frame.place(device("rppd", w="2u", l="8.3u"), 16.6, 8.3)

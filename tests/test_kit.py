@@ -69,3 +69,16 @@ def test_temperature_of_the_header():
     cold = kit.at_temperature(header, -40.0)
     assert ".temp -40" in cold and ".temp 125" not in cold and ".param vdd=1.14" in cold
     assert kit.at_temperature(header, None) == header
+
+
+def test_drawn_cell_comes_from_its_extraction(tmp_path, monkeypatch):
+    (tmp_path / "analog").mkdir()
+    (tmp_path / "analog" / "ring.sp").write_text(".subckt ring a\n.ends ring\n")
+    (tmp_path / "analog" / "pump.sp").write_text(".subckt pump a\n.ends pump\n")
+    monkeypatch.setattr(kit, "ROOT", tmp_path)
+    with pytest.raises(kit.KitError, match="make extracted"):
+        kit.project_cells(["pump", "ring"])
+    (tmp_path / "build" / "merged").mkdir(parents=True)
+    (tmp_path / "build" / "merged" / "ring.spice").write_text("* extracted\n.subckt ring a\n.ends ring\n")
+    text = kit.project_cells(["pump", "ring", "nocell"])
+    assert "* extracted" in text and ".subckt pump a" in text
