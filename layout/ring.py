@@ -139,8 +139,8 @@ FOLLOWER_X = 12.0
 NEXT_TRACK = 12.0
 WRAP_TRACK = 14.2
 VG_TRACK = 23.5
-# vcc carries about 6.2 mA at the top band (three 1.6 mA tails, six 0.16 mA followers, the 0.4 mA
-# replica and the bias) and vss about 1 mA. Metal2 to Metal5 are rated at 2 mA per um of width at 105 C
+# vcc carries about 6.7 mA at the top band (three 1.6 mA tails, six 0.24 mA followers, the 0.4 mA
+# replica and the bias) and vss about 1.5 mA. Metal2 to Metal5 are rated at 2 mA per um of width at 105 C
 # (SG13G2 Process Specification, Maximum Current Densities), so the two 4 um Metal4 supply spines take
 # 8 mA each, a 2.2 um Metal3 stage rail takes 4.4 mA against the 1.9 mA of its stage, and the 2 um
 # ground spines take 4 mA each.
