@@ -64,3 +64,51 @@ slow. The pump's release after pump_en, its hold, the lone pulses and the dummy 
 measured in the compensator bench (``bench/compensator.sp``), which also gives the comparator's G,
 offset, clip, lag and time constants. That bench has a bias block of its own, drives the pump from
 buffered pulses and runs once a corner, without mismatch samples.
+
+Drawn oscillator
+----------------
+
+The ring (``layout/ring.py``) and the band bank (``layout/bandbank.py``) are drawn from the kit's
+npn13G2 cells and SG13_dev PCells, each by a script that writes ``build/gds/CELL.gds``. They are two
+leaf cells. The band bank sits beside the ring, so the four tail wires and the ring's ``i_b`` leave
+the ring at its bottom edge and enter the bank at its east edge.
+
+.. image:: ring_layout.png
+
+The ring is 94.4 by 94.0 um (8876 um2). The bias, replica and swing amplifier take the bottom row, and
+the three stages are stacked above it, each mirrored about one vertical axis. Every stage-to-stage wire,
+the wrap from the last stage to the first included, stays on its own side of that axis, so each
+differential pair is an exact mirror and no wires cross. Each half stage's load capacitor lies over its
+follower's emitter resistor. The extracted wire adds 15.4 to 15.8 fF to each stage output against its
+354 fF capacitor, 6.1 fF to a follower output of stages 1 and 2 and 8.8 fF to those of stage 3, which
+drive the wrap. vcc carries about 6.7 mA at the top band and vss about 1.5 mA. The kit rates Metal2 to
+Metal5 at 2 mA per um at 105 C, so two 4 um Metal4 vcc spines (8 mA each), a 2.2 um Metal3 rail for
+each stage (4.4 mA against 1.9 mA) and two 2 um vss spines are drawn. Ties sit at the axis and at the
+outer edges of every row.
+
+.. image:: bandbank_layout.png
+
+The band bank is 8191 um2. Its units are two fingers of 10 by 1 um. Two stage rows hold twelve slots of
+one unit for each stage, the fixed part and the weights 2, 4 and 8 spread along the row, with the stage
+order rotated from slot to slot. The lower row is the upper one turned by 180 degrees, so every group of
+one tail and one gate line has its centroid at the array's centre. The single b0 unit of each stage
+cannot be split, and sits in the centre row between the two halves of the input diode (2.8 um off centre
+for tail1 and tail3). The replica's quarter-size fingers lie in mirror pairs in the same row. Every row
+ends in a dummy finger tied to vss, a ptap ring surrounds the array, and in each stage row every tail
+track runs between two vss tracks, which keeps the three tails' extracted capacitance within 1.3% of
+each other (97 to 99 fF). The tail trunks and exits are 2 um wide (4 mA against 1.6 mA).
+
+Both cells pass the kit's DRC deck with no error and match their schematics in LVS (signoff/osc.toml).
+Magic writes each MOS finger as a device of its own, which made the band bank's extraction 207 devices
+against the schematic's 45 and the vco bench three times slower. ``layout/merge_fingers.py`` joins the
+fingers of each device again (same nets, length and finger width, summed width and junction areas) and
+keeps every extracted capacitor, and both configurations simulate that netlist (``make extracted``). At
+tt the joined netlist reads band 15 at 0.85 V 1.1% higher than Magic's own (3.466 against 3.430 GHz
+with the first-cut followers), because the transistor model partitions a multi-finger device's junction
+edges differently; the DC currents of the band bank are the same to six digits.
+
+The extraction slowed the ring more at band 15 than at band 0: the wire on the follower outputs adds to
+the part of each stage delay that the tail current does not set. With the first-cut followers (160 uA)
+the trim search at slow rose from 12 to 14 and band 0 at 0.35 V read 1.637 GHz against at most 1.6. The
+followers now carry about 0.24 mA (emitter resistors 24 um long), and the trim search picks 8, 12 and 2
+at tt, slow and fast again.

@@ -1313,3 +1313,34 @@ Static phase error at slow read on the compensator's tail
   this branch before the change), with the model error unchanged. Its settling time, read against the
   settled error, grew from 1030 to 1340 ns at slow. The settling run costs about 50% more CPU at slow (444
   against 300 CPU s on a loaded machine), and it is about 9% longer at tt and fast.
+
+Drawn ring and band bank
+------------------------
+
+Band 0 above 1.6 GHz at slow on the extraction
+  With the first-cut followers (emitter resistors 36 um, about 160 uA) the vco bench on the extracted
+  cells read band 0 at 0.35 V as 1.403, 1.637 and 1.321 GHz at tt, slow and fast, and the trim search
+  picked 8, 14 and 2 where the schematic had picked 7, 12 and 1 (signoff sim at the first drawn commit,
+  with the fingers joined). At slow the search's step at trim 12 counted 29 against 32. The extraction
+  adds 15 fF to each 354 fF load, but also 6 to 9 fF to each follower output, and the follower's delay is
+  the part of a stage delay that the band's tail current does not scale, so band 15 lost more than band
+  0 and the trim that centres band 15 lifted band 0 past the row. Two changes were run at slow on the
+  extracted netlist. Nine fixed units in place of ten (180 um per stage, 45 um in the replica) gave band
+  0 1.507 GHz and an overlap of 12.7%, with the trim at 14 of 15. Followers at 24 um (about 0.24 mA) gave
+  1.507 GHz, an overlap of 14.4% and the trim at 12, and were kept. On the drawn cells the vco bench
+  then read 1.422, 1.507 and 1.331 GHz for band 0 and 3.596, 3.481 and 3.616 GHz for band 15 (signoff
+  run signoff/osc.toml).
+
+Extracted band bank three times slower
+  Magic writes every finger as a device, so the band bank's extraction held 207 MOS against the
+  schematic's 45, and the vco bench at tt took 261 CPU s against 92 on the schematic. Joining the
+  fingers again (``layout/merge_fingers.py``) brought it to 112 CPU s. Band 15 then reads 1.1% higher
+  (3.466 against 3.430 GHz, first-cut followers), because the transistor model splits the junction
+  edges of one multi-finger device differently from those of single fingers. The band bank's DC
+  currents are the same to six digits either way.
+
+Row on the drawn cells not judged
+  signoff/osc.toml first listed the bias block and V-to-I with no layout, beside the ring and band bank,
+  and the tool then judged range_high_drawn on the schematic only ("bias, vi has no layout yet"). The
+  configuration now lists only the two drawn cells, and the vco bench includes the bias and V-to-I
+  schematics itself as the drive of the drawn cells.
