@@ -48,6 +48,51 @@ def device(parts, line):
     return drain, gate, source, bulk, model, values
 
 
+def pins_and_model(parts):
+    """Pins and model of a device line, the model being the last word before the parameters."""
+    words = [word for word in parts[1:] if "=" not in word]
+    return [pin.lower() for pin in words[:-1]], words[-1].lower()
+
+
+def signature(pins, model):
+    """What identifies a device on its nets: a MOS's drain and source, and a resistor's or capacitor's
+    two ends, may be either way round."""
+    if MOS.match(model):
+        return model, frozenset(pins[0:3:2]), pins[1], pins[3]
+    if model.startswith(("rppd", "rhigh", "rsil", "cap_")):
+        return model, frozenset(pins[:2]), tuple(pins[2:])
+    return model, tuple(pins)
+
+
+def schematic_names(text):
+    """Schematic instance names by signature, first one first where parallel devices share one."""
+    names = {}
+    for line in text.splitlines():
+        parts = line.split("$")[0].split()
+        if len(parts) > 3 and parts[0][0] in "xX":
+            names.setdefault(signature(*pins_and_model(parts)), parts[0].lower())
+    return names
+
+
+def rename(text, schematic):
+    """Schematic names on the devices of a merged netlist, shorted dummies dropped."""
+    names = schematic_names(schematic)
+    lines, taken = [], set()
+    for line in text.splitlines():
+        parts = line.split()
+        if len(parts) > 3 and parts[0][0] in "xX":
+            pins, model = pins_and_model(parts)
+            if len(set(pins)) == 1:
+                continue
+            name = names.get(signature(pins, model), parts[0].lower())
+            if name in taken:
+                raise MergeError(f"two extracted devices on the nets of {name}: {line}")
+            taken.add(name)
+            line = " ".join([name] + parts[1:])
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def merge(text):
     """The netlist with its MOS fingers joined, in the order each device first appears."""
     order, groups = [], {}
@@ -99,7 +144,7 @@ def main(cells):
         target = ROOT / "build" / "merged" / f"{cell}.spice"
         target.parent.mkdir(parents=True, exist_ok=True)
         try:
-            target.write_text(merge(source.read_text()))
+            target.write_text(rename(merge(source.read_text()), (ROOT / "analog" / f"{cell}.sp").read_text()))
         except MergeError as error:
             raise SystemExit(f"{source}: {error}") from None
 

@@ -59,3 +59,30 @@ def test_garbled_device_refused(line):
 def test_netlist_without_mos_refused():
     with pytest.raises(merge_fingers.MergeError):
         merge_fingers.merge("X3 out vss vss rppd l=8u w=1u b=0\n")
+
+
+SCHEMATIC = """.subckt cell out g vcc vss
+xload out g vcc vcc sg13_lv_pmos w=10u l=0.13u ng=2 $ load, two fingers
+xpull out g vss vss sg13_lv_nmos w=2u l=0.13u
+xres vss out vss rppd w=1u l=8u $ ends either way round
+.ends cell
+"""
+
+
+def test_devices_take_the_schematic_names():
+    merged = merge_fingers.merge((CASES / "fingers.spice").read_text())
+    named = devices(merge_fingers.rename(merged + "X9 vss vss vss vss sg13_lv_nmos w=1u l=1u\n", SCHEMATIC))
+    assert set(named) == {"xload", "xpull", "xres"}
+    assert named["xload"][0] == ["out", "g", "vcc", "vcc", "sg13_lv_pmos"]
+
+
+def test_device_with_no_schematic_twin_keeps_its_name():
+    text = "X7 out vcc vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=1p as=1p pd=1u ps=1u\n"
+    assert set(devices(merge_fingers.rename(text, SCHEMATIC))) == {"x7"}
+
+
+def test_two_devices_on_one_schematic_device_refused():
+    text = ("X1 out g vss vss sg13_lv_nmos w=2u l=0.13u\n"
+            "X2 vss g out vss sg13_lv_nmos w=2u l=0.13u\n")
+    with pytest.raises(merge_fingers.MergeError):
+        merge_fingers.rename(text, SCHEMATIC)
