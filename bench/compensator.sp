@@ -8,6 +8,7 @@ pump release, hold and lone pulses, comparator g, offset, clip and lag
 .include ../analog/bias.sp
 .include ../analog/pump.sp
 .include ../analog/tcc.sp
+.include ../analog/filter.sp
 .param vdd=1.2 vcc=2.5
 * 10 gohm node shunts, without which a slow mismatch sample found no operating point on the bias npn
 .options method=trap rshunt=1e10
@@ -61,6 +62,11 @@ vctrlg vctrlg 0 dc {vnom} ac 1 pwl(0 {vnom} 35n {vnom} 35.05n {vnom+0.02} 80n {v
 vczg czg 0 {vnom}
 xtcc vctrlg czg vmid preset ibg vdd vcc 0 tcc
 
+* the loop filter's rz, 10 mV across it, for g times rz
+vzr zr 0 {vnom+0.01}
+vzc zc 0 {vnom}
+xfilter zr zc vmid 0 vdd 0 filter
+
 .control
 set num_threads=1
 set failed = 0
@@ -84,6 +90,8 @@ destroy all
 op
 let off = -i(vczg)/$gsig - (v(xtcc.fast) - v(xtcc.slow))
 set offset = "$&off"
+let rz = 0.01/abs(i(vzr))
+set rz = "$&rz"
 destroy all
 
 tran 100p 170n
@@ -187,6 +195,10 @@ if $failed = 0
   echo "dummy_dn_recovery_ns = $trd"
   let x = $gcomp*1e3
   echo "comp_g_ms = $&x"
+  let x = $rz*1e-3
+  echo "rz_kohm = $&x"
+  let x = $gcomp*$rz
+  echo "g_rz = $&x"
   let x = abs($iclip)*1e6
   echo "comp_clip_ua = $&x"
   let x = $lag*1e9
