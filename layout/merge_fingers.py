@@ -80,6 +80,9 @@ def rename(text, schematic):
     lines, taken = [], set()
     for line in text.splitlines():
         parts = line.split()
+        if parts and parts[0].lower().startswith("rfloat") and "noisy=0" not in parts:
+            # magic's path to ground for a floating piece of metal carries no current and no noise
+            line += " noisy=0"
         if len(parts) > 3 and parts[0][0] in "xX":
             pins, model = pins_and_model(parts)
             if len(set(pins)) == 1:

@@ -86,3 +86,8 @@ def test_two_devices_on_one_schematic_device_refused():
             "X2 vss g out vss sg13_lv_nmos w=2u l=0.13u\n")
     with pytest.raises(merge_fingers.MergeError):
         merge_fingers.rename(text, SCHEMATIC)
+
+
+def test_floating_net_path_made_noiseless():
+    text = merge_fingers.rename("Rfloat3 net_8_6_12 0 1e15\nRw1 a b 10\n", SCHEMATIC)
+    assert "Rfloat3 net_8_6_12 0 1e15 noisy=0" in text and "Rw1 a b 10\n" in text
