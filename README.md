@@ -348,6 +348,8 @@ Verilator, Icarus Verilog, Yosys, and Python 3 with the packages in `requirement
 
 | command | what it does | CPU time |
 |---|---|---|
+| `make layout` | draws the ring and band bank into `build/gds` (KLayout scripts run with `$PYTHON_EXE`) | seconds |
+| `make extracted` | the sign-off tool's extraction of the drawn cells (`signoff extract`), fingers joined into `build/merged`, which every bench simulates | under a minute |
 | `make pfd` | builds the logic and runs the PFD bench at tt | about 2 minutes |
 | `make logic-bench` | the logic's reset test and its self-checking bench around the model | about 2 minutes |
 | `make vco`, `make pump`, `make preset`, `make powerup` | one block bench at tt (`CORNER=slow` or `fast` for the others) | 1 to 8 minutes |
@@ -356,17 +358,18 @@ Verilator, Icarus Verilog, Yosys, and Python 3 with the packages in `requirement
 | `make loop-full CORNER=tt` | the whole transistor loop from reset through lock, outside CI (`STEP=8e-12` for the first step) | about 3 to 4 hours |
 | `make noise` | the noise budget by hand at slow, and its plot | about 3 minutes |
 | `make crossings` | every block bench at the four crossing corners (doc/crossings.rst), outside CI | about 45 minutes |
-| `make test` | builds the logic, runs the Python tests, runs `signoff run signoff/pll.toml` whole, two runs at a time (`SIGNOFF_JOBS=2`), and prints `signoff/pending`; `.ci/run` calls it | about 140 CPU minutes, some 65 minutes (CI run at f518a3f) |
+| `make test` | builds the logic and the extracted cells, runs the Python tests, runs `signoff run` whole on signoff/osc.toml and signoff/pll.toml, two runs at a time (`SIGNOFF_JOBS=2`), and prints `signoff/pending`; `.ci/run` calls it | about 140 CPU minutes, some 65 minutes (CI run at f518a3f) |
 
 ## Layout
 
 | folder | contents |
 |---|---|
 | analog/ | one subcircuit a file; `divchain.sp` and `pll.sp` are the levels above the leaf blocks |
+| layout/ | the drawing scripts of the ring and band bank, the finger joiner of their extraction, the layout picture script |
 | bench/ | ngspice decks of the block benches and the loop, the model bench with its characterisation decks (`char/`), the noise budget with its decks (`noise/`), the crossing runs (`crossings.py`, `crossings.toml`), the tuning-curve plot script |
 | rtl/ | the control logic and its d_cosim wrapper |
 | model/ | the real-number model and its runner |
 | measure/ | edge, phase, lock, spur, power and HBT measurements on ngspice raw files |
 | tests/ | tests of the measurements, the fits, the model runner and the noise budget, the logic's reset test and bench; tests/cases holds their inputs, tests/faults the planted faults |
 | doc/ | blocks and ports, loop values, logic, design review, design failures, crossing runs, plots |
-| signoff/ | the configuration, the locked limits (equal copies of the project's locked files) and the pending list |
+| signoff/ | the two configurations (pll for every row, osc for the drawn ring and band bank), the locked limits (equal copies of the project's locked files) and the pending list |
