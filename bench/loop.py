@@ -121,7 +121,10 @@ FULL_STEPS = (10e-12, 8e-12)
 FULL_SAVES = ["v(xpll.ref)", "v(xpll.div)", "v(xpll.vctrl)", "v(xpll.cz)", "v(xpll.osc_p)", "v(xpll.osc_n)",
               "v(clk_out_p)", "v(clk_out_n)", "v(pump_en)", "v(preset)", "v(lock)", "v(out_en)", "v(cal_failed)",
               "v(trim0)", "v(trim1)", "v(trim2)", "v(trim3)", "i(vvdd)", "i(vvcc)", "v(clear)",
-              "v(xpll.clr)", "v(xpll.oen)", "v(xpll.gate_p)", "v(xpll.gate_n)"]
+              "v(xpll.clr)", "v(xpll.oen)", "v(xpll.gate_p)", "v(xpll.gate_n)",
+              "v(phase_ok_logic)", "v(ref_logic)", "v(div_logic)", "v(loss_of_lock)",
+              "v(xpll.xpfd.up)", "v(xpll.xpfd.dn)", "v(xpll.xpfd.div_ok)", "v(xpll.xpfd.quiet)",
+              "v(xpll.xpfd.ref_late)", "v(xpll.xpfd.div_late)"]
 # retime flop, where the run has stopped ngspice
 FULL_SAVES += [f"v(xpll.xretime.{node})" for node in (
     "clr_lo", "clr_hi", "clr_hi_late", "clr_lo_late", "clr_on", "clr_off", "force", "clear_tail",

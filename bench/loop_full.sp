@@ -73,5 +73,7 @@ option method=trap
 option rshunt=$&shunt
 run
 write full.raw
+* the logic's pins as it saw them, for a replay of the logic with its inner state
+eprvcd d_wdata7 d_wdata6 d_wdata5 d_wdata4 d_wdata3 d_wdata2 d_wdata1 d_wdata0 d_addr d_wr_en d_rst_n d_phase_ok d_div d_ref d_lock d_loss_of_lock d_cal_failed d_out_en d_pump_en d_preset d_clear > full.vcd
 .endc
 .end
