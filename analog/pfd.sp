@@ -31,22 +31,18 @@ cend end_rc vss 2f
 * phase check about 1.5 ns after each edge
 * the pulse ends 0.6 to 1 ns after the edge over the corners, mostly in gates,
 * so the check delay is mostly rc, which spreads less
-* the divided clock is a pulse of about 0.45 ns, which the rc chain swallows, so each chain starts
-* from a flop set by the edge and cleared by the chain's own output
-xref_s ref_s ref_sb ref high ref_clr vdd vss sg13g2_dfrbp_1
-xref_clr ref_clr ref_late vdd vss sg13g2_inv_1
-xref_r1 ref_s ref_rc1 vss rppd w=0.5u l=9.5u ; 5.1 kohm, a shorter first stage for the flop ahead of it
+xref_b1 ref_d1 ref vdd vss sg13g2_buf_2
+xref_r1 ref_d1 ref_rc1 vss rppd w=0.5u l=21u ; 11 kohm
 xref_c1 ref_rc1 vss cap_cmim w=4.8u l=4.8u ; 35 ff, about 0.5 ns a stage
 xref_b2 ref_d2 ref_rc1 vdd vss sg13g2_buf_2
-xref_r2 ref_d2 ref_rc2 vss rppd w=0.5u l=21u ; 11 kohm
+xref_r2 ref_d2 ref_rc2 vss rppd w=0.5u l=21u
 xref_c2 ref_rc2 vss cap_cmim w=4.8u l=4.8u
 xref_b3 ref_d3 ref_rc2 vdd vss sg13g2_buf_2
 xref_r3 ref_d3 ref_rc3 vss rppd w=0.5u l=21u
 xref_c3 ref_rc3 vss cap_cmim w=4.8u l=4.8u
 xref_b4 ref_late ref_rc3 vdd vss sg13g2_buf_1
-xdiv_s div_s div_sb div high div_clr vdd vss sg13g2_dfrbp_1 ; as the reference chain
-xdiv_clr div_clr div_late vdd vss sg13g2_inv_1
-xdiv_r1 div_s div_rc1 vss rppd w=0.5u l=9.5u
+xdiv_b1 div_d1 div vdd vss sg13g2_buf_2 ; as the reference chain
+xdiv_r1 div_d1 div_rc1 vss rppd w=0.5u l=21u
 xdiv_c1 div_rc1 vss cap_cmim w=4.8u l=4.8u
 xdiv_b2 div_d2 div_rc1 vdd vss sg13g2_buf_2
 xdiv_r2 div_d2 div_rc2 vss rppd w=0.5u l=21u

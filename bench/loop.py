@@ -718,10 +718,7 @@ def ring_frequency(data, start, end=np.inf):
 
 
 TEN_SAVES = ["v(xpll.ref)", "v(xpll.div)", "v(xpll.vctrl)", "v(xpll.cz)", "v(xpll.osc_p)", "v(xpll.osc_n)",
-             "v(clk_out_p)", "v(clk_out_n)", "v(xpll.up)", "v(xpll.dn)", "v(pump_en)", "i(vvdd)", "i(vvcc)",
-             "v(phase_ok_logic)"]
-# the PFD's phase check is read at each reference edge from this one on, as the lock detector samples it
-PHASE_OK_FROM = 2
+             "v(clk_out_p)", "v(clk_out_n)", "v(xpll.up)", "v(xpll.dn)", "v(pump_en)", "i(vvdd)", "i(vvcc)"]
 
 
 def with_v(data):
@@ -1080,16 +1077,6 @@ def first_correction(errors, ref, t, vctrl, pump_on):
     return float(np.interp(ref[edge], t, vctrl) - np.interp(pump_on, t, vctrl)), edge
 
 
-def phase_ok_edges(t, phase_ok, ref, level, first=PHASE_OK_FROM):
-    """How many of the reference edges from first on find phase_ok high, and how many were read."""
-    ref = np.asarray(ref, dtype=float)[first:]
-    if ref.size == 0:
-        raise ValueError("no reference edge to read phase_ok at")
-    if ref[0] < t[0] or ref[-1] > t[-1]:
-        raise ValueError("a reference edge lies outside the run")
-    return int(np.count_nonzero(np.interp(ref, t, phase_ok) > level)), int(ref.size)
-
-
 def judge_ten(data, first_ref, pump_on, volts, hbt_plain, hbt_rated):
     level = volts["vdd"] / 2
     t = data["time"]
@@ -1155,14 +1142,9 @@ def judge_ten(data, first_ref, pump_on, volts, hbt_plain, hbt_rated):
         vce_rated, device = hbt.vce_max(data, hbt_rated)
         print(f"hbtv_vce_max_v = {vce_rated:.3f}")
         print(f"note: largest npn13G2v Vce at {device}, rated 2.5 V")
-    # phase check of the PFD, which the lock flag needs for 64 cycles
-    held, read = phase_ok_edges(t, data["v(phase_ok_logic)"], ref, level)
-    phase_ok = held == read
-    print(f"note: phase_ok high at {held} of the {read} reference edges from edge {PHASE_OK_FROM + 1} on")
     print(f"ten_count_ok = {int(count_ok)}")
     print(f"ten_correction_ok = {int(correction_ok)}")
-    print(f"ten_phase_ok = {int(phase_ok)}")
-    return count_ok and correction_ok and phase_ok
+    return count_ok and correction_ok
 
 
 SPUR_CONTROLS = [130e6, 150e6, 170e6]

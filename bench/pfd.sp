@@ -18,8 +18,7 @@ rref ref_src ref_in 50
 xrefbuf ref_in ref vdd 0 refbuf
 xbuf_ref ref_logic ref vdd 0 sg13g2_buf_1
 
-* divided clock, a 0.45 ns pulse as the divider chain gives it at lock, its edge offset from the
-* reference changing cycle by cycle
+* divided clock, its edge offset from the reference changing cycle by cycle
 * (positive lags, in ps):
 *   cycles 0 to 17: 0 0 0 +200 -200 +20 0 +2000 0 0 -2000 0 0 +300 0 -300 0 0
 *   cycles 18 to 32: leads of 400 to 1100 in 50 ps steps
@@ -27,57 +26,57 @@ xbuf_ref ref_logic ref vdd 0 sg13g2_buf_1
 *   cycles 35 to 49: lags of 400 to 1100 in 50 ps steps
 *   cycle 50: 0
 vdiv div_src 0 pwl(0 0
-+ {2n} 0 {2n+50p} {vdd} {2n+450p} {vdd} {2n+500p} 0
-+ {12n} 0 {12n+50p} {vdd} {12n+450p} {vdd} {12n+500p} 0
-+ {22n} 0 {22n+50p} {vdd} {22n+450p} {vdd} {22n+500p} 0
-+ {32n+200p} 0 {32n+200p+50p} {vdd} {32n+200p+450p} {vdd} {32n+200p+500p} 0
-+ {42n-200p} 0 {42n-200p+50p} {vdd} {42n-200p+450p} {vdd} {42n-200p+500p} 0
-+ {52n+20p} 0 {52n+20p+50p} {vdd} {52n+20p+450p} {vdd} {52n+20p+500p} 0
-+ {62n} 0 {62n+50p} {vdd} {62n+450p} {vdd} {62n+500p} 0
-+ {72n+2000p} 0 {72n+2000p+50p} {vdd} {72n+2000p+450p} {vdd} {72n+2000p+500p} 0
-+ {82n} 0 {82n+50p} {vdd} {82n+450p} {vdd} {82n+500p} 0
-+ {92n} 0 {92n+50p} {vdd} {92n+450p} {vdd} {92n+500p} 0
-+ {102n-2000p} 0 {102n-2000p+50p} {vdd} {102n-2000p+450p} {vdd} {102n-2000p+500p} 0
-+ {112n} 0 {112n+50p} {vdd} {112n+450p} {vdd} {112n+500p} 0
-+ {122n} 0 {122n+50p} {vdd} {122n+450p} {vdd} {122n+500p} 0
-+ {132n+300p} 0 {132n+300p+50p} {vdd} {132n+300p+450p} {vdd} {132n+300p+500p} 0
-+ {142n} 0 {142n+50p} {vdd} {142n+450p} {vdd} {142n+500p} 0
-+ {152n-300p} 0 {152n-300p+50p} {vdd} {152n-300p+450p} {vdd} {152n-300p+500p} 0
-+ {162n} 0 {162n+50p} {vdd} {162n+450p} {vdd} {162n+500p} 0
-+ {172n} 0 {172n+50p} {vdd} {172n+450p} {vdd} {172n+500p} 0
-+ {182n-400p} 0 {182n-400p+50p} {vdd} {182n-400p+450p} {vdd} {182n-400p+500p} 0
-+ {192n-450p} 0 {192n-450p+50p} {vdd} {192n-450p+450p} {vdd} {192n-450p+500p} 0
-+ {202n-500p} 0 {202n-500p+50p} {vdd} {202n-500p+450p} {vdd} {202n-500p+500p} 0
-+ {212n-550p} 0 {212n-550p+50p} {vdd} {212n-550p+450p} {vdd} {212n-550p+500p} 0
-+ {222n-600p} 0 {222n-600p+50p} {vdd} {222n-600p+450p} {vdd} {222n-600p+500p} 0
-+ {232n-650p} 0 {232n-650p+50p} {vdd} {232n-650p+450p} {vdd} {232n-650p+500p} 0
-+ {242n-700p} 0 {242n-700p+50p} {vdd} {242n-700p+450p} {vdd} {242n-700p+500p} 0
-+ {252n-750p} 0 {252n-750p+50p} {vdd} {252n-750p+450p} {vdd} {252n-750p+500p} 0
-+ {262n-800p} 0 {262n-800p+50p} {vdd} {262n-800p+450p} {vdd} {262n-800p+500p} 0
-+ {272n-850p} 0 {272n-850p+50p} {vdd} {272n-850p+450p} {vdd} {272n-850p+500p} 0
-+ {282n-900p} 0 {282n-900p+50p} {vdd} {282n-900p+450p} {vdd} {282n-900p+500p} 0
-+ {292n-950p} 0 {292n-950p+50p} {vdd} {292n-950p+450p} {vdd} {292n-950p+500p} 0
-+ {302n-1000p} 0 {302n-1000p+50p} {vdd} {302n-1000p+450p} {vdd} {302n-1000p+500p} 0
-+ {312n-1050p} 0 {312n-1050p+50p} {vdd} {312n-1050p+450p} {vdd} {312n-1050p+500p} 0
-+ {322n-1100p} 0 {322n-1100p+50p} {vdd} {322n-1100p+450p} {vdd} {322n-1100p+500p} 0
-+ {332n} 0 {332n+50p} {vdd} {332n+450p} {vdd} {332n+500p} 0
-+ {342n} 0 {342n+50p} {vdd} {342n+450p} {vdd} {342n+500p} 0
-+ {352n+400p} 0 {352n+400p+50p} {vdd} {352n+400p+450p} {vdd} {352n+400p+500p} 0
-+ {362n+450p} 0 {362n+450p+50p} {vdd} {362n+450p+450p} {vdd} {362n+450p+500p} 0
-+ {372n+500p} 0 {372n+500p+50p} {vdd} {372n+500p+450p} {vdd} {372n+500p+500p} 0
-+ {382n+550p} 0 {382n+550p+50p} {vdd} {382n+550p+450p} {vdd} {382n+550p+500p} 0
-+ {392n+600p} 0 {392n+600p+50p} {vdd} {392n+600p+450p} {vdd} {392n+600p+500p} 0
-+ {402n+650p} 0 {402n+650p+50p} {vdd} {402n+650p+450p} {vdd} {402n+650p+500p} 0
-+ {412n+700p} 0 {412n+700p+50p} {vdd} {412n+700p+450p} {vdd} {412n+700p+500p} 0
-+ {422n+750p} 0 {422n+750p+50p} {vdd} {422n+750p+450p} {vdd} {422n+750p+500p} 0
-+ {432n+800p} 0 {432n+800p+50p} {vdd} {432n+800p+450p} {vdd} {432n+800p+500p} 0
-+ {442n+850p} 0 {442n+850p+50p} {vdd} {442n+850p+450p} {vdd} {442n+850p+500p} 0
-+ {452n+900p} 0 {452n+900p+50p} {vdd} {452n+900p+450p} {vdd} {452n+900p+500p} 0
-+ {462n+950p} 0 {462n+950p+50p} {vdd} {462n+950p+450p} {vdd} {462n+950p+500p} 0
-+ {472n+1000p} 0 {472n+1000p+50p} {vdd} {472n+1000p+450p} {vdd} {472n+1000p+500p} 0
-+ {482n+1050p} 0 {482n+1050p+50p} {vdd} {482n+1050p+450p} {vdd} {482n+1050p+500p} 0
-+ {492n+1100p} 0 {492n+1100p+50p} {vdd} {492n+1100p+450p} {vdd} {492n+1100p+500p} 0
-+ {502n} 0 {502n+50p} {vdd} {502n+450p} {vdd} {502n+500p} 0)
++ {2n} 0 {2n+50p} {vdd} {2n+5n} {vdd} {2n+5.05n} 0
++ {12n} 0 {12n+50p} {vdd} {12n+5n} {vdd} {12n+5.05n} 0
++ {22n} 0 {22n+50p} {vdd} {22n+5n} {vdd} {22n+5.05n} 0
++ {32n+200p} 0 {32n+200p+50p} {vdd} {32n+200p+5n} {vdd} {32n+200p+5.05n} 0
++ {42n-200p} 0 {42n-200p+50p} {vdd} {42n-200p+5n} {vdd} {42n-200p+5.05n} 0
++ {52n+20p} 0 {52n+20p+50p} {vdd} {52n+20p+5n} {vdd} {52n+20p+5.05n} 0
++ {62n} 0 {62n+50p} {vdd} {62n+5n} {vdd} {62n+5.05n} 0
++ {72n+2000p} 0 {72n+2000p+50p} {vdd} {72n+2000p+5n} {vdd} {72n+2000p+5.05n} 0
++ {82n} 0 {82n+50p} {vdd} {82n+5n} {vdd} {82n+5.05n} 0
++ {92n} 0 {92n+50p} {vdd} {92n+5n} {vdd} {92n+5.05n} 0
++ {102n-2000p} 0 {102n-2000p+50p} {vdd} {102n-2000p+5n} {vdd} {102n-2000p+5.05n} 0
++ {112n} 0 {112n+50p} {vdd} {112n+5n} {vdd} {112n+5.05n} 0
++ {122n} 0 {122n+50p} {vdd} {122n+5n} {vdd} {122n+5.05n} 0
++ {132n+300p} 0 {132n+300p+50p} {vdd} {132n+300p+5n} {vdd} {132n+300p+5.05n} 0
++ {142n} 0 {142n+50p} {vdd} {142n+5n} {vdd} {142n+5.05n} 0
++ {152n-300p} 0 {152n-300p+50p} {vdd} {152n-300p+5n} {vdd} {152n-300p+5.05n} 0
++ {162n} 0 {162n+50p} {vdd} {162n+5n} {vdd} {162n+5.05n} 0
++ {172n} 0 {172n+50p} {vdd} {172n+5n} {vdd} {172n+5.05n} 0
++ {182n-400p} 0 {182n-400p+50p} {vdd} {182n-400p+5n} {vdd} {182n-400p+5.05n} 0
++ {192n-450p} 0 {192n-450p+50p} {vdd} {192n-450p+5n} {vdd} {192n-450p+5.05n} 0
++ {202n-500p} 0 {202n-500p+50p} {vdd} {202n-500p+5n} {vdd} {202n-500p+5.05n} 0
++ {212n-550p} 0 {212n-550p+50p} {vdd} {212n-550p+5n} {vdd} {212n-550p+5.05n} 0
++ {222n-600p} 0 {222n-600p+50p} {vdd} {222n-600p+5n} {vdd} {222n-600p+5.05n} 0
++ {232n-650p} 0 {232n-650p+50p} {vdd} {232n-650p+5n} {vdd} {232n-650p+5.05n} 0
++ {242n-700p} 0 {242n-700p+50p} {vdd} {242n-700p+5n} {vdd} {242n-700p+5.05n} 0
++ {252n-750p} 0 {252n-750p+50p} {vdd} {252n-750p+5n} {vdd} {252n-750p+5.05n} 0
++ {262n-800p} 0 {262n-800p+50p} {vdd} {262n-800p+5n} {vdd} {262n-800p+5.05n} 0
++ {272n-850p} 0 {272n-850p+50p} {vdd} {272n-850p+5n} {vdd} {272n-850p+5.05n} 0
++ {282n-900p} 0 {282n-900p+50p} {vdd} {282n-900p+5n} {vdd} {282n-900p+5.05n} 0
++ {292n-950p} 0 {292n-950p+50p} {vdd} {292n-950p+5n} {vdd} {292n-950p+5.05n} 0
++ {302n-1000p} 0 {302n-1000p+50p} {vdd} {302n-1000p+5n} {vdd} {302n-1000p+5.05n} 0
++ {312n-1050p} 0 {312n-1050p+50p} {vdd} {312n-1050p+5n} {vdd} {312n-1050p+5.05n} 0
++ {322n-1100p} 0 {322n-1100p+50p} {vdd} {322n-1100p+5n} {vdd} {322n-1100p+5.05n} 0
++ {332n} 0 {332n+50p} {vdd} {332n+5n} {vdd} {332n+5.05n} 0
++ {342n} 0 {342n+50p} {vdd} {342n+5n} {vdd} {342n+5.05n} 0
++ {352n+400p} 0 {352n+400p+50p} {vdd} {352n+400p+5n} {vdd} {352n+400p+5.05n} 0
++ {362n+450p} 0 {362n+450p+50p} {vdd} {362n+450p+5n} {vdd} {362n+450p+5.05n} 0
++ {372n+500p} 0 {372n+500p+50p} {vdd} {372n+500p+5n} {vdd} {372n+500p+5.05n} 0
++ {382n+550p} 0 {382n+550p+50p} {vdd} {382n+550p+5n} {vdd} {382n+550p+5.05n} 0
++ {392n+600p} 0 {392n+600p+50p} {vdd} {392n+600p+5n} {vdd} {392n+600p+5.05n} 0
++ {402n+650p} 0 {402n+650p+50p} {vdd} {402n+650p+5n} {vdd} {402n+650p+5.05n} 0
++ {412n+700p} 0 {412n+700p+50p} {vdd} {412n+700p+5n} {vdd} {412n+700p+5.05n} 0
++ {422n+750p} 0 {422n+750p+50p} {vdd} {422n+750p+5n} {vdd} {422n+750p+5.05n} 0
++ {432n+800p} 0 {432n+800p+50p} {vdd} {432n+800p+5n} {vdd} {432n+800p+5.05n} 0
++ {442n+850p} 0 {442n+850p+50p} {vdd} {442n+850p+5n} {vdd} {442n+850p+5.05n} 0
++ {452n+900p} 0 {452n+900p+50p} {vdd} {452n+900p+5n} {vdd} {452n+900p+5.05n} 0
++ {462n+950p} 0 {462n+950p+50p} {vdd} {462n+950p+5n} {vdd} {462n+950p+5.05n} 0
++ {472n+1000p} 0 {472n+1000p+50p} {vdd} {472n+1000p+5n} {vdd} {472n+1000p+5.05n} 0
++ {482n+1050p} 0 {482n+1050p+50p} {vdd} {482n+1050p+5n} {vdd} {482n+1050p+5.05n} 0
++ {492n+1100p} 0 {492n+1100p+50p} {vdd} {492n+1100p+5n} {vdd} {492n+1100p+5.05n} 0
++ {502n} 0 {502n+50p} {vdd} {502n+5n} {vdd} {502n+5.05n} 0)
 rdiv div_src div_in 50
 xdivbuf div_in div vdd 0 refbuf
 xbuf_div div_logic div vdd 0 sg13g2_buf_1

@@ -336,25 +336,3 @@ def test_ring_target_refuses_a_garbled_step(change):
              "f_after": 3.03e9, **change}
     with pytest.raises(SystemExit):
         loop.ring_target(step_model([point]), 7, 12)
-
-
-def test_phase_ok_read_at_each_reference_edge():
-    time = np.arange(0, 60e-9, 1e-11)
-    ref = 1e-9 + np.arange(5) * 10e-9
-    high = np.where(time > 12e-9, 1.2, 0.0)
-    assert loop.phase_ok_edges(time, high, ref, 0.6) == (3, 3)
-    # high only from the fifth edge on
-    late = np.where(time > 32e-9, 1.2, 0.0)
-    assert loop.phase_ok_edges(time, late, ref, 0.6) == (1, 3)
-    # a drop at the last edge only, and from the first edge on
-    dip = np.where((time > 40e-9) & (time < 42e-9), 0.0, 1.2)
-    assert loop.phase_ok_edges(time, dip, ref, 0.6) == (2, 3)
-    assert loop.phase_ok_edges(time, high, ref, 0.6, first=0) == (3, 5)
-
-
-def test_phase_ok_needs_edges_inside_the_run():
-    time = np.arange(0, 30e-9, 1e-11)
-    with pytest.raises(ValueError):
-        loop.phase_ok_edges(time, np.ones_like(time), np.array([1e-9, 11e-9]), 0.6)
-    with pytest.raises(ValueError):
-        loop.phase_ok_edges(time, np.ones_like(time), 1e-9 + np.arange(5) * 10e-9, 0.6)
