@@ -458,7 +458,7 @@ fitted values. W3 to W8 concern the quiet tuning path and the swing loop, which 
      - risk
      - Find what the logic's outputs and the flop's nodes do at that edge and mend the cause.
      - make loop-full at tt through 20 output cycles
-     - open: short decks of the gate release at 8 and 10 ps did not stop ngspice, and a whole run at
-       10 ps on the tree of 722f202 ran through 4 us without a stop, but its lock flag never rose, so
-       the gate never opened; the cause of the earlier stop and of the low flag is not found
-       (doc/failures.rst)
+     - open: a whole run at 10 ps on the tree of e7cd7dd ran through 4 us, and a replay of its logic
+       pins found phase_ok low throughout, because the PFD's check chain swallows the divided clock's
+       0.45 ns pulse; a PFD whose check chains start from a flop met the pfd bench with that pulse,
+       but the ten-cycle deck found no operating point with it, so it was reverted (doc/failures.rst)

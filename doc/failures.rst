@@ -1192,8 +1192,31 @@ Gate release in short decks does not stop ngspice
   under 100 ps from 2.9 us, so four good windows and 64 cycles of phase_ok should have raised the flag
   near 3.5 us. phase_ok and the logic's state were not saved, so which of the two held it low is not
   known. The earlier stop at 3161.4 ns falls one reference cycle after the window boundary at
-  3.151 us, and may not have been at the lock edge either. W9 stays open (signoff/pending,
-  loop_full_run): the next whole run saves phase_ok_logic and the sequencer's state.
+  3.151 us, and may not have been at the lock edge either.
+
+  The same target made again at 10 ps on the tree of e7cd7dd with phase_ok_logic, the PFD's check
+  nodes and a VCD of the logic's pins saved ran through 4 us (7572 CPU s; pump_en at 1861.4 ns, the
+  error +13.5 ps at the end, 37.29 mW). ``bench/logic_replay.py`` drove that VCD through the RTL: the
+  lock detector counted 32 in every window and had its four good windows at 3471.2 ns, but phase_ok
+  was low from the loop's closing to the end, so the 64 cycles were never held. In the raw file
+  div_late and div_ok never left 0. The divided clock at the PFD is a pulse of 0.452 ns every 10 ns
+  (the first 2/3 cell's modulus output through the level shift), and the check chain of three rc
+  stages of about 0.5 ns swallows it, so the div_ok flop is never clocked. The pfd bench had driven a
+  5 ns pulse and never saw it. This is the cause of W9's low flag.
+
+  Fix tried and not kept yet: each check chain starts from a sg13g2_dfrbp_1 clocked by its edge (D
+  high) and reset by an sg13g2_inv_1 of the chain's own output, the first buffer of each chain is
+  dropped and the first rppd is 0.5 by 9.5 um (5.1 kOhm) in place of 21 um, so the check lands where
+  it did. With the pfd bench driving a 0.45 ns divided pulse, the old PFD read phase_ok_small_lead and
+  small_lag 0 and no threshold, and the fixed PFD met every pfd row at tt, slow and fast (reset pulses
+  unchanged, thresholds lead / lag 725 / 725, 925 / 925 and 575 / 575 ps; 10.5 um read 975 ps at
+  slow and 8.5 um 525 ps at fast). A check added to the ten-cycle run (phase_ok at each reference
+  edge from the third) read 0 of 8 with the old PFD at tt, so that run's locked fell to 0. With the
+  fixed PFD, however, the loop bench's ten-cycle deck at tt found no operating point from any start
+  or shunt, while the settling run (12.7 ps, 1090 ns) and a whole run started from the same tree
+  went on. There was no time left in the stop to find why, so the PFD, the pfd bench and the check
+  were reverted, and W9 stays open with its cause known (signoff/pending, loop_full_run and
+  pfd_divided_pulse).
 
 
 Seed run shared between corners and benches

@@ -287,8 +287,13 @@ and no output cycle was checked.
 The same target on the tree of 722f202 (the same analog blocks) ran through its 4 us at 10 ps without a
 stop, in 7249 CPU s. pump_en rose at 1861.4 ns again and the error came to +84 ps at 3.0 us and +13.2 ps
 at 3.9 us, with 37.29 mW over the last 200 ns, but the lock flag never rose, although every 32-cycle
-window from 1.871 us counted 31 or 32 divided edges. So the gate never opened in that run either, and
-why the flag stayed low is open (doc/failures.rst, signoff/pending).
+window from 1.871 us counted 31 or 32 divided edges. So the gate never opened in that run either.
+A run of the same target on the tree of e7cd7dd (7572 CPU s, 4 us, +13.5 ps at the end, 37.29 mW) saved
+the PFD's check nodes and the logic's pins, and `bench/logic_replay.py` replayed the pins through the
+RTL: the windows were good from 3471.2 ns, but phase_ok never rose, because the divided clock reaches the
+PFD as a 0.452 ns pulse that the PFD's rc check chain swallows. A PFD that starts each check chain from
+a flop was tried and reverted (doc/failures.rst), so the flag and the gate stay open items
+(signoff/pending).
 
 ![lock transient](doc/lock_transient.png)
 
