@@ -25,16 +25,20 @@ search at every start, and a V_mid buffer presets the filter and TCC nodes befor
 
 Every row of the specification at each corner, with its limit, the figure, its source and the run that
 made it. Every figure comes from the clean-clone CI run (`.ci/run`, which calls `make test`: `signoff run
-signoff/pll.toml -j 2`, ngspice 45) at commit 22983cf. Nothing is drawn or extracted yet, so no figure is marked extracted. Schematic figures come
+signoff/pll.toml -j 2`, ngspice 45) at commit 22983cf, except the rows marked extracted. The ring and band bank are
+now drawn, and every bench simulates their extraction (doc/blocks.rst); the rows marked extracted come from
+`signoff run signoff/osc.toml` at 205d3b1, outside CI, and the other figures were not yet remade on the extraction by a
+CI run (the loop bench at slow and fast and the model bench at slow were run on it by hand and met every row
+but jitter, see doc/failures.rst). Schematic figures come
 from transistors with junction areas and estimated wire loads, model figures from the real-number model
 fitted at that corner, and the loop figures from the two runs described below. Run names are sign-off
 benches, run as `signoff sim signoff/pll.toml BENCH --corner CORNER` (`make BENCH CORNER=...`).
 
 | row | limit | tt | slow | fast | source | run |
 |---|---|---|---|---|---|---|
-| 1. range, band 0 at 0.35 V (GHz) | at most 1.6 | 1.350 | 1.533 | 1.294 | schematic | vco, at the trim the search picks (7, 12, 1) |
-| 1. range, band 15 at 0.85 V (GHz) | at least 3.0 | 3.495 | 3.522 | 3.486 | schematic | vco |
-| 1. band overlap (%) | at least 10 | 18.9 | 14.5 | 16.6 | schematic | vco |
+| 1. range, band 0 at 0.35 V (GHz) | at most 1.6 | 1.422 | 1.507 | 1.331 | extracted ring and band bank | vco, at the trim the search picks (8, 12, 2) |
+| 1. range, band 15 at 0.85 V (GHz) | at least 3.0 | 3.596 | 3.481 | 3.616 | extracted ring and band bank | vco (also range_high_drawn of osc) |
+| 1. band overlap (%) | at least 10 | 18.6 | 14.4 | 18.4 | extracted ring and band bank | vco |
 | 2. static phase error, pump bench (ps) | at most 100 | 76.5, worst of 10 mismatch samples (7.5 to 76.5) | 66.0, worst of 10 mismatch samples (19.1 to 66.0) | 6.5, nominal only | schematic, reference buffers and PFD driving the pump | pump |
 | 2. static phase error, closed loop (ps) | at most 100 | 0.5 | 10.6 | 9.9 | schematic and behavioural oscillator | loop, settling run |
 | 3. reference spur at clk_out (dBc) | at most -32 | -55.3, a bound | -60.8, a bound | -59.1, a bound | schematic | loop, ten-cycle run |
@@ -46,7 +50,7 @@ benches, run as `signoff sim signoff/pll.toml BENCH --corner CORNER` (`make BENC
 | lock on transistors, typical | 1 | 1 | | | schematic | loop, both runs |
 | lock on transistors, every corner | 1 | 1 | 1 | 1 | schematic | loop, both runs |
 | model against transistors (%) | at most 20 | 6.4 | 6.7 | 8.2 | model and schematic | loop, settling run |
-| HBT Vce, ring and band bank (V) | at most 1.6 | 1.057 | 0.941 | 1.149 | schematic | vco |
+| HBT Vce, ring and band bank (V) | at most 1.6 | 1.076 | 0.961 | 1.164 | extracted ring and band bank | vco |
 | HBT Vce, loop (V) | at most 1.6 | 1.140 (npn13G2v 1.766) | 1.053 (npn13G2v 1.582) | 1.218 (npn13G2v 1.892) | schematic | loop, ten-cycle run |
 | logic bench failures, cases, reset unknowns | 0, at least 6, 0 | 0, 26, 0 | | | logic | logic |
 | flow violations and slack | 0, at least 0 | not built | | | logic | flow |
