@@ -1217,6 +1217,10 @@ Gate release in short decks does not stop ngspice
   went on. There was no time left in the stop to find why, so the PFD, the pfd bench and the check
   were reverted, and W9 stays open with its cause known (signoff/pending, loop_full_run and
   pfd_divided_pulse).
+  A whole run at tt at 10 ps with that PFD and the extracted ring and band bank (make loop-full on its
+  tree) raised lock and out_en at 3251.4 ns, 1390 ns after pump_en, and then stopped ngspice at 3255.7
+  ns on the retime flop's enable_tail with a step of 1.25e-23 s, the stop at the gate's opening that W9
+  first reported; the run at 8 ps had not finished when the stop ended.
 
 
 Seed run shared between corners and benches
