@@ -112,7 +112,8 @@ its own characterisation decks in ``bench/char/`` and fits the model from them a
      - 478 / 442
      - 282 / 270
      - pfd
-   * - phase_ok, largest lead / lag kept (ps)
+   * - phase_ok, largest lead / lag kept (ps), with a 5 ns divided pulse. With the divided clock's
+       real 0.45 ns pulse, phase_ok never rises.
      - under 1000
      - 750 / 700
      - 900 / 850

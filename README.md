@@ -47,8 +47,8 @@ benches, run as `signoff sim signoff/pll.toml BENCH --corner CORNER` (`make BENC
 | 5. jitter, 10 kHz to 50 MHz (ps rms) | at most 7 | | 33.33, an estimate | | model | model (noise budget) |
 | 6. settling after any change of N (us) | at most 5 | 4.575 | 4.275 | 3.445 | model, with the ring's step and the law | model |
 | 7. power at 3.0 GHz (mW) | at most 45 | 37.10 | (35.92) | (40.35) | schematic | loop, ten-cycle run |
-| lock on transistors, typical | 1 | 1 | | | schematic | loop, both runs |
-| lock on transistors, every corner | 1 | 1 | 1 | 1 | schematic | loop, both runs |
+| lock on transistors, typical | 1 | 1 | | | schematic | loop, both runs (see the note under the table) |
+| lock on transistors, every corner | 1 | 1 | 1 | 1 | schematic | loop, both runs (see the note under the table) |
 | model against transistors (%) | at most 20 | 6.4 | 6.7 | 8.2 | model and schematic | loop, settling run |
 | HBT Vce, ring and band bank (V) | at most 1.6 | 1.076 | 0.961 | 1.164 | extracted ring and band bank | vco |
 | HBT Vce, loop (V) | at most 1.6 | 1.140 (npn13G2v 1.766) | 1.053 (npn13G2v 1.582) | 1.218 (npn13G2v 1.892) | schematic | loop, ten-cycle run |
@@ -57,12 +57,16 @@ benches, run as `signoff sim signoff/pll.toml BENCH --corner CORNER` (`make BENC
 | own: preset to 5 mV of V_mid (ns) | at most 100 | 40.6 | 70.5 | 25.7 | schematic | preset |
 | own: comparator lag (ns) | at most 3 | 2.13 | 2.97 | 1.65 | schematic | compensator |
 | own: PFD reset pulse, up / dn (ps) | 250 to 500 | 361 / 337 | 478 / 442 | 282 / 270 | schematic | pfd |
-| own: phase_ok threshold, lead / lag (ps) | under 1000, over 500 | 775 / 725 | 925 / 875 | 625 / 575 | schematic | pfd |
+| own: phase_ok threshold, lead / lag (ps), with a 5 ns divided pulse. With the divided clock's real 0.45 ns pulse, phase_ok never rises. | under 1000, over 500 | 775 / 725 | 925 / 875 | 625 / 575 | schematic | pfd |
 | own: output edges before release, runt pulses, pulses checked with the gate open | 0, 0, at least 20 | 0, 0, 31 | 0, 0, 32 | 0, 0, 31 | schematic | powerup, at the trim its search picks (7, 12, 1) |
 | own: bias start-up from zero, worst of -40, 27 and 125 C (ns) | at most 1000 | 289.5 | 298.5 | 277.3 | schematic | bias |
 | own: start-up kick device at lock (nA), sense npn Vbc (V) | at most 1, at most 0.4 | 0.014, 0.157 | 0.006, 0.248 | 0.038, 0.062 | schematic | bias |
 | plan: tuning pole over the largest bandwidth | at least 6 | 2.07 | 1.73 | 2.26 | schematic and model | model |
 | plan: oscillator check, slope at N = 16 / 30, step (%) | within 10 | -0.0 / 0.8, 3.0 | 1.0 / 1.4, 7.7 | 8.3 / not read, not read | schematic against model | model |
+
+The two lock rows are from the settling and ten-cycle runs, which do not include the lock detector. In
+the whole transistor loop the lock flag never rises and the gate never opens, because phase_ok never
+rises with the divided clock's 0.45 ns pulse (signoff/pending, pfd_divided_pulse).
 
 Stretch rows are printed and gate nothing: the spur is at most -36 dBc, and the jitter at most 5 ps.
 The open items, each with its reason, are listed in `signoff/pending`, which CI prints.
